@@ -1,0 +1,27 @@
+# drtia: set-up, tests and the long jobs. The tools (ngspice, magic, netgen,
+# klayout, openvaf, xschem) and $PDK_ROOT come with the machine image.
+SHELL := /bin/bash
+DEBS  := tcllib gnuplot-nox
+SUDO  := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
+
+.PHONY: setup test hand check faults bench mc mc500 clean
+
+# Install the Debian packages the project uses (idempotent).
+setup:
+	@missing=""; for p in $(DEBS); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing:$$missing"; \
+	  $(SUDO) apt-get update -qq && $(SUDO) DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	else echo "setup: Debian packages present ($(DEBS))"; fi
+	@for t in tclsh ngspice magic netgen klayout openvaf xschem; do \
+	  command -v $$t >/dev/null || echo "setup: warning: $$t not on PATH (machine image)"; done
+	@[ -d "$$PDK_ROOT/sky130A" ] || echo "setup: warning: \$$PDK_ROOT/sky130A not found"
+
+test:
+	tclsh tests/all.tcl
+
+hand:
+	./drtia hand -cpd 0.45p -zt 60:76:4
+
+clean:
+	rm -rf build

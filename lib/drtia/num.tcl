@@ -1,0 +1,54 @@
+# SPICE numbers: 0.45p, 100meg, 6m, 1.62, 2.5e-3, 10k, 3mil.
+# Scale suffixes as ngspice reads them (case-insensitive); letters after the
+# suffix are ignored, as ngspice ignores them (0.45pF, 100MHz).
+namespace eval ::drtia::num {
+    variable scale {
+        t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18
+    }
+}
+
+# Parse a SPICE number; usage error naming $what when it is not one.
+proc ::drtia::num::parse {text {what value}} {
+    variable scale
+    set s [string tolower [string trim $text]]
+    if {![regexp {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)([a-z]*)$} $s -> mant suf]} {
+        ::drtia::usage_error "$what: '$text' is not a number"
+    }
+    set mult 1.0
+    if {$suf ne ""} {
+        set found 0
+        # meg and mil before m; the rest are one letter
+        foreach {k v} $scale {
+            if {[string match $k* $suf]} {
+                set mult $v
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            ::drtia::usage_error "$what: '$text' has an unknown scale suffix '$suf'"
+        }
+    }
+    return [expr {double($mant) * $mult}]
+}
+
+# Parse and check a range [lo, hi].
+proc ::drtia::num::parse_in {text what lo hi {unit ""}} {
+    set v [parse $text $what]
+    if {$v < $lo || $v > $hi} {
+        ::drtia::usage_error "$what: $text is outside $lo..$hi$unit"
+    }
+    return $v
+}
+
+# Engineering format for tables: 3 significant digits with a SPICE suffix.
+proc ::drtia::num::eng {v {unit ""}} {
+    if {$v == 0} { return "0$unit" }
+    set a [expr {abs($v)}]
+    foreach {s m} {T 1e12 G 1e9 M 1e6 k 1e3 "" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
+        if {$a >= $m * 0.9995} {
+            return "[format %.3g [expr {$v / $m}]]$s$unit"
+        }
+    }
+    return "[format %.3g $v]$unit"
+}

@@ -1,0 +1,45 @@
+# Shared set-up for the suites: tcltest, the repo root, running drtia.
+package require tcltest 2
+namespace import ::tcltest::*
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $::root lib]
+
+# Run drtia in a child process: returns {status stdout stderr}.
+proc drtia {args} {
+    set err [file join [::tcltest::temporaryDirectory] stderr.[pid]]
+    set so [file join [::tcltest::temporaryDirectory] stdout.[pid]]
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $::root drtia] {*}$args >$so 2>$err} msg opt]} {
+        set ec [dict get $opt -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} {
+            set status [lindex $ec 2]
+        } else {
+            set status -1
+        }
+    }
+    set f [open $err]; set e [read $f]; close $f
+    set f [open $so]; set out [read $f]; close $f
+    file delete $err $so
+    return [list $status $out $e]
+}
+
+# Parse CSV text (no quoting) into a list of dicts keyed by the header.
+proc csv_rows {text} {
+    set lines [split [string trim $text] \n]
+    set keys [split [lindex $lines 0] ,]
+    set rows {}
+    foreach l [lrange $lines 1 end] {
+        set d {}
+        foreach k $keys v [split $l ,] { dict set d $k $v }
+        lappend rows $d
+    }
+    return $rows
+}
+
+proc near {a b rel} { expr {abs($a - $b) <= $rel * abs($b)} }
+
+# A usage error: exit 2, one line on stderr, nothing on stdout.
+proc usage_error_ok {res} {
+    lassign $res st out err
+    expr {$st == 2 && $out eq "" && [llength [split [string trim $err] \n]] == 1 && [string match "drtia: *" $err]}
+}
