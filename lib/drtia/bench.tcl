@@ -1,0 +1,214 @@
+# Benches: ngspice decks from the templates under benches/, every gain code
+# in one ngspice process, results parsed from "RESULT figure code value" lines.
+# A failed run, a non-convergence or a figure that was not measured is an
+# error, never a blank.
+namespace eval ::drtia::bench {
+    # figure unit ... per bench
+    variable defs {
+        op    {idd A vos V vocm V cm_err V}
+        ac    {zt dBOhm bw Hz att100 dB peak dB}
+        step  {zt dBOhm}
+        noise {ein100 A/rtHz ein_int A}
+        im3   {im3 dBc vout_pp V}
+        psrr  {psrr1m dB psrr100m dB pscm100m dB}
+        cmfb  {cm_err V cmfb_dc dB cmfb_ugf Hz cmfb_pm deg}
+    }
+    # figures drtia derives after the run: figure unit
+    variable derived {
+        step {step_err dB zt_err dB}
+    }
+    # ngspice messages that mean the run cannot be trusted
+    variable fatal {
+        {[Tt]imestep too small} {singular matrix} {[Gg]min stepping failed}
+        {[Ss]ource stepping failed} {no convergence} {[Tt]ransient op failed}
+        {[Cc]an't find model} {[Uu]nknown subckt} {[Cc]ould not find} {fatal error}
+        {[Uu]nable to find definition}
+    }
+}
+
+proc ::drtia::bench::names {} {
+    variable defs
+    return [dict keys $defs]
+}
+
+proc ::drtia::bench::units {bench} {
+    variable defs
+    variable derived
+    set u [dict get $defs $bench]
+    if {[dict exists $derived $bench]} { set u [concat $u [dict get $derived $bench]] }
+    return $u
+}
+
+# Options every bench understands, with their defaults (parsed values).
+proc ::drtia::bench::defaults {} {
+    return [dict create corner tt vdd 1.8 temp 27.0 view sch cpd 0.45e-12 cload 100e-15 \
+        bias cg short 0 seed "" tag "" netlist ""]
+}
+
+# Netlist edits that turn the core into the variant a bench needs.
+proc ::drtia::bench::variant_edits {bench} {
+    if {$bench eq "cmfb"} {
+        # break stage 3's CMFB at the gate of its sense device
+        return [list \
+            {^(\.subckt drtia_stage3 [^\n]*\n(?:[^\n]*\n)*?)XCB dd cm ct ([^\n]*)$} \
+            "\\1XCB dd cmx ct \\2\nLbrk cm cmx 1e9\nCbrk cmx inj 1\nVinj inj 0 dc 0 ac 1"]
+    }
+    return {}
+}
+
+# Value of the code-driver sources for one code.
+proc ::drtia::bench::code_subs {code vdd} {
+    set subs [list @CODE@ $code]
+    set i 1
+    foreach b [::drtia::code::bits $code] {
+        lappend subs @B$i@ [expr {$b ? $vdd : 0}]
+        incr i
+    }
+    return $subs
+}
+
+# The deck text for a bench, options o (dict), codes (list), netlist path.
+proc ::drtia::bench::deck {bench o codes netlist outdir} {
+    set tpl [file join $::drtia::root benches $bench.spice]
+    if {![file exists $tpl]} { ::drtia::fail "bench template missing: $tpl" }
+    set t [::drtia::readfile $tpl]
+    set vdd [dict get $o vdd]
+    set short [dict get $o short]
+    if {[dict get $o bias] eq "ideal"} {
+        set bias "IBIAS vdd ibias 50u  ; ideal reference current (bench only)"
+    } else {
+        set bias "XB vdd 0 ibias drtia_bias  ; constant-gm reference, spice/bias.spice"
+    }
+    set subs [list @VDD@ $vdd @BIAS@ $bias @CPD@ [dict get $o cpd] @CLOAD@ [dict get $o cload] \
+        @PPD@ [expr {$short ? 20 : 40}] @OUT@ $outdir @VTONE@ 0.075 \
+        @TSTEP@ [expr {$short ? "40p" : "20p"}] \
+        @TSTOP@ [expr {$short ? "300n" : "500n"}] @TSTART@ [expr {$short ? "100n" : "100n"}]]
+    # expand the per-code block
+    if {![regexp {^(.*?)\*@each-code\n(.*?)\*@end-code\n(.*)$} $t -> pre body post]} {
+        ::drtia::fail "bench template $tpl has no *@each-code ... *@end-code block"
+    }
+    set blocks ""
+    foreach c $codes {
+        append blocks "* code $c\n" [string map [code_subs $c $vdd] $body]
+    }
+    set t "$pre$blocks$post"
+    set head "* drtia bench $bench: corner [dict get $o corner], VDD $vdd V, T [dict get $o temp] C, view [dict get $o view]\n"
+    append head [::drtia::corner::lib_lines [dict get $o corner]] "\n"
+    append head ".include $netlist\n"
+    append head ".temp [dict get $o temp]\n"
+    if {[dict get $o seed] ne ""} { append head ".option seed=[dict get $o seed]\n" }
+    return "$head[string map $subs $t]"
+}
+
+# Run id and folder of one run.
+proc ::drtia::bench::runid {bench o} {
+    set id [join [list $bench [dict get $o corner] [dict get $o vdd] [dict get $o temp] [dict get $o view]] _]
+    if {[dict get $o tag] ne ""} { append id _[dict get $o tag] }
+    return $id
+}
+
+# Run ngspice on a deck in dir; returns the log text. Fails on a bad run.
+proc ::drtia::bench::ngspice {dir deck} {
+    variable fatal
+    set ng [::drtia::need_tool ngspice]
+    file mkdir $dir
+    ::drtia::writefile [file join $dir deck.sp] $deck
+    ::drtia::writefile [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\n"
+    set log [file join $dir log.txt]
+    set cwd [pwd]
+    cd $dir
+    set rc [catch {exec $ng -b deck.sp >& log.txt} msg opt]
+    cd $cwd
+    set text [::drtia::readfile $log]
+    foreach re $fatal {
+        if {[regexp -line "^.*$re.*\$" $text line]} {
+            ::drtia::fail "ngspice run in $dir failed: [string trim $line]"
+        }
+    }
+    if {$rc && [lindex [dict get $opt -errorcode] 0] eq "CHILDSTATUS"} {
+        ::drtia::fail "ngspice exited with status [lindex [dict get $opt -errorcode] 2] in $dir (see log.txt)"
+    }
+    return $text
+}
+
+# Parse RESULT lines; every figure of the bench for every code must be there.
+proc ::drtia::bench::parse {bench text codes} {
+    variable defs
+    set got [dict create]
+    foreach {- fig code val} [regexp -all -line -inline {^RESULT (\S+) (\S+) ?(\S*)$} $text] {
+        dict set got $fig,$code $val
+    }
+    set missing {}
+    set out {}
+    foreach {fig unit} [dict get $defs $bench] {
+        foreach c $codes {
+            if {![dict exists $got $fig,$c]} {
+                lappend missing "$fig@$c"
+                continue
+            }
+            set v [dict get $got $fig,$c]
+            if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+                lappend missing "$fig@$c (got '$v')"
+                continue
+            }
+            lappend out [dict create figure $fig value [expr {double($v)}] unit $unit code $c]
+        }
+    }
+    if {[llength $missing]} {
+        # the first ngspice error explains it, when there is one
+        set why ""
+        regexp -line {^.*[Ee]rror.*$} $text why
+        ::drtia::fail "$bench: not measured: [join [lrange $missing 0 5] {, }][expr {[llength $missing] > 6 ? " ..." : ""}][expr {$why ne "" ? " -- ngspice: [string trim $why]" : ""}]"
+    }
+    return $out
+}
+
+# Figures derived from measured ones.
+proc ::drtia::bench::derive {bench rows} {
+    if {$bench ne "step"} { return $rows }
+    set zt [dict create]
+    foreach r $rows { dict set zt [dict get $r code] [dict get $r value] }
+    set all [::drtia::code::all]
+    set out $rows
+    for {set k 0} {$k < [llength $all]} {incr k} {
+        set c [lindex $all $k]
+        if {![dict exists $zt $c]} continue
+        lappend out [dict create figure zt_err value [expr {[dict get $zt $c] - (60.0 + 4.0 * $k)}] unit dB code $c]
+        if {$k > 0 && [dict exists $zt [lindex $all $k-1]]} {
+            set s [expr {[dict get $zt $c] - [dict get $zt [lindex $all $k-1]]}]
+            lappend out [dict create figure step_err value [expr {$s - 4.0}] unit dB code $c]
+        }
+    }
+    return $out
+}
+
+# The netlist a run uses: the schematic (assembled from spice/, plus the
+# bench's variant) or the extracted view.
+proc ::drtia::bench::netlist_for {bench o} {
+    if {[dict get $o netlist] ne ""} { return [dict get $o netlist] }
+    if {[dict get $o view] eq "rc"} {
+        set p [file join [::drtia::build_dir pex] drtia_core.spice]
+        if {![file exists $p]} { ::drtia::fail "no extracted netlist $p (run drtia pex first)" }
+        return [::drtia::pex::bench_netlist $bench $p]
+    }
+    set edits [variant_edits $bench]
+    return [::drtia::netlist::write [expr {$edits eq "" ? "drtia" : "drtia_$bench"}] $edits]
+}
+
+# Run one bench for a list of codes; returns result rows (dicts) with the
+# conditions attached, and writes them to the results file.
+proc ::drtia::bench::run {bench o codes} {
+    set o [dict merge [defaults] $o]
+    set id [runid $bench $o]
+    set dir [file join [::drtia::build_dir sim] $id]
+    set netlist [netlist_for $bench $o]
+    set text [ngspice $dir [deck $bench $o $codes $netlist $dir]]
+    set rows [derive $bench [parse $bench $text $codes]]
+    set out {}
+    foreach r $rows {
+        lappend out [dict merge $r [dict create corner [dict get $o corner] vdd [dict get $o vdd] \
+            temp [dict get $o temp] view [dict get $o view] bench $bench]]
+    }
+    ::drtia::results::write [file join [::drtia::build_dir results] $id.tsv] $out
+    return $out
+}

@@ -1,0 +1,93 @@
+# Process corners. A corner is MOS, RC, or MOS-RC:
+#   MOS: tt ss ff sf fs          (kit FET corners, nominal R and C)
+#   RC:  ll hh hl lh             (kit corners: typical FETs, low/high R, low/high C)
+#   MOS-RC, e.g. ss-hh           (a FET corner combined with an R/C corner; the kit
+#                                 has no such section, drtia writes one from the
+#                                 kit's own parameter files)
+# A trailing _mm turns mismatch on (Monte Carlo), as in the kit's sections.
+namespace eval ::drtia::corner {
+    variable mos {tt ss ff sf fs}
+    variable rc  {ll hh hl lh}
+    variable rcname {l low h high}
+}
+
+# Split a corner name into {mos rc mm}; usage error when it is not one.
+proc ::drtia::corner::split_name {name} {
+    variable mos
+    variable rc
+    set mm 0
+    set base $name
+    if {[string match *_mm $name]} {
+        set mm 1
+        set base [string range $name 0 end-3]
+    }
+    set parts [split $base -]
+    if {[llength $parts] == 1} {
+        if {$base in $mos} { return [list $base "" $mm] }
+        if {$base in $rc}  { return [list tt $base $mm] }
+    } elseif {[llength $parts] == 2} {
+        lassign $parts m r
+        if {$m in $mos && $r in $rc} { return [list $m $r $mm] }
+    }
+    ::drtia::usage_error "corner '$name' is not one of [join $mos {, }], [join $rc {, }] or MOS-RC such as ss-hh (add _mm for mismatch)"
+}
+
+proc ::drtia::corner::check {name} {
+    split_name $name
+    return $name
+}
+
+# Model-library lines for a deck: either the kit section or a section that
+# drtia writes (under the build folder) from the kit's parameter files.
+proc ::drtia::corner::lib_lines {name} {
+    variable rcname
+    lassign [split_name $name] m r mm
+    set kit [file join [::drtia::pdk] libs.tech combined]
+    set lib [file join $kit sky130.lib.spice]
+    set sect [expr {$r eq "" ? $m : ($m eq "tt" ? $r : "")}]
+    if {$sect ne ""} {
+        if {$mm} { append sect _mm }
+        return ".lib $lib $sect"
+    }
+    # combined section: FET corner $m with resistor/capacitor corner $r
+    set res [dict get $rcname [string index $r 0]]
+    set cap [dict get $rcname [string index $r 1]]
+    set rr [expr {$res eq "low" ? "low" : "high"}]
+    set cc [expr {$cap eq "low" ? "low" : "high"}]
+    set text "* drtia: FET corner $m with R/C corner $r, from the kit's own files\n"
+    append text ".param MC_MM_SWITCH=$mm\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
+    append text ".param process_mc_factor=1\n.param mismatch_factor=1\n"
+    foreach f [list continuous/parameters_fet_$m.spice continuous/parameters_res_$rr.spice \
+                   continuous/parameters_cap_$cc.spice continuous/models_global.spice \
+                   continuous/models_fet.spice continuous/models_bjt.spice \
+                   continuous/models_diodes.spice continuous/models_resistors.spice \
+                   continuous/models_capacitors.spice corners/$m.spice \
+                   corners/$m/specialized_cells.spice rescap/res_${rr}__cap_$cc.spice \
+                   rescap/res_${rr}__cap_${cc}__lin.spice] {
+        append text ".include [file join $kit $f]\n"
+    }
+    set path [file join [::drtia::build_dir models] corner_$name.lib]
+    if {![file exists $path] || [::drtia::readfile $path] ne $text} {
+        ::drtia::writefile $path $text
+    }
+    return ".include $path"
+}
+
+# Named PVT points used by the check: {corner vdd temp}.
+namespace eval ::drtia::corner {
+    variable points {
+        typ  {tt    1.8  27}
+        slow {ss-hh 1.62 125}
+        fast {ff-ll 1.98 -40}
+        cold {ss-hh 1.62 -40}
+        hot  {ff-ll 1.98 125}
+    }
+}
+
+proc ::drtia::corner::point {name} {
+    variable points
+    if {![dict exists $points $name]} {
+        ::drtia::usage_error "PVT point '$name' is not one of [join [dict keys $points] {, }]"
+    }
+    return [dict get $points $name]
+}

@@ -1,0 +1,69 @@
+# Results files: one row per measured figure, tab-separated, with its
+# conditions: figure value unit code corner vdd temp view bench.
+namespace eval ::drtia::results {
+    variable cols {figure value unit code corner vdd temp view bench}
+}
+
+proc ::drtia::results::write {path rows} {
+    variable cols
+    set t "[join $cols \t]\n"
+    foreach r $rows {
+        set line {}
+        foreach c $cols {
+            set v [dict get $r $c]
+            if {$c eq "value"} { set v [format %.6g $v] }
+            lappend line $v
+        }
+        append t [join $line \t] \n
+    }
+    ::drtia::writefile $path $t
+}
+
+proc ::drtia::results::read {path} {
+    set lines [split [string trim [::drtia::readfile $path]] \n]
+    set cols [split [lindex $lines 0] \t]
+    set rows {}
+    foreach l [lrange $lines 1 end] {
+        set d {}
+        foreach c $cols v [split $l \t] { dict set d $c $v }
+        lappend rows $d
+    }
+    return $rows
+}
+
+# Display value of a figure in engineering units.
+proc ::drtia::results::show {value unit} {
+    switch -- $unit {
+        dB - dBc - dBOhm - deg { return [format %.2f $value] }
+        default { return [::drtia::num::eng $value $unit] }
+    }
+}
+
+# Print rows as a table: one line per code, one column per figure.
+proc ::drtia::results::table {rows} {
+    set figs {}
+    set units [dict create]
+    set codes {}
+    set val [dict create]
+    foreach r $rows {
+        set f [dict get $r figure]
+        if {$f ni $figs} { lappend figs $f; dict set units $f [dict get $r unit] }
+        set c [dict get $r code]
+        if {$c ni $codes} { lappend codes $c }
+        dict set val $f,$c [show [dict get $r value] [dict get $r unit]]
+    }
+    set w 11
+    set out [format "%-6s" code]
+    foreach f $figs { append out [format " %${w}s" $f] }
+    append out "\n" [format "%-6s" ""]
+    foreach f $figs { append out [format " %${w}s" "([dict get $units $f])"] }
+    append out \n
+    foreach c [lsort $codes] {
+        append out [format "%-6s" $c]
+        foreach f $figs {
+            append out [format " %${w}s" [expr {[dict exists $val $f,$c] ? [dict get $val $f,$c] : "-"}]]
+        }
+        append out \n
+    }
+    return $out
+}

@@ -1,0 +1,48 @@
+# drtia sim BENCH: one bench at one PVT point, all requested codes in one
+# ngspice process; prints a table and writes the results file.
+namespace eval ::drtia::sim {}
+
+# Common bench options (also used by check and mc).
+proc ::drtia::sim::opts {} {
+    return {
+        {-code   code                 all   "gain code(s): all, a thermometer code, or a comma list"}
+        {-corner corner               tt    "process corner: tt ss ff sf fs, ll hh hl lh, or MOS-RC such as ss-hh"}
+        {-vdd    {num 1.5 2.0 V}      1.8   "supply voltage"}
+        {-temp   {num -55 150 C}      27    "temperature (C)"}
+        {-view   {enum {sch rc}}      sch   "schematic or extracted (rc) netlist"}
+        {-cpd    {num 1e-15 20e-12 F} 0.45p "photodiode capacitance"}
+        {-cload  {num 0 10e-12 F}     100f  "load capacitance on each output"}
+        {-bias   {enum {cg ideal}}    cg    "bias reference: constant-gm cell (cg) or an ideal 50 uA source"}
+        {-short  flag                 ""    "coarser sweeps and shorter transients (CI form)"}
+    }
+}
+
+# Bench options dict from parsed command options.
+proc ::drtia::sim::bench_opts {o} {
+    return [dict create corner [dict get $o -corner] vdd [dict get $o -vdd] temp [dict get $o -temp] \
+        view [dict get $o -view] cpd [dict get $o -cpd] cload [dict get $o -cload] \
+        bias [dict get $o -bias] short [dict get $o -short]]
+}
+
+proc ::drtia::sim::run {o} {
+    set bench [lindex [dict get $o args] 0]
+    set codes [::drtia::code::parse_list [dict get $o -code]]
+    ::drtia::need_tool ngspice
+    ::drtia::pdk
+    set bo [dict merge [::drtia::bench::defaults] [bench_opts $o]]
+    set t0 [clock milliseconds]
+    ::drtia::note "drtia sim $bench: [llength $codes] code(s) in one ngspice run, corner [dict get $bo corner], VDD [dict get $bo vdd] V, [dict get $bo temp] C, view [dict get $bo view]"
+    set rows [::drtia::bench::run $bench $bo $codes]
+    puts "drtia sim $bench  corner [dict get $bo corner]  VDD [dict get $bo vdd] V  T [dict get $bo temp] C  view [dict get $bo view]  Cpd [::drtia::num::eng [dict get $bo cpd] F]"
+    puts -nonewline [::drtia::results::table $rows]
+    set id [::drtia::bench::runid $bench $bo]
+    puts "results: [file join [::drtia::build_dir results] $id.tsv]  ([expr {([clock milliseconds] - $t0) / 1000.0}] s)"
+    if {$bench eq "ac"} {
+        set png [::drtia::plot::ac [file join [::drtia::build_dir sim] $id] $codes "Zt, [dict get $bo corner] [dict get $bo vdd] V [dict get $bo temp] C"]
+        if {$png ne ""} { puts "plot: $png" }
+    }
+    return 0
+}
+
+::drtia::cli::command sim "run one bench (ac noise im3 step psrr cmfb op) for the gain codes" \
+    [::drtia::sim::opts] ::drtia::sim::run {{bench {ac noise im3 step psrr cmfb op}}}
