@@ -1,0 +1,102 @@
+# drtia check: every bench at every PVT point of the spec table, all codes,
+# each figure held against spec/spec.md. Exits 1 on any FAIL.
+namespace eval ::drtia::check {}
+
+# Run the benches for the given points (parallel child processes); returns
+# {results failures} where failures maps point,bench -> reason.
+proc ::drtia::check::simulate {points benches o} {
+    set jobs {}
+    set exe [info nameofexecutable]
+    set drtia [file join $::drtia::root drtia]
+    foreach p $points {
+        lassign [::drtia::corner::point $p] corner vdd temp
+        foreach b $benches {
+            set cmd [list $exe $drtia sim $b -corner $corner -vdd $vdd -temp $temp \
+                -view [dict get $o -view] -bias [dict get $o -bias] -cpd [dict get $o -cpd]]
+            if {[dict get $o -short]} { lappend cmd -short }
+            lappend jobs [list $p,$b $cmd]
+        }
+    }
+    set res [::drtia::jobs::run $jobs [dict get $o -j] "drtia check"]
+    set results {}
+    set failures [dict create]
+    foreach p $points {
+        lassign [::drtia::corner::point $p] corner vdd temp
+        foreach b $benches {
+            lassign [dict get $res $p,$b] st out
+            set bo [dict merge [::drtia::bench::defaults] [dict create corner $corner \
+                vdd [::drtia::num::parse $vdd] temp [::drtia::num::parse $temp] view [dict get $o -view]]]
+            set f [file join [::drtia::build_dir results] [::drtia::bench::runid $b $bo].tsv]
+            if {$st != 0 || ![file exists $f]} {
+                set why [lindex [split [string trim $out] \n] end]
+                dict set failures $p,$b [expr {$why eq "" ? "exit status $st" : $why}]
+                continue
+            }
+            foreach r [::drtia::results::read $f] {
+                dict set r point $p
+                lappend results $r
+            }
+        }
+    }
+    return [list $results $failures]
+}
+
+proc ::drtia::check::run {o} {
+    ::drtia::need_tool ngspice
+    ::drtia::pdk
+    set specrows [::drtia::spec::rows]
+    set points [split [dict get $o -points] ,]
+    foreach p $points { ::drtia::corner::point $p }
+    set benches {}
+    foreach r $specrows {
+        foreach p $points {
+            if {$p in [dict get $r points] && [dict get $r bench] ni $benches} {
+                lappend benches [dict get $r bench]
+            }
+        }
+    }
+    set t0 [clock milliseconds]
+    lassign [simulate $points $benches $o] results failures
+    set nfail 0
+    set lines {}
+    set fmt "%-9s %-5s %-34s %-12s %12s %-5s %10s  %s"
+    puts "drtia check  view [dict get $o -view]  points [join $points ,][expr {[dict get $o -short] ? "  (short form)" : ""}]"
+    puts [format $fmt id point "brief" limit measured code margin result]
+    set summary {}
+    foreach p $points {
+        foreach j [::drtia::spec::judge $specrows $results $p] {
+            set r [::drtia::spec::row [dict get $j id]]
+            set brief [dict get $r brief]
+            if {[string length $brief] > 34} { set brief "[string range $brief 0 31].." }
+            if {[dict get $j missing]} {
+                set key $p,[dict get $r bench]
+                set why [expr {[dict exists $failures $key] ? [dict get $failures $key] : "not measured"}]
+                puts [format $fmt [dict get $j id] $p $brief [dict get $r limit] - - - "FAIL ($why)"]
+                incr nfail
+                lappend summary [list [dict get $j id] $p "" "" "" FAIL]
+                continue
+            }
+            set u [dict get $r unit]
+            set res [expr {[dict get $r op] eq "report" ? "report" : ([dict get $j pass] ? "PASS" : "FAIL")}]
+            if {$res eq "FAIL"} { incr nfail }
+            set m [expr {[dict get $r op] eq "report" ? "-" : [::drtia::results::show [dict get $j margin] $u]}]
+            puts [format $fmt [dict get $j id] $p $brief [dict get $r limit] \
+                [::drtia::results::show [dict get $j value] $u] [dict get $j code] $m $res]
+            lappend summary [list [dict get $j id] $p [dict get $j value] [dict get $j code] [dict get $j margin] $res]
+        }
+    }
+    set tsv "id\tpoint\tvalue\tcode\tmargin\tresult\n"
+    foreach s $summary { append tsv [join $s \t] \n }
+    ::drtia::writefile [file join [::drtia::build_dir check] check_[dict get $o -view].tsv] $tsv
+    puts [format "%d rows, %d FAIL, %.0f s" [llength $summary] $nfail [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return [expr {$nfail > 0}]
+}
+
+::drtia::cli::command check "run every bench at the spec points and hold each figure against spec/spec.md" {
+    {-points {str}               typ,slow,fast "PVT points: typ slow fast cold hot (comma list)"}
+    {-view   {enum {sch rc}}     sch   "schematic or extracted (rc) netlist"}
+    {-bias   {enum {cg ideal}}   cg    "bias reference: constant-gm cell or an ideal 50 uA source"}
+    {-cpd    {num 1e-15 20e-12 F} 0.45p "photodiode capacitance"}
+    {-short  flag                ""    "coarser sweeps and shorter transients (CI form)"}
+    {-j      {int 1 64}          2     "parallel ngspice processes"}
+} ::drtia::check::run
