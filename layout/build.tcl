@@ -1,0 +1,67 @@
+# drtia layout: Magic batch entry point. Builds drtia_core from the
+# schematic netlist and writes .mag, .gds and an info file.
+# Environment:
+#   DRTIA_NETLIST   assembled schematic netlist (build/netlist/drtia.spice)
+#   DRTIA_LAYOUT    output folder (emptied of .mag files by the caller)
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl
+set here [file dirname [file normalize [info script]]]
+foreach f {spice geom route floorplan emit} { source [file join $here $f.tcl] }
+
+proc ::lay::build_main {} {
+    set netlist $::env(DRTIA_NETLIST)
+    set out $::env(DRTIA_LAYOUT)
+    set f [open $netlist r]; set text [read $f]; close $f
+    set subs [::lay::sp::parse $text]
+    set ports [dict get $subs drtia_core ports]
+    set devs [::lay::sp::flatten $subs drtia_core]
+    set top [::lay::fp::build $devs]
+    set failed [dict get $top routing failed]
+    if {[llength $failed]} { error "routing failed: [join $failed {; }]" }
+    # port labels: on a track of each port net (the lowest one)
+    set labels {}
+    set i 1
+    foreach p $ports {
+        set best ""
+        foreach t [dict get $top routing tracks] {
+            lassign $t net k x1 x2
+            if {$net ne $p} { continue }
+            if {$best eq "" || $k < [lindex $best 1]} { set best $t }
+        }
+        if {$best eq ""} { error "port $p has no track" }
+        lassign $best net k x1 x2
+        set y [expr {$k * 140}]
+        lappend labels [list $p metal4 $x1 [expr {$y - 33}] [expr {$x1 + 66}] [expr {$y + 33}] $i]
+        incr i
+    }
+    # Magic
+    uplevel #0 [list cd $out]
+    dict for {cell b} $::lay::cells { ::lay::emit::cell $cell $b }
+    ::lay::emit::cell drtia_core $top
+    foreach l $labels {
+        lassign $l name layer x1 y1 x2 y2 idx
+        ::lay::emit::box $x1 $y1 $x2 $y2
+        ::lay::emit::M label $name c $layer
+        ::lay::emit::M port make $idx
+    }
+    ::lay::emit::M select top cell
+    ::lay::emit::M writeall force
+    ::lay::emit::M gds write drtia_core.gds
+    # info for the checks and the fault planter
+    set info [dict create ports $ports labels $labels rows [dict get $top rows] \
+        bands [dict get $top bands] marks [dict get $top marks] terms [dict get $top terms] \
+        insts [dict get $top insts] tracks [dict get $top routing tracks] \
+        risers [dict get $top routing risers] bbox [dict get $top bbox] \
+        cells [dict keys $::lay::cells]]
+    set f [open drtia_core.info w]
+    dict for {k v} $info { puts $f [list $k $v] }
+    close $f
+    puts "drtia layout: [llength $devs] schematic devices, [llength [dict get $top shapes]] shapes, bbox [dict get $top bbox]"
+}
+
+if {[catch {::lay::build_main} msg]} {
+    puts stderr "drtia layout: ERROR: $msg"
+    puts stderr $::errorInfo
+    quit -noprompt
+    exit 1
+}
+quit -noprompt

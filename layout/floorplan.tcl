@@ -1,0 +1,255 @@
+# drtia layout: floorplan of drtia_core (plain Tcl).
+# Rows of generated cells stacked bottom to top, each row centred on x = 0;
+# every size comes from the flattened schematic (spice.tcl).
+namespace eval ::lay::fp {
+    variable devs        ;# name -> device dict
+    variable flat        ;# flattened device list
+    variable gap 1000    ;# iu between rows (routing room and well spacing)
+}
+
+# The arrangement. Bottom row first. Kinds:
+#   mos NAME n|p {devices}            one MOS row in a tap ring
+#   res NAME {{device v|h} ...}       free resistors (v vertical, h horizontal)
+#   pair NAME p A B PATTERN           common-centroid pair with dummies
+#   arrays NAME {inst inst}           unit-resistor arrays, the second mirrored
+#   switches NAME {inst inst}         the arrays' switches in one NMOS row
+#   group NAME {rows}                 rows inside one p-tap guard ring
+proc ::lay::fp::plan {} {
+    return {
+        {mos core_n n {XN0 XN1 XN2 XI1N XI2N XI3N XI4N}}
+        {mos core_p p {XI1P XI2P XI3P XI4P XP0A XP0B XPR}}
+        {res core_r {{XRM h}}}
+        {switches s1_sw {XS1/XRA XS1/XRB}}
+        {arrays s1_arr {XS1/XRA XS1/XRB}}
+        {group s1 {
+            {mos s1_n n {XS1/XLA XS1/XCD XS1/XCE XS1/XLB}}
+            {res s1_r {{XS1/XRGA v} {XS1/XRLA h} {XS1/XRLB h} {XS1/XRGB v}}}
+            {mos s1_t p {XS1/XCA XS1/XCT XS1/XT XS1/XCB}}
+            {pair s1_pair p XS1/XPA XS1/XPB ABBA}
+        }}
+        {arrays rf_arr {XFA XFB}}
+        {switches rf_sw {XFA XFB}}
+        {pair s3_pair p XS3/XPA XS3/XPB ABBA}
+        {mos s3_t p {XS3/XCA XS3/XCT XS3/XT XS3/XCB}}
+        {res s3_r {{XS3/XRA v} {XS3/XRB v}}}
+        {mos s3_n n {XS3/XLA XS3/XCD XS3/XCE XS3/XLB}}
+        {mos s2_n n {XS2/XLA XS2/XCD XS2/XCE XS2/XLB}}
+        {mos s2_t p {XS2/XCA XS2/XCT XS2/XT XS2/XCB}}
+        {pair s2_pair p XS2/XPA XS2/XPB ABBA}
+        {arrays s2_arr {XS2/XRA XS2/XRB}}
+        {switches s2_sw {XS2/XRA XS2/XRB}}
+    }
+}
+
+proc ::lay::fp::dev {name} {
+    variable devs
+    if {![dict exists $devs $name]} { error "device $name is not in the schematic" }
+    return [dict get $devs $name]
+}
+
+proc ::lay::fp::res_width {model} {
+    set w [dict create 0p35 70 0p69 138 1p41 282 2p85 570 5p73 1146]
+    set k [lindex [split $model _] end]
+    if {![dict exists $w $k]} { error "unsupported resistor $model" }
+    return [dict get $w $k]
+}
+
+# Block of one MOS device (sizes from the schematic)
+proc ::lay::fp::mos_block {d} {
+    set W [::lay::sp::iu [dict get $d params w]]
+    set nf [expr {[dict exists $d params nf] ? int([dict get $d params nf]) : 1}]
+    set wf [expr {$W / $nf}]
+    if {$wf * $nf != $W} { error "[dict get $d name]: W/nf is off the 5 nm grid" }
+    set type [expr {[string match *nfet* [dict get $d model]] ? "n" : "p"}]
+    set pins [dict get $d pins]
+    return [::lay::mos [dict create type $type wf $wf l [::lay::sp::iu [dict get $d params l]] \
+        nf $nf name [dict get $d name] \
+        nets [dict create d [dict get $pins d] g [dict get $pins g] s [dict get $pins s]]]]
+}
+
+proc ::lay::fp::res_block {d orient} {
+    set pins [dict get $d pins]
+    set b [::lay::resunit [dict create wr [res_width [dict get $d model]] \
+        l [::lay::sp::iu [dict get $d params l]] name [dict get $d name] \
+        nets [dict create p [dict get $pins p] n [dict get $pins n]] bars 1]]
+    if {$orient eq "h"} {
+        # lying down: bars must stay horizontal, so redraw the bars after
+        # transposing the unit without them
+        set b [::lay::resunit [dict create wr [res_width [dict get $d model]] \
+            l [::lay::sp::iu [dict get $d params l]] name [dict get $d name] bars 0]]
+        set b [::lay::transpose $b]
+        lassign [dict get $b bbox] x1 y1 x2 y2
+        # heads are now at the left and right ends (432 iu long each)
+        foreach {role xa} [list p 0 n [expr {$x2 - 432}]] {
+            set xb [expr {$xa + 432}]
+            ::lay::rect b via1 [expr {$xa + 20}] [expr {$y1 + 100}] [expr {$xb - 20}] [expr {$y1 + 152}]
+            ::lay::rect b metal2 [expr {$xa + 10}] [expr {$y1 + 86}] [expr {$xb - 10}] [expr {$y1 + 166}]
+            ::lay::term b [dict get $pins $role] [expr {$xa + 10}] [expr {$y1 + 86}] [expr {$xb - 10}] [expr {$y1 + 166}] "[dict get $d name]:$role"
+        }
+    }
+    return $b
+}
+
+# ---- one procedure per row kind ---------------------------------------
+proc ::lay::fp::row_mos {p} {
+    set blocks [lmap n [dict get $p devices] { mos_block [dev $n] }]
+    set r [::lay::mosrow [dict create type [dict get $p type] blocks $blocks \
+        name [dict get $p name] vdd VDD vss VSS]]
+    return $r
+}
+
+proc ::lay::fp::row_res {p} {
+    set blocks {}
+    foreach it [dict get $p items] {
+        lassign $it n o
+        lappend blocks [res_block [dev $n] $o]
+    }
+    set b [::lay::strip $blocks 200]
+    return $b
+}
+
+proc ::lay::fp::row_pair {p} {
+    set b [::lay::pair [dict create a [dev [dict get $p a]] b [dev [dict get $p b]] \
+        pattern [dict get $p pattern] type [dict get $p type] dummy_nf 2 vdd VDD \
+        name [dict get $p name]]]
+    # the pair sits in its own n-tap ring (nwell)
+    lassign [dict get $b bbox] x1 y1 x2 y2
+    set s [::lay::block]
+    ::lay::place s $b [expr {-$x1}] [expr {-$y1}]
+    set r [::lay::ring [dict create kind ntap w [expr {$x2 - $x1}] h [expr {$y2 - $y1}] \
+        net VDD name [dict get $p name] margin 66]]
+    ::lay::place s $r 0 0
+    dict set s bbox [::lay::bbox_of $s]
+    return $s
+}
+
+proc ::lay::fp::row_arrays {p} {
+    variable flat
+    set blocks {}
+    set i 0
+    foreach inst [dict get $p insts] {
+        set st [::lay::sp::array_structure $flat $inst]
+        set wr [res_width [lindex [dict get $st unit] 0]]
+        set a [::lay::array [dict create struct $st wr $wr name $inst vss VSS]]
+        if {$i % 2 == 1} {
+            # mirror image of the first (symmetric feedback / load route)
+            lassign [dict get $a bbox] x1 y1 x2 y2
+            set m [::lay::block]
+            ::lay::place m $a [expr {$x2}] 0 1
+            dict set m bbox [::lay::bbox_of $m]
+            set a $m
+        }
+        lappend blocks $a
+        incr i
+    }
+    return [::lay::strip $blocks 1000]
+}
+
+proc ::lay::fp::row_switches {p} {
+    variable flat
+    set blocks {}
+    set i 0
+    foreach inst [dict get $p insts] {
+        set st [::lay::sp::array_structure $flat $inst]
+        set sw [dict get $st switches]
+        if {$i % 2 == 1} { set sw [lreverse $sw] }
+        foreach n $sw { lappend blocks [mos_block [dev $n]] }
+        incr i
+    }
+    return [::lay::mosrow [dict create type n blocks $blocks name [dict get $p name] vdd VDD vss VSS]]
+}
+
+# Build one row spec into a block; adds a "row" mark.
+proc ::lay::fp::row {spec} {
+    set kind [lindex $spec 0]
+    set name [lindex $spec 1]
+    switch -- $kind {
+        mos { set b [row_mos [dict create name $name type [lindex $spec 2] devices [lindex $spec 3]]] }
+        res { set b [row_res [dict create name $name items [lindex $spec 2]]] }
+        pair { set b [row_pair [dict create name $name type [lindex $spec 2] a [lindex $spec 3] b [lindex $spec 4] pattern [lindex $spec 5]]] }
+        arrays { set b [row_arrays [dict create name $name insts [lindex $spec 2]]] }
+        switches { set b [row_switches [dict create name $name insts [lindex $spec 2]]] }
+        default { error "unknown row kind $kind" }
+    }
+    dict set b bbox [::lay::bbox_of $b]
+    return $b
+}
+
+# Stack rows bottom to top, centred on x = 0. Returns {block rows} where
+# rows is a list of {name y0 y1}.
+proc ::lay::fp::stack {specs y} {
+    variable gap
+    set top [::lay::block]
+    set rows {}
+    foreach spec $specs {
+        if {[lindex $spec 0] eq "group"} {
+            set gname [lindex $spec 1]
+            # inner rows, then a p-tap guard ring around them
+            lassign [stack [lindex $spec 2] 0] g grows
+            lassign [::lay::bbox_of $g] x1 y1 x2 y2
+            set m 120
+            set r [::lay::ring [dict create kind ptap w [expr {$x2 - $x1}] h [expr {$y2 - $y1}] \
+                net VSS name $gname margin $m]]
+            set gb [::lay::block]
+            ::lay::place gb $g [expr {-$x1}] [expr {-$y1}]
+            ::lay::place gb $r 0 0
+            ::lay::mark gb guard $gname {*}[::lay::bbox_of $g] [list rows [lmap r $grows {lindex $r 0}]]
+            lassign [::lay::bbox_of $gb] gx1 gy1 gx2 gy2
+            set dx [expr {-($gx1 + $gx2) / 2}]
+            set dy [expr {$y - $gy1}]
+            ::lay::place top $gb $dx $dy
+            # the guard mark: shift to absolute coordinates later via marks
+            foreach gr $grows {
+                lassign $gr n a b
+                lappend rows [list $n [expr {$a - $y1 + $dy}] [expr {$b - $y1 + $dy}]]
+            }
+            set y [expr {$dy + $gy2 + $gap}]
+            continue
+        }
+        set b [row $spec]
+        lassign [dict get $b bbox] x1 y1 x2 y2
+        set dx [expr {-($x1 + $x2) / 2}]
+        set dy [expr {$y - $y1}]
+        ::lay::place top $b $dx $dy
+        ::lay::mark top row [lindex $spec 1] [expr {$x1 + $dx}] $y [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+        lappend rows [list [lindex $spec 1] $y [expr {$y2 + $dy}]]
+        set y [expr {$y2 + $dy + $gap}]
+    }
+    dict set top bbox [::lay::bbox_of $top]
+    return [list $top $rows]
+}
+
+# Bands for the router: one per row, boundaries half way between rows.
+proc ::lay::fp::bands {rows} {
+    set rows [lsort -integer -index 1 $rows]
+    set out {}
+    set n [llength $rows]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $rows $i] name y0 y1
+        if {$i == 0} { set lo [expr {$y0 - 3000}] } else {
+            set lo [expr {([lindex $rows $i-1 2] + $y0) / 2 + 1}]
+        }
+        if {$i == $n - 1} { set hi [expr {$y1 + 3000}] } else {
+            set hi [expr {($y1 + [lindex $rows $i+1 1]) / 2}]
+        }
+        lappend out [list $name $lo $hi]
+    }
+    return $out
+}
+
+# Everything: returns the top block with routing, plus info.
+proc ::lay::fp::build {flatdevs {opts {}}} {
+    variable devs
+    variable flat
+    set flat $flatdevs
+    set devs [::lay::sp::index $flatdevs]
+    lassign [stack [plan] 0] top rows
+    set bands [bands $rows]
+    set r [::lay::rt::route [dict get $top terms] $bands {VSS VDD}]
+    foreach s [dict get $r shapes] { dict lappend top shapes $s }
+    dict set top bbox [::lay::bbox_of $top]
+    dict set top routing [dict remove $r shapes]
+    dict set top rows $rows
+    dict set top bands $bands
+    return $top
+}

@@ -1,0 +1,476 @@
+# drtia layout: geometry generators (plain Tcl; Magic only paints the result).
+# All coordinates are Magic internal units (iu): 1 iu = 5 nm (sky130A magscale 1 2).
+#
+# A block is a dict:
+#   shapes {{layer x1 y1 x2 y2} ...}   Magic layer names
+#   terms  {{net x1 y1 x2 y2 who} ...} metal2 bars the router may land on
+#   marks  {{kind name x1 y1 x2 y2 info} ...} what the layout check reads
+#   insts  {{cell x y mirror} ...}     subcell instances (MOS dummies)
+#   bbox   {x1 y1 x2 y2}
+# Generators draw; nothing here checks (see check.tcl).
+namespace eval ::lay {
+    variable cells [dict create]   ;# subcell name -> block (drawn once)
+}
+
+proc ::lay::block {} {
+    return [dict create shapes {} terms {} marks {} insts {} bbox {0 0 0 0}]
+}
+
+proc ::lay::rect {bvar layer x1 y1 x2 y2} {
+    upvar 1 $bvar b
+    if {$x2 < $x1} { lassign [list $x1 $x2] x2 x1 }
+    if {$y2 < $y1} { lassign [list $y1 $y2] y2 y1 }
+    dict lappend b shapes [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc ::lay::term {bvar net x1 y1 x2 y2 who} {
+    upvar 1 $bvar b
+    dict lappend b terms [list $net $x1 $y1 $x2 $y2 $who]
+}
+
+proc ::lay::mark {bvar kind name x1 y1 x2 y2 {info {}}} {
+    upvar 1 $bvar b
+    dict lappend b marks [list $kind $name $x1 $y1 $x2 $y2 $info]
+}
+
+# Bounding box of everything drawn in a block
+proc ::lay::bbox_of {b} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach s [dict get $b shapes] {
+        lassign $s - a c d e
+        if {$a < $x1} { set x1 $a }
+        if {$c < $y1} { set y1 $c }
+        if {$d > $x2} { set x2 $d }
+        if {$e > $y2} { set y2 $e }
+    }
+    foreach i [dict get $b insts] {
+        lassign $i cell x y m
+        lassign [dict get $::lay::cells $cell bbox] a c d e
+        if {$m} { lassign [list [expr {-$d}] [expr {-$a}]] a d }
+        set a [expr {$a + $x}]; set d [expr {$d + $x}]
+        set c [expr {$c + $y}]; set e [expr {$e + $y}]
+        if {$a < $x1} { set x1 $a }
+        if {$c < $y1} { set y1 $c }
+        if {$d > $x2} { set x2 $d }
+        if {$e > $y2} { set y2 $e }
+    }
+    return [list [expr {int($x1)}] [expr {int($y1)}] [expr {int($x2)}] [expr {int($y2)}]]
+}
+
+# Transform a rect list element: mirror in x (about x=0) then translate.
+proc ::lay::xf_rect {r dx dy m} {
+    lassign $r x1 y1 x2 y2
+    if {$m} { lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2 }
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# Place block $c into block variable $bvar at (dx, dy), optionally mirrored.
+proc ::lay::place {bvar c dx dy {m 0}} {
+    upvar 1 $bvar b
+    foreach s [dict get $c shapes] {
+        dict lappend b shapes [list [lindex $s 0] {*}[xf_rect [lrange $s 1 4] $dx $dy $m]]
+    }
+    foreach t [dict get $c terms] {
+        dict lappend b terms [list [lindex $t 0] {*}[xf_rect [lrange $t 1 4] $dx $dy $m] [lindex $t 5]]
+    }
+    foreach k [dict get $c marks] {
+        dict lappend b marks [list [lindex $k 0] [lindex $k 1] {*}[xf_rect [lrange $k 2 5] $dx $dy $m] [lindex $k 6]]
+    }
+    foreach i [dict get $c insts] {
+        lassign $i cell x y mm
+        if {$m} { set x [expr {-$x}]; set mm [expr {!$mm}] }
+        dict lappend b insts [list $cell [expr {$x + $dx}] [expr {$y + $dy}] $mm]
+    }
+}
+
+# Swap x and y of every shape (a vertical drawing turned horizontal).
+proc ::lay::transpose {c} {
+    set out [block]
+    foreach key {shapes terms} {
+        foreach s [dict get $c $key] {
+            if {$key eq "shapes"} {
+                lassign $s l x1 y1 x2 y2
+                dict lappend out shapes [list $l $y1 $x1 $y2 $x2]
+            } else {
+                lassign $s n x1 y1 x2 y2 w
+                dict lappend out terms [list $n $y1 $x1 $y2 $x2 $w]
+            }
+        }
+    }
+    foreach k [dict get $c marks] {
+        lassign $k kind name x1 y1 x2 y2 info
+        dict lappend out marks [list $kind $name $y1 $x1 $y2 $x2 $info]
+    }
+    dict set out bbox [bbox_of $out]
+    return $out
+}
+
+# ---------------------------------------------------------------- MOS
+# One multi-finger MOSFET, drawn like the kit generator's minimum geometry:
+# fingers vertical, diffusion contacts in every column, sources (even
+# columns) strapped to a metal2 bar below, drains (odd columns) to a metal2
+# bar on top, gates joined by a poly bar with a local-interconnect strap and
+# brought to a metal2 bar between the two.
+# p: type n|p, wf (finger width, iu), l (iu), nf, nets {d .. g .. s ..}, name
+proc ::lay::mos {p} {
+    set type [dict get $p type]
+    set wf [dict get $p wf]
+    set l [dict get $p l]
+    set nf [dict get $p nf]
+    set name [dict get $p name]
+    set nets [dict get $p nets]
+    if {$wf < 84} { error "$name: finger width [expr {$wf / 200.0}] um below 0.42 um" }
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set gate [expr {$type eq "n" ? "nfet" : "pfet"}]
+    set dc [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
+    set b [block]
+    set pitch [expr {$l + 66}]
+    set xe [expr {124 + $nf * $l + ($nf - 1) * 66}]
+    set yd0 110
+    set yd1 [expr {110 + $wf}]
+    # diffusion and gates
+    set x 0
+    for {set g 0} {$g < $nf} {incr g} {
+        set gx [expr {62 + $g * $pitch}]
+        rect b $diff $x $yd0 $gx $yd1
+        rect b $gate $gx $yd0 [expr {$gx + $l}] $yd1
+        rect b poly $gx [expr {$yd0 - 26}] [expr {$gx + $l}] $yd0
+        rect b poly $gx $yd1 [expr {$gx + $l}] [expr {$yd1 + 34}]
+        set x [expr {$gx + $l}]
+    }
+    rect b $diff $x $yd0 $xe $yd1
+    # gate bar
+    set xg0 62
+    set xg1 [expr {62 + ($nf - 1) * $pitch + $l}]
+    if {$xg1 - $xg0 < 66} {
+        set c [expr {($xg0 + $xg1) / 2}]
+        set xg0 [expr {$c - 33}]
+        set xg1 [expr {$c + 33}]
+    }
+    rect b poly $xg0 [expr {$yd1 + 34}] $xg1 [expr {$yd1 + 100}]
+    rect b polycont [expr {$xg0 + 16}] [expr {$yd1 + 50}] [expr {$xg1 - 16}] [expr {$yd1 + 84}]
+    rect b locali 12 [expr {$yd1 + 50}] [expr {$xe - 12}] [expr {$yd1 + 84}]
+    # columns
+    for {set c 0} {$c <= $nf} {incr c} {
+        if {$c == 0} { set cx 29 } else { set cx [expr {62 + ($c - 1) * $pitch + $l + 33}] }
+        if {$c == $nf} { set cx [expr {$xe - 29}] }
+        rect b $dc [expr {$cx - 17}] [expr {$yd0 + 12}] [expr {$cx + 17}] [expr {$yd1 - 12}]
+        rect b locali [expr {$cx - 17}] [expr {$yd0 - 4}] [expr {$cx + 17}] [expr {$yd1 + 4}]
+        rect b viali [expr {$cx - 17}] [expr {$yd0 + 12}] [expr {$cx + 17}] [expr {$yd1 - 12}]
+        if {$c % 2 == 0} {
+            # source column: strap down to the S bar
+            rect b metal1 [expr {$cx - 23}] 4 [expr {$cx + 23}] $yd1
+            rect b metal1 [expr {$cx - 36}] 4 [expr {$cx + 36}] 76
+            rect b via1 [expr {$cx - 26}] 14 [expr {$cx + 26}] 66
+            # gate pad above it: strap up to the G bar
+            rect b viali [expr {$cx - 17}] [expr {$yd1 + 50}] [expr {$cx + 17}] [expr {$yd1 + 84}]
+            rect b metal1 [expr {$cx - 23}] [expr {$yd1 + 38}] [expr {$cx + 23}] [expr {$yd1 + 196}]
+            rect b metal1 [expr {$cx - 36}] [expr {$yd1 + 124}] [expr {$cx + 36}] [expr {$yd1 + 196}]
+            rect b via1 [expr {$cx - 26}] [expr {$yd1 + 134}] [expr {$cx + 26}] [expr {$yd1 + 186}]
+        } else {
+            rect b metal1 [expr {$cx - 23}] $yd0 [expr {$cx + 23}] [expr {$yd1 + 304}]
+            rect b metal1 [expr {$cx - 36}] [expr {$yd1 + 232}] [expr {$cx + 36}] [expr {$yd1 + 304}]
+            rect b via1 [expr {$cx - 26}] [expr {$yd1 + 242}] [expr {$cx + 26}] [expr {$yd1 + 294}]
+        }
+    }
+    # bars
+    # bars at least 3 um long so three risers fit side by side
+    set bx0 -10
+    set bx1 [expr {$xe + 10}]
+    if {$bx1 - $bx0 < 600} {
+        set bx0 [expr {$xe / 2 - 300}]
+        set bx1 [expr {$bx0 + 600}]
+    }
+    rect b metal2 $bx0 0 $bx1 80
+    rect b metal2 $bx0 [expr {$yd1 + 120}] $bx1 [expr {$yd1 + 200}]
+    rect b metal2 $bx0 [expr {$yd1 + 228}] $bx1 [expr {$yd1 + 308}]
+    if {[dict exists $nets s]} { term b [dict get $nets s] $bx0 0 $bx1 80 "$name:s" }
+    if {[dict exists $nets g]} { term b [dict get $nets g] $bx0 [expr {$yd1 + 120}] $bx1 [expr {$yd1 + 200}] "$name:g" }
+    if {[dict exists $nets d]} { term b [dict get $nets d] $bx0 [expr {$yd1 + 228}] $bx1 [expr {$yd1 + 308}] "$name:d" }
+    mark b mos $name 0 $yd0 $xe $yd1 [list type $type wf $wf l $l nf $nf]
+    dict set b bbox [list $bx0 0 $bx1 [expr {$yd1 + 308}]]
+    # geometry the fault planter needs (local coordinates)
+    dict set b info [dict create yd0 $yd0 yd1 $yd1 xe $xe pitch $pitch]
+    return $b
+}
+
+# MOS dummy: a MOS with source, gate and drain tied together on metal2 at
+# its left end; the single terminal is the drain bar. Drawn once per size as
+# a subcell so Netgen can ignore the class (see lvs.tcl).
+proc ::lay::mos_dummy_cell {type wf l nf net} {
+    variable cells
+    set cell [format "drtia_dummy_%s_w%d_l%d_nf%d" $type $wf $l $nf]
+    if {![dict exists $cells $cell]} {
+        set b [mos [dict create type $type wf $wf l $l nf $nf name $cell nets {}]]
+        set yt [expr {$wf + 110 + 308}]
+        rect b metal2 -10 0 20 $yt
+        dict set b terms {}
+        dict set b marks {}
+        dict set b label [list VDD metal2 -10 [expr {$yt - 80}] 20 $yt]
+        dict set b bbox [bbox_of $b]
+        dict set cells $cell $b
+    }
+    set b [block]
+    set c [dict get $cells $cell]
+    lassign [dict get $c bbox] x1 y1 x2 y2
+    dict lappend b insts [list $cell 0 0 0]
+    set yt [expr {$wf + 110 + 308}]
+    term b $net -10 [expr {$yt - 80}] [expr {$x2 - 0}] $yt "$cell:d"
+    mark b dummy $cell 0 110 [expr {$x2 - 10}] [expr {110 + $wf}] [list type $type wf $wf l $l nf $nf]
+    dict set b bbox [list $x1 $y1 $x2 $y2]
+    return $b
+}
+
+# ---------------------------------------------------------------- resistor
+# Unit res_high_po: body (ppolyres) between two contact heads (xpolycontact),
+# metal1 on each head. The extracted l is the body length + 0.16 um (kit rule
+# as measured on the kit generator). bars: put a metal2 bar on each head.
+# p: wr (iu), l (iu), name, nets {p .. n ..} (bottom, top), bars 0|1
+proc ::lay::resunit {p} {
+    set wr [dict get $p wr]
+    set lb [expr {[dict get $p l] - 32}]
+    set name [dict get $p name]
+    if {$lb < 68} { error "$name: resistor body too short" }
+    set b [block]
+    set h 432
+    set top [expr {2 * $h + $lb}]
+    rect b xpolycontact 0 0 $wr $h
+    rect b ppolyres 0 $h $wr [expr {$h + $lb}]
+    rect b xpolycontact 0 [expr {$h + $lb}] $wr $top
+    foreach y0 [list 0 [expr {$h + $lb}]] {
+        rect b viali 16 [expr {$y0 + 17}] [expr {$wr - 16}] [expr {$y0 + $h - 17}]
+        rect b metal1 10 [expr {$y0 + 5}] [expr {$wr - 10}] [expr {$y0 + $h - 5}]
+    }
+    if {[dict exists $p bars] && [dict get $p bars]} {
+        set nets [dict get $p nets]
+        rect b via1 20 44 [expr {$wr - 20}] 96
+        rect b metal2 10 30 [expr {$wr - 10}] 110
+        term b [dict get $nets p] 10 30 [expr {$wr - 10}] 110 "$name:p"
+        rect b via1 20 [expr {$top - 96}] [expr {$wr - 20}] [expr {$top - 44}]
+        rect b metal2 10 [expr {$top - 110}] [expr {$wr - 10}] [expr {$top - 30}]
+        term b [dict get $nets n] 10 [expr {$top - 110}] [expr {$wr - 10}] [expr {$top - 30}] "$name:n"
+    }
+    mark b res $name 0 $h $wr [expr {$h + $lb}] [list wr $wr l [dict get $p l]]
+    dict set b bbox [list 0 0 $wr $top]
+    dict set b heads [list [list 0 0 $wr $h] [list 0 [expr {$h + $lb}] $wr $top]]
+    return $b
+}
+
+# ---------------------------------------------------------------- rows
+# Blocks side by side (bottoms aligned at y=0) starting at x=0; gap in iu.
+proc ::lay::strip {blocks gap} {
+    set b [block]
+    set x 0
+    set h 0
+    foreach c $blocks {
+        lassign [dict get $c bbox] x1 y1 x2 y2
+        place b $c [expr {$x - $x1}] [expr {-$y1}]
+        set x [expr {$x + ($x2 - $x1) + $gap}]
+        if {$y2 - $y1 > $h} { set h [expr {$y2 - $y1}] }
+    }
+    dict set b bbox [list 0 0 [expr {$x - $gap}] $h]
+    return $b
+}
+
+# Tap ring around a rectangle of content [0,0,w,h]: contact strips on the
+# four sides (psubdiffcont for a p-tap ring on the substrate, nsubdiffcont in
+# an nwell), local interconnect on all, and on the bottom and top sides a
+# metal1/metal2 bar the router lands on. Returns a block.
+# p: kind ptap|ntap, w, h, net, name, margin (iu between content and ring)
+proc ::lay::ring {p} {
+    set kind [dict get $p kind]
+    set w [dict get $p w]
+    set h [dict get $p h]
+    set net [dict get $p net]
+    set name [dict get $p name]
+    set m [dict get $p margin]
+    set ct [expr {$kind eq "ptap" ? "psubdiffcont" : "nsubdiffcont"}]
+    set td [expr {$kind eq "ptap" ? "psubdiff" : "nsubdiff"}]
+    set b [block]
+    # outer edges of the metal bars and of the tap strips
+    set x0 [expr {-$m - 34}]
+    set x1 [expr {$w + $m + 34}]
+    set yb [expr {-$m - 80}]
+    set yt [expr {$h + $m + 80}]
+    set y0 [expr {$yb + 23}]
+    set y1 [expr {$yt - 23}]
+    # plain tap diffusion all round (34 iu wide), contacts on the straight
+    # parts only (tap must extend 0.12 um beyond a contact, licon.7)
+    set sides [list [list $x0 $y0 $x1 [expr {$y0 + 34}]] [list $x0 [expr {$y1 - 34}] $x1 $y1] \
+                   [list $x0 $y0 [expr {$x0 + 34}] $y1] [list [expr {$x1 - 34}] $y0 $x1 $y1]]
+    foreach r $sides { rect b $td {*}$r }
+    rect b $ct [expr {$x0 + 96}] $y0 [expr {$x1 - 96}] [expr {$y0 + 34}]
+    rect b $ct [expr {$x0 + 96}] [expr {$y1 - 34}] [expr {$x1 - 96}] $y1
+    rect b $ct $x0 [expr {$y0 + 96}] [expr {$x0 + 34}] [expr {$y1 - 96}]
+    rect b $ct [expr {$x1 - 34}] [expr {$y0 + 96}] $x1 [expr {$y1 - 96}]
+    foreach r $sides { rect b locali {*}$r }
+    # bottom and top: metal1/metal2 bar over the strip for the router
+    foreach {ya} [list $yb [expr {$yt - 80}]] {
+        rect b viali [expr {$x0 + 110}] [expr {$ya + 23}] [expr {$x1 - 110}] [expr {$ya + 57}]
+        rect b metal1 $x0 $ya $x1 [expr {$ya + 80}]
+        rect b via1 [expr {$x0 + 110}] [expr {$ya + 14}] [expr {$x1 - 110}] [expr {$ya + 66}]
+        rect b metal2 $x0 $ya $x1 [expr {$ya + 80}]
+        term b $net $x0 $ya $x1 [expr {$ya + 80}] "$name:ring"
+    }
+    if {$kind eq "ntap"} {
+        rect b nwell [expr {$x0 - 36}] [expr {$y0 - 36}] [expr {$x1 + 36}] [expr {$y1 + 36}]
+    }
+    mark b ring $name $x0 $y0 $x1 $y1 [list kind $kind width 34 net $net]
+    dict set b bbox [bbox_of $b]
+    return $b
+}
+
+# A MOS row: devices (blocks) side by side inside a tap ring (and an nwell
+# for PMOS). p: type n|p, blocks, name, vdd, vss
+proc ::lay::mosrow {p} {
+    set s [strip [dict get $p blocks] 80]
+    lassign [dict get $s bbox] - - w h
+    set type [dict get $p type]
+    set r [ring [dict create kind [expr {$type eq "n" ? "ptap" : "ntap"}] w $w h $h \
+        net [dict get $p [expr {$type eq "n" ? "vss" : "vdd"}]] name [dict get $p name] margin 66]]
+    place s $r 0 0
+    dict set s bbox [bbox_of $s]
+    return $s
+}
+
+# ---------------------------------------------------------------- pair
+# Common-centroid differential pair: each device split in equal units,
+# placed in the order of the pattern (e.g. ABBA), one MOS dummy at each end.
+# p: a, b (device dicts from spice.tcl), pattern, type, dummy_nf, vdd, name
+proc ::lay::pair {p} {
+    set devs [list A [dict get $p a] B [dict get $p b]]
+    set pat [split [dict get $p pattern] ""]
+    set cnt [dict create A 0 B 0]
+    foreach c $pat { dict incr cnt $c }
+    set blocks {}
+    set first [dict get $devs A]
+    set wf 0
+    set l 0
+    set type [dict get $p type]
+    set units {}
+    foreach c $pat {
+        set d [dict get $devs $c]
+        set nf [dict get $d params nf]
+        set n [dict get $cnt $c]
+        if {$nf % $n} { error "[dict get $d name]: nf=$nf does not split into $n units" }
+        set nfu [expr {$nf / $n}]
+        set wf [expr {[::lay::sp::iu [dict get $d params w]] / $nf}]
+        if {$wf * $nf != [::lay::sp::iu [dict get $d params w]]} { error "[dict get $d name]: W/nf off grid" }
+        set l [::lay::sp::iu [dict get $d params l]]
+        set k [llength [lsearch -all $units "[dict get $d name]*"]]
+        set un "[dict get $d name].u$k"
+        lappend units $un
+        set pins [dict get $d pins]
+        lappend blocks [mos [dict create type $type wf $wf l $l nf $nfu name $un \
+            nets [dict create d [dict get $pins d] g [dict get $pins g] s [dict get $pins s]]]]
+    }
+    set dn [dict get $p dummy_nf]
+    set dl [mos_dummy_cell $type $wf $l $dn [dict get $p vdd]]
+    set blocks [list $dl {*}$blocks $dl]
+    set b [strip $blocks 80]
+    dict set b bbox [bbox_of $b]
+    mark b pair [dict get $p name] {*}[dict get $b bbox] [list pattern [dict get $p pattern] units $units]
+    return $b
+}
+
+# ---------------------------------------------------------------- arrays
+# Unit-resistor array of one subcircuit instance: one row of units, dummy
+# units at both ends, series strings drawn as serpentines (metal1 jumpers
+# between neighbouring heads), string ends brought by metal1 straps to
+# metal2 rails above (top heads) and below (bottom heads) the row.
+# p: struct (from ::lay::sp::array_structure), wr, name, vss
+proc ::lay::array {p} {
+    set st [dict get $p struct]
+    set wr [dict get $p wr]
+    set name [dict get $p name]
+    set vss [dict get $p vss]
+    lassign [dict get $st unit] model lval
+    set l [::lay::sp::iu $lval]
+    set pitch [expr {$wr + 96}]
+    set b [block]
+    # unit order: dummies split to both ends
+    set dums [dict get $st dummies]
+    if {[llength $dums] < 2} { error "$name: needs a dummy unit at each end ([llength $dums] found)" }
+    set half [expr {[llength $dums] / 2}]
+    set order {}
+    foreach d [lrange $dums 0 $half-1] { lappend order [list $d dummy -1 0] }
+    set si 0
+    foreach s [dict get $st strings] {
+        set k 0
+        foreach u $s { lappend order [list $u unit $si $k]; incr k }
+        incr si
+    }
+    foreach d [lrange $dums $half end] { lappend order [list $d dummy -1 0] }
+    set i 0
+    set lb [expr {$l - 32}]
+    set htop [expr {864 + $lb}]
+    # connections to rails: list of {side net xcenter}
+    set conns {}
+    set xs [dict create]
+    foreach o $order {
+        lassign $o un kind si k
+        set x [expr {$i * $pitch}]
+        dict set xs $un $x
+        set u [resunit [dict create wr $wr l $l name $un]]
+        place b $u $x 0
+        if {$kind eq "dummy"} {
+            lappend conns [list top $vss [expr {$x + $wr / 2}]]
+            lappend conns [list bot $vss [expr {$x + $wr / 2}]]
+            dict lappend b marks [list dummyres $un $x 432 [expr {$x + $wr}] [expr {432 + $lb}] [list array $name]]
+        } else {
+            set n [llength [lindex [dict get $st strings] $si]]
+            if {$k == 0} {
+                lappend conns [list top [lindex [dict get $st starts] $si] [expr {$x + $wr / 2}]]
+            } else {
+                # joined to the previous unit: bottom when k-1 even, top when odd
+                set yh [expr {($k - 1) % 2 == 0 ? 0 : $htop - 432}]
+                rect b metal1 [expr {$x - $pitch + $wr - 10}] [expr {$yh + 5}] [expr {$x + 10}] [expr {$yh + 427}]
+            }
+            if {$k == $n - 1} {
+                set side [expr {$k % 2 == 0 ? "bot" : "top"}]
+                lappend conns [list $side [lindex [dict get $st ends] $si] [expr {$x + $wr / 2}]]
+            }
+        }
+        incr i
+    }
+    set w [expr {$i * $pitch - 96}]
+    # rails: one per net per side, in order of first use
+    foreach side {top bot} {
+        set nets {}
+        foreach c $conns {
+            lassign $c sd net x
+            if {$sd eq $side && $net ni $nets} { lappend nets $net }
+        }
+        set ri 0
+        foreach net $nets {
+            if {$side eq "top"} {
+                set ry [expr {$htop + 60 + $ri * 108}]
+            } else {
+                set ry [expr {-140 - $ri * 108}]
+            }
+            set xmin 1e9; set xmax -1e9
+            foreach c $conns {
+                lassign $c sd nn x
+                if {$sd ne $side || $nn ne $net} { continue }
+                if {$x < $xmin} { set xmin $x }
+                if {$x > $xmax} { set xmax $x }
+                if {$side eq "top"} {
+                    rect b metal1 [expr {$x - 50}] [expr {$htop - 100}] [expr {$x + 50}] [expr {$ry + 76}]
+                } else {
+                    rect b metal1 [expr {$x - 50}] [expr {$ry + 4}] [expr {$x + 50}] 100
+                }
+                rect b via1 [expr {$x - 26}] [expr {$ry + 14}] [expr {$x + 26}] [expr {$ry + 66}]
+            }
+            set xa [expr {int($xmin) - 60}]
+            set xb [expr {int($xmax) + 60}]
+            # a rail at least 600 iu long so the router can land on it
+            if {$xb - $xa < 600} { set xb [expr {$xa + 600}] }
+            rect b metal2 $xa $ry $xb [expr {$ry + 80}]
+            term b $net $xa $ry $xb [expr {$ry + 80}] "$name:rail:$side:$net"
+            incr ri
+        }
+    }
+    dict set b bbox [bbox_of $b]
+    mark b array $name {*}[dict get $b bbox] [list order [lmap o $order {lindex $o 0}] kinds [lmap o $order {lindex $o 1}]]
+    return $b
+}

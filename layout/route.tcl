@@ -1,0 +1,480 @@
+# drtia layout: over-the-device router (plain Tcl).
+# Every device terminal is a horizontal metal2 bar. A net is joined by
+#   - one metal4 horizontal track per band (device row) the net has bars in,
+#   - a metal3 vertical riser from each bar (via2 on the bar) to that track
+#     (via3 on the track),
+#   - metal3 risers between the net's tracks of different bands.
+# Metal3 and metal4 carry nothing else, so a riser may cross any bar and a
+# track may cross any riser; only risers of one column and tracks of one
+# slot can collide, and the occupancy tables below keep them apart.
+namespace eval ::lay::rt {
+    variable P [dict create \
+        TP 140 TW 33 \
+        CS 150 RW 30 \
+        YM 100 TSP 60 \
+        GRID 10]
+    # TP track pitch; TW half width of a track (66 iu = 0.33 um)
+    # CS minimum centre distance of two risers; RW half width of a riser
+    # YM vertical keep-out beyond a riser's end pads
+    # TSP spacing between two tracks in one slot
+}
+
+proc ::lay::rt::reset {} {
+    variable cols [dict create]    ;# bucket -> {{x ylo yhi net} ...}
+    variable slots [dict create]   ;# slot k -> {{xlo xhi net} ...}
+    variable shapes {}
+    variable tracks {}             ;# {net k xlo xhi}
+    variable risers {}             ;# {net x y1 y2 kind}
+    variable nettracks [dict create] ;# net -> {k ...}
+}
+
+# --- column occupancy
+proc ::lay::rt::col_free {x ylo yhi net} {
+    variable cols
+    variable P
+    set cs [dict get $P CS]
+    set b [expr {$x / $cs}]
+    foreach bb [list [expr {$b - 1}] $b [expr {$b + 1}]] {
+        if {![dict exists $cols $bb]} { continue }
+        foreach r [dict get $cols $bb] {
+            lassign $r rx rl rh rn
+            if {$yhi <= $rl || $rh <= $ylo} { continue }
+            if {$rx == $x && $rn eq $net && $yhi - 64 >= $rl + 64 && $rh - 64 >= $ylo + 64} { continue }
+            if {abs($rx - $x) < $cs} { return 0 }
+        }
+    }
+    return 1
+}
+
+proc ::lay::rt::col_take {x ylo yhi net} {
+    variable cols
+    variable P
+    dict lappend cols [expr {$x / [dict get $P CS]}] [list $x $ylo $yhi $net]
+}
+
+# --- track slots
+proc ::lay::rt::slot_free {k xlo xhi net} {
+    variable slots
+    variable P
+    if {![dict exists $slots $k]} { return 1 }
+    set sp [dict get $P TSP]
+    foreach t [dict get $slots $k] {
+        lassign $t a b n
+        if {$n eq $net} {
+            # same net: overlapping merges, else keep the spacing
+            if {$xlo <= $b && $a <= $xhi} { continue }
+        }
+        if {$xlo < $b + $sp && $a < $xhi + $sp} { return 0 }
+    }
+    return 1
+}
+
+proc ::lay::rt::slot_take {k xlo xhi net} {
+    variable slots
+    dict lappend slots $k [list $xlo $xhi $net]
+}
+
+proc ::lay::rt::ky {k} {
+    variable P
+    return [expr {$k * [dict get $P TP]}]
+}
+
+# metal3 extent of a riser between y1 and y2 (pads included, at least
+# 200 iu long so it meets the minimum metal3 area)
+proc ::lay::rt::extent {y1 y2} {
+    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
+    set lo [expr {$y1 - 33}]
+    set hi [expr {$y2 + 33}]
+    if {$hi - $lo < 200} {
+        set c [expr {($lo + $hi) / 2}]
+        set lo [expr {$c - 100}]
+        set hi [expr {$c + 100}]
+    }
+    return [list $lo $hi]
+}
+
+# riser keep-out: its extent plus the metal3 spacing
+proc ::lay::rt::span {y1 y2} {
+    lassign [extent $y1 $y2] lo hi
+    return [list [expr {$lo - 64}] [expr {$hi + 64}]]
+}
+
+# candidate riser x positions on a bar, nearest to xpref first
+proc ::lay::rt::bar_xs {x1 x2 xpref} {
+    variable P
+    set g [dict get $P GRID]
+    set lo [expr {(($x1 + 40 + $g - 1) / $g) * $g}]
+    set hi [expr {(($x2 - 40) / $g) * $g}]
+    if {$hi < $lo} { return {} }
+    set xp [expr {$xpref < $lo ? $lo : ($xpref > $hi ? $hi : $xpref)}]
+    set xp [expr {($xp / $g) * $g}]
+    if {$xp < $lo} { set xp $lo }
+    set out [list $xp]
+    for {set d $g} {$xp - $d >= $lo || $xp + $d <= $hi} {incr d $g} {
+        if {$xp + $d <= $hi} { lappend out [expr {$xp + $d}] }
+        if {$xp - $d >= $lo} { lappend out [expr {$xp - $d}] }
+    }
+    return $out
+}
+
+# Try to route one cluster (terminals of one net in one band) on slot k.
+# Returns {xlo xhi risers} or "" (nothing is taken).
+proc ::lay::rt::try_cluster {net terms k xpref} {
+    set yk [ky $k]
+    set picks {}
+    set taken {}
+    foreach t $terms {
+        lassign $t - x1 y1 x2 y2
+        set yc [expr {($y1 + $y2) / 2}]
+        lassign [span $yc $yk] lo hi
+        set got ""
+        foreach x [bar_xs $x1 $x2 $xpref] {
+            if {![col_free $x $lo $hi $net]} { continue }
+            # not too close to a riser picked for this cluster already
+            set ok 1
+            foreach p $taken {
+                lassign $p px pl ph
+                if {$hi <= $pl || $ph <= $lo} { continue }
+                if {$px != $x && abs($px - $x) < 150} { set ok 0; break }
+            }
+            if {$ok} { set got $x; break }
+        }
+        if {$got eq ""} { return "" }
+        lappend taken [list $got $lo $hi]
+        lappend picks [list $got $yc]
+    }
+    set xs [lmap p $picks {lindex $p 0}]
+    set xlo [expr {[tcl::mathfunc::min {*}$xs] - 42}]
+    set xhi [expr {[tcl::mathfunc::max {*}$xs] + 42}]
+    if {$xhi - $xlo < 160} {
+        set c [expr {($xlo + $xhi) / 2}]
+        set xlo [expr {$c - 80}]
+        set xhi [expr {$c + 80}]
+    }
+    if {![slot_free $k $xlo $xhi $net]} { return "" }
+    return [list $xlo $xhi $picks]
+}
+
+proc ::lay::rt::commit_cluster {net k res} {
+    variable tracks
+    variable risers
+    variable nettracks
+    lassign $res xlo xhi picks
+    set yk [ky $k]
+    foreach p $picks {
+        lassign $p x yc
+        lassign [span $yc $yk] lo hi
+        col_take $x $lo $hi $net
+        lappend risers [list $net $x $yc $yk bar]
+    }
+    slot_take $k $xlo $xhi $net
+    lappend tracks [list $net $k $xlo $xhi]
+    dict lappend nettracks $net [llength $tracks]
+}
+
+# Join two tracks (indices into tracks) of one net by a riser.
+proc ::lay::rt::join {net ia ib} {
+    variable tracks
+    variable risers
+    lassign [lindex $tracks $ia] - ka a1 a2
+    lassign [lindex $tracks $ib] - kb b1 b2
+    set ya [ky $ka]
+    set yb [ky $kb]
+    lassign [span $ya $yb] lo hi
+    # candidates: the overlap first, then outward
+    set c1 [expr {max($a1, $b1) + 42}]
+    set c2 [expr {min($a2, $b2) - 42}]
+    set xs {}
+    if {$c1 <= $c2} {
+        set xs [bar_xs [expr {$c1 - 30}] [expr {$c2 + 30}] [expr {($c1 + $c2) / 2}]]
+    }
+    set lo0 [expr {min($a1, $b1) - 4000}]
+    set hi0 [expr {max($a2, $b2) + 4000}]
+    set mid [expr {($c1 + $c2) / 2}]
+    foreach x [bar_xs $lo0 $hi0 $mid] {
+        if {[lsearch -exact -integer $xs $x] < 0} { lappend xs $x }
+    }
+    foreach x $xs {
+        if {![col_free $x $lo $hi $net]} { continue }
+        set na1 [expr {min($a1, $x - 42)}]; set na2 [expr {max($a2, $x + 42)}]
+        set nb1 [expr {min($b1, $x - 42)}]; set nb2 [expr {max($b2, $x + 42)}]
+        if {![slot_free $ka $na1 $na2 $net] || ![slot_free $kb $nb1 $nb2 $net]} { continue }
+        col_take $x $lo $hi $net
+        slot_take $ka $na1 $na2 $net
+        slot_take $kb $nb1 $nb2 $net
+        lset tracks $ia [list $net $ka $na1 $na2]
+        lset tracks $ib [list $net $kb $nb1 $nb2]
+        lappend risers [list $net $x $ya $yb join]
+        return 1
+    }
+    if {[dogleg $net $ia $ib]} { return 1 }
+    return [spine $net $ia $ib]
+}
+
+# Last resort: a riser in a spine column beside the widest row. Each track
+# reaches the spine through a riser to a slot that is free out to the edge.
+proc ::lay::rt::spine {net ia ib} {
+    variable tracks
+    variable risers
+    variable edge
+    variable spines
+    foreach side {right left} {
+        set xs [expr {$side eq "right" ? [lindex $edge 1] + 300 + [llength [dict get $spines $side]] * 150 \
+                                        : [lindex $edge 0] - 300 - [llength [dict get $spines $side]] * 150}]
+        set legs {}
+        foreach it [list $ia $ib] {
+            set leg [to_edge $net $it $xs]
+            if {$leg eq ""} { break }
+            lappend legs $leg
+        }
+        if {[llength $legs] != 2} { continue }
+        # commit both legs and the spine riser
+        set ys {}
+        foreach it [list $ia $ib] leg $legs {
+            lassign $leg xa k
+            lassign [lindex $tracks $it] - kt t1 t2
+            set yt [ky $kt]
+            set ym [ky $k]
+            lassign [span $yt $ym] lo hi
+            col_take $xa $lo $hi $net
+            set n1 [expr {min($t1, $xa - 42)}]; set n2 [expr {max($t2, $xa + 42)}]
+            slot_take $kt $n1 $n2 $net
+            lset tracks $it [list $net $kt $n1 $n2]
+            set m1 [expr {min($xa, $xs) - 42}]; set m2 [expr {max($xa, $xs) + 42}]
+            slot_take $k $m1 $m2 $net
+            lappend tracks [list $net $k $m1 $m2]
+            if {$k != $kt} { lappend risers [list $net $xa $yt $ym join] }
+            lappend ys $ym
+        }
+        lassign $ys y1 y2
+        lassign [span $y1 $y2] lo hi
+        col_take $xs $lo $hi $net
+        lappend risers [list $net $xs $y1 $y2 join]
+        dict lappend spines $side $net
+        return 1
+    }
+    return 0
+}
+
+# A way from track it to the spine column xs: {xa k} with a riser at xa from
+# the track to slot k (k may be the track's own slot) and slot k free from xa
+# to xs. "" when none.
+proc ::lay::rt::to_edge {net it xs} {
+    variable tracks
+    lassign [lindex $tracks $it] - kt t1 t2
+    set yt [ky $kt]
+    set xas [concat [sample [expr {$t1 + 42}] [expr {$t2 - 42}] 8] [sample [expr {$t1 - 2000}] [expr {$t2 + 2000}] 41]]
+    set ks [list [list $kt 0]]
+    for {set d 1} {$d <= 30} {incr d} {
+        lappend ks [list [expr {$kt + $d}] $d] [list [expr {$kt - $d}] $d]
+    }
+    foreach kk $ks {
+        set k [lindex $kk 0]
+        set ym [ky $k]
+        foreach xa $xas {
+            if {![slot_free $kt [expr {min($t1, $xa - 42)}] [expr {max($t2, $xa + 42)}] $net]} { continue }
+            if {$k != $kt} {
+                lassign [span $yt $ym] lo hi
+                if {![col_free $xa $lo $hi $net]} { continue }
+            }
+            if {![slot_free $k [expr {min($xa, $xs) - 42}] [expr {max($xa, $xs) + 42}] $net]} { continue }
+            return [list $xa $k]
+        }
+    }
+    return ""
+}
+
+# Join two tracks through a third, short track in a free slot: riser from
+# track A up/down to the new track, along it, riser to track B.
+proc ::lay::rt::dogleg {net ia ib} {
+    variable tracks
+    variable risers
+    lassign [lindex $tracks $ia] - ka a1 a2
+    lassign [lindex $tracks $ib] - kb b1 b2
+    set ya [ky $ka]
+    set yb [ky $kb]
+    set xas [concat [sample [expr {$a1 + 42}] [expr {$a2 - 42}] 12] [sample [expr {$a1 - 14000}] [expr {$a2 + 14000}] 141]]
+    set xbs [concat [sample [expr {$b1 + 42}] [expr {$b2 - 42}] 12] [sample [expr {$b1 - 14000}] [expr {$b2 + 14000}] 141]]
+    # keep the positions the tracks can be extended to
+    set xas [lmap x $xas { expr {[slot_free $ka [expr {min($a1, $x - 42)}] [expr {max($a2, $x + 42)}] $net] ? $x : [continue]} }]
+    set xbs [lmap x $xbs { expr {[slot_free $kb [expr {min($b1, $x - 42)}] [expr {max($b2, $x + 42)}] $net] ? $x : [continue]} }]
+    set klo [expr {min($ka, $kb) - 40}]
+    set khi [expr {max($ka, $kb) + 40}]
+    set ks {}
+    for {set k $klo} {$k <= $khi} {incr k} {
+        if {$k == $ka || $k == $kb} { continue }
+        # prefer slots between the two tracks
+        set cost [expr {($k > min($ka,$kb) && $k < max($ka,$kb)) ? 0 : min(abs($k-$ka), abs($k-$kb))}]
+        lappend ks [list $k $cost]
+    }
+    foreach kk [lsort -integer -index 1 $ks] {
+        set k [lindex $kk 0]
+        set ym [ky $k]
+        foreach xa $xas {
+            lassign [span $ya $ym] la ha
+            if {![col_free $xa $la $ha $net]} { continue }
+            foreach xb $xbs {
+                lassign [span $ym $yb] lb hb
+                if {abs($xa - $xb) < 150} { continue }
+                if {![col_free $xb $lb $hb $net]} { continue }
+                set m1 [expr {min($xa, $xb) - 42}]
+                set m2 [expr {max($xa, $xb) + 42}]
+                if {![slot_free $k $m1 $m2 $net]} { continue }
+                col_take $xa $la $ha $net
+                col_take $xb $lb $hb $net
+                slot_take $k $m1 $m2 $net
+                set na1 [expr {min($a1, $xa - 42)}]; set na2 [expr {max($a2, $xa + 42)}]
+                set nb1 [expr {min($b1, $xb - 42)}]; set nb2 [expr {max($b2, $xb + 42)}]
+                slot_take $ka $na1 $na2 $net
+                slot_take $kb $nb1 $nb2 $net
+                lset tracks $ia [list $net $ka $na1 $na2]
+                lset tracks $ib [list $net $kb $nb1 $nb2]
+                lappend tracks [list $net $k $m1 $m2]
+                lappend risers [list $net $xa $ya $ym join]
+                lappend risers [list $net $xb $ym $yb join]
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# up to n grid points evenly spread over [lo, hi]
+proc ::lay::rt::sample {lo hi n} {
+    set g 10
+    set lo [expr {(($lo + $g - 1) / $g) * $g}]
+    set hi [expr {($hi / $g) * $g}]
+    if {$hi < $lo} { return {} }
+    if {$hi == $lo} { return [list $lo] }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$lo + (($hi - $lo) * $i / ($n - 1) / $g) * $g}]
+        if {$x ni $out} { lappend out $x }
+    }
+    return $out
+}
+
+# Route everything. terms: {{net x1 y1 x2 y2 who} ...}; bands: {{name y0 y1} ...}
+# Returns a dict: shapes tracks risers failed
+proc ::lay::rt::route {terms bands {order {}}} {
+    variable tracks
+    variable risers
+    variable nettracks
+    variable edge
+    variable spines
+    reset
+    set spines [dict create left {} right {}]
+    set xmin 1e9; set xmax -1e9
+    foreach t $terms {
+        lassign $t - x1 - x2
+        if {$x1 < $xmin} { set xmin $x1 }
+        if {$x2 > $xmax} { set xmax $x2 }
+    }
+    set edge [list [expr {int($xmin)}] [expr {int($xmax)}]]
+    # cluster terminals by net and band
+    set cl [dict create]
+    foreach t $terms {
+        lassign $t net x1 y1 x2 y2
+        set yc [expr {($y1 + $y2) / 2}]
+        set bi -1
+        set i 0
+        foreach b $bands {
+            lassign $b - b0 b1
+            if {$yc >= $b0 && $yc <= $b1} { set bi $i; break }
+            incr i
+        }
+        if {$bi < 0} { error "terminal [lindex $t 5] of $net at y=$yc is in no band" }
+        dict lappend cl $net $bi $t
+    }
+    # clusters, hardest first: fewest riser positions on the narrowest bar
+    set jobs {}
+    dict for {net lst} $cl {
+        set byband [dict create]
+        foreach {bi t} $lst { dict lappend byband $bi $t }
+        dict for {bi ts} $byband {
+            set wmin 1e9
+            foreach t $ts {
+                lassign $t - x1 - x2
+                if {$x2 - $x1 < $wmin} { set wmin [expr {$x2 - $x1}] }
+            }
+            set pri [expr {[lsearch -exact $order $net] >= 0 ? 0 : 1}]
+            lappend jobs [list $net $bi $ts [expr {$pri * 1e7 + $wmin * 100 - [llength $ts]}]]
+        }
+    }
+    set failed {}
+    set mine [dict create]
+    foreach job [lsort -real -index 3 $jobs] {
+        lassign $job net bi ts
+        lassign [lindex $bands $bi] bname b0 b1
+        set sx 0; set sy 0
+        foreach t $ts {
+            lassign $t - x1 y1 x2 y2
+            incr sx [expr {($x1 + $x2) / 2}]
+            incr sy [expr {($y1 + $y2) / 2}]
+        }
+        set xc [expr {$sx / [llength $ts]}]
+        set yc [expr {$sy / [llength $ts]}]
+        set k0 [expr {int(ceil(($b0) / 140.0))}]
+        set k1 [expr {int(floor(($b1) / 140.0))}]
+        set ks {}
+        for {set k $k0} {$k <= $k1} {incr k} { lappend ks [list $k [expr {abs([ky $k] - $yc)}]] }
+        set done 0
+        foreach kk [lsort -integer -index 1 $ks] {
+            set k [lindex $kk 0]
+            set res [try_cluster $net $ts $k $xc]
+            if {$res ne ""} {
+                commit_cluster $net $k $res
+                dict lappend mine $net [list [ky $k] [expr {[llength $tracks] - 1}]]
+                set done 1
+                break
+            }
+        }
+        if {!$done} { lappend failed "$net in band $bname" }
+    }
+    # join the tracks of each net band to band; widest y span first
+    set js {}
+    dict for {net lst} $mine {
+        if {[llength $lst] < 2} { continue }
+        set lst [lsort -integer -index 0 $lst]
+        lappend js [list $net $lst [expr {[lindex $lst end 0] - [lindex $lst 0 0]}]]
+    }
+    foreach j [lsort -integer -decreasing -index 2 $js] {
+        lassign $j net lst
+        for {set i 1} {$i < [llength $lst]} {incr i} {
+            if {![join $net [lindex $lst $i-1 1] [lindex $lst $i 1]]} {
+                lappend failed "$net: no riser between bands"
+            }
+        }
+    }
+    return [dict create tracks $tracks risers $risers failed $failed shapes [draw]]
+}
+
+# Shapes of all tracks and risers
+proc ::lay::rt::draw {} {
+    variable tracks
+    variable risers
+    set out {}
+    foreach t $tracks {
+        lassign $t net k xlo xhi
+        set y [ky $k]
+        lappend out [list metal4 $xlo [expr {$y - 33}] $xhi [expr {$y + 33}]]
+    }
+    foreach r $risers {
+        lassign $r net x y1 y2 kind
+        lassign [extent $y1 $y2] lo hi
+        # one width (84 iu) for body and pads: no notches between pads
+        lappend out [list metal3 [expr {$x - 42}] $lo [expr {$x + 42}] $hi]
+        if {$kind eq "bar"} {
+            # via2 on the bar (y1), via3 on the track (y2)
+            lappend out [list via2 [expr {$x - 28}] [expr {$y1 - 28}] [expr {$x + 28}] [expr {$y1 + 28}]]
+            set ends [list $y2]
+        } else {
+            set ends [list $y1 $y2]
+        }
+        foreach y $ends {
+            lappend out [list via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]]
+            lappend out [list metal4 [expr {$x - 33}] [expr {$y - 33}] [expr {$x + 33}] [expr {$y + 33}]]
+        }
+    }
+    return $out
+}
