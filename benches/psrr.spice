@@ -1,7 +1,8 @@
 * drtia bench psrr: supply rejection of every code.
 * A 1 V AC source on VDD; no input current. The photodiode has a 50 fF
-* package capacitance from its cathode (INP) to ground, the unbalance a
-* real photodiode brings, so supply ripple can turn differential.
+* package capacitance from one terminal to ground, the unbalance a
+* real photodiode brings (on its anode, INP), so supply ripple can turn
+* differential.
 * Measures: psrr1m, psrr100m = -20 log10 |v(outp)-v(outm)| / |vdd| in dB at
 * 1 MHz and 100 MHz (larger is better); pscm100m = same for the output
 * common mode at 100 MHz.

@@ -14,7 +14,7 @@ high R/C, 1.62 V, 125 C; fast = ff MOS with low R/C, 1.98 V, -40 C) and `mc`
 | id | figure | brief | limit | unit | bench | measure | codes | points | reason |
 |----|--------|-------|-------|------|-------|---------|-------|--------|--------|
 | step | size of each 4 dB gain step, error from 4 dB | 60 to 76 dBOhm in 4 dB steps, each within +-0.5 dB | \|x\| <= 0.5 | dB | step | step_err | all | typ,slow,fast,mc | brief |
-| zt_abs | transimpedance error from 60+4k dBOhm | implied | \|x\| <= 2.0 | dB | step | zt_err | all | typ,slow,fast | res_high_po sheet resistance spreads +-14.5 % between the kit's ll and hh corners, +-1.2 dB of Zt; finite loop gain and temperature add up to +-0.5 dB (hand analysis); the receiver's AGC absorbs an absolute error, the steps carry the accuracy |
+| zt_abs | transimpedance error from 60+4k dBOhm | implied | \|x\| <= 3.0 | dB | step | zt_err | all | typ,slow,fast | hand analysis (docs/hand-analysis.md, sec. 6): res_high_po sheet resistance spreads +-14.5 % between the kit's ll and hh corners, +-1.2 dB of Zt; at the lowest code the loop gain A is near 1, so a +-30 % spread of gm*R over PVT enters with weight 1/(1+A) = 0.45, up to +-1.2 dB more; the receiver's AGC absorbs an absolute error, the steps carry the accuracy |
 | bw | -3 dB bandwidth | at least 150 MHz in every state | >= 150meg | Hz | ac | bw | all | typ,slow,fast | brief |
 | att100 | attenuation at 100 MHz | at most 1 dB | <= 1.0 | dB | ac | att100 | all | typ,slow,fast | brief |
 | peak | peaking | at most 1 dB | <= 1.0 | dB | ac | peak | all | typ,slow,fast,mc | brief |

@@ -1,0 +1,168 @@
+# drtia hand analysis
+
+Equations are the reference article's (../shared/refs, Sec. 2): eq. (1)
+transimpedance, eq. (2) input noise, eq. (3) quality factor. `drtia hand`
+prints the per-state numbers of sections 2 and 3; the rest of this page is
+the reasoning behind the circuit in `spice/` and behind the limits in
+`spec/spec.md`. Figures marked *sim* are read off a simulation of the
+schematic at tt, 1.8 V, 27 C (`drtia sim op|ac|noise`); everything else is
+arithmetic.
+
+## 1. Photodiode connection
+
+The photodiode sits **floating between INP and INM**: anode on INP, cathode
+on INM, both at the input common mode vcm (about 0.56 V at tt). Its signal
+current enters INP and leaves INM (the anode sources it), so each feedback resistor
+carries it once and
+
+    Zt = (OUTP - OUTM) / Iph = 2 RF            (eq. 1, A >> 1)
+
+Why this way: for the same Zt the floating connection has the same RF
+thermal noise (2kT/RF = 4kT/Zt) and the same input time constant
+(2RF Cpd = Zt Cpd) as a single-ended TIA with RF = Zt, but with half the
+resistor per side, twice the signal swing per volt of headroom (both
+outputs move), and the photodiode's common-mode pickup (supply, substrate)
+rejected by the differential amplifier. The half circuit sees 2 Cpd to
+ground, which is the 2RF Cin product of eq. (1) with Cin = Cpd.
+The price: the photodiode is at zero bias (photovoltaic). The 0.45 pF figure
+is taken at that bias; a DC photocurrent Iavg gives a differential output
+offset of 2 Iavg RF (63 mV for 5 uA at the top code), which the next stage
+must AC-couple or cancel. The alternative, cathode to a bias and anode to
+INP with a dummy capacitor on INM, halves Zt (Zt = RF) and needs twice the
+RF for the same gain, hence twice the input time constant.
+
+## 2. RF per state and the finite loop gain
+
+Eq. (1) gives RF = Zt/2: 500 Ohm at 60 dBOhm to 3.15 kOhm at 76 dBOhm
+(`drtia hand`). With Q and a natural frequency wn chosen, eqs. (1) and (3)
+give
+
+    A = Q wn 2RF Cin,     wA = wn / Q,
+
+so A scales with RF: for Q = 0.707, a 300 MHz bandwidth and Cin = 0.5 pF,
+A = 4.2 at the top code and 0.67 at the lowest. A is small because the
+photodiode capacitance, not the amplifier, sets the input pole: a loop gain
+of 20 at 300 MHz would need an amplifier gain-bandwidth near 40 GHz, beyond
+three SKY130 pairs. With A near 1 the eq. (1) approximation breaks: the
+exact single-pole result is Zt = 2RF A/(1+A), which is 8 dB low at 60 dBOhm
+and 1.9 dB low at 76 dBOhm. The design therefore takes RF from the finite-A
+solution (`drtia hand` column "RF finiteA": 2RF A/(1+A) = Zt with A ~ RF),
+then trims the load arrays by simulation so that every step is 4.00 dB.
+
+The second consequence is on the feed-forward through RF: the output stage
+must have an output resistance well below the lowest RF, or the signal fed
+forward through RF cancels the amplified one (at Rout/RF near A, Zt
+collapses). Stage 3 therefore has a low differential load (RL3 = 2 x 393
+Ohm) and the largest current.
+
+## 3. Load tracking (Q constant)
+
+Q from eq. (3) grows as sqrt(A/RF); without tracking, A fixed at its
+top-code value gives Q = 1.78 (5.3 dB peaking) at the lowest code
+(`drtia hand`, column "Q notrack"). The first two pairs have programmable
+loads RL1, RL2; with A = g1 g2 g3 and g ~ gm RL, each load scales with
+sqrt(A_k/A_top) = sqrt(RF_k/RF_top): 0.40 of its top value at 60 dBOhm.
+The circuit's loads (after the finite-A trim) span 0.44 to 1 of the top
+value.
+
+## 4. Unit-resistor plan
+
+All arrays are parallel arrays of identical res_high_po units, each branch
+switched by one NMOS (L = 0.15) on the amplifier side: a branch is in
+circuit while its code bit is 0 (code 0000 = all branches = 60 dBOhm).
+
+| array | unit | base | branches b1..b4 (series x parallel) | units/side |
+|---|---|---|---|---|
+| RF | res_high_po_1p41, l = 4 um, 1.2 kOhm | 3 s | 3 s, 3 s, 4 s, 6 s | 19 + 2 dummies |
+| RL1 (half) | res_high_po_1p41, l = 1.5 um, 624 Ohm | 4 s x 3 p | 5 s x 2 p, 4 s, 7 s, 4 s | 37 + 2 dummies |
+| RL2 (half) | same unit as RL1 | 2 s | 4 s, 8 s, 10 s, 9 s | 33 + 2 dummies |
+
+RF per state (nominal units): 861, 1132, 1579, 2354, 3600 Ohm. A parallel
+array keeps the switch in series with a large branch (3.6 to 7.2 kOhm)
+instead of across a small segment: the switch W = 20 um has
+Ron = 73 Ohm at tt and 45 to 112 Ohm over the corners (sim, 1 mV across it,
+gate at VDD, channel at vcm), 1 to 3 % of its branch. At 60 dBOhm all four
+switches are on and RF0 / branch is about 0.25, so the Ron spread moves
+RF0 by +-0.3 % (+-0.03 dB) and the nominal Ron is part of the trim: the
+switch budget costs under 0.05 dB of step accuracy. The NMOS switch works
+because every signal node sits near vcm = 0.36 to 0.75 V, so its gate drive
+is at least 1.2 V even at 1.62 V; this is the reason for PMOS input pairs
+and a low common mode. Unit mismatch (res_high_po, A_R about 1 %um) on
+3 to 19 units per element gives well under 0.1 dB of step error.
+
+## 5. Amplifier: gain, bandwidth and current per stage
+
+Bias: a constant-gm reference (spice/bias.spice) sets Ib ~ 1/(mu R^2), about
+50 uA at tt; every stage gain is gm R with R of the same res_high_po, so
+gm R holds to first order over process and temperature. Tails mirror Ib
+through a replica (XP0A/XP0B) that runs at the tails' own drain voltage.
+
+| stage | tail | pair | load | gain code 0 / 1111 | pole |
+|---|---|---|---|---|---|
+| 1 | 16 Ib = 0.8 mA | W = 80 um, gm = 4 mS, 150 Ohm legs | 60 % resistive, RL1/2 = 350 to 800 Ohm | -0.2 / 5 dB | > 2 GHz |
+| 2 | 10 Ib = 0.5 mA | W = 50 um, gm = 2.6 mS | RL2/2 = 570 to 1280 Ohm | -0.2 / 5 dB | about 1 GHz |
+| 3 | 32 Ib = 1.6 mA | W = 160 um, gm = 8 mS | RL3/2 = 393 Ohm, RF | 3.5 / 6.6 dB | about 2 GHz |
+
+CMFB: each stage mirrors its common-mode error into the NMOS sinks
+(ratio 8), 7.25 Ib in all. Total 73 Ib = 3.7 mA at tt (sim: 3.59 mA), 6.5
+mW at 1.8 V. At the ss corner with high R and 1.62 V the constant-gm
+current is 10 to 30 % lower (sim: 2.2 to 3.6 mA from -40 to 125 C), gm R
+holds to about 10 %, and the bandwidth stays above 400 MHz: the three
+stages are fast against the 150 MHz requirement, so the loop keeps its
+first-order shape (BW about (1+A)/(2 pi RF 2Cpd)).
+
+## 6. Headroom at 1.62 V and the absolute transimpedance
+
+Each path from VDD to ground is: tail (Vsd = Ib RM, about 0.3 V, set by the
+replica so the tail never leaves saturation), pair (Vsg = 0.8 to 1.05 V
+with the threshold), output at vcm. vcm = VDD - Ib RM - Vsg(replica)
+follows the PMOS threshold, so what is left for the NMOS sinks at 1.62 V is
+0.35 V at ss, -40 C (worst) against a Vdsat of 0.18 V and a 75 mV swing per
+side: this is the limit of the 1.62 V supply, and why the sinks are wide
+(Vdsat under 0.2 V) and the common mode has a 30 mV budget (spec cm_err).
+
+Absolute Zt: res_high_po sheet resistance is 277 to 370 Ohm/sq against 325
+(kit ll/hh), +-14.5 %: +-1.2 dB on Zt. At the lowest code A is near 1 (sec.
+2) and dZt/Zt = dA/A / (1+A) = 0.45 dA/A; the constant-gm bias holds gm R
+to first order only (square law), so allow +-30 % on A over PVT: +-1.2 dB
+more at 60 dBOhm, +-0.3 dB at 76 dBOhm. Hence the +-3.0 dB limit of row
+zt_abs; the steps (a ratio of like resistors and of nearly equal A) carry
+the accuracy, +-0.5 dB.
+
+## 7. Noise budget at 100 MHz, top code
+
+eq. (2) with the amplifier noise referred to the input:
+
+    EIN^2 = 2kT/RF + vn^2 (1 + (w 2RF Cin)^2) / (2RF)^2
+
+RF = 3.6 kOhm: 2kT/RF gives 1.5 pA/rtHz. At 100 MHz, w 2RF Cin = 2.3, so
+the amplifier term is vn x 0.34 mS: stage 1 (pair gm 4 mS degenerated by
+150 Ohm legs, resistive loads) and stage 2 (seen through g1 = 1.8) give
+vn near 8 nV/rtHz, 2.7 pA/rtHz. Total about 3.1 pA/rtHz against the 5
+pA/rtHz limit (sim: 3.3 pA/rtHz). The degeneration that buys IM3 at the
+lowest code costs about 0.6 pA/rtHz here; the lowest code itself is
+noisier (RF = 0.86 kOhm: 3.1 pA/rtHz from RF alone) but carries the largest
+signals.
+
+## 8. Linearity
+
+At the lowest code the loop gain is near 1, so the input pair sees almost
+the full output swing: 150 mV peak differential for the 300 mVppd
+two-tone envelope. A plain pair with Vov = 0.16 V gives about -38 dBc IM3
+there; 150 Ohm source legs (gm Rs = 0.6) bring it to about -44 dBc at tt.
+IM3 falls with the loop gain: -55 dBc at 68 dBOhm, -58 dBc at 76 dBOhm.
+
+## 9. Figure of merit
+
+FoM = Zt(Ohm) BW(GHz) / P(mW) (article eq. 4). Hand estimate: 6310 Ohm x
+0.3 GHz / 6.5 mW = 291 Ohm GHz/mW for a 300 MHz design; the schematic's top
+code reaches 0.5 GHz (sim), about 485. Article Table 1: this work 315 (60 to
+76 dBOhm, 300 MHz, 6 mW, 65 nm, 1.2 V), [18] 511, [6] 70, [8] 47, [9] 24.
+The datasheet (docs/datasheet.md) gives the measured figure.
+
+## 10. Limits
+
+Every row of the brief's table keeps its limit; no brief figure is
+revised. The rows the brief implies (zt_abs, ein_int, cm_err, cmfb_dc,
+cmfb_pm, psrr1m, psrr100m) carry their reasons in spec/spec.md; zt_abs
+rests on section 6 above.
