@@ -38,7 +38,12 @@ proc ::lay::emit::cell {name b} {
     paint_shapes [dict get $b shapes]
     foreach i [dict get $b insts] {
         lassign $i cell x y m
-        box $x $y $x $y
+        # getcell puts the lower left corner of the cell's bounding box at
+        # the box corner
+        lassign [dict get $::lay::cells $cell bbox] bx1 by1 bx2 by2
+        set llx [expr {$m ? $x - $bx2 : $x + $bx1}]
+        set lly [expr {$y + $by1}]
+        box $llx $lly $llx $lly
         if {$m} {
             M getcell $cell h
         } else {

@@ -193,7 +193,7 @@ proc ::lay::fp::stack {specs y} {
             set gb [::lay::block]
             ::lay::place gb $g [expr {-$x1}] [expr {-$y1}]
             ::lay::place gb $r 0 0
-            ::lay::mark gb guard $gname {*}[::lay::bbox_of $g] [list rows [lmap r $grows {lindex $r 0}]]
+            ::lay::mark gb guard $gname 0 0 [expr {$x2 - $x1}] [expr {$y2 - $y1}] [list rows [lmap r $grows {lindex $r 0}]]
             lassign [::lay::bbox_of $gb] gx1 gy1 gx2 gy2
             set dx [expr {-($gx1 + $gx2) / 2}]
             set dy [expr {$y - $gy1}]

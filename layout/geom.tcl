@@ -204,6 +204,12 @@ proc ::lay::mos_dummy_cell {type wf l nf net} {
         set b [mos [dict create type $type wf $wf l $l nf $nf name $cell nets {}]]
         set yt [expr {$wf + 110 + 308}]
         rect b metal2 -10 0 20 $yt
+        if {$type eq "p"} {
+            # its own well, so the cell extracts on its own (it overlaps the
+            # row's nwell in the parent)
+            set xe [expr {124 + $nf * $l + ($nf - 1) * 66}]
+            rect b nwell -36 74 [expr {$xe + 36}] [expr {110 + $wf + 36}]
+        }
         dict set b terms {}
         dict set b marks {}
         dict set b label [list VDD metal2 -10 [expr {$yt - 80}] 20 $yt]
