@@ -1,0 +1,148 @@
+# Layout of drtia_core: Magic Tcl generators under layout/ (drawing, routing),
+# run in batch Magic; output under build/layout/ (never in git).
+#   drtia layout        build .mag/.gds from the schematic netlist, plus a PNG
+#   drtia layoutcheck   guard ring, common-centroid pair with dummies,
+#                       dummy ends of every resistor array (layout/check.tcl)
+#   drtia layoutfaults  plant layout faults one at a time in copies and show
+#                       that the check meant to catch each one fails
+namespace eval ::drtia::layout {}
+
+proc ::drtia::layout::srcdir {} { return [file join $::drtia::root layout] }
+
+proc ::drtia::layout::dir {} { return [::drtia::build_dir layout] }
+
+proc ::drtia::layout::magicrc {} {
+    set rc [file join [::drtia::pdk] libs.tech magic sky130A.magicrc]
+    if {![file exists $rc]} { ::drtia::fail "Magic startup file missing: $rc" }
+    return $rc
+}
+
+# Run a Magic batch script with extra environment; the whole output goes to
+# $log. Returns the output text.
+proc ::drtia::layout::magic {script envd log} {
+    set exe [::drtia::need_tool magic]
+    set saved [dict create]
+    dict for {k v} $envd {
+        if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
+        set ::env($k) $v
+    }
+    set rc [catch {exec $exe -dnull -noconsole -rcfile [magicrc] $script </dev/null >$log 2>@1} msg]
+    dict for {k v} $envd {
+        if {[dict exists $saved $k]} { set ::env($k) [dict get $saved $k] } else { unset ::env($k) }
+    }
+    set out [::drtia::readfile $log]
+    if {$rc && ![string match *CHILDSTATUS* $::errorCode]} {
+        ::drtia::fail "magic could not run $script: $msg"
+    }
+    return $out
+}
+
+# Build the layout into $dir (default build/layout). Returns elapsed seconds.
+proc ::drtia::layout::build {{dir ""}} {
+    if {$dir eq ""} { set dir [dir] }
+    file mkdir $dir
+    set t0 [clock milliseconds]
+    set netlist [::drtia::netlist::write]
+    foreach f [glob -nocomplain -directory $dir *.mag *.ext *.gds *.info *.png] { file delete $f }
+    set log [file join $dir build.log]
+    set out [magic [file join [srcdir] build.tcl] [dict create DRTIA_NETLIST $netlist DRTIA_LAYOUT $dir] $log]
+    if {[regexp {drtia layout: ERROR: ([^\n]*)} $out -> why]} {
+        ::drtia::fail "layout generator: $why (see $log)"
+    }
+    if {![file exists [file join $dir drtia_core.mag]] || ![file exists [file join $dir drtia_core.gds]]} {
+        ::drtia::fail "layout generator wrote no drtia_core.mag/.gds (see $log)"
+    }
+    regexp {drtia layout: ([^\n]*)} $out -> summary
+    return [list [expr {([clock milliseconds] - $t0) / 1000.0}] $summary]
+}
+
+# Picture of the layout for the datasheet (KLayout batch, pya.LayoutView).
+proc ::drtia::layout::png {dir} {
+    set kl [::drtia::need_tool klayout]
+    set lyp [file join [::drtia::pdk] libs.tech klayout tech sky130A.lyp]
+    set gds [file join $dir drtia_core.gds]
+    set png [file join $dir drtia_core.png]
+    set py [file join $dir png.py]
+    ::drtia::writefile $py [string map [list @GDS@ $gds @PNG@ $png @LYP@ $lyp] {
+import pya
+lv = pya.LayoutView()
+lv.load_layout("@GDS@", 0)
+try:
+    lv.load_layer_props("@LYP@")
+except Exception:
+    pass
+lv.max_hier()
+lv.set_config("background-color", "#ffffff")
+lv.set_config("grid-visible", "false")
+lv.zoom_fit()
+lv.save_image("@PNG@", 1600, 2000)
+}]
+    if {[catch {exec $kl -zz -r $py >& [file join $dir png.log]} msg] || ![file exists $png]} {
+        ::drtia::fail "KLayout did not write $png (see [file join $dir png.log])"
+    }
+    return $png
+}
+
+proc ::drtia::layout::run {o} {
+    set dir [dir]
+    lassign [build $dir] secs summary
+    set png [png $dir]
+    puts "layout: $summary"
+    puts "layout: wrote [file join $dir drtia_core.mag], drtia_core.gds, [file tail $png] in [format %.1f $secs] s"
+    return 0
+}
+
+# ---- layout check -------------------------------------------------------
+proc ::drtia::layout::need_layout {dir} {
+    foreach f {drtia_core.mag drtia_core.info} {
+        if {![file exists [file join $dir $f]]} {
+            ::drtia::fail "no [file join $dir $f] (run drtia layout first)"
+        }
+    }
+}
+
+# Extract $dir (LVS style: flat top, MOS dummies as their own cell) and
+# write the netlist to $out; the .ext files land in $dir.
+proc ::drtia::layout::extract {dir mode out} {
+    set log [file join $dir extract_$mode.log]
+    set text [magic [file join [srcdir] extract.tcl] \
+        [dict create DRTIA_LAYOUT $dir DRTIA_MODE $mode DRTIA_OUT $out] $log]
+    if {![string match "*EXTRACT OK*" $text] || ![file exists $out]} {
+        regexp {EXTRACT ERROR ([^\n]*)} $text -> why
+        ::drtia::fail "extraction ($mode) failed[expr {[info exists why] ? ": $why" : ""}] (see $log)"
+    }
+    return $out
+}
+
+# Checks on a layout folder: list of {name ok message}
+proc ::drtia::layout::check {dir} {
+    need_layout $dir
+    extract $dir lvs [file join $dir check.spice]
+    namespace eval ::lay::chk {}
+    source [file join [srcdir] check.tcl]
+    return [::lay::chk::all $dir]
+}
+
+proc ::drtia::layout::report_check {res} {
+    set nbad 0
+    foreach r $res {
+        lassign $r name ok msg
+        puts [format "  %-34s %-4s %s" $name [expr {$ok ? "ok" : "FAIL"}] $msg]
+        if {!$ok} { incr nbad }
+    }
+    return $nbad
+}
+
+proc ::drtia::layout::run_check {o} {
+    set dir [dir]
+    puts "layoutcheck: [file join $dir drtia_core.mag]"
+    set nbad [report_check [check $dir]]
+    puts "layoutcheck: [expr {$nbad ? "$nbad FAIL" : "all pass"}]"
+    return [expr {$nbad > 0}]
+}
+
+::drtia::cli::command layout "build the drtia_core layout (Magic generators under layout/) into build/layout/" {
+} ::drtia::layout::run
+
+::drtia::cli::command layoutcheck "layout checks: closed guard ring, common-centroid input pair with dummies, dummy ends of the arrays" {
+} ::drtia::layout::run_check
