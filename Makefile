@@ -1,10 +1,11 @@
-# drtia: set-up, tests and the long jobs. The tools (ngspice, magic, netgen,
-# klayout, openvaf, xschem) and $PDK_ROOT come with the machine image.
+# drtia: set-up, tests and the long jobs. The EDA tools (ngspice, magic,
+# netgen, klayout, openvaf, xschem) and $PDK_ROOT come with the machine image.
 SHELL := /bin/bash
 DEBS  := tcllib gnuplot-nox
 SUDO  := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
+J     ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: setup test hand check faults bench mc mc500 clean
+.PHONY: setup test hand check check-full faults bench clean
 
 # Install the Debian packages the project uses (idempotent).
 setup:
@@ -17,11 +18,25 @@ setup:
 	  command -v $$t >/dev/null || echo "setup: warning: $$t not on PATH (machine image)"; done
 	@[ -d "$$PDK_ROOT/sky130A" ] || echo "setup: warning: \$$PDK_ROOT/sky130A not found"
 
+# Every test suite, including the short spec check and the planted faults.
 test:
-	tclsh tests/all.tcl
+	DRTIA_JOBS=$(J) tclsh tests/all.tcl
 
 hand:
 	./drtia hand -cpd 0.45p -zt 60:76:4
+
+# Spec check, short form (what CI runs) and full form.
+check:
+	./drtia check -short -j $(J)
+
+check-full:
+	./drtia check -points typ,slow,fast,cold,hot -j $(J)
+
+faults:
+	./drtia faults -short -j $(J)
+
+bench:
+	./drtia benchmark -check -j $(J)
 
 clean:
 	rm -rf build

@@ -45,6 +45,11 @@ proc ::drtia::check::run {o} {
     ::drtia::need_tool ngspice
     ::drtia::pdk
     set specrows [::drtia::spec::rows]
+    if {[dict get $o -rows] ne "all"} {
+        set keep {}
+        foreach id [split [dict get $o -rows] ,] { lappend keep [::drtia::spec::row $id] }
+        set specrows $keep
+    }
     set points [split [dict get $o -points] ,]
     foreach p $points { ::drtia::corner::point $p }
     set benches {}
@@ -94,6 +99,7 @@ proc ::drtia::check::run {o} {
 
 ::drtia::cli::command check "run every bench at the spec points and hold each figure against spec/spec.md" {
     {-points {str}               typ,slow,fast "PVT points: typ slow fast cold hot (comma list)"}
+    {-rows   {str}               all   "spec rows to check (comma list of ids), default all"}
     {-view   {enum {sch rc}}     sch   "schematic or extracted (rc) netlist"}
     {-bias   {enum {cg ideal}}   cg    "bias reference: constant-gm cell or an ideal 50 uA source"}
     {-cpd    {num 1e-15 20e-12 F} 0.45p "photodiode capacitance"}

@@ -1,0 +1,77 @@
+# drtia
+
+A programmable, fully differential shunt-shunt feedback transimpedance
+amplifier (TIA) for an IF-over-fibre optical receiver on SKY130, designed,
+simulated, laid out and signed off from plain Tcl. A PIN photodiode of about
+0.45 pF, an IF near 100 MHz, a 1.8 V supply that works down to 1.62 V;
+transimpedance 60 to 76 dBOhm in 4 dB steps set by a 4-bit thermometer code.
+
+The circuit is hand-written SPICE under `spice/` (SKY130 `nfet_01v8`,
+`pfet_01v8`, `res_high_po`; no ideal element in the core): three cascaded
+PMOS differential pairs, each with its own common-mode feedback, feedback
+arrays of unit `res_high_po` segments switched by the code, and load arrays
+of the first two pairs that track the code so Q and bandwidth hold. `drtia`
+is a tclsh program that writes the ngspice decks, runs every gain code of a
+bench in one ngspice process, holds the results against the specification
+table `spec/spec.md`, and drives Magic, Netgen and KLayout for the layout.
+
+## Set-up on a fresh machine
+
+The EDA tools (ngspice, Magic, Netgen, KLayout, OpenVAF, xschem) and the
+SKY130 kit at `$PDK_ROOT` come with the machine image. The project installs
+the Debian packages it uses (`tcllib`, `gnuplot-nox`) itself.
+
+Main job (installs what is missing, then the hand analysis and the spec check):
+
+    make setup && ./drtia hand -cpd 0.45p -zt 60:76:4 && ./drtia check
+
+Tests (every suite, including the short spec check and the planted faults;
+ends with `N passed, N failed`):
+
+    make setup && make test
+
+## Commands
+
+    drtia help | drtia COMMAND -help
+    drtia hand -cpd 0.45p -zt 60:76:4 [-q 0.707] [-bw 300meg] [-cin 50f] [-temp 27] [-vn 1.5n] [-format csv]
+    drtia sim ac|noise|im3|step|psrr|cmfb|op [-code all|CODE[,CODE]] [-corner K] [-vdd V] [-temp T]
+              [-view sch|rc] [-cpd 0.45p] [-cload 100f] [-bias cg|ideal] [-short]
+    drtia check [-points typ,slow,fast] [-rows all|id,...] [-view sch|rc] [-short] [-j N]
+    drtia faults [-points typ,slow] [-short] [-j N]
+    drtia benchmark [-check] [-j N]
+    drtia layout | layoutcheck | drc | lvs | pex
+
+Numbers take SPICE suffixes as ngspice reads them (`0.45p`, `100meg`, `6m`).
+Codes are thermometer codes B4B3B2B1: `0000` (60 dBOhm), `0001`, `0011`,
+`0111`, `1111` (76 dBOhm). Corners: `tt ss ff sf fs`, the kit's R/C corners
+`ll hh hl lh`, or a FET corner combined with an R/C corner such as `ss-hh`
+(written from the kit's own parameter files; the kit has no such section).
+The check's PVT points: `typ` (tt, 1.8 V, 27 C), `slow` (ss-hh, 1.62 V,
+125 C), `fast` (ff-ll, 1.98 V, -40 C), and for information `cold` (ss-hh,
+1.62 V, -40 C) and `hot` (ff-ll, 1.98 V, 125 C).
+
+Bad input (unknown command or option, missing value, malformed number,
+a code that is not a thermometer code) gives one line on stderr and exit
+status 2. A missing tool or `$PDK_ROOT` is named; a failed simulation or a
+figure that could not be measured is an error (exit 1), never a pass.
+
+Every run writes its measurements to `build/results/*.tsv` (figure, value,
+unit, code, corner, vdd, temp, view). Everything generated (decks, logs,
+GDS, extraction, plots in progress) stays under the git-ignored `build/`.
+
+## Layout of the repository
+
+    drtia            tclsh entry point
+    lib/drtia/       the Tcl package: cli, num, code, corner, netlist, bench, sim,
+                     spec, check, faults, hand, layout, drc, lvs, pex, ...
+    spice/           the circuit: arrays, stages, core, constant-gm bias
+    benches/         ngspice bench templates, one per bench
+    spec/spec.md     the specification table every check reads
+    layout/          Magic Tcl generators and the layout check
+    docs/            hand analysis, design report, datasheet
+    tests/           tcltest suites; tests/cases (written here), tests/fixtures (taken from elsewhere)
+
+## Packages
+
+Debian: `tcllib`, `gnuplot-nox` (installed by `make setup`). Everything else
+is on the machine image.
