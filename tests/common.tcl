@@ -3,6 +3,9 @@ package require tcltest 2
 namespace import ::tcltest::*
 set ::root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $::root lib]
+# scratch files of the suites go to the git-ignored build folder
+file mkdir [file join $::root build tests]
+::tcltest::configure -tmpdir [file join $::root build tests]
 
 # Run drtia in a child process: returns {status stdout stderr}.
 proc drtia {args} {
