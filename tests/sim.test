@@ -106,13 +106,13 @@ test ngspice-unknown-subckt {an ngspice error is a failure, not a result} -const
     set dir [file join [::tcltest::temporaryDirectory] ng1]
     set deck [::drtia::readfile [file join $::root tests cases unknown_subckt.sp]]
     list [catch {::drtia::bench::ngspice $dir $deck} msg] [string match "*unknown subckt*" $msg]
-} -result {1 1}
+} -cleanup {file delete -force $dir} -result {1 1}
 
 test ngspice-singular {non-convergence fails the run even though RESULT was printed} -constraints ngspice -body {
     set dir [file join [::tcltest::temporaryDirectory] ng2]
     set deck [::drtia::readfile [file join $::root tests cases singular.sp]]
     list [catch {::drtia::bench::ngspice $dir $deck} msg] [regexp {singular matrix|stepping failed|timestep too small} $msg]
-} -result {1 1}
+} -cleanup {file delete -force $dir} -result {1 1}
 
 # --- spec table ---
 test spec-rows {every brief row is in the table with its brief limit} -body {

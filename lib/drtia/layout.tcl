@@ -146,3 +146,99 @@ proc ::drtia::layout::run_check {o} {
 
 ::drtia::cli::command layoutcheck "layout checks: closed guard ring, common-centroid input pair with dummies, dummy ends of the arrays" {
 } ::drtia::layout::run_check
+
+# ---- planted faults -----------------------------------------------------
+proc ::drtia::layout::fault_ids {} {
+    namespace eval ::lay::flt {}
+    source [file join [srcdir] faults.tcl]
+    return [dict keys $::lay::flt::list]
+}
+
+# Copy the good layout to build/faults/<id>/ and plant fault <id> there.
+# Returns the copy's folder and the edits' note (e.g. the nets shorted).
+proc ::drtia::layout::plant {id} {
+    set src [dir]
+    need_layout $src
+    namespace eval ::lay::flt {}
+    source [file join [srcdir] faults.tcl]
+    source [file join [srcdir] check.tcl]
+    set d [::drtia::build_dir faults $id]
+    foreach f [glob -nocomplain -directory $d *] { file delete -force $f }
+    foreach f [glob -directory $src *.mag *.info] { file copy -force $f $d }
+    set info [::lay::chk::read_info [file join $src drtia_core.info]]
+    set edits [::lay::flt::edits $info $id]
+    set note ""
+    set text ""
+    foreach e $edits {
+        append text [join [lrange $e 0 5]] \n
+        if {[llength $e] > 6} { set note [lindex $e 6] }
+    }
+    ::drtia::writefile [file join $d edits.txt] $text
+    set out [magic [file join [srcdir] plant.tcl] \
+        [dict create DRTIA_LAYOUT $d DRTIA_EDITS [file join $d edits.txt]] [file join $d plant.log]]
+    if {![regexp {PLANT OK (\d+)} $out -> n] || $n != [llength $edits]} {
+        ::drtia::fail "could not plant fault $id (see [file join $d plant.log])"
+    }
+    return [list $d $note]
+}
+
+# Run the check a fault is meant to trip, on the copy. Returns {caught detail}.
+proc ::drtia::layout::fault_check {id check d} {
+    switch -- $check {
+        lvs {
+            lassign [::drtia::lvs::check $d [file join $d lvs]] ok why
+            if {$id eq "sw_width"} {
+                # must fail on the device property, not on anything else
+                set caught [expr {!$ok && [string match "*properties*" $why]}]
+            } else {
+                set caught [expr {!$ok}]
+            }
+            return [list $caught [expr {$ok ? "LVS passed" : "LVS: $why"}]]
+        }
+        drc {
+            set nm 0; set nk 0
+            dict for {k v} [::drtia::drc::magic $d] { incr nm $v }
+            dict for {k v} [::drtia::drc::klayout $d] { incr nk $v }
+            return [list [expr {$nm > 0 && $nk > 0}] "Magic $nm, KLayout $nk errors"]
+        }
+        layoutcheck {
+            set bad {}
+            foreach r [check $d] {
+                lassign $r name ok msg
+                if {!$ok} { lappend bad "$name: $msg" }
+            }
+            return [list [expr {[llength $bad] > 0}] [expr {[llength $bad] ? [join $bad {; }] : "all checks pass"}]]
+        }
+    }
+    error "unknown check $check"
+}
+
+proc ::drtia::layout::run_faults {o} {
+    set ids [fault_ids]
+    if {[dict get $o -only] ne ""} {
+        set want [split [dict get $o -only] ,]
+        foreach w $want {
+            if {$w ni $ids} { ::drtia::usage_error "layoutfaults: unknown fault '$w' (one of [join $ids {, }])" }
+        }
+        set ids $want
+    }
+    set t0 [clock milliseconds]
+    set fmt "%-9s %-46s %-12s %-6s %s"
+    puts [format $fmt fault planted check caught detail]
+    set miss 0
+    foreach id $ids {
+        lassign [dict get $::lay::flt::list $id] check text
+        lassign [plant $id] d note
+        lassign [fault_check $id $check $d] caught detail
+        if {$note ne ""} { set detail "$detail (shorted: $note)" }
+        if {!$caught} { incr miss }
+        puts [format $fmt $id $text $check [expr {$caught ? "yes" : "NO"}] $detail]
+    }
+    puts [format "layoutfaults: %d of %d caught, %.1f s" [expr {[llength $ids] - $miss}] [llength $ids] \
+        [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return [expr {$miss > 0}]
+}
+
+::drtia::cli::command layoutfaults "plant layout faults one at a time in copies (build/faults/) and show each is caught" {
+    {-only {str} "" "comma list of fault ids (default all)"}
+} ::drtia::layout::run_faults
