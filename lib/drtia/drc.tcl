@@ -25,7 +25,7 @@ proc ::drtia::drc::magic {dir} {
 proc ::drtia::drc::lyrdb_counts {text} {
     set counts [dict create]
     # items: <item> ... <category>'name'</category> ...
-    foreach {- cat} [regexp -all -inline {<item>\s*(?:<tags>[^<]*</tags>\s*)?<category>([^<]*)</category>} $text] {
+    foreach {- cat} [regexp -all -inline {<item>\s*(?:<tags/>\s*|<tags>[^<]*</tags>\s*)?<category>([^<]*)</category>} $text] {
         dict incr counts [string trim $cat ']
     }
     return $counts

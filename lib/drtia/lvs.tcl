@@ -28,8 +28,8 @@ proc ::drtia::lvs::verdict {text} {
     }
     set final [string trim $final]
     if {$final ne "Circuits match uniquely."} { lappend reasons "final result: $final" }
-    if {[regexp -nocase {property error} $text]} {
-        lappend reasons "device properties differ ([regexp -all -nocase {property error} $text] report lines)"
+    if {[regexp -nocase {property errors? (were )?found|with property errors} $text]} {
+        lappend reasons "device properties differ"
     }
     if {[regexp {Netlists do not match} $text]} { lappend reasons "netlists do not match" }
     if {[regexp {failed pin matching|Cell pin lists are not equivalent|[Pp]in lists are not equivalent} $text]} {
@@ -67,6 +67,78 @@ proc ::drtia::lvs::property_lines {text} {
     return [lrange $out 0 9]
 }
 
+# MOS sizes independent of Netgen: on each side, fingers/devices with the
+# same model, L and terminal nets are summed (parallel devices), then the
+# multisets of (model, L, W) are compared. Netgen reports a wrong width as a
+# property error only when the circuit has no symmetry left to resolve; in
+# this design (mirrored halves, look-alike branches) a wrong width can turn
+# into "connections swapped". This names the property either way.
+# Returns a list of differences (empty when the sizes agree).
+proc ::drtia::lvs::mos_groups {devs} {
+    set g [dict create]
+    foreach d $devs {
+        lassign $d model nets w l
+        lassign $nets dn gn sn bn
+        if {[string compare $dn $sn] > 0} { lassign [list $dn $sn] sn dn }
+        set k [list $model [format %.3f $l] $dn $gn $sn $bn]
+        dict set g $k [expr {[dict exists $g $k] ? [dict get $g $k] + $w : $w}]
+    }
+    set out {}
+    dict for {k w} $g { lappend out "[lindex $k 0] L=[lindex $k 1] W=[format %.3f $w]" }
+    return [lsort $out]
+}
+
+# MOS devices of the extracted layout netlist (top cell only: the dummy
+# cells' devices are the ignored class)
+proc ::drtia::lvs::layout_mos {text top} {
+    set devs {}
+    set in 0
+    foreach l [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$top\\s" $l]} { set in 1; continue }
+        if {[regexp -nocase {^\.ends} $l]} { set in 0; continue }
+        if {!$in || ![regexp -nocase {^x} $l]} { continue }
+        set toks [regexp -all -inline {\S+} $l]
+        set model ""
+        foreach t $toks { if {[string match sky130_fd_pr__*fet* $t]} { set model $t } }
+        if {$model eq ""} { continue }
+        set i [lsearch -exact $toks $model]
+        set w ""; set ll ""
+        foreach t $toks {
+            if {[regexp -nocase {^w=([-0-9.e]+)$} $t -> w]} {}
+            if {[regexp -nocase {^l=([-0-9.e]+)$} $t -> ll]} {}
+        }
+        lappend devs [list $model [lrange $toks 1 $i-1] $w $ll]
+    }
+    return $devs
+}
+
+proc ::drtia::lvs::schematic_mos {sch top} {
+    namespace eval ::lay::sp {}
+    source [file join [::drtia::layout::srcdir] spice.tcl]
+    set devs {}
+    foreach d [::lay::sp::flatten [::lay::sp::parse [::drtia::readfile $sch]] $top] {
+        if {![string match *fet* [dict get $d model]]} { continue }
+        set p [dict get $d pins]
+        lappend devs [list [dict get $d model] [list [dict get $p d] [dict get $p g] [dict get $p s] [dict get $p b]] \
+            [::lay::sp::um [dict get $d params w]] [::lay::sp::um [dict get $d params l]]]
+    }
+    return $devs
+}
+
+proc ::drtia::lvs::size_diff {lay laytop sch schtop} {
+    set a [mos_groups [layout_mos [::drtia::readfile $lay] $laytop]]
+    set b [mos_groups [schematic_mos $sch $schtop]]
+    set ca [dict create]; foreach x $a { dict incr ca $x }
+    set cb [dict create]; foreach x $b { dict incr cb $x }
+    set out {}
+    foreach k [lsort -unique [concat [dict keys $ca] [dict keys $cb]]] {
+        set na [expr {[dict exists $ca $k] ? [dict get $ca $k] : 0}]
+        set nb [expr {[dict exists $cb $k] ? [dict get $cb $k] : 0}]
+        if {$na != $nb} { lappend out "$k: layout $na, schematic $nb" }
+    }
+    return $out
+}
+
 # Compare two netlists; returns {ok reason report}
 proc ::drtia::lvs::compare {lay laytop sch schtop dir} {
     set ng [::drtia::need_tool netgen]
@@ -78,6 +150,13 @@ proc ::drtia::lvs::compare {lay laytop sch schtop dir} {
     if {![file exists $rep]} { return [list 0 "Netgen wrote no report (see $log)" $rep] }
     set text [::drtia::readfile $rep]
     lassign [verdict $text] ok why
+    set sd [size_diff $lay $laytop $sch $schtop]
+    ::drtia::writefile [file join $dir mos_sizes.txt] "[join $sd \n]\n"
+    if {[llength $sd]} {
+        set msg "device properties differ: MOS sizes (model L W: count) [join $sd {; }]"
+        set why [expr {$ok ? $msg : "$why; $msg"}]
+        set ok 0
+    }
     return [list $ok $why $rep]
 }
 

@@ -1,0 +1,116 @@
+# drtia layout: planted faults (plain Tcl). Each fault is a list of paint or
+# erase edits on the top cell, computed from the layout info of the good
+# layout; plant.tcl applies them in Magic to a copy under build/faults/.
+#   id        what is planted                                  caught by
+#   sw_short  array switch XFA/XS1: drain strap tied to source bar   lvs
+#   sw_open   array switch XFA/XS1: drain vias removed (open)        lvs
+#   sw_width  array switch XFA/XS2: fingers 0.3 um wider             lvs (property)
+#   spacing   the source bar of XP0B widened toward the ring bar     drc
+#   guard     the p-tap guard ring around stage 1 erased             layoutcheck
+#   netshort  metal4 bridge between two signal nets' tracks          lvs
+namespace eval ::lay::flt {
+    variable list {
+        sw_short {lvs "array switch shorted (drain to source)"}
+        sw_open  {lvs "array switch opened (drain vias removed)"}
+        sw_width {lvs "array switch wrong width (+0.3 um/finger)"}
+        spacing  {drc "metal2 spacing cut to 0.11 um"}
+        guard    {layoutcheck "stage-1 guard ring deleted"}
+        netshort {lvs "two signal nets shorted (metal4 bridge)"}
+    }
+}
+
+proc ::lay::flt::mark {info kind name} {
+    foreach m [dict get $info marks] {
+        if {[lindex $m 0] eq $kind && [lindex $m 1] eq $name} { return $m }
+    }
+    error "layout info has no $kind mark $name"
+}
+
+# Column centres of a MOS mark (diffusion rect x1..x2, info l nf)
+proc ::lay::flt::columns {m} {
+    lassign $m - - x1 y1 x2 y2 inf
+    set l [dict get $inf l]
+    set nf [dict get $inf nf]
+    set out [list [expr {$x1 + 29}]]
+    for {set c 1} {$c <= $nf} {incr c} {
+        lappend out [expr {$x1 + 62 + ($c - 1) * ($l + 66) + $l + 33}]
+    }
+    return $out
+}
+
+proc ::lay::flt::edits {info id} {
+    switch -- $id {
+        sw_short {
+            # drain column 1 strapped down to the source bar (metal1 + via1)
+            set m [mark $info mos XFA/XS1]
+            lassign $m - - x1 y1 x2 y2
+            set cx [lindex [columns $m] 1]
+            set yb [expr {$y1 - 110}]
+            return [list \
+                [list paint metal1 [expr {$cx - 23}] [expr {$yb + 4}] [expr {$cx + 23}] [expr {$y1 + 12}]] \
+                [list paint via1 [expr {$cx - 26}] [expr {$yb + 14}] [expr {$cx + 26}] [expr {$yb + 66}]]]
+        }
+        sw_open {
+            # every via1 between the drain columns and the drain bar removed
+            set m [mark $info mos XFA/XS1]
+            lassign $m - - x1 y1 x2 y2
+            return [list [list erase via1 [expr {$x1 - 60}] [expr {$y2 + 228}] [expr {$x2 + 60}] [expr {$y2 + 308}]]]
+        }
+        sw_width {
+            # diffusion (and gates) 60 iu = 0.3 um longer below every finger
+            set m [mark $info mos XFA/XS2]
+            lassign $m - - x1 y1 x2 y2 inf
+            set l [dict get $inf l]
+            set d 60
+            set out [list [list paint ndiff $x1 [expr {$y1 - $d}] $x2 $y1]]
+            for {set g 0} {$g < [dict get $inf nf]} {incr g} {
+                set gx [expr {$x1 + 62 + $g * ($l + 66)}]
+                lappend out [list paint nfet $gx [expr {$y1 - $d}] [expr {$gx + $l}] $y1]
+                lappend out [list paint poly $gx [expr {$y1 - $d - 26}] [expr {$gx + $l}] [expr {$y1 - $d}]]
+            }
+            return $out
+        }
+        spacing {
+            # the source bar [yb, yb+80] sits 66 iu above the ring's metal2
+            # bar; widened down by 44 iu the gap is 0.11 um (met2.2: 0.14)
+            set m [mark $info mos XP0B]
+            lassign $m - - x1 y1 x2 y2
+            set yb [expr {$y1 - 110}]
+            return [list [list paint metal2 [expr {$x1 + 20}] [expr {$yb - 44}] [expr {$x2 - 20}] $yb]]
+        }
+        guard {
+            set m [mark $info ring s1]
+            lassign $m - - x0 y0 x1 y1
+            set out {}
+            foreach r [list [list $x0 $y0 $x1 [expr {$y0 + 34}]] [list $x0 [expr {$y1 - 34}] $x1 $y1] \
+                           [list $x0 $y0 [expr {$x0 + 34}] $y1] [list [expr {$x1 - 34}] $y0 $x1 $y1]] {
+                lappend out [list erase psubdiffcont {*}$r] [list erase psubdiff {*}$r]
+            }
+            return $out
+        }
+        netshort {
+            # two tracks of different signal nets in neighbouring slots that
+            # overlap in x: a metal4 bridge between them
+            set sig {}
+            foreach t [dict get $info tracks] {
+                lassign $t net k a b
+                if {$net in {VDD VSS}} { continue }
+                lappend sig $t
+            }
+            foreach t $sig {
+                lassign $t n1 k1 a1 b1
+                foreach u $sig {
+                    lassign $u n2 k2 a2 b2
+                    if {$n1 eq $n2 || $k2 != $k1 + 1} { continue }
+                    set lo [expr {max($a1, $a2)}]
+                    set hi [expr {min($b1, $b2)}]
+                    if {$hi - $lo < 200} { continue }
+                    set x [expr {($lo + $hi) / 2}]
+                    return [list [list paint metal4 [expr {$x - 40}] [expr {$k1 * 140}] [expr {$x + 40}] [expr {$k2 * 140}] "$n1 $n2"]]
+                }
+            }
+            error "no pair of neighbouring signal tracks to short"
+        }
+        default { error "unknown fault $id" }
+    }
+}
