@@ -1,0 +1,183 @@
+# drtia layout, drc, lvs, pex: the parts in plain Tcl on fixtures (always),
+# the Magic/Netgen/KLayout flow on the real layout when the tools are there.
+source [file join [file dirname [info script]] common.tcl]
+package require drtia
+set cases [file join $::root tests cases]
+foreach f {spice geom route floorplan conn check faults} {
+    source [file join $::root layout $f.tcl]
+}
+
+testConstraint magic [expr {[auto_execok magic] ne ""}]
+testConstraint netgen [expr {[auto_execok netgen] ne ""}]
+testConstraint klayout [expr {[auto_execok klayout] ne ""}]
+testConstraint pdk [expr {[info exists env(PDK_ROOT)] && [file isdirectory [file join $env(PDK_ROOT) sky130A]]}]
+
+# ---- netlist reading ------------------------------------------------------
+test layout-sp-1 {flatten: hierarchical names, port mapping, sizes as written} -body {
+    set subs [::lay::sp::parse [::drtia::readfile [file join $cases layout_array.spice]]]
+    set devs [::lay::sp::flatten $subs top]
+    set d [dict get [::lay::sp::index $devs] XB/XS1]
+    list [llength $devs] [dict get $d pins] [dict get $d params w] [dict get $d params nf] \
+        [dict get [dict get [::lay::sp::index $devs] XA/XU1_0] pins]
+} -result {21 {d XB/n1 g s s in b vss} 10 2 {p in n XA/m2 b vss}}
+
+test layout-sp-2 {array structure from connectivity: strings, ends, dummies, switches} -body {
+    set devs [::lay::sp::flatten [::lay::sp::parse [::drtia::readfile [file join $cases layout_array.spice]]] top]
+    set st [::lay::sp::array_structure $devs XA]
+    list [dict get $st dummies] [llength [dict get $st strings]] \
+        [lmap s [dict get $st strings] {llength $s}] [dict get $st starts] [dict get $st ends] \
+        [dict get $st switches] [dict get $st unit]
+} -result {{XA/XDUM0 XA/XDUM1} 3 {3 2 2} {in in in} {out XA/n1 XA/n1} XA/XS1 {sky130_fd_pr__res_high_po_1p41 2.0}}
+
+test layout-sp-3 {sizes off the 5 nm grid are refused} -body {
+    list [::lay::sp::iu 0.15] [::lay::sp::iu 6.25] [catch {::lay::sp::iu 0.1234}]
+} -result {30 1250 1}
+
+# ---- generator: the routed drtia_core is connected as the schematic says --
+test layout-gen-1 {every terminal bar of every net is joined, no two nets touch} -body {
+    set subs [::lay::sp::parse [::drtia::netlist::text]]
+    set devs [::lay::sp::flatten $subs drtia_core]
+    set top [::lay::fp::build $devs]
+    set shapes [dict get $top shapes]
+    foreach i [dict get $top insts] {
+        lassign $i cell x y m
+        foreach s [dict get $::lay::cells $cell shapes] {
+            lappend shapes [list [lindex $s 0] {*}[::lay::xf_rect [lrange $s 1 4] $x $y $m]]
+        }
+    }
+    set ::gen_shapes $shapes
+    set ::gen_top $top
+    list [dict get $top routing failed] [::lay::conn::check $shapes [dict get $top terms]]
+} -result {{} {}}
+
+test layout-gen-2 {the connectivity check sees a planted short (metal4 across two tracks)} -body {
+    set tr [dict get $::gen_top routing tracks]
+    # first two tracks of different nets in neighbouring slots, overlapping in x
+    set bridge ""
+    foreach t $tr {
+        lassign $t n1 k1 a1 b1
+        foreach u $tr {
+            lassign $u n2 k2 a2 b2
+            if {$n1 ne $n2 && $k2 == $k1 + 1 && min($b1,$b2) - max($a1,$a2) > 200 && $bridge eq ""} {
+                set x [expr {(max($a1,$a2) + min($b1,$b2)) / 2}]
+                set bridge [list metal4 [expr {$x - 40}] [expr {$k1 * 140}] [expr {$x + 40}] [expr {$k2 * 140}]]
+                set pair [lsort [list $n1 $n2]]
+            }
+        }
+    }
+    set p [::lay::conn::check [concat $::gen_shapes [list $bridge]] [dict get $::gen_top terms]]
+    expr {[llength $p] == 1 && [string match "short between*" [lindex $p 0]]
+          && [string match "*[lindex $pair 0]*" [lindex $p 0]] && [string match "*[lindex $pair 1]*" [lindex $p 0]]}
+} -result 1
+
+test layout-gen-3 {input pairs are ABBA with a dummy cell at each end} -body {
+    set out {}
+    foreach m [dict get $::gen_top marks] {
+        if {[lindex $m 0] eq "pair"} { lappend out [lindex $m 1] [dict get [lindex $m 6] pattern] }
+    }
+    set d 0
+    foreach i [dict get $::gen_top insts] { if {[string match drtia_dummy_p_* [lindex $i 0]]} { incr d } }
+    list $out $d
+} -result {{s1_pair ABBA s3_pair ABBA s2_pair ABBA} 6}
+
+# ---- layout check pieces ----------------------------------------------------
+test layout-chk-1 {guard ring flood fill: closed ring encloses, a gap lets out} -body {
+    set ring {{0 0 1000 34} {0 966 1000 1000} {0 0 34 1000} {966 0 1000 1000}}
+    set open {{0 0 1000 34} {0 966 1000 1000} {0 0 34 1000} {966 0 1000 400} {966 440 1000 1000}}
+    set seeds {{500 500 a} {100 900 b}}
+    list [::lay::chk::enclosed $ring $seeds {-500 -500 1500 1500}] \
+         [::lay::chk::enclosed $open $seeds {-500 -500 1500 1500}]
+} -result {{} {a b}}
+
+test layout-chk-2 {common centroid and dummies from extracted device positions} -body {
+    # ABBA units of two fingers each, dummy cells left and right
+    set devs {}
+    foreach {x g} {0 P 100 P 300 M 400 M 600 M 700 M 900 P 1000 P} {
+        lappend devs [list sky130_fd_pr__pfet_01v8 $x 500 [list $g s d] msubckt]
+    }
+    set uses {{drtia_dummy_p -500 390} {drtia_dummy_p 1200 390}}
+    set good [::lay::chk::pair . {} $devs $uses P M t]
+    # AABB: not common centroid; one dummy missing
+    set devs2 {}
+    foreach {x g} {0 P 100 P 300 P 400 P 600 M 700 M 900 M 1000 M} {
+        lappend devs2 [list sky130_fd_pr__pfet_01v8 $x 500 [list $g s d] msubckt]
+    }
+    set bad [::lay::chk::pair . {} $devs2 [lrange $uses 0 0] P M t]
+    list [lmap r $good {lindex $r 1}] [lmap r $bad {lindex $r 1}]
+} -result {{1 1} {0 0}}
+
+test layout-chk-3 {array ends: a live unit at an end fails} -body {
+    set info [dict create marks {{array A 0 0 1000 100 {}}}]
+    set good {}
+    set bad {}
+    foreach {x t} {0 {b VSS VSS} 100 {b a m} 200 {b m c} 300 {b VSS VSS}} {
+        lappend good [list sky130_fd_pr__res_high_po_1p41 $x 50 $t rsubckt]
+    }
+    foreach {x t} {0 {b VSS VSS} 100 {b a m} 200 {b m c}} {
+        lappend bad [list sky130_fd_pr__res_high_po_1p41 $x 50 $t rsubckt]
+    }
+    list [lindex [::lay::chk::arrays $info $good VSS] 0 1] [lindex [::lay::chk::arrays $info $bad VSS] 0 1]
+} -result {1 0}
+
+# ---- LVS report reading (reports written by Netgen on tests/cases fixtures) --
+foreach {case want} {ok 1 width 0 short 0 pin 0} {
+    test layout-lvs-report-$case "Netgen report '$case' read as [expr {$want ? "pass" : "fail"}]" -body {
+        lassign [::drtia::lvs::verdict [::drtia::readfile [file join $cases lvs_report_$case.txt]]] ok why
+        list $ok [expr {$case ne "width" || [string match *properties* $why]}]
+    } -result [list $want 1]
+}
+
+test layout-lvs-report-empty {a report without a final result fails} -body {
+    lindex [::drtia::lvs::verdict "Netgen started\n"] 0
+} -result 0
+
+test layout-lvs-sizes {MOS sizes compared apart from Netgen: parallel fingers summed} -body {
+    set sch [file join $cases lvs_sch.spice]
+    list [::drtia::lvs::size_diff [file join $cases lvs_lay_ok.spice] amp $sch amp] \
+         [::drtia::lvs::size_diff [file join $cases lvs_lay_width.spice] amp $sch amp]
+} -result {{} {{sky130_fd_pr__pfet_01v8 L=0.500 W=8.000: layout 0, schematic 1} {sky130_fd_pr__pfet_01v8 L=0.500 W=8.600: layout 1, schematic 0}}}
+
+test layout-lvs-netgen {Netgen on the fixtures: the verdict follows the report} -constraints {netgen pdk} -body {
+    set d [file join [::tcltest::temporaryDirectory] lvs.[pid]]
+    file mkdir $d
+    set out {}
+    foreach c {ok width short pin} {
+        lassign [::drtia::lvs::compare [file join $cases lvs_lay_$c.spice] amp \
+            [file join $cases lvs_sch.spice] amp $d] ok why
+        lappend out $ok
+    }
+    file delete -force $d
+    set out
+} -result {1 0 0 0}
+
+test layout-drc-lyrdb {KLayout report: items counted per rule} -body {
+    ::drtia::drc::lyrdb_counts [::drtia::readfile [file join $cases klayout_drc_report.xml]]
+} -result {m2.2 2 li.3 1}
+
+test layout-pex-fix {extracted netlist renamed and put in the schematic's port order} -body {
+    set t ".subckt drtia_core_flat VSS VDD B\nX0 VDD B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 B VSS 1f\n.ends\n"
+    set f [::drtia::pex::fix $t {VDD VSS B}]
+    list [lindex [split $f \n] 0] [dict get [::drtia::pex::stats $f] caps] [catch {::drtia::pex::fix $t {VDD VSS B C}}]
+} -result {{.subckt drtia_core VDD VSS B} 1 1}
+
+# ---- the real flow ------------------------------------------------------------
+test layout-flow-1 {drtia layout, drc, lvs, pex on the schematic in spice/} -constraints {magic netgen klayout pdk} -body {
+    set r {}
+    foreach c {layout drc lvs pex} {
+        lassign [drtia $c] st out err
+        lappend r $st
+        set ::flow($c) $out
+    }
+    set pex [::drtia::readfile [file join [::drtia::build_dir pex] drtia_core.spice]]
+    lappend r [regexp -line {^\.subckt drtia_core VDD VSS INP INM OUTP OUTM IBIAS B1 B2 B3 B4$} $pex]
+    lappend r [regexp {Magic drc\(full\): 0 errors} $::flow(drc)] [regexp {KLayout [^\n]*: 0 errors} $::flow(drc)]
+    lappend r [regexp {lvs: PASS} $::flow(lvs)]
+    set r
+} -result {0 0 0 0 1 1 1 1}
+
+test layout-flow-2 {planted faults: guard ring (layout check), wrong switch width (LVS property)} -constraints {magic netgen klayout pdk} -body {
+    lassign [drtia layoutfaults -only guard,sw_width] st out
+    list $st [regexp {guard\s.*\syes\s} $out] [regexp {sw_width\s.*\syes\s.*W=21.500} $out]
+} -result {0 1 1}
+
+cleanupTests
