@@ -237,6 +237,24 @@ proc ::lay::fp::bands {rows} {
     return $out
 }
 
+# Net pairs routed as mirror images where their terminals are: the
+# differential signals and the nets of mirrored array pairs.
+proc ::lay::fp::pairs {terms} {
+    set nets [lsort -unique [lmap t $terms {lindex $t 0}]]
+    set out {INP INM OUTP OUTM a_p a_m b_p b_m}
+    foreach spec [plan] {
+        if {[lindex $spec 0] ne "arrays"} { continue }
+        lassign [lindex $spec 2] a b
+        foreach n $nets {
+            if {[string match "$a/*" $n]} {
+                set m "$b/[string range $n [string length $a/] end]"
+                if {$m in $nets} { lappend out $n $m }
+            }
+        }
+    }
+    return $out
+}
+
 # Everything: returns the top block with routing, plus info.
 proc ::lay::fp::build {flatdevs {opts {}}} {
     variable devs
@@ -245,7 +263,7 @@ proc ::lay::fp::build {flatdevs {opts {}}} {
     set devs [::lay::sp::index $flatdevs]
     lassign [stack [plan] 0] top rows
     set bands [bands $rows]
-    set r [::lay::rt::route [dict get $top terms] $bands {VSS VDD}]
+    set r [::lay::rt::route [dict get $top terms] $bands {VSS VDD} [pairs [dict get $top terms]]]
     foreach s [dict get $r shapes] { dict lappend top shapes $s }
     dict set top bbox [::lay::bbox_of $top]
     dict set top routing [dict remove $r shapes]

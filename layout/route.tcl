@@ -119,10 +119,11 @@ proc ::lay::rt::bar_xs {x1 x2 xpref} {
 
 # Try to route one cluster (terminals of one net in one band) on slot k.
 # Returns {xlo xhi risers} or "" (nothing is taken).
-proc ::lay::rt::try_cluster {net terms k xpref} {
+proc ::lay::rt::try_cluster {net terms k xpref {mnet ""}} {
     set yk [ky $k]
     set picks {}
     set taken {}
+    if {$mnet ne "" && $xpref > 0} { set xpref [expr {-$xpref}] }
     foreach t $terms {
         lassign $t - x1 y1 x2 y2
         set yc [expr {($y1 + $y2) / 2}]
@@ -130,12 +131,17 @@ proc ::lay::rt::try_cluster {net terms k xpref} {
         set got ""
         foreach x [bar_xs $x1 $x2 $xpref] {
             if {![col_free $x $lo $hi $net]} { continue }
+            if {$mnet ne ""} {
+                # the mirror image for the partner net, clear of this one
+                if {abs($x) < 75 || ![col_free [expr {-$x}] $lo $hi $mnet]} { continue }
+            }
             # not too close to a riser picked for this cluster already
             set ok 1
             foreach p $taken {
                 lassign $p px pl ph
                 if {$hi <= $pl || $ph <= $lo} { continue }
                 if {$px != $x && abs($px - $x) < 150} { set ok 0; break }
+                if {$mnet ne "" && abs($px + $x) < 150} { set ok 0; break }
             }
             if {$ok} { set got $x; break }
         }
@@ -152,7 +158,26 @@ proc ::lay::rt::try_cluster {net terms k xpref} {
         set xhi [expr {$c + 80}]
     }
     if {![slot_free $k $xlo $xhi $net]} { return "" }
+    if {$mnet ne ""} {
+        if {![slot_free $k [expr {-$xhi}] [expr {-$xlo}] $mnet]} { return "" }
+        # the two tracks share the slot: keep them apart
+        if {$xhi + 60 > -$xhi && $xlo < -$xlo + 60} { return "" }
+    }
     return [list $xlo $xhi $picks]
+}
+
+# the mirror image of a cluster result (x -> -x)
+proc ::lay::rt::mirror_res {res} {
+    lassign $res xlo xhi picks
+    return [list [expr {-$xhi}] [expr {-$xlo}] [lmap p $picks {list [expr {-[lindex $p 0]}] [lindex $p 1]}]]
+}
+
+# Are two terminal lists mirror images of each other (x -> -x)?
+proc ::lay::rt::mirrored {ta tb} {
+    if {[llength $ta] != [llength $tb]} { return 0 }
+    set a [lsort [lmap t $ta {list [expr {-[lindex $t 3]}] [lindex $t 2] [expr {-[lindex $t 1]}] [lindex $t 4]}]]
+    set b [lsort [lmap t $tb {lrange $t 1 4}]]
+    return [expr {$a eq $b}]
 }
 
 proc ::lay::rt::commit_cluster {net k res} {
@@ -284,6 +309,42 @@ proc ::lay::rt::to_edge {net it xs} {
     return ""
 }
 
+# Join tracks ia-ib of net and their mirror tracks ma-mb of mnet with one
+# riser each, at x and -x.
+proc ::lay::rt::join_pair {net mnet ia ib ma mb} {
+    variable tracks
+    variable risers
+    lassign [lindex $tracks $ia] - ka a1 a2
+    lassign [lindex $tracks $ib] - kb b1 b2
+    set ya [ky $ka]
+    set yb [ky $kb]
+    lassign [span $ya $yb] lo hi
+    set mid [expr {(max($a1, $b1) + min($a2, $b2)) / 2}]
+    foreach x [bar_xs [expr {min($a1, $b1) - 4000}] [expr {max($a2, $b2) + 4000}] $mid] {
+        if {abs($x) < 75} { continue }
+        if {![col_free $x $lo $hi $net] || ![col_free [expr {-$x}] $lo $hi $mnet]} { continue }
+        set na1 [expr {min($a1, $x - 42)}]; set na2 [expr {max($a2, $x + 42)}]
+        set nb1 [expr {min($b1, $x - 42)}]; set nb2 [expr {max($b2, $x + 42)}]
+        if {![slot_free $ka $na1 $na2 $net] || ![slot_free $kb $nb1 $nb2 $net]} { continue }
+        if {![slot_free $ka [expr {-$na2}] [expr {-$na1}] $mnet] || ![slot_free $kb [expr {-$nb2}] [expr {-$nb1}] $mnet]} { continue }
+        # the extended pair of tracks in one slot must stay apart
+        if {$na2 + 60 > -$na2 && $na1 < -$na1 + 60} { continue }
+        if {$nb2 + 60 > -$nb2 && $nb1 < -$nb1 + 60} { continue }
+        foreach {n xx t1 t2 k1 k2 e1 e2 f1 f2} [list \
+                $net $x $ia $ib $ka $kb $na1 $na2 $nb1 $nb2 \
+                $mnet [expr {-$x}] $ma $mb $ka $kb [expr {-$na2}] [expr {-$na1}] [expr {-$nb2}] [expr {-$nb1}]] {
+            col_take $xx $lo $hi $n
+            slot_take $k1 $e1 $e2 $n
+            slot_take $k2 $f1 $f2 $n
+            lset tracks $t1 [list $n $k1 $e1 $e2]
+            lset tracks $t2 [list $n $k2 $f1 $f2]
+            lappend risers [list $n $xx [ky $k1] [ky $k2] join]
+        }
+        return 1
+    }
+    return 0
+}
+
 # Join two tracks through a third, short track in a free slot: riser from
 # track A up/down to the new track, along it, riser to track B.
 proc ::lay::rt::dogleg {net ia ib} {
@@ -356,7 +417,7 @@ proc ::lay::rt::sample {lo hi n} {
 
 # Route everything. terms: {{net x1 y1 x2 y2 who} ...}; bands: {{name y0 y1} ...}
 # Returns a dict: shapes tracks risers failed
-proc ::lay::rt::route {terms bands {order {}}} {
+proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
     variable tracks
     variable risers
     variable nettracks
@@ -403,8 +464,16 @@ proc ::lay::rt::route {terms bands {order {}}} {
     }
     set failed {}
     set mine [dict create]
+    # mirror partners (both directions) and the jobs by net and band
+    set partner [dict create]
+    foreach {a b} $pairs { dict set partner $a $b; dict set partner $b $a }
+    set jobat [dict create]
+    foreach job $jobs { dict set jobat [lindex $job 0],[lindex $job 1] [lindex $job 2] }
+    set done_jobs [dict create]
+    variable mirrortrack [dict create]
     foreach job [lsort -real -index 3 $jobs] {
         lassign $job net bi ts
+        if {[dict exists $done_jobs $net,$bi]} { continue }
         lassign [lindex $bands $bi] bname b0 b1
         set sx 0; set sy 0
         foreach t $ts {
@@ -418,17 +487,46 @@ proc ::lay::rt::route {terms bands {order {}}} {
         set k1 [expr {int(floor(($b1) / 140.0))}]
         set ks {}
         for {set k $k0} {$k <= $k1} {incr k} { lappend ks [list $k [expr {abs([ky $k] - $yc)}]] }
+        set ks [lsort -integer -index 1 $ks]
         set done 0
-        foreach kk [lsort -integer -index 1 $ks] {
-            set k [lindex $kk 0]
-            set res [try_cluster $net $ts $k $xc]
-            if {$res ne ""} {
-                commit_cluster $net $k $res
-                dict lappend mine $net [list [ky $k] [expr {[llength $tracks] - 1}]]
-                set done 1
-                break
+        # mirrored with the partner net when its terminals here are the mirror image
+        set mnet ""
+        if {[dict exists $partner $net]} {
+            set m [dict get $partner $net]
+            if {[dict exists $jobat $m,$bi] && ![dict exists $done_jobs $m,$bi]
+                && [mirrored $ts [dict get $jobat $m,$bi]]} { set mnet $m }
+        }
+        if {$mnet ne ""} {
+            foreach kk $ks {
+                set k [lindex $kk 0]
+                set res [try_cluster $net $ts $k $xc $mnet]
+                if {$res ne ""} {
+                    commit_cluster $net $k $res
+                    set ia [expr {[llength $tracks] - 1}]
+                    commit_cluster $mnet $k [mirror_res $res]
+                    set ib [expr {[llength $tracks] - 1}]
+                    dict lappend mine $net [list [ky $k] $ia]
+                    dict lappend mine $mnet [list [ky $k] $ib]
+                    dict set mirrortrack $ia $ib
+                    dict set done_jobs $mnet,$bi 1
+                    set done 1
+                    break
+                }
             }
         }
+        if {!$done} {
+            foreach kk $ks {
+                set k [lindex $kk 0]
+                set res [try_cluster $net $ts $k $xc]
+                if {$res ne ""} {
+                    commit_cluster $net $k $res
+                    dict lappend mine $net [list [ky $k] [expr {[llength $tracks] - 1}]]
+                    set done 1
+                    break
+                }
+            }
+        }
+        dict set done_jobs $net,$bi 1
         if {!$done} { lappend failed "$net in band $bname" }
     }
     # join the tracks of each net band to band; widest y span first
@@ -438,8 +536,32 @@ proc ::lay::rt::route {terms bands {order {}}} {
         set lst [lsort -integer -index 0 $lst]
         lappend js [list $net $lst [expr {[lindex $lst end 0] - [lindex $lst 0 0]}]]
     }
+    set joined [dict create]
     foreach j [lsort -integer -decreasing -index 2 $js] {
         lassign $j net lst
+        if {[dict exists $joined $net]} { continue }
+        # a net whose every track has a mirror track of its partner: joined
+        # together, mirrored, when that is possible
+        set pairok 0
+        if {[dict exists $partner $net]} {
+            set m [dict get $partner $net]
+            set mt {}
+            foreach it $lst {
+                if {[dict exists $mirrortrack [lindex $it 1]]} { lappend mt [dict get $mirrortrack [lindex $it 1]] }
+            }
+            if {[llength $mt] == [llength $lst] && [llength $lst] > 1} {
+                set pairok 1
+                for {set i 1} {$i < [llength $lst]} {incr i} {
+                    if {![join_pair $net $m [lindex $lst $i-1 1] [lindex $lst $i 1] [lindex $mt $i-1] [lindex $mt $i]]} {
+                        foreach {nn a b} [list $net [lindex $lst $i-1 1] [lindex $lst $i 1] $m [lindex $mt $i-1] [lindex $mt $i]] {
+                            if {![join $nn $a $b]} { lappend failed "$nn: no riser between bands" }
+                        }
+                    }
+                }
+                dict set joined $m 1
+            }
+        }
+        if {$pairok} { continue }
         for {set i 1} {$i < [llength $lst]} {incr i} {
             if {![join $net [lindex $lst $i-1 1] [lindex $lst $i 1]]} {
                 lappend failed "$net: no riser between bands"
