@@ -33,6 +33,17 @@ proc ::lay::build_main {} {
         lappend labels [list $p metal4 $x1 [expr {$y - 33}] [expr {$x1 + 66}] [expr {$y + 33}] $i]
         incr i
     }
+    # internal nets keep their schematic names in the extracted netlists
+    # (hierarchy separator '.', so x1.xs3.cm names the same node in a flat
+    # extracted drtia_core as in the schematic)
+    set named [dict create]
+    foreach t [dict get $top routing tracks] {
+        lassign $t net k x1 x2
+        if {$net in $ports || [dict exists $named $net]} { continue }
+        dict set named $net 1
+        set y [expr {$k * 140}]
+        lappend labels [list [string map {/ .} $net] metal4 $x1 [expr {$y - 33}] [expr {$x1 + 66}] [expr {$y + 33}] 0]
+    }
     # Magic
     uplevel #0 [list cd $out]
     dict for {cell b} $::lay::cells { ::lay::emit::cell $cell $b }
@@ -41,7 +52,7 @@ proc ::lay::build_main {} {
         lassign $l name layer x1 y1 x2 y2 idx
         ::lay::emit::box $x1 $y1 $x2 $y2
         ::lay::emit::M label $name c $layer
-        ::lay::emit::M port make $idx
+        if {$idx > 0} { ::lay::emit::M port make $idx }
     }
     ::lay::emit::M select top cell
     ::lay::emit::M writeall force
