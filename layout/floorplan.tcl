@@ -19,25 +19,25 @@ proc ::lay::fp::plan {} {
         {mos core_n n {XN0 XN1 XN2 XI1N XI2N XI3N XI4N}}
         {mos core_p p {XI1P XI2P XI3P XI4P XP0A XP0B XPR}}
         {res core_r {{XRM h}}}
-        {switches s1_sw {XS1/XRA XS1/XRB}}
-        {arrays s1_arr {XS1/XRA XS1/XRB}}
-        {group s1 {
-            {mos s1_n n {XS1/XLA XS1/XCD XS1/XCE XS1/XLB}}
-            {res s1_r {{XS1/XRGA v} {XS1/XRLA h} {XS1/XRLB h} {XS1/XRGB v}}}
-            {mos s1_t p {XS1/XCA XS1/XCT XS1/XT XS1/XCB}}
-            {pair s1_pair p XS1/XPA XS1/XPB ABBA}
-        }}
-        {arrays rf_arr {XFA XFB}}
         {switches rf_sw {XFA XFB}}
+        {arrays rf_arr {XFA XFB}}
+        {group s1 {
+            {pair s1_pair p XS1/XPA XS1/XPB ABBA}
+            {mos s1_t p {XS1/XCA XS1/XCT XS1/XT XS1/XCB}}
+            {res s1_r {{XS1/XRGA v} {XS1/XRLA h} {XS1/XRLB h} {XS1/XRGB v}}}
+            {mos s1_n n {XS1/XLA XS1/XCD XS1/XCE XS1/XLB}}
+        }}
+        {arrays s1_arr {XS1/XRA XS1/XRB}}
+        {switches s1_sw {XS1/XRA XS1/XRB}}
+        {pair s2_pair p XS2/XPA XS2/XPB ABBA}
+        {mos s2_t p {XS2/XCA XS2/XCT XS2/XT XS2/XCB}}
+        {mos s2_n n {XS2/XLA XS2/XCD XS2/XCE XS2/XLB}}
+        {arrays s2_arr {XS2/XRA XS2/XRB}}
+        {switches s2_sw {XS2/XRA XS2/XRB}}
         {pair s3_pair p XS3/XPA XS3/XPB ABBA}
         {mos s3_t p {XS3/XCA XS3/XCT XS3/XT XS3/XCB}}
         {res s3_r {{XS3/XRA v} {XS3/XRB v}}}
         {mos s3_n n {XS3/XLA XS3/XCD XS3/XCE XS3/XLB}}
-        {mos s2_n n {XS2/XLA XS2/XCD XS2/XCE XS2/XLB}}
-        {mos s2_t p {XS2/XCA XS2/XCT XS2/XT XS2/XCB}}
-        {pair s2_pair p XS2/XPA XS2/XPB ABBA}
-        {arrays s2_arr {XS2/XRA XS2/XRB}}
-        {switches s2_sw {XS2/XRA XS2/XRB}}
     }
 }
 
