@@ -73,12 +73,13 @@ test layout-gen-2 {the connectivity check sees a planted short (metal4 across tw
 test layout-gen-3 {input pairs are ABBA with a dummy cell at each end} -body {
     set out {}
     foreach m [dict get $::gen_top marks] {
-        if {[lindex $m 0] eq "pair"} { lappend out [lindex $m 1] [dict get [lindex $m 6] pattern] }
+        if {[lindex $m 0] eq "pair"} { lappend out [list [lindex $m 1] [dict get [lindex $m 6] pattern]] }
     }
+    set out [lsort $out]
     set d 0
     foreach i [dict get $::gen_top insts] { if {[string match drtia_dummy_p_* [lindex $i 0]]} { incr d } }
     list $out $d
-} -result {{s1_pair ABBA s3_pair ABBA s2_pair ABBA} 6}
+} -result {{{s1_pair ABBA} {s2_pair ABBA} {s3_pair ABBA}} 6}
 
 # ---- layout check pieces ----------------------------------------------------
 test layout-chk-1 {guard ring flood fill: closed ring encloses, a gap lets out} -body {
