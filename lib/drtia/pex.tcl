@@ -1,6 +1,6 @@
 # Parasitic extraction of drtia_core: the layout flattened, extracted with
-# Magic (coupling and substrate capacitance, and by default the wiring
-# resistance of every net but VDD and VSS), written as
+# Magic (coupling and substrate capacitance of the wiring; junction
+# capacitance stays in the devices' ad/as/pd/ps), written as
 # build/pex/drtia_core.spice with `.subckt drtia_core` and the schematic's
 # port order, device models as in the schematic (sky130_fd_pr__*).
 namespace eval ::drtia::pex {}
@@ -45,6 +45,25 @@ proc ::drtia::pex::stats {text} {
         }
     }
     return $d
+}
+
+# Wiring capacitance per net: sum of the C elements at the net's nodes
+# (with R extraction a net is split in nodes NET.n*, NET.t*).
+proc ::drtia::pex::net_caps {text nets} {
+    set c [dict create]
+    foreach n $nets { dict set c $n 0.0 }
+    foreach l [split $text \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $l -> a b v]} { continue }
+        set v [string tolower $v]
+        if {[regexp {^([-0-9.e+]+)f$} $v -> x]} { set f $x } elseif {[regexp {^([-0-9.e+]+)p$} $v -> x]} { set f [expr {$x * 1e3}] } else { continue }
+        set ba [regsub {\.[nt][0-9]+$} $a ""]
+        set bb [regsub {\.[nt][0-9]+$} $b ""]
+        if {$ba eq $bb} { continue }
+        foreach base [list $ba $bb] {
+            if {[dict exists $c $base]} { dict set c $base [expr {[dict get $c $base] + $f}] }
+        }
+    }
+    return $c
 }
 
 proc ::drtia::pex::extract {laydir out withr} {
@@ -92,10 +111,20 @@ proc ::drtia::pex::run {o} {
     puts "pex: [dict get $s devices] devices (fingers and units as drawn):"
     dict for {m n} [dict get $s models] { puts [format "  %5d %s" $n $m] }
     puts "pex: [dict get $s caps] capacitors, [dict get $s res] resistors (parasitic)"
+    set c [net_caps [::drtia::readfile $p] {INP INM OUTP OUTM a_p a_m b_p b_m}]
+    puts -nonewline "pex: wiring C (fF):"
+    dict for {n v} $c { puts -nonewline [format " %s %.1f" $n $v] }
+    puts ""
     puts [format "pex: %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return 0
 }
 
+# Resistance: Magic's extresist is not used by default. Measured here: it
+# segfaulted on a two-wire test cell, and on drtia_core the R+C netlist
+# carries 3.3 pF of wiring capacitance where the C-only extraction of the
+# same layout has 1.9 pF (OUTP to ground 125 fF against 24 fF): the node
+# capacitances it adds are not consistent with the capacitance extraction.
+# -r on keeps it available for comparison.
 ::drtia::cli::command pex "parasitic extraction of the layout into build/pex/drtia_core.spice" {
-    {-r {enum {on off}} on "wiring resistance (extresist) besides the capacitance"}
+    {-r {enum {on off}} off "also the wiring resistance (Magic extresist; not trusted, see pex.tcl)"}
 } ::drtia::pex::run
