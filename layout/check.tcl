@@ -179,7 +179,7 @@ proc ::lay::chk::pair {dir info devs uses gp gm label} {
     if {abs($ca - $cb) > 50} { set ok 0; lappend msgs "centroids differ by [format %.2f [expr {abs($ca - $cb) / 200.0}]] um" }
     if {[string length $s] < 3} { set ok 0; lappend msgs "units not interleaved ($s)" }
     if {[llength $ya] > 1 && [llength $ya] != 2} { }
-    set res1 [list "$label common centroid" $ok [expr {$ok ? "[llength $a]+[llength $b] fingers, pattern $s, centroid offset [format %.3f [expr {abs($ca - $cb) / 200.0}]] um" : [join $msgs {; }]}]]
+    set res1 [list "$label common centroid" $ok [expr {$ok ? "[llength $a]+[llength $b] fingers, runs $s along x, centroid offset [format %.3f [expr {abs($ca - $cb) / 200.0}]] um" : [join $msgs {; }]}]]
     # dummies: instances of dummy cells on the same row, one left of all
     # fingers and one right of them, within 3 um
     set xmin [lindex $all 0 0]
@@ -235,7 +235,9 @@ proc ::lay::chk::all {dir} {
     lassign [read_ext [file join $dir drtia_core.ext]] devs uses
     set res {}
     lappend res [guard $dir $info $devs]
-    foreach r [pair $dir $info $devs $uses INP INM "stage-1 input pair"] { lappend res $r }
+    foreach {gp gm label} {INP INM "stage-1 input pair" a_p a_m "stage-2 pair" b_p b_m "stage-3 pair"} {
+        foreach r [pair $dir $info $devs $uses $gp $gm $label] { lappend res $r }
+    }
     foreach r [arrays $info $devs VSS] { lappend res $r }
     return $res
 }

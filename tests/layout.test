@@ -124,7 +124,7 @@ test layout-chk-3 {array ends: a live unit at an end fails} -body {
 foreach {case want} {ok 1 width 0 short 0 pin 0} {
     test layout-lvs-report-$case "Netgen report '$case' read as [expr {$want ? "pass" : "fail"}]" -body {
         lassign [::drtia::lvs::verdict [::drtia::readfile [file join $cases lvs_report_$case.txt]]] ok why
-        list $ok [expr {$case ne "width" || [string match *properties* $why]}]
+        list $ok [expr {$case ne "width" || [string match *propert* $why]}]
     } -result [list $want 1]
 }
 

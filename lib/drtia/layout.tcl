@@ -189,7 +189,7 @@ proc ::drtia::layout::fault_check {id check d} {
             lassign [::drtia::lvs::check $d [file join $d lvs]] ok why
             if {$id eq "sw_width"} {
                 # must fail on the device property, not on anything else
-                set caught [expr {!$ok && [string match "*properties*" $why]}]
+                set caught [expr {!$ok && [string match "*propert*" $why]}]
             } else {
                 set caught [expr {!$ok}]
             }

@@ -8,10 +8,24 @@
 # non-functional cells; it is printed with the result.
 namespace eval ::drtia::lvs {}
 
-proc ::drtia::lvs::setup_file {dir} {
+# Does the schematic draw MOS dummies itself (a MOS with every terminal on
+# one net)? Then the layout's dummy cells are compared, not ignored.
+proc ::drtia::lvs::schematic_has_dummies {sch top} {
+    foreach d [schematic_mos $sch $top] {
+        lassign $d model nets
+        if {[llength [lsort -unique $nets]] == 1} { return 1 }
+    }
+    return 0
+}
+
+proc ::drtia::lvs::setup_file {dir {ignore 1}} {
     set kit [file join [::drtia::pdk] libs.tech netgen sky130A_setup.tcl]
     if {![file exists $kit]} { ::drtia::fail "Netgen setup missing: $kit" }
     set p [file join $dir setup.tcl]
+    if {!$ignore} {
+        ::drtia::writefile $p "# kit setup only: the schematic has the MOS dummies\nsource {$kit}\n"
+        return $p
+    }
     ::drtia::writefile $p "# kit setup plus: MOS dummies (drtia_dummy_*) carry no function\n\
 source {$kit}\n\
 foreach c \[cells list -all -circuit1\] {\n\
@@ -29,7 +43,7 @@ proc ::drtia::lvs::verdict {text} {
     set final [string trim $final]
     if {$final ne "Circuits match uniquely."} { lappend reasons "final result: $final" }
     if {[regexp -nocase {property errors? (were )?found|with property errors} $text]} {
-        lappend reasons "device properties differ"
+        lappend reasons "Netgen reports property errors"
     }
     if {[regexp {Netlists do not match} $text]} { lappend reasons "netlists do not match" }
     if {[regexp {failed pin matching|Cell pin lists are not equivalent|[Pp]in lists are not equivalent} $text]} {
@@ -88,9 +102,26 @@ proc ::drtia::lvs::mos_groups {devs} {
     return [lsort $out]
 }
 
-# MOS devices of the extracted layout netlist (top cell only: the dummy
-# cells' devices are the ignored class)
-proc ::drtia::lvs::layout_mos {text top} {
+# MOS devices of the extracted layout netlist: the top cell, plus the
+# dummy cells' devices when those are compared (not ignored)
+proc ::drtia::lvs::layout_mos {text top {withdummies 0}} {
+    set devs [layout_mos_cell $text $top]
+    if {$withdummies} {
+        foreach l [split $text \n] {
+            if {[regexp -nocase "^x\\S*\\s+(.*)\\s(drtia_dummy_\\S+)\\s*$" $l -> pins cell]} {
+                foreach d [layout_mos_cell $text $cell] {
+                    lassign $d model nets w ll
+                    # a dummy cell's pins all land on one net (checked by LVS)
+                    set n [lindex $pins 0]
+                    lappend devs [list $model [list $n $n $n $n] $w $ll]
+                }
+            }
+        }
+    }
+    return $devs
+}
+
+proc ::drtia::lvs::layout_mos_cell {text top} {
     set devs {}
     set in 0
     foreach l [split $text \n] {
@@ -126,7 +157,7 @@ proc ::drtia::lvs::schematic_mos {sch top} {
 }
 
 proc ::drtia::lvs::size_diff {lay laytop sch schtop} {
-    set a [mos_groups [layout_mos [::drtia::readfile $lay] $laytop]]
+    set a [mos_groups [layout_mos [::drtia::readfile $lay] $laytop [schematic_has_dummies $sch $schtop]]]
     set b [mos_groups [schematic_mos $sch $schtop]]
     set ca [dict create]; foreach x $a { dict incr ca $x }
     set cb [dict create]; foreach x $b { dict incr cb $x }
@@ -145,7 +176,8 @@ proc ::drtia::lvs::compare {lay laytop sch schtop dir} {
     set rep [file join $dir lvs_report.txt]
     set log [file join $dir netgen.log]
     file delete $rep
-    set setup [setup_file $dir]
+    variable ignored [expr {![schematic_has_dummies $sch $schtop]}]
+    set setup [setup_file $dir $ignored]
     catch {exec $ng -batch lvs [list $lay $laytop] [list $sch $schtop] $setup $rep </dev/null >& $log}
     if {![file exists $rep]} { return [list 0 "Netgen wrote no report (see $log)" $rep] }
     set text [::drtia::readfile $rep]
@@ -153,7 +185,7 @@ proc ::drtia::lvs::compare {lay laytop sch schtop dir} {
     set sd [size_diff $lay $laytop $sch $schtop]
     ::drtia::writefile [file join $dir mos_sizes.txt] "[join $sd \n]\n"
     if {[llength $sd]} {
-        set msg "device properties differ: MOS sizes (model L W: count) [join $sd {; }]"
+        set msg "device properties differ (MOS sizes, model L W: count): [join $sd {; }]"
         set why [expr {$ok ? $msg : "$why; $msg"}]
         set ok 0
     }
@@ -180,7 +212,11 @@ proc ::drtia::lvs::run {o} {
     if {[regexp {Number of nets: (\d+)\s*\|\s*Number of nets: (\d+)} $text -> a b]} {
         puts "lvs: nets: layout $a, schematic $b"
     }
-    puts "lvs: kit setup + ignore class drtia_dummy_* (MOS dummies, all terminals on VDD)"
+    if {$::drtia::lvs::ignored} {
+        puts "lvs: kit setup + ignore class drtia_dummy_* (MOS dummies, all terminals on VDD; the schematic has none)"
+    } else {
+        puts "lvs: kit setup; MOS dummies compared with the schematic's"
+    }
     puts "lvs: report $rep"
     if {$ok} {
         puts [format "lvs: PASS (%s), %.1f s" $why [expr {([clock milliseconds] - $t0) / 1000.0}]]
