@@ -2,7 +2,7 @@
 * drtia_rl1_array: half of the stage-1 load RL1 (output to midpoint)
 * Unit: sky130_fd_pr__res_high_po_1p41 l=1.5 (one unit = one device). Element = m parallel strings of n units.
 * a-b = base (4s x 3p) in parallel with branch j (switch XSj on while sbj is high,
-* i.e. while code bit Bj is 0). Branches b1..b4: 3s x 1p, 10s x 1p, 7s x 1p, 4s x 1p.
+* i.e. while code bit Bj is 0). Branches b1..b4: 9s x 1p, 5s x 1p, 7s x 1p, 4s x 1p.
 * Dummy units at both ends of the row (XDUM*) have both terminals on vss.
 .subckt drtia_rl1_array a b sb1 sb2 sb3 sb4 vss
 XDUM0 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.5
@@ -20,18 +20,19 @@ XUB_2_2 mb_2_1 mb_2_2 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XUB_2_3 mb_2_2 b vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XU1_0_0 a m1_0_0 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XU1_0_1 m1_0_0 m1_0_1 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU1_0_2 m1_0_1 n1 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_2 m1_0_1 m1_0_2 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_3 m1_0_2 m1_0_3 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_4 m1_0_3 m1_0_4 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_5 m1_0_4 m1_0_5 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_6 m1_0_5 m1_0_6 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_7 m1_0_6 m1_0_7 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_8 m1_0_7 n1 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XS1 n1 sb1 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
 XU2_0_0 a m2_0_0 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XU2_0_1 m2_0_0 m2_0_1 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XU2_0_2 m2_0_1 m2_0_2 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XU2_0_3 m2_0_2 m2_0_3 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU2_0_4 m2_0_3 m2_0_4 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU2_0_5 m2_0_4 m2_0_5 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU2_0_6 m2_0_5 m2_0_6 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU2_0_7 m2_0_6 m2_0_7 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU2_0_8 m2_0_7 m2_0_8 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU2_0_9 m2_0_8 n2 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU2_0_4 m2_0_3 n2 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XS2 n2 sb2 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
 XU3_0_0 a m3_0_0 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XU3_0_1 m3_0_0 m3_0_1 vss sky130_fd_pr__res_high_po_1p41 l=1.5
@@ -52,7 +53,7 @@ XDUM1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.5
 * drtia_rl2_array: half of the stage-2 load RL2 (output to midpoint)
 * Unit: sky130_fd_pr__res_high_po_1p41 l=1.5 (one unit = one device). Element = m parallel strings of n units.
 * a-b = base (2s x 1p) in parallel with branch j (switch XSj on while sbj is high,
-* i.e. while code bit Bj is 0). Branches b1..b4: 5s x 1p, 14s x 1p, 9s x 1p, 10s x 1p.
+* i.e. while code bit Bj is 0). Branches b1..b4: 13s x 1p, 7s x 1p, 9s x 1p, 10s x 1p.
 * Dummy units at both ends of the row (XDUM*) have both terminals on vss.
 .subckt drtia_rl2_array a b sb1 sb2 sb3 sb4 vss
 XDUM0 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.5
@@ -62,7 +63,15 @@ XU1_0_0 a m1_0_0 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XU1_0_1 m1_0_0 m1_0_1 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XU1_0_2 m1_0_1 m1_0_2 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XU1_0_3 m1_0_2 m1_0_3 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU1_0_4 m1_0_3 n1 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_4 m1_0_3 m1_0_4 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_5 m1_0_4 m1_0_5 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_6 m1_0_5 m1_0_6 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_7 m1_0_6 m1_0_7 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_8 m1_0_7 m1_0_8 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_9 m1_0_8 m1_0_9 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_10 m1_0_9 m1_0_10 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_11 m1_0_10 m1_0_11 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU1_0_12 m1_0_11 n1 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XS1 n1 sb1 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
 XU2_0_0 a m2_0_0 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XU2_0_1 m2_0_0 m2_0_1 vss sky130_fd_pr__res_high_po_1p41 l=1.5
@@ -70,14 +79,7 @@ XU2_0_2 m2_0_1 m2_0_2 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XU2_0_3 m2_0_2 m2_0_3 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XU2_0_4 m2_0_3 m2_0_4 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XU2_0_5 m2_0_4 m2_0_5 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU2_0_6 m2_0_5 m2_0_6 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU2_0_7 m2_0_6 m2_0_7 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU2_0_8 m2_0_7 m2_0_8 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU2_0_9 m2_0_8 m2_0_9 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU2_0_10 m2_0_9 m2_0_10 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU2_0_11 m2_0_10 m2_0_11 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU2_0_12 m2_0_11 m2_0_12 vss sky130_fd_pr__res_high_po_1p41 l=1.5
-XU2_0_13 m2_0_12 n2 vss sky130_fd_pr__res_high_po_1p41 l=1.5
+XU2_0_6 m2_0_5 n2 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XS2 n2 sb2 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
 XU3_0_0 a m3_0_0 vss sky130_fd_pr__res_high_po_1p41 l=1.5
 XU3_0_1 m3_0_0 m3_0_1 vss sky130_fd_pr__res_high_po_1p41 l=1.5

@@ -2,7 +2,7 @@
 * drtia_rf_array: feedback resistor RF of one side, from INP (a) to OUTM (b)
 * Unit: sky130_fd_pr__res_high_po_1p41 l=4.0 (one unit = one device). Element = m parallel strings of n units.
 * a-b = base (3s x 1p) in parallel with branch j (switch XSj on while sbj is high,
-* i.e. while code bit Bj is 0). Branches b1..b4: 5s x 2p, 8s x 3p, 4s x 1p, 6s x 1p.
+* i.e. while code bit Bj is 0). Branches b1..b4: 2s x 1p, 3s x 1p, 4s x 1p, 6s x 1p.
 * Dummy units at both ends of the row (XDUM*) have both terminals on vss.
 .subckt drtia_rf_array a b sb1 sb2 sb3 sb4 vss
 XDUM0 vss vss vss sky130_fd_pr__res_high_po_1p41 l=4.0
@@ -10,40 +10,11 @@ XUB_0_0 a mb_0_0 vss sky130_fd_pr__res_high_po_1p41 l=4.0
 XUB_0_1 mb_0_0 mb_0_1 vss sky130_fd_pr__res_high_po_1p41 l=4.0
 XUB_0_2 mb_0_1 b vss sky130_fd_pr__res_high_po_1p41 l=4.0
 XU1_0_0 a m1_0_0 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU1_0_1 m1_0_0 m1_0_1 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU1_0_2 m1_0_1 m1_0_2 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU1_0_3 m1_0_2 m1_0_3 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU1_0_4 m1_0_3 n1 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU1_1_0 a m1_1_0 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU1_1_1 m1_1_0 m1_1_1 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU1_1_2 m1_1_1 m1_1_2 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU1_1_3 m1_1_2 m1_1_3 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU1_1_4 m1_1_3 n1 vss sky130_fd_pr__res_high_po_1p41 l=4.0
+XU1_0_1 m1_0_0 n1 vss sky130_fd_pr__res_high_po_1p41 l=4.0
 XS1 n1 sb1 b vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=5
 XU2_0_0 a m2_0_0 vss sky130_fd_pr__res_high_po_1p41 l=4.0
 XU2_0_1 m2_0_0 m2_0_1 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_0_2 m2_0_1 m2_0_2 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_0_3 m2_0_2 m2_0_3 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_0_4 m2_0_3 m2_0_4 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_0_5 m2_0_4 m2_0_5 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_0_6 m2_0_5 m2_0_6 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_0_7 m2_0_6 n2 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_1_0 a m2_1_0 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_1_1 m2_1_0 m2_1_1 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_1_2 m2_1_1 m2_1_2 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_1_3 m2_1_2 m2_1_3 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_1_4 m2_1_3 m2_1_4 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_1_5 m2_1_4 m2_1_5 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_1_6 m2_1_5 m2_1_6 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_1_7 m2_1_6 n2 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_2_0 a m2_2_0 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_2_1 m2_2_0 m2_2_1 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_2_2 m2_2_1 m2_2_2 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_2_3 m2_2_2 m2_2_3 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_2_4 m2_2_3 m2_2_4 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_2_5 m2_2_4 m2_2_5 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_2_6 m2_2_5 m2_2_6 vss sky130_fd_pr__res_high_po_1p41 l=4.0
-XU2_2_7 m2_2_6 n2 vss sky130_fd_pr__res_high_po_1p41 l=4.0
+XU2_0_2 m2_0_1 n2 vss sky130_fd_pr__res_high_po_1p41 l=4.0
 XS2 n2 sb2 b vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=5
 XU3_0_0 a m3_0_0 vss sky130_fd_pr__res_high_po_1p41 l=4.0
 XU3_0_1 m3_0_0 m3_0_1 vss sky130_fd_pr__res_high_po_1p41 l=4.0

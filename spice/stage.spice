@@ -32,6 +32,9 @@ XCD g g vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.5 nf=1
 XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.5 nf=1
 XRA op cm sb1 sb2 sb3 sb4 vss drtia_rl1_array
 XRB om cm sb1 sb2 sb3 sb4 vss drtia_rl1_array
+* dummies at both ends of the common-centroid pair (all terminals on vdd)
+XDA vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2
+XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2
 .ends
 
 * Stage 2: load RL2 tracks the code like RL1.
@@ -48,6 +51,9 @@ XCD g g vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1
 XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1
 XRA op cm sb1 sb2 sb3 sb4 vss drtia_rl2_array
 XRB om cm sb1 sb2 sb3 sb4 vss drtia_rl2_array
+* dummies at both ends of the common-centroid pair (all terminals on vdd)
+XDA vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2
+XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2
 .ends
 
 * Stage 3: output stage, drives the feedback arrays and the load. Fixed load RL3
@@ -66,4 +72,7 @@ XCD g g vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2
 XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2
 XRA op cm vss sky130_fd_pr__res_high_po_5p73 l=5.63
 XRB om cm vss sky130_fd_pr__res_high_po_5p73 l=5.63
+* dummies at both ends of the common-centroid pair (all terminals on vdd)
+XDA vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2
+XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2
 .ends

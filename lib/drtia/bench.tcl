@@ -12,10 +12,12 @@ namespace eval ::drtia::bench {
         im3   {im3 dBc vout_pp V}
         psrr  {psrr1m dB psrr100m dB pscm100m dB}
         cmfb  {cm_err V cmfb_dc dB cmfb_ugf Hz cmfb_pm deg}
+        mc    {idd A vos V cm_err V zt dBOhm bw Hz att100 dB peak dB}
     }
     # figures drtia derives after the run: figure unit
     variable derived {
         step {step_err dB zt_err dB}
+        mc   {step_err dB zt_err dB}
     }
     # ngspice messages that mean the run cannot be trusted
     variable fatal {
@@ -165,9 +167,11 @@ proc ::drtia::bench::parse {bench text codes} {
 
 # Figures derived from measured ones.
 proc ::drtia::bench::derive {bench rows} {
-    if {$bench ne "step"} { return $rows }
+    if {$bench ni {step mc}} { return $rows }
     set zt [dict create]
-    foreach r $rows { dict set zt [dict get $r code] [dict get $r value] }
+    foreach r $rows {
+        if {[dict get $r figure] eq "zt"} { dict set zt [dict get $r code] [dict get $r value] }
+    }
     set all [::drtia::code::all]
     set out $rows
     for {set k 0} {$k < [llength $all]} {incr k} {

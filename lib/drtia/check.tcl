@@ -54,11 +54,7 @@ proc ::drtia::check::run {o} {
     foreach p $points { ::drtia::corner::point $p }
     set benches {}
     foreach r $specrows {
-        foreach p $points {
-            if {$p in [dict get $r points] && [dict get $r bench] ni $benches} {
-                lappend benches [dict get $r bench]
-            }
-        }
+        if {[dict get $r bench] ni $benches} { lappend benches [dict get $r bench] }
     }
     set t0 [clock milliseconds]
     lassign [simulate $points $benches $o] results failures
@@ -73,17 +69,20 @@ proc ::drtia::check::run {o} {
             set r [::drtia::spec::row [dict get $j id]]
             set brief [dict get $r brief]
             if {[string length $brief] > 34} { set brief "[string range $brief 0 31].." }
+            set req [dict get $j required]
             if {[dict get $j missing]} {
                 set key $p,[dict get $r bench]
                 set why [expr {[dict exists $failures $key] ? [dict get $failures $key] : "not measured"}]
-                puts [format $fmt [dict get $j id] $p $brief [dict get $r limit] - - - "FAIL ($why)"]
-                incr nfail
-                lappend summary [list [dict get $j id] $p "" "" "" FAIL]
+                set res [expr {$req ? "FAIL" : "info:FAIL"}]
+                puts [format $fmt [dict get $j id] $p $brief [dict get $r limit] - - - "$res ($why)"]
+                if {$req} { incr nfail }
+                lappend summary [list [dict get $j id] $p "" "" "" $res]
                 continue
             }
             set u [dict get $r unit]
             set res [expr {[dict get $r op] eq "report" ? "report" : ([dict get $j pass] ? "PASS" : "FAIL")}]
-            if {$res eq "FAIL"} { incr nfail }
+            if {$res eq "FAIL" && $req} { incr nfail }
+            if {!$req && $res ne "report"} { set res info:$res }
             set m [expr {[dict get $r op] eq "report" ? "-" : [::drtia::results::show [dict get $j margin] $u]}]
             puts [format $fmt [dict get $j id] $p $brief [dict get $r limit] \
                 [::drtia::results::show [dict get $j value] $u] [dict get $j code] $m $res]
@@ -93,7 +92,7 @@ proc ::drtia::check::run {o} {
     set tsv "id\tpoint\tvalue\tcode\tmargin\tresult\n"
     foreach s $summary { append tsv [join $s \t] \n }
     ::drtia::writefile [file join [::drtia::build_dir check] check_[dict get $o -view].tsv] $tsv
-    puts [format "%d rows, %d FAIL, %.0f s" [llength $summary] $nfail [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    puts [format "%d rows, %d FAIL, %.0f s (info: rows the table does not require at that point)" [llength $summary] $nfail [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return [expr {$nfail > 0}]
 }
 

@@ -3,32 +3,56 @@
 # caught only when the check fails on the row named for it (and that row
 # passes on the unfaulted circuit).
 namespace eval ::drtia::faults {
-    # name file regexp replacement rows description
+    # name file {regexp replacement ...} rows description
     variable table {
         rf_segment rf_array.spice
-            {^(XU3_0_0 \S+ \S+ \S+ \S+) l=4\.0$} {\1 l=12.0}
+            {{^(XU3_0_0 \S+ \S+ \S+ \S+) l=4\.0$} {\1 l=12.0}}
             step
             "one feedback segment oversized (branch 3, l 4 um -> 12 um)"
-        load_tracking load_array.spice
-            {^XS1 n1 sb1 b vss .*$} {* XS1 removed: the load arrays no longer track code 0000}
+        load_tracking core.spice
+            {{^(XS[12] \S+ \S+ \S+ \S+ pb vcm VDD VSS) sb1 sb2 sb3 sb4 (drtia_stage[12])$} {\1 lb1 lb2 lb3 lb4 \2}
+             {^(XFB INM OUTP [^\n]*)$} {\1
+* planted fault: the load arrays see lbj = NOR(Bj, sb1), so at code 0000
+* they keep their top-gain setting; every other code is unchanged
+XF1PA f1x B1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
+XF1PB lb1 sb1 f1x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
+XF1NA lb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+XF1NB lb1 sb1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+XF2PA f2x B2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
+XF2PB lb2 sb1 f2x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
+XF2NA lb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+XF2NB lb2 sb1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+XF3PA f3x B3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
+XF3PB lb3 sb1 f3x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
+XF3NA lb3 B3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+XF3NB lb3 sb1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+XF4PA f4x B4 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
+XF4PB lb4 sb1 f4x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
+XF4NA lb4 B4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+XF4NB lb4 sb1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+}}
             peak
-            "load tracking removed from code 0000 (load branch 1 of RL1 and RL2 never switched in)"
+            "load tracking removed from code 0000 (load arrays held at the top-gain setting)"
         input_pair stage.spice
-            {^(XPA om ip sa vdd sky130_fd_pr__pfet_01v8) W=80 (L=0\.15) nf=16$} {\1 W=40 \2 nf=8}
+            {{^(XPA om ip sa vdd sky130_fd_pr__pfet_01v8) W=80 (L=0\.15) nf=16$} {\1 W=40 \2 nf=8}}
             vos
             "first-stage input device mis-sized (XPA of stage 1, W 80 um -> 40 um)"
     }
 }
 
-proc ::drtia::faults::plant {name file re sub dir} {
+proc ::drtia::faults::plant {name file edits dir} {
     set src [::drtia::netlist::srcdir]
     file delete -force $dir
     file mkdir $dir
     foreach f [glob -directory $src *.spice] { file copy $f $dir }
     set p [file join $dir $file]
     set t [::drtia::readfile $p]
-    set n [regsub -all -line -- $re $t $sub t]
-    if {$n == 0} { ::drtia::fail "fault $name: pattern did not match in $file" }
+    set n 0
+    foreach {re sub} $edits {
+        set k [regsub -all -line -- $re $t $sub t]
+        if {$k == 0} { ::drtia::fail "fault $name: pattern did not match in $file: $re" }
+        incr n $k
+    }
     ::drtia::writefile $p $t
     return $n
 }
@@ -65,16 +89,16 @@ proc ::drtia::faults::run {o} {
     set common [list -points $points -j [dict get $o -j]]
     if {[dict get $o -short]} { lappend common -short }
     set rowsall {}
-    foreach {name file re sub rows desc} $table { lappend rowsall {*}[split $rows ,] }
+    foreach {name file edits rows desc} $table { lappend rowsall {*}[split $rows ,] }
     set rowsall [lsort -unique $rowsall]
     set base [::drtia::build_dir faults]
     ::drtia::note "drtia faults: unfaulted circuit, rows [join $rowsall ,]"
     lassign [check [list DRTIA_BUILD [file join $base none]] {*}$common -rows [join $rowsall ,]] st0 ref out0
     set missed 0
     puts [format "%-14s %-7s %-46s %s" fault row "planted" result]
-    foreach {name file re sub rows desc} $table {
+    foreach {name file edits rows desc} $table {
         set dir [file join $base $name]
-        plant $name $file $re $sub [file join $dir spice]
+        plant $name $file $edits [file join $dir spice]
         ::drtia::note "drtia faults: $name"
         lassign [check [list DRTIA_BUILD [file join $dir build] DRTIA_SPICE [file join $dir spice]] \
             {*}$common -rows $rows] st got out
@@ -97,7 +121,7 @@ proc ::drtia::faults::run {o} {
             puts [format "%-14s %-7s %-46s %s" $name $row [string range $desc 0 45] $res]
         }
     }
-    puts "[expr {[llength $table] / 6}] faults, $missed missed"
+    puts "[expr {[llength $table] / 5}] faults, $missed missed"
     return [expr {$missed > 0}]
 }
 

@@ -14,6 +14,8 @@ proc ::drtia::sim::opts {} {
         {-cload  {num 0 10e-12 F}     100f  "load capacitance on each output"}
         {-bias   {enum {cg ideal}}    cg    "bias reference: constant-gm cell (cg) or an ideal 50 uA source"}
         {-short  flag                 ""    "coarser sweeps and shorter transients (CI form)"}
+        {-seed   {int 1 2147483646}   ""    "ngspice .option seed (mismatch sections such as ss_mm draw from it)"}
+        {-tag    str                  ""    "suffix of the run and results file names"}
     }
 }
 
@@ -21,7 +23,7 @@ proc ::drtia::sim::opts {} {
 proc ::drtia::sim::bench_opts {o} {
     return [dict create corner [dict get $o -corner] vdd [dict get $o -vdd] temp [dict get $o -temp] \
         view [dict get $o -view] cpd [dict get $o -cpd] cload [dict get $o -cload] \
-        bias [dict get $o -bias] short [dict get $o -short]]
+        bias [dict get $o -bias] short [dict get $o -short] seed [dict get $o -seed] tag [dict get $o -tag]]
 }
 
 proc ::drtia::sim::run {o} {
@@ -44,5 +46,5 @@ proc ::drtia::sim::run {o} {
     return 0
 }
 
-::drtia::cli::command sim "run one bench (ac noise im3 step psrr cmfb op) for the gain codes" \
-    [::drtia::sim::opts] ::drtia::sim::run {{bench {ac noise im3 step psrr cmfb op}}}
+::drtia::cli::command sim "run one bench (ac noise im3 step psrr cmfb op mc) for the gain codes" \
+    [::drtia::sim::opts] ::drtia::sim::run {{bench {ac noise im3 step psrr cmfb op mc}}}

@@ -67,15 +67,18 @@ proc ::drtia::spec::passes {r v} {
 }
 
 # Judge result rows (from results files) against the table.
-# Returns a list of dicts: id point value code margin pass (worst code).
-proc ::drtia::spec::judge {specrows results point} {
+# Returns a list of dicts: id point value code margin pass required (worst
+# code); required is 0 where the table does not ask for the row at that point
+# (such results are information, not a verdict).
+proc ::drtia::spec::judge {specrows results point {anybench 0}} {
     set out {}
     foreach r $specrows {
-        if {$point ni [dict get $r points]} continue
+        set required [expr {$point in [dict get $r points]}]
         set worst ""
         foreach x $results {
             if {[dict exists $x point] && [dict get $x point] ne $point} continue
-            if {[dict get $x figure] ne [dict get $r measure] || [dict get $x bench] ne [dict get $r bench]} continue
+            if {[dict get $x figure] ne [dict get $r measure]} continue
+            if {!$anybench && [dict get $x bench] ne [dict get $r bench]} continue
             if {[dict get $x code] ni [dict get $r codes]} continue
             set v [dict get $x value]
             set m [margin $r $v]
@@ -85,11 +88,11 @@ proc ::drtia::spec::judge {specrows results point} {
             }
         }
         if {$worst eq ""} {
-            lappend out [dict create id [dict get $r id] point $point value "" code "" margin "" pass 0 missing 1]
+            lappend out [dict create id [dict get $r id] point $point value "" code "" margin "" pass 0 missing 1 required $required]
             continue
         }
         lappend out [dict merge $worst [dict create id [dict get $r id] point $point \
-            pass [passes $r [dict get $worst value]] missing 0]]
+            pass [passes $r [dict get $worst value]] missing 0 required $required]]
     }
     return $out
 }
