@@ -2,7 +2,7 @@
 # erase edits on the top cell, computed from the layout info of the good
 # layout; plant.tcl applies them in Magic to a copy under build/faults/.
 #   id        what is planted                                  caught by
-#   sw_short  array switch XFA/XS1: drain strap tied to source bar   lvs
+#   sw_short  array switch XFA/XS1: drain column bridged to source     lvs
 #   sw_open   array switch XFA/XS1: drain vias removed (open)        lvs
 #   sw_width  array switch XFA/XS2: fingers 0.3 um wider             lvs (property)
 #   spacing   the source bar of XP0B widened toward the ring bar     drc
@@ -41,42 +41,44 @@ proc ::lay::flt::columns {m} {
 proc ::lay::flt::edits {info id} {
     switch -- $id {
         sw_short {
-            # drain column 1 strapped down to the source bar (metal1 + via1)
+            # a metal1 bridge from source column 0 to drain column 1 near
+            # the top of the fingers
             set m [mark $info mos XFA/XS1]
             lassign $m - - x1 y1 x2 y2
-            set cx [lindex [columns $m] 1]
-            set yb [expr {$y1 - 110}]
-            return [list \
-                [list paint metal1 [expr {$cx - 23}] [expr {$yb + 4}] [expr {$cx + 23}] [expr {$y1 + 12}]] \
-                [list paint via1 [expr {$cx - 26}] [expr {$yb + 14}] [expr {$cx + 26}] [expr {$yb + 66}]]]
+            lassign [columns $m] c0 c1
+            return [list [list paint metal1 [expr {$c0 - 23}] [expr {$y2 - 60}] [expr {$c1 + 23}] [expr {$y2 - 20}]]]
         }
         sw_open {
             # every via1 between the drain columns and the drain bar removed
             set m [mark $info mos XFA/XS1]
-            lassign $m - - x1 y1 x2 y2
-            return [list [list erase via1 [expr {$x1 - 60}] [expr {$y2 + 228}] [expr {$x2 + 60}] [expr {$y2 + 308}]]]
+            lassign $m - - x1 y1 x2 y2 inf
+            set yD [expr {$y2 + [dict get $inf dbar]}]
+            return [list [list erase via1 [expr {$x1 - 60}] $yD [expr {$x2 + 60}] [expr {$yD + 80}]]]
         }
         sw_width {
-            # diffusion (and gates) 60 iu = 0.3 um longer below every finger
+            # diffusion (and gates) 60 iu = 0.3 um longer above every finger
+            # (the end-cap side)
             set m [mark $info mos XFA/XS2]
             lassign $m - - x1 y1 x2 y2 inf
             set l [dict get $inf l]
             set d 60
-            set out [list [list paint ndiff $x1 [expr {$y1 - $d}] $x2 $y1]]
+            set out [list [list paint ndiff $x1 $y2 $x2 [expr {$y2 + $d}]]]
             for {set g 0} {$g < [dict get $inf nf]} {incr g} {
                 set gx [expr {$x1 + 62 + $g * ($l + 66)}]
-                lappend out [list paint nfet $gx [expr {$y1 - $d}] [expr {$gx + $l}] $y1]
-                lappend out [list paint poly $gx [expr {$y1 - $d - 26}] [expr {$gx + $l}] [expr {$y1 - $d}]]
+                lappend out [list paint nfet $gx $y2 [expr {$gx + $l}] [expr {$y2 + $d}]]
+                lappend out [list paint poly $gx [expr {$y2 + $d}] [expr {$gx + $l}] [expr {$y2 + $d + 26}]]
             }
             return $out
         }
         spacing {
-            # the source bar [yb, yb+80] sits 66 iu above the ring's metal2
-            # bar; widened down by 44 iu the gap is 0.11 um (met2.2: 0.14)
+            # the source bar [yb, yb+80] sits above the ring's metal2 bar;
+            # widened down to 0.11 um from it (met2.2: 0.14)
             set m [mark $info mos XP0B]
-            lassign $m - - x1 y1 x2 y2
-            set yb [expr {$y1 - 110}]
-            return [list [list paint metal2 [expr {$x1 + 20}] [expr {$yb - 44}] [expr {$x2 - 20}] $yb]]
+            lassign $m - - x1 y1 x2 y2 inf
+            set yb [expr {$y1 - [dict get $inf sbar]}]
+            lassign [mark $info ring core_p] - - rx0 ry0
+            set top [expr {$ry0 - 23 + 80}]
+            return [list [list paint metal2 [expr {$x1 + 20}] [expr {$top + 22}] [expr {$x2 - 20}] $yb]]
         }
         guard {
             set m [mark $info ring s1]

@@ -55,7 +55,7 @@ proc ::lay::fp::res_width {model} {
 }
 
 # Block of one MOS device (sizes from the schematic)
-proc ::lay::fp::mos_block {d} {
+proc ::lay::fp::mos_block {d {full 0}} {
     set W [::lay::sp::iu [dict get $d params w]]
     set nf [expr {[dict exists $d params nf] ? int([dict get $d params nf]) : 1}]
     set wf [expr {$W / $nf}]
@@ -64,7 +64,8 @@ proc ::lay::fp::mos_block {d} {
     set pins [dict get $d pins]
     return [::lay::mos [dict create type $type wf $wf l [::lay::sp::iu [dict get $d params l]] \
         nf $nf name [dict get $d name] \
-        nets [dict create d [dict get $pins d] g [dict get $pins g] s [dict get $pins s]]]]
+        nets [dict create d [dict get $pins d] g [dict get $pins g] s [dict get $pins s]] \
+        {*}[expr {$full ? {dm1 1000000} : {}}]]]
 }
 
 proc ::lay::fp::res_block {d orient} {
@@ -153,7 +154,7 @@ proc ::lay::fp::row_switches {p} {
         set st [::lay::sp::array_structure $flat $inst]
         set sw [dict get $st switches]
         if {$i % 2 == 1} { set sw [lreverse $sw] }
-        foreach n $sw { lappend blocks [mos_block [dev $n]] }
+        foreach n $sw { lappend blocks [mos_block [dev $n] 1] }
         incr i
     }
     return [::lay::mosrow [dict create type n blocks $blocks name [dict get $p name] vdd VDD vss VSS]]

@@ -10,6 +10,9 @@
 # Generators draw; nothing here checks (see check.tcl).
 namespace eval ::lay {
     variable cells [dict create]   ;# subcell name -> block (drawn once)
+    variable mos_gs 100            ;# gap between the source and gate bars (iu)
+    variable mos_dm1 100            ;# drain metal1 length along the finger (iu)
+    variable arail_pitch 180        ;# pitch of the metal2 rails beside an array (iu)
 }
 
 proc ::lay::block {} {
@@ -106,13 +109,22 @@ proc ::lay::transpose {c} {
 }
 
 # ---------------------------------------------------------------- MOS
-# One multi-finger MOSFET, drawn like the kit generator's minimum geometry:
-# fingers vertical, diffusion contacts in every column, sources (even
-# columns) strapped to a metal2 bar below, drains (odd columns) to a metal2
-# bar on top, gates joined by a poly bar with a local-interconnect strap and
-# brought to a metal2 bar between the two.
-# p: type n|p, wf (finger width, iu), l (iu), nf, nets {d .. g .. s ..}, name
+# One multi-finger MOSFET, fingers vertical, diffusion contacts in every
+# column. From the bottom up: the source bar (metal2), the gate bar (metal2),
+# the poly bar joining the gates (with a local-interconnect strap), the
+# fingers, the drain bar (metal2). Sources (even columns) are strapped down
+# to the S bar on metal1, the gate reaches the G bar through metal1 pads
+# under the drain columns, drains (odd columns) go up to the D bar. The gate
+# bar sits on the source side: gate-source instead of gate-drain (Miller)
+# wiring capacitance, and nothing crosses the drain's way out.
+# Drain columns carry metal1 only along their top mos_dm1 (the local
+# interconnect column collects the current below): less drain-source
+# coupling. For switches, whose series resistance counts, dm1 is set to the
+# full finger (p dm1).
+# p: type n|p, wf (finger width, iu), l (iu), nf, nets {d .. g .. s ..}, name,
+#    optional dm1
 proc ::lay::mos {p} {
+    variable mos_dm1
     set type [dict get $p type]
     set wf [dict get $p wf]
     set l [dict get $p l]
@@ -126,20 +138,21 @@ proc ::lay::mos {p} {
     set b [block]
     set pitch [expr {$l + 66}]
     set xe [expr {124 + $nf * $l + ($nf - 1) * 66}]
-    set yd0 110
-    set yd1 [expr {110 + $wf}]
+    lassign [mos_ys $wf] yG0 yd0 yd1 yD0 yD1
+    set dm1 [expr {[dict exists $p dm1] ? [dict get $p dm1] : $mos_dm1}]
+    set ydm [expr {max($yd0, $yd1 - $dm1)}]
     # diffusion and gates
     set x 0
     for {set g 0} {$g < $nf} {incr g} {
         set gx [expr {62 + $g * $pitch}]
         rect b $diff $x $yd0 $gx $yd1
         rect b $gate $gx $yd0 [expr {$gx + $l}] $yd1
-        rect b poly $gx [expr {$yd0 - 26}] [expr {$gx + $l}] $yd0
-        rect b poly $gx $yd1 [expr {$gx + $l}] [expr {$yd1 + 34}]
+        rect b poly $gx [expr {$yd0 - 34}] [expr {$gx + $l}] $yd0
+        rect b poly $gx $yd1 [expr {$gx + $l}] [expr {$yd1 + 26}]
         set x [expr {$gx + $l}]
     }
     rect b $diff $x $yd0 $xe $yd1
-    # gate bar
+    # poly bar below the fingers
     set xg0 62
     set xg1 [expr {62 + ($nf - 1) * $pitch + $l}]
     if {$xg1 - $xg0 < 66} {
@@ -147,33 +160,34 @@ proc ::lay::mos {p} {
         set xg0 [expr {$c - 33}]
         set xg1 [expr {$c + 33}]
     }
-    rect b poly $xg0 [expr {$yd1 + 34}] $xg1 [expr {$yd1 + 100}]
-    rect b polycont [expr {$xg0 + 16}] [expr {$yd1 + 50}] [expr {$xg1 - 16}] [expr {$yd1 + 84}]
-    rect b locali 12 [expr {$yd1 + 50}] [expr {$xe - 12}] [expr {$yd1 + 84}]
+    rect b poly $xg0 [expr {$yd0 - 100}] $xg1 [expr {$yd0 - 34}]
+    rect b polycont [expr {$xg0 + 16}] [expr {$yd0 - 84}] [expr {$xg1 - 16}] [expr {$yd0 - 50}]
+    rect b locali 12 [expr {$yd0 - 84}] [expr {$xe - 12}] [expr {$yd0 - 50}]
     # columns
     for {set c 0} {$c <= $nf} {incr c} {
         if {$c == 0} { set cx 29 } else { set cx [expr {62 + ($c - 1) * $pitch + $l + 33}] }
         if {$c == $nf} { set cx [expr {$xe - 29}] }
         rect b $dc [expr {$cx - 17}] [expr {$yd0 + 12}] [expr {$cx + 17}] [expr {$yd1 - 12}]
         rect b locali [expr {$cx - 17}] [expr {$yd0 - 4}] [expr {$cx + 17}] [expr {$yd1 + 4}]
-        rect b viali [expr {$cx - 17}] [expr {$yd0 + 12}] [expr {$cx + 17}] [expr {$yd1 - 12}]
         if {$c % 2 == 0} {
-            # source column: strap down to the S bar
+            # source column: strap down to the S bar (crossing the G bar)
+            rect b viali [expr {$cx - 17}] [expr {$yd0 + 12}] [expr {$cx + 17}] [expr {$yd1 - 12}]
             rect b metal1 [expr {$cx - 23}] 4 [expr {$cx + 23}] $yd1
             rect b metal1 [expr {$cx - 36}] 4 [expr {$cx + 36}] 76
             rect b via1 [expr {$cx - 26}] 14 [expr {$cx + 26}] 66
-            # gate pad above it: strap up to the G bar
-            rect b viali [expr {$cx - 17}] [expr {$yd1 + 50}] [expr {$cx + 17}] [expr {$yd1 + 84}]
-            rect b metal1 [expr {$cx - 23}] [expr {$yd1 + 38}] [expr {$cx + 23}] [expr {$yd1 + 196}]
-            rect b metal1 [expr {$cx - 36}] [expr {$yd1 + 124}] [expr {$cx + 36}] [expr {$yd1 + 196}]
-            rect b via1 [expr {$cx - 26}] [expr {$yd1 + 134}] [expr {$cx + 26}] [expr {$yd1 + 186}]
         } else {
-            rect b metal1 [expr {$cx - 23}] $yd0 [expr {$cx + 23}] [expr {$yd1 + 304}]
-            rect b metal1 [expr {$cx - 36}] [expr {$yd1 + 232}] [expr {$cx + 36}] [expr {$yd1 + 304}]
-            rect b via1 [expr {$cx - 26}] [expr {$yd1 + 242}] [expr {$cx + 26}] [expr {$yd1 + 294}]
+            # drain column: up to the D bar
+            rect b viali [expr {$cx - 17}] [expr {$ydm + 12}] [expr {$cx + 17}] [expr {$yd1 - 12}]
+            rect b metal1 [expr {$cx - 23}] $ydm [expr {$cx + 23}] [expr {$yD1 - 4}]
+            rect b metal1 [expr {$cx - 36}] [expr {$yD0 + 4}] [expr {$cx + 36}] [expr {$yD1 - 4}]
+            rect b via1 [expr {$cx - 26}] [expr {$yD0 + 14}] [expr {$cx + 26}] [expr {$yD0 + 66}]
+            # gate pad below it: strap down to the G bar
+            rect b viali [expr {$cx - 17}] [expr {$yd0 - 84}] [expr {$cx + 17}] [expr {$yd0 - 50}]
+            rect b metal1 [expr {$cx - 23}] [expr {$yG0 + 4}] [expr {$cx + 23}] [expr {$yd0 - 38}]
+            rect b metal1 [expr {$cx - 36}] [expr {$yG0 + 4}] [expr {$cx + 36}] [expr {$yG0 + 76}]
+            rect b via1 [expr {$cx - 26}] [expr {$yG0 + 14}] [expr {$cx + 26}] [expr {$yG0 + 66}]
         }
     }
-    # bars
     # bars at least 3 um long so three risers fit side by side
     set bx0 -10
     set bx1 [expr {$xe + 10}]
@@ -182,17 +196,32 @@ proc ::lay::mos {p} {
         set bx1 [expr {$bx0 + 600}]
     }
     rect b metal2 $bx0 0 $bx1 80
-    rect b metal2 $bx0 [expr {$yd1 + 120}] $bx1 [expr {$yd1 + 200}]
-    rect b metal2 $bx0 [expr {$yd1 + 228}] $bx1 [expr {$yd1 + 308}]
+    rect b metal2 $bx0 $yG0 $bx1 [expr {$yG0 + 80}]
+    rect b metal2 $bx0 $yD0 $bx1 $yD1
     if {[dict exists $nets s]} { term b [dict get $nets s] $bx0 0 $bx1 80 "$name:s" }
-    if {[dict exists $nets g]} { term b [dict get $nets g] $bx0 [expr {$yd1 + 120}] $bx1 [expr {$yd1 + 200}] "$name:g" }
-    if {[dict exists $nets d]} { term b [dict get $nets d] $bx0 [expr {$yd1 + 228}] $bx1 [expr {$yd1 + 308}] "$name:d" }
-    mark b mos $name 0 $yd0 $xe $yd1 [list type $type wf $wf l $l nf $nf]
-    dict set b bbox [list $bx0 0 $bx1 [expr {$yd1 + 308}]]
-    # geometry the fault planter needs (local coordinates)
+    if {[dict exists $nets g]} { term b [dict get $nets g] $bx0 $yG0 $bx1 [expr {$yG0 + 80}] "$name:g" }
+    if {[dict exists $nets d]} { term b [dict get $nets d] $bx0 $yD0 $bx1 $yD1 "$name:d" }
+    # the mark: the diffusion; info: where the bars are, relative to it
+    # (sbar, gbar below its bottom, dbar above its top), for the fault planter
+    mark b mos $name 0 $yd0 $xe $yd1 [list type $type wf $wf l $l nf $nf \
+        sbar $yd0 gbar [expr {$yd0 - $yG0}] dbar [expr {$yD0 - $yd1}] dm1 [expr {$yd1 - $ydm}]]
+    dict set b bbox [list $bx0 0 $bx1 $yD1]
     dict set b info [dict create yd0 $yd0 yd1 $yd1 xe $xe pitch $pitch]
     return $b
 }
+
+# y of a MOS block of finger width wf: {gate bar, diffusion bottom,
+# diffusion top, drain bar bottom, drain bar top}. The S bar is at 0..80.
+proc ::lay::mos_ys {wf} {
+    variable mos_gs
+    set yG0 [expr {80 + $mos_gs}]
+    set yd0 [expr {$yG0 + 80 + 120}]
+    set yd1 [expr {$yd0 + $wf}]
+    set yD0 [expr {$yd1 + 64}]
+    return [list $yG0 $yd0 $yd1 $yD0 [expr {$yD0 + 80}]]
+}
+
+proc ::lay::mos_top {wf} { return [lindex [mos_ys $wf] 4] }
 
 # MOS dummy: a MOS with source, gate and drain tied together on metal2 at
 # its left end; the single terminal is the drain bar. Drawn once per size as
@@ -202,13 +231,14 @@ proc ::lay::mos_dummy_cell {type wf l nf net} {
     set cell [format "drtia_dummy_%s_w%d_l%d_nf%d" $type $wf $l $nf]
     if {![dict exists $cells $cell]} {
         set b [mos [dict create type $type wf $wf l $l nf $nf name $cell nets {}]]
-        set yt [expr {$wf + 110 + 308}]
+        set yt [mos_top $wf]
         rect b metal2 -10 0 20 $yt
         if {$type eq "p"} {
             # its own well, so the cell extracts on its own (it overlaps the
             # row's nwell in the parent)
             set xe [expr {124 + $nf * $l + ($nf - 1) * 66}]
-            rect b nwell -36 74 [expr {$xe + 36}] [expr {110 + $wf + 36}]
+            lassign [mos_ys $wf] - yd0 yd1
+            rect b nwell -36 [expr {$yd0 - 36}] [expr {$xe + 36}] [expr {$yd1 + 36}]
         }
         dict set b terms {}
         dict set b marks {}
@@ -220,9 +250,10 @@ proc ::lay::mos_dummy_cell {type wf l nf net} {
     set c [dict get $cells $cell]
     lassign [dict get $c bbox] x1 y1 x2 y2
     dict lappend b insts [list $cell 0 0 0]
-    set yt [expr {$wf + 110 + 308}]
+    set yt [mos_top $wf]
     term b $net -10 [expr {$yt - 80}] [expr {$x2 - 0}] $yt "$cell:d"
-    mark b dummy $cell 0 110 [expr {$x2 - 10}] [expr {110 + $wf}] [list type $type wf $wf l $l nf $nf]
+    lassign [mos_ys $wf] - yd0 yd1
+    mark b dummy $cell 0 $yd0 [expr {$x2 - 10}] $yd1 [list type $type wf $wf l $l nf $nf]
     dict set b bbox [list $x1 $y1 $x2 $y2]
     return $b
 }
@@ -420,13 +451,16 @@ proc ::lay::array {p} {
         set u [resunit [dict create wr $wr l $l name $un]]
         place b $u $x 0
         if {$kind eq "dummy"} {
-            lappend conns [list top $vss [expr {$x + $wr / 2}]]
-            lappend conns [list bot $vss [expr {$x + $wr / 2}]]
+            # both heads joined by metal1 over the body, tied to the supply
+            # by a pad of its own below the row (no supply rail along the
+            # array beside the signal rails)
+            rect b metal1 [expr {$x + 10}] 5 [expr {$x + $wr - 10}] [expr {$htop - 5}]
+            lappend conns [list bot $vss [expr {$x + $wr / 2}] $un]
             dict lappend b marks [list dummyres $un $x 432 [expr {$x + $wr}] [expr {432 + $lb}] [list array $name]]
         } else {
             set n [llength [lindex [dict get $st strings] $si]]
             if {$k == 0} {
-                lappend conns [list top [lindex [dict get $st starts] $si] [expr {$x + $wr / 2}]]
+                lappend conns [list top [lindex [dict get $st starts] $si] [expr {$x + $wr / 2}] ""]
             } else {
                 # joined to the previous unit: bottom when k-1 even, top when odd
                 set yh [expr {($k - 1) % 2 == 0 ? 0 : $htop - 432}]
@@ -434,30 +468,50 @@ proc ::lay::array {p} {
             }
             if {$k == $n - 1} {
                 set side [expr {$k % 2 == 0 ? "bot" : "top"}]
-                lappend conns [list $side [lindex [dict get $st ends] $si] [expr {$x + $wr / 2}]]
+                lappend conns [list $side [lindex [dict get $st ends] $si] [expr {$x + $wr / 2}] ""]
             }
         }
         incr i
     }
     set w [expr {$i * $pitch - 96}]
-    # rails: one per net per side, in order of first use
+    # rails: one per net per side; the nets of the subcircuit's ports
+    # nearest to the row, the supply pads of the dummies outermost.
+    # arail_pitch apart (wider than the minimum: less coupling)
+    variable arail_pitch
     foreach side {top bot} {
         set nets {}
         foreach c $conns {
-            lassign $c sd net x
-            if {$sd eq $side && $net ni $nets} { lappend nets $net }
+            lassign $c sd net x du
+            if {$sd eq $side && $du eq "" && $net ni $nets} { lappend nets $net }
         }
-        set ri 0
+        set prio [dict create]
         foreach net $nets {
+            dict set prio $net [expr {[string match "$name/*" $net] ? 1 : 0}]
+        }
+        set nets [lsort -command [list apply {{p a b} {expr {[dict get $p $a] - [dict get $p $b]}}} $prio] $nets]
+        set groups {}
+        foreach net $nets { lappend groups [list $net ""] }
+        # dummy pads: one level, one pad per dummy
+        set dl {}
+        foreach c $conns {
+            lassign $c sd net x du
+            if {$sd eq $side && $du ne ""} { lappend dl [list $net $du] }
+        }
+        foreach d $dl { lappend groups $d }
+        set ri 0
+        set lastdummy 0
+        foreach g $groups {
+            lassign $g net du
+            if {$du ne "" && $lastdummy} { incr ri -1 }
             if {$side eq "top"} {
-                set ry [expr {$htop + 60 + $ri * 108}]
+                set ry [expr {$htop + 60 + $ri * $arail_pitch}]
             } else {
-                set ry [expr {-140 - $ri * 108}]
+                set ry [expr {-140 - $ri * $arail_pitch}]
             }
             set xmin 1e9; set xmax -1e9
             foreach c $conns {
-                lassign $c sd nn x
-                if {$sd ne $side || $nn ne $net} { continue }
+                lassign $c sd nn x dd
+                if {$sd ne $side || $nn ne $net || $dd ne $du} { continue }
                 if {$x < $xmin} { set xmin $x }
                 if {$x > $xmax} { set xmax $x }
                 if {$side eq "top"} {
@@ -470,10 +524,16 @@ proc ::lay::array {p} {
             set xa [expr {int($xmin) - 60}]
             set xb [expr {int($xmax) + 60}]
             # a rail at least 600 iu long so the router can land on it
-            if {$xb - $xa < 600} { set xb [expr {$xa + 600}] }
+            if {$xb - $xa < 600} {
+                set c [expr {($xa + $xb) / 2}]
+                set xa [expr {$c - 300}]
+                set xb [expr {$c + 300}]
+            }
             rect b metal2 $xa $ry $xb [expr {$ry + 80}]
-            term b $net $xa $ry $xb [expr {$ry + 80}] "$name:rail:$side:$net"
+            set who [expr {$du eq "" ? "$name:rail:$side:$net" : "$name:rail:$side:$du"}]
+            term b $net $xa $ry $xb [expr {$ry + 80}] $who
             incr ri
+            set lastdummy [expr {$du ne ""}]
         }
     }
     dict set b bbox [bbox_of $b]
