@@ -17,6 +17,6 @@ test faults-short {every planted schematic fault is caught by the row named for 
     lassign [drtia faults -short -j $jobs] st out err
     if {$st != 0} { puts $out }
     list $st [regexp {(\d+) faults, 0 missed} $out] [regexp -all {CAUGHT} $out]
-} -result {0 1 3}
+} -result {0 1 4}
 
 cleanupTests

@@ -193,7 +193,21 @@ proc ::drtia::bench::netlist_for {bench o} {
     if {[dict get $o view] eq "rc"} {
         set p [file join [::drtia::build_dir pex] drtia_core.spice]
         if {![file exists $p]} { ::drtia::fail "no extracted netlist $p (run drtia pex first)" }
-        return [::drtia::pex::bench_netlist $bench $p]
+        set f [::drtia::pex::bench_netlist op $p]
+        if {$bench ne "cmfb"} { return $f }
+        # the flat extracted core keeps the schematic net names: break the
+        # gates of stage 3's sense devices (every finger) the same way
+        set t [::drtia::readfile $f]
+        set n [regsub -all -line -nocase {^(X\S+ \S+) XS3\.cm (\S+ \S+ sky130_fd_pr__pfet_01v8 .*)$} $t {\1 XS3.cmx \2} t]
+        if {$n == 0} { ::drtia::fail "cmfb on the extracted view: no device with gate XS3.cm found" }
+        set lines [split $t \n]
+        set i [lsearch -regexp -nocase $lines {^\.subckt\s+drtia_core\s}]
+        set j [lsearch -start $i -regexp -nocase $lines {^\.ends}]
+        set lines [linsert $lines $j "Lbrk XS3.cm XS3.cmx 1e9" "Cbrk XS3.cmx inj 1" "Vinj inj 0 dc 0 ac 1"]
+        set t [join $lines \n]
+        set out [file join [::drtia::build_dir netlist] drtia_rc_cmfb.spice]
+        ::drtia::writefile $out $t
+        return $out
     }
     set edits [variant_edits $bench]
     return [::drtia::netlist::write [expr {$edits eq "" ? "drtia" : "drtia_$bench"}] $edits]

@@ -40,6 +40,16 @@ XF4NB lb4 sb1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
     }
 }
 
+# Mismatch-sensitive fault, caught by the Monte Carlo run on offset.
+namespace eval ::drtia::faults {
+    variable mctable {
+        tiny_pair stage.spice
+            {{^(XP[AB] o[mp] i[pm] s[ab] vdd sky130_fd_pr__pfet_01v8) W=80 (L=0\.15) nf=16$} {\1 W=4 \2 nf=1}}
+            vos
+            "stage-1 input pair drawn tiny (W 80 um -> 4 um each)"
+    }
+}
+
 proc ::drtia::faults::plant {name file edits dir} {
     set src [::drtia::netlist::srcdir]
     file delete -force $dir
@@ -79,6 +89,19 @@ proc ::drtia::faults::check {envmap args} {
     }
     set status [expr {$st == 0 ? 0 : 1}]
     return [list $status $rows $out]
+}
+
+proc ::drtia::faults::mcrun {envmap args} {
+    set saved {}
+    foreach {k v} $envmap {
+        lappend saved $k [expr {[info exists ::env($k)] ? [list 1 $::env($k)] : [list 0 ""]}]
+        set ::env($k) $v
+    }
+    set st [catch {exec [info nameofexecutable] [file join $::drtia::root drtia] mc {*}$args 2>@1} out]
+    foreach {k s} $saved {
+        if {[lindex $s 0]} { set ::env($k) [lindex $s 1] } else { unset -nocomplain ::env($k) }
+    }
+    return [list [expr {$st != 0}] $out]
 }
 
 proc ::drtia::faults::run {o} {
@@ -121,7 +144,28 @@ proc ::drtia::faults::run {o} {
             puts [format "%-14s %-7s %-46s %s" $name $row [string range $desc 0 45] $res]
         }
     }
-    puts "[expr {[llength $table] / 5}] faults, $missed missed"
+    variable mctable
+    set nf [expr {[llength $table] / 5}]
+    if {![dict get $o -nomc]} {
+        foreach {name file edits rows desc} $mctable {
+            incr nf
+            set dir [file join $base $name]
+            plant $name $file $edits [file join $dir spice]
+            ::drtia::note "drtia faults: $name (Monte Carlo, 40 samples)"
+            lassign [mcrun [list DRTIA_BUILD [file join $dir build] DRTIA_SPICE [file join $dir spice]] \
+                -n 40 -seed 7 -vdd 1.62 -corner ss -short -j [dict get $o -j]] st out
+            set nvos [regexp -all -line "^sample \\d+ .*FAILS:.*\\m$rows\\M" $out]
+            regexp {yield (\d+/\d+)} $out -> y
+            if {$st != 0 && $nvos > 0} {
+                set res "CAUGHT by mc: $nvos samples fail on $rows (yield $y)"
+            } else {
+                set res "MISSED: mc yield [expr {[info exists y] ? $y : "?"}], $nvos samples fail on $rows"
+                incr missed
+            }
+            puts [format "%-14s %-7s %-46s %s" $name $rows [string range $desc 0 45] $res]
+        }
+    }
+    puts "$nf faults, $missed missed"
     return [expr {$missed > 0}]
 }
 
@@ -129,4 +173,5 @@ proc ::drtia::faults::run {o} {
     {-points {str}      typ,slow "PVT points for the check"}
     {-short  flag       ""    "short check form (CI)"}
     {-j      {int 1 64} 2     "parallel ngspice processes"}
+    {-nomc   flag       ""    "skip the Monte Carlo (mismatch) fault"}
 } ::drtia::faults::run
