@@ -118,7 +118,7 @@ proc ::lay::fp::row_pair {p} {
     set s [::lay::block]
     ::lay::place s $b [expr {-$x1}] [expr {-$y1}]
     set r [::lay::ring [dict create kind ntap w [expr {$x2 - $x1}] h [expr {$y2 - $y1}] \
-        net VDD name [dict get $p name] margin 66]]
+        net VDD name [dict get $p name] margin $::lay::ring_margin]]
     ::lay::place s $r 0 0
     dict set s bbox [::lay::bbox_of $s]
     return $s
@@ -238,11 +238,14 @@ proc ::lay::fp::bands {rows} {
     return $out
 }
 
+# The differential signal path: inputs, stage outputs, outputs
+proc ::lay::fp::signals {} { return {INP INM OUTP OUTM a_p a_m b_p b_m} }
+
 # Net pairs routed as mirror images where their terminals are: the
 # differential signals and the nets of mirrored array pairs.
 proc ::lay::fp::pairs {terms} {
     set nets [lsort -unique [lmap t $terms {lindex $t 0}]]
-    set out {INP INM OUTP OUTM a_p a_m b_p b_m}
+    set out [signals]
     foreach spec [plan] {
         if {[lindex $spec 0] ne "arrays"} { continue }
         lassign [lindex $spec 2] a b
@@ -264,7 +267,11 @@ proc ::lay::fp::build {flatdevs {opts {}}} {
     set devs [::lay::sp::index $flatdevs]
     lassign [stack [plan] 0] top rows
     set bands [bands $rows]
-    set r [::lay::rt::route [dict get $top terms] $bands {VSS VDD} [pairs [dict get $top terms]]]
+    # the signal nets: routed first after the supplies, kept apart from
+    # everything else (route.tcl)
+    set ::lay::rt::sig [dict create]
+    foreach n [signals] { dict set ::lay::rt::sig $n 1 }
+    set r [::lay::rt::route [dict get $top terms] $bands [concat {VSS VDD} [signals]] [pairs [dict get $top terms]]]
     foreach s [dict get $r shapes] { dict lappend top shapes $s }
     dict set top bbox [::lay::bbox_of $top]
     dict set top routing [dict remove $r shapes]

@@ -13,6 +13,7 @@ namespace eval ::lay {
     variable mos_gs 100            ;# gap between the source and gate bars (iu)
     variable mos_dm1 100            ;# drain metal1 length along the finger (iu)
     variable arail_pitch 180        ;# pitch of the metal2 rails beside an array (iu)
+    variable ring_margin 160        ;# tap ring to device bars (iu)
 }
 
 proc ::lay::block {} {
@@ -360,11 +361,12 @@ proc ::lay::ring {p} {
 # A MOS row: devices (blocks) side by side inside a tap ring (and an nwell
 # for PMOS). p: type n|p, blocks, name, vdd, vss
 proc ::lay::mosrow {p} {
+    variable ring_margin
     set s [strip [dict get $p blocks] 80]
     lassign [dict get $s bbox] - - w h
     set type [dict get $p type]
     set r [ring [dict create kind [expr {$type eq "n" ? "ptap" : "ntap"}] w $w h $h \
-        net [dict get $p [expr {$type eq "n" ? "vss" : "vdd"}]] name [dict get $p name] margin 66]]
+        net [dict get $p [expr {$type eq "n" ? "vss" : "vdd"}]] name [dict get $p name] margin $ring_margin]]
     place s $r 0 0
     dict set s bbox [bbox_of $s]
     return $s

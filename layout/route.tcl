@@ -12,7 +12,10 @@ namespace eval ::lay::rt {
         TP 140 TW 33 \
         CS 150 RW 30 \
         YM 100 TSP 60 \
-        GRID 10]
+        GRID 10 SCS 300]
+    # SCS riser spacing next to a signal net (see col_free)
+    variable sig [dict create]
+    variable relax 0   ;# 1: signal spacing waived (fallback when nothing else fits)
     # TP track pitch; TW half width of a track (66 iu = 0.33 um)
     # CS minimum centre distance of two risers; RW half width of a riser
     # YM vertical keep-out beyond a riser's end pads
@@ -29,18 +32,28 @@ proc ::lay::rt::reset {} {
 }
 
 # --- column occupancy
+# Risers of two different nets keep CS apart (centre to centre), SCS when
+# one of them is a signal net (variable sig): one free column between a
+# signal riser and anything else.
 proc ::lay::rt::col_free {x ylo yhi net} {
     variable cols
     variable P
+    variable sig
     set cs [dict get $P CS]
+    set scs [dict get $P SCS]
+    variable relax
+    if {$relax} { set scs $cs }
+    set isig [dict exists $sig $net]
     set b [expr {$x / $cs}]
-    foreach bb [list [expr {$b - 1}] $b [expr {$b + 1}]] {
+    set w [expr {($scs + $cs - 1) / $cs}]
+    for {set bb [expr {$b - $w}]} {$bb <= $b + $w} {incr bb} {
         if {![dict exists $cols $bb]} { continue }
         foreach r [dict get $cols $bb] {
             lassign $r rx rl rh rn
             if {$yhi <= $rl || $rh <= $ylo} { continue }
             if {$rx == $x && $rn eq $net && $yhi - 64 >= $rl + 64 && $rh - 64 >= $ylo + 64} { continue }
-            if {abs($rx - $x) < $cs} { return 0 }
+            set d [expr {($rn ne $net && ($isig || [dict exists $sig $rn])) ? $scs : $cs}]
+            if {abs($rx - $x) < $d} { return 0 }
         }
     }
     return 1
@@ -53,18 +66,33 @@ proc ::lay::rt::col_take {x ylo yhi net} {
 }
 
 # --- track slots
+# Tracks in one slot keep TSP apart; a signal net's track also keeps the
+# neighbouring slots free of other nets' tracks where it runs.
 proc ::lay::rt::slot_free {k xlo xhi net} {
     variable slots
     variable P
-    if {![dict exists $slots $k]} { return 1 }
+    variable sig
     set sp [dict get $P TSP]
-    foreach t [dict get $slots $k] {
-        lassign $t a b n
-        if {$n eq $net} {
-            # same net: overlapping merges, else keep the spacing
-            if {$xlo <= $b && $a <= $xhi} { continue }
+    if {[dict exists $slots $k]} {
+        foreach t [dict get $slots $k] {
+            lassign $t a b n
+            if {$n eq $net} {
+                # same net: overlapping merges, else keep the spacing
+                if {$xlo <= $b && $a <= $xhi} { continue }
+            }
+            if {$xlo < $b + $sp && $a < $xhi + $sp} { return 0 }
         }
-        if {$xlo < $b + $sp && $a < $xhi + $sp} { return 0 }
+    }
+    variable relax
+    if {$relax} { return 1 }
+    set isig [dict exists $sig $net]
+    foreach kk [list [expr {$k - 1}] [expr {$k + 1}]] {
+        if {![dict exists $slots $kk]} { continue }
+        foreach t [dict get $slots $kk] {
+            lassign $t a b n
+            if {$n eq $net || !($isig || [dict exists $sig $n])} { continue }
+            if {$xlo < $b + $sp && $a < $xhi + $sp} { return 0 }
+        }
     }
     return 1
 }
@@ -133,7 +161,7 @@ proc ::lay::rt::try_cluster {net terms k xpref {mnet ""}} {
             if {![col_free $x $lo $hi $net]} { continue }
             if {$mnet ne ""} {
                 # the mirror image for the partner net, clear of this one
-                if {abs($x) < 75 || ![col_free [expr {-$x}] $lo $hi $mnet]} { continue }
+                if {abs($x) < [dict get $::lay::rt::P SCS] / 2 || ![col_free [expr {-$x}] $lo $hi $mnet]} { continue }
             }
             # not too close to a riser picked for this cluster already
             set ok 1
@@ -141,7 +169,7 @@ proc ::lay::rt::try_cluster {net terms k xpref {mnet ""}} {
                 lassign $p px pl ph
                 if {$hi <= $pl || $ph <= $lo} { continue }
                 if {$px != $x && abs($px - $x) < 150} { set ok 0; break }
-                if {$mnet ne "" && abs($px + $x) < 150} { set ok 0; break }
+                if {$mnet ne "" && abs($px + $x) < [dict get $::lay::rt::P SCS]} { set ok 0; break }
             }
             if {$ok} { set got $x; break }
         }
@@ -199,6 +227,15 @@ proc ::lay::rt::commit_cluster {net k res} {
 
 # Join two tracks (indices into tracks) of one net by a riser.
 proc ::lay::rt::join {net ia ib} {
+    variable relax
+    if {[join_tracks $net $ia $ib]} { return 1 }
+    set relax 1
+    set ok [join_tracks $net $ia $ib]
+    set relax 0
+    return $ok
+}
+
+proc ::lay::rt::join_tracks {net ia ib} {
     variable tracks
     variable risers
     lassign [lindex $tracks $ia] - ka a1 a2
@@ -321,7 +358,7 @@ proc ::lay::rt::join_pair {net mnet ia ib ma mb} {
     lassign [span $ya $yb] lo hi
     set mid [expr {(max($a1, $b1) + min($a2, $b2)) / 2}]
     foreach x [bar_xs [expr {min($a1, $b1) - 4000}] [expr {max($a2, $b2) + 4000}] $mid] {
-        if {abs($x) < 75} { continue }
+        if {abs($x) < [dict get $::lay::rt::P SCS] / 2} { continue }
         if {![col_free $x $lo $hi $net] || ![col_free [expr {-$x}] $lo $hi $mnet]} { continue }
         set na1 [expr {min($a1, $x - 42)}]; set na2 [expr {max($a2, $x + 42)}]
         set nb1 [expr {min($b1, $x - 42)}]; set nb2 [expr {max($b2, $x + 42)}]
@@ -525,6 +562,21 @@ proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
                     break
                 }
             }
+        }
+        if {!$done} {
+            # last try: without the extra spacing around signal nets
+            variable relax 1
+            foreach kk $ks {
+                set k [lindex $kk 0]
+                set res [try_cluster $net $ts $k $xc]
+                if {$res ne ""} {
+                    commit_cluster $net $k $res
+                    dict lappend mine $net [list [ky $k] [expr {[llength $tracks] - 1}]]
+                    set done 1
+                    break
+                }
+            }
+            set relax 0
         }
         dict set done_jobs $net,$bi 1
         if {!$done} { lappend failed "$net in band $bname" }
