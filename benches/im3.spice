@@ -20,6 +20,7 @@ Iin2 inm inp dc 0 sin(0 1u 105meg)
 Clp outp 0 @CLOAD@
 Clm outm 0 @CLOAD@
 .control
+set specwindow=hanning
 *@each-code
 alter vb1 dc=@B1@
 alter vb2 dc=@B2@
@@ -52,6 +53,9 @@ if i2 > i1
   let im3 = i2
 end
 echo "RESULT im3 @CODE@ $&im3"
+fft vd
+let mg = db(mag(vd))
+wrdata @OUT@/im3_@CODE@.dat mg
 *@end-code
 .endc
 .end

@@ -26,6 +26,8 @@ echo "RESULT ein100 @CODE@ $&ein100"
 noise v(outp,outm) Iin dec @PPD@ 1e6 3e8
 let einint = inoise_total
 echo "RESULT ein_int @CODE@ $&einint"
+setplot previous
+wrdata @OUT@/noise_@CODE@.dat inoise_spectrum
 *@end-code
 .endc
 .end
