@@ -41,18 +41,24 @@ proc ::lay::flt::columns {m} {
 proc ::lay::flt::edits {info id} {
     switch -- $id {
         sw_short {
-            # a metal1 bridge from source column 0 to drain column 1 near
-            # the top of the fingers
+            # a metal1 bridge from source column 0 to drain column 1 half
+            # way along the fingers
             set m [mark $info mos XFA/XS1]
             lassign $m - - x1 y1 x2 y2
             lassign [columns $m] c0 c1
-            return [list [list paint metal1 [expr {$c0 - 23}] [expr {$y2 - 60}] [expr {$c1 + 23}] [expr {$y2 - 20}]]]
+            set yc [expr {($y1 + $y2) / 2}]
+            return [list [list paint metal1 [expr {$c0 - 23}] [expr {$yc - 20}] [expr {$c1 + 23}] [expr {$yc + 20}]]]
         }
         sw_open {
             # every via1 between the drain columns and the drain bar removed
             set m [mark $info mos XFA/XS1]
             lassign $m - - x1 y1 x2 y2 inf
-            set yD [expr {$y2 + [dict get $inf dbar]}]
+            # the drain bar: above the diffusion, below it in a row mirrored in y
+            if {[dict exists $inf flipped]} {
+                set yD [expr {$y1 - [dict get $inf dbar] - 80}]
+            } else {
+                set yD [expr {$y2 + [dict get $inf dbar]}]
+            }
             return [list [list erase via1 [expr {$x1 - 60}] $yD [expr {$x2 + 60}] [expr {$yD + 80}]]]
         }
         sw_width {
@@ -62,11 +68,14 @@ proc ::lay::flt::edits {info id} {
             lassign $m - - x1 y1 x2 y2 inf
             set l [dict get $inf l]
             set d 60
-            set out [list [list paint ndiff $x1 $y2 $x2 [expr {$y2 + $d}]]]
+            # s: +1 end cap above the fingers, -1 below (row mirrored in y)
+            set s [expr {[dict exists $inf flipped] ? -1 : 1}]
+            set ye [expr {$s > 0 ? $y2 : $y1}]
+            set out [list [list paint ndiff $x1 $ye $x2 [expr {$ye + $s * $d}]]]
             for {set g 0} {$g < [dict get $inf nf]} {incr g} {
                 set gx [expr {$x1 + 62 + $g * ($l + 66)}]
-                lappend out [list paint nfet $gx $y2 [expr {$gx + $l}] [expr {$y2 + $d}]]
-                lappend out [list paint poly $gx [expr {$y2 + $d}] [expr {$gx + $l}] [expr {$y2 + $d + 26}]]
+                lappend out [list paint nfet $gx $ye [expr {$gx + $l}] [expr {$ye + $s * $d}]]
+                lappend out [list paint poly $gx [expr {$ye + $s * $d}] [expr {$gx + $l}] [expr {$ye + $s * ($d + 26)}]]
             }
             return $out
         }

@@ -4,7 +4,7 @@
 namespace eval ::lay::fp {
     variable devs        ;# name -> device dict
     variable flat        ;# flattened device list
-    variable gap 1000    ;# iu between rows (routing room and well spacing)
+    variable gap 300    ;# iu between rows (routing room and well spacing)
 }
 
 # The arrangement. Bottom row first. Kinds:
@@ -19,25 +19,23 @@ proc ::lay::fp::plan {} {
         {mos core_n n {XN0 XN1 XN2 XI1N XI2N XI3N XI4N}}
         {mos core_p p {XI1P XI2P XI3P XI4P XP0A XP0B XPR}}
         {res core_r {{XRM h}}}
-        {switches rf_sw {XFA XFB}}
-        {arrays rf_arr {XFA XFB}}
         {group s1 {
-            {pair s1_pair p XS1/XPA XS1/XPB ABBA}
             {mos s1_t p {XS1/XCA XS1/XCT XS1/XT XS1/XCB}}
-            {res s1_r {{XS1/XRGA v} {XS1/XRLA h} {XS1/XRLB h} {XS1/XRGB v}}}
-            {mos s1_n n {XS1/XLA XS1/XCD XS1/XCE XS1/XLB}}
+            {res s1_rg {{XS1/XRGA v} {XS1/XRGB v}}}
+            {pair s1_pair p XS1/XPA XS1/XPB ABBA}
+            {mos s1_n n {XS1/XLA XS1/XCD XS1/XCE XS1/XLB} flip}
+            {res s1_rl {{XS1/XRLA h} {XS1/XRLB h}}}
         }}
-        {arrays s1_arr {XS1/XRA XS1/XRB}}
-        {switches s1_sw {XS1/XRA XS1/XRB}}
+        {side s1_side s1_rl top {{switches XS1/XRA XS1/XRB} {arrays XS1/XRA XS1/XRB}}}
         {pair s2_pair p XS2/XPA XS2/XPB ABBA}
+        {mos s2_n n {XS2/XLA XS2/XCD XS2/XCE XS2/XLB} flip}
         {mos s2_t p {XS2/XCA XS2/XCT XS2/XT XS2/XCB}}
-        {mos s2_n n {XS2/XLA XS2/XCD XS2/XCE XS2/XLB}}
-        {arrays s2_arr {XS2/XRA XS2/XRB}}
-        {switches s2_sw {XS2/XRA XS2/XRB}}
+        {side rf_side s2_pair bottom {{switches XFA XFB} {arrays XFA XFB}} flip}
         {pair s3_pair p XS3/XPA XS3/XPB ABBA}
-        {mos s3_t p {XS3/XCA XS3/XCT XS3/XT XS3/XCB}}
+        {mos s3_n n {XS3/XLA XS3/XCD XS3/XCE XS3/XLB} flip}
         {res s3_r {{XS3/XRA v} {XS3/XRB v}}}
-        {mos s3_n n {XS3/XLA XS3/XCD XS3/XCE XS3/XLB}}
+        {mos s3_t p {XS3/XCA XS3/XCT XS3/XT XS3/XCB}}
+        {side s2_side s3_pair bottom {{switches XS2/XRA XS2/XRB} {arrays XS2/XRA XS2/XRB}} flip}
     }
 }
 
@@ -165,8 +163,14 @@ proc ::lay::fp::row {spec} {
     set kind [lindex $spec 0]
     set name [lindex $spec 1]
     switch -- $kind {
-        mos { set b [row_mos [dict create name $name type [lindex $spec 2] devices [lindex $spec 3]]] }
-        res { set b [row_res [dict create name $name items [lindex $spec 2]]] }
+        mos {
+            set b [row_mos [dict create name $name type [lindex $spec 2] devices [lindex $spec 3]]]
+            if {[lindex $spec 4] eq "flip"} { set b [::lay::flipy $b] }
+        }
+        res {
+            set b [row_res [dict create name $name items [lindex $spec 2]]]
+            if {[lindex $spec 3] eq "flip"} { set b [::lay::flipy $b] }
+        }
         pair { set b [row_pair [dict create name $name type [lindex $spec 2] a [lindex $spec 3] b [lindex $spec 4] pattern [lindex $spec 5]]] }
         arrays { set b [row_arrays [dict create name $name insts [lindex $spec 2]]] }
         switches { set b [row_switches [dict create name $name insts [lindex $spec 2]]] }
@@ -183,6 +187,7 @@ proc ::lay::fp::stack {specs y} {
     set top [::lay::block]
     set rows {}
     foreach spec $specs {
+        if {[lindex $spec 0] eq "side"} { continue }
         if {[lindex $spec 0] eq "group"} {
             set gname [lindex $spec 1]
             # inner rows, then a p-tap guard ring around them
@@ -220,6 +225,83 @@ proc ::lay::fp::stack {specs y} {
     return [list $top $rows]
 }
 
+# ---- side stacks ---------------------------------------------------------
+# {side NAME ANCHOR ALIGN ITEMS ?flip?}: blocks beside the centre column, a
+# left stack and its mirror image on the right, each ITEM one of
+#   {arrays A B}     the unit-resistor array of instance A (left) and B (right)
+#   {switches A B}   the switches of A's array (left) and of B's (right)
+# stacked bottom to top (the whole stack mirrored in y with flip). ALIGN
+# bottom: the stack's bottom at the bottom of centre row ANCHOR; top: its
+# top at the top of ANCHOR. The stacks keep sgap from the centre column.
+namespace eval ::lay::fp { variable sgap 600 }
+proc ::lay::fp::side_part {item which name} {
+    variable flat
+    lassign $item kind a b
+    set inst [expr {$which eq "l" ? $a : $b}]
+    switch -- $kind {
+        arrays {
+            set st [::lay::sp::array_structure $flat $inst]
+            set wr [res_width [lindex [dict get $st unit] 0]]
+            return [::lay::array [dict create struct $st wr $wr name $inst vss VSS]]
+        }
+        switches {
+            set st [::lay::sp::array_structure $flat $inst]
+            set blocks [lmap n [dict get $st switches] { mos_block [dev $n] 1 }]
+            return [::lay::mosrow [dict create type n blocks $blocks name ${name}_$which vdd VDD vss VSS]]
+        }
+    }
+    error "unknown side item $kind"
+}
+
+proc ::lay::fp::side_stack {spec which} {
+    variable gap
+    lassign $spec - name anchor align items flip
+    set st [::lay::block]
+    set y 0
+    foreach it $items {
+        set b [side_part $it $which $name]
+        lassign [::lay::bbox_of $b] x1 y1 x2 y2
+        # left: the inner (right) edge at x = 0; right: mirror image
+        ::lay::place st $b [expr {-$x2}] [expr {$y - $y1}]
+        set y [expr {$y + $y2 - $y1 + $gap}]
+    }
+    if {$flip eq "flip"} { set st [::lay::flipy $st] }
+    if {$which eq "r"} {
+        set m [::lay::block]
+        ::lay::place m $st 0 0 1
+        set st $m
+    }
+    dict set st bbox [::lay::bbox_of $st]
+    return $st
+}
+
+proc ::lay::fp::sides {topvar rows specs} {
+    upvar 1 $topvar top
+    variable sgap
+    set shapes [dict get $top shapes]
+    foreach spec $specs {
+        if {[lindex $spec 0] ne "side"} { continue }
+        lassign $spec - name anchor align
+        set r [lsearch -inline -index 0 $rows $anchor]
+        if {$r eq ""} { error "side $name: no centre row $anchor" }
+        lassign $r - ry0 ry1
+        foreach which {l r} {
+            set b [side_stack $spec $which]
+            lassign [dict get $b bbox] x1 y1 x2 y2
+            set dy [expr {$align eq "top" ? $ry1 - $y2 : $ry0 - $y1}]
+            # half width of the centre column over the stack's height
+            set hw 0
+            foreach s $shapes {
+                lassign $s - a c d e
+                if {$e < $y1 + $dy - $sgap || $c > $y2 + $dy + $sgap} { continue }
+                set hw [expr {max($hw, abs($a), abs($d))}]
+            }
+            set dx [expr {$which eq "l" ? -$hw - $sgap : $hw + $sgap}]
+            ::lay::place top $b $dx $dy
+        }
+    }
+}
+
 # Bands for the router: one per row, boundaries half way between rows.
 proc ::lay::fp::bands {rows} {
     set rows [lsort -integer -index 1 $rows]
@@ -246,9 +328,15 @@ proc ::lay::fp::signals {} { return {INP INM OUTP OUTM a_p a_m b_p b_m} }
 proc ::lay::fp::pairs {terms} {
     set nets [lsort -unique [lmap t $terms {lindex $t 0}]]
     set out [signals]
+    set ab {}
     foreach spec [plan] {
-        if {[lindex $spec 0] ne "arrays"} { continue }
-        lassign [lindex $spec 2] a b
+        if {[lindex $spec 0] eq "arrays"} { lappend ab [lindex $spec 2] }
+        if {[lindex $spec 0] eq "side"} {
+            foreach it [lindex $spec 4] { lappend ab [lrange $it 1 2] }
+        }
+    }
+    foreach ab [lsort -unique $ab] {
+        lassign $ab a b
         foreach n $nets {
             if {[string match "$a/*" $n]} {
                 set m "$b/[string range $n [string length $a/] end]"
@@ -266,6 +354,7 @@ proc ::lay::fp::build {flatdevs {opts {}}} {
     set flat $flatdevs
     set devs [::lay::sp::index $flatdevs]
     lassign [stack [plan] 0] top rows
+    sides top $rows [plan]
     set bands [bands $rows]
     # the signal nets: routed first after the supplies, kept apart from
     # everything else (route.tcl)

@@ -87,6 +87,28 @@ proc ::lay::place {bvar c dx dy {m 0}} {
     }
 }
 
+# Mirror a block in y (y -> -y). Blocks with subcell instances are not
+# flipped (their cells would need a vertical mirror too).
+proc ::lay::flipy {c} {
+    if {[llength [dict get $c insts]]} { error "flipy: block has subcell instances" }
+    set out [block]
+    foreach s [dict get $c shapes] {
+        lassign $s l x1 y1 x2 y2
+        dict lappend out shapes [list $l $x1 [expr {-$y2}] $x2 [expr {-$y1}]]
+    }
+    foreach t [dict get $c terms] {
+        lassign $t n x1 y1 x2 y2 w
+        dict lappend out terms [list $n $x1 [expr {-$y2}] $x2 [expr {-$y1}] $w]
+    }
+    foreach k [dict get $c marks] {
+        lassign $k kind name x1 y1 x2 y2 info
+        if {$kind eq "mos"} { dict set info flipped 1 }
+        dict lappend out marks [list $kind $name $x1 [expr {-$y2}] $x2 [expr {-$y1}] $info]
+    }
+    dict set out bbox [bbox_of $out]
+    return $out
+}
+
 # Swap x and y of every shape (a vertical drawing turned horizontal).
 proc ::lay::transpose {c} {
     set out [block]
@@ -182,9 +204,9 @@ proc ::lay::mos {p} {
             rect b metal1 [expr {$cx - 23}] $ydm [expr {$cx + 23}] [expr {$yD1 - 4}]
             rect b metal1 [expr {$cx - 36}] [expr {$yD0 + 4}] [expr {$cx + 36}] [expr {$yD1 - 4}]
             rect b via1 [expr {$cx - 26}] [expr {$yD0 + 14}] [expr {$cx + 26}] [expr {$yD0 + 66}]
-            # gate pad below it: strap down to the G bar
+            # gate contact below it: mcon on the strap, via1 to the G bar
+            # right above (no metal1 run beside the source straps)
             rect b viali [expr {$cx - 17}] [expr {$yd0 - 84}] [expr {$cx + 17}] [expr {$yd0 - 50}]
-            rect b metal1 [expr {$cx - 23}] [expr {$yG0 + 4}] [expr {$cx + 23}] [expr {$yd0 - 38}]
             rect b metal1 [expr {$cx - 36}] [expr {$yG0 + 4}] [expr {$cx + 36}] [expr {$yG0 + 76}]
             rect b via1 [expr {$cx - 26}] [expr {$yG0 + 14}] [expr {$cx + 26}] [expr {$yG0 + 66}]
         }
@@ -216,7 +238,7 @@ proc ::lay::mos {p} {
 proc ::lay::mos_ys {wf} {
     variable mos_gs
     set yG0 [expr {80 + $mos_gs}]
-    set yd0 [expr {$yG0 + 80 + 120}]
+    set yd0 [expr {$yG0 + 110}]
     set yd1 [expr {$yd0 + $wf}]
     set yD0 [expr {$yd1 + 64}]
     return [list $yG0 $yd0 $yd1 $yD0 [expr {$yD0 + 80}]]

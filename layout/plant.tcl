@@ -11,6 +11,8 @@ if {[catch {
     while {[gets $f line] >= 0} {
         if {[string trim $line] eq ""} { continue }
         lassign $line op layer x1 y1 x2 y2
+        if {$x2 < $x1} { lassign [list $x1 $x2] x2 x1 }
+        if {$y2 < $y1} { lassign [list $y1 $y2] y2 y1 }
         box [um $x1] [um $y1] [um $x2] [um $y2]
         $op $layer
         incr n

@@ -391,8 +391,9 @@ proc ::lay::rt::dogleg {net ia ib} {
     lassign [lindex $tracks $ib] - kb b1 b2
     set ya [ky $ka]
     set yb [ky $kb]
-    set xas [concat [sample [expr {$a1 + 42}] [expr {$a2 - 42}] 12] [sample [expr {$a1 - 14000}] [expr {$a2 + 14000}] 141]]
-    set xbs [concat [sample [expr {$b1 + 42}] [expr {$b2 - 42}] 12] [sample [expr {$b1 - 14000}] [expr {$b2 + 14000}] 141]]
+    # positions on the tracks first, then outward, nearest first
+    set xas [concat [sample [expr {$a1 + 42}] [expr {$a2 - 42}] 12] [near [sample [expr {$a1 - 14000}] [expr {$a2 + 14000}] 141] [expr {($a1 + $a2) / 2}]]]
+    set xbs [concat [sample [expr {$b1 + 42}] [expr {$b2 - 42}] 12] [near [sample [expr {$b1 - 14000}] [expr {$b2 + 14000}] 141] [expr {($b1 + $b2) / 2}]]]
     # keep the positions the tracks can be extended to
     set xas [lmap x $xas { expr {[slot_free $ka [expr {min($a1, $x - 42)}] [expr {max($a2, $x + 42)}] $net] ? $x : [continue]} }]
     set xbs [lmap x $xbs { expr {[slot_free $kb [expr {min($b1, $x - 42)}] [expr {max($b2, $x + 42)}] $net] ? $x : [continue]} }]
@@ -435,6 +436,11 @@ proc ::lay::rt::dogleg {net ia ib} {
         }
     }
     return 0
+}
+
+# xs sorted by distance from x0
+proc ::lay::rt::near {xs x0} {
+    return [lmap p [lsort -integer -index 1 [lmap x $xs {list $x [expr {abs($x - $x0)}]}]] {lindex $p 0}]
 }
 
 # up to n grid points evenly spread over [lo, hi]
