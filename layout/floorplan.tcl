@@ -234,19 +234,54 @@ proc ::lay::fp::stack {specs y} {
 # bottom: the stack's bottom at the bottom of centre row ANCHOR; top: its
 # top at the top of ANCHOR. The stacks keep sgap from the centre column.
 namespace eval ::lay::fp { variable sgap 600 }
+# An array's strings, shortest first (with their end nets)
+proc ::lay::fp::sorted_strings {st} {
+    set idx [lsort -integer -index 1 [lmap s [dict get $st strings] i [lsearch -all [dict get $st strings] *] {
+        list $i [llength $s]
+    }]]
+    foreach key {strings starts ends} {
+        set l [dict get $st $key]
+        dict set st $key [lmap p $idx {lindex $l [lindex $p 0]}]
+    }
+    return $st
+}
+
+# One part of a side stack, drawn for the left side: its inner edge (next
+# to the centre column) on the right. Arrays are drawn mirrored, shortest
+# string first, so the string starts (the port net's rail) crowd at the
+# inner end; the switches stand in the order of their strings, the first
+# string's switch innermost.
 proc ::lay::fp::side_part {item which name} {
     variable flat
     lassign $item kind a b
     set inst [expr {$which eq "l" ? $a : $b}]
+    set st [sorted_strings [::lay::sp::array_structure $flat $inst]]
     switch -- $kind {
         arrays {
-            set st [::lay::sp::array_structure $flat $inst]
             set wr [res_width [lindex [dict get $st unit] 0]]
-            return [::lay::array [dict create struct $st wr $wr name $inst vss VSS]]
+            set arr [::lay::array [dict create struct $st wr $wr name $inst vss VSS]]
+            lassign [dict get $arr bbox] x1 y1 x2 y2
+            set m [::lay::block]
+            ::lay::place m $arr 0 0 1
+            dict set m bbox [::lay::bbox_of $m]
+            return $m
         }
         switches {
-            set st [::lay::sp::array_structure $flat $inst]
-            set blocks [lmap n [dict get $st switches] { mos_block [dev $n] 1 }]
+            # rank of each switch: position of its string (by end net)
+            set rank [dict create]
+            set i 0
+            foreach e [dict get $st ends] { dict set rank $e $i; incr i }
+            set sw {}
+            foreach n [dict get $st switches] {
+                set pins [dict get [dev $n] pins]
+                set r 999
+                foreach role {d s} {
+                    if {[dict exists $rank [dict get $pins $role]]} { set r [dict get $rank [dict get $pins $role]] }
+                }
+                lappend sw [list $n $r]
+            }
+            set sw [lsort -integer -decreasing -index 1 $sw]
+            set blocks [lmap p $sw { mos_block [dev [lindex $p 0]] 1 }]
             return [::lay::mosrow [dict create type n blocks $blocks name ${name}_$which vdd VDD vss VSS]]
         }
     }

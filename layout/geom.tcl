@@ -13,6 +13,7 @@ namespace eval ::lay {
     variable mos_gs 100            ;# gap between the source and gate bars (iu)
     variable mos_dm1 100            ;# drain metal1 length along the finger (iu)
     variable arail_pitch 180        ;# pitch of the metal2 rails beside an array (iu)
+    variable mos_dcf 0.5            ;# drain contacts: top fraction of the finger
     variable ring_margin 160        ;# tap ring to device bars (iu)
 }
 
@@ -164,6 +165,11 @@ proc ::lay::mos {p} {
     lassign [mos_ys $wf] yG0 yd0 yd1 yD0 yD1
     set dm1 [expr {[dict exists $p dm1] ? [dict get $p dm1] : $mos_dm1}]
     set ydm [expr {max($yd0, $yd1 - $dm1)}]
+    # drain contacts along the top fraction mos_dcf of the finger (all of
+    # it when dm1 asks for the full finger)
+    variable mos_dcf
+    set ydc [expr {$dm1 >= $wf ? $yd0 : max($yd0, $yd1 - max(int($wf * $mos_dcf), 200))}]
+    set ydm [expr {max($ydm, $ydc)}]
     # diffusion and gates
     set x 0
     for {set g 0} {$g < $nf} {incr g} {
@@ -190,8 +196,10 @@ proc ::lay::mos {p} {
     for {set c 0} {$c <= $nf} {incr c} {
         if {$c == 0} { set cx 29 } else { set cx [expr {62 + ($c - 1) * $pitch + $l + 33}] }
         if {$c == $nf} { set cx [expr {$xe - 29}] }
-        rect b $dc [expr {$cx - 17}] [expr {$yd0 + 12}] [expr {$cx + 17}] [expr {$yd1 - 12}]
-        rect b locali [expr {$cx - 17}] [expr {$yd0 - 4}] [expr {$cx + 17}] [expr {$yd1 + 4}]
+        # drain columns of long fingers: contacts on the upper part only
+        set yc0 [expr {$c % 2 == 1 && $ydc > $yd0 ? $ydc : $yd0}]
+        rect b $dc [expr {$cx - 17}] [expr {$yc0 + 12}] [expr {$cx + 17}] [expr {$yd1 - 12}]
+        rect b locali [expr {$cx - 17}] [expr {$yc0 - 4}] [expr {$cx + 17}] [expr {$yd1 + 4}]
         if {$c % 2 == 0} {
             # source column: strap down to the S bar (crossing the G bar)
             rect b viali [expr {$cx - 17}] [expr {$yd0 + 12}] [expr {$cx + 17}] [expr {$yd1 - 12}]
