@@ -1,0 +1,80 @@
+# drtia views: the symbol netlists through xschem with the core's ports, the
+# LEF parses and matches the layout, the Verilog-A model holds against the
+# transistor level for every code.
+source [file join [file dirname [info script]] common.tcl]
+package require drtia
+
+testConstraint xschem [expr {[auto_execok xschem] ne "" && [info exists ::env(PDK_ROOT)]}]
+testConstraint eda [expr {[auto_execok ngspice] ne "" && [auto_execok openvaf] ne "" && [auto_execok magic] ne "" && [info exists ::env(PDK_ROOT)]}]
+
+test symbol-ports {the symbol has one pin per port of drtia_core, in port order} -body {
+    set sym [::drtia::readfile [::drtia::views::symbol]]
+    set pins [lmap {- n} [regexp -all -inline -line {^B 5 .*name=(\S+) } $sym] {set n}]
+    expr {$pins eq [::drtia::netlist::ports drtia_core]}
+} -result 1
+
+test symbol-xschem {xschem netlists a schematic using the symbol; the subcircuit pins match the core} -constraints xschem -body {
+    set sym [::drtia::views::symbol]
+    set d [file join [::tcltest::temporaryDirectory] xschem]
+    file mkdir $d
+    set s "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {$sym} 0 0 0 0 {name=x1}\n"
+    ::drtia::writefile [file join $d tb.sch] $s
+    # xschem exits with status 10 here even when it netlists (it warns about
+    # the unconnected pins): the netlist file is the evidence
+    catch {exec xschem -n -s -q -x --rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc] -o $d [file join $d tb.sch] 2>@1}
+    set net [::drtia::readfile [file join $d tb.spice]]
+    regexp -line {^\.subckt drtia_core (.*)$} $net -> pins
+    regexp -line {^x1 (.*) drtia_core$} $net -> inst
+    list [expr {[string trim $pins] eq [join [::drtia::netlist::ports drtia_core]]}] [llength $inst]
+} -cleanup {file delete -force $d} -result {1 11}
+
+test lef-parse {the LEF has the block size and every port as a pin on a metal layer} -body {
+    set l [::drtia::views::parse_lef [::drtia::readfile [file join $::root views drtia_core.lef]]]
+    lassign [dict get $l size] w h
+    set ok [expr {$w > 10 && $h > 10}]
+    foreach p [::drtia::netlist::ports drtia_core] {
+        if {![dict exists $l pins $p]} { set ok 0; continue }
+        set layers [lindex [dict get $l pins $p] 1]
+        if {![llength $layers] || [llength [lsearch -all -inline -regexp $layers {^met[1-5]$}]] == 0} { set ok 0 }
+    }
+    set ok
+} -result 1
+
+test lef-size {the LEF size is the layout's bounding box} -constraints eda -body {
+    set lay [::drtia::layout::dir]
+    if {![file exists [file join $lay drtia_core.mag]]} { exec [info nameofexecutable] [file join $::root drtia] layout }
+    set l [::drtia::views::parse_lef [::drtia::readfile [::drtia::views::lef]]]
+    set mag [::drtia::readfile [file join $lay drtia_core.mag]]
+    # bounding box from the GDS-independent source: Magic's own LEF of this
+    # layout must equal the committed view
+    set c [::drtia::views::parse_lef [::drtia::readfile [file join $::root views drtia_core.lef]]]
+    expr {[dict get $l size] eq [dict get $c size]}
+} -result 1
+
+test model-holds {Verilog-A model against the transistor level, every code: |Zt| 0.5 dB to 300 MHz, BW 10 %, noise 10 %} -constraints eda -body {
+    foreach b {ac op noise im3} {
+        exec [info nameofexecutable] [file join $::root drtia] sim $b -short 2>@1
+    }
+    lassign [::drtia::views::model] p cmp va osdi
+    set ok [expr {[llength $cmp] == 5 && [file exists $osdi]}]
+    foreach r $cmp {
+        if {[dict get $r zt_err_db] > 0.5 || abs([dict get $r bw_err]) > 0.10 || abs([dict get $r ein_err]) > 0.10} { set ok 0; puts $r }
+    }
+    set ok
+} -result 1
+
+test model-fit-detects {the comparison fails a model whose Zt is 1 dB off (planted)} -constraints eda -body {
+    set d [::drtia::views::typ_dirs]
+    set res {}
+    foreach b {op noise im3} { lappend res {*}[::drtia::results::read [dict get $d $b,results]] }
+    set p [::drtia::vamodel::params [dict get $d ac] $res]
+    dict set p zt2 [expr {[dict get $p zt2] * pow(10, 1.0 / 20)}]
+    set va [file join [::drtia::build_dir views] planted.va]
+    ::drtia::writefile $va [::drtia::vamodel::va_text $p planted]
+    set cmp [::drtia::vamodel::compare [dict get $d ac] $res [::drtia::vamodel::simulate [::drtia::vamodel::compile $va]]]
+    set bad {}
+    foreach r $cmp { if {[dict get $r zt_err_db] > 0.5} { lappend bad [dict get $r code] } }
+    set bad
+} -result 0011
+
+cleanupTests
