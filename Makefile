@@ -5,7 +5,7 @@ DEBS  := tcllib gnuplot-nox
 SUDO  := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 J     ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: setup test hand check check-full faults bench clean
+.PHONY: setup test hand check check-full check-rc faults bench mc mc500 views clean
 
 # Install the Debian packages the project uses (idempotent).
 setup:
@@ -34,6 +34,19 @@ check-full:
 
 faults:
 	./drtia faults -short -j $(J)
+	./drtia layoutfaults
+
+check-rc:
+	./drtia layout && ./drtia drc && ./drtia lvs && ./drtia pex && ./drtia check -view rc -j $(J)
+
+mc:
+	./drtia mc -n 40 -seed 7 -vdd 1.62 -corner ss -j $(J)
+
+mc500:
+	./drtia mc -n 500 -seed 7 -vdd 1.62 -corner ss -j $(J)
+
+views:
+	./drtia views -j $(J)
 
 bench:
 	./drtia benchmark -check -j $(J)
