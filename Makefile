@@ -49,7 +49,7 @@ views:
 	./drtia views -j $(J)
 
 bench:
-	./drtia benchmark -check -j $(J)
+	./drtia benchmark -check -mc -j $(J)
 
 clean:
 	rm -rf build
