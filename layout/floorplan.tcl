@@ -26,16 +26,16 @@ proc ::lay::fp::plan {} {
             {mos s1_n n {XS1/XLA XS1/XCD XS1/XCE XS1/XLB} flip}
             {res s1_rl {{XS1/XRLA h} {XS1/XRLB h}}}
         }}
-        {side s1_side s1_rl top {{switches XS1/XRA XS1/XRB} {arrays XS1/XRA XS1/XRB}}}
+        {side s1_side s1_rl top {{switches XS1/XRB XS1/XRA} {arrays XS1/XRB XS1/XRA}}}
         {pair s2_pair p XS2/XPA XS2/XPB ABBA}
         {mos s2_n n {XS2/XLA XS2/XCD XS2/XCE XS2/XLB} flip}
         {mos s2_t p {XS2/XCA XS2/XCT XS2/XT XS2/XCB}}
         {side rf_side s2_pair bottom {{switches XFA XFB} {arrays XFA XFB}} flip}
         {pair s3_pair p XS3/XPA XS3/XPB ABBA}
         {mos s3_n n {XS3/XLA XS3/XCD XS3/XCE XS3/XLB} flip}
-        {res s3_r {{XS3/XRA v} {XS3/XRB v}}}
+        {res s3_r {{XS3/XRB v} {XS3/XRA v}}}
         {mos s3_t p {XS3/XCA XS3/XCT XS3/XT XS3/XCB}}
-        {side s2_side s3_pair bottom {{switches XS2/XRA XS2/XRB} {arrays XS2/XRA XS2/XRB}} flip}
+        {side s2_side s3_pair bottom {{switches XS2/XRB XS2/XRA} {arrays XS2/XRB XS2/XRA}} flip}
     }
 }
 
@@ -395,7 +395,7 @@ proc ::lay::fp::build {flatdevs {opts {}}} {
     # everything else (route.tcl)
     set ::lay::rt::sig [dict create]
     foreach n [signals] { dict set ::lay::rt::sig $n 1 }
-    set r [::lay::rt::route [dict get $top terms] $bands [concat {VSS VDD} [signals]] [pairs [dict get $top terms]]]
+    set r [::lay::rt::route [dict get $top terms] $bands [concat [signals] {VSS VDD}] [pairs [dict get $top terms]]]
     foreach s [dict get $r shapes] { dict lappend top shapes $s }
     dict set top bbox [::lay::bbox_of $top]
     dict set top routing [dict remove $r shapes]

@@ -393,6 +393,26 @@ proc ::lay::ring {p} {
 proc ::lay::mosrow {p} {
     variable ring_margin
     set s [strip [dict get $p blocks] 80]
+    # neighbouring devices with a bar of the same net at the same height:
+    # the two bars joined into one (one riser instead of two)
+    set ts [lsort -real -index 1 [dict get $s terms]]
+    set out {}
+    foreach t $ts {
+        lassign $t net x1 y1 x2 y2 who
+        set j -1
+        set i 0
+        foreach u $out {
+            lassign $u n a b c d
+            if {$n eq $net && $b == $y1 && $d == $y2 && $x1 > $c && $x1 - $c <= 100} { set j $i }
+            incr i
+        }
+        if {$j < 0} { lappend out $t; continue }
+        lassign [lindex $out $j] n a b c d w
+        # one metal2 rectangle over the whole joined bar
+        rect s metal2 $a $y1 $x2 $y2
+        lset out $j [list $net $a $y1 $x2 $y2 "$w+$who"]
+    }
+    dict set s terms $out
     lassign [dict get $s bbox] - - w h
     set type [dict get $p type]
     set r [ring [dict create kind [expr {$type eq "n" ? "ptap" : "ntap"}] w $w h $h \

@@ -490,6 +490,17 @@ proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
         if {$bi < 0} { error "terminal [lindex $t 5] of $net at y=$yc is in no band" }
         dict lappend cl $net $bi $t
     }
+    # centroid of each net's terminals
+    set centroid [dict create]
+    dict for {net lst} $cl {
+        set sx 0; set n 0
+        foreach {bi t} $lst {
+            lassign $t - x1 - x2
+            incr sx [expr {($x1 + $x2) / 2}]
+            incr n
+        }
+        dict set centroid $net [expr {$sx / $n}]
+    }
     # clusters, hardest first: fewest riser positions on the narrowest bar
     set jobs {}
     dict for {net lst} $cl {
@@ -501,7 +512,8 @@ proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
                 lassign $t - x1 - x2
                 if {$x2 - $x1 < $wmin} { set wmin [expr {$x2 - $x1}] }
             }
-            set pri [expr {[lsearch -exact $order $net] >= 0 ? 0 : 1}]
+            set pri [lsearch -exact $order $net]
+            if {$pri < 0} { set pri [llength $order] }
             lappend jobs [list $net $bi $ts [expr {$pri * 1e7 + $wmin * 100 - [llength $ts]}]]
         }
     }
@@ -514,115 +526,128 @@ proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
     foreach job $jobs { dict set jobat [lindex $job 0],[lindex $job 1] [lindex $job 2] }
     set done_jobs [dict create]
     variable mirrortrack [dict create]
-    foreach job [lsort -real -index 3 $jobs] {
-        lassign $job net bi ts
-        if {[dict exists $done_jobs $net,$bi]} { continue }
-        lassign [lindex $bands $bi] bname b0 b1
-        set sx 0; set sy 0
-        foreach t $ts {
-            lassign $t - x1 y1 x2 y2
-            incr sx [expr {($x1 + $x2) / 2}]
-            incr sy [expr {($y1 + $y2) / 2}]
-        }
-        set xc [expr {$sx / [llength $ts]}]
-        set yc [expr {$sy / [llength $ts]}]
-        set k0 [expr {int(ceil(($b0) / 140.0))}]
-        set k1 [expr {int(floor(($b1) / 140.0))}]
-        set ks {}
-        for {set k $k0} {$k <= $k1} {incr k} { lappend ks [list $k [expr {abs([ky $k] - $yc)}]] }
-        set ks [lsort -integer -index 1 $ks]
-        set done 0
-        # mirrored with the partner net when its terminals here are the mirror image
-        set mnet ""
-        if {[dict exists $partner $net]} {
-            set m [dict get $partner $net]
-            if {[dict exists $jobat $m,$bi] && ![dict exists $done_jobs $m,$bi]
-                && [mirrored $ts [dict get $jobat $m,$bi]]} { set mnet $m }
-        }
-        if {$mnet ne ""} {
-            foreach kk $ks {
-                set k [lindex $kk 0]
-                set res [try_cluster $net $ts $k $xc $mnet]
-                if {$res ne ""} {
-                    commit_cluster $net $k $res
-                    set ia [expr {[llength $tracks] - 1}]
-                    commit_cluster $mnet $k [mirror_res $res]
-                    set ib [expr {[llength $tracks] - 1}]
-                    dict lappend mine $net [list [ky $k] $ia]
-                    dict lappend mine $mnet [list [ky $k] $ib]
-                    dict set mirrortrack $ia $ib
-                    dict set done_jobs $mnet,$bi 1
-                    set done 1
-                    break
-                }
-            }
-        }
-        if {!$done} {
-            foreach kk $ks {
-                set k [lindex $kk 0]
-                set res [try_cluster $net $ts $k $xc]
-                if {$res ne ""} {
-                    commit_cluster $net $k $res
-                    dict lappend mine $net [list [ky $k] [expr {[llength $tracks] - 1}]]
-                    set done 1
-                    break
-                }
-            }
-        }
-        if {!$done} {
-            # last try: without the extra spacing around signal nets
-            variable relax 1
-            foreach kk $ks {
-                set k [lindex $kk 0]
-                set res [try_cluster $net $ts $k $xc]
-                if {$res ne ""} {
-                    commit_cluster $net $k $res
-                    dict lappend mine $net [list [ky $k] [expr {[llength $tracks] - 1}]]
-                    set done 1
-                    break
-                }
-            }
-            set relax 0
-        }
-        dict set done_jobs $net,$bi 1
-        if {!$done} { lappend failed "$net in band $bname" }
-    }
-    # join the tracks of each net band to band; widest y span first
-    set js {}
-    dict for {net lst} $mine {
-        if {[llength $lst] < 2} { continue }
-        set lst [lsort -integer -index 0 $lst]
-        lappend js [list $net $lst [expr {[lindex $lst end 0] - [lindex $lst 0 0]}]]
-    }
+    # two passes: the signal nets completely (terminals and joins), then
+    # everything else around them
+    variable sig
     set joined [dict create]
-    foreach j [lsort -integer -decreasing -index 2 $js] {
-        lassign $j net lst
-        if {[dict exists $joined $net]} { continue }
-        # a net whose every track has a mirror track of its partner: joined
-        # together, mirrored, when that is possible
-        set pairok 0
-        if {[dict exists $partner $net]} {
-            set m [dict get $partner $net]
-            set mt {}
-            foreach it $lst {
-                if {[dict exists $mirrortrack [lindex $it 1]]} { lappend mt [dict get $mirrortrack [lindex $it 1]] }
+    foreach phase {sig rest} {
+        foreach job [lsort -real -index 3 $jobs] {
+            lassign $job net bi ts
+            if {[dict exists $sig $net] != ($phase eq "sig")} { continue }
+            if {[dict exists $done_jobs $net,$bi]} { continue }
+            lassign [lindex $bands $bi] bname b0 b1
+            set sx 0; set sy 0
+            foreach t $ts {
+                lassign $t - x1 y1 x2 y2
+                incr sx [expr {($x1 + $x2) / 2}]
+                incr sy [expr {($y1 + $y2) / 2}]
             }
-            if {[llength $mt] == [llength $lst] && [llength $lst] > 1} {
-                set pairok 1
-                for {set i 1} {$i < [llength $lst]} {incr i} {
-                    if {![join_pair $net $m [lindex $lst $i-1 1] [lindex $lst $i 1] [lindex $mt $i-1] [lindex $mt $i]]} {
-                        foreach {nn a b} [list $net [lindex $lst $i-1 1] [lindex $lst $i 1] $m [lindex $mt $i-1] [lindex $mt $i]] {
-                            if {![join $nn $a $b]} { lappend failed "$nn: no riser between bands" }
-                        }
+            set xc [expr {$sx / [llength $ts]}]
+            # riser positions: toward the rest of the net (its centroid)
+            # when the net has terminals in other bands too
+            if {[dict exists $centroid $net]} { set xc [dict get $centroid $net] }
+            set yc [expr {$sy / [llength $ts]}]
+            set k0 [expr {int(ceil(($b0) / 140.0))}]
+            set k1 [expr {int(floor(($b1) / 140.0))}]
+            set ks {}
+            for {set k $k0} {$k <= $k1} {incr k} { lappend ks [list $k [expr {abs([ky $k] - $yc)}]] }
+            set ks [lsort -integer -index 1 $ks]
+            set done 0
+            # mirrored with the partner net when its terminals here are the mirror image
+            set mnet ""
+            if {[dict exists $partner $net]} {
+                set m [dict get $partner $net]
+                if {[dict exists $jobat $m,$bi] && ![dict exists $done_jobs $m,$bi]
+                    && [mirrored $ts [dict get $jobat $m,$bi]]} { set mnet $m }
+            }
+            if {$mnet ne ""} {
+                foreach kk $ks {
+                    set k [lindex $kk 0]
+                    set res [try_cluster $net $ts $k $xc $mnet]
+                    if {$res ne ""} {
+                        commit_cluster $net $k $res
+                        set ia [expr {[llength $tracks] - 1}]
+                        commit_cluster $mnet $k [mirror_res $res]
+                        set ib [expr {[llength $tracks] - 1}]
+                        dict lappend mine $net [list [ky $k] $ia]
+                        dict lappend mine $mnet [list [ky $k] $ib]
+                        dict set mirrortrack $ia $ib
+                        dict set done_jobs $mnet,$bi 1
+                        set done 1
+                        break
                     }
                 }
-                dict set joined $m 1
             }
+            if {!$done} {
+                foreach kk $ks {
+                    set k [lindex $kk 0]
+                    set res [try_cluster $net $ts $k $xc]
+                    if {$res ne ""} {
+                        commit_cluster $net $k $res
+                        dict lappend mine $net [list [ky $k] [expr {[llength $tracks] - 1}]]
+                        set done 1
+                        break
+                    }
+                }
+            }
+            if {!$done} {
+                # last try: without the extra spacing around signal nets
+                variable relax 1
+                foreach kk $ks {
+                    set k [lindex $kk 0]
+                    set res [try_cluster $net $ts $k $xc]
+                    if {$res ne ""} {
+                        commit_cluster $net $k $res
+                        dict lappend mine $net [list [ky $k] [expr {[llength $tracks] - 1}]]
+                        set done 1
+                        break
+                    }
+                }
+                set relax 0
+            }
+            dict set done_jobs $net,$bi 1
+            if {!$done} { lappend failed "$net in band $bname" }
         }
-        if {$pairok} { continue }
-        for {set i 1} {$i < [llength $lst]} {incr i} {
-            if {![join $net [lindex $lst $i-1 1] [lindex $lst $i 1]]} {
-                lappend failed "$net: no riser between bands"
+        # join the tracks of each net band to band; widest y span first
+        set js {}
+        dict for {net lst} $mine {
+            if {[llength $lst] < 2} { continue }
+            if {[dict exists $sig $net] != ($phase eq "sig")} { continue }
+            set lst [lsort -integer -index 0 $lst]
+            # nets of the order list first (in its order), then widest span first
+            set pri [lsearch -exact $order $net]
+            if {$pri < 0} { set pri [llength $order] }
+            lappend js [list $net $lst [expr {(100 - $pri) * 1e7 + [lindex $lst end 0] - [lindex $lst 0 0]}]]
+        }
+        foreach j [lsort -real -decreasing -index 2 $js] {
+            lassign $j net lst
+            if {[dict exists $joined $net]} { continue }
+            # a net whose every track has a mirror track of its partner: joined
+            # together, mirrored, when that is possible
+            set pairok 0
+            if {[dict exists $partner $net]} {
+                set m [dict get $partner $net]
+                set mt {}
+                foreach it $lst {
+                    if {[dict exists $mirrortrack [lindex $it 1]]} { lappend mt [dict get $mirrortrack [lindex $it 1]] }
+                }
+                if {[llength $mt] == [llength $lst] && [llength $lst] > 1} {
+                    set pairok 1
+                    for {set i 1} {$i < [llength $lst]} {incr i} {
+                        if {![join_pair $net $m [lindex $lst $i-1 1] [lindex $lst $i 1] [lindex $mt $i-1] [lindex $mt $i]]} {
+                            foreach {nn a b} [list $net [lindex $lst $i-1 1] [lindex $lst $i 1] $m [lindex $mt $i-1] [lindex $mt $i]] {
+                                if {![join $nn $a $b]} { lappend failed "$nn: no riser between bands" }
+                            }
+                        }
+                    }
+                    dict set joined $m 1
+                }
+            }
+            if {$pairok} { continue }
+            for {set i 1} {$i < [llength $lst]} {incr i} {
+                if {![join $net [lindex $lst $i-1 1] [lindex $lst $i 1]]} {
+                    lappend failed "$net: no riser between bands"
+                }
             }
         }
     }
