@@ -99,9 +99,21 @@ proc ::lay::fp::row_mos {p} {
 
 proc ::lay::fp::row_res {p} {
     set blocks {}
-    foreach it [dict get $p items] {
-        lassign $it n o
-        lappend blocks [res_block [dev $n] $o]
+    set items [dict get $p items]
+    set n [llength $items]
+    set i 0
+    foreach it $items {
+        lassign $it name o
+        set r [res_block [dev $name] $o]
+        if {$i >= ($n + 1) / 2} {
+            # right half: the mirror image of its left partner
+            set m [::lay::block]
+            ::lay::place m $r 0 0 1
+            dict set m bbox [::lay::bbox_of $m]
+            set r $m
+        }
+        lappend blocks $r
+        incr i
     }
     set b [::lay::strip $blocks 200]
     return $b
@@ -233,7 +245,10 @@ proc ::lay::fp::stack {specs y} {
 # stacked bottom to top (the whole stack mirrored in y with flip). ALIGN
 # bottom: the stack's bottom at the bottom of centre row ANCHOR; top: its
 # top at the top of ANCHOR. The stacks keep sgap from the centre column.
-namespace eval ::lay::fp { variable sgap 600 }
+namespace eval ::lay::fp {
+    variable sgap 600   ;# side stack to centre column, across
+    variable vgap 250   ;# centre rows this far above or below a side stack still count
+}
 # An array's strings, shortest first (with their end nets)
 proc ::lay::fp::sorted_strings {st} {
     set idx [lsort -integer -index 1 [lmap s [dict get $st strings] i [lsearch -all [dict get $st strings] *] {
@@ -313,6 +328,7 @@ proc ::lay::fp::side_stack {spec which} {
 proc ::lay::fp::sides {topvar rows specs} {
     upvar 1 $topvar top
     variable sgap
+    variable vgap
     set shapes [dict get $top shapes]
     foreach spec $specs {
         if {[lindex $spec 0] ne "side"} { continue }
@@ -328,7 +344,7 @@ proc ::lay::fp::sides {topvar rows specs} {
             set hw 0
             foreach s $shapes {
                 lassign $s - a c d e
-                if {$e < $y1 + $dy - $sgap || $c > $y2 + $dy + $sgap} { continue }
+                if {$e < $y1 + $dy - $vgap || $c > $y2 + $dy + $vgap} { continue }
                 set hw [expr {max($hw, abs($a), abs($d))}]
             }
             set dx [expr {$which eq "l" ? -$hw - $sgap : $hw + $sgap}]

@@ -13,6 +13,7 @@ namespace eval ::lay {
     variable mos_gs 100            ;# gap between the source and gate bars (iu)
     variable mos_dm1 100            ;# drain metal1 length along the finger (iu)
     variable arail_pitch 180        ;# pitch of the metal2 rails beside an array (iu)
+    variable arail_gap0 200           ;# extra room between the first rail and the others
     variable mos_dcf 0.5            ;# drain contacts: top fraction of the finger
     variable ring_margin 160        ;# tap ring to device bars (iu)
 }
@@ -530,6 +531,7 @@ proc ::lay::array {p} {
     # nearest to the row, the supply pads of the dummies outermost.
     # arail_pitch apart (wider than the minimum: less coupling)
     variable arail_pitch
+    variable arail_gap0
     foreach side {top bot} {
         set nets {}
         foreach c $conns {
@@ -556,9 +558,9 @@ proc ::lay::array {p} {
             lassign $g net du
             if {$du ne "" && $lastdummy} { incr ri -1 }
             if {$side eq "top"} {
-                set ry [expr {$htop + 60 + $ri * $arail_pitch}]
+                set ry [expr {$htop + 60 + $ri * $arail_pitch + ($ri > 0 ? $arail_gap0 : 0)}]
             } else {
-                set ry [expr {-140 - $ri * $arail_pitch}]
+                set ry [expr {-140 - $ri * $arail_pitch - ($ri > 0 ? $arail_gap0 : 0)}]
             }
             set xmin 1e9; set xmax -1e9
             foreach c $conns {
