@@ -15,6 +15,7 @@ namespace eval ::lay {
     variable arail_pitch 180        ;# pitch of the metal2 rails beside an array (iu)
     variable arail_gap0 200           ;# extra room between the first rail and the others
     variable mos_dcf 0.5            ;# drain contacts: top fraction of the finger
+    variable row_gap 200             ;# between devices in a MOS row (iu)
     variable ring_margin 160        ;# tap ring to device bars (iu)
 }
 
@@ -393,7 +394,7 @@ proc ::lay::ring {p} {
 # for PMOS). p: type n|p, blocks, name, vdd, vss
 proc ::lay::mosrow {p} {
     variable ring_margin
-    set s [strip [dict get $p blocks] 80]
+    set s [strip [dict get $p blocks] $::lay::row_gap]
     # neighbouring devices with a bar of the same net at the same height:
     # the two bars joined into one (one riser instead of two)
     set ts [lsort -real -index 1 [dict get $s terms]]
@@ -404,7 +405,7 @@ proc ::lay::mosrow {p} {
         set i 0
         foreach u $out {
             lassign $u n a b c d
-            if {$n eq $net && $b == $y1 && $d == $y2 && $x1 > $c && $x1 - $c <= 100} { set j $i }
+            if {$n eq $net && $b == $y1 && $d == $y2 && $x1 > $c && $x1 - $c <= $::lay::row_gap + 20} { set j $i }
             incr i
         }
         if {$j < 0} { lappend out $t; continue }

@@ -12,8 +12,9 @@ namespace eval ::lay::rt {
         TP 140 TW 33 \
         CS 150 RW 30 \
         YM 100 TSP 60 \
-        GRID 10 SCS 300]
-    # SCS riser spacing next to a signal net (see col_free)
+        GRID 10 SCS 300 LONG 2000]
+    # SCS riser spacing next to a signal net, twice that where two risers
+    # run side by side for more than LONG (see col_free)
     variable sig [dict create]
     variable relax 0   ;# 1: signal spacing waived (fallback when nothing else fits)
     # TP track pitch; TW half width of a track (66 iu = 0.33 um)
@@ -44,8 +45,9 @@ proc ::lay::rt::col_free {x ylo yhi net} {
     variable relax
     if {$relax} { set scs $cs }
     set isig [dict exists $sig $net]
+    set long [dict get $P LONG]
     set b [expr {$x / $cs}]
-    set w [expr {($scs + $cs - 1) / $cs}]
+    set w [expr {(2 * $scs + $cs - 1) / $cs}]
     for {set bb [expr {$b - $w}]} {$bb <= $b + $w} {incr bb} {
         if {![dict exists $cols $bb]} { continue }
         foreach r [dict get $cols $bb] {
@@ -53,6 +55,8 @@ proc ::lay::rt::col_free {x ylo yhi net} {
             if {$yhi <= $rl || $rh <= $ylo} { continue }
             if {$rx == $x && $rn eq $net && $yhi - 64 >= $rl + 64 && $rh - 64 >= $ylo + 64} { continue }
             set d [expr {($rn ne $net && ($isig || [dict exists $sig $rn])) ? $scs : $cs}]
+            # long parallel runs beside a signal net: twice the room
+            if {$d > $cs && min($yhi, $rh) - max($ylo, $rl) > $long} { set d [expr {2 * $scs}] }
             if {abs($rx - $x) < $d} { return 0 }
         }
     }
@@ -351,26 +355,40 @@ proc ::lay::rt::to_edge {net it xs} {
 proc ::lay::rt::join_pair {net mnet ia ib ma mb} {
     variable tracks
     variable risers
+    variable P
     lassign [lindex $tracks $ia] - ka a1 a2
     lassign [lindex $tracks $ib] - kb b1 b2
-    set ya [ky $ka]
-    set yb [ky $kb]
-    lassign [span $ya $yb] lo hi
-    set mid [expr {(max($a1, $b1) + min($a2, $b2)) / 2}]
-    foreach x [bar_xs [expr {min($a1, $b1) - 4000}] [expr {max($a2, $b2) + 4000}] $mid] {
-        if {abs($x) < [dict get $::lay::rt::P SCS] / 2} { continue }
-        if {![col_free $x $lo $hi $net] || ![col_free [expr {-$x}] $lo $hi $mnet]} { continue }
+    lassign [lindex $tracks $ma] - kc c1 c2
+    lassign [lindex $tracks $mb] - kd d1 d2
+    lassign [span [ky $ka] [ky $kb]] lo hi
+    lassign [span [ky $kc] [ky $kd]] lo2 hi2
+    # the partner's tracks need not be exact mirror images: positions x for
+    # this net, -x for the partner, each track extended as far as needed
+    set mid [expr {(max($a1, $b1) + min($a2, $b2) - max(-$c2, -$d2) - min(-$c1, -$d1)) / 4}]
+    set xlo [expr {min($a1, $b1, -$c2, -$d2) - 4000}]
+    set xhi [expr {max($a2, $b2, -$c1, -$d1) + 4000}]
+    foreach x [bar_xs $xlo $xhi $mid] {
+        if {abs($x) < [dict get $P SCS] / 2} { continue }
+        set mx [expr {-$x}]
+        if {![col_free $x $lo $hi $net] || ![col_free $mx $lo2 $hi2 $mnet]} { continue }
         set na1 [expr {min($a1, $x - 42)}]; set na2 [expr {max($a2, $x + 42)}]
         set nb1 [expr {min($b1, $x - 42)}]; set nb2 [expr {max($b2, $x + 42)}]
+        set nc1 [expr {min($c1, $mx - 42)}]; set nc2 [expr {max($c2, $mx + 42)}]
+        set nd1 [expr {min($d1, $mx - 42)}]; set nd2 [expr {max($d2, $mx + 42)}]
         if {![slot_free $ka $na1 $na2 $net] || ![slot_free $kb $nb1 $nb2 $net]} { continue }
-        if {![slot_free $ka [expr {-$na2}] [expr {-$na1}] $mnet] || ![slot_free $kb [expr {-$nb2}] [expr {-$nb1}] $mnet]} { continue }
-        # the extended pair of tracks in one slot must stay apart
-        if {$na2 + 60 > -$na2 && $na1 < -$na1 + 60} { continue }
-        if {$nb2 + 60 > -$nb2 && $nb1 < -$nb1 + 60} { continue }
-        foreach {n xx t1 t2 k1 k2 e1 e2 f1 f2} [list \
-                $net $x $ia $ib $ka $kb $na1 $na2 $nb1 $nb2 \
-                $mnet [expr {-$x}] $ma $mb $ka $kb [expr {-$na2}] [expr {-$na1}] [expr {-$nb2}] [expr {-$nb1}]] {
-            col_take $xx $lo $hi $n
+        if {![slot_free $kc $nc1 $nc2 $mnet] || ![slot_free $kd $nd1 $nd2 $mnet]} { continue }
+        # extended tracks of the two nets in one slot must stay apart
+        set ok 1
+        foreach {k1 e1 e2} [list $ka $na1 $na2 $kb $nb1 $nb2] {
+            foreach {k2 f1 f2} [list $kc $nc1 $nc2 $kd $nd1 $nd2] {
+                if {$k1 == $k2 && $e1 < $f2 + 60 && $f1 < $e2 + 60} { set ok 0 }
+            }
+        }
+        if {!$ok} { continue }
+        foreach {n xx t1 t2 k1 k2 e1 e2 f1 f2 l h} [list \
+                $net $x $ia $ib $ka $kb $na1 $na2 $nb1 $nb2 $lo $hi \
+                $mnet $mx $ma $mb $kc $kd $nc1 $nc2 $nd1 $nd2 $lo2 $hi2] {
+            col_take $xx $l $h $n
             slot_take $k1 $e1 $e2 $n
             slot_take $k2 $f1 $f2 $n
             lset tracks $t1 [list $n $k1 $e1 $e2]
@@ -607,6 +625,28 @@ proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
             }
             dict set done_jobs $net,$bi 1
             if {!$done} { lappend failed "$net in band $bname" }
+            # the partner net's cluster in this band (terminals not a mirror
+            # image): right after, toward the mirrored positions, in the
+            # same slot when it is free, so the pair stays alike
+            if {$done && $mnet eq "" && [dict exists $partner $net]} {
+                set m [dict get $partner $net]
+                if {[dict exists $jobat $m,$bi] && ![dict exists $done_jobs $m,$bi]} {
+                    set ia [lindex [dict get $mine $net] end 1]
+                    set kp [lindex $tracks $ia 1]
+                    set mks [lsort -integer -index 1 [lmap kk $ks {list [lindex $kk 0] [expr {abs([lindex $kk 0] - $kp)}]}]]
+                    foreach kk $mks {
+                        set k [lindex $kk 0]
+                        set res [try_cluster $m [dict get $jobat $m,$bi] $k [expr {-$xc}]]
+                        if {$res ne ""} {
+                            commit_cluster $m $k $res
+                            set ib [expr {[llength $tracks] - 1}]
+                            dict lappend mine $m [list [ky $k] $ib]
+                            dict set done_jobs $m,$bi 1
+                            break
+                        }
+                    }
+                }
+            }
         }
         # join the tracks of each net band to band; widest y span first
         set js {}
@@ -631,7 +671,8 @@ proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
                 foreach it $lst {
                     if {[dict exists $mirrortrack [lindex $it 1]]} { lappend mt [dict get $mirrortrack [lindex $it 1]] }
                 }
-                if {[llength $mt] == [llength $lst] && [llength $lst] > 1} {
+                if {[llength $mt] == [llength $lst] && [llength $lst] > 1
+                    && [llength [dict get $mine $m]] == [llength $lst]} {
                     set pairok 1
                     for {set i 1} {$i < [llength $lst]} {incr i} {
                         if {![join_pair $net $m [lindex $lst $i-1 1] [lindex $lst $i 1] [lindex $mt $i-1] [lindex $mt $i]]} {
