@@ -4,7 +4,8 @@
 namespace eval ::lay::fp {
     variable devs        ;# name -> device dict
     variable flat        ;# flattened device list
-    variable gap 300    ;# iu between rows (routing room and well spacing)
+    variable gap 200    ;# iu between rows
+    variable wgap 260   ;# between two rows in n-wells (nwell.2a: 1.27 um)
 }
 
 # The arrangement. Bottom row first. Kinds:
@@ -198,8 +199,14 @@ proc ::lay::fp::stack {specs y} {
     variable gap
     set top [::lay::block]
     set rows {}
+    variable wgap
+    set prevwell 0
     foreach spec $specs {
         if {[lindex $spec 0] eq "side"} { continue }
+        # two n-well rows in a row: the wells keep their spacing
+        set well [expr {[lindex $spec 0] eq "pair" || ([lindex $spec 0] eq "mos" && [lindex $spec 2] eq "p")}]
+        if {$well && $prevwell} { set y [expr {$y + $wgap - $gap}] }
+        set prevwell $well
         if {[lindex $spec 0] eq "group"} {
             set gname [lindex $spec 1]
             # inner rows, then a p-tap guard ring around them
