@@ -28,11 +28,11 @@ proc ::lay::fp::plan {} {
             {res s1_rl {{XS1/XRLA h} {XS1/XRLB h}}}
         }}
         {side s1_side s1_rl top {{switches XS1/XRB XS1/XRA} {arrays XS1/XRB XS1/XRA}}}
-        {pair s2_pair p XS2/XPA XS2/XPB ABBA}
+        {pair s2_pair p XS2/XPA XS2/XPB ABBA 4}
         {mos s2_n n {XS2/XLA XS2/XCD XS2/XCE XS2/XLB} flip}
         {mos s2_t p {XS2/XCA XS2/XCT XS2/XT XS2/XCB}}
         {side rf_side s2_pair bottom {{switches XFA XFB} {arrays XFA XFB}} flip}
-        {pair s3_pair p XS3/XPA XS3/XPB ABBA}
+        {pair s3_pair p XS3/XPA XS3/XPB ABBA 4}
         {mos s3_n n {XS3/XLA XS3/XCD XS3/XCE XS3/XLB} flip}
         {res s3_r {{XS3/XRB v} {XS3/XRA v}}}
         {mos s3_t p {XS3/XCA XS3/XCT XS3/XT XS3/XCB}}
@@ -122,7 +122,7 @@ proc ::lay::fp::row_res {p} {
 
 proc ::lay::fp::row_pair {p} {
     set b [::lay::pair [dict create a [dev [dict get $p a]] b [dev [dict get $p b]] \
-        pattern [dict get $p pattern] type [dict get $p type] dummy_nf 2 vdd VDD \
+        pattern [dict get $p pattern] type [dict get $p type] dummy_nf 2 vdd VDD gstep [dict get $p gstep] \
         name [dict get $p name]]]
     # the pair sits in its own n-tap ring (nwell)
     lassign [dict get $b bbox] x1 y1 x2 y2
@@ -184,7 +184,11 @@ proc ::lay::fp::row {spec} {
             set b [row_res [dict create name $name items [lindex $spec 2]]]
             if {[lindex $spec 3] eq "flip"} { set b [::lay::flipy $b] }
         }
-        pair { set b [row_pair [dict create name $name type [lindex $spec 2] a [lindex $spec 3] b [lindex $spec 4] pattern [lindex $spec 5]]] }
+        pair {
+            set gs [lindex $spec 6]
+            set b [row_pair [dict create name $name type [lindex $spec 2] a [lindex $spec 3] b [lindex $spec 4] pattern [lindex $spec 5] \
+                gstep [expr {$gs eq "" ? 1 : $gs}]]]
+        }
         arrays { set b [row_arrays [dict create name $name insts [lindex $spec 2]]] }
         switches { set b [row_switches [dict create name $name insts [lindex $spec 2]]] }
         default { error "unknown row kind $kind" }

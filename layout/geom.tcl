@@ -194,6 +194,20 @@ proc ::lay::mos {p} {
     rect b poly $xg0 [expr {$yd0 - 100}] $xg1 [expr {$yd0 - 34}]
     rect b polycont [expr {$xg0 + 16}] [expr {$yd0 - 84}] [expr {$xg1 - 16}] [expr {$yd0 - 50}]
     rect b locali 12 [expr {$yd0 - 84}] [expr {$xe - 12}] [expr {$yd0 - 50}]
+    # gate contacts: on every drain column, or (gstep > 1) on every
+    # gstep-th, spread evenly; the poly bar and its strap join the rest
+    set nd [expr {($nf + 1) / 2}]
+    set gstep [expr {[dict exists $p gstep] ? [dict get $p gstep] : 1}]
+    set np [expr {max(1, $nd / $gstep)}]
+    # placed symmetrically about the device's centre
+    if {$nd % 2 == 0 && $np % 2 == 1 && $np < $nd} { incr np }
+    set gpads {}
+    for {set i 0} {$i < ($np + 1) / 2} {incr i} {
+        set j [expr {int(($i + 0.5) * $nd / $np)}]
+        lappend gpads $j [expr {$nd - 1 - $j}]
+    }
+    set gpads [lsort -integer -unique $gpads]
+    set gxs {}
     # columns
     for {set c 0} {$c <= $nf} {incr c} {
         if {$c == 0} { set cx 29 } else { set cx [expr {62 + ($c - 1) * $pitch + $l + 33}] }
@@ -215,10 +229,14 @@ proc ::lay::mos {p} {
             rect b metal1 [expr {$cx - 36}] [expr {$yD0 + 4}] [expr {$cx + 36}] [expr {$yD1 - 4}]
             rect b via1 [expr {$cx - 26}] [expr {$yD0 + 14}] [expr {$cx + 26}] [expr {$yD0 + 66}]
             # gate contact below it: mcon on the strap, via1 to the G bar
-            # right above (no metal1 run beside the source straps)
-            rect b viali [expr {$cx - 17}] [expr {$yd0 - 84}] [expr {$cx + 17}] [expr {$yd0 - 50}]
-            rect b metal1 [expr {$cx - 36}] [expr {$yG0 + 4}] [expr {$cx + 36}] [expr {$yG0 + 76}]
-            rect b via1 [expr {$cx - 26}] [expr {$yG0 + 14}] [expr {$cx + 26}] [expr {$yG0 + 66}]
+            # right above (no metal1 run beside the source straps); with
+            # gstep > 1 only on some drain columns
+            if {[lsearch -exact -integer $gpads [expr {($c - 1) / 2}]] >= 0} {
+                rect b viali [expr {$cx - 17}] [expr {$yd0 - 84}] [expr {$cx + 17}] [expr {$yd0 - 50}]
+                rect b metal1 [expr {$cx - 36}] [expr {$yG0 + 4}] [expr {$cx + 36}] [expr {$yG0 + 76}]
+                rect b via1 [expr {$cx - 26}] [expr {$yG0 + 14}] [expr {$cx + 26}] [expr {$yG0 + 66}]
+                lappend gxs $cx
+            }
         }
     }
     # bars at least 3 um long so three risers fit side by side
@@ -229,10 +247,22 @@ proc ::lay::mos {p} {
         set bx1 [expr {$bx0 + 600}]
     }
     rect b metal2 $bx0 0 $bx1 80
-    rect b metal2 $bx0 $yG0 $bx1 [expr {$yG0 + 80}]
+    # the G bar: the device's width, or only over its contacts (gstep > 1)
+    set gx0 $bx0
+    set gx1 $bx1
+    if {$gstep > 1} {
+        set gx0 [expr {max($bx0, [tcl::mathfunc::min {*}$gxs] - 50)}]
+        set gx1 [expr {min($bx1, [tcl::mathfunc::max {*}$gxs] + 50)}]
+        if {$gx1 - $gx0 < 600} {
+            set c [expr {($gx0 + $gx1) / 2}]
+            set gx0 [expr {max($bx0, $c - 300)}]
+            set gx1 [expr {$gx0 + 600}]
+        }
+    }
+    rect b metal2 $gx0 $yG0 $gx1 [expr {$yG0 + 80}]
     rect b metal2 $bx0 $yD0 $bx1 $yD1
     if {[dict exists $nets s]} { term b [dict get $nets s] $bx0 0 $bx1 80 "$name:s" }
-    if {[dict exists $nets g]} { term b [dict get $nets g] $bx0 $yG0 $bx1 [expr {$yG0 + 80}] "$name:g" }
+    if {[dict exists $nets g]} { term b [dict get $nets g] $gx0 $yG0 $gx1 [expr {$yG0 + 80}] "$name:g" }
     if {[dict exists $nets d]} { term b [dict get $nets d] $bx0 $yD0 $bx1 $yD1 "$name:d" }
     # the mark: the diffusion; info: where the bars are, relative to it
     # (sbar, gbar below its bottom, dbar above its top), for the fault planter
@@ -452,7 +482,8 @@ proc ::lay::pair {p} {
         set un "[dict get $d name].u$k"
         lappend units $un
         set pins [dict get $d pins]
-        lappend blocks [mos [dict create type $type wf $wf l $l nf $nfu name $un \
+        set gs [expr {[dict exists $p gstep] ? [dict get $p gstep] : 1}]
+        lappend blocks [mos [dict create type $type wf $wf l $l nf $nfu name $un gstep $gs \
             nets [dict create d [dict get $pins d] g [dict get $pins g] s [dict get $pins s]]]]
     }
     set dn [dict get $p dummy_nf]
