@@ -258,7 +258,7 @@ proc ::lay::fp::stack {specs y} {
 # top at the top of ANCHOR. The stacks keep sgap from the centre column.
 namespace eval ::lay::fp {
     variable sgap 600   ;# side stack to centre column, across
-    variable vgap 250   ;# centre rows this far above or below a side stack still count
+    variable vgap 150   ;# centre rows this far above or below a side stack still count
 }
 # An array's strings, shortest first (with their end nets)
 proc ::lay::fp::sorted_strings {st} {
@@ -409,6 +409,32 @@ proc ::lay::fp::pairs {terms} {
     return $out
 }
 
+# Router settings tried: {riser spacing beside signal nets, toward the
+# net's centroid}; DRTIA_ROUTE_VARIANTS overrides the list
+proc ::lay::fp::variants {} {
+    if {[info exists ::env(DRTIA_ROUTE_VARIANTS)]} { return $::env(DRTIA_ROUTE_VARIANTS) }
+    return {{300 1} {300 0} {250 1} {350 1}}
+}
+
+# Signal wiring of a routing result (iu): tracks and risers of the signal
+# nets, plus three times the difference between the P and M net of a pair
+proc ::lay::fp::route_cost {r} {
+    set len [dict create]
+    foreach n [signals] { dict set len $n 0 }
+    foreach t [dict get $r tracks] {
+        lassign $t n k a b
+        if {[dict exists $len $n]} { dict incr len $n [expr {$b - $a}] }
+    }
+    foreach t [dict get $r risers] {
+        lassign $t n x y1 y2
+        if {[dict exists $len $n]} { dict incr len $n [expr {abs($y2 - $y1)}] }
+    }
+    set c 0
+    dict for {n v} $len { incr c $v }
+    foreach {p m} [signals] { incr c [expr {3 * abs([dict get $len $p] - [dict get $len $m])}] }
+    return $c
+}
+
 # Everything: returns the top block with routing, plus info.
 proc ::lay::fp::build {flatdevs {opts {}}} {
     variable devs
@@ -422,7 +448,20 @@ proc ::lay::fp::build {flatdevs {opts {}}} {
     # everything else (route.tcl)
     set ::lay::rt::sig [dict create]
     foreach n [signals] { dict set ::lay::rt::sig $n 1 }
-    set r [::lay::rt::route [dict get $top terms] $bands [concat [signals] {VSS VDD}] [pairs [dict get $top terms]]]
+    # a few router settings; the routing with the least signal wiring
+    # (P/M differences counted three times) is kept
+    set best ""
+    foreach v [variants] {
+        lassign $v scs cen
+        dict set ::lay::rt::P SCS $scs
+        set ::lay::rt::usecentroid $cen
+        set r [::lay::rt::route [dict get $top terms] $bands [concat [signals] {VSS VDD}] [pairs [dict get $top terms]]]
+        set c [route_cost $r]
+        if {[llength [dict get $r failed]]} { set c [expr {$c + 1e12}] }
+        if {$best eq "" || $c < $bestc} { set best $r; set bestc $c; set bestv $v }
+    }
+    set r $best
+    dict set r variant $bestv
     foreach s [dict get $r shapes] { dict lappend top shapes $s }
     dict set top bbox [::lay::bbox_of $top]
     dict set top routing [dict remove $r shapes]

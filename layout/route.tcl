@@ -17,6 +17,7 @@ namespace eval ::lay::rt {
     # run side by side for more than LONG (see col_free)
     variable sig [dict create]
     variable relax 0   ;# 1: signal spacing waived (fallback when nothing else fits)
+    variable usecentroid 1 ;# riser positions toward the net's centroid (else the cluster's)
     # TP track pitch; TW half width of a track (66 iu = 0.33 um)
     # CS minimum centre distance of two risers; RW half width of a riser
     # YM vertical keep-out beyond a riser's end pads
@@ -563,7 +564,8 @@ proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
             set xc [expr {$sx / [llength $ts]}]
             # riser positions: toward the rest of the net (its centroid)
             # when the net has terminals in other bands too
-            if {[dict exists $centroid $net]} { set xc [dict get $centroid $net] }
+            variable usecentroid
+            if {$usecentroid && [dict exists $centroid $net]} { set xc [dict get $centroid $net] }
             set yc [expr {$sy / [llength $ts]}]
             set k0 [expr {int(ceil(($b0) / 140.0))}]
             set k1 [expr {int(floor(($b1) / 140.0))}]
