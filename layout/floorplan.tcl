@@ -8,13 +8,25 @@ namespace eval ::lay::fp {
     variable wgap 260   ;# between two rows in n-wells (nwell.2a: 1.27 um)
 }
 
-# The arrangement. Bottom row first. Kinds:
-#   mos NAME n|p {devices}            one MOS row in a tap ring
-#   res NAME {{device v|h} ...}       free resistors (v vertical, h horizontal)
-#   pair NAME p A B PATTERN           common-centroid pair with dummies
+# The arrangement: the centre column bottom row first, then the stacks
+# beside it. Kinds:
+#   mos NAME n|p {devices} ?flip?     one MOS row in a tap ring (flip: mirrored
+#                                     in y, drain bars at the bottom)
+#   res NAME {{device v|h} ...} ?flip? free resistors (v vertical, h
+#                                     horizontal), right half mirrored
+#   pair NAME p A B PATTERN ?GSTEP?   common-centroid pair with dummies (gate
+#                                     contact on every GSTEP-th drain column)
 #   arrays NAME {inst inst}           unit-resistor arrays, the second mirrored
 #   switches NAME {inst inst}         the arrays' switches in one NMOS row
 #   group NAME {rows}                 rows inside one p-tap guard ring
+#   side NAME ROW ALIGN ITEMS ?flip?  a stack beside the centre column (left)
+#                                     and its mirror image (right), see sides
+# Signal flow: stage 1 (guard ring) -> stage 2 -> stage 3 up the centre
+# column, each NMOS load row facing its pair's drains; each stage's load
+# arrays beside the stage they load (s1 beside stage 1, s2 beside stage 3's
+# inputs), the feedback arrays beside stage 2, half way between the
+# stage-3 outputs and the stage-1 inputs. Each net's devices on one side
+# (a_m, b_m, OUTM, INP left).
 proc ::lay::fp::plan {} {
     return {
         {mos core_n n {XN0 XN1 XN2 XI1N XI2N XI3N XI4N}}

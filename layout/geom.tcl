@@ -499,7 +499,11 @@ proc ::lay::pair {p} {
 # Unit-resistor array of one subcircuit instance: one row of units, dummy
 # units at both ends, series strings drawn as serpentines (metal1 jumpers
 # between neighbouring heads), string ends brought by metal1 straps to
-# metal2 rails above (top heads) and below (bottom heads) the row.
+# metal2 rails above (top heads) and below (bottom heads) the row, the
+# subcircuit's port nets nearest the row; each dummy's heads joined and
+# tied to the supply by a pad of its own (no supply rail along the row).
+# Strings in the order of the structure (sorted_strings in floorplan.tcl
+# puts the shortest first).
 # p: struct (from ::lay::sp::array_structure), wr, name, vss
 proc ::lay::array {p} {
     set st [dict get $p struct]
