@@ -6,9 +6,9 @@ namespace eval ::drtia::faults {
     # name file {regexp replacement ...} rows description
     variable table {
         rf_segment rf_array.spice
-            {{^(XU3_0_0 \S+ \S+ \S+ \S+) l=4\.0$} {\1 l=12.0}}
+            {{=scale XU3_0_0 l} 3}
             step
-            "one feedback segment oversized (branch 3, l 4 um -> 12 um)"
+            "one feedback segment oversized (branch 3, unit length x3)"
         load_tracking core.spice
             {{^(XS[12] \S+ \S+ \S+ \S+ pb vcm VDD VSS) sb1 sb2 sb3 sb4 (drtia_stage[12])$} {\1 lb1 lb2 lb3 lb4 \2}
              {^(XFB INM OUTP [^\n]*)$} {\1
@@ -44,9 +44,9 @@ XF4NB lb4 sb1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 namespace eval ::drtia::faults {
     variable mctable {
         tiny_pair stage.spice
-            {{^(XP[AB] o[mp] i[pm] s[ab] vdd sky130_fd_pr__pfet_01v8) W=80 (L=0\.15) nf=16$} {\1 W=4 \2 nf=1}}
+            {{^(XP[AB] o[mp] i[pm] s[ab] vdd sky130_fd_pr__pfet_01v8) W=80 (L=0\.15) nf=16$} {\1 W=2 \2 nf=1}}
             vos
-            "stage-1 input pair drawn tiny (W 80 um -> 4 um each)"
+            "stage-1 input pair drawn tiny (W 80 um -> 2 um each)"
     }
 }
 
@@ -59,6 +59,16 @@ proc ::drtia::faults::plant {name file edits dir} {
     set t [::drtia::readfile $p]
     set n 0
     foreach {re sub} $edits {
+        if {[string match "=scale *" $re]} {
+            # multiply one parameter of one device: {=scale DEVICE PARAM} FACTOR
+            lassign $re - dev par
+            if {![regexp -line "^($dev \[^\\n\]* $par=)(\\S+)(.*)\$" $t line a v b]} {
+                ::drtia::fail "fault $name: no $dev with $par= in $file"
+            }
+            set t [string map [list $line "$a[expr {$v * $sub}]$b"] $t]
+            incr n
+            continue
+        }
         set k [regsub -all -line -- $re $t $sub t]
         if {$k == 0} { ::drtia::fail "fault $name: pattern did not match in $file: $re" }
         incr n $k
