@@ -55,12 +55,12 @@ test mc-repro {the same seed gives identical per-sample numbers; another seed do
     set b [file join $::root build tests mcrepro]
     set ::env(DRTIA_BUILD) $b
     lassign [drtia mc -n 4 -seed 11 -short -j $jobs] st1
-    set d [file join $b mc s11_ss_1.62_27.0_sch_short]
+    set d [file join $b mc n4_s11_ss_1.62_27.0_sch_short]
     set v1 [sample_values $d 4]
     lassign [drtia mc -n 4 -seed 11 -short -j $jobs] st2
     set v2 [sample_values $d 4]
     lassign [drtia mc -n 4 -seed 12 -short -j $jobs] st3
-    set v3 [sample_values [file join $b mc s12_ss_1.62_27.0_sch_short] 4]
+    set v3 [sample_values [file join $b mc n4_s12_ss_1.62_27.0_sch_short] 4]
     unset ::env(DRTIA_BUILD)
     list [expr {$v1 eq $v2}] [expr {$v1 ne $v3}] [expr {[lindex $v1 0] ne [lindex $v1 1]}]
 } -cleanup {file delete -force [file join $::root build tests mcrepro]} -result {1 1 1}
@@ -69,7 +69,7 @@ test mc-resume {an interrupted run finished with -resume gives the same result} 
     set b [file join $::root build tests mcresume]
     set ::env(DRTIA_BUILD) $b
     lassign [drtia mc -n 4 -seed 21 -short -j 1] st full
-    set d [file join $b mc s21_ss_1.62_27.0_sch_short]
+    set d [file join $b mc n4_s21_ss_1.62_27.0_sch_short]
     set v1 [sample_values $d 4]
     # interrupt: drop two finished samples, as if the run had stopped there
     file delete [file join $d sample_3.tsv] [file join $d sample_4.tsv]

@@ -40,7 +40,7 @@ proc ::drtia::mc::tail {k n p} {
 }
 
 proc ::drtia::mc::rundir {o} {
-    set name [join [list s[dict get $o -seed] [dict get $o -corner] [dict get $o -vdd] [dict get $o -temp] [dict get $o -view]] _]
+    set name [join [list n[dict get $o -n] s[dict get $o -seed] [dict get $o -corner] [dict get $o -vdd] [dict get $o -temp] [dict get $o -view]] _]
     if {[dict get $o -short]} { append name _short }
     return [file join [::drtia::build_dir mc] $name]
 }

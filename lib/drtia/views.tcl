@@ -187,7 +187,7 @@ proc ::drtia::views::run {o} {
     set d [typ_dirs]
     if {[::drtia::plot::noise [dict get $d noise] $codes [file join $img noise.png] "input noise density, typ"] ne ""} { dict set imgs noise img/noise.png }
     if {[::drtia::plot::im3 [dict get $d im3] 0000 [file join $img im3.png] "two-tone output spectrum, code 0000, typ"] ne ""} { dict set imgs im3 img/im3.png }
-    set mcdir [file join [::drtia::build_dir mc] s7_ss_1.62_27.0_sch[expr {$short ne "" ? "_short" : ""}]]
+    set mcdir [file join [::drtia::build_dir mc] n40_s7_ss_1.62_27.0_sch[expr {$short ne "" ? "_short" : ""}]]
     foreach id {step peak vos} {
         set h [file join $mcdir hist_$id.png]
         if {[file exists $h]} { file copy -force $h [file join $img mc_$id.png]; dict set imgs hist_$id img/mc_$id.png }
