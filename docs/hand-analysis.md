@@ -73,12 +73,14 @@ circuit while its code bit is 0 (code 0000 = all branches = 60 dBOhm).
 
 | array | unit | base | branches b1..b4 (series x parallel) | units/side |
 |---|---|---|---|---|
-| RF | res_high_po_1p41, l = 4 um, 1.2 kOhm | 3 s | 3 s, 3 s, 4 s, 6 s | 19 + 2 dummies |
-| RL1 (half) | res_high_po_1p41, l = 1.5 um, 624 Ohm | 4 s x 3 p | 5 s x 2 p, 4 s, 7 s, 4 s | 37 + 2 dummies |
-| RL2 (half) | same unit as RL1 | 2 s | 4 s, 8 s, 10 s, 9 s | 33 + 2 dummies |
+| RF | res_high_po_1p41, l = 4.4 um, 1.29 kOhm | 3 s | 2 s, 3 s, 4 s, 6 s | 18 + 2 dummies |
+| RL1 (half) | res_high_po_1p41, l = 1.75 um, 681 Ohm | 1 | 7 s, 5 s, 6 s, 5 s | 24 + 2 dummies |
+| RL2 (half) | res_high_po_1p41, l = 2.0 um, 739 Ohm | 3 s x 2 p | 14 s, 7 s, 8 s, 7 s | 42 + 2 dummies |
 
-RF per state (nominal units): 861, 1132, 1579, 2354, 3600 Ohm. A parallel
-array keeps the switch in series with a large branch (3.6 to 7.2 kOhm)
+RF per state (nominal units): 816, 1193, 1723, 2584, 3876 Ohm; the loads
+were then trimmed by simulation so every step is 4.00 dB (see
+docs/design.md for how the counts were chosen). A parallel
+array keeps the switch in series with a large branch (2.6 to 7.8 kOhm)
 instead of across a small segment: the switch W = 20 um has
 Ron = 73 Ohm at tt and 45 to 112 Ohm over the corners (sim, 1 mV across it,
 gate at VDD, channel at vcm), 1 to 3 % of its branch. At 60 dBOhm all four
