@@ -25,8 +25,9 @@ Main job (installs what is missing, then the hand analysis and the spec check):
 
     make setup && ./drtia hand -cpd 0.45p -zt 60:76:4 && ./drtia check
 
-Tests (every suite, including the short spec check and the planted faults;
-ends with `N passed, N failed`):
+Tests (every suite: unit tests, the short spec check on the schematic and
+on the extracted layout, the planted faults, the 40-sample Monte Carlo,
+the layout flow and the views; ends with `N passed, N failed`):
 
     make setup && make test
 
@@ -37,9 +38,11 @@ ends with `N passed, N failed`):
     drtia sim ac|noise|im3|step|psrr|cmfb|op [-code all|CODE[,CODE]] [-corner K] [-vdd V] [-temp T]
               [-view sch|rc] [-cpd 0.45p] [-cload 100f] [-bias cg|ideal] [-short]
     drtia check [-points typ,slow,fast] [-rows all|id,...] [-view sch|rc] [-short] [-j N]
-    drtia faults [-points typ,slow] [-short] [-j N]
-    drtia benchmark [-check] [-j N]
-    drtia layout | layoutcheck | drc | lvs | pex
+    drtia faults [-points typ,slow] [-short] [-j N] [-nomc]
+    drtia mc -n 40 -seed 7 -vdd 1.62 [-corner ss] [-temp T] [-j N] [-view sch|rc] [-resume] [-sample K] [-short]
+    drtia layout | layoutcheck | drc | lvs | pex [-r on] | layoutfaults
+    drtia views [-short] [-j N]
+    drtia benchmark [-check] [-mc] [-j N]
 
 Numbers take SPICE suffixes as ngspice reads them (`0.45p`, `100meg`, `6m`).
 Codes are thermometer codes B4B3B2B1: `0000` (60 dBOhm), `0001`, `0011`,
@@ -55,6 +58,24 @@ a code that is not a thermometer code) gives one line on stderr and exit
 status 2. A missing tool or `$PDK_ROOT` is named; a failed simulation or a
 figure that could not be measured is an error (exit 1), never a pass.
 
+`drtia mc` runs process mismatch on the kit's `ss_mm` section (the `ss`
+FET corner with `MC_MM_SWITCH=1`; `-corner` picks another `_mm` section,
+including a combined one such as `ss-hh_mm` that drtia writes from the kit's
+files). Each sample is its own ngspice process that parses the model library
+again with `.option seed=` derived from `-seed` and the sample index, and runs
+every gain code. Samples run on `-j` workers (default: all cores) with a
+progress line; each is written as it finishes, so `-resume` completes an
+interrupted run and the same seed gives the same numbers. The summary gives
+the yield with its one-sided 95 % Clopper-Pearson lower bound, mean, sigma
+and worst of each judged figure, histograms (PNG) and the worst sample's
+replay command (`drtia mc -sample K -seed 7`). `make mc500` runs 500.
+
+`drtia views` runs the checks (schematic and extracted), the 40-sample Monte
+Carlo and the typ benches, then writes `views/drtia_core.sym` (xschem),
+`views/drtia_core.lef` (Magic), `views/drtia_core.va` (Verilog-A fitted to the
+results, compiled by OpenVAF into `build/views/`), `docs/datasheet.md`,
+`docs/margins.md` and the plots in `docs/img/`.
+
 Every run writes its measurements to `build/results/*.tsv` (figure, value,
 unit, code, corner, vdd, temp, view). Everything generated (decks, logs,
 GDS, extraction, plots in progress) stays under the git-ignored `build/`.
@@ -68,7 +89,8 @@ GDS, extraction, plots in progress) stays under the git-ignored `build/`.
     benches/         ngspice bench templates, one per bench
     spec/spec.md     the specification table every check reads
     layout/          Magic Tcl generators and the layout check
-    docs/            hand analysis, design report, datasheet
+    views/           symbol, LEF, Verilog-A model (written by drtia views)
+    docs/            hand analysis, design report, generated datasheet and margins
     tests/           tcltest suites; tests/cases (written here), tests/fixtures (taken from elsewhere)
 
 ## Packages
