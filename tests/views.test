@@ -55,7 +55,7 @@ test model-holds {Verilog-A model against the transistor level, every code: |Zt|
     foreach b {ac op noise im3} {
         exec [info nameofexecutable] [file join $::root drtia] sim $b -short 2>@1
     }
-    lassign [::drtia::views::model] p cmp va osdi
+    lassign [::drtia::views::model [::drtia::build_dir views]] p cmp va osdi
     set ok [expr {[llength $cmp] == 5 && [file exists $osdi]}]
     foreach r $cmp {
         if {[dict get $r zt_err_db] > 0.5 || abs([dict get $r bw_err]) > 0.10 || abs([dict get $r ein_err]) > 0.10} { set ok 0; puts $r }

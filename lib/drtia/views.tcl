@@ -117,7 +117,8 @@ proc ::drtia::views::typ_dirs {{view sch}} {
 }
 
 # Fit, write, compile and check the Verilog-A model against the typ results.
-proc ::drtia::views::model {} {
+proc ::drtia::views::model {{vadir ""}} {
+    if {$vadir eq ""} { set vadir [dir] }
     set d [typ_dirs]
     set res {}
     foreach b {op noise im3} {
@@ -128,7 +129,7 @@ proc ::drtia::views::model {} {
     set acdir [dict get $d ac]
     set p [::drtia::vamodel::params $acdir $res]
     set src "fitted to: [join [lmap b {ac op noise im3} {::drtia::datasheet::rel [dict get $d $b,results]}] {, }]"
-    set va [file join [dir] drtia_core.va]
+    set va [file join $vadir drtia_core.va]
     ::drtia::writefile $va [::drtia::vamodel::va_text $p $src]
     set osdi [::drtia::vamodel::compile $va]
     set cmp [::drtia::vamodel::compare $acdir $res [::drtia::vamodel::simulate $osdi]]
