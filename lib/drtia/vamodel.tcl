@@ -171,6 +171,21 @@ proc ::drtia::vamodel::simulate {osdi {cpd 0.45e-12} {cload 100e-15}} {
     return $out
 }
 
+# dB value of data {{f db} ...} (ascending f) at f, interpolated in log f
+proc ::drtia::vamodel::interp_db {data f} {
+    set prev ""
+    foreach p $data {
+        lassign $p fp vp
+        if {$fp >= $f} {
+            if {$prev eq "" || $fp == $f} { return $vp }
+            lassign $prev f1 v1
+            return [expr {$v1 + ($vp - $v1) * log($f / $f1) / log($fp / $f1)}]
+        }
+        set prev $p
+    }
+    ::drtia::fail "model comparison: $f Hz is beyond the model's frequency range"
+}
+
 # Compare model and transistor level: per code the largest |Zt| error up to
 # 300 MHz, the bandwidth error and the noise error at 100 MHz.
 proc ::drtia::vamodel::compare {acdir results model} {
@@ -180,11 +195,13 @@ proc ::drtia::vamodel::compare {acdir results model} {
     foreach c [::drtia::code::all] {
         set tl [read_dat [file join $acdir ac_$c.dat]]
         set md [dict get $model $c ac]
+        # the two runs need not share a frequency grid: the model is read
+        # at each transistor-level frequency by log interpolation
         set err 0.0
-        foreach a $tl b $md {
+        foreach a $tl {
             lassign $a f v
             if {$f > 300e6} break
-            set e [expr {abs([lindex $b 1] - $v)}]
+            set e [expr {abs([interp_db $md $f] - $v)}]
             if {$e > $err} { set err $e }
         }
         set bwt [dict get [fit_code $tl] bw]
