@@ -72,15 +72,15 @@ proc ::drtia::datasheet::write {info} {
     append t [format "Yield %s/%s at %s V on the ss corner with mismatch (the kit's ss_mm section), seed %s; one-sided 95 %% lower bound %.1f %% (Clopper-Pearson). Each sample is its own ngspice process; all codes of a sample share its mismatch draw. Judged: step error, peaking, offset.\n\n" \
         $k $n [dict get $mc vdd] [dict get $mc seed] [expr {100.0 * [dict get $mc lower95]}]]
     foreach id {step peak vos} {
-        if {[dict exists $info imgs hist_$id]} { append t "![MC $id]([dict get $info imgs hist_$id])\n" }
+        if {[dict exists $info imgs hist_$id]} { append t "!\[MC $id\]([dict get $info imgs hist_$id])\n" }
     }
     append t "\n## Frequency response, noise, linearity\n\n"
     foreach {key cap} {zt "|Zt| of every code: typ (solid), slow (dashed), fast (dotted)" ztrc "|Zt| of the extracted view at typ" noise "input noise density at typ" im3 "two-tone output spectrum at 60 dBOhm, typ (tones at 95 and 105 MHz, 300 mVppd envelope)"} {
-        if {[dict exists $info imgs $key]} { append t "$cap:\n\n![$key]([dict get $info imgs $key])\n\n" }
+        if {[dict exists $info imgs $key]} { append t "$cap:\n\n!\[$key\]([dict get $info imgs $key])\n\n" }
     }
     append t "## Layout\n\n"
     if {[dict exists $info layout]} { append t "[dict get $info layout]\n\n" }
-    if {[dict exists $info imgs layout]} { append t "![layout]([dict get $info imgs layout])\n\n" }
+    if {[dict exists $info imgs layout]} { append t "!\[layout\]([dict get $info imgs layout])\n\n" }
     append t "## Behavioural model (views/drtia_core.va)\n\n"
     append t "Second-order transimpedance per code fitted to the typ ac response, white input noise, tanh compression fitted to the IM3, compiled by OpenVAF and simulated in ngspice against the transistor level:\n\n"
     append t "| code | Zt (Ohm) | f0 (Hz) | Q | in (A/rtHz) | Vs (V) | max \\|Zt\\| error to 300 MHz (dB) | BW error | noise error |\n|---|---|---|---|---|---|---|---|---|\n"

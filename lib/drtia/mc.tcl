@@ -284,7 +284,7 @@ proc ::drtia::mc::histogram {dir id vals r} {
     set span [expr {$hi - $lo > 0 ? $hi - $lo : 1.0}]
     set bw [expr {$span / 30.0}]
     set png [file join $dir hist_$id.png]
-    set s "set terminal pngcairo size 560,360 font ',10'\nset output '$png'\n"
+    set s "set terminal pngcairo size 560,360 font ',10' noenhanced\nset output '$png'\n"
     append s "set title 'Monte Carlo: $id ([llength $vals] samples), limit [dict get $r limit] [dict get $r unit]'\n"
     append s "set xlabel '$id ([dict get $r unit])'\nset ylabel 'samples'\nset grid\n$arrows"
     append s "set xrange \[[expr {$lo - 0.05 * $span}]:[expr {$hi + 0.05 * $span}]\]\nset yrange \[0:*\]\n"

@@ -23,7 +23,7 @@ proc ::drtia::plot::ac {dir codes title {png ""}} {
         if {[file exists $f]} { lappend plots "'$f' using 1:2 with lines lw 2 title '$c'" }
     }
     if {![llength $plots]} { return "" }
-    set s "set terminal pngcairo size 720,460 font ',10'\nset output '$png'\n"
+    set s "set terminal pngcairo size 720,460 font ',10' noenhanced\nset output '$png'\n"
     append s "set logscale x\nset grid\nset xlabel 'frequency (Hz)'\nset ylabel '|Zt| (dBOhm)'\n"
     append s "set title '$title'\nset yrange \[40:82\]\nset xrange \[1e6:3e9\]\nset key bottom left\n"
     append s "plot [join $plots {, }]\n"
@@ -41,12 +41,14 @@ proc ::drtia::plot::zt_points {runs codes png title} {
         foreach c $codes {
             set f [file join $dir ac_$c.dat]
             if {![file exists $f]} continue
-            set t [expr {$label eq [lindex $runs 0 0] ? "$c" : ""}]
+            # (not expr: it would read the code 0011 as an octal number)
+            set t ""
+            if {$label eq [lindex $runs 0 0]} { set t $c }
             lappend plots "'$f' using 1:2 with lines lw 2 dt $dt lc rgb '[dict get $colors $c]' title '$t'"
         }
     }
     if {![llength $plots]} { return "" }
-    set s "set terminal pngcairo size 720,460 font ',10'\nset output '$png'\nset logscale x\nset grid\n"
+    set s "set terminal pngcairo size 720,460 font ',10' noenhanced\nset output '$png'\nset logscale x\nset grid\n"
     append s "set xlabel 'frequency (Hz)'\nset ylabel '|Zt| (dBOhm)'\nset title '$title'\n"
     append s "set yrange \[40:82\]\nset xrange \[1e6:3e9\]\nset key bottom left\nplot [join $plots {, }]\n"
     if {[gnuplot $s]} { return $png }
@@ -61,7 +63,7 @@ proc ::drtia::plot::noise {dir codes png title} {
         if {[file exists $f]} { lappend plots "'$f' using 1:(\$2*1e12) with lines lw 2 title '$c'" }
     }
     if {![llength $plots]} { return "" }
-    set s "set terminal pngcairo size 720,420 font ',10'\nset output '$png'\nset logscale x\nset grid\n"
+    set s "set terminal pngcairo size 720,420 font ',10' noenhanced\nset output '$png'\nset logscale x\nset grid\n"
     append s "set xlabel 'frequency (Hz)'\nset ylabel 'input noise (pA/rtHz)'\nset title '$title'\n"
     append s "set arrow from 1e8, graph 0 to 1e8, graph 1 nohead dt 2\nset key top left\nplot [join $plots {, }]\n"
     if {[gnuplot $s]} { return $png }
@@ -72,7 +74,7 @@ proc ::drtia::plot::noise {dir codes png title} {
 proc ::drtia::plot::im3 {dir code png title} {
     set f [file join $dir im3_$code.dat]
     if {![file exists $f]} { return "" }
-    set s "set terminal pngcairo size 720,420 font ',10'\nset output '$png'\nset grid\n"
+    set s "set terminal pngcairo size 720,420 font ',10' noenhanced\nset output '$png'\nset grid\n"
     append s "set xlabel 'frequency (MHz)'\nset ylabel 'output (dBV, Hann window)'\nset title '$title'\n"
     append s "set xrange \[60:140\]\nset yrange \[-120:0\]\nplot '$f' using (\$1/1e6):2 with impulses lw 2 notitle\n"
     if {[gnuplot $s]} { return $png }

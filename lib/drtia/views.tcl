@@ -164,6 +164,20 @@ proc ::drtia::views::run {o} {
     lassign [child mc -n 40 -seed 7 -vdd 1.62 -corner ss -j $j {*}$short] st_mc mcout
     # the typ runs the model is fitted to, with the plot data
     foreach b {ac op noise im3} { lassign [child sim $b {*}$short] st }
+    puts "datasheet: [document $short $sources]"
+    puts [format "check (schematic) exit %d, check (extracted) exit %d, mc exit %d; %.0f s" $st_sch $st_rc $st_mc [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return [expr {$st_sch || $st_rc || $st_mc}]
+}
+
+proc ::drtia::views::dedupe {l} {
+    set out {}
+    foreach x $l { if {$x ni $out} { lappend out $x } }
+    return $out
+}
+
+# The model, plots and datasheet from the results the runs above left in
+# the build folder (also callable alone, to re-write the documents).
+proc ::drtia::views::document {short sources} {
     lassign [model] params cmp va osdi
     puts "model: $va, compiled to $osdi"
     foreach r $cmp {
@@ -201,11 +215,12 @@ proc ::drtia::views::run {o} {
         foreach r [::drtia::results::read [dict get $d $b,results]] { dict set get [dict get $r figure],[dict get $r code] [dict get $r value] }
         lappend sources [dict get $d $b,results]
     }
+    lappend sources [dict get $d im3,results] [dict get $rcd ac,results]
     set zlo [dict get $get zt,0000]; set zhi [dict get $get zt,1111]
     set bws [lmap c $codes {dict get $get bw,$c}]
     set p_mw [expr {1000.0 * [dict get $get idd,1111] * 1.8}]
     set fom [expr {pow(10, $zhi / 20.0) * [dict get $get bw,1111] / 1e9 / $p_mw}]
-    set cmpt "| | this design (simulated, typ) | article, this work | article [18] |\n|---|---|---|---|\n"
+    set cmpt "| | this design (simulated, typ) | article, this work | article \[18\] |\n|---|---|---|---|\n"
     append cmpt [format "| technology, supply | SKY130, 1.8 V | 65 nm RF CMOS, 1.2 V | 65 nm RF CMOS, 1.2 V |\n"]
     append cmpt [format "| transimpedance | %.1f to %.1f dBOhm, 4 dB steps | 60 to 76 dBOhm, linear in dB | 51 to 73 dBOhm |\n" $zlo $zhi]
     append cmpt [format "| bandwidth | %s to %s | about 300 MHz | 550 MHz |\n" [::drtia::num::eng [tcl::mathfunc::min {*}$bws] Hz] [::drtia::num::eng [tcl::mathfunc::max {*}$bws] Hz]]
@@ -217,10 +232,8 @@ proc ::drtia::views::run {o} {
     lappend sources [file join [::drtia::build_dir check] check_sch.tsv] [file join [::drtia::build_dir check] check_rc.tsv] [file join $mcdir summary.tsv]
     set info [dict create chk_sch [file join [::drtia::build_dir check] check_sch.tsv] \
         chk_rc [file join [::drtia::build_dir check] check_rc.tsv] mc [file join $mcdir summary.tsv] \
-        params $params model $cmp imgs $imgs compare $cmpt layout $layout sources $sources]
-    puts "datasheet: [::drtia::datasheet::write $info]"
-    puts [format "check (schematic) exit %d, check (extracted) exit %d, mc exit %d; %.0f s" $st_sch $st_rc $st_mc [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    return [expr {$st_sch || $st_rc || $st_mc}]
+        params $params model $cmp imgs $imgs compare $cmpt layout $layout sources [dedupe $sources]]
+    return [::drtia::datasheet::write $info]
 }
 
 ::drtia::cli::command views "write the symbol, LEF, Verilog-A model (OpenVAF) and the datasheet from a fresh run" {

@@ -1,0 +1,65 @@
+// drtia_core behavioural model, written by drtia views (do not edit: the
+// parameters are fitted to the transistor-level results listed below).
+// fitted to: build/results/ac_tt_1.8_27.0_sch.tsv, build/results/op_tt_1.8_27.0_sch.tsv, build/results/noise_tt_1.8_27.0_sch.tsv, build/results/im3_tt_1.8_27.0_sch.tsv
+// Per gain code (B4..B1 thermometer, VDD/2 threshold): OUTP-OUTM =
+// Vs*tanh(Zt*Iin*H(s)/Vs), H(s) second order with f0 and Q; a white input
+// noise current; output common mode vocm; supply current idd.
+// The input is a 10 Ohm differential current sensor (a virtual ground for
+// the photodiode), each input held at vocm through 1 MOhm.
+`include "disciplines.vams"
+module drtia_core(VDD, VSS, INP, INM, OUTP, OUTM, IBIAS, B1, B2, B3, B4);
+  inout VDD, VSS, INP, INM, OUTP, OUTM, IBIAS, B1, B2, B3, B4;
+  electrical VDD, VSS, INP, INM, OUTP, OUTM, IBIAS, B1, B2, B3, B4, x1, x2;
+  parameter real zt0 = 1023.04;   // Ohm, code 0000
+  parameter real f00 = 7.66588e+08;   // Hz
+  parameter real q0 = 0.73;
+  parameter real in0 = 9.89778e-12;   // A/rtHz input noise
+  parameter real vs0 = 0.54126;   // V, tanh compression (IM3 -46.4 dBc)
+  parameter real zt1 = 1627.79;   // Ohm, code 0001
+  parameter real f01 = 6.60964e+08;   // Hz
+  parameter real q1 = 0.675;
+  parameter real in1 = 6.91158e-12;   // A/rtHz input noise
+  parameter real vs1 = 0.701114;   // V, tanh compression (IM3 -50.9 dBc)
+  parameter real zt2 = 2561.88;   // Ohm, code 0011
+  parameter real f02 = 5.83153e+08;   // Hz
+  parameter real q2 = 0.66;
+  parameter real in2 = 5.13638e-12;   // A/rtHz input noise
+  parameter real vs2 = 0.866475;   // V, tanh compression (IM3 -54.5 dBc)
+  parameter real zt3 = 4079.19;   // Ohm, code 0111
+  parameter real f03 = 4.98521e+08;   // Hz
+  parameter real q3 = 0.625;
+  parameter real in3 = 4.09448e-12;   // A/rtHz input noise
+  parameter real vs3 = 0.962047;   // V, tanh compression (IM3 -56.4 dBc)
+  parameter real zt4 = 6462.57;   // Ohm, code 1111
+  parameter real f04 = 4.27913e+08;   // Hz
+  parameter real q4 = 0.615;
+  parameter real in4 = 3.44472e-12;   // A/rtHz input noise
+  parameter real vs4 = 1.028;   // V, tanh compression (IM3 -57.5 dBc)
+  parameter real vocm = 0.573617;   // V
+  parameter real idd = 0.00358714;    // A
+  parameter real rin = 10.0;
+  real zt, f0, q, inn, vs, w0, u, vth, vd;
+  integer k;
+  analog begin
+    vth = V(VDD, VSS) / 2.0;
+    k = (V(B1, VSS) > vth) + (V(B2, VSS) > vth) + (V(B3, VSS) > vth) + (V(B4, VSS) > vth);
+      if (k == 0) begin zt = zt0; f0 = f00; q = q0; inn = in0; vs = vs0; end
+      else if (k == 1) begin zt = zt1; f0 = f01; q = q1; inn = in1; vs = vs1; end
+      else if (k == 2) begin zt = zt2; f0 = f02; q = q2; inn = in2; vs = vs2; end
+      else if (k == 3) begin zt = zt3; f0 = f03; q = q3; inn = in3; vs = vs3; end
+      else if (k == 4) begin zt = zt4; f0 = f04; q = q4; inn = in4; vs = vs4; end
+    w0 = 2.0 * 3.141592653589793 * f0;
+    I(INP, INM) <+ V(INP, INM) / rin;
+    I(INP, INM) <+ white_noise(inn * inn, "input");
+    I(INP, VSS) <+ (V(INP, VSS) - vocm) / 1.0e6;
+    I(INM, VSS) <+ (V(INM, VSS) - vocm) / 1.0e6;
+    I(IBIAS, VSS) <+ V(IBIAS, VSS) / 1.0e6;
+    u = zt * V(INP, INM) / rin;
+    I(x1) <+ ddt(V(x1)) / w0 - V(x2);
+    I(x2) <+ ddt(V(x2)) / w0 - (u - V(x1)) + V(x2) / q;
+    vd = vs * tanh(V(x1) / vs);
+    V(OUTP, VSS) <+ vocm + vd / 2.0;
+    V(OUTM, VSS) <+ vocm - vd / 2.0;
+    I(VDD, VSS) <+ idd;
+  end
+endmodule
