@@ -77,4 +77,27 @@ test model-fit-detects {the comparison fails a model whose Zt is 1 dB off (plant
     set bad
 } -result 0011
 
+test datasheet-write {the datasheet is written from results files: values, a planted FAIL, the yield, images and sources} -body {
+    set cases [file join $::root tests cases datasheet]
+    set out [file join [::tcltest::temporaryDirectory] ds]
+    file mkdir $out
+    set p [dict create]
+    set cmp {}
+    set k 0
+    foreach c [::drtia::code::all] {
+        foreach key {zt f0 q in vs} v {1000 5e8 0.7 4e-12 0.9} { dict set p $key$k $v }
+        lappend cmp [dict create code $c zt_err_db 0.01 bw_err 0.002 ein_err 0.0]
+        incr k
+    }
+    set info [dict create chk_sch [file join $cases check_sch.tsv] chk_rc [file join $cases check_rc.tsv] \
+        mc [file join $cases mc_summary.tsv] params $p model $cmp imgs {zt img/zt.png hist_vos img/mc_vos.png} \
+        compare "| a | b |\n" layout "Block 1 x 2 um" sources [list [file join $cases check_sch.tsv]]]
+    set t [::drtia::readfile [::drtia::datasheet::write $info $out]]
+    set m [::drtia::readfile [file join $out margins.md]]
+    list [regexp {Yield 40/40 at 1.62 V} $t] [regexp {92\.8 %} $t] \
+        [regexp -line {^\| peaking .*\*\*1\.31\*\* FAIL} $t] [regexp -line {^\| peaking .* \| 0\.01 \|} $t] \
+        [regexp {!\[zt\]\(img/zt.png\)} $t] [regexp {!\[MC vos\]\(img/mc_vos.png\)} $t] \
+        [regexp {tests/cases/datasheet/check_sch.tsv} $t] [regexp -line {^\| peak .* \| slow \| .* -0\.31 \|$} $m]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] ds]} -result {1 1 1 1 1 1 1 1}
+
 cleanupTests
