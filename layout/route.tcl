@@ -598,7 +598,10 @@ proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
                     }
                 }
             }
-            if {!$done} {
+            # alone; the last try without the extra spacing around signal nets
+            variable relax
+            foreach relax {0 1} {
+                if {$done} break
                 foreach kk $ks {
                     set k [lindex $kk 0]
                     set res [try_cluster $net $ts $k $xc]
@@ -610,21 +613,7 @@ proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
                     }
                 }
             }
-            if {!$done} {
-                # last try: without the extra spacing around signal nets
-                variable relax 1
-                foreach kk $ks {
-                    set k [lindex $kk 0]
-                    set res [try_cluster $net $ts $k $xc]
-                    if {$res ne ""} {
-                        commit_cluster $net $k $res
-                        dict lappend mine $net [list [ky $k] [expr {[llength $tracks] - 1}]]
-                        set done 1
-                        break
-                    }
-                }
-                set relax 0
-            }
+            set relax 0
             dict set done_jobs $net,$bi 1
             if {!$done} { lappend failed "$net in band $bname" }
             # the partner net's cluster in this band (terminals not a mirror

@@ -284,13 +284,12 @@ proc ::drtia::mc::histogram {dir id vals r} {
     set span [expr {$hi - $lo > 0 ? $hi - $lo : 1.0}]
     set bw [expr {$span / 30.0}]
     set png [file join $dir hist_$id.png]
-    set s "set terminal pngcairo size 560,360 font ',10' noenhanced\nset output '$png'\n"
-    append s "set title 'Monte Carlo: $id ([llength $vals] samples), limit [dict get $r limit] [dict get $r unit]'\n"
+    set s "set title 'Monte Carlo: $id ([llength $vals] samples), limit [dict get $r limit] [dict get $r unit]'\n"
     append s "set xlabel '$id ([dict get $r unit])'\nset ylabel 'samples'\nset grid\n$arrows"
     append s "set xrange \[[expr {$lo - 0.05 * $span}]:[expr {$hi + 0.05 * $span}]\]\nset yrange \[0:*\]\n"
     append s "bw = $bw\nbin(x) = bw * floor(x / bw) + bw / 2.0\nset boxwidth bw * 0.9\nset style fill solid 0.6\n"
     append s "plot '$data' using (bin(\$1)):(1.0) smooth freq with boxes lc rgb '#3060a0' notitle\n"
-    ::drtia::plot::gnuplot $s
+    ::drtia::plot::gnuplot $png 560,360 $s
 }
 
 # Run one sample alone (fresh) and print it.

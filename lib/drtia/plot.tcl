@@ -1,34 +1,26 @@
 # Plots with gnuplot (PNG). A missing gnuplot skips the plot with a note.
 namespace eval ::drtia::plot {}
 
-proc ::drtia::plot::gnuplot {script} {
+# Run a gnuplot script after a PNG terminal of size "w,h" writing png;
+# returns png, or "" when the plot was skipped.
+proc ::drtia::plot::gnuplot {png size script} {
     set gp [auto_execok gnuplot]
     if {$gp eq ""} {
         ::drtia::note "gnuplot not found: plot skipped (make setup installs gnuplot-nox)"
-        return 0
+        return ""
     }
-    if {[catch {exec {*}$gp << $script} err]} {
+    set head "set terminal pngcairo size $size font ',10' noenhanced\nset output '$png'\n"
+    if {[catch {exec {*}$gp << $head$script} err]} {
         ::drtia::note "gnuplot: $err"
-        return 0
+        return ""
     }
-    return 1
+    return $png
 }
 
 # |Zt| versus frequency for the codes of an ac run in dir.
 proc ::drtia::plot::ac {dir codes title {png ""}} {
     if {$png eq ""} { set png [file join $dir zt.png] }
-    set plots {}
-    foreach c $codes {
-        set f [file join $dir ac_$c.dat]
-        if {[file exists $f]} { lappend plots "'$f' using 1:2 with lines lw 2 title '$c'" }
-    }
-    if {![llength $plots]} { return "" }
-    set s "set terminal pngcairo size 720,460 font ',10' noenhanced\nset output '$png'\n"
-    append s "set logscale x\nset grid\nset xlabel 'frequency (Hz)'\nset ylabel '|Zt| (dBOhm)'\n"
-    append s "set title '$title'\nset yrange \[40:82\]\nset xrange \[1e6:3e9\]\nset key bottom left\n"
-    append s "plot [join $plots {, }]\n"
-    if {[gnuplot $s]} { return $png }
-    return ""
+    return [zt_points [list [list $title $dir 1]] $codes $png $title]
 }
 
 # |Zt| versus frequency of every code at several PVT points (one run dir each):
@@ -48,11 +40,9 @@ proc ::drtia::plot::zt_points {runs codes png title} {
         }
     }
     if {![llength $plots]} { return "" }
-    set s "set terminal pngcairo size 720,460 font ',10' noenhanced\nset output '$png'\nset logscale x\nset grid\n"
-    append s "set xlabel 'frequency (Hz)'\nset ylabel '|Zt| (dBOhm)'\nset title '$title'\n"
+    set s "set logscale x\nset grid\nset xlabel 'frequency (Hz)'\nset ylabel '|Zt| (dBOhm)'\nset title '$title'\n"
     append s "set yrange \[40:82\]\nset xrange \[1e6:3e9\]\nset key bottom left\nplot [join $plots {, }]\n"
-    if {[gnuplot $s]} { return $png }
-    return ""
+    return [gnuplot $png 720,460 $s]
 }
 
 # Input noise density of the codes of a noise run dir.
@@ -63,20 +53,16 @@ proc ::drtia::plot::noise {dir codes png title} {
         if {[file exists $f]} { lappend plots "'$f' using 1:(\$2*1e12) with lines lw 2 title '$c'" }
     }
     if {![llength $plots]} { return "" }
-    set s "set terminal pngcairo size 720,420 font ',10' noenhanced\nset output '$png'\nset logscale x\nset grid\n"
-    append s "set xlabel 'frequency (Hz)'\nset ylabel 'input noise (pA/rtHz)'\nset title '$title'\n"
+    set s "set logscale x\nset grid\nset xlabel 'frequency (Hz)'\nset ylabel 'input noise (pA/rtHz)'\nset title '$title'\n"
     append s "set arrow from 1e8, graph 0 to 1e8, graph 1 nohead dt 2\nset key top left\nplot [join $plots {, }]\n"
-    if {[gnuplot $s]} { return $png }
-    return ""
+    return [gnuplot $png 720,420 $s]
 }
 
 # Output spectrum of a two-tone run (one code).
 proc ::drtia::plot::im3 {dir code png title} {
     set f [file join $dir im3_$code.dat]
     if {![file exists $f]} { return "" }
-    set s "set terminal pngcairo size 720,420 font ',10' noenhanced\nset output '$png'\nset grid\n"
-    append s "set xlabel 'frequency (MHz)'\nset ylabel 'output (dBV, Hann window)'\nset title '$title'\n"
+    set s "set grid\nset xlabel 'frequency (MHz)'\nset ylabel 'output (dBV, Hann window)'\nset title '$title'\n"
     append s "set xrange \[60:140\]\nset yrange \[-120:0\]\nplot '$f' using (\$1/1e6):2 with impulses lw 2 notitle\n"
-    if {[gnuplot $s]} { return $png }
-    return ""
+    return [gnuplot $png 720,420 $s]
 }

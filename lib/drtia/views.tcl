@@ -150,7 +150,6 @@ proc ::drtia::views::run {o} {
     ::drtia::pdk
     set j [dict get $o -j]
     set short [expr {[dict get $o -short] ? "-short" : ""}]
-    set sources {}
     set t0 [clock milliseconds]
     puts "symbol: [symbol]"
     lassign [child layout] st out
@@ -164,20 +163,15 @@ proc ::drtia::views::run {o} {
     lassign [child mc -n 40 -seed 7 -vdd 1.62 -corner ss -j $j {*}$short] st_mc mcout
     # the typ runs the model is fitted to, with the plot data
     foreach b {ac op noise im3} { lassign [child sim $b {*}$short] st }
-    puts "datasheet: [document $short $sources]"
+    puts "datasheet: [document $short]"
     puts [format "check (schematic) exit %d, check (extracted) exit %d, mc exit %d; %.0f s" $st_sch $st_rc $st_mc [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return [expr {$st_sch || $st_rc || $st_mc}]
 }
 
-proc ::drtia::views::dedupe {l} {
-    set out {}
-    foreach x $l { if {$x ni $out} { lappend out $x } }
-    return $out
-}
-
 # The model, plots and datasheet from the results the runs above left in
 # the build folder (also callable alone, to re-write the documents).
-proc ::drtia::views::document {short sources} {
+proc ::drtia::views::document {short} {
+    set sources {}
     lassign [model] params cmp va osdi
     puts "model: $va, compiled to $osdi"
     foreach r $cmp {
@@ -213,9 +207,9 @@ proc ::drtia::views::document {short sources} {
     set get [dict create]
     foreach b {ac op noise} {
         foreach r [::drtia::results::read [dict get $d $b,results]] { dict set get [dict get $r figure],[dict get $r code] [dict get $r value] }
-        lappend sources [dict get $d $b,results]
     }
-    lappend sources [dict get $d im3,results] [dict get $rcd ac,results]
+    # (the typ ac results are listed with the plot runs above)
+    lappend sources [dict get $d op,results] [dict get $d noise,results] [dict get $d im3,results] [dict get $rcd ac,results]
     set zlo [dict get $get zt,0000]; set zhi [dict get $get zt,1111]
     set bws [lmap c $codes {dict get $get bw,$c}]
     set p_mw [expr {1000.0 * [dict get $get idd,1111] * 1.8}]
@@ -232,7 +226,7 @@ proc ::drtia::views::document {short sources} {
     lappend sources [file join [::drtia::build_dir check] check_sch.tsv] [file join [::drtia::build_dir check] check_rc.tsv] [file join $mcdir summary.tsv]
     set info [dict create chk_sch [file join [::drtia::build_dir check] check_sch.tsv] \
         chk_rc [file join [::drtia::build_dir check] check_rc.tsv] mc [file join $mcdir summary.tsv] \
-        params $params model $cmp imgs $imgs compare $cmpt layout $layout sources [dedupe $sources]]
+        params $params model $cmp imgs $imgs compare $cmpt layout $layout sources $sources]
     return [::drtia::datasheet::write $info]
 }
 
