@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Runs every tests/*.test in its own tclsh, sums the tcltest counts and ends
-# with "N passed, N failed". Exit status 1 when anything failed.
+# with "N passed, N failed". Exit status 1 when anything failed. Each suite's
+# wall time is printed after it and in a table at the end. A skipped test
+# counts as failed: nothing is skipped (tests/common.tcl, need).
 # Usage: tclsh tests/all.tcl [glob ...]   (default: *.test)
 set here [file dirname [file normalize [info script]]]
 set pats [expr {[llength $argv] ? $argv : {*.test}}]
@@ -9,21 +11,48 @@ foreach p $pats { lappend files {*}[lsort [glob -nocomplain -directory $here $p]
 set passed 0
 set failed 0
 set skipped 0
+set times {}
 foreach f $files {
     set name [file tail $f]
     puts "== $name"
     flush stdout
+    set t0 [clock milliseconds]
     set rc [catch {exec [info nameofexecutable] $f 2>@1} out]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    lappend times $name $secs
     puts $out
+    puts [format "== %s: %.1f s" $name $secs]
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s fl]} {
         incr passed $p
         incr failed $fl
         incr skipped $s
+        incr failed $s
     } else {
         puts "$name: no tcltest summary (the file did not run to its end)"
         incr failed
     }
 }
-if {$skipped} { puts "($skipped skipped)" }
+set total 0.0
+puts "suite wall times:"
+foreach {n s} $times {
+    puts [format "  %-14s %8.1f s" $n $s]
+    set total [expr {$total + $s}]
+}
+puts [format "  %-14s %8.1f s" total $total]
+if {$skipped} { puts "$skipped skipped test(s) counted as failed: nothing may be skipped" }
+# the one list of what is not yet met, printed on every run
+set nm [file join [file dirname $here] spec notmet.md]
+set rows {}
+if {[file exists $nm]} {
+    set f [open $nm]
+    foreach l [split [read $f] \n] {
+        if {[regexp {^\|\s*([^|]+?)\s*\|\s*([^|]+?)\s*\|\s*([^|]+?)\s*\|} $l -> id fig where] && $id ni {id ----}} {
+            lappend rows [format "  %-16s %s: %s" $id $fig $where]
+        }
+    }
+    close $f
+}
+puts "not yet met (spec/notmet.md): [llength $rows] row(s)"
+foreach r $rows { puts $r }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

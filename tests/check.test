@@ -1,11 +1,12 @@
 # The spec check and the planted faults, as CI runs them (short form).
 # These run real ngspice benches at the typ, slow and fast PVT points.
 source [file join [file dirname [info script]] common.tcl]
+package require drtia
 
-testConstraint eda [expr {[auto_execok ngspice] ne "" && [info exists ::env(PDK_ROOT)]}]
 set jobs [expr {[info exists ::env(DRTIA_JOBS)] ? $::env(DRTIA_JOBS) : 2}]
 
-test check-short {drtia check -short passes every row of spec/spec.md at typ, slow, fast} -constraints eda -body {
+test check-short {drtia check -short passes every row of spec/spec.md at typ, slow, fast} -body {
+    need ngspice PDK_ROOT
     lassign [drtia check -short -j $jobs] st out err
     set fails [regexp -all -line {\sFAIL(\s|$)} $out]
     set rows [regexp -all -line {^\S+\s+(typ|slow|fast)\s} $out]
@@ -13,10 +14,74 @@ test check-short {drtia check -short passes every row of spec/spec.md at typ, sl
     list $st $fails [expr {$rows >= 40}]
 } -result {0 0 1}
 
-test faults-short {every planted schematic fault is caught by the row named for it} -constraints eda -body {
+test faults-short {every planted schematic fault is caught by the row named for it} -body {
+    need ngspice PDK_ROOT
     lassign [drtia faults -short -j $jobs] st out err
     if {$st != 0} { puts $out }
     list $st [regexp {(\d+) faults, 0 missed} $out] [regexp -all {CAUGHT} $out]
 } -result {0 1 4}
+
+test runs-keyed {two runs that differ only in -cpd write different run folders and results files, and each row records its conditions} -body {
+    need ngspice PDK_ROOT
+    set b [file join $::root build tests keyed]
+    file delete -force $b
+    set ::env(DRTIA_BUILD) $b
+    lassign [drtia sim op -cpd 2p -code 1111] - o1
+    lassign [drtia sim op -code 1111] - o2
+    unset ::env(DRTIA_BUILD)
+    regexp -line {^results: (\S+)} $o1 -> f1
+    regexp -line {^results: (\S+)} $o2 -> f2
+    set r1 [lindex [::drtia::results::read $f1] 0]
+    set r2 [lindex [::drtia::results::read $f2] 0]
+    list [expr {$f1 ne $f2}] [dict get $r1 cpd] [dict get $r2 cpd] [dict get $r1 short] [dict get $r1 bias] [dict get $r1 cload]
+} -cleanup {file delete -force [file join $::root build tests keyed]} -result {1 2e-12 4.5e-13 0 cg 1e-13}
+
+# bw of the check's bw row at typ, and its verdict
+proc check_bw {out} {
+    if {[regexp -line {^bw\s+typ\s.*>= 150meg\s+(\S+)\s+\d{4}\s+\S+\s+(PASS|FAIL)} $out -> v res]} { return [list $v $res] }
+    return {}
+}
+# bw of code 1111 in a drtia sim ac table
+proc sim_bw {out} {
+    if {[regexp -line {^1111\s+\S+\s+(\S+)} $out -> v]} { return $v }
+    return ""
+}
+
+test concurrent-runs {two different runs started together in one build folder give their solo numbers} -body {
+    need ngspice PDK_ROOT
+    set b [file join $::root build tests concurrent]
+    file delete -force $b
+    set ::env(DRTIA_BUILD) $b
+    set a {check -rows bw -cpd 2p -short -points typ -j 1}
+    set c {sim ac -short}
+    lassign [drtia {*}$a] sta outa
+    lassign [drtia {*}$c] stc outc
+    set solo [list $sta [check_bw $outa] [sim_bw $outc]]
+    file delete -force $b
+    # the check runs in the background; the plain run is repeated until the
+    # check has ended, so their ngspice runs and file writes overlap
+    set fa [open |[list [info nameofexecutable] [file join $::root drtia] {*}$a 2>@1] r]
+    fconfigure $fa -blocking 0
+    set outa2 ""
+    set bws {}
+    while {1} {
+        append outa2 [read $fa]
+        if {[eof $fa]} break
+        lassign [drtia {*}$c] - o
+        lappend bws [sim_bw $o]
+        append outa2 [read $fa]
+        if {[eof $fa]} break
+    }
+    fconfigure $fa -blocking 1
+    set sta2 [expr {[catch {close $fa}] ? 1 : 0}]
+    lassign [drtia {*}$c] - o
+    lappend bws [sim_bw $o]
+    set outc2 $o
+    if {[lsort -unique $bws] ne [list [sim_bw $outc]]} { set outc2 "plain runs gave $bws" }
+    unset ::env(DRTIA_BUILD)
+    set together [list $sta2 [check_bw $outa2] [sim_bw $outc2]]
+    # alone, 2 pF of photodiode fails the bandwidth row; the plain run passes
+    list [expr {$solo eq $together}] [lindex $solo 0] [lindex $solo 1 1] [expr {[lindex $solo 2] ne [lindex $solo 1 0]}]
+} -cleanup {file delete -force [file join $::root build tests concurrent]} -result {1 1 FAIL 1}
 
 cleanupTests

@@ -46,3 +46,34 @@ proc usage_error_ok {res} {
     lassign $res st out err
     expr {$st == 2 && $out eq "" && [llength [split [string trim $err] \n]] == 1 && [string match "drtia: *" $err]}
 }
+
+# A test that needs a tool or the kit fails, naming what is missing; it is
+# never skipped (a suite that cannot run is not a suite that passed).
+proc need {args} {
+    foreach t $args {
+        if {$t eq "PDK_ROOT"} {
+            if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
+                error "cannot run: \$PDK_ROOT/sky130A is missing"
+            }
+        } elseif {[auto_execok $t] eq ""} {
+            error "cannot run: $t is not on PATH"
+        }
+    }
+}
+
+# What a script prints with puts to stdout, as a string (it prints nothing).
+proc capture {script} {
+    rename ::puts ::_puts_orig
+    set ::_captured ""
+    proc ::puts {args} {
+        set nl 1
+        if {[lindex $args 0] eq "-nonewline"} { set nl 0; set args [lrange $args 1 end] }
+        if {[llength $args] == 2 && [lindex $args 0] ne "stdout"} { return [::_puts_orig {*}[expr {$nl ? "" : "-nonewline"}] {*}$args] }
+        append ::_captured [lindex $args end] [expr {$nl ? "\n" : ""}]
+    }
+    set rc [catch {uplevel 1 $script} res opt]
+    rename ::puts {}
+    rename ::_puts_orig ::puts
+    if {$rc} { return -options $opt $res }
+    return $::_captured
+}

@@ -7,10 +7,6 @@ foreach f {spice geom route floorplan conn check faults} {
     source [file join $::root layout $f.tcl]
 }
 
-testConstraint magic [expr {[auto_execok magic] ne ""}]
-testConstraint netgen [expr {[auto_execok netgen] ne ""}]
-testConstraint klayout [expr {[auto_execok klayout] ne ""}]
-testConstraint pdk [expr {[info exists env(PDK_ROOT)] && [file isdirectory [file join $env(PDK_ROOT) sky130A]]}]
 
 # ---- netlist reading ------------------------------------------------------
 test layout-sp-1 {flatten: hierarchical names, port mapping, sizes as written} -body {
@@ -138,7 +134,8 @@ test layout-lvs-sizes {MOS sizes compared apart from Netgen: parallel fingers su
          [::drtia::lvs::size_diff [file join $cases lvs_lay_width.spice] amp $sch amp]
 } -result {{} {{sky130_fd_pr__pfet_01v8 L=0.500 W=8.000: layout 0, schematic 1} {sky130_fd_pr__pfet_01v8 L=0.500 W=8.600: layout 1, schematic 0}}}
 
-test layout-lvs-netgen {Netgen on the fixtures: the verdict follows the report} -constraints {netgen pdk} -body {
+test layout-lvs-netgen {Netgen on the fixtures: the verdict follows the report} -body {
+    need netgen PDK_ROOT
     set d [file join [::tcltest::temporaryDirectory] lvs.[pid]]
     file mkdir $d
     set out {}
@@ -162,7 +159,8 @@ test layout-pex-fix {extracted netlist renamed and put in the schematic's port o
 } -result {{.subckt drtia_core VDD VSS B} 1 1}
 
 # ---- the real flow ------------------------------------------------------------
-test layout-flow-1 {drtia layout, drc, lvs, pex on the schematic in spice/} -constraints {magic netgen klayout pdk} -body {
+test layout-flow-1 {drtia layout, drc, lvs, pex on the schematic in spice/} -body {
+    need magic netgen klayout PDK_ROOT
     set r {}
     foreach c {layout drc lvs pex} {
         lassign [drtia $c] st out err
@@ -176,7 +174,8 @@ test layout-flow-1 {drtia layout, drc, lvs, pex on the schematic in spice/} -con
     set r
 } -result {0 0 0 0 1 1 1 1}
 
-test layout-flow-2 {planted faults: guard ring (layout check), wrong switch width (LVS property)} -constraints {magic netgen klayout pdk} -body {
+test layout-flow-2 {planted faults: guard ring (layout check), wrong switch width (LVS property)} -body {
+    need magic netgen klayout PDK_ROOT
     lassign [drtia layoutfaults -only guard,sw_width] st out
     list $st [regexp {guard\s.*\syes\s} $out] [regexp {sw_width\s.*\syes\s.*W=21.500} $out]
 } -result {0 1 1}

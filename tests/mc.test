@@ -3,7 +3,6 @@
 source [file join [file dirname [info script]] common.tcl]
 package require drtia
 
-testConstraint eda [expr {[auto_execok ngspice] ne "" && [info exists ::env(PDK_ROOT)]}]
 set jobs [expr {[info exists ::env(DRTIA_JOBS)] ? $::env(DRTIA_JOBS) : 2}]
 
 test cp-all-pass {k = n: the bound is alpha^(1/n)} -body {
@@ -43,33 +42,80 @@ foreach {id argv} {
     test mc-bad-$id "bad input '$argv' exits 2" -body { usage_error_ok [drtia {*}$argv] } -result 1
 }
 
+# the measured numbers of each sample (figure, code, value), not the
+# columns that name the run
 proc sample_values {dir n} {
     set out {}
     for {set k 1} {$k <= $n} {incr k} {
-        lappend out [string trim [::drtia::readfile [file join $dir sample_$k.tsv]]]
+        set v {}
+        foreach r [::drtia::results::read [file join $dir sample_$k.tsv]] {
+            lappend v [dict get $r figure] [dict get $r code] [dict get $r value]
+        }
+        lappend out $v
     }
     return $out
 }
 
-test mc-repro {the same seed gives identical per-sample numbers; another seed does not} -constraints eda -body {
+# run folder of a short Monte Carlo run with the defaults but n and seed
+proc mcdir {b n seed} {
+    file join $b mc n${n}_s${seed}_ss_v1.62_t27_sch_cpd4.5e-13_cg_short
+}
+
+# pids of the processes (other than this one) whose environment holds
+# DRTIA_BUILD=b: every drtia child and ngspice of a run in that folder
+proc run_procs {b {what ""}} {
+    set out {}
+    foreach d [glob -nocomplain -directory /proc {[0-9]*}] {
+        set p [file tail $d]
+        if {$p == [pid]} continue
+        if {[catch {set f [open $d/environ rb]; set e [read $f]; close $f}]} continue
+        if {[lsearch -exact [split $e \0] DRTIA_BUILD=$b] < 0} continue
+        if {$what ne ""} {
+            if {[catch {set f [open $d/cmdline rb]; set c [read $f]; close $f}]} continue
+            if {![string match *$what* $c]} continue
+        }
+        lappend out $p
+    }
+    return $out
+}
+
+proc wait_for {script {secs 60}} {
+    set end [expr {[clock milliseconds] + 1000 * $secs}]
+    while {[clock milliseconds] < $end} {
+        if {[uplevel 1 $script]} { return 1 }
+        after 100
+    }
+    return 0
+}
+
+# start drtia in the background; returns the channel (its pid: [pid $f])
+proc drtia_bg {args} {
+    set f [open |[list [info nameofexecutable] [file join $::root drtia] {*}$args 2>@1] r]
+    fconfigure $f -blocking 0
+    return $f
+}
+
+test mc-repro {the same seed gives identical per-sample numbers; another seed does not} -body {
+    need ngspice PDK_ROOT
     set b [file join $::root build tests mcrepro]
     set ::env(DRTIA_BUILD) $b
     lassign [drtia mc -n 4 -seed 11 -short -j $jobs] st1
-    set d [file join $b mc n4_s11_ss_1.62_27.0_sch_short]
+    set d [mcdir $b 4 11]
     set v1 [sample_values $d 4]
     lassign [drtia mc -n 4 -seed 11 -short -j $jobs] st2
     set v2 [sample_values $d 4]
     lassign [drtia mc -n 4 -seed 12 -short -j $jobs] st3
-    set v3 [sample_values [file join $b mc n4_s12_ss_1.62_27.0_sch_short] 4]
+    set v3 [sample_values [mcdir $b 4 12] 4]
     unset ::env(DRTIA_BUILD)
     list [expr {$v1 eq $v2}] [expr {$v1 ne $v3}] [expr {[lindex $v1 0] ne [lindex $v1 1]}]
 } -cleanup {file delete -force [file join $::root build tests mcrepro]} -result {1 1 1}
 
-test mc-resume {an interrupted run finished with -resume gives the same result} -constraints eda -body {
+test mc-resume {an interrupted run finished with -resume gives the same result} -body {
+    need ngspice PDK_ROOT
     set b [file join $::root build tests mcresume]
     set ::env(DRTIA_BUILD) $b
     lassign [drtia mc -n 4 -seed 21 -short -j 1] st full
-    set d [file join $b mc n4_s21_ss_1.62_27.0_sch_short]
+    set d [mcdir $b 4 21]
     set v1 [sample_values $d 4]
     # interrupt: drop two finished samples, as if the run had stopped there
     file delete [file join $d sample_3.tsv] [file join $d sample_4.tsv]
@@ -79,7 +125,75 @@ test mc-resume {an interrupted run finished with -resume gives the same result} 
     list [expr {$v1 eq $v2}] [regexp {\(2 to run\)} $err2] [regexp {yield (\d+)/4} $full -> y1] [regexp "yield $y1/4" $res2]
 } -cleanup {file delete -force [file join $::root build tests mcresume]} -result {1 1 1 1}
 
-test mc-40 {40 fixed-seed samples at 1.62 V, SS: all pass step error, peaking and offset} -constraints eda -body {
+test mc-resume-crashed {-resume runs a sample again that crashed, not only the missing ones} -body {
+    need ngspice PDK_ROOT
+    set b [file join $::root build tests mccrash]
+    set ::env(DRTIA_BUILD) $b
+    lassign [drtia mc -n 3 -seed 23 -short -j 1] st full
+    set d [mcdir $b 3 23]
+    set v1 [sample_values $d 3]
+    # a crashed sample: its result replaced by the failure record a crash leaves
+    file delete [file join $d sample_2.tsv]
+    ::drtia::writefile [file join $d sample_2.fail] "simulation failed: planted crash\n"
+    lassign [drtia mc -n 3 -seed 23 -short -j 1 -resume] st2 res2 err2
+    unset ::env(DRTIA_BUILD)
+    list [regexp {\(1 to run\)} $err2] [file exists [file join $d sample_2.fail]] [expr {[sample_values $d 3] eq $v1}] $st2
+} -cleanup {file delete -force [file join $::root build tests mccrash]} -result {1 0 1 0}
+
+test mc-ngspice-killed {an ngspice killed under a sample is reported as killed, and -resume runs it again} -body {
+    need ngspice PDK_ROOT
+    set b [file join $::root build tests mcngkill]
+    file delete -force $b
+    set ::env(DRTIA_BUILD) $b
+    set f [drtia_bg mc -n 3 -seed 25 -short -j 1]
+    set seen [wait_for {llength [set ::ng [run_procs $b ngspice]]}]
+    catch {exec kill -KILL {*}$::ng}
+    fconfigure $f -blocking 1
+    set out [read $f]
+    catch {close $f}
+    lassign [drtia mc -n 3 -seed 25 -short -j 1 -resume] st2 res2 err2
+    unset ::env(DRTIA_BUILD)
+    list $seen [regexp -line {^sample \d .*FAILS: .*ngspice was killed \(SIGKILL\)} $out] \
+        [string match "*not measured*" $out] [regexp {\(1 to run\)} $err2] [regexp {yield 3/3} $res2]
+} -cleanup {file delete -force [file join $::root build tests mcngkill]} -result {1 1 0 1 1}
+
+foreach sig {KILL INT} {
+    test mc-parent-$sig "SIG$sig to the drtia mc parent leaves no drtia child or ngspice running" -body {
+        need ngspice PDK_ROOT
+        set b [file join $::root build tests mckill$sig]
+        file delete -force $b
+        set ::env(DRTIA_BUILD) $b
+        set f [drtia_bg mc -n 20 -seed 27 -short -j 2]
+        set seen [wait_for {llength [run_procs $b ngspice]}]
+        set before [llength [run_procs $b]]
+        exec kill -$sig [pid $f]
+        set gone [wait_for {expr {[llength [run_procs $b]] == 0}} 10]
+        set left [run_procs $b]
+        catch {exec kill -KILL {*}$left}
+        catch {close $f}
+        unset ::env(DRTIA_BUILD)
+        list $seen [expr {$before >= 3}] $gone $left
+    } -cleanup {file delete -force [file join $::root build tests mckill$sig]} -result {1 1 1 {}}
+}
+
+test mc-worst-failed {the replay line names a failed sample when there is one (a crash after a pass)} -body {
+    set b [file join $::root build tests mcworst]
+    file delete -force $b
+    set d [file join $b run]
+    file mkdir $d
+    # sample 1 passes with a thin margin, sample 2 crashed, sample 3 passes well
+    file copy [file join $::root tests cases mc_report sample_thin.tsv] [file join $d sample_1.tsv]
+    ::drtia::writefile [file join $d sample_2.fail] "ngspice was killed (SIGKILL)\n"
+    file copy [file join $::root tests cases mc_report sample_good.tsv] [file join $d sample_3.tsv]
+    set o [dict create -n 3 -seed 7 -corner ss -vdd 1.62 -temp 27 -view sch -cpd 0.45e-12 -bias cg -short 1 -j 1]
+    set ::env(DRTIA_BUILD) $b
+    set out [capture {::drtia::mc::report $o $d [::drtia::mc::judged_rows] 1.0}]
+    unset ::env(DRTIA_BUILD)
+    list [regexp -line {^worst sample: 2 } $out] [regexp {yield 2/3} $out] [regexp -line {^sample 2 .*killed} $out]
+} -cleanup {file delete -force [file join $::root build tests mcworst]} -result {1 1 1}
+
+test mc-40 {40 fixed-seed samples at 1.62 V, SS: all pass step error, peaking and offset} -body {
+    need ngspice PDK_ROOT
     lassign [drtia mc -n 40 -seed 7 -vdd 1.62 -corner ss -short -j $jobs] st out err
     puts $out
     list $st [regexp {yield 40/40} $out] [regexp {lower bound 92\.\d %} $out]

@@ -4,7 +4,6 @@
 source [file join [file dirname [info script]] common.tcl]
 package require drtia
 
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 
 foreach {id argv} {
     vdd-high     {sim ac -vdd 5}
@@ -22,11 +21,44 @@ foreach {id argv} {
     extra-arg    {sim ac noise}
     check-points {check -points typ,nowhere}
     check-j      {check -j 0}
+    check-rows   {check -rows nosuch}
+    check-rows2  {check -rows bw,nosuch}
+    faults-pts   {faults -points foo}
+    mc-hex       {mc -n 0x10}
 } {
     test sim-bad-$id "bad input '$argv' exits 2 with one line" -body {
         usage_error_ok [drtia {*}$argv]
     } -result 1
 }
+
+test leading-zero {numbers with a leading zero are decimal, not octal} -body {
+    set o [::drtia::cli::parse mc {-n 010 -seed 08 -vdd 01.62}]
+    list [dict get $o -n] [dict get $o -seed] [dict get $o -vdd]
+} -result {10 8 1.62}
+
+test faults-points-first {faults -points foo is refused before anything runs} -body {
+    set b [file join [::tcltest::temporaryDirectory] faultspts]
+    file delete -force $b
+    set ::env(DRTIA_BUILD) $b
+    set t0 [clock milliseconds]
+    set r [drtia faults -points typ,foo -short]
+    unset ::env(DRTIA_BUILD)
+    list [usage_error_ok $r] [file exists [file join $b faults]] [expr {[clock milliseconds] - $t0 < 5000}]
+} -cleanup {file delete -force $b} -result {1 0 1}
+
+test build-unwritable {a build folder that cannot be made: one line, exit 1, no stack trace} -body {
+    # under a regular file no folder can be made, whoever runs the test
+    set ::env(DRTIA_BUILD) [file join $::root tests cases singular.sp build]
+    set r1 [drtia sim op]
+    set r2 [drtia mc -n 2]
+    unset ::env(DRTIA_BUILD)
+    set ok {}
+    foreach r [list $r1 $r2] {
+        lassign $r st out err
+        lappend ok [expr {$st == 1 && [llength [split [string trim $err] \n]] == 1 && [string match "drtia: *build folder*" $err] && ![string match "*internal error*" $err]}]
+    }
+    set ok
+} -result {1 1}
 
 test sim-help {drtia sim -help lists every option} -body {
     lassign [drtia sim -help] st out
@@ -46,7 +78,8 @@ test sim-no-ngspice {a missing ngspice is reported by name} -body {
     expr {$st == 1 && [string match "*ngspice not found*" $err]}
 } -result 1
 
-test sim-no-pdk {a missing PDK_ROOT is reported by name} -constraints ngspice -body {
+test sim-no-pdk {a missing PDK_ROOT is reported by name} -body {
+    need ngspice
     set saved $::env(PDK_ROOT)
     unset ::env(PDK_ROOT)
     set r [drtia sim ac]
@@ -102,13 +135,15 @@ test derive-step {step_err and zt_err from zt, against 60+4k} -body {
 } -result {zt_err 0000 0.10 zt_err 0001 0.00 step_err 0001 -0.10 zt_err 0011 0.20 step_err 0011 0.20 zt_err 0111 -0.10 step_err 0111 -0.30 zt_err 1111 0.00 step_err 1111 0.10}
 
 # --- failing ngspice runs ---
-test ngspice-unknown-subckt {an ngspice error is a failure, not a result} -constraints ngspice -body {
+test ngspice-unknown-subckt {an ngspice error is a failure, not a result} -body {
+    need ngspice
     set dir [file join [::tcltest::temporaryDirectory] ng1]
     set deck [::drtia::readfile [file join $::root tests cases unknown_subckt.sp]]
     list [catch {::drtia::bench::ngspice $dir $deck} msg] [string match "*unknown subckt*" $msg]
 } -cleanup {file delete -force $dir} -result {1 1}
 
-test ngspice-singular {non-convergence fails the run even though RESULT was printed} -constraints ngspice -body {
+test ngspice-singular {non-convergence fails the run even though RESULT was printed} -body {
+    need ngspice
     set dir [file join [::tcltest::temporaryDirectory] ng2]
     set deck [::drtia::readfile [file join $::root tests cases singular.sp]]
     list [catch {::drtia::bench::ngspice $dir $deck} msg] [regexp {singular matrix|stepping failed|timestep too small} $msg]

@@ -4,8 +4,6 @@
 source [file join [file dirname [info script]] common.tcl]
 package require drtia
 
-testConstraint xschem [expr {[auto_execok xschem] ne "" && [info exists ::env(PDK_ROOT)]}]
-testConstraint eda [expr {[auto_execok ngspice] ne "" && [auto_execok openvaf] ne "" && [auto_execok magic] ne "" && [info exists ::env(PDK_ROOT)]}]
 
 test symbol-ports {the symbol has one pin per port of drtia_core, in port order} -body {
     set sym [::drtia::readfile [::drtia::views::symbol]]
@@ -13,7 +11,8 @@ test symbol-ports {the symbol has one pin per port of drtia_core, in port order}
     expr {$pins eq [::drtia::netlist::ports drtia_core]}
 } -result 1
 
-test symbol-xschem {xschem netlists a schematic using the symbol; the subcircuit pins match the core} -constraints xschem -body {
+test symbol-xschem {xschem netlists a schematic using the symbol; the subcircuit pins match the core} -body {
+    need xschem PDK_ROOT
     set sym [::drtia::views::symbol]
     set d [file join [::tcltest::temporaryDirectory] xschem]
     file mkdir $d
@@ -40,7 +39,8 @@ test lef-parse {the LEF has the block size and every port as a pin on a metal la
     set ok
 } -result 1
 
-test lef-size {the LEF size is the layout's bounding box} -constraints eda -body {
+test lef-size {the LEF size is the layout's bounding box} -body {
+    need ngspice openvaf magic PDK_ROOT
     set lay [::drtia::layout::dir]
     if {![file exists [file join $lay drtia_core.mag]]} { exec [info nameofexecutable] [file join $::root drtia] layout }
     set l [::drtia::views::parse_lef [::drtia::readfile [::drtia::views::lef]]]
@@ -51,11 +51,12 @@ test lef-size {the LEF size is the layout's bounding box} -constraints eda -body
     expr {[dict get $l size] eq [dict get $c size]}
 } -result 1
 
-test model-holds {Verilog-A model against the transistor level, every code: |Zt| 0.5 dB to 300 MHz, BW 10 %, noise 10 %} -constraints eda -body {
+test model-holds {Verilog-A model against the transistor level, every code: |Zt| 0.5 dB to 300 MHz, BW 10 %, noise 10 %} -body {
+    need ngspice openvaf magic PDK_ROOT
     foreach b {ac op noise im3} {
         exec [info nameofexecutable] [file join $::root drtia] sim $b -short 2>@1
     }
-    lassign [::drtia::views::model [::drtia::build_dir views]] p cmp va osdi
+    lassign [::drtia::views::model [::drtia::build_dir views] -short] p cmp va osdi
     set ok [expr {[llength $cmp] == 5 && [file exists $osdi]}]
     foreach r $cmp {
         if {[dict get $r zt_err_db] > 0.5 || abs([dict get $r bw_err]) > 0.10 || abs([dict get $r ein_err]) > 0.10} { set ok 0; puts $r }
@@ -63,8 +64,9 @@ test model-holds {Verilog-A model against the transistor level, every code: |Zt|
     set ok
 } -result 1
 
-test model-fit-detects {the comparison fails a model whose Zt is 1 dB off (planted)} -constraints eda -body {
-    set d [::drtia::views::typ_dirs]
+test model-fit-detects {the comparison fails a model whose Zt is 1 dB off (planted)} -body {
+    need ngspice openvaf magic PDK_ROOT
+    set d [::drtia::views::typ_dirs sch -short]
     set res {}
     foreach b {op noise im3} { lappend res {*}[::drtia::results::read [dict get $d $b,results]] }
     set p [::drtia::vamodel::params [dict get $d ac] $res]

@@ -83,8 +83,8 @@ proc ::drtia::bench::deck {bench o codes netlist outdir} {
     }
     set subs [list @VDD@ $vdd @BIAS@ $bias @CPD@ [dict get $o cpd] @CLOAD@ [dict get $o cload] \
         @PPD@ [expr {$short ? 20 : 40}] @OUT@ $outdir @VTONE@ 0.075 \
-        @TSTEP@ [expr {$short ? "40p" : "20p"}] \
-        @TSTOP@ [expr {$short ? "300n" : "500n"}] @TSTART@ [expr {$short ? "100n" : "100n"}]]
+        @TSTEP@ [expr {$short ? "100p" : "50p"}] @TMAX@ [expr {$short ? "200p" : "100p"}] \
+        @TSTOP@ [expr {$short ? "300n" : "500n"}] @TSTART@ 100n]
     # expand the per-code block
     if {![regexp {^(.*?)\*@each-code\n(.*?)\*@end-code\n(.*)$} $t -> pre body post]} {
         ::drtia::fail "bench template $tpl has no *@each-code ... *@end-code block"
@@ -102,35 +102,89 @@ proc ::drtia::bench::deck {bench o codes netlist outdir} {
     return "$head[string map $subs $t]"
 }
 
-# Run id and folder of one run.
-proc ::drtia::bench::runid {bench o} {
-    set id [join [list $bench [dict get $o corner] [dict get $o vdd] [dict get $o temp] [dict get $o view]] _]
+# Run id of one run: every condition that changes its numbers is in the
+# name (bench, codes, corner, vdd, temp, view, cpd, cload, bias, short/full,
+# seed, tag), so two different runs never share a folder or results file.
+proc ::drtia::bench::runid {bench o {codes all}} {
+    if {$codes eq "all" || $codes eq [::drtia::code::all]} {
+        set c all
+    } else {
+        set c [join $codes +]
+    }
+    set id [join [list $bench $c [dict get $o corner] v[format %g [dict get $o vdd]] \
+        t[format %g [dict get $o temp]] [dict get $o view] cpd[format %g [dict get $o cpd]] \
+        cl[format %g [dict get $o cload]] [dict get $o bias] [expr {[dict get $o short] ? "short" : "full"}]] _]
+    if {[dict get $o seed] ne ""} { append id _s[dict get $o seed] }
     if {[dict get $o tag] ne ""} { append id _[dict get $o tag] }
     return $id
 }
 
-# Run ngspice on a deck in dir; returns the log text. Fails on a bad run.
-proc ::drtia::bench::ngspice {dir deck} {
+# The conditions a results row records (results.tcl writes them as columns).
+proc ::drtia::bench::conditions {bench o} {
+    set c [dict create bench $bench]
+    foreach k {corner vdd temp view cpd cload bias short seed tag} { dict set c $k [dict get $o $k] }
+    return $c
+}
+
+# Run ngspice on a deck in dir; returns the log text. Fails on a bad run,
+# and names a killed ngspice as killed. ngspice's output is read as it
+# comes, so oncode (when given) is called with each code as soon as its
+# first RESULT line appears; a drtia child whose parent dies kills ngspice
+# (util.tcl, ::drtia::watch).
+proc ::drtia::bench::ngspice {dir deck {oncode ""}} {
     variable fatal
+    variable pipe
     set ng [::drtia::need_tool ngspice]
-    file mkdir $dir
     ::drtia::writefile [file join $dir deck.sp] $deck
-    ::drtia::writefile [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\n"
+    ::drtia::writefile [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     set log [file join $dir log.txt]
+    set lf [open $log w]
     set cwd [pwd]
     cd $dir
-    set rc [catch {exec $ng -b deck.sp >& log.txt} msg opt]
+    set rc [catch {open |[list $ng -b deck.sp 2>@1] r} f]
     cd $cwd
+    if {$rc} { close $lf; ::drtia::fail "cannot start ngspice: $f" }
+    set pids [pid $f]
+    ::drtia::child_started $pids
+    fconfigure $f -blocking 0
+    set pipe($f) 0
+    set pipe($f,seen) {}
+    fileevent $f readable [list ::drtia::bench::ngread $f $lf $oncode]
+    vwait ::drtia::bench::pipe($f)
+    fconfigure $f -blocking 1
+    set rc [catch {close $f} msg opt]
+    close $lf
+    ::drtia::child_ended $pids
+    unset pipe($f) pipe($f,seen)
+    lassign [::drtia::child_status $rc $opt] how code
     set text [::drtia::readfile $log]
+    if {$how eq "killed"} {
+        ::drtia::fail "ngspice was killed ($code) in $dir"
+    }
     foreach re $fatal {
         if {[regexp -line "^.*$re.*\$" $text line]} {
             ::drtia::fail "ngspice run in $dir failed: [string trim $line]"
         }
     }
-    if {$rc && [lindex [dict get $opt -errorcode] 0] eq "CHILDSTATUS"} {
-        ::drtia::fail "ngspice exited with status [lindex [dict get $opt -errorcode] 2] in $dir (see log.txt)"
+    if {$how eq "exit" && $code != 0} {
+        ::drtia::fail "ngspice exited with status $code in $dir (see log.txt)"
     }
     return $text
+}
+
+proc ::drtia::bench::ngread {f lf oncode} {
+    variable pipe
+    while {[gets $f line] >= 0} {
+        puts $lf $line
+        if {$oncode ne "" && [regexp {^RESULT \S+ (\S+)} $line -> code] && $code ni $pipe($f,seen)} {
+            lappend pipe($f,seen) $code
+            {*}$oncode $code
+        }
+    }
+    if {[eof $f]} {
+        fileevent $f readable {}
+        set pipe($f) 1
+    }
 }
 
 # Parse RESULT lines; every figure of the bench for every code must be there.
@@ -214,19 +268,40 @@ proc ::drtia::bench::netlist_for {bench o} {
 }
 
 # Run one bench for a list of codes; returns result rows (dicts) with the
-# conditions attached, and writes them to the results file.
+# conditions attached, and writes them to the results file. ngspice runs in
+# a folder of this process alone, renamed to the run folder when it ends,
+# so two identical runs started together never write into one folder.
 proc ::drtia::bench::run {bench o codes} {
     set o [dict merge [defaults] $o]
-    set id [runid $bench $o]
+    set id [runid $bench $o $codes]
     set dir [file join [::drtia::build_dir sim] $id]
+    set tmp $dir.tmp[pid]
+    file delete -force $tmp
     set netlist [netlist_for $bench $o]
-    set text [ngspice $dir [deck $bench $o $codes $netlist $dir]]
-    set rows [derive $bench [parse $bench $text $codes]]
-    set out {}
-    foreach r $rows {
-        lappend out [dict merge $r [dict create corner [dict get $o corner] vdd [dict get $o vdd] \
-            temp [dict get $o temp] view [dict get $o view] bench $bench]]
+    set t0 [clock milliseconds]
+    set n [llength $codes]
+    set on [list ::drtia::bench::code_done $bench $o $n $t0]
+    set rc [catch {ngspice $tmp [deck $bench $o $codes $netlist $tmp] $on} text opt]
+    catch {file delete -force $dir}
+    if {[catch {file rename $tmp $dir}]} { file delete -force $tmp }
+    if {$rc} {
+        return -options $opt [string map [list $tmp $dir] $text]
     }
-    ::drtia::results::write [file join [::drtia::build_dir results] $id.tsv] $out
-    return $out
+    set rows [derive $bench [parse $bench $text $codes]]
+    set cond [conditions $bench $o]
+    set out {}
+    foreach r $rows { lappend out [dict merge $r $cond] }
+    set path [file join [::drtia::build_dir results] $id.tsv]
+    ::drtia::results::write $path $out
+    return [list $out $path]
+}
+
+# Progress of a run: one line per code as ngspice measures it (stderr);
+# a parent drtia reads these lines from its child's output.
+proc ::drtia::bench::code_done {bench o n t0 code} {
+    variable ndone
+    if {![info exists ndone] || $ndone(t0) != $t0} { array set ndone [list t0 $t0 k 0] }
+    incr ndone(k)
+    ::drtia::note [format "progress: %s %s code %s measured (%d/%d), %.1f s" $bench [dict get $o corner] \
+        $code $ndone(k) $n [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }

@@ -2,33 +2,41 @@
 # each figure held against spec/spec.md. Exits 1 on any FAIL.
 namespace eval ::drtia::check {}
 
+# Command line of one bench at one point (a child drtia sim).
+proc ::drtia::check::sim_cmd {p b o} {
+    lassign [::drtia::corner::point $p] corner vdd temp
+    set cmd [list [info nameofexecutable] [file join $::drtia::root drtia] sim $b -corner $corner -vdd $vdd -temp $temp \
+        -view [dict get $o -view] -bias [dict get $o -bias] -cpd [dict get $o -cpd]]
+    if {[dict get $o -short]} { lappend cmd -short }
+    return $cmd
+}
+
+# The results file a child drtia sim wrote: its "results: PATH" line.
+proc ::drtia::check::results_of {out} {
+    if {[regexp -line {^results: (\S+)} $out -> f] && [file exists $f]} { return $f }
+    return ""
+}
+
 # Run the benches for the given points (parallel child processes); returns
 # {results failures} where failures maps point,bench -> reason.
 proc ::drtia::check::simulate {points benches o} {
     set jobs {}
-    set exe [info nameofexecutable]
-    set drtia [file join $::drtia::root drtia]
     foreach p $points {
-        lassign [::drtia::corner::point $p] corner vdd temp
         foreach b $benches {
-            set cmd [list $exe $drtia sim $b -corner $corner -vdd $vdd -temp $temp \
-                -view [dict get $o -view] -bias [dict get $o -bias] -cpd [dict get $o -cpd]]
-            if {[dict get $o -short]} { lappend cmd -short }
-            lappend jobs [list $p,$b $cmd]
+            lappend jobs [list $p,$b [sim_cmd $p $b $o] \
+                [list sim $b [dict get $o -view] [expr {[dict get $o -short] ? "short" : "full"}]]]
         }
     }
     set res [::drtia::jobs::run $jobs [dict get $o -j] "drtia check"]
     set results {}
     set failures [dict create]
     foreach p $points {
-        lassign [::drtia::corner::point $p] corner vdd temp
         foreach b $benches {
             lassign [dict get $res $p,$b] st out
-            set bo [dict merge [::drtia::bench::defaults] [dict create corner $corner \
-                vdd [::drtia::num::parse $vdd] temp [::drtia::num::parse $temp] view [dict get $o -view]]]
-            set f [file join [::drtia::build_dir results] [::drtia::bench::runid $b $bo].tsv]
-            if {$st != 0 || ![file exists $f]} {
+            set f [results_of $out]
+            if {$st ne "0" || $f eq ""} {
                 set why [lindex [split [string trim $out] \n] end]
+                if {[string match killed* $st]} { set why "ngspice or drtia sim was $st" }
                 dict set failures $p,$b [expr {$why eq "" ? "exit status $st" : $why}]
                 continue
             }
@@ -41,13 +49,25 @@ proc ::drtia::check::simulate {points benches o} {
     return [list $results $failures]
 }
 
+# The check's summary file, named from every option that changes it.
+proc ::drtia::check::summary_path {o} {
+    set name [join [list check [dict get $o -view] [string map {, +} [dict get $o -points]] \
+        cpd[format %g [dict get $o -cpd]] [dict get $o -bias] [expr {[dict get $o -short] ? "short" : "full"}]] _]
+    if {[dict get $o -rows] ne "all"} { append name _rows_[string map {, +} [dict get $o -rows]] }
+    return [file join [::drtia::build_dir check] $name.tsv]
+}
+
 proc ::drtia::check::run {o} {
     ::drtia::need_tool ngspice
     ::drtia::pdk
     set specrows [::drtia::spec::rows]
     if {[dict get $o -rows] ne "all"} {
         set keep {}
-        foreach id [split [dict get $o -rows] ,] { lappend keep [::drtia::spec::row $id] }
+        set ids [lmap r $specrows {dict get $r id}]
+        foreach id [split [dict get $o -rows] ,] {
+            if {$id ni $ids} { ::drtia::usage_error "check: no spec row '$id' (rows: [join $ids {, }])" }
+            lappend keep [::drtia::spec::row $id]
+        }
         set specrows $keep
     }
     set points [split [dict get $o -points] ,]
@@ -91,7 +111,7 @@ proc ::drtia::check::run {o} {
     }
     set tsv "id\tpoint\tvalue\tcode\tmargin\tresult\n"
     foreach s $summary { append tsv [join $s \t] \n }
-    ::drtia::writefile [file join [::drtia::build_dir check] check_[dict get $o -view].tsv] $tsv
+    ::drtia::writefile [summary_path $o] $tsv
     puts [format "%d rows, %d FAIL, %.0f s (info: rows the table does not require at that point)" [llength $summary] $nfail [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return [expr {$nfail > 0}]
 }

@@ -63,13 +63,15 @@ proc ::drtia::cli::value {oname kind text} {
         }
         int {
             lassign $kind - lo hi
-            if {![string is integer -strict $text]} {
+            # decimal digits only: 010 is ten, not octal eight; 0x10 is refused
+            if {![regexp {^[+-]?[0-9]+$} $text]} {
                 ::drtia::usage_error "$what: '$text' is not an integer"
             }
-            if {$text < $lo || $text > $hi} {
+            set v [scan $text %lld]
+            if {$v < $lo || $v > $hi} {
                 ::drtia::usage_error "$what: $text is outside $lo..$hi"
             }
-            return [expr {int($text)}]
+            return $v
         }
         enum {
             if {$text ni [lindex $kind 1]} {
@@ -188,6 +190,11 @@ proc ::drtia::cli::main {argv} {
         if {[lindex $ec 0] eq "DRTIA"} {
             puts stderr "drtia: $result"
             return [expr {[lindex $ec 1] eq "USAGE" ? 2 : 1}]
+        }
+        if {[lindex $ec 0] eq "POSIX"} {
+            # a file or folder that cannot be read or written: one line
+            puts stderr "drtia: $result"
+            return 1
         }
         puts stderr "drtia: internal error: $result"
         puts stderr [dict get $opt -errorinfo]

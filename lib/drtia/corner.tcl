@@ -47,7 +47,7 @@ proc ::drtia::corner::lib_lines {name} {
     set sect [expr {$r eq "" ? $m : ($m eq "tt" ? $r : "")}]
     if {$sect ne ""} {
         if {$mm} { append sect _mm }
-        return ".lib $lib $sect"
+        return [section_file $lib $sect]
     }
     # combined section: FET corner $m with resistor/capacitor corner $r
     set res [dict get $rcname [string index $r 0]]
@@ -67,6 +67,34 @@ proc ::drtia::corner::lib_lines {name} {
         append text ".include [file join $kit $f]\n"
     }
     set path [file join [::drtia::build_dir models] corner_$name.lib]
+    if {![file exists $path] || [::drtia::readfile $path] ne $text} {
+        ::drtia::writefile $path $text
+    }
+    return ".include $path"
+}
+
+# A kit section of sky130.lib.spice as a file of its own: the section's
+# lines as the kit has them, read from the library on every call, with each
+# .include made absolute. ngspice parses exactly the same model files as
+# with `.lib sky130.lib.spice SECTION`, but `.lib` costs about 5 s more per
+# process (measured: op at tt 8.3 s against 1.2 s, same numbers), because
+# ngspice reads every section's files before it selects one.
+proc ::drtia::corner::section_file {lib sect} {
+    set kit [file dirname $lib]
+    set lines {}
+    set in 0
+    foreach l [split [::drtia::readfile $lib] \n] {
+        if {!$in && [regexp -nocase "^\\.lib\\s+$sect\\s*\$" [string trim $l]]} { set in 1; continue }
+        if {!$in} continue
+        if {[regexp -nocase {^\.endl} [string trim $l]]} { set in 2; break }
+        if {[regexp -nocase {^\.include\s+(\S+)} [string trim $l] -> f]} {
+            set l ".include [file join $kit $f]"
+        }
+        lappend lines $l
+    }
+    if {$in != 2} { ::drtia::fail "section $sect not found in $lib" }
+    set text "* drtia: section $sect of [file tail $lib], its .include paths made absolute\n[join $lines \n]\n"
+    set path [file join [::drtia::build_dir models] section_$sect.lib]
     if {![file exists $path] || [::drtia::readfile $path] ne $text} {
         ::drtia::writefile $path $text
     }

@@ -87,7 +87,8 @@ proc ::drtia::faults::check {envmap args} {
         lappend saved $k [expr {[info exists ::env($k)] ? [list 1 $::env($k)] : [list 0 ""]}]
         set ::env($k) $v
     }
-    set st [catch {exec $exe $drtia check {*}$args 2>@1} out opt]
+    # the check's progress goes straight to our stderr
+    set st [catch {exec $exe $drtia check {*}$args 2>@stderr} out opt]
     foreach {k s} $saved {
         if {[lindex $s 0]} { set ::env($k) [lindex $s 1] } else { unset -nocomplain ::env($k) }
     }
@@ -107,7 +108,7 @@ proc ::drtia::faults::mcrun {envmap args} {
         lappend saved $k [expr {[info exists ::env($k)] ? [list 1 $::env($k)] : [list 0 ""]}]
         set ::env($k) $v
     }
-    set st [catch {exec [info nameofexecutable] [file join $::drtia::root drtia] mc {*}$args 2>@1} out]
+    set st [catch {exec [info nameofexecutable] [file join $::drtia::root drtia] mc {*}$args 2>@stderr} out]
     foreach {k s} $saved {
         if {[lindex $s 0]} { set ::env($k) [lindex $s 1] } else { unset -nocomplain ::env($k) }
     }
@@ -119,20 +120,25 @@ proc ::drtia::faults::run {o} {
     ::drtia::need_tool ngspice
     ::drtia::pdk
     set points [dict get $o -points]
+    foreach p [split $points ,] { ::drtia::corner::point $p }
+    set t0 [clock milliseconds]
+    variable mctable
+    set nsteps [expr {1 + [llength $table] / 5 + ([dict get $o -nomc] ? 0 : [llength $mctable] / 5)}]
+    set step 0
     set common [list -points $points -j [dict get $o -j]]
     if {[dict get $o -short]} { lappend common -short }
     set rowsall {}
     foreach {name file edits rows desc} $table { lappend rowsall {*}[split $rows ,] }
     set rowsall [lsort -unique $rowsall]
     set base [::drtia::build_dir faults]
-    ::drtia::note "drtia faults: unfaulted circuit, rows [join $rowsall ,]"
+    ::drtia::jobs::step "drtia faults" [incr step] $nsteps $t0 "unfaulted circuit, rows [join $rowsall ,]"
     lassign [check [list DRTIA_BUILD [file join $base none]] {*}$common -rows [join $rowsall ,]] st0 ref out0
     set missed 0
     puts [format "%-14s %-7s %-46s %s" fault row "planted" result]
     foreach {name file edits rows desc} $table {
         set dir [file join $base $name]
         plant $name $file $edits [file join $dir spice]
-        ::drtia::note "drtia faults: $name"
+        ::drtia::jobs::step "drtia faults" [incr step] $nsteps $t0 $name
         lassign [check [list DRTIA_BUILD [file join $dir build] DRTIA_SPICE [file join $dir spice]] \
             {*}$common -rows $rows] st got out
         foreach row [split $rows ,] {
@@ -154,14 +160,13 @@ proc ::drtia::faults::run {o} {
             puts [format "%-14s %-7s %-46s %s" $name $row [string range $desc 0 45] $res]
         }
     }
-    variable mctable
     set nf [expr {[llength $table] / 5}]
     if {![dict get $o -nomc]} {
         foreach {name file edits rows desc} $mctable {
             incr nf
             set dir [file join $base $name]
             plant $name $file $edits [file join $dir spice]
-            ::drtia::note "drtia faults: $name (Monte Carlo, 40 samples)"
+            ::drtia::jobs::step "drtia faults" [incr step] $nsteps $t0 "$name (Monte Carlo, 40 samples)"
             lassign [mcrun [list DRTIA_BUILD [file join $dir build] DRTIA_SPICE [file join $dir spice]] \
                 -n 40 -seed 7 -vdd 1.62 -corner ss -short -j [dict get $o -j]] st out
             set nvos [regexp -all -line "^sample \\d+ .*FAILS:.*\\m$rows\\M" $out]

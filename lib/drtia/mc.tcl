@@ -39,9 +39,11 @@ proc ::drtia::mc::tail {k n p} {
     return $s
 }
 
+# The run folder, named from every option that changes the numbers.
 proc ::drtia::mc::rundir {o} {
-    set name [join [list n[dict get $o -n] s[dict get $o -seed] [dict get $o -corner] [dict get $o -vdd] [dict get $o -temp] [dict get $o -view]] _]
-    if {[dict get $o -short]} { append name _short }
+    set name [join [list n[dict get $o -n] s[dict get $o -seed] [dict get $o -corner] v[format %g [dict get $o -vdd]] \
+        t[format %g [dict get $o -temp]] [dict get $o -view] cpd[format %g [dict get $o -cpd]] [dict get $o -bias] \
+        [expr {[dict get $o -short] ? "short" : "full"}]] _]
     return [file join [::drtia::build_dir mc] $name]
 }
 
@@ -98,24 +100,25 @@ proc ::drtia::mc::sample_cmd {o k} {
     return $cmd
 }
 
-proc ::drtia::mc::sample_results_file {o k} {
-    set bo [dict merge [::drtia::bench::defaults] [dict create corner [dict get $o -corner]_mm \
-        vdd [dict get $o -vdd] temp [dict get $o -temp] view [dict get $o -view] tag mc[dict get $o -seed]_$k]]
-    return [file join [::drtia::build_dir results] [::drtia::bench::runid mc $bo].tsv]
-}
-
-# Called as each sample finishes: keep its result in the run folder.
+# Called as each sample finishes: keep its result in the run folder, or
+# the reason it has none (a killed ngspice is named as killed).
 proc ::drtia::mc::done {o dir rows name st} {
     variable npass
     set k [string range $name 1 end]
-    set f [sample_results_file $o $k]
-    if {$st == 0 && [file exists $f]} {
+    set out [lindex [dict get $::drtia::jobs::state(results) $name] 1]
+    set f [::drtia::check::results_of $out]
+    if {$st eq "0" && $f ne ""} {
         file copy -force $f [file join $dir sample_$k.tsv]
+        file delete [file join $dir sample_$k.fail]
         lassign [judge $rows [load_sample [file join $dir sample_$k.tsv]]] pass
         if {$pass} { incr npass }
     } else {
-        set out [dict get $::drtia::jobs::state(results) $name]
-        set why [lindex [split [string trim [lindex $out 1]] \n] end]
+        set why [lindex [split [string trim $out] \n] end]
+        if {[string match killed* $st]} {
+            set why "drtia sim was killed ([lindex $st 1])"
+        } elseif {[string match "*ngspice was killed*" $out]} {
+            regexp -line {ngspice was killed \(\S+\)} $out why
+        }
         ::drtia::writefile [file join $dir sample_$k.fail] "$why\n"
     }
     set ::drtia::jobs::state(label) "drtia mc: $npass passed"
@@ -165,8 +168,8 @@ proc ::drtia::mc::run {o} {
             if {$pass} { incr npass }
             continue
         }
-        if {[file exists [file join $dir sample_$k.fail]]} continue
-        lappend jobs [list s$k [sample_cmd $o $k]]
+        # a sample that crashed (or was killed) runs again
+        lappend jobs [list s$k [sample_cmd $o $k] [list sim mc [dict get $o -view] [expr {[dict get $o -short] ? "short" : "full"}]]]
     }
     set t0 [clock milliseconds]
     ::drtia::note "drtia mc: $n samples ([llength $jobs] to run), seed [dict get $o -seed], [dict get $o -corner] with mismatch, [dict get $o -vdd] V, [dict get $o -temp] C, [dict get $o -j] workers"
@@ -184,6 +187,9 @@ proc ::drtia::mc::report {o dir rows wall} {
     set others [dict create]
     set worstk ""
     set worstm ""
+    # the worst failed sample, when there is one, is the one to replay
+    set worstfk ""
+    set worstfm ""
     for {set i 1} {$i <= $n} {incr i} {
         set f [file join $dir sample_$i.tsv]
         if {![file exists $f]} {
@@ -192,12 +198,17 @@ proc ::drtia::mc::report {o dir rows wall} {
                 set why "simulation failed: [string trim [::drtia::readfile [file join $dir sample_$i.fail]]]"
             }
             lappend fails [list $i $why]
-            if {$worstk eq ""} { set worstk $i; set worstm -1e9 }
+            # a sample with no result is worse than any measured one
+            if {$worstfm eq "" || $worstfm > -1e9} { set worstfk $i; set worstfm -1e9 }
             continue
         }
         set res [load_sample $f]
         lassign [judge $rows $res] pass minm worst why
-        if {$pass} { incr k } else { lappend fails [list $i $why] }
+        if {$minm eq ""} { set minm -1e8 }
+        if {$pass} { incr k } else {
+            lappend fails [list $i $why]
+            if {$worstfm eq "" || $minm < $worstfm} { set worstfm $minm; set worstfk $i }
+        }
         foreach {id v} $worst { dict lappend per $id $v }
         if {$worstm eq "" || $minm < $worstm} { set worstm $minm; set worstk $i }
         foreach r $res {
@@ -210,6 +221,7 @@ proc ::drtia::mc::report {o dir rows wall} {
             }
         }
     }
+    if {$worstfk ne ""} { set worstk $worstfk }
     set lb [cp_lower $k $n]
     puts "drtia mc: $n samples, seed [dict get $o -seed], corner [dict get $o -corner] with mismatch ([dict get $o -corner]_mm section of the kit), VDD [dict get $o -vdd] V, [dict get $o -temp] C, view [dict get $o -view]"
     puts [format "yield %d/%d = %.1f %%, one-sided 95 %% lower bound %.1f %% (Clopper-Pearson, exact binomial)" $k $n [expr {100.0 * $k / $n}] [expr {100.0 * $lb}]]
@@ -241,7 +253,7 @@ proc ::drtia::mc::report {o dir rows wall} {
     }
     foreach f $fails { puts "sample [lindex $f 0] (seed [sample_seed [dict get $o -seed] [lindex $f 0]]) FAILS: [lindex $f 1]" }
     if {$worstk ne ""} {
-        puts "worst sample: $worstk (ngspice seed [sample_seed [dict get $o -seed] $worstk]); replay: drtia mc -sample $worstk -seed [dict get $o -seed] -vdd [dict get $o -vdd] -corner [dict get $o -corner] -temp [dict get $o -temp] -view [dict get $o -view][expr {[dict get $o -short] ? " -short" : ""}]"
+        puts "worst sample: $worstk (ngspice seed [sample_seed [dict get $o -seed] $worstk]); replay: drtia mc -sample $worstk -seed [dict get $o -seed] -vdd [dict get $o -vdd] -corner [dict get $o -corner] -temp [dict get $o -temp] -view [dict get $o -view] -cpd [dict get $o -cpd] -bias [dict get $o -bias][expr {[dict get $o -short] ? " -short" : ""}]"
     }
     puts [format "wall time %.1f s, %d workers; results in %s" $wall [dict get $o -j] $dir]
     set t "n\t$n\npass\t$k\nlower95\t$lb\nseed\t[dict get $o -seed]\ncorner\t[dict get $o -corner]\nvdd\t[dict get $o -vdd]\ntemp\t[dict get $o -temp]\nview\t[dict get $o -view]\nworst\t$worstk\nwall\t$wall\n"
@@ -302,7 +314,9 @@ proc ::drtia::mc::replay {o rows} {
         ::drtia::fail "sample $k: simulation failed"
     }
     puts $out
-    lassign [judge $rows [load_sample [sample_results_file $o $k]]] pass minm worst why
+    set f [::drtia::check::results_of $out]
+    if {$f eq ""} { ::drtia::fail "sample $k: no results file in the output of drtia sim" }
+    lassign [judge $rows [load_sample $f]] pass minm worst why
     puts "sample $k: [expr {$pass ? "PASS" : "FAIL ($why)"}]"
     return [expr {!$pass}]
 }

@@ -14,6 +14,8 @@ proc ::drtia::num::parse {text {what value}} {
     if {![regexp {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)([a-z]*)$} $s -> mant suf]} {
         ::drtia::usage_error "$what: '$text' is not a number"
     }
+    # decimal: a leading zero is not octal (Tcl would read 010 as 8)
+    regsub {^([+-]?)0+([0-9])} $mant {\1\2} mant
     set mult 1.0
     if {$suf ne ""} {
         set found 0

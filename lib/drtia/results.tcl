@@ -1,7 +1,8 @@
 # Results files: one row per measured figure, tab-separated, with its
-# conditions: figure value unit code corner vdd temp view bench.
+# conditions: every option that changes the numbers (bench.tcl, conditions),
+# so a results file always tells how it was made.
 namespace eval ::drtia::results {
-    variable cols {figure value unit code corner vdd temp view bench}
+    variable cols {figure value unit code bench corner vdd temp view cpd cload bias short seed tag}
 }
 
 proc ::drtia::results::write {path rows} {
@@ -10,7 +11,8 @@ proc ::drtia::results::write {path rows} {
     foreach r $rows {
         set line {}
         foreach c $cols {
-            set v [dict get $r $c]
+            set v ""
+            if {[dict exists $r $c]} { set v [dict get $r $c] }
             if {$c eq "value"} { set v [format %.6g $v] }
             lappend line $v
         }

@@ -32,13 +32,14 @@ proc ::drtia::sim::run {o} {
     ::drtia::need_tool ngspice
     ::drtia::pdk
     set bo [dict merge [::drtia::bench::defaults] [bench_opts $o]]
+    ::drtia::build_dir sim
     set t0 [clock milliseconds]
-    ::drtia::note "drtia sim $bench: [llength $codes] code(s) in one ngspice run, corner [dict get $bo corner], VDD [dict get $bo vdd] V, [dict get $bo temp] C, view [dict get $bo view]"
-    set rows [::drtia::bench::run $bench $bo $codes]
+    ::drtia::note "drtia sim $bench: [llength $codes] code(s) in one ngspice run, [::drtia::bench::runid $bench $bo $codes]"
+    lassign [::drtia::bench::run $bench $bo $codes] rows path
     puts "drtia sim $bench  corner [dict get $bo corner]  VDD [dict get $bo vdd] V  T [dict get $bo temp] C  view [dict get $bo view]  Cpd [::drtia::num::eng [dict get $bo cpd] F]"
     puts -nonewline [::drtia::results::table $rows]
-    set id [::drtia::bench::runid $bench $bo]
-    puts "results: [file join [::drtia::build_dir results] $id.tsv]  ([expr {([clock milliseconds] - $t0) / 1000.0}] s)"
+    set id [::drtia::bench::runid $bench $bo $codes]
+    puts "results: $path  ([expr {([clock milliseconds] - $t0) / 1000.0}] s)"
     if {$bench eq "ac"} {
         set png [::drtia::plot::ac [file join [::drtia::build_dir sim] $id] $codes "Zt, [dict get $bo corner] [dict get $bo vdd] V [dict get $bo temp] C"]
         if {$png ne ""} { puts "plot: $png" }

@@ -106,8 +106,8 @@ proc ::drtia::views::parse_lef {text} {
 }
 
 # --- the model from a typ run ----------------------------------------------
-proc ::drtia::views::typ_dirs {{view sch}} {
-    set bo [dict merge [::drtia::bench::defaults] [dict create view $view]]
+proc ::drtia::views::typ_dirs {{view sch} {short 0}} {
+    set bo [dict merge [::drtia::bench::defaults] [dict create view $view short [expr {$short ne "" && $short ne "0"}]]]
     set out {}
     foreach b {ac op noise im3} {
         dict set out $b [file join [::drtia::build_dir sim] [::drtia::bench::runid $b $bo]]
@@ -117,9 +117,9 @@ proc ::drtia::views::typ_dirs {{view sch}} {
 }
 
 # Fit, write, compile and check the Verilog-A model against the typ results.
-proc ::drtia::views::model {{vadir ""}} {
+proc ::drtia::views::model {{vadir ""} {short 0}} {
     if {$vadir eq ""} { set vadir [dir] }
-    set d [typ_dirs]
+    set d [typ_dirs sch $short]
     set res {}
     foreach b {op noise im3} {
         set f [dict get $d $b,results]
@@ -137,8 +137,9 @@ proc ::drtia::views::model {{vadir ""}} {
 }
 
 proc ::drtia::views::child {args} {
+    variable steps
     set cmd [list [info nameofexecutable] [file join $::drtia::root drtia] {*}$args]
-    ::drtia::note "drtia views: [join [lrange $cmd 2 end]]"
+    ::drtia::jobs::step "drtia views" [incr steps(k)] $steps(n) $steps(t0) "drtia [join [lrange $cmd 2 end]]"
     set st [catch {exec {*}$cmd 2>@stderr} out]
     return [list $st $out]
 }
@@ -151,6 +152,8 @@ proc ::drtia::views::run {o} {
     set j [dict get $o -j]
     set short [expr {[dict get $o -short] ? "-short" : ""}]
     set t0 [clock milliseconds]
+    variable steps
+    array set steps [list k 0 n 5 t0 $t0]
     puts "symbol: [symbol]"
     lassign [child layout] st out
     if {$st} { ::drtia::fail "drtia layout failed: $out" }
@@ -161,18 +164,28 @@ proc ::drtia::views::run {o} {
     if {$st} { ::drtia::fail "drtia pex failed" }
     lassign [child check -view rc -j $j {*}$short] st_rc
     lassign [child mc -n 40 -seed 7 -vdd 1.62 -corner ss -j $j {*}$short] st_mc mcout
-    # the typ runs the model is fitted to, with the plot data
-    foreach b {ac op noise im3} { lassign [child sim $b {*}$short] st }
+    # the model is fitted to the typ runs of the schematic check above (the
+    # same run folders: typ is tt, 1.8 V, 27 C with the benches' defaults)
     puts "datasheet: [document $short]"
     puts [format "check (schematic) exit %d, check (extracted) exit %d, mc exit %d; %.0f s" $st_sch $st_rc $st_mc [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return [expr {$st_sch || $st_rc || $st_mc}]
+}
+
+# The options of the check and Monte Carlo runs views makes (defaults of
+# those commands), so the documents read the files those runs wrote.
+proc ::drtia::views::check_opts {view short} {
+    return [dict create -view $view -points typ,slow,fast -cpd 0.45e-12 -bias cg -short [expr {$short ne ""}] -rows all]
+}
+
+proc ::drtia::views::mc_opts {} {
+    return [dict create -n 40 -seed 7 -corner ss -vdd 1.62 -temp 27.0 -view sch -cpd 0.45e-12 -bias cg -short 0]
 }
 
 # The model, plots and datasheet from the results the runs above left in
 # the build folder (also callable alone, to re-write the documents).
 proc ::drtia::views::document {short} {
     set sources {}
-    lassign [model] params cmp va osdi
+    lassign [model "" $short] params cmp va osdi
     puts "model: $va, compiled to $osdi"
     foreach r $cmp {
         puts [format "  %s  |Zt| error %.3f dB to 300 MHz, BW %+.1f %%, noise %+.1f %%" [dict get $r code] \
@@ -185,18 +198,18 @@ proc ::drtia::views::document {short} {
     set runs {}
     foreach {pt dt} {typ 1 slow 2 fast 3} {
         lassign [::drtia::corner::point $pt] corner vdd temp
-        set bo [dict merge [::drtia::bench::defaults] [dict create corner $corner vdd [::drtia::num::parse $vdd] temp [::drtia::num::parse $temp]]]
+        set bo [dict merge [::drtia::bench::defaults] [dict create corner $corner vdd [::drtia::num::parse $vdd] temp [::drtia::num::parse $temp] short [expr {$short ne ""}]]]
         lappend runs [list $pt [file join [::drtia::build_dir sim] [::drtia::bench::runid ac $bo]] $dt]
         lappend sources [file join [::drtia::build_dir results] [::drtia::bench::runid ac $bo].tsv]
     }
     set codes [::drtia::code::all]
     if {[::drtia::plot::zt_points $runs $codes [file join $img zt.png] "drtia_core |Zt|: typ, slow, fast"] ne ""} { dict set imgs zt img/zt.png }
-    set rcd [typ_dirs rc]
+    set rcd [typ_dirs rc $short]
     if {[::drtia::plot::zt_points [list [list typ [dict get $rcd ac] 1]] $codes [file join $img zt_rc.png] "extracted view, typ"] ne ""} { dict set imgs ztrc img/zt_rc.png }
-    set d [typ_dirs]
+    set d [typ_dirs sch $short]
     if {[::drtia::plot::noise [dict get $d noise] $codes [file join $img noise.png] "input noise density, typ"] ne ""} { dict set imgs noise img/noise.png }
     if {[::drtia::plot::im3 [dict get $d im3] 0000 [file join $img im3.png] "two-tone output spectrum, code 0000, typ"] ne ""} { dict set imgs im3 img/im3.png }
-    set mcdir [file join [::drtia::build_dir mc] n40_s7_ss_1.62_27.0_sch[expr {$short ne "" ? "_short" : ""}]]
+    set mcdir [::drtia::mc::rundir [dict merge [mc_opts] [dict create -short [expr {$short ne ""}]]]]
     foreach id {step peak vos} {
         set h [file join $mcdir hist_$id.png]
         if {[file exists $h]} { file copy -force $h [file join $img mc_$id.png]; dict set imgs hist_$id img/mc_$id.png }
@@ -223,9 +236,11 @@ proc ::drtia::views::document {short} {
     append cmpt [format "| FoM = Zt(Ohm) BW(GHz)/P(mW), top gain | %.0f | 315 | 511 |\n" $fom]
     set lefd [parse_lef [::drtia::readfile [file join [dir] drtia_core.lef]]]
     set layout [format "Block %s x %s um (views/drtia_core.lef); DRC, LVS and the layout check are run by `drtia drc` and `drtia lvs`." {*}[dict get $lefd size]]
-    lappend sources [file join [::drtia::build_dir check] check_sch.tsv] [file join [::drtia::build_dir check] check_rc.tsv] [file join $mcdir summary.tsv]
-    set info [dict create chk_sch [file join [::drtia::build_dir check] check_sch.tsv] \
-        chk_rc [file join [::drtia::build_dir check] check_rc.tsv] mc [file join $mcdir summary.tsv] \
+    set chk_sch [::drtia::check::summary_path [check_opts sch $short]]
+    set chk_rc [::drtia::check::summary_path [check_opts rc $short]]
+    lappend sources $chk_sch $chk_rc [file join $mcdir summary.tsv]
+    set info [dict create chk_sch $chk_sch \
+        chk_rc $chk_rc mc [file join $mcdir summary.tsv] \
         params $params model $cmp imgs $imgs compare $cmpt layout $layout sources $sources]
     return [::drtia::datasheet::write $info]
 }
