@@ -31,6 +31,13 @@ the layout flow and the views; ends with `N passed, N failed`):
 
     make setup && make test
 
+`tests/all.tcl` prints each suite's wall time and the list of what is not
+yet met (`spec/notmet.md`). A test whose tool or `$PDK_ROOT` is missing
+fails and names it; nothing is skipped. `make bench` prints, side by side
+in one run, all codes in one ngspice process against one per code, the
+short check at `-j 1` and `-j N`, and 40 Monte Carlo samples on N workers
+against the serial estimate.
+
 ## Commands
 
     drtia help | drtia COMMAND -help
@@ -65,7 +72,10 @@ files). Each sample is its own ngspice process that parses the model library
 again with `.option seed=` derived from `-seed` and the sample index, and runs
 every gain code. Samples run on `-j` workers (default: all cores) with a
 progress line; each is written as it finishes, so `-resume` completes an
-interrupted run and the same seed gives the same numbers. The summary gives
+interrupted run (it runs again the samples that are missing and those that
+crashed or were killed) and the same seed gives the same numbers. Killing
+the `drtia mc` parent (SIGINT or SIGKILL) stops its children and their
+ngspice within a second: every drtia child watches its parent. The summary gives
 the yield with its one-sided 95 % Clopper-Pearson lower bound, mean, sigma
 and worst of each judged figure, histograms (PNG) and the worst sample's
 replay command (`drtia mc -sample K -seed 7`). `make mc500` runs 500.
@@ -76,9 +86,21 @@ Carlo and the typ benches, then writes `views/drtia_core.sym` (xschem),
 results, compiled by OpenVAF into `build/views/`), `docs/datasheet.md`,
 `docs/margins.md` and the plots in `docs/img/`.
 
-Every run writes its measurements to `build/results/*.tsv` (figure, value,
-unit, code, corner, vdd, temp, view). Everything generated (decks, logs,
-GDS, extraction, plots in progress) stays under the git-ignored `build/`.
+Every run writes its measurements to `build/results/RUNID.tsv`, one row per
+figure and code with every condition that changes the numbers (bench,
+corner, vdd, temp, view, cpd, cload, bias, short, seed, tag). The run id
+names the bench, the codes and all those conditions, so two runs started
+together in one checkout never share a run folder, deck, log or results
+file (ngspice runs in a folder of its own process, renamed when it ends).
+Everything generated (decks, logs, GDS, extraction, plots in progress)
+stays under the git-ignored `build/`.
+
+Long commands (`check`, `views`, `mc`, `faults`, `benchmark`) print
+progress on stderr as it happens: each code as ngspice measures it, each
+bench as it ends, with the elapsed time and an ETA from the times of
+earlier runs (`build/timing.tsv`). Each ngspice runs one thread
+(`set num_threads=1`): this build starts one OpenMP thread per CPU, and
+parallel processes then fight for the cores.
 
 ## Layout of the repository
 
@@ -88,6 +110,7 @@ GDS, extraction, plots in progress) stays under the git-ignored `build/`.
     spice/           the circuit: arrays, stages, core, constant-gm bias
     benches/         ngspice bench templates, one per bench
     spec/spec.md     the specification table every check reads
+    spec/notmet.md   the one list of what is not yet met
     layout/          Magic Tcl generators and the layout check
     views/           symbol, LEF, Verilog-A model (written by drtia views)
     docs/            hand analysis, design report, generated datasheet and margins
