@@ -41,7 +41,7 @@ foreach {n s} $times {
 puts [format "  %-14s %8.1f s" total $total]
 if {$skipped} { puts "$skipped skipped test(s) counted as failed: nothing may be skipped" }
 # the one list of what is not yet met, printed on every run
-set nm [file join [file dirname $here] spec notmet.md]
+set nm [file join [file dirname $here] spec unmet.md]
 set rows {}
 if {[file exists $nm]} {
     set f [open $nm]
@@ -52,7 +52,7 @@ if {[file exists $nm]} {
     }
     close $f
 }
-puts "not yet met (spec/notmet.md): [llength $rows] row(s)"
+puts "not yet met (spec/unmet.md): [llength $rows] row(s)"
 foreach r $rows { puts $r }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -32,7 +32,7 @@ the layout flow and the views; ends with `N passed, N failed`):
     make setup && make test
 
 `tests/all.tcl` prints each suite's wall time and the list of what is not
-yet met (`spec/notmet.md`). A test whose tool or `$PDK_ROOT` is missing
+yet met (`spec/unmet.md`). A test whose tool or `$PDK_ROOT` is missing
 fails and names it; nothing is skipped. `make bench` prints, side by side
 in one run, all codes in one ngspice process against one per code, the
 short check at `-j 1` and `-j N`, and 40 Monte Carlo samples on N workers
@@ -110,7 +110,7 @@ parallel processes then fight for the cores.
     spice/           the circuit: arrays, stages, core, constant-gm bias
     benches/         ngspice bench templates, one per bench
     spec/spec.md     the specification table every check reads
-    spec/notmet.md   the one list of what is not yet met
+    spec/unmet.md   the one list of what is not yet met
     layout/          Magic Tcl generators and the layout check
     views/           symbol, LEF, Verilog-A model (written by drtia views)
     docs/            hand analysis, design report, generated datasheet and margins
