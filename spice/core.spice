@@ -18,21 +18,21 @@
 * leaves each tail Ib*RM (about 0.3 V) of headroom at any supply.
 * Code inverters XI* make sbj = not Bj; switch j is on while Bj = 0.
 .subckt drtia_core VDD VSS INP INM OUTP OUTM IBIAS B1 B2 B3 B4
-XN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1
-XN1 pb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1
-XP0A tr pb VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=2
-XP0B pb vcm tr VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2
+XN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN1 pb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP0A tr pb VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XP0B pb vcm tr VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XRM VDD sr VSS sky130_fd_pr__res_high_po_1p41 l=27
-XPR vcm vcm sr VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2
-XN2 vcm IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1
-XI1P sb1 B1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
-XI1N sb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
-XI2P sb2 B2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
-XI2N sb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
-XI3P sb3 B3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
-XI3N sb3 B3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
-XI4P sb4 B4 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
-XI4N sb4 B4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
+XPR vcm vcm sr VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XN2 vcm IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XI1P sb1 B1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1N sb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI2P sb2 B2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2N sb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI3P sb3 B3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI3N sb3 B3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI4P sb4 B4 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI4N sb4 B4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS1 INP INM a_p a_m pb vcm VDD VSS sb1 sb2 sb3 sb4 drtia_stage1
 XS2 a_p a_m b_p b_m pb vcm VDD VSS sb1 sb2 sb3 sb4 drtia_stage2
 XS3 b_p b_m OUTP OUTM pb vcm VDD VSS drtia_stage3

@@ -14,26 +14,26 @@ XU1_0_3 m1_0_2 m1_0_3 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU1_0_4 m1_0_3 m1_0_4 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU1_0_5 m1_0_4 m1_0_5 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU1_0_6 m1_0_5 n1 vss sky130_fd_pr__res_high_po_1p41 l=1.75
-XS1 n1 sb1 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
+XS1 n1 sb1 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XU2_0_0 a m2_0_0 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU2_0_1 m2_0_0 m2_0_1 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU2_0_2 m2_0_1 m2_0_2 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU2_0_3 m2_0_2 m2_0_3 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU2_0_4 m2_0_3 n2 vss sky130_fd_pr__res_high_po_1p41 l=1.75
-XS2 n2 sb2 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
+XS2 n2 sb2 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XU3_0_0 a m3_0_0 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU3_0_1 m3_0_0 m3_0_1 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU3_0_2 m3_0_1 m3_0_2 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU3_0_3 m3_0_2 m3_0_3 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU3_0_4 m3_0_3 m3_0_4 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU3_0_5 m3_0_4 n3 vss sky130_fd_pr__res_high_po_1p41 l=1.75
-XS3 n3 sb3 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
+XS3 n3 sb3 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XU4_0_0 a m4_0_0 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU4_0_1 m4_0_0 m4_0_1 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU4_0_2 m4_0_1 m4_0_2 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU4_0_3 m4_0_2 m4_0_3 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU4_0_4 m4_0_3 n4 vss sky130_fd_pr__res_high_po_1p41 l=1.75
-XS4 n4 sb4 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
+XS4 n4 sb4 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XDUM1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.75
 .ends
 
@@ -64,7 +64,7 @@ XU1_0_10 m1_0_9 m1_0_10 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU1_0_11 m1_0_10 m1_0_11 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU1_0_12 m1_0_11 m1_0_12 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU1_0_13 m1_0_12 n1 vss sky130_fd_pr__res_high_po_1p41 l=2.0
-XS1 n1 sb1 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
+XS1 n1 sb1 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XU2_0_0 a m2_0_0 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU2_0_1 m2_0_0 m2_0_1 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU2_0_2 m2_0_1 m2_0_2 vss sky130_fd_pr__res_high_po_1p41 l=2.0
@@ -72,7 +72,7 @@ XU2_0_3 m2_0_2 m2_0_3 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU2_0_4 m2_0_3 m2_0_4 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU2_0_5 m2_0_4 m2_0_5 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU2_0_6 m2_0_5 n2 vss sky130_fd_pr__res_high_po_1p41 l=2.0
-XS2 n2 sb2 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
+XS2 n2 sb2 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XU3_0_0 a m3_0_0 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU3_0_1 m3_0_0 m3_0_1 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU3_0_2 m3_0_1 m3_0_2 vss sky130_fd_pr__res_high_po_1p41 l=2.0
@@ -81,7 +81,7 @@ XU3_0_4 m3_0_3 m3_0_4 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU3_0_5 m3_0_4 m3_0_5 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU3_0_6 m3_0_5 m3_0_6 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU3_0_7 m3_0_6 n3 vss sky130_fd_pr__res_high_po_1p41 l=2.0
-XS3 n3 sb3 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
+XS3 n3 sb3 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XU4_0_0 a m4_0_0 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU4_0_1 m4_0_0 m4_0_1 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU4_0_2 m4_0_1 m4_0_2 vss sky130_fd_pr__res_high_po_1p41 l=2.0
@@ -89,6 +89,6 @@ XU4_0_3 m4_0_2 m4_0_3 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU4_0_4 m4_0_3 m4_0_4 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU4_0_5 m4_0_4 m4_0_5 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU4_0_6 m4_0_5 n4 vss sky130_fd_pr__res_high_po_1p41 l=2.0
-XS4 n4 sb4 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
+XS4 n4 sb4 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XDUM1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=2.0
 .ends

@@ -11,22 +11,22 @@ XUB_0_1 mb_0_0 mb_0_1 vss sky130_fd_pr__res_high_po_1p41 l=4.4
 XUB_0_2 mb_0_1 b vss sky130_fd_pr__res_high_po_1p41 l=4.4
 XU1_0_0 a m1_0_0 vss sky130_fd_pr__res_high_po_1p41 l=4.4
 XU1_0_1 m1_0_0 n1 vss sky130_fd_pr__res_high_po_1p41 l=4.4
-XS1 n1 sb1 b vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=5
+XS1 n1 sb1 b vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 XU2_0_0 a m2_0_0 vss sky130_fd_pr__res_high_po_1p41 l=4.4
 XU2_0_1 m2_0_0 m2_0_1 vss sky130_fd_pr__res_high_po_1p41 l=4.4
 XU2_0_2 m2_0_1 n2 vss sky130_fd_pr__res_high_po_1p41 l=4.4
-XS2 n2 sb2 b vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=5
+XS2 n2 sb2 b vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 XU3_0_0 a m3_0_0 vss sky130_fd_pr__res_high_po_1p41 l=4.4
 XU3_0_1 m3_0_0 m3_0_1 vss sky130_fd_pr__res_high_po_1p41 l=4.4
 XU3_0_2 m3_0_1 m3_0_2 vss sky130_fd_pr__res_high_po_1p41 l=4.4
 XU3_0_3 m3_0_2 n3 vss sky130_fd_pr__res_high_po_1p41 l=4.4
-XS3 n3 sb3 b vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=5
+XS3 n3 sb3 b vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 XU4_0_0 a m4_0_0 vss sky130_fd_pr__res_high_po_1p41 l=4.4
 XU4_0_1 m4_0_0 m4_0_1 vss sky130_fd_pr__res_high_po_1p41 l=4.4
 XU4_0_2 m4_0_1 m4_0_2 vss sky130_fd_pr__res_high_po_1p41 l=4.4
 XU4_0_3 m4_0_2 m4_0_3 vss sky130_fd_pr__res_high_po_1p41 l=4.4
 XU4_0_4 m4_0_3 m4_0_4 vss sky130_fd_pr__res_high_po_1p41 l=4.4
 XU4_0_5 m4_0_4 n4 vss sky130_fd_pr__res_high_po_1p41 l=4.4
-XS4 n4 sb4 b vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=5
+XS4 n4 sb4 b vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 XDUM1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=4.4
 .ends

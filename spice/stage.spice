@@ -16,63 +16,63 @@
 * linearity at low gain; 60 % of the load current flows in XRLA/XRLB
 * (resistor loads: less noise than an NMOS sink, and a low common-mode impedance).
 .subckt drtia_stage1 ip im op om vbp vcm vdd vss sb1 sb2 sb3 sb4
-XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=160 L=0.18 nf=32
+XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=160 L=0.18 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 XRGA t sa vss sky130_fd_pr__res_high_po_5p73 l=1.34
 XRGB t sb vss sky130_fd_pr__res_high_po_5p73 l=1.34
-XPA om ip sa vdd sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=16
-XPB op im sb vdd sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=16
+XPA om ip sa vdd sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XPB op im sb vdd sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XRLA om vss vss sky130_fd_pr__res_high_po_1p41 l=10.04
 XRLB op vss vss sky130_fd_pr__res_high_po_1p41 l=10.04
-XLA om g vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2
-XLB op g vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2
-XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.18 nf=2
-XCA g vcm ct vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2
-XCB dd cm ct vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2
-XCD g g vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.5 nf=1
-XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.5 nf=1
+XLA om g vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
+XLB op g vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
+XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCA g vcm ct vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XCB dd cm ct vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XCD g g vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XRA op cm sb1 sb2 sb3 sb4 vss drtia_rl1_array
 XRB om cm sb1 sb2 sb3 sb4 vss drtia_rl1_array
 * dummies at both ends of the common-centroid pair (all terminals on vdd)
-XDA vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2
-XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2
+XDA vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 .ends
 
 * Stage 2: load RL2 tracks the code like RL1.
 .subckt drtia_stage2 ip im op om vbp vcm vdd vss sb1 sb2 sb3 sb4
-XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=0.18 nf=20
-XPA om ip t vdd sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10
-XPB op im t vdd sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10
-XLA om g vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4
-XLB op g vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4
-XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12.5 L=0.18 nf=2
-XCA g vcm ct vdd sky130_fd_pr__pfet_01v8 W=6.25 L=0.15 nf=1
-XCB dd cm ct vdd sky130_fd_pr__pfet_01v8 W=6.25 L=0.15 nf=1
-XCD g g vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1
-XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1
+XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=0.18 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+XPA om ip t vdd sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XPB op im t vdd sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XLA om g vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XLB op g vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12.5 L=0.18 nf=2 ad=1.812 as=3.625 pd=13.08 ps=26.16
+XCA g vcm ct vdd sky130_fd_pr__pfet_01v8 W=6.25 L=0.15 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08
+XCB dd cm ct vdd sky130_fd_pr__pfet_01v8 W=6.25 L=0.15 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08
+XCD g g vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRA op cm sb1 sb2 sb3 sb4 vss drtia_rl2_array
 XRB om cm sb1 sb2 sb3 sb4 vss drtia_rl2_array
 * dummies at both ends of the common-centroid pair (all terminals on vdd)
-XDA vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2
-XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2
+XDA vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 .ends
 
 * Stage 3: output stage, drives the feedback arrays and the load. Fixed load RL3
 * (2 x 393 Ohm); its midpoint senses the output common mode, which is also
 * the input common mode through RF.
 .subckt drtia_stage3 ip im op om vbp vcm vdd vss
-XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=320 L=0.18 nf=64
-XPA om ip t vdd sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=32
-XPB op im t vdd sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=32
-XLA om g vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=16
-XLB op g vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=16
-XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.18 nf=8
-XCA g vcm ct vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4
-XCB dd cm ct vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4
-XCD g g vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2
-XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2
+XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=320 L=0.18 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
+XPA om ip t vdd sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+XPB op im t vdd sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+XLA om g vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+XLB op g vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.18 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCA g vcm ct vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XCB dd cm ct vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XCD g g vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRA op cm vss sky130_fd_pr__res_high_po_5p73 l=5.63
 XRB om cm vss sky130_fd_pr__res_high_po_5p73 l=5.63
 * dummies at both ends of the common-centroid pair (all terminals on vdd)
-XDA vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2
-XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2
+XDA vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 .ends

@@ -149,6 +149,21 @@ test ngspice-singular {non-convergence fails the run even though RESULT was prin
     list [catch {::drtia::bench::ngspice $dir $deck} msg] [regexp {singular matrix|stepping failed|timestep too small} $msg]
 } -cleanup {file delete -force $dir} -result {1 1}
 
+# --- junction parameters ---
+test junction-all {every MOS instance in spice/ carries ad/as/pd/ps from its W and nf (kit xschem formulas)} -body {
+    set bad {}
+    foreach f [glob -directory [file join $::root spice] *.spice] {
+        lappend bad {*}[::drtia::netlist::junction_errors [::drtia::readfile $f]]
+    }
+    set bad
+} -result {}
+
+test junction-planted {a MOS line without them, or with ad of another W, is named} -body {
+    set t "XA d g s b sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2\nXB d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16\nXC d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16\n"
+    set e [::drtia::netlist::junction_errors $t]
+    list [llength $e] [string match "XA*no ad" [lindex $e 0]] [string match "XC*ad=0.58*" [lindex $e 1]]
+} -result {2 1 1}
+
 # --- spec table ---
 test spec-rows {every brief row is in the table with its brief limit} -body {
     set ids {}

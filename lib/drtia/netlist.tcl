@@ -49,3 +49,38 @@ proc ::drtia::netlist::ports {{sub drtia_core}} {
     }
     return [regexp -all -inline {\S+} $ports]
 }
+
+# Junction parameters of a MOS instance from its total W and finger count,
+# as the kit's xschem symbols (sky130_fd_pr/nfet_01v8.sym) compute them:
+# 0.29 um of diffusion beside each finger; the drain has int((nf+1)/2)
+# diffusions, the source int((nf+2)/2). Without them the kit's models give
+# no junction capacitance. Returns {ad as pd ps} in um^2 and um.
+proc ::drtia::netlist::junction {w nf} {
+    set wf [expr {double($w) / $nf}]
+    set nd [expr {($nf + 1) / 2}]
+    set ns [expr {($nf + 2) / 2}]
+    return [list [expr {$nd * $wf * 0.29}] [expr {$ns * $wf * 0.29}] \
+        [expr {2 * $nd * ($wf + 0.29)}] [expr {2 * $ns * ($wf + 0.29)}]]
+}
+
+# The MOS instance lines of a netlist text whose ad/as/pd/ps are missing or
+# differ from junction (W, nf): a list of "line: reason".
+proc ::drtia::netlist::junction_errors {text} {
+    set bad {}
+    foreach l [split $text \n] {
+        if {![regexp -nocase {^X\S*\s.*\ssky130_fd_pr__[np]fet_01v8\s} $l]} continue
+        set p [dict create]
+        foreach {- k v} [regexp -all -inline {(\w+)=(\S+)} $l] { dict set p [string tolower $k] $v }
+        if {![dict exists $p w] || ![dict exists $p nf]} { lappend bad "$l: no W or nf"; continue }
+        lassign [junction [dict get $p w] [dict get $p nf]] ad as pd ps
+        foreach k {ad as pd ps} {
+            if {![dict exists $p $k]} { lappend bad "$l: no $k"; break }
+            set want [set $k]
+            if {abs([dict get $p $k] - $want) > 1e-3 * abs($want) + 1e-6} {
+                lappend bad "$l: $k=[dict get $p $k], W and nf give [format %.4g $want]"
+                break
+            }
+        }
+    }
+    return $bad
+}
