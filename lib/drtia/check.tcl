@@ -51,7 +51,7 @@ proc ::drtia::check::simulate {points benches o} {
 
 # The check's summary file, named from every option that changes it.
 proc ::drtia::check::summary_path {o} {
-    set name [join [list check [dict get $o -view] [string map {, +} [dict get $o -points]] \
+    set name [join [list check [dict get $o -view] [string map {, + / -} [dict get $o -points]] \
         cpd[format %g [dict get $o -cpd]] [dict get $o -bias] [expr {[dict get $o -short] ? "short" : "full"}]] _]
     if {[dict get $o -rows] ne "all"} { append name _rows_[string map {, +} [dict get $o -rows]] }
     return [file join [::drtia::build_dir check] $name.tsv]
@@ -70,8 +70,7 @@ proc ::drtia::check::run {o} {
         }
         set specrows $keep
     }
-    set points [split [dict get $o -points] ,]
-    foreach p $points { ::drtia::corner::point $p }
+    set points [::drtia::corner::expand [dict get $o -points]]
     set benches {}
     foreach r $specrows {
         if {[dict get $r bench] ni $benches} { lappend benches [dict get $r bench] }
@@ -80,12 +79,18 @@ proc ::drtia::check::run {o} {
     lassign [simulate $points $benches $o] results failures
     set nfail 0
     set lines {}
-    set fmt "%-9s %-5s %-34s %-12s %12s %-5s %10s  %s"
+    set pw [tcl::mathfunc::max 5 {*}[lmap p $points {string length $p}]]
+    set fmt "%-9s %-${pw}s %-34s %-12s %12s %-5s %10s  %s"
+    # results by point: judging looks at one point's rows only
+    set bypoint [dict create]
+    foreach r $results { dict lappend bypoint [dict get $r point] $r }
     puts "drtia check  view [dict get $o -view]  points [join $points ,][expr {[dict get $o -short] ? "  (short form)" : ""}]"
     puts [format $fmt id point "brief" limit measured code margin result]
     set summary {}
+    set worst [dict create]
     foreach p $points {
-        foreach j [::drtia::spec::judge $specrows $results $p] {
+        set pres [expr {[dict exists $bypoint $p] ? [dict get $bypoint $p] : {}}]
+        foreach j [::drtia::spec::judge $specrows $pres $p] {
             set r [::drtia::spec::row [dict get $j id]]
             set brief [dict get $r brief]
             if {[string length $brief] > 34} { set brief "[string range $brief 0 31].." }
@@ -107,7 +112,25 @@ proc ::drtia::check::run {o} {
             puts [format $fmt [dict get $j id] $p $brief [dict get $r limit] \
                 [::drtia::results::show [dict get $j value] $u] [dict get $j code] $m $res]
             lappend summary [list [dict get $j id] $p [dict get $j value] [dict get $j code] [dict get $j margin] $res]
+            if {$req && $res in {PASS FAIL}} {
+                set id [dict get $j id]
+                if {![dict exists $worst $id] || [dict get $j margin] < [lindex [dict get $worst $id] 3]} {
+                    dict set worst $id [list $p [dict get $j value] [dict get $j code] [dict get $j margin] $res]
+                }
+            }
         }
+    }
+    if {[llength $points] > 1} {
+        puts "\nworst point of each row over [llength $points] points:"
+        set wtsv "id\tpoint\tvalue\tcode\tmargin\tresult\n"
+        dict for {id w} $worst {
+            lassign $w p v c m res
+            set r [::drtia::spec::row $id]
+            set u [dict get $r unit]
+            puts [format $fmt $id $p [string range [dict get $r brief] 0 33] [dict get $r limit] [::drtia::results::show $v $u] $c [::drtia::results::show $m $u] $res]
+            append wtsv [join [list $id $p $v $c $m $res] \t] \n
+        }
+        ::drtia::writefile [string map {.tsv _worst.tsv} [summary_path $o]] $wtsv
     }
     set tsv "id\tpoint\tvalue\tcode\tmargin\tresult\n"
     foreach s $summary { append tsv [join $s \t] \n }
@@ -117,7 +140,7 @@ proc ::drtia::check::run {o} {
 }
 
 ::drtia::cli::command check "run every bench at the spec points and hold each figure against spec/spec.md" {
-    {-points {str}               typ,slow,fast "PVT points: typ slow fast cold hot (comma list)"}
+    {-points {str}               typ,slow,fast "PVT points: typ slow fast cold hot, all (the sign-off matrix, corner.tcl) or matrix points such as ss-hh_1.62V_-40C (comma list)"}
     {-rows   {str}               all   "spec rows to check (comma list of ids), default all"}
     {-view   {enum {sch rc}}     sch   "schematic or extracted (rc) netlist"}
     {-bias   {enum {cg ideal}}   cg    "bias reference: constant-gm cell or an ideal 50 uA source"}

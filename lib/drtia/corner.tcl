@@ -112,10 +112,46 @@ namespace eval ::drtia::corner {
     }
 }
 
+# The sign-off corner matrix, defined here once: MOS corner x resistor
+# corner (nominal, hh, ll) x VDD x temperature. A matrix point is named
+# CORNER_VDDV_TC, e.g. ss-hh_1.62V_-40C (nominal R: ss_1.62V_-40C).
+namespace eval ::drtia::corner {
+    variable matrix {
+        mos  {tt ss ff sf fs}
+        res  {"" hh ll}
+        vdd  {1.62 1.8 1.98}
+        temp {-40 27 125}
+    }
+}
+
+proc ::drtia::corner::matrix_points {} {
+    variable matrix
+    set out {}
+    foreach m [dict get $matrix mos] {
+        foreach r [dict get $matrix res] {
+            set c [expr {$r eq "" ? $m : "$m-$r"}]
+            foreach v [dict get $matrix vdd] {
+                foreach t [dict get $matrix temp] { lappend out ${c}_${v}V_${t}C }
+            }
+        }
+    }
+    return $out
+}
+
+# Expand a -points list: names, matrix point names, and "all" (the matrix).
+proc ::drtia::corner::expand {list} {
+    set out {}
+    foreach p [split $list ,] {
+        if {$p eq "all"} { lappend out {*}[matrix_points] } else { point $p; lappend out $p }
+    }
+    return $out
+}
+
 proc ::drtia::corner::point {name} {
     variable points
-    if {![dict exists $points $name]} {
-        ::drtia::usage_error "PVT point '$name' is not one of [join [dict keys $points] {, }]"
+    if {[dict exists $points $name]} { return [dict get $points $name] }
+    if {[regexp {^([a-z-]+)_([0-9.]+)V_(-?[0-9]+)C$} $name -> c v t] && ![catch {split_name $c}] && ![string match *_mm $c]} {
+        if {$v >= 1.5 && $v <= 2.0 && $t >= -55 && $t <= 150} { return [list $c $v $t] }
     }
-    return [dict get $points $name]
+    ::drtia::usage_error "PVT point '$name' is not one of [join [dict keys $points] {, }], all, or a matrix point such as ss-hh_1.62V_-40C"
 }

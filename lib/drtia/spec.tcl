@@ -73,7 +73,8 @@ proc ::drtia::spec::passes {r v} {
 proc ::drtia::spec::judge {specrows results point {anybench 0}} {
     set out {}
     foreach r $specrows {
-        set required [expr {$point in [dict get $r points]}]
+        set required [expr {$point in [dict get $r points] ||
+            ("matrix" in [dict get $r points] && [regexp {^[a-z-]+_[0-9.]+V_-?[0-9]+C$} $point])}]
         set worst ""
         foreach x $results {
             if {[dict exists $x point] && [dict get $x point] ne $point} continue

@@ -9,22 +9,25 @@ Limit syntax: `<= X`, `>= X`, `|x| <= X` (SI units, SPICE suffixes allowed),
 or `report` (measured and printed, not judged). Codes: `all` or a list.
 Points: PVT points of `drtia check` (typ = tt 1.8 V 27 C; slow = ss MOS with
 high R/C, 1.62 V, 125 C; fast = ff MOS with low R/C, 1.98 V, -40 C) and `mc`
-(Monte Carlo at 1.62 V on the ss corner with mismatch).
+(Monte Carlo at 1.62 V on the ss corner with mismatch), and `matrix`: every
+point of the sign-off matrix (`drtia check -points all`, `make signoff`;
+5 MOS corners x nominal/hh/ll R x 1.62/1.8/1.98 V x -40/27/125 C, defined
+in `lib/drtia/corner.tcl`).
 
 | id | figure | brief | limit | unit | bench | measure | codes | points | reason |
 |----|--------|-------|-------|------|-------|---------|-------|--------|--------|
-| step | size of each 4 dB gain step, error from 4 dB | 60 to 76 dBOhm in 4 dB steps, each within +-0.5 dB | \|x\| <= 0.5 | dB | step | step_err | all | typ,slow,fast,mc | brief |
-| zt_abs | transimpedance error from 60+4k dBOhm | implied | \|x\| <= 3.0 | dB | step | zt_err | all | typ,slow,fast | hand analysis (docs/hand-analysis.md, sec. 6): res_high_po sheet resistance spreads +-14.5 % between the kit's ll and hh corners, +-1.2 dB of Zt; at the lowest code the loop gain A is near 1, so a +-30 % spread of gm*R over PVT enters with weight 1/(1+A) = 0.45, up to +-1.2 dB more; the receiver's AGC absorbs an absolute error, the steps carry the accuracy |
-| bw | -3 dB bandwidth | at least 150 MHz in every state | >= 150meg | Hz | ac | bw | all | typ,slow,fast | brief |
-| att100 | attenuation at 100 MHz | at most 1 dB | <= 1.0 | dB | ac | att100 | all | typ,slow,fast | brief |
-| peak | peaking | at most 1 dB | <= 1.0 | dB | ac | peak | all | typ,slow,fast,mc | brief |
-| ein100 | input noise density at 100 MHz | at most 5 pA/rtHz at top gain (2 pA/rtHz published, 65 nm, comparison only) | <= 5p | A/rtHz | noise | ein100 | 1111 | typ,slow,fast | brief |
-| ein_int | input noise integrated 1 to 300 MHz | implied | report | A | noise | ein_int | all | typ,slow,fast | sensitivity figure for the datasheet; the density row carries the limit |
-| im3 | two-tone IM3, 300 mVppd differential output envelope | at most -40 dBc at 300 mVppd | <= -40 | dBc | im3 | im3 | all | typ,slow,fast | brief; two equal tones at 95 and 105 MHz, each 75 mV peak at the output |
-| vos | differential output offset | at most 20 mV | \|x\| <= 20m | V | op | vos | all | typ,slow,fast,mc | brief |
-| idd | supply current | at most 6 mA | <= 6m | A | op | idd | all | typ,slow,fast | brief; core plus its constant-gm bias reference |
-| cm_err | output common mode minus its reference | implied | \|x\| <= 30m | V | op | cm_err | all | typ,slow,fast | at 1.62 V the output sinks sit at about 0.45 V with Vdsat about 0.2 V; a 75 mV per-side swing plus 30 mV of common-mode error still leaves them 0.1 V in saturation |
-| cmfb_dc | output CMFB loop gain at DC | implied | >= 20 | dB | cmfb | cmfb_dc | all | typ,slow,fast | sink/tail mismatch of up to 10 % of 0.8 mA moves the output common mode by about 40 mV through RL3/2 open loop; 20 dB of loop gain keeps that within 4 mV |
-| cmfb_pm | output CMFB loop phase margin | implied | >= 45 | deg | cmfb | cmfb_pm | all | typ,slow,fast | 45 degrees keeps common-mode overshoot under about 25 % and closed-loop peaking under about 2.3 dB |
-| psrr1m | supply to differential output rejection at 1 MHz, 50 fF photodiode unbalance | implied | >= 40 | dB | psrr | psrr1m | all | typ,slow,fast | 10 mVpp of supply ripple gives at most 0.1 mVppd at the output, 50 dB below the 30 mVppd output at the bottom of a 20 dB input range |
-| psrr100m | supply to differential output rejection at 100 MHz, 50 fF photodiode unbalance | implied | >= 20 | dB | psrr | psrr100m | all | typ,slow,fast | 10 mVpp of supply ripple at the IF gives at most 1 mVppd, 30 dB below a 30 mVppd output: under the -28 dB error floor of 64-QAM (EVM 4 %) |
+| step | size of each 4 dB gain step, error from 4 dB | 60 to 76 dBOhm in 4 dB steps, each within +-0.5 dB | \|x\| <= 0.5 | dB | step | step_err | all | typ,slow,fast,matrix,mc | brief |
+| zt_abs | transimpedance error from 60+4k dBOhm | implied | \|x\| <= 3.0 | dB | step | zt_err | all | typ,slow,fast,matrix | hand analysis (docs/hand-analysis.md, sec. 6): res_high_po sheet resistance spreads +-14.5 % between the kit's ll and hh corners, +-1.2 dB of Zt; at the lowest code the loop gain A is near 1, so a +-30 % spread of gm*R over PVT enters with weight 1/(1+A) = 0.45, up to +-1.2 dB more; the receiver's AGC absorbs an absolute error, the steps carry the accuracy |
+| bw | -3 dB bandwidth | at least 150 MHz in every state | >= 150meg | Hz | ac | bw | all | typ,slow,fast,matrix | brief |
+| att100 | attenuation at 100 MHz | at most 1 dB | <= 1.0 | dB | ac | att100 | all | typ,slow,fast,matrix | brief |
+| peak | peaking | at most 1 dB | <= 1.0 | dB | ac | peak | all | typ,slow,fast,matrix,mc | brief |
+| ein100 | input noise density at 100 MHz | at most 5 pA/rtHz at top gain (2 pA/rtHz published, 65 nm, comparison only) | <= 5p | A/rtHz | noise | ein100 | 1111 | typ,slow,fast,matrix | brief |
+| ein_int | input noise integrated 1 to 300 MHz | implied | report | A | noise | ein_int | all | typ,slow,fast,matrix | sensitivity figure for the datasheet; the density row carries the limit |
+| im3 | two-tone IM3, 300 mVppd differential output envelope | at most -40 dBc at 300 mVppd | <= -40 | dBc | im3 | im3 | all | typ,slow,fast,matrix | brief; two equal tones at 95 and 105 MHz, each 75 mV peak at the output |
+| vos | differential output offset | at most 20 mV | \|x\| <= 20m | V | op | vos | all | typ,slow,fast,matrix,mc | brief |
+| idd | supply current | at most 6 mA | <= 6m | A | op | idd | all | typ,slow,fast,matrix | brief; core plus its constant-gm bias reference |
+| cm_err | output common mode minus its reference | implied | \|x\| <= 30m | V | op | cm_err | all | typ,slow,fast,matrix | at 1.62 V the output sinks sit at about 0.45 V with Vdsat about 0.2 V; a 75 mV per-side swing plus 30 mV of common-mode error still leaves them 0.1 V in saturation |
+| cmfb_dc | output CMFB loop gain at DC | implied | >= 20 | dB | cmfb | cmfb_dc | all | typ,slow,fast,matrix | sink/tail mismatch of up to 10 % of 0.8 mA moves the output common mode by about 40 mV through RL3/2 open loop; 20 dB of loop gain keeps that within 4 mV |
+| cmfb_pm | output CMFB loop phase margin | implied | >= 45 | deg | cmfb | cmfb_pm | all | typ,slow,fast,matrix | 45 degrees keeps common-mode overshoot under about 25 % and closed-loop peaking under about 2.3 dB |
+| psrr1m | supply to differential output rejection at 1 MHz, 50 fF photodiode unbalance | implied | >= 40 | dB | psrr | psrr1m | all | typ,slow,fast,matrix | 10 mVpp of supply ripple gives at most 0.1 mVppd at the output, 50 dB below the 30 mVppd output at the bottom of a 20 dB input range |
+| psrr100m | supply to differential output rejection at 100 MHz, 50 fF photodiode unbalance | implied | >= 20 | dB | psrr | psrr100m | all | typ,slow,fast,matrix | 10 mVpp of supply ripple at the IF gives at most 1 mVppd, 30 dB below a 30 mVppd output: under the -28 dB error floor of 64-QAM (EVM 4 %) |
