@@ -5,7 +5,7 @@ DEBS  := tcllib gnuplot-nox
 SUDO  := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 J     ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: setup test hand check check-full check-rc faults bench mc mc500 views clean
+.PHONY: setup test hand check check-full check-rc signoff faults bench mc mc500 views clean
 
 # Install the Debian packages the project uses (idempotent).
 setup:
@@ -38,6 +38,15 @@ faults:
 
 check-rc:
 	./drtia layout && ./drtia drc && ./drtia lvs && ./drtia pex && ./drtia check -view rc -j $(J)
+
+# Sign-off: every spec row over the corner matrix (lib/drtia/corner.tcl) on
+# the schematic and on the extracted view; the failures are written to the
+# not-yet-met list spec/unmet.md, and the target fails while it holds one.
+signoff:
+	-./drtia check -points all -j $(J)
+	./drtia layout && ./drtia drc && ./drtia lvs && ./drtia pex
+	-./drtia check -points all -view rc -j $(J)
+	./drtia unmet -write
 
 mc:
 	./drtia mc -n 40 -seed 7 -vdd 1.62 -corner ss -j $(J)

@@ -1,7 +1,11 @@
 * drtia bench op: DC operating point of every gain code.
 * Measures: idd (supply current of core and bias reference), vos (differential
 * output offset, no input current), vocm (output common mode), cm_err (vocm
-* minus the core's own common-mode reference vcm).
+* minus the core's own common-mode reference vcm), vocm1 and vocm2 (common mode
+* of the stage-1 and stage-2 outputs), and the headroom vds - vdsat of the
+* tail (hr_tK) and of the load sinks (hr_sK) of each stage K, the smallest
+* over the stage's devices (every finger on the extracted view); hr_tail and
+* hr_sink are the smallest over the three stages.
 * Bench-only ideal elements: supply and code drivers.
 Vdd vdd 0 @VDD@
 @BIAS@
@@ -26,6 +30,11 @@ echo "RESULT idd @CODE@ $&idd"
 echo "RESULT vos @CODE@ $&vos"
 echo "RESULT vocm @CODE@ $&vocm"
 echo "RESULT cm_err @CODE@ $&cmerr"
+let vocm1 = (v(x1.a_p)+v(x1.a_m))/2
+let vocm2 = (v(x1.b_p)+v(x1.b_m))/2
+echo "RESULT vocm1 @CODE@ $&vocm1"
+echo "RESULT vocm2 @CODE@ $&vocm2"
+@HEADROOM@
 *@end-code
 .endc
 .end

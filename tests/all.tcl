@@ -40,19 +40,14 @@ foreach {n s} $times {
 }
 puts [format "  %-14s %8.1f s" total $total]
 if {$skipped} { puts "$skipped skipped test(s) counted as failed: nothing may be skipped" }
-# the one list of what is not yet met, printed on every run
-set nm [file join [file dirname $here] spec unmet.md]
-set rows {}
-if {[file exists $nm]} {
-    set f [open $nm]
-    foreach l [split [read $f] \n] {
-        if {[regexp {^\|\s*([^|]+?)\s*\|\s*([^|]+?)\s*\|\s*([^|]+?)\s*\|} $l -> id fig where] && $id ni {id ----}} {
-            lappend rows [format "  %-16s %s: %s" $id $fig $where]
-        }
-    }
-    close $f
+# the one list of what is not yet met, printed on every run; a malformed
+# list is a failure
+if {[catch {exec [info nameofexecutable] [file join [file dirname $here] drtia] unmet 2>@1} out]} {
+    puts $out
+    puts "the not-yet-met list spec/unmet.md is malformed"
+    incr failed
+} else {
+    puts $out
 }
-puts "not yet met (spec/unmet.md): [llength $rows] row(s)"
-foreach r $rows { puts $r }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -36,6 +36,27 @@ test runs-keyed {two runs that differ only in -cpd write different run folders a
     list [expr {$f1 ne $f2}] [dict get $r1 cpd] [dict get $r2 cpd] [dict get $r1 short] [dict get $r1 bias] [dict get $r1 cload]
 } -cleanup {file delete -force [file join $::root build tests keyed]} -result {1 2e-12 4.5e-13 0 cg 1e-13}
 
+test unmet-list {the repository's not-yet-met list parses; malformed lists are refused} -body {
+    set u [::drtia::spec::unmet]
+    set bad {}
+    foreach c {malformed norow} {
+        lappend bad [catch {::drtia::spec::unmet [file join $::root tests cases unmet $c.md]}]
+    }
+    list [dict exists $u measured] $bad
+} -result {1 {1 1}}
+
+test unmet-known {a failure on the list is UNMET (exit 0); a listed row that passes is STALE (exit 1)} -body {
+    need ngspice PDK_ROOT
+    set ::env(DRTIA_UNMET) [file join $::root tests cases unmet cold_im3.md]
+    lassign [drtia check -rows im3 -points ss-hh_1.62V_-40C -short -j 1] st1 out1
+    set ::env(DRTIA_UNMET) [file join $::root tests cases unmet stale.md]
+    lassign [drtia check -rows vos -points typ -short -j 1] st2 out2
+    unset ::env(DRTIA_UNMET)
+    # without the list the cold IM3 is a plain FAIL
+    lassign [drtia check -rows im3 -points ss-hh_1.62V_-40C -short -j 1] st3 out3
+    list $st1 [regexp -line {^im3\s.*UNMET$} $out1] $st2 [regexp -line {^vos\s.*STALE$} $out2] $st3 [regexp -line {^im3\s.*FAIL$} $out3]
+} -result {0 1 1 1 1 1}
+
 # bw of the check's bw row at typ, and its verdict
 proc check_bw {out} {
     if {[regexp -line {^bw\s+typ\s.*>= 150meg\s+(\S+)\s+\d{4}\s+\S+\s+(PASS|FAIL)} $out -> v res]} { return [list $v $res] }

@@ -5,13 +5,13 @@
 namespace eval ::drtia::bench {
     # figure unit ... per bench
     variable defs {
-        op    {idd A vos V vocm V cm_err V}
+        op    {idd A vos V vocm V cm_err V vocm1 V vocm2 V hr_t1 V hr_t2 V hr_t3 V hr_s1 V hr_s2 V hr_s3 V hr_tail V hr_sink V}
         ac    {zt dBOhm bw Hz att100 dB peak dB}
         step  {zt dBOhm}
         noise {ein100 A/rtHz ein_int A}
         im3   {im3 dBc vout_pp V}
         psrr  {psrr1m dB psrr100m dB pscm100m dB}
-        cmfb  {cm_err V cmfb_dc dB cmfb_ugf Hz cmfb_pm deg}
+        cmfb  {cm_err V cmfb1_dc dB cmfb1_ugf Hz cmfb1_pm deg cmfb2_dc dB cmfb2_ugf Hz cmfb2_pm deg cmfb_dc dB cmfb_ugf Hz cmfb_pm deg}
         mc    {idd A vos V cm_err V zt dBOhm bw Hz att100 dB peak dB}
     }
     # figures drtia derives after the run: figure unit
@@ -47,15 +47,77 @@ proc ::drtia::bench::defaults {} {
         bias cg short 0 seed "" tag "" netlist ""]
 }
 
-# Netlist edits that turn the core into the variant a bench needs.
-proc ::drtia::bench::variant_edits {bench} {
-    if {$bench eq "cmfb"} {
-        # break stage 3's CMFB at the gate of its sense device
-        return [list \
-            {^(\.subckt drtia_stage3 [^\n]*\n(?:[^\n]*\n)*?)XCB dd cm ct ([^\n]*)$} \
-            "\\1XCB dd cmx ct \\2\nLbrk cm cmx 1e9\nCbrk cmx inj 1\nVinj inj 0 dc 0 ac 1"]
+# The cmfb bench's netlist: each stage's CMFB broken at the gate of its
+# sense device XCB (cm -> cmx through Lbrk, injection through Cbrk from
+# Vinj, ac 0; the bench turns one source on at a time).
+proc ::drtia::bench::break_cmfb {text} {
+    set out {}
+    set sub ""
+    set done {}
+    foreach l [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> sub]} {}
+        if {[regexp {^drtia_stage[123]$} $sub] && [regexp {^XCB dd cm ct (.*)$} $l -> rest]} {
+            lappend out "XCB dd cmx ct $rest" "Lbrk cm cmx 1e9" "Cbrk cmx inj 1" "Vinj inj 0 dc 0 ac 0"
+            lappend done $sub
+            continue
+        }
+        lappend out $l
     }
-    return {}
+    if {[lsort $done] ne {drtia_stage1 drtia_stage2 drtia_stage3}} {
+        ::drtia::fail "cmfb: the sense device XCB was not found in every stage (found in: $done)"
+    }
+    return [join $out \n]
+}
+
+# Headroom (vds - vdsat, magnitudes) of the tail and load-sink devices of
+# each stage: the device instances by their drain and gate nets at the
+# core's level, found in the schematic or in the flat extracted core (every
+# finger). Returns ngspice lines that set hr_tK, hr_sK (the smallest over
+# the devices) and hr_tail, hr_sink (the smallest over the stages).
+proc ::drtia::bench::headroom_lines {view netlist} {
+    set roles {
+        t1 {pfet {XS1.t} pb}  t2 {pfet {XS2.t} pb}  t3 {pfet {XS3.t} pb}
+        s1 {nfet {a_m a_p} XS1.g}  s2 {nfet {b_m b_p} XS2.g}  s3 {nfet {OUTM OUTP} XS3.g}
+    }
+    set sch {t1 {xs1.xt} t2 {xs2.xt} t3 {xs3.xt} s1 {xs1.xla xs1.xlb} s2 {xs2.xla xs2.xlb} s3 {xs3.xla xs3.xlb}}
+    set paths [dict create]
+    if {$view eq "rc"} {
+        set in 0
+        foreach l [split [::drtia::readfile $netlist] \n] {
+            if {[regexp -nocase {^\.subckt\s+drtia_core\s} $l]} { set in 1; continue }
+            if {$in && [regexp -nocase {^\.ends} $l]} break
+            if {!$in || ![regexp -nocase {^(X\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+sky130_fd_pr__([np]fet)_01v8\s} $l -> inst d g typ]} continue
+            dict for {role r} $roles {
+                lassign $r t ds gn
+                if {$typ eq $t && $d in $ds && $g eq $gn} { dict lappend paths $role [string tolower $inst] }
+            }
+        }
+    } else {
+        set paths $sch
+    }
+    set out {}
+    dict for {role r} $roles {
+        if {![dict exists $paths $role]} { ::drtia::fail "headroom: no device for $role ([lindex $r 0] drain [lindex $r 1], gate [lindex $r 2]) in the $view netlist" }
+        set t [lindex $r 0]
+        set first 1
+        foreach p [dict get $paths $role] {
+            set m "@m.x1.$p.msky130_fd_pr__${t}_01v8"
+            set e "abs($m\[vds\]) - abs($m\[vdsat\])"
+            if {$first} {
+                lappend out "let hr_$role = $e"
+                set first 0
+            } else {
+                lappend out "let hrx = $e" "if hrx < hr_$role" "let hr_$role = hrx" "end"
+            }
+        }
+    }
+    foreach {f a b c} {hr_tail hr_t1 hr_t2 hr_t3 hr_sink hr_s1 hr_s2 hr_s3} {
+        lappend out "let $f = $a" "if $b < $f" "let $f = $b" "end" "if $c < $f" "let $f = $c" "end"
+    }
+    foreach f {hr_t1 hr_t2 hr_t3 hr_s1 hr_s2 hr_s3 hr_tail hr_sink} {
+        lappend out "echo \"RESULT $f @CODE@ \$&$f\""
+    }
+    return [join $out \n]
 }
 
 # Value of the code-driver sources for one code.
@@ -81,13 +143,25 @@ proc ::drtia::bench::deck {bench o codes netlist outdir} {
     } else {
         set bias "XB vdd 0 ibias drtia_bias  ; constant-gm reference, spice/bias.spice"
     }
-    set subs [list @VDD@ $vdd @BIAS@ $bias @CPD@ [dict get $o cpd] @CLOAD@ [dict get $o cload] \
+    # the CMFB injection sources: inside each stage (schematic) or in the flat
+    # extracted core (rc view)
+    foreach k {1 2 3} {
+        if {[dict get $o view] eq "rc"} {
+            lappend subs @INJ$k@ v.x1.vinj$k @LB$k@ l.x1.lbrk$k @CB$k@ c.x1.cbrk$k
+        } else {
+            lappend subs @INJ$k@ v.x1.xs$k.vinj @LB$k@ l.x1.xs$k.lbrk @CB$k@ c.x1.xs$k.cbrk
+        }
+    }
+    lappend subs @VDD@ $vdd @BIAS@ $bias @CPD@ [dict get $o cpd] @CLOAD@ [dict get $o cload] \
         @PPD@ [expr {$short ? 20 : 40}] @OUT@ $outdir @VTONE@ 0.075 \
         @TSTEP@ [expr {$short ? "100p" : "50p"}] @TMAX@ [expr {$short ? "200p" : "100p"}] \
         @TSTOP@ [expr {$short ? "300n" : "500n"}] @TSTART@ 100n]
     # expand the per-code block
     if {![regexp {^(.*?)\*@each-code\n(.*?)\*@end-code\n(.*)$} $t -> pre body post]} {
         ::drtia::fail "bench template $tpl has no *@each-code ... *@end-code block"
+    }
+    if {[string match *@HEADROOM@* $body]} {
+        set body [string map [list @HEADROOM@ [headroom_lines [dict get $o view] $netlist]] $body]
     }
     set blocks ""
     foreach c $codes {
@@ -250,21 +324,30 @@ proc ::drtia::bench::netlist_for {bench o} {
         set f [::drtia::pex::bench_netlist op $p]
         if {$bench ne "cmfb"} { return $f }
         # the flat extracted core keeps the schematic net names: break the
-        # gates of stage 3's sense devices (every finger) the same way
+        # gates of each stage's sense devices (every finger) the same way
         set t [::drtia::readfile $f]
-        set n [regsub -all -line -nocase {^(X\S+ \S+) XS3\.cm (\S+ \S+ sky130_fd_pr__pfet_01v8 .*)$} $t {\1 XS3.cmx \2} t]
-        if {$n == 0} { ::drtia::fail "cmfb on the extracted view: no device with gate XS3.cm found" }
+        set add {}
+        foreach k {1 2 3} {
+            set n [regsub -all -line -nocase "^(X\\S+ \\S+) XS$k\\.cm (\\S+ \\S+ sky130_fd_pr__pfet_01v8 .*)\$" $t "\\1 XS$k.cmx \\2" t]
+            if {$n == 0} { ::drtia::fail "cmfb on the extracted view: no device with gate XS$k.cm found" }
+            lappend add "Lbrk$k XS$k.cm XS$k.cmx 1e9" "Cbrk$k XS$k.cmx inj$k 1" "Vinj$k inj$k 0 dc 0 ac 0"
+        }
         set lines [split $t \n]
         set i [lsearch -regexp -nocase $lines {^\.subckt\s+drtia_core\s}]
         set j [lsearch -start $i -regexp -nocase $lines {^\.ends}]
-        set lines [linsert $lines $j "Lbrk XS3.cm XS3.cmx 1e9" "Cbrk XS3.cmx inj 1" "Vinj inj 0 dc 0 ac 1"]
+        set lines [linsert $lines $j {*}$add]
         set t [join $lines \n]
         set out [file join [::drtia::build_dir netlist] drtia_rc_cmfb.spice]
         ::drtia::writefile $out $t
         return $out
     }
-    set edits [variant_edits $bench]
-    return [::drtia::netlist::write [expr {$edits eq "" ? "drtia" : "drtia_$bench"}] $edits]
+    if {$bench eq "cmfb"} {
+        set p [file join [::drtia::build_dir netlist] drtia_cmfb.spice]
+        set t [break_cmfb [::drtia::netlist::text]]
+        if {![file exists $p] || [::drtia::readfile $p] ne $t} { ::drtia::writefile $p $t }
+        return $p
+    }
+    return [::drtia::netlist::write drtia]
 }
 
 # Run one bench for a list of codes; returns result rows (dicts) with the

@@ -75,6 +75,8 @@ proc ::drtia::check::run {o} {
     foreach r $specrows {
         if {[dict get $r bench] ni $benches} { lappend benches [dict get $r bench] }
     }
+    set unmet [::drtia::spec::unmet]
+    set nunmet 0
     set t0 [clock milliseconds]
     lassign [simulate $points $benches $o] results failures
     set nfail 0
@@ -106,13 +108,18 @@ proc ::drtia::check::run {o} {
             }
             set u [dict get $r unit]
             set res [expr {[dict get $r op] eq "report" ? "report" : ([dict get $j pass] ? "PASS" : "FAIL")}]
+            if {$req && $res ne "report" && [::drtia::spec::listed $unmet [dict get $j id] $p [dict get $o -view]]} {
+                # on the not-yet-met list: a FAIL there is known, a PASS makes the row stale
+                set res [expr {$res eq "FAIL" ? "UNMET" : "STALE"}]
+                if {$res eq "UNMET"} { incr nunmet } else { incr nfail }
+            }
             if {$res eq "FAIL" && $req} { incr nfail }
             if {!$req && $res ne "report"} { set res info:$res }
             set m [expr {[dict get $r op] eq "report" ? "-" : [::drtia::results::show [dict get $j margin] $u]}]
             puts [format $fmt [dict get $j id] $p $brief [dict get $r limit] \
                 [::drtia::results::show [dict get $j value] $u] [dict get $j code] $m $res]
             lappend summary [list [dict get $j id] $p [dict get $j value] [dict get $j code] [dict get $j margin] $res]
-            if {$req && $res in {PASS FAIL}} {
+            if {$req && $res in {PASS FAIL UNMET STALE}} {
                 set id [dict get $j id]
                 if {![dict exists $worst $id] || [dict get $j margin] < [lindex [dict get $worst $id] 3]} {
                     dict set worst $id [list $p [dict get $j value] [dict get $j code] [dict get $j margin] $res]
@@ -135,7 +142,8 @@ proc ::drtia::check::run {o} {
     set tsv "id\tpoint\tvalue\tcode\tmargin\tresult\n"
     foreach s $summary { append tsv [join $s \t] \n }
     ::drtia::writefile [summary_path $o] $tsv
-    puts [format "%d rows, %d FAIL, %.0f s (info: rows the table does not require at that point)" [llength $summary] $nfail [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    puts [format "%d rows, %d FAIL, %d UNMET, %.0f s (info: rows the table does not require at that point; UNMET: failures on the not-yet-met list spec/unmet.md; STALE: a listed row that passes now, counted as FAIL)" \
+        [llength $summary] $nfail $nunmet [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return [expr {$nfail > 0}]
 }
 

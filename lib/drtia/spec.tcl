@@ -97,3 +97,63 @@ proc ::drtia::spec::judge {specrows results point {anybench 0}} {
     }
     return $out
 }
+
+# --- the not-yet-met list (spec/unmet.md) -----------------------------------
+# Two tables. "Measured": spec rows that failed at a point in the last
+# sign-off run (make signoff writes them), keyed by id, point and view; a
+# check treats such a FAIL as UNMET (listed, printed, not a new failure) and
+# a listed row that now passes as STALE (a failure: the list must be
+# rewritten). "Not built": figures of the brief with no check yet.
+namespace eval ::drtia::spec {
+    variable ucols {id point view code value limit run cause}
+    variable ncols {id figure issue}
+}
+
+proc ::drtia::spec::unmet_path {} {
+    if {[info exists ::env(DRTIA_UNMET)] && $::env(DRTIA_UNMET) ne ""} { return $::env(DRTIA_UNMET) }
+    return [file join $::drtia::root spec unmet.md]
+}
+
+# Parse the list: {measured {dict ...} notbuilt {dict ...}}; a malformed
+# row or an unknown spec row or point is a failure naming it.
+proc ::drtia::spec::unmet {{path ""}} {
+    variable ucols
+    variable ncols
+    if {$path eq ""} { set path [unmet_path] }
+    if {![file exists $path]} { ::drtia::fail "not-yet-met list $path is missing" }
+    set ids [lmap r [rows] {dict get $r id}]
+    set out [dict create measured {} notbuilt {}]
+    set sect ""
+    set n 0
+    foreach line [split [::drtia::readfile $path] \n] {
+        incr n
+        if {[regexp {^##\s+Measured} $line]} { set sect measured; set hdr 0; continue }
+        if {[regexp {^##\s+Not built} $line]} { set sect notbuilt; set hdr 0; continue }
+        if {![string match |* [string trim $line]]} continue
+        if {$sect eq ""} { ::drtia::fail "$path line $n: a table row outside the Measured / Not built sections" }
+        incr hdr
+        if {$hdr <= 2} continue
+        set cells [lmap c [lrange [split [string map {\\| \x01} [string trim $line]] |] 1 end-1] {string trim [string map {\x01 |} $c]}]
+        set cols [expr {$sect eq "measured" ? $ucols : $ncols}]
+        if {[llength $cells] != [llength $cols]} {
+            ::drtia::fail "$path line $n: [llength $cells] cells, the $sect table has [llength $cols] ([join $cols {, }])"
+        }
+        set d [dict create line $n]
+        foreach c $cols v $cells { dict set d $c $v }
+        if {$sect eq "measured"} {
+            if {[dict get $d id] ni $ids} { ::drtia::fail "$path line $n: no spec row '[dict get $d id]'" }
+            if {[catch {::drtia::corner::point [dict get $d point]}]} { ::drtia::fail "$path line $n: no PVT point '[dict get $d point]'" }
+            if {[dict get $d view] ni {sch rc}} { ::drtia::fail "$path line $n: view '[dict get $d view]' is not sch or rc" }
+        }
+        dict lappend out $sect $d
+    }
+    return $out
+}
+
+# Is (id, point, view) in the measured table?
+proc ::drtia::spec::listed {unmet id point view} {
+    foreach d [dict get $unmet measured] {
+        if {[dict get $d id] eq $id && [dict get $d point] eq $point && [dict get $d view] eq $view} { return 1 }
+    }
+    return 0
+}

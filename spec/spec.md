@@ -31,3 +31,11 @@ in `lib/drtia/corner.tcl`).
 | cmfb_pm | output CMFB loop phase margin | implied | >= 45 | deg | cmfb | cmfb_pm | all | typ,slow,fast,matrix | 45 degrees keeps common-mode overshoot under about 25 % and closed-loop peaking under about 2.3 dB |
 | psrr1m | supply to differential output rejection at 1 MHz, 50 fF photodiode unbalance | implied | >= 40 | dB | psrr | psrr1m | all | typ,slow,fast,matrix | 10 mVpp of supply ripple gives at most 0.1 mVppd at the output, 50 dB below the 30 mVppd output at the bottom of a 20 dB input range |
 | psrr100m | supply to differential output rejection at 100 MHz, 50 fF photodiode unbalance | implied | >= 20 | dB | psrr | psrr100m | all | typ,slow,fast,matrix | 10 mVpp of supply ripple at the IF gives at most 1 mVppd, 30 dB below a 30 mVppd output: under the -28 dB error floor of 64-QAM (EVM 4 %) |
+| cmfb1_dc | stage-1 CMFB loop gain at DC | implied | report | dB | cmfb | cmfb1_dc | all | typ,slow,fast,matrix | stage 1's output common mode is set mostly by its resistor loads XRLA/XRLB (60 % of the load current, a low common-mode impedance); its CMFB trims only the sink part, so its loop gain is low by design (hand analysis: the sinks carry 40 % of the current through 1/gm against the loads' 10 kOhm); the requirement is carried by hr_sink, hr_tail and the output cm_err |
+| cmfb1_pm | stage-1 CMFB phase margin | implied | >= 45 | deg | cmfb | cmfb1_pm | all | typ,slow,fast,matrix | as the output loop: 45 degrees keeps common-mode overshoot under about 25 % |
+| cmfb2_dc | stage-2 CMFB loop gain at DC | implied | >= 20 | dB | cmfb | cmfb2_dc | all | typ,slow,fast,matrix | stage 2's loads are the switched RL2 arrays between its outputs (no DC current), so its sinks alone set its output common mode: a 10 % sink/tail mismatch moves it by about 40 mV open loop, 20 dB keeps that within 4 mV and stage 3's tail and input pair in range |
+| cmfb2_pm | stage-2 CMFB phase margin | implied | >= 45 | deg | cmfb | cmfb2_pm | all | typ,slow,fast,matrix | as the output loop |
+| hr_tail | smallest tail headroom vds - vdsat of the three stages | implied | >= 0 | V | op | hr_tail | all | typ,slow,fast,matrix | every tail in saturation with no signal: otherwise the stage's bias current follows its input common mode and the supply |
+| hr_sink | smallest load-sink headroom vds - vdsat of the three stages | implied | >= 0 | V | op | hr_sink | all | typ,slow,fast,matrix | every load sink in saturation with no signal, so the CMFB loops hold their gain; linearity at the full output swing is held by the im3 row |
+| vocm1 | stage-1 output common mode | implied | report | V | op | vocm1 | all | typ,slow,fast,matrix | printed beside the headroom rows (datasheet) |
+| vocm2 | stage-2 output common mode | implied | report | V | op | vocm2 | all | typ,slow,fast,matrix | printed beside the headroom rows (datasheet) |
