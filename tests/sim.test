@@ -90,10 +90,10 @@ test sim-no-pdk {a missing PDK_ROOT is reported by name} -body {
 
 # --- result parsing ---
 test parse-ok {every figure for every code becomes a row} -body {
-    set t "junk\nRESULT idd 0000 1e-3\nRESULT vos 0000 -2e-3\nRESULT vocm 0000 0.5\nRESULT cm_err 0000 1e-3\n"
-    set rows [::drtia::bench::parse op $t {0000}]
+    set t "junk\nRESULT psrr1m 0000 45\nRESULT psrr100m 0000 -2e-3\nRESULT pscm100m 0000 30\n"
+    set rows [::drtia::bench::parse psrr $t {0000}]
     list [llength $rows] [dict get [lindex $rows 1] value] [dict get [lindex $rows 0] unit]
-} -result {4 -0.002 A}
+} -result {3 -0.002 dB}
 
 test parse-missing {a figure not measured is an error naming it} -body {
     set t "RESULT idd 0000 1e-3\nRESULT vos 0000 -2e-3\nRESULT vocm 0000 0.5\n"
@@ -102,8 +102,8 @@ test parse-missing {a figure not measured is an error naming it} -body {
 } -result {1 {DRTIA FAIL} 1}
 
 test parse-missing-code {a code that was not simulated is an error} -body {
-    set t "RESULT idd 0000 1e-3\nRESULT vos 0000 0\nRESULT vocm 0000 0.5\nRESULT cm_err 0000 0\n"
-    list [catch {::drtia::bench::parse op $t {0000 1111}} msg] [string match "*idd@1111*" $msg]
+    set t "RESULT psrr1m 0000 45\nRESULT psrr100m 0000 30\nRESULT pscm100m 0000 30\n"
+    list [catch {::drtia::bench::parse psrr $t {0000 1111}} msg] [string match "*psrr1m@1111*" $msg]
 } -result {1 1}
 
 test parse-blank {an empty value (failed meas) is an error, never a pass} -body {
