@@ -44,7 +44,8 @@ against the serial estimate.
     drtia hand -cpd 0.45p -zt 60:76:4 [-q 0.707] [-bw 300meg] [-cin 50f] [-temp 27] [-vn 1.5n] [-format csv]
     drtia sim ac|noise|im3|step|psrr|cmfb|op [-code all|CODE[,CODE]] [-corner K] [-vdd V] [-temp T]
               [-view sch|rc] [-cpd 0.45p] [-cload 100f] [-bias cg|ideal] [-short]
-    drtia check [-points typ,slow,fast] [-rows all|id,...] [-view sch|rc] [-short] [-j N]
+    drtia check [-points typ,slow,fast|all|POINT,...] [-rows all|id,...] [-view sch|rc] [-short] [-j N]
+    drtia unmet [-write]
     drtia faults [-points typ,slow] [-short] [-j N] [-nomc]
     drtia mc -n 40 -seed 7 -vdd 1.62 [-corner ss] [-temp T] [-j N] [-view sch|rc] [-resume] [-sample K] [-short]
     drtia layout | layoutcheck | drc | lvs | pex [-r on] | layoutfaults
@@ -58,7 +59,14 @@ Codes are thermometer codes B4B3B2B1: `0000` (60 dBOhm), `0001`, `0011`,
 (written from the kit's own parameter files; the kit has no such section).
 The check's PVT points: `typ` (tt, 1.8 V, 27 C), `slow` (ss-hh, 1.62 V,
 125 C), `fast` (ff-ll, 1.98 V, -40 C), and for information `cold` (ss-hh,
-1.62 V, -40 C) and `hot` (ff-ll, 1.98 V, 125 C).
+1.62 V, -40 C) and `hot` (ff-ll, 1.98 V, 125 C). `-points all` is the
+sign-off matrix defined in `lib/drtia/corner.tcl` (5 MOS corners x nominal,
+hh, ll resistors x 1.62/1.8/1.98 V x -40/27/125 C, 135 points, each named
+like `ss-hh_1.62V_-40C`); the check prints and writes the worst point of
+each row. `make signoff` runs it on the schematic and on the extracted view
+and rewrites the measured table of the not-yet-met list `spec/unmet.md`
+(`drtia unmet -write`); `drtia check` reports a failure on that list as
+UNMET and a listed row that passes as STALE (a failure).
 
 Bad input (unknown command or option, missing value, malformed number,
 a code that is not a thermometer code) gives one line on stderr and exit
