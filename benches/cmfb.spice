@@ -6,7 +6,9 @@
 * and their Cbrk to 1 aF, and only the measured stage's source has ac 1.
 * Measures, stage k = 1, 2 (cmfbk_*) and 3 (cmfb_*, the output loop):
 * loop gain at 1 kHz (dB), unity-gain frequency, phase margin (degrees);
-* cm_err (output common mode minus vcm, V).
+* cm_err (output common mode minus vcm, V). A loop whose gain stays under
+* 0 dB at every frequency has no unity-gain crossing and cannot oscillate:
+* it is reported with ugf 0 and phase margin 180 degrees.
 * Bench-only ideal elements: supply, code drivers, the loop-break probes.
 Vdd vdd 0 @VDD@
 @BIAS@
@@ -39,9 +41,15 @@ let t = -v(x1.xs1.cm)/v(x1.xs1.cmx)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac tdc find tdb at=1e3
+meas ac tpk max tdb
+if tpk > 0
 meas ac ugf when tdb=0 fall=1
 meas ac phu find tph when tdb=0 fall=1
 let pm = 180 + phu
+else
+let ugf = 0
+let pm = 180
+end
 echo "RESULT cmfb1_dc @CODE@ $&tdc"
 echo "RESULT cmfb1_ugf @CODE@ $&ugf"
 echo "RESULT cmfb1_pm @CODE@ $&pm"
@@ -58,9 +66,15 @@ let t = -v(x1.xs2.cm)/v(x1.xs2.cmx)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac tdc find tdb at=1e3
+meas ac tpk max tdb
+if tpk > 0
 meas ac ugf when tdb=0 fall=1
 meas ac phu find tph when tdb=0 fall=1
 let pm = 180 + phu
+else
+let ugf = 0
+let pm = 180
+end
 echo "RESULT cmfb2_dc @CODE@ $&tdc"
 echo "RESULT cmfb2_ugf @CODE@ $&ugf"
 echo "RESULT cmfb2_pm @CODE@ $&pm"
@@ -77,9 +91,15 @@ let t = -v(x1.xs3.cm)/v(x1.xs3.cmx)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac tdc find tdb at=1e3
+meas ac tpk max tdb
+if tpk > 0
 meas ac ugf when tdb=0 fall=1
 meas ac phu find tph when tdb=0 fall=1
 let pm = 180 + phu
+else
+let ugf = 0
+let pm = 180
+end
 echo "RESULT cmfb_dc @CODE@ $&tdc"
 echo "RESULT cmfb_ugf @CODE@ $&ugf"
 echo "RESULT cmfb_pm @CODE@ $&pm"

@@ -13,8 +13,58 @@ release is cut while it holds a row.
 
 ## Measured
 
+Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_cpd4.5e-13_cg_full.tsv.
+
 | id | point | view | code | value | limit | run | cause |
 |----|-------|------|------|-------|-------|-----|-------|
+| im3 | tt_1.62V_-40C | sch | 0000 | -36.44 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | tt-hh_1.62V_-40C | sch | 0000 | -35.34 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | tt-hh_1.8V_-40C | sch | 0000 | -39.79 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | tt-ll_1.62V_-40C | sch | 0000 | -37.75 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cm_err | tt-ll_1.62V_125C | sch | 0000 | 32.4mV | \|x\| <= 30m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_dc | tt-ll_1.62V_125C | sch |  | not measured | >= 20 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_pm | tt-ll_1.62V_125C | sch |  | not measured | >= 45 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | ss_1.62V_-40C | sch | 0000 | -37.62 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_dc | ss_1.62V_125C | sch |  | not measured | >= 20 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_pm | ss_1.62V_125C | sch |  | not measured | >= 45 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | ss-hh_1.62V_-40C | sch | 0000 | -36.66 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| peak | ss-hh_1.98V_-40C | sch | 0000 | 1.55 | <= 1.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| peak | ss-hh_1.98V_27C | sch | 0000 | 1.01 | <= 1.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | ss-ll_1.62V_-40C | sch | 0000 | -38.49 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_dc | ss-ll_1.62V_27C | sch | 0000 | 18.75 | >= 20 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cm_err | ss-ll_1.62V_125C | sch | 0000 | 38.2mV | \|x\| <= 30m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_dc | ss-ll_1.62V_125C | sch |  | not measured | >= 20 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_pm | ss-ll_1.62V_125C | sch |  | not measured | >= 45 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_dc | ss-ll_1.8V_125C | sch |  | not measured | >= 20 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_pm | ss-ll_1.8V_125C | sch |  | not measured | >= 45 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | ff_1.62V_-40C | sch | 0000 | -33.7 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | ff_1.8V_-40C | sch | 0000 | -38.3 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | ff-hh_1.62V_-40C | sch | 0000 | -32.65 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | ff-hh_1.62V_27C | sch | 0000 | -39.28 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| att100 | ff-hh_1.62V_125C | sch | 1111 | 1.05 | <= 1.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | ff-hh_1.8V_-40C | sch | 0000 | -37.24 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| zt_abs | ff-ll_1.62V_-40C | sch | 0000 | -3.26 | \|x\| <= 3.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | ff-ll_1.62V_-40C | sch | 0000 | -35.07 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cm_err | ff-ll_1.62V_125C | sch | 0000 | 30mV | \|x\| <= 30m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_dc | ff-ll_1.62V_125C | sch |  | not measured | >= 20 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_pm | ff-ll_1.62V_125C | sch |  | not measured | >= 45 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | ff-ll_1.8V_-40C | sch | 0000 | -39.73 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | sf_1.62V_-40C | sch | 0000 | -36.5 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_dc | sf_1.62V_125C | sch | 0000 | 18.59 | >= 20 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | sf-hh_1.62V_-40C | sch | 0000 | -35.6 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | sf-ll_1.62V_-40C | sch | 0000 | -37.4 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cm_err | sf-ll_1.62V_27C | sch | 0000 | 30.5mV | \|x\| <= 30m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_dc | sf-ll_1.62V_27C | sch | 0000 | 18.52 | >= 20 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cm_err | sf-ll_1.62V_125C | sch | 0000 | 39.3mV | \|x\| <= 30m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_dc | sf-ll_1.62V_125C | sch |  | not measured | >= 20 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_pm | sf-ll_1.62V_125C | sch |  | not measured | >= 45 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | fs_1.62V_-40C | sch | 0000 | -36.07 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | fs-hh_1.62V_-40C | sch | 0000 | -34.88 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| peak | fs-hh_1.98V_-40C | sch | 0000 | 1.27 | <= 1.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| psrr100m | fs-hh_1.98V_-40C | sch | 1111 | 19.5 | >= 20 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| im3 | fs-ll_1.62V_-40C | sch | 0000 | -37.58 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_dc | fs-ll_1.62V_125C | sch |  | not measured | >= 20 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| cmfb_pm | fs-ll_1.62V_125C | sch |  | not measured | >= 45 | 2026-12-16 | measured by make signoff; cause not yet analysed |
 
 ## Not built
 
