@@ -51,9 +51,10 @@ test unmet-known {a failure on the list is UNMET (exit 0); a listed row that pas
     lassign [drtia check -rows im3 -points ss-hh_1.62V_-40C -short -j 1] st1 out1
     set ::env(DRTIA_UNMET) [file join $::root tests cases unmet stale.md]
     lassign [drtia check -rows vos -points typ -short -j 1] st2 out2
-    unset ::env(DRTIA_UNMET)
-    # without the list the cold IM3 is a plain FAIL
+    # with an empty list the cold IM3 is a plain FAIL
+    set ::env(DRTIA_UNMET) [file join $::root tests cases unmet empty.md]
     lassign [drtia check -rows im3 -points ss-hh_1.62V_-40C -short -j 1] st3 out3
+    unset ::env(DRTIA_UNMET)
     list $st1 [regexp -line {^im3\s.*UNMET$} $out1] $st2 [regexp -line {^vos\s.*STALE$} $out2] $st3 [regexp -line {^im3\s.*FAIL$} $out3]
 } -result {0 1 1 1 1 1}
 
