@@ -104,7 +104,17 @@ proc ::lay::fp::res_block {d orient} {
 
 # ---- one procedure per row kind ---------------------------------------
 proc ::lay::fp::row_mos {p} {
-    set blocks [lmap n [dict get $p devices] { mos_block [dev $n] }]
+    set blocks {}
+    foreach n [dict get $p devices] {
+        set b [mos_block [dev $n]]
+        # the B device of an A/B pair in the row: the mirror image of A
+        if {![regexp {B$} $n] || [regsub {B$} $n A] ni [dict get $p devices]} { lappend blocks $b; continue }
+        set m [::lay::block]
+        ::lay::place m $b 0 0 1
+        lassign [dict get $b bbox] x1 y1 x2 y2
+        dict set m bbox [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+        lappend blocks $m
+    }
     set r [::lay::mosrow [dict create type [dict get $p type] blocks $blocks \
         name [dict get $p name] vdd VDD vss VSS]]
     return $r
@@ -341,11 +351,22 @@ proc ::lay::fp::side_stack {spec which} {
     if {$flip eq "flip"} { set st [::lay::flipy $st] }
     if {$which eq "r"} {
         set m [::lay::block]
-        ::lay::place m $st 0 0 1
+        if {[fault] eq "translate"} {
+            # planted fault (layoutfaults): a translated copy, not the mirror image
+            lassign [::lay::bbox_of $st] x1 - x2
+            ::lay::place m $st [expr {$x2 - $x1}] 0 0
+        } else {
+            ::lay::place m $st 0 0 1
+        }
         set st $m
     }
     dict set st bbox [::lay::bbox_of $st]
     return $st
+}
+
+# A generator fault to plant (DRTIA_FAULT, set only by drtia layoutfaults)
+proc ::lay::fp::fault {} {
+    return [expr {[info exists ::env(DRTIA_FAULT)] ? $::env(DRTIA_FAULT) : ""}]
 }
 
 proc ::lay::fp::sides {topvar rows specs} {

@@ -456,7 +456,8 @@ proc ::lay::mosrow {p} {
 
 # ---------------------------------------------------------------- pair
 # Common-centroid differential pair: each device split in equal units,
-# placed in the order of the pattern (e.g. ABBA), one MOS dummy at each end.
+# placed in the order of the pattern (e.g. ABBA), one MOS dummy at each end;
+# the right half drawn as the mirror image of the left.
 # p: a, b (device dicts from spice.tcl), pattern, type, dummy_nf, vdd, name
 proc ::lay::pair {p} {
     set devs [list A [dict get $p a] B [dict get $p b]]
@@ -489,6 +490,15 @@ proc ::lay::pair {p} {
     set dn [dict get $p dummy_nf]
     set dl [mos_dummy_cell $type $wf $l $dn [dict get $p vdd]]
     set blocks [list $dl {*}$blocks $dl]
+    # the right half is the mirror image of the left (units and dummy)
+    set n [llength $blocks]
+    for {set i [expr {$n / 2}]} {$i < $n} {incr i} {
+        set m [block]
+        place m [lindex $blocks $i] 0 0 1
+        lassign [dict get [lindex $blocks $i] bbox] x1 y1 x2 y2
+        dict set m bbox [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+        lset blocks $i $m
+    }
     set b [strip $blocks 80]
     dict set b bbox [bbox_of $b]
     mark b pair [dict get $p name] {*}[dict get $b bbox] [list pattern [dict get $p pattern] units $units]
