@@ -7,6 +7,7 @@ namespace eval ::lay::sp {
     variable roles {
         sky130_fd_pr__nfet_01v8 {d g s b}
         sky130_fd_pr__pfet_01v8 {d g s b}
+        sky130_fd_pr__res_high_po {p n b}
         sky130_fd_pr__res_high_po_0p35 {p n b}
         sky130_fd_pr__res_high_po_0p69 {p n b}
         sky130_fd_pr__res_high_po_1p41 {p n b}

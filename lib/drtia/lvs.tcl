@@ -1,22 +1,13 @@
 # LVS of drtia_core: Magic extraction (the routed top cell is flat; only the
 # MOS dummies beside the input pairs stay instances of their own cell)
-# against the schematic subcircuit drtia_core with Netgen and the kit setup.
+# against the schematic subcircuit drtia_core with Netgen and the kit setup,
+# and unit by unit before any merging (units below).
 # Netgen's exit status is 0 whatever the result, so the report is read: only
 # a clean unique match passes. The one addition to the kit setup is
 # `ignore class` for the MOS dummy cells (drtia_dummy_*: every terminal on
 # VDD, no function), the mechanism the kit's own setup uses for its
 # non-functional cells; it is printed with the result.
 namespace eval ::drtia::lvs {}
-
-# Does the schematic draw MOS dummies itself (a MOS with every terminal on
-# one net)? Then the layout's dummy cells are compared, not ignored.
-proc ::drtia::lvs::schematic_has_dummies {sch top} {
-    foreach d [schematic_mos $sch $top] {
-        lassign $d model nets
-        if {[llength [lsort -unique $nets]] == 1} { return 1 }
-    }
-    return 0
-}
 
 proc ::drtia::lvs::setup_file {dir {ignore 1}} {
     set kit [file join [::drtia::pdk] libs.tech netgen sky130A_setup.tcl]
@@ -81,96 +72,125 @@ proc ::drtia::lvs::property_lines {text} {
     return [lrange $out 0 9]
 }
 
-# MOS sizes independent of Netgen: on each side, fingers/devices with the
-# same model, L and terminal nets are summed (parallel devices), then the
-# multisets of (model, L, W) are compared. Netgen reports a wrong width as a
-# property error only when the circuit has no symmetry left to resolve; in
-# this design (mirrored halves, look-alike branches) a wrong width can turn
-# into "connections swapped". This names the property either way.
-# Returns a list of differences (empty when the sizes agree).
-proc ::drtia::lvs::mos_groups {devs} {
-    set g [dict create]
-    foreach d $devs {
-        lassign $d model nets w l
-        lassign $nets dn gn sn bn
-        if {[string compare $dn $sn] > 0} { lassign [list $dn $sn] sn dn }
-        set k [list $model [format %.3f $l] $dn $gn $sn $bn]
-        dict set g $k [expr {[dict exists $g $k] ? [dict get $g $k] + $w : $w}]
-    }
-    set out {}
-    dict for {k w} $g { lappend out "[lindex $k 0] L=[lindex $k 1] W=[format %.3f $w]" }
-    return [lsort $out]
-}
-
-# MOS devices of the extracted layout netlist: the top cell, plus the
-# dummy cells' devices when those are compared (not ignored)
-proc ::drtia::lvs::layout_mos {text top {withdummies 0}} {
-    set devs [layout_mos_cell $text $top]
-    if {$withdummies} {
-        foreach l [split $text \n] {
-            if {[regexp -nocase "^x\\S*\\s+(.*)\\s(drtia_dummy_\\S+)\\s*$" $l -> pins cell]} {
-                foreach d [layout_mos_cell $text $cell] {
-                    lassign $d model nets w ll
-                    # a dummy cell's pins all land on one net (checked by LVS)
-                    set n [lindex $pins 0]
-                    lappend devs [list $model [list $n $n $n $n] $w $ll]
-                }
-            }
-        }
-    }
-    return $devs
-}
-
-proc ::drtia::lvs::layout_mos_cell {text top} {
-    set devs {}
-    set in 0
-    foreach l [split $text \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$top\\s" $l]} { set in 1; continue }
-        if {[regexp -nocase {^\.ends} $l]} { set in 0; continue }
-        if {!$in || ![regexp -nocase {^x} $l]} { continue }
-        set toks [regexp -all -inline {\S+} $l]
-        set model ""
-        foreach t $toks { if {[string match sky130_fd_pr__*fet* $t]} { set model $t } }
-        if {$model eq ""} { continue }
-        set i [lsearch -exact $toks $model]
-        set w ""; set ll ""
-        foreach t $toks {
-            if {[regexp -nocase {^w=([-0-9.e]+)$} $t -> w]} {}
-            if {[regexp -nocase {^l=([-0-9.e]+)$} $t -> ll]} {}
-        }
-        lappend devs [list $model [lrange $toks 1 $i-1] $w $ll]
-    }
-    return $devs
-}
-
-proc ::drtia::lvs::schematic_mos {sch top} {
+# Units before any merging, apart from Netgen (whose kit setup adds series
+# resistor lengths and parallel widths within 1 %, so one mis-sized unit in
+# an array, two units drawn as one, or two fingers drawn as one all pass it).
+# Both netlists are flattened to one device per res_high_po unit and per MOS
+# finger (a schematic device with nf=k is k fingers of W/k; m=k is k
+# devices). Resistor nodes that only join two units (not a port, no MOS pin)
+# are series-string nodes: each string is reduced to its end nets and its
+# units. Compared per net connection, sizes on the 5 nm grid:
+#   R {end nets}          the parallel strings: units per string, each
+#                         unit's width, length and body net
+#   M model {d/s} g b     the fingers: count, each finger's W and L
+proc ::drtia::lvs::parse {file} {
     namespace eval ::lay::sp {}
     source [file join [::drtia::layout::srcdir] spice.tcl]
-    set devs {}
-    foreach d [::lay::sp::flatten [::lay::sp::parse [::drtia::readfile $sch]] $top] {
-        if {![string match *fet* [dict get $d model]]} { continue }
-        set p [dict get $d pins]
-        lappend devs [list [dict get $d model] [list [dict get $p d] [dict get $p g] [dict get $p s] [dict get $p b]] \
-            [::lay::sp::um [dict get $d params w]] [::lay::sp::um [dict get $d params l]]]
-    }
-    return $devs
+    return [::lay::sp::parse [::drtia::readfile $file]]
 }
 
-proc ::drtia::lvs::size_diff {lay laytop sch schtop} {
-    set a [mos_groups [layout_mos [::drtia::readfile $lay] $laytop [schematic_has_dummies $sch $schtop]]]
-    set b [mos_groups [schematic_mos $sch $schtop]]
-    set ca [dict create]; foreach x $a { dict incr ca $x }
-    set cb [dict create]; foreach x $b { dict incr cb $x }
+proc ::drtia::lvs::flat {file top} { return [::lay::sp::flatten [parse $file] $top] }
+
+# Does the schematic draw MOS dummies itself (a MOS with every terminal on
+# one net)? Then the layout's dummy cells are compared, not ignored.
+proc ::drtia::lvs::schematic_has_dummies {sch top} {
+    foreach d [flat $sch $top] {
+        if {[string match *fet* [dict get $d model]] && [llength [lsort -unique [dict values [dict get $d pins]]]] == 1} { return 1 }
+    }
+    return 0
+}
+
+proc ::drtia::lvs::grid {um} { return [format %.3f [expr {round($um * 200) / 200.0}]] }
+
+# Canonical units of a netlist: dict key -> sorted list of descriptors
+proc ::drtia::lvs::units {file top {skipdummies 0}} {
+    set subs [parse $file]
+    set ports [dict get $subs $top ports]
+    set res {}
+    set out [dict create]
+    set use [dict create]
+    foreach d [::lay::sp::flatten $subs $top] {
+        dict with d {}
+        if {$skipdummies && [string match drtia_dummy_* $sub]} { continue }
+        set pins [dict map {k v} $pins { string map {/ .} $v }]
+        set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+        if {[string match *res_high_po* $model]} {
+            if {[regexp {_(\d)p(\d+)$} $model -> a b]} { set w $a.$b } else { set w [::lay::sp::um [dict get $params w]] }
+            set u "w=[grid $w] l=[grid [::lay::sp::um [dict get $params l]]] body=[dict get $pins b]"
+            for {set i 0} {$i < $m} {incr i} { lappend res [list [dict get $pins p] [dict get $pins n] $u] }
+            foreach r {p n} { dict incr use [dict get $pins $r] }
+            continue
+        }
+        set nf [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
+        set w [grid [expr {[::lay::sp::um [dict get $params w]] / $nf}]]
+        set l [grid [::lay::sp::um [dict get $params l]]]
+        set k [list M $model [lsort [list [dict get $pins d] [dict get $pins s]]] [dict get $pins g] [dict get $pins b]]
+        for {set i 0} {$i < $nf * $m} {incr i} { dict lappend out $k "W=$w L=$l" }
+        foreach r {d g s} { dict incr use [dict get $pins $r] 100 }
+    }
+    # series strings: walk from each unit with an end that is not internal
+    set at [dict create]
+    set i 0
+    foreach r $res { foreach n [lrange $r 0 1] { dict lappend at $n $i }; incr i }
+    set internal {}
+    dict for {n c} $use { if {$c == 2 && $n ni $ports} { lappend internal $n } }
+    set done {}
+    set i 0
+    foreach r $res {
+        lassign $r p n
+        if {$i in $done || ($p in $internal && $n in $internal)} { incr i; continue }
+        set from [expr {$p in $internal ? $n : $p}]
+        set start $from
+        set cur $i
+        set us {}
+        while 1 {
+            lappend done $cur
+            lassign [lindex $res $cur] a b u
+            lappend us $u
+            set from [expr {$a eq $from ? $b : $a}]
+            if {$from ni $internal} { break }
+            set cur [lindex [lsearch -all -inline -not -exact [dict get $at $from] $cur] 0]
+        }
+        set cnt [dict create]
+        foreach u $us { dict incr cnt $u }
+        dict lappend out [list R [lsort [list $start $from]]] \
+            "[llength $us] units: [join [lmap {u c} $cnt {expr {"$c x $u"}}] {, }]"
+        incr i
+    }
+    if {[llength $done] != [llength $res]} { dict lappend out {R loop} "[expr {[llength $res] - [llength $done]}] units in a loop of string nodes" }
+    return [dict map {k v} $out { lsort $v }]
+}
+
+# Differences of the units of two netlists (empty when they agree)
+proc ::drtia::lvs::unit_diff {lay laytop sch schtop} {
+    set a [units $lay $laytop [expr {![schematic_has_dummies $sch $schtop]}]]
+    set b [units $sch $schtop]
     set out {}
-    foreach k [lsort -unique [concat [dict keys $ca] [dict keys $cb]]] {
-        set na [expr {[dict exists $ca $k] ? [dict get $ca $k] : 0}]
-        set nb [expr {[dict exists $cb $k] ? [dict get $cb $k] : 0}]
-        if {$na != $nb} { lappend out "$k: layout $na, schematic $nb" }
+    foreach k [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+        set la [expr {[dict exists $a $k] ? [dict get $a $k] : {}}]
+        set lb [expr {[dict exists $b $k] ? [dict get $b $k] : {}}]
+        if {$la eq $lb} { continue }
+        set ca [dict create]; foreach x $la { dict incr ca $x }
+        set cb [dict create]; foreach x $lb { dict incr cb $x }
+        set d {}
+        if {[lindex $k 0] eq "M"} {
+            set d [list "layout [llength $la] fingers ([join [lmap {x n} $ca {expr {"$n x $x"}}] {, }])\
+                schematic [llength $lb] ([join [lmap {x n} $cb {expr {"$n x $x"}}] {, }])"]
+        } else {
+          foreach x [lsort -unique [concat $la $lb]] {
+            set na [expr {[dict exists $ca $x] ? [dict get $ca $x] : 0}]
+            set nb [expr {[dict exists $cb $x] ? [dict get $cb $x] : 0}]
+            if {$na != $nb} { lappend d "string {$x}: layout $na, schematic $nb" }
+          }
+        }
+        lappend out "[join $k] : [join $d {; }]"
     }
     return $out
 }
 
-# Compare two netlists; returns {ok reason report}
+# Compare two netlists; returns {ok reason report netgen units}: the
+# verdict of both, Netgen's alone (1: clean unique match) and the unit
+# differences.
 proc ::drtia::lvs::compare {lay laytop sch schtop dir} {
     set ng [::drtia::need_tool netgen]
     set rep [file join $dir lvs_report.txt]
@@ -179,17 +199,18 @@ proc ::drtia::lvs::compare {lay laytop sch schtop dir} {
     variable ignored [expr {![schematic_has_dummies $sch $schtop]}]
     set setup [setup_file $dir $ignored]
     catch {exec $ng -batch lvs [list $lay $laytop] [list $sch $schtop] $setup $rep </dev/null >& $log}
-    if {![file exists $rep]} { return [list 0 "Netgen wrote no report (see $log)" $rep] }
+    if {![file exists $rep]} { return [list 0 "Netgen wrote no report (see $log)" $rep 0 {}] }
     set text [::drtia::readfile $rep]
     lassign [verdict $text] ok why
-    set sd [size_diff $lay $laytop $sch $schtop]
-    ::drtia::writefile [file join $dir mos_sizes.txt] "[join $sd \n]\n"
+    set netgen $ok
+    set sd [unit_diff $lay $laytop $sch $schtop]
+    ::drtia::writefile [file join $dir units.txt] "[join $sd \n]\n"
     if {[llength $sd]} {
-        set msg "device properties differ (MOS sizes, model L W: count): [join $sd {; }]"
+        set msg "device properties differ unit by unit ([llength $sd] connections): [join [lrange $sd 0 3] {; }]"
         set why [expr {$ok ? $msg : "$why; $msg"}]
         set ok 0
     }
-    return [list $ok $why $rep]
+    return [list $ok $why $rep $netgen $sd]
 }
 
 # Extract a layout folder and compare it with the schematic netlist.
@@ -204,8 +225,10 @@ proc ::drtia::lvs::check {laydir outdir} {
 proc ::drtia::lvs::run {o} {
     set t0 [clock milliseconds]
     set dir [::drtia::build_dir lvs]
-    lassign [check [::drtia::layout::dir] $dir] ok why rep
+    lassign [check [::drtia::layout::dir] $dir] ok why rep netgen units
     set text [::drtia::readfile $rep]
+    puts "lvs: Netgen (kit setup, merged devices): [expr {$netgen ? "clean unique match" : "FAIL"}]"
+    puts "lvs: units (every res_high_po unit, every MOS finger, per connection): [expr {[llength $units] ? "[llength $units] connections differ" : "all equal"}]"
     if {[regexp {Number of devices: (\d+)\s*\|\s*Number of devices: (\d+)} $text -> a b]} {
         puts "lvs: devices after merging: layout $a, schematic $b"
     }
@@ -227,5 +250,5 @@ proc ::drtia::lvs::run {o} {
     return 1
 }
 
-::drtia::cli::command lvs "LVS: flat Magic extraction of the layout against the schematic drtia_core (Netgen)" {
+::drtia::cli::command lvs "LVS: flat Magic extraction of the layout against the schematic drtia_core (Netgen, and unit by unit)" {
 } ::drtia::lvs::run
