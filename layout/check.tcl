@@ -1,10 +1,12 @@
 # drtia layout: checks RC extraction cannot make (plain Tcl).
 # They read what Magic wrote, not what the generator meant to draw:
-#   drtia_core.mag  paint of the top cell (guard ring)
+#   drtia_core.mag  paint and labels (guard ring and its contacts, mirror
+#                   images, routes; nets from the paint by conn.tcl)
 #   drtia_core.ext  extracted devices with positions and terminal nets
-#                   (pairs, dummies, array ends)
-#   drtia_core.info only to know where the first stage and the arrays are
-#                   and which nets are the first-stage inputs.
+#                   (pairs, dummies, array ends), the supply node's point
+#   drtia_core.info only to know where the structures are (marks) and
+#                   which nets are the first-stage inputs.
+# The C balance reads the C-only extraction (pex.tcl) through its caller.
 # Each check returns {name ok message}.
 namespace eval ::lay::chk {}
 
@@ -229,15 +231,368 @@ proc ::lay::chk::arrays {info devs vss} {
     return $out
 }
 
-# All checks on a layout folder whose drtia_core.ext is fresh.
-proc ::lay::chk::all {dir} {
+# All checks on a layout folder whose drtia_core.ext is fresh; caps: the
+# extracted C of the signal nets (fF, from the C-only extraction).
+proc ::lay::chk::all {dir caps} {
     set info [read_info [file join $dir drtia_core.info]]
     lassign [read_ext [file join $dir drtia_core.ext]] devs uses
+    set paint [paint $dir drtia_core]
+    set nets [nets $paint]
     set res {}
     lappend res [guard $dir $info $devs]
+    lappend res [ring_contacts $info $paint $nets [ext_nodes [file join $dir drtia_core.ext]]]
     foreach {gp gm label} {INP INM "stage-1 input pair" a_p a_m "stage-2 pair" b_p b_m "stage-3 pair"} {
         foreach r [pair $dir $info $devs $uses $gp $gm $label] { lappend res $r }
     }
     foreach r [arrays $info $devs VSS] { lappend res $r }
+    foreach r [mirrors $info $paint] { lappend res $r }
+    foreach r [routes $info $paint $nets] { lappend res $r }
+    foreach r [cbalance $caps] { lappend res $r }
     return $res
+}
+
+# ---- geometry as Magic wrote it ------------------------------------------
+# All paint of a cell, subcells flattened: dict layer -> {{x1 y1 x2 y2} ...};
+# with labels: also "labels" -> {{name layer x1 y1 x2 y2} ...} of the top.
+proc ::lay::chk::paint {dir cell {t {1 0 0 0 1 0}}} {
+    set f [open [file join $dir $cell.mag] r]
+    set out [dict create labels {}]
+    set cur ""; set use ""
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> cur]} { continue }
+        if {[regexp {^use (\S+)} $line -> use]} { set cur ""; continue }
+        if {$use ne "" && [regexp {^transform (.*)$} $line -> tu]} {
+            dict for {l rs} [paint $dir $use [xfcat $tu $t]] {
+                if {$l ne "labels"} { dict lappend out $l {*}$rs }
+            }
+            set use ""
+        } elseif {$cur eq "labels" && [regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> l a b c d n]} {
+            dict lappend out labels [list $n $l $a $b $c $d]
+        } elseif {$cur ni {"" labels checkpaint} && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend out $cur [xf [list $a $b $c $d] $t]
+        }
+    }
+    close $f
+    return $out
+}
+
+# Magic transform {a b c d e f}: x' = a x + b y + c, y' = d x + e y + f
+proc ::lay::chk::xf {r t} {
+    lassign $r x1 y1 x2 y2
+    lassign $t a b c d e f
+    set xa [expr {$a * $x1 + $b * $y1 + $c}]; set ya [expr {$d * $x1 + $e * $y1 + $f}]
+    set xb [expr {$a * $x2 + $b * $y2 + $c}]; set yb [expr {$d * $x2 + $e * $y2 + $f}]
+    return [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
+}
+
+# transform u followed by t
+proc ::lay::chk::xfcat {u t} {
+    lassign $u a b c d e f
+    lassign $t A B C D E F
+    return [list [expr {$A*$a + $B*$d}] [expr {$A*$b + $B*$e}] [expr {$A*$c + $B*$f + $C}] \
+                 [expr {$D*$a + $E*$d}] [expr {$D*$b + $E*$e}] [expr {$D*$c + $E*$f + $F}]]
+}
+
+# Canonical form of the union of rects inside window w: horizontal bands
+# {y1 y2 {x1 x2 ...}}, neighbouring equal bands merged. Two regions are
+# equal exactly when their canonical forms are.
+proc ::lay::chk::strips {rects w} {
+    lassign $w wx1 wy1 wx2 wy2
+    set rs {}; set ys {}
+    foreach r $rects {
+        lassign $r x1 y1 x2 y2
+        set x1 [expr {max($x1, $wx1)}]; set x2 [expr {min($x2, $wx2)}]
+        set y1 [expr {max($y1, $wy1)}]; set y2 [expr {min($y2, $wy2)}]
+        if {$x1 >= $x2 || $y1 >= $y2} { continue }
+        lappend rs [list $x1 $y1 $x2 $y2]
+        lappend ys $y1 $y2
+    }
+    set ys [lsort -integer -unique $ys]
+    set rs [lsort -integer -index 1 $rs]
+    set out {}; set act {}; set k 0; set n [llength $rs]
+    foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+        while {$k < $n && [lindex $rs $k 1] <= $ya} { lappend act [lindex $rs $k]; incr k }
+        set keep {}
+        foreach r $act { if {[lindex $r 3] > $ya} { lappend keep $r } }
+        set act $keep
+        set iv {}
+        foreach r [lsort -integer -index 0 $act] {
+            lassign $r x1 - x2
+            if {[llength $iv] && $x1 <= [lindex $iv end]} {
+                lset iv end [expr {max($x2, [lindex $iv end])}]
+            } else { lappend iv $x1 $x2 }
+        }
+        if {[llength $out] && [lindex $out end 2] eq $iv && [lindex $out end 1] == $ya} {
+            lset out end 1 $yb
+        } elseif {[llength $iv]} { lappend out [list $ya $yb $iv] }
+    }
+    return $out
+}
+
+# Layers on which the geometry g inside window w is not the mirror image
+# (about x = ax2/2) of the geometry h inside the mirrored window.
+proc ::lay::chk::asym {g h w ax2 layers} {
+    lassign $w x1 y1 x2 y2
+    set bad {}
+    foreach l $layers {
+        set ra {}; set rb {}
+        if {[dict exists $g $l]} {
+            foreach r [dict get $g $l] {
+                lassign $r a b c d
+                if {$ax2 - $c < $x2 && $ax2 - $a > $x1 && $b < $y2 && $d > $y1} { lappend ra [list [expr {$ax2 - $c}] $b [expr {$ax2 - $a}] $d] }
+            }
+        }
+        if {[dict exists $h $l]} {
+            foreach r [dict get $h $l] {
+                lassign $r a b c d
+                if {$a < $x2 && $c > $x1 && $b < $y2 && $d > $y1} { lappend rb $r }
+            }
+        }
+        set a [strips $ra $w]
+        set b [strips $rb $w]
+        if {$a ne $b} { lappend bad $l }
+    }
+    return $bad
+}
+
+# The halves of each differential structure, mirror images about the axis
+# (the centre of the stage-1 pair) on the layers of the devices and their
+# metal2 bars (metal2 taken with the vias in its plane: where the router
+# lands a riser, via2 is part of the bar;
+# the metal3/metal4 track routing above is compared net by net in routes): each common-centroid pair with itself, each A/B device
+# (loads, sources' resistors, CMFB pair, output resistors), each A/B array
+# and each left/right switch row.
+namespace eval ::lay::chk {
+    variable routing {via2 metal3 via3 metal4}
+    variable partner {(XLA|XRLA|XRGA|XCA|XRA|XFA)$ _l$}
+}
+
+proc ::lay::chk::mark {info kind name} {
+    set m [lsearch -inline -index 1 [lsearch -all -inline -index 0 [dict get $info marks] $kind] $name]
+    if {$m eq ""} { error "layout info has no $kind mark $name" }
+    return $m
+}
+
+# twice the x of the axis: the centre of the stage-1 pair
+proc ::lay::chk::axis2 {info} {
+    lassign [lrange [mark $info pair s1_pair] 2 5] x1 - x2
+    return [expr {$x1 + $x2}]
+}
+
+proc ::lay::chk::structures {info} {
+    variable partner
+    set out {}
+    set marks [dict get $info marks]
+    foreach m $marks {
+        lassign $m kind name x1 y1 x2 y2
+        if {$kind eq "pair"} { lappend out [list "$name" [list $x1 $y1 $x2 $y2] {}]; continue }
+        if {$kind ni {mos res array ring}} { continue }
+        set re [lindex $partner [expr {$kind eq "ring"}]]
+        if {![regexp $re $name]} { continue }
+        set pn [expr {$kind eq "ring" ? [regsub {_l$} $name _r] : [regsub {A$} $name B]}]
+        set p [lsearch -inline -index 1 [lsearch -all -inline -index 0 $marks $kind] $pn]
+        if {$p eq ""} { lappend out [list "$name/$pn" {} "no $pn"]; continue }
+        # resistor marks hold the body: add the heads
+        set g [expr {$kind eq "res" ? 432 : 0}]
+        lappend out [list "$name/$pn" [list [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]] \
+            [list [expr {[lindex $p 2] - $g}] [expr {[lindex $p 3] - $g}] [expr {[lindex $p 4] + $g}] [expr {[lindex $p 5] + $g}]]]
+    }
+    return $out
+}
+
+proc ::lay::chk::mirrors {info paint} {
+    variable routing
+    set ax2 [axis2 $info]
+    set layers [lsearch -all -inline -not -regexp [dict keys $paint] "^([join [concat $routing labels] |])\$"]
+    foreach v {via1 via2} { if {[dict exists $paint $v]} { dict lappend paint metal2 {*}[dict get $paint $v] } }
+    set out {}
+    foreach s [structures $info] {
+        lassign $s name wa wb
+        if {$wb eq "" && $wa eq ""} { lappend out [list "mirror $name" 0 "partner missing"]; continue }
+        if {$wb eq ""} { set wb $wa }
+        # window: the B half and the mirror image of the A half
+        lassign $wa a1 b1 a2 b2
+        lassign $wb c1 d1 c2 d2
+        set w [list [expr {min($c1, $ax2 - $a2)}] [expr {min($b1, $d1)}] [expr {max($c2, $ax2 - $a1)}] [expr {max($b2, $d2)}]]
+        set bad [asym $paint $paint $w $ax2 $layers]
+        lappend out [list "mirror $name" [expr {![llength $bad]}] [expr {[llength $bad] ? "not mirror images on [join $bad {, }]" : "mirror images about x = [expr {$ax2 / 400.0}] um"}]]
+    }
+    return $out
+}
+
+# Nets of the paint (connectivity of conn.tcl on what Magic wrote): dict
+# shapes, ids (node per shape), bynode (node -> shape indices) and labels
+# (label -> node, the top's labels on metal4).
+proc ::lay::chk::nets {paint} {
+    set shapes {}
+    dict for {l rs} $paint { if {$l ne "labels"} { foreach r $rs { lappend shapes [list $l {*}$r] } } }
+    set ids [::lay::conn::nodes $shapes]
+    set by [dict create]
+    set i 0
+    foreach id $ids { if {$id >= 0} { dict lappend by $id $i }; incr i }
+    set m4 [lsearch -all -regexp $shapes {^(metal4|via3) }]
+    set lab [dict create]
+    foreach lb [dict get $paint labels] {
+        lassign $lb n l x1 y1 x2 y2
+        if {![dict exists $lab $n]} { dict set lab $n [node_at $shapes $ids $m4 $x1 $y1 $x2 $y2] }
+    }
+    return [dict create shapes $shapes ids $ids bynode $by labels $lab]
+}
+
+# node of the first of the shapes (indices idx) touching a box, or -1
+proc ::lay::chk::node_at {shapes ids idx x1 y1 x2 y2} {
+    foreach i $idx {
+        lassign [lindex $shapes $i] - a b c d
+        if {$a <= $x2 && $c >= $x1 && $b <= $y2 && $d >= $y1 && [lindex $ids $i] >= 0} { return [lindex $ids $i] }
+    }
+    return -1
+}
+
+# geometry of a node: dict layer -> rects (vias of the metal2 plane also
+# folded into metal2, as in mirrors)
+proc ::lay::chk::geom {nets node} {
+    set g [dict create]
+    if {![dict exists $nets bynode $node]} { return $g }
+    foreach i [dict get $nets bynode $node] {
+        set s [lindex [dict get $nets shapes] $i]
+        set l [lindex $s 0]
+        dict lappend g $l [lrange $s 1 4]
+        if {$l in {via1 via2}} { dict lappend g metal2 [lrange $s 1 4] }
+    }
+    return $g
+}
+
+# Routes of the differential nets, mirror images net by net: P mirrored
+# onto M outside the common-centroid pairs (inside, P and M interleave by
+# design; the pair check holds them). The feedback and load array nets
+# (XFA.* / XFB.*, X.XRA.* / X.XRB.*) on every layer; the signal nets on
+# every layer below their metal3/metal4 tracks (the router gives a track
+# crossing the axis to one net of a pair, so their tracks are not mirror
+# images; pex C balance holds what that costs).
+proc ::lay::chk::routes {info paint nets} {
+    variable routing
+    set ax2 [axis2 $info]
+    set pairs {INP INM OUTP OUTM a_p a_m b_p b_m}
+    foreach n [dict keys [dict get $nets labels]] {
+        if {[regexp {^(.*)X(F|R)A(\..*)$} $n -> a k b]} { lappend pairs $n "${a}X${k}B$b" }
+    }
+    # windows: the full width in bands between the pairs, and beside each pair
+    set pw [lmap m [dict get $info marks] { expr {[lindex $m 0] eq "pair" ? [lrange $m 2 5] : [continue]} }]
+    set big 10000000
+    set ys [list -$big]
+    foreach w [lsort -integer -index 1 $pw] { lappend ys [lindex $w 1] [lindex $w 3] }
+    lappend ys $big
+    set wins {}
+    foreach {a b} $ys { lappend wins [list -$big $a $big $b] }
+    foreach w $pw { lassign $w x1 y1 x2 y2; lappend wins [list -$big $y1 $x1 $y2] [list $x2 $y1 $big $y2] }
+    set out {}
+    foreach {p m} $pairs {
+        set np [dict get $nets labels $p]
+        set nm [expr {[dict exists $nets labels $m] ? [dict get $nets labels $m] : -1}]
+        if {$np < 0 || $nm < 0} { lappend out [list "route $p/$m" 0 "no geometry under a label"]; continue }
+        set gp [geom $nets $np]; set gm [geom $nets $nm]
+        set layers [lsort -unique [concat [dict keys $gp] [dict keys $gm]]]
+        if {$p in {INP OUTP a_p b_p}} { set layers [lsearch -all -inline -not -regexp $layers "^([join $routing |])\$"] }
+        set bad {}
+        foreach w $wins { lappend bad {*}[asym $gp $gm $w $ax2 $layers] }
+        set bad [lsort -unique $bad]
+        lappend out [list "route $p/$m" [expr {![llength $bad]}] [expr {[llength $bad] ? "not mirror images on [join $bad {, }]" : "mirror images on [join $layers {, }]"}]]
+    }
+    return $out
+}
+
+# Guard ring contacts: along the whole ring (perimeter coordinate s), no
+# stretch without a tap contact longer than gapmax; and the contacts on
+# the node that the extraction names as the ring's supply.
+# gapmax 15 um: LU.2 of the kit (every N-diffusion within 15 um of a
+# contacted P-tap). With no gap longer than 15 um, every point of the ring
+# is within 7.5 um of a contact, so the ring alone keeps LU.2 for every
+# device within 7.5 um inside it, whatever the devices' own taps.
+namespace eval ::lay::chk { variable gapmax 3000 }
+
+proc ::lay::chk::ring_contacts {info paint nets ext} {
+    variable gapmax
+    set g [lsearch -inline -index 0 [dict get $info marks] guard]
+    if {$g eq ""} { return [list guard_contacts 0 "no guard region in the layout info"] }
+    set r [mark $info ring [lindex $g 1]]
+    lassign $r - name x0 y0 x1 y1 inf
+    set t [dict get $inf width]
+    set ct [expr {[dict get $inf kind] eq "ptap" ? "psubdiffcont" : "nsubdiffcont"}]
+    set W [expr {$x1 - $x0}]; set H [expr {$y1 - $y0}]
+    # sides: strip, and s of its start and direction along x or y
+    set sides [list [list $x0 $y0 $x1 [expr {$y0 + $t}]] {0 x 1} [list [expr {$x1 - $t}] $y0 $x1 $y1] [list $W y 1] \
+                    [list $x0 [expr {$y1 - $t}] $x1 $y1] [list [expr {2 * $W + $H}] x -1] [list $x0 $y0 [expr {$x0 + $t}] $y1] [list [expr {2 * $W + 2 * $H}] y -1]]
+    set iv {}
+    set cts {}
+    foreach {sr how} $sides {
+        lassign $sr a b c d
+        lassign $how s0 dir sg
+        foreach q [expr {[dict exists $paint $ct] ? [dict get $paint $ct] : {}}] {
+            lassign $q e f gg h
+            if {$e >= $c || $gg <= $a || $f >= $d || $h <= $b} { continue }
+            lappend cts $q
+            set u [expr {$dir eq "x" ? [list [expr {max($e, $a) - $x0}] [expr {min($gg, $c) - $x0}]] : [list [expr {max($f, $b) - $y0}] [expr {min($h, $d) - $y0}]]}]
+            lassign $u u1 u2
+            lappend iv [lsort -integer [list [expr {$s0 + $sg * $u1}] [expr {$s0 + $sg * $u2}]]]
+        }
+    }
+    set L [expr {2 * ($W + $H)}]
+    if {![llength $iv]} { return [list guard_contacts 0 "ring $name has no tap contact ($ct) along its [expr {$L / 200.0}] um"] }
+    set iv [lsort -integer -index 0 $iv]
+    set gap 0; set end [lindex $iv end 1]
+    set prev [expr {$end - $L}]
+    foreach i $iv {
+        set gap [expr {max($gap, [lindex $i 0] - $prev)}]
+        set prev [expr {max($prev, [lindex $i 1])}]
+    }
+    set msg [format "ring %s: longest stretch without a tap contact %.2f um (limit %.1f um, LU.2)" $name [expr {$gap / 200.0}] [expr {$gapmax / 200.0}]]
+    if {$gap > $gapmax} { return [list guard_contacts 0 $msg] }
+    # the supply: the extraction's node of that name, at its point
+    set net [dict get $inf net]
+    if {![dict exists $ext $net]} { return [list guard_contacts 0 "$msg; the extraction has no node $net"] }
+    lassign [dict get $ext $net] px py
+    set shapes [dict get $nets shapes]; set ids [dict get $nets ids]
+    set sn [node_at $shapes $ids [lsearch -all -regexp $shapes {^(metal4|via3) }] $px $py $px $py]
+    set idx [lsearch -all -regexp $shapes "^$ct "]
+    set off 0
+    foreach q $cts {
+        if {[node_at $shapes $ids $idx {*}$q] != $sn} { incr off }
+    }
+    if {$off} { return [list guard_contacts 0 "$msg; $off of [llength $cts] contact strips not on $net"] }
+    return [list guard_contacts 1 "$msg; [llength $cts] contact strips on $net"]
+}
+
+# Extraction node points: dict name -> {x y type} (node and substrate lines)
+proc ::lay::chk::ext_nodes {file} {
+    set f [open $file r]
+    set out [dict create]
+    while {[gets $f line] >= 0} {
+        if {[regexp {^(node|substrate) "([^"]+)" \S+ \S+ (-?\d+) (-?\d+) (\S+)} $line -> - n x y t]} {
+            if {![dict exists $out $n]} { dict set out $n [list $x $y $t] }
+        }
+    }
+    close $f
+    return $out
+}
+
+# Extracted C (C only, drtia pex) of each differential net pair: |Cp - Cm|
+# within cmax of their mean. 5 %: a pole of a P/M node pair moves with
+# its C, so 5 % of C unbalance converts at most about 2.5 % (-32 dB) of a
+# common-mode disturbance (supply, substrate) into a differential one
+# above that pole, under the 20 dB of psrr100m by 12 dB; at the input it
+# is about 1 fF, 2 % of the 50 fF photodiode unbalance that psrr100m
+# already assumes.
+namespace eval ::lay::chk { variable cmax 0.05 }
+
+proc ::lay::chk::cbalance {caps} {
+    variable cmax
+    set out {}
+    foreach {p m} {INP INM OUTP OUTM a_p a_m b_p b_m} {
+        if {![dict exists $caps $p] || ![dict exists $caps $m]} { lappend out [list "C $p/$m" 0 "no extracted C"]; continue }
+        set a [dict get $caps $p]; set b [dict get $caps $m]
+        set d [expr {($a + $b) > 0 ? 2.0 * abs($a - $b) / ($a + $b) : 1.0}]
+        lappend out [list "C $p/$m" [expr {$d <= $cmax && $a > 0}] \
+            [format "%.1f / %.1f fF, %.1f %% apart (limit %.0f %%)" $a $b [expr {100 * $d}] [expr {100 * $cmax}]]]
+    }
+    return $out
 }

@@ -8,14 +8,26 @@
 #   spacing   the source bar of XP0B widened toward the ring bar     drc
 #   guard     the p-tap guard ring around stage 1 erased             layoutcheck
 #   netshort  metal4 bridge between two signal nets' tracks          lvs
+#   unit      one unit of the 14-unit string XS2/XRA 10 % short      lvs (units; Netgen passes)
+#   contacts  stage-1 guard ring kept, every tap contact removed     layoutcheck (guard_contacts)
+#   translate right-hand side stacks translated, not mirrored       layoutcheck (mirror)
+#   antenna   100 um of metal4 on the gates of code input B1         drc (Magic antennacheck)
+#   floatmet  a metal1 square connected to nothing                   drc (KLayout floating_met)
+# Each entry: check, what is planted, and what of the check must fail
+# (empty: any failure, for drc both Magic and KLayout).
 namespace eval ::lay::flt {
     variable list {
         sw_short {lvs "array switch shorted (drain to source)"}
         sw_open  {lvs "array switch opened (drain vias removed)"}
-        sw_width {lvs "array switch wrong width (+0.3 um/finger)"}
+        sw_width {lvs "array switch wrong width (+0.3 um/finger)" property}
         spacing  {drc "metal2 spacing cut to 0.11 um"}
         guard    {layoutcheck "stage-1 guard ring deleted"}
         netshort {lvs "two signal nets shorted (metal4 bridge)"}
+        unit     {lvs "one unit of a 14-unit string 10 % short" units}
+        contacts {layoutcheck "guard ring without its tap contacts" guard_contacts}
+        translate {layoutcheck "right side stacks translated, not mirrored" mirror}
+        antenna  {drc "metal4 antenna on the gates of B1" antenna}
+        floatmet {drc "floating metal1 square" floating}
     }
 }
 
@@ -121,6 +133,42 @@ proc ::lay::flt::edits {info id} {
                 }
             }
             error "no pair of neighbouring signal tracks to short"
+        }
+        unit {
+            # the top head of unit XU1_0_6 (middle of the 14-unit string of
+            # XS2/XRA) grown over 10 % of the unit's length
+            lassign [mark $info res XS2/XRA/XU1_0_6] - - x1 y1 x2 y2 inf
+            set d [expr {[dict get $inf l] / 10}]
+            return [list [list paint xpolycontact $x1 [expr {$y2 - $d}] $x2 $y2]]
+        }
+        contacts {
+            # every contact strip of the ring (as ring in geom.tcl draws
+            # them) replaced by plain tap and local interconnect
+            lassign [mark $info ring s1] - - x0 y0 x1 y1
+            set out {}
+            foreach r [list [list [expr {$x0 + 96}] $y0 [expr {$x1 - 96}] [expr {$y0 + 34}]] \
+                            [list [expr {$x0 + 96}] [expr {$y1 - 34}] [expr {$x1 - 96}] $y1] \
+                            [list $x0 [expr {$y0 + 96}] [expr {$x0 + 34}] [expr {$y1 - 96}]] \
+                            [list [expr {$x1 - 34}] [expr {$y0 + 96}] $x1 [expr {$y1 - 96}]]] {
+                lappend out [list erase psubdiffcont {*}$r] [list paint psubdiff {*}$r] [list paint locali {*}$r]
+            }
+            return $out
+        }
+        translate {
+            # a generator fault: the layout is built again with the right
+            # stacks translated copies of the left ones (floorplan.tcl)
+            return {{build translate}}
+        }
+        antenna {
+            # B1's track is the lowest one: a metal4 spur from it down below
+            # the layout and 100 um along it (gates of XI1N and XI1P only)
+            lassign [lsearch -inline -index 0 [dict get $info tracks] B1] - k a b
+            set y [expr {$k * 140 - 33}]
+            return [list [list paint metal4 $a -660 [expr {$a + 60}] $y] [list paint metal4 $a -660 [expr {$a + 20000}] -600]]
+        }
+        floatmet {
+            # a 1 um metal1 square below the layout, touching nothing
+            return {{paint metal1 0 -2000 200 -1800}}
         }
         default { error "unknown fault $id" }
     }

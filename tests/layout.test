@@ -103,6 +103,22 @@ test layout-chk-2 {common centroid and dummies from extracted device positions} 
     list [lmap r $good {lindex $r 1}] [lmap r $bad {lindex $r 1}]
 } -result {{1 1} {0 0}}
 
+test layout-chk-strips {canonical strips: one region in two decompositions, and its mirror image} -body {
+    set a {{0 0 100 50} {0 50 100 100} {100 0 200 20}}
+    set b {{0 20 100 100} {0 0 200 20}}
+    set w {-1000 -1000 1000 1000}
+    set g [dict create m1 $a]
+    set m [dict create m1 {{-100 0 0 100} {-200 0 -100 20}}]
+    set t [dict create m1 {{-200 0 -100 100} {-100 0 0 20}}]
+    list [expr {[::lay::chk::strips $a $w] eq [::lay::chk::strips $b $w]}] \
+        [::lay::chk::asym $g $m $w 0 m1] [::lay::chk::asym $g $t $w 0 m1]
+} -result {1 {} m1}
+
+test layout-chk-cbalance {C balance of the net pairs: 5 % of the mean} -body {
+    set c [dict create INP 22.5 INM 22.5 OUTP 54 OUTM 54 a_p 30 a_m 31.4 b_p 40 b_m 42.2]
+    lmap r [::lay::chk::cbalance $c] { lindex $r 1 }
+} -result {1 1 1 0}
+
 test layout-chk-3 {array ends: a live unit at an end fails} -body {
     set info [dict create marks {{array A 0 0 1000 100 {}}}]
     set good {}
@@ -128,11 +144,33 @@ test layout-lvs-report-empty {a report without a final result fails} -body {
     lindex [::drtia::lvs::verdict "Netgen started\n"] 0
 } -result 0
 
-test layout-lvs-sizes {MOS sizes compared apart from Netgen: parallel fingers summed} -body {
+test layout-lvs-sizes {MOS fingers compared one by one, per connection} -body {
     set sch [file join $cases lvs_sch.spice]
-    list [::drtia::lvs::size_diff [file join $cases lvs_lay_ok.spice] amp $sch amp] \
-         [::drtia::lvs::size_diff [file join $cases lvs_lay_width.spice] amp $sch amp]
-} -result {{} {{sky130_fd_pr__pfet_01v8 L=0.500 W=8.000: layout 0, schematic 1} {sky130_fd_pr__pfet_01v8 L=0.500 W=8.600: layout 1, schematic 0}}}
+    list [::drtia::lvs::unit_diff [file join $cases lvs_lay_ok.spice] amp $sch amp] \
+         [::drtia::lvs::unit_diff [file join $cases lvs_lay_width.spice] amp $sch amp]
+} -result {{} {{M sky130_fd_pr__pfet_01v8 out vdd bias vdd : layout 2 fingers (1 x W=4.000 L=0.500, 1 x W=4.600 L=0.500) schematic 2 (2 x W=4.000 L=0.500)}}}
+
+test layout-lvs-units-strings {series strings and their units from connectivity} -body {
+    set u [::drtia::lvs::units [file join $cases lvs_units_short.spice] top]
+    list [dict get $u {R {a b}}] [dict get $u {M sky130_fd_pr__nfet_01v8 {b vss} g vss}]
+} -result {{{14 units: 13 x w=1.410 l=2.000 body=vss, 1 x w=1.410 l=1.800 body=vss}} {{W=5.000 L=0.150} {W=5.000 L=0.150}}}
+
+test layout-lvs-units {Netgen passes a unit 10 % short, two units drawn as one, two fingers drawn as one; the unit check fails each} -body {
+    need netgen PDK_ROOT
+    set d [file join [::tcltest::temporaryDirectory] units.[pid]]
+    file mkdir $d
+    set sch [file join $cases lvs_units_sch.spice]
+    set out {}
+    # the schematic against a copy of itself (Netgen refuses one file twice)
+    file copy -force $sch [file join $d same.spice]
+    foreach c {same short double finger} {
+        set lay [expr {$c eq "same" ? [file join $d same.spice] : [file join $cases lvs_units_$c.spice]}]
+        lassign [::drtia::lvs::compare $lay top $sch top $d] ok why - netgen units
+        lappend out [list $c $netgen [llength $units]]
+    }
+    file delete -force $d
+    set out
+} -result {{same 1 0} {short 1 1} {double 1 1} {finger 1 1}}
 
 test layout-lvs-netgen {Netgen on the fixtures: the verdict follows the report} -body {
     need netgen PDK_ROOT
@@ -147,6 +185,15 @@ test layout-lvs-netgen {Netgen on the fixtures: the verdict follows the report} 
     file delete -force $d
     set out
 } -result {1 0 0 0}
+
+test layout-drc-klayout-end {a KLayout run that stopped early is not an empty report} -body {
+    set rep [::drtia::readfile [file join $cases klayout_drc_report.xml]]
+    set cats "<categories>[join [lmap c {poly.1a m1.1 m1.x m5.x areaid_re_OFFGRID} { set c "<category><name>$c</name></category>" }] {}]</categories>"
+    list [::drtia::drc::klayout_incomplete "...\nTotal elapsed: 7s\n" $cats] \
+        [expr {[::drtia::drc::klayout_incomplete "\"input\" in: sky130A_mr.drc:135\n" $cats] ne ""}] \
+        [expr {[::drtia::drc::klayout_incomplete "ERROR: In sky130A_mr.drc:300: boom\nTotal elapsed: 1s\n" $cats] ne ""}] \
+        [::drtia::drc::klayout_incomplete "Total elapsed: 7s\n" $rep]
+} -result {{} 1 1 {no rule poly.1a of group feol in the report}}
 
 test layout-drc-lyrdb {KLayout report: items counted per rule} -body {
     ::drtia::drc::lyrdb_counts [::drtia::readfile [file join $cases klayout_drc_report.xml]]
@@ -169,15 +216,33 @@ test layout-flow-1 {drtia layout, drc, lvs, pex on the schematic in spice/} -bod
     }
     set pex [::drtia::readfile [file join [::drtia::build_dir pex] drtia_core.spice]]
     lappend r [regexp -line {^\.subckt drtia_core VDD VSS INP INM OUTP OUTM IBIAS B1 B2 B3 B4$} $pex]
-    lappend r [regexp {Magic drc\(full\): 0 errors} $::flow(drc)] [regexp {KLayout [^\n]*: 0 errors} $::flow(drc)]
-    lappend r [regexp {lvs: PASS} $::flow(lvs)]
+    lappend r [regexp {Magic drc\(full\): 0 errors} $::flow(drc)] [regexp {KLayout [^\n]*floating_met[^\n]*: 0 errors} $::flow(drc)]
+    lappend r [regexp {Magic antennacheck: 0 errors} $::flow(drc)] [regexp {layout check 0 failed} $::flow(drc)]
+    lappend r [regexp {lvs: PASS} $::flow(lvs)] [regexp {units [^\n]*: all equal} $::flow(lvs)]
     set r
-} -result {0 0 0 0 1 1 1 1}
+} -result {0 0 0 0 1 1 1 1 1 1 1}
 
-test layout-flow-2 {planted faults: guard ring (layout check), wrong switch width (LVS property)} -body {
+test layout-flow-3 {guard ring contacts on the real layout: a 40 um gap and contacts off the supply are seen} -body {
     need magic netgen klayout PDK_ROOT
-    lassign [drtia layoutfaults -only guard,sw_width] st out
-    list $st [regexp {guard\s.*\syes\s} $out] [regexp {sw_width\s.*\syes\s.*W=21.500} $out]
-} -result {0 1 1}
+    set dir [::drtia::layout::dir]
+    set info [::lay::chk::read_info [file join $dir drtia_core.info]]
+    set p [::lay::chk::paint $dir drtia_core]
+    set n [::lay::chk::nets $p]
+    set ext [::lay::chk::ext_nodes [file join $dir drtia_core.ext]]
+    set r [list [lindex [::lay::chk::ring_contacts $info $p $n $ext] 1]]
+    lassign [::lay::chk::mark $info ring s1] - - x0
+    set q $p
+    dict set q psubdiffcont [lmap c [dict get $p psubdiffcont] { expr {[lindex $c 0] == $x0 ? [continue] : $c} }]
+    lappend r [lindex [::lay::chk::ring_contacts $info $q $n $ext] 1]
+    dict set ext VSS [dict get $ext INP]
+    lappend r [lindex [::lay::chk::ring_contacts $info $p $n $ext] 1]
+} -result {1 0 0}
+
+test layout-flow-2 {planted faults: guard ring (layout check), wrong switch width (LVS property), unit 10 % short (units)} -body {
+    need magic netgen klayout PDK_ROOT
+    lassign [drtia layoutfaults -only guard,sw_width,unit] st out
+    list $st [regexp {guard\s.*\syes\s} $out] [regexp {sw_width\s.*\syes\s.*W=4.300} $out] \
+        [regexp {unit\s.*\syes\s.*l=1.800} $out]
+} -result {0 1 1 1}
 
 cleanupTests

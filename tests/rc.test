@@ -10,7 +10,7 @@ test layout-faults {every planted layout fault is caught by the check named for 
     lassign [drtia layoutfaults] st out
     if {$st} { puts $out }
     list $st [regexp -all -line {\syes\s} $out]
-} -result {0 6}
+} -result {0 11}
 
 test check-rc {drtia check -view rc -short passes every row at typ, slow, fast} -body {
     need ngspice magic netgen klayout PDK_ROOT

@@ -1,7 +1,11 @@
 # DRC of the drtia_core layout: Magic's full deck (drc(full), full check,
-# not incremental) and KLayout's sky130A_mr.drc (feol, beol, offgrid) as a
-# second opinion, then the layout check. Density and fill are out of scope
-# for a block. Any error is a failure; nothing is waived.
+# not incremental), Magic's antenna check (the kit's check_antenna.py
+# recipe) and KLayout's sky130A_mr.drc with every switch that applies to a
+# block (feol, beol, offgrid, floating_met; not seal: a block has no seal
+# ring; sram_exclude at its default, there is no SRAM; thr=2), then the
+# layout check. Density and fill are out of scope for a block. Any error is
+# a failure; nothing is waived. Each tool's exit status and log are read:
+# a deck that did not run to its end is a failure, not an empty report.
 namespace eval ::drtia::drc {}
 
 # Magic full DRC of $dir/drtia_core.mag: dict rule -> count
@@ -19,6 +23,22 @@ proc ::drtia::drc::magic {dir} {
     dict for {k v} $counts { incr sum $v }
     if {$sum != $total} { ::drtia::fail "Magic DRC: per-rule counts ($sum) do not add up to the total ($total)" }
     return $counts
+}
+
+# Magic antennacheck of $dir/drtia_core.mag (in a scratch copy): dict
+# rule -> count
+proc ::drtia::drc::antenna {dir} {
+    set d [::drtia::build_dir drc antenna_[file tail $dir]]
+    foreach f [glob -nocomplain -directory $d *] { file delete $f }
+    foreach f [glob -directory $dir *.mag] { file copy -force $f $d }
+    set log [file join [::drtia::build_dir drc] antenna_[file tail $dir].log]
+    set out [::drtia::layout::magic [file join [::drtia::layout::srcdir] antenna.tcl] \
+        [dict create DRTIA_LAYOUT $d] $log]
+    if {[regexp {ANTENNAERROR ([^\n]*)} $out -> why]} { ::drtia::fail "Magic antenna check failed: $why (see $log)" }
+    if {![regexp {ANTENNA (\d+)} $out -> n] || ![string match "*antennacheck finished*" $out]} {
+        ::drtia::fail "Magic antenna check did not finish (see $log)"
+    }
+    return [expr {$n ? [dict create "antenna ratio (sky130A.tech antenna rules)" $n] : {}}]
 }
 
 # Rule -> count from a KLayout report database (lyrdb XML).
@@ -43,17 +63,32 @@ proc ::drtia::drc::klayout {dir} {
     set gds [file join $dir drtia_core.gds]
     if {![file exists $gds]} { ::drtia::fail "no $gds (run drtia layout first)" }
     if {[catch {exec $kl -b -r $deck -rd input=$gds -rd top_cell=drtia_core -rd report=$rep \
-            -rd feol=1 -rd beol=1 -rd offgrid=1 >& $log} msg]} {
+            -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=2 >& $log} msg]} {
         ::drtia::fail "KLayout DRC failed: $msg (see $log)"
     }
     if {![file exists $rep]} { ::drtia::fail "KLayout wrote no report (see $log)" }
     set text [::drtia::readfile $rep]
+    set why [klayout_incomplete [::drtia::readfile $log] $text]
+    if {$why ne ""} { ::drtia::fail "KLayout DRC did not run to its end: $why (see $log)" }
     set counts [lyrdb_counts $text]
     set n [regexp -all {<item>} $text]
     set sum 0
     dict for {k v} $counts { incr sum $v }
     if {$sum != $n} { ::drtia::fail "KLayout report: $n items but $sum attributed to rules ($rep)" }
     return $counts
+}
+
+# Did the deck run every group asked for to its end? Empty when it did.
+# The report names a category for every rule the deck reached, so one rule
+# of each group must be there, and the last rule of the deck (offgrid).
+proc ::drtia::drc::klayout_incomplete {log rep} {
+    if {[regexp -line {^.*(ERROR|[Ee]rror:|Exception).*$} $log line]} { return "log: [string trim $line]" }
+    if {![string match "*Total elapsed*" $log]} { return "log has no end (Total elapsed)" }
+    set cats [lmap {- c} [regexp -all -inline {<category>\s*<name>([^<]*)</name>} $rep] { set c }]
+    foreach {grp rule} {feol poly.1a beol m1.1 floating_met m1.x floating_met m5.x offgrid areaid_re_OFFGRID} {
+        if {$rule ni $cats} { return "no rule $rule of group $grp in the report" }
+    }
+    return ""
 }
 
 proc ::drtia::drc::show {tool counts} {
@@ -71,13 +106,14 @@ proc ::drtia::drc::run {o} {
     ::drtia::layout::need_layout $dir
     set t0 [clock milliseconds]
     set nm [show "Magic drc(full)" [magic $dir]]
-    set nk [show "KLayout sky130A_mr.drc (feol beol offgrid)" [klayout $dir]]
+    set na [show "Magic antennacheck" [antenna $dir]]
+    set nk [show "KLayout sky130A_mr.drc (feol beol offgrid floating_met)" [klayout $dir]]
     puts "layoutcheck:"
     set nc [::drtia::layout::report_check [::drtia::layout::check $dir]]
-    puts [format "drc: Magic %d, KLayout %d, layout check %d failed, %.1f s" $nm $nk $nc \
+    puts [format "drc: Magic %d, antenna %d, KLayout %d, layout check %d failed, %.1f s" $nm $na $nk $nc \
         [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    return [expr {($nm + $nk + $nc) > 0}]
+    return [expr {($nm + $na + $nk + $nc) > 0}]
 }
 
-::drtia::cli::command drc "full DRC of the layout: Magic drc(full) and KLayout sky130A_mr.drc, plus the layout check" {
+::drtia::cli::command drc "full DRC of the layout: Magic drc(full) and antennacheck, KLayout sky130A_mr.drc, plus the layout check" {
 } ::drtia::drc::run

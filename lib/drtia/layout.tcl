@@ -1,8 +1,10 @@
 # Layout of drtia_core: Magic Tcl generators under layout/ (drawing, routing),
 # run in batch Magic; output under build/layout/ (never in git).
 #   drtia layout        build .mag/.gds from the schematic netlist, plus a PNG
-#   drtia layoutcheck   guard ring, common-centroid pair with dummies,
-#                       dummy ends of every resistor array (layout/check.tcl)
+#   drtia layoutcheck   guard ring closed and contacted, common-centroid
+#                       pairs with dummies, dummy ends of every array,
+#                       mirror images of the differential halves and
+#                       routes, C balance of the net pairs (layout/check.tcl)
 #   drtia layoutfaults  plant layout faults one at a time in copies and show
 #                       that the check meant to catch each one fails
 namespace eval ::drtia::layout {}
@@ -18,7 +20,7 @@ proc ::drtia::layout::magicrc {} {
 }
 
 # Run a Magic batch script with extra environment; the whole output goes to
-# $log. Returns the output text.
+# $log. Returns the output text; a non-zero exit status (a crash) fails.
 proc ::drtia::layout::magic {script envd log} {
     set exe [::drtia::need_tool magic]
     set saved [dict create]
@@ -31,21 +33,23 @@ proc ::drtia::layout::magic {script envd log} {
         if {[dict exists $saved $k]} { set ::env($k) [dict get $saved $k] } else { unset ::env($k) }
     }
     set out [::drtia::readfile $log]
-    if {$rc && ![string match *CHILDSTATUS* $::errorCode]} {
-        ::drtia::fail "magic could not run $script: $msg"
+    if {$rc && [lindex $::errorCode 0] eq "CHILDSTATUS"} {
+        ::drtia::fail "magic exited with status [lindex $::errorCode 2] running [file tail $script] (see $log)"
     }
+    if {$rc} { ::drtia::fail "magic could not run $script: $msg" }
     return $out
 }
 
-# Build the layout into $dir (default build/layout). Returns elapsed seconds.
-proc ::drtia::layout::build {{dir ""}} {
+# Build the layout into $dir (default build/layout); fault: a generator
+# fault to plant (layoutfaults). Returns elapsed seconds.
+proc ::drtia::layout::build {{dir ""} {fault ""}} {
     if {$dir eq ""} { set dir [dir] }
     file mkdir $dir
     set t0 [clock milliseconds]
     set netlist [::drtia::netlist::write]
     foreach f [glob -nocomplain -directory $dir *.mag *.ext *.gds *.info *.png] { file delete $f }
     set log [file join $dir build.log]
-    set out [magic [file join [srcdir] build.tcl] [dict create DRTIA_NETLIST $netlist DRTIA_LAYOUT $dir] $log]
+    set out [magic [file join [srcdir] build.tcl] [dict create DRTIA_NETLIST $netlist DRTIA_LAYOUT $dir DRTIA_FAULT $fault] $log]
     if {[regexp {drtia layout: ERROR: ([^\n]*)} $out -> why]} {
         ::drtia::fail "layout generator: $why (see $log)"
     }
@@ -114,13 +118,15 @@ proc ::drtia::layout::extract {dir mode out} {
     return $out
 }
 
-# Checks on a layout folder: list of {name ok message}
+# Checks on a layout folder: list of {name ok message}. The extracted C
+# comes from a C-only extraction of the folder (as drtia pex).
 proc ::drtia::layout::check {dir} {
     need_layout $dir
+    set pex [::drtia::pex::extract $dir [file join $dir check_pex.spice] 0]
+    set caps [::drtia::pex::net_caps [::drtia::readfile $pex] {INP INM OUTP OUTM a_p a_m b_p b_m}]
     extract $dir lvs [file join $dir check.spice]
-    namespace eval ::lay::chk {}
-    source [file join [srcdir] check.tcl]
-    return [::lay::chk::all $dir]
+    foreach f {conn check} { source [file join [srcdir] $f.tcl] }
+    return [::lay::chk::all $dir $caps]
 }
 
 proc ::drtia::layout::report_check {res} {
@@ -144,7 +150,7 @@ proc ::drtia::layout::run_check {o} {
 ::drtia::cli::command layout "build the drtia_core layout (Magic generators under layout/) into build/layout/" {
 } ::drtia::layout::run
 
-::drtia::cli::command layoutcheck "layout checks: closed guard ring, common-centroid input pair with dummies, dummy ends of the arrays" {
+::drtia::cli::command layoutcheck "layout checks: guard ring closed and contacted, common-centroid pairs with dummies, dummy ends of the arrays, mirror images, C balance" {
 } ::drtia::layout::run_check
 
 # ---- planted faults -----------------------------------------------------
@@ -167,6 +173,10 @@ proc ::drtia::layout::plant {id} {
     foreach f [glob -directory $src *.mag *.info] { file copy -force $f $d }
     set info [::lay::chk::read_info [file join $src drtia_core.info]]
     set edits [::lay::flt::edits $info $id]
+    if {[lindex $edits 0 0] eq "build"} {
+        build $d [lindex $edits 0 1]
+        return [list $d ""]
+    }
     set note ""
     set text ""
     foreach e $edits {
@@ -182,32 +192,47 @@ proc ::drtia::layout::plant {id} {
     return [list $d $note]
 }
 
-# Run the check a fault is meant to trip, on the copy. Returns {caught detail}.
-proc ::drtia::layout::fault_check {id check d} {
+# Run the check a fault is meant to trip, on the copy; what: the part of
+# the check that must fail (see faults.tcl). Returns {caught detail}.
+proc ::drtia::layout::fault_check {check what d} {
     switch -- $check {
         lvs {
-            lassign [::drtia::lvs::check $d [file join $d lvs]] ok why
-            if {$id eq "sw_width"} {
-                # must fail on the device property, not on anything else
-                set caught [expr {!$ok && [string match "*propert*" $why]}]
-            } else {
-                set caught [expr {!$ok}]
+            lassign [::drtia::lvs::check $d [file join $d lvs]] ok why - netgen units
+            switch -- $what {
+                property { set caught [expr {!$ok && [string match "*propert*" $why]}] }
+                units {
+                    set caught [expr {[llength $units] > 0}]
+                    set why "units: [join $units {; }] (Netgen alone: [expr {$netgen ? "pass" : "fail"}])"
+                }
+                default { set caught [expr {!$ok}] }
             }
             return [list $caught [expr {$ok ? "LVS passed" : "LVS: $why"}]]
         }
         drc {
-            set nm 0; set nk 0
-            dict for {k v} [::drtia::drc::magic $d] { incr nm $v }
-            dict for {k v} [::drtia::drc::klayout $d] { incr nk $v }
-            return [list [expr {$nm > 0 && $nk > 0}] "Magic $nm, KLayout $nk errors"]
+            set m [::drtia::drc::magic $d]
+            set a [::drtia::drc::antenna $d]
+            set k [::drtia::drc::klayout $d]
+            foreach v {m a k} { set n$v 0; dict for {r c} [set $v] { incr n$v $c } }
+            set fl 0
+            dict for {r c} $k { if {[regexp {^m\d\.x$} $r]} { incr fl $c } }
+            set caught [switch -- $what {
+                antenna { expr {$na > 0} }
+                floating { expr {$fl > 0} }
+                default { expr {$nm > 0 && $nk > 0} }
+            }]
+            return [list $caught "Magic $nm, antenna $na, KLayout $nk errors (floating metal m*.x: $fl)"]
         }
         layoutcheck {
             set bad {}
+            set first ""
             foreach r [check $d] {
                 lassign $r name ok msg
-                if {!$ok} { lappend bad "$name: $msg" }
+                if {$ok} { continue }
+                lappend bad $name
+                if {$first eq "" && [string match "$what*" $name]} { set first "$name: $msg" }
             }
-            return [list [expr {[llength $bad] > 0}] [expr {[llength $bad] ? [join $bad {; }] : "all checks pass"}]]
+            if {![llength $bad]} { return [list 0 "all checks pass"] }
+            return [list [expr {$first ne ""}] "[llength $bad] checks fail ([join $bad {, }]); $first"]
         }
     }
     error "unknown check $check"
@@ -227,9 +252,9 @@ proc ::drtia::layout::run_faults {o} {
     puts [format $fmt fault planted check caught detail]
     set miss 0
     foreach id $ids {
-        lassign [dict get $::lay::flt::list $id] check text
+        lassign [dict get $::lay::flt::list $id] check text what
         lassign [plant $id] d note
-        lassign [fault_check $id $check $d] caught detail
+        lassign [fault_check $check $what $d] caught detail
         if {$note ne ""} { set detail "$detail (shorted: $note)" }
         if {!$caught} { incr miss }
         puts [format $fmt $id $text $check [expr {$caught ? "yes" : "NO"}] $detail]

@@ -73,6 +73,24 @@ a code that is not a thermometer code) gives one line on stderr and exit
 status 2. A missing tool or `$PDK_ROOT` is named; a failed simulation or a
 figure that could not be measured is an error (exit 1), never a pass.
 
+`drtia drc` runs Magic's full deck, Magic's antenna check (the kit's
+`check_antenna.py` recipe) and KLayout's `sky130A_mr.drc` with `feol beol
+offgrid floating_met` (`thr=2`); a deck whose log or report shows it did
+not run to its end is a failure. `drtia lvs` is Netgen with the kit setup
+(only a clean unique match passes) and, apart from it, a unit-by-unit
+comparison before any merging: every res_high_po unit's width and length
+on the 5 nm grid, the units of every series string and the strings between
+each pair of nets, every MOS finger's W and L and their count per
+connection. `drtia layoutcheck` checks what extraction cannot see: the
+guard ring closed, and contacted along its whole length (no stretch over
+15 um, from LU.2) on the extraction's supply node; dummies at both ends of
+every pair and array; the two halves of every pair, load, array and switch
+row mirror images about the axis, and the routes of the differential nets
+below their metal3/metal4 tracks (the array nets on every layer); the
+extracted C (C only) of INP/INM, OUTP/OUTM, a_p/a_m, b_p/b_m within 5 %.
+`drtia layoutfaults` plants eleven faults, each caught by the check named
+for it.
+
 `drtia mc` runs process mismatch on the kit's `ss_mm` section (the `ss`
 FET corner with `MC_MM_SWITCH=1`; `-corner` picks another `_mm` section,
 including a combined one such as `ss-hh_mm` that drtia writes from the kit's
