@@ -71,7 +71,6 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_
 | id | figure | issue |
 |----|--------|-------|
 | rc-view | R+C extraction with each capacitance counted once (the rc view is C-only today) | 10 |
-| cmfb-all | DC gain and phase margin of the CMFB loop of stages 1 and 2; headroom of every stage output | 10 |
 | mc-signoff | Monte Carlo at -40 C, 125 C and on the R+C view, and judged on output common-mode error | 10 |
 | mirror-tracks | the signal nets' metal3/metal4 tracks drawn as mirror images (the router does not mirror them; the C balance of each pair is checked instead, a_p/a_m 4.3 % against 5 %) | 11 |
 | layout-picture | a layout picture with scale bar and named structures | 11 |
