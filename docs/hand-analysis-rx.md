@@ -1,0 +1,199 @@
+# drtia receiver chain (phase 2): hand analysis
+
+The level plan behind `spice/rx.spice` (core + VGA + driver + shared bias)
+and the phase-2 tables `spec/spec_vga.md`, `spec/spec_driver.md`,
+`spec/spec_rx.md`, whose reasons cite the sections below as "rx sec. N".
+Article figures: ../shared/refs (Royo et al. 2019), Sec. 3. Numbers marked
+*sim* are from `drtia sim ... -block vga|driver|rx` at tt, 1.8 V, 27 C;
+everything else is arithmetic.
+
+## 1. Level plan and gain range
+
+The article's front end holds EVM < 3 % over 20 dB of optical input
+(Sec. 3.2). The photocurrent is proportional to the optical power, so 20 dB
+of optical power is a factor 100 in photocurrent: 40 dB of photocurrent
+(and of RF power at the output). The core covers 16 dB (60 to 76 dBOhm in
+4 dB steps); the VGA must add the other **24 dB, 0 to 24 dB in 4 dB steps**
+(7 states, a 6-bit thermometer code like the core's 4-bit one). The AGC then
+has 11 code pairs, 40 dB in 4 dB steps, and holds the output **within a
+4 dB window** (between the window's top and 4 dB below it, +-2 dB about its
+centre). It steps the core first (noise, sec. 4): pairs `0000:000000` to
+`1111:000000`, then the VGA: `1111:000001` to `1111:111111`.
+
+| point | strongest signal | weakest signal |
+|---|---|---|
+| photocurrent, two-tone envelope | 300 uApp (each tone 75 uA peak) | 3 uApp (0.75 uA peak) |
+| core | 60 dBOhm, 300 mVppd (its IM3 swing) | 76 dBOhm, 19 mVppd |
+| VGA (gain) | 0 dB, 300 mVppd | 24 dB, 300 mVppd |
+| driver (-7.5 dB into 2 x 50 Ohm) | 125 mVppd across the loads | 125 mVppd |
+| transimpedance to the loads | 52.5 dBOhm (sim 52.9) | 92.5 dBOhm (sim 92.85) |
+
+The window's top is the table's row; 4 dB below it the core and VGA run at
+190 mVppd and the loads see 79 mVppd. 125 mVppd across 100 Ohm is 31 mV
+peak per tone, -23 dBm per tone, -20 dBm in all: a usual level for the IF
+input of an upconverter, and well inside a 50 Ohm instrument's range. A
+2 dB VGA step would halve the window but needs 13 states; the 4 dB step
+keeps one step size and one code scheme along the chain, and the step
+accuracy (+-0.5 dB, as the core's) bounds the window at 5 dB.
+
+**VGA topology: a switched resistive ladder ahead of a fixed amplifier.**
+A 10 kOhm differential ladder of res_high_po_5p73 segments across the core
+outputs has taps at 10^((4k-24)/20) of the input; one NMOS switch per side
+and tap (decoded from the thermometer code, selk = Gk and not G(k+1))
+connects the selected tap to the gates of a fixed amplifier of about 24 dB:
+stage 1 a PMOS pair (8 Ib, gm 2.17 mS *sim*, loads 3.5 kOhm, gain 4.0),
+AC-coupled (sec. 6) to stage 2, an NMOS pair (16 Ib, gm 5.2 mS *sim*,
+1.0 kOhm loads to VDD, gain 4.8). Why:
+- the steps are ratios of like resistors, as the core's; the switches carry
+  no DC current (they drive gates), so their resistance is not in the
+  ratio. A degenerated pair with switched degeneration would make the step
+  a gm*R ratio that moves with PVT at high gain, and a closed-loop VGA with
+  0.5 dB accuracy at 100 MHz and 24 dB of gain needs a loop gain of about
+  20 dB there, a GBW near 16 GHz;
+- the amplifier always sees the same level (12 to 19 mVppd: the AGC holds
+  its output at 190 to 300 mVppd), so its IM3 does not depend on the code;
+- at the top gain the ladder is bypassed (the tap is the input pins) and
+  only the amplifier's noise is added, where the signal is weakest (sec. 4).
+Each tap's Thevenin resistance (at most 2.5 kOhm differential) with the
+amplifier's input capacitance is a pole above 1 GHz; the off switches'
+capacitance couples the other taps in at about 1e-3 (sim: every step within
+0.1 dB). Measured (sim): 0.25 to 24.27 dB at 100 MHz, steps 3.99 to 4.03 dB,
+bandwidth 520 to 620 MHz.
+
+Bandwidth: the core gives >= 150 MHz and <= 1 dB at 100 MHz; a VGA pole
+above 300 MHz and a driver pole above 500 MHz cost under 0.5 dB and 0.2 dB
+at 100 MHz, so the chain keeps the core's 150 MHz (rows vga_bw, drv_bw,
+rx_bw) and its flatness over 80 to 120 MHz stays within 1 dB (rx_flat).
+
+## 2. The 50 Ohm driver
+
+**Differential, source (back-) terminated.** Each side is an NMOS source
+follower (2.5 mA, gm 33 mS, gmb 3.3 mS *sim*) with a series res_high_po
+of 25 Ohm (four res_high_po_5p73 l = 0.5 um in parallel); the output
+resistance per side is 1/(gm+gmb) + 25 = 27.5 + 25 = 52.5 Ohm (sim 52.1).
+Each pin drives a 50 Ohm load, AC-coupled off chip (100 Ohm differential).
+- Differential because the next block is an IF-to-RF upconverter whose
+  Gilbert-cell IF port is differential; the chain stays fully differential
+  from the photodiode (common-mode and supply rejection, even-order
+  products cancelled, constant supply current). A single-ended 50 Ohm
+  instrument takes it through a balun, as in the article's optical set-up
+  (Sec. 3.2, Fig. 8); the article's own driver has a 50 Ohm output
+  resistance (Sec. 3).
+- Back-termination because the match is then set by a resistor and a 1/gm
+  that the bias holds, over all frequencies of interest, and the receiver
+  sees a matched source whatever the load's own match. An active
+  (feedback-synthesised) 50 Ohm saves the 6 dB of the series resistor but
+  its match depends on the loop gain at 100 MHz, which this supply and
+  current cannot hold to 10 %; at -20 dBm the 6 dB of swing is affordable.
+  A current-mode (open-drain) driver into 50 Ohm || 50 Ohm needs twice the
+  signal current of a voltage-mode follower for the same load voltage.
+- Return loss: against a load with 10 dB return loss (|GammaL| = 0.32), an
+  output with 15 dB (|GammaS| = 0.18) keeps the round-trip ripple at
+  |GammaS GammaL| = 0.056, +-0.5 dB: **S22 <= -15 dB** at 100 MHz (rows
+  drv_s22, rx_s22), i.e. 35 to 69 Ohm. The spread: res_high_po +-14.5 %
+  (+-4 Ohm) and 1/gm +-25 % over PVT (+-7 Ohm): 41 to 62 Ohm (sim).
+- Gain: Vload/Vin = 50/(50 + 52.5) x gm/(gm+gmb) = -7.5 dB (sim -7.5):
+  -6 dB of back-termination and 1.5 dB of body effect.
+- Current: 1/(gm+gmb) near 27 Ohm needs about 2.5 mA per side at the
+  follower's Vov; 50 Ib from the shared bias.
+
+## 3. Output swing and IM3 from the 64-QAM EVM budget
+
+EVM < 3 % (article Sec. 3.2) is an error 30.5 dB below the signal. Budget:
+2 % (-34 dB) to noise, 2 % (-34 dB) to distortion, which leaves 1 % for the
+upconverter, phase noise and the rest (sqrt(9 - 8)). The intermodulation of
+a multi-carrier (OFDM) signal lands about 3 dB above the two-tone IM3 at the
+same rms, so **the chain's two-tone IM3 must be <= -38 dBc** (-35 dB, 1.8 %)
+at the stated output (row rx_im3). The core is allowed -40 dBc at its
+300 mVppd (brief); the VGA and the driver get -46 dBc each at theirs:
+powers add to 10^-4 + 2 x 10^-4.6 = 10^-3.82, -38.2 dBc (rows vga_im3,
+drv_im3). Rows vsw_im3 give the same limits as the swing at which IM3 reaches
+them (extrapolated with IM3's 2 dB/dB slope).
+
+Swing at 1 dB compression: the two-tone output has an rms equal to one
+tone's peak; an OFDM signal of that rms with a 10 dB peak-to-average ratio
+peaks at 3.16 times it. At the loads (31 mV per tone) that is 99 mV peak,
+**200 mVpp** (drv_vsw_1db, rx_vsw_1db); at the VGA output (75 mV per
+tone) 237 mV peak, **480 mVpp** (vga_vsw_1db).
+
+The VGA's amplifier sees 12 to 19 mVppd; its second pair sees 75 mVppd for
+300 mVppd out: a square-law pair at Vov = 0.15 V gives IM3 of about
+(3/32)(18.75 mV / 0.15 V)^2 = -57 dBc (sim -58 dBc). The driver's follower
+is linearised by its local feedback (gm+gmb)(25 + 50 Ohm) = 2.7 (sim
+-64 dBc at 125 mVppd). The chain's IM3 is the core's at the strongest
+signal: sim -44 dBc at typ, -41 dBc at the slow and fast points.
+
+## 4. Noise
+
+Core at its top code: 3.5 pA/rtHz at 100 MHz (sim, spec.md ein100) times
+|Zt(100 MHz)| = 6.4 kOhm is 22 nV/rtHz differential at its output. **The
+VGA and the driver may raise the chain's input noise by at most 1 dB**
+(rows rx_ein_rise, rx_ein100 = 5 pA/rtHz + 1 dB = 5.6 pA/rtHz): the
+added noise may be 0.51 of the core's, 11 nV/rtHz at the VGA input at top
+gain (row vga_en100: 10 nV/rtHz).
+
+VGA at top gain: stage-1 pair sqrt(2 x 4kT/gm) = 3.9 nV/rtHz (gm 2.17 mS,
+gamma ~ 1), its loads 10.8 nV/rtHz over a gain of 4.0 = 2.7 nV/rtHz, the two
+switches (about 400 Ohm each) 3.6 nV/rtHz, stage 2 referred back about
+1 nV/rtHz: 6.0 nV/rtHz (sim 6.02). The driver is 24 dB further on. The
+chain's rise: sqrt(1 + (6/22)^2) = +0.31 dB (sim 0.31 dB, ein100 3.63 pA/rtHz).
+
+The weakest signal: 0.75 uA per tone, 0.75 uA rms, against 3.63 pA/rtHz over
+the 16.6 MHz of an 802.11a channel (14.8 nA): SNR 34.1 dB, EVM 2.0 %: the
+noise budget of sec. 3 is what sets the weakest usable signal, and the 1 dB
+left to the VGA and the driver is all there is (the photodiode's shot noise
+is not in these figures). Below top gain the ladder and the amplifier's
+noise referred to the core's output grow as 1/(tap ratio), but the
+photocurrent grows by the same factor: the chain's SNR at pair k is at least
+that at the weakest signal (row rx_ein_agc: ein100 at pair k less 4 dB per
+step above the weakest; sim: highest at the weakest pair).
+
+## 5. Currents
+
+| block | current | from |
+|---|---|---|
+| core (drtia_core) + drtia_bias | 3.6 mA | spec.md idd (sim 3.59 mA) |
+| VGA | 8 Ib + 16 Ib + 2 Ib replicas = 1.3 mA | sim 1.22 mA (row vga_idd <= 1.5 mA) |
+| driver | 2 x 50 Ib + 4 Ib = 5.2 mA | sim 4.9 mA (row drv_idd <= 6 mA) |
+| shared bias mirrors | 5 Ib = 0.25 mA | |
+| receiver | 10.3 mA, 18.5 mW at 1.8 V | sim 10.2 mA (row rx_idd <= 12 mA) |
+
+**Shared bias (spice/rx_bias.spice).** It instantiates drtia_bias (the
+core's constant-gm reference, unchanged, whatever its sizes) and sinks its
+Ib in a long NMOS diode; NMOS mirrors (L = 1 um) and a PMOS turn-around
+(W = 80, L = 1 um, sized so both mirrors' drain voltages match their diodes')
+give the core its sourced Ib and the VGA and the driver their references.
+Every gain in the chain is then gm*R with R of res_high_po, as in the core.
+The core's current through two mirrors is within 1.5 % of the reference
+(sim; row rx_ib_core <= 3 %: 1.5 % of gm, under 0.1 dB of Zt).
+
+## 6. AC coupling and offset
+
+The core's outputs drive the ladder directly (the ladder carries no DC
+current, its taps sit at the core's output common mode, which is also the
+stage-1 pair's input common mode the core's replica was designed for). The
+core may have 20 mV of differential offset (spec.md vos); times the VGA's
+16 it would be 320 mV at the driver, more than its swing. So stage 1's
+output is AC-coupled to stage 2: MiM capacitors of 1.46 pF
+(sky130_fd_pr__cap_mim_m3_1, 27 x 27 um) into 51 kOhm (res_high_po_0p35
+l = 47 um) to the stage-2 common-mode reference: a corner of
+1/(2 pi 51k 1.46p) = 2.1 MHz (sim 2.0 to 2.5 MHz; row vga_fl <= 5 MHz:
+0.01 dB and 3 degrees at 90 MHz). Rows vga_vos20 and rx_vos20 apply the
+core's 20 mV and hold the output offset.
+
+## 7. Headroom at 1.62 V
+
+- VGA stage 1 (PMOS pair from the core's common mode vcm = VDD - Ib RM -
+  Vsg): the pair runs at the density of the core's replica (5 uA/um,
+  L = 0.15), so its tail keeps about Ib RM = 0.3 V at any supply; its bias
+  is replica-made like the core's (XRT/XRP, gate at the ladder's midpoint).
+  Tail Vdsat 0.15 V: sim headroom 146 mV typ, 112 mV slow.
+- VGA stage 2 (NMOS pair): input common mode Vgs(replica) + Ib x 7.2 kOhm,
+  so the tail keeps 0.36 V less its Vdsat (sim 218 mV typ, 191 mV slow); its
+  outputs sit at VDD - 0.39 V (1.23 V at 1.62 V).
+- Driver: follower sources at the VGA's output common mode less Vgs with
+  body effect (0.84 V typ): 0.53 V typ, 0.29 V slow (sim), against a sink
+  Vdsat of 0.19 V (W = 200 um). At the slow point the sink keeps 68 mV
+  with no signal (sim) and the follower's source swings 47 mV peak per
+  side at the stated output: the 1.62 V supply's limit, seen in the slow
+  point's compression figure.
