@@ -44,7 +44,7 @@ proc ::drtia::bench::units {bench} {
 # Options every bench understands, with their defaults (parsed values).
 proc ::drtia::bench::defaults {} {
     return [dict create corner tt vdd 1.8 temp 27.0 view sch cpd 0.45e-12 cload 100e-15 \
-        bias cg short 0 seed "" tag "" netlist ""]
+        bias cg short 0 seed "" tag "" netlist "" block core]
 }
 
 # The cmfb bench's netlist: each stage's CMFB broken at the gate of its
@@ -122,6 +122,7 @@ proc ::drtia::bench::headroom_lines {view netlist} {
 
 # Value of the code-driver sources for one code.
 proc ::drtia::bench::code_subs {code vdd} {
+    if {![regexp {^[01]{4}$} $code]} { return [::drtia::block::code_subs $code $vdd] }
     set subs [list @CODE@ $code]
     set i 1
     foreach b [::drtia::code::bits $code] {
@@ -135,7 +136,7 @@ proc ::drtia::bench::code_subs {code vdd} {
 proc ::drtia::bench::deck {bench o codes netlist outdir} {
     set tpl [file join $::drtia::root benches $bench.spice]
     if {![file exists $tpl]} { ::drtia::fail "bench template missing: $tpl" }
-    set t [::drtia::readfile $tpl]
+    set t [string map [::drtia::block::body_subs [dict get $o short]] [::drtia::readfile $tpl]]
     set vdd [dict get $o vdd]
     set short [dict get $o short]
     if {[dict get $o bias] eq "ideal"} {
@@ -180,7 +181,8 @@ proc ::drtia::bench::deck {bench o codes netlist outdir} {
 # name (bench, codes, corner, vdd, temp, view, cpd, cload, bias, short/full,
 # seed, tag), so two different runs never share a folder or results file.
 proc ::drtia::bench::runid {bench o {codes all}} {
-    if {$codes eq "all" || $codes eq [::drtia::code::all]} {
+    set blk [expr {[dict exists $o block] ? [dict get $o block] : [::drtia::block::of_bench $bench]}]
+    if {$codes eq "all" || $codes eq [::drtia::block::codes $blk]} {
         set c all
     } else {
         set c [join $codes +]
@@ -190,6 +192,8 @@ proc ::drtia::bench::runid {bench o {codes all}} {
         cl[format %g [dict get $o cload]] [dict get $o bias] [expr {[dict get $o short] ? "short" : "full"}]] _]
     if {[dict get $o seed] ne ""} { append id _s[dict get $o seed] }
     if {[dict get $o tag] ne ""} { append id _[dict get $o tag] }
+    # the block (core, vga, driver, rx) leads the id
+    if {![string match ${blk}_* $id]} { set id ${blk}_$id }
     return $id
 }
 
@@ -295,7 +299,7 @@ proc ::drtia::bench::parse {bench text codes} {
 
 # Figures derived from measured ones.
 proc ::drtia::bench::derive {bench rows} {
-    if {$bench ni {step mc}} { return $rows }
+    if {$bench ni {step mc}} { return [::drtia::block::derive $bench $rows] }
     set zt [dict create]
     foreach r $rows {
         if {[dict get $r figure] eq "zt"} { dict set zt [dict get $r code] [dict get $r value] }

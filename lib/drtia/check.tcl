@@ -8,7 +8,27 @@ proc ::drtia::check::sim_cmd {p b o} {
     set cmd [list [info nameofexecutable] [file join $::drtia::root drtia] sim $b -corner $corner -vdd $vdd -temp $temp \
         -view [dict get $o -view] -bias [dict get $o -bias] -cpd [dict get $o -cpd]]
     if {[dict get $o -short]} { lappend cmd -short }
+    set blk [blk $o]
+    if {$blk ne "core"} {
+        # the block's bench by its short name, and only the codes its rows judge
+        set cmd [lreplace $cmd 3 3 [string range $b [string length $blk]+1 end]]
+        lappend cmd -block $blk -code [join [codes_of $b] ,]
+    }
     return $cmd
+}
+
+proc ::drtia::check::blk {o} {
+    return [expr {[dict exists $o -block] ? [dict get $o -block] : "core"}]
+}
+
+# The codes the spec rows of a bench judge (the current block's table).
+proc ::drtia::check::codes_of {bench} {
+    set out {}
+    foreach r [::drtia::spec::rows] {
+        if {[dict get $r bench] ne $bench} continue
+        foreach c [dict get $r codes] { if {$c ni $out} { lappend out $c } }
+    }
+    return $out
 }
 
 # The results file a child drtia sim wrote: its "results: PATH" line.
@@ -54,10 +74,15 @@ proc ::drtia::check::summary_path {o} {
     set name [join [list check [dict get $o -view] [string map {, + / -} [dict get $o -points]] \
         cpd[format %g [dict get $o -cpd]] [dict get $o -bias] [expr {[dict get $o -short] ? "short" : "full"}]] _]
     if {[dict get $o -rows] ne "all"} { append name _rows_[string map {, +} [dict get $o -rows]] }
+    if {[blk $o] ne "core"} { set name [blk $o]_$name }
     return [file join [::drtia::build_dir check] $name.tsv]
 }
 
 proc ::drtia::check::run {o} {
+    set ::drtia::spec::block [dict get $o -block]
+    if {[dict get $o -block] ne "core" && ([dict get $o -bias] ne "cg" || [dict get $o -view] ne "sch")} {
+        ::drtia::usage_error "check: -bias and -view apply to the core; block [dict get $o -block] runs on its schematic with the shared bias"
+    }
     ::drtia::need_tool ngspice
     ::drtia::pdk
     set specrows [::drtia::spec::rows]
@@ -86,7 +111,7 @@ proc ::drtia::check::run {o} {
     # results by point: judging looks at one point's rows only
     set bypoint [dict create]
     foreach r $results { dict lappend bypoint [dict get $r point] $r }
-    puts "drtia check  view [dict get $o -view]  points [join $points ,][expr {[dict get $o -short] ? "  (short form)" : ""}]"
+    puts "drtia check  block [dict get $o -block]  view [dict get $o -view]  points [join $points ,][expr {[dict get $o -short] ? "  (short form)" : ""}]"
     puts [format $fmt id point "brief" limit measured code margin result]
     set summary {}
     set worst [dict create]
@@ -147,7 +172,8 @@ proc ::drtia::check::run {o} {
     return [expr {$nfail > 0}]
 }
 
-::drtia::cli::command check "run every bench at the spec points and hold each figure against spec/spec.md" {
+::drtia::cli::command check "run every bench of a block at the spec points and hold each figure against its table (spec/spec.md, spec_vga.md, spec_driver.md, spec_rx.md)" {
+    {-block  {enum {core vga driver rx}} core "block: core, vga, driver or rx (the receiver chain); selects its benches and spec table"}
     {-points {str}               typ,slow,fast "PVT points: typ slow fast cold hot, all (the sign-off matrix, corner.tcl) or matrix points such as ss-hh_1.62V_-40C (comma list)"}
     {-rows   {str}               all   "spec rows to check (comma list of ids), default all"}
     {-view   {enum {sch rc}}     sch   "schematic or extracted (rc) netlist"}

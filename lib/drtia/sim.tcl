@@ -5,7 +5,8 @@ namespace eval ::drtia::sim {}
 # Common bench options (also used by check and mc).
 proc ::drtia::sim::opts {} {
     return {
-        {-code   code                 all   "gain code(s): all, a thermometer code, or a comma list"}
+        {-block  {enum {core vga driver rx}} core "block: core (TIA), vga, driver (50 Ohm) or rx (the chain; codes CORE:VGA)"}
+        {-code   str                  all   "code(s): all, a code of the block, or a comma list (core: thermometer B4..B1; vga: G6..G1; rx: CORE:VGA pairs of the AGC)"}
         {-corner corner               tt    "process corner: tt ss ff sf fs, ll hh hl lh, or MOS-RC such as ss-hh"}
         {-vdd    {num 1.5 2.0 V}      1.8   "supply voltage"}
         {-temp   {num -55 150 C}      27    "temperature (C)"}
@@ -23,12 +24,17 @@ proc ::drtia::sim::opts {} {
 proc ::drtia::sim::bench_opts {o} {
     return [dict create corner [dict get $o -corner] vdd [dict get $o -vdd] temp [dict get $o -temp] \
         view [dict get $o -view] cpd [dict get $o -cpd] cload [dict get $o -cload] \
-        bias [dict get $o -bias] short [dict get $o -short] seed [dict get $o -seed] tag [dict get $o -tag]]
+        bias [dict get $o -bias] short [dict get $o -short] seed [dict get $o -seed] tag [dict get $o -tag] \
+        block [expr {[dict exists $o -block] ? [dict get $o -block] : "core"}]]
 }
 
 proc ::drtia::sim::run {o} {
-    set bench [lindex [dict get $o args] 0]
-    set codes [::drtia::code::parse_list [dict get $o -code]]
+    set blk [dict get $o -block]
+    set bench [::drtia::block::bench $blk [lindex [dict get $o args] 0]]
+    set codes [::drtia::block::parse_codes $blk [dict get $o -code]]
+    if {$blk ne "core" && ([dict get $o -bias] ne "cg" || [dict get $o -view] ne "sch")} {
+        ::drtia::usage_error "sim: -bias and -view apply to the core; block $blk runs on its schematic with the shared bias drtia_rx_bias"
+    }
     ::drtia::need_tool ngspice
     ::drtia::pdk
     set bo [dict merge [::drtia::bench::defaults] [bench_opts $o]]
@@ -47,5 +53,5 @@ proc ::drtia::sim::run {o} {
     return 0
 }
 
-::drtia::cli::command sim "run one bench (ac noise im3 step psrr cmfb op mc) for the gain codes" \
-    [::drtia::sim::opts] ::drtia::sim::run {{bench {ac noise im3 step psrr cmfb op mc}}}
+::drtia::cli::command sim "run one bench of a block for its codes (core: ac noise im3 step psrr cmfb op mc; vga: op ac noise lin; driver: op sp lin; rx: op ac noise lin)" \
+    [::drtia::sim::opts] ::drtia::sim::run [list [list bench [::drtia::block::all_benches]]]

@@ -1,19 +1,26 @@
 # The specification table (spec/spec.md): parsing and judging.
 namespace eval ::drtia::spec {
     variable cols {id figure brief limit unit bench measure codes points reason}
+    # the block whose table rows/row read (drtia sim|check -block); each block
+    # has its own table (block.tcl), all in the same format
+    variable block core
 }
 
-proc ::drtia::spec::path {} {
-    if {[info exists ::env(DRTIA_SPEC)] && $::env(DRTIA_SPEC) ne ""} { return $::env(DRTIA_SPEC) }
-    return [file join $::drtia::root spec spec.md]
+proc ::drtia::spec::path {{blk ""}} {
+    variable block
+    if {$blk eq ""} { set blk $block }
+    if {$blk eq "core" && [info exists ::env(DRTIA_SPEC)] && $::env(DRTIA_SPEC) ne ""} { return $::env(DRTIA_SPEC) }
+    return [::drtia::block::spec_file $blk]
 }
 
 # Rows of the table as dicts; the limit is parsed into op and value.
-proc ::drtia::spec::rows {} {
+proc ::drtia::spec::rows {{blk ""}} {
     variable cols
+    variable block
+    if {$blk eq ""} { set blk $block }
     set rows {}
     set n 0
-    foreach line [split [::drtia::readfile [path]] \n] {
+    foreach line [split [::drtia::readfile [path $blk]] \n] {
         if {![string match |* [string trim $line]]} continue
         incr n
         if {$n <= 2} continue  ;# header and rule
@@ -28,7 +35,9 @@ proc ::drtia::spec::rows {} {
         set r [dict create]
         foreach c $cols v $cells { dict set r $c $v }
         dict set r points [split [dict get $r points] ,]
-        dict set r codes [expr {[dict get $r codes] eq "all" ? [::drtia::code::all] : [split [dict get $r codes] ,]}]
+        dict set r codes [expr {[dict get $r codes] eq "all" ? [::drtia::block::codes $blk] : [split [dict get $r codes] ,]}]
+        dict set r bench [::drtia::block::bench $blk [dict get $r bench]]
+        dict set r block $blk
         set lim [dict get $r limit]
         if {$lim eq "report"} {
             dict set r op report
@@ -41,13 +50,24 @@ proc ::drtia::spec::rows {} {
         }
         lappend rows $r
     }
-    if {![llength $rows]} { ::drtia::fail "spec table [path] has no rows" }
+    if {![llength $rows]} { ::drtia::fail "spec table [path $blk] has no rows" }
     return $rows
 }
 
+# A row by id: the current block's table first, then the other blocks'.
 proc ::drtia::spec::row {id} {
-    foreach r [rows] { if {[dict get $r id] eq $id} { return $r } }
+    variable block
+    foreach b [concat [list $block] [::drtia::block::names]] {
+        foreach r [rows $b] { if {[dict get $r id] eq $id} { return $r } }
+    }
     ::drtia::fail "spec table has no row '$id'"
+}
+
+# Row ids of every block's table.
+proc ::drtia::spec::all_ids {} {
+    set ids {}
+    foreach b [::drtia::block::names] { foreach r [rows $b] { lappend ids [dict get $r id] } }
+    return $ids
 }
 
 # Margin of a value against a row: positive passes, in the row's unit.
@@ -121,7 +141,7 @@ proc ::drtia::spec::unmet {{path ""}} {
     variable ncols
     if {$path eq ""} { set path [unmet_path] }
     if {![file exists $path]} { ::drtia::fail "not-yet-met list $path is missing" }
-    set ids [lmap r [rows] {dict get $r id}]
+    set ids [all_ids]
     set out [dict create measured {} notbuilt {}]
     set sect ""
     set n 0
