@@ -14,9 +14,9 @@ test check-short {drtia check -short passes every row of spec/spec.md at typ, sl
     list $st $fails [expr {$rows >= 40}]
 } -result {0 0 1}
 
-test faults-short {every planted schematic fault is caught by the row named for it} -body {
+test faults-short {every planted schematic fault of the core is caught by the row named for it} -body {
     need ngspice PDK_ROOT
-    lassign [drtia faults -short -j $jobs] st out err
+    lassign [drtia faults -block core -short -j $jobs] st out err
     if {$st != 0} { puts $out }
     list $st [regexp {(\d+) faults, 0 missed} $out] [regexp -all {CAUGHT} $out]
 } -result {0 1 4}

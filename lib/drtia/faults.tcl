@@ -37,7 +37,21 @@ XF4NB lb4 sb1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
             {{^(XPA om ip sa vdd sky130_fd_pr__pfet_01v8) W=80 (L=0\.15) nf=16( .*)?$} {\1 W=40 \2 nf=8\3}}
             vos
             "first-stage input device mis-sized (XPA of stage 1, W 80 um -> 40 um)"
+        vga_segment vga.spice
+            {{=scale XR3P l} 1.6}
+            vga_step
+            "VGA ladder segment R3 (P side) 1.6 times too long"
+        driver_device driver.spice
+            {{^(XF[AB] VDD IN[PM] f[ab] VSS sky130_fd_pr__nfet_01v8) W=160 (L=0\.15) nf=32( .*)?$} {\1 W=40 \2 nf=8\3}}
+            drv_s22
+            "driver output followers mis-sized (W 160 um -> 40 um)"
+        bias_mirror rx_bias.spice
+            {{^(XPD IDR pc VDD VDD sky130_fd_pr__pfet_01v8) W=320 (L=1) nf=32( .*)?$} {\1 W=80 \2 nf=8\3}}
+            rx_s22
+            "shared bias mis-mirrored: the driver gets Ib, not 4 Ib"
     }
+    # faults of the phase-2 blocks (drtia faults -block rx); the block of a
+    # fault is the block of its rows (spec tables spec_vga, spec_driver, spec_rx)
 }
 
 # Mismatch-sensitive fault, caught by the Monte Carlo run on offset.
@@ -115,6 +129,11 @@ proc ::drtia::faults::mcrun {envmap args} {
     return [list [expr {$st != 0}] $out]
 }
 
+# Block of a fault: that of its first row's spec table.
+proc ::drtia::faults::block_of {rows} {
+    return [dict get [::drtia::spec::row [lindex [split $rows ,] 0]] block]
+}
+
 proc ::drtia::faults::run {o} {
     variable table
     ::drtia::need_tool ngspice
@@ -123,16 +142,30 @@ proc ::drtia::faults::run {o} {
     foreach p [split $points ,] { ::drtia::corner::point $p }
     set t0 [clock milliseconds]
     variable mctable
-    set nsteps [expr {1 + [llength $table] / 5 + ([dict get $o -nomc] ? 0 : [llength $mctable] / 5)}]
+    # -block core: the core's faults and its Monte Carlo fault; rx: the
+    # phase-2 blocks' faults; all: both
+    set sel [dict get $o -block]
+    set keep {}
+    foreach {name file edits rows desc} $table {
+        set core [expr {[block_of $rows] eq "core"}]
+        if {$sel eq "all" || ($sel eq "core") == $core} { lappend keep $name $file $edits $rows $desc }
+    }
+    set table $keep
+    set nomc [expr {[dict get $o -nomc] || $sel eq "rx"}]
+    set rowsall [dict create]
+    foreach {name file edits rows desc} $table { dict lappend rowsall [block_of $rows] {*}[split $rows ,] }
+    set nsteps [expr {[dict size $rowsall] + [llength $table] / 5 + ($nomc ? 0 : [llength $mctable] / 5)}]
     set step 0
     set common [list -points $points -j [dict get $o -j]]
     if {[dict get $o -short]} { lappend common -short }
-    set rowsall {}
-    foreach {name file edits rows desc} $table { lappend rowsall {*}[split $rows ,] }
-    set rowsall [lsort -unique $rowsall]
     set base [::drtia::build_dir faults]
-    ::drtia::jobs::step "drtia faults" [incr step] $nsteps $t0 "unfaulted circuit, rows [join $rowsall ,]"
-    lassign [check [list DRTIA_BUILD [file join $base none]] {*}$common -rows [join $rowsall ,]] st0 ref out0
+    set ref [dict create]
+    dict for {blk ids} $rowsall {
+        set ids [lsort -unique $ids]
+        ::drtia::jobs::step "drtia faults" [incr step] $nsteps $t0 "unfaulted circuit, block $blk, rows [join $ids ,]"
+        lassign [check [list DRTIA_BUILD [file join $base none]] {*}$common -block $blk -rows [join $ids ,]] st0 r out0
+        set ref [dict merge $ref $r]
+    }
     set missed 0
     puts [format "%-14s %-7s %-46s %s" fault row "planted" result]
     foreach {name file edits rows desc} $table {
@@ -140,7 +173,7 @@ proc ::drtia::faults::run {o} {
         plant $name $file $edits [file join $dir spice]
         ::drtia::jobs::step "drtia faults" [incr step] $nsteps $t0 $name
         lassign [check [list DRTIA_BUILD [file join $dir build] DRTIA_SPICE [file join $dir spice]] \
-            {*}$common -rows $rows] st got out
+            {*}$common -block [block_of $rows] -rows $rows] st got out
         foreach row [split $rows ,] {
             set hit {}
             set clean 1
@@ -161,7 +194,7 @@ proc ::drtia::faults::run {o} {
         }
     }
     set nf [expr {[llength $table] / 5}]
-    if {![dict get $o -nomc]} {
+    if {!$nomc} {
         foreach {name file edits rows desc} $mctable {
             incr nf
             set dir [file join $base $name]
@@ -189,4 +222,5 @@ proc ::drtia::faults::run {o} {
     {-short  flag       ""    "short check form (CI)"}
     {-j      {int 1 64} 2     "parallel ngspice processes"}
     {-nomc   flag       ""    "skip the Monte Carlo (mismatch) fault"}
+    {-block  {enum {all core rx}} all "faults of the core, of the phase-2 blocks (rx: VGA, driver, shared bias), or all"}
 } ::drtia::faults::run
