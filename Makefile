@@ -5,7 +5,7 @@ DEBS  := tcllib gnuplot-nox
 SUDO  := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 J     ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: setup test hand check check-full check-rc signoff faults bench mc mc500 views clean
+.PHONY: setup test hand check check-rx check-full check-rc signoff faults bench mc mc500 views clean
 
 # Install the Debian packages the project uses (idempotent).
 setup:
@@ -28,6 +28,12 @@ hand:
 # Spec check, short form (what CI runs) and full form.
 check:
 	./drtia check -short -j $(J)
+
+# The receiver chain's blocks (phase 2), short form.
+check-rx:
+	./drtia check -block vga -short -j $(J)
+	./drtia check -block driver -short -j $(J)
+	./drtia check -block rx -short -j $(J)
 
 check-full:
 	./drtia check -points typ,slow,fast,cold,hot -j $(J)

@@ -27,7 +27,8 @@ Main job (installs what is missing, then the hand analysis and the spec check):
 
 Tests (every suite: unit tests, the short spec check on the schematic and
 on the extracted layout, the planted faults, the 40-sample Monte Carlo,
-the layout flow and the views; ends with `N passed, N failed`):
+the layout flow and the views, and tests/rx.test for the receiver chain;
+ends with `N passed, N failed`):
 
     make setup && make test
 
@@ -44,9 +45,11 @@ against the serial estimate.
     drtia hand -cpd 0.45p -zt 60:76:4 [-q 0.707] [-bw 300meg] [-cin 50f] [-temp 27] [-vn 1.5n] [-format csv]
     drtia sim ac|noise|im3|step|psrr|cmfb|op [-code all|CODE[,CODE]] [-corner K] [-vdd V] [-temp T]
               [-view sch|rc] [-cpd 0.45p] [-cload 100f] [-bias cg|ideal] [-short]
-    drtia check [-points typ,slow,fast|all|POINT,...] [-rows all|id,...] [-view sch|rc] [-short] [-j N]
+    drtia sim BENCH -block vga|driver|rx [-code all|CODE[,CODE]] [-corner K] [-vdd V] [-temp T] [-short]
+    drtia check [-block core|vga|driver|rx] [-points typ,slow,fast|all|POINT,...] [-rows all|id,...]
+                [-view sch|rc] [-short] [-j N]
     drtia unmet [-write]
-    drtia faults [-points typ,slow] [-short] [-j N] [-nomc]
+    drtia faults [-block all|core|rx] [-points typ,slow] [-short] [-j N] [-nomc]
     drtia mc -n 40 -seed 7 -vdd 1.62 [-corner ss] [-temp T] [-j N] [-view sch|rc] [-resume] [-sample K] [-short]
     drtia layout | layoutcheck | drc | lvs | pex [-r on] | layoutfaults
     drtia views [-short] [-j N]
@@ -67,6 +70,43 @@ each row. `make signoff` runs it on the schematic and on the extracted view
 and rewrites the measured table of the not-yet-met list `spec/unmet.md`
 (`drtia unmet -write`); `drtia check` reports a failure on that list as
 UNMET and a listed row that passes as STALE (a failure).
+
+## Phase 2: the receiver chain
+
+`spice/rx.spice` is the receiver `drtia_rx`: the core, a post-TIA VGA
+(`spice/vga.spice`), a 50 Ohm driver (`spice/driver.spice`) and one shared
+bias (`spice/rx_bias.spice`, which contains the core's own reference
+`drtia_bias` and mirrors every block's current from it). Ports: the
+photodiode pins INP/INM, the 50 Ohm outputs OUTP/OUTM (AC-couple them into
+50 Ohm each), the core's code B1..B4, the VGA's code G1..G6 and the supply.
+The level plan, the topologies and every limit's reason are in
+`docs/hand-analysis-rx.md`.
+
+- VGA: a switched res_high_po ladder (0 to -24 dB in 4 dB taps) ahead of a
+  fixed amplifier of about 24 dB, AC-coupled inside; 6-bit thermometer code
+  G6..G1, `000000` = 0 dB to `111111` = 24 dB.
+- Driver: a differential NMOS source follower per side with a 25 Ohm
+  res_high_po back-termination: 50 Ohm per side, 100 Ohm differential.
+- Chain codes are the AGC's pairs CORE:VGA, core first: `0000:000000`,
+  `0001:000000`, ... `1111:000000`, `1111:000001`, ... `1111:111111` (40 dB
+  in 4 dB steps).
+
+`-block core|vga|driver|rx` (default core) on `drtia sim` and `drtia check`
+selects the block's benches (`benches/<block>_<bench>.spice`; vga: op ac
+noise lin; driver: op sp lin; rx: op ac noise lin) and its table
+(`spec/spec_vga.md`, `spec/spec_driver.md`, `spec/spec_rx.md`, in the core
+table's format, read by the same check). Every code of a block runs in one
+ngspice process; the run id leads with the block. `drtia check -block rx
+-short` holds every phase-2 row at typ, slow and fast; `drtia faults -block
+rx` plants a mis-sized VGA ladder segment, mis-sized driver followers and a
+mis-mirrored shared bias, each caught by its row. The phase-2 blocks run on
+the schematic with the shared bias (`-view rc` and `-bias ideal` are the
+core's); the VGA and driver benches hold the VGA's input at the core's
+typical output common mode, the chain's benches the real interface.
+
+    ./drtia check -block vga -short && ./drtia check -block driver -short && ./drtia check -block rx -short
+    ./drtia sim ac -block rx -code 1111:111111
+    make check-rx
 
 Bad input (unknown command or option, missing value, malformed number,
 a code that is not a thermometer code) gives one line on stderr and exit
@@ -113,15 +153,18 @@ parallel processes then fight for the cores.
 ## Layout of the repository
 
     drtia            tclsh entry point
-    lib/drtia/       the Tcl package: cli, num, code, corner, netlist, bench, sim,
+    lib/drtia/       the Tcl package: cli, num, code, corner, netlist, bench, block, sim,
                      spec, check, faults, hand, layout, drc, lvs, pex, ...
-    spice/           the circuit: arrays, stages, core, constant-gm bias
-    benches/         ngspice bench templates, one per bench
-    spec/spec.md     the specification table every check reads
+    spice/           the circuit: arrays, stages, core, constant-gm bias; VGA, driver,
+                     shared bias and the receiver drtia_rx (phase 2)
+    benches/         ngspice bench templates, one per bench (vga_*, driver_*, rx_*: phase 2)
+    spec/spec.md     the core's specification table; spec_vga.md, spec_driver.md, spec_rx.md
+                     the phase-2 tables, read by the same check
     spec/unmet.md   the one list of what is not yet met
     layout/          Magic Tcl generators and the layout check
     views/           symbol, LEF, Verilog-A model (written by drtia views)
-    docs/            hand analysis, design report, generated datasheet and margins
+    docs/            hand analysis (core; hand-analysis-rx.md: the receiver), design report,
+                     generated datasheet and margins
     tests/           tcltest suites; tests/cases (written here), tests/fixtures (taken from elsewhere)
 
 ## Packages

@@ -153,8 +153,8 @@ step above the weakest; sim: highest at the weakest pair).
 | block | current | from |
 |---|---|---|
 | core (drtia_core) + drtia_bias | 3.6 mA | spec.md idd (sim 3.59 mA) |
-| VGA | 8 Ib + 16 Ib + 2 Ib replicas = 1.3 mA | sim 1.22 mA (row vga_idd <= 1.5 mA) |
-| driver | 2 x 50 Ib + 4 Ib = 5.2 mA | sim 4.9 mA (row drv_idd <= 6 mA) |
+| VGA | 8 Ib + 16 Ib + 2 Ib replicas = 1.3 mA | sim 1.25 mA (row vga_idd <= 1.5 mA) |
+| driver | 2 x 50 Ib + 4 Ib = 5.2 mA | sim 5.0 mA (row drv_idd <= 6 mA) |
 | shared bias mirrors | 5 Ib = 0.25 mA | |
 | receiver | 10.3 mA, 18.5 mW at 1.8 V | sim 10.2 mA (row rx_idd <= 12 mA) |
 

@@ -65,6 +65,7 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_
 | im3 | fs-ll_1.62V_-40C | sch | 0000 | -37.58 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
 | cmfb_dc | fs-ll_1.62V_125C | sch |  | not measured | >= 20 | 2026-12-16 | measured by make signoff; cause not yet analysed |
 | cmfb_pm | fs-ll_1.62V_125C | sch |  | not measured | >= 45 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_vsw_1db | fast | sch | 0000:000000 | 192mV | >= 200m | 2026-12-16 | drtia check -block rx -short: the core at its lowest code compresses first (loop gain near 1 at 0000, ff-ll, -40 C): the same chain with the core at 1111 reaches 349 mVpp at that point, the VGA alone 1.08 Vpp and the driver alone 676 mVpp; the core's linearity at code 0000 is the open item (rows im3 at -40 C above) |
 
 ## Not built
 
@@ -76,8 +77,8 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_
 | lvs-units | LVS that counts every unit and finger | 11 |
 | layout-checks | guard-ring contacts, mirror symmetry, antenna and floating metal | 11 |
 | lef-routes | a LEF that passes the OpenROAD routing test; a core of at most 18,000 um2 | 11 |
-| phase2-table | VGA and 50 Ohm driver table (gain range, swing, S22, IM3, noise) | 12 |
-| phase2-circuits | VGA, driver, shared bias and drtia_rx at transistor level | 12 |
+| rx-mc | Monte Carlo of the receiver chain: VGA and driver offsets and step accuracy under mismatch | 12 |
+| rx-matrix | the phase-2 rows over the sign-off corner matrix (held at typ, slow, fast today); make signoff (drtia unmet -write) rebuilds the sch rows from the core's sign-off alone and so drops the phase-2 rows above | 12 |
 | phase2-layout | the receiver laid out, DRC/LVS clean, its table met after R+C extraction | 13 |
 | cpd-sweep | photodiode capacitance 0.3 to 0.6 pF at every corner | 14 |
 | evm | 64-QAM EVM under 3 % over 20 dB of optical input | 14 |
