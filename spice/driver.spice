@@ -5,6 +5,9 @@
 * sink, with a series res_high_po back-termination. Output resistance per
 * side = 1/(gm+gmb) of the follower + the series resistor, about 50 Ohm:
 * each pin drives a 50 Ohm load (100 Ohm differential), AC-coupled off chip.
+* Followers: W = 160 um, 2.5 mA (50 Ib: XCA/XCB are 12.5 x XNB, which takes
+* 4 Ib), 1/(gm+gmb) about 27 Ohm (body on VSS); series resistor: four
+* res_high_po_5p73 l = 0.5 um (101 Ohm each) in parallel, 25 Ohm.
 *
 * Ports
 *   VDD VSS     supply

@@ -3,8 +3,8 @@
 * no ideal element.
 *
 * Topology: a resistive differential ladder attenuator (0 to -24 dB in
-* 4 dB taps) ahead of a fixed-gain amplifier of about +24 dB (two PMOS
-* pairs with res_high_po loads). The gain steps are ratios of like
+* 4 dB taps) ahead of a fixed-gain amplifier of about +24 dB (a PMOS pair,
+* then an NMOS pair, res_high_po loads). The gain steps are ratios of like
 * resistors, not gm*R, so they hold over PVT; the amplifier always sees the
 * same input level (the AGC keeps the VGA output constant), so its linearity
 * does not depend on the code; at the top gain the ladder is bypassed (tap
@@ -29,15 +29,15 @@
 * Stage 1 (ap/am): PMOS pair, 8 Ib tail, loads XRL1*; AC-coupled (MiM 1.5 pF,
 * 50 kOhm to the stage-2 reference vc2, corner about 2 MHz) to stage 2, so
 * the core's output offset (up to 20 mV) times the gain never reaches the
-* driver. Stage 2: PMOS pair with source degeneration, 16 Ib tail, loads XRL2*.
+* driver. Stage 2: NMOS pair, 16 Ib tail, res_high_po loads XRL2* to VDD.
 .subckt drtia_vga VDD VSS INP INM OUTP OUTM IBT IBN IBC G1 G2 G3 G4 G5 G6
 * stage-1 tail bias vbt = IBT: replica XRT (1/8 of the tail) + XRP (stage-1
 * pair device at the pair's current density, gate at the ladder midpoint mid,
 * which is the core's output common mode), as in drtia_core, so the tail
 * carries 8 Ib at its own drain voltage; stage-2 tail reference (NMOS diode)
 * and the stage-2 input common mode vc2 = IBC = Vgs(XNR) + Ib*RC2: XNR runs
-* at the stage-2 pair's current density, so the tail keeps Ib*RC2 (about
-* 0.25 V) of headroom at any corner
+* at the stage-2 pair's current density, so the tail keeps Ib*RC2 (7.2 kOhm,
+* about 0.36 V) less its vdsat of headroom at any corner
 XRT tr IBT VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.18 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XRP IBT mid tr VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XNB IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -121,7 +121,7 @@ XC1A o1p i2p sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XC1B o1m i2m sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XRB2A i2p IBC VSS sky130_fd_pr__res_high_po_0p35 l=47
 XRB2B i2m IBC VSS sky130_fd_pr__res_high_po_0p35 l=47
-* stage 2: NMOS pair, source degeneration, loads to VDD
+* stage 2: NMOS pair, loads to VDD
 XT2 t2 IBN VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=0.5 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 XN2A OUTM i2p t2 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XN2B OUTP i2m t2 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
