@@ -26,6 +26,14 @@ proc ::drtia::unmet::write {path} {
             continue
         }
         lappend used $f
+        # rows of the other blocks' tables (phase 2) are not in the core's
+        # sign-off: they stay as they were
+        set coreids [lmap r [::drtia::spec::rows] {dict get $r id}]
+        foreach d [dict get $old measured] {
+            if {[dict get $d view] eq $view && [dict get $d id] ni $coreids} {
+                lappend rows [lmap c {id point view code value limit run cause} {dict get $d $c}]
+            }
+        }
         set run [clock format [file mtime $f] -format %Y-%m-%d]
         set lines [lrange [split [string trim [::drtia::readfile $f]] \n] 1 end]
         foreach l $lines {
