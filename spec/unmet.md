@@ -77,7 +77,7 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_
 | layout-picture | a layout picture with scale bar and named structures | 11 |
 | lef-routes | a LEF that passes the OpenROAD routing test; a core of at most 18,000 um2 | 11 |
 | rx-mc | Monte Carlo of the receiver chain: VGA and driver offsets and step accuracy under mismatch | 12 |
-| rx-matrix | the phase-2 rows over the sign-off corner matrix (held at typ, slow, fast today); make signoff (drtia unmet -write) rebuilds the sch rows from the core's sign-off alone and so drops the phase-2 rows above | 12 |
+| rx-matrix | the phase-2 rows over the sign-off corner matrix (held at typ, slow, fast today) | 12 |
 | phase2-layout | the receiver laid out, DRC/LVS clean, its table met after R+C extraction | 13 |
 | cpd-sweep | photodiode capacitance 0.3 to 0.6 pF at every corner | 14 |
 | evm | 64-QAM EVM under 3 % over 20 dB of optical input | 14 |
