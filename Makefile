@@ -37,7 +37,7 @@ faults:
 	./drtia layoutfaults
 
 check-rc:
-	./drtia layout && ./drtia drc && ./drtia lvs && ./drtia pex && ./drtia check -view rc -j $(J)
+	./drtia layout && ./drtia drc && ./drtia lvs && ./drtia pex && ./drtia check -view c -j $(J) && ./drtia check -view rc -j $(J)
 
 # Sign-off: every spec row over the corner matrix (lib/drtia/corner.tcl) on
 # the schematic and on the extracted view; the failures are written to the

@@ -3,11 +3,12 @@
 # Environment:
 #   DRTIA_LAYOUT  folder with drtia_core.mag
 #   DRTIA_MODE    lvs | pex
-#   DRTIA_OUT     netlist to write
+#   DRTIA_OUT     netlist to write (pex: the C-only netlist)
+#   DRTIA_OUT_RC  pex: also the R+C netlist of Magic's extresist here
 # lvs: the routed top cell is flat already; only the MOS dummies stay as
 #      instances of their own cell (Netgen ignores that class, lvs.tcl).
 # pex: everything flattened into one cell, then extracted with coupling and
-#      substrate capacitance (cthresh 0); with DRTIA_PEXR=1 also the wiring
+#      substrate capacitance (cthresh 0); then, extracted again, the wiring
 #      resistance of every net except the supplies (extresist).
 cd $::env(DRTIA_LAYOUT)
 set mode $::env(DRTIA_MODE)
@@ -23,22 +24,29 @@ if {[catch {
         ext2spice lvs
         ext2spice -o $out
     } else {
-        set withr [expr {[info exists ::env(DRTIA_PEXR)] && $::env(DRTIA_PEXR) eq "1"}]
+        # C only: coupling and substrate capacitance of every net (cthresh 0)
         flatten drtia_core_flat
         load drtia_core_flat
         select top cell
-        if {$withr} { extract do resistance }
         extract all
-        if {$withr} {
+        ext2spice lvs
+        ext2spice cthresh 0
+        ext2spice -o $out
+        # R network of every net but the supplies (extresist), written as a
+        # second netlist. Its capacitances are not used (they count the C of
+        # labelled nets twice, see lib/drtia/pex.tcl): only its resistors,
+        # its device terminals and its node capacitances, which say where
+        # along a net the net's capacitance sits.
+        if {[info exists ::env(DRTIA_OUT_RC)] && $::env(DRTIA_OUT_RC) ne ""} {
+            extract do resistance
+            extract all
             extresist tolerance 10
             extresist ignore VDD
             extresist ignore VSS
             extresist all
+            ext2spice extresist on
+            ext2spice -o $::env(DRTIA_OUT_RC)
         }
-        ext2spice lvs
-        ext2spice cthresh 0
-        if {$withr} { ext2spice extresist on }
-        ext2spice -o $out
     }
     puts "EXTRACT OK"
 } msg]} {

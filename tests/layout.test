@@ -158,6 +158,18 @@ test layout-pex-fix {extracted netlist renamed and put in the schematic's port o
     list [lindex [split $f \n] 0] [dict get [::drtia::pex::stats $f] caps] [catch {::drtia::pex::fix $t {VDD VSS B C}}]
 } -result {{.subckt drtia_core VDD VSS B} 1 1}
 
+test layout-pex-combine {R+C from C-only and extresist netlists: every C once, at the network nodes by Magic's node C} -body {
+    set c ".subckt drtia_core VDD VSS A B\nX0 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX1 B a_1_2# VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 A VSS 4f\nC1 A B 2f\nC2 a_1_2# VSS 1f\n.ends"
+    set rc ".subckt drtia_core VDD VSS A B\nX0 A.t0 B.t0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX1 B.t1 a_1_2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 A A.n0 0.1\nR1 A.n0 A.t0 10\nR2 B B.t0 5\nR3 B.t0 B.t1 5\nC0 A VSS 6f\nC1 A.n0 VSS 3f\nC2 A.t0 VSS 1f\nC3 B.t0 VSS 1f\nC4 B.t1 VSS 1f\nC5 A B 2f\n.ends"
+    set co {A.n0 {0 0} A.t0 {10 0} B.t0 {0 5} B.t1 {10 5}}
+    lassign [::drtia::pex::combine $c $rc $co] t st
+    set caps [lmap l [lsearch -all -inline -regexp [split $t \n] {^C}] {lrange $l 1 end}]
+    lassign [::drtia::pex::combine $c $rc $co 1e-3] t1
+    list [format %.3g [expr {[dict get $st otot] * 1e15}]] [lsort $caps] [dict get $st res] \
+        [llength [lsearch -all -regexp [split $t1 \n] {^R\S+ \S+ \S+ 1e-3$}]] \
+        [catch {::drtia::pex::combine [string map {w=1 w=2} $c] $rc $co}]
+} -result {7 {{A.n0 B.t0 1f} {A.n0 B.t1 0.5f} {A.n0 VSS 3f} {A.t0 B.t1 0.5f} {A.t0 VSS 1f} {a_1_2 VSS 1f}} 4 4 1}
+
 # ---- the real flow ------------------------------------------------------------
 test layout-flow-1 {drtia layout, drc, lvs, pex on the schematic in spice/} -body {
     need magic netgen klayout PDK_ROOT
@@ -167,12 +179,14 @@ test layout-flow-1 {drtia layout, drc, lvs, pex on the schematic in spice/} -bod
         lappend r $st
         set ::flow($c) $out
     }
-    set pex [::drtia::readfile [file join [::drtia::build_dir pex] drtia_core.spice]]
-    lappend r [regexp -line {^\.subckt drtia_core VDD VSS INP INM OUTP OUTM IBIAS B1 B2 B3 B4$} $pex]
+    foreach v {c rc} {
+        set pex [::drtia::readfile [::drtia::pex::path $v]]
+        lappend r [regexp -line {^\.subckt drtia_core VDD VSS INP INM OUTP OUTM IBIAS B1 B2 B3 B4$} $pex]
+    }
     lappend r [regexp {Magic drc\(full\): 0 errors} $::flow(drc)] [regexp {KLayout [^\n]*: 0 errors} $::flow(drc)]
     lappend r [regexp {lvs: PASS} $::flow(lvs)]
     set r
-} -result {0 0 0 0 1 1 1 1}
+} -result {0 0 0 0 1 1 1 1 1}
 
 test layout-flow-2 {planted faults: guard ring (layout check), wrong switch width (LVS property)} -body {
     need magic netgen klayout PDK_ROOT

@@ -91,7 +91,7 @@ test datasheet-write {the datasheet is written from results files: values, a pla
         lappend cmp [dict create code $c zt_err_db 0.01 bw_err 0.002 ein_err 0.0]
         incr k
     }
-    set info [dict create chk_sch [file join $cases check_sch.tsv] chk_rc [file join $cases check_rc.tsv] \
+    set info [dict create chk_sch [file join $cases check_sch.tsv] chk_c [file join $cases check_rc.tsv] chk_rc [file join $cases check_rc.tsv] \
         mc [file join $cases mc_summary.tsv] params $p model $cmp imgs {zt img/zt.png hist_vos img/mc_vos.png} \
         compare "| a | b |\n" layout "Block 1 x 2 um" sources [list [file join $cases check_sch.tsv]]]
     set t [::drtia::readfile [::drtia::datasheet::write $info $out]]

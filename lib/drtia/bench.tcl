@@ -81,7 +81,7 @@ proc ::drtia::bench::headroom_lines {view netlist} {
     }
     set sch {t1 {xs1.xt} t2 {xs2.xt} t3 {xs3.xt} s1 {xs1.xla xs1.xlb} s2 {xs2.xla xs2.xlb} s3 {xs3.xla xs3.xlb}}
     set paths [dict create]
-    if {$view eq "rc"} {
+    if {$view in {c rc}} {
         set in 0
         foreach l [split [::drtia::readfile $netlist] \n] {
             if {[regexp -nocase {^\.subckt\s+drtia_core\s} $l]} { set in 1; continue }
@@ -89,7 +89,10 @@ proc ::drtia::bench::headroom_lines {view netlist} {
             if {!$in || ![regexp -nocase {^(X\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+sky130_fd_pr__([np]fet)_01v8\s} $l -> inst d g typ]} continue
             dict for {role r} $roles {
                 lassign $r t ds gn
-                if {$typ eq $t && $d in $ds && $g eq $gn} { dict lappend paths $role [string tolower $inst] }
+                # in the rc view a terminal is a node of its net's R network, NET.tK
+                set dn [regsub {\.[nt][0-9]+$} $d ""]
+                set gnn [regsub {\.[nt][0-9]+$} $g ""]
+                if {$typ eq $t && ($d in $ds || $dn in $ds) && ($g eq $gn || $gnn eq $gn)} { dict lappend paths $role [string tolower $inst] }
             }
         }
     } else {
@@ -144,9 +147,9 @@ proc ::drtia::bench::deck {bench o codes netlist outdir} {
         set bias "XB vdd 0 ibias drtia_bias  ; constant-gm reference, spice/bias.spice"
     }
     # the CMFB injection sources: inside each stage (schematic) or in the flat
-    # extracted core (rc view)
+    # extracted core (c and rc views)
     foreach k {1 2 3} {
-        if {[dict get $o view] eq "rc"} {
+        if {[dict get $o view] in {c rc}} {
             lappend subs @INJ$k@ v.x1.vinj$k @LB$k@ l.x1.lbrk$k @CB$k@ c.x1.cbrk$k
         } else {
             lappend subs @INJ$k@ v.x1.xs$k.vinj @LB$k@ l.x1.xs$k.lbrk @CB$k@ c.x1.xs$k.cbrk
@@ -318,17 +321,20 @@ proc ::drtia::bench::derive {bench rows} {
 # bench's variant) or the extracted view.
 proc ::drtia::bench::netlist_for {bench o} {
     if {[dict get $o netlist] ne ""} { return [dict get $o netlist] }
-    if {[dict get $o view] eq "rc"} {
-        set p [file join [::drtia::build_dir pex] drtia_core.spice]
+    set view [dict get $o view]
+    if {$view in {c rc}} {
+        set p [::drtia::pex::path $view]
         if {![file exists $p]} { ::drtia::fail "no extracted netlist $p (run drtia pex first)" }
-        set f [::drtia::pex::bench_netlist op $p]
+        set f [::drtia::pex::bench_netlist $view $p]
         if {$bench ne "cmfb"} { return $f }
         # the flat extracted core keeps the schematic net names: break the
-        # gates of each stage's sense devices (every finger) the same way
+        # gates of each stage's sense devices (every finger; in the rc view
+        # each finger's gate is a node XSk.cm.tN of the net's R network,
+        # cut off from it) the same way
         set t [::drtia::readfile $f]
         set add {}
         foreach k {1 2 3} {
-            set n [regsub -all -line -nocase "^(X\\S+ \\S+) XS$k\\.cm (\\S+ \\S+ sky130_fd_pr__pfet_01v8 .*)\$" $t "\\1 XS$k.cmx \\2" t]
+            set n [regsub -all -line -nocase "^(X\\S+ \\S+) XS$k\\.cm(?:\\.\[nt\]\[0-9\]+)? (\\S+ \\S+ sky130_fd_pr__pfet_01v8 .*)\$" $t "\\1 XS$k.cmx \\2" t]
             if {$n == 0} { ::drtia::fail "cmfb on the extracted view: no device with gate XS$k.cm found" }
             lappend add "Lbrk$k XS$k.cm XS$k.cmx 1e9" "Cbrk$k XS$k.cmx inj$k 1" "Vinj$k inj$k 0 dc 0 ac 0"
         }
@@ -337,7 +343,7 @@ proc ::drtia::bench::netlist_for {bench o} {
         set j [lsearch -start $i -regexp -nocase $lines {^\.ends}]
         set lines [linsert $lines $j {*}$add]
         set t [join $lines \n]
-        set out [file join [::drtia::build_dir netlist] drtia_rc_cmfb.spice]
+        set out [file join [::drtia::build_dir netlist] drtia_${view}_cmfb.spice]
         ::drtia::writefile $out $t
         return $out
     }

@@ -150,7 +150,7 @@ proc ::drtia::check::run {o} {
 ::drtia::cli::command check "run every bench at the spec points and hold each figure against spec/spec.md" {
     {-points {str}               typ,slow,fast "PVT points: typ slow fast cold hot, all (the sign-off matrix, corner.tcl) or matrix points such as ss-hh_1.62V_-40C (comma list)"}
     {-rows   {str}               all   "spec rows to check (comma list of ids), default all"}
-    {-view   {enum {sch rc}}     sch   "schematic or extracted (rc) netlist"}
+    {-view   {enum {sch c rc}}   sch   "schematic, extracted C only (c) or extracted R+C (rc) netlist"}
     {-bias   {enum {cg ideal}}   cg    "bias reference: constant-gm cell or an ideal 50 uA source"}
     {-cpd    {num 1e-15 20e-12 F} 0.45p "photodiode capacitance"}
     {-short  flag                ""    "coarser sweeps and shorter transients (CI form)"}

@@ -327,7 +327,7 @@ proc ::drtia::mc::replay {o rows} {
     {-corner corner              ss    "process corner (mismatch is added: the kit's CORNER_mm section)"}
     {-vdd    {num 1.5 2.0 V}     1.62  "supply voltage"}
     {-temp   {num -55 150 C}     27    "temperature (C)"}
-    {-view   {enum {sch rc}}     sch   "schematic or extracted (rc) netlist"}
+    {-view   {enum {sch c rc}}   sch   "schematic, extracted C only (c) or extracted R+C (rc) netlist"}
     {-cpd    {num 1e-15 20e-12 F} 0.45p "photodiode capacitance"}
     {-bias   {enum {cg ideal}}   cg    "bias reference"}
     {-j      {int 0 256}         0     "parallel workers (0: the machine's cores)"}

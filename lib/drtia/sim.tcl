@@ -9,7 +9,7 @@ proc ::drtia::sim::opts {} {
         {-corner corner               tt    "process corner: tt ss ff sf fs, ll hh hl lh, or MOS-RC such as ss-hh"}
         {-vdd    {num 1.5 2.0 V}      1.8   "supply voltage"}
         {-temp   {num -55 150 C}      27    "temperature (C)"}
-        {-view   {enum {sch rc}}      sch   "schematic or extracted (rc) netlist"}
+        {-view   {enum {sch c rc}}    sch   "schematic, extracted C only (c) or extracted R+C (rc) netlist"}
         {-cpd    {num 1e-15 20e-12 F} 0.45p "photodiode capacitance"}
         {-cload  {num 0 10e-12 F}     100f  "load capacitance on each output"}
         {-bias   {enum {cg ideal}}    cg    "bias reference: constant-gm cell (cg) or an ideal 50 uA source"}

@@ -143,7 +143,7 @@ proc ::drtia::spec::unmet {{path ""}} {
         if {$sect eq "measured"} {
             if {[dict get $d id] ni $ids} { ::drtia::fail "$path line $n: no spec row '[dict get $d id]'" }
             if {[catch {::drtia::corner::point [dict get $d point]}]} { ::drtia::fail "$path line $n: no PVT point '[dict get $d point]'" }
-            if {[dict get $d view] ni {sch rc}} { ::drtia::fail "$path line $n: view '[dict get $d view]' is not sch or rc" }
+            if {[dict get $d view] ni {sch c rc}} { ::drtia::fail "$path line $n: view '[dict get $d view]' is not sch, c or rc" }
         }
         dict lappend out $sect $d
     }

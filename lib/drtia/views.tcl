@@ -153,7 +153,7 @@ proc ::drtia::views::run {o} {
     set short [expr {[dict get $o -short] ? "-short" : ""}]
     set t0 [clock milliseconds]
     variable steps
-    array set steps [list k 0 n 5 t0 $t0]
+    array set steps [list k 0 n 6 t0 $t0]
     puts "symbol: [symbol]"
     lassign [child layout] st out
     if {$st} { ::drtia::fail "drtia layout failed: $out" }
@@ -162,13 +162,14 @@ proc ::drtia::views::run {o} {
     lassign [child check -j $j {*}$short] st_sch
     lassign [child pex] st
     if {$st} { ::drtia::fail "drtia pex failed" }
+    lassign [child check -view c -j $j {*}$short] st_c
     lassign [child check -view rc -j $j {*}$short] st_rc
     lassign [child mc -n 40 -seed 7 -vdd 1.62 -corner ss -j $j {*}$short] st_mc mcout
     # the model is fitted to the typ runs of the schematic check above (the
     # same run folders: typ is tt, 1.8 V, 27 C with the benches' defaults)
     puts "datasheet: [document $short]"
-    puts [format "check (schematic) exit %d, check (extracted) exit %d, mc exit %d; %.0f s" $st_sch $st_rc $st_mc [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    return [expr {$st_sch || $st_rc || $st_mc}]
+    puts [format "check (schematic) exit %d, check (extracted, C only) exit %d, check (extracted, R+C) exit %d, mc exit %d; %.0f s" $st_sch $st_c $st_rc $st_mc [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return [expr {$st_sch || $st_c || $st_rc || $st_mc}]
 }
 
 # The options of the check and Monte Carlo runs views makes (defaults of
@@ -205,7 +206,8 @@ proc ::drtia::views::document {short} {
     set codes [::drtia::code::all]
     if {[::drtia::plot::zt_points $runs $codes [file join $img zt.png] "drtia_core |Zt|: typ, slow, fast"] ne ""} { dict set imgs zt img/zt.png }
     set rcd [typ_dirs rc $short]
-    if {[::drtia::plot::zt_points [list [list typ [dict get $rcd ac] 1]] $codes [file join $img zt_rc.png] "extracted view, typ"] ne ""} { dict set imgs ztrc img/zt_rc.png }
+    set cd [typ_dirs c $short]
+    if {[::drtia::plot::zt_points [list [list rc [dict get $rcd ac] 1] [list c [dict get $cd ac] 2]] $codes [file join $img zt_rc.png] "extracted views, typ: R+C (solid), C only (dashed)"] ne ""} { dict set imgs ztrc img/zt_rc.png }
     set d [typ_dirs sch $short]
     if {[::drtia::plot::noise [dict get $d noise] $codes [file join $img noise.png] "input noise density, typ"] ne ""} { dict set imgs noise img/noise.png }
     if {[::drtia::plot::im3 [dict get $d im3] 0000 [file join $img im3.png] "two-tone output spectrum, code 0000, typ"] ne ""} { dict set imgs im3 img/im3.png }
@@ -222,7 +224,7 @@ proc ::drtia::views::document {short} {
         foreach r [::drtia::results::read [dict get $d $b,results]] { dict set get [dict get $r figure],[dict get $r code] [dict get $r value] }
     }
     # (the typ ac results are listed with the plot runs above)
-    lappend sources [dict get $d op,results] [dict get $d noise,results] [dict get $d im3,results] [dict get $rcd ac,results]
+    lappend sources [dict get $d op,results] [dict get $d noise,results] [dict get $d im3,results] [dict get $rcd ac,results] [dict get $cd ac,results]
     set zlo [dict get $get zt,0000]; set zhi [dict get $get zt,1111]
     set bws [lmap c $codes {dict get $get bw,$c}]
     set p_mw [expr {1000.0 * [dict get $get idd,1111] * 1.8}]
@@ -237,9 +239,10 @@ proc ::drtia::views::document {short} {
     set lefd [parse_lef [::drtia::readfile [file join [dir] drtia_core.lef]]]
     set layout [format "Block %s x %s um (views/drtia_core.lef); DRC, LVS and the layout check are run by `drtia drc` and `drtia lvs`." {*}[dict get $lefd size]]
     set chk_sch [::drtia::check::summary_path [check_opts sch $short]]
+    set chk_c [::drtia::check::summary_path [check_opts c $short]]
     set chk_rc [::drtia::check::summary_path [check_opts rc $short]]
-    lappend sources $chk_sch $chk_rc [file join $mcdir summary.tsv]
-    set info [dict create chk_sch $chk_sch \
+    lappend sources $chk_sch $chk_c $chk_rc [file join $mcdir summary.tsv]
+    set info [dict create chk_sch $chk_sch chk_c $chk_c \
         chk_rc $chk_rc mc [file join $mcdir summary.tsv] \
         params $params model $cmp imgs $imgs compare $cmpt layout $layout sources $sources]
     return [::drtia::datasheet::write $info]

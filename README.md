@@ -43,12 +43,12 @@ against the serial estimate.
     drtia help | drtia COMMAND -help
     drtia hand -cpd 0.45p -zt 60:76:4 [-q 0.707] [-bw 300meg] [-cin 50f] [-temp 27] [-vn 1.5n] [-format csv]
     drtia sim ac|noise|im3|step|psrr|cmfb|op [-code all|CODE[,CODE]] [-corner K] [-vdd V] [-temp T]
-              [-view sch|rc] [-cpd 0.45p] [-cload 100f] [-bias cg|ideal] [-short]
-    drtia check [-points typ,slow,fast|all|POINT,...] [-rows all|id,...] [-view sch|rc] [-short] [-j N]
+              [-view sch|c|rc] [-cpd 0.45p] [-cload 100f] [-bias cg|ideal] [-short]
+    drtia check [-points typ,slow,fast|all|POINT,...] [-rows all|id,...] [-view sch|c|rc] [-short] [-j N]
     drtia unmet [-write]
     drtia faults [-points typ,slow] [-short] [-j N] [-nomc]
-    drtia mc -n 40 -seed 7 -vdd 1.62 [-corner ss] [-temp T] [-j N] [-view sch|rc] [-resume] [-sample K] [-short]
-    drtia layout | layoutcheck | drc | lvs | pex [-r on] | layoutfaults
+    drtia mc -n 40 -seed 7 -vdd 1.62 [-corner ss] [-temp T] [-j N] [-view sch|c|rc] [-resume] [-sample K] [-short]
+    drtia layout | layoutcheck | drc | lvs | pex | layoutfaults
     drtia views [-short] [-j N]
     drtia benchmark [-check] [-mc] [-j N]
 
@@ -88,7 +88,17 @@ the yield with its one-sided 95 % Clopper-Pearson lower bound, mean, sigma
 and worst of each judged figure, histograms (PNG) and the worst sample's
 replay command (`drtia mc -sample K -seed 7`). `make mc500` runs 500.
 
-`drtia views` runs the checks (schematic and extracted), the 40-sample Monte
+`drtia pex` extracts the layout (Magic, flat) into two views: `c`
+(`build/pex/drtia_core_c.spice`: devices and the coupling and ground
+capacitance of the wiring) and `rc` (`build/pex/drtia_core_rc.spice`: the
+same devices, the wiring resistance of every net but VDD and VSS from
+Magic's extresist, and each capacitor of the C-only extraction once, split
+over the nodes of each net's R network by Magic's node capacitance; see
+`lib/drtia/pex.tcl`). It prints the R count, the wiring R of each net and
+the total C of both (equal). `tests/rc.test` sets every R to 1 mOhm and
+shows the ac bench reproduces the `c` view.
+
+`drtia views` runs the checks (schematic and both extracted views), the 40-sample Monte
 Carlo and the typ benches, then writes `views/drtia_core.sym` (xschem),
 `views/drtia_core.lef` (Magic), `views/drtia_core.va` (Verilog-A fitted to the
 results, compiled by OpenVAF into `build/views/`), `docs/datasheet.md`,
