@@ -64,7 +64,8 @@ lag, keeps its peaking under 0.5 dB at typ.
 
 ## Checks and what they catch
 
-- `drtia check` (typ, slow, fast; schematic and extracted view): every row
+- `drtia check` (typ, slow, fast; schematic, extracted C only `-view c`,
+  extracted R+C `-view rc`): every row
   of spec/spec.md. The short form (coarser sweeps, 200 ns IM3 window) is what
   CI runs.
 - `drtia faults`: an oversized feedback segment (step), load tracking

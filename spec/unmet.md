@@ -70,7 +70,6 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_
 
 | id | figure | issue |
 |----|--------|-------|
-| rc-view | R+C extraction with each capacitance counted once (the rc view is C-only today) | 10 |
 | cmfb-all | DC gain and phase margin of the CMFB loop of stages 1 and 2; headroom of every stage output | 10 |
 | mc-signoff | Monte Carlo at -40 C, 125 C and on the R+C view, and judged on output common-mode error | 10 |
 | lvs-units | LVS that counts every unit and finger | 11 |
