@@ -71,7 +71,9 @@ test rc-counted-once {R+C netlist: total C equals the C-only total; with every R
     lappend r [expr {$dp > 0.01 || $db > 0.005}]
 } -result {1 1 1}
 
-foreach v {c rc} {
+# the sign-off view is R+C; the C-only view is there for comparison (the
+# margins report and rc-counted-once above), so CI checks rc only
+foreach v {rc} {
     test check-$v "drtia check -view $v -short passes every row at typ, slow, fast" -body {
         need ngspice magic netgen klayout PDK_ROOT
         foreach c {layout pex} {
