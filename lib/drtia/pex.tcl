@@ -442,6 +442,22 @@ proc ::drtia::pex::extract {laydir} {
     return $st
 }
 
+# A C-only extraction of a layout folder into the netlist out (the layout
+# check reads it for the C balance of the net pairs, also on the copies
+# that layoutfaults plants faults in).
+proc ::drtia::pex::extract_c {laydir out} {
+    set log [file rootname $out].log
+    set raw [file rootname $out]_raw.spice
+    file delete $raw
+    set text [::drtia::layout::magic [file join [::drtia::layout::srcdir] extract.tcl] \
+        [dict create DRTIA_LAYOUT $laydir DRTIA_MODE pex DRTIA_OUT $raw DRTIA_OUT_RC ""] $log]
+    if {![string match "*EXTRACT OK*" $text] || ![file exists $raw]} {
+        ::drtia::fail "C-only extraction of $laydir failed (see $log)"
+    }
+    ::drtia::writefile $out "* drtia_core extracted (Magic, flat, C only)\n[fix [::drtia::readfile $raw] [::drtia::netlist::ports drtia_core]]"
+    return $out
+}
+
 # Netlist for a bench in an extracted view (c or rc): the assembled
 # schematic netlist with its drtia_core replaced by the extracted one at p
 # (drtia_bias and the rest stay); written as build/netlist/drtia_VIEW.spice.
