@@ -14,7 +14,7 @@ setup:
 	  echo "installing:$$missing"; \
 	  $(SUDO) apt-get update -qq && $(SUDO) DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	else echo "setup: Debian packages present ($(DEBS))"; fi
-	@for t in tclsh ngspice magic netgen klayout openvaf xschem; do \
+	@for t in tclsh ngspice magic netgen klayout openvaf xschem openroad; do \
 	  command -v $$t >/dev/null || echo "setup: warning: $$t not on PATH (machine image)"; done
 	@[ -d "$$PDK_ROOT/sky130A" ] || echo "setup: warning: \$$PDK_ROOT/sky130A not found"
 

@@ -14,23 +14,22 @@ proc ::lay::build_main {} {
     set subs [::lay::sp::parse $text]
     set ports [dict get $subs drtia_core ports]
     set devs [::lay::sp::flatten $subs drtia_core]
-    set top [::lay::fp::build $devs]
+    set top [::lay::fp::build $devs $ports]
     set failed [dict get $top routing failed]
     if {[llength $failed]} { error "routing failed: [join $failed {; }]" }
-    # port labels: on a track of each port net (the lowest one)
+    # port labels: on the pins at the block edge (route.tcl edge), a port
+    # with several pins (the supply straps) one label per pin, one index
     set labels {}
     set i 1
     foreach p $ports {
-        set best ""
-        foreach t [dict get $top routing tracks] {
-            lassign $t net k x1 x2
+        set n 0
+        foreach pin [dict get $top routing pins] {
+            lassign $pin net layer x1 y1 x2 y2 class use
             if {$net ne $p} { continue }
-            if {$best eq "" || $k < [lindex $best 1]} { set best $t }
+            lappend labels [list $p $layer $x1 $y1 $x2 $y2 $i $class $use]
+            incr n
         }
-        if {$best eq ""} { error "port $p has no track" }
-        lassign $best net k x1 x2
-        set y [expr {$k * 140}]
-        lappend labels [list $p metal4 $x1 [expr {$y - 33}] [expr {$x1 + 66}] [expr {$y + 33}] $i]
+        if {!$n} { error "port $p has no pin" }
         incr i
     }
     # internal nets keep their schematic names in the extracted netlists
@@ -42,17 +41,21 @@ proc ::lay::build_main {} {
         if {$net in $ports || [dict exists $named $net]} { continue }
         dict set named $net 1
         set y [expr {$k * 140}]
-        lappend labels [list [string map {/ .} $net] metal4 $x1 [expr {$y - 33}] [expr {$x1 + 66}] [expr {$y + 33}] 0]
+        lappend labels [list [string map {/ .} $net] metal4 $x1 [expr {$y - 33}] [expr {$x1 + 66}] [expr {$y + 33}] 0 {} {}]
     }
     # Magic
     uplevel #0 [list cd $out]
     dict for {cell b} $::lay::cells { ::lay::emit::cell $cell $b }
     ::lay::emit::cell drtia_core $top
     foreach l $labels {
-        lassign $l name layer x1 y1 x2 y2 idx
+        lassign $l name layer x1 y1 x2 y2 idx class use
         ::lay::emit::box $x1 $y1 $x2 $y2
         ::lay::emit::M label $name c $layer
-        if {$idx > 0} { ::lay::emit::M port make $idx }
+        if {$idx > 0} {
+            ::lay::emit::M port make $idx
+            ::lay::emit::M port class $class
+            ::lay::emit::M port use $use
+        }
     }
     ::lay::emit::M select top cell
     ::lay::emit::M writeall force
@@ -62,11 +65,19 @@ proc ::lay::build_main {} {
         bands [dict get $top bands] marks [dict get $top marks] terms [dict get $top terms] \
         insts [dict get $top insts] tracks [dict get $top routing tracks] \
         risers [dict get $top routing risers] bbox [dict get $top bbox] \
+        pins [dict get $top routing pins] boundary [dict get $top routing boundary] \
         cells [dict keys $::lay::cells]]
     set f [open drtia_core.info w]
     dict for {k v} $info { puts $f [list $k $v] }
     close $f
     puts "drtia layout: [llength $devs] schematic devices, [llength [dict get $top shapes]] shapes, bbox [dict get $top bbox]"
+    # the block's area (its boundary, pins included) and the routing wire
+    # of each signal net
+    lassign [dict get $top bbox] x1 y1 x2 y2
+    set w [expr {($x2 - $x1) * 0.005}]; set h [expr {($y2 - $y1) * 0.005}]
+    puts [format "drtia layout area: %.2f x %.2f um = %.0f um2" $w $h [expr {$w * $h}]]
+    set len [::lay::fp::wire [dict get $top routing]]
+    puts "drtia layout wire: [join [lmap n [::lay::fp::signals] { format "%s %.1f" $n [expr {([dict exists $len $n] ? [dict get $len $n] : 0) * 0.005}] }] {, }] (um of metal3/metal4 routing)"
 }
 
 if {[catch {::lay::build_main} msg]} {

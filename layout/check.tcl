@@ -422,7 +422,8 @@ proc ::lay::chk::mirrors {info paint} {
 
 # Nets of the paint (connectivity of conn.tcl on what Magic wrote): dict
 # shapes, ids (node per shape), bynode (node -> shape indices) and labels
-# (label -> node, the top's labels on metal4).
+# (label -> node, the top's labels: internal nets on metal4 tracks, ports
+# on their pins at the block edge).
 proc ::lay::chk::nets {paint} {
     set shapes {}
     dict for {l rs} $paint { if {$l ne "labels"} { foreach r $rs { lappend shapes [list $l {*}$r] } } }
@@ -430,11 +431,12 @@ proc ::lay::chk::nets {paint} {
     set by [dict create]
     set i 0
     foreach id $ids { if {$id >= 0} { dict lappend by $id $i }; incr i }
-    set m4 [lsearch -all -regexp $shapes {^(metal4|via3) }]
     set lab [dict create]
     foreach lb [dict get $paint labels] {
         lassign $lb n l x1 y1 x2 y2
-        if {![dict exists $lab $n]} { dict set lab $n [node_at $shapes $ids $m4 $x1 $y1 $x2 $y2] }
+        # the shapes of the label's layer (contacts to it included)
+        set on [lsearch -all -regexp $shapes [expr {$l eq "metal4" ? {^(metal4|via3) } : "^$l "}]]
+        if {![dict exists $lab $n]} { dict set lab $n [node_at $shapes $ids $on $x1 $y1 $x2 $y2] }
     }
     return [dict create shapes $shapes ids $ids bynode $by labels $lab]
 }
@@ -550,9 +552,12 @@ proc ::lay::chk::ring_contacts {info paint nets ext} {
     # the supply: the extraction's node of that name, at its point
     set net [dict get $inf net]
     if {![dict exists $ext $net]} { return [list guard_contacts 0 "$msg; the extraction has no node $net"] }
-    lassign [dict get $ext $net] px py
+    lassign [dict get $ext $net] px py pt
     set shapes [dict get $nets shapes]; set ids [dict get $nets ids]
-    set sn [node_at $shapes $ids [lsearch -all -regexp $shapes {^(metal4|via3) }] $px $py $px $py]
+    # the node's point on its layer (Magic's type name in the .ext)
+    if {[regexp {^m(\d)$} $pt -> d]} { set pt metal$d }
+    set on [lsearch -all -regexp $shapes [expr {$pt eq "metal4" ? {^(metal4|via3) } : "^$pt "}]]
+    set sn [node_at $shapes $ids $on $px $py $px $py]
     set idx [lsearch -all -regexp $shapes "^$ct "]
     set off 0
     foreach q $cts {

@@ -442,11 +442,53 @@ proc ::lay::fp::pairs {terms} {
     return $out
 }
 
+# The ports at the block edge: {net side class use}. Signal pins stand on
+# the left (l) or right (r) edge, each net on the side of its devices
+# (INP, OUTM left; their partners mirrored on the right), or on the bottom
+# edge (b) below the bias and code rows (short: the code inputs drive
+# small gates only, and a long wire to a side edge breaks the antenna
+# ratio); the supplies get
+# a metal4 strap down each side edge, the first in the lower half, the
+# second in the upper half. class and use go into the LEF (DIRECTION, USE).
+proc ::lay::fp::pins {} {
+    return {
+        {VSS - inout ground}
+        {VDD - inout power}
+        {INP l input signal}
+        {INM r input signal}
+        {OUTM l output signal}
+        {OUTP r output signal}
+        {IBIAS b input signal}
+        {B1 b input signal}
+        {B2 b input signal}
+        {B3 b input signal}
+        {B4 b input signal}
+    }
+}
+
 # Router settings tried: {riser spacing beside signal nets, toward the
 # net's centroid}; DRTIA_ROUTE_VARIANTS overrides the list
 proc ::lay::fp::variants {} {
     if {[info exists ::env(DRTIA_ROUTE_VARIANTS)]} { return $::env(DRTIA_ROUTE_VARIANTS) }
     return {{300 1} {300 0} {250 1} {350 1}}
+}
+
+# Routing wire of each net (iu): metal4 tracks, metal3 risers and the
+# pieces out to the pins. Returns a dict net -> length.
+proc ::lay::fp::wire {r} {
+    set len [dict create]
+    foreach t [dict get $r tracks] {
+        lassign $t n k a b
+        dict incr len $n [expr {$b - $a}]
+    }
+    foreach t [dict get $r risers] {
+        lassign $t n x y1 y2
+        dict incr len $n [expr {abs($y2 - $y1)}]
+    }
+    if {[dict exists $r stubs]} {
+        foreach s [dict get $r stubs] { dict incr len [lindex $s 0] [lindex $s 1] }
+    }
+    return $len
 }
 
 # Signal wiring of a routing result (iu): tracks and risers of the signal
@@ -462,6 +504,12 @@ proc ::lay::fp::route_cost {r} {
         lassign $t n x y1 y2
         if {[dict exists $len $n]} { dict incr len $n [expr {abs($y2 - $y1)}] }
     }
+    if {[dict exists $r stubs]} {
+        foreach s [dict get $r stubs] {
+            lassign $s n l
+            if {[dict exists $len $n]} { dict incr len $n $l }
+        }
+    }
     set c 0
     dict for {n v} $len { incr c $v }
     foreach {p m} [signals] { incr c [expr {3 * abs([dict get $len $p] - [dict get $len $m])}] }
@@ -469,7 +517,7 @@ proc ::lay::fp::route_cost {r} {
 }
 
 # Everything: returns the top block with routing, plus info.
-proc ::lay::fp::build {flatdevs {opts {}}} {
+proc ::lay::fp::build {flatdevs {ports {}}} {
     variable devs
     variable flat
     set flat $flatdevs
@@ -489,6 +537,20 @@ proc ::lay::fp::build {flatdevs {opts {}}} {
         dict set ::lay::rt::P SCS $scs
         set ::lay::rt::usecentroid $cen
         set r [::lay::rt::route [dict get $top terms] $bands [concat [signals] {VSS VDD}] [pairs [dict get $top terms]]]
+        if {[llength $ports]} {
+            # pins and supply straps at the block edge, in this routing's
+            # occupancy (route.tcl edge)
+            set b $top
+            foreach s [dict get $r shapes] { dict lappend b shapes $s }
+            set want [lmap p [pins] { expr {[lindex $p 0] in $ports ? $p : [continue]} }]
+            foreach p $ports {
+                if {[lsearch -index 0 $want $p] < 0} { error "port $p has no pin in ::lay::fp::pins" }
+            }
+            lassign [::lay::rt::edge $want [signals] [::lay::bbox_of $b]] es epins efailed ebox estubs
+            set r [dict merge $r [dict create tracks $::lay::rt::tracks risers $::lay::rt::risers \
+                shapes [concat [::lay::rt::draw] $es] pins $epins boundary $ebox stubs $estubs \
+                failed [concat [dict get $r failed] $efailed]]]
+        }
         set c [route_cost $r]
         if {[llength [dict get $r failed]]} { set c [expr {$c + 1e12}] }
         if {$best eq "" || $c < $bestc} { set best $r; set bestc $c; set bestv $v }

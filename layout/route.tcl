@@ -715,3 +715,295 @@ proc ::lay::rt::draw {} {
     }
     return $out
 }
+
+# ---- block edge: pins and supply straps -----------------------------------
+# After route (its occupancy tables still hold): every signal port leaves
+# the routed content on a metal4 leg (a riser from one of its tracks to a
+# slot that is free out to the edge), drops through via3 beside the content
+# and runs on metal3 under the supply straps to the block edge, where its
+# pin stands across a line of the metal3 routing grid (OpenROAD's sky130
+# tracks: offset 0.34 um, pitch 0.68 um from the block's bottom edge). The
+# supplies get metal4 straps down each side edge, one column per side split
+# in y (one net below, the other above), fed by legs from their tracks.
+# Geometry across one side, from the content outward (iu):
+#   xc | 102 | via3 column XV | 102 | strap (SW) | 60 | pin (PL) | edge XE
+namespace eval ::lay::rt {
+    variable E [dict create SW 320 PL 200 GOFF 68 GPITCH 136 XOFF 92 XPITCH 184]
+}
+
+proc ::lay::rt::ceil10 {v} { return [expr {(($v + 9) / 10) * 10}] }
+
+# The x extents of the edge structure for routed content |x| <= xc.
+proc ::lay::rt::edge_xs {xc} {
+    variable E
+    set xv [ceil10 [expr {$xc + 102}]]
+    set xs1 [expr {$xv + 102}]
+    set xs2 [expr {$xs1 + [dict get $E SW]}]
+    set xe [expr {$xs2 + 60 + [dict get $E PL]}]
+    return [list $xv $xs1 $xs2 $xe]
+}
+
+# Candidate legs of a net toward x = xs (signed): {cost it xa k}, cheapest
+# first; kok: command prefix that says whether slot k may be used.
+proc ::lay::rt::legs {net xs kok {max 400}} {
+    variable tracks
+    set out {}
+    set i 0
+    foreach t $tracks {
+        lassign $t n kt t1 t2
+        if {$n ne $net} { incr i; continue }
+        set yt [ky $kt]
+        set xas [concat [sample [expr {$t1 + 42}] [expr {$t2 - 42}] 8] [sample [expr {$t1 - 2000}] [expr {$t2 + 2000}] 41]]
+        for {set d 0} {$d <= 30} {incr d} {
+            foreach k [lsort -unique [list [expr {$kt - $d}] [expr {$kt + $d}]]] {
+                if {![{*}$kok $k]} { continue }
+                set ym [ky $k]
+                foreach xa $xas {
+                    if {![slot_free $kt [expr {min($t1, $xa - 42)}] [expr {max($t2, $xa + 42)}] $net]} { continue }
+                    if {$k != $kt} {
+                        lassign [span $yt $ym] lo hi
+                        if {![col_free $xa $lo $hi $net]} { continue }
+                    }
+                    if {![slot_free $k [expr {min($xa, $xs) - 42}] [expr {max($xa, $xs) + 42}] $net]} { continue }
+                    set ext [expr {max(0, $t1 - $xa) + max(0, $xa - $t2)}]
+                    lappend out [list [expr {$ext + abs($ym - $yt) + abs($xs - $xa)}] $i $xa $k]
+                }
+            }
+        }
+        incr i
+    }
+    return [lrange [lsort -integer -index 0 $out] 0 $max-1]
+}
+
+# Is a leg (still) free?
+proc ::lay::rt::leg_ok {net it xa k xs} {
+    variable tracks
+    lassign [lindex $tracks $it] - kt t1 t2
+    if {![slot_free $kt [expr {min($t1, $xa - 42)}] [expr {max($t2, $xa + 42)}] $net]} { return 0 }
+    if {$k != $kt} {
+        lassign [span [ky $kt] [ky $k]] lo hi
+        if {![col_free $xa $lo $hi $net]} { return 0 }
+    }
+    return [slot_free $k [expr {min($xa, $xs) - 42}] [expr {max($xa, $xs) + 42}] $net]
+}
+
+# Candidate risers of a net from one of its tracks down to y = yv (below
+# the content): {cost it xa gridline}, cheapest first; the metal4 grid
+# line (from x = xl) nearest xa at least two lines from those in used.
+proc ::lay::rt::down_legs {net yv xl used} {
+    variable tracks
+    variable E
+    set out {}
+    set i 0
+    foreach t $tracks {
+        lassign $t n kt t1 t2
+        if {$n ne $net} { incr i; continue }
+        set yt [ky $kt]
+        lassign [span $yt $yv] lo hi
+        foreach xa [concat [sample [expr {$t1 + 42}] [expr {$t2 - 42}] 12] [sample [expr {$t1 - 2000}] [expr {$t2 + 2000}] 81]] {
+            set gl [expr {int(round(double($xa - $xl - [dict get $E XOFF]) / [dict get $E XPITCH]))}]
+            set ok 1
+            foreach u $used { if {abs($u - $gl) < 2} { set ok 0 } }
+            if {!$ok} { continue }
+            if {![slot_free $kt [expr {min($t1, $xa - 42)}] [expr {max($t2, $xa + 42)}] $net]} { continue }
+            if {![col_free $xa $lo $hi $net]} { continue }
+            set ext [expr {max(0, $t1 - $xa) + max(0, $xa - $t2)}]
+            lappend out [list [expr {$ext + $yt - $yv}] $i $xa $gl]
+        }
+        incr i
+    }
+    return [lsort -integer -index 0 $out]
+}
+
+# Commit a leg: the track extended to xa, a riser to slot k, a track in
+# slot k from xa to xs.
+proc ::lay::rt::take_leg {net it xa k xs} {
+    variable tracks
+    variable risers
+    lassign [lindex $tracks $it] - kt t1 t2
+    set n1 [expr {min($t1, $xa - 42)}]; set n2 [expr {max($t2, $xa + 42)}]
+    slot_take $kt $n1 $n2 $net
+    lset tracks $it [list $net $kt $n1 $n2]
+    if {$k != $kt} {
+        lassign [span [ky $kt] [ky $k]] lo hi
+        col_take $xa $lo $hi $net
+        lappend risers [list $net $xa [ky $kt] [ky $k] join]
+    }
+    set m1 [expr {min($xa, $xs) - 42}]; set m2 [expr {max($xa, $xs) + 42}]
+    slot_take $k $m1 $m2 $net
+    lappend tracks [list $net $k $m1 $m2]
+}
+
+# Nearest metal3 grid line index for y, the grid starting at y0
+proc ::lay::rt::gridline {y y0} {
+    variable E
+    set g [dict get $E GPITCH]
+    return [expr {int(round(double($y - $y0 - [dict get $E GOFF]) / $g))}]
+}
+
+proc ::lay::rt::gridy {n y0} {
+    variable E
+    return [expr {$y0 + [dict get $E GOFF] + $n * [dict get $E GPITCH]}]
+}
+
+proc ::lay::rt::slot_in {lo hi k} {
+    set y [ky $k]
+    return [expr {$y - 33 >= $lo && $y + 33 <= $hi}]
+}
+
+# A signal pin's slot: within ylo..y1, and its grid line (from y0) at least
+# two lines from every grid line taken on that side.
+proc ::lay::rt::pin_slot_ok {y0 ylo y1 used k} {
+    set y [ky $k]
+    if {$y - 200 < $ylo || $y + 200 > $y1} { return 0 }
+    set n [gridline $y $y0]
+    foreach u $used { if {abs($u - $n) < 2} { return 0 } }
+    return 1
+}
+
+# pins: {{net side class use} ...} (side l|r for signals; supplies any),
+# pairs: {P M ...} mirror partners, box: the routed content {x1 y1 x2 y2}.
+# Returns {shapes pins failed boundary stubs}: pins {{net layer x1 y1 x2 y2
+# class use} ...}, boundary {x1 y1 x2 y2}, stubs {{net length} ...} (the
+# metal3/metal4 pieces out to the pins)
+proc ::lay::rt::edge {pins pairs box} {
+    variable E
+    variable tracks
+    lassign $box bx1 yc0 bx2 y1
+    set xc [expr {max(-$bx1, $bx2)}]
+    lassign [edge_xs $xc] xv xs1 xs2 xe
+    # bottom pins: via3 row yv below the content, the block's bottom edge y0
+    set yv [expr {$yc0 - 102}]
+    set y0 [expr {[llength [lsearch -all -index 1 $pins b]] ? $yv - 240 : $yc0}]
+    set partner [dict create]
+    foreach {a b} $pairs { dict set partner $a $b; dict set partner $b $a }
+    set used [dict create l {} r {}]
+    set out {}
+    set shapes {}
+    set stubs {}
+    set failed {}
+    set done [dict create]
+    set sigs [lmap p $pins { expr {[lindex $p 3] eq "signal" && [lindex $p 1] ne "b" ? $p : [continue]} }]
+    set bots [lmap p $pins { expr {[lindex $p 3] eq "signal" && [lindex $p 1] eq "b" ? $p : [continue]} }]
+    set sups [lmap p $pins { expr {[lindex $p 3] ne "signal" ? $p : [continue]} }]
+    foreach p $sigs {
+        lassign $p net side
+        if {[dict exists $done $net]} { continue }
+        set sg [expr {$side eq "l" ? -1 : 1}]
+        set xs [expr {$sg * $xv}]
+        set mine [legs $net $xs [list ::lay::rt::pin_slot_ok $y0 $yc0 $y1 [dict get $used $side]]]
+        set pick ""
+        set m ""
+        if {[dict exists $partner $net] && [set m [dict get $partner $net]] ni [dict keys $done]
+            && [lsearch -index 0 $sigs $m] >= 0} {
+            set mside [lindex [lsearch -inline -index 0 $sigs $m] 1]
+            set theirs [legs $m [expr {-$xs}] [list ::lay::rt::pin_slot_ok $y0 $yc0 $y1 [dict get $used $mside]]]
+            # mirror image legs: same slots, x -> -x
+            set at [dict create]
+            foreach c $theirs {
+                lassign $c cost it xa k
+                dict set at "[lindex $tracks $it 1],$xa,$k" $c
+            }
+            foreach c $mine {
+                lassign $c cost it xa k
+                set key "[lindex $tracks $it 1],[expr {-$xa}],$k"
+                if {[dict exists $at $key]} { set pick [list $c [dict get $at $key]]; break }
+            }
+            if {$pick eq "" && [llength $mine] && [llength $theirs]} {
+                set pick [list [lindex $mine 0] ""]
+            }
+        } else {
+            set m ""
+            if {[llength $mine]} { set pick [list [lindex $mine 0] ""] }
+        }
+        if {$pick eq ""} { lappend failed "$net: no way to the edge"; continue }
+        set todo [list $net $side [lindex $pick 0]]
+        if {$m ne ""} { lappend todo $m $mside [lindex $pick 1] }
+        foreach {n s c} $todo {
+            if {$c eq ""} {
+                # the partner alone (no mirror image leg was free)
+                set xs2n [expr {($s eq "l" ? -1 : 1) * $xv}]
+                set c [lindex [legs $n $xs2n [list ::lay::rt::pin_slot_ok $y0 $yc0 $y1 [dict get $used $s]]] 0]
+                if {$c eq ""} { lappend failed "$n: no way to the edge"; continue }
+            }
+            set g [expr {$s eq "l" ? -1 : 1}]
+            if {![leg_ok $n {*}[lrange $c 1 3] [expr {$g * $xv}]]} {
+                set c [lindex [legs $n [expr {$g * $xv}] [list ::lay::rt::pin_slot_ok $y0 $yc0 $y1 [dict get $used $s]]] 0]
+                if {$c eq ""} { lappend failed "$n: no way to the edge"; continue }
+            }
+            lassign $c cost it xa k
+            take_leg $n $it $xa $k [expr {$g * $xv}]
+            set y [ky $k]
+            set gl [gridline $y $y0]
+            dict lappend used $s $gl
+            set yg [gridy $gl $y0]
+            # via3 at the column, metal3 out to the edge, the pin across the grid line
+            lappend shapes [list via3 [expr {$g * $xv - 32}] [expr {$y - 32}] [expr {$g * $xv + 32}] [expr {$y + 32}]]
+            lappend shapes [list metal4 [expr {$g * $xv - 33}] [expr {$y - 33}] [expr {$g * $xv + 33}] [expr {$y + 33}]]
+            set a [expr {$g * ($xv - 42)}]; set b [expr {$g * $xe}]
+            lappend shapes [list metal3 [expr {min($a, $b)}] [expr {$y - 33}] [expr {max($a, $b)}] [expr {$y + 33}]]
+            lappend stubs [list $n [expr {abs($b - $a)}]]
+            set a [expr {$g * ($xe - [dict get $E PL])}]
+            set r [list [expr {min($a, $b)}] [expr {min($y, $yg) - 33}] [expr {max($a, $b)}] [expr {max($y, $yg) + 33}]]
+            lappend shapes [list metal3 {*}$r]
+            lappend out [list $n metal3 {*}$r [lindex [lsearch -inline -index 0 $sigs $n] 2] signal]
+            dict set done $n 1
+        }
+    }
+    # bottom pins: a metal3 riser from a track down below the content,
+    # via3, a metal4 stub to the bottom edge, the pin across a line of the
+    # metal4 routing grid (offset 0.46 um, pitch 0.92 um from the left edge)
+    set bused {}
+    foreach p $bots {
+        lassign $p net - class
+        set c [lindex [down_legs $net $yv -$xe $bused] 0]
+        if {$c eq ""} { lappend failed "$net: no way to the bottom edge"; continue }
+        lassign $c cost it xa gl
+        lassign [lindex $tracks $it] - kt t1 t2
+        set n1 [expr {min($t1, $xa - 42)}]; set n2 [expr {max($t2, $xa + 42)}]
+        slot_take $kt $n1 $n2 $net
+        lset tracks $it [list $net $kt $n1 $n2]
+        lassign [span [ky $kt] $yv] lo hi
+        col_take $xa $lo $hi $net
+        variable risers
+        lappend risers [list $net $xa [ky $kt] $yv join]
+        lappend bused $gl
+        set xg [expr {-$xe + [dict get $E XOFF] + $gl * [dict get $E XPITCH]}]
+        lappend shapes [list metal4 [expr {$xa - 33}] $y0 [expr {$xa + 33}] [expr {$yv + 33}]]
+        lappend stubs [list $net [expr {$yv + 33 - $y0}]]
+        set r [list [expr {min($xa, $xg) - 33}] $y0 [expr {max($xa, $xg) + 33}] [expr {$y0 + [dict get $E PL]}]]
+        lappend shapes [list metal4 {*}$r]
+        lappend out [list $net metal4 {*}$r $class signal]
+    }
+    # supplies: the first below, the second above the middle, both sides
+    if {[llength $sups]} {
+        set ym [expr {($yc0 + $y1) / 2}]
+        set ranges [list [list $y0 [expr {$ym - 40}]] [list [expr {$ym + 40}] $y1]]
+        set i 0
+        foreach p $sups {
+            lassign $p net - class use
+            lassign [lindex $ranges $i] lo hi
+            incr i
+            foreach g {-1 1} {
+                set xs [expr {$g * $xs1}]
+                set cs [legs $net $xs [list ::lay::rt::slot_in [expr {max($lo, $yc0) + 60}] [expr {$hi - 60}]] 4000]
+                set got 0
+                set ys {}
+                foreach c $cs {
+                    lassign $c cost it xa k
+                    # one leg per slot; re-check: earlier legs took slots
+                    if {[lsearch -exact $ys $k] >= 0 || ![leg_ok $net $it $xa $k $xs]} { continue }
+                    take_leg $net $it $xa $k $xs
+                    lappend ys $k
+                    if {[incr got] >= 3} { break }
+                }
+                if {!$got} { lappend failed "$net: no leg to the [expr {$g < 0 ? "left" : "right"}] strap" }
+                set a [expr {$g * $xs1}]; set b [expr {$g * $xs2}]
+                set r [list [expr {min($a, $b)}] $lo [expr {max($a, $b)}] $hi]
+                lappend shapes [list metal4 {*}$r]
+                lappend out [list $net metal4 {*}$r $class $use]
+            }
+        }
+    }
+    return [list $shapes $out $failed [list [expr {-$xe}] $y0 $xe $y1] $stubs]
+}

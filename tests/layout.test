@@ -33,7 +33,7 @@ test layout-sp-3 {sizes off the 5 nm grid are refused} -body {
 test layout-gen-1 {every terminal bar of every net is joined, no two nets touch} -body {
     set subs [::lay::sp::parse [::drtia::netlist::text]]
     set devs [::lay::sp::flatten $subs drtia_core]
-    set top [::lay::fp::build $devs]
+    set top [::lay::fp::build $devs [dict get $subs drtia_core ports]]
     set shapes [dict get $top shapes]
     foreach i [dict get $top insts] {
         lassign $i cell x y m
@@ -221,6 +221,24 @@ test layout-flow-1 {drtia layout, drc, lvs, pex on the schematic in spice/} -bod
     lappend r [regexp {lvs: PASS} $::flow(lvs)] [regexp {units [^\n]*: all equal} $::flow(lvs)]
     set r
 } -result {0 0 0 0 1 1 1 1 1 1 1}
+
+test layout-picture {drtia layout writes docs/img/layout.png at the block's aspect ratio with the main structures named} -body {
+    need magic klayout PDK_ROOT
+    set dir [::drtia::layout::dir]
+    set info [::lay::chk::read_info [file join $dir drtia_core.info]]
+    set names [lsort -unique [lmap s [::drtia::layout::structures $info] {lindex $s 0}]]
+    set miss {}
+    foreach n {"stage 1 pair" "stage 2 pair" "stage 3 pair" RF RL1 RL2 "guard ring" bias VDD VSS} {
+        if {$n ni $names} { lappend miss $n }
+    }
+    # PNG size from its header; the picture holds the block with 8 um around
+    # it and 4 um more above and below (title, scale bar)
+    set f [open [file join $::root docs img layout.png] rb]; set hd [read $f 24]; close $f
+    binary scan [string range $hd 16 23] II pw ph
+    lassign [dict get $info bbox] x1 y1 x2 y2
+    set w [expr {($x2 - $x1) * 0.005 + 16}]; set h [expr {($y2 - $y1) * 0.005 + 24}]
+    list $miss [expr {abs(double($pw) / $ph - $w / $h) < 0.01}] [expr {[file mtime [file join $::root docs img layout.png]] >= [file mtime [file join $dir drtia_core.gds]]}]
+} -result {{} 1 1}
 
 test layout-flow-3 {guard ring contacts on the real layout: a 40 um gap and contacts off the supply are seen} -body {
     need magic netgen klayout PDK_ROOT

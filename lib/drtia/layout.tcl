@@ -57,18 +57,79 @@ proc ::drtia::layout::build {{dir ""} {fault ""}} {
         ::drtia::fail "layout generator wrote no drtia_core.mag/.gds (see $log)"
     }
     regexp {drtia layout: ([^\n]*)} $out -> summary
+    foreach k {area wire} {
+        if {[regexp "drtia layout $k: (\[^\n\]*)" $out -> v]} { append summary "\n$k: $v" }
+    }
     return [list [expr {([clock milliseconds] - $t0) / 1000.0}] $summary]
 }
 
-# Picture of the layout for the datasheet (KLayout batch, pya.LayoutView).
+# The named structures of a built layout (from its info file), for the
+# picture: {{text x1 y1 x2 y2 kind} ...} in um. Names follow the schematic:
+# pair sN_pair "stage N pair", arrays XF* "RF" and XSN/XR* "RLN", the
+# guard ring, the tails sN_t, the bias rows core_* as one "bias", the
+# switch rows, the supply straps.
+proc ::drtia::layout::structures {info} {
+    set out {}
+    set um {apply {{v} { expr {$v * 0.005} }}}
+    set bias {}
+    foreach m [dict get $info marks] {
+        lassign $m kind name x1 y1 x2 y2
+        set t ""
+        switch -- $kind {
+            pair { if {[regexp {^s(\d+)_pair$} $name -> n]} { set t "stage $n pair" } }
+            array {
+                if {[regexp {^XF} $name]} { set t RF } elseif {[regexp {^XS(\d+)/XR} $name -> n]} { set t RL$n } else { set t $name }
+            }
+            guard { set t "guard ring" }
+            ring { if {[regexp {_side_[lr]$} $name]} { set t switches } }
+            row {
+                if {[regexp {^core_} $name]} { lappend bias [list $x1 $y1 $x2 $y2]; continue }
+                if {[regexp {^s(\d+)_t$} $name -> n]} { set t "stage $n tail" }
+                if {[regexp {^s(\d+)_n$} $name -> n]} { set t "stage $n load" }
+            }
+        }
+        if {$t eq ""} { continue }
+        lappend out [list $t [{*}$um $x1] [{*}$um $y1] [{*}$um $x2] [{*}$um $y2] $kind]
+    }
+    if {[llength $bias]} {
+        set x1 [tcl::mathfunc::min {*}[lmap b $bias {lindex $b 0}]]
+        set y1 [tcl::mathfunc::min {*}[lmap b $bias {lindex $b 1}]]
+        set x2 [tcl::mathfunc::max {*}[lmap b $bias {lindex $b 2}]]
+        set y2 [tcl::mathfunc::max {*}[lmap b $bias {lindex $b 3}]]
+        lappend out [list bias [{*}$um $x1] [{*}$um $y1] [{*}$um $x2] [{*}$um $y2] row]
+    }
+    if {[dict exists $info pins]} {
+        foreach p [dict get $info pins] {
+            lassign $p net layer x1 y1 x2 y2 class use
+            if {$use in {power ground}} {
+                lappend out [list $net [{*}$um $x1] [{*}$um $y1] [{*}$um $x2] [{*}$um $y2] strap]
+            }
+        }
+    }
+    return $out
+}
+
+# Picture of the layout (KLayout batch, pya.LayoutView): the block at its
+# own aspect ratio, the main structures outlined and named, a scale bar.
+# Written to $dir/drtia_core.png.
 proc ::drtia::layout::png {dir} {
     set kl [::drtia::need_tool klayout]
     set lyp [file join [::drtia::pdk] libs.tech klayout tech sky130A.lyp]
     set gds [file join $dir drtia_core.gds]
     set png [file join $dir drtia_core.png]
     set py [file join $dir png.py]
-    ::drtia::writefile $py [string map [list @GDS@ $gds @PNG@ $png @LYP@ $lyp] {
+    namespace eval ::lay::chk {}
+    source [file join [srcdir] check.tcl]
+    set info [::lay::chk::read_info [file join $dir drtia_core.info]]
+    set labels [join [lmap s [structures $info] {
+        lassign $s t x1 y1 x2 y2 k
+        format {("%s", %.3f, %.3f, %.3f, %.3f, "%s")} $t $x1 $y1 $x2 $y2 $k
+    }] ",\n    "]
+    ::drtia::writefile $py [string map [list @GDS@ $gds @PNG@ $png @LYP@ $lyp @LABELS@ $labels] {
 import pya
+LABELS = [
+    @LABELS@
+]
 lv = pya.LayoutView()
 lv.load_layout("@GDS@", 0)
 try:
@@ -76,10 +137,74 @@ try:
 except Exception:
     pass
 lv.max_hier()
+ly = lv.cellview(0).layout()
+top = lv.cellview(0).cell
+dbu = ly.dbu
+bb = top.dbbox()
+W, H = bb.width(), bb.height()
+tg = pya.TextGenerator.default_generator()
+# annotation layers: outlines, a white halo under the text, the text
+def newlayer(n):
+    return ly.layer(pya.LayerInfo(1000 + n, 0))
+l_box, l_halo, l_text, l_guard = newlayer(0), newlayer(1), newlayer(2), newlayer(3)
+def box(x1, y1, x2, y2):
+    return pya.Box(int(round(x1 / dbu)), int(round(y1 / dbu)), int(round(x2 / dbu)), int(round(y2 / dbu)))
+def text(s, x, y, h, anchor="c"):
+    """text s of height h um, centred at x (anchor c) or starting at x (l)"""
+    r = tg.text(s, dbu, h)
+    tb = r.bbox()
+    dx = x / dbu - (tb.center().x if anchor == "c" else tb.left)
+    dy = y / dbu - tb.center().y
+    r.move(int(dx), int(dy))
+    top.shapes(l_text).insert(r)
+    top.shapes(l_halo).insert(r.sized(int(0.35 * h / dbu)))
+for (t, x1, y1, x2, y2, k) in LABELS:
+    if k != "strap":
+        frame = pya.Region(box(x1, y1, x2, y2)) - pya.Region(box(x1, y1, x2, y2).enlarged(-int(0.25 / dbu)))
+        top.shapes(l_guard if k == "guard" else l_box).insert(frame)
+    w, h = x2 - x1, y2 - y1
+    if k == "strap":
+        # beside the strap, outside the block
+        side = -1 if x2 < 0 else 1
+        th = 3.0
+        text(t, (x1 + x2) / 2 + side * 4.0, (y1 + y2) / 2, th)
+        continue
+    th = max(1.5, min(0.45 * h, 5.0, 0.95 * w / (0.75 * len(t))))
+    if k == "guard":
+        # along the ring's left side, outside the structures it holds
+        text(t, x1 + 0.5, y2 + 0.5 * th + 0.3, th, "l")
+    else:
+        text(t, (x1 + x2) / 2, (y1 + y2) / 2, th)
+# scale bar under the block: a round length near a fifth of the width
+L = 10.0
+for c in (10.0, 20.0, 50.0, 100.0):
+    if c <= W / 4:
+        L = c
+x0, y0 = bb.left, bb.bottom - 6.0
+top.shapes(l_text).insert(box(x0, y0, x0 + L, y0 + 0.8))
+for xt in (x0, x0 + L):
+    top.shapes(l_text).insert(box(xt - 0.25, y0 - 1.0, xt + 0.25, y0 + 1.8))
+text("%g um" % L, x0 + L + 2.0, y0 + 0.4, 3.0, "l")
+text("drtia_core  %.1f x %.1f um" % (W, H), bb.center().x, bb.top + 5.0, 4.0)
+def props(li, fill, frame, dither, width):
+    p = pya.LayerPropertiesNode()
+    p.source_layer, p.source_datatype = ly.get_info(li).layer, 0
+    p.fill_color, p.frame_color, p.dither_pattern, p.width = fill, frame, dither, width
+    return p
+# appended to the list: drawn after (over) the layout, the text over its halo
+lv.insert_layer(lv.end_layers(), props(l_box, 0xd00000, 0xd00000, 0, 0))
+lv.insert_layer(lv.end_layers(), props(l_guard, 0x0040ff, 0x0040ff, 0, 0))
+lv.insert_layer(lv.end_layers(), props(l_halo, 0xffffff, 0xffffff, 0, 0))
+lv.insert_layer(lv.end_layers(), props(l_text, 0x000000, 0x000000, 0, 1))
 lv.set_config("background-color", "#ffffff")
 lv.set_config("grid-visible", "false")
-lv.zoom_fit()
-lv.save_image("@PNG@", 1600, 2000)
+lv.set_config("text-visible", "false")
+m = 8.0
+view = pya.DBox(bb.left - m, bb.bottom - m - 4.0, bb.right + m, bb.top + m + 4.0)
+Wpx = 1600
+Hpx = int(round(Wpx * view.height() / view.width()))
+lv.zoom_box(view)
+lv.save_image_with_options("@PNG@", Wpx, Hpx, 0, 0, 0, view, False)
 }]
     if {[catch {exec $kl -zz -r $py >& [file join $dir png.log]} msg] || ![file exists $png]} {
         ::drtia::fail "KLayout did not write $png (see [file join $dir png.log])"
@@ -91,8 +216,11 @@ proc ::drtia::layout::run {o} {
     set dir [dir]
     lassign [build $dir] secs summary
     set png [png $dir]
-    puts "layout: $summary"
-    puts "layout: wrote [file join $dir drtia_core.mag], drtia_core.gds, [file tail $png] in [format %.1f $secs] s"
+    # the picture of the documents (datasheet, design report)
+    set img [file join $::drtia::root docs img layout.png]
+    file copy -force $png $img
+    foreach line [split $summary \n] { puts "layout: $line" }
+    puts "layout: wrote [file join $dir drtia_core.mag], drtia_core.gds, [file tail $png] (and [::drtia::datasheet::rel $img]) in [format %.1f $secs] s"
     return 0
 }
 

@@ -1,7 +1,8 @@
 # drtia views: the small views of drtia_core, written from one description
 # (the netlist's port list, the layout, the simulated results):
 #   views/drtia_core.sym   xschem symbol
-#   views/drtia_core.lef   LEF abstract (Magic lef write of the layout)
+#   views/drtia_core.lef   LEF abstract (Magic lef write of the layout),
+#                          placed and routed in a small OpenROAD design
 #   views/drtia_core.va    Verilog-A behavioural model, parameters fitted to
 #                          the transistor-level results of the same run;
 #                          compiled by OpenVAF into build/views/drtia_core.osdi
@@ -91,18 +92,209 @@ proc ::drtia::views::lef {} {
     return $path
 }
 
-# Parse a LEF macro: {size {w h} pins {name {dir layers}}}
+# Parse a LEF macro: {size {w h} origin {x y} pins {name {dir layers use rects}}}
+# rects: {{layer x1 y1 x2 y2} ...} as written (macro coordinates).
 proc ::drtia::views::parse_lef {text} {
     set size {}
     regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> w h
+    set ox 0; set oy 0
+    regexp {ORIGIN\s+(\S+)\s+(\S+)\s*;} $text -> ox oy
     set pins [dict create]
-    foreach {- name body} [regexp -all -inline {PIN\s+(\S+)\s+(.*?)END\s+\1} $text] {
-        set dir ""
-        regexp {DIRECTION\s+(\S+)\s*;} $body -> dir
-        set layers [lsort -unique [lmap {- l} [regexp -all -inline {LAYER\s+(\S+)\s*;} $body] {set l}]]
-        dict set pins $name [list $dir $layers]
+    # line by line (a regexp with a back reference takes seconds here)
+    set name ""
+    foreach line [split $text \n] {
+        if {$name eq ""} {
+            if {[regexp {^\s*PIN\s+(\S+)} $line -> name]} {
+                set dir ""; set use ""; set layers {}; set rects {}; set layer ""
+            }
+            continue
+        }
+        if {[regexp {^\s*END\s+(\S+)} $line -> e] && $e eq $name} {
+            dict set pins $name [list $dir [lsort -unique $layers] $use $rects]
+            set name ""
+            continue
+        }
+        regexp {DIRECTION\s+(\S+)\s*;} $line -> dir
+        regexp {USE\s+(\S+)\s*;} $line -> use
+        if {[regexp {LAYER\s+(\S+)\s*;} $line -> layer]} { lappend layers $layer; continue }
+        if {[regexp {RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;} $line -> a b c d]} {
+            lappend rects [list $layer $a $b $c $d]
+        }
     }
-    return [dict create size [list $w $h] pins $pins]
+    return [dict create size [list $w $h] origin [list $ox $oy] pins $pins]
+}
+
+# --- the LEF in a small OpenROAD design --------------------------------------
+# The macro placed in a die with room around it, every signal pin joined
+# to a top-level port on the opposite die edge (so each route goes round
+# the block), the supplies by a metal5 power grid over the block
+# (pdngen, via4 onto the straps); global and detailed routing. The macro's
+# lower left sits on a multiple of the metal4 (x) and metal3 (y) pitch, so
+# pins on the block's grid are on the design's tracks.
+# Returns a dict: violations (detailed routing, final), seconds, unrouted
+# (signal nets whose route does not reach both pins), power (check_power_grid
+# result per supply), log.
+proc ::drtia::views::lef_route {lef {dir ""}} {
+    set exe [::drtia::need_tool openroad]
+    set pdk [::drtia::pdk]
+    if {$dir eq ""} { set dir [::drtia::build_dir views openroad] }
+    file mkdir $dir
+    foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
+    set l [parse_lef [::drtia::readfile $lef]]
+    lassign [dict get $l size] w h
+    lassign [dict get $l origin] ox oy
+    set macro [lindex [regexp -inline {MACRO\s+(\S+)} [::drtia::readfile $lef]] 1]
+    # die: the block with 40 um around it, on the pitches
+    set px 0.92; set py 0.68
+    set mx [format %.2f [expr {ceil(40.0 / $px) * $px}]]
+    set my [format %.2f [expr {ceil(40.0 / $py) * $py}]]
+    set dw [format %.2f [expr {ceil(($w + 2 * $mx) / $px) * $px}]]
+    set dh [format %.2f [expr {ceil(($h + 2 * $my) / $py) * $py}]]
+    set sig {}; set pwr {}
+    set place ""
+    dict for {p d} [dict get $l pins] {
+        lassign $d pdir layers use rects
+        if {$use in {POWER GROUND}} { lappend pwr $p $use; continue }
+        # a pin without DIRECTION reads as INPUT (the LEF default)
+        lappend sig $p [expr {$pdir eq "" ? "input" : [string tolower [string map {INOUT inout} $pdir]]}]
+        # the pin's first rect in die coordinates; its edge: the nearest one
+        lassign [lindex $rects 0] layer a b c e
+        set x1 [expr {$a + $ox + $mx}]; set y1 [expr {$b + $oy + $my}]
+        set x2 [expr {$c + $ox + $mx}]; set y2 [expr {$e + $oy + $my}]
+        set dl [expr {$x1 - $mx}]; set dr [expr {$mx + $w - $x2}]; set db [expr {$y1 - $my}]; set dt [expr {$my + $h - $y2}]
+        set near [lindex [lsort -real -index 1 [list [list l $dl] [list r $dr] [list b $db] [list t $dt]]] 0 0]
+        # on the design's tracks (metal3 y: 0.34 + n 0.68, metal4 x: 0.46 + n 0.92)
+        set yc [format %.3f [expr {0.34 + round((($y1 + $y2) / 2 - 0.34) / $py) * $py}]]
+        set xc [format %.3f [expr {0.46 + round((($x1 + $x2) / 2 - 0.46) / $px) * $px}]]
+        switch -- $near {
+            l { set loc [list $dw $yc]; set lay met3 }
+            r { set loc [list 0 $yc]; set lay met3 }
+            b { set loc [list $xc $dh]; set lay met4 }
+            t { set loc [list $xc 0]; set lay met4 }
+        }
+        append place "place_pin -pin_name $p -layer $lay -location {$loc} -pin_size {0.3 0.8} -force_to_die_boundary\n"
+    }
+    set v "module top ([join [dict keys $sig] {, }]);\n"
+    dict for {p d} $sig { append v "  $d $p;\n" }
+    append v "  $macro u ([join [lmap p [dict keys $sig] {format ".%s(%s)" $p $p}] {, }]);\nendmodule\n"
+    ::drtia::writefile [file join $dir top.v] $v
+    set gc ""
+    foreach {p use} $pwr {
+        append gc "add_global_connection -net $p -inst_pattern .* -pin_pattern {^$p\$} -[expr {$use eq "POWER" ? "power" : "ground"}]\n"
+    }
+    set vp [lindex $pwr [lsearch $pwr POWER]-1]
+    set vg [lindex $pwr [lsearch $pwr GROUND]-1]
+    # the power grid only for a LEF that has both supplies as POWER/GROUND pins
+    set pdn [expr {$vp ne "" && $vg ne ""}]
+    set sc [file join $pdk libs.ref sky130_fd_sc_hd]
+    ::drtia::writefile [file join $dir run.tcl] [string map [list @TECH@ [file join $sc techlef sky130_fd_sc_hd__nom.tlef] \
+        @SC@ [file join $sc lef sky130_fd_sc_hd.lef] @LEF@ [file normalize $lef] @DW@ $dw @DH@ $dh @MX@ $mx @MY@ $my \
+        @PLACE@ $place @PDN@ [expr {$pdn ? [string map [list @GC@ $gc @VP@ $vp @VG@ $vg] {
+@GC@
+global_connect
+set_voltage_domain -name CORE -power @VP@ -ground @VG@
+define_pdn_grid -name grid -voltage_domains CORE -pins met5
+add_pdn_stripe -grid grid -layer met5 -width 1.6 -pitch 27.2 -offset 13.6
+define_pdn_grid -name mg -voltage_domains CORE -macro -instances u -halo {2 2 2 2} -grid_over_boundary
+add_pdn_connect -grid mg -layers {met4 met5}
+pdngen
+}] : ""}] @PDNCHECK@ [expr {$pdn ? [string map [list @VP@ $vp @VG@ $vg] {
+foreach n {@VP@ @VG@} {
+    if {[catch {check_power_grid -net $n} e]} { puts "POWER $n FAIL $e" } else { puts "POWER $n OK" }
+}
+}] : ""}]] {
+read_lef @TECH@
+read_lef @SC@
+read_lef @LEF@
+read_verilog top.v
+link_design top
+initialize_floorplan -die_area {0 0 @DW@ @DH@} -core_area [list 10 10 [expr {@DW@ - 10}] [expr {@DH@ - 10}]] -site unithd
+make_tracks
+set inst [[ord::get_db_block] findInst u]
+$inst setLocation [ord::microns_to_dbu @MX@] [ord::microns_to_dbu @MY@]
+$inst setPlacementStatus FIRM
+@PLACE@
+@PDN@
+global_route
+detailed_route -output_drc drc.rpt -verbose 1
+@PDNCHECK@
+write_def out.def
+}]
+    set t0 [clock milliseconds]
+    set log [file join $dir openroad.log]
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec $exe -exit -no_init -threads 2 run.tcl >$log 2>@1} msg]
+    cd $here
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set text [::drtia::readfile $log]
+    if {$rc || ![file exists [file join $dir out.def]]} { ::drtia::fail "openroad failed on $lef (see $log)" }
+    set viol ""
+    foreach {- n} [regexp -all -inline {Number of violations = (\d+)} $text] { set viol $n }
+    if {$viol eq ""} { ::drtia::fail "openroad: no detailed-routing result in $log" }
+    set power [dict create]
+    foreach {- n st} [regexp -all -inline -line {^POWER (\S+) (OK|FAIL)} $text] { dict set power $n $st }
+    # each signal net's routed points must fall on the macro pin and on
+    # the top-level pin
+    set def [::drtia::readfile [file join $dir out.def]]
+    set unrouted [def_unrouted $def $l $mx $my [dict keys $sig]]
+    return [dict create violations $viol seconds $secs unrouted $unrouted power $power log $log \
+        die [list $dw $dh] pins [dict keys $sig] supplies [dict keys $pwr]]
+}
+
+# Signal nets of a routed DEF whose wiring does not touch both the macro
+# pin (LEF l placed at mx my) and the net's top-level pin.
+proc ::drtia::views::def_unrouted {def l mx my nets} {
+    set dbu 1000.0
+    if {[regexp {UNITS DISTANCE MICRONS (\d+)} $def -> d]} { set dbu [expr {double($d)}] }
+    lassign [dict get $l origin] ox oy
+    # top-level pins: net -> box
+    set io [dict create]
+    if {[regexp {\nPINS \d+ ;(.*?)END PINS} $def -> pins]} {
+        foreach blk [regexp -all -inline -- {- \S+ \+ NET \S+[^;]*;} $pins] {
+            regexp {\+ NET (\S+)} $blk -> n
+            if {[regexp {LAYER \S+ \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \).*?(?:PLACED|FIXED) \( (-?\d+) (-?\d+) \)} $blk -> a b c d x y]} {
+                dict set io $n [list [expr {($x + $a) / $dbu}] [expr {($y + $b) / $dbu}] [expr {($x + $c) / $dbu}] [expr {($y + $d) / $dbu}]]
+            }
+        }
+    }
+    set nets_sec ""
+    regexp {\nNETS \d+ ;(.*?)END NETS} $def -> nets_sec
+    set bad {}
+    foreach n $nets {
+        set pts {}
+        set i [string first "\n    - $n " $nets_sec]
+        if {$i >= 0} {
+            set body [string range $nets_sec $i [string first ";" $nets_sec $i]]
+            set lx ""; set ly ""
+            foreach {- a b} [regexp -all -inline {\(\s*(\S+)\s+(\S+)(?:\s+\S+)?\s*\)} $body] {
+                if {$a eq "*"} { set a $lx }
+                if {$b eq "*"} { set b $ly }
+                if {![string is double -strict $a] || ![string is double -strict $b]} { continue }
+                lappend pts [list [expr {$a / $dbu}] [expr {$b / $dbu}]]
+                set lx $a; set ly $b
+            }
+        }
+        set onmacro 0; set onio 0
+        foreach r [lindex [dict get $l pins $n] 3] {
+            lassign $r - a b c d
+            set a [expr {$a + $ox + $mx}]; set c [expr {$c + $ox + $mx}]
+            set b [expr {$b + $oy + $my}]; set d [expr {$d + $oy + $my}]
+            foreach p $pts {
+                lassign $p x y
+                if {$x >= $a - 1e-6 && $x <= $c + 1e-6 && $y >= $b - 1e-6 && $y <= $d + 1e-6} { set onmacro 1 }
+            }
+        }
+        if {[dict exists $io $n]} {
+            lassign [dict get $io $n] a b c d
+            foreach p $pts {
+                lassign $p x y
+                if {$x >= $a - 1e-6 && $x <= $c + 1e-6 && $y >= $b - 1e-6 && $y <= $d + 1e-6} { set onio 1 }
+            }
+        }
+        if {!$onmacro || !$onio} { lappend bad [list $n [expr {$onmacro ? "" : "macro pin"}] [expr {$onio ? "" : "top pin"}]] }
+    }
+    return $bad
 }
 
 # --- the model from a typ run ----------------------------------------------
@@ -148,6 +340,7 @@ proc ::drtia::views::run {o} {
     ::drtia::need_tool ngspice
     ::drtia::need_tool magic
     ::drtia::need_tool openvaf
+    ::drtia::need_tool openroad
     ::drtia::pdk
     set j [dict get $o -j]
     set short [expr {[dict get $o -short] ? "-short" : ""}]
@@ -157,7 +350,14 @@ proc ::drtia::views::run {o} {
     puts "symbol: [symbol]"
     lassign [child layout] st out
     if {$st} { ::drtia::fail "drtia layout failed: $out" }
-    puts "lef: [lef]"
+    set lef [lef]
+    puts "lef: $lef"
+    # the LEF placed and routed in a small OpenROAD design
+    set r [lef_route $lef]
+    puts [format "lef: OpenROAD: %d signal nets routed round the block, %s detailed-routing violations, unrouted: %s, power grid %s, %.1f s" \
+        [llength [dict get $r pins]] [dict get $r violations] [expr {[llength [dict get $r unrouted]] ? [dict get $r unrouted] : "none"}] \
+        [dict get $r power] [dict get $r seconds]]
+    if {[dict get $r violations] || [llength [dict get $r unrouted]]} { ::drtia::fail "the LEF does not route in OpenROAD (see [dict get $r log])" }
     # every figure of the table: schematic and extracted view, and the yield
     lassign [child check -j $j {*}$short] st_sch
     lassign [child pex] st

@@ -17,7 +17,7 @@ table `spec/spec.md`, and drives Magic, Netgen and KLayout for the layout.
 
 ## Set-up on a fresh machine
 
-The EDA tools (ngspice, Magic, Netgen, KLayout, OpenVAF, xschem) and the
+The EDA tools (ngspice, Magic, Netgen, KLayout, OpenVAF, xschem, OpenROAD) and the
 SKY130 kit at `$PDK_ROOT` come with the machine image. The project installs
 the Debian packages it uses (`tcllib`, `gnuplot-nox`) itself.
 
@@ -73,6 +73,20 @@ a code that is not a thermometer code) gives one line on stderr and exit
 status 2. A missing tool or `$PDK_ROOT` is named; a failed simulation or a
 figure that could not be measured is an error (exit 1), never a pass.
 
+`drtia layout` builds the layout, prints the block's area and the routing
+wire (metal3/metal4) of each signal net, and writes the picture
+`docs/img/layout.png` (the block at its own aspect ratio, a scale bar, the
+main structures named). The block's ports are pins at its edge on the
+OpenROAD sky130 routing grid: INP/OUTM on the left edge and INM/OUTP on the
+right (metal3, mirror images), IBIAS and B1..B4 on the bottom edge
+(metal4); VSS and VDD are metal4 straps 1.6 um wide down both side edges
+(VSS the lower half, VDD the upper), metal5 is left free over the block
+for a power grid. Each pin carries DIRECTION and USE into the LEF (Magic
+`port class` / `port use`) and a pin shape in the GDS. `tests/lef.test`
+places the LEF in a small OpenROAD design, routes every signal pin to a
+top-level pin on the far die edge, connects the straps to a metal5 grid
+(pdngen) and passes with no detailed-routing violation.
+
 `drtia drc` runs Magic's full deck, Magic's antenna check (the kit's
 `check_antenna.py` recipe) and KLayout's `sky130A_mr.drc` with `feol beol
 offgrid floating_met` (`thr=2`); a deck whose log or report shows it did
@@ -108,7 +122,8 @@ replay command (`drtia mc -sample K -seed 7`). `make mc500` runs 500.
 
 `drtia views` runs the checks (schematic and extracted), the 40-sample Monte
 Carlo and the typ benches, then writes `views/drtia_core.sym` (xschem),
-`views/drtia_core.lef` (Magic), `views/drtia_core.va` (Verilog-A fitted to the
+`views/drtia_core.lef` (Magic; then placed and routed in OpenROAD as in
+`tests/lef.test`), `views/drtia_core.va` (Verilog-A fitted to the
 results, compiled by OpenVAF into `build/views/`), `docs/datasheet.md`,
 `docs/margins.md` and the plots in `docs/img/`.
 

@@ -73,8 +73,7 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_
 | rc-view | R+C extraction with each capacitance counted once (the rc view is C-only today) | 10 |
 | mc-signoff | Monte Carlo at -40 C, 125 C and on the R+C view, and judged on output common-mode error | 10 |
 | mirror-tracks | the signal nets' metal3/metal4 tracks drawn as mirror images (the router does not mirror them; the C balance of each pair is checked instead, a_p/a_m 4.3 % against 5 %) | 11 |
-| layout-picture | a layout picture with scale bar and named structures | 11 |
-| lef-routes | a LEF that passes the OpenROAD routing test; a core of at most 18,000 um2 | 11 |
+| compact-core | a core of at most 18,000 um2 (the block is 225.0 x 138.8 um = 31,222 um2 with its edge pins and supply straps; the arrays are single rows) | 11 |
 | phase2-table | VGA and 50 Ohm driver table (gain range, swing, S22, IM3, noise) | 12 |
 | phase2-circuits | VGA, driver, shared bias and drtia_rx at transistor level | 12 |
 | phase2-layout | the receiver laid out, DRC/LVS clean, its table met after R+C extraction | 13 |
