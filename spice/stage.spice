@@ -42,13 +42,13 @@ XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=1
 XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=0.18 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 XPA om ip t vdd sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 XPB op im t vdd sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-XLA om g vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XLB op g vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XLA om g vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XLB op g vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12.5 L=0.18 nf=2 ad=1.812 as=3.625 pd=13.08 ps=26.16
 XCA g vcm ct vdd sky130_fd_pr__pfet_01v8 W=6.25 L=0.15 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08
 XCB dd cm ct vdd sky130_fd_pr__pfet_01v8 W=6.25 L=0.15 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08
-XCD g g vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCD g g vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRA op cm sb1 sb2 sb3 sb4 vss drtia_rl2_array
 XRB om cm sb1 sb2 sb3 sb4 vss drtia_rl2_array
 * dummies at both ends of the common-centroid pair (all terminals on vdd)
@@ -60,16 +60,16 @@ XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=1
 * (2 x 393 Ohm); its midpoint senses the output common mode, which is also
 * the input common mode through RF.
 .subckt drtia_stage3 ip im op om vbp vcm vdd vss
-XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=320 L=0.18 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
-XPA om ip t vdd sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
-XPB op im t vdd sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
-XLA om g vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-XLB op g vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.18 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=400 L=0.18 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
+XPA om ip t vdd sky130_fd_pr__pfet_01v8 W=120 L=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XPB op im t vdd sky130_fd_pr__pfet_01v8 W=120 L=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XLA om g vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
+XLB op g vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
+XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=0.18 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 XCA g vcm ct vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XCB dd cm ct vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XCD g g vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCD g g vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 XRA op cm vss sky130_fd_pr__res_high_po_5p73 l=5.63
 XRB om cm vss sky130_fd_pr__res_high_po_5p73 l=5.63
 * dummies at both ends of the common-centroid pair (all terminals on vdd)
