@@ -39,17 +39,26 @@ XDUM1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.75
 
 * drtia_rl2_array: half of the stage-2 load RL2 (output to midpoint)
 * Unit: sky130_fd_pr__res_high_po_1p41 l=2.0 (one unit = one device). Element = m parallel strings of n units.
-* a-b = base (3s x 2p) in parallel with branch j (switch XSj on while sbj is high,
-* i.e. while code bit Bj is 0). Branches b1..b4: 14s x 1p, 7s x 1p, 8s x 1p, 7s x 1p.
+* a-b = base (5s x 3p) in parallel with branch j (switch XSj on while sbj is high,
+* i.e. while code bit Bj is 0). Branches b1..b4: 14s x 1p, 7s x 1p, 8s x 1p, 5s x 1p.
 * Dummy units at both ends of the row (XDUM*) have both terminals on vss.
 .subckt drtia_rl2_array a b sb1 sb2 sb3 sb4 vss
 XDUM0 vss vss vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XUB_0_0 a mb_0_0 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XUB_0_1 mb_0_0 mb_0_1 vss sky130_fd_pr__res_high_po_1p41 l=2.0
-XUB_0_2 mb_0_1 b vss sky130_fd_pr__res_high_po_1p41 l=2.0
+XUB_0_2 mb_0_1 mb_0_2 vss sky130_fd_pr__res_high_po_1p41 l=2.0
+XUB_0_3 mb_0_2 mb_0_3 vss sky130_fd_pr__res_high_po_1p41 l=2.0
+XUB_0_4 mb_0_3 b vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XUB_1_0 a mb_1_0 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XUB_1_1 mb_1_0 mb_1_1 vss sky130_fd_pr__res_high_po_1p41 l=2.0
-XUB_1_2 mb_1_1 b vss sky130_fd_pr__res_high_po_1p41 l=2.0
+XUB_1_2 mb_1_1 mb_1_2 vss sky130_fd_pr__res_high_po_1p41 l=2.0
+XUB_1_3 mb_1_2 mb_1_3 vss sky130_fd_pr__res_high_po_1p41 l=2.0
+XUB_1_4 mb_1_3 b vss sky130_fd_pr__res_high_po_1p41 l=2.0
+XUB_2_0 a mb_2_0 vss sky130_fd_pr__res_high_po_1p41 l=2.0
+XUB_2_1 mb_2_0 mb_2_1 vss sky130_fd_pr__res_high_po_1p41 l=2.0
+XUB_2_2 mb_2_1 mb_2_2 vss sky130_fd_pr__res_high_po_1p41 l=2.0
+XUB_2_3 mb_2_2 mb_2_3 vss sky130_fd_pr__res_high_po_1p41 l=2.0
+XUB_2_4 mb_2_3 b vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU1_0_0 a m1_0_0 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU1_0_1 m1_0_0 m1_0_1 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU1_0_2 m1_0_1 m1_0_2 vss sky130_fd_pr__res_high_po_1p41 l=2.0
@@ -86,9 +95,7 @@ XU4_0_0 a m4_0_0 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU4_0_1 m4_0_0 m4_0_1 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU4_0_2 m4_0_1 m4_0_2 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XU4_0_3 m4_0_2 m4_0_3 vss sky130_fd_pr__res_high_po_1p41 l=2.0
-XU4_0_4 m4_0_3 m4_0_4 vss sky130_fd_pr__res_high_po_1p41 l=2.0
-XU4_0_5 m4_0_4 m4_0_5 vss sky130_fd_pr__res_high_po_1p41 l=2.0
-XU4_0_6 m4_0_5 n4 vss sky130_fd_pr__res_high_po_1p41 l=2.0
+XU4_0_4 m4_0_3 n4 vss sky130_fd_pr__res_high_po_1p41 l=2.0
 XS4 n4 sb4 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XDUM1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=2.0
 .ends

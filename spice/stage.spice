@@ -5,7 +5,7 @@
 * XPA/XPB (L=0.15), NMOS load current sinks XLA/XLB whose gate g is set by a
 * current-mirror CMFB: the PMOS pair XCA/XCB compares the output common mode
 * (midpoint cm of the differential load) with vcm and steers its tail current
-* into the diode XCD that mirrors into XLA/XLB (ratio 8). XCE balances XCD's
+* into the diode XCD that mirrors into XLA/XLB (ratio 8; 4 in stage 2). XCE balances XCD's
 * drain voltage so the CMFB pair has no systematic offset.
 * Differential loads (RL) connect op-cm-om and carry no DC current, so the gain
 * setting does not move the common mode.
@@ -19,8 +19,8 @@
 XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=160 L=0.18 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 XRGA t sa vss sky130_fd_pr__res_high_po_5p73 l=1.34
 XRGB t sb vss sky130_fd_pr__res_high_po_5p73 l=1.34
-XPA om ip sa vdd sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-XPB op im sb vdd sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XPA om ip sa vdd sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+XPB op im sb vdd sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 XRLA om vss vss sky130_fd_pr__res_high_po_1p41 l=10.04
 XRLB op vss vss sky130_fd_pr__res_high_po_1p41 l=10.04
 XLA om g vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
@@ -37,18 +37,21 @@ XDA vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=1
 XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 .ends
 
-* Stage 2: load RL2 tracks the code like RL1.
+* Stage 2: load RL2 tracks the code like RL1. Its CMFB mirrors with ratio 4
+* (XCD/XCE W=6 against sinks of 24 um, CMFB tail XCT = 2.5 Ib): the smaller
+* ratio puts the pole at the sinks' gate g above the loop's crossover, so the
+* sinks can be long (L=0.45) for DC loop gain at 1.62 V, 125 C.
 .subckt drtia_stage2 ip im op om vbp vcm vdd vss sb1 sb2 sb3 sb4
 XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=0.18 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 XPA om ip t vdd sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 XPB op im t vdd sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-XLA om g vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XLB op g vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12.5 L=0.18 nf=2 ad=1.812 as=3.625 pd=13.08 ps=26.16
-XCA g vcm ct vdd sky130_fd_pr__pfet_01v8 W=6.25 L=0.15 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08
-XCB dd cm ct vdd sky130_fd_pr__pfet_01v8 W=6.25 L=0.15 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08
-XCD g g vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLA om g vss vss sky130_fd_pr__nfet_01v8 W=24 L=0.45 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XLB op g vss vss sky130_fd_pr__nfet_01v8 W=24 L=0.45 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=25 L=0.18 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24
+XCA g vcm ct vdd sky130_fd_pr__pfet_01v8 W=25 L=0.15 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24
+XCB dd cm ct vdd sky130_fd_pr__pfet_01v8 W=25 L=0.15 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24
+XCD g g vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.45 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.45 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRA op cm sb1 sb2 sb3 sb4 vss drtia_rl2_array
 XRB om cm sb1 sb2 sb3 sb4 vss drtia_rl2_array
 * dummies at both ends of the common-centroid pair (all terminals on vdd)
