@@ -38,20 +38,20 @@ XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=1
 .ends
 
 * Stage 2: load RL2 tracks the code like RL1. Its CMFB mirrors with ratio 4
-* (XCD/XCE W=6 against sinks of 24 um, CMFB tail XCT = 2.5 Ib): the smaller
+* (XCD/XCE W=7.2 against sinks of 28.8 um, CMFB tail XCT = 3 Ib): the smaller
 * ratio puts the pole at the sinks' gate g above the loop's crossover, so the
 * sinks can be long (L=0.45) for DC loop gain at 1.62 V, 125 C.
 .subckt drtia_stage2 ip im op om vbp vcm vdd vss sb1 sb2 sb3 sb4
-XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=0.18 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=0.18 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 XPA om ip t vdd sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 XPB op im t vdd sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-XLA om g vss vss sky130_fd_pr__nfet_01v8 W=24 L=0.45 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-XLB op g vss vss sky130_fd_pr__nfet_01v8 W=24 L=0.45 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=25 L=0.18 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24
+XLA om g vss vss sky130_fd_pr__nfet_01v8 W=28.8 L=0.45 nf=6 ad=4.176 as=5.568 pd=30.54 ps=40.72
+XLB op g vss vss sky130_fd_pr__nfet_01v8 W=28.8 L=0.45 nf=6 ad=4.176 as=5.568 pd=30.54 ps=40.72
+XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.18 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XCA g vcm ct vdd sky130_fd_pr__pfet_01v8 W=25 L=0.15 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24
 XCB dd cm ct vdd sky130_fd_pr__pfet_01v8 W=25 L=0.15 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24
-XCD g g vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.45 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.45 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCD g g vss vss sky130_fd_pr__nfet_01v8 W=9.6 L=0.45 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=9.6 L=0.45 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
 XRA op cm sb1 sb2 sb3 sb4 vss drtia_rl2_array
 XRB om cm sb1 sb2 sb3 sb4 vss drtia_rl2_array
 * dummies at both ends of the common-centroid pair (all terminals on vdd)
@@ -63,16 +63,16 @@ XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=1
 * (2 x 393 Ohm); its midpoint senses the output common mode, which is also
 * the input common mode through RF.
 .subckt drtia_stage3 ip im op om vbp vcm vdd vss
-XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=400 L=0.18 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
+XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=380 L=0.18 nf=76 ad=55.1 as=56.55 pd=402.04 ps=412.62
 XPA om ip t vdd sky130_fd_pr__pfet_01v8 W=120 L=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 XPB op im t vdd sky130_fd_pr__pfet_01v8 W=120 L=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-XLA om g vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
-XLB op g vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
-XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=0.18 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XLA om g vss vss sky130_fd_pr__nfet_01v8 W=152 L=0.5 nf=38 ad=22.04 as=23.2 pd=163.02 ps=171.6
+XLB op g vss vss sky130_fd_pr__nfet_01v8 W=152 L=0.5 nf=38 ad=22.04 as=23.2 pd=163.02 ps=171.6
+XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=38 L=0.18 nf=8 ad=5.51 as=6.8875 pd=40.32 ps=50.4
 XCA g vcm ct vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XCB dd cm ct vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XCD g g vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XCD g g vss vss sky130_fd_pr__nfet_01v8 W=15.2 L=0.5 nf=4 ad=2.204 as=3.306 pd=16.36 ps=24.54
+XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=15.2 L=0.5 nf=4 ad=2.204 as=3.306 pd=16.36 ps=24.54
 XRA op cm vss sky130_fd_pr__res_high_po_5p73 l=5.63
 XRB om cm vss sky130_fd_pr__res_high_po_5p73 l=5.63
 * dummies at both ends of the common-centroid pair (all terminals on vdd)
