@@ -5,7 +5,7 @@
 * XPA/XPB (L=0.15), NMOS load current sinks XLA/XLB whose gate g is set by a
 * current-mirror CMFB: the PMOS pair XCA/XCB compares the output common mode
 * (midpoint cm of the differential load) with vcm and steers its tail current
-* into the diode XCD that mirrors into XLA/XLB (ratio 8; 4 in stage 2). XCE balances XCD's
+* into the diode XCD that mirrors into XLA/XLB (ratio 8 in stage 1, 3 in stage 2, 10 in stage 3). XCE balances XCD's
 * drain voltage so the CMFB pair has no systematic offset.
 * Differential loads (RL) connect op-cm-om and carry no DC current, so the gain
 * setting does not move the common mode.
@@ -37,8 +37,8 @@ XDA vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=1
 XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 .ends
 
-* Stage 2: load RL2 tracks the code like RL1. Its CMFB mirrors with ratio 4
-* (XCD/XCE W=7.2 against sinks of 28.8 um, CMFB tail XCT = 3 Ib): the smaller
+* Stage 2: load RL2 tracks the code like RL1. Its CMFB mirrors with ratio 3
+* (XCD/XCE W=9.6 against sinks of 28.8 um, CMFB tail XCT = 4 Ib): the smaller
 * ratio puts the pole at the sinks' gate g above the loop's crossover, so the
 * sinks can be long (L=0.45) for DC loop gain at 1.62 V, 125 C.
 .subckt drtia_stage2 ip im op om vbp vcm vdd vss sb1 sb2 sb3 sb4

@@ -94,6 +94,12 @@ and a low common mode. Unit mismatch (res_high_po, A_R about 1 %um) on
 
 ## 5. Amplifier: gain, bandwidth and current per stage
 
+The sizes and the reference below are the first design. For the sign-off
+corner matrix, the reference became a threshold-difference beta multiplier with a cascoded output.
+Stage 2 went to 12 Ib and stage 3 to 38 Ib (120 um pair). The CMFB mirror ratios
+are now 3 in stage 2 and 10 in stage 3, and the RF and RL2 arrays were re-trimmed.
+docs/design-corners.md gives the reasons and the measured numbers.
+
 Bias: a constant-gm reference (spice/bias.spice) sets Ib ~ 1/(mu R^2), about
 50 uA at tt; every stage gain is gm R with R of the same res_high_po, so
 gm R holds to first order over process and temperature. Tails mirror Ib

@@ -1,0 +1,217 @@
+# drtia over the sign-off corner matrix (issue 10, item 6)
+
+The schematic passed typ, slow and fast but failed over the 135-point
+sign-off matrix (`drtia check -points all`). This page gives each change, the
+hand analysis behind it and the numbers measured before and after. All
+figures are from the schematic view (`sch`). Full-matrix runs are the
+full (not `-short`) form. The other figures are from `-short` runs at single
+points, or from scratch decks in `build/` that drive IBIAS from an ideal
+current (bench only) to separate the reference from the core.
+
+## Result over the matrix
+
+Failing row-points over the 135 points (the worst code of each row at each point):
+102 before, 0 after.
+
+| row | before (not-`-short` matrix) | after |
+|---|---|---|
+| cmfb2_pm | 49 | 0 |
+| im3 | 20 | 0 |
+| cmfb2_dc | 13 | 0 |
+| cmfb_dc | 9 | 0 |
+| cm_err | 5 | 0 |
+| peak | 3 | 0 |
+| zt_abs, att100, psrr100m | 1 each | 0 |
+
+Worst point of each row (value, code, point):
+
+| row | limit | before | after |
+|---|---|---|---|
+| step | \|x\| <= 0.5 dB | 0.39 (0001) ff-ll 1.62 V -40 C | 0.32 (0001) ff-ll 1.62 V 125 C |
+| zt_abs | \|x\| <= 3.0 dB | -3.26 (0000) ff-ll 1.62 V -40 C | 2.56 (0000) fs-hh 1.98 V -40 C |
+| bw | >= 150 MHz | 183 MHz (1111) ff-hh 1.62 V 125 C | 193 MHz (1111) ff-hh 1.62 V 125 C |
+| att100 | <= 1.0 dB | 1.05 (1111) ff-hh 1.62 V 125 C | 0.96 (1111) ff-hh 1.62 V 125 C |
+| peak | <= 1.0 dB | 1.55 (0000) ss-hh 1.98 V -40 C | 0.80 (0000) ss-hh 1.98 V -40 C |
+| ein100 | <= 5 pA/rtHz | 4.68 (1111) ff-hh 1.62 V 125 C | 4.60 (1111) ff-hh 1.62 V 125 C |
+| im3 | <= -40 dBc | -32.65 (0000) ff-hh 1.62 V -40 C | -40.62 (0000) sf-ll 1.62 V -40 C |
+| idd | <= 6 mA | 5.88 mA sf-ll 1.98 V 125 C | 5.94 mA ff-ll 1.98 V 125 C |
+| cm_err | \|x\| <= 30 mV | 39.3 mV sf-ll 1.62 V 125 C | -19.1 mV ff-hh 1.98 V 125 C |
+| cmfb_dc | >= 20 dB | 13.35 ss-ll 1.62 V 125 C | 21.64 ff-ll 1.62 V 125 C |
+| cmfb_pm | >= 45 deg | 45.49 ss 1.98 V 27 C | 51.41 ss-hh 1.98 V -40 C |
+| psrr1m | >= 40 dB | 59.80 ss-hh 1.98 V 125 C | 58.42 ss-hh 1.98 V 125 C |
+| psrr100m | >= 20 dB | 19.50 fs-hh 1.98 V -40 C | 21.45 ss-hh 1.98 V -40 C |
+| cmfb1_pm | >= 45 deg | 76.68 ss-hh 1.98 V -40 C | 82.13 ss-hh 1.8 V -40 C |
+| cmfb2_dc | >= 20 dB | 8.61 ss-ll 1.62 V 125 C | 20.35 sf-ll 1.62 V 125 C |
+| cmfb2_pm | >= 45 deg | 39.41 ss-hh 1.98 V -40 C | 46.63 ss-ll 1.98 V 27 C |
+| hr_tail | >= 0 | 13.4 mV ss-ll 1.62 V 125 C | 34.9 mV sf-ll 1.62 V -40 C |
+| hr_sink | >= 0 | 9.8 mV ss-ll 1.62 V 125 C | 66.3 mV ss-ll 1.62 V 125 C |
+
+At typ (tt, 1.8 V, 27 C): idd goes from 3.59 to 3.98 mA, IM3 from -46.4 to -49.1 dBc,
+and ein100 from 3.48 to 3.45 pA/rtHz. zt_abs goes from +0.23 to +0.75 dB (on purpose, change 5).
+
+Margins that stay small: att100 (0.04 dB), cmfb2_dc (0.35 dB), im3 (0.62 dB),
+idd (64 uA), peak (0.20 dB). Mismatch (Monte Carlo) and the extracted view were not
+rerun with these changes.
+
+## What the failures had in common
+
+Sweeps with an ideal IBIAS, code 0000:
+
+| point | Ib | IM3 (dBc) | peak (dB) | zt error (dB) |
+|---|---|---|---|---|
+| ff-hh 1.62 V -40 C | 32 / 40 / 45 uA | -32.4 / -41.8 / -46.1 | 0 | -0.53 / +0.73 / +1.23 |
+| tt 1.62 V -40 C | 32 / 40 / 45 uA | -27.5 / -37.7 / -42.3 | 0 / 0 / 0.11 | |
+| ss-hh 1.98 V -40 C | 32 / 36 / 40 uA | | 0.47 / 0.98 / 1.57 | |
+
+IM3 at code 0000 changes by about 4 dB for each 10 % of bias current. The loop
+gain A is near 1 there, and every stage's distortion goes as (Vout_k / (I_k R_k))^2.
+At -40 C the cold points needed at least 40 uA. The constant-gm cell gave 32 uA
+(ff-hh) to 39 uA (tt). The peaking point ss-hh 1.98 V -40 C allowed at most 36 uA.
+The two limits cannot both be met by a current that is the same for every corner.
+Two effects cause the conflict:
+
+1. **Supply.** The reference rose 21 % from 1.62 to 1.98 V at ss-hh -40 C (32.8 to
+   39.9 uA). With the core at 1.98 V and the reference alone fed from 1.62 V, the
+   peaking at ss-hh -40 C fell from 1.55 to 0.57 dB. The core's own supply
+   sensitivity moved it only from 0.24 to 0.57 dB.
+2. **Process.** The L = 0.15 PMOS pairs have an output conductance that
+   depends strongly on the corner. At the same 40 uA, -40 C: the stage-3 pair
+   gds is 1.46 mS at ff-hh and 0.70 mS at ss-hh, against a load of about 3.3 mS.
+   The stage gains are 0.73 / 1.37 / 1.67 at ff against 0.79 / 1.54 / 1.97 at ss,
+   so A is 43 % higher at ss. The transconductance is the same at both corners
+   (8.4 and 8.5 mS). A constant-gm reference holds gm, not gm / (G_L + gds).
+
+## 1. Reference (spice/bias.spice)
+
+*Start-up.* XS3 (W = 2, L = 0.15, gate at n2 = 0.71 V) has a threshold of
+0.82 V at ss, -40 C. It could not pull the start-up node low at 1.98 V, so XS1
+kept taking 1.6 uA (4 %) from the P1 diode. The output of a beta multiplier
+depends on its branch ratio m = I2/I1. In strong inversion
+sqrt(I) ~ (1 - sqrt(m/K)) / m, so d ln I / d ln m = -3 at m = 1, K = 4. The
+4 % error became about 10 % of current. Now XS3 is W = 8, L = 0.5, and
+the pull-up XS2 is L = 20: at ss-hh -40 C the 1.62 to 1.98 V change fell from +21 % to +11 %.
+
+*Supply.* The remaining 9 % (tt) came from the branch ratio moving by 2.8 %
+as XN1's Vds (0.43 to 0.78 V) and XP2's Vds (0.84 to 1.19 V) followed VDD:
+2.8 % x 3 = 8.4 %, measured 9.0 %. Three changes fix it:
+- XN1/XN2 go to L = 8.
+- The output XP3 is a copy of XP2, with the same source resistor. Its drain, at IBIAS
+  (about 0.8 V), sits near XP2's drain, at n2 (about 0.7 V).
+- XP2 and XP3 are cascoded by XC2/XC3, whose gate n1b = n1 - I·RD sits one
+  resistor drop below the P1 diode. XP2's Vds = Vsg1 + I·RD - I·RS - Vsg(XC)
+  no longer contains VDD.
+
+With the cascode, tt 27 C goes from 49.6/54.1 uA (+9.0 %) to 50.1/50.8 uA (+1.4 %)
+between 1.62 and 1.98 V, and ss-hh -40 C from +21 % to +1.1 %. Start-up holds:
+a 20 us supply ramp at tt, ss-hh, ff-ll, sf-hh and fs-ll, at -40 and 125 C and at 1.62 and 1.98 V,
+reaches the same current as the operating point.
+
+*Temperature and process.* XP1 (L = 0.5) and XP2 (L = 0.2) have different
+channel lengths:
+
+    I·RS = Vsg1 - Vsg2 = (|Vth(0.5)| - |Vth(0.2)|) + (Vov1 - Vov2)
+
+The Vov term is the constant-gm part. The threshold difference comes from the
+short-channel roll-off. Measured |Vth| at 27 C is 0.70 / 0.83 / 0.92 / 0.99 / 1.03 V for
+L = 0.15 / 0.18 / 0.25 / 0.5 / 1. The roll-off is deepest in the corners whose
+PMOS have the lowest threshold, which are also the corners whose L = 0.15 pairs
+have the highest gds. The added current therefore goes where stage gain is lowest.
+The current is also flatter in temperature. We scanned P2 L from 0.15 to 0.35 and
+P1 L from 0.25 to 4, retuning RS each time to 50.5 uA at typ. This pair gave the
+smallest ratio of the current at ff-ll 1.98 V 125 C to the current at ss-hh 1.62 V -40 C:
+2.08, against 81.6 / 32.8 = 2.49 for the original cell.
+
+| corner | original cell -40 / 27 / 125 C (1.62/1.98 V), uA | new cell |
+|---|---|---|
+| tt | 38.8/43.1, 49.6/54.1, 61.5/66.0 | 43.5/44.1, 50.1/50.8, 56.7/57.3 |
+| ff-hh | 32.2/35.8, 41.2/44.8, 51.0/54.6 | 40.7/41.4, 46.3/47.0, 51.8/52.4 |
+| ss-hh | 32.8/39.9, 42.0/45.8, 52.1/55.9 | 35.0/35.4, 40.9/41.3, 46.8/47.2 |
+| ff-ll | 48.0/53.4, 61.3/66.9, 75.9/81.6 | 56.4/57.8, 64.0/65.4, 71.5/72.7 |
+| sf-ll | 48.5/54.3, 62.0/68.0, 76.9/83.1 | 47.6/48.8, 55.9/57.1, 64.3/65.3 |
+
+The first commit made three changes together: this reference, stage 3 (change 2), and
+stage-2 sinks of L = 0.3. With them, the nine critical points went from 13 failing
+rows to 3. The three left were att100 at ff-hh 1.62 V 125 C (1.10 dB), and
+cmfb2_dc at sf-ll 1.62 V 125 C and at ff-ll 1.62 V -40 C (18.1 and 19.6 dB).
+
+## 2. Stage 3: current and pair width
+
+We fitted a cubic to each stage's open-loop DC transfer at tt 1.62 V -40 C,
+with each stage driven at the amplitude it sees at code 0000 for 75 mV per tone
+at the output. Tone-referred IM3 was -42.7 (stage 3), -46.6 (stage 2) and
+-52.8 dBc (stage 1). So stage 3 dominated.
+
+In strong inversion, a pair's IM3 goes as (Vout/(I·R))^2 and does not depend on W.
+More current therefore buys linearity. A narrower pair takes less capacitance off the
+stage-2 output, which is the node that sets peaking: +20 fF there added 0.16 dB
+of peak at ss-hh 1.98 V -40 C, against -0.08 dB for +20 fF at the input.
+
+Measured with the ideal 40 uA, at ff-hh 1.62 V -40 C (IM3) and ss-hh 1.98 V -40 C (peak):
+
+| stage 3 | IM3 | peak |
+|---|---|---|
+| 32 Ib, W = 160 | -41.5 | 1.74 |
+| 32 Ib, W = 120 | -39.9 | 0.89 |
+| 40 Ib, W = 120, RL2 -15 % | -42.2 | 0.85 |
+
+Final: tail 38 Ib (W = 380), pair 120 um, sinks 152 um with L = 0.5.
+The sinks have lower Vdsat, for the 1.62 V 125 C headroom, and the output CMFB.
+The stage-3 CMFB mirror ratio is 10 (XCT = 3.8 Ib), which frees current for stage 2.
+
+## 3. Stage 2: current, sinks and CMFB
+
+After the reference change, the worst IM3 point was sf-ll 1.62 V -40 C at -39.90 dBc,
+where stage 2 contributed most (-47.0 against -48.3 for stage 3). We moved 2 Ib from stage 3 to
+stage 2, making it 12 Ib (tail 120 um, pair kept at 50 um). RL2's unit was shortened
+from l = 2.0 to 1.8 so that A and the peaking stay where they were: IM3 went to -40.62 dBc.
+
+Stage-2 CMFB: its loop gain is about (gm/I)_CMFB-pair x (gm·ro)_sink. It does not depend on the
+mirror ratio. The pole at the sinks' gate is about wT(sink) / ratio. Before, the sinks were
+16 um, L = 0.5, mirrored with ratio 8. They left saturation at 1.62 V 125 C,
+giving 8.6 dB, and the gate pole sat at the crossover, giving 39 deg at ss-hh 1.98 V -40 C.
+
+Now the sinks are 28.8 um with L = 0.45, so they stay in saturation with 101 mV of headroom and have
+about twice the intrinsic gain. The CMFB pair is 25 um, which raises gm/I. The ratio is 3
+(XCD 9.6 um, XCT 4 Ib), which lifts the gate pole. Before this, cmfb2_pm at code 1111
+was 44.7 deg at ss-ll 1.98 V 125 C with ratio 4. Now it is 46.6 deg worst over the matrix,
+and cmfb2_dc is 20.35 dB worst.
+
+## 4. Stage 1 pair: 80 to 100 um
+
+More gm1 gives more loop gain at every code, less input noise, and more input
+capacitance. Input capacitance separates the input pole from the amplifier poles,
+which reduces peaking. att100 at ff-hh 1.62 V 125 C went from 1.18 to 1.13 dB, and
+ein100 from 4.81 to 4.71 pA/rtHz. Both were measured with change 5 in place.
+
+## 5. RF unit: l = 4.4 to 4.67 um
+
+After the changes above, zt_abs at code 0000 ranged from -3.00 dB (ff-ll 1.62 V 125 C,
+low R and low loop gain) to about +1.9 dB (hh, -40 C). A uniform 5.8 % longer RF unit
+centres that spread. Typ moves to +0.49 dB on every code and the steps are unchanged:
+ff-ll 1.62 V 125 C went to -2.49 dB. The worst point after all changes is +2.56 dB
+at fs-hh 1.98 V -40 C.
+
+## 6. RL2 array: base 5s x 3p, branch 4 of 5 units
+
+att100 at code 1111 (ff-hh 1.62 V 125 C) needs more loop gain at the top code only.
+Code 1111 is the base element alone. Going from 3s x 2p (1.5 units) to 5s x 3p
+(1.67 units) raises RL2 at 1111 by 11 %.
+
+Branch 4 goes from 7 to 5 units, which keeps the lower codes within 1 % of their
+old values. In unit conductances, at codes 0000 / 0001 / 0011 / 0111 / 1111 the array was
+0.870 / 0.928 / 1.070 / 1.235 / 1.5 units and is now 0.878 / 0.936 / 1.081 / 1.25 / 1.667.
+att100 went from 1.13 to 0.95 dB and the top step at typ stays within 0.08 dB.
+
+We also tried the larger 4s x 2p base with branch 4 of 3 units. It gave peak 1.23 dB at
+1111 (ss-hh 1.98 V -40 C) and a top step of +0.27 dB at typ, so it was rejected.
+
+Steps at typ after all changes: 0.00 / -0.09 / +0.02 / +0.07 dB (tt 1.8 V 27 C, `-short`).
+The matrix worst step is 0.32 dB.
+
+## Checks run on the final state
+
+- `drtia check -short -j 3` (typ/slow/fast): 69 rows, 0 FAIL.
+- `drtia check -points all -j 3`: 3105 rows, 0 FAIL.
+- `tclsh tests/sim.test`: 39 passed.
+- `drtia layout`, `drtia lvs` (PASS) and `drtia drc` (0 errors) were run on the
+  new sizes.
