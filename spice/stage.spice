@@ -5,7 +5,7 @@
 * XPA/XPB (L=0.15), NMOS load current sinks XLA/XLB whose gate g is set by a
 * current-mirror CMFB: the PMOS pair XCA/XCB compares the output common mode
 * (midpoint cm of the differential load) with vcm and steers its tail current
-* into the diode XCD that mirrors into XLA/XLB (ratio 8). XCE balances XCD's
+* into the diode XCD that mirrors into XLA/XLB (ratio 8 in stage 1, 3 in stage 2, 10 in stage 3). XCE balances XCD's
 * drain voltage so the CMFB pair has no systematic offset.
 * Differential loads (RL) connect op-cm-om and carry no DC current, so the gain
 * setting does not move the common mode.
@@ -19,8 +19,8 @@
 XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=160 L=0.18 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 XRGA t sa vss sky130_fd_pr__res_high_po_5p73 l=1.34
 XRGB t sb vss sky130_fd_pr__res_high_po_5p73 l=1.34
-XPA om ip sa vdd sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-XPB op im sb vdd sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XPA om ip sa vdd sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+XPB op im sb vdd sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 XRLA om vss vss sky130_fd_pr__res_high_po_1p41 l=10.04
 XRLB op vss vss sky130_fd_pr__res_high_po_1p41 l=10.04
 XLA om g vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
@@ -37,18 +37,21 @@ XDA vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=1
 XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 .ends
 
-* Stage 2: load RL2 tracks the code like RL1.
+* Stage 2: load RL2 tracks the code like RL1. Its CMFB mirrors with ratio 3
+* (XCD/XCE W=9.6 against sinks of 28.8 um, CMFB tail XCT = 4 Ib): the smaller
+* ratio puts the pole at the sinks' gate g above the loop's crossover, so the
+* sinks can be long (L=0.45) for DC loop gain at 1.62 V, 125 C.
 .subckt drtia_stage2 ip im op om vbp vcm vdd vss sb1 sb2 sb3 sb4
-XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=0.18 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=0.18 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 XPA om ip t vdd sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 XPB op im t vdd sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-XLA om g vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XLB op g vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12.5 L=0.18 nf=2 ad=1.812 as=3.625 pd=13.08 ps=26.16
-XCA g vcm ct vdd sky130_fd_pr__pfet_01v8 W=6.25 L=0.15 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08
-XCB dd cm ct vdd sky130_fd_pr__pfet_01v8 W=6.25 L=0.15 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08
-XCD g g vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLA om g vss vss sky130_fd_pr__nfet_01v8 W=28.8 L=0.45 nf=6 ad=4.176 as=5.568 pd=30.54 ps=40.72
+XLB op g vss vss sky130_fd_pr__nfet_01v8 W=28.8 L=0.45 nf=6 ad=4.176 as=5.568 pd=30.54 ps=40.72
+XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.18 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCA g vcm ct vdd sky130_fd_pr__pfet_01v8 W=25 L=0.15 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24
+XCB dd cm ct vdd sky130_fd_pr__pfet_01v8 W=25 L=0.15 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24
+XCD g g vss vss sky130_fd_pr__nfet_01v8 W=9.6 L=0.45 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=9.6 L=0.45 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
 XRA op cm sb1 sb2 sb3 sb4 vss drtia_rl2_array
 XRB om cm sb1 sb2 sb3 sb4 vss drtia_rl2_array
 * dummies at both ends of the common-centroid pair (all terminals on vdd)
@@ -60,16 +63,16 @@ XDB vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=1
 * (2 x 393 Ohm); its midpoint senses the output common mode, which is also
 * the input common mode through RF.
 .subckt drtia_stage3 ip im op om vbp vcm vdd vss
-XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=320 L=0.18 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
-XPA om ip t vdd sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
-XPB op im t vdd sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
-XLA om g vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-XLB op g vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.18 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XT t vbp vdd vdd sky130_fd_pr__pfet_01v8 W=380 L=0.18 nf=76 ad=55.1 as=56.55 pd=402.04 ps=412.62
+XPA om ip t vdd sky130_fd_pr__pfet_01v8 W=120 L=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XPB op im t vdd sky130_fd_pr__pfet_01v8 W=120 L=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XLA om g vss vss sky130_fd_pr__nfet_01v8 W=152 L=0.5 nf=38 ad=22.04 as=23.2 pd=163.02 ps=171.6
+XLB op g vss vss sky130_fd_pr__nfet_01v8 W=152 L=0.5 nf=38 ad=22.04 as=23.2 pd=163.02 ps=171.6
+XCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 W=38 L=0.18 nf=8 ad=5.51 as=6.8875 pd=40.32 ps=50.4
 XCA g vcm ct vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XCB dd cm ct vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XCD g g vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCD g g vss vss sky130_fd_pr__nfet_01v8 W=15.2 L=0.5 nf=4 ad=2.204 as=3.306 pd=16.36 ps=24.54
+XCE dd dd vss vss sky130_fd_pr__nfet_01v8 W=15.2 L=0.5 nf=4 ad=2.204 as=3.306 pd=16.36 ps=24.54
 XRA op cm vss sky130_fd_pr__res_high_po_5p73 l=5.63
 XRB om cm vss sky130_fd_pr__res_high_po_5p73 l=5.63
 * dummies at both ends of the common-centroid pair (all terminals on vdd)
