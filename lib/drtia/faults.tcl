@@ -34,9 +34,9 @@ XF4NB lb4 sb1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
             peak
             "load tracking removed from code 0000 (load arrays held at the top-gain setting)"
         input_pair stage.spice
-            {{^(XPA om ip sa vdd sky130_fd_pr__pfet_01v8) W=80 (L=0\.15) nf=16( .*)?$} {\1 W=40 \2 nf=8\3}}
+            {{=scale XPA W} 0.5}
             vos
-            "first-stage input device mis-sized (XPA of stage 1, W 80 um -> 40 um)"
+            "first-stage input device mis-sized (XPA of stage 1 at half its W)"
         vga_segment vga.spice
             {{=scale XR3P l} 1.6}
             vga_step
@@ -58,9 +58,9 @@ XF4NB lb4 sb1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 namespace eval ::drtia::faults {
     variable mctable {
         tiny_pair stage.spice
-            {{^(XP[AB] o[mp] i[pm] s[ab] vdd sky130_fd_pr__pfet_01v8) W=80 (L=0\.15) nf=16( .*)?$} {\1 W=2 \2 nf=1}}
+            {{^(XP[AB] o[mp] i[pm] s[ab] vdd sky130_fd_pr__pfet_01v8) W=\S+ (L=0\.15) nf=\d+( .*)?$} {\1 W=2 \2 nf=1}}
             vos
-            "stage-1 input pair drawn tiny (W 80 um -> 2 um each)"
+            "stage-1 input pair drawn tiny (W 2 um each)"
     }
 }
 
