@@ -17,8 +17,8 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_
 
 | id | point | view | code | value | limit | run | cause |
 |----|-------|------|------|-------|-------|-----|-------|
+| rx_idd | fast | sch | 0000:000000 | 12.1mA | <= 12m | 2026-12-16 | drtia check -block rx -short after the core's corner redesign (docs/design-corners.md): the core now draws 3.98 mA at typ where the level plan budgeted 3.6 mA; the receiver budget must come back under 12 mA from the driver (4.8 mA at typ) or the VGA, not by moving the limit |
 | cmfb2_dc | slow | rc | 0000 | 18.80 | >= 20 | 2026-12-16 | drtia check -view rc -short: the R+C view loses 1.3 dB of stage-2 common-mode loop gain to wiring resistance (the C-only view gives 20.09 dB, the schematic 20.07 dB); the stage-2 CMFB redesign of issue 10 is the fix |
-| rx_vsw_1db | fast | sch | 0000:000000 | 192mV | >= 200m | 2026-12-16 | drtia check -block rx -short: the core at its lowest code compresses first (loop gain near 1 at 0000, ff-ll, -40 C): the same chain with the core at 1111 reaches 349 mVpp at that point, the VGA alone 1.08 Vpp and the driver alone 676 mVpp; the core's linearity at code 0000 is the open item (rows im3 at -40 C above) |
 | im3 | tt_1.62V_-40C | sch | 0000 | -36.44 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
 | im3 | tt-hh_1.62V_-40C | sch | 0000 | -35.34 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
 | im3 | tt-hh_1.8V_-40C | sch | 0000 | -39.79 | <= -40 | 2026-12-16 | measured by make signoff; cause not yet analysed |
