@@ -160,11 +160,19 @@ proc ::lay::flt::edits {info id} {
             return {{build translate}}
         }
         antenna {
-            # B1's track is the lowest one: a metal4 spur from it down below
-            # the layout and 100 um along it (gates of XI1N and XI1P only)
-            lassign [lsearch -inline -index 0 [dict get $info tracks] B1] - k a b
-            set y [expr {$k * 140 - 33}]
-            return [list [list paint metal4 $a -660 [expr {$a + 60}] $y] [list paint metal4 $a -660 [expr {$a + 20000}] -600]]
+            # 100 um of metal4 on B1 (gates of XI1N and XI1P only), below
+            # the layout: from B1's pin at the bottom edge (or, in a layout
+            # without edge pins, from its lowest track) down and along
+            set pin [lsearch -inline -index 0 [expr {[dict exists $info pins] ? [dict get $info pins] : {}}] B1]
+            if {$pin ne "" && [lindex $pin 1] eq "metal4"} {
+                lassign $pin - - a y
+            } else {
+                set t [lindex [lsort -integer -index 1 [lsearch -all -inline -index 0 [dict get $info tracks] B1]] 0]
+                lassign $t - k a b
+                set y [expr {$k * 140 - 33}]
+            }
+            set lo [expr {min($y, 0) - 660}]
+            return [list [list paint metal4 $a $lo [expr {$a + 60}] $y] [list paint metal4 $a $lo [expr {$a + 20000}] [expr {$lo + 60}]]]
         }
         floatmet {
             # a 1 um metal1 square below the layout, touching nothing
