@@ -470,7 +470,7 @@ proc ::lay::fp::pins {} {
 # net's centroid}; DRTIA_ROUTE_VARIANTS overrides the list
 proc ::lay::fp::variants {} {
     if {[info exists ::env(DRTIA_ROUTE_VARIANTS)]} { return $::env(DRTIA_ROUTE_VARIANTS) }
-    return {{300 1} {300 0} {250 1} {350 1}}
+    return {{300 1} {300 0} {250 1} {350 1} {350 0}}
 }
 
 # Routing wire of each net (iu): metal4 tracks, metal3 risers and the

@@ -47,16 +47,24 @@ test unmet-list {the repository's not-yet-met list parses; malformed lists are r
 
 test unmet-known {a failure on the list is UNMET (exit 0); a listed row that passes is STALE (exit 1)} -body {
     need ngspice PDK_ROOT
-    set ::env(DRTIA_UNMET) [file join $::root tests cases unmet cold_im3.md]
-    lassign [drtia check -rows im3 -points ss-hh_1.62V_-40C -short -j 1] st1 out1
+    # a copy of the table with the im3 limit planted at -60 dBc: a failure
+    # at typ whatever the design
+    set spec [file join $::root build tests spec_im3_planted.md]
+    set t [::drtia::readfile [file join $::root spec spec.md]]
+    set n [regsub -line {^(\| im3 \|[^|]*\|[^|]*\|) <= -40 \|} $t {\1 <= -60 |} t]
+    ::drtia::writefile $spec $t
+    set ::env(DRTIA_SPEC) $spec
+    set ::env(DRTIA_UNMET) [file join $::root tests cases unmet typ_im3.md]
+    lassign [drtia check -rows im3 -points typ -short -j 1] st1 out1
+    # with an empty list the same is a plain FAIL
+    set ::env(DRTIA_UNMET) [file join $::root tests cases unmet empty.md]
+    lassign [drtia check -rows im3 -points typ -short -j 1] st3 out3
+    unset ::env(DRTIA_SPEC)
     set ::env(DRTIA_UNMET) [file join $::root tests cases unmet stale.md]
     lassign [drtia check -rows vos -points typ -short -j 1] st2 out2
-    # with an empty list the cold IM3 is a plain FAIL
-    set ::env(DRTIA_UNMET) [file join $::root tests cases unmet empty.md]
-    lassign [drtia check -rows im3 -points ss-hh_1.62V_-40C -short -j 1] st3 out3
     unset ::env(DRTIA_UNMET)
-    list $st1 [regexp -line {^im3\s.*UNMET$} $out1] $st2 [regexp -line {^vos\s.*STALE$} $out2] $st3 [regexp -line {^im3\s.*FAIL$} $out3]
-} -result {0 1 1 1 1 1}
+    list $n $st1 [regexp -line {^im3\s.*UNMET$} $out1] $st2 [regexp -line {^vos\s.*STALE$} $out2] $st3 [regexp -line {^im3\s.*FAIL$} $out3]
+} -cleanup {file delete [file join $::root build tests spec_im3_planted.md]} -result {1 0 1 1 1 1 1}
 
 # bw of the check's bw row at typ, and its verdict
 proc check_bw {out} {

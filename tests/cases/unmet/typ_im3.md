@@ -1,0 +1,13 @@
+# case: IM3 at typ listed as not yet met (tests/check.test runs it against
+# a copy of spec/spec.md whose im3 limit is planted at -60 dBc)
+
+## Measured
+
+| id | point | view | code | value | limit | run | cause |
+|----|-------|------|------|-------|-------|-----|-------|
+| im3 | typ | sch | 0000 | -49 | <= -60 | 2026-12-16 | planted limit for tests/check.test |
+
+## Not built
+
+| id | figure | issue |
+|----|--------|-------|
