@@ -192,7 +192,7 @@ test mc-worst-failed {the replay line names a failed sample when there is one (a
     list [regexp -line {^worst sample: 2 } $out] [regexp {yield 2/3} $out] [regexp -line {^sample 2 .*killed} $out]
 } -cleanup {file delete -force [file join $::root build tests mcworst]} -result {1 1 1}
 
-test mc-40 {40 fixed-seed samples at 1.62 V, SS: all pass step error, peaking and offset} -body {
+test mc-40 {40 fixed-seed samples at 1.62 V, SS: all pass step error, peaking, offset and output common-mode error} -body {
     need ngspice PDK_ROOT
     lassign [drtia mc -n 40 -seed 7 -vdd 1.62 -corner ss -short -j $jobs] st out err
     puts $out

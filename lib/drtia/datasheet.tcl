@@ -72,7 +72,7 @@ proc ::drtia::datasheet::write {info {docdir ""}} {
     }
     set n [dict get $mc n]; set k [dict get $mc pass]
     append t "\n## Low-voltage yield (Monte Carlo)\n\n"
-    append t [format "Yield %s/%s at %s V on the ss corner with mismatch (the kit's ss_mm section), seed %s; one-sided 95 %% lower bound %.1f %% (Clopper-Pearson). Each sample is its own ngspice process; all codes of a sample share its mismatch draw. Judged: step error, peaking, offset.\n\n" \
+    append t [format "Yield %s/%s at %s V on the ss corner with mismatch (the kit's ss_mm section), seed %s; one-sided 95 %% lower bound %.1f %% (Clopper-Pearson). Each sample is its own ngspice process; all codes of a sample share its mismatch draw. Judged: step error, peaking, offset, output common-mode error.\n\n" \
         $k $n [dict get $mc vdd] [dict get $mc seed] [expr {100.0 * [dict get $mc lower95]}]]
     foreach id {step peak vos} {
         if {[dict exists $info imgs hist_$id]} { append t "!\[MC $id\]([dict get $info imgs hist_$id])\n" }

@@ -321,7 +321,7 @@ proc ::drtia::mc::replay {o rows} {
     return [expr {!$pass}]
 }
 
-::drtia::cli::command mc "Monte Carlo of mismatch: yield on step error, peaking and offset" {
+::drtia::cli::command mc "Monte Carlo of mismatch: yield on the rows with mc among their points (step error, peaking, offset, output common mode)" {
     {-n      {int 1 100000}      40    "number of samples"}
     {-seed   {int 1 2147483646}  7     "run seed; sample K uses a seed derived from it and K"}
     {-corner corner              ss    "process corner (mismatch is added: the kit's CORNER_mm section)"}

@@ -26,7 +26,7 @@ in `lib/drtia/corner.tcl`).
 | im3 | two-tone IM3, 300 mVppd differential output envelope | at most -40 dBc at 300 mVppd | <= -40 | dBc | im3 | im3 | all | typ,slow,fast,matrix | brief; two equal tones at 95 and 105 MHz, each 75 mV peak at the output |
 | vos | differential output offset | at most 20 mV | \|x\| <= 20m | V | op | vos | all | typ,slow,fast,matrix,mc | brief |
 | idd | supply current | at most 6 mA | <= 6m | A | op | idd | all | typ,slow,fast,matrix | brief; core plus its constant-gm bias reference |
-| cm_err | output common mode minus its reference | implied | \|x\| <= 30m | V | op | cm_err | all | typ,slow,fast,matrix | at 1.62 V the output sinks sit at about 0.45 V with Vdsat about 0.2 V; a 75 mV per-side swing plus 30 mV of common-mode error still leaves them 0.1 V in saturation |
+| cm_err | output common mode minus its reference | implied | \|x\| <= 30m | V | op | cm_err | all | typ,slow,fast,matrix,mc | at 1.62 V the output sinks sit at about 0.45 V with Vdsat about 0.2 V; a 75 mV per-side swing plus 30 mV of common-mode error still leaves them 0.1 V in saturation |
 | cmfb_dc | output CMFB loop gain at DC | implied | >= 20 | dB | cmfb | cmfb_dc | all | typ,slow,fast,matrix | sink/tail mismatch of up to 10 % of 0.8 mA moves the output common mode by about 40 mV through RL3/2 open loop; 20 dB of loop gain keeps that within 4 mV |
 | cmfb_pm | output CMFB loop phase margin | implied | >= 45 | deg | cmfb | cmfb_pm | all | typ,slow,fast,matrix | 45 degrees keeps common-mode overshoot under about 25 % and closed-loop peaking under about 2.3 dB |
 | psrr1m | supply to differential output rejection at 1 MHz, 50 fF photodiode unbalance | implied | >= 40 | dB | psrr | psrr1m | all | typ,slow,fast,matrix | 10 mVpp of supply ripple gives at most 0.1 mVppd at the output, 50 dB below the 30 mVppd output at the bottom of a 20 dB input range |
