@@ -24,7 +24,6 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_
 
 | id | figure | issue |
 |----|--------|-------|
-| mc-signoff | 500-sample Monte Carlo (make mc500) and 40 samples on the R+C view with the redesigned core (40/40 at 27, -40 and 125 C on the schematic, judged on step, peak, offset and output common mode) | 10 |
 | mirror-tracks | the signal nets' metal3/metal4 tracks drawn as mirror images (the router does not mirror them; the C balance of each pair is checked instead, a_p/a_m 4.3 % against 5 %) | 11 |
 | compact-core | a core of at most 18,000 um2 (the block is 225.0 x 138.8 um = 31,222 um2 with its edge pins and supply straps; the arrays are single rows) | 11 |
 | rx-mc | Monte Carlo of the receiver chain: VGA and driver offsets and step accuracy under mismatch | 12 |
