@@ -114,6 +114,24 @@ print("PINS " + " ".join(sorted(names)))
     lsort [lmap p [::drtia::netlist::ports drtia_core] { expr {$p in $names ? [continue] : $p} }]
 } -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] pins.py]} -result {}
 
+test lef-current {the committed views/drtia_core.lef is the one Magic writes from the layout drtia layout builds now} -body {
+    need magic PDK_ROOT
+    set dir [::drtia::layout::dir]
+    if {![file exists [file join $dir drtia_core.mag]]} {
+        lassign [drtia layout] st
+        if {$st} { error "drtia layout failed" }
+    }
+    set fresh [file join [::tcltest::temporaryDirectory] fresh.lef]
+    ::drtia::views::lef $fresh
+    set a [split [::drtia::readfile $fresh] \n]
+    set b [split [::drtia::readfile $::lef] \n]
+    set diff {}
+    for {set i 0} {$i < max([llength $a], [llength $b])} {incr i} {
+        if {[lindex $a $i] ne [lindex $b $i]} { lappend diff "line [expr {$i + 1}]: committed '[lindex $b $i]', layout gives '[lindex $a $i]'"; break }
+    }
+    set diff
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] fresh.lef]} -result {}
+
 test lef-route {OpenROAD: the macro in a small design, every signal pin routed to a top-level pin round the block, the supplies on a metal5 grid; no detailed-routing violation, under 2 minutes} -body {
     need openroad magic PDK_ROOT
     set t0 [clock milliseconds]

@@ -78,7 +78,8 @@ proc ::drtia::views::symbol {} {
 }
 
 # --- LEF ------------------------------------------------------------------
-proc ::drtia::views::lef {} {
+# dest: where the LEF goes (default views/drtia_core.lef).
+proc ::drtia::views::lef {{dest ""}} {
     set laydir [::drtia::layout::dir]
     ::drtia::layout::need_layout $laydir
     set out [::drtia::build_dir views]
@@ -87,7 +88,7 @@ proc ::drtia::views::lef {} {
     ::drtia::layout::magic $script {} [file join $out lef.log]
     set src [file join $out drtia_core.lef]
     if {![file exists $src]} { ::drtia::fail "magic wrote no LEF (see [file join $out lef.log])" }
-    set path [file join [dir] drtia_core.lef]
+    set path [expr {$dest eq "" ? [file join [dir] drtia_core.lef] : $dest}]
     file copy -force $src $path
     return $path
 }
