@@ -176,6 +176,11 @@ proc ::drtia::bench::deck {bench o codes netlist outdir} {
     append head [::drtia::corner::lib_lines [dict get $o corner]] "\n"
     append head ".include $netlist\n"
     append head ".temp [dict get $o temp]\n"
+    # KLU, ngspice's sparse solver for large circuits, wherever the deck has
+    # no noise analysis (ngspice's noise analysis fails under KLU): on the R+C
+    # view it runs op, ac and tran 1.5 to 2.4x faster, to the printed digit
+    # (the CMFB loop's break-point figures within 2e-5; docs/flow-speed.md)
+    if {![regexp -line {^\s*noise\s} $t]} { append head ".options klu\n" }
     if {[dict get $o seed] ne ""} { append head ".option seed=[dict get $o seed]\n" }
     return "$head[string map $subs $t]"
 }
