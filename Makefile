@@ -46,12 +46,14 @@ check-rc:
 	./drtia layout && ./drtia drc && ./drtia lvs && ./drtia pex && ./drtia check -view c -j $(J) && ./drtia check -view rc -j $(J)
 
 # Sign-off: every spec row over the corner matrix (lib/drtia/corner.tcl) on
-# the schematic and on the extracted view; the failures are written to the
+# the schematic and on the extracted views (R+C, and C only for the margins
+# report docs/margins.md); the failures are written to the
 # not-yet-met list spec/unmet.md, and the target fails while it holds one.
 signoff:
 	-./drtia check -points all -j $(J)
 	./drtia layout && ./drtia drc && ./drtia lvs && ./drtia pex
 	-./drtia check -points all -view rc -j $(J)
+	-./drtia check -points all -view c -j $(J)
 	./drtia unmet -write
 
 mc:

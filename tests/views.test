@@ -79,7 +79,7 @@ test model-fit-detects {the comparison fails a model whose Zt is 1 dB off (plant
     set bad
 } -result 0011
 
-test datasheet-write {the datasheet is written from results files: values, a planted FAIL, the yield, images and sources} -body {
+test datasheet-write {the datasheet is written from results files: values, a planted FAIL, the yield, images and sources; margins at the R+C matrix's worst point of each row} -body {
     set cases [file join $::root tests cases datasheet]
     set out [file join [::tcltest::temporaryDirectory] ds]
     file mkdir $out
@@ -93,13 +93,17 @@ test datasheet-write {the datasheet is written from results files: values, a pla
     }
     set info [dict create chk_sch [file join $cases check_sch.tsv] chk_c [file join $cases check_rc.tsv] chk_rc [file join $cases check_rc.tsv] \
         mc [file join $cases mc_summary.tsv] params $p model $cmp imgs {zt img/zt.png hist_vos img/mc_vos.png} \
-        compare "| a | b |\n" layout "Block 1 x 2 um" sources [list [file join $cases check_sch.tsv]]]
+        compare "| a | b |\n" layout "Block 1 x 2 um" sources [list [file join $cases check_sch.tsv]] \
+        matrix [dict create sch [file join $cases check_sch_all.tsv] c [file join $cases nosuch.tsv] rc [file join $cases check_rc_all.tsv]]]
     set t [::drtia::readfile [::drtia::datasheet::write $info $out]]
     set m [::drtia::readfile [file join $out margins.md]]
     list [regexp {Yield 40/40 at 1.62 V} $t] [regexp {92\.8 %} $t] \
         [regexp -line {^\| peaking .*\*\*1\.31\*\* FAIL} $t] [regexp -line {^\| peaking .* \| 0\.01 \|} $t] \
         [regexp {!\[zt\]\(img/zt.png\)} $t] [regexp {!\[MC vos\]\(img/mc_vos.png\)} $t] \
-        [regexp {tests/cases/datasheet/check_sch.tsv} $t] [regexp -line {^\| peak .* \| slow \| .* -0\.31 \|$} $m]
-} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] ds]} -result {1 1 1 1 1 1 1 1}
+        [regexp {tests/cases/datasheet/check_sch.tsv} $t] [regexp -line {^\| peak .* \| slow \| .* -0\.31 \|$} $m] \
+        [regexp -line {^\| peak \| <= 1\.0 \| ff-hh_1\.98V_-40C \| 0\.40 \| 0\.60 \| - \| - \| 0\.88 \| 0\.12 \|$} $m] \
+        [regexp -line {^\| bw \| >= 150meg \| ss-hh_1\.62V_125C \| 260MHz \| 110MHz \| - \| - \| 240MHz \| 90MHz \|$} $m] \
+        [regexp {not run: c} $m]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] ds]} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 cleanupTests

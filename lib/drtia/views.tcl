@@ -443,7 +443,13 @@ proc ::drtia::views::document {short} {
     set chk_c [::drtia::check::summary_path [check_opts c $short]]
     set chk_rc [::drtia::check::summary_path [check_opts rc $short]]
     lappend sources $chk_sch $chk_c $chk_rc [file join $mcdir summary.tsv]
-    set info [dict create chk_sch $chk_sch chk_c $chk_c \
+    # the sign-off matrix of each view (make signoff), where it has run
+    set matrix [dict create]
+    foreach v {sch c rc} {
+        dict set matrix $v [::drtia::check::summary_path [dict merge [check_opts $v ""] {-points all}]]
+        if {[file exists [dict get $matrix $v]]} { lappend sources [dict get $matrix $v] }
+    }
+    set info [dict create chk_sch $chk_sch chk_c $chk_c matrix $matrix \
         chk_rc $chk_rc mc [file join $mcdir summary.tsv] \
         params $params model $cmp imgs $imgs compare $cmpt layout $layout sources $sources]
     return [::drtia::datasheet::write $info]
