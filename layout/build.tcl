@@ -36,6 +36,13 @@ proc ::lay::build_main {} {
     # (hierarchy separator '.', so x1.xs3.cm names the same node in a flat
     # extracted drtia_core as in the schematic)
     set named [dict create]
+    # nets joined by straps only (floorplan.tcl straps): on a strap
+    foreach l [dict get $top straps] {
+        lassign $l net layer x1 y1 x2 y2
+        if {$net in $ports || [dict exists $named $net]} { continue }
+        dict set named $net 1
+        lappend labels [list [string map {/ .} $net] $layer [expr {$x1 + 10}] [expr {$y1 + 10}] [expr {$x1 + 76}] [expr {$y1 + 76}] 0 {} {}]
+    }
     foreach t [dict get $top routing tracks] {
         lassign $t net k x1 x2
         if {$net in $ports || [dict exists $named $net]} { continue }

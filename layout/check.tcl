@@ -364,7 +364,7 @@ proc ::lay::chk::asym {g h w ax2 layers} {
 # and each left/right switch row.
 namespace eval ::lay::chk {
     variable routing {via2 metal3 via3 metal4}
-    variable partner {(XLA|XRLA|XRGA|XCA|XRA|XFA)$ _l$}
+    variable partner [list {(XLA|XRLA|XRGA|XCA|XRA|XFA)(:r\d+)?$} {_l$}]
 }
 
 proc ::lay::chk::mark {info kind name} {
@@ -389,13 +389,18 @@ proc ::lay::chk::structures {info} {
         if {$kind ni {mos res array ring}} { continue }
         set re [lindex $partner [expr {$kind eq "ring"}]]
         if {![regexp $re $name]} { continue }
-        set pn [expr {$kind eq "ring" ? [regsub {_l$} $name _r] : [regsub {A$} $name B]}]
+        # (a folded array: row by row, XRA:r0 with XRB:r0)
+        set pn [expr {$kind eq "ring" ? [regsub {_l$} $name _r] : [regsub {A(:r\d+)?$} $name {B\1}]}]
         set p [lsearch -inline -index 1 [lsearch -all -inline -index 0 $marks $kind] $pn]
         if {$p eq ""} { lappend out [list "$name/$pn" {} "no $pn"]; continue }
-        # resistor marks hold the body: add the heads
-        set g [expr {$kind eq "res" ? 432 : 0}]
-        lappend out [list "$name/$pn" [list [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]] \
-            [list [expr {[lindex $p 2] - $g}] [expr {[lindex $p 3] - $g}] [expr {[lindex $p 4] + $g}] [expr {[lindex $p 5] + $g}]]]
+        # resistor marks hold the body: add the heads, at the ends of its
+        # length (x for a resistor lying down, whose y extent is its width)
+        set gx 0; set gy 0
+        if {$kind eq "res"} {
+            if {$y2 - $y1 == [dict get [lindex $m 6] wr]} { set gx 432 } else { set gy 432 }
+        }
+        lappend out [list "$name/$pn" [list [expr {$x1 - $gx}] [expr {$y1 - $gy}] [expr {$x2 + $gx}] [expr {$y2 + $gy}]] \
+            [list [expr {[lindex $p 2] - $gx}] [expr {[lindex $p 3] - $gy}] [expr {[lindex $p 4] + $gx}] [expr {[lindex $p 5] + $gy}]]]
     }
     return $out
 }

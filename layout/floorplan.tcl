@@ -19,10 +19,18 @@ namespace eval ::lay::fp {
 #   arrays NAME {inst inst}           unit-resistor arrays, the second mirrored
 #   switches NAME {inst inst}         the arrays' switches in one NMOS row
 #   group NAME {rows}                 rows inside one p-tap guard ring
-#   side NAME ROW ALIGN ITEMS ?flip?  a stack beside the centre column (left)
-#                                     and its mirror image (right), see sides
+#   column NAME ROW ITEMS             parts beside the centre column (left)
+#                                     and their mirror images (right), see
+#                                     columns
+#   strap NET LOW HIGH                net NET joined from its bar at the top
+#                                     of row LOW to its bars at the bottom of
+#                                     the next row HIGH in metal1/metal2,
+#                                     not by the router (see straps)
 # Signal flow: stage 1 (guard ring) -> stage 2 -> stage 3 up the centre
-# column, each NMOS load row facing its pair's drains; each stage's load
+# column, each tail right below its pair (stage 1: below the source
+# resistors), each NMOS load row facing its pair's drains; the tails and
+# the stage-1 sources strapped straight across (their wiring resistance
+# degenerates the pairs and adds noise); each stage's load
 # arrays beside the stage they load (s1 beside stage 1, s2 beside stage 3's
 # inputs), the feedback arrays beside stage 2, half way between the
 # stage-3 outputs and the stage-1 inputs. Each net's devices on one side
@@ -39,16 +47,26 @@ proc ::lay::fp::plan {} {
             {mos s1_n n {XS1/XLA XS1/XCD XS1/XCE XS1/XLB} flip}
             {res s1_rl {{XS1/XRLA h} {XS1/XRLB h}}}
         }}
-        {side s1_side s1_rl top {{switches XS1/XRB XS1/XRA} {arrays XS1/XRB XS1/XRA}}}
-        {pair s2_pair p XS2/XPA XS2/XPB ABBA 4}
-        {mos s2_n n {XS2/XLA XS2/XCD XS2/XCE XS2/XLB} flip}
         {mos s2_t p {XS2/XCA XS2/XCT XS2/XT XS2/XCB}}
-        {side rf_side s2_pair bottom {{switches XFA XFB} {arrays XFA XFB}} flip}
+        {pair s2_pair p XS2/XPA XS2/XPB ABBA}
+        {mos s2_n n {XS2/XLA XS2/XCD XS2/XCE XS2/XLB} flip}
+        {mos s3_t p {XS3/XCA XS3/XCT XS3/XT XS3/XCB}}
         {pair s3_pair p XS3/XPA XS3/XPB ABBA 4}
         {mos s3_n n {XS3/XLA XS3/XCD XS3/XCE XS3/XLB} flip}
-        {res s3_r {{XS3/XRB v} {XS3/XRA v}}}
-        {mos s3_t p {XS3/XCA XS3/XCT XS3/XT XS3/XCB}}
-        {side s2_side s3_pair bottom {{switches XS2/XRB XS2/XRA} {arrays XS2/XRB XS2/XRA}} flip}
+        {res s3_r {{XS3/XRB h} {XS3/XRA h}}}
+        {column sides core_n {
+            {arrays XS1/XRB XS1/XRA 2}
+            {switches XS1/XRB XS1/XRA}
+            {switches XFA XFB}
+            {arrays XFA XFB 1 flip}
+            {arrays XS2/XRB XS2/XRA 4}
+            {switches XS2/XRB XS2/XRA}
+        }}
+        {strap XS1/t s1_t s1_rg}
+        {strap XS1/sa s1_rg s1_pair}
+        {strap XS1/sb s1_rg s1_pair}
+        {strap XS2/t s2_t s2_pair}
+        {strap XS3/t s3_t s3_pair}
     }
 }
 
@@ -228,7 +246,7 @@ proc ::lay::fp::stack {specs y} {
     variable wgap
     set prevwell 0
     foreach spec $specs {
-        if {[lindex $spec 0] eq "side"} { continue }
+        if {[lindex $spec 0] in {column strap}} { continue }
         # two n-well rows in a row: the wells keep their spacing
         set well [expr {[lindex $spec 0] eq "pair" || ([lindex $spec 0] eq "mos" && [lindex $spec 2] eq "p")}]
         if {$well && $prevwell} { set y [expr {$y + $wgap - $gap}] }
@@ -270,17 +288,244 @@ proc ::lay::fp::stack {specs y} {
     return [list $top $rows]
 }
 
-# ---- side stacks ---------------------------------------------------------
-# {side NAME ANCHOR ALIGN ITEMS ?flip?}: blocks beside the centre column, a
-# left stack and its mirror image on the right, each ITEM one of
-#   {arrays A B}     the unit-resistor array of instance A (left) and B (right)
-#   {switches A B}   the switches of A's array (left) and of B's (right)
-# stacked bottom to top (the whole stack mirrored in y with flip). ALIGN
-# bottom: the stack's bottom at the bottom of centre row ANCHOR; top: its
-# top at the top of ANCHOR. The stacks keep sgap from the centre column.
+# ---- straps -------------------------------------------------------------
+# {strap NET LOW HIGH}: the net's bars at the top of row LOW joined to its
+# bars at the bottom of row HIGH without the router: a metal2 strap
+# straight up where a bar above overlaps the bar below, else a metal2 stub
+# up from the bar below (under the mirror image of the other nets' straps
+# of the row pair, so the two halves stay mirror images), a metal1 run in
+# the gap between the rows, and a metal2 stub up into each bar above. Tap
+# ring bars in the way (metal2) are cut around the strap; their metal1 bar
+# stays whole and keeps the pieces joined. A net whose every bar is joined
+# so is left out of the routing and labelled on a strap.
 namespace eval ::lay::fp {
-    variable sgap 600   ;# side stack to centre column, across
-    variable vgap 150   ;# centre rows this far above or below a side stack still count
+    variable strap_sp 60    ;# metal2 strap to a cut ring bar (met2.3b: 0.28 um beside wide metal2), metal1 run to metal1
+    variable strap_min 160  ;# overlap that makes a straight strap
+}
+
+# Shapes of a block's subcell instances, flattened
+proc ::lay::fp::inst_shapes {b} {
+    set out {}
+    foreach i [dict get $b insts] {
+        lassign $i cell x y m
+        foreach s [dict get $::lay::cells $cell shapes] {
+            lappend out [list [lindex $s 0] {*}[::lay::xf_rect [lrange $s 1 4] $x $y $m]]
+        }
+    }
+    return $out
+}
+
+proc ::lay::fp::overlaps {a b {sp 0}} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$ax1 < $bx2 + $sp && $bx1 < $ax2 + $sp && $ay1 < $by2 + $sp && $by1 < $ay2 + $sp}]
+}
+
+# Draw metal2 rect r of net into block top, cutting tap ring bars in its way
+proc ::lay::fp::strap_m2 {topvar net r} {
+    upvar 1 $topvar top
+    variable strap_sp
+    set sp $strap_sp
+    lassign $r rx1 ry1 rx2 ry2
+    # own bars: terms of the net (the strap lands on them)
+    set own [lmap t [dict get $top terms] { expr {[lindex $t 0] eq $net ? [lrange $t 1 4] : [continue]} }]
+    set rings {}
+    foreach t [dict get $top terms] {
+        if {[string match *:ring [lindex $t 5]] && [lindex $t 0] ne $net && [overlaps [lrange $t 1 4] $r $sp]} { lappend rings $t }
+    }
+    foreach s [concat [dict get $top shapes] [inst_shapes $top]] {
+        if {[lindex $s 0] ne "metal2" || ![overlaps [lrange $s 1 4] $r $sp]} { continue }
+        set ok 0
+        foreach o $own {
+            lassign $o a b c d
+            lassign [lrange $s 1 4] e f g h
+            if {$e >= $a && $f >= $b && $g <= $c && $h <= $d} { set ok 1; break }
+        }
+        foreach t $rings { if {[lrange $t 1 4] eq [lrange $s 1 4]} { set ok 1 } }
+        if {!$ok} { error "strap of $net at {$r} meets metal2 {[lrange $s 1 4]} of another net" }
+    }
+    # cut each ring bar: pieces left and right of the strap; its via1 too
+    foreach t $rings {
+        lassign $t tn tx1 ty1 tx2 ty2 tw
+        set pieces {}
+        if {$rx1 - $sp - $tx1 >= 150} { lappend pieces [list $tx1 $ty1 [expr {$rx1 - $sp}] $ty2] }
+        if {$tx2 - $rx2 - $sp >= 150} { lappend pieces [list [expr {$rx2 + $sp}] $ty1 $tx2 $ty2] }
+        set shapes {}
+        foreach s [dict get $top shapes] {
+            lassign $s l a b c d
+            if {$l eq "metal2" && [list $a $b $c $d] eq [list $tx1 $ty1 $tx2 $ty2]} {
+                foreach p $pieces { lappend shapes [list metal2 {*}$p] }
+                continue
+            }
+            if {$l eq "via1" && $b >= $ty1 && $d <= $ty2 && $a < $tx2 && $c > $tx1} {
+                # the bar's vias, kept under the pieces only
+                foreach p $pieces {
+                    lassign $p pa - pc
+                    set va [expr {max($a, $pa + 30)}]
+                    set vc [expr {min($c, $pc - 30)}]
+                    if {$vc - $va >= 52} { lappend shapes [list via1 $va $b $vc $d] }
+                }
+                continue
+            }
+            lappend shapes $s
+        }
+        dict set top shapes $shapes
+        set terms {}
+        foreach u [dict get $top terms] {
+            if {$u ne $t} { lappend terms $u; continue }
+            foreach p $pieces { lappend terms [list $tn {*}$p $tw] }
+        }
+        dict set top terms $terms
+    }
+    # fingers under 3 um wide (met2.3b: wider metal2 keeps 0.28 um from
+    # other nets), by width alone so a strap and its mirror image split
+    # alike: equal fingers from both ends, the middle one takes the rest
+    # Returns the fingers {{x1 x2} ...}.
+    set w [expr {$rx2 - $rx1}]
+    set fs [list [list $rx1 $rx2]]
+    if {$w > 580} {
+        set n [expr {($w + 80 + 639) / 640}]
+        set fw [expr {($w - ($n - 1) * 80) / $n}]
+        set fs {}
+        for {set i 0} {$i < $n / 2} {incr i} {
+            lappend fs [list [expr {$rx1 + $i * ($fw + 80)}] [expr {$rx1 + $i * ($fw + 80) + $fw}]]
+            lappend fs [list [expr {$rx2 - $i * ($fw + 80) - $fw}] [expr {$rx2 - $i * ($fw + 80)}]]
+        }
+        if {$n % 2} { lappend fs [list [expr {$rx1 + ($n / 2) * ($fw + 80)}] [expr {$rx2 - ($n / 2) * ($fw + 80)}]] }
+    }
+    foreach f $fs { ::lay::rect top metal2 [lindex $f 0] $ry1 [lindex $f 1] $ry2 }
+    return $fs
+}
+
+proc ::lay::fp::straps {topvar rows} {
+    upvar 1 $topvar top
+    variable strap_sp
+    variable strap_min
+    set groups [dict create]
+    foreach spec [lsearch -all -inline -index 0 [plan] strap] {
+        lassign $spec - net lo hi
+        dict lappend groups [list $lo $hi] $net
+    }
+    set labels {}
+    set done {}
+    dict for {k nets} $groups {
+        lassign $k lo hi
+        set rl [lsearch -inline -index 0 $rows $lo]
+        set rh [lsearch -inline -index 0 $rows $hi]
+        if {$rl eq "" || $rh eq ""} { error "strap: no row $lo or $hi" }
+        lassign $rl - l0 l1
+        lassign $rh - h0 h1
+        # each net's bars: the top-most in row lo, the bottom-most in row hi
+        set bars [dict create]
+        foreach net $nets {
+            set lb {}; set hb {}
+            foreach t [dict get $top terms] {
+                lassign $t n x1 y1 x2 y2
+                if {$n ne $net} { continue }
+                set yc [expr {($y1 + $y2) / 2}]
+                if {$yc >= $l0 && $yc <= $l1} { lappend lb $t }
+                if {$yc >= $h0 && $yc <= $h1} { lappend hb $t }
+            }
+            if {![llength $lb] || ![llength $hb]} { error "strap $net: no bar in $lo or $hi" }
+            set ytop [tcl::mathfunc::max {*}[lmap t $lb {lindex $t 4}]]
+            set lb [lmap t $lb { expr {[lindex $t 4] == $ytop ? $t : [continue]} }]
+            set ybot [tcl::mathfunc::min {*}[lmap t $hb {lindex $t 2}]]
+            set hb [lmap t $hb { expr {[lindex $t 2] == $ybot ? $t : [continue]} }]
+            dict set bars $net [list $lb $hb]
+        }
+        # straight straps where the bars overlap
+        set direct [dict create]
+        set todo [dict create]
+        foreach net $nets {
+            lassign [dict get $bars $net] lb hb
+            foreach u $hb {
+                lassign $u - ux1 uy1 ux2 uy2
+                set got 0
+                foreach t $lb {
+                    lassign $t - tx1 ty1 tx2 ty2
+                    set a [expr {max($tx1, $ux1)}]; set b [expr {min($tx2, $ux2)}]
+                    if {$b - $a < $strap_min} { continue }
+                    set r [list $a $ty1 $b $uy2]
+                    strap_m2 top $net $r
+                    dict lappend direct $net $r
+                    set got 1
+                    break
+                }
+                if {!$got} { dict lappend todo $net $u }
+            }
+        }
+        # the others: stub, metal1 run in the gap, stubs up
+        dict for {net us} $todo {
+            set t [lindex [dict get $bars $net] 0 0]
+            lassign $t - tx1 ty1 tx2 ty2
+            # the stub under the mirror image of the other nets' straps
+            set sx1 $tx1; set sx2 $tx2
+            dict for {n rs} $direct {
+                if {$n eq $net} { continue }
+                foreach r $rs {
+                    lassign $r a - b
+                    set a2 [expr {max($tx1, -$b)}]; set b2 [expr {min($tx2, -$a)}]
+                    if {$b2 - $a2 >= $strap_min} { set sx1 $a2; set sx2 $b2 }
+                }
+            }
+            set xs [list $sx1 $sx2]
+            foreach u $us { lappend xs [lindex $u 1] [lindex $u 3] }
+            set xa [tcl::mathfunc::min {*}$xs]; set xb [tcl::mathfunc::max {*}$xs]
+            # the run: metal1 free between the rows over its length
+            set ym [expr {($l1 + $h0) / 2}]
+            set ylo -1e9; set yhi 1e9
+            foreach s [concat [dict get $top shapes] [inst_shapes $top]] {
+                lassign $s l a b c d
+                if {$l ne "metal1" || $c <= $xa - $strap_sp || $a >= $xb + $strap_sp} { continue }
+                if {$d < $l0 - 1000 || $b > $h1 + 1000} { continue }
+                if {$d <= $ym} { set ylo [expr {max($ylo, $d)}] } elseif {$b >= $ym} { set yhi [expr {min($yhi, $b)}] } else {
+                    error "strap $net: metal1 across the gap between $lo and $hi"
+                }
+            }
+            set ry1 [expr {int($ylo) + $strap_sp}]; set ry2 [expr {int($yhi) - $strap_sp}]
+            if {$ry2 - $ry1 > 200} { set c [expr {($ry1 + $ry2) / 2}]; set ry1 [expr {$c - 100}]; set ry2 [expr {$c + 100}] }
+            if {$ry2 - $ry1 < 80} { error "strap $net: [expr {$ry2 - $ry1}] iu between $lo and $hi for the metal1 run" }
+            ::lay::rect top metal1 $xa $ry1 $xb $ry2
+            set r [list $sx1 $ty1 $sx2 $ry2]
+            set fs [strap_m2 top $net $r]
+            dict lappend direct $net $r
+            foreach u $us {
+                lassign $u - ux1 uy1 ux2 uy2
+                lappend fs {*}[strap_m2 top $net [list $ux1 $ry1 $ux2 $uy2]]
+            }
+            # via1 between the run and each finger of the stubs
+            foreach f $fs {
+                lassign $f a b
+                ::lay::rect top via1 [expr {$a + 20}] [expr {$ry1 + 14}] [expr {$b - 20}] [expr {$ry2 - 14}]
+            }
+        }
+        foreach net $nets {
+            lappend labels [list $net metal2 {*}[lindex [dict get $direct $net] 0]]
+            # every bar of the net joined here: no routing
+            lassign [dict get $bars $net] lb hb
+            set all [lmap t [dict get $top terms] { expr {[lindex $t 0] eq $net ? $t : [continue]} }]
+            if {[llength $all] == [llength $lb] + [llength $hb]} { lappend done $net }
+        }
+    }
+    dict set top straps $labels
+    dict set top strapped $done
+}
+
+# ---- side columns --------------------------------------------------------
+# {column NAME ROW ITEMS}: parts beside the centre column, stacked bottom to
+# top from the bottom of centre row ROW, on the left and, their mirror
+# images, on the right; each ITEM one of
+#   {arrays A B ?ROWS? ?flip?}  the unit-resistor array of instance A (left)
+#                        and B (right), folded in ROWS rows (each row with a
+#                        dummy unit at both ends: the schematic gives the
+#                        array two dummies a row); flip: mirrored in y (the
+#                        string starts, the port net's rail, at the bottom)
+#   {switches A B}       the switches of A's array (left) and of B's (right)
+# Each part stands sgap from the centre rows beside it (its own height, so
+# a part beside narrow rows comes in closer than one beside wide rows).
+namespace eval ::lay::fp {
+    variable sgap 200   ;# side part to centre column, across
+    variable vgap 150   ;# centre rows this far above or below a side part still count
 }
 # An array's strings, shortest first (with their end nets)
 proc ::lay::fp::sorted_strings {st} {
@@ -294,25 +539,65 @@ proc ::lay::fp::sorted_strings {st} {
     return $st
 }
 
-# One part of a side stack, drawn for the left side: its inner edge (next
-# to the centre column) on the right. Arrays are drawn mirrored, shortest
+# An array structure (strings sorted) split into n rows: whole strings,
+# the longest first to the row with the fewest units, each row's strings
+# shortest first again, two dummies a row (in the schematic's order).
+proc ::lay::fp::fold {st n inst} {
+    set d [dict get $st dummies]
+    if {[llength $d] != 2 * $n} { error "$inst: [llength $d] dummy units for $n rows (the schematic needs two a row)" }
+    set strs [dict get $st strings]
+    set cnt [lrepeat $n 0]
+    set rowof [dict create]
+    foreach p [lsort -integer -decreasing -index 1 [lmap s $strs i [lsearch -all $strs *] { list $i [llength $s] }]] {
+        lassign $p i len
+        set r 0
+        for {set k 1} {$k < $n} {incr k} { if {[lindex $cnt $k] < [lindex $cnt $r]} { set r $k } }
+        lset cnt $r [expr {[lindex $cnt $r] + $len}]
+        dict lappend rowof $r $i
+    }
+    set out {}
+    for {set r 0} {$r < $n} {incr r} {
+        set idx [lsort -integer [dict get $rowof $r]]
+        set row $st
+        foreach key {strings starts ends} {
+            set l [dict get $st $key]
+            dict set row $key [lmap i $idx {lindex $l $i}]
+        }
+        dict set row dummies [lrange $d [expr {2 * $r}] [expr {2 * $r + 1}]]
+        lappend out $row
+    }
+    return $out
+}
+
+# One part of a side column, drawn for the left side: its inner edge (next
+# to the centre column) at x = 0. Arrays are drawn mirrored, shortest
 # string first, so the string starts (the port net's rail) crowd at the
-# inner end; the switches stand in the order of their strings, the first
-# string's switch innermost.
-proc ::lay::fp::side_part {item which name} {
+# inner end; folded rows stacked bottom to top. The switches stand in the
+# order of their strings, the first string's switch innermost.
+proc ::lay::fp::side_part {item which} {
     variable flat
-    lassign $item kind a b
+    variable gap
+    lassign $item kind a b nrows flip
+    if {$nrows eq ""} { set nrows 1 }
     set inst [expr {$which eq "l" ? $a : $b}]
     set st [sorted_strings [::lay::sp::array_structure $flat $inst]]
     switch -- $kind {
         arrays {
             set wr [res_width [lindex [dict get $st unit] 0]]
-            set arr [::lay::array [dict create struct $st wr $wr name $inst vss VSS]]
-            lassign [dict get $arr bbox] x1 y1 x2 y2
-            set m [::lay::block]
-            ::lay::place m $arr 0 0 1
-            dict set m bbox [::lay::bbox_of $m]
-            return $m
+            set out {}
+            set i 0
+            foreach rst [fold $st $nrows $inst] {
+                set nm [expr {$nrows > 1 ? "$inst:r$i" : $inst}]
+                set arr [::lay::array [dict create struct $rst wr $wr name $nm inst $inst vss VSS]]
+                if {$flip eq "flip"} { set arr [::lay::flipy $arr] }
+                lassign [dict get $arr bbox] x1 y1 x2 y2
+                set m [::lay::block]
+                ::lay::place m $arr $x1 0 1
+                dict set m bbox [::lay::bbox_of $m]
+                lappend out $m
+                incr i
+            }
+            return $out
         }
         switches {
             # rank of each switch: position of its string (by end net)
@@ -330,38 +615,15 @@ proc ::lay::fp::side_part {item which name} {
             }
             set sw [lsort -integer -decreasing -index 1 $sw]
             set blocks [lmap p $sw { mos_block [dev [lindex $p 0]] 1 }]
-            return [::lay::mosrow [dict create type n blocks $blocks name ${name}_$which vdd VDD vss VSS]]
+            set b [::lay::mosrow [dict create type n blocks $blocks name "[string map {/ _} $a]_side_$which" vdd VDD vss VSS]]
+            lassign [dict get $b bbox] x1 y1 x2 y2
+            set m [::lay::block]
+            ::lay::place m $b [expr {-$x2}] 0
+            dict set m bbox [::lay::bbox_of $m]
+            return [list $m]
         }
     }
     error "unknown side item $kind"
-}
-
-proc ::lay::fp::side_stack {spec which} {
-    variable gap
-    lassign $spec - name anchor align items flip
-    set st [::lay::block]
-    set y 0
-    foreach it $items {
-        set b [side_part $it $which $name]
-        lassign [::lay::bbox_of $b] x1 y1 x2 y2
-        # left: the inner (right) edge at x = 0; right: mirror image
-        ::lay::place st $b [expr {-$x2}] [expr {$y - $y1}]
-        set y [expr {$y + $y2 - $y1 + $gap}]
-    }
-    if {$flip eq "flip"} { set st [::lay::flipy $st] }
-    if {$which eq "r"} {
-        set m [::lay::block]
-        if {[fault] eq "translate"} {
-            # planted fault (layoutfaults): a translated copy, not the mirror image
-            lassign [::lay::bbox_of $st] x1 - x2
-            ::lay::place m $st [expr {$x2 - $x1}] 0 0
-        } else {
-            ::lay::place m $st 0 0 1
-        }
-        set st $m
-    }
-    dict set st bbox [::lay::bbox_of $st]
-    return $st
 }
 
 # A generator fault to plant (DRTIA_FAULT, set only by drtia layoutfaults)
@@ -369,30 +631,43 @@ proc ::lay::fp::fault {} {
     return [expr {[info exists ::env(DRTIA_FAULT)] ? $::env(DRTIA_FAULT) : ""}]
 }
 
-proc ::lay::fp::sides {topvar rows specs} {
+proc ::lay::fp::columns {topvar rows specs} {
     upvar 1 $topvar top
     variable sgap
     variable vgap
-    set shapes [dict get $top shapes]
+    variable gap
+    # the centre column only
+    set centre [dict get $top shapes]
     foreach spec $specs {
-        if {[lindex $spec 0] ne "side"} { continue }
-        lassign $spec - name anchor align
+        if {[lindex $spec 0] ne "column"} { continue }
+        lassign $spec - name anchor items
         set r [lsearch -inline -index 0 $rows $anchor]
-        if {$r eq ""} { error "side $name: no centre row $anchor" }
-        lassign $r - ry0 ry1
-        foreach which {l r} {
-            set b [side_stack $spec $which]
-            lassign [dict get $b bbox] x1 y1 x2 y2
-            set dy [expr {$align eq "top" ? $ry1 - $y2 : $ry0 - $y1}]
-            # half width of the centre column over the stack's height
+        if {$r eq ""} { error "column $name: no centre row $anchor" }
+        set y [lindex $r 1]
+        # each part (each row of a folded array) on its own
+        set parts {}
+        foreach it $items {
+            foreach l [side_part $it l] r [side_part $it r] { lappend parts [list $l $r] }
+        }
+        foreach p $parts {
+            lassign $p pl pr
+            lassign [::lay::bbox_of $pl] x1 y1 x2 y2
+            set h [expr {$y2 - $y1}]
             set hw 0
-            foreach s $shapes {
+            foreach s $centre {
                 lassign $s - a c d e
-                if {$e < $y1 + $dy - $vgap || $c > $y2 + $dy + $vgap} { continue }
+                if {$e < $y - $vgap || $c > $y + $h + $vgap} { continue }
                 set hw [expr {max($hw, abs($a), abs($d))}]
             }
-            set dx [expr {$which eq "l" ? -$hw - $sgap : $hw + $sgap}]
-            ::lay::place top $b $dx $dy
+            ::lay::place top $pl [expr {-$hw - $sgap - $x2}] [expr {$y - $y1}]
+            lassign [::lay::bbox_of $pr] a b c d
+            if {[fault] eq "translate"} {
+                # planted fault (layoutfaults): a translated copy, not the mirror image
+                ::lay::place top $pr [expr {$hw + $sgap - $a}] [expr {$y - $b}] 0
+            } else {
+                ::lay::place top $pr [expr {$hw + $sgap + $c}] [expr {$y - $b}] 1
+            }
+            set y [expr {$y + $h + $gap}]
         }
     }
 }
@@ -426,8 +701,8 @@ proc ::lay::fp::pairs {terms} {
     set ab {}
     foreach spec [plan] {
         if {[lindex $spec 0] eq "arrays"} { lappend ab [lindex $spec 2] }
-        if {[lindex $spec 0] eq "side"} {
-            foreach it [lindex $spec 4] { lappend ab [lrange $it 1 2] }
+        if {[lindex $spec 0] eq "column"} {
+            foreach it [lindex $spec 3] { lappend ab [lrange $it 1 2] }
         }
     }
     foreach ab [lsort -unique $ab] {
@@ -516,6 +791,20 @@ proc ::lay::fp::route_cost {r} {
     return $c
 }
 
+# Net pairs of the mirrored arrays whose routes (tracks and risers) are not
+# mirror images in routing r (the layout check holds them on every layer)
+proc ::lay::fp::unmirrored {r pairs} {
+    set bad {}
+    foreach {p m} [lrange $pairs [llength [signals]] end] {
+        set tp [lsort [lmap t [dict get $r tracks] { expr {[lindex $t 0] eq $p ? [list [lindex $t 1] [expr {-[lindex $t 3]}] [expr {-[lindex $t 2]}]] : [continue]} }]]
+        set tm [lsort [lmap t [dict get $r tracks] { expr {[lindex $t 0] eq $m ? [lrange $t 1 3] : [continue]} }]]
+        set rp [lsort [lmap t [dict get $r risers] { expr {[lindex $t 0] eq $p ? [list [expr {-[lindex $t 1]}] {*}[lrange $t 2 3]] : [continue]} }]]
+        set rm [lsort [lmap t [dict get $r risers] { expr {[lindex $t 0] eq $m ? [lrange $t 1 3] : [continue]} }]]
+        if {$tp ne $tm || $rp ne $rm} { lappend bad "$p/$m" }
+    }
+    return $bad
+}
+
 # Everything: returns the top block with routing, plus info.
 proc ::lay::fp::build {flatdevs {ports {}}} {
     variable devs
@@ -523,7 +812,8 @@ proc ::lay::fp::build {flatdevs {ports {}}} {
     set flat $flatdevs
     set devs [::lay::sp::index $flatdevs]
     lassign [stack [plan] 0] top rows
-    sides top $rows [plan]
+    straps top $rows
+    columns top $rows [plan]
     set bands [bands $rows]
     # the signal nets: routed first after the supplies, kept apart from
     # everything else (route.tcl)
@@ -536,7 +826,9 @@ proc ::lay::fp::build {flatdevs {ports {}}} {
         lassign $v scs cen
         dict set ::lay::rt::P SCS $scs
         set ::lay::rt::usecentroid $cen
-        set r [::lay::rt::route [dict get $top terms] $bands [concat [signals] {VSS VDD}] [pairs [dict get $top terms]]]
+        # the strapped nets are joined already
+        set rterms [lmap t [dict get $top terms] { expr {[lindex $t 0] in [dict get $top strapped] ? [continue] : $t} }]
+        set r [::lay::rt::route $rterms $bands [concat [signals] {VSS VDD B1 B2 B3 B4}] [pairs $rterms]]
         if {[llength $ports]} {
             # pins and supply straps at the block edge, in this routing's
             # occupancy (route.tcl edge)
@@ -553,6 +845,8 @@ proc ::lay::fp::build {flatdevs {ports {}}} {
         }
         set c [route_cost $r]
         if {[llength [dict get $r failed]]} { set c [expr {$c + 1e12}] }
+        # array routes that are not mirror images: only when nothing else
+        set c [expr {$c + 1e9 * [llength [unmirrored $r [pairs $rterms]]]}]
         if {$best eq "" || $c < $bestc} { set best $r; set bestc $c; set bestv $v }
     }
     set r $best

@@ -16,7 +16,7 @@ namespace eval ::lay {
     variable arail_gap0 200           ;# extra room between the first rail and the others
     variable mos_dcf 0.5            ;# drain contacts: top fraction of the finger
     variable row_gap 200             ;# between devices in a MOS row (iu)
-    variable ring_margin 160        ;# tap ring to device bars (iu)
+    variable ring_margin 60         ;# tap ring to device bars (iu; metal2 0.3 um apart)
 }
 
 proc ::lay::block {} {
@@ -420,6 +420,32 @@ proc ::lay::ring {p} {
     return $b
 }
 
+# Bars of one net at the same height, at most maxgap apart, joined into one
+# (one metal2 rectangle over the whole joined bar, one terminal); only the
+# terminals whose who matches pattern.
+proc ::lay::join_bars {bvar maxgap {pattern *}} {
+    upvar 1 $bvar s
+    set ts [lsort -real -index 1 [dict get $s terms]]
+    set out {}
+    foreach t $ts {
+        lassign $t net x1 y1 x2 y2 who
+        set j -1
+        set i 0
+        if {[string match $pattern $who]} {
+            foreach u $out {
+                lassign $u n a b c d w
+                if {$n eq $net && [string match $pattern $w] && $b == $y1 && $d == $y2 && $x1 > $c && $x1 - $c <= $maxgap} { set j $i }
+                incr i
+            }
+        }
+        if {$j < 0} { lappend out $t; continue }
+        lassign [lindex $out $j] n a b c d w
+        rect s metal2 $a $y1 $x2 $y2
+        lset out $j [list $net $a $y1 $x2 $y2 "$w+$who"]
+    }
+    dict set s terms $out
+}
+
 # A MOS row: devices (blocks) side by side inside a tap ring (and an nwell
 # for PMOS). p: type n|p, blocks, name, vdd, vss
 proc ::lay::mosrow {p} {
@@ -427,24 +453,7 @@ proc ::lay::mosrow {p} {
     set s [strip [dict get $p blocks] $::lay::row_gap]
     # neighbouring devices with a bar of the same net at the same height:
     # the two bars joined into one (one riser instead of two)
-    set ts [lsort -real -index 1 [dict get $s terms]]
-    set out {}
-    foreach t $ts {
-        lassign $t net x1 y1 x2 y2 who
-        set j -1
-        set i 0
-        foreach u $out {
-            lassign $u n a b c d
-            if {$n eq $net && $b == $y1 && $d == $y2 && $x1 > $c && $x1 - $c <= $::lay::row_gap + 20} { set j $i }
-            incr i
-        }
-        if {$j < 0} { lappend out $t; continue }
-        lassign [lindex $out $j] n a b c d w
-        # one metal2 rectangle over the whole joined bar
-        rect s metal2 $a $y1 $x2 $y2
-        lset out $j [list $net $a $y1 $x2 $y2 "$w+$who"]
-    }
-    dict set s terms $out
+    join_bars s [expr {$::lay::row_gap + 20}]
     lassign [dict get $s bbox] - - w h
     set type [dict get $p type]
     set r [ring [dict create kind [expr {$type eq "n" ? "ptap" : "ntap"}] w $w h $h \
@@ -500,6 +509,10 @@ proc ::lay::pair {p} {
         lset blocks $i $m
     }
     set b [strip $blocks 80]
+    # neighbouring units with sources on one net (B|B in the middle of ABBA,
+    # every unit when both devices share the source): one source bar, so
+    # the source can be strapped straight down (floorplan.tcl straps)
+    join_bars b 100 *:s
     dict set b bbox [bbox_of $b]
     mark b pair [dict get $p name] {*}[dict get $b bbox] [list pattern [dict get $p pattern] units $units]
     return $b
@@ -514,11 +527,13 @@ proc ::lay::pair {p} {
 # tied to the supply by a pad of its own (no supply rail along the row).
 # Strings in the order of the structure (sorted_strings in floorplan.tcl
 # puts the shortest first).
-# p: struct (from ::lay::sp::array_structure), wr, name, vss
+# p: struct (from ::lay::sp::array_structure), wr, name, vss, optional inst
 proc ::lay::array {p} {
     set st [dict get $p struct]
     set wr [dict get $p wr]
     set name [dict get $p name]
+    # the subcircuit instance (name may be one row of its folded array)
+    set inst [expr {[dict exists $p inst] ? [dict get $p inst] : $name}]
     set vss [dict get $p vss]
     lassign [dict get $st unit] model lval
     set l [::lay::sp::iu $lval]
@@ -586,7 +601,7 @@ proc ::lay::array {p} {
         }
         set prio [dict create]
         foreach net $nets {
-            dict set prio $net [expr {[string match "$name/*" $net] ? 1 : 0}]
+            dict set prio $net [expr {[string match "$inst/*" $net] ? 1 : 0}]
         }
         set nets [lsort -command [list apply {{p a b} {expr {[dict get $p $a] - [dict get $p $b]}}} $prio] $nets]
         set groups {}

@@ -102,6 +102,16 @@ proc ::lay::rt::slot_free {k xlo xhi net} {
     return 1
 }
 
+# May the track t1..t2 of net in slot k be extended to reach x = xa? Only
+# the added piece is checked: the track itself stays where it is, even
+# when tracks placed later (without the extra spacing around signal nets)
+# stand closer than that spacing.
+proc ::lay::rt::ext_free {k t1 t2 xa net} {
+    if {$xa - 42 < $t1 && ![slot_free $k [expr {$xa - 42}] $t1 $net]} { return 0 }
+    if {$xa + 42 > $t2 && ![slot_free $k $t2 [expr {$xa + 42}] $net]} { return 0 }
+    return 1
+}
+
 proc ::lay::rt::slot_take {k xlo xhi net} {
     variable slots
     dict lappend slots $k [list $xlo $xhi $net]
@@ -339,7 +349,7 @@ proc ::lay::rt::to_edge {net it xs} {
         set k [lindex $kk 0]
         set ym [ky $k]
         foreach xa $xas {
-            if {![slot_free $kt [expr {min($t1, $xa - 42)}] [expr {max($t2, $xa + 42)}] $net]} { continue }
+            if {![ext_free $kt $t1 $t2 $xa $net]} { continue }
             if {$k != $kt} {
                 lassign [span $yt $ym] lo hi
                 if {![col_free $xa $lo $hi $net]} { continue }
@@ -401,9 +411,22 @@ proc ::lay::rt::join_pair {net mnet ia ib ma mb} {
     return 0
 }
 
+# The router's state, to try something and take it back
+proc ::lay::rt::snapshot {} {
+    variable cols; variable slots; variable tracks; variable risers; variable nettracks
+    return [list $cols $slots $tracks $risers $nettracks]
+}
+
+proc ::lay::rt::restore {snap} {
+    variable cols; variable slots; variable tracks; variable risers; variable nettracks
+    lassign $snap cols slots tracks risers nettracks
+}
+
 # Join two tracks through a third, short track in a free slot: riser from
-# track A up/down to the new track, along it, riser to track B.
-proc ::lay::rt::dogleg {net ia ib} {
+# track A up/down to the new track, along it, riser to track B. accept: a
+# command prefix called with {xa xb k} once the dogleg is taken; when it
+# returns 0 the dogleg is taken back and the next one tried.
+proc ::lay::rt::dogleg {net ia ib {accept ""}} {
     variable tracks
     variable risers
     lassign [lindex $tracks $ia] - ka a1 a2
@@ -414,8 +437,8 @@ proc ::lay::rt::dogleg {net ia ib} {
     set xas [concat [sample [expr {$a1 + 42}] [expr {$a2 - 42}] 12] [near [sample [expr {$a1 - 14000}] [expr {$a2 + 14000}] 141] [expr {($a1 + $a2) / 2}]]]
     set xbs [concat [sample [expr {$b1 + 42}] [expr {$b2 - 42}] 12] [near [sample [expr {$b1 - 14000}] [expr {$b2 + 14000}] 141] [expr {($b1 + $b2) / 2}]]]
     # keep the positions the tracks can be extended to
-    set xas [lmap x $xas { expr {[slot_free $ka [expr {min($a1, $x - 42)}] [expr {max($a2, $x + 42)}] $net] ? $x : [continue]} }]
-    set xbs [lmap x $xbs { expr {[slot_free $kb [expr {min($b1, $x - 42)}] [expr {max($b2, $x + 42)}] $net] ? $x : [continue]} }]
+    set xas [lmap x $xas { expr {[ext_free $ka $a1 $a2 $x $net] ? $x : [continue]} }]
+    set xbs [lmap x $xbs { expr {[ext_free $kb $b1 $b2 $x $net] ? $x : [continue]} }]
     set klo [expr {min($ka, $kb) - 40}]
     set khi [expr {max($ka, $kb) + 40}]
     set ks {}
@@ -425,6 +448,7 @@ proc ::lay::rt::dogleg {net ia ib} {
         set cost [expr {($k > min($ka,$kb) && $k < max($ka,$kb)) ? 0 : min(abs($k-$ka), abs($k-$kb))}]
         lappend ks [list $k $cost]
     }
+    set tries 0
     foreach kk [lsort -integer -index 1 $ks] {
         set k [lindex $kk 0]
         set ym [ky $k]
@@ -438,6 +462,10 @@ proc ::lay::rt::dogleg {net ia ib} {
                 set m1 [expr {min($xa, $xb) - 42}]
                 set m2 [expr {max($xa, $xb) + 42}]
                 if {![slot_free $k $m1 $m2 $net]} { continue }
+                if {$accept ne ""} {
+                    if {[incr tries] > 400} { return 0 }
+                    set snap [snapshot]
+                }
                 col_take $xa $la $ha $net
                 col_take $xb $lb $hb $net
                 slot_take $k $m1 $m2 $net
@@ -450,11 +478,45 @@ proc ::lay::rt::dogleg {net ia ib} {
                 lappend tracks [list $net $k $m1 $m2]
                 lappend risers [list $net $xa $ya $ym join]
                 lappend risers [list $net $xb $ym $yb join]
+                if {$accept ne "" && ![{*}$accept $xa $xb $k]} { restore $snap; continue }
                 return 1
             }
         }
     }
     return 0
+}
+
+# The mirror image of a dogleg (xa xb k) for the partner net mnet between
+# its tracks ma and mb: taken when free (1), else nothing taken (0).
+proc ::lay::rt::mirror_dogleg {mnet ma mb xa xb k} {
+    variable tracks
+    variable risers
+    variable P
+    if {abs($xa) < [dict get $P SCS] / 2 || abs($xb) < [dict get $P SCS] / 2} { return 0 }
+    lassign [lindex $tracks $ma] - kc c1 c2
+    lassign [lindex $tracks $mb] - kd d1 d2
+    set xa [expr {-$xa}]; set xb [expr {-$xb}]
+    set yc [ky $kc]; set yd [ky $kd]; set ym [ky $k]
+    if {![ext_free $kc $c1 $c2 $xa $mnet] || ![ext_free $kd $d1 $d2 $xb $mnet]} { return 0 }
+    lassign [span $yc $ym] la ha
+    lassign [span $ym $yd] lb hb
+    if {![col_free $xa $la $ha $mnet] || ![col_free $xb $lb $hb $mnet]} { return 0 }
+    set m1 [expr {min($xa, $xb) - 42}]
+    set m2 [expr {max($xa, $xb) + 42}]
+    if {![slot_free $k $m1 $m2 $mnet]} { return 0 }
+    col_take $xa $la $ha $mnet
+    col_take $xb $lb $hb $mnet
+    slot_take $k $m1 $m2 $mnet
+    set nc1 [expr {min($c1, $xa - 42)}]; set nc2 [expr {max($c2, $xa + 42)}]
+    set nd1 [expr {min($d1, $xb - 42)}]; set nd2 [expr {max($d2, $xb + 42)}]
+    slot_take $kc $nc1 $nc2 $mnet
+    slot_take $kd $nd1 $nd2 $mnet
+    lset tracks $ma [list $mnet $kc $nc1 $nc2]
+    lset tracks $mb [list $mnet $kd $nd1 $nd2]
+    lappend tracks [list $mnet $k $m1 $m2]
+    lappend risers [list $mnet $xa $yc $ym join]
+    lappend risers [list $mnet $xb $ym $yd join]
+    return 1
 }
 
 # xs sorted by distance from x0
@@ -666,10 +728,13 @@ proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
                     && [llength [dict get $mine $m]] == [llength $lst]} {
                     set pairok 1
                     for {set i 1} {$i < [llength $lst]} {incr i} {
-                        if {![join_pair $net $m [lindex $lst $i-1 1] [lindex $lst $i 1] [lindex $mt $i-1] [lindex $mt $i]]} {
-                            foreach {nn a b} [list $net [lindex $lst $i-1 1] [lindex $lst $i 1] $m [lindex $mt $i-1] [lindex $mt $i]] {
-                                if {![join $nn $a $b]} { lappend failed "$nn: no riser between bands" }
-                            }
+                        set ia [lindex $lst $i-1 1]; set ib [lindex $lst $i 1]
+                        set ma [lindex $mt $i-1]; set mb [lindex $mt $i]
+                        if {[join_pair $net $m $ia $ib $ma $mb]} { continue }
+                        # mirrored doglegs: one for the net whose mirror image is free for the partner
+                        if {[dogleg $net $ia $ib [list ::lay::rt::mirror_dogleg $m $ma $mb]]} { continue }
+                        foreach {nn a b} [list $net $ia $ib $m $ma $mb] {
+                            if {![join $nn $a $b]} { lappend failed "$nn: no riser between bands" }
                         }
                     }
                     dict set joined $m 1
@@ -759,7 +824,7 @@ proc ::lay::rt::legs {net xs kok {max 400}} {
                 if {![{*}$kok $k]} { continue }
                 set ym [ky $k]
                 foreach xa $xas {
-                    if {![slot_free $kt [expr {min($t1, $xa - 42)}] [expr {max($t2, $xa + 42)}] $net]} { continue }
+                    if {![ext_free $kt $t1 $t2 $xa $net]} { continue }
                     if {$k != $kt} {
                         lassign [span $yt $ym] lo hi
                         if {![col_free $xa $lo $hi $net]} { continue }
@@ -779,7 +844,7 @@ proc ::lay::rt::legs {net xs kok {max 400}} {
 proc ::lay::rt::leg_ok {net it xa k xs} {
     variable tracks
     lassign [lindex $tracks $it] - kt t1 t2
-    if {![slot_free $kt [expr {min($t1, $xa - 42)}] [expr {max($t2, $xa + 42)}] $net]} { return 0 }
+    if {![ext_free $kt $t1 $t2 $xa $net]} { return 0 }
     if {$k != $kt} {
         lassign [span [ky $kt] [ky $k]] lo hi
         if {![col_free $xa $lo $hi $net]} { return 0 }
@@ -805,7 +870,7 @@ proc ::lay::rt::down_legs {net yv xl used} {
             set ok 1
             foreach u $used { if {abs($u - $gl) < 2} { set ok 0 } }
             if {!$ok} { continue }
-            if {![slot_free $kt [expr {min($t1, $xa - 42)}] [expr {max($t2, $xa + 42)}] $net]} { continue }
+            if {![ext_free $kt $t1 $t2 $xa $net]} { continue }
             if {![col_free $xa $lo $hi $net]} { continue }
             set ext [expr {max(0, $t1 - $xa) + max(0, $xa - $t2)}]
             lappend out [list [expr {$ext + $yt - $yv}] $i $xa $gl]

@@ -3,7 +3,8 @@
 * Unit: sky130_fd_pr__res_high_po_1p41 l=1.75 (one unit = one device). Element = m parallel strings of n units.
 * a-b = base (1s x 1p) in parallel with branch j (switch XSj on while sbj is high,
 * i.e. while code bit Bj is 0). Branches b1..b4: 7s x 1p, 5s x 1p, 6s x 1p, 5s x 1p.
-* Dummy units at both ends of the row (XDUM*) have both terminals on vss.
+* Dummy units (XDUM*) have both terminals on vss: two for each row of the
+* layout's folded array (2 rows), one at each end of the row.
 .subckt drtia_rl1_array a b sb1 sb2 sb3 sb4 vss
 XDUM0 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XUB_0_0 a b vss sky130_fd_pr__res_high_po_1p41 l=1.75
@@ -35,13 +36,16 @@ XU4_0_3 m4_0_2 m4_0_3 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XU4_0_4 m4_0_3 n4 vss sky130_fd_pr__res_high_po_1p41 l=1.75
 XS4 n4 sb4 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XDUM1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.75
+XDUM2 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.75
+XDUM3 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.75
 .ends
 
 * drtia_rl2_array: half of the stage-2 load RL2 (output to midpoint)
 * Unit: sky130_fd_pr__res_high_po_1p41 l=1.8 (one unit = one device). Element = m parallel strings of n units.
 * a-b = base (5s x 3p) in parallel with branch j (switch XSj on while sbj is high,
 * i.e. while code bit Bj is 0). Branches b1..b4: 14s x 1p, 7s x 1p, 8s x 1p, 5s x 1p.
-* Dummy units at both ends of the row (XDUM*) have both terminals on vss.
+* Dummy units (XDUM*) have both terminals on vss: two for each row of the
+* layout's folded array (4 rows), one at each end of the row.
 .subckt drtia_rl2_array a b sb1 sb2 sb3 sb4 vss
 XDUM0 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.8
 XUB_0_0 a mb_0_0 vss sky130_fd_pr__res_high_po_1p41 l=1.8
@@ -98,4 +102,10 @@ XU4_0_3 m4_0_2 m4_0_3 vss sky130_fd_pr__res_high_po_1p41 l=1.8
 XU4_0_4 m4_0_3 n4 vss sky130_fd_pr__res_high_po_1p41 l=1.8
 XS4 n4 sb4 b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XDUM1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.8
+XDUM2 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.8
+XDUM3 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.8
+XDUM4 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.8
+XDUM5 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.8
+XDUM6 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.8
+XDUM7 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.8
 .ends
