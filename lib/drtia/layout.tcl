@@ -72,7 +72,22 @@ proc ::drtia::layout::structures {info} {
     set out {}
     set um {apply {{v} { expr {$v * 0.005} }}}
     set bias {}
+    # the rows of a folded array (XS2/XRA:r0, :r1, ...) as one
+    set marks {}
+    set arr [dict create]
     foreach m [dict get $info marks] {
+        lassign $m kind name x1 y1 x2 y2
+        if {$kind ne "array"} { lappend marks $m; continue }
+        set base [regsub {:r\d+$} $name ""]
+        if {[dict exists $arr $base]} {
+            lassign [dict get $arr $base] a b c d
+            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+        }
+        dict set arr $base [list $x1 $y1 $x2 $y2]
+    }
+    dict for {base b} $arr { lappend marks [list array $base {*}$b] }
+    foreach m $marks {
         lassign $m kind name x1 y1 x2 y2
         set t ""
         switch -- $kind {

@@ -116,7 +116,13 @@ figure that could not be measured is an error (exit 1), never a pass.
 `drtia layout` builds the layout, prints the block's area and the routing
 wire (metal3/metal4) of each signal net, and writes the picture
 `docs/img/layout.png` (the block at its own aspect ratio, a scale bar, the
-main structures named). The block's ports are pins at its edge on the
+main structures named). The floorplan (`layout/floorplan.tcl`) stacks the
+three stages up a centre column, each tail right below its pair with its
+drain strapped to the pair's sources in metal2 (stage 1 through its source
+resistors; no router, no vias: that wiring degenerates the pairs and adds
+noise), and folds the unit arrays into rows in a column beside it (RL1 in
+2 rows, RL2 in 4, RF in 1, each row with a dummy unit at both ends; the
+schematic holds two dummies a row), each switch row next to its array. The block's ports are pins at its edge on the
 OpenROAD sky130 routing grid: INP/OUTM on the left edge and INM/OUTP on the
 right (metal3, mirror images), IBIAS and B1..B4 on the bottom edge
 (metal4); VSS and VDD are metal4 straps 1.6 um wide down both side edges
@@ -138,7 +144,7 @@ each pair of nets, every MOS finger's W and L and their count per
 connection. `drtia layoutcheck` checks what extraction cannot see: the
 guard ring closed, and contacted along its whole length (no stretch over
 15 um, from LU.2) on the extraction's supply node; dummies at both ends of
-every pair and array; the two halves of every pair, load, array and switch
+every pair and array row; the two halves of every pair, load, array and switch
 row mirror images about the axis, and the routes of the differential nets
 below their metal3/metal4 tracks (the array nets on every layer); the
 extracted C (C only) of INP/INM, OUTP/OUTM, a_p/a_m, b_p/b_m within 5 %.

@@ -18,14 +18,12 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_
 | id | point | view | code | value | limit | run | cause |
 |----|-------|------|------|-------|-------|-----|-------|
 | rx_idd | fast | sch | 0000:000000 | 12.1mA | <= 12m | 2026-12-16 | drtia check -block rx -short after the core's corner redesign (docs/design-corners.md): the core now draws 3.98 mA at typ where the level plan budgeted 3.6 mA; the receiver budget must come back under 12 mA from the driver (4.8 mA at typ) or the VGA, not by moving the limit |
-| ein100 | slow | rc | 1111 | 5.22pA/rtHz | <= 5p | 2026-12-16 | drtia check -view rc -short with the redesigned core: the schematic gives 4.32, the C-only view 4.59; the wiring resistance adds the rest. Measured by setting one net group's R to 1 mOhm (drtia sim noise -view rc, ss-hh 1.62 V 125 C): stage-1 pair sources XS1.sa/sb -0.20, tails XS1.t -0.10 and XS2.t -0.09, input nets INP/INM -0.07 pA/rtHz; the fix is wider, shorter source and tail straps in the layout |
 
 ## Not built
 
 | id | figure | issue |
 |----|--------|-------|
 | mirror-tracks | the signal nets' metal3/metal4 tracks drawn as mirror images (the router does not mirror them; the C balance of each pair is checked instead, a_p/a_m 4.3 % against 5 %) | 11 |
-| compact-core | a core of at most 18,000 um2 (the block is 285.1 x 139.6 um = 39,788 um2 after the corner redesign, with its edge pins and supply straps; the arrays are single rows) | 11 |
 | rx-mc | Monte Carlo of the receiver chain: VGA and driver offsets and step accuracy under mismatch | 12 |
 | rx-matrix | the phase-2 rows over the sign-off corner matrix (held at typ, slow, fast today) | 12 |
 | phase2-layout | the receiver laid out, DRC/LVS clean, its table met after R+C extraction | 13 |
