@@ -30,11 +30,14 @@ namespace eval ::lay::fp {
 # column, each tail right below its pair (stage 1: below the source
 # resistors), each NMOS load row facing its pair's drains; the tails and
 # the stage-1 sources strapped straight across (their wiring resistance
-# degenerates the pairs and adds noise); each stage's load
-# arrays beside the stage they load (s1 beside stage 1, s2 beside stage 3's
-# inputs), the feedback arrays beside stage 2, half way between the
-# stage-3 outputs and the stage-1 inputs. Each net's devices on one side
-# (a_m, b_m, OUTM, INP left).
+# degenerates the pairs and adds noise). Beside the column, bottom to top:
+# the stage-1 load arrays (2 rows) and their switches, the feedback
+# switches and arrays (one row, mirrored in y: the INP rail level with the
+# stage-1 gates, the switch nodes next to their switches: at the top code
+# every branch hangs on INP, so their C is input C), the stage-2 load
+# arrays (4 rows, beside stage 2) and their switches; each part as close
+# to the centre rows beside it as they allow. Each net's devices on one
+# side (a_m, b_m, OUTM, INP left).
 proc ::lay::fp::plan {} {
     return {
         {mos core_n n {XN0 XN1 XN2 XI1N XI2N XI3N XI4N}}
