@@ -18,6 +18,7 @@ Vb3 b3 0 0
 Vb4 b4 0 0
 X1 vdd 0 inp inm outp outm ibias b1 b2 b3 b4 drtia_core
 Cpd inp inm @CPD@
+@INPUT@
 Clp outp 0 @CLOAD@
 Clm outm 0 @CLOAD@
 .control

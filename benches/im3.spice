@@ -20,6 +20,7 @@ Vb3 b3 0 0
 Vb4 b4 0 0
 X1 vdd 0 inp inm outp outm ibias b1 b2 b3 b4 drtia_core
 Cpd inp inm @CPD@
+@INPUT@
 Iin1 inm inp dc 0 ac 1 sin(0 1u 95meg)
 Iin2 inm inp dc 0 sin(0 1u 105meg)
 Clp outp 0 @CLOAD@

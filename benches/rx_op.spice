@@ -25,6 +25,7 @@ Vg5 g5 0 0
 Vg6 g6 0 0
 X1 vdd 0 inp inm outp outm b1 b2 b3 b4 g1 g2 g3 g4 g5 g6 drtia_rx
 Cpd inp inm @CPD@
+@INPUT@
 Iin inm inp dc 0
 Ccp outp lp 1u
 Ccm outm lm 1u

@@ -44,7 +44,7 @@ proc ::drtia::bench::units {bench} {
 # Options every bench understands, with their defaults (parsed values).
 proc ::drtia::bench::defaults {} {
     return [dict create corner tt vdd 1.8 temp 27.0 view sch cpd 0.45e-12 cload 100e-15 \
-        bias cg short 0 seed "" tag "" netlist "" block core]
+        bias cg short 0 seed "" tag "" netlist "" block core cpad 0.0 idc 0.0]
 }
 
 # The cmfb bench's netlist: each stage's CMFB broken at the gate of its
@@ -123,6 +123,24 @@ proc ::drtia::bench::headroom_lines {view netlist} {
     return [join $out \n]
 }
 
+# The input network beside the photodiode's Cpd (the @INPUT@ line of a
+# bench): the pad and ESD capacitance of each input pin to ground (-cpad;
+# bench capacitors until the receiver's layout draws the pads, issue 13)
+# and the photodiode's average (DC) photocurrent (-idc), a bench-only
+# source beside the signal source, flowing from INM to INP as the signal's.
+proc ::drtia::bench::input_lines {cpad idc} {
+    set out {}
+    if {$cpad != 0} {
+        lappend out "Cpadp inp 0 $cpad  ; pad + ESD capacitance of INP (bench, -cpad)" \
+            "Cpadm inm 0 $cpad  ; pad + ESD capacitance of INM (bench, -cpad)"
+    }
+    if {$idc != 0} {
+        lappend out "Idc inm inp dc $idc  ; average photocurrent (bench, -idc)"
+    }
+    if {![llength $out]} { return "* no pad capacitance, no DC photocurrent (-cpad 0 -idc 0)" }
+    return [join $out \n]
+}
+
 # Value of the code-driver sources for one code.
 proc ::drtia::bench::code_subs {code vdd} {
     if {![regexp {^[01]{4}$} $code]} { return [::drtia::block::code_subs $code $vdd] }
@@ -140,6 +158,9 @@ proc ::drtia::bench::deck {bench o codes netlist outdir} {
     set tpl [file join $::drtia::root benches $bench.spice]
     if {![file exists $tpl]} { ::drtia::fail "bench template missing: $tpl" }
     set t [string map [::drtia::block::body_subs [dict get $o short]] [::drtia::readfile $tpl]]
+    if {([dict get $o cpad] != 0 || [dict get $o idc] != 0) && ![string match *@INPUT@* $t]} {
+        ::drtia::usage_error "bench $bench has no @INPUT@ line: -cpad and -idc do not apply to it"
+    }
     set vdd [dict get $o vdd]
     set short [dict get $o short]
     if {[dict get $o bias] eq "ideal"} {
@@ -157,6 +178,7 @@ proc ::drtia::bench::deck {bench o codes netlist outdir} {
         }
     }
     lappend subs @VDD@ $vdd @BIAS@ $bias @CPD@ [dict get $o cpd] @CLOAD@ [dict get $o cload] \
+        @INPUT@ [input_lines [dict get $o cpad] [dict get $o idc]] \
         @PPD@ [expr {$short ? 20 : 40}] @OUT@ $outdir @VTONE@ 0.075 \
         @TSTEP@ [expr {$short ? "100p" : "50p"}] @TMAX@ [expr {$short ? "200p" : "100p"}] \
         @TSTOP@ [expr {$short ? "300n" : "500n"}] @TSTART@ 100n
@@ -193,6 +215,10 @@ proc ::drtia::bench::runid {bench o {codes all}} {
     set id [join [list $bench $c [dict get $o corner] v[format %g [dict get $o vdd]] \
         t[format %g [dict get $o temp]] [dict get $o view] cpd[format %g [dict get $o cpd]] \
         cl[format %g [dict get $o cload]] [dict get $o bias] [expr {[dict get $o short] ? "short" : "full"}]] _]
+    # the pad capacitance and the DC photocurrent only when set (the ids of
+    # runs without them stay as they were)
+    if {[dict get $o cpad] != 0} { append id _cpad[format %g [dict get $o cpad]] }
+    if {[dict get $o idc] != 0} { append id _idc[format %g [dict get $o idc]] }
     if {[dict get $o seed] ne ""} { append id _s[dict get $o seed] }
     if {[dict get $o tag] ne ""} { append id _[dict get $o tag] }
     # the block (core, vga, driver, rx) leads the id
@@ -203,7 +229,7 @@ proc ::drtia::bench::runid {bench o {codes all}} {
 # The conditions a results row records (results.tcl writes them as columns).
 proc ::drtia::bench::conditions {bench o} {
     set c [dict create bench $bench]
-    foreach k {corner vdd temp view cpd cload bias short seed tag} { dict set c $k [dict get $o $k] }
+    foreach k {corner vdd temp view cpd cload bias short seed tag cpad idc} { dict set c $k [dict get $o $k] }
     return $c
 }
 
@@ -326,6 +352,9 @@ proc ::drtia::bench::derive {bench rows} {
 proc ::drtia::bench::netlist_for {bench o} {
     if {[dict get $o netlist] ne ""} { return [dict get $o netlist] }
     set view [dict get $o view]
+    if {[dict get $o block] ne "core" || $view in {core-c core-rc}} {
+        return [::drtia::block::netlist [dict get $o block] $view]
+    }
     if {$view in {c rc}} {
         set p [::drtia::pex::path $view]
         if {![file exists $p]} { ::drtia::fail "no extracted netlist $p (run drtia pex first)" }

@@ -6,10 +6,10 @@ namespace eval ::drtia::block {
     variable order {core vga driver rx}
     # spec file, bench short names, one line
     variable def {
-        core   {spec spec.md        benches {ac noise im3 step psrr cmfb op mc} what "the TIA core drtia_core"}
+        core   {spec spec.md        benches {ac noise im3 step psrr cmfb op mc pulse} what "the TIA core drtia_core"}
         vga    {spec spec_vga.md    benches {op ac noise lin}               what "the post-TIA VGA drtia_vga"}
         driver {spec spec_driver.md benches {op sp lin}                     what "the 50 Ohm output driver drtia_driver"}
-        rx     {spec spec_rx.md     benches {op ac noise lin}               what "the receiver chain drtia_rx"}
+        rx     {spec spec_rx.md     benches {op ac noise lin pulse}         what "the receiver chain drtia_rx"}
     }
     # VGA code: 6-bit thermometer G6..G1, state k = 4k dB
     variable vbits 6
@@ -27,6 +27,8 @@ dict set ::drtia::bench::defs rx_op {idd A vos V vos20 V vocm V hr_min V ib_core
 dict set ::drtia::bench::defs rx_ac {zt dBOhm bw Hz flat dB peak dB s22 dB}
 dict set ::drtia::bench::defs rx_noise {ein100 A/rtHz ein_core A/rtHz ein_rise dB}
 dict set ::drtia::bench::defs rx_lin {im3 dBc vout_pp V vsw_im3 V vsw_1db V}
+dict set ::drtia::bench::defs rx_pulse {ovs %}
+dict set ::drtia::bench::defs pulse {ovs %}
 dict set ::drtia::bench::derived vga_ac {step_err dB gain_err dB}
 dict set ::drtia::bench::derived rx_ac {step_err dB zt_err dB}
 dict set ::drtia::bench::derived rx_noise {ein_agc A/rtHz}
@@ -281,7 +283,20 @@ echo "RESULT im3 @CODE@ $&im3"
 echo "RESULT vsw_im3 @CODE@ $&vswim3"}
     set hr [hr_lines hrmin {x1.xvga.xt1 pfet x1.xvga.xp1a pfet x1.xvga.xp1b pfet x1.xvga.xt2 nfet
         x1.xvga.xn2a nfet x1.xvga.xn2b nfet x1.xdrv.xca nfet x1.xdrv.xcb nfet x1.xdrv.xfa nfet x1.xdrv.xfb nfet}]
-    return [list @STAIR@ $pwl @STAIRSTOP@ $tstop @P1DB@ $p1 @IM3DFT@ $im3 @RXHR@ $hr]
+    # step overshoot after a transient with vector vd: the response turned
+    # positive, its peak from 5 to 12 ns, and the settled response (the
+    # exponential through its means over 12-16 and 20-24 ns) at the peak
+    set ovs {meas tran y0 avg vd from=12n to=16n
+let vp = vd*y0/abs(y0)
+meas tran y1 avg vp from=12n to=16n
+meas tran y2 avg vp from=20n to=24n
+meas tran pk max vp from=5n to=12n
+meas tran tpk max_at vp from=5n to=12n
+let lam = ln(y1/y2)/8e-9
+let base = y1*exp(-lam*(tpk-14e-9))
+let ovs = 100*(pk/base - 1)
+echo "RESULT ovs @CODE@ $&ovs"}
+    return [list @STAIR@ $pwl @STAIRSTOP@ $tstop @P1DB@ $p1 @IM3DFT@ $im3 @RXHR@ $hr @OVS@ $ovs]
 }
 
 # ngspice lines setting vector var to the smallest vds - vdsat (magnitudes)
@@ -300,4 +315,48 @@ proc ::drtia::block::hr_lines {var devs} {
         }
     }
     return [join $out \n]
+}
+
+# --- views of the receiver ---------------------------------------------------
+# The netlist a block's bench runs on, by view:
+#   sch             the assembled schematic (spice/)
+#   core-c core-rc  the receiver with the core's extracted view (drtia pex:
+#                   C only or R+C) and the VGA, the driver and the shared bias
+#                   as schematics: a partly extracted chain, never called
+#                   extracted
+#   c rc            the receiver's own extraction, build/pex/drtia_rx_VIEW.spice
+#                   with the flat subcircuit drtia_rx (the receiver's layout,
+#                   issue 13; drtia pex extracts the core alone today)
+proc ::drtia::block::netlist {b view} {
+    switch -- $view {
+        sch { return [::drtia::netlist::write drtia] }
+        core-c - core-rc {
+            if {$b ne "rx"} { ::drtia::usage_error "view $view is the receiver chain with the core's extracted view: block rx only" }
+            set v [string range $view 5 end]
+            set p [::drtia::pex::path $v]
+            if {![file exists $p]} { ::drtia::fail "no extracted core netlist $p (run drtia layout and drtia pex first)" }
+            return [::drtia::pex::bench_netlist $v $p]
+        }
+        c - rc {
+            if {$b ne "rx"} { ::drtia::usage_error "block $b runs on its schematic (views c and rc are the core's and, once laid out, the receiver's)" }
+            set p [file join [::drtia::build_dir pex] drtia_rx_$view.spice]
+            if {![file exists $p]} {
+                ::drtia::fail "no extracted receiver netlist $p: the receiver's layout is issue 13 (-view core-rc runs the chain with the core's R+C view)"
+            }
+            return $p
+        }
+    }
+    ::drtia::usage_error "view '$view' is not sch, c, rc, core-c or core-rc"
+}
+
+# What a view of a block is, in words (printed beside its numbers).
+proc ::drtia::block::view_text {b view} {
+    switch -- $view {
+        sch     { return "schematic" }
+        core-c  { return "core extracted C only, VGA/driver/bias schematic (partly extracted)" }
+        core-rc { return "core extracted R+C, VGA/driver/bias schematic (partly extracted)" }
+        c       { return "[expr {$b eq "core" ? "core" : "receiver"}] extracted, C only" }
+        rc      { return "[expr {$b eq "core" ? "core" : "receiver"}] extracted, R+C" }
+    }
+    return $view
 }

@@ -7,6 +7,7 @@ proc ::drtia::check::sim_cmd {p b o} {
     lassign [::drtia::corner::point $p] corner vdd temp
     set cmd [list [info nameofexecutable] [file join $::drtia::root drtia] sim $b -corner $corner -vdd $vdd -temp $temp \
         -view [dict get $o -view] -bias [dict get $o -bias] -cpd [dict get $o -cpd]]
+    foreach k {-cpad -idc} { if {[dict exists $o $k] && [dict get $o $k] != 0} { lappend cmd $k [dict get $o $k] } }
     if {[dict get $o -short]} { lappend cmd -short }
     set blk [blk $o]
     if {$blk ne "core"} {
@@ -73,6 +74,7 @@ proc ::drtia::check::simulate {points benches o} {
 proc ::drtia::check::summary_path {o} {
     set name [join [list check [dict get $o -view] [string map {, + / -} [dict get $o -points]] \
         cpd[format %g [dict get $o -cpd]] [dict get $o -bias] [expr {[dict get $o -short] ? "short" : "full"}]] _]
+    foreach k {cpad idc} { if {[dict exists $o -$k] && [dict get $o -$k] != 0} { append name _$k[format %g [dict get $o -$k]] } }
     if {[dict get $o -rows] ne "all"} { append name _rows_[string map {, +} [dict get $o -rows]] }
     if {[blk $o] ne "core"} { set name [blk $o]_$name }
     return [file join [::drtia::build_dir check] $name.tsv]
@@ -80,9 +82,8 @@ proc ::drtia::check::summary_path {o} {
 
 proc ::drtia::check::run {o} {
     set ::drtia::spec::block [dict get $o -block]
-    if {[dict get $o -block] ne "core" && ([dict get $o -bias] ne "cg" || [dict get $o -view] ne "sch")} {
-        ::drtia::usage_error "check: -bias and -view apply to the core; block [dict get $o -block] runs on its schematic with the shared bias"
-    }
+    ::drtia::sim::check_view check $o
+    if {[llength [dict get $o -cpd]] > 1 || [llength [dict get $o -idc]] > 1} { return [::drtia::sweep::check $o] }
     ::drtia::need_tool ngspice
     ::drtia::pdk
     set specrows [::drtia::spec::rows]
@@ -176,9 +177,11 @@ proc ::drtia::check::run {o} {
     {-block  {enum {core vga driver rx}} core "block: core, vga, driver or rx (the receiver chain); selects its benches and spec table"}
     {-points {str}               typ,slow,fast "PVT points: typ slow fast cold hot, all (the sign-off matrix, corner.tcl) or matrix points such as ss-hh_1.62V_-40C (comma list)"}
     {-rows   {str}               all   "spec rows to check (comma list of ids), default all"}
-    {-view   {enum {sch c rc}}   sch   "schematic, extracted C only (c) or extracted R+C (rc) netlist"}
+    {-view   {enum {sch c rc core-c core-rc}} sch "schematic, extracted C only (c) or R+C (rc); rx: core-c, core-rc (the core's extracted view in the chain)"}
     {-bias   {enum {cg ideal}}   cg    "bias reference: constant-gm cell or an ideal 50 uA source"}
-    {-cpd    {num 1e-15 20e-12 F} 0.45p "photodiode capacitance"}
+    {-cpd    {sweep 1e-15 20e-12 F} 0.45p "photodiode capacitance, or a sweep LO:HI:STEP (the Cpd range over which the table holds)"}
+    {-cpad   {num 0 20e-12 F}    0     "pad and ESD capacitance of each input pin to ground (bench capacitors)"}
+    {-idc    {sweep 0 5e-3 A}    0     "average (DC) photocurrent, or a sweep LO:HI:STEP"}
     {-short  flag                ""    "coarser sweeps and shorter transients (CI form)"}
     {-j      {int 1 64}          2     "parallel ngspice processes"}
 } ::drtia::check::run

@@ -9,7 +9,7 @@ namespace eval ::drtia::cli {
 #   name     command word ("sim" takes a bench word first, see argspec)
 #   summary  one line for `drtia help`
 #   opts     list of {-name kind default help}; kind is one of
-#              num LO HI UNIT | int LO HI | enum {a b} | str | flag | code | corner
+#              num LO HI UNIT | sweep LO HI UNIT (X, LO:HI:STEP or A,B,..) | int LO HI | enum {a b} | str | flag | code | corner
 #   run      proc called with a dict of parsed options (and "args")
 #   argspec  list of positional argument names (each {name enum-list})
 proc ::drtia::cli::command {name summary opts run {argspec {}}} {
@@ -60,6 +60,11 @@ proc ::drtia::cli::value {oname kind text} {
         num {
             lassign $kind - lo hi unit
             return [::drtia::num::parse_in $text $what $lo $hi " $unit"]
+        }
+        sweep {
+            # one value, LO:HI:STEP or a comma list: a list of values
+            lassign $kind - lo hi unit
+            return [::drtia::num::parse_sweep $text $what $lo $hi " $unit"]
         }
         int {
             lassign $kind - lo hi

@@ -54,3 +54,34 @@ proc ::drtia::num::eng {v {unit ""}} {
     }
     return "[format %.3g $v]$unit"
 }
+
+# A value or a sweep of values: X, LO:HI:STEP (HI included when it falls on
+# the grid) or A,B,C. Each value is checked against [lo, hi]; returns the
+# list of values (one for a single value).
+proc ::drtia::num::parse_sweep {text what lo hi {unit ""}} {
+    if {[string first : $text] >= 0} {
+        set parts [split $text :]
+        if {[llength $parts] != 3} {
+            ::drtia::usage_error "$what: '$text' is not LO:HI:STEP"
+        }
+        lassign [lmap p $parts {parse $p $what}] a b s
+        if {$s <= 0 || $b < $a} {
+            ::drtia::usage_error "$what: '$text' needs LO <= HI and a STEP above 0"
+        }
+        set n [expr {int(floor(($b - $a) / $s + 1e-6)) + 1}]
+        if {$n > 200} { ::drtia::usage_error "$what: '$text' has $n values (at most 200)" }
+        set out {}
+        for {set i 0} {$i < $n} {incr i} {
+            # rounded to 6 digits: 0.2p + 3 x 0.1p is 0.5p, not 0.5000000000000001p
+            lappend out [expr {double([format %.6g [expr {$a + $i * $s}]])}]
+        }
+    } else {
+        set out [lmap p [split $text ,] {parse $p $what}]
+    }
+    foreach v $out {
+        if {$v < $lo || $v > $hi} {
+            ::drtia::usage_error "$what: [eng $v] is outside $lo..$hi$unit"
+        }
+    }
+    return $out
+}

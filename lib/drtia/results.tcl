@@ -2,7 +2,7 @@
 # conditions: every option that changes the numbers (bench.tcl, conditions),
 # so a results file always tells how it was made.
 namespace eval ::drtia::results {
-    variable cols {figure value unit code bench corner vdd temp view cpd cload bias short seed tag}
+    variable cols {figure value unit code bench corner vdd temp view cpd cload bias short seed tag cpad idc}
 }
 
 proc ::drtia::results::write {path rows} {
@@ -36,7 +36,7 @@ proc ::drtia::results::read {path} {
 # Display value of a figure in engineering units.
 proc ::drtia::results::show {value unit} {
     switch -- $unit {
-        dB - dBc - dBOhm - deg { return [format %.2f $value] }
+        dB - dBc - dBOhm - deg - % { return [format %.2f $value] }
         default { return [::drtia::num::eng $value $unit] }
     }
 }

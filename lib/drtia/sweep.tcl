@@ -1,0 +1,2 @@
+# placeholder
+namespace eval ::drtia::sweep {}

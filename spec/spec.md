@@ -21,6 +21,7 @@ in `lib/drtia/corner.tcl`).
 | bw | -3 dB bandwidth | at least 150 MHz in every state | >= 150meg | Hz | ac | bw | all | typ,slow,fast,matrix | brief |
 | att100 | attenuation at 100 MHz | at most 1 dB | <= 1.0 | dB | ac | att100 | all | typ,slow,fast,matrix | brief |
 | peak | peaking | at most 1 dB | <= 1.0 | dB | ac | peak | all | typ,slow,fast,matrix,mc | brief |
+| ovs | step-response overshoot, 20 mV differential output step | implied | report | % | pulse | ovs | all | typ,slow,fast | printed against the photodiode capacitance (drtia check -cpd LO:HI:STEP); the peak row carries the limit: a two-pole response with 1 dB of peaking (Q = 0.96) overshoots by 15 % |
 | ein100 | input noise density at 100 MHz | at most 5 pA/rtHz at top gain (2 pA/rtHz published, 65 nm, comparison only) | <= 5p | A/rtHz | noise | ein100 | 1111 | typ,slow,fast,matrix | brief |
 | ein_int | input noise integrated 1 to 300 MHz | implied | report | A | noise | ein_int | all | typ,slow,fast,matrix | sensitivity figure for the datasheet; the density row carries the limit |
 | im3 | two-tone IM3, 300 mVppd differential output envelope | at most -40 dBc at 300 mVppd | <= -40 | dBc | im3 | im3 | all | typ,slow,fast,matrix | brief; two equal tones at 95 and 105 MHz, each 75 mV peak at the output |

@@ -19,6 +19,7 @@ gain); the VGA and the driver see the same level at every pair.
 | rx_bw | -3 dB bandwidth of the transimpedance to the loads | at least 150 MHz in every state (core) | >= 150meg | Hz | ac | bw | all | typ,slow,fast | the core's brief row for the whole chain |
 | rx_flat | flatness of the transimpedance, max - min from 80 to 120 MHz | attenuation at 100 MHz at most 1 dB (core) | <= 1.0 | dB | ac | flat | all | typ,slow,fast | the core's 1 dB at 100 MHz read over the IF channel for the whole chain |
 | rx_peak | peaking above the 10 MHz value | peaking at most 1 dB (core) | <= 1.0 | dB | ac | peak | all | typ,slow,fast | the core's brief row for the whole chain |
+| rx_ovs | step-response overshoot across the loads, 20 mV differential step (the droop of the VGA's AC coupling taken out) | implied | report | % | pulse | ovs | all | typ,slow,fast | printed against the photodiode capacitance (drtia check -block rx -cpd LO:HI:STEP); rx_peak carries the limit (15 % of overshoot at 1 dB of two-pole peaking) |
 | rx_s22 | differential output reflection S22 at 100 MHz, 50 Ohm per side | phase 2: return loss at 100 MHz | <= -15 | dB | ac | s22 | all | typ,slow,fast | rx sec. 2, as drv_s22, with the driver fed by the VGA in the chain |
 | rx_ein100 | input noise density at 100 MHz, weakest-signal pair | at most 5 pA/rtHz (core, top gain) | <= 5.6p | A/rtHz | noise | ein100 | 1111:111111 | typ,slow,fast | rx sec. 4: the core's 5 pA/rtHz raised by at most 1 dB by the VGA and the driver |
 | rx_ein_rise | input noise added by the VGA and the driver at 100 MHz, weakest-signal pair | implied | <= 1.0 | dB | noise | ein_rise | 1111:111111 | typ,slow,fast | rx sec. 4: the 64-QAM noise budget at the weakest signal has 1 dB for the blocks after the core |
