@@ -6,6 +6,8 @@
 * tail (hr_tK) and of the load sinks (hr_sK) of each stage K, the smallest
 * over the stage's devices (every finger on the extracted view); hr_tail and
 * hr_sink are the smallest over the three stages.
+* vpd: the photodiode's reverse bias V(INM) - V(INP) (negative is forward; a DC
+* photocurrent, -idc, moves it).
 * Bench-only ideal elements: supply and code drivers.
 Vdd vdd 0 @VDD@
 @BIAS@
@@ -31,6 +33,8 @@ echo "RESULT idd @CODE@ $&idd"
 echo "RESULT vos @CODE@ $&vos"
 echo "RESULT vocm @CODE@ $&vocm"
 echo "RESULT cm_err @CODE@ $&cmerr"
+let vpd = v(inm)-v(inp)
+echo "RESULT vpd @CODE@ $&vpd"
 let vocm1 = (v(x1.a_p)+v(x1.a_m))/2
 let vocm2 = (v(x1.b_p)+v(x1.b_m))/2
 echo "RESULT vocm1 @CODE@ $&vocm1"

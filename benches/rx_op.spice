@@ -12,6 +12,9 @@
 * driver's sink XCA over 50 Ib, less 1).
 * Bench-only ideal elements: supply, code drivers, photodiode current source,
 * the coupling capacitors.
+* Also: vpd (the photodiode's reverse bias, V(INM) - V(INP): negative is
+* forward bias; INM is its cathode) and vcore (the core's differential DC
+* output), which a DC photocurrent (-idc) moves.
 Vdd vdd 0 @VDD@
 Vb1 b1 0 0
 Vb2 b2 0 0
@@ -60,6 +63,10 @@ echo "RESULT hr_min @CODE@ $&hrmin"
 echo "RESULT ib_core @CODE@ $&ibc"
 echo "RESULT ib_vga @CODE@ $&ibv"
 echo "RESULT ib_drv @CODE@ $&ibd"
+let vpd = v(inm)-v(inp)
+let vcore = v(x1.cop)-v(x1.com)
+echo "RESULT vpd @CODE@ $&vpd"
+echo "RESULT vcore @CODE@ $&vcore"
 alter iin dc=1e-6
 op
 let i20 = 0.02*1e-6/(v(x1.cop)-v(x1.com))

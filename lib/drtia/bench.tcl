@@ -5,7 +5,7 @@
 namespace eval ::drtia::bench {
     # figure unit ... per bench
     variable defs {
-        op    {idd A vos V vocm V cm_err V vocm1 V vocm2 V hr_t1 V hr_t2 V hr_t3 V hr_s1 V hr_s2 V hr_s3 V hr_tail V hr_sink V}
+        op    {idd A vos V vocm V cm_err V vocm1 V vocm2 V hr_t1 V hr_t2 V hr_t3 V hr_s1 V hr_s2 V hr_s3 V hr_tail V hr_sink V vpd V}
         ac    {zt dBOhm bw Hz att100 dB peak dB}
         step  {zt dBOhm}
         noise {ein100 A/rtHz ein_int A}
@@ -153,8 +153,10 @@ proc ::drtia::bench::code_subs {code vdd} {
     return $subs
 }
 
-# The deck text for a bench, options o (dict), codes (list), netlist path.
-proc ::drtia::bench::deck {bench o codes netlist outdir} {
+# The deck text for a bench, options o (dict), codes (list), netlist path;
+# blocksubs (optional): one list of extra substitutions per code, applied to
+# that code's block (a code may then appear twice with different values).
+proc ::drtia::bench::deck {bench o codes netlist outdir {blocksubs {}}} {
     set tpl [file join $::drtia::root benches $bench.spice]
     if {![file exists $tpl]} { ::drtia::fail "bench template missing: $tpl" }
     set t [string map [::drtia::block::body_subs [dict get $o short]] [::drtia::readfile $tpl]]
@@ -190,8 +192,9 @@ proc ::drtia::bench::deck {bench o codes netlist outdir} {
         set body [string map [list @HEADROOM@ [headroom_lines [dict get $o view] $netlist]] $body]
     }
     set blocks ""
-    foreach c $codes {
-        append blocks "* code $c\n" [string map [code_subs $c $vdd] $body]
+    if {![llength $blocksubs]} { set blocksubs [lrepeat [llength $codes] {}] }
+    foreach c $codes extra $blocksubs {
+        append blocks "* code $c\n" [string map [concat $extra [code_subs $c $vdd]] $body]
     }
     set t "$pre$blocks$post"
     set head "* drtia bench $bench: corner [dict get $o corner], VDD $vdd V, T [dict get $o temp] C, view [dict get $o view]\n"

@@ -184,4 +184,5 @@ proc ::drtia::check::run {o} {
     {-idc    {sweep 0 5e-3 A}    0     "average (DC) photocurrent, or a sweep LO:HI:STEP"}
     {-short  flag                ""    "coarser sweeps and shorter transients (CI form)"}
     {-j      {int 1 64}          2     "parallel ngspice processes"}
+    {-doc    flag                ""    "a -cpd sweep writes its plot to docs/img/cpd_BLOCK.png"}
 } ::drtia::check::run

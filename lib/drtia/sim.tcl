@@ -19,6 +19,7 @@ proc ::drtia::sim::opts {} {
         {-short  flag                 ""    "coarser sweeps and shorter transients (CI form)"}
         {-seed   {int 1 2147483646}   ""    "ngspice .option seed (mismatch sections such as ss_mm draw from it)"}
         {-tag    str                  ""    "suffix of the run and results file names"}
+        {-j      {int 1 64}           2     "parallel ngspice processes of a sweep"}
     }
 }
 
