@@ -20,7 +20,8 @@ foreach {id argv} {
     rx-pair       {sim ac -block rx -code 0001:000001}
     drv-code      {sim op -block driver -code 0000}
     vga-bias      {sim op -block vga -bias ideal}
-    rx-view       {check -block rx -view rc}
+    rx-view       {check -block vga -view core-rc}
+    rx-bias       {check -block rx -bias ideal}
     rx-rows       {check -block rx -rows step}
 } {
     test rx-bad-$id "bad input '$argv' exits 2 with one line" -body {

@@ -500,7 +500,9 @@ proc ::drtia::evm::summary {o points levels method secs} {
     set listed [expr {"evm" in [lmap r [dict get [::drtia::spec::unmet] notbuilt] {dict get $r id}]}]
     set whole [expr {[dict get $o -view] eq "rc" && [llength [lsort -unique [concat $points {typ slow fast}]]] == [llength [lsort -unique $points]] \
         && [lindex $levels 0] == 0 && [lindex $levels end] >= 20}]
-    if {!$ok && $listed} { set res "UNMET (spec/unmet.md: evm)" }
+    # the listed row is the receiver's extracted view (issue 13): a miss there
+    # is known; on the schematic and the partly extracted chain it is a failure
+    if {!$ok && $listed && [dict get $o -view] in {c rc}} { set res "UNMET (spec/unmet.md: evm)" }
     if {$ok && $listed && $whole} { set res "STALE (spec/unmet.md lists evm, met here on the extracted receiver)"; set ok 0 }
     puts [format "goal: %s (worst %.2f %% against %.0f %%; aim %.0f %%: %s)" $res $w $goal $aim [expr {$w < $aim ? "met" : "not met"}]]
     if {!$ok && ![string match UNMET* $res]} { incr fails }
