@@ -161,11 +161,11 @@ foreach {blk nrows} {vga 45 driver 33 rx 60} {
     } -result {0 0 1}
 }
 
-test rx-faults {every phase-2 planted fault is caught by the row named for it} -body {
+test rx-faults {every phase-2 planted fault (VGA, driver, shared bias, DC cancellation) is caught by the row named for it} -body {
     need ngspice PDK_ROOT
     lassign [drtia faults -block rx -short -j $jobs] st out err
     if {$st != 0} { puts $out }
-    list $st [regexp {3 faults, 0 missed} $out] [regexp -all {CAUGHT} $out]
-} -result {0 1 3}
+    list $st [regexp {4 faults, 0 missed} $out] [regexp -all {CAUGHT} $out]
+} -result {0 1 4}
 
 cleanupTests

@@ -9,7 +9,7 @@ namespace eval ::drtia::block {
         core   {spec spec.md        benches {ac noise im3 step psrr cmfb op mc pulse} what "the TIA core drtia_core"}
         vga    {spec spec_vga.md    benches {op ac noise lin}               what "the post-TIA VGA drtia_vga"}
         driver {spec spec_driver.md benches {op sp lin}                     what "the 50 Ohm output driver drtia_driver"}
-        rx     {spec spec_rx.md     benches {op ac noise lin pulse}         what "the receiver chain drtia_rx"}
+        rx     {spec spec_rx.md     benches {op ac noise lin pulse dc}      what "the receiver chain drtia_rx"}
     }
     # VGA code: 6-bit thermometer G6..G1, state k = 4k dB
     variable vbits 6
@@ -28,6 +28,7 @@ dict set ::drtia::bench::defs rx_ac {zt dBOhm bw Hz flat dB peak dB s22 dB}
 dict set ::drtia::bench::defs rx_noise {ein100 A/rtHz ein_core A/rtHz ein_rise dB}
 dict set ::drtia::bench::defs rx_lin {im3 dBc vout_pp V vsw_im3 V vsw_1db V}
 dict set ::drtia::bench::defs rx_pulse {ovs %}
+dict set ::drtia::bench::defs rx_dc {vpd V vcore V idd A dzt dB fl Hz lfpk dB}
 dict set ::drtia::bench::defs pulse {ovs %}
 dict set ::drtia::bench::derived vga_ac {step_err dB gain_err dB}
 dict set ::drtia::bench::derived rx_ac {step_err dB zt_err dB}
@@ -147,6 +148,9 @@ proc ::drtia::block::code_subs {code vdd} {
             incr i
         }
     }
+    # a pair's largest DC photocurrent: the level at the top of its window
+    set k [lsearch -exact [rx_codes] $code]
+    if {$k >= 0} { lappend subs @IDCK@ [format %.6g [::drtia::levels::idc_optical [expr {$k * $::drtia::levels::step_db / 2.0}]]] }
     return $subs
 }
 

@@ -49,6 +49,10 @@ XF4NB lb4 sb1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
             {{^(XPD IDR pc VDD VDD sky130_fd_pr__pfet_01v8) W=320 (L=1) nf=32( .*)?$} {\1 W=80 \2 nf=8\3}}
             rx_s22
             "shared bias mis-mirrored: the driver gets Ib, not 4 Ib"
+        dcc_sink dcc.spice
+            {{^(XSN INP) g (VSS VSS .*)$} {\1 VSS \2}}
+            rx_dc_vcore
+            "DC cancellation's sink cut off its integrator (gate on VSS)"
     }
     # faults of the phase-2 blocks (drtia faults -block rx); the block of a
     # fault is the block of its rows (spec tables spec_vga, spec_driver, spec_rx)

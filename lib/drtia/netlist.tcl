@@ -2,7 +2,7 @@
 # assembled in one netlist that benches, LVS and the views all read.
 namespace eval ::drtia::netlist {
     # order matters only for readability: leaves first
-    variable files {rf_array.spice load_array.spice stage.spice core.spice bias.spice rx_bias.spice vga.spice driver.spice rx.spice}
+    variable files {rf_array.spice load_array.spice stage.spice core.spice bias.spice rx_bias.spice vga.spice driver.spice dcc.spice rx.spice}
     variable top drtia_core
 }
 

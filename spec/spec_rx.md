@@ -35,3 +35,9 @@ gain); the VGA and the driver see the same level at every pair.
 | rx_ib_vga | VGA stage-1 tail current, error from 8 Ib | implied | \|x\| <= 0.1 | 1 | op | ib_vga | 0000:000000 | typ,slow,fast | rx sec. 5: the VGA's gain and noise are sized at 8 Ib; 10 % is 5 % of gm |
 | rx_ib_drv | driver sink current, error from 50 Ib | implied | \|x\| <= 0.15 | 1 | op | ib_drv | 0000:000000 | typ,slow,fast | rx sec. 2, 5: the driver's 1/gm is part of its 50 Ohm; 15 % of current moves 1/gm by 7 %, about 2 Ohm |
 | rx_vocm | output pins' DC common mode | implied | report | V | op | vocm | 0000:000000 | typ,slow,fast | printed for the AC coupling of the loads |
+| rx_dc_zt | transimpedance to the loads at 100 MHz with the pair's largest average photocurrent (its window's top, levels.tcl), less without it | implied (issue 14: DC photocurrent) | \|x\| <= 0.5 | dB | dc | dzt | all | typ,slow,fast | rx sec. 8: the average photocurrent (up to 425 uA at the strongest signal) must not move the gain by more than the AGC's step accuracy, so the output holds its 4 dB window; without drtia_dcc it folds the gain back by 13 dB |
+| rx_dc_vpd | the photodiode's reverse bias V(INM) - V(INP) with the pair's largest average photocurrent (negative: forward bias) | implied (issue 14: keep the diode out of forward bias) | >= -50m | V | dc | vpd | all | typ,slow,fast | rx sec. 8: at 50 mV of forward bias a PIN photodiode passes e^(50/26) - 1 = 6 times its saturation current (about its dark current, nA) against at least 4 uA of photocurrent, and its junction capacitance rises by about 3 %; without drtia_dcc the forward bias reaches 0.44 V |
+| rx_dc_vcore | the core's differential DC output with the pair's largest average photocurrent | implied | \|x\| <= 20m | V | dc | vcore | all | typ,slow,fast | rx sec. 8: no more than the core's own offset limit (spec.md vos), which the chain holds (rx_vos20); without drtia_dcc it is 0.3 to 0.4 V, beyond the core's swing |
+| rx_dc_fl | lower -3 dB corner of the transimpedance with the pair's largest average photocurrent | implied | <= 5meg | Hz | dc | fl | all | typ,slow,fast | rx sec. 8: the cancellation loop's high-pass with the VGA's AC coupling stays a decade under the channel (as vga_fl: 0.01 dB and 3 degrees at 90 MHz) |
+| rx_dc_lfpk | peaking of the transimpedance from 1 kHz to 10 MHz over its 10 MHz value, with the pair's largest average photocurrent | implied | <= 1.0 | dB | dc | lfpk | all | typ,slow,fast | rx sec. 8: the cancellation loops' stability (a high-pass peaking under 1 dB is a phase margin above about 60 degrees) |
+| rx_dc_idd | receiver supply current with the pair's largest average photocurrent | implied | report | A | dc | idd | 0000:000000,1111:111111 | typ,slow,fast | printed: the cancelled photocurrent and its replica come from the supply |
