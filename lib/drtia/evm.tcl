@@ -532,8 +532,8 @@ proc ::drtia::evm::plot {o points data png} {
         incr i
     }
     set s "set grid\nset xlabel 'optical input (dB from the strongest signal)'\nset ylabel 'EVM (%)'\n"
-    append s "set title '64-QAM EVM of drtia_rx, view [dict get $o -view] ([::drtia::block::view_text rx [dict get $o -view]])'\n"
-    append s "set yrange \[0:*\]\nset key top left\nset arrow from graph 0, first 3 to graph 1, first 3 nohead dt 3 lc rgb 'black'\n"
+    append s "set title '64-QAM EVM of drtia_rx, view [dict get $o -view] ([::drtia::block::view_text rx [dict get $o -view]])[expr {[dict get $o -dc] ? ", with the average photocurrent" : ""}][expr {[dict get $o -cpad] != 0 ? ", Cpad [::drtia::num::eng [dict get $o -cpad] F]" : ""}][expr {[dict get $o -short] ? ", short form" : ""}]'\n"
+    append s "set yrange \[0:4<*\]\nset key top left\nset arrow from graph 0, first 3 to graph 1, first 3 nohead dt 3 lc rgb 'black'\n"
     append s "set label 'goal 3 %' at graph 0.82, first 3.15\nplot [join $plots {, }]\n"
     return [::drtia::plot::gnuplot $png 760,460 $s]
 }

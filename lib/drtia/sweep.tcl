@@ -283,15 +283,32 @@ proc ::drtia::sweep::check {o} {
     if {[dict get $o -rows] ne "all"} { append name _rows_[string map {, +} [dict get $o -rows]] }
     set dir [::drtia::build_dir check]
     ::drtia::writefile [file join $dir $name.tsv] $tsv
-    # the Cpd figures, a table per point
+    # the Cpd figures, a table per point; over more than five points the
+    # worst point's value (lowest bandwidth, highest of the others)
     set codes [::drtia::block::codes $blk]
     set series {}
+    set tpoints $points
+    set trows $results
+    if {[llength $points] > 5} {
+        set tpoints worst
+        set w [dict create]
+        foreach r $results {
+            set f [dict get $r figure]
+            if {$f ni [dict keys $cpdfigs]} continue
+            set k $f,[dict get $r code],[dict get $r cpd]
+            set v [dict get $r value]
+            if {![dict exists $w $k] || ($f eq "bw" ? $v < [dict get $w $k value] : $v > [dict get $w $k value])} {
+                dict set w $k [dict merge $r [dict create point worst]]
+            }
+        }
+        set trows [dict values $w]
+    }
     foreach {fig unit} $cpdfigs {
-        if {![llength [lmap r $results {if {[dict get $r figure] ne $fig} continue; set r}]]} continue
+        if {![llength [lmap r $trows {if {[dict get $r figure] ne $fig} continue; set r}]]} continue
         lappend series $fig $unit
-        foreach p $points {
-            puts "\n$fig ($unit) at $p"
-            set pr [lmap r $results {if {[dict get $r point] ne $p} continue; set r}]
+        foreach p $tpoints {
+            puts "\n$fig ($unit) at [expr {$p eq "worst" ? "the worst of [llength $points] points" : $p}]"
+            set pr [lmap r $trows {if {[dict get $r point] ne $p} continue; set r}]
             puts -nonewline [table $pr cpd $fig $unit $codes]
         }
     }
@@ -299,7 +316,7 @@ proc ::drtia::sweep::check {o} {
     set png ""
     if {[llength $series]} {
         set out [expr {[dict get $o -doc] ? [file join $::drtia::root docs img cpd_$blk.png] : [file join $dir $name.png]}]
-        set png [plot $out "$blk against Cpd, view $view, Cpad [::drtia::num::eng [dict get $o -cpad] F]: points [join $points {, }] (solid, dashed, dotted)" cpd $series $results $codes $points]
+        set png [plot $out "$blk against Cpd, view $view, Cpad [::drtia::num::eng [dict get $o -cpad] F]: [expr {$tpoints eq "worst" ? "worst of [llength $points] points" : "points [join $points {, }] (solid, dashed, dotted)"}]" cpd $series $trows $codes $tpoints]
     }
     puts ""
     if {[llength $best]} {

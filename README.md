@@ -27,7 +27,8 @@ Main job (installs what is missing, then the hand analysis and the spec check):
 
 Tests (every suite: unit tests, the short spec check on the schematic and
 on the extracted layout, the planted faults, the 40-sample Monte Carlo,
-the layout flow and the views, and tests/rx.test for the receiver chain;
+the layout flow and the views, tests/rx.test for the receiver chain, and
+tests/sweep.test and tests/evm.test for the Cpd sweep and the 64-QAM EVM;
 ends with `N passed, N failed`):
 
     make setup && make test
@@ -43,11 +44,14 @@ against the serial estimate.
 
     drtia help | drtia COMMAND -help
     drtia hand -cpd 0.45p -zt 60:76:4 [-q 0.707] [-bw 300meg] [-cin 50f] [-temp 27] [-vn 1.5n] [-format csv]
-    drtia sim ac|noise|im3|step|psrr|cmfb|op [-code all|CODE[,CODE]] [-corner K] [-vdd V] [-temp T]
-              [-view sch|c|rc] [-cpd 0.45p] [-cload 100f] [-bias cg|ideal] [-short]
-    drtia sim BENCH -block vga|driver|rx [-code all|CODE[,CODE]] [-corner K] [-vdd V] [-temp T] [-short]
+    drtia sim ac|noise|im3|step|psrr|cmfb|op|pulse [-code all|CODE[,CODE]] [-corner K] [-vdd V] [-temp T]
+              [-view sch|c|rc] [-cpd 0.45p|LO:HI:STEP] [-cpad 0] [-idc 0|LO:HI:STEP] [-cload 100f] [-bias cg|ideal] [-short] [-j N]
+    drtia sim BENCH -block vga|driver|rx [-code all|CODE[,CODE]|agc] [-corner K] [-vdd V] [-temp T] [-short]
+              [-view sch|core-c|core-rc] [-cpd 0.45p|LO:HI:STEP] [-cpad 0] [-idc 0|LO:HI:STEP] [-j N]
     drtia check [-block core|vga|driver|rx] [-points typ,slow,fast|all|POINT,...] [-rows all|id,...]
-                [-view sch|c|rc] [-short] [-j N]
+                [-view sch|c|rc|core-c|core-rc] [-cpd 0.45p|LO:HI:STEP] [-cpad 0] [-idc 0] [-short] [-j N] [-doc]
+    drtia evm [-points typ,slow,fast] [-levels 0:20:2] [-view sch|core-c|core-rc|c|rc] [-cpd 0.45p] [-cpad 0]
+              [-dc] [-symbols 1] [-seed 1] [-method both|a|b] [-plant none|window|tilt] [-short] [-doc] [-j N]
     drtia unmet [-write]
     drtia faults [-block all|core|rx] [-points typ,slow] [-short] [-j N] [-nomc]
     drtia mc -n 40 -seed 7 -vdd 1.62 [-corner ss] [-temp T] [-j N] [-view sch|c|rc] [-resume] [-sample K] [-short]
@@ -56,6 +60,8 @@ against the serial estimate.
     drtia benchmark [-check] [-mc] [-j N]
 
 Numbers take SPICE suffixes as ngspice reads them (`0.45p`, `100meg`, `6m`).
+A sweep is `LO:HI:STEP` (HI included when it falls on the grid) or a comma
+list (`0.3p,0.45p,0.6p`).
 Codes are thermometer codes B4B3B2B1: `0000` (60 dBOhm), `0001`, `0011`,
 `0111`, `1111` (76 dBOhm). Corners: `tt ss ff sf fs`, the kit's R/C corners
 `ll hh hl lh`, or a FET corner combined with an R/C corner such as `ss-hh`
@@ -76,7 +82,9 @@ UNMET and a listed row that passes as STALE (a failure).
 `spice/rx.spice` is the receiver `drtia_rx`: the core, a post-TIA VGA
 (`spice/vga.spice`), a 50 Ohm driver (`spice/driver.spice`) and one shared
 bias (`spice/rx_bias.spice`, which contains the core's own reference
-`drtia_bias` and mirrors every block's current from it). Ports: the
+`drtia_bias` and mirrors every block's current from it), and a DC
+photocurrent cancellation (`spice/dcc.spice`) that takes the photodiode's
+average current out at the inputs. Ports: the
 photodiode pins INP/INM, the 50 Ohm outputs OUTP/OUTM (AC-couple them into
 50 Ohm each), the core's code B1..B4, the VGA's code G1..G6 and the supply.
 The level plan, the topologies and every limit's reason are in
@@ -87,26 +95,74 @@ The level plan, the topologies and every limit's reason are in
   G6..G1, `000000` = 0 dB to `111111` = 24 dB.
 - Driver: a differential NMOS source follower per side with a 25 Ohm
   res_high_po back-termination: 50 Ohm per side, 100 Ohm differential.
+- DC cancellation `drtia_dcc`: an NMOS sink at INP and a PMOS source at
+  INM, set by two slow integrators (the core's differential DC output; the
+  inputs' common mode against the outputs'), so the photodiode's average
+  current (up to 425 uA at the strongest signal) stays off the core's
+  feedback resistors and the photodiode out of forward bias (sec. 8).
 - Chain codes are the AGC's pairs CORE:VGA, core first: `0000:000000`,
   `0001:000000`, ... `1111:000000`, `1111:000001`, ... `1111:111111` (40 dB
   in 4 dB steps).
 
 `-block core|vga|driver|rx` (default core) on `drtia sim` and `drtia check`
 selects the block's benches (`benches/<block>_<bench>.spice`; vga: op ac
-noise lin; driver: op sp lin; rx: op ac noise lin) and its table
+noise lin; driver: op sp lin; rx: op ac noise lin pulse dc) and its table
 (`spec/spec_vga.md`, `spec/spec_driver.md`, `spec/spec_rx.md`, in the core
 table's format, read by the same check). Every code of a block runs in one
 ngspice process; the run id leads with the block. `drtia check -block rx
 -short` holds every phase-2 row at typ, slow and fast; `drtia faults -block
-rx` plants a mis-sized VGA ladder segment, mis-sized driver followers and a
-mis-mirrored shared bias, each caught by its row. The phase-2 blocks run on
-the schematic with the shared bias (`-view rc` and `-bias ideal` are the
-core's); the VGA and driver benches hold the VGA's input at the core's
-typical output common mode, the chain's benches the real interface.
+rx` plants a mis-sized VGA ladder segment, mis-sized driver followers, a
+mis-mirrored shared bias and the DC cancellation's sink cut off its loop,
+each caught by its row. The VGA and the driver run on their schematics with
+the shared bias (`-bias ideal` is the core's); the VGA and driver benches
+hold the VGA's input at the core's typical output common mode, the chain's
+benches the real interface. The chain's views: `sch`; `core-c` and
+`core-rc`, the chain with the core's extracted view (`drtia pex`) and the
+VGA, driver, bias and DC cancellation as schematics (partly extracted,
+never reported as extracted); `c` and `rc`, the receiver's own extraction
+`build/pex/drtia_rx_VIEW.spice`, which fails naming issue 13 until the
+receiver is laid out.
+
+The receiver as a user sees it (issue 14; results in `docs/receiver.md`):
+
+- `pulse` (core and rx): a 20 mV step, its overshoot `ovs` (rows `ovs`,
+  `rx_ovs`, reported).
+- `-cpad F`: the pad and ESD capacitance of each input pin to ground, bench
+  capacitors until issue 13 draws them (150 fF assumed, sec. 9); `-idc A`:
+  the photodiode's average current, a bench source beside the signal's.
+- `-cpd LO:HI:STEP` on `drtia sim` prints each figure against Cpd (a
+  column per code) and plots it; on `drtia check` it holds the whole table
+  at every Cpd and point, prints a verdict per Cpd, bandwidth, peaking,
+  noise at 100 MHz and overshoot per code against Cpd, and the range over
+  which the table holds (exit 1 unless it holds over the whole swept range;
+  `-doc` writes the plot to `docs/img/cpd_BLOCK.png`).
+- `-idc LO:HI:STEP -code agc` on `drtia sim -block rx|core` runs each DC
+  photocurrent at the code pair the AGC picks for it (levels.tcl: 425 uA at
+  the strongest signal, 2 dB of optical power per pair). The `dc` bench
+  holds each pair with its largest average current (rows `rx_dc_*`).
+- `drtia evm`: 64-QAM OFDM (52 subcarriers, 312.5 kHz apart, at the 100 MHz
+  IF) at levels across the 20 dB optical range (`-levels`, dB of optical
+  power under the strongest), each at the AGC's pair; `-dc` adds each
+  level's average photocurrent. Method (a) estimates the EVM from the
+  chain's AC response, noise and two-tone IM3 over the channel; method (b)
+  runs the OFDM waveform (one sine source per subcarrier, the chain's input
+  noise as a white source) through the chain in ngspice and demodulates it
+  by FFT in Tcl (tcllib math::fourier). It prints EVM in % and dB per level,
+  the worst, the plot (`-doc`: `docs/img/evm.png`) and two verdicts: the
+  methods agree within 1 % EVM, and the worst is under the 3 % goal (aim
+  2 %); exit 1 when either fails. A run reuses the ngspice results of an
+  earlier run with the same deck and netlist; `-plant window|tilt` plants
+  a late FFT window in (b) or a tilted channel estimate in both, for the
+  tests.
 
     ./drtia check -block vga -short && ./drtia check -block driver -short && ./drtia check -block rx -short
     ./drtia sim ac -block rx -code 1111:111111
     make check-rx
+    ./drtia check -cpd 0.2p:1p:0.1p -cpad 150f -short
+    ./drtia sim dc -block rx -corner ss-hh -vdd 1.62 -temp 125
+    ./drtia sim ac -block rx -idc 0:425u:25u -code agc
+    ./drtia evm -dc -short
+    ./drtia evm -view core-rc -levels 0,10,20 -dc -short
 
 Bad input (unknown command or option, missing value, malformed number,
 a code that is not a thermometer code) gives one line on stderr and exit
@@ -197,9 +253,10 @@ parallel processes then fight for the cores.
 
     drtia            tclsh entry point
     lib/drtia/       the Tcl package: cli, num, code, corner, netlist, bench, block, sim,
-                     spec, check, faults, hand, layout, drc, lvs, pex, ...
+                     spec, check, faults, hand, layout, drc, lvs, pex, levels (the
+                     receiver's level plan), sweep (-cpd/-idc sweeps), evm, ...
     spice/           the circuit: arrays, stages, core, constant-gm bias; VGA, driver,
-                     shared bias and the receiver drtia_rx (phase 2)
+                     shared bias, DC cancellation and the receiver drtia_rx (phase 2)
     benches/         ngspice bench templates, one per bench (vga_*, driver_*, rx_*: phase 2)
     spec/spec.md     the core's specification table; spec_vga.md, spec_driver.md, spec_rx.md
                      the phase-2 tables, read by the same check
@@ -207,10 +264,12 @@ parallel processes then fight for the cores.
     layout/          Magic Tcl generators and the layout check
     views/           symbol, LEF, Verilog-A model (written by drtia views)
     docs/            hand analysis (core; hand-analysis-rx.md: the receiver), design report,
-                     generated datasheet and margins
+                     generated datasheet and margins; receiver.md: Cpd sweep, DC
+                     photocurrent and EVM results
     tests/           tcltest suites; tests/cases (written here), tests/fixtures (taken from elsewhere)
 
 ## Packages
 
-Debian: `tcllib`, `gnuplot-nox` (installed by `make setup`). Everything else
+Debian: `tcllib` (tcltest, and math::fourier for drtia evm's FFT), `gnuplot-nox`
+(installed by `make setup`). Everything else
 is on the machine image.
