@@ -83,5 +83,5 @@ proc ::drtia::sim::extras {bo} {
     return $s
 }
 
-::drtia::cli::command sim "run one bench of a block for its codes (core: ac noise im3 step psrr cmfb op mc; vga: op ac noise lin; driver: op sp lin; rx: op ac noise lin)" \
+::drtia::cli::command sim "run one bench of a block for its codes (core: ac noise im3 step psrr cmfb op mc pulse; vga: op ac noise lin; driver: op sp lin; rx: op ac noise lin pulse dc); -cpd or -idc LO:HI:STEP sweeps" \
     [::drtia::sim::opts] ::drtia::sim::run [list [list bench [::drtia::block::all_benches]]]

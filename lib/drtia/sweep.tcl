@@ -98,8 +98,8 @@ proc ::drtia::sweep::plot {png title key series rows codes points} {
     set dir [file rootname $png]_data
     file mkdir $dir
     set panels {}
-    set np [llength $series]
-    set dts {1 2 4 5}
+    set np [expr {[llength $series] / 2}]
+    set dts {1 2 3 4}
     foreach {fig unit} $series {
         set plots {}
         set ci 0
@@ -115,7 +115,9 @@ proc ::drtia::sweep::plot {png title key series rows codes points} {
                 if {[llength $pts]} {
                     set f [file join $dir [string map {: _} "${fig}_${c}_$p.dat"]]
                     ::drtia::writefile $f [join [lmap x [lsort -real -index 0 $pts] {join $x " "}] \n]\n
-                    set t [expr {$pi == 0 ? $c : ""}]
+                    # (not expr: it would read the code 0011 as an octal number)
+                    set t ""
+                    if {$pi == 0} { set t $c }
                     lappend plots "'$f' using (\$1*[expr {$key eq "cpd" ? 1e12 : 1e6}]):(\$2*[yscale $unit]) with linespoints lw 2 pt 7 ps 0.6 lc [expr {$ci + 1}] dt [lindex $dts [expr {$pi % 4}]] title '$t'"
                 }
                 incr pi
@@ -237,7 +239,7 @@ proc ::drtia::sweep::check {o} {
     lassign [collect $jobs [dict get $o -j] "drtia check cpd sweep" $jp] results failures
     set unmet [::drtia::spec::unmet]
     set view [dict get $o -view]
-    puts "drtia check  block $blk  view $view ([::drtia::block::view_text $blk $view])  points [join $points ,]  Cpd sweep [::drtia::num::eng [lindex $values 0] F]..[::drtia::num::eng [lindex $values end] F] ([llength $values] values)  Cpad [::drtia::num::eng [dict get $o -cpad] F] per pin[expr {[dict get $o -short] ? "  (short form)" : ""}]"
+    puts "drtia check  block $blk  view $view ([::drtia::block::view_text $blk $view])  points [expr {[llength $points] > 5 ? "[dict get $o -points] ([llength $points])" : [join $points ,]}]  Cpd sweep [::drtia::num::eng [lindex $values 0] F]..[::drtia::num::eng [lindex $values end] F] ([llength $values] values)  Cpad [::drtia::num::eng [dict get $o -cpad] F] per pin[expr {[dict get $o -short] ? "  (short form)" : ""}]"
     set holds [dict create]
     set tsv "cpd\tpoint\tid\tvalue\tcode\tmargin\tresult\n"
     foreach v $values {
@@ -319,10 +321,11 @@ proc ::drtia::sweep::check {o} {
         set png [plot $out "$blk against Cpd, view $view, Cpad [::drtia::num::eng [dict get $o -cpad] F]: [expr {$tpoints eq "worst" ? "worst of [llength $points] points" : "points [join $points {, }] (solid, dashed, dotted)"}]" cpd $series $trows $codes $tpoints]
     }
     puts ""
+    set where [expr {[llength $points] > 5 ? "the [llength $points] points of -points [dict get $o -points]" : [join $points {, }]}]
     if {[llength $best]} {
-        puts "the table holds for Cpd [::drtia::num::eng [lindex $best 0] F] to [::drtia::num::eng [lindex $best end] F] (the longest run of holding values) at [join $points {, }], Cpad [::drtia::num::eng [dict get $o -cpad] F] per pin"
+        puts "the table holds for Cpd [::drtia::num::eng [lindex $best 0] F] to [::drtia::num::eng [lindex $best end] F] (the longest run of holding values) at $where, Cpad [::drtia::num::eng [dict get $o -cpad] F] per pin"
     } else {
-        puts "the table holds at no swept Cpd at [join $points {, }], Cpad [::drtia::num::eng [dict get $o -cpad] F] per pin"
+        puts "the table holds at no swept Cpd at $where, Cpad [::drtia::num::eng [dict get $o -cpad] F] per pin"
     }
     puts "summary: [file join $dir $name.tsv]"
     if {$png ne ""} { puts "plot: $png" }
