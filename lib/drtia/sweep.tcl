@@ -95,8 +95,8 @@ proc ::drtia::sweep::table {rows key fig unit codes} {
 # Plot figures against the swept value: a panel per figure, a line per code
 # (and a dash per point). series: {figure unit} pairs; rows carry point.
 proc ::drtia::sweep::plot {png title key series rows codes points} {
-    set dir [file rootname $png]_data
-    file mkdir $dir
+    # the plot's data stay in the build folder, wherever the picture goes
+    set dir [::drtia::build_dir sweep plotdata [file tail [file rootname $png]]]
     set panels {}
     set np [expr {[llength $series] / 2}]
     set dts {1 2 3 4}
