@@ -5,7 +5,7 @@ DEBS  := tcllib gnuplot-nox
 SUDO  := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 J     ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: setup test hand check check-rx check-full check-rc signoff faults bench mc mc500 views clean
+.PHONY: setup test hand check check-rx check-full check-rc signoff faults bench mc mc500 views evm cpd clean
 
 # Install the Debian packages the project uses (idempotent).
 setup:
@@ -62,6 +62,18 @@ mc500:
 
 views:
 	./drtia views -j $(J)
+
+# The receiver as a user sees it (issue 14): 64-QAM EVM over the optical
+# range at typ, slow, fast with each level's average photocurrent, and the
+# photodiode-capacitance sweeps of the core and the chain with 150 fF of
+# pad and ESD capacitance per pin (they fail while the table does not hold
+# over the whole swept range: spec/unmet.md, cpd-sweep).
+evm:
+	./drtia evm -dc -doc -j $(J)
+
+cpd:
+	-./drtia check -cpd 0.2p:1p:0.1p -cpad 150f -short -doc -j $(J)
+	-./drtia check -block rx -cpd 0.2p:1p:0.1p -cpad 150f -short -doc -j $(J)
 
 bench:
 	./drtia benchmark -check -mc -j $(J)

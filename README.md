@@ -163,6 +163,7 @@ The receiver as a user sees it (issue 14; results in `docs/receiver.md`):
     ./drtia sim ac -block rx -idc 0:425u:25u -code agc
     ./drtia evm -dc -short
     ./drtia evm -view core-rc -levels 0,10,20 -dc -short
+    make evm && make cpd
 
 Bad input (unknown command or option, missing value, malformed number,
 a code that is not a thermometer code) gives one line on stderr and exit
