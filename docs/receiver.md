@@ -62,8 +62,22 @@ peaks at the low-gain code. 0.3 to 0.6 pF at every corner needs a core
 change (a lower-noise first stage, or Q set by the code and Cpd together),
 which issue 14 does not make: `spec/unmet.md` row `cpd-sweep`.
 
-The chain (`drtia check -block rx -cpd 0.2p:1p:0.1p -cpad 150f -short`):
-see section 1b.
+Without the pads (`-cpad` 0, the core alone as its table was written for)
+the core's table holds from 0.3 to 0.5 pF at typ, slow and fast (0.2 pF:
+peak 2.22 dB at typ, code 0000; 0.6 pF: ein100 5.32 pA/rtHz at slow).
+
+**The chain** (`drtia check -block rx -cpd 0.2p:1p:0.1p -cpad 150f -short`,
+every row of `spec/spec_rx.md` at typ, slow, fast; `rx_idd` at fast fails
+at every Cpd and is on the not-yet-met list) holds its table **from 0.2 to
+0.5 pF**; at 0.6 pF rx_ein100 reaches 6.28 pA/rtHz at slow (limit 5.6),
+rx_flat 1.11 dB and rx_vsw_1db 200 mV (limit 200 mV). The VGA and the
+driver damp the core's peaking (rx_peak at most 0.27 dB at 0.2 pF), so the
+chain's table holds at 0.2 pF where the core's does not; its noise limit
+is the core's plus 1 dB. Both tables together hold from 0.3 to 0.4 pF with
+the assumed pads. Overshoot values below zero are responses still rising
+in the 12-16 ns window (no overshoot).
+
+![chain against Cpd](img/cpd_rx.png)
 
 ## 2. DC photocurrent
 
