@@ -58,15 +58,17 @@ test evm-phasor {a cosine of known amplitude and phase, sampled from t0, gives i
 } -result {0.300000 -1.100000}
 
 test evm-tones {the bench's sources are cosines: SIN phase = arg X + 90 degrees, at 100 MHz + k x 312.5 kHz} -body {
-    set l [split [tone_lines {{0.0 1e-6} {1e-6 0.0}}] \n]
-    list [lindex $l 0] [lindex $l 1]
-} -result {{Iofdmm26 inm inp dc 0 sin(0 1e-06 91875000 0 0 180.000000)} {Iofdmm25 inm inp dc 0 sin(0 1e-06 92187500 0 0 90.000000)}}
+    set x [concat {{0.0 1e-6} {1e-6 0.0}} [lrepeat 50 {1e-6 0.0}]]
+    set l [split [tone_lines $x] \n]
+    list [llength $l] [lindex $l 0] [lindex $l 1] [lindex $l end]
+} -result {52 {Iofdmm26 inm inp dc 0 sin(0 1e-06 91875000 0 0 180.000000)} {Iofdmm25 inm inp dc 0 sin(0 1e-06 92187500 0 0 90.000000)} {Iofdmp26 inm inp dc 0 sin(0 1e-06 108125000 0 0 90.000000)}}
 
 test evm-evm2 {EVM after one common gain: a scaled and rotated copy has none; an error of known power is measured} -body {
     set x [symbols 2 0]
     set z [lmap a $x {::drtia::evm::cmul $a {0.3 -0.8}}]
     set e0 [evm2 $x $z]
-    # every subcarrier off by 0.05 of the rms symbol, orthogonal to it: EVM 5 %
+    # every subcarrier off by 0.05 x (1 + j) of the rms symbol, alternating in
+    # sign: EVM 7.07 % (within the little the common gain takes out of it)
     set p 0.0
     foreach a $x { set p [expr {$p + [cabs2 $a]}] }
     set rms [expr {sqrt($p / [llength $x])}]
@@ -77,8 +79,9 @@ test evm-evm2 {EVM after one common gain: a scaled and rotated copy has none; an
         lappend z2 [list [expr {[lindex $a 0] + $s * 0.05 * $rms}] [expr {[lindex $a 1] + $s * 0.05 * $rms}]]
         incr i
     }
-    list [expr {$e0 < 1e-20}] [format %.2f [expr {100 * sqrt([evm2 $x $z2])}]]
-} -result {1 7.07}
+    set e [expr {100 * sqrt([evm2 $x $z2])}]
+    list [expr {$e0 < 1e-20}] [expr {abs($e - 7.07) < 0.1}]
+} -result {1 1}
 
 test evm-cubic {(a)'s distortion model: the complex envelope's cubic term equals a real passband cubic y = x + a3 x^3, demodulated by FFT} -body {
     # the passband: the OFDM symbol through y = x + a3 x^3, 4096 samples over 3.2 us

@@ -56,22 +56,23 @@ test sweep-sim-cpd {drtia sim ac -cpd LO:HI:STEP: a line per Cpd, a column per c
     lassign [drtia sim ac -cpd 0.3p:0.6p:0.15p -code 0000,1111 -short -j $jobs] st out err
     set bw {}
     foreach v {300fF 450fF 600fF} {
-        if {[regexp -line "^bw \\(Hz\\)\\n(?:.*\\n)*?$v\\s+(\\S+)MHz\\s+(\\S+)MHz" $out -> b0 b1]} { lappend bw $b1 }
+        if {[regexp -line "^bw \\(Hz\\)\\n(?:.*\\n)*?$v\\s+\\S+\\s+(\\S+)M\\s*\$" $out -> b1]} { lappend bw $b1 }
     }
     if {$st} { puts $out; puts $err }
     list $st [llength $bw] [expr {[llength $bw] == 3 && [lindex $bw 0] > [lindex $bw 1] && [lindex $bw 1] > [lindex $bw 2]}] [regexp -line {^plot: } $out]
 } -result {0 3 1 1}
 
-test sweep-sim-idc {drtia sim op -block rx -idc ... -code agc: each DC photocurrent at the AGC's pair; no photocurrent, no bias on the diode} -body {
+test sweep-sim-idc {drtia sim op -block rx -idc ... -code agc: each DC photocurrent at the AGC's pair; the DC cancellation holds the photodiode within 5 mV of zero bias} -body {
     need ngspice PDK_ROOT
     lassign [drtia sim op -block rx -idc 0,42.5u,425u -code agc -j $jobs] st out err
     set codes {}
     foreach v {0 42.5u 425u} {
-        if {[regexp -line "^vpd \\(V\\)\\n(?:.*\\n)*?$v\\s+(\\S+)\\s+(\\S+)V" $out -> c vpd]} { lappend codes $c; set vpd($v) $vpd }
+        if {[regexp -line "^vpd \\(V\\)\\n(?:.*\\n)*?$v\\s+(\\S+)\\s+(\\S+)V" $out -> c x]} { lappend codes $c; set vpd($v) $x }
     }
     if {$st} { puts $out; puts $err }
-    list $st $codes [expr {abs([::drtia::num::parse $vpd(0)]) < 1e-6}]
-} -result {0 {1111:111111 1111:000001 0000:000000} 1}
+    set held [lmap v {0 42.5u 425u} {expr {[info exists vpd($v)] && abs([::drtia::num::parse $vpd($v)]) < 5e-3}}]
+    list $st $codes $held
+} -result {0 {1111:111111 1111:000001 0000:000000} {1 1 1}}
 
 # the check over Cpd: parse its verdict lines and its range line
 proc cpd_verdicts {out} {

@@ -123,6 +123,12 @@ proc ::drtia::bench::headroom_lines {view netlist} {
     return [join $out \n]
 }
 
+# Whether a bench's template has the @INPUT@ line (-cpad and -idc apply).
+proc ::drtia::bench::takes_input {bench} {
+    set tpl [file join $::drtia::root benches $bench.spice]
+    return [expr {[file exists $tpl] && [string match *@INPUT@* [::drtia::readfile $tpl]]}]
+}
+
 # The input network beside the photodiode's Cpd (the @INPUT@ line of a
 # bench): the pad and ESD capacitance of each input pin to ground (-cpad;
 # bench capacitors until the receiver's layout draws the pads, issue 13)
@@ -131,11 +137,12 @@ proc ::drtia::bench::headroom_lines {view netlist} {
 proc ::drtia::bench::input_lines {cpad idc} {
     set out {}
     if {$cpad != 0} {
-        lappend out "Cpadp inp 0 $cpad  ; pad + ESD capacitance of INP (bench, -cpad)" \
-            "Cpadm inm 0 $cpad  ; pad + ESD capacitance of INM (bench, -cpad)"
+        set c [format %.6g $cpad]
+        lappend out "Cpadp inp 0 $c  ; pad + ESD capacitance of INP (bench, -cpad)" \
+            "Cpadm inm 0 $c  ; pad + ESD capacitance of INM (bench, -cpad)"
     }
     if {$idc != 0} {
-        lappend out "Idc inm inp dc $idc  ; average photocurrent (bench, -idc)"
+        lappend out "Idc inm inp dc [format %.6g $idc]  ; average photocurrent (bench, -idc)"
     }
     if {![llength $out]} { return "* no pad capacitance, no DC photocurrent (-cpad 0 -idc 0)" }
     return [join $out \n]

@@ -53,6 +53,9 @@ proc ::drtia::sim::run {o} {
     set blk [dict get $o -block]
     set bench [::drtia::block::bench $blk [lindex [dict get $o args] 0]]
     check_view sim $o
+    if {([dict get $o -cpad] != 0 || [lindex [dict get $o -idc] end] != 0) && ![::drtia::bench::takes_input $bench]} {
+        ::drtia::usage_error "sim: bench $bench has no input network line (@INPUT@): -cpad and -idc do not apply to it"
+    }
     if {[llength [dict get $o -cpd]] > 1 || [llength [dict get $o -idc]] > 1 || [dict get $o -code] eq "agc"} {
         return [::drtia::sweep::sim $o]
     }
