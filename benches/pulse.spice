@@ -29,7 +29,7 @@ alter vb4 dc=@B4@
 ac lin 1 1e6 1e6
 let a = 0.02/mag(v(outp)-v(outm))
 alter @ipls[pulse] = [ 0 $&a 5n 50p 50p 100n 200n ]
-tran 20p 30n 0 20p
+tran @PTMAX@ 30n 0 @PTMAX@
 let vd = v(outp)-v(outm)
 @OVS@
 *@end-code

@@ -43,7 +43,7 @@ alter vg6 dc=@G6@
 ac lin 1 1e7 1e7
 let a = 0.02/mag(v(lp)-v(lm))
 alter @ipls[pulse] = [ 0 $&a 5n 50p 50p 100n 200n ]
-tran 20p 30n 0 20p
+tran @PTMAX@ 30n 0 @PTMAX@
 let vd = v(lp)-v(lm)
 @OVS@
 *@end-code

@@ -190,7 +190,7 @@ proc ::drtia::bench::deck {bench o codes netlist outdir {blocksubs {}}} {
         @INPUT@ [input_lines [dict get $o cpad] [dict get $o idc]] \
         @PPD@ [expr {$short ? 20 : 40}] @OUT@ $outdir @VTONE@ 0.075 \
         @TSTEP@ [expr {$short ? "100p" : "50p"}] @TMAX@ [expr {$short ? "200p" : "100p"}] \
-        @TSTOP@ [expr {$short ? "300n" : "500n"}] @TSTART@ 100n
+        @TSTOP@ [expr {$short ? "300n" : "500n"}] @TSTART@ 100n @PTMAX@ [expr {$short ? "50p" : "20p"}]
     # expand the per-code block
     if {![regexp {^(.*?)\*@each-code\n(.*?)\*@end-code\n(.*)$} $t -> pre body post]} {
         ::drtia::fail "bench template $tpl has no *@each-code ... *@end-code block"
