@@ -146,8 +146,8 @@ strongest distortion-limited (two-tone IM3 at the OFDM's rms -44 dBc typ,
 low core gains) holds.
 
 Without the average photocurrent (`drtia evm -points typ -levels 0,20
--short`, the CI form in tests/evm.test): 1.32 / 1.34 % at 0 dB and 1.97 /
-2.05 % at -20 dB. Without drtia_dcc (commit 19c31b6, `-dc`, typ) the
+-short`, the CI form in tests/evm.test): 1.32 / 1.38 % at 0 dB and 2.06 /
+2.01 % at -20 dB. Without drtia_dcc (commit 19c31b6, `-dc`, typ) the
 strongest level gave 28 % and the methods disagreed by 9 % (the IM3 model
 does not hold a chain driven into compression).
 
