@@ -250,8 +250,10 @@ tails, NMOS mirror loads):
   integrator's gain; RF x gm is nearly the same at every pair (the AGC
   keeps RF x Iavg near 0.4 V: 2 x 0.4 V / Vov, about 3 in strong
   inversion, 1 at the weakest level in weak inversion), so the unity-gain
-  frequency is a few hundred kHz at every pair, three decades under the
-  channel;
+  frequency, about 3 x 15 uS / (2 pi 10 pF) = 0.7 MHz at most (hand
+  estimate, not measured alone: the chain's lower corner with the DC
+  current, 1.2 to 2.5 MHz, is mostly the VGA's AC coupling), stays two
+  decades under the channel;
 - common mode: the inputs' common mode (200 kOhm from each pin) against
   the outputs' drives the PMOS source through a 1:8 NMOS replica and a PMOS
   mirror, so sink and source carry the same current: any difference would
