@@ -11,7 +11,7 @@
 *   IVT       to the VGA's stage-1 tail reference: Ib pulled out of the pin
 *   IVN       to the VGA's stage-2 tail reference: Ib sourced into the pin
 *   IVC       to the VGA's stage-2 common-mode replica: Ib sourced into the pin
-*   IDR       to the driver's reference: 4 Ib sourced into the pin
+*   IDR       to the driver's reference: Ib sourced into the pin
 *
 * Ib from drtia_bias enters the diode XN0 (L = 1 um, long for matching and
 * output resistance); XN1 and XN2 copy it. XN1's copy is turned around by
@@ -27,5 +27,5 @@ XP0 pc pc VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32
 XPC IBIAS pc VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XPV IVN pc VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XPK IVC pc VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XPD IDR pc VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=1 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+XPD IDR pc VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 .ends

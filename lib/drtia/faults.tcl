@@ -42,13 +42,13 @@ XF4NB lb4 sb1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
             vga_step
             "VGA ladder segment R3 (P side) 1.6 times too long"
         driver_device driver.spice
-            {{^(XF[AB] VDD IN[PM] f[ab] VSS sky130_fd_pr__nfet_01v8) W=160 (L=0\.15) nf=32( .*)?$} {\1 W=40 \2 nf=8\3}}
+            {{^(XF[AB] VDD IN[PM] f[ab] VSS sky130_fd_pr__nfet_01v8) W=200 (L=0\.15) nf=40( .*)?$} {\1 W=50 \2 nf=10\3}}
             drv_s22
-            "driver output followers mis-sized (W 160 um -> 40 um)"
+            "driver output followers mis-sized (W 200 um -> 50 um)"
         bias_mirror rx_bias.spice
-            {{^(XPD IDR pc VDD VDD sky130_fd_pr__pfet_01v8) W=320 (L=1) nf=32( .*)?$} {\1 W=80 \2 nf=8\3}}
+            {{^(XPD IDR pc VDD VDD sky130_fd_pr__pfet_01v8) W=80 (L=1) nf=8( .*)?$} {\1 W=20 \2 nf=2\3}}
             rx_s22
-            "shared bias mis-mirrored: the driver gets Ib, not 4 Ib"
+            "shared bias mis-mirrored: the driver gets Ib/4, not Ib"
     }
     # faults of the phase-2 blocks (drtia faults -block rx); the block of a
     # fault is the block of its rows (spec tables spec_vga, spec_driver, spec_rx)

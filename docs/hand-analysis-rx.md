@@ -57,8 +57,9 @@ AC-coupled (sec. 6) to stage 2, an NMOS pair (16 Ib, gm 5.2 mS *sim*,
 Each tap's Thevenin resistance (at most 2.5 kOhm differential) with the
 amplifier's input capacitance is a pole above 1 GHz; the off switches'
 capacitance couples the other taps in at about 1e-3 (sim: every step within
-0.1 dB). Measured (sim): 0.25 to 24.27 dB at 100 MHz, steps 3.99 to 4.03 dB,
-bandwidth 520 to 620 MHz.
+0.1 dB). Measured (sim): 0.19 to 24.20 dB at 100 MHz, steps 3.99 to 4.03 dB,
+bandwidth 465 to 530 MHz with the driver of sec. 2 as its load (337 MHz at
+the slow point).
 
 Bandwidth: the core gives >= 150 MHz and <= 1 dB at 100 MHz; a VGA pole
 above 300 MHz and a driver pole above 500 MHz cost under 0.5 dB and 0.2 dB
@@ -68,9 +69,10 @@ rx_bw) and its flatness over 80 to 120 MHz stays within 1 dB (rx_flat).
 ## 2. The 50 Ohm driver
 
 **Differential, source (back-) terminated.** Each side is an NMOS source
-follower (2.5 mA, gm 33 mS, gmb 3.3 mS *sim*) with a series res_high_po
-of 25 Ohm (four res_high_po_5p73 l = 0.5 um in parallel); the output
-resistance per side is 1/(gm+gmb) + 25 = 27.5 + 25 = 52.5 Ohm (sim 52.1).
+follower (W = 200 um, L = 0.15, 2.04 mA = 42 Ib, gm 30.6 mS, gmb 3.0 mS
+*sim*) with a series res_high_po of 21 Ohm (five res_high_po_5p73
+l = 0.6 um, 107 Ohm each, in parallel); the output resistance per side is
+1/(gm+gmb) + 21 = 29.7 + 21.4 = 51 Ohm (sim 50.3).
 Each pin drives a 50 Ohm load, AC-coupled off chip (100 Ohm differential).
 - Differential because the next block is an IF-to-RF upconverter whose
   Gilbert-cell IF port is differential; the chain stays fully differential
@@ -90,12 +92,37 @@ Each pin drives a 50 Ohm load, AC-coupled off chip (100 Ohm differential).
 - Return loss: against a load with 10 dB return loss (|GammaL| = 0.32), an
   output with 15 dB (|GammaS| = 0.18) keeps the round-trip ripple at
   |GammaS GammaL| = 0.056, +-0.5 dB: **S22 <= -15 dB** at 100 MHz (rows
-  drv_s22, rx_s22), i.e. 35 to 69 Ohm. The spread: res_high_po +-14.5 %
-  (+-4 Ohm) and 1/gm +-25 % over PVT (+-7 Ohm): 41 to 62 Ohm (sim).
-- Gain: Vload/Vin = 50/(50 + 52.5) x gm/(gm+gmb) = -7.5 dB (sim -7.5):
-  -6 dB of back-termination and 1.5 dB of body effect.
-- Current: 1/(gm+gmb) near 27 Ohm needs about 2.5 mA per side at the
-  follower's Vov; 50 Ib from the shared bias.
+  drv_s22, rx_s22), i.e. 35 to 69 Ohm. The spread (sim): 38.1 Ohm at the
+  fast point, 62.4 Ohm at the slow point. Both parts move the same way:
+  res_high_po +-14.5 %, and 1/gm, which the shared bias makes follow R
+  (its current rises where R is low) and which falls with mobility at
+  -40 C: 1/(gm+gmb) goes from about 17 to 34 Ohm. The split between
+  1/gm and the resistor is set so that S22 has the same margin at both
+  ends (Zslow x Zfast near 50^2: -19.0 and -17.4 dB, sim).
+- Gain: Vload/Vin = 50/(50 + 51) x gm/(gm+gmb) = -7.3 dB (sim -7.3):
+  -6 dB of back-termination and 0.8 dB of body effect (sim -8.6 dB at the
+  slow point, where Zout is 62 Ohm; row drv_s21 >= -9 dB).
+- Current: 42 Ib (2.04 mA) per side and a reference of 1 Ib, 85 Ib in all
+  (sim 4.08 mA). Three figures bound it. (1) 1/(gm+gmb) near 30 Ohm:
+  with W = 200 um the follower runs at 10 uA/um, where gm/Id is 15; a
+  wider follower reaches the same gm with less current but its gate
+  capacitance loads the VGA's 1 kOhm outputs (W = 320 um at 1.6 mA:
+  driver bandwidth 570 MHz and S21 -9.2 dB at the slow point, both
+  failing). (2) The swing: 200 mVpp across the loads (sec. 3) is 1 mA
+  peak per side, which a class-A follower must carry on top of its sink;
+  a follower of current I and transconductance gm into Rtot = 21 + 50 Ohm
+  has a two-tone IM3 of about (3/32)(i/I)^2/(gm Rtot), with i the current
+  of one tone: (3/32)(0.31/2.04)^2/2.18 = -60 dBc at the stated output
+  (sim -61.3 dBc typ, -57.9 dBc slow; row drv_im3 <= -46). (3) The
+  chain's compression at the slow point (row rx_vsw_1db >= 200 mV): the
+  core at its lowest code brings most of the 1 dB there, and the driver's
+  share grows as (i/I)^2; 36 Ib per side (W = 240 um) measured 200 mV,
+  42 Ib 206 mV (the design before this change, 50 Ib with a 25 Ohm
+  resistor, 205 mV: with a lower Zout the chain after the core has more
+  gain, so the core runs at a smaller swing for the same output).
+  The first design (50 Ib per side, a 4 Ib reference) drew 5.2 mA; the
+  receiver then drew 12.1 mA at the fast point once the core's corner
+  redesign had raised the core to 3.98 mA (docs/design-corners.md).
 
 ## 3. Output swing and IM3 from the 64-QAM EVM budget
 
@@ -119,8 +146,8 @@ tone) 237 mV peak, **480 mVpp** (vga_vsw_1db).
 The VGA's amplifier sees 12 to 19 mVppd; its second pair sees 75 mVppd for
 300 mVppd out: a square-law pair at Vov = 0.15 V gives IM3 of about
 (3/32)(18.75 mV / 0.15 V)^2 = -57 dBc (sim -58 dBc). The driver's follower
-is linearised by its local feedback (gm+gmb)(25 + 50 Ohm) = 2.7 (sim
--64 dBc at 125 mVppd). The chain's IM3 is the core's at the strongest
+is linearised by its local feedback (gm+gmb)(21 + 50 Ohm) = 2.4 (sec. 2:
+-60 dBc at 125 mVppd, sim -61 dBc). The chain's IM3 is the core's at the strongest
 signal: sim -44 dBc at typ, -41 dBc at the slow and fast points.
 
 ## 4. Noise
@@ -152,11 +179,17 @@ step above the weakest; sim: highest at the weakest pair).
 
 | block | current | from |
 |---|---|---|
-| core (drtia_core) + drtia_bias | 3.6 mA | spec.md idd (sim 3.59 mA) |
-| VGA | 8 Ib + 16 Ib + 2 Ib replicas = 1.3 mA | sim 1.25 mA (row vga_idd <= 1.5 mA) |
-| driver | 2 x 50 Ib + 4 Ib = 5.2 mA | sim 5.0 mA (row drv_idd <= 6 mA) |
-| shared bias mirrors | 5 Ib = 0.25 mA | |
-| receiver | 10.3 mA, 18.5 mW at 1.8 V | sim 10.2 mA (row rx_idd <= 12 mA) |
+| core (drtia_core) + drtia_bias | 3.98 mA | spec.md idd (sim 3.98 mA since the corner redesign, docs/design-corners.md; the plan had 3.6 mA) |
+| VGA | 8 Ib + 16 Ib + 2 Ib replicas = 1.3 mA | sim 1.21 mA (row vga_idd <= 1.5 mA) |
+| driver | 2 x 42 Ib = 4.2 mA | sim 4.08 mA (row drv_idd <= 6 mA; sec. 2) |
+| shared bias mirrors | 5 Ib = 0.25 mA (turn-around, the VGA's two sourced references, the driver's reference, one Ib more for the core than drtia_bias alone gives) | sim 0.21 mA |
+| receiver | 9.5 mA, 17.1 mW at 1.8 V | sim 9.48 mA at typ, 11.0 mA at the fast point (row rx_idd <= 12 mA) |
+
+The row's 12 mA is the level plan's 9.9 mA at typ (3.6 + 1.2 + 4.8 +
+0.3 mA) with 20 % for the fast point. Every current in the chain is a
+mirror of the one reference, so the receiver's current follows it over PVT
+as the core's does: 0.91 of typ at the slow point, 1.16 at the
+fast point, 1.50 at ff-ll, 1.98 V, 125 C (14.2 mA there).
 
 **Shared bias (spice/rx_bias.spice).** It instantiates drtia_bias (the
 core's constant-gm reference, unchanged, whatever its sizes) and sinks its
@@ -192,8 +225,8 @@ core's 20 mV and hold the output offset.
   so the tail keeps 0.36 V less its Vdsat (sim 218 mV typ, 191 mV slow); its
   outputs sit at VDD - 0.39 V (1.23 V at 1.62 V).
 - Driver: follower sources at the VGA's output common mode less Vgs with
-  body effect (0.84 V typ): 0.53 V typ, 0.29 V slow (sim), against a sink
-  Vdsat of 0.19 V (W = 200 um). At the slow point the sink keeps 68 mV
-  with no signal (sim) and the follower's source swings 47 mV peak per
-  side at the stated output: the 1.62 V supply's limit, seen in the slow
-  point's compression figure.
+  body effect (0.82 V typ): 0.60 V typ, 0.40 V slow (sim), against a sink
+  Vdsat of 0.18 V (W = 168 um, L = 0.5, 42 fingers of the reference's
+  4 um). The sink keeps 155 mV with no signal at the slow point (sim,
+  row drv_hr), against a source swing of 36 mV peak per side at the
+  stated output (125 mVppd at the loads, x (21 + 50)/50).

@@ -16,6 +16,6 @@ output pin drives 50 Ohm through 1 uF (a 100 Ohm differential load).
 | drv_im3 | two-tone IM3 at 125 mVppd differential envelope across the loads | phase 2: output swing | <= -46 | dBc | lin | im3 | all | typ,slow,fast | rx sec. 3: the driver's share of the chain's -38 dBc |
 | drv_vsw_im3 | envelope across the loads (Vpp differential) at which IM3 reaches -46 dBc | phase 2: output swing | >= 125m | V | lin | vsw_im3 | all | typ,slow,fast | rx sec. 3: the stated output (125 mVppd at the loads) within the driver's IM3 share |
 | drv_vsw_1db | swing across the loads (Vpp differential) at 1 dB gain compression, one tone at 100 MHz | phase 2: output swing | >= 200m | V | lin | vsw_1db | all | typ,slow,fast | rx sec. 3: an OFDM signal with the rms of the stated two-tone output (31 mV) and 10 dB peak-to-average reaches 99 mV peak, 198 mVpp |
-| drv_idd | driver supply current | implied | <= 6m | A | op | idd | all | typ,slow,fast | rx sec. 5: the driver's share of the receiver's budget; its followers need about 2.4 mA each for 1/gm near 30 Ohm |
+| drv_idd | driver supply current | implied | <= 6m | A | op | idd | all | typ,slow,fast | rx sec. 5: the driver's share of the receiver's budget; its followers need about 2 mA each for 1/gm near 30 Ohm and the 1 mA peak of the swing (rx sec. 2) |
 | drv_hr | smallest vds - vdsat of the sinks and followers, no signal | implied | >= 0 | V | op | hr_min | all | typ,slow,fast | rx sec. 7: sinks and followers in saturation at 1.62 V |
 | drv_vocm | output pins' DC common mode | implied | report | V | op | vocm | all | typ,slow,fast | rx sec. 7: printed for the AC coupling of the loads |

@@ -17,7 +17,6 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_
 
 | id | point | view | code | value | limit | run | cause |
 |----|-------|------|------|-------|-------|-----|-------|
-| rx_idd | fast | sch | 0000:000000 | 12.1mA | <= 12m | 2026-12-16 | drtia check -block rx -short after the core's corner redesign (docs/design-corners.md): the core now draws 3.98 mA at typ where the level plan budgeted 3.6 mA; the receiver budget must come back under 12 mA from the driver (4.8 mA at typ) or the VGA, not by moving the limit |
 | ein100 | slow | rc | 1111 | 5.22pA/rtHz | <= 5p | 2026-12-16 | drtia check -view rc -short with the redesigned core: the schematic gives 4.32, the C-only view 4.59; the wiring resistance adds the rest. Measured by setting one net group's R to 1 mOhm (drtia sim noise -view rc, ss-hh 1.62 V 125 C): stage-1 pair sources XS1.sa/sb -0.20, tails XS1.t -0.10 and XS2.t -0.09, input nets INP/INM -0.07 pA/rtHz; the fix is wider, shorter source and tail straps in the layout |
 
 ## Not built
