@@ -46,16 +46,22 @@ check-rc:
 	./drtia layout && ./drtia drc && ./drtia lvs && ./drtia pex && ./drtia check -view c -j $(J) && ./drtia check -view rc -j $(J)
 
 # Sign-off: every spec row over the corner matrix (lib/drtia/corner.tcl) on
-# the schematic and on the extracted view; the failures are written to the
-# not-yet-met list spec/unmet.md, and the target fails while it holds one.
+# the schematic and on the extracted view, and every phase-2 row (VGA,
+# driver, chain) over the same matrix on the schematic; the failures are
+# written to the not-yet-met list spec/unmet.md, and the target fails while
+# it holds one.
 signoff:
 	-./drtia check -points all -j $(J)
+	-./drtia check -block vga -points all -j $(J)
+	-./drtia check -block driver -points all -j $(J)
+	-./drtia check -block rx -points all -j $(J)
 	./drtia layout && ./drtia drc && ./drtia lvs && ./drtia pex
 	-./drtia check -points all -view rc -j $(J)
 	./drtia unmet -write
 
 mc:
 	./drtia mc -n 40 -seed 7 -vdd 1.62 -corner ss -j $(J)
+	./drtia mc -block rx -n 40 -seed 7 -vdd 1.62 -corner ss -j $(J)
 
 mc500:
 	./drtia mc -n 500 -seed 7 -vdd 1.62 -corner ss -j $(J)

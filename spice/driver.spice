@@ -1,14 +1,23 @@
-* drtia_driver: differential 50 Ohm output driver. SKY130 devices only; no
-* ideal element.
+* drtia_driver: differential 50 Ohm output driver. SKY130 devices only
+* (nfet_01v8, res_high_po, cap_mim_m3_1); no ideal element.
 *
 * Topology: one NMOS source follower per side, biased by an NMOS current
 * sink, with a series res_high_po back-termination. Output resistance per
-* side = 1/(gm+gmb) of the follower + the series resistor, about 50 Ohm:
-* each pin drives a 50 Ohm load (100 Ohm differential), AC-coupled off chip.
+* side = 1/gm of the follower + the series resistor, about 50 Ohm: each pin
+* drives a 50 Ohm load (100 Ohm differential), AC-coupled off chip.
 * Followers: W = 200 um, 2.1 mA (42 Ib: XCA/XCB are 42 fingers of the
-* reference XNB, which takes 1 Ib), 1/(gm+gmb) about 30 Ohm (body on VSS);
-* series resistor: five res_high_po_5p73 l = 0.6 um (107 Ohm each) in
-* parallel, 21 Ohm (docs/hand-analysis-rx.md sec. 2).
+* reference XNB, which takes 1 Ib); each follower's body is tied to its
+* source (an isolated p-well in deep n-well in the layout), so it has no
+* body effect: 1/gm about 33 Ohm and a gain of nearly 1. Series resistor:
+* six res_high_po_5p73 l = 0.5 um (101 Ohm each) in parallel, 17 Ohm
+* (docs/hand-analysis-rx.md sec. 2).
+* The inputs are AC-coupled to the followers' gates (two MiM capacitors of
+* 27 x 27 um per side, 2.9 pF, into 51 kOhm, a corner of 1.1 MHz): the VGA's
+* output offset, which its stage-2 pair's and loads' mismatch set (about
+* 12 mV sigma, drtia mc -block rx), does not reach the output pins. The
+* gates sit at the inputs' common mode, taken from the midpoint cmi of two
+* 100 kOhm resistors across the inputs, so the followers' DC point is that
+* of a DC-coupled driver (sec. 6).
 *
 * Ports
 *   VDD VSS     supply
@@ -19,16 +28,28 @@
 XNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCA fa IB VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=0.5 nf=42 ad=24.36 as=25.52 pd=180.2 ps=188.8
 XCB fb IB VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=0.5 nf=42 ad=24.36 as=25.52 pd=180.2 ps=188.8
-XFA VDD INP fa VSS sky130_fd_pr__nfet_01v8 W=200 L=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-XFB VDD INM fb VSS sky130_fd_pr__nfet_01v8 W=200 L=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-XRA1 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.6
-XRA2 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.6
-XRA3 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.6
-XRA4 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.6
-XRA5 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.6
-XRB1 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.6
-XRB2 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.6
-XRB3 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.6
-XRB4 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.6
-XRB5 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.6
+XFA VDD gp fa fa sky130_fd_pr__nfet_01v8 W=200 L=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+XFB VDD gm fb fb sky130_fd_pr__nfet_01v8 W=200 L=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+* input AC coupling and the gates' common-mode bias
+XCCA INP gp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCCA2 INP gp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCCB INM gm sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCCB2 INM gm sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XRSA INP cmi VSS sky130_fd_pr__res_high_po_0p35 l=92
+XRSB INM cmi VSS sky130_fd_pr__res_high_po_0p35 l=92
+XRGA cmi gp VSS sky130_fd_pr__res_high_po_0p35 l=47
+XRGB cmi gm VSS sky130_fd_pr__res_high_po_0p35 l=47
+* back-termination
+XRA1 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+XRA2 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+XRA3 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+XRA4 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+XRA5 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+XRA6 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+XRB1 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+XRB2 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+XRB3 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+XRB4 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+XRB5 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+XRB6 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.5
 .ends

@@ -29,16 +29,20 @@
 * Stage 1 (ap/am): PMOS pair, 8 Ib tail, loads XRL1*; AC-coupled (MiM 1.5 pF,
 * 50 kOhm to the stage-2 reference vc2, corner about 2 MHz) to stage 2, so
 * the core's output offset (up to 20 mV) times the gain never reaches the
-* driver. Stage 2: NMOS pair, 16 Ib tail, res_high_po loads XRL2* to VDD.
+* driver. Stage 2: NMOS pair, 16 Ib tail, res_high_po loads XRL2* to VDD;
+* its output offset (mismatch of the pair and loads, about 12 mV sigma) is
+* stopped by the driver's own input AC coupling (spice/driver.spice).
 .subckt drtia_vga VDD VSS INP INM OUTP OUTM IBT IBN IBC G1 G2 G3 G4 G5 G6
 * stage-1 tail bias vbt = IBT: replica XRT (1/8 of the tail) + XRP (stage-1
 * pair device at the pair's current density, gate at the ladder midpoint mid,
 * which is the core's output common mode), as in drtia_core, so the tail
-* carries 8 Ib at its own drain voltage; stage-2 tail reference (NMOS diode)
+* carries 8 Ib at its own drain voltage (XT1 and XRT at L = 0.36 um: with
+* L = 0.18 the replica's mismatch moved the tail by 4.8 % sigma, 2.8 % now,
+* drtia mc -block rx); stage-2 tail reference (NMOS diode)
 * and the stage-2 input common mode vc2 = IBC = Vgs(XNR) + Ib*RC2: XNR runs
 * at the stage-2 pair's current density, so the tail keeps Ib*RC2 (7.2 kOhm,
 * about 0.36 V) less its vdsat of headroom at any corner
-XRT tr IBT VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.18 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XRT tr IBT VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.36 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XRP IBT mid tr VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XNB IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XNR IBC IBC src VSS sky130_fd_pr__nfet_01v8 W=5 L=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -111,7 +115,7 @@ XD5PB s5 G6 d5x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XD5NA s5 ng5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD5NB s5 G6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * stage 1
-XT1 t1 IBT VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=0.18 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+XT1 t1 IBT VDD VDD sky130_fd_pr__pfet_01v8 W=256 L=0.36 nf=64 ad=37.12 as=38.28 pd=274.6 ps=283.1
 XP1A o1m ap t1 VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XP1B o1p am t1 VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XRL1A o1m VSS VSS sky130_fd_pr__res_high_po_1p41 l=14

@@ -66,6 +66,31 @@ test unmet-known {a failure on the list is UNMET (exit 0); a listed row that pas
     list $n $st1 [regexp -line {^im3\s.*UNMET$} $out1] $st2 [regexp -line {^vos\s.*STALE$} $out2] $st3 [regexp -line {^im3\s.*FAIL$} $out3]
 } -cleanup {file delete [file join $::root build tests spec_im3_planted.md]} -result {1 0 1 1 1 1 1}
 
+test unmet-alias {a row listed at a matrix point is the same row at the named point with its corner, supply and temperature} -body {
+    set u [dict create notbuilt {} measured [list \
+        [dict create id rx_idd point ss-hh_1.62V_125C view sch] [dict create id im3 point fast view sch]]]
+    list [::drtia::spec::listed $u rx_idd slow sch] [::drtia::spec::listed $u rx_idd fast sch] \
+        [::drtia::spec::listed $u im3 ff-ll_1.98V_-40C sch] [::drtia::spec::listed $u im3 ff-ll_1.98V_-40C rc] \
+        [::drtia::spec::listed $u im3 ff-ll_1.8V_-40C sch]
+} -result {1 0 1 0 0}
+
+test unmet-write-blocks {drtia unmet -write takes the phase-2 blocks' failures from their sign-off runs, keeps a written cause, drops a row that passes now, keeps the rows of a run it does not have} -body {
+    set b [file join $::root build tests unmetwrite]
+    file delete -force $b
+    file mkdir [file join $b check]
+    set src [file join $::root tests cases unmet signoff]
+    foreach f [glob -directory [file join $src check] *.tsv] { file copy $f [file join $b check] }
+    set list [file join $b list.md]
+    file copy [file join $src list.md] $list
+    set ::env(DRTIA_BUILD) $b
+    set n [::drtia::unmet::write $list]
+    unset ::env(DRTIA_BUILD)
+    set u [::drtia::spec::unmet $list]
+    set got [lmap d [dict get $u measured] {list [dict get $d id] [dict get $d point] [dict get $d view] [dict get $d value] [dict get $d cause]}]
+    list $n [lsort $got] [llength [dict get $u notbuilt]] \
+        [regexp {from build/check/check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/rx_check_sch_all_cpd4.5e-13_cg_full.tsv\.} [::drtia::readfile $list]]
+} -cleanup {file delete -force [file join $::root build tests unmetwrite]} -result {3 {{ein100 slow rc 5.22pA/rtHz {no rc sign-off run: kept}} {rx_idd ff-ll_1.98V_125C sch 14.2mA {written cause, kept}} {rx_idd sf-ll_1.98V_125C sch 12.7mA {measured by make signoff; cause not yet analysed}}} 1 1}
+
 # bw of the check's bw row at typ, and its verdict
 proc check_bw {out} {
     if {[regexp -line {^bw\s+typ\s.*>= 150meg\s+(\S+)\s+\d{4}\s+\S+\s+(PASS|FAIL)} $out -> v res]} { return [list $v $res] }

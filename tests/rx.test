@@ -22,21 +22,24 @@ foreach {id argv} {
     vga-bias      {sim op -block vga -bias ideal}
     rx-view       {check -block rx -view rc}
     rx-rows       {check -block rx -rows step}
+    mc-block      {mc -block vga}
+    mc-rx-view    {mc -block rx -view rc}
+    mc-rx-bias    {mc -block rx -bias ideal}
 } {
     test rx-bad-$id "bad input '$argv' exits 2 with one line" -body {
         usage_error_ok [drtia {*}$argv]
     } -result 1
 }
 
-test rx-help {drtia sim, check and faults -help show -block and its values} -body {
+test rx-help {drtia sim, check, faults and mc -help show -block and its values} -body {
     set ok {}
-    foreach c {sim check faults} {
+    foreach c {sim check faults mc} {
         lassign [drtia $c -help] st out
         lappend ok [expr {$st == 0 && [string match "*-block*" $out] && [string match "*rx*" $out]}]
     }
     lassign [drtia help] st out
     lappend ok [string match "*vga*driver*rx*" $out]
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 # --- codes, decks, run ids ---
 test rx-codes {VGA codes are 7 thermometer states; the chain has the AGC's 11 pairs, core first} -body {
@@ -117,6 +120,28 @@ test rx-tables {the phase-2 tables parse, ids are unique over all blocks, every 
     list $bad [expr {[llength $all] == [llength [lsort -unique $all]]}]
 } -result {{} 1}
 
+test rx-matrix-rows {every phase-2 row is held over the sign-off matrix; the chain's Monte Carlo judges its steps, gain, output offset and bias mirrors} -body {
+    set notmatrix {}
+    foreach b {vga driver rx} {
+        foreach r [::drtia::spec::rows $b] {
+            if {"matrix" ni [dict get $r points]} { lappend notmatrix [dict get $r id] }
+        }
+    }
+    set ::drtia::spec::block rx
+    set mc [lmap r [::drtia::mc::judged_rows] {dict get $r id}]
+    set ::drtia::spec::block core
+    list $notmatrix $mc
+} -result {{} {rx_step rx_zt_err rx_vos20 rx_ib_core rx_ib_vga rx_ib_drv}}
+
+test rx-mc-runid {the chain's Monte Carlo runs the rx_mc bench in its own run folder; its samples are drtia sim mc -block rx} -body {
+    set o [dict create -block rx -n 40 -seed 7 -corner ss -vdd 1.62 -temp 27 -view sch -cpd 0.45e-12 -bias cg -short 1]
+    set d [::drtia::mc::rundir $o]
+    set c [::drtia::mc::sample_cmd $o 3]
+    dict set o -block core
+    list [string match rx_n40_s7_* [file tail $d]] [file tail [::drtia::mc::rundir $o]] [lrange $c 2 3] [lrange $c end-1 end] \
+        [::drtia::block::bench rx mc]
+} -result {1 n40_s7_ss_v1.62_t27_sch_cpd4.5e-13_cg_short {sim mc} {-block rx} rx_mc}
+
 test rx-rows-asked {the rows the issue asks for are there: steps, bandwidth, flatness, swing, S22, IM3, noise, current, offset} -body {
     set want {vga_step vga_gain_err vga_bw vga_flat vga_im3 vga_vsw_1db vga_vsw_im3 vga_en100 vga_idd vga_vos20
         drv_s22 drv_s21 drv_im3 drv_vsw_1db drv_vsw_im3 drv_idd
@@ -160,11 +185,20 @@ foreach {blk nrows} {vga 45 driver 33 rx 60} {
     } -result {0 0 1}
 }
 
-test rx-faults {every phase-2 planted fault is caught by the row named for it} -body {
+test rx-faults {every phase-2 planted fault is caught by the row named for it, the mismatch one by the chain's Monte Carlo} -body {
     need ngspice PDK_ROOT
     lassign [drtia faults -block rx -short -j $jobs] st out err
     if {$st != 0} { puts $out }
-    list $st [regexp {3 faults, 0 missed} $out] [regexp -all {CAUGHT} $out]
-} -result {0 1 3}
+    list $st [regexp {4 faults, 0 missed} $out] [regexp -all {CAUGHT} $out] [regexp -line {^driver_dc_coupled\s+rx_vos20\s.*CAUGHT by mc: \d+ samples fail on rx_vos20} $out]
+} -result {0 1 4 1}
+
+# the chain's Monte Carlo, CI's short form: 40 samples at 1.62 V, SS
+# (about 2 minutes on 2 cores: 134 s measured)
+test rx-mc-40 {40 fixed-seed samples of the chain at 1.62 V, SS: all pass its steps, gain, output offset and bias mirrors} -body {
+    need ngspice PDK_ROOT
+    lassign [drtia mc -block rx -n 40 -seed 7 -vdd 1.62 -corner ss -short -j $jobs] st out err
+    puts $out
+    list $st [regexp {yield 40/40} $out] [regexp {lower bound 92\.\d %} $out] [regexp -line {^rx_vos20\s} $out]
+} -result {0 1 1 1}
 
 cleanupTests

@@ -9,7 +9,7 @@ namespace eval ::drtia::block {
         core   {spec spec.md        benches {ac noise im3 step psrr cmfb op mc} what "the TIA core drtia_core"}
         vga    {spec spec_vga.md    benches {op ac noise lin}               what "the post-TIA VGA drtia_vga"}
         driver {spec spec_driver.md benches {op sp lin}                     what "the 50 Ohm output driver drtia_driver"}
-        rx     {spec spec_rx.md     benches {op ac noise lin}               what "the receiver chain drtia_rx"}
+        rx     {spec spec_rx.md     benches {op ac noise lin mc}            what "the receiver chain drtia_rx"}
     }
     # VGA code: 6-bit thermometer G6..G1, state k = 4k dB
     variable vbits 6
@@ -27,8 +27,10 @@ dict set ::drtia::bench::defs rx_op {idd A vos V vos20 V vocm V hr_min V ib_core
 dict set ::drtia::bench::defs rx_ac {zt dBOhm bw Hz flat dB peak dB s22 dB}
 dict set ::drtia::bench::defs rx_noise {ein100 A/rtHz ein_core A/rtHz ein_rise dB}
 dict set ::drtia::bench::defs rx_lin {im3 dBc vout_pp V vsw_im3 V vsw_1db V}
+dict set ::drtia::bench::defs rx_mc {idd A vos V vos_vga V vos_core V vocm V vocm_vga V ib_core {} ib_vga {} ib_drv {} vos20 V zt dBOhm}
 dict set ::drtia::bench::derived vga_ac {step_err dB gain_err dB}
 dict set ::drtia::bench::derived rx_ac {step_err dB zt_err dB}
+dict set ::drtia::bench::derived rx_mc {step_err dB zt_err dB}
 dict set ::drtia::bench::derived rx_noise {ein_agc A/rtHz}
 
 proc ::drtia::block::names {} { variable order; return $order }
@@ -172,7 +174,7 @@ proc ::drtia::block::derive {bench rows} {
     }
     switch -- $bench {
         vga_ac { set fig gain; set order [vga_codes]; set base 0.0; set name gain_err }
-        rx_ac  { set fig zt; set order [rx_codes]; set base 54.0; set name zt_err }
+        rx_ac - rx_mc { set fig zt; set order [rx_codes]; set base 54.0; set name zt_err }
         default { return $rows }
     }
     set v [dict create]

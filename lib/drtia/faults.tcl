@@ -42,11 +42,11 @@ XF4NB lb4 sb1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
             vga_step
             "VGA ladder segment R3 (P side) 1.6 times too long"
         driver_device driver.spice
-            {{^(XF[AB] VDD IN[PM] f[ab] VSS sky130_fd_pr__nfet_01v8) W=200 (L=0\.15) nf=40( .*)?$} {\1 W=50 \2 nf=10\3}}
+            {{^(XF[AB] VDD g[pm] (f[ab]) \2 sky130_fd_pr__nfet_01v8) W=200 (L=0\.15) nf=40( .*)?$} {\1 W=50 \3 nf=10\4}}
             drv_s22
             "driver output followers mis-sized (W 200 um -> 50 um)"
         bias_mirror rx_bias.spice
-            {{^(XPD IDR pc VDD VDD sky130_fd_pr__pfet_01v8) W=80 (L=1) nf=8( .*)?$} {\1 W=20 \2 nf=2\3}}
+            {{^(XPD IDR pc VDD VDD sky130_fd_pr__pfet_01v8) W=320 (L=2) nf=16( .*)?$} {\1 W=80 \2 nf=4\3}}
             rx_s22
             "shared bias mis-mirrored: the driver gets Ib/4, not Ib"
     }
@@ -54,13 +54,20 @@ XF4NB lb4 sb1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
     # fault is the block of its rows (spec tables spec_vga, spec_driver, spec_rx)
 }
 
-# Mismatch-sensitive fault, caught by the Monte Carlo run on offset.
+# Mismatch-sensitive faults, caught by the Monte Carlo run on offset (the
+# block of a fault is that of its row: vos is the core's, rx_vos20 the
+# chain's, run by drtia mc -block rx). Neither moves the nominal offset,
+# which the symmetric circuit keeps at zero: only mismatch shows them.
 namespace eval ::drtia::faults {
     variable mctable {
         tiny_pair stage.spice
             {{^(XP[AB] o[mp] i[pm] s[ab] vdd sky130_fd_pr__pfet_01v8) W=\S+ (L=0\.15) nf=\d+( .*)?$} {\1 W=2 \2 nf=1}}
             vos
             "stage-1 input pair drawn tiny (W 2 um each)"
+        driver_dc_coupled driver.spice
+            {{^(XF[AB] VDD) g([pm]) (f[ab] .*)$} {\1 IN\2 \3} {^(XF[AB] VDD IN)p } {\1P } {^(XF[AB] VDD IN)m } {\1M }}
+            rx_vos20
+            "driver's input coupling bypassed: the VGA's mismatched stage-2 pair and loads reach the pins"
     }
 }
 
@@ -151,7 +158,13 @@ proc ::drtia::faults::run {o} {
         if {$sel eq "all" || ($sel eq "core") == $core} { lappend keep $name $file $edits $rows $desc }
     }
     set table $keep
-    set nomc [expr {[dict get $o -nomc] || $sel eq "rx"}]
+    set nomc [dict get $o -nomc]
+    set keep {}
+    foreach {name file edits rows desc} $mctable {
+        set core [expr {[block_of $rows] eq "core"}]
+        if {$sel eq "all" || ($sel eq "core") == $core} { lappend keep $name $file $edits $rows $desc }
+    }
+    set mctable $keep
     set rowsall [dict create]
     foreach {name file edits rows desc} $table { dict lappend rowsall [block_of $rows] {*}[split $rows ,] }
     set nsteps [expr {[dict size $rowsall] + [llength $table] / 5 + ($nomc ? 0 : [llength $mctable] / 5)}]
@@ -201,7 +214,7 @@ proc ::drtia::faults::run {o} {
             plant $name $file $edits [file join $dir spice]
             ::drtia::jobs::step "drtia faults" [incr step] $nsteps $t0 "$name (Monte Carlo, 40 samples)"
             lassign [mcrun [list DRTIA_BUILD [file join $dir build] DRTIA_SPICE [file join $dir spice]] \
-                -n 40 -seed 7 -vdd 1.62 -corner ss -short -j [dict get $o -j]] st out
+                -block [block_of $rows] -n 40 -seed 7 -vdd 1.62 -corner ss -short -j [dict get $o -j]] st out
             set nvos [regexp -all -line "^sample \\d+ .*FAILS:.*\\m$rows\\M" $out]
             regexp {yield (\d+/\d+)} $out -> y
             if {$st != 0 && $nvos > 0} {
@@ -221,6 +234,6 @@ proc ::drtia::faults::run {o} {
     {-points {str}      typ,slow "PVT points for the check"}
     {-short  flag       ""    "short check form (CI)"}
     {-j      {int 1 64} 2     "parallel ngspice processes"}
-    {-nomc   flag       ""    "skip the Monte Carlo (mismatch) fault"}
+    {-nomc   flag       ""    "skip the Monte Carlo (mismatch) faults"}
     {-block  {enum {all core rx}} all "faults of the core, of the phase-2 blocks (rx: VGA, driver, shared bias), or all"}
 } ::drtia::faults::run

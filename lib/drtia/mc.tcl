@@ -4,7 +4,13 @@
 # sample index; all codes of a sample run in that process. Samples run on -j
 # workers, each result is written as it finishes (sample_K.tsv or
 # sample_K.fail in the run folder), so -resume finishes an interrupted run.
+# -block rx runs the receiver chain (bench rx_mc) and judges the rows of its
+# table spec/spec_rx.md with mc among their points.
 namespace eval ::drtia::mc {}
+
+proc ::drtia::mc::blk {o} {
+    return [expr {[dict exists $o -block] ? [dict get $o -block] : "core"}]
+}
 
 # Reproducible per-sample seed (1 .. 2^31-2) from the run seed and index.
 proc ::drtia::mc::sample_seed {seed k} {
@@ -44,11 +50,13 @@ proc ::drtia::mc::rundir {o} {
     set name [join [list n[dict get $o -n] s[dict get $o -seed] [dict get $o -corner] v[format %g [dict get $o -vdd]] \
         t[format %g [dict get $o -temp]] [dict get $o -view] cpd[format %g [dict get $o -cpd]] [dict get $o -bias] \
         [expr {[dict get $o -short] ? "short" : "full"}]] _]
+    if {[blk $o] ne "core"} { set name [blk $o]_$name }
     return [file join [::drtia::build_dir mc] $name]
 }
 
 proc ::drtia::mc::manifest {o} {
-    return [list n [dict get $o -n] seed [dict get $o -seed] corner [dict get $o -corner] \
+    set b [expr {[blk $o] eq "core" ? {} : [list block [blk $o]]}]
+    return [list {*}$b n [dict get $o -n] seed [dict get $o -seed] corner [dict get $o -corner] \
         vdd [dict get $o -vdd] temp [dict get $o -temp] view [dict get $o -view] \
         short [dict get $o -short] bias [dict get $o -bias] cpd [dict get $o -cpd]]
 }
@@ -97,6 +105,7 @@ proc ::drtia::mc::sample_cmd {o k} {
         -view [dict get $o -view] -bias [dict get $o -bias] -cpd [dict get $o -cpd] \
         -seed [sample_seed [dict get $o -seed] $k] -tag mc[dict get $o -seed]_$k]
     if {[dict get $o -short]} { lappend cmd -short }
+    if {[blk $o] ne "core"} { lappend cmd -block [blk $o] }
     return $cmd
 }
 
@@ -135,6 +144,10 @@ proc ::drtia::mc::load_sample {path} {
 
 proc ::drtia::mc::run {o} {
     variable npass
+    set ::drtia::spec::block [blk $o]
+    if {[blk $o] ne "core" && ([dict get $o -bias] ne "cg" || [dict get $o -view] ne "sch")} {
+        ::drtia::usage_error "mc: -bias and -view apply to the core; block [blk $o] runs on its schematic with the shared bias"
+    }
     ::drtia::need_tool ngspice
     ::drtia::pdk
     ::drtia::corner::split_name [dict get $o -corner]
@@ -169,10 +182,10 @@ proc ::drtia::mc::run {o} {
             continue
         }
         # a sample that crashed (or was killed) runs again
-        lappend jobs [list s$k [sample_cmd $o $k] [list sim mc [dict get $o -view] [expr {[dict get $o -short] ? "short" : "full"}]]]
+        lappend jobs [list s$k [sample_cmd $o $k] [list sim [::drtia::block::bench [blk $o] mc] [dict get $o -view] [expr {[dict get $o -short] ? "short" : "full"}]]]
     }
     set t0 [clock milliseconds]
-    ::drtia::note "drtia mc: $n samples ([llength $jobs] to run), seed [dict get $o -seed], [dict get $o -corner] with mismatch, [dict get $o -vdd] V, [dict get $o -temp] C, [dict get $o -j] workers"
+    ::drtia::note "drtia mc: [expr {[blk $o] eq "core" ? "" : "block [blk $o], "}]$n samples ([llength $jobs] to run), seed [dict get $o -seed], [dict get $o -corner] with mismatch, [dict get $o -vdd] V, [dict get $o -temp] C, [dict get $o -j] workers"
     ::drtia::jobs::run $jobs [dict get $o -j] "drtia mc: $npass passed" [list ::drtia::mc::done $o $dir $rows]
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
     return [report $o $dir $rows $wall]
@@ -223,7 +236,7 @@ proc ::drtia::mc::report {o dir rows wall} {
     }
     if {$worstfk ne ""} { set worstk $worstfk }
     set lb [cp_lower $k $n]
-    puts "drtia mc: $n samples, seed [dict get $o -seed], corner [dict get $o -corner] with mismatch ([dict get $o -corner]_mm section of the kit), VDD [dict get $o -vdd] V, [dict get $o -temp] C, view [dict get $o -view]"
+    puts "drtia mc: [expr {[blk $o] eq "core" ? "" : "block [blk $o] ([::drtia::block::what [blk $o]]), "}]$n samples, seed [dict get $o -seed], corner [dict get $o -corner] with mismatch ([dict get $o -corner]_mm section of the kit), VDD [dict get $o -vdd] V, [dict get $o -temp] C, view [dict get $o -view]"
     puts [format "yield %d/%d = %.1f %%, one-sided 95 %% lower bound %.1f %% (Clopper-Pearson, exact binomial)" $k $n [expr {100.0 * $k / $n}] [expr {100.0 * $lb}]]
     puts [format "%-10s %-12s %12s %12s %12s %12s" figure limit mean sigma worst margin]
     set stats {}
@@ -239,7 +252,7 @@ proc ::drtia::mc::report {o dir rows wall} {
         lappend stats [list $id $mean $sd $w [::drtia::spec::margin $r $w]]
         histogram $dir $id $vals $r
     }
-    puts "judged per sample: its worst code for each row with mc among its points in spec/spec.md"
+    puts "judged per sample: its worst code for each row with mc among its points in spec/[file tail [::drtia::spec::path]]"
     puts "other figures (per-sample worst code): mean / sigma"
     foreach key [lsort -unique [lmap x [dict keys $others] {lindex [split $x ,] 0}]] {
         set vals {}
@@ -253,7 +266,7 @@ proc ::drtia::mc::report {o dir rows wall} {
     }
     foreach f $fails { puts "sample [lindex $f 0] (seed [sample_seed [dict get $o -seed] [lindex $f 0]]) FAILS: [lindex $f 1]" }
     if {$worstk ne ""} {
-        puts "worst sample: $worstk (ngspice seed [sample_seed [dict get $o -seed] $worstk]); replay: drtia mc -sample $worstk -seed [dict get $o -seed] -vdd [dict get $o -vdd] -corner [dict get $o -corner] -temp [dict get $o -temp] -view [dict get $o -view] -cpd [dict get $o -cpd] -bias [dict get $o -bias][expr {[dict get $o -short] ? " -short" : ""}]"
+        puts "worst sample: $worstk (ngspice seed [sample_seed [dict get $o -seed] $worstk]); replay: drtia mc[expr {[blk $o] eq "core" ? "" : " -block [blk $o]"}] -sample $worstk -seed [dict get $o -seed] -vdd [dict get $o -vdd] -corner [dict get $o -corner] -temp [dict get $o -temp] -view [dict get $o -view] -cpd [dict get $o -cpd] -bias [dict get $o -bias][expr {[dict get $o -short] ? " -short" : ""}]"
     }
     puts [format "wall time %.1f s, %d workers; results in %s" $wall [dict get $o -j] $dir]
     set t "n\t$n\npass\t$k\nlower95\t$lb\nseed\t[dict get $o -seed]\ncorner\t[dict get $o -corner]\nvdd\t[dict get $o -vdd]\ntemp\t[dict get $o -temp]\nview\t[dict get $o -view]\nworst\t$worstk\nwall\t$wall\n"
@@ -321,7 +334,8 @@ proc ::drtia::mc::replay {o rows} {
     return [expr {!$pass}]
 }
 
-::drtia::cli::command mc "Monte Carlo of mismatch: yield on the rows with mc among their points (step error, peaking, offset, output common mode)" {
+::drtia::cli::command mc "Monte Carlo of mismatch: yield on the rows with mc among their points (core: step error, peaking, offset, output common mode; rx: the chain's steps, output offset, bias mirrors)" {
+    {-block  {enum {core rx}}    core  "core (the TIA, bench mc) or rx (the receiver chain, bench rx_mc; judged on spec/spec_rx.md)"}
     {-n      {int 1 100000}      40    "number of samples"}
     {-seed   {int 1 2147483646}  7     "run seed; sample K uses a seed derived from it and K"}
     {-corner corner              ss    "process corner (mismatch is added: the kit's CORNER_mm section)"}

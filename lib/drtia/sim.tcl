@@ -53,5 +53,5 @@ proc ::drtia::sim::run {o} {
     return 0
 }
 
-::drtia::cli::command sim "run one bench of a block for its codes (core: ac noise im3 step psrr cmfb op mc; vga: op ac noise lin; driver: op sp lin; rx: op ac noise lin)" \
+::drtia::cli::command sim "run one bench of a block for its codes (core: ac noise im3 step psrr cmfb op mc; vga: op ac noise lin; driver: op sp lin; rx: op ac noise lin mc)" \
     [::drtia::sim::opts] ::drtia::sim::run [list [list bench [::drtia::block::all_benches]]]

@@ -170,10 +170,17 @@ proc ::drtia::spec::unmet {{path ""}} {
     return $out
 }
 
-# Is (id, point, view) in the measured table?
+# Is (id, point, view) in the measured table? A named point and the matrix
+# point with the same corner, supply and temperature are the same point
+# (slow is ss-hh_1.62V_125C): the sign-off writes matrix names, CI checks
+# the named ones.
 proc ::drtia::spec::listed {unmet id point view} {
+    set pvt [::drtia::corner::point $point]
     foreach d [dict get $unmet measured] {
-        if {[dict get $d id] eq $id && [dict get $d point] eq $point && [dict get $d view] eq $view} { return 1 }
+        if {[dict get $d id] ne $id || [dict get $d view] ne $view} continue
+        if {[dict get $d point] eq $point} { return 1 }
+        lassign [::drtia::corner::point [dict get $d point]] c v tc
+        if {$c eq [lindex $pvt 0] && $v == [lindex $pvt 1] && $tc == [lindex $pvt 2]} { return 1 }
     }
     return 0
 }

@@ -3,9 +3,17 @@
 # the list is malformed.
 namespace eval ::drtia::unmet {}
 
-# The sign-off check runs whose summaries the list is written from.
-proc ::drtia::unmet::signoff_opts {view} {
-    return [dict create -view $view -points all -cpd 0.45e-12 -bias cg -short 0 -rows all]
+# The sign-off check runs whose summaries the list is written from: the
+# core on the schematic and on the extracted R+C view, and the phase-2
+# blocks (VGA, driver, chain) on their schematic, each over the matrix.
+proc ::drtia::unmet::signoff_runs {} {
+    return {{core sch} {core rc} {vga sch} {driver sch} {rx sch}}
+}
+
+proc ::drtia::unmet::signoff_opts {view {blk core}} {
+    set o [dict create -view $view -points all -cpd 0.45e-12 -bias cg -short 0 -rows all]
+    if {$blk ne "core"} { dict set o -block $blk }
+    return $o
 }
 
 proc ::drtia::unmet::write {path} {
@@ -14,26 +22,20 @@ proc ::drtia::unmet::write {path} {
     foreach d [dict get $old measured] {
         dict set cause [dict get $d id],[dict get $d point],[dict get $d view] [dict get $d cause]
     }
+    set cols {id point view code value limit run cause}
     set rows {}
     set used {}
-    foreach view {sch rc} {
-        set f [::drtia::check::summary_path [signoff_opts $view]]
+    # (block, view) pairs whose rows a sign-off run rewrites; the others stay
+    set done {}
+    foreach run [signoff_runs] {
+        lassign $run blk view
+        set f [::drtia::check::summary_path [signoff_opts $view $blk]]
         if {![file exists $f]} {
-            ::drtia::note "drtia unmet: no sign-off run of the $view view ($f); its rows stay as they were"
-            foreach d [dict get $old measured] {
-                if {[dict get $d view] eq $view} { lappend rows [lmap c {id point view code value limit run cause} {dict get $d $c}] }
-            }
+            ::drtia::note "drtia unmet: no sign-off run of block $blk on the $view view ($f); its rows stay as they were"
             continue
         }
         lappend used $f
-        # rows of the other blocks' tables (phase 2) are not in the core's
-        # sign-off: they stay as they were
-        set coreids [lmap r [::drtia::spec::rows] {dict get $r id}]
-        foreach d [dict get $old measured] {
-            if {[dict get $d view] eq $view && [dict get $d id] ni $coreids} {
-                lappend rows [lmap c {id point view code value limit run cause} {dict get $d $c}]
-            }
-        }
+        lappend done $blk,$view
         set run [clock format [file mtime $f] -format %Y-%m-%d]
         set lines [lrange [split [string trim [::drtia::readfile $f]] \n] 1 end]
         foreach l $lines {
@@ -45,6 +47,11 @@ proc ::drtia::unmet::write {path} {
             set c [expr {[dict exists $cause $k] ? [dict get $cause $k] : "measured by make signoff; cause not yet analysed"}]
             lappend rows [list $id $point $view $code $v [dict get $r limit] $run $c]
         }
+    }
+    # rows of a block and view no sign-off run rewrote stay as they were
+    foreach d [dict get $old measured] {
+        set blk [dict get [::drtia::spec::row [dict get $d id]] block]
+        if {"$blk,[dict get $d view]" ni $done} { lappend rows [lmap c $cols {dict get $d $c}] }
     }
     # the file: header text, measured table, the not-built table as it was
     set t [::drtia::readfile $path]

@@ -50,7 +50,7 @@ against the serial estimate.
                 [-view sch|c|rc] [-short] [-j N]
     drtia unmet [-write]
     drtia faults [-block all|core|rx] [-points typ,slow] [-short] [-j N] [-nomc]
-    drtia mc -n 40 -seed 7 -vdd 1.62 [-corner ss] [-temp T] [-j N] [-view sch|c|rc] [-resume] [-sample K] [-short]
+    drtia mc [-block core|rx] -n 40 -seed 7 -vdd 1.62 [-corner ss] [-temp T] [-j N] [-view sch|c|rc] [-resume] [-sample K] [-short]
     drtia layout | layoutcheck | drc | lvs | pex | layoutfaults
     drtia views [-short] [-j N]
     drtia benchmark [-check] [-mc] [-j N]
@@ -66,10 +66,14 @@ The check's PVT points: `typ` (tt, 1.8 V, 27 C), `slow` (ss-hh, 1.62 V,
 sign-off matrix defined in `lib/drtia/corner.tcl` (5 MOS corners x nominal,
 hh, ll resistors x 1.62/1.8/1.98 V x -40/27/125 C, 135 points, each named
 like `ss-hh_1.62V_-40C`); the check prints and writes the worst point of
-each row. `make signoff` runs it on the schematic and on the extracted view
-and rewrites the measured table of the not-yet-met list `spec/unmet.md`
-(`drtia unmet -write`); `drtia check` reports a failure on that list as
-UNMET and a listed row that passes as STALE (a failure).
+each row. `make signoff` runs it on the schematic and on the extracted view,
+and the phase-2 blocks (`-block vga`, `driver`, `rx`) over the same matrix
+on their schematic, and rewrites the measured table of the not-yet-met list
+`spec/unmet.md` from those runs (`drtia unmet -write`); `drtia check`
+reports a failure on that list as UNMET and a listed row that passes as
+STALE (a failure). A row listed at a matrix point is the same row at the
+named point with its corner, supply and temperature (`slow` is
+`ss-hh_1.62V_125C`).
 
 ## Phase 2: the receiver chain
 
@@ -85,21 +89,34 @@ The level plan, the topologies and every limit's reason are in
 - VGA: a switched res_high_po ladder (0 to -24 dB in 4 dB taps) ahead of a
   fixed amplifier of about 24 dB, AC-coupled inside; 6-bit thermometer code
   G6..G1, `000000` = 0 dB to `111111` = 24 dB.
-- Driver: a differential NMOS source follower per side with a 25 Ohm
-  res_high_po back-termination: 50 Ohm per side, 100 Ohm differential.
+- Driver: a differential NMOS source follower per side (its body tied to
+  its source: an isolated p-well in deep n-well), AC-coupled from the VGA,
+  with a 17 Ohm res_high_po back-termination: 50 Ohm per side, 100 Ohm
+  differential.
 - Chain codes are the AGC's pairs CORE:VGA, core first: `0000:000000`,
   `0001:000000`, ... `1111:000000`, `1111:000001`, ... `1111:111111` (40 dB
   in 4 dB steps).
 
 `-block core|vga|driver|rx` (default core) on `drtia sim` and `drtia check`
 selects the block's benches (`benches/<block>_<bench>.spice`; vga: op ac
-noise lin; driver: op sp lin; rx: op ac noise lin) and its table
+noise lin; driver: op sp lin; rx: op ac noise lin, and mc for `drtia mc
+-block rx`) and its table
 (`spec/spec_vga.md`, `spec/spec_driver.md`, `spec/spec_rx.md`, in the core
 table's format, read by the same check). Every code of a block runs in one
 ngspice process; the run id leads with the block. `drtia check -block rx
--short` holds every phase-2 row at typ, slow and fast; `drtia faults -block
-rx` plants a mis-sized VGA ladder segment, mis-sized driver followers and a
-mis-mirrored shared bias, each caught by its row. The phase-2 blocks run on
+-short` holds every phase-2 row at typ, slow and fast, and `-points all`
+over the sign-off matrix (`make signoff`); `drtia faults -block rx` plants a
+mis-sized VGA ladder segment, mis-sized driver followers and a
+mis-mirrored shared bias, each caught by its row, and the driver's input
+coupling bypassed, which only mismatch shows: the chain's Monte Carlo
+catches it on the output offset. `drtia mc -block rx` is the chain's Monte
+Carlo (bench `benches/rx_mc.spice`, every AGC pair in one ngspice process
+per sample, as `drtia mc`): each sample is judged on the rows of
+`spec/spec_rx.md` with mc among their points (the steps, the gain, the
+output offset with the core's 20 mV and every block's mismatch, and the
+shared bias's mirrors) and prints the VGA's, the core's and the pins'
+offsets and common modes. CI runs 40 samples at 1.62 V, SS (`-short`,
+about 2 minutes on 2 cores); `make mc` runs them beside the core's. The phase-2 blocks run on
 the schematic with the shared bias (`-view rc` and `-bias ideal` are the
 core's); the VGA and driver benches hold the VGA's input at the core's
 typical output common mode, the chain's benches the real interface.
@@ -159,6 +176,7 @@ ngspice within a second: every drtia child watches its parent. The summary gives
 the yield with its one-sided 95 % Clopper-Pearson lower bound, mean, sigma
 and worst of each judged figure, histograms (PNG) and the worst sample's
 replay command (`drtia mc -sample K -seed 7`). `make mc500` runs 500.
+`-block rx` runs the receiver chain instead (phase 2, below).
 
 `drtia pex` extracts the layout (Magic, flat) into two views: `c`
 (`build/pex/drtia_core_c.spice`: devices and the coupling and ground

@@ -14,8 +14,8 @@ gain); the VGA and the driver see the same level at every pair.
 
 | id | figure | brief | limit | unit | bench | measure | codes | points | reason |
 |----|--------|-------|-------|------|-------|---------|-------|--------|--------|
-| rx_step | size of each AGC step of the transimpedance to the loads at 100 MHz, error from 4 dB | phase 2: gain range | \|x\| <= 0.5 | dB | ac | step_err | all | typ,slow,fast,matrix | rx sec. 1: the core's step accuracy (brief: +-0.5 dB) for every step of the chain, so the output holds its 4 dB window |
-| rx_zt_err | transimpedance to the loads at 100 MHz minus 54 + 4k dBOhm | phase 2: gain range | \|x\| <= 4.0 | dB | ac | zt_err | all | typ,slow,fast,matrix | rx sec. 1: the core's +-3 dB (spec.md zt_abs) plus the VGA amplifier's and the driver's gm-dependent gains; the AGC absorbs it, one step of margin |
+| rx_step | size of each AGC step of the transimpedance to the loads at 100 MHz, error from 4 dB | phase 2: gain range | \|x\| <= 0.5 | dB | ac | step_err | all | typ,slow,fast,matrix,mc | rx sec. 1: the core's step accuracy (brief: +-0.5 dB) for every step of the chain, so the output holds its 4 dB window |
+| rx_zt_err | transimpedance to the loads at 100 MHz minus 54 + 4k dBOhm | phase 2: gain range | \|x\| <= 4.0 | dB | ac | zt_err | all | typ,slow,fast,matrix,mc | rx sec. 1: the core's +-3 dB (spec.md zt_abs) plus the VGA amplifier's and the driver's gm-dependent gains; the AGC absorbs it, one step of margin |
 | rx_bw | -3 dB bandwidth of the transimpedance to the loads | at least 150 MHz in every state (core) | >= 150meg | Hz | ac | bw | all | typ,slow,fast,matrix | the core's brief row for the whole chain |
 | rx_flat | flatness of the transimpedance, max - min from 80 to 120 MHz | attenuation at 100 MHz at most 1 dB (core) | <= 1.0 | dB | ac | flat | all | typ,slow,fast,matrix | the core's 1 dB at 100 MHz read over the IF channel for the whole chain |
 | rx_peak | peaking above the 10 MHz value | peaking at most 1 dB (core) | <= 1.0 | dB | ac | peak | all | typ,slow,fast,matrix | the core's brief row for the whole chain |
@@ -28,9 +28,9 @@ gain); the VGA and the driver see the same level at every pair.
 | rx_vsw_im3 | envelope across the loads (Vpp differential) at which IM3 reaches -38 dBc | phase 2: output swing | >= 125m | V | lin | vsw_im3 | 0000:000000,1111:000000,1111:111111 | typ,slow,fast,matrix | rx sec. 3: the stated output within the chain's IM3 limit (row rx_im3 read as a swing) |
 | rx_vsw_1db | swing across the loads (Vpp differential) at 1 dB compression, one tone at 100 MHz | phase 2: output swing | >= 200m | V | lin | vsw_1db | 0000:000000,1111:000000,1111:111111 | typ,slow,fast,matrix | rx sec. 3: 10 dB of OFDM peak-to-average above the stated output's rms |
 | rx_idd | receiver supply current (core, VGA, driver, shared bias) | implied | <= 12m | A | op | idd | 0000:000000,1111:111111 | typ,slow,fast,matrix | rx sec. 5: the blocks' currents of the level plan (3.6 + 1.2 + 4.8 + 0.3 mA at typ) with 20 % for the fast corner |
-| rx_vos20 | differential DC offset at the output pins with the core at its 20 mV output offset | implied | \|x\| <= 10m | V | op | vos20 | 0000:000000,1111:111111 | typ,slow,fast,matrix | rx sec. 6: the core's offset must not reach the driver; 10 mV is under 10 % of the driver's per-side swing |
+| rx_vos20 | differential DC offset at the output pins with the core at its 20 mV output offset | implied | \|x\| <= 10m | V | op | vos20 | 0000:000000,1111:111111 | typ,slow,fast,matrix,mc | rx sec. 6: the core's offset must not reach the driver; 10 mV is under 10 % of the driver's per-side swing |
 | rx_hr | smallest vds - vdsat of the VGA's and driver's tails, pairs, sinks and followers, no signal | implied | >= 0 | V | op | hr_min | 0000:000000,1111:111111 | typ,slow,fast,matrix | rx sec. 7: at the core's real output common mode over PVT |
-| rx_ib_core | core bias current from the shared bias, error from the reference Ib | implied | \|x\| <= 0.03 | 1 | op | ib_core | 0000:000000 | typ,slow,fast,matrix | rx sec. 5: the core was checked on drtia_bias alone; 3 % of current is 1.5 % of gm, under 0.1 dB of Zt, so the core keeps its behaviour |
-| rx_ib_vga | VGA stage-1 tail current, error from 8 Ib | implied | \|x\| <= 0.1 | 1 | op | ib_vga | 0000:000000 | typ,slow,fast,matrix | rx sec. 5: the VGA's gain and noise are sized at 8 Ib; 10 % is 5 % of gm |
-| rx_ib_drv | driver sink current, error from 42 Ib | implied | \|x\| <= 0.15 | 1 | op | ib_drv | 0000:000000 | typ,slow,fast,matrix | rx sec. 2, 5: the driver's 1/gm is part of its 50 Ohm; 15 % of current moves 1/gm by 7 %, about 2 Ohm |
+| rx_ib_core | core bias current from the shared bias, error from the reference Ib | implied | \|x\| <= 0.03 | 1 | op | ib_core | 0000:000000 | typ,slow,fast,matrix,mc | rx sec. 5: the core was checked on drtia_bias alone; 3 % of current is 1.5 % of gm, under 0.1 dB of Zt, so the core keeps its behaviour |
+| rx_ib_vga | VGA stage-1 tail current, error from 8 Ib | implied | \|x\| <= 0.1 | 1 | op | ib_vga | 0000:000000 | typ,slow,fast,matrix,mc | rx sec. 5: the VGA's gain and noise are sized at 8 Ib; 10 % is 5 % of gm |
+| rx_ib_drv | driver sink current, error from 42 Ib | implied | \|x\| <= 0.15 | 1 | op | ib_drv | 0000:000000 | typ,slow,fast,matrix,mc | rx sec. 2, 5: the driver's 1/gm is part of its 50 Ohm; 15 % of current moves 1/gm by 7 %, about 2 Ohm |
 | rx_vocm | output pins' DC common mode | implied | report | V | op | vocm | 0000:000000 | typ,slow,fast,matrix | printed for the AC coupling of the loads |
