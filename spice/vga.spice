@@ -118,8 +118,8 @@ XD5NB s5 G6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 
 XT1 t1 IBT VDD VDD sky130_fd_pr__pfet_01v8 W=256 L=0.36 nf=64 ad=37.12 as=38.28 pd=274.6 ps=283.1
 XP1A o1m ap t1 VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XP1B o1p am t1 VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XRL1A o1m VSS VSS sky130_fd_pr__res_high_po_1p41 l=14
-XRL1B o1p VSS VSS sky130_fd_pr__res_high_po_1p41 l=14
+XRL1A o1m VSS VSS sky130_fd_pr__res_high_po_1p41 l=15.7
+XRL1B o1p VSS VSS sky130_fd_pr__res_high_po_1p41 l=15.7
 * AC coupling to stage 2
 XC1A o1p i2p sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XC1B o1m i2m sky130_fd_pr__cap_mim_m3_1 w=27 l=27
@@ -129,6 +129,6 @@ XRB2B i2m IBC VSS sky130_fd_pr__res_high_po_0p35 l=47
 XT2 t2 IBN VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=0.5 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 XN2A OUTM i2p t2 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XN2B OUTP i2m t2 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XRL2A VDD OUTM VSS sky130_fd_pr__res_high_po_1p41 l=3.2
-XRL2B VDD OUTP VSS sky130_fd_pr__res_high_po_1p41 l=3.2
+XRL2A VDD OUTM VSS sky130_fd_pr__res_high_po_1p41 l=3.73
+XRL2B VDD OUTP VSS sky130_fd_pr__res_high_po_1p41 l=3.73
 .ends
