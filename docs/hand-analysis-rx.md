@@ -23,10 +23,16 @@ centre). It steps the core first (noise, sec. 4): pairs `0000:000000` to
 | point | strongest signal | weakest signal |
 |---|---|---|
 | photocurrent, two-tone envelope | 300 uApp (each tone 75 uA peak) | 3 uApp (0.75 uA peak) |
-| core | 60 dBOhm, 300 mVppd (its IM3 swing) | 76 dBOhm, 19 mVppd |
-| VGA (gain) | 0 dB, 300 mVppd | 24 dB, 300 mVppd |
-| driver (-7.5 dB into 2 x 50 Ohm) | 125 mVppd across the loads | 125 mVppd |
-| transimpedance to the loads | 52.5 dBOhm (sim 52.9) | 92.5 dBOhm (sim 92.85) |
+| core | 60 dBOhm, 300 mVppd (its IM3 swing; 240 mVppd as built, below) | 76 dBOhm, 19 mVppd |
+| VGA (gain) | 0 dB, 300 mVppd (1.2 dB, 280 mVppd as built) | 24 dB, 300 mVppd |
+| driver (-7.5 dB into 2 x 50 Ohm; -7.0 dB as built) | 125 mVppd across the loads | 125 mVppd |
+| transimpedance to the loads | 52.5 dBOhm (sim 55.1) | 92.5 dBOhm (sim 95.0) |
+
+As built, the chain after the core has about 2.5 dB more gain than the plan
+(the VGA's fixed amplifier 1 dB, the driver 0.5 dB; sec. 2 and sec. 8), so
+the core reaches the stated output at 240 mVppd, not at its 300 mVppd IM3
+swing: at the sign-off matrix's cold corners the core's own distortion and
+compression set the chain's (sec. 8).
 
 The window's top is the table's row; 4 dB below it the core and VGA run at
 190 mVppd and the loads see 79 mVppd. 125 mVppd across 100 Ohm is 31 mV
@@ -40,10 +46,14 @@ accuracy (+-0.5 dB, as the core's) bounds the window at 5 dB.
 A 10 kOhm differential ladder of res_high_po_5p73 segments across the core
 outputs has taps at 10^((4k-24)/20) of the input; one NMOS switch per side
 and tap (decoded from the thermometer code, selk = Gk and not G(k+1))
-connects the selected tap to the gates of a fixed amplifier of about 24 dB:
-stage 1 a PMOS pair (8 Ib, gm 2.17 mS *sim*, loads 3.5 kOhm, gain 4.0),
+connects the selected tap to the gates of a fixed amplifier of about 25 dB:
+stage 1 a PMOS pair (8 Ib, gm 2.17 mS *sim*, loads 3.9 kOhm),
 AC-coupled (sec. 6) to stage 2, an NMOS pair (16 Ib, gm 5.2 mS *sim*,
-1.0 kOhm loads to VDD, gain 4.8). Why:
+1.14 kOhm loads to VDD). The first design had 3.5 and 1.0 kOhm loads
+(24.2 dB); both were made 12 % longer for 1 dB more (25.2 dB *sim*), which
+lowers the core's swing at the chain's stated output (sec. 8); more would
+take row vga_gain_err (+-2 dB) past its limit (1.2 dB at typ, 2.0 dB with
+another 0.8 dB, sim). Why:
 - the steps are ratios of like resistors, as the core's; the switches carry
   no DC current (they drive gates), so their resistance is not in the
   ratio. A degenerated pair with switched degeneration would make the step
@@ -57,8 +67,8 @@ AC-coupled (sec. 6) to stage 2, an NMOS pair (16 Ib, gm 5.2 mS *sim*,
 Each tap's Thevenin resistance (at most 2.5 kOhm differential) with the
 amplifier's input capacitance is a pole above 1 GHz; the off switches'
 capacitance couples the other taps in at about 1e-3 (sim: every step within
-0.1 dB). Measured (sim): 0.19 to 24.20 dB at 100 MHz, steps 3.99 to 4.03 dB,
-bandwidth 465 to 530 MHz with the driver of sec. 2 as its load (337 MHz at
+0.1 dB). Measured (sim): 1.22 to 25.23 dB at 100 MHz, steps 3.98 to 4.03 dB,
+bandwidth 459 to 522 MHz with the driver of sec. 2 as its load (330 MHz at
 the slow point).
 
 Bandwidth: the core gives >= 150 MHz and <= 1 dB at 100 MHz; a VGA pole
@@ -69,10 +79,12 @@ rx_bw) and its flatness over 80 to 120 MHz stays within 1 dB (rx_flat).
 ## 2. The 50 Ohm driver
 
 **Differential, source (back-) terminated.** Each side is an NMOS source
-follower (W = 200 um, L = 0.15, 2.04 mA = 42 Ib, gm 30.6 mS, gmb 3.0 mS
-*sim*) with a series res_high_po of 21 Ohm (five res_high_po_5p73
-l = 0.6 um, 107 Ohm each, in parallel); the output resistance per side is
-1/(gm+gmb) + 21 = 29.7 + 21.4 = 51 Ohm (sim 50.3).
+follower (W = 200 um, L = 0.15, 2.09 mA = 42 Ib, gm 29.8 mS *sim*) whose
+body is tied to its source (an isolated p-well in deep n-well), with a
+series res_high_po of 17 Ohm (six res_high_po_5p73 l = 0.5 um, 101 Ohm
+each, in parallel); the output resistance per side is 1/gm + 17 =
+33.6 + 16.8 = 50 Ohm (sim 51.5). The followers' gates are AC-coupled
+from the VGA (sec. 6).
 Each pin drives a 50 Ohm load, AC-coupled off chip (100 Ohm differential).
 - Differential because the next block is an IF-to-RF upconverter whose
   Gilbert-cell IF port is differential; the chain stays fully differential
@@ -92,34 +104,43 @@ Each pin drives a 50 Ohm load, AC-coupled off chip (100 Ohm differential).
 - Return loss: against a load with 10 dB return loss (|GammaL| = 0.32), an
   output with 15 dB (|GammaS| = 0.18) keeps the round-trip ripple at
   |GammaS GammaL| = 0.056, +-0.5 dB: **S22 <= -15 dB** at 100 MHz (rows
-  drv_s22, rx_s22), i.e. 35 to 69 Ohm. The spread (sim): 38.1 Ohm at the
-  fast point, 62.4 Ohm at the slow point. Both parts move the same way:
+  drv_s22, rx_s22), i.e. 35 to 69 Ohm. The spread (sim): 38.0 Ohm at the
+  fast point, 64.6 Ohm at the slow point. Both parts move the same way:
   res_high_po +-14.5 %, and 1/gm, which the shared bias makes follow R
   (its current rises where R is low) and which falls with mobility at
-  -40 C: 1/(gm+gmb) goes from about 17 to 34 Ohm. The split between
-  1/gm and the resistor is set so that S22 has the same margin at both
-  ends (Zslow x Zfast near 50^2: -19.0 and -17.4 dB, sim).
-- Gain: Vload/Vin = 50/(50 + 51) x gm/(gm+gmb) = -7.3 dB (sim -7.3):
-  -6 dB of back-termination and 0.8 dB of body effect (sim -8.6 dB at the
-  slow point, where Zout is 62 Ohm; row drv_s21 >= -9 dB).
-- Current: 42 Ib (2.04 mA) per side and a reference of 1 Ib, 85 Ib in all
-  (sim 4.08 mA). Three figures bound it. (1) 1/(gm+gmb) near 30 Ohm:
-  with W = 200 um the follower runs at 10 uA/um, where gm/Id is 15; a
-  wider follower reaches the same gm with less current but its gate
-  capacitance loads the VGA's 1 kOhm outputs (W = 320 um at 1.6 mA:
-  driver bandwidth 570 MHz and S21 -9.2 dB at the slow point, both
-  failing). (2) The swing: 200 mVpp across the loads (sec. 3) is 1 mA
-  peak per side, which a class-A follower must carry on top of its sink;
-  a follower of current I and transconductance gm into Rtot = 21 + 50 Ohm
-  has a two-tone IM3 of about (3/32)(i/I)^2/(gm Rtot), with i the current
-  of one tone: (3/32)(0.31/2.04)^2/2.18 = -60 dBc at the stated output
-  (sim -61.3 dBc typ, -57.9 dBc slow; row drv_im3 <= -46). (3) The
+  -40 C. The split between 1/gm and the resistor is set so that S22 has
+  about the same margin at both ends (Zslow x Zfast near 50^2: -17.6 and
+  -17.2 dB, sim).
+- Body tied to source: with the body on VSS the follower loses
+  gm/(gm+gmb), 0.8 dB at typ and 1.3 dB at the slow point (gmb/gm about
+  0.16), and its Vgs rises with the source voltage; tied to the source,
+  the gain is gm Rtot/(1 + gm Rtot) with Rtot = 17 + 50 Ohm and the output
+  resistance is 1/gm alone. The isolated p-well's junction to the deep
+  n-well (tied to VDD) adds capacitance on the output node, a pole far
+  above 1 GHz at 50 Ohm; the layout (issue 13) draws the deep n-well.
+- Gain: Vload/Vin = 50/(50 + 50.4) = -6.0 dB, less the input coupling's
+  0.6 dB (the gate's capacitance against the 2.9 pF: sec. 6) and the
+  VGA's output loading: sim -7.0 dB at typ, -8.0 dB at the slow point
+  (row drv_s21 >= -9 dB). The first design (body on VSS, DC-coupled)
+  gave -7.3 and -8.6 dB.
+- Current: 42 Ib (2.09 mA) per side and a reference of 1 Ib, 85 Ib in all
+  (sim 4.17 mA). Three figures bound it. (1) 1/gm near 33 Ohm: with
+  W = 200 um the follower runs at 10 uA/um, where gm/Id is 14; a wider
+  follower reaches the same gm with less current but its gate capacitance
+  loads the VGA's outputs (W = 320 um at 1.6 mA, body on VSS: driver
+  bandwidth 570 MHz and S21 -9.2 dB at the slow point, both failing).
+  (2) The swing: 200 mVpp across the loads (sec. 3) is 1 mA peak per
+  side, which a class-A follower must carry on top of its sink; a
+  follower of current I and transconductance gm into Rtot has a two-tone
+  IM3 of about (3/32)(i/I)^2/(gm Rtot), with i the current of one tone
+  (0.31 mA at the stated output): (3/32)(0.31/2.09)^2/2.0 = -60 dBc
+  (sim -62.2 dBc typ, -59.1 dBc slow; row drv_im3 <= -46). (3) The
   chain's compression at the slow point (row rx_vsw_1db >= 200 mV): the
-  core at its lowest code brings most of the 1 dB there, and the driver's
-  share grows as (i/I)^2; 36 Ib per side (W = 240 um) measured 200 mV,
-  42 Ib 206 mV (the design before this change, 50 Ib with a 25 Ohm
-  resistor, 205 mV: with a lower Zout the chain after the core has more
-  gain, so the core runs at a smaller swing for the same output).
+  core at its lowest code brings most of the 1 dB there, and the
+  driver's share grows as (i/I)^2; with the body on VSS, 36 Ib per side
+  (W = 240 um) measured 200 mV and 42 Ib 206 mV; with the body tied and
+  the coupling, 227 mV at 42 Ib (more gain after the core, so the core
+  runs at a smaller swing for the same output).
   The first design (50 Ib per side, a 4 Ib reference) drew 5.2 mA; the
   receiver then drew 12.1 mA at the fast point once the core's corner
   redesign had raised the core to 3.98 mA (docs/design-corners.md).
@@ -146,9 +167,22 @@ tone) 237 mV peak, **480 mVpp** (vga_vsw_1db).
 The VGA's amplifier sees 12 to 19 mVppd; its second pair sees 75 mVppd for
 300 mVppd out: a square-law pair at Vov = 0.15 V gives IM3 of about
 (3/32)(18.75 mV / 0.15 V)^2 = -57 dBc (sim -58 dBc). The driver's follower
-is linearised by its local feedback (gm+gmb)(21 + 50 Ohm) = 2.4 (sec. 2:
--60 dBc at 125 mVppd, sim -61 dBc). The chain's IM3 is the core's at the strongest
-signal: sim -44 dBc at typ, -41 dBc at the slow and fast points.
+is linearised by its local feedback gm (17 + 50 Ohm) = 2.0 (sec. 2:
+-60 dBc at 125 mVppd, sim -62 dBc). The chain's IM3 is the core's at the
+strongest signal: sim -48 dBc at typ, -43 dBc at the slow point.
+
+**The blocks' products add in amplitude, not in power.** All three blocks
+compress (their third-order terms have one sign), so at the same phase of
+the tones their IM3 products add as voltages: the budget above (powers,
+-38.2 dBc) is optimistic, amplitudes give 10^-2 + 2 x 10^-2.3 = -34 dBc
+for blocks at their limits. Measured at sf-ll, 1.62 V, -40 C, the core's
+worst corner for IM3 (docs/design-corners.md), in the first design: the
+core at its output there (310 mVppd) -40.0 dBc, the VGA -52.4 dBc, the
+driver -60.5 dBc: powers give -39.7 dBc, amplitudes -37.5 dBc, the chain
+measured -37.15 dBc. The limits stay (rows vga_im3 and drv_im3 are the
+blocks' shares, fixed with the table); the design keeps the VGA and the
+driver 6 dB and more inside them and runs the core below its IM3 swing
+(sec. 1), so that the amplitude sum meets row rx_im3 (sec. 8).
 
 ## 4. Noise
 
@@ -180,25 +214,39 @@ step above the weakest; sim: highest at the weakest pair).
 | block | current | from |
 |---|---|---|
 | core (drtia_core) + drtia_bias | 3.98 mA | spec.md idd (sim 3.98 mA since the corner redesign, docs/design-corners.md; the plan had 3.6 mA) |
-| VGA | 8 Ib + 16 Ib + 2 Ib replicas = 1.3 mA | sim 1.21 mA (row vga_idd <= 1.5 mA) |
-| driver | 2 x 42 Ib = 4.2 mA | sim 4.08 mA (row drv_idd <= 6 mA; sec. 2) |
-| shared bias mirrors | 5 Ib = 0.25 mA (turn-around, the VGA's two sourced references, the driver's reference, one Ib more for the core than drtia_bias alone gives) | sim 0.21 mA |
-| receiver | 9.5 mA, 17.1 mW at 1.8 V | sim 9.48 mA at typ, 11.0 mA at the fast point (row rx_idd <= 12 mA) |
+| VGA | 8 Ib + 16 Ib + 2 Ib replicas = 1.3 mA | sim 1.22 mA (row vga_idd <= 1.5 mA) |
+| driver | 2 x 42 Ib = 4.2 mA | sim 4.15 mA (row drv_idd <= 6 mA; sec. 2) |
+| shared bias mirrors | 5 Ib = 0.25 mA (turn-around, the VGA's two sourced references, the driver's reference, one Ib more for the core than drtia_bias alone gives) | sim 0.26 mA |
+| receiver | 9.5 mA, 17.1 mW at 1.8 V | sim 9.61 mA at typ, 11.1 mA at the fast point (row rx_idd <= 12 mA) |
 
 The row's 12 mA is the level plan's 9.9 mA at typ (3.6 + 1.2 + 4.8 +
 0.3 mA) with 20 % for the fast point. Every current in the chain is a
 mirror of the one reference, so the receiver's current follows it over PVT
-as the core's does: 0.91 of typ at the slow point, 1.16 at the
-fast point, 1.50 at ff-ll, 1.98 V, 125 C (14.2 mA there).
+as the core's does: 0.92 of typ at the slow point, 1.16 at the fast
+point, 1.48 at ff-ll, 1.98 V, 125 C (14.2 mA there; the core alone goes
+from 3.98 to 5.93 mA). So the 20 % holds at the fast point (-40 C) but not
+at the matrix's hot, low-R corners (sec. 8): with every block's current
+tied to the one reference, the receiver would have to draw at most
+12/1.48 = 8.1 mA at typ to meet the row there, 4.1 mA for the VGA, the
+driver and the mirrors together, while the driver alone needs about 3 mA
+for the 1 mA peak of its swing at the slow point (sec. 2).
 
 **Shared bias (spice/rx_bias.spice).** It instantiates drtia_bias (the
 core's constant-gm reference, unchanged, whatever its sizes) and sinks its
-Ib in a long NMOS diode; NMOS mirrors (L = 1 um) and a PMOS turn-around
-(W = 80, L = 1 um, sized so both mirrors' drain voltages match their diodes')
-give the core its sourced Ib and the VGA and the driver their references.
-Every gain in the chain is then gm*R with R of res_high_po, as in the core.
-The core's current through two mirrors is within 1.5 % of the reference
-(sim; row rx_ib_core <= 3 %: 1.5 % of gm, under 0.1 dB of Zt).
+Ib in an NMOS diode XN0; NMOS mirrors and a PMOS turn-around give the core
+its sourced Ib and the VGA and the driver their references. Every gain in
+the chain is then gm*R with R of res_high_po, as in the core. Row
+rx_ib_core holds the core's current within 3 % of the reference (1.5 % of
+gm, under 0.1 dB of Zt). The error of the two mirrors is set by drain
+voltages: XN1's drain sits at VDD - Vsg(XP0), XN0's at its Vgs, and at
+1.62 V, -40 C with slow PMOS (fs) the PMOS diode takes 1.27 V, so XN1's
+drain is 0.39 V below XN0's; the kit's NMOS change their current by about
+5 %/V there even at L = 4 um (sim, 0.3 to 0.7 V). The first mirrors (NMOS
+W = 8 L = 1, PMOS W = 80 L = 1 um) gave -5.0 % at fs 1.62 V -40 C and
+-3.9 % at ss 1.62 V 27 C, and 2.1 % sigma under mismatch. Now: NMOS
+W = 64, L = 4 um, PMOS W = 320, L = 2 um (weak inversion, a lower Vsg
+lifts XN1's drain): -2.5 to +1.7 % at the points tried (sim; the matrix in
+sec. 8), 0.46 % sigma (sec. 9).
 
 ## 6. AC coupling and offset
 
@@ -214,19 +262,83 @@ l = 47 um) to the stage-2 common-mode reference: a corner of
 0.01 dB and 3 degrees at 90 MHz). Rows vga_vos20 and rx_vos20 apply the
 core's 20 mV and hold the output offset.
 
+**The VGA's own offset.** Stage 2 is DC-coupled to its loads and, in the
+first design, to the driver: the mismatch of its pair (W = 40, L = 0.25:
+about 1.5 mV sigma at its input) times its gain of 5, and of its
+1 kOhm res_high_po_1p41 loads (0.4 V across 4.5 um2), gave 12.8 mV sigma
+at the VGA's output and 10.9 mV sigma at the output pins (drtia mc
+-block rx, sec. 9), against row rx_vos20's 10 mV. Larger devices would
+cost the VGA's bandwidth (wide loads and a pair of twice the width still
+left 6 mV sigma). So the driver's inputs are AC-coupled too: two MiM
+capacitors of 27 x 27 um per side (2.9 pF) into 51 kOhm to the inputs'
+common mode (the midpoint of two 100 kOhm res_high_po_0p35 across the
+inputs), a corner of 1.1 MHz; the followers then sit at the DC point of a
+DC-coupled driver. The pins' offset is the followers' own: 1.45 mV sigma
+(sec. 9). The coupling costs 0.6 dB of S21 against the gates'
+capacitance, which the body-tied followers give back (sec. 2). Two
+high-pass poles (2.1 and 1.1 MHz) cost 0.02 dB at 80 MHz.
+
 ## 7. Headroom at 1.62 V
 
 - VGA stage 1 (PMOS pair from the core's common mode vcm = VDD - Ib RM -
   Vsg): the pair runs at the density of the core's replica (5 uA/um,
   L = 0.15), so its tail keeps about Ib RM = 0.3 V at any supply; its bias
   is replica-made like the core's (XRT/XRP, gate at the ladder's midpoint).
-  Tail Vdsat 0.15 V: sim headroom 146 mV typ, 112 mV slow.
+  Tail Vdsat 0.15 V: sim headroom 175 mV typ, 87 mV slow (tail and
+  replica at L = 0.36 um, sec. 9).
 - VGA stage 2 (NMOS pair): input common mode Vgs(replica) + Ib x 7.2 kOhm,
-  so the tail keeps 0.36 V less its Vdsat (sim 218 mV typ, 191 mV slow); its
-  outputs sit at VDD - 0.39 V (1.23 V at 1.62 V).
-- Driver: follower sources at the VGA's output common mode less Vgs with
-  body effect (0.82 V typ): 0.60 V typ, 0.40 V slow (sim), against a sink
-  Vdsat of 0.18 V (W = 168 um, L = 0.5, 42 fingers of the reference's
-  4 um). The sink keeps 155 mV with no signal at the slow point (sim,
-  row drv_hr), against a source swing of 36 mV peak per side at the
-  stated output (125 mVppd at the loads, x (21 + 50)/50).
+  so the tail keeps 0.36 V less its Vdsat (sim 225 mV typ); its
+  outputs sit at VDD - 0.43 V (1.19 V at 1.62 V).
+- Driver: the followers' gates sit at the VGA's output common mode
+  (1.37 V typ), their sources one Vgs below (body tied: 0.75 V typ, no
+  body effect): 0.62 V typ, 0.39 V slow (sim), against a sink Vdsat of
+  0.19 V (W = 168 um, L = 0.5, 42 fingers of the reference's 4 um). The
+  sink keeps 433 mV typ and 203 mV at the slow point with no signal (sim,
+  row drv_hr), against a source swing of 42 mV peak per side at the stated
+  output (125 mVppd at the loads, x (17 + 50)/50).
+
+## 9. Monte Carlo of the chain (drtia mc -block rx)
+
+Each sample is one ngspice process that parses the model library with
+mismatch on (the kit's `ss_mm` section, 1.62 V, 27 C: the core's
+low-voltage yield point) and its own seed, and runs every AGC pair
+(`benches/rx_mc.spice`: operating point, then one small-signal sweep whose
+1 mHz point gives the DC transfer of the photocurrent for the 20 mV
+offset case and whose 100 MHz point gives the transimpedance). A sample is
+judged on the rows of spec_rx.md that matching moves, with mc among their
+points: the steps (rx_step: the ladder's resistors and the core's arrays),
+the gain (rx_zt_err), the offset at the output pins with the core's 20 mV
+and every block's own mismatch (rx_vos20) and the shared bias's mirrors
+(rx_ib_core, rx_ib_vga, rx_ib_drv). It prints beside them the VGA's, the
+core's and the pins' offsets and the pins' and the VGA's output common
+modes.
+
+40 samples, seed 7 (`drtia mc -block rx -n 40 -seed 7 -short`): 40/40,
+one-sided 95 % lower bound 92.8 %.
+
+| figure | limit | mean | sigma | worst |
+|---|---|---|---|---|
+| rx_step (dB) | +-0.5 | 0.10 | 0.09 | 0.21 |
+| rx_zt_err (dB) | +-4 | 1.01 | 0.24 | 1.43 |
+| rx_vos20 (mV) | +-10 | -0.12 | 1.45 | -3.81 |
+| rx_ib_core | +-0.03 | -0.014 | 0.0046 | -0.022 |
+| rx_ib_vga | +-0.1 | -0.005 | 0.028 | -0.065 |
+| rx_ib_drv | +-0.15 | -0.048 | 0.024 | -0.094 |
+| VGA output offset (mV) | | -0.83 | 13.7 | |
+| core output offset (mV) | | -0.74 | 3.95 | |
+| output pins' common mode (mV) | | 440 | 10 | |
+| VGA output common mode (V) | | 1.22 | 0.010 | |
+
+The first chain (the VGA DC-coupled to the driver, short mirrors, the VGA's
+stage-1 tail and replica at L = 0.18 um) passed 2 of 10 samples: the pins'
+offset 10.9 mV sigma (sec. 6), rx_ib_core 2.1 % sigma about -4 % (sec. 5),
+rx_ib_vga 4.8 % sigma (the tail's replica XRT, 16 x 0.18 um; now XRT
+32 x 0.36 um and the tail 256 x 0.36 um). Planted fault (`drtia faults
+-block rx`): the driver's input coupling bypassed, the gates on the VGA's
+outputs again. The checks at typ, slow and fast pass it (the symmetric
+circuit has no nominal offset); the Monte Carlo fails 12 of 40 samples on
+rx_vos20.
+
+Cost: one sample is about 6.7 s of one core (11 pairs, two operating
+points each); 40 samples take 134 s on 2 cores (tests/rx.test runs them in
+CI).

@@ -11,6 +11,9 @@ The linearity rows run three pairs: the strongest signal (`0000:000000`,
 the core at its lowest loop gain and full swing), the core at its top code
 with the VGA at 0 dB, and the weakest signal (`1111:111111`, the VGA at top
 gain); the VGA and the driver see the same level at every pair.
+Rows with mc among their points are also judged per sample by the chain's
+Monte Carlo (`drtia mc -block rx`, docs/hand-analysis-rx.md sec. 9): the
+figures that the devices' matching moves.
 
 | id | figure | brief | limit | unit | bench | measure | codes | points | reason |
 |----|--------|-------|-------|------|-------|---------|-------|--------|--------|
