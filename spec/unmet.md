@@ -25,7 +25,6 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_
 |----|--------|-------|
 | mirror-tracks | the signal nets' metal3/metal4 tracks drawn as mirror images (the router does not mirror them; the C balance of each pair is checked instead, a_p/a_m 4.3 % against 5 %) | 11 |
 | compact-core | a core of at most 18,000 um2 (the block is 285.1 x 139.6 um = 39,788 um2 after the corner redesign, with its edge pins and supply straps; the arrays are single rows) | 11 |
-| rx-mc | Monte Carlo of the receiver chain: VGA and driver offsets and step accuracy under mismatch | 12 |
 | rx-matrix | the phase-2 rows over the sign-off corner matrix (held at typ, slow, fast today) | 12 |
 | phase2-layout | the receiver laid out, DRC/LVS clean, its table met after R+C extraction | 13 |
 | cpd-sweep | photodiode capacitance 0.3 to 0.6 pF at every corner | 14 |
