@@ -13,10 +13,108 @@ release is cut while it holds a row.
 
 ## Measured
 
-Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_cpd4.5e-13_cg_full.tsv.
+Written by `make signoff` (`drtia unmet -write`) from build/check/vga_check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/driver_check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/rx_check_sch_all_cpd4.5e-13_cg_full.tsv.
 
 | id | point | view | code | value | limit | run | cause |
 |----|-------|------|------|-------|-------|-----|-------|
+| vga_hr | tt_1.62V_-40C | sch | 000000 | -42.6mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | tt-hh_1.62V_-40C | sch | 011111 | -24.9mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | tt-hh_1.8V_-40C | sch | 000000 | 2.08 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | tt-hh_1.98V_-40C | sch | 000000 | 2.31 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | tt-ll_1.62V_-40C | sch | 000000 | -68.6mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | tt-ll_1.62V_27C | sch | 111111 | -6.38mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | tt-ll_1.62V_125C | sch | 111111 | 1.65mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | tt-ll_1.8V_125C | sch | 111111 | 1.68mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | tt-ll_1.98V_125C | sch | 111111 | 1.7mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | ss_1.62V_-40C | sch | 000000 | -131mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | ss_1.62V_27C | sch | 000000 | -31.3mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | ss_1.8V_-40C | sch | 000000 | 2.21 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | ss_1.98V_-40C | sch | 000000 | 2.43 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | ss_1.98V_27C | sch | 111111 | 2.05 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | ss-hh_1.62V_-40C | sch | 111111 | 2.06 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | ss-hh_1.62V_-40C | sch | 001111 | -97.6mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | ss-hh_1.62V_27C | sch | 000000 | -10.5mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | ss-hh_1.8V_-40C | sch | 000000 | 2.62 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | ss-hh_1.8V_27C | sch | 111111 | 2.32 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | ss-hh_1.98V_-40C | sch | 000000 | 2.84 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | ss-hh_1.98V_27C | sch | 111111 | 2.54 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | ss-ll_1.62V_-40C | sch | 000000 | -189mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | ss-ll_1.62V_27C | sch | 000000 | -61.3mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | ss-ll_1.62V_125C | sch | 111111 | 1.58mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | ss-ll_1.8V_125C | sch | 111111 | 1.61mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | ss-ll_1.98V_125C | sch | 111111 | 1.63mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | ff_1.62V_125C | sch | 000001 | -2.12 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | ff_1.98V_125C | sch | 111111 | 1.51mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | ff-ll_1.62V_-40C | sch | 011111 | -4.12mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | ff-ll_1.62V_27C | sch | 011111 | 1.52mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | ff-ll_1.62V_125C | sch | 000001 | -3.01 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | ff-ll_1.62V_125C | sch | 111111 | 1.73mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | ff-ll_1.8V_27C | sch | 111111 | 1.56mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | ff-ll_1.8V_125C | sch | 000001 | -2.57 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | ff-ll_1.8V_125C | sch | 111111 | 1.77mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | ff-ll_1.98V_27C | sch | 111111 | 1.59mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | ff-ll_1.98V_125C | sch | 000001 | -2.2 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | ff-ll_1.98V_125C | sch | 111111 | 1.8mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | sf_1.62V_-40C | sch | 000000 | -112mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | sf_1.62V_27C | sch | 000000 | -24.2mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | sf-hh_1.62V_-40C | sch | 000000 | -85.4mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | sf-hh_1.62V_27C | sch | 111111 | -5.28mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | sf-ll_1.62V_-40C | sch | 000000 | -155mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | sf-ll_1.62V_27C | sch | 000000 | -50.4mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | sf-ll_1.62V_125C | sch | 111111 | 1.55mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | sf-ll_1.8V_125C | sch | 111111 | 1.59mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | sf-ll_1.98V_125C | sch | 111111 | 1.61mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | fs_1.8V_-40C | sch | 000000 | 2.29 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | fs_1.98V_-40C | sch | 000000 | 2.52 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | fs_1.98V_125C | sch | 111111 | 1.5mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | fs-hh_1.62V_-40C | sch | 111111 | 2.41 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | fs-hh_1.8V_-40C | sch | 000000 | 2.73 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | fs-hh_1.8V_27C | sch | 111111 | 2.11 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | fs-hh_1.98V_-40C | sch | 000000 | 2.96 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_gain_err | fs-hh_1.98V_27C | sch | 111111 | 2.35 | \|x\| <= 2.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_hr | fs-ll_1.62V_-40C | sch | 000000 | -19.3mV | >= 0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | fs-ll_1.62V_27C | sch | 111111 | 1.54mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | fs-ll_1.62V_125C | sch | 111111 | 1.74mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | fs-ll_1.8V_27C | sch | 001111 | 1.57mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | fs-ll_1.8V_125C | sch | 111111 | 1.77mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | fs-ll_1.98V_27C | sch | 111111 | 1.6mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| vga_idd | fs-ll_1.98V_125C | sch | 111111 | 1.8mA | <= 1.5m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| drv_idd | ff-ll_1.98V_125C | sch | fixed | 6.06mA | <= 6m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| drv_idd | fs-ll_1.98V_125C | sch | fixed | 6.06mA | <= 6m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_zt_err | tt-ll_1.62V_125C | sch | 0000:000000 | -4.23 | \|x\| <= 4.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | tt-ll_1.62V_125C | sch | 1111:111111 | 12.5mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | tt-ll_1.8V_125C | sch | 1111:111111 | 13.1mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | tt-ll_1.98V_125C | sch | 1111:111111 | 13.5mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_zt_err | ss-hh_1.98V_-40C | sch | 0000:000000 | 4.21 | \|x\| <= 4.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | ss-ll_1.8V_125C | sch | 0000:000000 | 12.5mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | ss-ll_1.98V_125C | sch | 1111:111111 | 12.9mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_zt_err | ff_1.62V_125C | sch | 1111:000001 | -4.35 | \|x\| <= 4.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_vsw_1db | ff_1.62V_125C | sch | 0000:000000 | 198mV | >= 200m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_zt_err | ff-ll_1.62V_125C | sch | 0000:000000 | -7.1 | \|x\| <= 4.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_vsw_im3 | ff-ll_1.62V_125C | sch | 0000:000000 | 120mV | >= 125m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_vsw_1db | ff-ll_1.62V_125C | sch | 0000:000000 | 173mV | >= 200m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | ff-ll_1.62V_125C | sch | 1111:111111 | 13.2mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | ff-ll_1.8V_27C | sch | 1111:111111 | 12.3mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_zt_err | ff-ll_1.8V_125C | sch | 0000:000000 | -4.38 | \|x\| <= 4.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | ff-ll_1.8V_125C | sch | 1111:111111 | 13.8mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | ff-ll_1.98V_27C | sch | 1111:111111 | 12.7mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | ff-ll_1.98V_125C | sch | 1111:111111 | 14.2mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_vsw_1db | sf_1.62V_-40C | sch | 0000:000000 | 186mV | >= 200m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_vsw_1db | sf-hh_1.62V_-40C | sch | 0000:000000 | 184mV | >= 200m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_vsw_1db | sf-ll_1.62V_-40C | sch | 0000:000000 | 183mV | >= 200m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_zt_err | sf-ll_1.62V_125C | sch | 0000:000000 | -4.3 | \|x\| <= 4.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_vsw_1db | sf-ll_1.62V_125C | sch | 0000:000000 | 196mV | >= 200m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | sf-ll_1.8V_125C | sch | 1111:111111 | 12.5mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | sf-ll_1.98V_125C | sch | 1111:111111 | 12.8mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_zt_err | fs-hh_1.8V_-40C | sch | 0000:000000 | 4.29 | \|x\| <= 4.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_zt_err | fs-hh_1.98V_-40C | sch | 0000:000000 | 4.86 | \|x\| <= 4.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_zt_err | fs-ll_1.62V_125C | sch | 0000:000000 | -5.61 | \|x\| <= 4.0 | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_vsw_1db | fs-ll_1.62V_125C | sch | 0000:000000 | 193mV | >= 200m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | fs-ll_1.62V_125C | sch | 1111:111111 | 12.9mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | fs-ll_1.8V_27C | sch | 1111:111111 | 12.2mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | fs-ll_1.8V_125C | sch | 1111:111111 | 13.7mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | fs-ll_1.98V_27C | sch | 0000:000000 | 12.6mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
+| rx_idd | fs-ll_1.98V_125C | sch | 1111:111111 | 14.1mA | <= 12m | 2026-12-16 | measured by make signoff; cause not yet analysed |
 | ein100 | slow | rc | 1111 | 5.22pA/rtHz | <= 5p | 2026-12-16 | drtia check -view rc -short with the redesigned core: the schematic gives 4.32, the C-only view 4.59; the wiring resistance adds the rest. Measured by setting one net group's R to 1 mOhm (drtia sim noise -view rc, ss-hh 1.62 V 125 C): stage-1 pair sources XS1.sa/sb -0.20, tails XS1.t -0.10 and XS2.t -0.09, input nets INP/INM -0.07 pA/rtHz; the fix is wider, shorter source and tail straps in the layout |
 
 ## Not built
