@@ -9,7 +9,7 @@
 * and followers), and the shared bias's mirror errors (fractions):
 * ib_core (the core's bias current over the reference Ib in drtia_rx_bias,
 * less 1), ib_vga (the VGA's stage-1 tail over 8 Ib, less 1), ib_drv (the
-* driver's sink XCA over 42 Ib, less 1).
+* driver's sink XCA over 40 Ib, less 1).
 * Bench-only ideal elements: supply, code drivers, photodiode current source,
 * the coupling capacitors.
 Vdd vdd 0 @VDD@
@@ -50,7 +50,7 @@ let vocm = (v(outp)+v(outm))/2
 let ib = abs(@m.x1.xbias.xn0.msky130_fd_pr__nfet_01v8[id])
 let ibc = abs(@m.x1.xbias.xpc.msky130_fd_pr__pfet_01v8[id])/ib - 1
 let ibv = abs(@m.x1.xvga.xt1.msky130_fd_pr__pfet_01v8[id])/(8*ib) - 1
-let ibd = abs(@m.x1.xdrv.xca.msky130_fd_pr__nfet_01v8[id])/(42*ib) - 1
+let ibd = abs(@m.x1.xdrv.xca.msky130_fd_pr__nfet_01v8[id])/(40*ib) - 1
 @RXHR@
 echo "RESULT idd @CODE@ $&idd"
 echo "RESULT vos @CODE@ $&vos"

@@ -5,7 +5,7 @@
 * sink, with a series res_high_po back-termination. Output resistance per
 * side = 1/gm of the follower + the series resistor, about 50 Ohm: each pin
 * drives a 50 Ohm load (100 Ohm differential), AC-coupled off chip.
-* Followers: W = 200 um, 2.1 mA (42 Ib: XCA/XCB are 42 fingers of the
+* Followers: W = 200 um, 2.0 mA (40 Ib: XCA/XCB are 40 fingers of the
 * reference XNB, which takes 1 Ib); each follower's body is tied to its
 * source (an isolated p-well in deep n-well in the layout), so it has no
 * body effect: 1/gm about 33 Ohm and a gain of nearly 1. Series resistor:
@@ -26,8 +26,8 @@
 *   IB          reference: Ib (about 50 uA) sourced into the pin
 .subckt drtia_driver VDD VSS INP INM OUTP OUTM IB
 XNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCA fa IB VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=0.5 nf=42 ad=24.36 as=25.52 pd=180.2 ps=188.8
-XCB fb IB VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=0.5 nf=42 ad=24.36 as=25.52 pd=180.2 ps=188.8
+XCA fa IB VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2
+XCB fb IB VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2
 XFA VDD gp fa fa sky130_fd_pr__nfet_01v8 W=200 L=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 XFB VDD gm fb fb sky130_fd_pr__nfet_01v8 W=200 L=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 * input AC coupling and the gates' common-mode bias

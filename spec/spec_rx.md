@@ -35,5 +35,5 @@ figures that the devices' matching moves.
 | rx_hr | smallest vds - vdsat of the VGA's and driver's tails, pairs, sinks and followers, no signal | implied | >= 0 | V | op | hr_min | 0000:000000,1111:111111 | typ,slow,fast,matrix | rx sec. 7: at the core's real output common mode over PVT |
 | rx_ib_core | core bias current from the shared bias, error from the reference Ib | implied | \|x\| <= 0.03 | 1 | op | ib_core | 0000:000000 | typ,slow,fast,matrix,mc | rx sec. 5: the core was checked on drtia_bias alone; 3 % of current is 1.5 % of gm, under 0.1 dB of Zt, so the core keeps its behaviour |
 | rx_ib_vga | VGA stage-1 tail current, error from 8 Ib | implied | \|x\| <= 0.1 | 1 | op | ib_vga | 0000:000000 | typ,slow,fast,matrix,mc | rx sec. 5: the VGA's gain and noise are sized at 8 Ib; 10 % is 5 % of gm |
-| rx_ib_drv | driver sink current, error from 42 Ib | implied | \|x\| <= 0.15 | 1 | op | ib_drv | 0000:000000 | typ,slow,fast,matrix,mc | rx sec. 2, 5: the driver's 1/gm is part of its 50 Ohm; 15 % of current moves 1/gm by 7 %, about 2 Ohm |
+| rx_ib_drv | driver sink current, error from 40 Ib | implied | \|x\| <= 0.15 | 1 | op | ib_drv | 0000:000000 | typ,slow,fast,matrix,mc | rx sec. 2, 5: the driver's 1/gm is part of its 50 Ohm; 15 % of current moves 1/gm by 7 %, about 2 Ohm |
 | rx_vocm | output pins' DC common mode | implied | report | V | op | vocm | 0000:000000 | typ,slow,fast,matrix | printed for the AC coupling of the loads |
