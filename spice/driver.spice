@@ -8,7 +8,7 @@
 * Followers: W = 200 um, 2.0 mA (40 Ib: XCA/XCB are 40 fingers of the
 * reference XNB, which takes 1 Ib); each follower's body is tied to its
 * source (an isolated p-well in deep n-well in the layout), so it has no
-* body effect: 1/gm about 33 Ohm and a gain of nearly 1. Series resistor:
+* body effect: 1/gm about 35 Ohm and a gain of nearly 1. Series resistor:
 * six res_high_po_5p73 l = 0.5 um (101 Ohm each) in parallel, 17 Ohm
 * (docs/hand-analysis-rx.md sec. 2).
 * The inputs are AC-coupled to the followers' gates (two MiM capacitors of

@@ -79,11 +79,11 @@ rx_bw) and its flatness over 80 to 120 MHz stays within 1 dB (rx_flat).
 ## 2. The 50 Ohm driver
 
 **Differential, source (back-) terminated.** Each side is an NMOS source
-follower (W = 200 um, L = 0.15, 2.09 mA = 42 Ib, gm 29.8 mS *sim*) whose
+follower (W = 200 um, L = 0.15, 1.98 mA = 40 Ib, gm 28.7 mS *sim*) whose
 body is tied to its source (an isolated p-well in deep n-well), with a
 series res_high_po of 17 Ohm (six res_high_po_5p73 l = 0.5 um, 101 Ohm
 each, in parallel); the output resistance per side is 1/gm + 17 =
-33.6 + 16.8 = 50 Ohm (sim 51.5). The followers' gates are AC-coupled
+34.9 + 16.8 = 52 Ohm (sim 53.0). The followers' gates are AC-coupled
 from the VGA (sec. 6).
 Each pin drives a 50 Ohm load, AC-coupled off chip (100 Ohm differential).
 - Differential because the next block is an IF-to-RF upconverter whose
@@ -104,13 +104,13 @@ Each pin drives a 50 Ohm load, AC-coupled off chip (100 Ohm differential).
 - Return loss: against a load with 10 dB return loss (|GammaL| = 0.32), an
   output with 15 dB (|GammaS| = 0.18) keeps the round-trip ripple at
   |GammaS GammaL| = 0.056, +-0.5 dB: **S22 <= -15 dB** at 100 MHz (rows
-  drv_s22, rx_s22), i.e. 35 to 69 Ohm. The spread (sim): 38.0 Ohm at the
-  fast point, 64.6 Ohm at the slow point. Both parts move the same way:
+  drv_s22, rx_s22), i.e. 35 to 69 Ohm. The spread (sim): 38.8 Ohm at the
+  fast point, 66.9 Ohm at the slow point. Both parts move the same way:
   res_high_po +-14.5 %, and 1/gm, which the shared bias makes follow R
   (its current rises where R is low) and which falls with mobility at
   -40 C. The split between 1/gm and the resistor is set so that S22 has
-  about the same margin at both ends (Zslow x Zfast near 50^2: -17.6 and
-  -17.2 dB, sim).
+  about the same margin at both ends (Zslow x Zfast near 50^2: -16.5 and
+  -17.9 dB, sim; over the matrix -16.2 dB at sf-hh 1.62 V 125 C, sec. 8).
 - Body tied to source: with the body on VSS the follower loses
   gm/(gm+gmb), 0.8 dB at typ and 1.3 dB at the slow point (gmb/gm about
   0.16), and its Vgs rises with the source voltage; tied to the source,
@@ -120,11 +120,12 @@ Each pin drives a 50 Ohm load, AC-coupled off chip (100 Ohm differential).
   above 1 GHz at 50 Ohm; the layout (issue 13) draws the deep n-well.
 - Gain: Vload/Vin = 50/(50 + 50.4) = -6.0 dB, less the input coupling's
   0.6 dB (the gate's capacitance against the 2.9 pF: sec. 6) and the
-  VGA's output loading: sim -7.0 dB at typ, -8.0 dB at the slow point
+  VGA's output loading: sim -7.1 dB at typ, -8.2 dB at the slow point
   (row drv_s21 >= -9 dB). The first design (body on VSS, DC-coupled)
   gave -7.3 and -8.6 dB.
-- Current: 42 Ib (2.09 mA) per side and a reference of 1 Ib, 85 Ib in all
-  (sim 4.17 mA). Three figures bound it. (1) 1/gm near 33 Ohm: with
+- Current: 40 Ib (1.98 mA) per side and a reference of 1 Ib, 81 Ib in all
+  (sim 3.95 mA; 42 Ib gave 6.06 mA at ff-ll and fs-ll 1.98 V 125 C,
+  over row drv_idd's 6 mA). Three figures bound it. (1) 1/gm near 35 Ohm: with
   W = 200 um the follower runs at 10 uA/um, where gm/Id is 14; a wider
   follower reaches the same gm with less current but its gate capacitance
   loads the VGA's outputs (W = 320 um at 1.6 mA, body on VSS: driver
@@ -133,14 +134,15 @@ Each pin drives a 50 Ohm load, AC-coupled off chip (100 Ohm differential).
   side, which a class-A follower must carry on top of its sink; a
   follower of current I and transconductance gm into Rtot has a two-tone
   IM3 of about (3/32)(i/I)^2/(gm Rtot), with i the current of one tone
-  (0.31 mA at the stated output): (3/32)(0.31/2.09)^2/2.0 = -60 dBc
-  (sim -62.2 dBc typ, -59.1 dBc slow; row drv_im3 <= -46). (3) The
+  (0.31 mA at the stated output): (3/32)(0.31/1.98)^2/1.9 = -58 dBc
+  (sim -61.1 dBc typ, -57.8 dBc slow; row drv_im3 <= -46). (3) The
   chain's compression at the slow point (row rx_vsw_1db >= 200 mV): the
   core at its lowest code brings most of the 1 dB there, and the
   driver's share grows as (i/I)^2; with the body on VSS, 36 Ib per side
   (W = 240 um) measured 200 mV and 42 Ib 206 mV; with the body tied and
-  the coupling, 227 mV at 42 Ib (more gain after the core, so the core
-  runs at a smaller swing for the same output).
+  the coupling, 227 mV at 42 Ib and 242 mV at 40 Ib with the VGA's
+  1 dB more (more gain after the core, so the core runs at a smaller
+  swing for the same output).
   The first design (50 Ib per side, a 4 Ib reference) drew 5.2 mA; the
   receiver then drew 12.1 mA at the fast point once the core's corner
   redesign had raised the core to 3.98 mA (docs/design-corners.md).
@@ -215,15 +217,15 @@ step above the weakest; sim: highest at the weakest pair).
 |---|---|---|
 | core (drtia_core) + drtia_bias | 3.98 mA | spec.md idd (sim 3.98 mA since the corner redesign, docs/design-corners.md; the plan had 3.6 mA) |
 | VGA | 8 Ib + 16 Ib + 2 Ib replicas = 1.3 mA | sim 1.22 mA (row vga_idd <= 1.5 mA) |
-| driver | 2 x 42 Ib = 4.2 mA | sim 4.15 mA (row drv_idd <= 6 mA; sec. 2) |
+| driver | 2 x 40 Ib = 4.0 mA | sim 3.95 mA (row drv_idd <= 6 mA; sec. 2) |
 | shared bias mirrors | 5 Ib = 0.25 mA (turn-around, the VGA's two sourced references, the driver's reference, one Ib more for the core than drtia_bias alone gives) | sim 0.26 mA |
-| receiver | 9.5 mA, 17.1 mW at 1.8 V | sim 9.61 mA at typ, 11.1 mA at the fast point (row rx_idd <= 12 mA) |
+| receiver | 9.5 mA, 17.1 mW at 1.8 V | sim 9.41 mA at typ, 10.9 mA at the fast point (row rx_idd <= 12 mA) |
 
 The row's 12 mA is the level plan's 9.9 mA at typ (3.6 + 1.2 + 4.8 +
 0.3 mA) with 20 % for the fast point. Every current in the chain is a
 mirror of the one reference, so the receiver's current follows it over PVT
 as the core's does: 0.92 of typ at the slow point, 1.16 at the fast
-point, 1.48 at ff-ll, 1.98 V, 125 C (14.2 mA there; the core alone goes
+point, 1.48 at ff-ll, 1.98 V, 125 C (14.0 mA there; the core alone goes
 from 3.98 to 5.93 mA). So the 20 % holds at the fast point (-40 C) but not
 at the matrix's hot, low-R corners (sec. 8): with every block's current
 tied to the one reference, the receiver would have to draw at most
@@ -291,11 +293,79 @@ high-pass poles (2.1 and 1.1 MHz) cost 0.02 dB at 80 MHz.
   outputs sit at VDD - 0.43 V (1.19 V at 1.62 V).
 - Driver: the followers' gates sit at the VGA's output common mode
   (1.37 V typ), their sources one Vgs below (body tied: 0.75 V typ, no
-  body effect): 0.62 V typ, 0.39 V slow (sim), against a sink Vdsat of
-  0.19 V (W = 168 um, L = 0.5, 42 fingers of the reference's 4 um). The
-  sink keeps 433 mV typ and 203 mV at the slow point with no signal (sim,
+  body effect): 0.62 V typ, 0.40 V slow (sim), against a sink Vdsat of
+  0.19 V (W = 160 um, L = 0.5, 40 fingers of the reference's 4 um). The
+  sink keeps 436 mV typ and 157 mV at the slow point with no signal (sim,
   row drv_hr), against a source swing of 42 mV peak per side at the stated
   output (125 mVppd at the loads, x (17 + 50)/50).
+
+## 8. Over the sign-off matrix
+
+`make signoff` runs every phase-2 row over the core's matrix
+(lib/drtia/corner.tcl, 135 points: 5 MOS corners x nominal, hh, ll
+resistors x 1.62/1.8/1.98 V x -40/27/125 C), full form, on the
+schematic: `drtia check -block rx|vga|driver -points all`. Wall time on
+2 cores: rx 63 min, vga 47 min, driver 6 min (the lin benches, one
+transient per code, take most of it). The failures are rows of
+spec/unmet.md with their causes. Worst point of each row:
+
+| row | limit | worst | point | failing points |
+|---|---|---|---|---|
+| rx_step | +-0.5 dB | -0.26 | fs-hh 1.98 V -40 C | 0 |
+| rx_zt_err | +-4 dB | -7.19 / +4.76 | ff-ll 1.62 V 125 C / fs-hh 1.98 V -40 C | 9 |
+| rx_bw | >= 150 MHz | 164 MHz | ff-hh 1.62 V 125 C | 0 |
+| rx_flat | <= 1 dB | 0.96 | ff-hh 1.62 V 125 C | 0 |
+| rx_peak | <= 1 dB | 0.38 | ss-ll 1.98 V -40 C | 0 |
+| rx_s22 | <= -15 dB | -16.18 | sf-hh 1.62 V 125 C | 0 |
+| rx_ein100 | <= 5.6 pA/rtHz | 4.77 | ff-ll 1.62 V 125 C | 0 |
+| rx_ein_rise | <= 1 dB | 0.52 | ff-ll 1.62 V 125 C | 0 |
+| rx_im3 | <= -38 dBc | -38.13 | ff-ll 1.62 V 125 C | 0 |
+| rx_vsw_im3 | >= 125 mV | 118 mV | ff-ll 1.62 V 125 C | 2 |
+| rx_vsw_1db | >= 200 mV | 170 mV | ff-ll 1.62 V 125 C | 7 |
+| rx_idd | <= 12 mA | 14.0 mA | ff-ll 1.98 V 125 C | 16 |
+| rx_vos20 | +-10 mV | 0 | | 0 |
+| rx_hr | >= 0 | 13 mV | fs-ll 1.62 V 125 C | 0 |
+| rx_ib_core | +-3 % | -2.5 % | ss-ll 1.62 V -40 C | 0 |
+| rx_ib_vga | +-10 % | -2.7 % | ff-ll 1.62 V -40 C | 0 |
+| rx_ib_drv | +-15 % | -10.5 % | fs-ll 1.62 V 125 C | 0 |
+| vga_gain_err | +-2 dB | -3.01 / +2.96 | ff-ll 1.62 V 125 C / fs-hh 1.98 V -40 C | 21 |
+| vga_hr | >= 0 | -189 mV | ss-ll 1.62 V -40 C | 18 |
+| vga_idd | <= 1.5 mA | 1.80 mA | ff-ll 1.98 V 125 C | 23 |
+| driver rows | | all pass (drv_s22 -16.18 dB, drv_s21 -8.36 dB at sf-hh 1.62 V 125 C; drv_idd 5.78 mA at fs-ll 1.98 V 125 C) | | 0 |
+
+The other VGA rows pass (vga_bw 330 MHz and vga_flat 0.27 dB at ss-hh
+1.62 V 125 C, vga_im3 -52.6 dBc at sf-hh 1.62 V -40 C). What was fixed on
+the way: the driver at 42 Ib drew 6.06 mA at ff-ll and fs-ll 1.98 V
+125 C (row drv_idd, 6 mA): 40 Ib now; the shared bias's first mirrors
+gave rx_ib_core -5.0 % at fs 1.62 V -40 C (sec. 5); the chain's IM3 was
+-37.15 dBc at sf-ll 1.62 V -40 C before the VGA's 1 dB (sec. 1, 3).
+
+What remains, by cause:
+- **Current (rx_idd, vga_idd).** The one reference runs 1.2 to 1.5 times
+  its typical value at low R and 27 or 125 C, and every current follows it
+  (sec. 5); the rows' 20 % was set for the fast point at -40 C.
+- **The VGA's fixed gain (vga_gain_err, rx_zt_err).** gm*R of the VGA's
+  amplifier spreads -3.0 to +3.0 dB over the matrix, against the +-1.5 dB
+  the level plan assumed from a constant-gm reference; drtia_bias is no
+  longer constant-gm (the core's corner redesign made it flatter in
+  temperature, docs/design-corners.md). The low end is at 1.62 V, 125 C,
+  low R: stage 1's PMOS pair keeps 74 mV of vds - vdsat there (gds
+  0.45 mS against gm 2.0 mS, stage gain 2.7 against 4.3 at typ), its
+  loads' drop 4 Ib R1 rising with a current that grows faster than 1/R.
+  With the core's own +-3 dB (zt_abs) the chain spreads -7.2 to +4.8 dB.
+  A wider pair with shorter loads recovers 0.9 dB at the low end (sim);
+  a gain set by a resistor ratio (a closed-loop stage) is the fix.
+- **The chain's swing (rx_vsw_1db, rx_vsw_im3).** At 1.62 V, 125 C and
+  low R, the same loss of VGA gain makes the core run at a larger swing;
+  at 1.62 V, -40 C with slow NMOS (sf), the core at its lowest code
+  compresses first (its IM3 margin there is 0.62 dB,
+  docs/design-corners.md) and the VGA and the driver add theirs in
+  amplitude (sec. 3).
+- **vga_hr.** The VGA's own benches hold its input at the core's typical
+  output common mode (0.57 V) at every corner; at 1.62 V, -40 and 27 C the
+  stage-1 tail has no room above the pair's source then. In the chain,
+  at the core's real common mode, every VGA and driver device keeps at
+  least 13 mV (row rx_hr).
 
 ## 9. Monte Carlo of the chain (drtia mc -block rx)
 
