@@ -193,7 +193,7 @@ test rx-faults {every phase-2 planted fault is caught by the row named for it, t
 } -result {0 1 4 1}
 
 # the chain's Monte Carlo, CI's short form: 40 samples at 1.62 V, SS
-# (about 2 minutes on 2 cores: 134 s measured)
+# (about 2 minutes on 2 cores: 126 to 134 s measured)
 test rx-mc-40 {40 fixed-seed samples of the chain at 1.62 V, SS: all pass its steps, gain, output offset and bias mirrors} -body {
     need ngspice PDK_ROOT
     lassign [drtia mc -block rx -n 40 -seed 7 -vdd 1.62 -corner ss -short -j $jobs] st out err

@@ -389,11 +389,11 @@ one-sided 95 % lower bound 92.8 %.
 | figure | limit | mean | sigma | worst |
 |---|---|---|---|---|
 | rx_step (dB) | +-0.5 | 0.10 | 0.09 | 0.21 |
-| rx_zt_err (dB) | +-4 | 1.01 | 0.24 | 1.43 |
+| rx_zt_err (dB) | +-4 | 0.90 | 0.24 | 1.31 |
 | rx_vos20 (mV) | +-10 | -0.12 | 1.45 | -3.81 |
 | rx_ib_core | +-0.03 | -0.014 | 0.0046 | -0.022 |
 | rx_ib_vga | +-0.1 | -0.005 | 0.028 | -0.065 |
-| rx_ib_drv | +-0.15 | -0.048 | 0.024 | -0.094 |
+| rx_ib_drv | +-0.15 | -0.047 | 0.024 | -0.094 |
 | VGA output offset (mV) | | -0.83 | 13.7 | |
 | core output offset (mV) | | -0.74 | 3.95 | |
 | output pins' common mode (mV) | | 440 | 10 | |
@@ -410,5 +410,5 @@ circuit has no nominal offset); the Monte Carlo fails 12 of 40 samples on
 rx_vos20.
 
 Cost: one sample is about 6.7 s of one core (11 pairs, two operating
-points each); 40 samples take 134 s on 2 cores (tests/rx.test runs them in
-CI).
+points each); 40 samples take 126 to 134 s on 2 cores (tests/rx.test runs
+them in CI).
