@@ -105,7 +105,8 @@ noise lin; driver: op sp lin; rx: op ac noise lin, and mc for `drtia mc
 table's format, read by the same check). Every code of a block runs in one
 ngspice process; the run id leads with the block. `drtia check -block rx
 -short` holds every phase-2 row at typ, slow and fast, and `-points all`
-over the sign-off matrix (`make signoff`); `drtia faults -block rx` plants a
+over the sign-off matrix (`make signoff`; on 2 cores rx takes about 63 min,
+vga 47 min, driver 6 min); `drtia faults -block rx` plants a
 mis-sized VGA ladder segment, mis-sized driver followers and a
 mis-mirrored shared bias, each caught by its row, and the driver's input
 coupling bypassed, which only mismatch shows: the chain's Monte Carlo
