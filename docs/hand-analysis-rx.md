@@ -23,10 +23,16 @@ centre). It steps the core first (noise, sec. 4): pairs `0000:000000` to
 | point | strongest signal | weakest signal |
 |---|---|---|
 | photocurrent, two-tone envelope | 300 uApp (each tone 75 uA peak) | 3 uApp (0.75 uA peak) |
-| core | 60 dBOhm, 300 mVppd (its IM3 swing) | 76 dBOhm, 19 mVppd |
-| VGA (gain) | 0 dB, 300 mVppd | 24 dB, 300 mVppd |
-| driver (-7.5 dB into 2 x 50 Ohm) | 125 mVppd across the loads | 125 mVppd |
-| transimpedance to the loads | 52.5 dBOhm (sim 52.9) | 92.5 dBOhm (sim 92.85) |
+| core | 60 dBOhm, 300 mVppd (its IM3 swing; 240 mVppd as built, below) | 76 dBOhm, 19 mVppd |
+| VGA (gain) | 0 dB, 300 mVppd (1.2 dB, 280 mVppd as built) | 24 dB, 300 mVppd |
+| driver (-7.5 dB into 2 x 50 Ohm; -7.0 dB as built) | 125 mVppd across the loads | 125 mVppd |
+| transimpedance to the loads | 52.5 dBOhm (sim 55.1) | 92.5 dBOhm (sim 95.0) |
+
+As built, the chain after the core has about 2.5 dB more gain than the plan
+(the VGA's fixed amplifier 1 dB, the driver 0.5 dB; sec. 2 and sec. 11), so
+the core reaches the stated output at 240 mVppd, not at its 300 mVppd IM3
+swing: at the sign-off matrix's cold corners the core's own distortion and
+compression set the chain's (sec. 11).
 
 The window's top is the table's row; 4 dB below it the core and VGA run at
 190 mVppd and the loads see 79 mVppd. 125 mVppd across 100 Ohm is 31 mV
@@ -40,10 +46,14 @@ accuracy (+-0.5 dB, as the core's) bounds the window at 5 dB.
 A 10 kOhm differential ladder of res_high_po_5p73 segments across the core
 outputs has taps at 10^((4k-24)/20) of the input; one NMOS switch per side
 and tap (decoded from the thermometer code, selk = Gk and not G(k+1))
-connects the selected tap to the gates of a fixed amplifier of about 24 dB:
-stage 1 a PMOS pair (8 Ib, gm 2.17 mS *sim*, loads 3.5 kOhm, gain 4.0),
+connects the selected tap to the gates of a fixed amplifier of about 25 dB:
+stage 1 a PMOS pair (8 Ib, gm 2.17 mS *sim*, loads 3.9 kOhm),
 AC-coupled (sec. 6) to stage 2, an NMOS pair (16 Ib, gm 5.2 mS *sim*,
-1.0 kOhm loads to VDD, gain 4.8). Why:
+1.14 kOhm loads to VDD). The first design had 3.5 and 1.0 kOhm loads
+(24.2 dB); both were made 12 % longer for 1 dB more (25.2 dB *sim*), which
+lowers the core's swing at the chain's stated output (sec. 11); more would
+take row vga_gain_err (+-2 dB) past its limit (1.2 dB at typ, 2.0 dB with
+another 0.8 dB, sim). Why:
 - the steps are ratios of like resistors, as the core's; the switches carry
   no DC current (they drive gates), so their resistance is not in the
   ratio. A degenerated pair with switched degeneration would make the step
@@ -57,8 +67,9 @@ AC-coupled (sec. 6) to stage 2, an NMOS pair (16 Ib, gm 5.2 mS *sim*,
 Each tap's Thevenin resistance (at most 2.5 kOhm differential) with the
 amplifier's input capacitance is a pole above 1 GHz; the off switches'
 capacitance couples the other taps in at about 1e-3 (sim: every step within
-0.1 dB). Measured (sim): 0.25 to 24.27 dB at 100 MHz, steps 3.99 to 4.03 dB,
-bandwidth 520 to 620 MHz.
+0.1 dB). Measured (sim): 1.22 to 25.23 dB at 100 MHz, steps 3.98 to 4.03 dB,
+bandwidth 459 to 522 MHz with the driver of sec. 2 as its load (330 MHz at
+the slow point).
 
 Bandwidth: the core gives >= 150 MHz and <= 1 dB at 100 MHz; a VGA pole
 above 300 MHz and a driver pole above 500 MHz cost under 0.5 dB and 0.2 dB
@@ -68,9 +79,12 @@ rx_bw) and its flatness over 80 to 120 MHz stays within 1 dB (rx_flat).
 ## 2. The 50 Ohm driver
 
 **Differential, source (back-) terminated.** Each side is an NMOS source
-follower (2.5 mA, gm 33 mS, gmb 3.3 mS *sim*) with a series res_high_po
-of 25 Ohm (four res_high_po_5p73 l = 0.5 um in parallel); the output
-resistance per side is 1/(gm+gmb) + 25 = 27.5 + 25 = 52.5 Ohm (sim 52.1).
+follower (W = 200 um, L = 0.15, 1.98 mA = 40 Ib, gm 28.7 mS *sim*) whose
+body is tied to its source (an isolated p-well in deep n-well), with a
+series res_high_po of 17 Ohm (six res_high_po_5p73 l = 0.5 um, 101 Ohm
+each, in parallel); the output resistance per side is 1/gm + 17 =
+34.9 + 16.8 = 52 Ohm (sim 53.0). The followers' gates are AC-coupled
+from the VGA (sec. 6).
 Each pin drives a 50 Ohm load, AC-coupled off chip (100 Ohm differential).
 - Differential because the next block is an IF-to-RF upconverter whose
   Gilbert-cell IF port is differential; the chain stays fully differential
@@ -90,12 +104,48 @@ Each pin drives a 50 Ohm load, AC-coupled off chip (100 Ohm differential).
 - Return loss: against a load with 10 dB return loss (|GammaL| = 0.32), an
   output with 15 dB (|GammaS| = 0.18) keeps the round-trip ripple at
   |GammaS GammaL| = 0.056, +-0.5 dB: **S22 <= -15 dB** at 100 MHz (rows
-  drv_s22, rx_s22), i.e. 35 to 69 Ohm. The spread: res_high_po +-14.5 %
-  (+-4 Ohm) and 1/gm +-25 % over PVT (+-7 Ohm): 41 to 62 Ohm (sim).
-- Gain: Vload/Vin = 50/(50 + 52.5) x gm/(gm+gmb) = -7.5 dB (sim -7.5):
-  -6 dB of back-termination and 1.5 dB of body effect.
-- Current: 1/(gm+gmb) near 27 Ohm needs about 2.5 mA per side at the
-  follower's Vov; 50 Ib from the shared bias.
+  drv_s22, rx_s22), i.e. 35 to 69 Ohm. The spread (sim): 38.8 Ohm at the
+  fast point, 66.9 Ohm at the slow point. Both parts move the same way:
+  res_high_po +-14.5 %, and 1/gm, which the shared bias makes follow R
+  (its current rises where R is low) and which falls with mobility at
+  -40 C. The split between 1/gm and the resistor is set so that S22 has
+  about the same margin at both ends (Zslow x Zfast near 50^2: -16.5 and
+  -17.9 dB, sim; over the matrix -16.2 dB at sf-hh 1.62 V 125 C, sec. 11).
+- Body tied to source: with the body on VSS the follower loses
+  gm/(gm+gmb), 0.8 dB at typ and 1.3 dB at the slow point (gmb/gm about
+  0.16), and its Vgs rises with the source voltage; tied to the source,
+  the gain is gm Rtot/(1 + gm Rtot) with Rtot = 17 + 50 Ohm and the output
+  resistance is 1/gm alone. The isolated p-well's junction to the deep
+  n-well (tied to VDD) adds capacitance on the output node, a pole far
+  above 1 GHz at 50 Ohm; the layout (issue 13) draws the deep n-well.
+- Gain: Vload/Vin = 50/(50 + 50.4) = -6.0 dB, less the input coupling's
+  0.6 dB (the gate's capacitance against the 2.9 pF: sec. 6) and the
+  VGA's output loading: sim -7.1 dB at typ, -8.2 dB at the slow point
+  (row drv_s21 >= -9 dB). The first design (body on VSS, DC-coupled)
+  gave -7.3 and -8.6 dB.
+- Current: 40 Ib (1.98 mA) per side and a reference of 1 Ib, 81 Ib in all
+  (sim 3.95 mA; 42 Ib gave 6.06 mA at ff-ll and fs-ll 1.98 V 125 C,
+  over row drv_idd's 6 mA). Three figures bound it. (1) 1/gm near 35 Ohm: with
+  W = 200 um the follower runs at 10 uA/um, where gm/Id is 14; a wider
+  follower reaches the same gm with less current but its gate capacitance
+  loads the VGA's outputs (W = 320 um at 1.6 mA, body on VSS: driver
+  bandwidth 570 MHz and S21 -9.2 dB at the slow point, both failing).
+  (2) The swing: 200 mVpp across the loads (sec. 3) is 1 mA peak per
+  side, which a class-A follower must carry on top of its sink; a
+  follower of current I and transconductance gm into Rtot has a two-tone
+  IM3 of about (3/32)(i/I)^2/(gm Rtot), with i the current of one tone
+  (0.31 mA at the stated output): (3/32)(0.31/1.98)^2/1.9 = -58 dBc
+  (sim -61.1 dBc typ, -57.8 dBc slow; row drv_im3 <= -46). (3) The
+  chain's compression at the slow point (row rx_vsw_1db >= 200 mV): the
+  core at its lowest code brings most of the 1 dB there, and the
+  driver's share grows as (i/I)^2; with the body on VSS, 36 Ib per side
+  (W = 240 um) measured 200 mV and 42 Ib 206 mV; with the body tied and
+  the coupling, 227 mV at 42 Ib and 242 mV at 40 Ib with the VGA's
+  1 dB more (more gain after the core, so the core runs at a smaller
+  swing for the same output).
+  The first design (50 Ib per side, a 4 Ib reference) drew 5.2 mA; the
+  receiver then drew 12.1 mA at the fast point once the core's corner
+  redesign had raised the core to 3.98 mA (docs/design-corners.md).
 
 ## 3. Output swing and IM3 from the 64-QAM EVM budget
 
@@ -119,9 +169,22 @@ tone) 237 mV peak, **480 mVpp** (vga_vsw_1db).
 The VGA's amplifier sees 12 to 19 mVppd; its second pair sees 75 mVppd for
 300 mVppd out: a square-law pair at Vov = 0.15 V gives IM3 of about
 (3/32)(18.75 mV / 0.15 V)^2 = -57 dBc (sim -58 dBc). The driver's follower
-is linearised by its local feedback (gm+gmb)(25 + 50 Ohm) = 2.7 (sim
--64 dBc at 125 mVppd). The chain's IM3 is the core's at the strongest
-signal: sim -44 dBc at typ, -41 dBc at the slow and fast points.
+is linearised by its local feedback gm (17 + 50 Ohm) = 2.0 (sec. 2:
+-60 dBc at 125 mVppd, sim -62 dBc). The chain's IM3 is the core's at the
+strongest signal: sim -48 dBc at typ, -43 dBc at the slow point.
+
+**The blocks' products add in amplitude, not in power.** All three blocks
+compress (their third-order terms have one sign), so at the same phase of
+the tones their IM3 products add as voltages: the budget above (powers,
+-38.2 dBc) is optimistic, amplitudes give 10^-2 + 2 x 10^-2.3 = -34 dBc
+for blocks at their limits. Measured at sf-ll, 1.62 V, -40 C, the core's
+worst corner for IM3 (docs/design-corners.md), in the first design: the
+core at its output there (310 mVppd) -40.0 dBc, the VGA -52.4 dBc, the
+driver -60.5 dBc: powers give -39.7 dBc, amplitudes -37.5 dBc, the chain
+measured -37.15 dBc. The limits stay (rows vga_im3 and drv_im3 are the
+blocks' shares, fixed with the table); the design keeps the VGA and the
+driver 6 dB and more inside them and runs the core below its IM3 swing
+(sec. 1), so that the amplitude sum meets row rx_im3 (sec. 11).
 
 ## 4. Noise
 
@@ -152,20 +215,40 @@ step above the weakest; sim: highest at the weakest pair).
 
 | block | current | from |
 |---|---|---|
-| core (drtia_core) + drtia_bias | 3.6 mA | spec.md idd (sim 3.59 mA) |
-| VGA | 8 Ib + 16 Ib + 2 Ib replicas = 1.3 mA | sim 1.25 mA (row vga_idd <= 1.5 mA) |
-| driver | 2 x 50 Ib + 4 Ib = 5.2 mA | sim 5.0 mA (row drv_idd <= 6 mA) |
-| shared bias mirrors | 5 Ib = 0.25 mA | |
-| receiver | 10.3 mA, 18.5 mW at 1.8 V | sim 10.2 mA (row rx_idd <= 12 mA) |
+| core (drtia_core) + drtia_bias | 3.98 mA | spec.md idd (sim 3.98 mA since the corner redesign, docs/design-corners.md; the plan had 3.6 mA) |
+| VGA | 8 Ib + 16 Ib + 2 Ib replicas = 1.3 mA | sim 1.22 mA (row vga_idd <= 1.5 mA) |
+| driver | 2 x 40 Ib = 4.0 mA | sim 3.95 mA (row drv_idd <= 6 mA; sec. 2) |
+| shared bias mirrors | 5 Ib = 0.25 mA (turn-around, the VGA's two sourced references, the driver's reference, one Ib more for the core than drtia_bias alone gives) | sim 0.26 mA |
+| receiver | 9.5 mA, 17.1 mW at 1.8 V | sim 9.41 mA at typ, 10.9 mA at the fast point (row rx_idd <= 12 mA) |
+
+The row's 12 mA is the level plan's 9.9 mA at typ (3.6 + 1.2 + 4.8 +
+0.3 mA) with 20 % for the fast point. Every current in the chain is a
+mirror of the one reference, so the receiver's current follows it over PVT
+as the core's does: 0.92 of typ at the slow point, 1.16 at the fast
+point, 1.48 at ff-ll, 1.98 V, 125 C (14.0 mA there; the core alone goes
+from 3.98 to 5.93 mA). So the 20 % holds at the fast point (-40 C) but not
+at the matrix's hot, low-R corners (sec. 11): with every block's current
+tied to the one reference, the receiver would have to draw at most
+12/1.48 = 8.1 mA at typ to meet the row there, 4.1 mA for the VGA, the
+driver and the mirrors together, while the driver alone needs about 3 mA
+for the 1 mA peak of its swing at the slow point (sec. 2).
 
 **Shared bias (spice/rx_bias.spice).** It instantiates drtia_bias (the
 core's constant-gm reference, unchanged, whatever its sizes) and sinks its
-Ib in a long NMOS diode; NMOS mirrors (L = 1 um) and a PMOS turn-around
-(W = 80, L = 1 um, sized so both mirrors' drain voltages match their diodes')
-give the core its sourced Ib and the VGA and the driver their references.
-Every gain in the chain is then gm*R with R of res_high_po, as in the core.
-The core's current through two mirrors is within 1.5 % of the reference
-(sim; row rx_ib_core <= 3 %: 1.5 % of gm, under 0.1 dB of Zt).
+Ib in an NMOS diode XN0; NMOS mirrors and a PMOS turn-around give the core
+its sourced Ib and the VGA and the driver their references. Every gain in
+the chain is then gm*R with R of res_high_po, as in the core. Row
+rx_ib_core holds the core's current within 3 % of the reference (1.5 % of
+gm, under 0.1 dB of Zt). The error of the two mirrors is set by drain
+voltages: XN1's drain sits at VDD - Vsg(XP0), XN0's at its Vgs, and at
+1.62 V, -40 C with slow PMOS (fs) the PMOS diode takes 1.27 V, so XN1's
+drain is 0.39 V below XN0's; the kit's NMOS change their current by about
+5 %/V there even at L = 4 um (sim, 0.3 to 0.7 V). The first mirrors (NMOS
+W = 8 L = 1, PMOS W = 80 L = 1 um) gave -5.0 % at fs 1.62 V -40 C and
+-3.9 % at ss 1.62 V 27 C, and 2.1 % sigma under mismatch. Now: NMOS
+W = 64, L = 4 um, PMOS W = 320, L = 2 um (weak inversion, a lower Vsg
+lifts XN1's drain): -2.5 to +1.7 % at the points tried (sim; the matrix in
+sec. 11), 0.46 % sigma (sec. 12).
 
 ## 6. AC coupling and offset
 
@@ -181,22 +264,40 @@ l = 47 um) to the stage-2 common-mode reference: a corner of
 0.01 dB and 3 degrees at 90 MHz). Rows vga_vos20 and rx_vos20 apply the
 core's 20 mV and hold the output offset.
 
+**The VGA's own offset.** Stage 2 is DC-coupled to its loads and, in the
+first design, to the driver: the mismatch of its pair (W = 40, L = 0.25:
+about 1.5 mV sigma at its input) times its gain of 5, and of its
+1 kOhm res_high_po_1p41 loads (0.4 V across 4.5 um2), gave 12.8 mV sigma
+at the VGA's output and 10.9 mV sigma at the output pins (drtia mc
+-block rx, sec. 12), against row rx_vos20's 10 mV. Larger devices would
+cost the VGA's bandwidth (wide loads and a pair of twice the width still
+left 6 mV sigma). So the driver's inputs are AC-coupled too: two MiM
+capacitors of 27 x 27 um per side (2.9 pF) into 51 kOhm to the inputs'
+common mode (the midpoint of two 100 kOhm res_high_po_0p35 across the
+inputs), a corner of 1.1 MHz; the followers then sit at the DC point of a
+DC-coupled driver. The pins' offset is the followers' own: 1.45 mV sigma
+(sec. 12). The coupling costs 0.6 dB of S21 against the gates'
+capacitance, which the body-tied followers give back (sec. 2). Two
+high-pass poles (2.1 and 1.1 MHz) cost 0.02 dB at 80 MHz.
+
 ## 7. Headroom at 1.62 V
 
 - VGA stage 1 (PMOS pair from the core's common mode vcm = VDD - Ib RM -
   Vsg): the pair runs at the density of the core's replica (5 uA/um,
   L = 0.15), so its tail keeps about Ib RM = 0.3 V at any supply; its bias
   is replica-made like the core's (XRT/XRP, gate at the ladder's midpoint).
-  Tail Vdsat 0.15 V: sim headroom 146 mV typ, 112 mV slow.
+  Tail Vdsat 0.15 V: sim headroom 175 mV typ, 87 mV slow (tail and
+  replica at L = 0.36 um, sec. 12).
 - VGA stage 2 (NMOS pair): input common mode Vgs(replica) + Ib x 7.2 kOhm,
-  so the tail keeps 0.36 V less its Vdsat (sim 218 mV typ, 191 mV slow); its
-  outputs sit at VDD - 0.39 V (1.23 V at 1.62 V).
-- Driver: follower sources at the VGA's output common mode less Vgs with
-  body effect (0.84 V typ): 0.53 V typ, 0.29 V slow (sim), against a sink
-  Vdsat of 0.19 V (W = 200 um). At the slow point the sink keeps 68 mV
-  with no signal (sim) and the follower's source swings 47 mV peak per
-  side at the stated output: the 1.62 V supply's limit, seen in the slow
-  point's compression figure.
+  so the tail keeps 0.36 V less its Vdsat (sim 225 mV typ); its
+  outputs sit at VDD - 0.43 V (1.19 V at 1.62 V).
+- Driver: the followers' gates sit at the VGA's output common mode
+  (1.37 V typ), their sources one Vgs below (body tied: 0.75 V typ, no
+  body effect): 0.62 V typ, 0.40 V slow (sim), against a sink Vdsat of
+  0.19 V (W = 160 um, L = 0.5, 40 fingers of the reference's 4 um). The
+  sink keeps 436 mV typ and 157 mV at the slow point with no signal (sim,
+  row drv_hr), against a source swing of 42 mV peak per side at the stated
+  output (125 mVppd at the loads, x (17 + 50)/50).
 
 ## 8. Average photocurrent and its cancellation (spice/dcc.spice)
 
@@ -324,3 +425,117 @@ window tops (sec. 1) in 2 dB steps of optical power, 75 uA rms at 0 dB to
   agreement with (a) tests the AC response (the equaliser of (b) is (a)'s
   AC response), the phase reference, the distortion model and the
   demodulation.
+
+## 11. Over the sign-off matrix
+
+`make signoff` runs every phase-2 row over the core's matrix
+(lib/drtia/corner.tcl, 135 points: 5 MOS corners x nominal, hh, ll
+resistors x 1.62/1.8/1.98 V x -40/27/125 C), full form, on the
+schematic: `drtia check -block rx|vga|driver -points all`. Wall time on
+2 cores: rx 63 min, vga 47 min, driver 6 min (the lin benches, one
+transient per code, take most of it). The failures are rows of
+spec/unmet.md with their causes. Worst point of each row:
+
+| row | limit | worst | point | failing points |
+|---|---|---|---|---|
+| rx_step | +-0.5 dB | -0.26 | fs-hh 1.98 V -40 C | 0 |
+| rx_zt_err | +-4 dB | -7.19 / +4.76 | ff-ll 1.62 V 125 C / fs-hh 1.98 V -40 C | 9 |
+| rx_bw | >= 150 MHz | 164 MHz | ff-hh 1.62 V 125 C | 0 |
+| rx_flat | <= 1 dB | 0.96 | ff-hh 1.62 V 125 C | 0 |
+| rx_peak | <= 1 dB | 0.38 | ss-ll 1.98 V -40 C | 0 |
+| rx_s22 | <= -15 dB | -16.18 | sf-hh 1.62 V 125 C | 0 |
+| rx_ein100 | <= 5.6 pA/rtHz | 4.77 | ff-ll 1.62 V 125 C | 0 |
+| rx_ein_rise | <= 1 dB | 0.52 | ff-ll 1.62 V 125 C | 0 |
+| rx_im3 | <= -38 dBc | -38.13 | ff-ll 1.62 V 125 C | 0 |
+| rx_vsw_im3 | >= 125 mV | 118 mV | ff-ll 1.62 V 125 C | 2 |
+| rx_vsw_1db | >= 200 mV | 170 mV | ff-ll 1.62 V 125 C | 7 |
+| rx_idd | <= 12 mA | 14.0 mA | ff-ll 1.98 V 125 C | 16 |
+| rx_vos20 | +-10 mV | 0 | | 0 |
+| rx_hr | >= 0 | 13 mV | fs-ll 1.62 V 125 C | 0 |
+| rx_ib_core | +-3 % | -2.5 % | ss-ll 1.62 V -40 C | 0 |
+| rx_ib_vga | +-10 % | -2.7 % | ff-ll 1.62 V -40 C | 0 |
+| rx_ib_drv | +-15 % | -10.5 % | fs-ll 1.62 V 125 C | 0 |
+| vga_gain_err | +-2 dB | -3.01 / +2.96 | ff-ll 1.62 V 125 C / fs-hh 1.98 V -40 C | 21 |
+| vga_hr | >= 0 | -189 mV | ss-ll 1.62 V -40 C | 18 |
+| vga_idd | <= 1.5 mA | 1.80 mA | ff-ll 1.98 V 125 C | 23 |
+| driver rows | | all pass (drv_s22 -16.18 dB, drv_s21 -8.36 dB at sf-hh 1.62 V 125 C; drv_idd 5.78 mA at fs-ll 1.98 V 125 C) | | 0 |
+
+The other VGA rows pass (vga_bw 330 MHz and vga_flat 0.27 dB at ss-hh
+1.62 V 125 C, vga_im3 -52.6 dBc at sf-hh 1.62 V -40 C). What was fixed on
+the way: the driver at 42 Ib drew 6.06 mA at ff-ll and fs-ll 1.98 V
+125 C (row drv_idd, 6 mA): 40 Ib now; the shared bias's first mirrors
+gave rx_ib_core -5.0 % at fs 1.62 V -40 C (sec. 5); the chain's IM3 was
+-37.15 dBc at sf-ll 1.62 V -40 C before the VGA's 1 dB (sec. 1, 3).
+
+What remains, by cause:
+- **Current (rx_idd, vga_idd).** The one reference runs 1.2 to 1.5 times
+  its typical value at low R and 27 or 125 C, and every current follows it
+  (sec. 5); the rows' 20 % was set for the fast point at -40 C.
+- **The VGA's fixed gain (vga_gain_err, rx_zt_err).** gm*R of the VGA's
+  amplifier spreads -3.0 to +3.0 dB over the matrix, against the +-1.5 dB
+  the level plan assumed from a constant-gm reference; drtia_bias is no
+  longer constant-gm (the core's corner redesign made it flatter in
+  temperature, docs/design-corners.md). The low end is at 1.62 V, 125 C,
+  low R: stage 1's PMOS pair keeps 74 mV of vds - vdsat there (gds
+  0.45 mS against gm 2.0 mS, stage gain 2.7 against 4.3 at typ), its
+  loads' drop 4 Ib R1 rising with a current that grows faster than 1/R.
+  With the core's own +-3 dB (zt_abs) the chain spreads -7.2 to +4.8 dB.
+  A wider pair with shorter loads recovers 0.9 dB at the low end (sim);
+  a gain set by a resistor ratio (a closed-loop stage) is the fix.
+- **The chain's swing (rx_vsw_1db, rx_vsw_im3).** At 1.62 V, 125 C and
+  low R, the same loss of VGA gain makes the core run at a larger swing;
+  at 1.62 V, -40 C with slow NMOS (sf), the core at its lowest code
+  compresses first (its IM3 margin there is 0.62 dB,
+  docs/design-corners.md) and the VGA and the driver add theirs in
+  amplitude (sec. 3).
+- **vga_hr.** The VGA's own benches hold its input at the core's typical
+  output common mode (0.57 V) at every corner; at 1.62 V, -40 and 27 C the
+  stage-1 tail has no room above the pair's source then. In the chain,
+  at the core's real common mode, every VGA and driver device keeps at
+  least 13 mV (row rx_hr).
+
+## 12. Monte Carlo of the chain (drtia mc -block rx)
+
+Each sample is one ngspice process that parses the model library with
+mismatch on (the kit's `ss_mm` section, 1.62 V, 27 C: the core's
+low-voltage yield point) and its own seed, and runs every AGC pair
+(`benches/rx_mc.spice`: operating point, then one small-signal sweep whose
+1 mHz point gives the DC transfer of the photocurrent for the 20 mV
+offset case and whose 100 MHz point gives the transimpedance). A sample is
+judged on the rows of spec_rx.md that matching moves, with mc among their
+points: the steps (rx_step: the ladder's resistors and the core's arrays),
+the gain (rx_zt_err), the offset at the output pins with the core's 20 mV
+and every block's own mismatch (rx_vos20) and the shared bias's mirrors
+(rx_ib_core, rx_ib_vga, rx_ib_drv). It prints beside them the VGA's, the
+core's and the pins' offsets and the pins' and the VGA's output common
+modes.
+
+40 samples, seed 7 (`drtia mc -block rx -n 40 -seed 7 -short`): 40/40,
+one-sided 95 % lower bound 92.8 %.
+
+| figure | limit | mean | sigma | worst |
+|---|---|---|---|---|
+| rx_step (dB) | +-0.5 | 0.10 | 0.09 | 0.21 |
+| rx_zt_err (dB) | +-4 | 0.90 | 0.24 | 1.31 |
+| rx_vos20 (mV) | +-10 | -0.12 | 1.45 | -3.81 |
+| rx_ib_core | +-0.03 | -0.014 | 0.0046 | -0.022 |
+| rx_ib_vga | +-0.1 | -0.005 | 0.028 | -0.065 |
+| rx_ib_drv | +-0.15 | -0.047 | 0.024 | -0.094 |
+| VGA output offset (mV) | | -0.83 | 13.7 | |
+| core output offset (mV) | | -0.74 | 3.95 | |
+| output pins' common mode (mV) | | 440 | 10 | |
+| VGA output common mode (V) | | 1.22 | 0.010 | |
+
+The first chain (the VGA DC-coupled to the driver, short mirrors, the VGA's
+stage-1 tail and replica at L = 0.18 um) passed 2 of 10 samples: the pins'
+offset 10.9 mV sigma (sec. 6), rx_ib_core 2.1 % sigma about -4 % (sec. 5),
+rx_ib_vga 4.8 % sigma (the tail's replica XRT, 16 x 0.18 um; now XRT
+32 x 0.36 um and the tail 256 x 0.36 um). Planted fault (`drtia faults
+-block rx`): the driver's input coupling bypassed, the gates on the VGA's
+outputs again. The checks at typ, slow and fast pass it (the symmetric
+circuit has no nominal offset); the Monte Carlo fails 12 of 40 samples on
+rx_vos20.
+
+Cost: one sample is about 6.7 s of one core (11 pairs, two operating
+points each); 40 samples take 126 to 134 s on 2 cores (tests/rx.test runs
+them in CI).

@@ -13,11 +13,106 @@ release is cut while it holds a row.
 
 ## Measured
 
-Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_cpd4.5e-13_cg_full.tsv.
+Written by `make signoff` (`drtia unmet -write`) from build/check/vga_check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/driver_check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/rx_check_sch_all_cpd4.5e-13_cg_full.tsv.
 
 | id | point | view | code | value | limit | run | cause |
 |----|-------|------|------|-------|-------|-----|-------|
-| rx_idd | fast | sch | 0000:000000 | 12.1mA | <= 12m | 2026-12-16 | drtia check -block rx -short after the core's corner redesign (docs/design-corners.md): the core now draws 3.98 mA at typ where the level plan budgeted 3.6 mA; the receiver budget must come back under 12 mA from the driver (4.8 mA at typ) or the VGA, not by moving the limit |
+| vga_hr | tt_1.62V_-40C | sch | 000000 | -42.6mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_hr | tt-hh_1.62V_-40C | sch | 011111 | -24.9mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_gain_err | tt-hh_1.8V_-40C | sch | 000000 | 2.08 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_gain_err | tt-hh_1.98V_-40C | sch | 000000 | 2.31 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_hr | tt-ll_1.62V_-40C | sch | 000000 | -68.6mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_hr | tt-ll_1.62V_27C | sch | 111111 | -6.38mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_idd | tt-ll_1.62V_125C | sch | 111111 | 1.65mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_idd | tt-ll_1.8V_125C | sch | 111111 | 1.68mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_idd | tt-ll_1.98V_125C | sch | 111111 | 1.7mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_hr | ss_1.62V_-40C | sch | 000000 | -131mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_hr | ss_1.62V_27C | sch | 000000 | -31.3mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_gain_err | ss_1.8V_-40C | sch | 000000 | 2.21 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_gain_err | ss_1.98V_-40C | sch | 000000 | 2.43 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_gain_err | ss_1.98V_27C | sch | 111111 | 2.05 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_gain_err | ss-hh_1.62V_-40C | sch | 111111 | 2.06 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_hr | ss-hh_1.62V_-40C | sch | 001111 | -97.6mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_hr | ss-hh_1.62V_27C | sch | 000000 | -10.5mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_gain_err | ss-hh_1.8V_-40C | sch | 000000 | 2.62 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_gain_err | ss-hh_1.8V_27C | sch | 111111 | 2.32 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_gain_err | ss-hh_1.98V_-40C | sch | 000000 | 2.84 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_gain_err | ss-hh_1.98V_27C | sch | 111111 | 2.54 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_hr | ss-ll_1.62V_-40C | sch | 000000 | -189mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_hr | ss-ll_1.62V_27C | sch | 000000 | -61.3mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_idd | ss-ll_1.62V_125C | sch | 111111 | 1.58mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_idd | ss-ll_1.8V_125C | sch | 111111 | 1.61mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_idd | ss-ll_1.98V_125C | sch | 111111 | 1.63mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_gain_err | ff_1.62V_125C | sch | 000001 | -2.12 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_idd | ff_1.98V_125C | sch | 111111 | 1.51mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_hr | ff-ll_1.62V_-40C | sch | 011111 | -4.12mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_idd | ff-ll_1.62V_27C | sch | 011111 | 1.52mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_gain_err | ff-ll_1.62V_125C | sch | 000001 | -3.01 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_idd | ff-ll_1.62V_125C | sch | 111111 | 1.73mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_idd | ff-ll_1.8V_27C | sch | 111111 | 1.56mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_gain_err | ff-ll_1.8V_125C | sch | 000001 | -2.57 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_idd | ff-ll_1.8V_125C | sch | 111111 | 1.77mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_idd | ff-ll_1.98V_27C | sch | 111111 | 1.59mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_gain_err | ff-ll_1.98V_125C | sch | 000001 | -2.2 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_idd | ff-ll_1.98V_125C | sch | 111111 | 1.8mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_hr | sf_1.62V_-40C | sch | 000000 | -112mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_hr | sf_1.62V_27C | sch | 000000 | -24.2mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_hr | sf-hh_1.62V_-40C | sch | 000000 | -85.4mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_hr | sf-hh_1.62V_27C | sch | 111111 | -5.28mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_hr | sf-ll_1.62V_-40C | sch | 000000 | -155mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_hr | sf-ll_1.62V_27C | sch | 000000 | -50.4mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_idd | sf-ll_1.62V_125C | sch | 111111 | 1.55mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_idd | sf-ll_1.8V_125C | sch | 111111 | 1.59mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_idd | sf-ll_1.98V_125C | sch | 111111 | 1.61mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_gain_err | fs_1.8V_-40C | sch | 000000 | 2.29 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_gain_err | fs_1.98V_-40C | sch | 000000 | 2.52 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_idd | fs_1.98V_125C | sch | 111111 | 1.5mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_gain_err | fs-hh_1.62V_-40C | sch | 111111 | 2.41 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_gain_err | fs-hh_1.8V_-40C | sch | 000000 | 2.73 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_gain_err | fs-hh_1.8V_27C | sch | 111111 | 2.11 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_gain_err | fs-hh_1.98V_-40C | sch | 000000 | 2.96 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_gain_err | fs-hh_1.98V_27C | sch | 111111 | 2.35 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
+| vga_hr | fs-ll_1.62V_-40C | sch | 000000 | -19.3mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
+| vga_idd | fs-ll_1.62V_27C | sch | 111111 | 1.54mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_idd | fs-ll_1.62V_125C | sch | 111111 | 1.74mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_idd | fs-ll_1.8V_27C | sch | 001111 | 1.57mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_idd | fs-ll_1.8V_125C | sch | 111111 | 1.77mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_idd | fs-ll_1.98V_27C | sch | 111111 | 1.6mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_idd | fs-ll_1.98V_125C | sch | 111111 | 1.8mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_zt_err | tt-ll_1.62V_125C | sch | 0000:000000 | -4.33 | \|x\| <= 4.0 | 2026-12-16 | the VGA's fixed gain falls at 1.62 to 1.98 V, 125 C, low R: its stage-1 PMOS pair keeps 74 mV of vds - vdsat (gds 0.45 mS against gm 2.0 mS, a stage gain of 2.7 against 4.3 at typ) because its loads' drop 4 Ib R1 grows with a bias current that rises faster than 1/R; the VGA gives -3.0 dB at code 000000 at ff-ll 1.62 V 125 C against +1.2 dB at typ. A wider pair with shorter loads recovers 0.9 dB of it (sim), not 3 dB (docs/hand-analysis-rx.md sec. 11) |
+| rx_idd | tt-ll_1.62V_125C | sch | 1111:111111 | 12.3mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_idd | tt-ll_1.8V_125C | sch | 1111:111111 | 12.8mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_idd | tt-ll_1.98V_125C | sch | 1111:111111 | 13.2mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_zt_err | ss-hh_1.98V_-40C | sch | 0000:000000 | 4.1 | \|x\| <= 4.0 | 2026-12-16 | the core's transimpedance at its high end (zt_abs +2.56 dB at fs-hh 1.98 V -40 C, docs/design-corners.md) plus the VGA's fixed gain at -40 C and high R (+3.0 dB at code 000000 against +1.2 dB at typ): the chain's gain spreads -7.2 to +4.8 dB over the matrix, wider than the row's +-4 dB; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so the VGA's gm*R moves by +-3 dB (docs/hand-analysis-rx.md sec. 11) |
+| rx_idd | ss-ll_1.8V_125C | sch | 0000:000000 | 12.3mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_idd | ss-ll_1.98V_125C | sch | 1111:111111 | 12.6mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_zt_err | ff_1.62V_125C | sch | 1111:000001 | -4.46 | \|x\| <= 4.0 | 2026-12-16 | the VGA's fixed gain falls at 1.62 to 1.98 V, 125 C, low R: its stage-1 PMOS pair keeps 74 mV of vds - vdsat (gds 0.45 mS against gm 2.0 mS, a stage gain of 2.7 against 4.3 at typ) because its loads' drop 4 Ib R1 grows with a bias current that rises faster than 1/R; the VGA gives -3.0 dB at code 000000 at ff-ll 1.62 V 125 C against +1.2 dB at typ. A wider pair with shorter loads recovers 0.9 dB of it (sim), not 3 dB (docs/hand-analysis-rx.md sec. 11) |
+| rx_vsw_1db | ff_1.62V_125C | sch | 0000:000000 | 195mV | >= 200m | 2026-12-16 | at 1.62 V, 125 C and low R the VGA's stage-1 pair is short of vds (as rx_zt_err there): the gain after the core falls by 3 to 4 dB, so the core runs at a larger swing for the same output and compresses first (docs/hand-analysis-rx.md sec. 11) |
+| rx_zt_err | ff-ll_1.62V_125C | sch | 0000:000000 | -7.19 | \|x\| <= 4.0 | 2026-12-16 | the VGA's fixed gain falls at 1.62 to 1.98 V, 125 C, low R: its stage-1 PMOS pair keeps 74 mV of vds - vdsat (gds 0.45 mS against gm 2.0 mS, a stage gain of 2.7 against 4.3 at typ) because its loads' drop 4 Ib R1 grows with a bias current that rises faster than 1/R; the VGA gives -3.0 dB at code 000000 at ff-ll 1.62 V 125 C against +1.2 dB at typ. A wider pair with shorter loads recovers 0.9 dB of it (sim), not 3 dB (docs/hand-analysis-rx.md sec. 11) |
+| rx_vsw_im3 | ff-ll_1.62V_125C | sch | 0000:000000 | 118mV | >= 125m | 2026-12-16 | at 1.62 V, 125 C and low R the VGA's stage-1 pair is short of vds (as rx_zt_err there): the gain after the core falls by 3 to 4 dB, so the core runs at a larger swing for the same output and compresses first (docs/hand-analysis-rx.md sec. 11) |
+| rx_vsw_1db | ff-ll_1.62V_125C | sch | 0000:000000 | 170mV | >= 200m | 2026-12-16 | at 1.62 V, 125 C and low R the VGA's stage-1 pair is short of vds (as rx_zt_err there): the gain after the core falls by 3 to 4 dB, so the core runs at a larger swing for the same output and compresses first (docs/hand-analysis-rx.md sec. 11) |
+| rx_idd | ff-ll_1.62V_125C | sch | 1111:111111 | 13mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_idd | ff-ll_1.8V_27C | sch | 1111:111111 | 12mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_zt_err | ff-ll_1.8V_125C | sch | 0000:000000 | -4.47 | \|x\| <= 4.0 | 2026-12-16 | the VGA's fixed gain falls at 1.62 to 1.98 V, 125 C, low R: its stage-1 PMOS pair keeps 74 mV of vds - vdsat (gds 0.45 mS against gm 2.0 mS, a stage gain of 2.7 against 4.3 at typ) because its loads' drop 4 Ib R1 grows with a bias current that rises faster than 1/R; the VGA gives -3.0 dB at code 000000 at ff-ll 1.62 V 125 C against +1.2 dB at typ. A wider pair with shorter loads recovers 0.9 dB of it (sim), not 3 dB (docs/hand-analysis-rx.md sec. 11) |
+| rx_idd | ff-ll_1.8V_125C | sch | 1111:111111 | 13.5mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_idd | ff-ll_1.98V_27C | sch | 1111:111111 | 12.4mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_idd | ff-ll_1.98V_125C | sch | 1111:111111 | 14mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_vsw_1db | sf_1.62V_-40C | sch | 0000:000000 | 183mV | >= 200m | 2026-12-16 | the core at its lowest code compresses at its IM3-worst corners (margin 0.62 dB at sf-ll 1.62 V -40 C, docs/design-corners.md); the VGA and the driver add their compression in amplitude (docs/hand-analysis-rx.md sec. 3); more gain after the core lowers the core's swing, but row vga_gain_err bounds the VGA's (sec. 1, 8) |
+| rx_vsw_im3 | sf-hh_1.62V_-40C | sch | 0000:000000 | 124mV | >= 125m | 2026-12-16 | the core at its lowest code compresses at its IM3-worst corners (margin 0.62 dB at sf-ll 1.62 V -40 C, docs/design-corners.md); the VGA and the driver add their compression in amplitude (docs/hand-analysis-rx.md sec. 3); more gain after the core lowers the core's swing, but row vga_gain_err bounds the VGA's (sec. 1, 8) |
+| rx_vsw_1db | sf-hh_1.62V_-40C | sch | 0000:000000 | 181mV | >= 200m | 2026-12-16 | the core at its lowest code compresses at its IM3-worst corners (margin 0.62 dB at sf-ll 1.62 V -40 C, docs/design-corners.md); the VGA and the driver add their compression in amplitude (docs/hand-analysis-rx.md sec. 3); more gain after the core lowers the core's swing, but row vga_gain_err bounds the VGA's (sec. 1, 8) |
+| rx_vsw_1db | sf-ll_1.62V_-40C | sch | 0000:000000 | 181mV | >= 200m | 2026-12-16 | the core at its lowest code compresses at its IM3-worst corners (margin 0.62 dB at sf-ll 1.62 V -40 C, docs/design-corners.md); the VGA and the driver add their compression in amplitude (docs/hand-analysis-rx.md sec. 3); more gain after the core lowers the core's swing, but row vga_gain_err bounds the VGA's (sec. 1, 8) |
+| rx_zt_err | sf-ll_1.62V_125C | sch | 0000:000000 | -4.42 | \|x\| <= 4.0 | 2026-12-16 | the VGA's fixed gain falls at 1.62 to 1.98 V, 125 C, low R: its stage-1 PMOS pair keeps 74 mV of vds - vdsat (gds 0.45 mS against gm 2.0 mS, a stage gain of 2.7 against 4.3 at typ) because its loads' drop 4 Ib R1 grows with a bias current that rises faster than 1/R; the VGA gives -3.0 dB at code 000000 at ff-ll 1.62 V 125 C against +1.2 dB at typ. A wider pair with shorter loads recovers 0.9 dB of it (sim), not 3 dB (docs/hand-analysis-rx.md sec. 11) |
+| rx_vsw_1db | sf-ll_1.62V_125C | sch | 0000:000000 | 194mV | >= 200m | 2026-12-16 | at 1.62 V, 125 C and low R the VGA's stage-1 pair is short of vds (as rx_zt_err there): the gain after the core falls by 3 to 4 dB, so the core runs at a larger swing for the same output and compresses first (docs/hand-analysis-rx.md sec. 11) |
+| rx_idd | sf-ll_1.8V_125C | sch | 1111:111111 | 12.2mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_idd | sf-ll_1.98V_125C | sch | 1111:111111 | 12.6mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_zt_err | fs-hh_1.8V_-40C | sch | 0000:000000 | 4.19 | \|x\| <= 4.0 | 2026-12-16 | the core's transimpedance at its high end (zt_abs +2.56 dB at fs-hh 1.98 V -40 C, docs/design-corners.md) plus the VGA's fixed gain at -40 C and high R (+3.0 dB at code 000000 against +1.2 dB at typ): the chain's gain spreads -7.2 to +4.8 dB over the matrix, wider than the row's +-4 dB; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so the VGA's gm*R moves by +-3 dB (docs/hand-analysis-rx.md sec. 11) |
+| rx_zt_err | fs-hh_1.98V_-40C | sch | 0000:000000 | 4.76 | \|x\| <= 4.0 | 2026-12-16 | the core's transimpedance at its high end (zt_abs +2.56 dB at fs-hh 1.98 V -40 C, docs/design-corners.md) plus the VGA's fixed gain at -40 C and high R (+3.0 dB at code 000000 against +1.2 dB at typ): the chain's gain spreads -7.2 to +4.8 dB over the matrix, wider than the row's +-4 dB; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so the VGA's gm*R moves by +-3 dB (docs/hand-analysis-rx.md sec. 11) |
+| rx_zt_err | fs-ll_1.62V_125C | sch | 0000:000000 | -5.69 | \|x\| <= 4.0 | 2026-12-16 | the VGA's fixed gain falls at 1.62 to 1.98 V, 125 C, low R: its stage-1 PMOS pair keeps 74 mV of vds - vdsat (gds 0.45 mS against gm 2.0 mS, a stage gain of 2.7 against 4.3 at typ) because its loads' drop 4 Ib R1 grows with a bias current that rises faster than 1/R; the VGA gives -3.0 dB at code 000000 at ff-ll 1.62 V 125 C against +1.2 dB at typ. A wider pair with shorter loads recovers 0.9 dB of it (sim), not 3 dB (docs/hand-analysis-rx.md sec. 11) |
+| rx_vsw_1db | fs-ll_1.62V_125C | sch | 0000:000000 | 191mV | >= 200m | 2026-12-16 | at 1.62 V, 125 C and low R the VGA's stage-1 pair is short of vds (as rx_zt_err there): the gain after the core falls by 3 to 4 dB, so the core runs at a larger swing for the same output and compresses first (docs/hand-analysis-rx.md sec. 11) |
+| rx_idd | fs-ll_1.62V_125C | sch | 1111:111111 | 12.7mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_idd | fs-ll_1.8V_125C | sch | 1111:111111 | 13.4mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_idd | fs-ll_1.98V_27C | sch | 0000:000000 | 12.3mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
+| rx_idd | fs-ll_1.98V_125C | sch | 1111:111111 | 13.8mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
 | ein100 | ff-hh_1.62V_125C | rc | 1111 | 5.35pA/rtHz | <= 5p | 2026-12-16 | drtia sim noise -view rc -code 1111 -corner ff-hh -vdd 1.62 -temp 125 -short (the check's slow point passes since the sources and tails are strapped: 4.94 against 5.22; at this matrix point the old layout gave 5.66; sf-hh 5.09, tt-hh 5.03, fs-hh 5.01 at 1.62 V 125 C): the schematic gives 4.60, the C-only view 4.83; with every resistor under 20 Ohm (metal, vias: the routing) at 1 mOhm it is 5.30, with every one of 20 Ohm and more (diffusion contacts of the source and drain columns, gate poly fingers) 4.89, so the rest is the devices' own contact and gate resistance, which the layout cannot lower at these W/nf; it needs a design change (stage-1 and stage-2 gm, or less input C) |
 
 ## Not built
@@ -25,8 +120,6 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_
 | id | figure | issue |
 |----|--------|-------|
 | mirror-tracks | the signal nets' metal3/metal4 tracks drawn as mirror images (the router does not mirror them; the C balance of each pair is checked instead, worst OUTP/OUTM 3.5 % against 5 %, drtia layoutcheck) | 11 |
-| rx-mc | Monte Carlo of the receiver chain: VGA and driver offsets and step accuracy under mismatch | 12 |
-| rx-matrix | the phase-2 rows over the sign-off corner matrix (held at typ, slow, fast today) | 12 |
 | phase2-layout | the receiver laid out, DRC/LVS clean, its table met after R+C extraction | 13 |
 | cpd-sweep | photodiode capacitance 0.3 to 0.6 pF at every corner of the matrix with 150 fF of pad and ESD capacitance per pin (bench capacitors, docs/hand-analysis-rx.md sec. 9; drawn in issue 13). Built (drtia check -cpd LO:HI:STEP -cpad F, docs/receiver.md); measured on the schematic: the core's table holds from 0.3 to 0.4 pF at typ, slow, fast (0.3 to 0.5 pF without pads), the chain's from 0.2 to 0.5 pF, and the core's at no Cpd over the whole matrix (drtia check -points all -rows bw,att100,peak,ein100 -cpd 0.3p:0.6p:0.1p -cpad 150f -short): at 0.3 pF peaking 1.48 dB (code 0000, ss-hh 1.98 V -40 C), at 0.4 pF att100 1.08 dB (1111, ff-hh 1.62 V 125 C), from 0.5 pF ein100 5.0 to 5.5 pA/rtHz at 125 C (1111). Cause: the core's input noise grows with the input capacitance (en x omega x Cin) and its loop is tuned around 0.45 pF; the core may not change in issue 14 | 14 |
 | evm | 64-QAM EVM under 3 % over 20 dB of optical input at typ, slow and fast on the extracted receiver (R+C): waits for issue 13 (the receiver's layout). Built (drtia evm, docs/receiver.md) and measured with each level's average photocurrent: on the schematic the worst is 2.71 % (slow, -20 dB); on the chain with the core's R+C view 2.53 % at typ but 3.32 % at slow, -20 dB (drtia evm -view core-rc -points slow -levels 20 -dc -short): the weakest level is noise-limited and the core's R+C noise at slow is the unmet ein100 row (5.22 pA/rtHz), plus drtia_dcc's 100 fF per input | 14 |
