@@ -7,8 +7,12 @@
 * 10 MHz value), peak (maximum above the 10 MHz value), flat (max - min from
 * 80 to 120 MHz), s22 (differential output reflection at 100 MHz with the
 * photocurrent off and a differential 1 V from the port sources Vpp, Vpm:
-* 2 Vd/Vs - 1, reference 50 Ohm per side); drtia derives step_err (each
-* pair's step minus 4 dB) and zt_err (zt minus 54 + 4k dBOhm).
+* 2 Vd/Vs - 1, reference 50 Ohm per side), zout and zout_im (the output
+* impedance per side that reflection gives, 50 (1 + S22)/(1 - S22), real and
+* imaginary part), vicm (the inputs' DC common mode); ac_CODE.dat, |Zt| in
+* dBOhm against frequency (drtia views fits the chain's model to it);
+* drtia derives step_err (each pair's step minus 4 dB) and zt_err (zt minus
+* 54 + 4k dBOhm).
 * Bench-only ideal elements: supply, code drivers, photodiode current source,
 * the port sources, the coupling capacitors.
 Vdd vdd 0 @VDD@
@@ -47,8 +51,12 @@ alter vg6 dc=@G6@
 alter @iin[acmag] = 1
 alter @vpp[acmag] = 0
 alter @vpm[acmag] = 0
+op
+let vicm = (v(inp)+v(inm))/2
+echo "RESULT vicm @CODE@ $&vicm"
 ac dec @PPD@ 1e5 5e9
 let zdb = db(v(lp)-v(lm))
+wrdata @OUT@/ac_@CODE@.dat zdb
 meas ac zt find zdb at=1e8
 meas ac z10 find zdb at=1e7
 meas ac zmax max zdb
@@ -66,8 +74,14 @@ alter @iin[acmag] = 0
 alter @vpp[acmag] = 0.5
 alter @vpm[acmag] = 0.5
 ac lin 1 1e8 1e8
-let s22 = db(2*(v(lp)-v(lm)) - 1)
+let gam = 2*(v(lp)-v(lm)) - 1
+let s22 = db(gam)
+let zo = 50*(1+gam)/(1-gam)
+let zor = real(zo)
+let zoi = imag(zo)
 echo "RESULT s22 @CODE@ $&s22"
+echo "RESULT zout @CODE@ $&zor"
+echo "RESULT zout_im @CODE@ $&zoi"
 *@end-code
 .endc
 .end

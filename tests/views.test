@@ -1,8 +1,34 @@
 # drtia views: the symbol netlists through xschem with the core's ports, the
 # LEF parses and matches the layout, the Verilog-A model holds against the
-# transistor level for every code.
+# transistor level for every code; the same for the receiver chain drtia_rx
+# (symbol, Verilog-A model against the chain's typ benches, its datasheet
+# written from tests/cases/datasheet_rx with a planted FAIL row).
+# Wall time on 2 cores: about 60 s (the core's four typ benches and the
+# chain's four, two at a time; the models' own runs take seconds).
 source [file join [file dirname [info script]] common.tcl]
 package require drtia
+
+set jobs [expr {[info exists ::env(DRTIA_JOBS)] ? $::env(DRTIA_JOBS) : 2}]
+
+# xschem netlists a schematic holding one instance of the symbol of SUB:
+# returns {pins-match terminal-count}.
+proc xschem_symbol {sub} {
+    set sym [::drtia::views::symbol $sub]
+    set d [file join [::tcltest::temporaryDirectory] xschem_$sub]
+    file delete -force $d
+    file mkdir $d
+    set s "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {$sym} 0 0 0 0 {name=x1}\n"
+    ::drtia::writefile [file join $d tb.sch] $s
+    # xschem exits with status 10 here even when it netlists (it warns about
+    # the unconnected pins): the netlist file is the evidence
+    catch {exec xschem -n -s -q -x --rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc] -o $d [file join $d tb.sch] 2>@1}
+    set net [::drtia::readfile [file join $d tb.spice]]
+    set pins ""; set inst ""
+    regexp -line "^\\.subckt $sub (.*)\$" $net -> pins
+    regexp -line "^x1 (.*) $sub\$" $net -> inst
+    file delete -force $d
+    return [list [expr {[string trim $pins] eq [join [::drtia::netlist::ports $sub]]}] [llength $inst]]
+}
 
 
 test symbol-ports {the symbol has one pin per port of drtia_core, in port order} -body {
@@ -13,19 +39,8 @@ test symbol-ports {the symbol has one pin per port of drtia_core, in port order}
 
 test symbol-xschem {xschem netlists a schematic using the symbol; the subcircuit pins match the core} -body {
     need xschem PDK_ROOT
-    set sym [::drtia::views::symbol]
-    set d [file join [::tcltest::temporaryDirectory] xschem]
-    file mkdir $d
-    set s "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {$sym} 0 0 0 0 {name=x1}\n"
-    ::drtia::writefile [file join $d tb.sch] $s
-    # xschem exits with status 10 here even when it netlists (it warns about
-    # the unconnected pins): the netlist file is the evidence
-    catch {exec xschem -n -s -q -x --rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc] -o $d [file join $d tb.sch] 2>@1}
-    set net [::drtia::readfile [file join $d tb.spice]]
-    regexp -line {^\.subckt drtia_core (.*)$} $net -> pins
-    regexp -line {^x1 (.*) drtia_core$} $net -> inst
-    list [expr {[string trim $pins] eq [join [::drtia::netlist::ports drtia_core]]}] [llength $inst]
-} -cleanup {file delete -force $d} -result {1 11}
+    xschem_symbol drtia_core
+} -result {1 11}
 
 test lef-parse {the LEF has the block size and every port as a pin on a metal layer} -body {
     set l [::drtia::views::parse_lef [::drtia::readfile [file join $::root views drtia_core.lef]]]
@@ -105,5 +120,55 @@ test datasheet-write {the datasheet is written from results files: values, a pla
         [regexp -line {^\| bw \| >= 150meg \| ss-hh_1\.62V_125C \| 260MHz \| 110MHz \| - \| - \| 240MHz \| 90MHz \|$} $m] \
         [regexp {not run: c} $m]
 } -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] ds]} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+# --- the receiver chain drtia_rx ---
+test rx-symbol-ports {the receiver's symbol has one pin per port of drtia_rx, in port order; outputs on the right} -body {
+    set sym [::drtia::readfile [::drtia::views::symbol drtia_rx]]
+    set pins [lmap {- n} [regexp -all -inline -line {^B 5 .*name=(\S+) } $sym] {set n}]
+    set right [lmap {- n} [regexp -all -inline -line {^B 5 97\.5 .*name=(\S+) } $sym] {set n}]
+    list [expr {$pins eq [::drtia::netlist::ports drtia_rx]}] $right
+} -result {1 {OUTP OUTM}}
+
+test rx-symbol-xschem {xschem netlists a schematic using the receiver's symbol; the subcircuit pins match drtia_rx} -body {
+    need xschem PDK_ROOT
+    xschem_symbol drtia_rx
+} -result {1 16}
+
+# the chain's typ benches as drtia check runs them (the same pairs, so the
+# same run ids), short form, two at a time
+proc rx_typ_runs {} {
+    set d [::drtia::views::rx_runs sch 1]
+    set jl {}
+    foreach b {ac noise lin op} {
+        lappend jl [list $b [list [info nameofexecutable] [file join $::root drtia] sim $b -block rx -short -code [join [dict get $d $b,codes] ,]] [list sim rx_$b sch short]]
+    }
+    set res [::drtia::jobs::run $jl $::jobs "views.test: the chain's typ benches"]
+    dict for {b r} $res { if {[lindex $r 0] ne "0"} { error "drtia sim $b -block rx failed: [lindex $r 1]" } }
+}
+
+test rx-model-holds {the chain's Verilog-A model against the transistor level, every pair: |Zt| 0.5 dB from 1 to 300 MHz, BW and lower corner 10 %, noise 10 %, S22 1 dB; IM3 1 dB at the three rx_lin pairs} -body {
+    need ngspice openvaf PDK_ROOT
+    rx_typ_runs
+    lassign [::drtia::views::rx_model [::drtia::build_dir views] 1] p cmp va osdi
+    set bad {}
+    foreach r $cmp { if {![dict get $r ok]} { lappend bad [dict get $r code] [dict get $r bad] } }
+    list [llength $cmp] [file exists $osdi] [llength [lsearch -all -inline [lmap r $cmp {dict exists $r im3_err_db}] 1]] $bad
+} -result {11 1 3 {}}
+
+test rx-model-detects {the comparison fails a model with one pair's Zt 1 dB off and another's compression 2 dB of IM3 off (planted)} -body {
+    need ngspice openvaf PDK_ROOT
+    set d [::drtia::views::rx_runs sch 1]
+    set res {}
+    foreach b {ac noise lin op} { lappend res {*}[::drtia::results::read [dict get $d $b,results]] }
+    lassign [::drtia::views::rx_model [::drtia::build_dir views] 1] p
+    dict set p zt3 [expr {[dict get $p zt3] * pow(10, 1.0 / 20)}]
+    dict set p vs10 [expr {[dict get $p vs10] * pow(10, -2.0 / 40)}]
+    set va [file join [::drtia::build_dir views] planted_rx.va]
+    ::drtia::writefile $va [::drtia::rxmodel::va_text $p planted]
+    lassign [::drtia::rxmodel::simulate [::drtia::vamodel::compile $va] [dict get $d opts] [dict get $d lin,codes]] mrows macdir
+    set bad {}
+    foreach r [::drtia::rxmodel::compare [dict get $d ac] $res $mrows $macdir] { if {![dict get $r ok]} { lappend bad [dict get $r code] [dict get $r bad] } }
+    set bad
+} -result {0111:000000 zt 1111:111111 im3}
 
 cleanupTests

@@ -24,7 +24,7 @@ dict set ::drtia::bench::defs driver_op {idd A vos V vocm V hr_sink V hr_fol V h
 dict set ::drtia::bench::defs driver_sp {s21 dB s22 dB zout Ohm bw Hz flat dB}
 dict set ::drtia::bench::defs driver_lin {im3 dBc vout_pp V vsw_im3 V vsw_1db V}
 dict set ::drtia::bench::defs rx_op {idd A vos V vos20 V vocm V hr_min V ib_core {} ib_vga {} ib_drv {} vpd V vcore V}
-dict set ::drtia::bench::defs rx_ac {zt dBOhm bw Hz flat dB peak dB s22 dB}
+dict set ::drtia::bench::defs rx_ac {zt dBOhm bw Hz flat dB peak dB s22 dB zout Ohm zout_im Ohm vicm V}
 dict set ::drtia::bench::defs rx_noise {ein100 A/rtHz ein_core A/rtHz ein_rise dB}
 dict set ::drtia::bench::defs rx_lin {im3 dBc vout_pp V vsw_im3 V vsw_1db V}
 dict set ::drtia::bench::defs rx_pulse {ovs %}

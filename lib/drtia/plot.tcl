@@ -24,10 +24,18 @@ proc ::drtia::plot::ac {dir codes title {png ""}} {
 }
 
 # |Zt| versus frequency of every code at several PVT points (one run dir each):
-# runs is a list of {label dir dashtype}.
-proc ::drtia::plot::zt_points {runs codes png title} {
+# runs is a list of {label dir dashtype}; yr the |Zt| axis {lo hi} in dBOhm,
+# xr the frequency axis {lo hi} in Hz.
+proc ::drtia::plot::zt_points {runs codes png title {yr {40 82}} {xr {1e6 3e9}}} {
     set plots {}
     set colors {0000 #1f77b4 0001 #2ca02c 0011 #17becf 0111 #ff7f0e 1111 #d62728}
+    # codes of other blocks (the chain's pairs): a palette in code order
+    set palette {#1f77b4 #2ca02c #17becf #ff7f0e #d62728 #9467bd #8c564b #e377c2 #7f7f7f #bcbd22 #000000}
+    set i 0
+    foreach c $codes {
+        if {![dict exists $colors $c]} { dict set colors $c [lindex $palette [expr {$i % [llength $palette]}]] }
+        incr i
+    }
     foreach run $runs {
         lassign $run label dir dt
         foreach c $codes {
@@ -41,7 +49,7 @@ proc ::drtia::plot::zt_points {runs codes png title} {
     }
     if {![llength $plots]} { return "" }
     set s "set logscale x\nset grid\nset xlabel 'frequency (Hz)'\nset ylabel '|Zt| (dBOhm)'\nset title '$title'\n"
-    append s "set yrange \[40:82\]\nset xrange \[1e6:3e9\]\nset key bottom left\nplot [join $plots {, }]\n"
+    append s "set yrange \[[lindex $yr 0]:[lindex $yr 1]\]\nset xrange \[[lindex $xr 0]:[lindex $xr 1]\]\nset key bottom left\nplot [join $plots {, }]\n"
     return [gnuplot $png 720,460 $s]
 }
 

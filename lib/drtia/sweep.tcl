@@ -141,6 +141,22 @@ proc ::drtia::sweep::ylabel {unit} {
     switch -- $unit { Hz { return MHz } A/rtHz { return pA/rtHz } V { return mV } A { return uA } default { return $unit } }
 }
 
+# The results file of drtia sim BENCH with a swept key (cpd or idc); o:
+# the command's options (the swept option's first value names the run).
+proc ::drtia::sweep::sim_path {bench o key} {
+    set id [string map {/ -} "[::drtia::bench::runid $bench [dict merge [::drtia::bench::defaults] [::drtia::sim::bench_opts $o]] sweep]_${key}sweep"]
+    return [file join [::drtia::build_dir sweep] $id.tsv]
+}
+
+# The summary file of drtia check with a swept -cpd (beside it NAME.results.tsv
+# with every measured row, and NAME.png).
+proc ::drtia::sweep::check_path {o} {
+    set values [dict get $o -cpd]
+    set name [string map {, + / -} "[dict get $o -block]_cpdsweep_[dict get $o -view]_[dict get $o -points]_[format %g [lindex $values 0]]-[format %g [lindex $values end]]_cpad[format %g [dict get $o -cpad]]_[expr {[dict get $o -short] ? "short" : "full"}]"]
+    if {[dict get $o -rows] ne "all"} { append name _rows_[string map {, +} [dict get $o -rows]] }
+    return [file join [::drtia::build_dir check] $name.tsv]
+}
+
 # drtia sim BENCH with a swept -cpd or -idc.
 proc ::drtia::sweep::sim {o} {
     set blk [dict get $o -block]
@@ -181,8 +197,8 @@ proc ::drtia::sweep::sim {o} {
         }
         lappend series $fig $unit
     }
-    set id [string map {/ -} "[::drtia::bench::runid $bench [dict merge [::drtia::bench::defaults] [::drtia::sim::bench_opts $o]] sweep]_${key}sweep"]
-    set tsv [file join [::drtia::build_dir sweep] $id.tsv]
+    set tsv [sim_path $bench $o $key]
+    set id [file rootname [file tail $tsv]]
     ::drtia::results::write $tsv $rows
     set pc [expr {[dict get $o -code] eq "agc" ? [lsort -unique [lmap r $rows {dict get $r code}]] : $allcodes}]
     if {[dict get $o -code] eq "agc"} {
@@ -281,8 +297,7 @@ proc ::drtia::sweep::check {o} {
         if {[dict get $holds $v]} { lappend cur $v } else { set cur {} }
         if {[llength $cur] > [llength $best]} { set best $cur }
     }
-    set name [string map {, + / -} "${blk}_cpdsweep_${view}_[dict get $o -points]_[format %g [lindex $values 0]]-[format %g [lindex $values end]]_cpad[format %g [dict get $o -cpad]]_[expr {[dict get $o -short] ? "short" : "full"}]"]
-    if {[dict get $o -rows] ne "all"} { append name _rows_[string map {, +} [dict get $o -rows]] }
+    set name [file rootname [file tail [check_path $o]]]
     set dir [::drtia::build_dir check]
     ::drtia::writefile [file join $dir $name.tsv] $tsv
     # the Cpd figures, a table per point; over more than five points the

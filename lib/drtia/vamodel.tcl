@@ -139,9 +139,10 @@ endmodule
 }]
 }
 
+# Compile a Verilog-A file into build/views/NAME.osdi (NAME: the file's).
 proc ::drtia::vamodel::compile {va} {
     set ov [::drtia::need_tool openvaf]
-    set out [file join [::drtia::build_dir views] drtia_core.osdi]
+    set out [file join [::drtia::build_dir views] [file rootname [file tail $va]].osdi]
     if {[catch {exec $ov $va -o $out 2>@1} msg]} { ::drtia::fail "openvaf: $msg" }
     if {![file exists $out]} { ::drtia::fail "openvaf wrote no $out" }
     return $out

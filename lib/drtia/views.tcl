@@ -1,5 +1,6 @@
-# drtia views: the small views of drtia_core, written from one description
-# (the netlist's port list, the layout, the simulated results):
+# drtia views: the small views of drtia_core and of the receiver chain
+# drtia_rx, written from one description (the netlist's port list, the
+# layout, the simulated results):
 #   views/drtia_core.sym   xschem symbol
 #   views/drtia_core.lef   LEF abstract (Magic lef write of the layout),
 #                          placed and routed in a small OpenROAD design
@@ -7,6 +8,10 @@
 #                          the transistor-level results of the same run;
 #                          compiled by OpenVAF into build/views/drtia_core.osdi
 #   docs/datasheet.md      generated datasheet (datasheet.tcl)
+#   views/drtia_rx.sym     the receiver's xschem symbol
+#   views/drtia_rx.va      the receiver's Verilog-A model (rxmodel.tcl)
+#   docs/datasheet-rx.md   the receiver's datasheet (datasheet.tcl); its LEF
+#                          and layout picture wait for its layout (issue 13)
 namespace eval ::drtia::views {
     variable pindesc {
         VDD   {inout supply "supply, 1.62 to 1.98 V"}
@@ -21,18 +26,50 @@ namespace eval ::drtia::views {
         B3    {input digital "gain code bit 3"}
         B4    {input digital "gain code bit 4 (MSB)"}
     }
+    variable pindesc_rx {
+        VDD   {inout supply "supply, 1.62 to 1.98 V"}
+        VSS   {inout ground "ground"}
+        INP   {input analog "current input, photodiode anode (the photodiode between INP and INM; the DC photocurrent is cancelled on chip)"}
+        INM   {input analog "current input, photodiode cathode"}
+        OUTP  {output analog "50 Ohm output (back-terminated); AC-couple into 50 Ohm. OUTP - OUTM across the loads = Zt x I(into INP)"}
+        OUTM  {output analog "50 Ohm output, the other side"}
+        B1    {input digital "core transimpedance code bit 1 (thermometer, LSB; 60 to 76 dBOhm in 4 dB steps)"}
+        B2    {input digital "core code bit 2"}
+        B3    {input digital "core code bit 3"}
+        B4    {input digital "core code bit 4 (MSB)"}
+        G1    {input digital "VGA gain code bit 1 (thermometer, LSB; 0 to 24 dB in 4 dB steps)"}
+        G2    {input digital "VGA code bit 2"}
+        G3    {input digital "VGA code bit 3"}
+        G4    {input digital "VGA code bit 4"}
+        G5    {input digital "VGA code bit 5"}
+        G6    {input digital "VGA code bit 6 (MSB)"}
+    }
 }
 
 proc ::drtia::views::dir {} { return [file join $::drtia::root views] }
 
-# --- xschem symbol ---------------------------------------------------------
-proc ::drtia::views::symbol {} {
+# Pin descriptions of a subcircuit: pin -> {direction kind text}.
+proc ::drtia::views::pins {sub} {
     variable pindesc
-    set ports [::drtia::netlist::ports drtia_core]
+    variable pindesc_rx
+    switch -- $sub {
+        drtia_core { return $pindesc }
+        drtia_rx   { return $pindesc_rx }
+    }
+    ::drtia::fail "views: no pin descriptions for $sub"
+}
+
+# --- xschem symbol ---------------------------------------------------------
+# Inputs and supplies on the left, outputs on the right; written to
+# views/SUB.sym.
+proc ::drtia::views::symbol {{sub drtia_core}} {
+    set pd [pins $sub]
+    set ports [::drtia::netlist::ports $sub]
     set left {}
     set right {}
     foreach p $ports {
-        set d [lindex [dict get $pindesc $p] 0]
+        if {![dict exists $pd $p]} { ::drtia::fail "views: port $p of $sub has no pin description" }
+        set d [lindex [dict get $pd $p] 0]
         if {$d eq "output"} { lappend right $p } else { lappend left $p }
     }
     set h [expr {20 * max([llength $left], [llength $right]) + 20}]
@@ -42,7 +79,7 @@ proc ::drtia::views::symbol {} {
     append t "P 4 5 -80 -20 80 -20 80 $h -80 $h -80 -20 {}\n"
     set y 0
     foreach p $left {
-        set dir [expr {[lindex [dict get $pindesc $p] 0] eq "input" ? "in" : "inout"}]
+        set dir [expr {[lindex [dict get $pd $p] 0] eq "input" ? "in" : "inout"}]
         append t "L 4 -100 $y -80 $y {}\n"
         append t "B 5 -102.5 [expr {$y - 2.5}] -97.5 [expr {$y + 2.5}] {name=$p dir=$dir}\n"
         append t "T {$p} -75 [expr {$y - 6}] 0 0 0.2 0.2 {}\n"
@@ -72,7 +109,7 @@ proc ::drtia::views::symbol {} {
             foreach p $ports { lappend out [dict get $pins $p] }
         }
     }
-    set path [file join [dir] drtia_core.sym]
+    set path [file join [dir] $sub.sym]
     ::drtia::writefile $path [join $out \n]
     return $path
 }
@@ -337,7 +374,15 @@ proc ::drtia::views::child {args} {
     return [list $st $out]
 }
 
+# drtia views -block core|rx|all
 proc ::drtia::views::run {o} {
+    set st 0
+    if {[dict get $o -block] in {core all}} { set st [run_core $o] }
+    if {[dict get $o -block] in {rx all}} { set st [expr {[run_rx $o] || $st}] }
+    return $st
+}
+
+proc ::drtia::views::run_core {o} {
     ::drtia::need_tool ngspice
     ::drtia::need_tool magic
     ::drtia::need_tool openvaf
@@ -455,7 +500,249 @@ proc ::drtia::views::document {short} {
     return [::drtia::datasheet::write $info]
 }
 
-::drtia::cli::command views "write the symbol, LEF, Verilog-A model (OpenVAF) and the datasheet from a fresh run" {
-    {-short flag       ""  "short forms of the check and the Monte Carlo"}
+# --- the receiver chain drtia_rx -------------------------------------------
+# What drtia views -block rx runs, and the files the datasheet reads: the
+# phase-2 checks (schematic, and the chain with the core's R+C view), the
+# receiver's own extraction once it exists (issue 13), the chain's Monte
+# Carlo once drtia mc takes -block rx (issue 12), the Cpd sweep with the
+# assumed pads, the DC photocurrent at the AGC's pairs, the 64-QAM EVM.
+namespace eval ::drtia::views {
+    variable rx_cpd {2e-13 3e-13 4e-13 5e-13 6e-13 7e-13 8e-13 9e-13 1e-12}
+    variable rx_cpd_arg 0.2p:1p:0.1p
+    variable rx_cpad 150e-15
+    variable rx_idc_arg 0:425u:25u
+}
+
+# The receiver's own extracted netlist (issue 13), or "" while it does not exist.
+proc ::drtia::views::rx_extracted {} {
+    set p [file join [::drtia::build_dir pex] drtia_rx_rc.spice]
+    return [expr {[file exists $p] ? $p : ""}]
+}
+
+# Whether drtia mc runs the chain (-block rx): issue 12's Monte Carlo.
+proc ::drtia::views::rx_mc_built {} {
+    foreach opt [dict get $::drtia::cli::commands mc opts] {
+        if {[lindex $opt 0] eq "-block" && "rx" in [lindex $opt 1 1]} { return 1 }
+    }
+    return 0
+}
+
+# Options of the runs the receiver's datasheet reads (S: short form 0/1).
+proc ::drtia::views::rx_check_opts {blk view S} {
+    return [dict create -block $blk -view $view -points typ,slow,fast -cpd 0.45e-12 -bias cg -short $S -rows all]
+}
+
+proc ::drtia::views::rx_cpd_opts {} {
+    variable rx_cpd
+    variable rx_cpad
+    # the sweep runs in its short form, as make cpd
+    return [dict create -block rx -view sch -points typ,slow,fast -cpd $rx_cpd -cpad $rx_cpad -bias cg -short 1 -rows all]
+}
+
+proc ::drtia::views::rx_evm_opts {view S} {
+    return [dict create -view $view -cpd 0.45e-12 -cpad 0 -short $S -seed 1 -dc 1 -plant none]
+}
+
+proc ::drtia::views::rx_mc_opts {S} {
+    return [dict merge [mc_opts] [dict create -block rx -short $S]]
+}
+
+# The results file of the DC-photocurrent sweep of a chain bench (ac, op).
+proc ::drtia::views::rx_idc_path {bench S} {
+    set o [dict create -corner tt -vdd 1.8 -temp 27.0 -view sch -cpd 0.45e-12 -cload 100e-15 -cpad 0.0 -idc 0.0 \
+        -bias cg -short $S -seed "" -tag "" -block rx]
+    return [::drtia::sweep::sim_path rx_$bench $o idc]
+}
+
+# The chain's check runs at one point: bench -> run folder, bench,results ->
+# results file, bench,codes -> the pairs the check ran (the rows' codes).
+proc ::drtia::views::rx_runs {view S {point typ}} {
+    set save $::drtia::spec::block
+    set ::drtia::spec::block rx
+    lassign [::drtia::corner::point $point] corner vdd temp
+    set bo [dict merge [::drtia::bench::defaults] [dict create block rx view $view short $S corner $corner \
+        vdd [::drtia::num::parse $vdd] temp [::drtia::num::parse $temp]]]
+    set out [dict create opts $bo]
+    foreach b {ac noise lin op} {
+        set codes [::drtia::check::codes_of rx_$b]
+        set id [::drtia::bench::runid rx_$b $bo $codes]
+        dict set out $b [file join [::drtia::build_dir sim] $id]
+        dict set out $b,results [file join [::drtia::build_dir results] $id.tsv]
+        dict set out $b,codes $codes
+    }
+    set ::drtia::spec::block $save
+    return $out
+}
+
+# Fit, write, compile and hold the chain's Verilog-A model against the typ
+# runs of the chain's check: returns {params comparison va osdi}.
+proc ::drtia::views::rx_model {{vadir ""} {S 0}} {
+    if {$vadir eq ""} { set vadir [dir] }
+    set d [rx_runs sch $S]
+    set res {}
+    foreach b {ac noise lin op} {
+        set f [dict get $d $b,results]
+        if {![file exists $f]} { ::drtia::fail "chain model: no typ results $f (run drtia check -block rx, or drtia views -block rx)" }
+        lappend res {*}[::drtia::results::read $f]
+    }
+    set src "fitted to: [join [lmap b {ac noise lin op} {::drtia::datasheet::rel [dict get $d $b,results]}] {, }]"
+    return [::drtia::rxmodel::build [dict get $d ac] $res [dict get $d opts] [dict get $d lin,codes] [file join $vadir drtia_rx.va] $src]
+}
+
+proc ::drtia::views::run_rx {o} {
+    variable rx_cpd_arg
+    variable rx_cpad
+    variable rx_idc_arg
+    ::drtia::need_tool ngspice
+    ::drtia::need_tool openvaf
+    ::drtia::pdk
+    set j [dict get $o -j]
+    set short [expr {[dict get $o -short] ? "-short" : ""}]
+    set t0 [clock milliseconds]
+    set rc [rx_extracted]
+    set mc [rx_mc_built]
+    set core [expr {[dict get $o -block] eq "rx"}]
+    variable steps
+    array set steps [list k 0 n [expr {8 + ($core ? 2 : 0) + ($rc ne "" ? 2 : 0) + $mc}] t0 $t0]
+    puts "symbol: [symbol drtia_rx]"
+    set st {}
+    foreach b {vga driver rx} {
+        lassign [child check -block $b -j $j {*}$short] s
+        lappend st "check -block $b" $s
+    }
+    # the chain with the core's R+C view: the core's layout and extraction
+    # (drtia views -block all has just made them)
+    if {$core} {
+        lassign [child layout] s
+        if {$s} { ::drtia::fail "drtia layout failed" }
+        lassign [child pex] s
+        if {$s} { ::drtia::fail "drtia pex failed" }
+    }
+    lassign [child check -block rx -view core-rc -j $j {*}$short] s
+    lappend st "check -block rx -view core-rc" $s
+    if {$rc ne ""} {
+        lassign [child check -block rx -view rc -j $j {*}$short] s
+        lappend st "check -block rx -view rc" $s
+    } else {
+        puts "the receiver's extracted view: no $::drtia::root/build/pex/drtia_rx_rc.spice yet (issue 13): its columns say so"
+    }
+    if {$mc} {
+        lassign [child mc -block rx -n 40 -seed 7 -vdd 1.62 -corner ss -j $j {*}$short] s
+        lappend st "mc -block rx" $s
+    } else {
+        puts "the chain's Monte Carlo: drtia mc has no -block rx on this branch (issue 12): its section says so"
+    }
+    # the Cpd range is a finding (spec/unmet.md cpd-sweep): its exit status
+    # (1 unless the table holds over the whole range) is not the views'
+    lassign [child check -block rx -cpd $rx_cpd_arg -cpad [::drtia::num::eng $rx_cpad] -short -j $j] s
+    puts "Cpd sweep: exit $s (the table holds over part of the swept range; docs/datasheet-rx.md gives the range)"
+    foreach b {ac op} {
+        lassign [child sim $b -block rx -idc $rx_idc_arg -code agc -j $j {*}$short] s
+        lappend st "sim $b -block rx -idc" $s
+    }
+    lassign [child evm -dc -points typ,slow,fast -j $j {*}$short] s
+    lappend st evm $s
+    if {$rc ne ""} {
+        lassign [child evm -view rc -dc -points typ,slow,fast -j $j {*}$short] s
+        lappend st "evm -view rc" $s
+    }
+    puts "receiver datasheet: [document_rx $short]"
+    set bad 0
+    foreach {what s} $st {
+        puts "  $what: exit $s"
+        if {$s} { incr bad }
+    }
+    puts [format "drtia views -block rx: %.0f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return [expr {$bad > 0}]
+}
+
+# The receiver's model, plots and datasheet from the results the runs above
+# left in the build folder (also callable alone, to re-write the documents).
+proc ::drtia::views::document_rx {short} {
+    set S [expr {$short ne ""}]
+    set sources {}
+    lassign [rx_model "" $S] params cmp va osdi
+    puts "model: $va, compiled to $osdi"
+    foreach r $cmp {
+        puts [format "  %s  |Zt| error %.3f dB (1 to 300 MHz), BW %+.1f %%, fl %+.1f %%, noise %+.1f %%, S22 %+.2f dB%s%s" [dict get $r code] \
+            [dict get $r zt_err_db] [expr {100 * [dict get $r bw_err]}] [expr {100 * [dict get $r fl_err]}] \
+            [expr {100 * [dict get $r ein_err]}] [dict get $r s22_err_db] \
+            [expr {[dict exists $r im3_err_db] ? [format ", IM3 %+.2f dB" [dict get $r im3_err_db]] : ""}] \
+            [expr {[dict get $r ok] ? "" : "  OUTSIDE: [dict get $r bad]"}]]
+    }
+    set img [file join $::drtia::root docs img]
+    file mkdir $img
+    set imgs [dict create]
+    set codes [::drtia::block::rx_codes]
+    # |Zt| of every pair at the three points, and the model against it
+    set runs {}
+    foreach {pt dt} {typ 1 slow 2 fast 3} {
+        set d [rx_runs sch $S $pt]
+        lappend runs [list $pt [dict get $d ac] $dt]
+        lappend sources [dict get $d ac,results]
+    }
+    if {[::drtia::plot::zt_points $runs $codes [file join $img rx_zt.png] "drtia_rx |Zt| to the 50 Ohm loads: typ, slow, fast" {20 100} {1e5 3e9}] ne ""} { dict set imgs zt img/rx_zt.png }
+    set d [rx_runs sch $S]
+    set mdir [::drtia::build_dir views rx_model_sim ac]
+    if {[::drtia::plot::zt_points [list [list "transistor level" [dict get $d ac] 1] [list model $mdir 2]] $codes [file join $img rx_model.png] "drtia_rx at typ: transistor level (solid), Verilog-A model (dashed)" {20 100} {1e5 3e9}] ne ""} { dict set imgs model img/rx_model.png }
+    lappend sources {*}[lmap b {noise lin op} {dict get $d $b,results}]
+    set rd [rx_runs core-rc $S]
+    lappend sources [dict get $rd ac,results]
+    if {[::drtia::plot::zt_points [list [list sch [dict get $d ac] 1] [list core-rc [dict get $rd ac] 2]] $codes [file join $img rx_zt_corerc.png] "drtia_rx at typ: schematic (solid), with the core's R+C view (dashed)" {20 100} {1e5 3e9}] ne ""} { dict set imgs ztrc img/rx_zt_corerc.png }
+    # the checks
+    set tables {}
+    foreach b {vga driver rx} {
+        set f [::drtia::check::summary_path [rx_check_opts $b sch $S]]
+        lappend sources $f
+        dict set tables $b sch $f
+    }
+    set f [::drtia::check::summary_path [rx_check_opts rx core-rc $S]]
+    lappend sources $f
+    dict set tables rx core-rc $f
+    set rc [rx_extracted]
+    if {$rc ne ""} {
+        set f [::drtia::check::summary_path [rx_check_opts rx rc $S]]
+        lappend sources $f
+        dict set tables rx rc $f
+    }
+    # the Monte Carlo of the chain (issue 12)
+    set mc ""
+    if {[rx_mc_built]} {
+        set mc [file join [::drtia::mc::rundir [rx_mc_opts $S]] summary.tsv]
+        lappend sources $mc
+        # its histograms, one per judged row (hist_ROW.png)
+        foreach h [lsort [glob -nocomplain -directory [file dirname $mc] hist_*.png]] {
+            set id [string range [file rootname [file tail $h]] 5 end]
+            file copy -force $h [file join $img rx_mc_$id.png]
+            dict set imgs mc_$id img/rx_mc_$id.png
+        }
+    }
+    # the Cpd sweep
+    set cpd [::drtia::sweep::check_path [rx_cpd_opts]]
+    set cpdres "[file rootname $cpd].results.tsv"
+    lappend sources $cpd $cpdres
+    if {[file exists [file rootname $cpd].png]} { file copy -force [file rootname $cpd].png [file join $img rx_cpd.png]; dict set imgs cpd img/rx_cpd.png }
+    # the DC photocurrent at the AGC's pairs
+    set idc [dict create ac [rx_idc_path ac $S] op [rx_idc_path op $S]]
+    lappend sources [dict get $idc ac] [dict get $idc op]
+    set ip [file rootname [dict get $idc op]].png
+    if {[file exists $ip]} { file copy -force $ip [file join $img rx_idc.png]; dict set imgs idc img/rx_idc.png }
+    # the EVM
+    set evm [dict create]
+    foreach v [expr {$rc ne "" ? {sch rc} : {sch}}] {
+        set ed [::drtia::evm::dir [rx_evm_opts $v $S]]
+        dict set evm $v [file join $ed evm.tsv]
+        lappend sources [file join $ed evm.tsv]
+        if {[file exists [file join $ed evm.png]]} { file copy -force [file join $ed evm.png] [file join $img rx_evm_$v.png]; dict set imgs evm_$v img/rx_evm_$v.png }
+    }
+    set info [dict create checks $tables rc $rc mc $mc cpd $cpd cpdres $cpdres cpdargs [list $::drtia::views::rx_cpd_arg $::drtia::views::rx_cpad] \
+        idc $idc evm $evm typ_ac [dict get $d ac,results] typ_noise [dict get $d noise,results] \
+        params $params model $cmp imgs $imgs sources $sources short $S]
+    return [::drtia::datasheet::write_rx $info]
+}
+
+::drtia::cli::command views "write the symbol, LEF, Verilog-A model (OpenVAF) and the datasheet of the core and of the receiver chain from a fresh run" {
+    {-block {enum {core rx all}} all "core (drtia_core), rx (the receiver chain drtia_rx) or all (both)"}
+    {-short flag       ""  "short forms of the checks, the Monte Carlo and the EVM"}
     {-j     {int 1 64} 2   "parallel ngspice processes"}
 } ::drtia::views::run

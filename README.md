@@ -56,7 +56,7 @@ against the serial estimate.
     drtia faults [-block all|core|rx] [-points typ,slow] [-short] [-j N] [-nomc]
     drtia mc -n 40 -seed 7 -vdd 1.62 [-corner ss] [-temp T] [-j N] [-view sch|c|rc] [-resume] [-sample K] [-short]
     drtia layout | layoutcheck | drc | lvs | pex | layoutfaults
-    drtia views [-short] [-j N]
+    drtia views [-block core|rx|all] [-short] [-j N]
     drtia benchmark [-check] [-mc] [-j N]
 
 Numbers take SPICE suffixes as ngspice reads them (`0.45p`, `100meg`, `6m`).
@@ -233,12 +233,29 @@ over the nodes of each net's R network by Magic's node capacitance; see
 the total C of both (equal). `tests/rc.test` sets every R to 1 mOhm and
 shows the ac bench reproduces the `c` view.
 
-`drtia views` runs the checks (schematic and both extracted views), the 40-sample Monte
+`drtia views` (`-block all`, the default) writes the views of the core and
+then of the receiver. `-block core` runs the checks (schematic and both extracted views), the 40-sample Monte
 Carlo and the typ benches, then writes `views/drtia_core.sym` (xschem),
 `views/drtia_core.lef` (Magic; then placed and routed in OpenROAD as in
 `tests/lef.test`), `views/drtia_core.va` (Verilog-A fitted to the
 results, compiled by OpenVAF into `build/views/`), `docs/datasheet.md`,
-`docs/margins.md` and the plots in `docs/img/`.
+`docs/margins.md` and the plots in `docs/img/`. `-block rx` runs the
+phase-2 checks (`-block vga|driver|rx`; the chain on `sch` and on
+`core-rc`, and on the receiver's own `rc` once `build/pex/drtia_rx_rc.spice`
+exists), the chain's Monte Carlo once `drtia mc` takes `-block rx`, the
+chain's Cpd sweep with 150 fF of pads (`-cpd 0.2p:1p:0.1p -cpad 150f
+-short`), the DC photocurrent at the AGC's pairs (`drtia sim ac|op -block
+rx -idc 0:425u:25u -code agc`) and `drtia evm -dc`, then writes
+`views/drtia_rx.sym`, `views/drtia_rx.va` (per AGC pair: Zt to the loads
+with a second-order low-pass and the coupling's high-pass, input noise,
+tanh compression from the IM3, output impedance from S22; run through the
+chain's own benches and held to the transistor level, `tests/views.test`),
+`docs/datasheet-rx.md` (pins, the AGC's pairs, the three phase-2 tables
+with their core-rc and extracted columns, Monte Carlo, Cpd, DC
+photocurrent, EVM against input level, the comparison with the article,
+the model; every number from a results file it lists) and the plots
+`docs/img/rx_*.png`. The receiver's LEF and layout picture wait for its
+layout (issue 13).
 
 Every run writes its measurements to `build/results/RUNID.tsv`, one row per
 figure and code with every condition that changes the numbers (bench,
@@ -261,7 +278,9 @@ parallel processes then fight for the cores.
     drtia            tclsh entry point
     lib/drtia/       the Tcl package: cli, num, code, corner, netlist, bench, block, sim,
                      spec, check, faults, hand, layout, drc, lvs, pex, levels (the
-                     receiver's level plan), sweep (-cpd/-idc sweeps), evm, ...
+                     receiver's level plan), sweep (-cpd/-idc sweeps), evm, views,
+                     vamodel and rxmodel (the core's and the chain's Verilog-A
+                     models), datasheet, ...
     spice/           the circuit: arrays, stages, core, constant-gm bias; VGA, driver,
                      shared bias, DC cancellation and the receiver drtia_rx (phase 2)
     benches/         ngspice bench templates, one per bench (vga_*, driver_*, rx_*: phase 2)
@@ -269,10 +288,12 @@ parallel processes then fight for the cores.
                      the phase-2 tables, read by the same check
     spec/unmet.md   the one list of what is not yet met
     layout/          Magic Tcl generators and the layout check
-    views/           symbol, LEF, Verilog-A model (written by drtia views)
+    views/           symbols, the core's LEF, Verilog-A models of the core and the chain
+                     (written by drtia views)
     docs/            hand analysis (core; hand-analysis-rx.md: the receiver), design report,
-                     generated datasheet and margins; receiver.md: Cpd sweep, DC
-                     photocurrent and EVM results
+                     generated datasheets (datasheet.md: the core; datasheet-rx.md: the
+                     receiver) and margins; receiver.md: Cpd sweep, DC photocurrent and
+                     EVM results
     tests/           tcltest suites; tests/cases (written here), tests/fixtures (taken from elsewhere)
 
 ## Packages
