@@ -298,7 +298,7 @@ proc ::drtia::datasheet::write_rx {info {docdir ""}} {
 # bandwidth and noise (the chain's typ ac and noise results).
 proc ::drtia::datasheet::pairs_rx {facs fnoise} {
     set t "## Gain plan: the AGC's pairs\n\n"
-    if {![file exists $facs] || ![file exists $fnoise]} { return "$t(not run: `[rel $facs]`, `[rel $fnoise]`)\n\n" }
+    if {![file exists $facs] || ![file exists $fnoise]} { return "${t}(not run: `[rel $facs]`, `[rel $fnoise]`)\n\n" }
     set v [dict create]
     foreach f [list $facs $fnoise] { foreach r [::drtia::results::read $f] { dict set v [dict get $r figure],[dict get $r code] [dict get $r value] } }
     append t "Pair k runs for optical input 2k to 2k+2 dB under the strongest signal (levels.tcl: [::drtia::num::eng $::drtia::levels::irms_max A] rms of signal photocurrent and [::drtia::num::eng $::drtia::levels::idc_max A] of average photocurrent at the strongest). Zt to the loads at 100 MHz, the upper -3 dB frequency and the input noise at 100 MHz at typ; referred to the weakest signal, the noise of pair k is ein100 less 4 dB per pair above the weakest (row rx_ein_agc).\n\n"
@@ -323,7 +323,7 @@ proc ::drtia::datasheet::cpd_rx {fsum fres cpdargs imgs} {
     lassign $cpdargs range cpad
     set t "\n## Photodiode capacitance\n\n"
     append t "`drtia check -block rx -cpd $range -cpad [::drtia::num::eng $cpad F] -short`: every row of spec/spec_rx.md at typ, slow and fast for each Cpd, with [::drtia::num::eng $cpad F] of pad and ESD capacitance per input pin (bench capacitors until the receiver's layout draws the pads, issue 13). *UNMET*: a failure on the not-yet-met list.\n\n"
-    if {![file exists $fsum] || ![file exists $fres]} { return "$t(not run: `[rel $fsum]`)\n" }
+    if {![file exists $fsum] || ![file exists $fres]} { return "${t}(not run: `[rel $fsum]`)\n" }
     set bycpd [dict create]
     foreach l [lrange [split [string trim [::drtia::readfile $fsum]] \n] 1 end] {
         lassign [split $l \t] cpd pt id value code margin res
@@ -383,7 +383,7 @@ proc ::drtia::datasheet::cpd_rx {fsum fres cpdargs imgs} {
 proc ::drtia::datasheet::idc_rx {f imgs} {
     set t "\n## DC photocurrent\n\n"
     append t "The rows rx_dc_* above hold each pair with the largest average photocurrent of its window (drtia_dcc takes it off the core's feedback resistors). Each average photocurrent of the 20 dB optical range at the pair the AGC picks for it, typ (`drtia sim ac|op -block rx -idc $::drtia::views::rx_idc_arg -code agc`; photodiode bias V(INM) - V(INP), negative is forward bias):\n\n"
-    foreach b {ac op} { if {![file exists [dict get $f $b]]} { return "$t(not run: `[rel [dict get $f $b]]`)\n" } }
+    foreach b {ac op} { if {![file exists [dict get $f $b]]} { return "${t}(not run: `[rel [dict get $f $b]]`)\n" } }
     set v [dict create]
     set idcs {}
     foreach b {ac op} {
@@ -493,7 +493,7 @@ proc ::drtia::datasheet::evm_span {run levels} {
 # chain: EVM over the input range, output power, power consumption.
 proc ::drtia::datasheet::compare_rx {rxsch evm facs} {
     set t "\n## Comparison with the reference article\n\n"
-    append t "G. Royo et al., \"A Highly Linear Low-Noise Transimpedance Amplifier for Indoor Fiber-Wireless Remote Antenna Units\", Electronics 2019 (the project's reference, /work/shared/refs: Sec. 3.1, 3.2, Table 1). Its figures are measured unless marked; ours are simulated on the schematic at typ unless named. The article's chain is its TIA with a 50 Ohm output driver for measurement; ours adds the DC cancellation and a 24 dB VGA.\n\n"
+    append t "G. Royo et al., \"A Highly Linear Low-Noise Transimpedance Amplifier for Indoor Fiber-Wireless Remote Antenna Units\", Electronics 2019 (the project's reference, shared/refs/INDEX.md: Sec. 3.1, 3.2, Table 1). Its figures are measured unless marked; ours are simulated on the schematic at typ unless named. The article's chain is its TIA with a 50 Ohm output driver for measurement; ours adds the DC cancellation and a 24 dB VGA.\n\n"
     set v [dict create]
     foreach id {rx_idd rx_dc_idd rx_ein100 rx_vsw_im3 rx_vsw_1db rx_bw} {
         foreach pt {typ slow fast} {

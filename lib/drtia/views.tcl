@@ -688,7 +688,7 @@ proc ::drtia::views::document_rx {short} {
     lappend sources {*}[lmap b {noise lin op} {dict get $d $b,results}]
     set rd [rx_runs core-rc $S]
     lappend sources [dict get $rd ac,results]
-    if {[::drtia::plot::zt_points [list [list sch [dict get $d ac] 1] [list core-rc [dict get $rd ac] 2]] $codes [file join $img rx_zt_corerc.png] "drtia_rx at typ: schematic (solid), with the core's R+C view (dashed)" {20 100} {1e5 3e9}] ne ""} { dict set imgs ztrc img/rx_zt_corerc.png }
+    if {[::drtia::plot::zt_points [list [list sch [dict get $d ac] 1] [list core-rc [dict get $rd ac] 2]] $codes [file join $img rx_zt_corerc.png] "drtia_rx at typ: schematic (solid), with the core R+C view (dashed)" {20 100} {1e5 3e9}] ne ""} { dict set imgs ztrc img/rx_zt_corerc.png }
     # the checks
     set tables {}
     foreach b {vga driver rx} {
