@@ -374,6 +374,7 @@ proc ::drtia::datasheet::cpd_rx {fsum fres cpdargs imgs} {
     } else {
         append t "\nThe chain's table holds **at no swept Cpd**.\n"
     }
+    append t "An overshoot below zero is a response still rising in the window the bench reads (no overshoot).\n"
     if {[dict exists $imgs cpd]} { append t "\n!\[chain against Cpd\]([dict get $imgs cpd])\n" }
     return $t
 }
@@ -402,7 +403,7 @@ proc ::drtia::datasheet::idc_rx {f imgs} {
         }
         append t "\n"
     }
-    if {[dict exists $imgs idc]} { append t "\n!\[op against the DC photocurrent\]([dict get $imgs idc])\n" }
+    if {[dict exists $imgs idc]} { append t "\n!\[against the DC photocurrent\]([dict get $imgs idc])\n" }
     return $t
 }
 
@@ -463,7 +464,7 @@ proc ::drtia::datasheet::evm_rx {evm imgs} {
         append t "|---|---|---|[string repeat ---| [llength $points]]\n"
         foreach l [dict get $sm levels] {
             set r0 [dict get $by $l,[lindex $points 0]]
-            append t "| -$l | [dict get $r0 code] | [::drtia::num::eng [dict get $r0 irms] A] |"
+            append t "| [lvl $l] | [dict get $r0 code] | [::drtia::num::eng [dict get $r0 irms] A] |"
             foreach pt $points {
                 if {![dict exists $by $l,$pt]} { append t " - |"; continue }
                 set r [dict get $by $l,$pt]
@@ -474,19 +475,22 @@ proc ::drtia::datasheet::evm_rx {evm imgs} {
         lassign [dict get $sm worst] w wp wl
         set r2 [dict get $sm runs 2.0]
         set r3 [dict get $sm runs 3.0]
-        append t [format "\nWorst %.2f %% (%.1f dB) at %s, -%s dB; the methods differ by at most %.2f %% EVM (limit 1 %%). " $w [expr {20 * log10($w / 100.0)}] $wp $wl [dict get $sm diff]]
+        append t [format "\nWorst %.2f %% (%.1f dB) at %s, %s dB; the methods differ by at most %.2f %% EVM (limit 1 %%). " $w [expr {20 * log10($w / 100.0)}] $wp [lvl $wl] [dict get $sm diff]]
         append t [format "Under 3 %%: %s. Under 2 %%: %s.\n" [evm_span $r3 [dict get $sm levels]] [evm_span $r2 [dict get $sm levels]]]
         if {[dict exists $imgs evm_$view]} { append t "\n!\[EVM, $view\]([dict get $imgs evm_$view])\n" }
     }
     return $t
 }
 
+# An optical level (dB under the strongest) as written: 0, -2, ...
+proc ::drtia::datasheet::lvl {l} { return [expr {$l == 0 ? "0" : [format -%g $l]}] }
+
 # A run of levels in words: "from -A to -B dB (N dB of optical input)".
 proc ::drtia::datasheet::evm_span {run levels} {
     if {![llength $run]} { return "at no level" }
     set a [lindex $run 0]; set b [lindex $run end]
     set all [expr {$a == [lindex $levels 0] && $b == [lindex $levels end]}]
-    return [format "%s-%s to -%s dB (%g dB of optical input%s)" [expr {$all ? "every level, " : ""}] $a $b [expr {$b - $a}] [expr {$all ? ", the whole swept range" : ""}]]
+    return [format "%s%s to %s dB (%g dB of optical input%s)" [expr {$all ? "every level, " : ""}] [lvl $a] [lvl $b] [expr {$b - $a}] [expr {$all ? ", the whole swept range" : ""}]]
 }
 
 # The comparison with the article (Royo et al. 2019), extended to the
@@ -513,7 +517,7 @@ proc ::drtia::datasheet::compare_rx {rxsch evm facs} {
     if {[dict exists $evm sch] && [file exists [dict get $evm sch]]} {
         set sm [evm_summary [evm_rows [dict get $evm sch]]]
         lassign [dict get $sm worst] w wp wl
-        set ev [format "worst %.2f %% over the 20 dB at typ, slow, fast (%s, -%s dB)" $w $wp $wl]
+        set ev [format "worst %.2f %% over the 20 dB at typ, slow, fast (%s, %s dB)" $w $wp [lvl $wl]]
         set ev2 [evm_span [dict get $sm runs 2.0] [dict get $sm levels]]
     }
     # power into the 100 Ohm differential load: two tones of a quarter of

@@ -725,8 +725,15 @@ proc ::drtia::views::document_rx {short} {
     # the DC photocurrent at the AGC's pairs
     set idc [dict create ac [rx_idc_path ac $S] op [rx_idc_path op $S]]
     lappend sources [dict get $idc ac] [dict get $idc op]
-    set ip [file rootname [dict get $idc op]].png
-    if {[file exists $ip]} { file copy -force $ip [file join $img rx_idc.png]; dict set imgs idc img/rx_idc.png }
+    # Zt, the photodiode's bias, the core's DC output and the supply current
+    # against the DC photocurrent, one line through the AGC's pairs
+    if {[file exists [dict get $idc ac]] && [file exists [dict get $idc op]]} {
+        set rows {}
+        foreach b {ac op} { foreach r [::drtia::results::read [dict get $idc $b]] { lappend rows [dict set r code agc] } }
+        if {[::drtia::sweep::plot [file join $img rx_idc.png] "drtia_rx against the DC photocurrent, at the pair the AGC picks, typ" idc {zt dBOhm vpd V vcore V idd A} $rows agc {""}] ne ""} {
+            dict set imgs idc img/rx_idc.png
+        }
+    }
     # the EVM
     set evm [dict create]
     foreach v [expr {$rc ne "" ? {sch rc} : {sch}}] {
