@@ -171,4 +171,58 @@ test rx-model-detects {the comparison fails a model with one pair's Zt 1 dB off 
     set bad
 } -result {0111:000000 zt 1111:111111 im3}
 
+# The receiver's datasheet from the results files in tests/cases/datasheet_rx
+# (taken from a drtia views -block rx -short run; rx_flat at slow planted
+# to 1.31 dB, FAIL); a synthetic model (its table is only formatted here).
+proc rx_info {rc mc} {
+    set cases [file join $::root tests cases datasheet_rx]
+    set p [dict create rout 52.6 lout 2.3e-9 zout_im 1.45 vicm 0.58 vocm 0.574 n 11]
+    set cmp {}
+    set k 0
+    foreach c [::drtia::block::rx_codes] {
+        foreach key {zt f0 q fl in vs idd} v {1000 3e8 0.61 2e6 4e-12 0.6 0.0104} { dict set p $key$k $v }
+        set r [dict create code $c zt_err_db 0.1 bw_err -0.001 fl_err 0.0 ein_err 0.0 s22_err_db 0.0 ok 1 bad {}]
+        if {$k == 3} { dict set r ok 0; dict set r bad zt }
+        lappend cmp $r
+        incr k
+    }
+    set checks [dict create vga [dict create sch [file join $cases check_vga.tsv]] driver [dict create sch [file join $cases check_driver.tsv]] \
+        rx [dict create sch [file join $cases check_rx.tsv] core-rc [file join $cases check_rx_corerc.tsv]]]
+    if {$rc ne ""} { dict set checks rx rc [file join $cases check_rx_corerc.tsv] }
+    return [dict create checks $checks rc $rc mc $mc \
+        cpd [file join $cases cpd.tsv] cpdres [file join $cases cpd.results.tsv] cpdargs {0.2p:1p:0.1p 150e-15} \
+        idc [dict create ac [file join $cases idc_ac.tsv] op [file join $cases idc_op.tsv]] \
+        evm [dict create sch [file join $cases evm.tsv]] typ_ac [file join $cases typ_ac.tsv] typ_noise [file join $cases typ_noise.tsv] \
+        params $p model $cmp imgs {zt img/rx_zt.png evm_sch img/rx_evm_sch.png} sources [list [file join $cases check_rx.tsv] [file join $cases nosuch.tsv]] short 1]
+}
+
+test rx-datasheet-write {the receiver's datasheet from results files: the planted FAIL row, an UNMET row, the extracted column waiting for issue 13, no MC yet, the AGC's pairs, Cpd range, DC photocurrent, EVM, the article's comparison, the model, sources} -body {
+    set out [file join [::tcltest::temporaryDirectory] dsrx]
+    file mkdir $out
+    set t [::drtia::readfile [::drtia::datasheet::write_rx [rx_info "" ""] $out]]
+    list [regexp -line {^\| flatness of the transimpedance.* \| 0\.38 \| \*\*1\.31\*\* FAIL \| 0\.40 \| 0\.29 \| 0\.48 \| 0\.36 \| waits for issue 13 \|$} $t] \
+        [regexp -line {^\| receiver supply current \(core.* \| \*\*12\.1mA\*\* UNMET \| .* \| \*\*12\.1mA\*\* FAIL \| waits for issue 13 \|$} $t] \
+        [regexp {\*\*Not in this run\*\*: `drtia mc -block rx`} $t] [expr {![regexp {\| MC \|} $t]}] \
+        [regexp -line {^\| 10 \| 1111:111111 \| 20 and below \| 750nA / 4\.25uA \| 93\.08 \| 274MHz \| 3\.77pA/rtHz \| 3\.77pA/rtHz \|$} $t] \
+        [regexp {holds \*\*from 200fF to 500fF\*\*} $t] [regexp -line {^\| 600fF \| \*\*FAIL\*\*: rx_flat@slow 1\.11 } $t] \
+        [regexp -line {^\| 425uA \| 0000:000000 \| 53\.06 \| 432MHz \| -1\.68mV \| 2\.67mV \| 10\.9mA \|$} $t] \
+        [regexp -line {^\| -20 \| 1111:111111 \| 750nA \| 2\.11 / 2\.23 % \| 2\.65 / 2\.64 % \| 1\.81 / 1\.86 % \|$} $t] \
+        [regexp {Worst 2\.65 % \(-31\.5 dB\) at slow, -20 dB; the methods differ by at most 0\.19 %} $t] \
+        [regexp -line {^\| 64-QAM EVM over the 20 dB optical range \| worst 2\.65 % .* \| under 3 % } $t] \
+        [regexp -line {^\| output power, 100 Ohm differential load \| stated output 125 mVppd two-tone envelope across the loads: -20\.1 dBm total; IM3 at -38 dBc at 184mV \(-16\.7 dBm\); 1 dB compression at 245mV, one tone \(-11\.3 dBm\)} $t] \
+        [regexp -line {^\| power consumption \| 18\.7 mW at typ .* \| 6 mW \(TIA alone} $t] \
+        [regexp -line {^\| 0111:000000 \| 60\.00 \| .* \| \*\*NO\*\* \(zt\) \|$} $t] \
+        [regexp {!\[zt\]\(img/rx_zt\.png\)} $t] [regexp {tests/cases/datasheet_rx/check_rx\.tsv`\n} $t] [regexp {nosuch\.tsv` \(not run\)} $t]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] dsrx]} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test rx-datasheet-fills {with the receiver's extraction and the chain's Monte Carlo the rc columns and the MC column fill} -body {
+    set out [file join [::tcltest::temporaryDirectory] dsrx2]
+    file mkdir $out
+    set info [rx_info [file join $::root tests cases datasheet_rx check_rx_corerc.tsv] [file join $::root tests cases datasheet mc_summary.tsv]]
+    set t [::drtia::readfile [::drtia::datasheet::write_rx $info $out]]
+    list [regexp {\| rc typ \| rc slow \| rc fast \| MC \|} $t] [expr {![regexp {waits for issue 13 \|} $t]}] \
+        [regexp -line {^\| receiver supply current \(core.* \| \*\*12\.1mA\*\* FAIL \| [^|]+ \| [^|]+ \| \*\*12\.1mA\*\* FAIL \| - \|$} $t] \
+        [regexp {Yield 40/40 at 1\.62 V on the ss corner} $t]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] dsrx2]} -result {1 1 1 1}
+
 cleanupTests
