@@ -62,6 +62,8 @@ mc:
 mc500:
 	./drtia mc -n 500 -seed 7 -vdd 1.62 -corner ss -j $(J)
 
+# The views and datasheets of the core and of the receiver chain
+# (drtia views -block core|rx for one of them).
 views:
 	./drtia views -j $(J)
 

@@ -2,7 +2,10 @@
 
 Results of issue 14 on the receiver chain `drtia_rx` (core, DC photocurrent
 cancellation, VGA, 50 Ohm driver, shared bias). The reasoning is in
-`docs/hand-analysis-rx.md` sec. 8 to 10. Every number below names the
+`docs/hand-analysis-rx.md` sec. 8 to 10. The generated datasheet of the
+chain (`drtia views -block rx`: pins, the AGC's pairs, the phase-2 tables,
+Cpd, DC photocurrent, EVM, the comparison with the article, the
+Verilog-A model) is `docs/datasheet-rx.md`. Every number below names the
 command that measured it and the view it comes from:
 
 - **sch**: the schematic (`spice/`);
