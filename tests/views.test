@@ -3,7 +3,7 @@
 # transistor level for every code; the same for the receiver chain drtia_rx
 # (symbol, Verilog-A model against the chain's typ benches, its datasheet
 # written from tests/cases/datasheet_rx with a planted FAIL row).
-# Wall time on 2 cores: about 60 s (the core's four typ benches and the
+# Wall time on 2 cores: 27 to 45 s measured (the core's four typ benches and the
 # chain's four, two at a time; the models' own runs take seconds).
 source [file join [file dirname [info script]] common.tcl]
 package require drtia
