@@ -322,7 +322,7 @@ proc ::drtia::datasheet::pairs_rx {facs fnoise} {
 proc ::drtia::datasheet::cpd_rx {fsum fres cpdargs imgs} {
     lassign $cpdargs range cpad
     set t "\n## Photodiode capacitance\n\n"
-    append t "`drtia check -block rx -cpd $range -cpad [::drtia::num::eng $cpad F] -short`: every row of spec/spec_rx.md at typ, slow and fast for each Cpd, with [::drtia::num::eng $cpad F] of pad and ESD capacitance per input pin (bench capacitors until the receiver's layout draws the pads, issue 13). *UNMET*: a failure on the not-yet-met list.\n\n"
+    append t "`drtia check -block rx -cpd $range -cpad [::drtia::num::eng $cpad] -short`: every row of spec/spec_rx.md at typ, slow and fast for each Cpd, with [::drtia::num::eng $cpad F] of pad and ESD capacitance per input pin (bench capacitors until the receiver's layout draws the pads, issue 13). *UNMET*: a failure on the not-yet-met list.\n\n"
     if {![file exists $fsum] || ![file exists $fres]} { return "${t}(not run: `[rel $fsum]`)\n" }
     set bycpd [dict create]
     foreach l [lrange [split [string trim [::drtia::readfile $fsum]] \n] 1 end] {
@@ -450,7 +450,7 @@ proc ::drtia::datasheet::evm_summary {rows} {
 
 proc ::drtia::datasheet::evm_rx {evm imgs} {
     set t "\n## 64-QAM EVM against input level\n\n"
-    append t "`drtia evm -dc -points typ,slow,fast`: an 802.11a-like OFDM signal (52 subcarriers of 64-QAM at the 100 MHz IF) at levels across the 20 dB optical range, each at the AGC's pair and with its average photocurrent; (a) estimated from the chain's AC response, noise and two-tone IM3 over the channel, (b) a transient through the chain demodulated by FFT. Goal under 3 % (the article's measured figure), aim 2 %.\n"
+    append t "`drtia evm -dc -points typ,slow,fast`: an 802.11a-like OFDM signal (52 subcarriers of 64-QAM at the 100 MHz IF) at levels across the 20 dB optical range, each at the AGC's pair and with its average photocurrent; (a) estimated from the chain's AC response, noise and two-tone IM3 over the channel, (b) a transient through the chain demodulated by FFT. Goal under 3 % (the article's measured figure), aim 2 %. The EVM of the chain with the core's R+C view (a transient takes about 18 min there) is in docs/receiver.md; the receiver's own extraction adds its view here once it exists (issue 13).\n"
     dict for {view f} $evm {
         append t "\n### View $view ([::drtia::block::view_text rx $view])\n\n"
         if {![file exists $f]} { append t "(not run: `[rel $f]`)\n"; continue }
