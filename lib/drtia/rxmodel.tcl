@@ -1,7 +1,8 @@
 # Verilog-A behavioural model of the receiver chain drtia_rx (photocurrent
 # to the 50 Ohm loads), per AGC code pair CORE:VGA: the transimpedance to the
-# loads with a second-order low-pass (f0, Q) and a first-order high-pass (fl,
-# the DC cancellation's and the VGA's AC coupling), fitted to the
+# loads with a second-order low-pass (f0, Q) and a high-pass of one or two
+# real poles (fl, fl2: the DC cancellation's, the VGA's and the driver's AC
+# coupling), fitted to the
 # transistor-level ac response of the pair; a white input noise current (the
 # simulated density at 100 MHz); a tanh compression of the output matched to
 # the simulated two-tone IM3 (measured at three pairs, interpolated in dB over
@@ -50,51 +51,68 @@ proc ::drtia::rxmodel::measure {data} {
     return [dict create z10 $z10 bw $bw fl $fl peak [expr {$mx - $z10}]]
 }
 
-# |Zt| in dB of the model's small-signal response at f
-proc ::drtia::rxmodel::hdb {zt fl f0 q f} {
+# |Zt| in dB of the model's small-signal response at f (fl2 = 0: one
+# high-pass pole)
+proc ::drtia::rxmodel::hdb {zt fl fl2 f0 q f} {
     set x [expr {$f / $fl}]
     set y [expr {$f / $f0}]
     set re [expr {1.0 - $y * $y}]
     set im [expr {$y / $q}]
-    return [expr {20.0 * log10($zt * $x / sqrt(1.0 + $x * $x)) - 10.0 * log10($re * $re + $im * $im)}]
+    set h [expr {20.0 * log10($zt * $x / sqrt(1.0 + $x * $x)) - 10.0 * log10($re * $re + $im * $im)}]
+    if {$fl2 > 0} {
+        set x2 [expr {$f / $fl2}]
+        set h [expr {$h + 20.0 * log10($x2 / sqrt(1.0 + $x2 * $x2))}]
+    }
+    return $h
 }
 
 # Fit one pair: Q for the smallest spread of the |Zt| error over fmin..fmax
-# (f0 from the measured bandwidth, fl the measured lower corner), then f0
-# and fl corrected until the model's own bandwidth and lower corner, read
-# on the same frequency grid by measure, are the measured ones, and Zt so
-# the error is centred (minimax).
+# (f0 from the measured bandwidth, fl the measured lower corner, one
+# high-pass pole), then for each ratio fl2/fl of a second high-pass pole
+# (0: none) f0 and fl corrected until the model's own bandwidth and lower
+# corner, read on the same frequency grid by measure, are the measured ones;
+# the ratio of the smallest spread is kept, and Zt so the error is centred
+# (minimax).
 proc ::drtia::rxmodel::fit_pair {data} {
     set m [measure $data]
-    set fl [dict get $m fl]
     set zt [expr {pow(10.0, [dict get $m z10] / 20.0)}]
+    set freqs [lmap p $data {lindex $p 0}]
     set best ""
-    for {set q 0.30} {$q <= 2.0} {set q [expr {$q + 0.005}]} {
-        set f0 [expr {[dict get $m bw] / [::drtia::hand::bw_factor $q]}]
-        lassign [error_span $data $zt $fl $f0 $q] emin emax
-        set spread [expr {($emax - $emin) / 2.0}]
-        if {$best eq "" || $spread < [lindex $best 2]} { set best [list $f0 $q $spread] }
+    foreach r {0 0.02 0.05 0.1 0.2 0.3 0.5 0.7 1.0} {
+        # Q scan with this high-pass shape, f0 from the measured bandwidth
+        set fl [dict get $m fl]
+        set qbest ""
+        for {set q 0.30} {$q <= 2.0} {set q [expr {$q + 0.01}]} {
+            set f0 [expr {[dict get $m bw] / [::drtia::hand::bw_factor $q]}]
+            lassign [error_span $data $zt $fl [expr {$r * $fl}] $f0 $q] emin emax
+            if {$qbest eq "" || $emax - $emin < [lindex $qbest 2]} { set qbest [list $f0 $q [expr {$emax - $emin}]] }
+        }
+        lassign $qbest f0 q
+        # f0 and fl until the model's own corners are the measured ones
+        for {set i 0} {$i < 6} {incr i} {
+            set mm [measure [lmap f $freqs {list $f [hdb $zt $fl [expr {$r * $fl}] $f0 $q $f]}]]
+            set f0 [expr {$f0 * [dict get $m bw] / [dict get $mm bw]}]
+            set fl [expr {$fl * [dict get $m fl] / [dict get $mm fl]}]
+        }
+        lassign [error_span $data $zt $fl [expr {$r * $fl}] $f0 $q] emin emax
+        if {$best eq "" || $emax - $emin < [lindex $best 5] - [lindex $best 4]} {
+            set best [list $f0 $q $fl [expr {$r * $fl}] $emin $emax]
+        }
     }
-    lassign $best f0 q
-    for {set i 0} {$i < 4} {incr i} {
-        set mm [measure [lmap p $data {list [lindex $p 0] [hdb $zt $fl $f0 $q [lindex $p 0]]}]]
-        set f0 [expr {$f0 * [dict get $m bw] / [dict get $mm bw]}]
-        set fl [expr {$fl * [dict get $m fl] / [dict get $mm fl]}]
-    }
-    lassign [error_span $data $zt $fl $f0 $q] emin emax
+    lassign $best f0 q fl fl2 emin emax
     set off [expr {($emax + $emin) / 2.0}]
-    return [dict create zt [expr {$zt * pow(10.0, -$off / 20.0)}] f0 $f0 q $q fl $fl err [expr {($emax - $emin) / 2.0}] bw [dict get $m bw]]
+    return [dict create zt [expr {$zt * pow(10.0, -$off / 20.0)}] f0 $f0 q $q fl $fl fl2 $fl2 err [expr {($emax - $emin) / 2.0}] bw [dict get $m bw]]
 }
 
 # Smallest and largest model-minus-data error (dB) over fmin..fmax.
-proc ::drtia::rxmodel::error_span {data zt fl f0 q} {
+proc ::drtia::rxmodel::error_span {data zt fl fl2 f0 q} {
     variable fmin
     variable fmax
     set emax -1e9; set emin 1e9
     foreach p $data {
         lassign $p f v
         if {$f < $fmin || $f > $fmax} continue
-        set e [expr {[hdb $zt $fl $f0 $q $f] - $v}]
+        set e [expr {[hdb $zt $fl $fl2 $f0 $q $f] - $v}]
         if {$e > $emax} { set emax $e }
         if {$e < $emin} { set emin $e }
     }
@@ -157,7 +175,7 @@ proc ::drtia::rxmodel::params {acdir results} {
         set f [file join $acdir ac_$c.dat]
         if {![file exists $f]} { ::drtia::fail "chain model fit: no ac data $f" }
         set fit [fit_pair [::drtia::vamodel::read_dat $f]]
-        foreach key {zt f0 q fl err bw} { dict set p $key$k [dict get $fit $key] }
+        foreach key {zt f0 q fl fl2 err bw} { dict set p $key$k [dict get $fit $key] }
         if {![dict exists $get ein100 $c]} { ::drtia::fail "chain model fit: no ein100 for $c" }
         dict set p in$k [dict get $get ein100 $c]
         set im3 [lindex $im3s $k]
@@ -182,7 +200,8 @@ proc ::drtia::rxmodel::va_text {p sources} {
         append decl [format "  parameter real zt_%d = %.6g;   // Ohm, to the loads (%.2f dBOhm)\n" $k [dict get $p zt$k] [expr {20 * log10([dict get $p zt$k])}]]
         append decl [format "  parameter real f0_%d = %.6g;   // Hz\n" $k [dict get $p f0$k]]
         append decl [format "  parameter real q_%d = %.4g;\n" $k [dict get $p q$k]]
-        append decl [format "  parameter real fl_%d = %.6g;   // Hz, lower corner\n" $k [dict get $p fl$k]]
+        append decl [format "  parameter real fl_%d = %.6g;   // Hz, high-pass pole\n" $k [dict get $p fl$k]]
+        append decl [format "  parameter real fl2_%d = %.6g;   // Hz, second high-pass pole (0: none)\n" $k [dict get $p fl2$k]]
         append decl [format "  parameter real in_%d = %.6g;   // A/rtHz input noise\n" $k [dict get $p in$k]]
         set cal [expr {[dict exists $p vscal$k] ? [format ", corrected %+.2f dB from the model's own two-tone run" [dict get $p vscal$k]] : ""}]
         append decl [format "  parameter real vs_%d = %.6g;   // V, tanh compression (IM3 %.1f dBc%s)\n" $k [dict get $p vs$k] [dict get $p im3$k] $cal]
@@ -191,7 +210,7 @@ proc ::drtia::rxmodel::va_text {p sources} {
     set sel ""
     for {set k 0} {$k < $n} {incr k} {
         set kw [expr {$k ? "else if" : "if"}]
-        append sel "    $kw (k == $k) begin zt = zt_$k; f0 = f0_$k; q = q_$k; fl = fl_$k; inn = in_$k; vs = vs_$k; idd = idd_$k; end\n"
+        append sel "    $kw (k == $k) begin zt = zt_$k; f0 = f0_$k; q = q_$k; fl = fl_$k; fl2 = fl2_$k; inn = in_$k; vs = vs_$k; idd = idd_$k; end\n"
     }
     set kcore [lsearch -exact $ps "[lindex [::drtia::code::all] end]:[::drtia::block::vga_code 0]"]
     return [string map [list @DECL@ $decl @SEL@ $sel @N@ $n @KTOP@ $kcore \
@@ -208,7 +227,8 @@ proc ::drtia::rxmodel::va_text {p sources} {
 // with its VGA state and the gain of both steps (not held against the
 // transistor level).
 // Per pair: a loaded transimpedance Zt (across two loads of @RL@ Ohm per side)
-// with a second-order low-pass (f0, Q) and a first-order high-pass (fl);
+// with a second-order low-pass (f0, Q) and a high-pass of one or two real
+// poles (fl, fl2; fl2 = 0: one);
 // a tanh compression of the unloaded output (vs); a white input noise
 // current. Each output is vocm + vd/2 behind rout + lout (per side).
 // The input is a 10 Ohm differential current sensor (a virtual ground for
@@ -216,7 +236,7 @@ proc ::drtia::rxmodel::va_text {p sources} {
 `include "disciplines.vams"
 module drtia_rx(VDD, VSS, INP, INM, OUTP, OUTM, B1, B2, B3, B4, G1, G2, G3, G4, G5, G6);
   inout VDD, VSS, INP, INM, OUTP, OUTM, B1, B2, B3, B4, G1, G2, G3, G4, G5, G6;
-  electrical VDD, VSS, INP, INM, OUTP, OUTM, B1, B2, B3, B4, G1, G2, G3, G4, G5, G6, x1, x2, x3, op, om;
+  electrical VDD, VSS, INP, INM, OUTP, OUTM, B1, B2, B3, B4, G1, G2, G3, G4, G5, G6, x1, x2, x3, x4, op, om;
   branch (OUTP, op) bp;
   branch (OUTM, om) bm;
 @DECL@  parameter real vocm = @VOCM@;   // V, output pins' DC
@@ -225,7 +245,7 @@ module drtia_rx(VDD, VSS, INP, INM, OUTP, OUTM, B1, B2, B3, B4, G1, G2, G3, G4, 
   parameter real lout = @LOUT@;   // H per side (its reactance at 100 MHz)
   parameter real rl = @RL@;      // Ohm, the load per side the Zt are measured into
   parameter real rin = 10.0;
-  real zt, f0, q, fl, inn, vs, idd, w0, wl, u, vth, y, vd, g;
+  real zt, f0, q, fl, fl2, inn, vs, idd, w0, wl, wl2, h2, u, vth, y, vd, g;
   integer kc, kv, k;
   analog begin
     vth = V(VDD, VSS) / 2.0;
@@ -243,16 +263,20 @@ module drtia_rx(VDD, VSS, INP, INM, OUTP, OUTM, B1, B2, B3, B4, G1, G2, G3, G4, 
 @SEL@    zt = zt * g;
     w0 = 2.0 * 3.141592653589793 * f0;
     wl = 2.0 * 3.141592653589793 * fl;
+    h2 = (fl2 > 0) ? 1.0 : 0.0;
+    wl2 = 2.0 * 3.141592653589793 * ((fl2 > 0) ? fl2 : fl);
     I(INP, INM) <+ V(INP, INM) / rin;
     I(INP, INM) <+ white_noise(inn * inn, "input");
     I(INP, VSS) <+ (V(INP, VSS) - vicm) / 1.0e6;
     I(INM, VSS) <+ (V(INM, VSS) - vicm) / 1.0e6;
     u = zt * V(INP, INM) / rin;
-    // second-order low-pass: x1; first-order high-pass: x1 - x3
+    // second-order low-pass: x1; first high-pass pole: x1 - x3; second
+    // (when h2 = 1): x1 - x3 - x4
     I(x1) <+ ddt(V(x1)) / w0 - V(x2);
     I(x2) <+ ddt(V(x2)) / w0 - (u - V(x1)) + V(x2) / q;
     I(x3) <+ ddt(V(x3)) / wl + V(x3) - V(x1);
-    y = (V(x1) - V(x3)) * (rl + rout) / rl;
+    I(x4) <+ ddt(V(x4)) / wl2 + V(x4) - h2 * (V(x1) - V(x3));
+    y = (V(x1) - V(x3) - V(x4)) * (rl + rout) / rl;
     vd = vs * tanh(y / vs);
     V(op, VSS) <+ vocm + vd / 2.0;
     V(om, VSS) <+ vocm - vd / 2.0;
