@@ -91,6 +91,23 @@ test unmet-write-blocks {drtia unmet -write takes the phase-2 blocks' failures f
         [regexp {from build/check/check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/rx_check_sch_all_cpd4.5e-13_cg_full.tsv\.} [::drtia::readfile $list]]
 } -cleanup {file delete -force [file join $::root build tests unmetwrite]} -result {3 {{ein100 slow rc 5.22pA/rtHz {no rc sign-off run: kept}} {rx_idd ff-ll_1.98V_125C sch 14.2mA {written cause, kept}} {rx_idd sf-ll_1.98V_125C sch 12.7mA {measured by make signoff; cause not yet analysed}}} 1 1}
 
+test unmet-write-short {with no full-form sign-off run of a view, drtia unmet -write takes the short form's run of the same matrix and names it in the header} -body {
+    set b [file join $::root build tests unmetshort]
+    file delete -force $b
+    file mkdir [file join $b check]
+    set src [file join $::root tests cases unmet signoff_short]
+    foreach f [glob -directory [file join $src check] *.tsv] { file copy $f [file join $b check] }
+    set list [file join $b list.md]
+    file copy [file join $src list.md] $list
+    set ::env(DRTIA_BUILD) $b
+    set n [::drtia::unmet::write $list]
+    unset ::env(DRTIA_BUILD)
+    set u [::drtia::spec::unmet $list]
+    set got [lmap d [dict get $u measured] {list [dict get $d id] [dict get $d point] [dict get $d view] [dict get $d value]}]
+    list $n [lsort $got] \
+        [regexp {from build/check/check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/check_rc_all_cpd4.5e-13_cg_short.tsv, build/check/rx_check_sch_all_cpd4.5e-13_cg_full.tsv\.} [::drtia::readfile $list]]
+} -cleanup {file delete -force [file join $::root build tests unmetshort]} -result {3 {{ein100 ff-hh_1.62V_125C rc 5.35pA/rtHz} {rx_idd ff-ll_1.98V_125C sch 14.2mA} {rx_idd sf-ll_1.98V_125C sch 12.7mA}} 1}
+
 # bw of the check's bw row at typ, and its verdict
 proc check_bw {out} {
     if {[regexp -line {^bw\s+typ\s.*>= 150meg\s+(\S+)\s+\d{4}\s+\S+\s+(PASS|FAIL)} $out -> v res]} { return [list $v $res] }

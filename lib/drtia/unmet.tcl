@@ -5,7 +5,9 @@ namespace eval ::drtia::unmet {}
 
 # The sign-off check runs whose summaries the list is written from: the
 # core on the schematic and on the extracted R+C view, and the phase-2
-# blocks (VGA, driver, chain) on their schematic, each over the matrix.
+# blocks (VGA, driver, chain) on their schematic, each over the matrix, in
+# the full form, or in the short form (-short) where no full-form run exists
+# (the R+C matrix in full takes about 4 h on 4 cores, docs/flow-speed.md).
 proc ::drtia::unmet::signoff_runs {} {
     return {{core sch} {core rc} {vga sch} {driver sch} {rx sch}}
 }
@@ -30,6 +32,12 @@ proc ::drtia::unmet::write {path} {
     foreach run [signoff_runs] {
         lassign $run blk view
         set f [::drtia::check::summary_path [signoff_opts $view $blk]]
+        # no full-form run: the short form's (-short) over the same matrix,
+        # named as such in the list's header (its file name ends in _short)
+        if {![file exists $f]} {
+            set fs [::drtia::check::summary_path [dict replace [signoff_opts $view $blk] -short 1]]
+            if {[file exists $fs]} { set f $fs }
+        }
         if {![file exists $f]} {
             ::drtia::note "drtia unmet: no sign-off run of block $blk on the $view view ($f); its rows stay as they were"
             continue
