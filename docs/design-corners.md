@@ -215,3 +215,62 @@ The matrix worst step is 0.32 dB.
 - `tclsh tests/sim.test`: 39 passed.
 - `drtia layout`, `drtia lvs` (PASS) and `drtia drc` (0 errors) were run on the
   new sizes.
+
+## The extracted view over the matrix (issues 10 and 14)
+
+The changes above were measured on the schematic. On the R+C extraction
+of today's layout (`drtia layout && drtia pex`, then `drtia check -view rc
+-short` at the five points that bound the schematic: ff-hh 1.62 V 125 C,
+ss-hh 1.98 V -40 C, sf-ll 1.62 V -40 C, ff-ll 1.98 V 125 C, typ) three rows
+fail, not one:
+
+| row | worst point | schematic | C only | R+C |
+|---|---|---|---|---|
+| peak | ss-hh 1.98 V -40 C, 0000 | 0.80 dB | 1.61 dB | 2.03 dB |
+| im3 | sf-ll 1.62 V -40 C, 0000 | -40.62 dBc | | -39.69 dBc |
+| ein100 | ff-hh 1.62 V 125 C, 1111 | 4.60 pA/rtHz | 4.83 | 5.35 |
+| att100 | ff-hh 1.62 V 125 C, 1111 | 0.96 dB | | 0.92 dB (passes) |
+
+At ss-hh 1.98 V -40 C every code peaks on the R+C view (0000 to 1111:
+2.03, 1.53, 1.46, 1.05, 1.16 dB; `drtia sim ac -view rc -corner ss-hh -vdd
+1.98 -temp -40 -short`), while at ff-hh 1.62 V 125 C the top code is down
+0.92 dB at 100 MHz with no peaking. The matrix runs (`drtia check -points
+all -view rc -short`) give every failing point; `spec/unmet.md` lists them.
+
+*Where the extra peaking comes from.* On the schematic at ss-hh 1.98 V
+-40 C, code 0000, added capacitance moves the peaking by +0.28 dB for 40 fF
+on each stage-1 output (a_p, a_m), +0.35 dB for 45 fF on each stage-2
+output, +0.19 dB for 70 fF on each output and -0.10 dB for 30 fF on each
+input: the extraction's 38, 45 and 71 fF of wiring on those nets give the
+C-only view's +0.8 dB, and the nets' resistance (the gate fingers and the
+sinks' gate nets) another +0.4 dB. The peaking also grows with the supply:
+on the R+C view 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V (ss-hh, -40
+C, 0000; schematic 0.37 / 0.62 / 0.80 dB), because the three stage gains
+rise by 4, 8 and 6 % from 1.62 to 1.98 V (hand-analysis sec. 11). The
+schematic's 0.20 dB of peaking margin was never enough for the layout.
+
+*Design changes tried* (schematic, `-short`, the five points above; each
+reverted). None moves ein100 without taking a row that is already at its
+limit over it:
+
+| change | ein100 | att100 | peak (code, point) | im3 |
+|---|---|---|---|---|
+| none (today) | 4.60 | 0.96 | 0.80 (0000, ss-hh 1.98 V -40 C) | -40.62 |
+| stage-1 gain x1.33 at 1111 only: RL1 base 4s x 3p, branches 7s, 5s, 7s x 2p, 3s (codes below 1111 kept) | 4.20 | 0.59 | 1.44 (1111) | -40.74 |
+| stage-1 gain x1.18 at 1111 only (RL1 base of G = 0.85 units, exploration) | 4.36 | 0.74 | 0.89 (1111) | -40.73 |
+| stage-1 x1.33 and stage-2 /1.33 at 1111 (RL2 base 5s x 4p, branches 14s, 7s, 10s, 14s) | 4.27 | 1.00 | 0.69 | -39.88 |
+| stage-2 pair 50 -> 80 um | 4.31 | 0.71 | 1.86 (0000) | -42.60 |
+| stage-2 pair 80 um, RL2 unit l 1.8 -> 1.4 um | 4.34 | 0.92 | 1.06 (0000) | -40.02 |
+| stage-1 pair 100 -> 140 um | 4.52 | 0.91 | 1.03 (0000) | -41.13 |
+
+The 140 um stage-1 pair, laid out and extracted: ein100 5.23, peaking 2.48
+dB (R+C, the two points). Doubling the fingers of the pairs (shorter gate
+fingers, a quarter of the gate resistance) broke the layout: the router
+shorted OUTM to VSS and the extraction crashed, so it was not pursued here.
+
+Every route to less noise adds loop gain at the top code (more stage-1
+gain, a wider stage-2 pair) or capacitance on a_p/a_m (more RL units,
+wider pairs); both add peaking where the R+C view already peaks, and
+taking gain out of stage 2 costs IM3 at 0000. The loop needs damping that
+does not follow PVT before its noise can be bought with gain:
+hand-analysis sec. 11 names two ways, each a new device in the layout.

@@ -174,3 +174,76 @@ Every row of the brief's table keeps its limit; no brief figure is
 revised. The rows the brief implies (zt_abs, ein_int, cm_err, cmfb_dc,
 cmfb_pm, psrr1m, psrr100m) carry their reasons in spec/spec.md; zt_abs
 rests on section 6 above.
+
+## 11. Input noise after extraction, and the photodiode range
+
+Issue 10 left `ein100` failing on the R+C view at ff-hh, 1.62 V, 125 C
+(code 1111, 5.35 pA/rtHz; schematic 4.60, C only 4.83), and issue 14 asks
+for the whole core table over a photodiode of 0.3 to 0.6 pF plus 150 fF of
+pad and ESD capacitance per pin at every matrix point. This section gives
+what limits both, measured on today's circuit, and why no resize of it
+reaches either; docs/design-corners.md ("The extracted view over the
+matrix") has the experiments behind it.
+
+**Where the noise comes from.** Device by device (ngspice noise with
+per-generator output, `build/` scratch decks of the noise bench at code
+1111, ff-hh 1.62 V 125 C, Cpd 0.45 pF), share of the output noise power:
+
+| source | schematic | R+C |
+|---|---:|---:|
+| stage-2 NMOS sinks XLA/XLB | 28 % | 32 % |
+| stage-1 NMOS sinks XLA/XLB | 14 % | 16 % |
+| stage-2 pair | 13 % | 13 % |
+| feedback arrays RF | 11 % | 5 % |
+| stage-1 pair | 9 % | 9 % |
+| stage-1 loads (RL1 arrays, XRLA/XRLB) | 10 % | 5 % |
+| stage-1 degeneration XRGA/XRGB | 7 % | 4 % |
+| stage 3 (pair, sinks) | 5 % | 5 % |
+| wiring R of the sink gate nets XS2.g, XS3.g, of a_p/a_m and INP/INM | - | 8 % |
+
+At that point stage 2's pair has gm = 2.39 mS and each of its sinks 2.49
+mS at 0.31 mA (Vdsat 0.21 V): the sinks carry the whole stage current (the
+RL2 arrays carry none), so their noise current equals the pair's. Stage 1
+gains only 1.3 to 1.8 at the top code (a 680 Ohm base unit of RL1 beside
+2.5 kOhm loads, gm_eff = 2.4 mS with its 145 Ohm legs), so stage 2 reaches
+the input almost undivided: stage 2 is 44 % of the noise, stage 1's own
+sinks another 14 to 16 %.
+
+Eq. (2) with the input capacitance: the amplifier's voltage noise en
+reaches the input as en x w x Cin. Measured on the R+C view at that point,
+ein100 = 4.16 / 5.35 / 6.60 pA/rtHz at Cpd = 0.3 / 0.45 / 0.6 pF, and with
+150 fF of pad per pin 4.74 / 5.55 / 6.39 / 7.23 pA/rtHz at 0.3 / 0.4 / 0.5 /
+0.6 pF (`drtia sim noise -view rc -code 1111 -corner ff-hh -vdd 1.62 -temp
+125 -short -cpd 0.3p,0.4p,0.5p,0.6p -cpad 150f`): 8.1 pA/rtHz per pF, an
+effective differential en of 8.1e-12 / (2 pi 1e8 x 1e-12) = 13 nV/rtHz.
+2kT/RF of the top code is about 1.5 pA/rtHz. For 5 pA/rtHz at 0.6 pF plus
+pads the amplifier part must fall from 7.1 to 4.8 pA/rtHz: en to 0.67 of
+today's, 55 % less noise power, which is more than all of stage 2 (44 %).
+That needs stage 1 to gain about 2.5 times more at the top code and its
+sinks out of the signal path, with no current to spend: idd is 5.94 mA of
+6 mA at ff-ll 1.98 V 125 C, where the reference runs at 1.45 times its
+typical current. More stage-1 gain at the top code also raises the top
+code's loop gain, which the next paragraph forbids.
+
+**Why the loop does not stretch over 0.3 to 0.6 pF.** The closed loop is
+close to second order, with wn^2 = (1+A) wA / tau_in and
+Q ~ sqrt((1+A) / (wA tau_in)) (tau_in = 2RF Cin >> 1/wA, sec. 2): both
+scale as Cin^(-1/2). The table allows Q <= 0.96 (1 dB of peaking) and, at
+100 MHz, at most 1 dB of attenuation, which needs fn >= 140 MHz at
+Q = 0.71 and fn >= 200 MHz at Q = 0.6. The input capacitance per
+differential pair of pins is Cpd + Cpad/2 + about 0.06 pF of amplifier and
+wiring, so 0.3 to 0.6 pF with pads is a ratio of 1.7 in Cin, 1.3 in Q and
+fn. On the R+C view at 0.45 pF the matrix already fills the window at the
+top code: 1.16 dB of peaking at ss-hh 1.98 V -40 C and 0.92 dB of
+attenuation at 100 MHz at ff-hh 1.62 V 125 C (`drtia sim ac -view rc
+-corner ...`). The loop gain moves with supply as well as with corner and
+temperature: from 1.62 to 1.98 V the three stage gains at code 0000 rise
+by 4, 8 and 6 % (ss-hh, -40 C, schematic), because the common-mode
+reference vcm follows VDD, so the NMOS sinks get more vds (stage-3 sink
+gds 133 -> 81 uS) and stage 1's resistive loads take more current, which
+starves its sinks (140 -> 72 uA) and drops its output common mode 77 mV
+below vcm, which raises stage 2's current. A 1.3 times wider Cin range on
+top of that spread needs the loop's Q set by something that does not move
+with PVT: a feedback capacitor per RF branch (switched with it, so that
+RF x CF is the same at every code), or a common-mode reference that does
+not follow VDD; both are new devices in the layout, not resizes.
