@@ -62,8 +62,12 @@ is dominated by its voltage noise times the admittance of the input
 capacitance (en x 2 pi f x Cin), so it rises with Cpd and with the pad
 capacitance; its loop gain and Q follow the input pole, so a small Cpd
 peaks at the low-gain code. 0.3 to 0.6 pF at every corner needs a core
-change (a lower-noise first stage, or Q set by the code and Cpd together),
-which issue 14 does not make: `spec/unmet.md` row `cpd-sweep`.
+change that is not a resize: the amplifier's noise must fall by a third
+(more than all of stage 2's share) with no current left, and the loop's Q
+must stop following PVT before a 1.7 times wider input capacitance fits in
+the peaking/attenuation window, which the extracted core already fills at
+0.45 pF (docs/hand-analysis.md sec. 11, docs/design-corners.md "The
+extracted view over the matrix"): `spec/unmet.md` row `cpd-sweep`.
 
 Without the pads (`-cpad` 0, the core alone as its table was written for)
 the core's table holds from 0.3 to 0.5 pF at typ, slow and fast (0.2 pF:

@@ -121,6 +121,6 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/vga_check_sch_
 |----|--------|-------|
 | mirror-tracks | the signal nets' metal3/metal4 tracks drawn as mirror images (the router does not mirror them; the C balance of each pair is checked instead, worst OUTP/OUTM 3.5 % against 5 %, drtia layoutcheck) | 11 |
 | phase2-layout | the receiver laid out, DRC/LVS clean, its table met after R+C extraction | 13 |
-| cpd-sweep | photodiode capacitance 0.3 to 0.6 pF at every corner of the matrix with 150 fF of pad and ESD capacitance per pin (bench capacitors, docs/hand-analysis-rx.md sec. 9; drawn in issue 13). Built (drtia check -cpd LO:HI:STEP -cpad F, docs/receiver.md); measured on the schematic: the core's table holds from 0.3 to 0.4 pF at typ, slow, fast (0.3 to 0.5 pF without pads), the chain's from 0.2 to 0.5 pF, and the core's at no Cpd over the whole matrix (drtia check -points all -rows bw,att100,peak,ein100 -cpd 0.3p:0.6p:0.1p -cpad 150f -short): at 0.3 pF peaking 1.48 dB (code 0000, ss-hh 1.98 V -40 C), at 0.4 pF att100 1.08 dB (1111, ff-hh 1.62 V 125 C), from 0.5 pF ein100 5.0 to 5.5 pA/rtHz at 125 C (1111). Cause: the core's input noise grows with the input capacitance (en x omega x Cin) and its loop is tuned around 0.45 pF; the core may not change in issue 14 | 14 |
+| cpd-sweep | photodiode capacitance 0.3 to 0.6 pF at every corner of the matrix with 150 fF of pad and ESD capacitance per pin (bench capacitors, docs/hand-analysis-rx.md sec. 9; drawn in issue 13). Built (drtia check -cpd LO:HI:STEP -cpad F, docs/receiver.md); measured on the schematic: the core's table holds from 0.3 to 0.4 pF at typ, slow, fast (0.3 to 0.5 pF without pads), the chain's from 0.2 to 0.5 pF, and the core's at no Cpd over the whole matrix (drtia check -points all -rows bw,att100,peak,ein100 -cpd 0.3p:0.6p:0.1p -cpad 150f -short): at 0.3 pF peaking 1.48 dB (code 0000, ss-hh 1.98 V -40 C), at 0.4 pF att100 1.08 dB (1111, ff-hh 1.62 V 125 C), from 0.5 pF ein100 5.0 to 5.5 pA/rtHz at 125 C (1111). On the R+C view the range is empty at 0.45 pF already (rows peak, im3, ein100 above); with the pads, ein100 at ff-hh 1.62 V 125 C is 4.74 / 5.55 / 6.39 / 7.23 pA/rtHz at 0.3 / 0.4 / 0.5 / 0.6 pF (drtia sim noise -view rc -code 1111 -corner ff-hh -vdd 1.62 -temp 125 -short -cpd 0.3p,0.4p,0.5p,0.6p -cpad 150f). Cause (the core may change now; hand-analysis sec. 11, design-corners "The extracted view over the matrix"): the noise is en x omega x Cin with en set 44 % by stage 2 (stage 1 gains 1.3 to 1.8 at the top code) and 16 % by stage 1's sinks; 5 pA/rtHz at 0.6 pF plus pads needs en at 0.67 of today's with no current left (idd 5.94 of 6 mA); more gain at the top code or more capacitance on the stage-1 outputs, the only ways found to lower en (7 changes tried), add peaking where the R+C view already peaks; Q and fn scale as Cin^-1/2, so the 1.7 times wider Cin range needs a loop whose Q does not follow PVT and supply (a feedback capacitor per RF branch, or a common-mode reference that does not follow VDD): new devices in the layout | 14 |
 | evm | 64-QAM EVM under 3 % over 20 dB of optical input at typ, slow and fast on the extracted receiver (R+C): waits for issue 13 (the receiver's layout). Built (drtia evm, docs/receiver.md) and measured with each level's average photocurrent: on the schematic the worst is 2.71 % (slow, -20 dB); on the chain with the core's R+C view 2.53 % at typ but 3.32 % at slow, -20 dB (drtia evm -view core-rc -points slow -levels 20 -dc -short): the weakest level is noise-limited and the core's R+C noise at slow is the unmet ein100 row (5.22 pA/rtHz), plus drtia_dcc's 100 fF per input | 14 |
 | rx-datasheet | the receiver's LEF (views/drtia_rx.lef, placed and routed in OpenROAD as the core's), its layout picture and the extracted (rc) columns of docs/datasheet-rx.md: they wait for its layout. Built (drtia views -block rx): views/drtia_rx.sym (netlisted by xschem), views/drtia_rx.va (per AGC pair, held against the chain's own benches, tests/views.test) and docs/datasheet-rx.md (the three phase-2 tables on sch and the chain on core-rc, Cpd, DC photocurrent, EVM, the comparison with the article); its Monte Carlo section fills once drtia mc takes -block rx (issue 12) | 13 |
