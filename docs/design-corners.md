@@ -274,3 +274,24 @@ wider pairs); both add peaking where the R+C view already peaks, and
 taking gain out of stage 2 costs IM3 at 0000. The loop needs damping that
 does not follow PVT before its noise can be bought with gain:
 hand-analysis sec. 11 names two ways, each a new device in the layout.
+
+*A feedback capacitor per RF branch, tried with bench capacitors.* Ideal
+capacitors CF from INP to OUTM and from INM to OUTP in a scratch copy of
+the AC bench on the R+C view (bench elements only, one value per code as
+a capacitor switched with each RF branch would give; not in any block):
+
+| CF per code 0000 / 0001 / 0011 / 0111 / 1111 | ss-hh 1.98 V -40 C: peak per code (dB) | ff-hh 1.62 V 125 C: att100 per code (dB) |
+|---|---|---|
+| none (today) | 2.07 / 1.54 / 1.47 / 1.05 / 1.16 | 0.01 / 0.12 / 0.25 / 0.59 / 0.92 |
+| RF x CF = 60 ps at every code (69 to 15 fF) | 0.99 / 0.67 / 0.65 / 0.41 / 0.50 | 0.11 / 0.25 / 0.42 / 0.80 / 1.15 |
+| 139 / 95 / 66 / 22 / 6 fF | 0.25 / 0.13 / 0.12 / 0.41 / 0.87 | 0.22 / 0.40 / 0.60 / 0.80 / 1.02 |
+
+The low codes, where the loop has 360 to 700 MHz of bandwidth to spare,
+take a large CF and lose their peaking at every corner; at the top code
+CF trades peaking at cold against attenuation at hot one for one, so the
+top code needs more loop gain as well (which is also what lowers its
+noise, sec. above) and a CF that holds its Q. IM3 at 0000 (sf-ll 1.62 V
+-40 C, R+C) does not improve with it: -39.57 dBc with 139 fF against
+-39.69 without; its margin has to come from the stages' current or swing.
+A capacitor per branch (MIM or MOM) is a new device type in the RF arrays'
+layout generator: not done here.
