@@ -295,3 +295,19 @@ noise, sec. above) and a CF that holds its Q. IM3 at 0000 (sf-ll 1.62 V
 -39.69 without; its margin has to come from the stages' current or swing.
 A capacitor per branch (MIM or MOM) is a new device type in the RF arrays'
 layout generator: not done here.
+
+## Monte Carlo of mismatch (issue 10, item 7), today's core
+
+Seed 7, ss corner with mismatch, 1.62 V; each sample judged on step, peak,
+vos and cm_err (the rows with mc among their points), its worst code:
+
+| run | view | T | pass | 95 % lower bound | worst peak | worst cm_err | wall (1 core, shared) |
+|---|---|---|---|---|---|---|---|
+| `drtia mc -n 500 -seed 7 -vdd 1.62 -corner ss` (`make mc500`) | sch | 27 C | 500/500 | 99.4 % | 0.43 dB | 26.7 mV | 795 s |
+| `drtia mc -n 40 ... -temp -40` | sch | -40 C | 40/40 | 92.8 % | 0.69 dB | 23.2 mV | 49 s |
+| `drtia mc -n 40 ... -temp 125` | sch | 125 C | 40/40 | 92.8 % | 0.03 dB | 18.0 mV | 47 s |
+| `drtia mc -n 40 ... -view rc` | rc | 27 C | 38/40 | 85.1 % | 1.11 dB (code 0000; samples 6 and 25 fail, 1.02 and 1.11 dB) | 23.6 mV | 566 s |
+
+The R+C view's peaking at 0000 (mean 0.74 dB, sigma 0.15 dB at ss 1.62 V
+27 C) leaves no room for mismatch: the same cause as its matrix rows
+(section above).
