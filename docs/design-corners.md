@@ -234,8 +234,16 @@ fail, not one:
 At ss-hh 1.98 V -40 C every code peaks on the R+C view (0000 to 1111:
 2.03, 1.53, 1.46, 1.05, 1.16 dB; `drtia sim ac -view rc -corner ss-hh -vdd
 1.98 -temp -40 -short`), while at ff-hh 1.62 V 125 C the top code is down
-0.92 dB at 100 MHz with no peaking. The matrix runs (`drtia check -points
-all -view rc -short`) give every failing point; `spec/unmet.md` lists them.
+0.92 dB at 100 MHz with no peaking. Over the whole matrix (`drtia check
+-points all -view rc -short -j 4`, 7779 s on 4 cores; `spec/unmet.md` lists
+every point) the R+C view fails 47 of 3240 rows: peak at 28 points (code
+0000, ss/fs/tt/sf MOS, mostly high R, -40 and 27 C; worst 2.03 dB at ss-hh
+1.98 V -40 C), ein100 at 13 points (all 125 C, 5.01 to 5.35 pA/rtHz), the
+stage-2 CMFB loop gain at 5 points (1.62 V, low R, 27 and 125 C; worst
+19.06 dB at sf-ll 1.62 V 125 C against 20.35 on the schematic) and im3 at
+one (sf-ll 1.62 V -40 C, -39.69 dBc). The schematic matrix (`drtia check
+-points all -j 4`, 1088 s) passes all 3240 rows, with the margins of the
+table at the top of this page.
 
 *Where the extra peaking comes from.* On the schematic at ss-hh 1.98 V
 -40 C, code 0000, added capacitance moves the peaking by +0.28 dB for 40 fF

@@ -68,3 +68,25 @@ mc 49.9 s, rc 771.2 s, rx 145.7 s, sim 1.1 s, views 16.1 s.
     drtia check -short -j 2                                  21.1 s   (exit 0; 2.34x faster than -j 1: parallel faster)
     drtia mc -n 4 -j 1 (serial)                               4.3 s   (1.08 s per sample, one worker)
     drtia mc -n 40 -j 2                                      21.4 s   (serial estimate 43 s: 2.02x speed-up on 2 workers, goal >= 1.6x: met)
+
+## The core's sign-off matrix on 4 cores (issues 10, 14)
+
+`taskset -c 0-3`, `-j 4`, 135 points, today's core, measured 2026-12-16/17
+while other sessions used the machine's other cores:
+
+| command | wall time | rows |
+|---|---:|---|
+| `drtia check -points all -j 4` (schematic, full form) | 1088 s (18 min) | 3240 rows, 0 FAIL |
+| `drtia check -points all -view rc -short -j 4` (R+C, short form) | 7779 s (2 h 10 min) | 3240 rows, 46 FAIL, 1 UNMET |
+| `drtia check -view rc -points typ -j 4` (R+C, full form, one point) | 253 s (404 s of CPU) | 24 rows |
+| `drtia mc -n 500 -seed 7 -vdd 1.62 -corner ss -j 1` (`make mc500`, one shared core) | 795 s | 500/500 |
+| `drtia mc -n 40 ... -view rc -j 1` | 566 s | 38/40 |
+
+The R+C matrix in the full form is about 135 x 404 s of CPU, 3.8 h on 4
+cores: it did not fit the session, so the R+C rows of `spec/unmet.md` come
+from the short form (`drtia unmet -write` takes a view's short-form run
+when it has no full-form one and names the file). The im3 transient is
+most of the R+C time (85 s of CPU per point in the short form, the first
+hour of the run); on 4 cores shared with the C-only matrix the run slowed
+by about a third. The C-only matrix (`-view c -short`, rows bw, att100,
+peak, ein100, im3) was stopped unfinished to give the R+C run its cores.

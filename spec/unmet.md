@@ -13,10 +13,57 @@ release is cut while it holds a row.
 
 ## Measured
 
-Written by `make signoff` (`drtia unmet -write`) from build/check/vga_check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/driver_check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/rx_check_sch_all_cpd4.5e-13_cg_full.tsv.
+Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_cpd4.5e-13_cg_full.tsv and build/check/check_rc_all_cpd4.5e-13_cg_short.tsv (the core, 2026-12-17; the R+C matrix in the short form, docs/flow-speed.md); the phase-2 rows are kept from build/check/vga_check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/driver_check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/rx_check_sch_all_cpd4.5e-13_cg_full.tsv (2026-12-16).
 
 | id | point | view | code | value | limit | run | cause |
 |----|-------|------|------|-------|-------|-----|-------|
+| peak | tt_1.98V_-40C | rc | 0000 | 1.14 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| ein100 | tt-hh_1.62V_125C | rc | 1111 | 5.03pA/rtHz | <= 5p | 2026-12-17 | as at ff-hh 1.62 V 125 C (the worst point, cause there): stage 2 is 44 % of the input noise at the top code (its sinks carry its whole current), stage 1's sinks 16 %, and the extraction adds its gate-net and wiring R (8 %); every change that lowers it (more stage-1 gain at 1111, a wider stage-2 or stage-1 pair) adds peaking where the R+C view already peaks (hand-analysis sec. 11) |
+| peak | tt-hh_1.8V_-40C | rc | 0000 | 1.21 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | tt-hh_1.98V_-40C | rc | 0000 | 1.44 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | tt-hh_1.98V_27C | rc | 0000 | 1.04 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| cmfb2_dc | tt-ll_1.62V_125C | rc | 0000 | 19.84 | >= 20 | 2026-12-17 | the stage-2 CMFB loop gain at 1.62 V, 125 C or 27 C, low R: the schematic gives 20.35 dB at worst (sf-ll 1.62 V 125 C), the R+C view 19.06; its loop gain is the CMFB pair's gm/I times the sinks' gm ro (design-corners sec. 3), and there the sinks sit closest to triode (hr_sink 35 mV on R+C at ss-ll 1.62 V 125 C against 66 mV on the schematic): the extraction's source and drain resistance of the sink columns takes part of their vds. Not analysed further in this session |
+| peak | ss_1.62V_-40C | rc | 0000 | 1.03 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | ss_1.8V_-40C | rc | 0000 | 1.43 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | ss_1.8V_27C | rc | 0000 | 1.07 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | ss_1.98V_-40C | rc | 0000 | 1.71 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | ss_1.98V_27C | rc | 0000 | 1.3 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | ss-hh_1.62V_-40C | rc | 0000 | 1.36 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | ss-hh_1.62V_27C | rc | 0000 | 1.01 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | ss-hh_1.8V_-40C | rc | 0000 | 1.78 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | ss-hh_1.8V_27C | rc | 0000 | 1.37 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | ss-hh_1.98V_-40C | rc | 0000 | 2.03 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | ss-hh_1.98V_27C | rc | 0000 | 1.6 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | ss-hh_1.98V_125C | rc | 0000 | 1.02 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| cmfb2_dc | ss-ll_1.62V_125C | rc | 0000 | 19.35 | >= 20 | 2026-12-17 | the stage-2 CMFB loop gain at 1.62 V, 125 C or 27 C, low R: the schematic gives 20.35 dB at worst (sf-ll 1.62 V 125 C), the R+C view 19.06; its loop gain is the CMFB pair's gm/I times the sinks' gm ro (design-corners sec. 3), and there the sinks sit closest to triode (hr_sink 35 mV on R+C at ss-ll 1.62 V 125 C against 66 mV on the schematic): the extraction's source and drain resistance of the sink columns takes part of their vds. Not analysed further in this session |
+| peak | ss-ll_1.8V_-40C | rc | 0000 | 1.09 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | ss-ll_1.98V_-40C | rc | 0000 | 1.31 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| ein100 | ff_1.62V_125C | rc | 1111 | 5.29pA/rtHz | <= 5p | 2026-12-17 | as at ff-hh 1.62 V 125 C (the worst point, cause there): stage 2 is 44 % of the input noise at the top code (its sinks carry its whole current), stage 1's sinks 16 %, and the extraction adds its gate-net and wiring R (8 %); every change that lowers it (more stage-1 gain at 1111, a wider stage-2 or stage-1 pair) adds peaking where the R+C view already peaks (hand-analysis sec. 11) |
+| ein100 | ff_1.8V_125C | rc | 1111 | 5.14pA/rtHz | <= 5p | 2026-12-17 | as at ff-hh 1.62 V 125 C (the worst point, cause there): stage 2 is 44 % of the input noise at the top code (its sinks carry its whole current), stage 1's sinks 16 %, and the extraction adds its gate-net and wiring R (8 %); every change that lowers it (more stage-1 gain at 1111, a wider stage-2 or stage-1 pair) adds peaking where the R+C view already peaks (hand-analysis sec. 11) |
+| ein100 | ff_1.98V_125C | rc | 1111 | 5.03pA/rtHz | <= 5p | 2026-12-17 | as at ff-hh 1.62 V 125 C (the worst point, cause there): stage 2 is 44 % of the input noise at the top code (its sinks carry its whole current), stage 1's sinks 16 %, and the extraction adds its gate-net and wiring R (8 %); every change that lowers it (more stage-1 gain at 1111, a wider stage-2 or stage-1 pair) adds peaking where the R+C view already peaks (hand-analysis sec. 11) |
+| ein100 | ff-hh_1.62V_125C | rc | 1111 | 5.35pA/rtHz | <= 5p | 2026-12-17 | drtia sim noise -view rc -code 1111 -corner ff-hh -vdd 1.62 -temp 125 -short (the check's slow point passes since the sources and tails are strapped: 4.94 against 5.22; at this matrix point the old layout gave 5.66; sf-hh 5.09, tt-hh 5.03, fs-hh 5.01 at 1.62 V 125 C): the schematic gives 4.60, the C-only view 4.83; with every resistor under 20 Ohm (metal, vias: the routing) at 1 mOhm it is 5.30, with every one of 20 Ohm and more (diffusion contacts of the source and drain columns, gate poly fingers) 4.89, so the rest is the devices' own contact and gate resistance, which the layout cannot lower at these W/nf; it needs a design change (stage-1 and stage-2 gm, or less input C) |
+| ein100 | ff-hh_1.8V_125C | rc | 1111 | 5.2pA/rtHz | <= 5p | 2026-12-17 | as at ff-hh 1.62 V 125 C (the worst point, cause there): stage 2 is 44 % of the input noise at the top code (its sinks carry its whole current), stage 1's sinks 16 %, and the extraction adds its gate-net and wiring R (8 %); every change that lowers it (more stage-1 gain at 1111, a wider stage-2 or stage-1 pair) adds peaking where the R+C view already peaks (hand-analysis sec. 11) |
+| ein100 | ff-hh_1.98V_125C | rc | 1111 | 5.09pA/rtHz | <= 5p | 2026-12-17 | as at ff-hh 1.62 V 125 C (the worst point, cause there): stage 2 is 44 % of the input noise at the top code (its sinks carry its whole current), stage 1's sinks 16 %, and the extraction adds its gate-net and wiring R (8 %); every change that lowers it (more stage-1 gain at 1111, a wider stage-2 or stage-1 pair) adds peaking where the R+C view already peaks (hand-analysis sec. 11) |
+| ein100 | ff-ll_1.62V_125C | rc | 1111 | 5.28pA/rtHz | <= 5p | 2026-12-17 | as at ff-hh 1.62 V 125 C (the worst point, cause there): stage 2 is 44 % of the input noise at the top code (its sinks carry its whole current), stage 1's sinks 16 %, and the extraction adds its gate-net and wiring R (8 %); every change that lowers it (more stage-1 gain at 1111, a wider stage-2 or stage-1 pair) adds peaking where the R+C view already peaks (hand-analysis sec. 11) |
+| cmfb2_dc | ff-ll_1.62V_125C | rc | 0000 | 19.42 | >= 20 | 2026-12-17 | the stage-2 CMFB loop gain at 1.62 V, 125 C or 27 C, low R: the schematic gives 20.35 dB at worst (sf-ll 1.62 V 125 C), the R+C view 19.06; its loop gain is the CMFB pair's gm/I times the sinks' gm ro (design-corners sec. 3), and there the sinks sit closest to triode (hr_sink 35 mV on R+C at ss-ll 1.62 V 125 C against 66 mV on the schematic): the extraction's source and drain resistance of the sink columns takes part of their vds. Not analysed further in this session |
+| ein100 | ff-ll_1.8V_125C | rc | 1111 | 5.11pA/rtHz | <= 5p | 2026-12-17 | as at ff-hh 1.62 V 125 C (the worst point, cause there): stage 2 is 44 % of the input noise at the top code (its sinks carry its whole current), stage 1's sinks 16 %, and the extraction adds its gate-net and wiring R (8 %); every change that lowers it (more stage-1 gain at 1111, a wider stage-2 or stage-1 pair) adds peaking where the R+C view already peaks (hand-analysis sec. 11) |
+| ein100 | sf_1.62V_125C | rc | 1111 | 5.02pA/rtHz | <= 5p | 2026-12-17 | as at ff-hh 1.62 V 125 C (the worst point, cause there): stage 2 is 44 % of the input noise at the top code (its sinks carry its whole current), stage 1's sinks 16 %, and the extraction adds its gate-net and wiring R (8 %); every change that lowers it (more stage-1 gain at 1111, a wider stage-2 or stage-1 pair) adds peaking where the R+C view already peaks (hand-analysis sec. 11) |
+| ein100 | sf-hh_1.62V_125C | rc | 1111 | 5.09pA/rtHz | <= 5p | 2026-12-17 | as at ff-hh 1.62 V 125 C (the worst point, cause there): stage 2 is 44 % of the input noise at the top code (its sinks carry its whole current), stage 1's sinks 16 %, and the extraction adds its gate-net and wiring R (8 %); every change that lowers it (more stage-1 gain at 1111, a wider stage-2 or stage-1 pair) adds peaking where the R+C view already peaks (hand-analysis sec. 11) |
+| peak | sf-hh_1.98V_-40C | rc | 0000 | 1.01 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| im3 | sf-ll_1.62V_-40C | rc | 0000 | -39.69 | <= -40 | 2026-12-17 | the R+C view loses about 0.9 dB of IM3 at code 0000 against the schematic (-39.69 against -40.62 dBc at sf-ll 1.62 V -40 C), which had 0.62 dB of margin: low R, cold, 1.62 V, where the loop gain at 0000 is lowest and each stage's swing over I*R largest; more current is not available (idd 5.94 of 6 mA at ff-ll 1.98 V 125 C), a feedback capacitor does not help (-39.57 dBc with 139 fF), and moving gain from stage 2 to stage 1 costs 0.7 dB more (docs/design-corners.md, 'The extracted view over the matrix') |
+| cmfb2_dc | sf-ll_1.62V_27C | rc | 0000 | 19.88 | >= 20 | 2026-12-17 | the stage-2 CMFB loop gain at 1.62 V, 125 C or 27 C, low R: the schematic gives 20.35 dB at worst (sf-ll 1.62 V 125 C), the R+C view 19.06; its loop gain is the CMFB pair's gm/I times the sinks' gm ro (design-corners sec. 3), and there the sinks sit closest to triode (hr_sink 35 mV on R+C at ss-ll 1.62 V 125 C against 66 mV on the schematic): the extraction's source and drain resistance of the sink columns takes part of their vds. Not analysed further in this session |
+| ein100 | sf-ll_1.62V_125C | rc | 1111 | 5.01pA/rtHz | <= 5p | 2026-12-17 | as at ff-hh 1.62 V 125 C (the worst point, cause there): stage 2 is 44 % of the input noise at the top code (its sinks carry its whole current), stage 1's sinks 16 %, and the extraction adds its gate-net and wiring R (8 %); every change that lowers it (more stage-1 gain at 1111, a wider stage-2 or stage-1 pair) adds peaking where the R+C view already peaks (hand-analysis sec. 11) |
+| cmfb2_dc | sf-ll_1.62V_125C | rc | 0000 | 19.06 | >= 20 | 2026-12-17 | the stage-2 CMFB loop gain at 1.62 V, 125 C or 27 C, low R: the schematic gives 20.35 dB at worst (sf-ll 1.62 V 125 C), the R+C view 19.06; its loop gain is the CMFB pair's gm/I times the sinks' gm ro (design-corners sec. 3), and there the sinks sit closest to triode (hr_sink 35 mV on R+C at ss-ll 1.62 V 125 C against 66 mV on the schematic): the extraction's source and drain resistance of the sink columns takes part of their vds. Not analysed further in this session |
+| peak | fs_1.8V_-40C | rc | 0000 | 1.26 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | fs_1.98V_-40C | rc | 0000 | 1.47 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | fs_1.98V_27C | rc | 0000 | 1.01 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | fs-hh_1.62V_-40C | rc | 0000 | 1.28 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| ein100 | fs-hh_1.62V_125C | rc | 1111 | 5.01pA/rtHz | <= 5p | 2026-12-17 | as at ff-hh 1.62 V 125 C (the worst point, cause there): stage 2 is 44 % of the input noise at the top code (its sinks carry its whole current), stage 1's sinks 16 %, and the extraction adds its gate-net and wiring R (8 %); every change that lowers it (more stage-1 gain at 1111, a wider stage-2 or stage-1 pair) adds peaking where the R+C view already peaks (hand-analysis sec. 11) |
+| peak | fs-hh_1.8V_-40C | rc | 0000 | 1.59 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | fs-hh_1.8V_27C | rc | 0000 | 1.12 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | fs-hh_1.98V_-40C | rc | 0000 | 1.8 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | fs-hh_1.98V_27C | rc | 0000 | 1.27 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
+| peak | fs-ll_1.98V_-40C | rc | 0000 | 1.11 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
 | vga_hr | tt_1.62V_-40C | sch | 000000 | -42.6mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
 | vga_hr | tt-hh_1.62V_-40C | sch | 011111 | -24.9mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
 | vga_gain_err | tt-hh_1.8V_-40C | sch | 000000 | 2.08 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
@@ -113,7 +160,6 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/vga_check_sch_
 | rx_idd | fs-ll_1.8V_125C | sch | 1111:111111 | 13.4mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
 | rx_idd | fs-ll_1.98V_27C | sch | 0000:000000 | 12.3mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
 | rx_idd | fs-ll_1.98V_125C | sch | 1111:111111 | 13.8mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
-| ein100 | ff-hh_1.62V_125C | rc | 1111 | 5.35pA/rtHz | <= 5p | 2026-12-16 | drtia sim noise -view rc -code 1111 -corner ff-hh -vdd 1.62 -temp 125 -short (the check's slow point passes since the sources and tails are strapped: 4.94 against 5.22; at this matrix point the old layout gave 5.66; sf-hh 5.09, tt-hh 5.03, fs-hh 5.01 at 1.62 V 125 C): the schematic gives 4.60, the C-only view 4.83; with every resistor under 20 Ohm (metal, vias: the routing) at 1 mOhm it is 5.30, with every one of 20 Ohm and more (diffusion contacts of the source and drain columns, gate poly fingers) 4.89, so the rest is the devices' own contact and gate resistance, which the layout cannot lower at these W/nf; it needs a design change (stage-1 and stage-2 gm, or less input C) |
 
 ## Not built
 
