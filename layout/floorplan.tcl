@@ -794,16 +794,38 @@ proc ::lay::fp::route_cost {r} {
     return $c
 }
 
-# Net pairs of the mirrored arrays whose routes (tracks and risers) are not
-# mirror images in routing r (the layout check holds them on every layer)
+# Crossing windows of the router: the boxes of the common-centroid pairs,
+# where the units of P and M interleave (route.tcl route_cross)
+proc ::lay::fp::crossings {top} {
+    return [lmap m [dict get $top marks] { expr {[lindex $m 0] eq "pair" ? [lrange $m 2 5] : [continue]} }]
+}
+
+# Net pairs whose routes (tracks and risers) are not mirror images in
+# routing r: a collector (a track crossing the axis in a common-centroid
+# pair, its own mirror image) and its risers to the terminals left out, a
+# riser compared by its metal3 (the hull at a collector). The layout check
+# holds the drawn geometry on every layer (check.tcl routes).
 proc ::lay::fp::unmirrored {r pairs} {
     set bad {}
-    foreach {p m} [lrange $pairs [llength [signals]] end] {
-        set tp [lsort [lmap t [dict get $r tracks] { expr {[lindex $t 0] eq $p ? [list [lindex $t 1] [expr {-[lindex $t 3]}] [expr {-[lindex $t 2]}]] : [continue]} }]]
-        set tm [lsort [lmap t [dict get $r tracks] { expr {[lindex $t 0] eq $m ? [lrange $t 1 3] : [continue]} }]]
-        set rp [lsort [lmap t [dict get $r risers] { expr {[lindex $t 0] eq $p ? [list [expr {-[lindex $t 1]}] {*}[lrange $t 2 3]] : [continue]} }]]
-        set rm [lsort [lmap t [dict get $r risers] { expr {[lindex $t 0] eq $m ? [lrange $t 1 3] : [continue]} }]]
-        if {$tp ne $tm || $rp ne $rm} { lappend bad "$p/$m" }
+    set cross [expr {[dict exists $r cross] ? [dict get $r cross] : {}}]
+    set ck [dict create]
+    dict for {i c} $cross { dict set ck [lindex [dict get $r tracks] $i 0],[lindex [dict get $r tracks] $i 1] 1 }
+    foreach {p m} $pairs {
+        foreach n [list $p $m] {
+            set i -1
+            set tr($n) [lsort [lmap t [dict get $r tracks] {
+                incr i
+                expr {[lindex $t 0] ne $n || [dict exists $cross $i] ? [continue] : ($n eq $p ? [list [lindex $t 1] [expr {-[lindex $t 3]}] [expr {-[lindex $t 2]}]] : [lrange $t 1 3])}
+            }]]
+            set rs($n) [lsort [lmap t [dict get $r risers] {
+                lassign $t nn x y1 y2 kind hull
+                if {$nn ne $n} { continue }
+                if {$kind eq "bar" && [dict exists $ck $n,[expr {$y2 / 140}]] && $y2 % 140 == 0} { continue }
+                if {![llength $hull]} { set hull [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] }
+                list [expr {$n eq $p ? -$x : $x}] {*}$hull
+            }]]
+        }
+        if {$tr($p) ne $tr($m) || $rs($p) ne $rs($m)} { lappend bad "$p/$m" }
     }
     return $bad
 }
@@ -831,7 +853,7 @@ proc ::lay::fp::build {flatdevs {ports {}}} {
         set ::lay::rt::usecentroid $cen
         # the strapped nets are joined already
         set rterms [lmap t [dict get $top terms] { expr {[lindex $t 0] in [dict get $top strapped] ? [continue] : $t} }]
-        set r [::lay::rt::route $rterms $bands [concat [signals] {VSS VDD B1 B2 B3 B4}] [pairs $rterms]]
+        set r [::lay::rt::route $rterms $bands [concat [signals] {VSS VDD B1 B2 B3 B4}] [pairs $rterms] [crossings $top]]
         if {[llength $ports]} {
             # pins and supply straps at the block edge, in this routing's
             # occupancy (route.tcl edge)
@@ -848,7 +870,7 @@ proc ::lay::fp::build {flatdevs {ports {}}} {
         }
         set c [route_cost $r]
         if {[llength [dict get $r failed]]} { set c [expr {$c + 1e12}] }
-        # array routes that are not mirror images: only when nothing else
+        # routes of net pairs that are not mirror images: only when nothing else
         set c [expr {$c + 1e9 * [llength [unmirrored $r [pairs $rterms]]]}]
         if {$best eq "" || $c < $bestc} { set best $r; set bestc $c; set bestv $v }
     }

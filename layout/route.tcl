@@ -31,6 +31,7 @@ proc ::lay::rt::reset {} {
     variable tracks {}             ;# {net k xlo xhi}
     variable risers {}             ;# {net x y1 y2 kind}
     variable nettracks [dict create] ;# net -> {k ...}
+    variable cross [dict create]   ;# track index of a crossing collector -> {wx1 wx2 kP kM}
 }
 
 # --- column occupancy
@@ -223,6 +224,204 @@ proc ::lay::rt::mirrored {ta tb} {
     return [expr {$a eq $b}]
 }
 
+# ---- crossings ---------------------------------------------------------------
+# In a common-centroid pair the units of P and M interleave (ABBA), so the
+# terminals of each net there are their own mirror image and neither net's
+# route there can be the mirror image of its partner's. Both members cross
+# the axis, each on its own collector: a metal4 track from -a to a (its own
+# mirror image) in a slot inside the pair's box (the crossing window), with
+# risers at mirrored positions to the net's terminals. Whatever leaves a
+# collector is drawn for P at x and for M at -x (join_pair), and the metal3
+# of each such riser covers the slots of both collectors (hull), so the
+# two risers are mirror images too; only the via3 by which each lands on
+# its own collector stands on that collector's slot. In the window the
+# union of P and M is its own mirror image on every layer but via3, where
+# the two landing vias are mirror images in x (check.tcl routes); outside
+# it every shape of P is the mirror image of one of M.
+
+# y of both collector slots of a crossing track it ({} for any other track)
+proc ::lay::rt::cross_ys {it} {
+    variable cross
+    if {![dict exists $cross $it]} { return {} }
+    lassign [dict get $cross $it] - - kp km
+    return [list [ky $kp] [ky $km]]
+}
+
+proc ::lay::rt::is_cross {it} {
+    variable cross
+    return [dict exists $cross $it]
+}
+
+# track it extended to reach a riser at x: {n1 n2}; a collector grows at
+# both ends ("" when it would leave its window)
+proc ::lay::rt::text {it x} {
+    variable tracks
+    variable cross
+    lassign [lindex $tracks $it] - k t1 t2
+    if {[dict exists $cross $it]} {
+        lassign [dict get $cross $it] w1 w2
+        set e [expr {abs($x) + 42}]
+        set n1 [expr {min($t1, -$e)}]; set n2 [expr {max($t2, $e)}]
+        if {$n1 < $w1 || $n2 > $w2} { return "" }
+        return [list $n1 $n2]
+    }
+    return [list [expr {min($t1, $x - 42)}] [expr {max($t2, $x + 42)}]]
+}
+
+# y range {lo hi} of the metal3 of a riser between tracks ia and ib: both
+# tracks and, at a collector, both collectors' slots; "" when neither
+# track is a collector
+proc ::lay::rt::hull {ia ib} {
+    variable tracks
+    set c [concat [cross_ys $ia] [cross_ys $ib]]
+    if {![llength $c]} { return "" }
+    set ys [concat [ky [lindex $tracks $ia 1]] [ky [lindex $tracks $ib 1]] $c]
+    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+
+# riser keep-out between tracks ia and ib (the hull at a collector)
+proc ::lay::rt::rspan {ia ib} {
+    variable tracks
+    set h [hull $ia $ib]
+    if {$h ne ""} { return [span {*}$h] }
+    return [span [ky [lindex $tracks $ia 1]] [ky [lindex $tracks $ib 1]]]
+}
+
+# May track it be extended to a riser at x? (only the added pieces checked, as ext_free)
+proc ::lay::rt::ext_ok {it x net} {
+    variable tracks
+    lassign [lindex $tracks $it] - k t1 t2
+    set e [text $it $x]
+    if {$e eq ""} { return 0 }
+    lassign $e n1 n2
+    if {$n1 < $t1 && ![slot_free $k $n1 $t1 $net]} { return 0 }
+    if {$n2 > $t2 && ![slot_free $k $t2 $n2 $net]} { return 0 }
+    return 1
+}
+
+# metal3 y range of a riser from track it to y ("" unless it is a collector)
+# and its keep-out
+proc ::lay::rt::dhull {it y1 y2} {
+    set c [cross_ys $it]
+    if {![llength $c]} { return "" }
+    set ys [concat $y1 $y2 $c]
+    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+
+proc ::lay::rt::dspan {it y1 y2} {
+    set h [dhull $it $y1 $y2]
+    if {$h ne ""} { return [span {*}$h] }
+    return [span $y1 $y2]
+}
+
+# A collector of net on slot k for its terminals ts (their own mirror
+# image) inside window w {x1 y1 x2 y2}: {a picks}, the track from -a to a,
+# or "". A terminal left of the axis gets a riser at x and its mirror image
+# one at -x; a terminal across the axis one at x = 0.
+proc ::lay::rt::try_collector {net ts k w} {
+    lassign $w wx1 wy1 wx2 wy2
+    set yk [ky $k]
+    if {$yk - 33 < $wy1 || $yk + 33 > $wy2} { return "" }
+    set picks {}
+    set taken {}
+    foreach t $ts {
+        lassign $t - x1 y1 x2 y2
+        set across [expr {$x1 < 0 && $x2 > 0}]
+        if {$x1 >= 0 && !$across} { continue }
+        set yc [expr {($y1 + $y2) / 2}]
+        lassign [span $yc $yk] lo hi
+        set got ""
+        # nearest the axis first: the collector stays short
+        foreach x [bar_xs $x1 $x2 [expr {$across ? 0 : $x2}]] {
+            if {$across ? $x != 0 : -2 * $x < 150} { continue }
+            if {![col_free $x $lo $hi $net] || ![col_free [expr {-$x}] $lo $hi $net]} { continue }
+            set ok 1
+            foreach p $taken {
+                lassign $p px pl ph
+                if {$hi <= $pl || $ph <= $lo} { continue }
+                foreach xx [list $x [expr {-$x}]] {
+                    if {$px != $xx && abs($px - $xx) < 150} { set ok 0 }
+                }
+            }
+            if {$ok} { set got $x; break }
+        }
+        if {$got eq ""} { return "" }
+        lappend taken [list $got $lo $hi] [list [expr {-$got}] $lo $hi]
+        lappend picks [list $got $yc]
+        if {!$across} { lappend picks [list [expr {-$got}] $yc] }
+    }
+    if {![llength $picks]} { return "" }
+    set a [expr {max(80, [tcl::mathfunc::max {*}[lmap p $picks {expr {abs([lindex $p 0])}}]] + 42)}]
+    if {-$a < $wx1 || $a > $wx2} { return "" }
+    if {![slot_free $k -$a $a $net]} { return "" }
+    return [list $a $picks]
+}
+
+proc ::lay::rt::commit_collector {net k res} {
+    variable tracks
+    variable risers
+    variable nettracks
+    lassign $res a picks
+    set yk [ky $k]
+    foreach p $picks {
+        lassign $p x yc
+        lassign [span $yc $yk] lo hi
+        col_take $x $lo $hi $net
+        lappend risers [list $net $x $yc $yk bar]
+    }
+    slot_take $k -$a $a $net
+    lappend tracks [list $net $k -$a $a]
+    dict lappend nettracks $net [llength $tracks]
+    return [expr {[llength $tracks] - 1}]
+}
+
+# Both collectors of the pair net/mnet in window w (terminals tp, tm):
+# {ia ib} (their track indices) or "" (nothing taken). Slots nearest each
+# net's terminals first.
+proc ::lay::rt::route_cross {net tp mnet tm w} {
+    variable cross
+    variable tracks
+    lassign $w wx1 wy1 wx2 wy2
+    set ks {}
+    foreach ts [list $tp $tm] {
+        set sy 0
+        foreach t $ts { incr sy [expr {([lindex $t 2] + [lindex $t 4]) / 2}] }
+        set yc [expr {$sy / [llength $ts]}]
+        set l {}
+        for {set k [expr {int(ceil(($wy1 + 33) / 140.0))}]} {[ky $k] + 33 <= $wy2} {incr k} {
+            lappend l [list $k [expr {abs([ky $k] - $yc)}]]
+        }
+        lappend ks [lmap kk [lsort -integer -index 1 $l] {lindex $kk 0}]
+    }
+    foreach kp [lindex $ks 0] {
+        set rp [try_collector $net $tp $kp $w]
+        if {$rp eq ""} { continue }
+        set snap [snapshot]
+        set ia [commit_collector $net $kp $rp]
+        foreach km [lindex $ks 1] {
+            if {$km == $kp} { continue }
+            set rm [try_collector $mnet $tm $km $w]
+            if {$rm eq ""} { continue }
+            set ib [commit_collector $mnet $km $rm]
+            dict set cross $ia [list $wx1 $wx2 $kp $km]
+            dict set cross $ib [list $wx1 $wx2 $kp $km]
+            # both collectors as long as the longer one (the same metal4 on
+            # each net; the exits grow both alike, join_pair)
+            set a [expr {max([lindex $rp 0], [lindex $rm 0])}]
+            foreach it [list $ia $ib] n [list $net $mnet] k [list $kp $km] {
+                lassign [lindex $tracks $it] - - t1 t2
+                if {$t2 < $a && [slot_free $k -$a $t1 $n] && [slot_free $k $t2 $a $n]} {
+                    slot_take $k -$a $a $n
+                    lset tracks $it [list $n $k -$a $a]
+                }
+            }
+            return [list $ia $ib]
+        }
+        restore $snap
+    }
+    return ""
+}
+
 proc ::lay::rt::commit_cluster {net k res} {
     variable tracks
     variable risers
@@ -257,7 +456,8 @@ proc ::lay::rt::join_tracks {net ia ib} {
     lassign [lindex $tracks $ib] - kb b1 b2
     set ya [ky $ka]
     set yb [ky $kb]
-    lassign [span $ya $yb] lo hi
+    lassign [rspan $ia $ib] lo hi
+    set hl [hull $ia $ib]
     # candidates: the overlap first, then outward
     set c1 [expr {max($a1, $b1) + 42}]
     set c2 [expr {min($a2, $b2) - 42}]
@@ -273,17 +473,20 @@ proc ::lay::rt::join_tracks {net ia ib} {
     }
     foreach x $xs {
         if {![col_free $x $lo $hi $net]} { continue }
-        set na1 [expr {min($a1, $x - 42)}]; set na2 [expr {max($a2, $x + 42)}]
-        set nb1 [expr {min($b1, $x - 42)}]; set nb2 [expr {max($b2, $x + 42)}]
+        set ea [text $ia $x]; set eb [text $ib $x]
+        if {$ea eq "" || $eb eq ""} { continue }
+        lassign $ea na1 na2; lassign $eb nb1 nb2
         if {![slot_free $ka $na1 $na2 $net] || ![slot_free $kb $nb1 $nb2 $net]} { continue }
         col_take $x $lo $hi $net
         slot_take $ka $na1 $na2 $net
         slot_take $kb $nb1 $nb2 $net
         lset tracks $ia [list $net $ka $na1 $na2]
         lset tracks $ib [list $net $kb $nb1 $nb2]
-        lappend risers [list $net $x $ya $yb join]
+        lappend risers [list $net $x $ya $yb join {*}[expr {$hl ne "" ? [list $hl] : {}}]]
         return 1
     }
+    # doglegs and spines do not start on a collector
+    if {[is_cross $ia] || [is_cross $ib]} { return 0 }
     if {[dogleg $net $ia $ib]} { return 1 }
     return [spine $net $ia $ib]
 }
@@ -371,21 +574,33 @@ proc ::lay::rt::join_pair {net mnet ia ib ma mb} {
     lassign [lindex $tracks $ib] - kb b1 b2
     lassign [lindex $tracks $ma] - kc c1 c2
     lassign [lindex $tracks $mb] - kd d1 d2
-    lassign [span [ky $ka] [ky $kb]] lo hi
-    lassign [span [ky $kc] [ky $kd]] lo2 hi2
+    lassign [rspan $ia $ib] lo hi
+    lassign [rspan $ma $mb] lo2 hi2
+    set hp [hull $ia $ib]
+    set hm [hull $ma $mb]
     # the partner's tracks need not be exact mirror images: positions x for
     # this net, -x for the partner, each track extended as far as needed
-    set mid [expr {(max($a1, $b1) + min($a2, $b2) - max(-$c2, -$d2) - min(-$c1, -$d1)) / 4}]
+    # (a collector at both ends, text)
+    set mid [expr {(max($a1, $b1) + min($a2, $b2) + max(-$c2, -$d2) + min(-$c1, -$d1)) / 4}]
     set xlo [expr {min($a1, $b1, -$c2, -$d2) - 4000}]
     set xhi [expr {max($a2, $b2, -$c1, -$d1) + 4000}]
+    # from a collector: at its end toward the other track first (beside
+    # the risers to its terminals, not across the collectors' middle)
+    foreach {c o} [list $ia $ib $ib $ia] {
+        if {![is_cross $c] || [is_cross $o]} { continue }
+        lassign [lindex $tracks $c] - - e1 e2
+        lassign [lindex $tracks $o] - - o1 o2
+        set xo [expr {($o1 + $o2) / 2}]
+        set mid [expr {$xo >= $e1 && $xo <= $e2 ? $xo : ($xo < 0 ? $e1 : $e2)}]
+    }
     foreach x [bar_xs $xlo $xhi $mid] {
         if {abs($x) < [dict get $P SCS] / 2} { continue }
         set mx [expr {-$x}]
         if {![col_free $x $lo $hi $net] || ![col_free $mx $lo2 $hi2 $mnet]} { continue }
-        set na1 [expr {min($a1, $x - 42)}]; set na2 [expr {max($a2, $x + 42)}]
-        set nb1 [expr {min($b1, $x - 42)}]; set nb2 [expr {max($b2, $x + 42)}]
-        set nc1 [expr {min($c1, $mx - 42)}]; set nc2 [expr {max($c2, $mx + 42)}]
-        set nd1 [expr {min($d1, $mx - 42)}]; set nd2 [expr {max($d2, $mx + 42)}]
+        set e [list [text $ia $x] [text $ib $x] [text $ma $mx] [text $mb $mx]]
+        if {"" in $e} { continue }
+        lassign $e ea eb ec ed
+        lassign $ea na1 na2; lassign $eb nb1 nb2; lassign $ec nc1 nc2; lassign $ed nd1 nd2
         if {![slot_free $ka $na1 $na2 $net] || ![slot_free $kb $nb1 $nb2 $net]} { continue }
         if {![slot_free $kc $nc1 $nc2 $mnet] || ![slot_free $kd $nd1 $nd2 $mnet]} { continue }
         # extended tracks of the two nets in one slot must stay apart
@@ -396,15 +611,15 @@ proc ::lay::rt::join_pair {net mnet ia ib ma mb} {
             }
         }
         if {!$ok} { continue }
-        foreach {n xx t1 t2 k1 k2 e1 e2 f1 f2 l h} [list \
-                $net $x $ia $ib $ka $kb $na1 $na2 $nb1 $nb2 $lo $hi \
-                $mnet $mx $ma $mb $kc $kd $nc1 $nc2 $nd1 $nd2 $lo2 $hi2] {
+        foreach {n xx t1 t2 k1 k2 e1 e2 f1 f2 l h hl} [list \
+                $net $x $ia $ib $ka $kb $na1 $na2 $nb1 $nb2 $lo $hi $hp \
+                $mnet $mx $ma $mb $kc $kd $nc1 $nc2 $nd1 $nd2 $lo2 $hi2 $hm] {
             col_take $xx $l $h $n
             slot_take $k1 $e1 $e2 $n
             slot_take $k2 $f1 $f2 $n
             lset tracks $t1 [list $n $k1 $e1 $e2]
             lset tracks $t2 [list $n $k2 $f1 $f2]
-            lappend risers [list $n $xx [ky $k1] [ky $k2] join]
+            lappend risers [list $n $xx [ky $k1] [ky $k2] join {*}[expr {$hl ne "" ? [list $hl] : {}}]]
         }
         return 1
     }
@@ -437,8 +652,8 @@ proc ::lay::rt::dogleg {net ia ib {accept ""}} {
     set xas [concat [sample [expr {$a1 + 42}] [expr {$a2 - 42}] 12] [near [sample [expr {$a1 - 14000}] [expr {$a2 + 14000}] 141] [expr {($a1 + $a2) / 2}]]]
     set xbs [concat [sample [expr {$b1 + 42}] [expr {$b2 - 42}] 12] [near [sample [expr {$b1 - 14000}] [expr {$b2 + 14000}] 141] [expr {($b1 + $b2) / 2}]]]
     # keep the positions the tracks can be extended to
-    set xas [lmap x $xas { expr {[ext_free $ka $a1 $a2 $x $net] ? $x : [continue]} }]
-    set xbs [lmap x $xbs { expr {[ext_free $kb $b1 $b2 $x $net] ? $x : [continue]} }]
+    set xas [lmap x $xas { expr {[ext_ok $ia $x $net] ? $x : [continue]} }]
+    set xbs [lmap x $xbs { expr {[ext_ok $ib $x $net] ? $x : [continue]} }]
     set klo [expr {min($ka, $kb) - 40}]
     set khi [expr {max($ka, $kb) + 40}]
     set ks {}
@@ -453,10 +668,10 @@ proc ::lay::rt::dogleg {net ia ib {accept ""}} {
         set k [lindex $kk 0]
         set ym [ky $k]
         foreach xa $xas {
-            lassign [span $ya $ym] la ha
+            lassign [dspan $ia $ya $ym] la ha
             if {![col_free $xa $la $ha $net]} { continue }
             foreach xb $xbs {
-                lassign [span $ym $yb] lb hb
+                lassign [dspan $ib $ym $yb] lb hb
                 if {abs($xa - $xb) < 150} { continue }
                 if {![col_free $xb $lb $hb $net]} { continue }
                 set m1 [expr {min($xa, $xb) - 42}]
@@ -469,15 +684,16 @@ proc ::lay::rt::dogleg {net ia ib {accept ""}} {
                 col_take $xa $la $ha $net
                 col_take $xb $lb $hb $net
                 slot_take $k $m1 $m2 $net
-                set na1 [expr {min($a1, $xa - 42)}]; set na2 [expr {max($a2, $xa + 42)}]
-                set nb1 [expr {min($b1, $xb - 42)}]; set nb2 [expr {max($b2, $xb + 42)}]
+                lassign [text $ia $xa] na1 na2
+                lassign [text $ib $xb] nb1 nb2
                 slot_take $ka $na1 $na2 $net
                 slot_take $kb $nb1 $nb2 $net
                 lset tracks $ia [list $net $ka $na1 $na2]
                 lset tracks $ib [list $net $kb $nb1 $nb2]
                 lappend tracks [list $net $k $m1 $m2]
-                lappend risers [list $net $xa $ya $ym join]
-                lappend risers [list $net $xb $ym $yb join]
+                set ha [dhull $ia $ya $ym]; set hb [dhull $ib $ym $yb]
+                lappend risers [list $net $xa $ya $ym join {*}[expr {$ha ne "" ? [list $ha] : {}}]]
+                lappend risers [list $net $xb $ym $yb join {*}[expr {$hb ne "" ? [list $hb] : {}}]]
                 if {$accept ne "" && ![{*}$accept $xa $xb $k]} { restore $snap; continue }
                 return 1
             }
@@ -497,9 +713,9 @@ proc ::lay::rt::mirror_dogleg {mnet ma mb xa xb k} {
     lassign [lindex $tracks $mb] - kd d1 d2
     set xa [expr {-$xa}]; set xb [expr {-$xb}]
     set yc [ky $kc]; set yd [ky $kd]; set ym [ky $k]
-    if {![ext_free $kc $c1 $c2 $xa $mnet] || ![ext_free $kd $d1 $d2 $xb $mnet]} { return 0 }
-    lassign [span $yc $ym] la ha
-    lassign [span $ym $yd] lb hb
+    if {![ext_ok $ma $xa $mnet] || ![ext_ok $mb $xb $mnet]} { return 0 }
+    lassign [dspan $ma $yc $ym] la ha
+    lassign [dspan $mb $ym $yd] lb hb
     if {![col_free $xa $la $ha $mnet] || ![col_free $xb $lb $hb $mnet]} { return 0 }
     set m1 [expr {min($xa, $xb) - 42}]
     set m2 [expr {max($xa, $xb) + 42}]
@@ -507,15 +723,16 @@ proc ::lay::rt::mirror_dogleg {mnet ma mb xa xb k} {
     col_take $xa $la $ha $mnet
     col_take $xb $lb $hb $mnet
     slot_take $k $m1 $m2 $mnet
-    set nc1 [expr {min($c1, $xa - 42)}]; set nc2 [expr {max($c2, $xa + 42)}]
-    set nd1 [expr {min($d1, $xb - 42)}]; set nd2 [expr {max($d2, $xb + 42)}]
+    lassign [text $ma $xa] nc1 nc2
+    lassign [text $mb $xb] nd1 nd2
     slot_take $kc $nc1 $nc2 $mnet
     slot_take $kd $nd1 $nd2 $mnet
     lset tracks $ma [list $mnet $kc $nc1 $nc2]
     lset tracks $mb [list $mnet $kd $nd1 $nd2]
     lappend tracks [list $mnet $k $m1 $m2]
-    lappend risers [list $mnet $xa $yc $ym join]
-    lappend risers [list $mnet $xb $ym $yd join]
+    set ha [dhull $ma $yc $ym]; set hb [dhull $mb $ym $yd]
+    lappend risers [list $mnet $xa $yc $ym join {*}[expr {$ha ne "" ? [list $ha] : {}}]]
+    lappend risers [list $mnet $xb $ym $yd join {*}[expr {$hb ne "" ? [list $hb] : {}}]]
     return 1
 }
 
@@ -541,7 +758,10 @@ proc ::lay::rt::sample {lo hi n} {
 
 # Route everything. terms: {{net x1 y1 x2 y2 who} ...}; bands: {{name y0 y1} ...}
 # Returns a dict: shapes tracks risers failed
-proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
+# windows: crossing windows {{x1 y1 x2 y2} ...} (the common-centroid pairs'
+# boxes): where both nets of a pair have terminals that are each their own
+# mirror image there, they cross the axis on collectors (route_cross).
+proc ::lay::rt::route {terms bands {order {}} {pairs {}} {windows {}}} {
     variable tracks
     variable risers
     variable nettracks
@@ -582,8 +802,38 @@ proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
         }
         dict set centroid $net [expr {$sx / $n}]
     }
+    # crossings: a pair's terminals in a window, each net's its own mirror
+    # image there, leave their band clusters for a crossing job "xJ"
+    set xjobs {}
+    set xterms [dict create]
+    foreach {a b} $pairs {
+        if {![dict exists $cl $a] || ![dict exists $cl $b]} { continue }
+        set j 0
+        foreach w $windows {
+            lassign $w wx1 wy1 wx2 wy2
+            set in {}
+            foreach n [list $a $b] {
+                set ts {}
+                foreach {bi t} [dict get $cl $n] {
+                    lassign $t - x1 y1 x2 y2
+                    set xc [expr {($x1 + $x2) / 2.0}]; set yc [expr {($y1 + $y2) / 2.0}]
+                    if {$xc > $wx1 && $xc < $wx2 && $yc > $wy1 && $yc < $wy2} { lappend ts $t }
+                }
+                lappend in $ts
+            }
+            lassign $in ta tb
+            if {[llength $ta] && [llength $tb] && [mirrored $ta $ta] && [mirrored $tb $tb]} {
+                lappend xjobs [list $a x$j $ta [expr {-1e9 + $j}]] [list $b x$j $tb [expr {-1e9 + $j + 0.5}]]
+                foreach t [concat $ta $tb] { dict set xterms $t 1 }
+            }
+            incr j
+        }
+    }
+    dict for {net lst} $cl {
+        dict set cl $net [concat {*}[lmap {bi t} $lst { expr {[dict exists $xterms $t] ? [continue] : [list $bi $t]} }]]
+    }
     # clusters, hardest first: fewest riser positions on the narrowest bar
-    set jobs {}
+    set jobs $xjobs
     dict for {net lst} $cl {
         set byband [dict create]
         foreach {bi t} $lst { dict lappend byband $bi $t }
@@ -616,6 +866,37 @@ proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
             lassign $job net bi ts
             if {[dict exists $sig $net] != ($phase eq "sig")} { continue }
             if {[dict exists $done_jobs $net,$bi]} { continue }
+            if {[string match x* $bi]} {
+                # both collectors of the pair in window J
+                set m [dict get $partner $net]
+                set w [lindex $windows [string range $bi 1 end]]
+                set got [route_cross $net $ts $m [dict get $jobat $m,$bi] $w]
+                if {$got ne ""} {
+                    lassign $got ia ib
+                    dict lappend mine $net [list [ky [lindex $tracks $ia 1]] $ia]
+                    dict lappend mine $m [list [ky [lindex $tracks $ib 1]] $ib]
+                    dict set mirrortrack $ia $ib
+                    dict set mirrortrack $ib $ia
+                } else {
+                    # each alone, as a plain cluster (the layout check then fails)
+                    foreach n [list $net $m] tt [list $ts [dict get $jobat $m,$bi]] {
+                        set res ""
+                        set yc [expr {([lindex $tt 0 2] + [lindex $tt 0 4]) / 2}]
+                        for {set d 0} {$d < 40 && $res eq ""} {incr d} {
+                            foreach k [lsort -unique [list [expr {$yc / 140 + $d}] [expr {$yc / 140 - $d}]]] {
+                                set res [try_cluster $n $tt $k 0]
+                                if {$res ne ""} { break }
+                            }
+                        }
+                        if {$res eq ""} { lappend failed "$n in crossing window $bi"; continue }
+                        commit_cluster $n $k $res
+                        dict lappend mine $n [list [ky $k] [expr {[llength $tracks] - 1}]]
+                    }
+                }
+                dict set done_jobs $net,$bi 1
+                dict set done_jobs $m,$bi 1
+                continue
+            }
             lassign [lindex $bands $bi] bname b0 b1
             set sx 0; set sy 0
             foreach t $ts {
@@ -748,7 +1029,8 @@ proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
             }
         }
     }
-    return [dict create tracks $tracks risers $risers failed $failed shapes [draw]]
+    variable cross
+    return [dict create tracks $tracks risers $risers failed $failed shapes [draw] cross $cross]
 }
 
 # Shapes of all tracks and risers
@@ -762,8 +1044,9 @@ proc ::lay::rt::draw {} {
         lappend out [list metal4 $xlo [expr {$y - 33}] $xhi [expr {$y + 33}]]
     }
     foreach r $risers {
-        lassign $r net x y1 y2 kind
-        lassign [extent $y1 $y2] lo hi
+        lassign $r net x y1 y2 kind hull
+        # a riser at a crossing: its metal3 over the hull (see cross_ys)
+        lassign [expr {[llength $hull] ? [extent {*}$hull] : [extent $y1 $y2]}] lo hi
         # one width (84 iu) for body and pads: no notches between pads
         lappend out [list metal3 [expr {$x - 42}] $lo [expr {$x + 42}] $hi]
         if {$kind eq "bar"} {
@@ -816,7 +1099,7 @@ proc ::lay::rt::legs {net xs kok {max 400}} {
     set i 0
     foreach t $tracks {
         lassign $t n kt t1 t2
-        if {$n ne $net} { incr i; continue }
+        if {$n ne $net || [is_cross $i]} { incr i; continue }
         set yt [ky $kt]
         set xas [concat [sample [expr {$t1 + 42}] [expr {$t2 - 42}] 8] [sample [expr {$t1 - 2000}] [expr {$t2 + 2000}] 41]]
         for {set d 0} {$d <= 30} {incr d} {
@@ -862,7 +1145,7 @@ proc ::lay::rt::down_legs {net yv xl used} {
     set i 0
     foreach t $tracks {
         lassign $t n kt t1 t2
-        if {$n ne $net} { incr i; continue }
+        if {$n ne $net || [is_cross $i]} { incr i; continue }
         set yt [ky $kt]
         lassign [span $yt $yv] lo hi
         foreach xa [concat [sample [expr {$t1 + 42}] [expr {$t2 - 42}] 12] [sample [expr {$t1 - 2000}] [expr {$t2 + 2000}] 81]] {
