@@ -246,7 +246,7 @@ proc ::lay::chk::all {dir caps} {
     }
     foreach r [arrays $info $devs VSS] { lappend res $r }
     foreach r [mirrors $info $paint] { lappend res $r }
-    foreach r [routes $info $paint $nets] { lappend res $r }
+    foreach r [routes $info $paint $nets $devs] { lappend res $r }
     foreach r [cbalance $caps] { lappend res $r }
     return $res
 }
@@ -455,43 +455,86 @@ proc ::lay::chk::node_at {shapes ids idx x1 y1 x2 y2} {
     return -1
 }
 
-# geometry of a node: dict layer -> rects (vias of the metal2 plane also
-# folded into metal2, as in mirrors)
+# geometry of a node: dict layer -> rects. Magic writes a via as a type of
+# its own, a hole in the metals it joins: each via is also folded into
+# both metals (metal2 is then the same as in mirrors), so a metal is
+# compared whole and the vias on their own layer.
+namespace eval ::lay::chk {
+    variable vialayers {viali {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+}
+
 proc ::lay::chk::geom {nets node} {
+    variable vialayers
     set g [dict create]
     if {![dict exists $nets bynode $node]} { return $g }
     foreach i [dict get $nets bynode $node] {
         set s [lindex [dict get $nets shapes] $i]
         set l [lindex $s 0]
         dict lappend g $l [lrange $s 1 4]
-        if {$l in {via1 via2}} { dict lappend g metal2 [lrange $s 1 4] }
+        if {[dict exists $vialayers $l]} {
+            foreach m [dict get $vialayers $l] { dict lappend g $m [lrange $s 1 4] }
+        }
     }
     return $g
 }
 
-# Routes of the differential nets, mirror images net by net: P mirrored
-# onto M outside the common-centroid pairs (inside, P and M interleave by
-# design; the pair check holds them). The feedback and load array nets
-# (XFA.* / XFB.*, X.XRA.* / X.XRB.*) on every layer; the signal nets on
-# every layer below their metal3/metal4 tracks (the router gives a track
-# crossing the axis to one net of a pair, so their tracks are not mirror
-# images; pex C balance holds what that costs).
-proc ::lay::chk::routes {info paint nets} {
-    variable routing
+# The differential net pairs of the core, in one place: their routes are
+# held as mirror images (routes) and their extracted C balanced (cbalance;
+# lib/drtia/layout.tcl extracts the C of these nets).
+namespace eval ::lay::chk { variable diff {INP INM OUTP OUTM a_p a_m b_p b_m} }
+
+# Rects covering the plane outside the boxes ws (a frame of +-big).
+proc ::lay::chk::outside {ws} {
+    set big 10000000
+    set ys [list -$big $big]
+    foreach w $ws { lappend ys [lindex $w 1] [lindex $w 3] }
+    set ys [lsort -integer -unique $ys]
+    set out {}
+    foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+        set xs [list -$big]
+        foreach w [lsort -integer -index 0 $ws] {
+            lassign $w x1 y1 x2 y2
+            if {$y1 <= $ya && $y2 >= $yb} { lappend xs $x1 $x2 }
+        }
+        lappend xs $big
+        foreach {xa xb} $xs { if {$xa < $xb} { lappend out [list $xa $ya $xb $yb] } }
+    }
+    return $out
+}
+
+# Rects of a region (its canonical strips) inside window w
+proc ::lay::chk::pieces {rects w} {
+    set out {}
+    foreach s [strips $rects $w] {
+        lassign $s ya yb iv
+        foreach {xa xb} $iv { lappend out [list $xa $ya $xb $yb] }
+    }
+    return $out
+}
+
+# Routes of the differential nets as mirror images (about x = ax2/2), on
+# every layer, read from the paint Magic wrote and the nets of conn.tcl:
+# the signal pairs of diff and the feedback and load array nets (XFA.* /
+# XFB.*, X.XRA.* / X.XRB.*), routing layers (via2 metal3 via3 metal4)
+# included.
+#  - Outside the crossing windows, the shapes of P mirrored are exactly
+#    those of M (0 tolerance, internal units).
+#  - A crossing window is the box of a common-centroid pair with fingers
+#    on both P and M (extracted devices): there the units of P and M
+#    interleave, each net's terminals are their own mirror image, and both
+#    nets cross the axis (route.tcl route_cross). Inside it the union of P
+#    and M is its own mirror image on every layer but via3; on via3 what is
+#    not its own mirror image pairs up one to one, a via of P with one of M
+#    at the mirrored x: the vias by which each exit lands on its own
+#    collector, two slots apart.
+proc ::lay::chk::routes {info paint nets {devs {}}} {
+    variable diff
     set ax2 [axis2 $info]
-    set pairs {INP INM OUTP OUTM a_p a_m b_p b_m}
+    set pairs $diff
     foreach n [dict keys [dict get $nets labels]] {
         if {[regexp {^(.*)X(F|R)A(\..*)$} $n -> a k b]} { lappend pairs $n "${a}X${k}B$b" }
     }
-    # windows: the full width in bands between the pairs, and beside each pair
-    set pw [lmap m [dict get $info marks] { expr {[lindex $m 0] eq "pair" ? [lrange $m 2 5] : [continue]} }]
-    set big 10000000
-    set ys [list -$big]
-    foreach w [lsort -integer -index 1 $pw] { lappend ys [lindex $w 1] [lindex $w 3] }
-    lappend ys $big
-    set wins {}
-    foreach {a b} $ys { lappend wins [list -$big $a $big $b] }
-    foreach w $pw { lassign $w x1 y1 x2 y2; lappend wins [list -$big $y1 $x1 $y2] [list $x2 $y1 $big $y2] }
+    set pw [lmap m [dict get $info marks] { expr {[lindex $m 0] eq "pair" ? [lrange $m 1 5] : [continue]} }]
     set out {}
     foreach {p m} $pairs {
         set np [dict get $nets labels $p]
@@ -499,11 +542,51 @@ proc ::lay::chk::routes {info paint nets} {
         if {$np < 0 || $nm < 0} { lappend out [list "route $p/$m" 0 "no geometry under a label"]; continue }
         set gp [geom $nets $np]; set gm [geom $nets $nm]
         set layers [lsort -unique [concat [dict keys $gp] [dict keys $gm]]]
-        if {$p in {INP OUTP a_p b_p}} { set layers [lsearch -all -inline -not -regexp $layers "^([join $routing |])\$"] }
+        # crossing windows of this pair
+        set cw {}; set cn {}
+        foreach w $pw {
+            lassign $w name x1 y1 x2 y2
+            set on {}
+            foreach d $devs {
+                lassign $d model x y terms
+                if {$x > $x1 && $x < $x2 && $y > $y1 && $y < $y2} { lappend on {*}$terms }
+            }
+            if {$p in $on && $m in $on} { lappend cw [list $x1 $y1 $x2 $y2]; lappend cn $name }
+        }
         set bad {}
-        foreach w $wins { lappend bad {*}[asym $gp $gm $w $ax2 $layers] }
+        foreach w [outside $cw] { lappend bad {*}[asym $gp $gm $w $ax2 $layers] }
+        # in the crossings: the pair as one structure
+        set gu $gp
+        dict for {l rs} $gm { dict lappend gu $l {*}$rs }
+        foreach w $cw name $cn {
+            foreach l [asym $gu $gu $w $ax2 [lsearch -all -inline -not -exact $layers via3]] { lappend bad "$l in $name" }
+            set v {}
+            foreach g [list $gp $gm] o {P M} {
+                foreach r [pieces [expr {[dict exists $g via3] ? [dict get $g via3] : {}}] $w] { lappend v [list $o {*}$r] }
+            }
+            set all [lmap r $v {lrange $r 1 4}]
+            set un {P {} M {}}
+            foreach r $v {
+                lassign $r o x1 y1 x2 y2
+                if {[list [expr {$ax2 - $x2}] $y1 [expr {$ax2 - $x1}] $y2] ni $all} { dict lappend un $o [list $x1 $y1 $x2 $y2] }
+            }
+            set um [dict get $un M]
+            set left 0
+            foreach r [dict get $un P] {
+                lassign $r x1 y1 x2 y2
+                set i 0
+                foreach u $um {
+                    lassign $u a b c d
+                    if {$a == $ax2 - $x2 && $c == $ax2 - $x1 && $d - $b == $y2 - $y1} { break }
+                    incr i
+                }
+                if {$i < [llength $um]} { set um [lreplace $um $i $i] } else { incr left }
+            }
+            if {$left || [llength $um]} { lappend bad "via3 in $name" }
+        }
         set bad [lsort -unique $bad]
-        lappend out [list "route $p/$m" [expr {![llength $bad]}] [expr {[llength $bad] ? "not mirror images on [join $bad {, }]" : "mirror images on [join $layers {, }]"}]]
+        set xs [expr {[llength $cn] ? ", crossing in [join $cn {, }]" : ""}]
+        lappend out [list "route $p/$m" [expr {![llength $bad]}] [expr {[llength $bad] ? "not mirror images on [join $bad {, }]" : "mirror images on [llength $layers] layers ([join $layers { }])$xs"}]]
     }
     return $out
 }
@@ -596,8 +679,9 @@ namespace eval ::lay::chk { variable cmax 0.05 }
 
 proc ::lay::chk::cbalance {caps} {
     variable cmax
+    variable diff
     set out {}
-    foreach {p m} {INP INM OUTP OUTM a_p a_m b_p b_m} {
+    foreach {p m} $diff {
         if {![dict exists $caps $p] || ![dict exists $caps $m]} { lappend out [list "C $p/$m" 0 "no extracted C"]; continue }
         set a [dict get $caps $p]; set b [dict get $caps $m]
         set d [expr {($a + $b) > 0 ? 2.0 * abs($a - $b) / ($a + $b) : 1.0}]

@@ -314,6 +314,18 @@ proc ::lay::rt::dspan {it y1 y2} {
     return [span $y1 $y2]
 }
 
+# metal3 y range (a hull for draw) of a riser from a terminal bar at yb to
+# a collector at yk: at least 200 long (metal3 area) grown toward the
+# collector, so that it stays inside the window the bar is in
+proc ::lay::rt::bar_hull {yb yk} {
+    set lo [expr {min($yb, $yk) - 33}]
+    set hi [expr {max($yb, $yk) + 33}]
+    if {$hi - $lo < 200} {
+        if {$yb > $yk} { set lo [expr {$hi - 200}] } else { set hi [expr {$lo + 200}] }
+    }
+    return [list [expr {$lo + 33}] [expr {$hi - 33}]]
+}
+
 # A collector of net on slot k for its terminals ts (their own mirror
 # image) inside window w {x1 y1 x2 y2}: {a picks}, the track from -a to a,
 # or "". A terminal left of the axis gets a riser at x and its mirror image
@@ -329,7 +341,7 @@ proc ::lay::rt::try_collector {net ts k w} {
         set across [expr {$x1 < 0 && $x2 > 0}]
         if {$x1 >= 0 && !$across} { continue }
         set yc [expr {($y1 + $y2) / 2}]
-        lassign [span $yc $yk] lo hi
+        lassign [span {*}[bar_hull $yc $yk]] lo hi
         set got ""
         # nearest the axis first: the collector stays short
         foreach x [bar_xs $x1 $x2 [expr {$across ? 0 : $x2}]] {
@@ -365,9 +377,10 @@ proc ::lay::rt::commit_collector {net k res} {
     set yk [ky $k]
     foreach p $picks {
         lassign $p x yc
-        lassign [span $yc $yk] lo hi
+        set h [bar_hull $yc $yk]
+        lassign [span {*}$h] lo hi
         col_take $x $lo $hi $net
-        lappend risers [list $net $x $yc $yk bar]
+        lappend risers [list $net $x $yc $yk bar $h]
     }
     slot_take $k -$a $a $net
     lappend tracks [list $net $k -$a $a]

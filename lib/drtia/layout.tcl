@@ -265,10 +265,10 @@ proc ::drtia::layout::extract {dir mode out} {
 # comes from a C-only extraction of the folder (as drtia pex).
 proc ::drtia::layout::check {dir} {
     need_layout $dir
-    set pex [::drtia::pex::extract_c $dir [file join $dir check_pex.spice]]
-    set caps [::drtia::pex::net_caps [::drtia::readfile $pex] {INP INM OUTP OUTM a_p a_m b_p b_m}]
-    extract $dir lvs [file join $dir check.spice]
     foreach f {conn check} { source [file join [srcdir] $f.tcl] }
+    set pex [::drtia::pex::extract_c $dir [file join $dir check_pex.spice]]
+    set caps [::drtia::pex::net_caps [::drtia::readfile $pex] $::lay::chk::diff]
+    extract $dir lvs [file join $dir check.spice]
     return [::lay::chk::all $dir $caps]
 }
 
