@@ -11,6 +11,7 @@
 #   unit      one unit of the 14-unit string XS2/XRA 10 % short      lvs (units; Netgen passes)
 #   contacts  stage-1 guard ring kept, every tap contact removed     layoutcheck (guard_contacts)
 #   translate right-hand side stacks translated, not mirrored       layoutcheck (mirror)
+#   track     one metal4 track of OUTP shifted 0.05 um along x       layoutcheck (route)
 #   antenna   100 um of metal4 on the gates of code input B1         drc (Magic antennacheck)
 #   floatmet  a metal1 square connected to nothing                   drc (KLayout floating_met)
 # Each entry: check, what is planted, and what of the check must fail
@@ -26,6 +27,7 @@ namespace eval ::lay::flt {
         unit     {lvs "one unit of a 14-unit string 10 % short" units}
         contacts {layoutcheck "guard ring without its tap contacts" guard_contacts}
         translate {layoutcheck "right side stacks translated, not mirrored" mirror}
+        track    {layoutcheck "one OUTP track shifted 0.05 um (OUTM's not)" "route OUTP/OUTM"}
         antenna  {drc "metal4 antenna on the gates of B1" antenna}
         floatmet {drc "floating metal1 square" floating}
     }
@@ -158,6 +160,36 @@ proc ::lay::flt::edits {info id} {
             # a generator fault: the layout is built again with the right
             # stacks translated copies of the left ones (floorplan.tcl)
             return {{build translate}}
+        }
+        track {
+            # the longest metal4 track of OUTP outside the common-centroid
+            # pairs moved one router grid step (10 iu = 0.05 um) to the
+            # right: its right end grown, its left end cut back (clear of
+            # the via3 at that end); OUTM's mirror image track stays
+            set pw [lmap m [dict get $info marks] { expr {[lindex $m 0] eq "pair" ? [lrange $m 2 5] : [continue]} }]
+            set best ""
+            set tr [dict get $info tracks]
+            foreach t $tr {
+                lassign $t net k a b
+                if {$net ne "OUTP"} { continue }
+                set y [expr {$k * 140}]
+                set in 0
+                foreach w $pw {
+                    lassign $w x1 y1 x2 y2
+                    if {$y > $y1 && $y < $y2 && $b > $x1 && $a < $x2} { set in 1 }
+                }
+                # not one overlapping another of the net in its slot (the cut would open it)
+                foreach u $tr {
+                    lassign $u n2 k2 a2 b2
+                    if {$u ne $t && $n2 eq $net && $k2 == $k && $a2 <= $b && $b2 >= $a} { set in 1 }
+                }
+                if {!$in && ($best eq "" || $b - $a > [lindex $best 3] - [lindex $best 2])} { set best $t }
+            }
+            if {$best eq ""} { error "no OUTP track outside the pairs" }
+            lassign $best - k a b
+            set y [expr {$k * 140}]
+            return [list [list paint metal4 $b [expr {$y - 33}] [expr {$b + 10}] [expr {$y + 33}]] \
+                         [list erase metal4 $a [expr {$y - 33}] [expr {$a + 10}] [expr {$y + 33}]]]
         }
         antenna {
             # 100 um of metal4 on B1 (gates of XI1N and XI1P only), below
