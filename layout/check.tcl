@@ -527,17 +527,19 @@ proc ::lay::chk::pieces {rects w} {
 #    not its own mirror image pairs up one to one, a via of P with one of M
 #    at the mirrored x: the vias by which each exit lands on its own
 #    collector, two slots apart.
-proc ::lay::chk::routes {info paint nets {devs {}}} {
+proc ::lay::chk::routes {info paint nets {devs {}} {pairs ""}} {
     variable diff
     set ax2 [axis2 $info]
-    set pairs $diff
-    foreach n [dict keys [dict get $nets labels]] {
-        if {[regexp {^(.*)X(F|R)A(\..*)$} $n -> a k b]} { lappend pairs $n "${a}X${k}B$b" }
+    if {$pairs eq ""} {
+        set pairs $diff
+        foreach n [dict keys [dict get $nets labels]] {
+            if {[regexp {^(.*)X(F|R)A(\..*)$} $n -> a k b]} { lappend pairs $n "${a}X${k}B$b" }
+        }
     }
     set pw [lmap m [dict get $info marks] { expr {[lindex $m 0] eq "pair" ? [lrange $m 1 5] : [continue]} }]
     set out {}
     foreach {p m} $pairs {
-        set np [dict get $nets labels $p]
+        set np [expr {[dict exists $nets labels $p] ? [dict get $nets labels $p] : -1}]
         set nm [expr {[dict exists $nets labels $m] ? [dict get $nets labels $m] : -1}]
         if {$np < 0 || $nm < 0} { lappend out [list "route $p/$m" 0 "no geometry under a label"]; continue }
         set gp [geom $nets $np]; set gm [geom $nets $nm]

@@ -114,6 +114,30 @@ test layout-chk-strips {canonical strips: one region in two decompositions, and 
         [::lay::chk::asym $g $m $w 0 m1] [::lay::chk::asym $g $t $w 0 m1]
 } -result {1 {} m1}
 
+test layout-chk-routes {routes: P mirrored onto M outside a crossing window, P and M together inside; a track moved 10 iu, a landing via moved, a collector grown on one side all fail} -body {
+    # a common-centroid pair's box (-1000..1000 x 0..1000) with a device on
+    # P and M; each net crosses on its own metal4 collector (P at y 433,
+    # M at y 713), exits at x = 342 (P) and -342 (M) up to a track at
+    # y 1500 (P right, M left); via3 where each lands
+    set info [dict create marks {{pair s1_pair -1000 0 1000 1000 {}}}]
+    set devs {{sky130_fd_pr__pfet_01v8 0 500 {P M M} msubckt}}
+    proc shapes {dxp dvm ap} {
+        set s [list \
+            [list metal4 -600 400 $ap 466] [list metal4 -600 680 600 746] \
+            [list metal3 300 367 384 1533] [list via3 310 401 374 465] [list via3 [expr {310 + $dxp}] 1467 [expr {374 + $dxp}] 1533] \
+            [list metal3 [expr {-384 + $dvm}] 367 [expr {-300 + $dvm}] 1533] [list via3 [expr {-374 + $dvm}] 681 [expr {-310 + $dvm}] 745] [list via3 -374 1467 -310 1533] \
+            [list metal4 [expr {300 + $dxp}] 1467 [expr {2000 + $dxp}] 1533] [list metal4 -2000 1467 -300 1533]]
+        set p [dict create labels {{P metal4 1900 1467 1966 1533} {M metal4 -1966 1467 -1900 1533}}]
+        foreach r $s { dict lappend p [lindex $r 0] [lrange $r 1 4] }
+        return $p
+    }
+    lmap c {{0 0 600} {10 0 600} {0 10 600} {0 0 700}} {
+        set p [shapes {*}$c]
+        set r [lindex [::lay::chk::routes $info $p [::lay::chk::nets $p] $devs {P M}] 0]
+        list [lindex $r 1] [regsub -all {not mirror images on |mirror images on \d+ layers \([^)]*\)(, )?} [lindex $r 2] ""]
+    }
+} -result {{1 {crossing in s1_pair}} {0 {metal4, via3}} {0 {metal3, metal3 in s1_pair, via3 in s1_pair}} {0 {metal4 in s1_pair}}}
+
 test layout-chk-cbalance {C balance of the net pairs: 5 % of the mean} -body {
     set c [dict create INP 22.5 INM 22.5 OUTP 54 OUTM 54 a_p 30 a_m 31.4 b_p 40 b_m 42.2]
     lmap r [::lay::chk::cbalance $c] { lindex $r 1 }

@@ -221,11 +221,21 @@ connection. `drtia layoutcheck` checks what extraction cannot see: the
 guard ring closed, and contacted along its whole length (no stretch over
 15 um, from LU.2) on the extraction's supply node; dummies at both ends of
 every pair and array row; the two halves of every pair, load, array and switch
-row mirror images about the axis, and the routes of the differential nets
-below their metal3/metal4 tracks (the array nets on every layer); the
-extracted C (C only) of INP/INM, OUTP/OUTM, a_p/a_m, b_p/b_m within 5 %.
-`drtia layoutfaults` plants eleven faults, each caught by the check named
-for it.
+row mirror images about the axis; the routes of the differential nets
+(INP/INM, OUTP/OUTM, a_p/a_m, b_p/b_m, listed once in `layout/check.tcl`,
+and the feedback and load array nets) mirror images on every layer, the
+metal3/metal4 routing included, exactly (0 internal units) outside the
+common-centroid pairs; the extracted C (C only) of those four pairs within
+5 %. The router (`layout/route.tcl`) draws each pair as a mirror pair. In a
+common-centroid pair the units of P and M interleave, so both nets cross
+the axis there, each on its own metal4 collector that is its own mirror
+image (the two of equal length), and everything leaving a collector is
+drawn for P at x and for M at -x with its metal3 over both collectors'
+slots: inside the pair's box the two nets together are their own mirror
+image on every layer but via3, where the one via by which each exit lands
+on its own collector pairs with the other's at the mirrored x.
+`drtia layoutfaults` plants twelve faults, each caught by the check named
+for it (`track`: one metal4 track of OUTP moved 0.05 um, which LVS passes).
 
 `drtia mc` runs process mismatch on the kit's `ss_mm` section (the `ss`
 FET corner with `MC_MM_SWITCH=1`; `-corner` picks another `_mm` section,
