@@ -12,7 +12,7 @@ test layout-faults {every planted layout fault is caught by the check named for 
     lassign [drtia layoutfaults] st out
     if {$st} { puts $out }
     list $st [regexp -all -line {\syes\s} $out]
-} -result {0 11}
+} -result {0 12}
 
 # Sum of the C elements of a netlist file (F).
 proc total_c {path} {
