@@ -73,7 +73,9 @@ lag, keeps its peaking under 0.5 dB at typ.
   device (offset), and a tiny input pair in a 40-sample Monte Carlo run
   (offset). `drtia layoutfaults`: switch shorted, switch opened, switch too
   wide (LVS, by property), a spacing cut (DRC), the guard ring deleted
-  (layout check), two nets shorted (LVS).
+  (layout check), two nets shorted (LVS), one metal4 track of OUTP moved
+  0.05 um so the OUTP/OUTM routes are no longer mirror images (layout check
+  route; LVS passes it).
 - `drtia mc -n 40 -seed 7 -vdd 1.62`: 40/40 on step error, peaking and
   offset; offset sigma is about 3.3 mV, spread over the three stages (no
   single device dominates: a 20 times smaller input pair moves the output
