@@ -60,7 +60,10 @@ finite-loop-gain solution of section 2 of the hand analysis, then the
 loads trimmed so every step is 4.00 dB, quantised to whole units, and
 finally lowered 15 % (with the RF unit lengthened from 4.0 to 4.4 um) so
 that the extracted layout, whose wiring and junction capacitance add phase
-lag, keeps its peaking under 0.5 dB at typ.
+lag, kept its peaking under 0.5 dB at typ in the first layout. The compact
+layout and its mirrored signal routes add wire and P-M coupling (a and b
+nodes 1.6 -> 2.9 and 1.6 -> 3.4 fF): the extracted peaking at typ is now
+0.76 dB (`drtia check -view rc`), inside the table's 1 dB.
 
 ## Checks and what they catch
 
