@@ -60,7 +60,10 @@ finite-loop-gain solution of section 2 of the hand analysis, then the
 loads trimmed so every step is 4.00 dB, quantised to whole units, and
 finally lowered 15 % (with the RF unit lengthened from 4.0 to 4.4 um) so
 that the extracted layout, whose wiring and junction capacitance add phase
-lag, keeps its peaking under 0.5 dB at typ.
+lag, kept its peaking under 0.5 dB at typ in the first layout. The compact
+layout and its mirrored signal routes add wire and P-M coupling (a and b
+nodes 1.6 -> 2.9 and 1.6 -> 3.4 fF): the extracted peaking at typ is now
+0.76 dB (`drtia check -view rc`), inside the table's 1 dB.
 
 ## Checks and what they catch
 
@@ -73,7 +76,9 @@ lag, keeps its peaking under 0.5 dB at typ.
   device (offset), and a tiny input pair in a 40-sample Monte Carlo run
   (offset). `drtia layoutfaults`: switch shorted, switch opened, switch too
   wide (LVS, by property), a spacing cut (DRC), the guard ring deleted
-  (layout check), two nets shorted (LVS).
+  (layout check), two nets shorted (LVS), one metal4 track of OUTP moved
+  0.05 um so the OUTP/OUTM routes are no longer mirror images (layout check
+  route; LVS passes it).
 - `drtia mc -n 40 -seed 7 -vdd 1.62`: 40/40 on step error, peaking and
   offset; offset sigma is about 3.3 mV, spread over the three stages (no
   single device dominates: a 20 times smaller input pair moves the output
