@@ -245,6 +245,14 @@ one (sf-ll 1.62 V -40 C, -39.69 dBc). The schematic matrix (`drtia check
 -points all -j 4`, 1088 s) passes all 3240 rows, with the margins of the
 table at the top of this page.
 
+These matrix runs used the layout before the mirrored routes of main
+8e6d384 (merged after them). On the merged layout, at the worst points
+(`drtia check -view rc -short -points ff-hh_1.62V_125C,ss-hh_1.98V_-40C,sf-ll_1.62V_-40C,sf-ll_1.62V_125C,typ`):
+peak 2.24 dB (was 2.03), im3 -39.49 dBc (was -39.69), ein100 5.35
+pA/rtHz, att100 0.89 dB, cmfb2_dc 19.08 dB: the same rows fail a little
+worse, so the R+C matrix wants re-running on it before the list is taken
+as complete.
+
 *Where the extra peaking comes from.* On the schematic at ss-hh 1.98 V
 -40 C, code 0000, added capacitance moves the peaking by +0.28 dB for 40 fF
 on each stage-1 output (a_p, a_m), +0.35 dB for 45 fF on each stage-2
