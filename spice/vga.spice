@@ -43,10 +43,16 @@
 * at the stage-2 pair's current density, so the tail keeps Ib*RC2 (7.2 kOhm,
 * about 0.36 V) less its vdsat of headroom at any corner
 XRT tr IBT VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.36 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XRP IBT mid tr VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XRP IBT vg1 tr VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XNB IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XNR IBC IBC src VSS sky130_fd_pr__nfet_01v8 W=5 L=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRC2 src VSS VSS sky130_fd_pr__res_high_po_1p41 l=30
+* stage-1 gate bias vg1: Ib through XRR (Ib RR about 0.33 V) and the pair
+* replica XQ (pair current density), sunk by XNQ (a copy of XNB): the pair's
+* sources sit Ib*RR below VDD whatever its Vsg
+XRR VDD rq VSS sky130_fd_pr__res_high_po_1p41 l=23
+XQ vg1 vg1 rq VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XNQ vg1 IBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * ladder attenuator (res_high_po_5p73: 56.6 Ohm/um + 73 Ohm)
 XR6P INP t5p VSS sky130_fd_pr__res_high_po_5p73 l=31.29
 XR5P t5p t4p VSS sky130_fd_pr__res_high_po_5p73 l=19.27
@@ -63,20 +69,20 @@ XR4M t4m t3m VSS sky130_fd_pr__res_high_po_5p73 l=11.69
 XR5M t5m t4m VSS sky130_fd_pr__res_high_po_5p73 l=19.27
 XR6M INM t5m VSS sky130_fd_pr__res_high_po_5p73 l=31.29
 * tap switches
-XS0P t0p ng1 ap VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS0M t0m ng1 am VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS1P t1p s1 ap VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS1M t1m s1 am VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS2P t2p s2 ap VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS2M t2m s2 am VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS3P t3p s3 ap VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS3M t3m s3 am VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS4P t4p s4 ap VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS4M t4m s4 am VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS5P t5p s5 ap VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS5M t5m s5 am VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS6P INP s6 ap VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS6M INM s6 am VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS0P t0p ng1 sp VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS0M t0m ng1 sm VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS1P t1p s1 sp VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS1M t1m s1 sm VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS2P t2p s2 sp VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS2M t2m s2 sm VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS3P t3p s3 sp VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS3M t3m s3 sm VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS4P t4p s4 sp VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS4M t4m s4 sm VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS5P t5p s5 sp VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS5M t5m s5 sm VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS6P INP s6 sp VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS6M INM s6 sm VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * decoder: inverters ngk = NOT Gk; selk = NOR(ngk, G(k+1)); sel0 = ng1, sel6 = G6
 XI1P ng1 G1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1N ng1 G1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -114,12 +120,18 @@ XD5PA d5x ng5 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XD5PB s5 G6 d5x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD5NA s5 ng5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD5NB s5 G6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* stage-1 input coupling: the selected tap (sp/sm) into the gates ap/am,
+* MiM 1.46 pF into 100 kOhm to vg1 (corner about 1.1 MHz)
+XCIA sp ap sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCIB sm am sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XRIA ap vg1 VSS sky130_fd_pr__res_high_po_0p35 l=92
+XRIB am vg1 VSS sky130_fd_pr__res_high_po_0p35 l=92
 * stage 1
 XT1 t1 IBT VDD VDD sky130_fd_pr__pfet_01v8 W=256 L=0.36 nf=64 ad=37.12 as=38.28 pd=274.6 ps=283.1
 XP1A o1m ap t1 VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XP1B o1p am t1 VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XRL1A o1m VSS VSS sky130_fd_pr__res_high_po_1p41 l=15.7
-XRL1B o1p VSS VSS sky130_fd_pr__res_high_po_1p41 l=15.7
+XRL1A o1m VSS VSS sky130_fd_pr__res_high_po_1p41 l=16.2
+XRL1B o1p VSS VSS sky130_fd_pr__res_high_po_1p41 l=16.2
 * AC coupling to stage 2
 XC1A o1p i2p sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XC1B o1m i2m sky130_fd_pr__cap_mim_m3_1 w=27 l=27
