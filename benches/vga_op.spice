@@ -7,8 +7,8 @@
 * Measures: idd (VGA supply current, its references included), vos (differential
 * output offset), vos20 (the same with the core's worst output offset, 20 mV,
 * at the input), vocm (output common mode), headroom vds - vdsat of the
-* stage-1 tail (hr_t1), stage-2 tail (hr_t2), stage-1 pair (hr_p1), stage-2
-* pair (hr_p2) and the smallest of them (hr_min).
+* stage-1 tail (hr_t1), stage-2 tails (hr_t2), stage-1 pair and its bleed
+* sources (hr_p1), stage-2 pair (hr_p2) and the smallest of them (hr_min).
 * Bench-only ideal elements: supplies, code drivers, the input sources Vicm, Vip, Vim.
 Vdd vdd 0 @VDD@
 Vdv vddv 0 @VDD@
@@ -42,10 +42,22 @@ op
 let idd = -i(vdv)
 let vos = v(outp)-v(outm)
 let vocm = (v(outp)+v(outm))/2
-let hrt1 = abs(@m.x1.xt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xt1.msky130_fd_pr__pfet_01v8[vdsat])
-let hrt2 = abs(@m.x1.xt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xt2.msky130_fd_pr__nfet_01v8[vdsat])
-let hrp1 = abs(@m.x1.xp1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xp1a.msky130_fd_pr__pfet_01v8[vdsat])
-let hrx = abs(@m.x1.xp1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xp1b.msky130_fd_pr__pfet_01v8[vdsat])
+let hrt1 = abs(@m.x1.xt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xt1.msky130_fd_pr__nfet_01v8[vdsat])
+let hrt2 = abs(@m.x1.xt2a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xt2a.msky130_fd_pr__nfet_01v8[vdsat])
+let hrx = abs(@m.x1.xt2b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xt2b.msky130_fd_pr__nfet_01v8[vdsat])
+if hrx < hrt2
+  let hrt2 = hrx
+end
+let hrp1 = abs(@m.x1.xp1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xp1a.msky130_fd_pr__nfet_01v8[vdsat])
+let hrx = abs(@m.x1.xp1b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xp1b.msky130_fd_pr__nfet_01v8[vdsat])
+if hrx < hrp1
+  let hrp1 = hrx
+end
+let hrx = abs(@m.x1.xb1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xb1a.msky130_fd_pr__pfet_01v8[vdsat])
+if hrx < hrp1
+  let hrp1 = hrx
+end
+let hrx = abs(@m.x1.xb1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xb1b.msky130_fd_pr__pfet_01v8[vdsat])
 if hrx < hrp1
   let hrp1 = hrx
 end

@@ -8,7 +8,7 @@
 *   VDD VSS   supply
 *   IBIAS     to the core's IBIAS pin: Ib sourced into it, as drtia_bias
 *             gives it when the core runs alone
-*   IVT       to the VGA's stage-1 tail reference: Ib pulled out of the pin
+*   IVT       to the VGA's stage-1 bleed reference: Ib/2 pulled out of the pin
 *   IVN       to the VGA's stage-2 tail reference: Ib sourced into the pin
 *   IVC       to the VGA's stage-2 common-mode replica: Ib sourced into the pin
 *   IDR       to the driver's reference: Ib sourced into the pin
@@ -30,7 +30,7 @@
 XB VDD VSS nref drtia_bias
 XN0 nref nref VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XN1 pc nref VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-XN2 IVT nref VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XN2 IVT nref VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XP0 pc pc VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=2 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2
 XPC IBIAS pc VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=2 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2
 XPV IVN pc VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=2 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2

@@ -287,8 +287,9 @@ end
 let vswim3 = $vppv * 10^(($im3ref - im3)/40)
 echo "RESULT im3 @CODE@ $&im3"
 echo "RESULT vsw_im3 @CODE@ $&vswim3"}
-    set hr [hr_lines hrmin {x1.xvga.xt1 pfet x1.xvga.xp1a pfet x1.xvga.xp1b pfet x1.xvga.xt2 nfet
-        x1.xvga.xn2a nfet x1.xvga.xn2b nfet x1.xdrv.xca nfet x1.xdrv.xcb nfet x1.xdrv.xfa nfet x1.xdrv.xfb nfet}]
+    set hr [hr_lines hrmin {x1.xvga.xt1 nfet x1.xvga.xp1a nfet x1.xvga.xp1b nfet x1.xvga.xb1a pfet x1.xvga.xb1b pfet
+        x1.xvga.xt2a nfet x1.xvga.xt2b nfet x1.xvga.xn2a nfet x1.xvga.xn2b nfet
+        x1.xdrv.xca nfet x1.xdrv.xcb nfet x1.xdrv.xfa nfet x1.xdrv.xfb nfet}]
     # step overshoot after a transient with vector vd: the response turned
     # positive, its peak from 5 to 12 ns, and the settled response (the
     # exponential through its means over 12-16 and 20-24 ns) at the peak
