@@ -8,7 +8,7 @@
 * smallest vds - vdsat of the VGA's tails and pairs and the driver's sinks
 * and followers), and the shared bias's mirror errors (fractions):
 * ib_core (the core's bias current over the reference Ib in drtia_rx_bias,
-* less 1), ib_vga (the VGA's stage-1 tail over 6 Ib, less 1), ib_drv (the
+* less 1), ib_vga (the VGA's stage-1 tail over 8 Ib, less 1), ib_drv (the
 * driver's sink XCA over 40 Ib, less 1).
 * Bench-only ideal elements: supply, code drivers, photodiode current source,
 * the coupling capacitors.
@@ -53,7 +53,7 @@ let vos = v(outp)-v(outm)
 let vocm = (v(outp)+v(outm))/2
 let ib = abs(@m.x1.xbias.xn0.msky130_fd_pr__nfet_01v8[id])
 let ibc = abs(@m.x1.xbias.xpc.msky130_fd_pr__pfet_01v8[id])/ib - 1
-let ibv = abs(@m.x1.xvga.xt1.msky130_fd_pr__nfet_01v8[id])/(6*ib) - 1
+let ibv = abs(@m.x1.xvga.xt1.msky130_fd_pr__nfet_01v8[id])/(8*ib) - 1
 let ibd = abs(@m.x1.xdrv.xca.msky130_fd_pr__nfet_01v8[id])/(40*ib) - 1
 @RXHR@
 echo "RESULT idd @CODE@ $&idd"
