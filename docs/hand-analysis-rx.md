@@ -23,16 +23,19 @@ centre). It steps the core first (noise, sec. 4): pairs `0000:000000` to
 | point | strongest signal | weakest signal |
 |---|---|---|
 | photocurrent, two-tone envelope | 300 uApp (each tone 75 uA peak) | 3 uApp (0.75 uA peak) |
-| core | 60 dBOhm, 300 mVppd (its IM3 swing; 240 mVppd as built, below) | 76 dBOhm, 19 mVppd |
-| VGA (gain) | 0 dB, 300 mVppd (1.2 dB, 280 mVppd as built) | 24 dB, 300 mVppd |
+| core | 60 dBOhm, 300 mVppd (its IM3 swing; 270 mVppd as built, below) | 76 dBOhm, 19 mVppd |
+| VGA (gain) | 0 dB, 300 mVppd (0.4 dB, 280 mVppd as built; 1.2 dB in the first design) | 24 dB, 300 mVppd |
 | driver (-7.5 dB into 2 x 50 Ohm; -7.0 dB as built) | 125 mVppd across the loads | 125 mVppd |
-| transimpedance to the loads | 52.5 dBOhm (sim 55.1) | 92.5 dBOhm (sim 95.0) |
+| transimpedance to the loads | 52.5 dBOhm (sim 54.2; first design 55.1) | 92.5 dBOhm (sim 94.0; first design 95.0) |
 
-As built, the chain after the core has about 2.5 dB more gain than the plan
-(the VGA's fixed amplifier 1 dB, the driver 0.5 dB; sec. 2 and sec. 11), so
-the core reaches the stated output at 240 mVppd, not at its 300 mVppd IM3
+As built, the chain after the core has about 1 dB more gain than the plan
+(the VGA's fixed amplifier 0.4 dB, the driver 0.5 dB; sec. 2 and sec. 13;
+the first design's VGA gave 1.2 dB, and at -40 C up to 3 dB), so the core
+reaches the stated output at about 270 mVppd, not at its 300 mVppd IM3
 swing: at the sign-off matrix's cold corners the core's own distortion and
-compression set the chain's (sec. 11).
+compression set the chain's (sec. 11). The VGA's gain no longer rises at
+-40 C (sec. 13), so there the core runs 1 to 2 dB closer to its swing than
+with the first design.
 
 The window's top is the table's row; 4 dB below it the core and VGA run at
 190 mVppd and the loads see 79 mVppd. 125 mVppd across 100 Ohm is 31 mV
@@ -46,14 +49,14 @@ accuracy (+-0.5 dB, as the core's) bounds the window at 5 dB.
 A 10 kOhm differential ladder of res_high_po_5p73 segments across the core
 outputs has taps at 10^((4k-24)/20) of the input; one NMOS switch per side
 and tap (decoded from the thermometer code, selk = Gk and not G(k+1))
-connects the selected tap to the gates of a fixed amplifier of about 25 dB:
-stage 1 a PMOS pair (8 Ib, gm 2.17 mS *sim*, loads 3.9 kOhm),
-AC-coupled (sec. 6) to stage 2, an NMOS pair (16 Ib, gm 5.2 mS *sim*,
-1.14 kOhm loads to VDD). The first design had 3.5 and 1.0 kOhm loads
-(24.2 dB); both were made 12 % longer for 1 dB more (25.2 dB *sim*), which
-lowers the core's swing at the chain's stated output (sec. 11); more would
-take row vga_gain_err (+-2 dB) past its limit (1.2 dB at typ, 2.0 dB with
-another 0.8 dB, sim). Why:
+connects the selected tap, through a MiM coupling capacitor, to the gates
+of a fixed amplifier of about 24.5 dB: stage 1 a current-ratio stage (an
+NMOS pair with 1/gm NMOS loads at its own current density and PMOS bleed
+sources, gain set by a ratio of mirrored currents), AC-coupled (sec. 6) to
+stage 2, an NMOS pair (11 Ib, 1.57 kOhm loads to VDD). Sec. 13 gives the
+amplifier's analysis; the first design (a PMOS pair with 3.9 kOhm loads,
+then an NMOS pair with 1.14 kOhm loads, both gm*R) spread -3.0 to +3.0 dB
+over the sign-off matrix (sec. 11). Why:
 - the steps are ratios of like resistors, as the core's; the switches carry
   no DC current (they drive gates), so their resistance is not in the
   ratio. A degenerated pair with switched degeneration would make the step
@@ -64,12 +67,12 @@ another 0.8 dB, sim). Why:
   its output at 190 to 300 mVppd), so its IM3 does not depend on the code;
 - at the top gain the ladder is bypassed (the tap is the input pins) and
   only the amplifier's noise is added, where the signal is weakest (sec. 4).
-Each tap's Thevenin resistance (at most 2.5 kOhm differential) with the
-amplifier's input capacitance is a pole above 1 GHz; the off switches'
-capacitance couples the other taps in at about 1e-3 (sim: every step within
-0.1 dB). Measured (sim): 1.22 to 25.23 dB at 100 MHz, steps 3.98 to 4.03 dB,
-bandwidth 459 to 522 MHz with the driver of sec. 2 as its load (330 MHz at
-the slow point).
+Each tap's Thevenin resistance (at most 2.5 kOhm differential) plus its
+switch, with the amplifier's input capacitance (the pair's Cgs and its
+Cgd times 1 + the stage-1 gain), is the pole that sets the VGA's bandwidth
+at the middle codes (sec. 13); the off switches' capacitance couples the
+other taps in at about 1e-3. Measured (sim, sec. 13): 0.44 to 24.4 dB at
+100 MHz at typ, bandwidth 356 MHz at the slow point (code 001111).
 
 Bandwidth: the core gives >= 150 MHz and <= 1 dB at 100 MHz; a VGA pole
 above 300 MHz and a driver pole above 500 MHz cost under 0.5 dB and 0.2 dB
@@ -195,11 +198,15 @@ VGA and the driver may raise the chain's input noise by at most 1 dB**
 added noise may be 0.51 of the core's, 11 nV/rtHz at the VGA input at top
 gain (row vga_en100: 10 nV/rtHz).
 
-VGA at top gain: stage-1 pair sqrt(2 x 4kT/gm) = 3.9 nV/rtHz (gm 2.17 mS,
-gamma ~ 1), its loads 10.8 nV/rtHz over a gain of 4.0 = 2.7 nV/rtHz, the two
-switches (about 400 Ohm each) 3.6 nV/rtHz, stage 2 referred back about
-1 nV/rtHz: 6.0 nV/rtHz (sim 6.02). The driver is 24 dB further on. The
-chain's rise: sqrt(1 + (6/22)^2) = +0.31 dB (sim 0.31 dB, ein100 3.63 pA/rtHz).
+VGA at top gain (the current-ratio stage 1 of sec. 13): the stage-1 pair
+(gm 3.1 mS; the kit's NMOS at L = 0.18 shows an excess-noise factor near 2)
+about 5 nV/rtHz, the two top-tap switches (12 um, about 200 Ohm each)
+2.5 nV/rtHz, its 1/gm loads and PMOS bleed sources (their noise currents
+over gm1) 2.5 nV/rtHz together, stage 2 referred back about 1 nV/rtHz:
+sim 7.0 nV/rtHz at typ, 9.0 at the slow point (the first design, a PMOS
+pair with resistive loads: 6.0 and 9.0). The driver is 24 dB further on.
+The chain's rise: sqrt(1 + (7/22)^2) = +0.42 dB (sim 0.36 dB at typ,
+0.55 dB at the fast point; ein100 3.79 pA/rtHz at typ).
 
 The weakest signal: 0.75 uA per tone, 0.75 uA rms, against 3.63 pA/rtHz over
 the 16.6 MHz of an 802.11a channel (14.8 nA): SNR 34.1 dB, EVM 2.0 %: the
@@ -216,10 +223,10 @@ step above the weakest; sim: highest at the weakest pair).
 | block | current | from |
 |---|---|---|
 | core (drtia_core) + drtia_bias | 3.98 mA | spec.md idd (sim 3.98 mA since the corner redesign, docs/design-corners.md; the plan had 3.6 mA) |
-| VGA | 8 Ib + 16 Ib + 2 Ib replicas = 1.3 mA | sim 1.22 mA (row vga_idd <= 1.5 mA) |
+| VGA | 8 Ib + 11 Ib + Ib/2 bleed reference = 19.5 Ib, 0.99 mA (first design 8 + 16 + 1 Ib, 1.22 mA) | sim 0.99 mA, 1.44 mA at fs-ll 1.98 V 125 C (row vga_idd <= 1.5 mA: 19.5 Ib times the reference's 1.45 at its hottest, lowest-R points, sec. 13) |
 | driver | 2 x 40 Ib = 4.0 mA | sim 3.95 mA (row drv_idd <= 6 mA; sec. 2) |
 | shared bias mirrors | 5 Ib = 0.25 mA (turn-around, the VGA's two sourced references, the driver's reference, one Ib more for the core than drtia_bias alone gives) | sim 0.26 mA |
-| receiver | 9.5 mA, 17.1 mW at 1.8 V | sim 9.41 mA at typ, 10.9 mA at the fast point (row rx_idd <= 12 mA) |
+| receiver | 9.5 mA, 17.1 mW at 1.8 V | sim 9.19 mA at typ, 10.6 mA at the fast point, 13.5 mA at ff-ll 1.98 V 125 C (row rx_idd <= 12 mA; sec. 13) |
 
 The row's 12 mA is the level plan's 9.9 mA at typ (3.6 + 1.2 + 4.8 +
 0.3 mA) with 20 % for the fast point. Every current in the chain is a
@@ -231,7 +238,9 @@ at the matrix's hot, low-R corners (sec. 11): with every block's current
 tied to the one reference, the receiver would have to draw at most
 12/1.48 = 8.1 mA at typ to meet the row there, 4.1 mA for the VGA, the
 driver and the mirrors together, while the driver alone needs about 3 mA
-for the 1 mA peak of its swing at the slow point (sec. 2).
+for the 1 mA peak of its swing at the slow point (sec. 2). Sec. 13 takes
+this up again with the VGA of 19.5 Ib: the driver's class-A followers are
+what keeps the row from being met.
 
 **Shared bias (spice/rx_bias.spice).** It instantiates drtia_bias (the
 core's constant-gm reference, unchanged, whatever its sizes) and sinks its
@@ -253,15 +262,20 @@ sec. 11), 0.46 % sigma (sec. 12).
 ## 6. AC coupling and offset
 
 The core's outputs drive the ladder directly (the ladder carries no DC
-current, its taps sit at the core's output common mode, which is also the
-stage-1 pair's input common mode the core's replica was designed for). The
-core may have 20 mV of differential offset (spec.md vos); times the VGA's
-16 it would be 320 mV at the driver, more than its swing. So stage 1's
-output is AC-coupled to stage 2: MiM capacitors of 1.46 pF
+current, its taps sit at the core's output common mode). The core may have
+20 mV of differential offset (spec.md vos); times the VGA's 16 it would be
+320 mV at the driver, more than its swing. So both VGA stages are
+AC-coupled at their inputs. Stage 1 (since the revision of sec. 13): the
+selected tap's node into the gates through MiM capacitors of 1.46 pF into
+100 kOhm (res_high_po_0p35 l = 92 um) to the pairs' common-mode reference
+vc2, a corner of 1.1 MHz; its operating point then no longer depends on
+the core's common mode (sec. 7). Stage 1's output into stage 2: MiM
+capacitors of 1.46 pF
 (sky130_fd_pr__cap_mim_m3_1, 27 x 27 um) into 51 kOhm (res_high_po_0p35
 l = 47 um) to the stage-2 common-mode reference: a corner of
 1/(2 pi 51k 1.46p) = 2.1 MHz (sim 2.0 to 2.5 MHz; row vga_fl <= 5 MHz:
-0.01 dB and 3 degrees at 90 MHz). Rows vga_vos20 and rx_vos20 apply the
+0.01 dB and 3 degrees at 90 MHz; the two VGA poles together: sim 1.9 to
+3.1 MHz). Rows vga_vos20 and rx_vos20 apply the
 core's 20 mV and hold the output offset.
 
 **The VGA's own offset.** Stage 2 is DC-coupled to its loads and, in the
@@ -282,15 +296,21 @@ high-pass poles (2.1 and 1.1 MHz) cost 0.02 dB at 80 MHz.
 
 ## 7. Headroom at 1.62 V
 
-- VGA stage 1 (PMOS pair from the core's common mode vcm = VDD - Ib RM -
-  Vsg): the pair runs at the density of the core's replica (5 uA/um,
-  L = 0.15), so its tail keeps about Ib RM = 0.3 V at any supply; its bias
-  is replica-made like the core's (XRT/XRP, gate at the ladder's midpoint).
-  Tail Vdsat 0.15 V: sim headroom 175 mV typ, 87 mV slow (tail and
-  replica at L = 0.36 um, sec. 12).
-- VGA stage 2 (NMOS pair): input common mode Vgs(replica) + Ib x 7.2 kOhm,
-  so the tail keeps 0.36 V less its Vdsat (sim 225 mV typ); its
-  outputs sit at VDD - 0.43 V (1.19 V at 1.62 V).
+- VGA stage 1, first design (a PMOS pair DC-coupled to the core's common
+  mode, the tail biased by a replica at the ladder's midpoint): the tail
+  had no room above the pair's sources at 1.62 V, -40 and 27 C in the VGA's
+  own benches (input held at 0.57 V; -189 mV at ss-ll 1.62 V -40 C,
+  18 matrix points of row vga_hr), and at 125 C, low R, 1.62 V the pair
+  itself was 74 mV from triode (its loads' drop 4 Ib R rises 1.2 times
+  there). Now (sec. 13) both stages are NMOS pairs, AC-coupled at their
+  inputs, on one input common mode vc2 = Vgs(XNR) + Ib x 7.2 kOhm: the
+  tails keep Ib x 7.2 kOhm (0.36 V typ) less their vdsat at any supply
+  and input common mode (sim 223 mV typ, 217 mV slow, row vga_hr); the
+  stage-1 outputs sit one load Vgs below VDD (1.02 V typ, 0.86 V slow),
+  the pair keeps 0.48 V of vds at the slow point and its PMOS bleed
+  sources Vgs(load) = 0.7 to 0.8 V.
+- VGA stage 2 (NMOS pair): the same vc2; its outputs sit at
+  VDD - 5.5 Ib x 1.57 kOhm (1.36 V typ, 1.14 V slow).
 - Driver: the followers' gates sit at the VGA's output common mode
   (1.37 V typ), their sources one Vgs below (body tied: 0.75 V typ, no
   body effect): 0.62 V typ, 0.40 V slow (sim), against a sink Vdsat of
@@ -539,3 +559,109 @@ rx_vos20.
 Cost: one sample is about 6.7 s of one core (11 pairs, two operating
 points each); 40 samples take 126 to 134 s on 2 cores (tests/rx.test runs
 them in CI).
+
+## 13. The VGA's fixed amplifier as a current ratio (revision over the matrix)
+
+The first VGA (sec. 11) failed 62 matrix points of its own table: its
+fixed gain gm*R spread -3.0 to +3.0 dB (vga_gain_err, 21 points), its
+current reached 1.80 mA (vga_idd, 23), and its stage-1 tail had no room at
+1.62 V, -40 C with the input held at 0.57 V (vga_hr, 18). Causes, from
+hand analysis and the failing points:
+
+- gm*R holds only on a constant-gm reference (I ~ 1/(mu R^2)); drtia_bias
+  is flatter in temperature (docs/design-corners.md), its Ib x R runs from
+  0.80 (ss-hh -40 C) to 1.23 (ff-ll 125 C) of typical. So gm*R moved with
+  mobility, and the loads' drop 4 Ib R1 grew by 1.2 at 125 C, low R, where
+  the PMOS pair (L = 0.15) was left 74 mV from triode with gds 0.45 mS
+  against gm 2.0 mS.
+- A constant-gm reference for the VGA alone would hold gm*R, but its
+  current goes as 1/(mu R^2): 1/(0.65 x 0.855^2) = 2.1 times typical at
+  125 C, low R: 2.6 mA against row vga_idd's 1.5 mA.
+- Degeneration (gain RL/(Rs + 1/gm)) divides the gm spread by 1 + gm Rs
+  but costs the same factor of gain-bandwidth, which the VGA does not have:
+  tried (sim), a PMOS pair of W = 120, L = 0.25 with split tails and
+  340 Ohm between them kept 2.7 dB of gain spread but fell to 218 MHz at
+  the slow point (row vga_bw >= 300 MHz).
+
+**Stage 1 as a current ratio.** An NMOS pair whose loads are NMOS devices
+with gate and drain on VDD and body on their source (1/gm loads; the body
+tie, an isolated p-well in deep n-well as the driver's followers, removes
+gmb), sized to the pair's own current density. At equal density gm/I is
+the same for both in any inversion level, so
+
+    A1 = gm(pair)/gm(load) = I(pair)/I(load)
+
+a ratio of currents, independent of temperature, R corner, mobility and of
+the bias current. To have A1 = 6 without a load of 1/36 the pair's W/L
+(whose Vgs would leave no headroom), PMOS bleed sources take 5/6 of each
+side's current: the load carries I(pair) - I(bleed). The price is the
+bleed's accuracy: an error e in I(bleed)/I(pair) moves I(load) by
+e (A1 - 1) = 5e. So both sides of that ratio are mirrored at their own
+drain voltages: the tails' reference XNB is held by XPRN (a pair-density
+device on vc2) at the tails' drain voltage; with XNB a plain diode the
+tails carried 5.58 to 5.77 of the designed 6 Ib over the matrix's extremes
+(vds 0.36 V against 0.7 V) and the ratio I(pair)/I(load) ran 4.4 to 5.6;
+with XPRN the tail ratio is 5.95 to 6.10 and, with the bleed from IBT
+(Ib/2 through XPBD), I(pair)/I(load) = 4.6 to 5.3 (designed 6; the rest is
+the PMOS bleed mirror's drain voltage, 0.7 V against its diode's 1.1 V).
+The pair's own output conductance (gds 93 uS against gm(load) 0.56 mS)
+takes 1.5 dB: stage 1 gives 12.4 dB at typ and 11.9 to 12.4 dB at the
+points tried (tt, ss-hh 1.62 V 125 C, fs-hh 1.98 V -40 C, ff-ll 1.98 V
+125 C), against 8.3 to 12.5 dB for the first stage 1.
+
+**Stage 2** stays an NMOS pair with res_high_po loads (it must swing
+480 mVpp, row vga_vsw_1db, which a 1/gm load cannot at these currents):
+its gm*R is the part that moves, 11.6 to 12.9 dB at the same points, with
+split tails joined by 101 Ohm (gm Rs about 0.2). Its loads are limited by
+the driver, whose bandwidth and flatness the VGA's output resistance sets
+through the followers' gate capacitance (drv_flat <= 0.1 dB at the slow
+point: 0.13 dB with 2.03 kOhm loads, 0.101 with 1.71 kOhm, 0.087 with
+1.57 kOhm: 1.57 kOhm and 11 Ib).
+
+**Noise and bandwidth** set the rest. A first try (stage 1 at 6 Ib, pair
+W = 15, L = 0.25) gave 9.2 nV/rtHz at typ and 12.5 at the slow point (row
+vga_en100 <= 10n): the kit's short NMOS show an excess-noise factor near
+2, and the tap switches (3 um) added a fifth of the power. Now the pair
+is W = 24, L = 0.18 at 8 Ib (gm 3.1 mS), the top-gain tap's switches 12 um
+and the others 6 um (wider ones load the taps: 12 um everywhere cut the
+bandwidth at code 001111 from 299 to 281 MHz at the slow point): 7.0 and
+9.0 nV/rtHz. The middle codes set the bandwidth: the tap's resistance plus
+its switch, into the pair's Cgs and Cgd times 1 + A1 (A1 = 6 against 7.5
+moved the slow point's bandwidth at code 001111 from 309 to 351 MHz).
+
+**Currents.** 8 Ib (stage 1) + 11 Ib (stage 2) + Ib/2 (bleed reference,
+IVT of drtia_rx_bias halved) = 19.5 Ib, 0.99 mA at typ; times the
+reference's 1.45 at ff-ll and fs-ll 1.98 V 125 C: 1.44 mA against row
+vga_idd's 1.5 mA. The gain no longer needs the current to follow
+anything, so the VGA could take a current flat over R and temperature;
+drtia_rx_bias has none (below).
+
+Measured (sim, drtia check -block vga, typ/slow/fast, before the matrix):
+gain error +0.49 / -0.60 / +0.67 dB (first design +1.22 / +0.17 / -0.60,
+all codes' worst), bandwidth 463 / 356 / 630 MHz, en100 7.0 / 9.0 /
+6.0 nV/rtHz, IM3 -57 / -60 / -56 dBc, current 0.99 / 0.92 / 1.13 mA,
+headroom 223 / 217 / 237 mV; at the points above the gain at code 000000
+is -0.82 to +0.84 dB (first design -3.0 to +2.96).
+
+**The receiver's current (rx_idd) and the driver.** With the VGA at
+19.5 Ib the receiver draws 13.5 mA at ff-ll 1.98 V 125 C (first design
+14.0): core and drtia_bias 5.9, VGA 1.4, driver 5.8, mirrors and DC
+cancellation the rest. The driver is the block to cut, and it cannot be
+cut on this reference: its output resistance 1/gm + Rs must stay within
+35 to 69 Ohm (S22 <= -15 dB), and at the slow point (ss-hh 1.62 V 125 C,
+Ib 0.93 of typ) its followers run at gm/I of only 11 to 12 /V (W = 200 and
+240 um alike: velocity saturation at L = 0.15), so 1/gm = 48.7 Ohm needs
+1.8 mA each. The same 40 Ib are 1.56 times more at ff-ll 125 C, where
+1/gm is 24 Ohm and 2.6 mA each are not needed. Tried (sim, driver's
+typ/slow/fast check): 28 Ib with W = 240 um and Rs = 10 Ohm: S22 -12.8 dB
+at the slow point; 30 Ib with Rs = 5 Ohm: -14.5 dB at the fast point and
+-15.3 dB at the slow point; the window 35 to 69 Ohm (a ratio of 1.97)
+holds only 1/gm's spread over PVT (fast 24, slow 49 Ohm) when the
+res_high_po part Rs is about 17 Ohm, which needs about 38 Ib or more. A
+driver current flat over R and temperature would meet S22 at ff-ll with
+about 1.8 mA per side (the receiver then about 11.5 mA); a Vgs/R
+reference built for it (an lvt NMOS near its zero-temperature-coefficient
+point, 0.75 V at 11 uA per square, across res_high_po) did not fit 1.62 V:
+its PMOS mirror needs 1.0 to 1.2 V of Vsg (|Vth| about 1 V at L = 2 um)
+on top of two stacked NMOS Vgs, and at ss 1.62 V -40 C its feedback node
+sat at VDD (sim). Row rx_idd stays in spec/unmet.md with this cause.

@@ -33,9 +33,9 @@ figures that the devices' matching moves.
 | rx_vsw_1db | swing across the loads (Vpp differential) at 1 dB compression, one tone at 100 MHz | phase 2: output swing | >= 200m | V | lin | vsw_1db | 0000:000000,1111:000000,1111:111111 | typ,slow,fast,matrix | rx sec. 3: 10 dB of OFDM peak-to-average above the stated output's rms |
 | rx_idd | receiver supply current (core, VGA, driver, shared bias) | implied | <= 12m | A | op | idd | 0000:000000,1111:111111 | typ,slow,fast,matrix | rx sec. 5: the blocks' currents of the level plan (3.6 + 1.2 + 4.8 + 0.3 mA at typ) with 20 % for the fast corner |
 | rx_vos20 | differential DC offset at the output pins with the core at its 20 mV output offset | implied | \|x\| <= 10m | V | op | vos20 | 0000:000000,1111:111111 | typ,slow,fast,matrix,mc | rx sec. 6: the core's offset must not reach the driver; 10 mV is under 10 % of the driver's per-side swing |
-| rx_hr | smallest vds - vdsat of the VGA's and driver's tails, pairs, sinks and followers, no signal | implied | >= 0 | V | op | hr_min | 0000:000000,1111:111111 | typ,slow,fast,matrix | rx sec. 7: at the core's real output common mode over PVT |
+| rx_hr | smallest vds - vdsat of the VGA's and driver's tails, pairs, bleed sources, sinks and followers, no signal | implied | >= 0 | V | op | hr_min | 0000:000000,1111:111111 | typ,slow,fast,matrix | rx sec. 7: at the core's real output common mode over PVT |
 | rx_ib_core | core bias current from the shared bias, error from the reference Ib | implied | \|x\| <= 0.03 | 1 | op | ib_core | 0000:000000 | typ,slow,fast,matrix,mc | rx sec. 5: the core was checked on drtia_bias alone; 3 % of current is 1.5 % of gm, under 0.1 dB of Zt, so the core keeps its behaviour |
-| rx_ib_vga | VGA stage-1 tail current, error from 8 Ib | implied | \|x\| <= 0.1 | 1 | op | ib_vga | 0000:000000 | typ,slow,fast,matrix,mc | rx sec. 5: the VGA's gain and noise are sized at 8 Ib; 10 % is 5 % of gm |
+| rx_ib_vga | VGA stage-1 tail current, error from 8 Ib | implied | \|x\| <= 0.1 | 1 | op | ib_vga | 0000:000000 | typ,slow,fast,matrix,mc | rx sec. 5, 13: the VGA's noise and bandwidth are sized at 8 Ib (its stage-1 gain is a current ratio and does not depend on it); 10 % is 5 % of gm |
 | rx_ib_drv | driver sink current, error from 40 Ib | implied | \|x\| <= 0.15 | 1 | op | ib_drv | 0000:000000 | typ,slow,fast,matrix,mc | rx sec. 2, 5: the driver's 1/gm is part of its 50 Ohm; 15 % of current moves 1/gm by 7 %, about 2 Ohm |
 | rx_vocm | output pins' DC common mode | implied | report | V | op | vocm | 0000:000000 | typ,slow,fast,matrix | printed for the AC coupling of the loads |
 | rx_dc_zt | transimpedance to the loads at 100 MHz with the pair's largest average photocurrent (its window's top, levels.tcl), less without it | implied (issue 14: DC photocurrent) | \|x\| <= 0.5 | dB | dc | dzt | all | typ,slow,fast,matrix | rx sec. 8: the average photocurrent (up to 425 uA at the strongest signal) must not move the gain by more than the AGC's step accuracy, so the output holds its 4 dB window; without drtia_dcc it folds the gain back by 13 dB |
