@@ -1,8 +1,8 @@
 # Verilog-A behavioural model of the receiver chain drtia_rx (photocurrent
 # to the 50 Ohm loads), per AGC code pair CORE:VGA: the transimpedance to the
-# loads with a second-order low-pass (f0, Q) and a high-pass of one or two
-# real poles (fl, fl2: the DC cancellation's, the VGA's and the driver's AC
-# coupling), fitted to the
+# loads with a second-order low-pass (f0, Q) and a high-pass of one to three
+# real poles (fl, fl2, fl3: the DC cancellation's, the VGA's two and the
+# driver's AC coupling), fitted to the
 # transistor-level ac response of the pair; a white input noise current (the
 # simulated density at 100 MHz); a tanh compression of the output matched to
 # the simulated two-tone IM3 (measured at three pairs, interpolated in dB over
@@ -52,8 +52,8 @@ proc ::drtia::rxmodel::measure {data} {
 }
 
 # |Zt| in dB of the model's small-signal response at f (fl2 = 0: one
-# high-pass pole)
-proc ::drtia::rxmodel::hdb {zt fl fl2 f0 q f} {
+# high-pass pole; fl3 = 0: at most two)
+proc ::drtia::rxmodel::hdb {zt fl fl2 f0 q f {fl3 0}} {
     set x [expr {$f / $fl}]
     set y [expr {$f / $f0}]
     set re [expr {1.0 - $y * $y}]
@@ -63,56 +63,64 @@ proc ::drtia::rxmodel::hdb {zt fl fl2 f0 q f} {
         set x2 [expr {$f / $fl2}]
         set h [expr {$h + 20.0 * log10($x2 / sqrt(1.0 + $x2 * $x2))}]
     }
+    if {$fl3 > 0} {
+        set x3 [expr {$f / $fl3}]
+        set h [expr {$h + 20.0 * log10($x3 / sqrt(1.0 + $x3 * $x3))}]
+    }
     return $h
 }
 
 # Fit one pair: Q for the smallest spread of the |Zt| error over fmin..fmax
 # (f0 from the measured bandwidth, fl the measured lower corner, one
-# high-pass pole), then for each ratio fl2/fl of a second high-pass pole
-# (0: none) f0 and fl corrected until the model's own bandwidth and lower
-# corner, read on the same frequency grid by measure, are the measured ones;
-# the ratio of the smallest spread is kept, and Zt so the error is centred
-# (minimax).
+# high-pass pole), then for each pair of ratios fl2/fl and fl3/fl of a
+# second and a third high-pass pole (0: none; the third only with a second)
+# f0 and fl corrected until the model's own bandwidth and lower corner, read
+# on the same frequency grid by measure, are the measured ones; the ratios
+# of the smallest spread are kept, and Zt so the error is centred (minimax).
+# The chain has three AC couplings in the band's low end (the VGA's input
+# and its stage 1 to 2, the driver's; docs/hand-analysis-rx.md sec. 6):
+# two poles left its |Zt| 0.7 dB off at 1 MHz.
 proc ::drtia::rxmodel::fit_pair {data} {
     set m [measure $data]
     set zt [expr {pow(10.0, [dict get $m z10] / 20.0)}]
     set freqs [lmap p $data {lindex $p 0}]
     set best ""
-    foreach r {0 0.02 0.05 0.1 0.2 0.3 0.5 0.7 1.0} {
+    foreach {r r3} {0 0  0.02 0  0.05 0  0.1 0  0.2 0  0.3 0  0.5 0  0.7 0  1.0 0
+                    0.3 0.3  0.5 0.3  0.5 0.5  0.7 0.5  0.7 0.7  1.0 0.5  1.0 0.7  1.0 1.0} {
         # Q scan with this high-pass shape, f0 from the measured bandwidth
         set fl [dict get $m fl]
         set qbest ""
         for {set q 0.30} {$q <= 2.0} {set q [expr {$q + 0.01}]} {
             set f0 [expr {[dict get $m bw] / [::drtia::hand::bw_factor $q]}]
-            lassign [error_span $data $zt $fl [expr {$r * $fl}] $f0 $q] emin emax
+            lassign [error_span $data $zt $fl [expr {$r * $fl}] $f0 $q [expr {$r3 * $fl}]] emin emax
             if {$qbest eq "" || $emax - $emin < [lindex $qbest 2]} { set qbest [list $f0 $q [expr {$emax - $emin}]] }
         }
         lassign $qbest f0 q
         # f0 and fl until the model's own corners are the measured ones
         for {set i 0} {$i < 6} {incr i} {
-            set mm [measure [lmap f $freqs {list $f [hdb $zt $fl [expr {$r * $fl}] $f0 $q $f]}]]
+            set mm [measure [lmap f $freqs {list $f [hdb $zt $fl [expr {$r * $fl}] $f0 $q $f [expr {$r3 * $fl}]]}]]
             set f0 [expr {$f0 * [dict get $m bw] / [dict get $mm bw]}]
             set fl [expr {$fl * [dict get $m fl] / [dict get $mm fl]}]
         }
-        lassign [error_span $data $zt $fl [expr {$r * $fl}] $f0 $q] emin emax
+        lassign [error_span $data $zt $fl [expr {$r * $fl}] $f0 $q [expr {$r3 * $fl}]] emin emax
         if {$best eq "" || $emax - $emin < [lindex $best 5] - [lindex $best 4]} {
-            set best [list $f0 $q $fl [expr {$r * $fl}] $emin $emax]
+            set best [list $f0 $q $fl [expr {$r * $fl}] $emin $emax [expr {$r3 * $fl}]]
         }
     }
-    lassign $best f0 q fl fl2 emin emax
+    lassign $best f0 q fl fl2 emin emax fl3
     set off [expr {($emax + $emin) / 2.0}]
-    return [dict create zt [expr {$zt * pow(10.0, -$off / 20.0)}] f0 $f0 q $q fl $fl fl2 $fl2 err [expr {($emax - $emin) / 2.0}] bw [dict get $m bw]]
+    return [dict create zt [expr {$zt * pow(10.0, -$off / 20.0)}] f0 $f0 q $q fl $fl fl2 $fl2 fl3 $fl3 err [expr {($emax - $emin) / 2.0}] bw [dict get $m bw]]
 }
 
 # Smallest and largest model-minus-data error (dB) over fmin..fmax.
-proc ::drtia::rxmodel::error_span {data zt fl fl2 f0 q} {
+proc ::drtia::rxmodel::error_span {data zt fl fl2 f0 q {fl3 0}} {
     variable fmin
     variable fmax
     set emax -1e9; set emin 1e9
     foreach p $data {
         lassign $p f v
         if {$f < $fmin || $f > $fmax} continue
-        set e [expr {[hdb $zt $fl $fl2 $f0 $q $f] - $v}]
+        set e [expr {[hdb $zt $fl $fl2 $f0 $q $f $fl3] - $v}]
         if {$e > $emax} { set emax $e }
         if {$e < $emin} { set emin $e }
     }
@@ -175,7 +183,7 @@ proc ::drtia::rxmodel::params {acdir results} {
         set f [file join $acdir ac_$c.dat]
         if {![file exists $f]} { ::drtia::fail "chain model fit: no ac data $f" }
         set fit [fit_pair [::drtia::vamodel::read_dat $f]]
-        foreach key {zt f0 q fl fl2 err bw} { dict set p $key$k [dict get $fit $key] }
+        foreach key {zt f0 q fl fl2 fl3 err bw} { dict set p $key$k [dict get $fit $key] }
         if {![dict exists $get ein100 $c]} { ::drtia::fail "chain model fit: no ein100 for $c" }
         dict set p in$k [dict get $get ein100 $c]
         set im3 [lindex $im3s $k]
@@ -202,6 +210,7 @@ proc ::drtia::rxmodel::va_text {p sources} {
         append decl [format "  parameter real q_%d = %.4g;\n" $k [dict get $p q$k]]
         append decl [format "  parameter real fl_%d = %.6g;   // Hz, high-pass pole\n" $k [dict get $p fl$k]]
         append decl [format "  parameter real fl2_%d = %.6g;   // Hz, second high-pass pole (0: none)\n" $k [dict get $p fl2$k]]
+        append decl [format "  parameter real fl3_%d = %.6g;   // Hz, third high-pass pole (0: none)\n" $k [expr {[dict exists $p fl3$k] ? [dict get $p fl3$k] : 0}]]
         append decl [format "  parameter real in_%d = %.6g;   // A/rtHz input noise\n" $k [dict get $p in$k]]
         set cal [expr {[dict exists $p vscal$k] ? [format ", corrected %+.2f dB from the model's own two-tone run" [dict get $p vscal$k]] : ""}]
         append decl [format "  parameter real vs_%d = %.6g;   // V, tanh compression (IM3 %.1f dBc%s)\n" $k [dict get $p vs$k] [dict get $p im3$k] $cal]
@@ -210,7 +219,7 @@ proc ::drtia::rxmodel::va_text {p sources} {
     set sel ""
     for {set k 0} {$k < $n} {incr k} {
         set kw [expr {$k ? "else if" : "if"}]
-        append sel "    $kw (k == $k) begin zt = zt_$k; f0 = f0_$k; q = q_$k; fl = fl_$k; fl2 = fl2_$k; inn = in_$k; vs = vs_$k; idd = idd_$k; end\n"
+        append sel "    $kw (k == $k) begin zt = zt_$k; f0 = f0_$k; q = q_$k; fl = fl_$k; fl2 = fl2_$k; fl3 = fl3_$k; inn = in_$k; vs = vs_$k; idd = idd_$k; end\n"
     }
     set kcore [lsearch -exact $ps "[lindex [::drtia::code::all] end]:[::drtia::block::vga_code 0]"]
     return [string map [list @DECL@ $decl @SEL@ $sel @N@ $n @KTOP@ $kcore \
@@ -227,8 +236,8 @@ proc ::drtia::rxmodel::va_text {p sources} {
 // with its VGA state and the gain of both steps (not held against the
 // transistor level).
 // Per pair: a loaded transimpedance Zt (across two loads of @RL@ Ohm per side)
-// with a second-order low-pass (f0, Q) and a high-pass of one or two real
-// poles (fl, fl2; fl2 = 0: one);
+// with a second-order low-pass (f0, Q) and a high-pass of one to three real
+// poles (fl, fl2, fl3; fl2 = 0: one; fl3 = 0: at most two);
 // a tanh compression of the unloaded output (vs); a white input noise
 // current. Each output is vocm + vd/2 behind rout + lout (per side).
 // The input is a 10 Ohm differential current sensor (a virtual ground for
@@ -236,7 +245,7 @@ proc ::drtia::rxmodel::va_text {p sources} {
 `include "disciplines.vams"
 module drtia_rx(VDD, VSS, INP, INM, OUTP, OUTM, B1, B2, B3, B4, G1, G2, G3, G4, G5, G6);
   inout VDD, VSS, INP, INM, OUTP, OUTM, B1, B2, B3, B4, G1, G2, G3, G4, G5, G6;
-  electrical VDD, VSS, INP, INM, OUTP, OUTM, B1, B2, B3, B4, G1, G2, G3, G4, G5, G6, x1, x2, x3, x4, op, om;
+  electrical VDD, VSS, INP, INM, OUTP, OUTM, B1, B2, B3, B4, G1, G2, G3, G4, G5, G6, x1, x2, x3, x4, x5, op, om;
   branch (OUTP, op) bp;
   branch (OUTM, om) bm;
 @DECL@  parameter real vocm = @VOCM@;   // V, output pins' DC
@@ -245,7 +254,7 @@ module drtia_rx(VDD, VSS, INP, INM, OUTP, OUTM, B1, B2, B3, B4, G1, G2, G3, G4, 
   parameter real lout = @LOUT@;   // H per side (its reactance at 100 MHz)
   parameter real rl = @RL@;      // Ohm, the load per side the Zt are measured into
   parameter real rin = 10.0;
-  real zt, f0, q, fl, fl2, inn, vs, idd, w0, wl, wl2, h2, u, vth, y, vd, g;
+  real zt, f0, q, fl, fl2, fl3, inn, vs, idd, w0, wl, wl2, wl3, h2, h3, u, vth, y, vd, g;
   integer kc, kv, k;
   analog begin
     vth = V(VDD, VSS) / 2.0;
@@ -265,18 +274,21 @@ module drtia_rx(VDD, VSS, INP, INM, OUTP, OUTM, B1, B2, B3, B4, G1, G2, G3, G4, 
     wl = 2.0 * 3.141592653589793 * fl;
     h2 = (fl2 > 0) ? 1.0 : 0.0;
     wl2 = 2.0 * 3.141592653589793 * ((fl2 > 0) ? fl2 : fl);
+    h3 = (fl3 > 0) ? 1.0 : 0.0;
+    wl3 = 2.0 * 3.141592653589793 * ((fl3 > 0) ? fl3 : fl);
     I(INP, INM) <+ V(INP, INM) / rin;
     I(INP, INM) <+ white_noise(inn * inn, "input");
     I(INP, VSS) <+ (V(INP, VSS) - vicm) / 1.0e6;
     I(INM, VSS) <+ (V(INM, VSS) - vicm) / 1.0e6;
     u = zt * V(INP, INM) / rin;
     // second-order low-pass: x1; first high-pass pole: x1 - x3; second
-    // (when h2 = 1): x1 - x3 - x4
+    // (when h2 = 1): x1 - x3 - x4; third (when h3 = 1): x1 - x3 - x4 - x5
     I(x1) <+ ddt(V(x1)) / w0 - V(x2);
     I(x2) <+ ddt(V(x2)) / w0 - (u - V(x1)) + V(x2) / q;
     I(x3) <+ ddt(V(x3)) / wl + V(x3) - V(x1);
     I(x4) <+ ddt(V(x4)) / wl2 + V(x4) - h2 * (V(x1) - V(x3));
-    y = (V(x1) - V(x3) - V(x4)) * (rl + rout) / rl;
+    I(x5) <+ ddt(V(x5)) / wl3 + V(x5) - h3 * (V(x1) - V(x3) - V(x4));
+    y = (V(x1) - V(x3) - V(x4) - V(x5)) * (rl + rout) / rl;
     vd = vs * tanh(y / vs);
     V(op, VSS) <+ vocm + vd / 2.0;
     V(om, VSS) <+ vocm - vd / 2.0;
@@ -426,7 +438,7 @@ proc ::drtia::rxmodel::calibrate {p results mrows} {
     lassign [spread $d] ds -
     for {set k 0} {$k < [dict get $p n]} {incr k} {
         dict set p vs$k [expr {[dict get $p vs$k] * pow(10.0, [lindex $ds $k] / 40.0)}]
-        dict set p vscal$k [lindex $ds $k]
+        dict set p vscal$k [expr {([dict exists $p vscal$k] ? [dict get $p vscal$k] : 0.0) + [lindex $ds $k]}]
     }
     return $p
 }
@@ -439,9 +451,14 @@ proc ::drtia::rxmodel::build {acdir results o lincodes va sources} {
     ::drtia::writefile $va [va_text $p $sources]
     set osdi [::drtia::vamodel::compile $va]
     lassign [simulate $osdi $o $lincodes] mrows macdir
-    set p [calibrate $p $results $mrows]
-    ::drtia::writefile $va [va_text $p $sources]
-    set osdi [::drtia::vamodel::compile $va]
-    lassign [simulate $osdi $o $lincodes] mrows macdir
+    # three corrections: at the weakest signal's pair the chain's IM3 is
+    # 70 dB and more down, where the model's own two-tone reading departs
+    # from 1/vs^2 (one correction left it 2.5 dB off, two 0.95 dB)
+    foreach pass {1 2 3} {
+        set p [calibrate $p $results $mrows]
+        ::drtia::writefile $va [va_text $p $sources]
+        set osdi [::drtia::vamodel::compile $va]
+        lassign [simulate $osdi $o $lincodes] mrows macdir
+    }
     return [list $p [compare $acdir $results $mrows $macdir] $va $osdi]
 }
