@@ -68,3 +68,15 @@ mc 49.9 s, rc 771.2 s, rx 145.7 s, sim 1.1 s, views 16.1 s.
     drtia check -short -j 2                                  21.1 s   (exit 0; 2.34x faster than -j 1: parallel faster)
     drtia mc -n 4 -j 1 (serial)                               4.3 s   (1.08 s per sample, one worker)
     drtia mc -n 40 -j 2                                      21.4 s   (serial estimate 43 s: 2.02x speed-up on 2 workers, goal >= 1.6x: met)
+
+## Phase-2 sign-off matrix (135 points, full form, schematic)
+
+`taskset -c 4,5 drtia check -block vga|driver|rx -points all -j 2`, run one
+after the other on the revised VGA (docs/hand-analysis-rx.md sec. 13), on
+a machine whose other six cores were busy:
+
+| block | wall time | note |
+|-------|----------:|------|
+| vga | 4134 s (69 min) | the first 35 min shared the two cores with `tests/all.tcl rx.test` and the other suites, the last 25 min with a `drtia evm -short` (stopped unfinished); the first VGA's matrix took 47 min alone |
+| driver | 442 s (7.4 min) | alone |
+| rx | @RXTIME@ | alone |
