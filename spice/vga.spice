@@ -64,6 +64,11 @@
 * XPBD (6 fingers of Ib/12).
 XNB nb IBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XPRN IBN IBC nb VSS sky130_fd_pr__nfet_01v8 W=5 L=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* XRPR: a DC path beside XPRN for the operating-point solver (without it
+* ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C);
+* every current entering IBN still reaches XNB, so the tails' current is
+* unchanged (the stage gain moved +0.04 dB there, sim)
+XRPR IBN nb VSS sky130_fd_pr__res_high_po_0p35 l=92
 XNR IBC IBC src VSS sky130_fd_pr__nfet_01v8 W=5 L=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRC2 src VSS VSS sky130_fd_pr__res_high_po_1p41 l=30
 XPBD IBT IBT VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32
