@@ -13,72 +13,20 @@ release is cut while it holds a row.
 
 ## Measured
 
-Written by `make signoff` (`drtia unmet -write`) from build/check/vga_check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/driver_check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/rx_check_sch_all_cpd4.5e-13_cg_full.tsv.
+Written by `make signoff` (`drtia unmet -write`) from build/check/vga_check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/driver_check_sch_all_cpd4.5e-13_cg_full.tsv.
 
 | id | point | view | code | value | limit | run | cause |
 |----|-------|------|------|-------|-------|-----|-------|
-| vga_hr | tt_1.62V_-40C | sch | 000000 | -42.6mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_hr | tt-hh_1.62V_-40C | sch | 011111 | -24.9mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_gain_err | tt-hh_1.8V_-40C | sch | 000000 | 2.08 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_gain_err | tt-hh_1.98V_-40C | sch | 000000 | 2.31 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_hr | tt-ll_1.62V_-40C | sch | 000000 | -68.6mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_hr | tt-ll_1.62V_27C | sch | 111111 | -6.38mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_idd | tt-ll_1.62V_125C | sch | 111111 | 1.65mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_idd | tt-ll_1.8V_125C | sch | 111111 | 1.68mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_idd | tt-ll_1.98V_125C | sch | 111111 | 1.7mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_hr | ss_1.62V_-40C | sch | 000000 | -131mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_hr | ss_1.62V_27C | sch | 000000 | -31.3mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_gain_err | ss_1.8V_-40C | sch | 000000 | 2.21 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_gain_err | ss_1.98V_-40C | sch | 000000 | 2.43 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_gain_err | ss_1.98V_27C | sch | 111111 | 2.05 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_gain_err | ss-hh_1.62V_-40C | sch | 111111 | 2.06 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_hr | ss-hh_1.62V_-40C | sch | 001111 | -97.6mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_hr | ss-hh_1.62V_27C | sch | 000000 | -10.5mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_gain_err | ss-hh_1.8V_-40C | sch | 000000 | 2.62 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_gain_err | ss-hh_1.8V_27C | sch | 111111 | 2.32 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_gain_err | ss-hh_1.98V_-40C | sch | 000000 | 2.84 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_gain_err | ss-hh_1.98V_27C | sch | 111111 | 2.54 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_hr | ss-ll_1.62V_-40C | sch | 000000 | -189mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_hr | ss-ll_1.62V_27C | sch | 000000 | -61.3mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_idd | ss-ll_1.62V_125C | sch | 111111 | 1.58mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_idd | ss-ll_1.8V_125C | sch | 111111 | 1.61mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_idd | ss-ll_1.98V_125C | sch | 111111 | 1.63mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_gain_err | ff_1.62V_125C | sch | 000001 | -2.12 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_idd | ff_1.98V_125C | sch | 111111 | 1.51mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_hr | ff-ll_1.62V_-40C | sch | 011111 | -4.12mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_idd | ff-ll_1.62V_27C | sch | 011111 | 1.52mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_gain_err | ff-ll_1.62V_125C | sch | 000001 | -3.01 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_idd | ff-ll_1.62V_125C | sch | 111111 | 1.73mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_idd | ff-ll_1.8V_27C | sch | 111111 | 1.56mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_gain_err | ff-ll_1.8V_125C | sch | 000001 | -2.57 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_idd | ff-ll_1.8V_125C | sch | 111111 | 1.77mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_idd | ff-ll_1.98V_27C | sch | 111111 | 1.59mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_gain_err | ff-ll_1.98V_125C | sch | 000001 | -2.2 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_idd | ff-ll_1.98V_125C | sch | 111111 | 1.8mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_hr | sf_1.62V_-40C | sch | 000000 | -112mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_hr | sf_1.62V_27C | sch | 000000 | -24.2mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_hr | sf-hh_1.62V_-40C | sch | 000000 | -85.4mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_hr | sf-hh_1.62V_27C | sch | 111111 | -5.28mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_hr | sf-ll_1.62V_-40C | sch | 000000 | -155mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_hr | sf-ll_1.62V_27C | sch | 000000 | -50.4mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_idd | sf-ll_1.62V_125C | sch | 111111 | 1.55mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_idd | sf-ll_1.8V_125C | sch | 111111 | 1.59mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_idd | sf-ll_1.98V_125C | sch | 111111 | 1.61mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_gain_err | fs_1.8V_-40C | sch | 000000 | 2.29 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_gain_err | fs_1.98V_-40C | sch | 000000 | 2.52 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_idd | fs_1.98V_125C | sch | 111111 | 1.5mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_gain_err | fs-hh_1.62V_-40C | sch | 111111 | 2.41 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_gain_err | fs-hh_1.8V_-40C | sch | 000000 | 2.73 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_gain_err | fs-hh_1.8V_27C | sch | 111111 | 2.11 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_gain_err | fs-hh_1.98V_-40C | sch | 000000 | 2.96 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_gain_err | fs-hh_1.98V_27C | sch | 111111 | 2.35 | \|x\| <= 2.0 | 2026-12-16 | the VGA's fixed gain gm*R spreads -3.0 to +3.0 dB over the matrix: high at -40 C and high R, low at 125 C and low R where stage 1's PMOS pair runs out of vds at 1.62 V; the shared reference is no longer constant-gm (drtia_bias was made flatter in temperature, docs/design-corners.md), so gm*R does not hold; a gain set by a resistor ratio is the fix (docs/hand-analysis-rx.md sec. 11) |
-| vga_hr | fs-ll_1.62V_-40C | sch | 000000 | -19.3mV | >= 0 | 2026-12-16 | the VGA bench holds the VGA's input at the core's typical output common mode, 0.57 V, at every corner (spec_vga.md); at 1.62 V and -40 or 27 C, where the PMOS thresholds are highest, the stage-1 tail then has no room above the pair's source. In the chain, at the core's real common mode (row rx_hr), every VGA and driver device keeps at least 13 mV over the matrix (docs/hand-analysis-rx.md sec. 11) |
-| vga_idd | fs-ll_1.62V_27C | sch | 111111 | 1.54mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_idd | fs-ll_1.62V_125C | sch | 111111 | 1.74mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_idd | fs-ll_1.8V_27C | sch | 001111 | 1.57mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_idd | fs-ll_1.8V_125C | sch | 111111 | 1.77mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_idd | fs-ll_1.98V_27C | sch | 111111 | 1.6mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
-| vga_idd | fs-ll_1.98V_125C | sch | 111111 | 1.8mA | <= 1.5m | 2026-12-16 | the VGA's 26 Ib follow the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (1.22 mA at typ); the row was set with 20 % for the fast point (-40 C) (docs/hand-analysis-rx.md sec. 5, 8) |
+| vga_step | sf_1.98V_-40C | sch |  | not measured | \|x\| <= 0.5 | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
+| vga_gain_err | sf_1.98V_-40C | sch |  | not measured | \|x\| <= 2.0 | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
+| vga_bw | sf_1.98V_-40C | sch |  | not measured | >= 300meg | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
+| vga_flat | sf_1.98V_-40C | sch |  | not measured | <= 0.3 | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
+| vga_peak | sf_1.98V_-40C | sch |  | not measured | <= 1.0 | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
+| vga_fl | sf_1.98V_-40C | sch |  | not measured | <= 5meg | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
+| vga_idd | sf_1.98V_-40C | sch |  | not measured | <= 1.5m | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
+| vga_vos20 | sf_1.98V_-40C | sch |  | not measured | \|x\| <= 5m | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
+| vga_hr | sf_1.98V_-40C | sch |  | not measured | >= 0 | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
+| vga_vocm | sf_1.98V_-40C | sch |  | not measured | report | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
 | rx_zt_err | tt-ll_1.62V_125C | sch | 0000:000000 | -4.33 | \|x\| <= 4.0 | 2026-12-16 | the VGA's fixed gain falls at 1.62 to 1.98 V, 125 C, low R: its stage-1 PMOS pair keeps 74 mV of vds - vdsat (gds 0.45 mS against gm 2.0 mS, a stage gain of 2.7 against 4.3 at typ) because its loads' drop 4 Ib R1 grows with a bias current that rises faster than 1/R; the VGA gives -3.0 dB at code 000000 at ff-ll 1.62 V 125 C against +1.2 dB at typ. A wider pair with shorter loads recovers 0.9 dB of it (sim), not 3 dB (docs/hand-analysis-rx.md sec. 11) |
 | rx_idd | tt-ll_1.62V_125C | sch | 1111:111111 | 12.3mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
 | rx_idd | tt-ll_1.8V_125C | sch | 1111:111111 | 12.8mA | <= 12m | 2026-12-16 | every block's current mirrors the one reference, which at low R and 27 or 125 C runs 1.2 to 1.5 times its typical value (the core alone 5.93 mA at ff-ll 1.98 V 125 C against 3.98 mA); the row's 20 % over the typical budget was set for the fast point (-40 C). Meeting it at ff-ll 1.98 V 125 C needs at most 8.1 mA at typ, 4.1 mA for the VGA, the driver and the mirrors, where the driver alone needs about 3 mA for its swing at the slow point (docs/hand-analysis-rx.md sec. 5, 8) |
