@@ -675,3 +675,16 @@ point, 0.75 V at 11 uA per square, across res_high_po) did not fit 1.62 V:
 its PMOS mirror needs 1.0 to 1.2 V of Vsg (|Vth| about 1 V at L = 2 um)
 on top of two stacked NMOS Vgs, and at ss 1.62 V -40 C its feedback node
 sat at VDD (sim). Row rx_idd stays in spec/unmet.md with this cause.
+
+**Over the matrix with the revised VGA** (`taskset -c 4,5 drtia check
+-block vga|driver -points all -j 2`, before XRPR was added; times in
+docs/flow-speed.md). Every VGA row passes at 134 of the 135 points; at
+sf 1.98 V -40 C the operating point did not converge in that run and XRPR
+fixed it (that point passes every row since: spec/unmet.md). Worst points:
+vga_gain_err -1.62 dB (fs-ll 1.62 V 125 C; +1.28 dB at the other end;
+first design -3.01 / +2.96), vga_idd 1.45 mA (fs-ll 1.98 V 125 C; 1.80),
+vga_hr 170 mV (sf-ll 1.62 V -40 C; -189 mV), vga_bw 356 MHz and vga_en100
+8.98 nV/rtHz (ss-hh 1.62 V 125 C), vga_flat 0.23 dB (sf-hh 1.62 V 125 C),
+vga_im3 -52.1 dBc (sf-hh 1.62 V -40 C), vga_step 0.25 dB. Every driver row
+passes (drv_s22 -15.78 dB, drv_flat 0.09 dB, drv_bw 732 MHz at sf-hh
+1.62 V 125 C; drv_idd 5.78 mA and drv_hr 17 mV at fs-ll 125 C).
