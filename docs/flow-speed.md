@@ -79,4 +79,6 @@ a machine whose other six cores were busy:
 |-------|----------:|------|
 | vga | 4134 s (69 min) | the first 35 min shared the two cores with `tests/all.tcl rx.test` and the other suites, the last 25 min with a `drtia evm -short` (stopped unfinished); the first VGA's matrix took 47 min alone |
 | driver | 442 s (7.4 min) | alone |
-| rx | @RXTIME@ | alone |
+| rx, full | not finished | stopped at 68 of 810 runs after 24 min (the lin bench at 68 points), when XRPR was added to the VGA; its rate (lin 21 s per point, about 40 s per point for the rest on 2 cores) puts a full run near 95 min on the revised chain, against 63 min for the first |
+| rx, op and ac rows | 975 s (16 min) | `-rows rx_idd,rx_zt_err,rx_step,rx_hr,rx_ib_core,rx_ib_vga,rx_ib_drv,rx_s22,rx_bw,rx_flat,rx_peak,rx_vos20,rx_vocm`, 135 points |
+| rx, lin rows at 22 points | 414 s (7 min) | `-rows rx_im3,rx_vsw_im3,rx_vsw_1db`, 1.62 V, -40 and 125 C |
