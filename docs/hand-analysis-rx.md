@@ -448,6 +448,9 @@ window tops (sec. 1) in 2 dB steps of optical power, 75 uA rms at 0 dB to
 
 ## 11. Over the sign-off matrix
 
+(The first VGA; sec. 13 revises the VGA and gives its matrix and the
+chain's.)
+
 `make signoff` runs every phase-2 row over the core's matrix
 (lib/drtia/corner.tcl, 135 points: 5 MOS corners x nominal, hh, ll
 resistors x 1.62/1.8/1.98 V x -40/27/125 C), full form, on the
@@ -688,3 +691,15 @@ vga_hr 170 mV (sf-ll 1.62 V -40 C; -189 mV), vga_bw 356 MHz and vga_en100
 vga_im3 -52.1 dBc (sf-hh 1.62 V -40 C), vga_step 0.25 dB. Every driver row
 passes (drv_s22 -15.78 dB, drv_flat 0.09 dB, drv_bw 732 MHz at sf-hh
 1.62 V 125 C; drv_idd 5.78 mA and drv_hr 17 mV at fs-ll 125 C).
+
+The chain on the revised VGA (its full matrix did not fit in the session:
+the op and ac rows over all 135 points, the lin rows at the 22 points of
+1.62 V, -40 and 125 C; spec/unmet.md names the runs): rx_zt_err -4.14 to
++2.6 dB (2 points over, at 1.62 V 125 C with low R; first design -7.2 to
++4.8, 9 points), rx_idd 13.6 mA at worst (14 points; 14.0 mA, 16), rx_hr
+17.7 mV, rx_s22 -15.78 dB, rx_bw 151 MHz at ff-hh 1.62 V 125 C, where
+rx_flat is now 1.12 dB (2 points over 1 dB; 0.96 before: the VGA's middle
+codes are slower), rx_vsw_im3 141 mV at worst (passes; 2 points failed
+before), rx_vsw_1db 195 to 197 mV at 4 points at -40 C (6 points, 170 to
+194 mV before): the core compresses there, and the VGA no longer adds the
+2 to 3 dB of gain the first design had at -40 C.
