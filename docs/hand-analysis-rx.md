@@ -534,7 +534,7 @@ core's and the pins' offsets and the pins' and the VGA's output common
 modes.
 
 40 samples, seed 7 (`drtia mc -block rx -n 40 -seed 7 -short`, run by
-tests/rx.test), with the revised VGA of sec. 13: 40/40, one-sided 95 %
+tests/rx.test), with the revised VGA of sec. 13 (and XRPR): 40/40, one-sided 95 %
 lower bound 92.8 %. In brackets the figures this section gave before, for
 an earlier chain (the first VGA; the core's own offset moved with other
 changes: the VGA is AC-coupled and draws no DC from the core's outputs).
@@ -542,17 +542,17 @@ changes: the VGA is AC-coupled and draws no DC from the core's outputs).
 | figure | limit | mean | sigma | worst |
 |---|---|---|---|---|
 | rx_step (dB) | +-0.5 | 0.22 (0.10) | 0.01 (0.09) | 0.23 (0.21) |
-| rx_zt_err (dB) | +-4 | -1.19 (0.90) | 0.59 (0.24) | -2.48 (1.31) |
-| rx_vos20 (mV) | +-10 | -0.36 (-0.12) | 1.08 (1.45) | -2.58 (-3.81) |
+| rx_zt_err (dB) | +-4 | -1.16 (0.90) | 0.66 (0.24) | -2.27 (1.31) |
+| rx_vos20 (mV) | +-10 | 0.05 (-0.12) | 1.05 (1.45) | -2.89 (-3.81) |
 | rx_ib_core | +-0.03 | -0.014 | 0.0046 | -0.022 |
-| rx_ib_vga | +-0.1 | -0.003 (-0.005) | 0.020 (0.028) | -0.053 (-0.065) |
-| rx_ib_drv | +-0.15 | -0.052 (-0.047) | 0.021 (0.024) | -0.089 (-0.094) |
-| VGA output offset (mV) | | 0.25 (-0.83) | 9.7 (13.7) | |
+| rx_ib_vga | +-0.1 | -0.001 (-0.005) | 0.019 (0.028) | -0.052 (-0.065) |
+| rx_ib_drv | +-0.15 | -0.051 (-0.047) | 0.017 (0.024) | -0.089 (-0.094) |
+| VGA output offset (mV) | | -1.6 (-0.83) | 10.6 (13.7) | |
 | core output offset (mV) | | -10.7 (-0.74) | 7.6 (3.95) | |
-| output pins' common mode (mV) | | 438 (440) | 8.5 (10) | |
-| VGA output common mode (V) | | 1.21 (1.22) | 0.009 (0.010) | |
+| output pins' common mode (mV) | | 439 (440) | 9.8 (10) | |
+| VGA output common mode (V) | | 1.22 (1.22) | 0.009 (0.010) | |
 
-The revised VGA's gain moves more under mismatch (rx_zt_err sigma 0.59
+The revised VGA's gain moves more under mismatch (rx_zt_err sigma 0.66
 against 0.24 dB): stage 1's ratio I(pair)/I(load) carries five times the
 bleed mirrors' mismatch (sec. 13). The steps are unchanged in sigma (the
 ladder); their mean 0.22 dB at ss 1.62 V is the top step's, where the tap
