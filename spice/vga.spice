@@ -3,21 +3,46 @@
 * no ideal element.
 *
 * Topology: a resistive differential ladder attenuator (0 to -24 dB in
-* 4 dB taps) ahead of a fixed-gain amplifier of about +24 dB (a PMOS pair,
-* then an NMOS pair, res_high_po loads). The gain steps are ratios of like
-* resistors, not gm*R, so they hold over PVT; the amplifier always sees the
-* same input level (the AGC keeps the VGA output constant), so its linearity
-* does not depend on the code; at the top gain the ladder is bypassed (tap
-* at the input pins) and only the amplifier's noise is added.
+* 4 dB taps) ahead of a fixed-gain amplifier of about +24.5 dB. The gain
+* steps are ratios of like resistors, not gm*R, so they hold over PVT; the
+* amplifier always sees the same input level (the AGC keeps the VGA output
+* constant), so its linearity does not depend on the code; at the top gain
+* the ladder is bypassed (tap at the input pins) and only the amplifier's
+* noise is added.
+*
+* The fixed amplifier (docs/hand-analysis-rx.md sec. 13):
+*  - stage 1, a current-ratio stage: an NMOS pair (4 Ib per side) whose
+*    loads XL1A/B are NMOS devices with gate and drain on VDD and body on
+*    their source (an isolated p-well in deep n-well, as the driver's
+*    followers): 1/gm loads at the pair's own current density. PMOS bleed
+*    sources XB1A/B take 3.33 Ib of each side, so a load carries 0.67 Ib.
+*    At equal density gm is proportional to current, so the stage gain is
+*    gm(pair)/gm(load) = 4/0.67 = 6 (13.7 dB with the pair's output
+*    conductance) in weak, moderate or strong inversion, at any temperature,
+*    R corner or bias current: a ratio of mirrored currents, not gm*R;
+*  - stage 2, an NMOS pair (5.5 Ib per side) with res_high_po loads to VDD
+*    (1.57 kOhm, the source impedance the driver's bandwidth allows), its
+*    split tails joined by XRD2 (101 Ohm, gm*Rs about 0.2): its gm*R is the
+*    part of the gain that moves with PVT.
+* Stage 2, the replicas XNR and XPRN run at one current density, so
+* vc2 = IBC (Vgs(XNR) + Ib*RC2) leaves the stage-2 tails Ib*RC2 (about
+* 0.36 V) less their vdsat at any corner; stage 1 (L = 0.18) sits a little
+* lower in Vgs on the same vc2, its tail a little higher.
+* Both stages are AC-coupled at their inputs (MiM 1.46 pF into 100 and
+* 51 kOhm, corners about 1.1 and 2 MHz): the core's output offset (up to
+* 20 mV) and its common mode do not reach the pairs, and stage 1's
+* operating point does not depend on the core's common mode. The output
+* offset of stage 2 is stopped by the driver's own input AC coupling
+* (spice/driver.spice). Supply current 19.5 Ib (8 + 11 + Ib/2).
 *
 * Ports
 *   VDD VSS      supply
 *   INP INM      differential input, DC-coupled to the core outputs (the
 *                ladder carries no DC current; its common mode is the core's)
-*   OUTP OUTM    differential output (common mode about VDD - 0.4 V) to the driver
-*   IBT          stage-1 tail reference: a current Ib (about 50 uA) pulled out of the pin
-*   IBN          stage-2 tail reference: Ib sourced into the pin
-*   IBC          stage-2 input common-mode replica: Ib sourced into the pin
+*   OUTP OUTM    differential output (common mode about VDD - 0.45 V) to the driver
+*   IBT          stage-1 bleed reference: Ib/2 (about 25 uA) pulled out of the pin
+*   IBN          tail reference: Ib (about 50 uA) sourced into the pin
+*   IBC          input common-mode replica of both stages: Ib sourced into the pin
 *   G1 .. G6     6-bit thermometer gain code at the rails: 000000 = 0 dB,
 *                000001 = 4 dB, ... 111111 = 24 dB
 *
@@ -25,28 +50,28 @@
 * side) - INM, 10 kOhm end to end; tap k (tk, or the input pins for k = 6)
 * passes 10^((4k-24)/20) of the input. Decoder: selk = Gk AND NOT G(k+1)
 * (sel0 = NOT G1, sel6 = G6), one NMOS switch per side and tap into the
-* stage-1 gates ap/am (no DC current: the switch resistance is not in the ratio).
-* Stage 1 (ap/am): PMOS pair, 8 Ib tail, loads XRL1*; AC-coupled (MiM 1.5 pF,
-* 50 kOhm to the stage-2 reference vc2, corner about 2 MHz) to stage 2, so
-* the core's output offset (up to 20 mV) times the gain never reaches the
-* driver. Stage 2: NMOS pair, 16 Ib tail, res_high_po loads XRL2* to VDD;
-* its output offset (mismatch of the pair and loads, about 12 mV sigma) is
-* stopped by the driver's own input AC coupling (spice/driver.spice).
+* coupling capacitors' nodes sp/sm (no DC current: the switch resistance is
+* not in the ratio; W = 6 um, 12 um for the top-gain tap, whose switch
+* noise adds at the weakest signal).
 .subckt drtia_vga VDD VSS INP INM OUTP OUTM IBT IBN IBC G1 G2 G3 G4 G5 G6
-* stage-1 tail bias vbt = IBT: replica XRT (1/8 of the tail) + XRP (stage-1
-* pair device at the pair's current density, gate at the ladder midpoint mid,
-* which is the core's output common mode), as in drtia_core, so the tail
-* carries 8 Ib at its own drain voltage (XT1 and XRT at L = 0.36 um: with
-* L = 0.18 the replica's mismatch moved the tail by 4.8 % sigma, 2.8 % now,
-* drtia mc -block rx); stage-2 tail reference (NMOS diode)
-* and the stage-2 input common mode vc2 = IBC = Vgs(XNR) + Ib*RC2: XNR runs
-* at the stage-2 pair's current density, so the tail keeps Ib*RC2 (7.2 kOhm,
-* about 0.36 V) less its vdsat of headroom at any corner
-XRT tr IBT VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.36 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XRP IBT mid tr VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XNB IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* references. Tails: XNB carries the IBN current at the tails' drain
+* voltage: its drain is held by XPRN (gate vc2, at the pairs' density) one
+* Vgs below vc2, where the tails' drains sit, so the tails XT1, XT2A/B copy
+* it without a channel-length error (about 5 % less with XNB a plain diode;
+* the error of stage 1's current ratio is five times that of its bleed:
+* docs/hand-analysis-rx.md sec. 13). Input common mode vc2 = IBC =
+* Vgs(XNR) + Ib*RC2. Bleed: the IBT current (Ib/2) through the PMOS diode
+* XPBD (6 fingers of Ib/12).
+XNB nb IBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XPRN IBN IBC nb VSS sky130_fd_pr__nfet_01v8 W=5 L=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* XRPR: a DC path beside XPRN for the operating-point solver (without it
+* ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C);
+* every current entering IBN still reaches XNB, so the tails' current is
+* unchanged (the stage gain moved +0.04 dB there, sim)
+XRPR IBN nb VSS sky130_fd_pr__res_high_po_0p35 l=92
 XNR IBC IBC src VSS sky130_fd_pr__nfet_01v8 W=5 L=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRC2 src VSS VSS sky130_fd_pr__res_high_po_1p41 l=30
+XPBD IBT IBT VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32
 * ladder attenuator (res_high_po_5p73: 56.6 Ohm/um + 73 Ohm)
 XR6P INP t5p VSS sky130_fd_pr__res_high_po_5p73 l=31.29
 XR5P t5p t4p VSS sky130_fd_pr__res_high_po_5p73 l=19.27
@@ -63,20 +88,20 @@ XR4M t4m t3m VSS sky130_fd_pr__res_high_po_5p73 l=11.69
 XR5M t5m t4m VSS sky130_fd_pr__res_high_po_5p73 l=19.27
 XR6M INM t5m VSS sky130_fd_pr__res_high_po_5p73 l=31.29
 * tap switches
-XS0P t0p ng1 ap VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS0M t0m ng1 am VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS1P t1p s1 ap VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS1M t1m s1 am VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS2P t2p s2 ap VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS2M t2m s2 am VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS3P t3p s3 ap VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS3M t3m s3 am VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS4P t4p s4 ap VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS4M t4m s4 am VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS5P t5p s5 ap VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS5M t5m s5 am VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS6P INP s6 ap VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS6M INM s6 am VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS0P t0p ng1 sp VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS0M t0m ng1 sm VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS1P t1p s1 sp VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS1M t1m s1 sm VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS2P t2p s2 sp VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS2M t2m s2 sm VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS3P t3p s3 sp VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS3M t3m s3 sm VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS4P t4p s4 sp VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS4M t4m s4 sm VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS5P t5p s5 sp VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS5M t5m s5 sm VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS6P INP s6 sp VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XS6M INM s6 sm VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * decoder: inverters ngk = NOT Gk; selk = NOR(ngk, G(k+1)); sel0 = ng1, sel6 = G6
 XI1P ng1 G1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1N ng1 G1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -114,21 +139,34 @@ XD5PA d5x ng5 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XD5PB s5 G6 d5x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD5NA s5 ng5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD5NB s5 G6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* stage 1
-XT1 t1 IBT VDD VDD sky130_fd_pr__pfet_01v8 W=256 L=0.36 nf=64 ad=37.12 as=38.28 pd=274.6 ps=283.1
-XP1A o1m ap t1 VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XP1B o1p am t1 VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XRL1A o1m VSS VSS sky130_fd_pr__res_high_po_1p41 l=15.7
-XRL1B o1p VSS VSS sky130_fd_pr__res_high_po_1p41 l=15.7
+* stage-1 input coupling: the selected tap (sp/sm) into the gates ap/am,
+* MiM 1.46 pF into 100 kOhm to vc2 (corner about 1.1 MHz)
+XCIA sp ap sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCIB sm am sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XRIA ap IBC VSS sky130_fd_pr__res_high_po_0p35 l=92
+XRIB am IBC VSS sky130_fd_pr__res_high_po_0p35 l=92
+* stage 1: NMOS pair (8 Ib tail), NMOS loads (gate and drain on VDD, body
+* on the source) at the pair's density carrying 0.67 Ib, PMOS bleed sources
+* of 3.33 Ib (40 fingers of XPBD's Ib/12)
+XT1 t1 IBN VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+XP1A o1m ap t1 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.18 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XP1B o1p am t1 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.18 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XL1A VDD VDD o1m o1m sky130_fd_pr__nfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL1B VDD VDD o1p o1p sky130_fd_pr__nfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB1A o1m IBT VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
+XB1B o1p IBT VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 * AC coupling to stage 2
 XC1A o1p i2p sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XC1B o1m i2m sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XRB2A i2p IBC VSS sky130_fd_pr__res_high_po_0p35 l=47
 XRB2B i2m IBC VSS sky130_fd_pr__res_high_po_0p35 l=47
-* stage 2: NMOS pair, loads to VDD
-XT2 t2 IBN VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=0.5 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
-XN2A OUTM i2p t2 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XN2B OUTP i2m t2 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XRL2A VDD OUTM VSS sky130_fd_pr__res_high_po_1p41 l=3.73
-XRL2B VDD OUTP VSS sky130_fd_pr__res_high_po_1p41 l=3.73
+* stage 2: NMOS pair (5.5 Ib per side), split tails joined by XRD2
+* (101 Ohm), res_high_po loads to VDD (1.57 kOhm)
+XT2A t2a IBN VSS VSS sky130_fd_pr__nfet_01v8 W=44 L=0.5 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
+XT2B t2b IBN VSS VSS sky130_fd_pr__nfet_01v8 W=44 L=0.5 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
+XRD2 t2a t2b VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+XN2A OUTM i2p t2a VSS sky130_fd_pr__nfet_01v8 W=30 L=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XN2B OUTP i2m t2b VSS sky130_fd_pr__nfet_01v8 W=30 L=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XRL2A VDD OUTM VSS sky130_fd_pr__res_high_po_1p41 l=5.6
+XRL2B VDD OUTP VSS sky130_fd_pr__res_high_po_1p41 l=5.6
 .ends
