@@ -1,6 +1,6 @@
 // drtia_core behavioural model, written by drtia views (do not edit: the
 // parameters are fitted to the transistor-level results listed below).
-// fitted to: build/results/ac_tt_1.8_27.0_sch.tsv, build/results/op_tt_1.8_27.0_sch.tsv, build/results/noise_tt_1.8_27.0_sch.tsv, build/results/im3_tt_1.8_27.0_sch.tsv
+// fitted to: build/results/core_ac_all_tt_v1.8_t27_sch_cpd4.5e-13_cl1e-13_cg_full.tsv, build/results/core_op_all_tt_v1.8_t27_sch_cpd4.5e-13_cl1e-13_cg_full.tsv, build/results/core_noise_all_tt_v1.8_t27_sch_cpd4.5e-13_cl1e-13_cg_full.tsv, build/results/core_im3_all_tt_v1.8_t27_sch_cpd4.5e-13_cl1e-13_cg_full.tsv
 // Per gain code (B4..B1 thermometer, VDD/2 threshold): OUTP-OUTM =
 // Vs*tanh(Zt*Iin*H(s)/Vs), H(s) second order with f0 and Q; a white input
 // noise current; output common mode vocm; supply current idd.
@@ -10,33 +10,33 @@
 module drtia_core(VDD, VSS, INP, INM, OUTP, OUTM, IBIAS, B1, B2, B3, B4);
   inout VDD, VSS, INP, INM, OUTP, OUTM, IBIAS, B1, B2, B3, B4;
   electrical VDD, VSS, INP, INM, OUTP, OUTM, IBIAS, B1, B2, B3, B4, x1, x2;
-  parameter real zt0 = 1023.04;   // Ohm, code 0000
-  parameter real f00 = 7.66588e+08;   // Hz
-  parameter real q0 = 0.73;
-  parameter real in0 = 9.89778e-12;   // A/rtHz input noise
-  parameter real vs0 = 0.54126;   // V, tanh compression (IM3 -46.4 dBc)
-  parameter real zt1 = 1627.79;   // Ohm, code 0001
-  parameter real f01 = 6.60964e+08;   // Hz
-  parameter real q1 = 0.675;
-  parameter real in1 = 6.91158e-12;   // A/rtHz input noise
-  parameter real vs1 = 0.701114;   // V, tanh compression (IM3 -50.9 dBc)
-  parameter real zt2 = 2561.88;   // Ohm, code 0011
-  parameter real f02 = 5.83153e+08;   // Hz
-  parameter real q2 = 0.66;
-  parameter real in2 = 5.13638e-12;   // A/rtHz input noise
-  parameter real vs2 = 0.866475;   // V, tanh compression (IM3 -54.5 dBc)
-  parameter real zt3 = 4079.19;   // Ohm, code 0111
-  parameter real f03 = 4.98521e+08;   // Hz
-  parameter real q3 = 0.625;
-  parameter real in3 = 4.09448e-12;   // A/rtHz input noise
-  parameter real vs3 = 0.962047;   // V, tanh compression (IM3 -56.4 dBc)
-  parameter real zt4 = 6462.57;   // Ohm, code 1111
-  parameter real f04 = 4.27913e+08;   // Hz
-  parameter real q4 = 0.615;
-  parameter real in4 = 3.44472e-12;   // A/rtHz input noise
-  parameter real vs4 = 1.028;   // V, tanh compression (IM3 -57.5 dBc)
-  parameter real vocm = 0.573617;   // V
-  parameter real idd = 0.00358714;    // A
+  parameter real zt0 = 1089.55;   // Ohm, code 0000
+  parameter real f00 = 7.49612e+08;   // Hz
+  parameter real q0 = 0.725;
+  parameter real in0 = 9.51642e-12;   // A/rtHz input noise
+  parameter real vs0 = 0.632803;   // V, tanh compression (IM3 -49.1 dBc)
+  parameter real zt1 = 1726.19;   // Ohm, code 0001
+  parameter real f01 = 6.46062e+08;   // Hz
+  parameter real q1 = 0.67;
+  parameter real in1 = 6.72444e-12;   // A/rtHz input noise
+  parameter real vs1 = 0.806592;   // V, tanh compression (IM3 -53.3 dBc)
+  parameter real zt2 = 2707.58;   // Ohm, code 0011
+  parameter real f02 = 5.74895e+08;   // Hz
+  parameter real q2 = 0.65;
+  parameter real in2 = 5.05591e-12;   // A/rtHz input noise
+  parameter real vs2 = 0.992862;   // V, tanh compression (IM3 -56.9 dBc)
+  parameter real zt3 = 4302.23;   // Ohm, code 0111
+  parameter real f03 = 4.93812e+08;   // Hz
+  parameter real q3 = 0.61;
+  parameter real in3 = 4.07885e-12;   // A/rtHz input noise
+  parameter real vs3 = 1.10083;   // V, tanh compression (IM3 -58.7 dBc)
+  parameter real zt4 = 6869.56;   // Ohm, code 1111
+  parameter real f04 = 4.30734e+08;   // Hz
+  parameter real q4 = 0.625;
+  parameter real in4 = 3.44955e-12;   // A/rtHz input noise
+  parameter real vs4 = 1.22942;   // V, tanh compression (IM3 -60.6 dBc)
+  parameter real vocm = 0.571998;   // V
+  parameter real idd = 0.00398484;    // A
   parameter real rin = 10.0;
   real zt, f0, q, inn, vs, w0, u, vth, vd;
   integer k;

@@ -144,7 +144,7 @@ proc ::drtia::datasheet::margins {sch c rc rows now fsch fc frc matrix docdir} {
 proc ::drtia::datasheet::matrix_margins {rows fsch fc frc} {
     set views [dict create sch [read_check $fsch] c [read_check $fc] rc [read_check $frc]]
     set t "\n## Worst point of the sign-off matrix\n\n"
-    append t "From `make signoff` (`drtia check -points all`, [llength [::drtia::corner::matrix_points]] points, full form): `[rel $fsch]`, `[rel $fc]`, `[rel $frc]`"
+    append t "From `make signoff` (`drtia check -points all`, [llength [::drtia::corner::matrix_points]] points, full form; short form where the file name ends in `_short`): `[rel $fsch]`, `[rel $fc]`, `[rel $frc]`"
     set missing {}
     foreach v {sch c rc} { if {![dict size [dict get $views $v]]} { lappend missing $v } }
     if {[llength $missing]} { append t " (not run: [join $missing {, }])" }

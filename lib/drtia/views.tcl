@@ -492,6 +492,12 @@ proc ::drtia::views::document {short} {
     set matrix [dict create]
     foreach v {sch c rc} {
         dict set matrix $v [::drtia::check::summary_path [dict merge [check_opts $v ""] {-points all}]]
+        # no full-form run: the short form's over the same matrix (as drtia
+        # unmet -write takes it); its file name ends in _short
+        if {![file exists [dict get $matrix $v]]} {
+            set fs [::drtia::check::summary_path [dict merge [check_opts $v 1] {-points all}]]
+            if {[file exists $fs]} { dict set matrix $v $fs }
+        }
         if {[file exists [dict get $matrix $v]]} { lappend sources [dict get $matrix $v] }
     }
     set info [dict create chk_sch $chk_sch chk_c $chk_c matrix $matrix \
