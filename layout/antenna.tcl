@@ -7,8 +7,10 @@ crashbackups stop
 drc off
 snap internal
 cd $::env(DRTIA_LAYOUT)
+set cell drtia_core
+if {[info exists ::env(DRTIA_CELL)] && $::env(DRTIA_CELL) ne ""} { set cell $::env(DRTIA_CELL) }
 if {[catch {
-    load drtia_core -dereference
+    load $cell -dereference
     select top cell
     expand
     extract do local

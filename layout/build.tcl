@@ -5,15 +5,44 @@
 #   DRTIA_LAYOUT    output folder (emptied of .mag files by the caller)
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl
 set here [file dirname [file normalize [info script]]]
-foreach f {spice geom route floorplan emit} { source [file join $here $f.tcl] }
+foreach f {spice geom route floorplan emit devices} { source [file join $here $f.tcl] }
+# DRTIA_BLOCK: core (default) or rx, the receiver top: its plan in
+# plan_rx.tcl; the core, built before into the same folder, is placed whole
+set block [expr {[info exists ::env(DRTIA_BLOCK)] && $::env(DRTIA_BLOCK) ne "" ? $::env(DRTIA_BLOCK) : "core"}]
+if {$block ne "core"} { source [file join $here plan_$block.tcl] }
+set ::lay::fp::block $block
+
+# A block laid out before, in the output folder (its .mag and .info): a
+# cell of its own that this build places but does not draw
+proc ::lay::external {cell} {
+    set f [open $cell.info r]
+    set info [dict create]
+    while {[gets $f line] >= 0} { if {[llength $line] == 2} { dict set info {*}$line } }
+    close $f
+    dict set ::lay::cells $cell [dict create shapes {} terms {} marks {} insts {} \
+        bbox [dict get $info boundary] external 1 info $info]
+}
 
 proc ::lay::build_main {} {
     set netlist $::env(DRTIA_NETLIST)
     set out $::env(DRTIA_LAYOUT)
+    set cell drtia_$::block
     set f [open $netlist r]; set text [read $f]; close $f
     set subs [::lay::sp::parse $text]
-    set ports [dict get $subs drtia_core ports]
-    set devs [::lay::sp::flatten $subs drtia_core]
+    set ports [dict get $subs $cell ports]
+    set devs [::lay::sp::flatten $subs $cell]
+    if {$::block ne "core"} {
+        # the core's devices are in its own cell; every other device of the
+        # schematic in exactly one row of the plan
+        uplevel #0 [list cd $out]
+        ::lay::external drtia_core
+        set devs [lmap d $devs { expr {[string match XCORE/* [dict get $d name]] ? [continue] : $d} }]
+        set names [lmap d $devs { dict get $d name }]
+        set planned [::lay::fp::${::block}::devices]
+        foreach n $names { if {$n ni $planned} { error "device $n of the schematic is in no row of plan_$::block.tcl" } }
+        foreach n $planned { if {$n ni $names} { error "device $n of plan_$::block.tcl is not in the schematic" } }
+        if {[llength [lsort -unique $planned]] != [llength $planned]} { error "a device is in two rows of plan_$::block.tcl" }
+    }
     set top [::lay::fp::build $devs $ports]
     set failed [dict get $top routing failed]
     if {[llength $failed]} { error "routing failed: [join $failed {; }]" }
@@ -52,8 +81,8 @@ proc ::lay::build_main {} {
     }
     # Magic
     uplevel #0 [list cd $out]
-    dict for {cell b} $::lay::cells { ::lay::emit::cell $cell $b }
-    ::lay::emit::cell drtia_core $top
+    dict for {c b} $::lay::cells { if {![dict exists $b external]} { ::lay::emit::cell $c $b } }
+    ::lay::emit::cell $cell $top
     foreach l $labels {
         lassign $l name layer x1 y1 x2 y2 idx class use
         ::lay::emit::box $x1 $y1 $x2 $y2
@@ -66,7 +95,7 @@ proc ::lay::build_main {} {
     }
     ::lay::emit::M select top cell
     ::lay::emit::M writeall force
-    ::lay::emit::M gds write drtia_core.gds
+    ::lay::emit::M gds write $cell.gds
     # info for the checks and the fault planter
     set info [dict create ports $ports labels $labels rows [dict get $top rows] \
         bands [dict get $top bands] marks [dict get $top marks] terms [dict get $top terms] \
@@ -74,7 +103,7 @@ proc ::lay::build_main {} {
         risers [dict get $top routing risers] bbox [dict get $top bbox] \
         pins [dict get $top routing pins] boundary [dict get $top routing boundary] \
         cells [dict keys $::lay::cells]]
-    set f [open drtia_core.info w]
+    set f [open $cell.info w]
     dict for {k v} $info { puts $f [list $k $v] }
     close $f
     puts "drtia layout: [llength $devs] schematic devices, [llength [dict get $top shapes]] shapes, bbox [dict get $top bbox]"

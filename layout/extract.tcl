@@ -2,6 +2,7 @@
 # its own (never after a full DRC: see the toolchain notes).
 # Environment:
 #   DRTIA_LAYOUT  folder with drtia_core.mag
+#   DRTIA_CELL    the top cell (default drtia_core; drtia_rx)
 #   DRTIA_MODE    lvs | pex
 #   DRTIA_OUT     netlist to write (pex: the C-only netlist)
 #   DRTIA_OUT_RC  pex: also the R+C netlist of Magic's extresist here
@@ -11,10 +12,12 @@
 #      substrate capacitance (cthresh 0); then, extracted again, the wiring
 #      resistance of every net except the supplies (extresist).
 cd $::env(DRTIA_LAYOUT)
+set cell drtia_core
+if {[info exists ::env(DRTIA_CELL)] && $::env(DRTIA_CELL) ne ""} { set cell $::env(DRTIA_CELL) }
 set mode $::env(DRTIA_MODE)
 set out $::env(DRTIA_OUT)
 if {[catch {
-    load drtia_core
+    load $cell
     if {$mode eq "lvs"} {
         select top cell
         extract no capacitance
@@ -25,8 +28,8 @@ if {[catch {
         ext2spice -o $out
     } else {
         # C only: coupling and substrate capacitance of every net (cthresh 0)
-        flatten drtia_core_flat
-        load drtia_core_flat
+        flatten ${cell}_flat
+        load ${cell}_flat
         select top cell
         extract all
         ext2spice lvs

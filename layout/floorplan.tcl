@@ -6,6 +6,16 @@ namespace eval ::lay::fp {
     variable flat        ;# flattened device list
     variable gap 200    ;# iu between rows
     variable wgap 260   ;# between two rows in n-wells (nwell.2a: 1.27 um)
+    variable block core ;# the block laid out: core, or rx (layout/plan_rx.tcl)
+}
+
+# The floorplan of another block than the core: its plan, signals, pins and
+# route order come from ::lay::fp::BLOCK::* (layout/plan_BLOCK.tcl); the
+# core's are the procedures below. Returns "" for the core.
+proc ::lay::fp::other {what} {
+    variable block
+    if {$block eq "core"} { return "" }
+    return [list ::lay::fp::${block}::$what]
 }
 
 # The arrangement: the centre column bottom row first, then the stacks
@@ -39,6 +49,7 @@ namespace eval ::lay::fp {
 # to the centre rows beside it as they allow. Each net's devices on one
 # side (a_m, b_m, OUTM, INP left).
 proc ::lay::fp::plan {} {
+    if {[set o [other plan]] ne ""} { return [{*}$o] }
     return {
         {mos core_n n {XN0 XN1 XN2 XI1N XI2N XI3N XI4N}}
         {mos core_p p {XI1P XI2P XI3P XI4P XP0A XP0B XPR}}
@@ -164,15 +175,17 @@ proc ::lay::fp::row_res {p} {
 }
 
 proc ::lay::fp::row_pair {p} {
+    # dummies and ring on the pair's body supply: VDD (PMOS) or VSS (NMOS)
+    set n [expr {[dict get $p type] eq "n"}]
     set b [::lay::pair [dict create a [dev [dict get $p a]] b [dev [dict get $p b]] \
-        pattern [dict get $p pattern] type [dict get $p type] dummy_nf 2 vdd VDD gstep [dict get $p gstep] \
+        pattern [dict get $p pattern] type [dict get $p type] dummy_nf 2 vdd [expr {$n ? "VSS" : "VDD"}] gstep [dict get $p gstep] \
         name [dict get $p name]]]
-    # the pair sits in its own n-tap ring (nwell)
+    # the pair sits in its own tap ring (n-tap in an nwell, or p-tap)
     lassign [dict get $b bbox] x1 y1 x2 y2
     set s [::lay::block]
     ::lay::place s $b [expr {-$x1}] [expr {-$y1}]
-    set r [::lay::ring [dict create kind ntap w [expr {$x2 - $x1}] h [expr {$y2 - $y1}] \
-        net VDD name [dict get $p name] margin $::lay::ring_margin]]
+    set r [::lay::ring [dict create kind [expr {$n ? "ptap" : "ntap"}] w [expr {$x2 - $x1}] h [expr {$y2 - $y1}] \
+        net [expr {$n ? "VSS" : "VDD"}] name [dict get $p name] margin $::lay::ring_margin]]
     ::lay::place s $r 0 0
     dict set s bbox [::lay::bbox_of $s]
     return $s
@@ -214,14 +227,158 @@ proc ::lay::fp::row_switches {p} {
     return [::lay::mosrow [dict create type n blocks $blocks name [dict get $p name] vdd VDD vss VSS]]
 }
 
+# MiM capacitors side by side (devices.tcl mimcap; the B device of an A/B
+# pair the mirror image of A)
+proc ::lay::fp::row_caps {p} {
+    set blocks {}
+    foreach n [dict get $p devices] {
+        set d [dev $n]
+        set pins [dict get $d pins]
+        set b [::lay::mimcap [dict create w [::lay::sp::iu [dict get $d params w]] l [::lay::sp::iu [dict get $d params l]] \
+            name $n nets [dict create c1 [dict get $pins c1] c2 [dict get $pins c2]]]]
+        lappend blocks [mirror_b $n [dict get $p devices] $b]
+    }
+    return [::lay::strip $blocks 200]
+}
+
+# The B device of an A/B pair in a row: the mirror image (in x) of its block
+proc ::lay::fp::mirror_b {n devices b} {
+    if {![regexp {B\d*$} $n] || [regsub {B(\d*)$} $n {A\1}] ni $devices} { return $b }
+    set m [::lay::block]
+    ::lay::place m $b 0 0 1
+    lassign [dict get $b bbox] x1 y1 x2 y2
+    dict set m bbox [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+    return $m
+}
+
+# Junction diodes (devices.tcl diode) in a tap ring: type n (pw2nd, anode
+# the p-tap ring on VSS) or p (pd2nw, cathode the n-well ring on VDD). The
+# drawn w x l follows the schematic's area and perim (um2, um).
+proc ::lay::fp::row_diodes {p} {
+    set blocks {}
+    set type [dict get $p type]
+    foreach n [dict get $p devices] {
+        set d [dev $n]
+        set a [dict get $d params area]
+        set pe [dict get $d params perim]
+        # w + l = pe/2, w l = a; l the short side
+        set s [expr {$pe / 2.0}]
+        set disc [expr {$s * $s - 4.0 * $a}]
+        if {$disc < 0} { error "$n: area $a and perim $pe make no rectangle" }
+        set l [expr {($s - sqrt($disc)) / 2.0}]
+        set w [expr {$s - $l}]
+        set li [expr {int(round($l * 200))}]; set wi [expr {int(round($w * 200))}]
+        if {abs($li * $wi / 40000.0 - $a) > 1e-6 || abs(2 * ($li + $wi) / 200.0 - $pe) > 1e-6} {
+            error "$n: area $a perim $pe is no rectangle on the 5 nm grid"
+        }
+        set pin [dict get [dict get $d pins] [expr {$type eq "n" ? "c" : "a"}]]
+        lappend blocks [::lay::diode [dict create type $type w $wi l $li name $n net $pin]]
+    }
+    return [::lay::mosrow [dict create type $type blocks $blocks name [dict get $p name] vdd VDD vss VSS]]
+}
+
+# NMOS whose body is not VSS, each in its own isolated p-well (devices.tcl
+# isorow), side by side; a B device the mirror image of its A
+proc ::lay::fp::row_iso {p} {
+    set blocks {}
+    foreach n [dict get $p devices] {
+        set d [dev $n]
+        set b [::lay::isorow [dict create blocks [list [mos_block $d]] name [string map {/ _} $n] \
+            body [dict get [dict get $d pins] b] vdd VDD]]
+        lappend blocks [mirror_b $n [dict get $p devices] $b]
+    }
+    # deep n-wells 6.3 um apart (dnwell.3)
+    return [::lay::strip $blocks 1300]
+}
+
+# A block laid out before (its cell and its info file in the layout folder,
+# layout/build.tcl reads them into ::lay::fp::cellinfo) placed whole: its
+# pins brought out to metal2 bars for the router (connectors), the block
+# itself kept clear of the router's metal3 and metal4.
+proc ::lay::fp::row_cell {p} {
+    set cell [dict get $p cell]
+    if {![dict exists $::lay::cells $cell]} { error "no layout of $cell to place" }
+    set b [::lay::block]
+    dict lappend b insts [list $cell 0 0 0]
+    set info [dict get $::lay::cells $cell info]
+    lassign [dict get $info boundary] bx1 by1 bx2 by2
+    ::lay::keep b metal3 $bx1 $by1 $bx2 $by2 ""
+    ::lay::keep b metal4 $bx1 $by1 $bx2 $by2 ""
+    # bottom pins and the supply straps' ends: metal4 stubs out of the block,
+    # via3, a metal3 pad, via2 on a metal2 bar; of two neighbours closer
+    # than 3.5 um the left one's bar runs left, the right one's right
+    set down {}
+    set up {}
+    foreach pin [dict get $info pins] {
+        lassign $pin net layer x1 y1 x2 y2
+        if {$layer eq "metal3"} {
+            # side pin: metal3 stub outward, via2 on a metal2 bar beyond
+            set yc [expr {($y1 + $y2) / 2}]
+            set s [expr {$x1 <= $bx1 ? -1 : 1}]
+            set xe [expr {$s < 0 ? $bx1 : $bx2}]
+            set xs [expr {$xe + $s * 360}]
+            ::lay::rect b metal3 $xe $y1 $xs $y2
+            set xv [expr {$xe + $s * 300}]
+            ::lay::rect b via2 [expr {$xv - 28}] [expr {$yc - 28}] [expr {$xv + 28}] [expr {$yc + 28}]
+            if {$y2 - $y1 < 72} { ::lay::rect b metal3 [expr {$xv - 36}] [expr {$yc - 36}] [expr {$xv + 36}] [expr {$yc + 36}] }
+            lassign [lsort -integer [list [expr {$xe + $s * 200}] [expr {$xe + $s * 1400}]]] xa xb
+            ::lay::rect b metal2 $xa [expr {$yc - 40}] $xb [expr {$yc + 40}]
+            ::lay::term b $net $xa [expr {$yc - 40}] $xb [expr {$yc + 40}] "$cell:$net"
+            lassign [lsort -integer [list $xe $xs]] ka kb
+            ::lay::keep b metal3 $ka [expr {min($y1, $yc - 36)}] $kb [expr {max($y2, $yc + 36)}] $net
+            continue
+        }
+        if {$y1 <= $by1} { lappend down $pin } else { lappend up $pin }
+    }
+    foreach side {down up} {
+        set ps [lsort -integer -index 2 [set $side]]
+        set xcs [lmap pin $ps { expr {(([lindex $pin 2] + [lindex $pin 4]) / 2 / 10) * 10} }]
+        set i 0
+        foreach pin $ps {
+            lassign $pin net layer x1 y1 x2 y2
+            set xc [lindex $xcs $i]
+            set dl [expr {$i > 0 ? $xc - [lindex $xcs $i-1] : 1e9}]
+            set dr [expr {$i < [llength $xcs] - 1 ? [lindex $xcs $i+1] - $xc : 1e9}]
+            incr i
+            if {$dr < 700} { set ba [expr {$xc - 600}]; set bb [expr {$xc + 40}] } elseif {$dl < 700} {
+                set ba [expr {$xc - 40}]; set bb [expr {$xc + 600}] } else { set ba [expr {$xc - 300}]; set bb [expr {$xc + 300}] }
+            set lvl 0
+            if {$side eq "down"} {
+                set yv [expr {$by1 - 300 - 250 * $lvl}]
+                set yb [expr {$yv - 140}]
+                ::lay::rect b metal4 [expr {min($x1, $xc - 33)}] [expr {$yv - 33}] [expr {max($x2, $xc + 33)}] $by1
+                ::lay::keep b metal4 [expr {min($x1, $xc - 33)}] [expr {$yv - 33}] [expr {max($x2, $xc + 33)}] $by1 $net
+            } else {
+                set yv [expr {$by2 + 300 + 250 * $lvl}]
+                set yb [expr {$yv + 140}]
+                ::lay::rect b metal4 [expr {min($x1, $xc - 33)}] $by2 [expr {max($x2, $xc + 33)}] [expr {$yv + 33}]
+                ::lay::keep b metal4 [expr {min($x1, $xc - 33)}] $by2 [expr {max($x2, $xc + 33)}] [expr {$yv + 33}] $net
+            }
+            ::lay::rect b via3 [expr {$xc - 32}] [expr {$yv - 32}] [expr {$xc + 32}] [expr {$yv + 32}]
+            ::lay::rect b metal3 [expr {$xc - 42}] [expr {min($yv, $yb) - 42}] [expr {$xc + 42}] [expr {max($yv, $yb) + 42}]
+            ::lay::keep b metal3 [expr {$xc - 42}] [expr {min($yv, $yb) - 42}] [expr {$xc + 42}] [expr {max($yv, $yb) + 42}] $net
+            ::lay::rect b via2 [expr {$xc - 28}] [expr {$yb - 28}] [expr {$xc + 28}] [expr {$yb + 28}]
+            ::lay::rect b metal2 $ba [expr {$yb - 40}] $bb [expr {$yb + 40}]
+            ::lay::term b $net $ba [expr {$yb - 40}] $bb [expr {$yb + 40}] "$cell:$net:$side"
+        }
+    }
+    ::lay::mark b cell $cell $bx1 $by1 $bx2 $by2
+    dict set b bbox [::lay::bbox_of $b]
+    return $b
+}
+
 # Build one row spec into a block; adds a "row" mark.
 proc ::lay::fp::row {spec} {
     set kind [lindex $spec 0]
     set name [lindex $spec 1]
     switch -- $kind {
         mos {
+            # option gap=N: N iu between the devices (room for their risers)
+            set g $::lay::row_gap
+            foreach opt [lrange $spec 4 end] { regexp {^gap=(\d+)$} $opt -> ::lay::row_gap }
             set b [row_mos [dict create name $name type [lindex $spec 2] devices [lindex $spec 3]]]
-            if {[lindex $spec 4] eq "flip"} { set b [::lay::flipy $b] }
+            set ::lay::row_gap $g
+            if {"flip" in [lrange $spec 4 end]} { set b [::lay::flipy $b] }
         }
         res {
             set b [row_res [dict create name $name items [lindex $spec 2]]]
@@ -233,6 +390,10 @@ proc ::lay::fp::row {spec} {
                 gstep [expr {$gs eq "" ? 1 : $gs}]]]
         }
         arrays { set b [row_arrays [dict create name $name insts [lindex $spec 2]]] }
+        caps { set b [row_caps [dict create name $name devices [lindex $spec 2]]] }
+        diodes { set b [row_diodes [dict create name $name type [lindex $spec 2] devices [lindex $spec 3]]] }
+        iso { set b [row_iso [dict create name $name devices [lindex $spec 2]]] }
+        cell { set b [row_cell [dict create name $name cell [lindex $spec 2]]] }
         switches { set b [row_switches [dict create name $name insts [lindex $spec 2]]] }
         default { error "unknown row kind $kind" }
     }
@@ -248,12 +409,23 @@ proc ::lay::fp::stack {specs y} {
     set rows {}
     variable wgap
     set prevwell 0
+    set prevkind ""
     foreach spec $specs {
         if {[lindex $spec 0] in {column strap}} { continue }
+        # {space N}: N iu more between the rows around it
+        if {[lindex $spec 0] eq "space"} { set y [expr {$y + [lindex $spec 1]}]; continue }
         # two n-well rows in a row: the wells keep their spacing
-        set well [expr {[lindex $spec 0] eq "pair" || ([lindex $spec 0] eq "mos" && [lindex $spec 2] eq "p")}]
+        set well [expr {([lindex $spec 0] eq "pair" && [lindex $spec 2] ne "n") || ([lindex $spec 0] in {mos diodes} && [lindex $spec 2] eq "p")}]
         if {$well && $prevwell} { set y [expr {$y + $wgap - $gap}] }
         set prevwell $well
+        # a deep n-well keeps 4.5 um from any other n-well (nwell.7): 0.9 um
+        # gap beyond the isolated row's n-well ring (the deep n-well stands
+        # 0.4 um inside it)
+        if {[lindex $spec 0] eq "iso" || $prevkind eq "iso"} { set y [expr {$y + 900 - $gap}]; set prevwell 1 }
+        # a row of MiM caps: its bars face the rows around it, room for
+        # the tracks there (the router keeps off the caps)
+        if {[lindex $spec 0] eq "caps" || $prevkind eq "caps"} { set y [expr {$y + 500}] }
+        set prevkind [lindex $spec 0]
         if {[lindex $spec 0] eq "group"} {
             set gname [lindex $spec 1]
             # inner rows, then a p-tap guard ring around them
@@ -694,7 +866,16 @@ proc ::lay::fp::bands {rows} {
 }
 
 # The differential signal path: inputs, stage outputs, outputs
-proc ::lay::fp::signals {} { return {INP INM OUTP OUTM a_p a_m b_p b_m} }
+proc ::lay::fp::signals {} {
+    if {[set o [other signals]] ne ""} { return [{*}$o] }
+    return {INP INM OUTP OUTM a_p a_m b_p b_m}
+}
+
+# Nets routed first, in this order (the signals, then these)
+proc ::lay::fp::route_order {} {
+    if {[set o [other route_order]] ne ""} { return [{*}$o] }
+    return [concat [signals] {VSS VDD B1 B2 B3 B4}]
+}
 
 # Net pairs routed as mirror images where their terminals are: the
 # differential signals and the nets of mirrored array pairs.
@@ -729,6 +910,7 @@ proc ::lay::fp::pairs {terms} {
 # a metal4 strap down each side edge, the first in the lower half, the
 # second in the upper half. class and use go into the LEF (DIRECTION, USE).
 proc ::lay::fp::pins {} {
+    if {[set o [other pins]] ne ""} { return [{*}$o] }
     return {
         {VSS - inout ground}
         {VDD - inout power}
@@ -748,6 +930,7 @@ proc ::lay::fp::pins {} {
 # net's centroid}; DRTIA_ROUTE_VARIANTS overrides the list
 proc ::lay::fp::variants {} {
     if {[info exists ::env(DRTIA_ROUTE_VARIANTS)]} { return $::env(DRTIA_ROUTE_VARIANTS) }
+    if {[set o [other variants]] ne ""} { return [{*}$o] }
     return {{300 1} {300 0} {250 1} {350 1} {350 0}}
 }
 
@@ -831,7 +1014,8 @@ proc ::lay::fp::build {flatdevs {ports {}}} {
         set ::lay::rt::usecentroid $cen
         # the strapped nets are joined already
         set rterms [lmap t [dict get $top terms] { expr {[lindex $t 0] in [dict get $top strapped] ? [continue] : $t} }]
-        set r [::lay::rt::route $rterms $bands [concat [signals] {VSS VDD B1 B2 B3 B4}] [pairs $rterms]]
+        set ::lay::rt::keep [expr {[dict exists $top keep] ? [dict get $top keep] : {}}]
+        set r [::lay::rt::route $rterms $bands [route_order] [pairs $rterms]]
         if {[llength $ports]} {
             # pins and supply straps at the block edge, in this routing's
             # occupancy (route.tcl edge)

@@ -88,6 +88,12 @@ proc ::lay::place {bvar c dx dy {m 0}} {
         if {$m} { set x [expr {-$x}]; set mm [expr {!$mm}] }
         dict lappend b insts [list $cell [expr {$x + $dx}] [expr {$y + $dy}] $mm]
     }
+    # router keep-outs (devices.tcl)
+    if {[dict exists $c keep]} {
+        foreach k [dict get $c keep] {
+            dict lappend b keep [list [lindex $k 0] {*}[xf_rect [lrange $k 1 4] $dx $dy $m] [lindex $k 5]]
+        }
+    }
 }
 
 # Mirror a block in y (y -> -y). Blocks with subcell instances are not
@@ -107,6 +113,12 @@ proc ::lay::flipy {c} {
         lassign $k kind name x1 y1 x2 y2 info
         if {$kind eq "mos"} { dict set info flipped 1 }
         dict lappend out marks [list $kind $name $x1 [expr {-$y2}] $x2 [expr {-$y1}] $info]
+    }
+    if {[dict exists $c keep]} {
+        foreach k [dict get $c keep] {
+            lassign $k l x1 y1 x2 y2 n
+            dict lappend out keep [list $l $x1 [expr {-$y2}] $x2 [expr {-$y1}] $n]
+        }
     }
     dict set out bbox [bbox_of $out]
     return $out

@@ -3,9 +3,11 @@
 #   paint|erase LAYER x1 y1 x2 y2   (internal units, 5 nm)
 # Writes drtia_core.mag and drtia_core.gds back into the copy.
 cd $::env(DRTIA_LAYOUT)
+set cell drtia_core
+if {[info exists ::env(DRTIA_CELL)] && $::env(DRTIA_CELL) ne ""} { set cell $::env(DRTIA_CELL) }
 proc um {v} { return [format %.3fum [expr {$v * 0.005}]] }
 if {[catch {
-    load drtia_core
+    load $cell
     set f [open $::env(DRTIA_EDITS) r]
     set n 0
     while {[gets $f line] >= 0} {
@@ -19,8 +21,8 @@ if {[catch {
     }
     close $f
     select top cell
-    save drtia_core
-    gds write drtia_core.gds
+    save $cell
+    gds write $cell.gds
     puts "PLANT OK $n"
 } msg]} {
     puts "PLANT ERROR $msg"

@@ -18,6 +18,7 @@ namespace eval ::lay::rt {
     variable sig [dict create]
     variable relax 0   ;# 1: signal spacing waived (fallback when nothing else fits)
     variable usecentroid 1 ;# riser positions toward the net's centroid (else the cluster's)
+    variable keep {}       ;# {{metal3|metal4 x1 y1 x2 y2 net} ...} kept clear (devices.tcl keep)
     # TP track pitch; TW half width of a track (66 iu = 0.33 um)
     # CS minimum centre distance of two risers; RW half width of a riser
     # YM vertical keep-out beyond a riser's end pads
@@ -31,6 +32,32 @@ proc ::lay::rt::reset {} {
     variable tracks {}             ;# {net k xlo xhi}
     variable risers {}             ;# {net x y1 y2 kind}
     variable nettracks [dict create] ;# net -> {k ...}
+}
+
+# Keep-outs (variable keep: MiM caps, a placed block) taken before routing:
+# metal3 as risers of the owner net (risers of other nets keep CS from
+# them), metal4 as tracks in every slot whose track would come within the
+# metal4 spacing. An area of no net is owned by "#keep".
+proc ::lay::rt::preload {} {
+    variable keep
+    foreach k $keep {
+        lassign $k layer x1 y1 x2 y2 net
+        if {$net eq ""} { set net "#keep" }
+        if {$layer eq "metal3"} {
+            if {$x2 - $x1 <= 84} {
+                col_take [expr {($x1 + $x2) / 2}] $y1 $y2 $net
+                continue
+            }
+            set n [expr {int(ceil(($x2 - $x1 - 84) / 100.0))}]
+            for {set i 0} {$i <= $n} {incr i} {
+                col_take [expr {$x1 + 42 + int(round($i * ($x2 - $x1 - 84) / double($n)))}] $y1 $y2 $net
+            }
+        } else {
+            for {set k [expr {int(floor(($y1 - 93) / 140.0))}]} {[ky $k] - 93 < $y2} {incr k} {
+                if {[ky $k] + 93 > $y1} { slot_take $k $x1 $x2 $net }
+            }
+        }
+    }
 }
 
 # --- column occupancy
@@ -548,6 +575,7 @@ proc ::lay::rt::route {terms bands {order {}} {pairs {}}} {
     variable edge
     variable spines
     reset
+    preload
     set spines [dict create left {} right {}]
     set xmin 1e9; set xmax -1e9
     foreach t $terms {

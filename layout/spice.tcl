@@ -13,6 +13,9 @@ namespace eval ::lay::sp {
         sky130_fd_pr__res_high_po_1p41 {p n b}
         sky130_fd_pr__res_high_po_2p85 {p n b}
         sky130_fd_pr__res_high_po_5p73 {p n b}
+        sky130_fd_pr__cap_mim_m3_1 {c1 c2}
+        sky130_fd_pr__diode_pw2nd_05v5 {a c}
+        sky130_fd_pr__diode_pd2nw_05v5 {a c}
     }
 }
 

@@ -60,9 +60,10 @@ proc ::drtia::drc::klayout {dir} {
     set rep [file join $d klayout_[file tail $dir].lyrdb]
     set log [file join $d klayout_[file tail $dir].log]
     file delete $rep
-    set gds [file join $dir drtia_core.gds]
+    set c [::drtia::layout::cell]
+    set gds [file join $dir $c.gds]
     if {![file exists $gds]} { ::drtia::fail "no $gds (run drtia layout first)" }
-    if {[catch {exec $kl -b -r $deck -rd input=$gds -rd top_cell=drtia_core -rd report=$rep \
+    if {[catch {exec $kl -b -r $deck -rd input=$gds -rd top_cell=$c -rd report=$rep \
             -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=2 >& $log} msg]} {
         ::drtia::fail "KLayout DRC failed: $msg (see $log)"
     }
@@ -102,6 +103,7 @@ proc ::drtia::drc::show {tool counts} {
 }
 
 proc ::drtia::drc::run {o} {
+    ::drtia::layout::set_block $o
     set dir [::drtia::layout::dir]
     ::drtia::layout::need_layout $dir
     set t0 [clock milliseconds]
@@ -116,4 +118,5 @@ proc ::drtia::drc::run {o} {
 }
 
 ::drtia::cli::command drc "full DRC of the layout: Magic drc(full) and antennacheck, KLayout sky130A_mr.drc, plus the layout check" {
+    {-block {enum {core rx}} core "core (drtia_core) or rx (the receiver top drtia_rx)"}
 } ::drtia::drc::run

@@ -7,11 +7,27 @@
 #                       routes, C balance of the net pairs (layout/check.tcl)
 #   drtia layoutfaults  plant layout faults one at a time in copies and show
 #                       that the check meant to catch each one fails
-namespace eval ::drtia::layout {}
+# Every command takes -block core|rx (default core): the block laid out,
+# drtia_core or the receiver top drtia_rx (the core placed in it as a
+# generated block, layout/plan_rx.tcl), in build/layout and build/layout_rx.
+namespace eval ::drtia::layout {
+    variable block core
+}
 
 proc ::drtia::layout::srcdir {} { return [file join $::drtia::root layout] }
 
-proc ::drtia::layout::dir {} { return [::drtia::build_dir layout] }
+# The block of this command (from its -block option) and its top cell
+proc ::drtia::layout::set_block {o} {
+    variable block
+    set block [expr {[dict exists $o -block] ? [dict get $o -block] : "core"}]
+    if {$block ni {core rx}} { ::drtia::usage_error "block '$block' has no layout (core or rx)" }
+}
+proc ::drtia::layout::cell {} { variable block; return drtia_$block }
+
+proc ::drtia::layout::dir {} {
+    variable block
+    return [expr {$block eq "core" ? [::drtia::build_dir layout] : [::drtia::build_dir layout_$block]}]
+}
 
 proc ::drtia::layout::magicrc {} {
     set rc [file join [::drtia::pdk] libs.tech magic sky130A.magicrc]
@@ -23,6 +39,7 @@ proc ::drtia::layout::magicrc {} {
 # $log. Returns the output text; a non-zero exit status (a crash) fails.
 proc ::drtia::layout::magic {script envd log} {
     set exe [::drtia::need_tool magic]
+    if {![dict exists $envd DRTIA_CELL]} { dict set envd DRTIA_CELL [cell] }
     set saved [dict create]
     dict for {k v} $envd {
         if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
@@ -42,19 +59,28 @@ proc ::drtia::layout::magic {script envd log} {
 
 # Build the layout into $dir (default build/layout); fault: a generator
 # fault to plant (layoutfaults). Returns elapsed seconds.
+# The receiver (-block rx) builds the core first, into the same folder, and
+# places it as a subcell (layout/plan_rx.tcl).
 proc ::drtia::layout::build {{dir ""} {fault ""}} {
+    variable block
     if {$dir eq ""} { set dir [dir] }
     file mkdir $dir
     set t0 [clock milliseconds]
     set netlist [::drtia::netlist::write]
     foreach f [glob -nocomplain -directory $dir *.mag *.ext *.gds *.info *.png] { file delete $f }
-    set log [file join $dir build.log]
-    set out [magic [file join [srcdir] build.tcl] [dict create DRTIA_NETLIST $netlist DRTIA_LAYOUT $dir DRTIA_FAULT $fault] $log]
-    if {[regexp {drtia layout: ERROR: ([^\n]*)} $out -> why]} {
-        ::drtia::fail "layout generator: $why (see $log)"
-    }
-    if {![file exists [file join $dir drtia_core.mag]] || ![file exists [file join $dir drtia_core.gds]]} {
-        ::drtia::fail "layout generator wrote no drtia_core.mag/.gds (see $log)"
+    set blocks [expr {$block eq "core" ? "core" : "core $block"}]
+    foreach b $blocks {
+        set c drtia_$b
+        set log [file join $dir build_$b.log]
+        if {$b eq "core"} { set log [file join $dir build.log] }
+        set out [magic [file join [srcdir] build.tcl] [dict create DRTIA_NETLIST $netlist DRTIA_LAYOUT $dir \
+            DRTIA_FAULT [expr {$b eq $block ? $fault : ""}] DRTIA_BLOCK $b DRTIA_CELL $c] $log]
+        if {[regexp {drtia layout: ERROR: ([^\n]*)} $out -> why]} {
+            ::drtia::fail "layout generator ($c): $why (see $log)"
+        }
+        if {![file exists [file join $dir $c.mag]] || ![file exists [file join $dir $c.gds]]} {
+            ::drtia::fail "layout generator wrote no $c.mag/.gds (see $log)"
+        }
     }
     regexp {drtia layout: ([^\n]*)} $out -> summary
     foreach k {area wire} {
@@ -126,21 +152,22 @@ proc ::drtia::layout::structures {info} {
 
 # Picture of the layout (KLayout batch, pya.LayoutView): the block at its
 # own aspect ratio, the main structures outlined and named, a scale bar.
-# Written to $dir/drtia_core.png.
+# Written to $dir/CELL.png.
 proc ::drtia::layout::png {dir} {
     set kl [::drtia::need_tool klayout]
     set lyp [file join [::drtia::pdk] libs.tech klayout tech sky130A.lyp]
-    set gds [file join $dir drtia_core.gds]
-    set png [file join $dir drtia_core.png]
+    set c [cell]
+    set gds [file join $dir $c.gds]
+    set png [file join $dir $c.png]
     set py [file join $dir png.py]
     namespace eval ::lay::chk {}
     source [file join [srcdir] check.tcl]
-    set info [::lay::chk::read_info [file join $dir drtia_core.info]]
+    set info [::lay::chk::read_info [file join $dir $c.info]]
     set labels [join [lmap s [structures $info] {
         lassign $s t x1 y1 x2 y2 k
         format {("%s", %.3f, %.3f, %.3f, %.3f, "%s")} $t $x1 $y1 $x2 $y2 $k
     }] ",\n    "]
-    ::drtia::writefile $py [string map [list @GDS@ $gds @PNG@ $png @LYP@ $lyp @LABELS@ $labels] {
+    ::drtia::writefile $py [string map [list @GDS@ $gds @PNG@ $png @LYP@ $lyp @LABELS@ $labels @CELL@ $c] {
 import pya
 LABELS = [
     @LABELS@
@@ -200,7 +227,7 @@ top.shapes(l_text).insert(box(x0, y0, x0 + L, y0 + 0.8))
 for xt in (x0, x0 + L):
     top.shapes(l_text).insert(box(xt - 0.25, y0 - 1.0, xt + 0.25, y0 + 1.8))
 text("%g um" % L, x0 + L + 2.0, y0 + 0.4, 3.0, "l")
-text("drtia_core  %.1f x %.1f um" % (W, H), bb.center().x, bb.top + 5.0, 4.0)
+text("@CELL@  %.1f x %.1f um" % (W, H), bb.center().x, bb.top + 5.0, 4.0)
 def props(li, fill, frame, dither, width):
     p = pya.LayerPropertiesNode()
     p.source_layer, p.source_datatype = ly.get_info(li).layer, 0
@@ -228,20 +255,22 @@ lv.save_image_with_options("@PNG@", Wpx, Hpx, 0, 0, 0, view, False)
 }
 
 proc ::drtia::layout::run {o} {
+    set_block $o
+    variable block
     set dir [dir]
     lassign [build $dir] secs summary
     set png [png $dir]
     # the picture of the documents (datasheet, design report)
-    set img [file join $::drtia::root docs img layout.png]
+    set img [file join $::drtia::root docs img [expr {$block eq "core" ? "layout.png" : "layout_$block.png"}]]
     file copy -force $png $img
     foreach line [split $summary \n] { puts "layout: $line" }
-    puts "layout: wrote [file join $dir drtia_core.mag], drtia_core.gds, [file tail $png] (and [::drtia::datasheet::rel $img]) in [format %.1f $secs] s"
+    puts "layout: wrote [file join $dir [cell].mag], [cell].gds, [file tail $png] (and [::drtia::datasheet::rel $img]) in [format %.1f $secs] s"
     return 0
 }
 
 # ---- layout check -------------------------------------------------------
 proc ::drtia::layout::need_layout {dir} {
-    foreach f {drtia_core.mag drtia_core.info} {
+    foreach f [list [cell].mag [cell].info] {
         if {![file exists [file join $dir $f]]} {
             ::drtia::fail "no [file join $dir $f] (run drtia layout first)"
         }
@@ -258,7 +287,32 @@ proc ::drtia::layout::extract {dir mode out} {
         regexp {EXTRACT ERROR ([^\n]*)} $text -> why
         ::drtia::fail "extraction ($mode) failed[expr {[info exists why] ? ": $why" : ""}] (see $log)"
     }
+    ::drtia::writefile $out [fix_diodes [::drtia::readfile $out]]
     return $out
+}
+
+# Magic writes the kit diodes' area and perimeter in m2 x 1e12 and m x 1e6
+# (sky130A.tech: a=area*1E12 p=perim*1E6), i.e. in um2 and um times 1e12
+# and 1e6 again; under the kit's .option scale=1u ngspice reads them in um2
+# and um (10 um2 at area=10: 10 fF), as the schematic writes them. Rewritten
+# to the schematic's units.
+proc ::drtia::layout::fix_diodes {text} {
+    set out {}
+    foreach l [split $text \n] {
+        if {[string match -nocase "x*sky130_fd_pr__diode_*" $l]} {
+            set w {}
+            foreach t $l {
+                if {[regexp -nocase {^(area|perim|pj)=(.*)$} $t -> k v]} {
+                    set v [expr {$v * ([string tolower $k] eq "area" ? 1e-12 : 1e-6)}]
+                    set t "$k=[format %.6g $v]"
+                }
+                lappend w $t
+            }
+            set l [join $w]
+        }
+        lappend out $l
+    }
+    return [join $out \n]
 }
 
 # Checks on a layout folder: list of {name ok message}. The extracted C
@@ -283,17 +337,20 @@ proc ::drtia::layout::report_check {res} {
 }
 
 proc ::drtia::layout::run_check {o} {
+    set_block $o
     set dir [dir]
-    puts "layoutcheck: [file join $dir drtia_core.mag]"
+    puts "layoutcheck: [file join $dir [cell].mag]"
     set nbad [report_check [check $dir]]
     puts "layoutcheck: [expr {$nbad ? "$nbad FAIL" : "all pass"}]"
     return [expr {$nbad > 0}]
 }
 
-::drtia::cli::command layout "build the drtia_core layout (Magic generators under layout/) into build/layout/" {
+::drtia::cli::command layout "build the drtia_core layout (or -block rx: drtia_rx) with the Magic generators under layout/ into build/layout/ (build/layout_rx/)" {
+    {-block {enum {core rx}} core "core (drtia_core) or rx (the receiver top drtia_rx)"}
 } ::drtia::layout::run
 
 ::drtia::cli::command layoutcheck "layout checks: guard ring closed and contacted, common-centroid pairs with dummies, dummy ends of the arrays, mirror images, C balance" {
+    {-block {enum {core rx}} core "core (drtia_core) or rx (the receiver top drtia_rx)"}
 } ::drtia::layout::run_check
 
 # ---- planted faults -----------------------------------------------------
@@ -314,7 +371,7 @@ proc ::drtia::layout::plant {id} {
     set d [::drtia::build_dir faults $id]
     foreach f [glob -nocomplain -directory $d *] { file delete -force $f }
     foreach f [glob -directory $src *.mag *.info] { file copy -force $f $d }
-    set info [::lay::chk::read_info [file join $src drtia_core.info]]
+    set info [::lay::chk::read_info [file join $src [cell].info]]
     set edits [::lay::flt::edits $info $id]
     if {[lindex $edits 0 0] eq "build"} {
         build $d [lindex $edits 0 1]

@@ -83,6 +83,8 @@ proc ::drtia::lvs::property_lines {text} {
 #   R {end nets}          the parallel strings: units per string, each
 #                         unit's width, length and body net
 #   M model {d/s} g b     the fingers: count, each finger's W and L
+#   C model c1 c2         MiM caps: each one's w and l
+#   D model a c           diodes: each one's area and perimeter
 proc ::drtia::lvs::parse {file} {
     namespace eval ::lay::sp {}
     source [file join [::drtia::layout::srcdir] spice.tcl]
@@ -119,6 +121,16 @@ proc ::drtia::lvs::units {file top {skipdummies 0}} {
             set u "w=[grid $w] l=[grid [::lay::sp::um [dict get $params l]]] body=[dict get $pins b]"
             for {set i 0} {$i < $m} {incr i} { lappend res [list [dict get $pins p] [dict get $pins n] $u] }
             foreach r {p n} { dict incr use [dict get $pins $r] }
+            continue
+        }
+        if {[string match *cap_mim* $model]} {
+            set k [list C $model [dict get $pins c1] [dict get $pins c2]]
+            for {set i 0} {$i < $m} {incr i} { dict lappend out $k "w=[grid [::lay::sp::um [dict get $params w]]] l=[grid [::lay::sp::um [dict get $params l]]]" }
+            continue
+        }
+        if {[string match *diode* $model]} {
+            set k [list D $model [dict get $pins a] [dict get $pins c]]
+            for {set i 0} {$i < $m} {incr i} { dict lappend out $k [format "area=%.4g perim=%.4g" [dict get $params area] [dict get $params perim]] }
             continue
         }
         set nf [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
@@ -218,13 +230,15 @@ proc ::drtia::lvs::check {laydir outdir} {
     ::drtia::layout::need_layout $laydir
     file mkdir $outdir
     set sch [::drtia::netlist::write]
-    set lay [::drtia::layout::extract $laydir lvs [file join $outdir drtia_core.spice]]
-    return [compare $lay drtia_core $sch drtia_core $outdir]
+    set c [::drtia::layout::cell]
+    set lay [::drtia::layout::extract $laydir lvs [file join $outdir $c.spice]]
+    return [compare $lay $c $sch $c $outdir]
 }
 
 proc ::drtia::lvs::run {o} {
+    ::drtia::layout::set_block $o
     set t0 [clock milliseconds]
-    set dir [::drtia::build_dir lvs]
+    set dir [expr {$::drtia::layout::block eq "core" ? [::drtia::build_dir lvs] : [::drtia::build_dir lvs_$::drtia::layout::block]}]
     lassign [check [::drtia::layout::dir] $dir] ok why rep netgen units
     set text [::drtia::readfile $rep]
     puts "lvs: Netgen (kit setup, merged devices): [expr {$netgen ? "clean unique match" : "FAIL"}]"
@@ -250,5 +264,6 @@ proc ::drtia::lvs::run {o} {
     return 1
 }
 
-::drtia::cli::command lvs "LVS: flat Magic extraction of the layout against the schematic drtia_core (Netgen, and unit by unit)" {
+::drtia::cli::command lvs "LVS: flat Magic extraction of the layout against the schematic drtia_core or drtia_rx (Netgen, and unit by unit)" {
+    {-block {enum {core rx}} core "core (drtia_core) or rx (the receiver top drtia_rx)"}
 } ::drtia::lvs::run

@@ -12,17 +12,18 @@ namespace eval ::drtia::pex {}
 # The extracted netlist of a view: c (C only) or rc (R+C).
 proc ::drtia::pex::path {view} {
     if {$view ni {c rc}} { ::drtia::fail "no extracted view '$view' (c or rc)" }
-    return [file join [::drtia::build_dir pex] drtia_core_$view.spice]
+    return [file join [::drtia::build_dir pex] [::drtia::layout::cell]_$view.spice]
 }
 
 # Rewrite Magic's netlist: subcircuit name and port order of the schematic.
 proc ::drtia::pex::fix {text ports} {
-    set lines [split $text \n]
+    set c [::drtia::layout::cell]
+    set lines [split [::drtia::layout::fix_diodes $text] \n]
     set out {}
     set seen 0
     foreach l $lines {
         if {[regexp {^\.subckt\s+(\S+)\s*(.*)$} $l -> name rest]} {
-            if {$name ne "drtia_core_flat"} { continue }
+            if {$name ne "${c}_flat"} { continue }
             set have [regexp -all -inline {\S+} $rest]
             foreach p $ports {
                 if {$p ni $have} { ::drtia::fail "extracted netlist has no port $p (pins: $have)" }
@@ -30,13 +31,13 @@ proc ::drtia::pex::fix {text ports} {
             foreach p $have {
                 if {$p ni $ports} { ::drtia::fail "extracted netlist has an extra port $p" }
             }
-            lappend out ".subckt drtia_core [join $ports]"
+            lappend out ".subckt $c [join $ports]"
             set seen 1
             continue
         }
         lappend out $l
     }
-    if {!$seen} { ::drtia::fail "extracted netlist has no subcircuit drtia_core_flat" }
+    if {!$seen} { ::drtia::fail "extracted netlist has no subcircuit ${c}_flat" }
     return [join $out \n]
 }
 
@@ -410,33 +411,35 @@ proc ::drtia::pex::combine {ctext rctext coords {rfixed ""} {groups 2}} {
 # extresist netlist and its .res.ext (coordinates): {text stats}. rfixed:
 # see combine (the test's 1 mOhm netlist is made here).
 proc ::drtia::pex::rc_text {laydir {rfixed ""}} {
-    set rawr [file join [::drtia::build_dir pex] drtia_core_magic_rc.spice]
-    set resext [file join $laydir drtia_core_flat.res.ext]
+    set c [::drtia::layout::cell]
+    set rawr [file join [::drtia::build_dir pex] ${c}_magic_rc.spice]
+    set resext [file join $laydir ${c}_flat.res.ext]
     foreach f [list [path c] $rawr $resext] {
         if {![file exists $f]} { ::drtia::fail "no $f (run drtia pex)" }
     }
     set ctext [::drtia::readfile [path c]]
-    set rctext [fix [::drtia::readfile $rawr] [::drtia::netlist::ports drtia_core]]
+    set rctext [fix [::drtia::readfile $rawr] [::drtia::netlist::ports $c]]
     lassign [combine $ctext $rctext [coords $resext] $rfixed 2] rc st
     set what [expr {$rfixed eq "" ? "" : ", every R set to $rfixed ohm"}]
-    return [list "* drtia_core extracted from build/layout (Magic, flat, R+C$what: extresist R of every net but VDD, VSS; the C-only capacitors, each once, at the nodes of each net's R network by Magic's node C, see lib/drtia/pex.tcl)\n$rc" $st]
+    return [list "* $c extracted from [file tail $laydir] (Magic, flat, R+C$what: extresist R of every net but VDD, VSS; the C-only capacitors, each once, at the nodes of each net's R network by Magic's node C, see lib/drtia/pex.tcl)\n$rc" $st]
 }
 
 # Extract the layout: the C-only netlist (view c) and the R+C netlist
 # (view rc) made from it and Magic's extresist netlist. Returns the stats.
 proc ::drtia::pex::extract {laydir} {
     set dir [::drtia::build_dir pex]
-    set log [file join $dir extract_pex.log]
-    set raw [file join $dir drtia_core_c_raw.spice]
-    set rawr [file join $dir drtia_core_magic_rc.spice]
-    file delete $raw $rawr [file join $laydir drtia_core_flat.res.ext]
+    set c [::drtia::layout::cell]
+    set log [file join $dir extract_pex_$c.log]
+    set raw [file join $dir ${c}_c_raw.spice]
+    set rawr [file join $dir ${c}_magic_rc.spice]
+    file delete $raw $rawr [file join $laydir ${c}_flat.res.ext]
     set text [::drtia::layout::magic [file join [::drtia::layout::srcdir] extract.tcl] \
         [dict create DRTIA_LAYOUT $laydir DRTIA_MODE pex DRTIA_OUT $raw DRTIA_OUT_RC $rawr] $log]
     if {![string match "*EXTRACT OK*" $text] || ![file exists $raw] || ![file exists $rawr]} {
         ::drtia::fail "parasitic extraction failed (see $log)"
     }
-    set ports [::drtia::netlist::ports drtia_core]
-    ::drtia::writefile [path c] "* drtia_core extracted from build/layout (Magic, flat, C only)\n[fix [::drtia::readfile $raw] $ports]"
+    set ports [::drtia::netlist::ports $c]
+    ::drtia::writefile [path c] "* $c extracted from [file tail $laydir] (Magic, flat, C only)\n[fix [::drtia::readfile $raw] $ports]"
     lassign [rc_text $laydir] rc st
     ::drtia::writefile [path rc] $rc
     return $st
@@ -454,7 +457,7 @@ proc ::drtia::pex::extract_c {laydir out} {
     if {![string match "*EXTRACT OK*" $text] || ![file exists $raw]} {
         ::drtia::fail "C-only extraction of $laydir failed (see $log)"
     }
-    ::drtia::writefile $out "* drtia_core extracted (Magic, flat, C only)\n[fix [::drtia::readfile $raw] [::drtia::netlist::ports drtia_core]]"
+    ::drtia::writefile $out "* [::drtia::layout::cell] extracted (Magic, flat, C only)\n[fix [::drtia::readfile $raw] [::drtia::netlist::ports [::drtia::layout::cell]]]"
     return $out
 }
 
@@ -476,6 +479,7 @@ proc ::drtia::pex::bench_netlist {view p} {
 }
 
 proc ::drtia::pex::run {o} {
+    ::drtia::layout::set_block $o
     set t0 [clock milliseconds]
     set laydir [::drtia::layout::dir]
     ::drtia::layout::need_layout $laydir
@@ -510,7 +514,7 @@ proc ::drtia::pex::run {o} {
         puts [format "  and %d unlabelled nets (between resistor units): %.1f to %.1f" [llength $unl] \
             [tcl::mathfunc::min {*}$unl] [tcl::mathfunc::max {*}$unl]]
     }
-    set c [net_caps [::drtia::readfile [path c]] {INP INM OUTP OUTM a_p a_m b_p b_m}]
+    set c [net_caps [::drtia::readfile [path c]] [expr {$::drtia::layout::block eq "core" ? {INP INM OUTP OUTM a_p a_m b_p b_m} : {INP INM OUTP OUTM}}]]
     puts -nonewline "pex: wiring C (fF):"
     dict for {n v} $c { puts -nonewline [format " %s %.1f" $n $v] }
     puts ""
@@ -518,4 +522,6 @@ proc ::drtia::pex::run {o} {
     return 0
 }
 
-::drtia::cli::command pex "parasitic extraction: views c (C only) and rc (R+C) in build/pex" {} ::drtia::pex::run
+::drtia::cli::command pex "parasitic extraction: views c (C only) and rc (R+C) in build/pex (drtia_core_VIEW.spice, or -block rx drtia_rx_VIEW.spice)" {
+    {-block {enum {core rx}} core "core (drtia_core) or rx (the receiver top drtia_rx)"}
+} ::drtia::pex::run

@@ -1,0 +1,125 @@
+# drtia layout: the floorplan of the receiver top drtia_rx, as data for the
+# core's floorplan code (floorplan.tcl: the same rows, stack, router and
+# block edge). Device names are those of the flattened schematic
+# (spice/rx.spice and the blocks it instantiates); every size comes from
+# there. To follow a netlist change, edit the device lists below: a device
+# of the schematic that no row names is an error (build.tcl), and so is a
+# row device the schematic lacks.
+#
+# Bottom to top: the core (drtia_core, laid out first by its own floorplan
+# and placed whole: its pins brought out to the router by connectors, the
+# block kept clear of the top's routing, floorplan.tcl row_cell); the input
+# ESD clamps next to it (INP, INM); the shared bias (its IBIAS goes to the
+# core's bottom edge); the DC cancellation drtia_dcc (it senses the core's
+# inputs and outputs); the VGA in signal order (ladder on the core outputs,
+# tap switches, decoder (each NOR beside the inverter that feeds it),
+# stage 1 and its tail, AC coupling, stage 2); the
+# driver (coupling caps, gate bias, the followers each in its own isolated
+# p-well, the current sinks, the back-termination) and the output ESD
+# clamps. Differential devices: A left, B (or M) right as mirror images.
+# No guard ring beyond the core's own: the receiver's blocks handle the
+# core's amplified output (tens of mV to 0.3 V), not the photodiode's
+# microvolts; the followers' isolated p-wells are their own rings.
+namespace eval ::lay::fp::rx {}
+
+proc ::lay::fp::rx::plan {} {
+    return {
+        {cell core drtia_core}
+        {space 1200}
+        {diodes esd_in_n n {XDNIA XDNIB}}
+        {diodes esd_in_p p {XDPIA XDPIB}}
+        {mos bias_n n {XBIAS/XN0 XBIAS/XN1 XBIAS/XN2 XBIAS/XB/XN1 XBIAS/XB/XN2 XBIAS/XB/XS3 XBIAS/XB/XS1}}
+        {mos bias_p p {XBIAS/XP0 XBIAS/XPC XBIAS/XPV XBIAS/XPK XBIAS/XPD}}
+        {mos bias_p2 p {XBIAS/XB/XP1 XBIAS/XB/XP2 XBIAS/XB/XC2 XBIAS/XB/XP3 XBIAS/XB/XC3 XBIAS/XB/XS2}}
+        {res bias_r {{XBIAS/XB/XRD h} {XBIAS/XB/XRS h} {XBIAS/XB/XRS3 h}}}
+        {mos dcc_n n {XDCC/XSN XDCC/XDN XDCC/XRN XDCC/XLA XDCC/XLB XDCC/XLC XDCC/XLD}}
+        {mos dcc_p p {XDCC/XSP XDCC/XDP XDCC/XRP XDCC/XBP XDCC/XTL XDCC/XTL2 XDCC/XA XDCC/XB XDCC/XC XDCC/XD}}
+        {res dcc_rs {{XDCC/XRSP h}}}
+        {res dcc_rsm {{XDCC/XRSM h}}}
+        {res dcc_ri {{XDCC/XRIP h}}}
+        {res dcc_rim {{XDCC/XRIM h}}}
+        {res dcc_ro {{XDCC/XROP h}}}
+        {res dcc_rom {{XDCC/XROM h}}}
+        {res dcc_rb {{XDCC/XRB h}}}
+        {res dcc_rd {{XDCC/XRDA h} {XDCC/XRDB h} {XDCC/XRDC h} {XDCC/XRDD h}}}
+        {res dcc_rf {{XDCC/XRF h}}}
+        {caps dcc_c1 {XDCC/XCI XDCC/XCQ XDCC/XCIC XDCC/XCOC}}
+        {caps dcc_c2 {XDCC/XCF XDCC/XCSP XDCC/XCSM}}
+        {res vga_lad {{XVGA/XR6P h} {XVGA/XR5P h} {XVGA/XR4P h} {XVGA/XR3P h} {XVGA/XR2P h} {XVGA/XR1P h} {XVGA/XRCP h}
+                      {XVGA/XRCM h} {XVGA/XR1M h} {XVGA/XR2M h} {XVGA/XR3M h} {XVGA/XR4M h} {XVGA/XR5M h} {XVGA/XR6M h}}}
+        {mos vga_sw n {XVGA/XS6P XVGA/XS5P XVGA/XS4P XVGA/XS3P XVGA/XS2P XVGA/XS1P XVGA/XS0P
+                       XVGA/XS0M XVGA/XS1M XVGA/XS2M XVGA/XS3M XVGA/XS4M XVGA/XS5M XVGA/XS6M}}
+        {mos vga_dn n {XVGA/XI1N XVGA/XD1NA XVGA/XD1NB XVGA/XI2N XVGA/XD2NA XVGA/XD2NB XVGA/XI3N XVGA/XD3NA XVGA/XD3NB
+                       XVGA/XI4N XVGA/XD4NA XVGA/XD4NB XVGA/XI5N XVGA/XD5NA XVGA/XD5NB XVGA/XI6N XVGA/XI7N XVGA/XI8N
+                       XVGA/XNB XVGA/XNR} gap=400}
+        {mos vga_dp p {XVGA/XI1P XVGA/XD1PA XVGA/XD1PB XVGA/XI2P XVGA/XD2PA XVGA/XD2PB XVGA/XI3P XVGA/XD3PA XVGA/XD3PB
+                       XVGA/XI4P XVGA/XD4PA XVGA/XD4PB XVGA/XI5P XVGA/XD5PA XVGA/XD5PB XVGA/XI6P XVGA/XI7P XVGA/XI8P} gap=400}
+        {mos vga_t1 p {XVGA/XRT XVGA/XRP XVGA/XT1}}
+        {pair vga_p1 p XVGA/XP1A XVGA/XP1B ABBA}
+        {res vga_rl1 {{XVGA/XRL1A h} {XVGA/XRC2 h} {XVGA/XRL1B h}}}
+        {caps vga_c {XVGA/XC1A XVGA/XC1B}}
+        {res vga_rb {{XVGA/XRB2A h} {XVGA/XRB2B h}}}
+        {pair vga_n2 n XVGA/XN2A XVGA/XN2B ABBA}
+        {mos vga_t2 n {XVGA/XT2}}
+        {res vga_rl2 {{XVGA/XRL2A h} {XVGA/XRL2B h}}}
+        {caps drv_c {XDRV/XCCA XDRV/XCCA2 XDRV/XCCB2 XDRV/XCCB}}
+        {res drv_rs {{XDRV/XRSA h} {XDRV/XRSB h}}}
+        {res drv_rg {{XDRV/XRGA h} {XDRV/XRGB h}}}
+        {iso drv_f {XDRV/XFA XDRV/XFB}}
+        {mos drv_cs n {XDRV/XCA XDRV/XNB XDRV/XCB}}
+        {res drv_rt {{XDRV/XRA1 v} {XDRV/XRA2 v} {XDRV/XRA3 v} {XDRV/XRA4 v} {XDRV/XRA5 v} {XDRV/XRA6 v}
+                     {XDRV/XRB6 v} {XDRV/XRB5 v} {XDRV/XRB4 v} {XDRV/XRB3 v} {XDRV/XRB2 v} {XDRV/XRB1 v}}}
+        {diodes esd_out_n n {XDNOA XDNOB}}
+        {diodes esd_out_p p {XDPOA XDPOB}}
+    }
+}
+
+# Router settings tried (floorplan.tcl variants): one, the core's first
+proc ::lay::fp::rx::variants {} { return {{300 1}} }
+
+# The chain's signal path, P/M pairs: photodiode pins, core outputs, VGA
+# outputs, driver outputs
+proc ::lay::fp::rx::signals {} { return {INP INM cop com vop vom OUTP OUTM} }
+
+proc ::lay::fp::rx::route_order {} {
+    return [concat [signals] {VSS VDD B1 B2 B3 B4 G1 G2 G3 G4 G5 G6}]
+}
+
+# Pins at the block edge: the photodiode pins and the 50 Ohm outputs on the
+# sides (P right, M left as the core's outputs; INP left as the core's),
+# the core's code at the bottom under the core, the VGA's code on the
+# sides, supply straps down each side edge.
+proc ::lay::fp::rx::pins {} {
+    return {
+        {VSS - inout ground}
+        {VDD - inout power}
+        {INP l input signal}
+        {INM r input signal}
+        {OUTM l output signal}
+        {OUTP r output signal}
+        {B1 b input signal}
+        {B2 b input signal}
+        {B3 b input signal}
+        {B4 b input signal}
+        {G1 l input signal}
+        {G2 l input signal}
+        {G3 l input signal}
+        {G4 r input signal}
+        {G5 r input signal}
+        {G6 r input signal}
+    }
+}
+
+# Devices of the flattened schematic that the plan draws: those of rows
+proc ::lay::fp::rx::devices {} {
+    set out {}
+    foreach spec [plan] {
+        switch -- [lindex $spec 0] {
+            caps - iso { lappend out {*}[lindex $spec 2] }
+            mos - diodes { lappend out {*}[lindex $spec 3] }
+            res { foreach it [lindex $spec 2] { lappend out [lindex $it 0] } }
+            pair { lappend out [lindex $spec 3] [lindex $spec 4] }
+        }
+    }
+    return $out
+}
