@@ -11,6 +11,9 @@ foreach f {spice geom route floorplan emit devices} { source [file join $here $f
 set block [expr {[info exists ::env(DRTIA_BLOCK)] && $::env(DRTIA_BLOCK) ne "" ? $::env(DRTIA_BLOCK) : "core"}]
 if {$block ne "core"} { source [file join $here plan_$block.tcl] }
 set ::lay::fp::block $block
+# MOS dummies of another block than the core: cells of their own name
+# (LVS ignores them there; the core's schematic draws its dummies)
+if {$block ne "core"} { set ::lay::dummy_prefix drtia_${block}dummy }
 
 # A block laid out before, in the output folder (its .mag and .info): a
 # cell of its own that this build places but does not draw
@@ -36,6 +39,16 @@ proc ::lay::build_main {} {
         # schematic in exactly one row of the plan
         uplevel #0 [list cd $out]
         ::lay::external drtia_core
+        # the nets its ports meet in this block (its instance in the schematic)
+        set map {}
+        foreach toks [dict get $subs $cell insts] {
+            lassign [::lay::sp::inst_split $toks] iname nets model
+            if {$model ne "drtia_core"} { continue }
+            foreach p [dict get $subs drtia_core ports] n $nets { dict set map $p $n }
+            dict set ::lay::cells drtia_core iname $iname
+        }
+        if {![llength $map]} { error "$cell has no instance of drtia_core" }
+        dict set ::lay::cells drtia_core portmap $map
         set devs [lmap d $devs { expr {[string match XCORE/* [dict get $d name]] ? [continue] : $d} }]
         set names [lmap d $devs { dict get $d name }]
         set planned [::lay::fp::${::block}::devices]

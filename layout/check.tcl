@@ -153,11 +153,11 @@ proc ::lay::chk::guard {dir info devs} {
 
 # Input pair: pfets with gates on the two input nets interleaved
 # symmetrically (common centroid), MOS dummies at both ends of the row.
-proc ::lay::chk::pair {dir info devs uses gp gm label} {
+proc ::lay::chk::pair {dir info devs uses gp gm label {kind *pfet*} {dummy drtia_dummy_*}} {
     set a {}; set b {}
     foreach d $devs {
         lassign $d model x y terms
-        if {![string match *pfet* $model]} { continue }
+        if {![string match $kind $model]} { continue }
         set g [lindex $terms 0]
         if {$g eq $gp} { lappend a [list $x $y] }
         if {$g eq $gm} { lappend b [list $x $y] }
@@ -190,7 +190,7 @@ proc ::lay::chk::pair {dir info devs uses gp gm label} {
     set left 0; set right 0
     foreach u $uses {
         lassign $u cell x y
-        if {![string match drtia_dummy_* $cell]} { continue }
+        if {![string match $dummy $cell]} { continue }
         if {abs($y - $y0) > 400} { continue }
         if {$x < $xmin && $xmin - $x < 1200} { incr left }
         if {$x > $xmax && $x - $xmax < 1200} { incr right }
@@ -604,5 +604,66 @@ proc ::lay::chk::cbalance {caps} {
         lappend out [list "C $p/$m" [expr {$d <= $cmax && $a > 0}] \
             [format "%.1f / %.1f fF, %.1f %% apart (limit %.0f %%)" $a $b [expr {100 * $d}] [expr {100 * $cmax}]]]
     }
+    return $out
+}
+
+# ---- the receiver top drtia_rx -------------------------------------------
+# What its extraction cannot say: the VGA's two pairs common centroid with
+# dummies at both ends; every pin that leaves the chip (INP INM OUTP OUTM)
+# clamped by a kit diode to each rail (a diode dropped in the layout still
+# leaves every net connected); the driver's followers each in an isolated
+# p-well whose body is its own source (a follower drawn on the substrate
+# has body VSS); the C balance of the chain's differential nets.
+proc ::lay::chk::all_rx {dir caps} {
+    set info [read_info [file join $dir drtia_rx.info]]
+    lassign [read_ext [file join $dir drtia_rx.ext]] devs uses
+    set res {}
+    foreach {gp gm label kind} {XVGA.ap XVGA.am "VGA stage-1 pair" *pfet* XVGA.i2p XVGA.i2m "VGA stage-2 pair" *nfet*} {
+        foreach r [pair $dir $info $devs $uses $gp $gm $label $kind drtia_rxdummy_*] { lappend res $r }
+    }
+    set body [ext_bodies [file join $dir drtia_rx.ext]]
+    foreach pin {INP INM OUTP OUTM} {
+        set n 0; set p 0
+        foreach d $body {
+            lassign $d model sub terms
+            set all [concat [list $sub] $terms]
+            if {[string match *diode_pw2nd* $model] && $pin in $all && "VSS" in $all} { incr n }
+            if {[string match *diode_pd2nw* $model] && $pin in $all && "VDD" in $all} { incr p }
+        }
+        lappend res [list "ESD clamp $pin" [expr {$n >= 1 && $p >= 1}] "kit diodes to VSS: $n, to VDD: $p"]
+    }
+    foreach {g s label} {XDRV.gp XDRV.fa "follower A" XDRV.gm XDRV.fb "follower B"} {
+        set nf 0; set bad {}
+        foreach d $body {
+            lassign $d model sub terms
+            if {![string match *nfet* $model] || [lindex $terms 0] ne $g} { continue }
+            incr nf
+            if {$sub ne $s} { lappend bad $sub }
+        }
+        set ok [expr {$nf > 0 && ![llength $bad]}]
+        lappend res [list "isolated p-well $label" $ok [expr {$ok ? "$nf fingers, body $s (its source)" : "$nf fingers, bodies [lsort -unique $bad] (not $s)"}]]
+    }
+    variable cmax
+    foreach {p m} {INP INM cop com vop vom OUTP OUTM} {
+        if {![dict exists $caps $p] || ![dict exists $caps $m]} { lappend res [list "C $p/$m" 0 "no extracted C"]; continue }
+        set a [dict get $caps $p]; set b [dict get $caps $m]
+        set d [expr {($a + $b) > 0 ? 2.0 * abs($a - $b) / ($a + $b) : 1.0}]
+        lappend res [list "C $p/$m" [expr {$d <= $cmax && $a > 0}] \
+            [format "%.1f / %.1f fF, %.1f %% apart (limit %.0f %%)" $a $b [expr {100 * $d}] [expr {100 * $cmax}]]]
+    }
+    return $res
+}
+
+# Devices of a .ext file with their substrate (body) node: {{model sub
+# {terminal nodes}} ...}
+proc ::lay::chk::ext_bodies {file} {
+    set f [open $file r]
+    set out {}
+    while {[gets $f line] >= 0} {
+        if {![string match "device *" $line]} { continue }
+        set names [lmap n [regexp -all -inline {"[^"]*"} $line] { string trim $n \" }]
+        lappend out [list [lindex $line 2] [lindex $names 0] [lrange $names 1 end]]
+    }
+    close $f
     return $out
 }

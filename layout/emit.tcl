@@ -49,6 +49,9 @@ proc ::lay::emit::cell {name b} {
         } else {
             M getcell $cell
         }
+        # an instance name of its own (the schematic's, so extracted
+        # names of nets inside it match the schematic's)
+        if {[llength $i] > 4} { M identify [lindex $i 4] }
     }
     if {[dict exists $b label]} {
         lassign [dict get $b label] text layer x1 y1 x2 y2

@@ -129,6 +129,10 @@ proc ::lay::fp::res_block {d orient} {
             ::lay::rect b via1 [expr {$xa + 20}] [expr {$y1 + 100}] [expr {$xb - 20}] [expr {$y1 + 152}]
             ::lay::rect b metal2 [expr {$xa + 10}] [expr {$y1 + 86}] [expr {$xb - 10}] [expr {$y1 + 166}]
             ::lay::term b [dict get $pins $role] [expr {$xa + 10}] [expr {$y1 + 86}] [expr {$xb - 10}] [expr {$y1 + 166}] "[dict get $d name]:$role"
+            # a unit narrower than the bar's via: its head's metal1 reaches up to it
+            if {[res_width [dict get $d model]] < 200} {
+                ::lay::rect b metal1 [expr {$xa + 10}] [expr {$y1 + 10}] [expr {$xb - 10}] [expr {$y1 + 176}]
+            }
         }
     }
     return $b
@@ -299,8 +303,15 @@ proc ::lay::fp::row_cell {p} {
     set cell [dict get $p cell]
     if {![dict exists $::lay::cells $cell]} { error "no layout of $cell to place" }
     set b [::lay::block]
-    dict lappend b insts [list $cell 0 0 0]
+    # instance id: the schematic's instance name less its X (ext2spice
+    # writes X and the id)
+    dict lappend b insts [list $cell 0 0 0 [string range [dict get $::lay::cells $cell iname] 1 end]]
     set info [dict get $::lay::cells $cell info]
+    # its ports' nets in this block
+    set pm [dict get $::lay::cells $cell portmap]
+    set pins {}
+    foreach pin [dict get $info pins] { lappend pins [lreplace $pin 0 0 [dict get $pm [lindex $pin 0]]] }
+    dict set info pins $pins
     lassign [dict get $info boundary] bx1 by1 bx2 by2
     ::lay::keep b metal3 $bx1 $by1 $bx2 $by2 ""
     ::lay::keep b metal4 $bx1 $by1 $bx2 $by2 ""
@@ -337,11 +348,11 @@ proc ::lay::fp::row_cell {p} {
         foreach pin $ps {
             lassign $pin net layer x1 y1 x2 y2
             set xc [lindex $xcs $i]
-            set dl [expr {$i > 0 ? $xc - [lindex $xcs $i-1] : 1e9}]
-            set dr [expr {$i < [llength $xcs] - 1 ? [lindex $xcs $i+1] - $xc : 1e9}]
+            # the bar: 3 um long, short of half way to each neighbour by 0.3 um
+            set ba [expr {$xc - 300}]; set bb [expr {$xc + 300}]
+            if {$i > 0} { set ba [expr {max($ba, ($xc + [lindex $xcs $i-1]) / 2 + 60)}] }
+            if {$i < [llength $xcs] - 1} { set bb [expr {min($bb, ($xc + [lindex $xcs $i+1]) / 2 - 60)}] }
             incr i
-            if {$dr < 700} { set ba [expr {$xc - 600}]; set bb [expr {$xc + 40}] } elseif {$dl < 700} {
-                set ba [expr {$xc - 40}]; set bb [expr {$xc + 600}] } else { set ba [expr {$xc - 300}]; set bb [expr {$xc + 300}] }
             set lvl 0
             if {$side eq "down"} {
                 set yv [expr {$by1 - 300 - 250 * $lvl}]

@@ -17,6 +17,7 @@ namespace eval ::lay {
     variable mos_dcf 0.5            ;# drain contacts: top fraction of the finger
     variable row_gap 200             ;# between devices in a MOS row (iu)
     variable ring_margin 60         ;# tap ring to device bars (iu; metal2 0.3 um apart)
+    variable dummy_prefix drtia_dummy ;# cell names of the MOS dummies (build.tcl)
 }
 
 proc ::lay::block {} {
@@ -86,7 +87,7 @@ proc ::lay::place {bvar c dx dy {m 0}} {
     foreach i [dict get $c insts] {
         lassign $i cell x y mm
         if {$m} { set x [expr {-$x}]; set mm [expr {!$mm}] }
-        dict lappend b insts [list $cell [expr {$x + $dx}] [expr {$y + $dy}] $mm]
+        dict lappend b insts [list $cell [expr {$x + $dx}] [expr {$y + $dy}] $mm {*}[lrange $i 4 end]]
     }
     # router keep-outs (devices.tcl)
     if {[dict exists $c keep]} {
@@ -303,7 +304,7 @@ proc ::lay::mos_top {wf} { return [lindex [mos_ys $wf] 4] }
 # a subcell so Netgen can ignore the class (see lvs.tcl).
 proc ::lay::mos_dummy_cell {type wf l nf net} {
     variable cells
-    set cell [format "drtia_dummy_%s_w%d_l%d_nf%d" $type $wf $l $nf]
+    set cell [format "%s_%s_w%d_l%d_nf%d" $::lay::dummy_prefix $type $wf $l $nf]
     if {![dict exists $cells $cell]} {
         set b [mos [dict create type $type wf $wf l $l nf $nf name $cell nets {}]]
         set yt [mos_top $wf]

@@ -319,10 +319,13 @@ proc ::drtia::layout::fix_diodes {text} {
 # comes from a C-only extraction of the folder (as drtia pex).
 proc ::drtia::layout::check {dir} {
     need_layout $dir
+    variable block
     set pex [::drtia::pex::extract_c $dir [file join $dir check_pex.spice]]
-    set caps [::drtia::pex::net_caps [::drtia::readfile $pex] {INP INM OUTP OUTM a_p a_m b_p b_m}]
+    set sig [expr {$block eq "core" ? {INP INM OUTP OUTM a_p a_m b_p b_m} : {INP INM cop com vop vom OUTP OUTM}}]
+    set caps [::drtia::pex::net_caps [::drtia::readfile $pex] $sig]
     extract $dir lvs [file join $dir check.spice]
     foreach f {conn check} { source [file join [srcdir] $f.tcl] }
+    if {$block eq "rx"} { return [::lay::chk::all_rx $dir $caps] }
     return [::lay::chk::all $dir $caps]
 }
 

@@ -13,8 +13,13 @@ proc ::drtia::lvs::setup_file {dir {ignore 1}} {
     set kit [file join [::drtia::pdk] libs.tech netgen sky130A_setup.tcl]
     if {![file exists $kit]} { ::drtia::fail "Netgen setup missing: $kit" }
     set p [file join $dir setup.tcl]
+    # the receiver's own pairs' dummies (drtia_rxdummy_*, layout/build.tcl):
+    # the schematics of its blocks draw none
+    set rx "foreach c \[cells list -all -circuit1\] {\n\
+    if {\[string match drtia_rxdummy_* \$c\]} { ignore class \"-circuit1 \$c\" }\n\
+}\n"
     if {!$ignore} {
-        ::drtia::writefile $p "# kit setup only: the schematic has the MOS dummies\nsource {$kit}\n"
+        ::drtia::writefile $p "# kit setup; the schematic has the core's MOS dummies; the receiver's (drtia_rxdummy_*) carry no function\nsource {$kit}\n$rx"
         return $p
     }
     ::drtia::writefile $p "# kit setup plus: MOS dummies (drtia_dummy_*) carry no function\n\
@@ -114,6 +119,7 @@ proc ::drtia::lvs::units {file top {skipdummies 0}} {
     foreach d [::lay::sp::flatten $subs $top] {
         dict with d {}
         if {$skipdummies && [string match drtia_dummy_* $sub]} { continue }
+        if {[string match drtia_rxdummy_* $sub]} { continue }
         set pins [dict map {k v} $pins { string map {/ .} $v }]
         set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
         if {[string match *res_high_po* $model]} {
