@@ -29,6 +29,43 @@ namespace eval ::lay::flt {
         antenna  {drc "metal4 antenna on the gates of B1" antenna}
         floatmet {drc "floating metal1 square" floating}
     }
+    # the receiver top drtia_rx (drtia layoutfaults -block rx)
+    variable list_rx {
+        rx_sw_width {lvs "VGA tap switch XVGA/XS3P wrong width (+0.3 um/finger)" property}
+        rx_out_open {lvs "driver output OUTP opened at its back-termination"}
+        rx_spacing  {drc "metal2 spacing cut to 0.11 um in the driver (XDRV/XCA)"}
+        rx_esd      {layoutcheck "ESD diode XDNIA (INP to VSS) missing" "ESD clamp"}
+    }
+}
+
+# A MOS device's diffusion (and gates) 60 iu = 0.3 um longer above every
+# finger (the end-cap side)
+proc ::lay::flt::widen {info dev type} {
+    set m [mark $info mos $dev]
+    lassign $m - - x1 y1 x2 y2 inf
+    set l [dict get $inf l]
+    set d 60
+    # s: +1 end cap above the fingers, -1 below (row mirrored in y)
+    set s [expr {[dict exists $inf flipped] ? -1 : 1}]
+    set ye [expr {$s > 0 ? $y2 : $y1}]
+    set out [list [list paint ${type}diff $x1 $ye $x2 [expr {$ye + $s * $d}]]]
+    for {set g 0} {$g < [dict get $inf nf]} {incr g} {
+        set gx [expr {$x1 + 62 + $g * ($l + 66)}]
+        lappend out [list paint ${type}fet $gx $ye [expr {$gx + $l}] [expr {$ye + $s * $d}]]
+        lappend out [list paint poly $gx [expr {$ye + $s * $d}] [expr {$gx + $l}] [expr {$ye + $s * ($d + 26)}]]
+    }
+    return $out
+}
+
+# The source bar of a MOS device widened down to 0.11 um from its row's
+# ring bar (met2.2: 0.14)
+proc ::lay::flt::spacing_cut {info dev ring} {
+    set m [mark $info mos $dev]
+    lassign $m - - x1 y1 x2 y2 inf
+    set yb [expr {$y1 - [dict get $inf sbar]}]
+    lassign [mark $info ring $ring] - - rx0 ry0
+    set top [expr {$ry0 - 23 + 80}]
+    return [list [list paint metal2 [expr {$x1 + 20}] [expr {$top + 22}] [expr {$x2 - 20}] $yb]]
 }
 
 proc ::lay::flt::mark {info kind name} {
@@ -73,33 +110,32 @@ proc ::lay::flt::edits {info id} {
             }
             return [list [list erase via1 [expr {$x1 - 60}] $yD [expr {$x2 + 60}] [expr {$yD + 80}]]]
         }
-        sw_width {
-            # diffusion (and gates) 60 iu = 0.3 um longer above every finger
-            # (the end-cap side)
-            set m [mark $info mos XFA/XS2]
-            lassign $m - - x1 y1 x2 y2 inf
-            set l [dict get $inf l]
-            set d 60
-            # s: +1 end cap above the fingers, -1 below (row mirrored in y)
-            set s [expr {[dict exists $inf flipped] ? -1 : 1}]
-            set ye [expr {$s > 0 ? $y2 : $y1}]
-            set out [list [list paint ndiff $x1 $ye $x2 [expr {$ye + $s * $d}]]]
-            for {set g 0} {$g < [dict get $inf nf]} {incr g} {
-                set gx [expr {$x1 + 62 + $g * ($l + 66)}]
-                lappend out [list paint nfet $gx $ye [expr {$gx + $l}] [expr {$ye + $s * $d}]]
-                lappend out [list paint poly $gx [expr {$ye + $s * $d}] [expr {$gx + $l}] [expr {$ye + $s * ($d + 26)}]]
-            }
-            return $out
-        }
+        sw_width { return [widen $info XFA/XS2 n] }
         spacing {
             # the source bar [yb, yb+80] sits above the ring's metal2 bar;
             # widened down to 0.11 um from it (met2.2: 0.14)
-            set m [mark $info mos XP0B]
-            lassign $m - - x1 y1 x2 y2 inf
-            set yb [expr {$y1 - [dict get $inf sbar]}]
-            lassign [mark $info ring core_p] - - rx0 ry0
-            set top [expr {$ry0 - 23 + 80}]
-            return [list [list paint metal2 [expr {$x1 + 20}] [expr {$top + 22}] [expr {$x2 - 20}] $yb]]
+            return [spacing_cut $info XP0B core_p]
+        }
+        rx_sw_width { return [widen $info XVGA/XS3P n] }
+        rx_spacing { return [spacing_cut $info XDRV/XCA drv_cs] }
+        rx_out_open {
+            # the via2 of every OUTP riser on a bar of the back-termination
+            # row: its resistors' OUTP ends cut from the pin
+            set r [lsearch -inline -index 0 [dict get $info rows] drv_rt]
+            lassign $r - ya yb
+            set out {}
+            foreach t [dict get $info risers] {
+                lassign $t net x y1 y2 kind
+                if {$net ne "OUTP" || $kind ne "bar" || $y1 < $ya || $y1 > $yb} { continue }
+                lappend out [list erase via2 [expr {$x - 28}] [expr {$y1 - 28}] [expr {$x + 28}] [expr {$y1 + 28}]]
+            }
+            if {![llength $out]} { error "no OUTP riser on the back-termination row" }
+            return $out
+        }
+        rx_esd {
+            # the diode's n+ diffusion and its contacts erased
+            lassign [mark $info diode XDNIA] - - x1 y1 x2 y2
+            return [list [list erase ndiodec $x1 $y1 $x2 $y2] [list erase ndiode $x1 $y1 $x2 $y2]]
         }
         guard {
             set m [mark $info ring s1]

@@ -336,7 +336,7 @@ proc ::lay::fp::row_cell {p} {
             ::lay::rect b metal2 $xa [expr {$yc - 40}] $xb [expr {$yc + 40}]
             ::lay::term b $net $xa [expr {$yc - 40}] $xb [expr {$yc + 40}] "$cell:$net"
             lassign [lsort -integer [list $xe $xs]] ka kb
-            ::lay::keep b metal3 $ka [expr {min($y1, $yc - 36)}] $kb [expr {max($y2, $yc + 36)}] $net
+            ::lay::keep b metal3 $ka [expr {min($y1, $yc - 36)}] $kb [expr {max($y2, $yc + 36)}] ""
             continue
         }
         if {$y1 <= $by1} { lappend down $pin } else { lappend up $pin }
@@ -358,16 +358,16 @@ proc ::lay::fp::row_cell {p} {
                 set yv [expr {$by1 - 300 - 250 * $lvl}]
                 set yb [expr {$yv - 140}]
                 ::lay::rect b metal4 [expr {min($x1, $xc - 33)}] [expr {$yv - 33}] [expr {max($x2, $xc + 33)}] $by1
-                ::lay::keep b metal4 [expr {min($x1, $xc - 33)}] [expr {$yv - 33}] [expr {max($x2, $xc + 33)}] $by1 $net
+                ::lay::keep b metal4 [expr {min($x1, $xc - 33)}] [expr {$yv - 33}] [expr {max($x2, $xc + 33)}] $by1 ""
             } else {
                 set yv [expr {$by2 + 300 + 250 * $lvl}]
                 set yb [expr {$yv + 140}]
                 ::lay::rect b metal4 [expr {min($x1, $xc - 33)}] $by2 [expr {max($x2, $xc + 33)}] [expr {$yv + 33}]
-                ::lay::keep b metal4 [expr {min($x1, $xc - 33)}] $by2 [expr {max($x2, $xc + 33)}] [expr {$yv + 33}] $net
+                ::lay::keep b metal4 [expr {min($x1, $xc - 33)}] $by2 [expr {max($x2, $xc + 33)}] [expr {$yv + 33}] ""
             }
             ::lay::rect b via3 [expr {$xc - 32}] [expr {$yv - 32}] [expr {$xc + 32}] [expr {$yv + 32}]
             ::lay::rect b metal3 [expr {$xc - 42}] [expr {min($yv, $yb) - 42}] [expr {$xc + 42}] [expr {max($yv, $yb) + 42}]
-            ::lay::keep b metal3 [expr {$xc - 42}] [expr {min($yv, $yb) - 42}] [expr {$xc + 42}] [expr {max($yv, $yb) + 42}] $net
+            ::lay::keep b metal3 [expr {$xc - 42}] [expr {min($yv, $yb) - 42}] [expr {$xc + 42}] [expr {max($yv, $yb) + 42}] ""
             ::lay::rect b via2 [expr {$xc - 28}] [expr {$yb - 28}] [expr {$xc + 28}] [expr {$yb + 28}]
             ::lay::rect b metal2 $ba [expr {$yb - 40}] $bb [expr {$yb + 40}]
             ::lay::term b $net $ba [expr {$yb - 40}] $bb [expr {$yb + 40}] "$cell:$net:$side"

@@ -16,7 +16,12 @@
 # stage 1 and its tail, AC coupling, stage 2); the
 # driver (coupling caps, gate bias, the followers each in its own isolated
 # p-well, the current sinks, the back-termination) and the output ESD
-# clamps. Differential devices: A left, B (or M) right as mirror images.
+# clamps. Differential devices as mirror images, each side's devices on the
+# side of its pins: the core's OUTP (cop) leaves on its right, so the VGA's
+# P side and the driver's A side (OUTP) stand right, M and B left. The
+# VGA's code inputs G1..G6 run from the side edges to the decoder's small
+# gates: each has a kit diode (XDG*, spice/rx.spice) so the long wire keeps
+# the antenna rule.
 # No guard ring beyond the core's own: the receiver's blocks handle the
 # core's amplified output (tens of mV to 0.3 V), not the photodiode's
 # microvolts; the followers' isolated p-wells are their own rings.
@@ -45,10 +50,11 @@ proc ::lay::fp::rx::plan {} {
         {res dcc_rf {{XDCC/XRF h}}}
         {caps dcc_c1 {XDCC/XCI XDCC/XCQ XDCC/XCIC XDCC/XCOC}}
         {caps dcc_c2 {XDCC/XCF XDCC/XCSP XDCC/XCSM}}
-        {res vga_lad {{XVGA/XR6P h} {XVGA/XR5P h} {XVGA/XR4P h} {XVGA/XR3P h} {XVGA/XR2P h} {XVGA/XR1P h} {XVGA/XRCP h}
-                      {XVGA/XRCM h} {XVGA/XR1M h} {XVGA/XR2M h} {XVGA/XR3M h} {XVGA/XR4M h} {XVGA/XR5M h} {XVGA/XR6M h}}}
-        {mos vga_sw n {XVGA/XS6P XVGA/XS5P XVGA/XS4P XVGA/XS3P XVGA/XS2P XVGA/XS1P XVGA/XS0P
-                       XVGA/XS0M XVGA/XS1M XVGA/XS2M XVGA/XS3M XVGA/XS4M XVGA/XS5M XVGA/XS6M}}
+        {res vga_lad {{XVGA/XR6M h} {XVGA/XR5M h} {XVGA/XR4M h} {XVGA/XR3M h} {XVGA/XR2M h} {XVGA/XR1M h} {XVGA/XRCM h}
+                      {XVGA/XRCP h} {XVGA/XR1P h} {XVGA/XR2P h} {XVGA/XR3P h} {XVGA/XR4P h} {XVGA/XR5P h} {XVGA/XR6P h}}}
+        {mos vga_sw n {XVGA/XS6M XVGA/XS5M XVGA/XS4M XVGA/XS3M XVGA/XS2M XVGA/XS1M XVGA/XS0M
+                       XVGA/XS0P XVGA/XS1P XVGA/XS2P XVGA/XS3P XVGA/XS4P XVGA/XS5P XVGA/XS6P}}
+        {diodes vga_ant n {XDG1 XDG2 XDG3 XDG4 XDG5 XDG6}}
         {mos vga_dn n {XVGA/XI1N XVGA/XD1NA XVGA/XD1NB XVGA/XI2N XVGA/XD2NA XVGA/XD2NB XVGA/XI3N XVGA/XD3NA XVGA/XD3NB
                        XVGA/XI4N XVGA/XD4NA XVGA/XD4NB XVGA/XI5N XVGA/XD5NA XVGA/XD5NB XVGA/XI6N XVGA/XI7N XVGA/XI8N
                        XVGA/XNB XVGA/XNR} gap=400}
@@ -62,13 +68,13 @@ proc ::lay::fp::rx::plan {} {
         {pair vga_n2 n XVGA/XN2A XVGA/XN2B ABBA}
         {mos vga_t2 n {XVGA/XT2}}
         {res vga_rl2 {{XVGA/XRL2A h} {XVGA/XRL2B h}}}
-        {caps drv_c {XDRV/XCCA XDRV/XCCA2 XDRV/XCCB2 XDRV/XCCB}}
-        {res drv_rs {{XDRV/XRSA h} {XDRV/XRSB h}}}
-        {res drv_rg {{XDRV/XRGA h} {XDRV/XRGB h}}}
-        {iso drv_f {XDRV/XFA XDRV/XFB}}
-        {mos drv_cs n {XDRV/XCA XDRV/XNB XDRV/XCB}}
-        {res drv_rt {{XDRV/XRA1 v} {XDRV/XRA2 v} {XDRV/XRA3 v} {XDRV/XRA4 v} {XDRV/XRA5 v} {XDRV/XRA6 v}
-                     {XDRV/XRB6 v} {XDRV/XRB5 v} {XDRV/XRB4 v} {XDRV/XRB3 v} {XDRV/XRB2 v} {XDRV/XRB1 v}}}
+        {caps drv_c {XDRV/XCCB XDRV/XCCB2 XDRV/XCCA2 XDRV/XCCA}}
+        {res drv_rs {{XDRV/XRSB h} {XDRV/XRSA h}}}
+        {res drv_rg {{XDRV/XRGB h} {XDRV/XRGA h}}}
+        {iso drv_f {XDRV/XFB XDRV/XFA}}
+        {mos drv_cs n {XDRV/XCB XDRV/XNB XDRV/XCA}}
+        {res drv_rt {{XDRV/XRB1 v} {XDRV/XRB2 v} {XDRV/XRB3 v} {XDRV/XRB4 v} {XDRV/XRB5 v} {XDRV/XRB6 v}
+                     {XDRV/XRA6 v} {XDRV/XRA5 v} {XDRV/XRA4 v} {XDRV/XRA3 v} {XDRV/XRA2 v} {XDRV/XRA1 v}}}
         {diodes esd_out_n n {XDNOA XDNOB}}
         {diodes esd_out_p p {XDPOA XDPOB}}
     }

@@ -9,7 +9,7 @@
 * reference XNB, which takes 1 Ib); each follower's body is tied to its
 * source (an isolated p-well in deep n-well in the layout), so it has no
 * body effect: 1/gm about 35 Ohm and a gain of nearly 1. Series resistor:
-* six res_high_po_5p73 l = 0.5 um (101 Ohm each) in parallel, 17 Ohm
+* six res_high_po_5p73 l = 0.51 um (102 Ohm each) in parallel, 17 Ohm
 * (docs/hand-analysis-rx.md sec. 2).
 * The inputs are AC-coupled to the followers' gates (two MiM capacitors of
 * 27 x 27 um per side, 2.9 pF, into 51 kOhm, a corner of 1.1 MHz): the VGA's
@@ -39,17 +39,18 @@ XRSA INP cmi VSS sky130_fd_pr__res_high_po_0p35 l=92
 XRSB INM cmi VSS sky130_fd_pr__res_high_po_0p35 l=92
 XRGA cmi gp VSS sky130_fd_pr__res_high_po_0p35 l=47
 XRGB cmi gm VSS sky130_fd_pr__res_high_po_0p35 l=47
-* back-termination
-XRA1 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-XRA2 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-XRA3 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-XRA4 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-XRA5 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-XRA6 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-XRB1 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-XRB2 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-XRB3 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-XRB4 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-XRB5 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.5
-XRB6 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+* back-termination (l = 0.51 um: the shortest body the kit draws is 0.35 um,
+* xhrpoly width rule poly.1a, and its l is the body plus 0.16 um)
+XRA1 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+XRA2 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+XRA3 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+XRA4 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+XRA5 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+XRA6 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+XRB1 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+XRB2 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+XRB3 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+XRB4 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+XRB5 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+XRB6 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 .ends

@@ -33,6 +33,15 @@ XDNOA VSS OUTM sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=82
 XDNOB VSS OUTP sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=82
 XDPOA OUTM VDD sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=82
 XDPOB OUTP VDD sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=82
+* antenna diodes: the VGA code inputs run from the block's side edges to
+* inverter gates of 0.15 um2; a 1 x 1 um n+ diode each keeps the antenna
+* ratio (Magic antennacheck); about 1 fF on a static code pin
+XDG1 VSS G1 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+XDG2 VSS G2 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+XDG3 VSS G3 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+XDG4 VSS G4 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+XDG5 VSS G5 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+XDG6 VSS G6 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
 XBIAS VDD VSS ibias ivt ivn ivc idr drtia_rx_bias
 XCORE VDD VSS INP INM cop com ibias B1 B2 B3 B4 drtia_core
 XDCC VDD VSS INP INM cop com drtia_dcc

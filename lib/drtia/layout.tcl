@@ -360,7 +360,13 @@ proc ::drtia::layout::run_check {o} {
 proc ::drtia::layout::fault_ids {} {
     namespace eval ::lay::flt {}
     source [file join [srcdir] faults.tcl]
-    return [dict keys $::lay::flt::list]
+    return [dict keys [fault_list]]
+}
+
+# The planted faults of the block: {id {check text what} ...}
+proc ::drtia::layout::fault_list {} {
+    variable block
+    return [expr {$block eq "core" ? $::lay::flt::list : [set ::lay::flt::list_$block]}]
 }
 
 # Copy the good layout to build/faults/<id>/ and plant fault <id> there.
@@ -442,6 +448,7 @@ proc ::drtia::layout::fault_check {check what d} {
 }
 
 proc ::drtia::layout::run_faults {o} {
+    set_block $o
     set ids [fault_ids]
     if {[dict get $o -only] ne ""} {
         set want [split [dict get $o -only] ,]
@@ -455,7 +462,7 @@ proc ::drtia::layout::run_faults {o} {
     puts [format $fmt fault planted check caught detail]
     set miss 0
     foreach id $ids {
-        lassign [dict get $::lay::flt::list $id] check text what
+        lassign [dict get [fault_list] $id] check text what
         lassign [plant $id] d note
         lassign [fault_check $check $what $d] caught detail
         if {$note ne ""} { set detail "$detail (shorted: $note)" }
@@ -468,5 +475,6 @@ proc ::drtia::layout::run_faults {o} {
 }
 
 ::drtia::cli::command layoutfaults "plant layout faults one at a time in copies (build/faults/) and show each is caught" {
+    {-block {enum {core rx}} core "core (drtia_core) or rx (the receiver top drtia_rx)"}
     {-only {str} "" "comma list of fault ids (default all)"}
 } ::drtia::layout::run_faults

@@ -1,0 +1,86 @@
+# The receiver top drtia_rx laid out (issue 13): the plain-Tcl parts on
+# their own, then the Magic/Netgen/KLayout flow on the real layout
+# (drtia layout|drc|lvs|pex -block rx) and its planted faults.
+# Wall time measured on one core: see the last line of the flow test.
+source [file join [file dirname [info script]] common.tcl]
+package require drtia
+foreach f {spice geom route floorplan devices plan_rx conn check faults} {
+    source [file join $::root layout $f.tcl]
+}
+
+# ---- plain Tcl --------------------------------------------------------------
+test rxlayout-plan-1 {every device of drtia_rx but the core's is in exactly one row of the plan} -body {
+    set subs [::lay::sp::parse [::drtia::netlist::text]]
+    set names [lmap d [::lay::sp::flatten $subs drtia_rx] {
+        expr {[string match XCORE/* [dict get $d name]] ? [continue] : [dict get $d name]}
+    }]
+    set planned [::lay::fp::rx::devices]
+    list [llength $names] [llength [lsort -unique $planned]] [llength $planned] \
+        [lmap n $names { expr {$n in $planned ? [continue] : $n} }]
+} -match regexp -result {^(\d+) \1 \1 \{\}$}
+
+test rxlayout-gen-mim {a MiM cap: plates, bars of its two nets, keep-outs around it} -body {
+    set b [::lay::mimcap [dict create w 2000 l 2000 name XC nets {c1 top c2 bot}]]
+    list [lsort [lmap t [dict get $b terms] {lindex $t 0}]] \
+        [llength [lsearch -all -index 0 [dict get $b shapes] mimcap]] \
+        [lsort -unique [lmap k [dict get $b keep] {lindex $k 0}]] \
+        [lindex [dict get $b marks] 0 0]
+} -result {{bot top} 1 {metal3 metal4} cap}
+
+test rxlayout-gen-diode {a diode row: w x l from the schematic's area and perimeter; a shape off the grid is refused} -body {
+    set ::lay::fp::devs [dict create XD [dict create name XD model sky130_fd_pr__diode_pw2nd_05v5 \
+        pins {a VSS c P} params {area 10 perim 22}] XE [dict create name XE model sky130_fd_pr__diode_pw2nd_05v5 \
+        pins {a VSS c P} params {area 10 perim 21.99}]]
+    set b [::lay::fp::row_diodes [dict create name d type n devices XD]]
+    set m [lsearch -inline -index 0 [dict get $b marks] diode]
+    list [dict get [lindex $m 6] w] [dict get [lindex $m 6] l] \
+        [catch {::lay::fp::row_diodes [dict create name d type n devices XE]}]
+} -result {2000 200 1}
+
+test rxlayout-route-keep {the router keeps its risers and tracks off a keep-out} -body {
+    set ::lay::rt::keep {{metal3 0 0 1000 1000 ""} {metal4 0 0 1000 1000 ""}}
+    ::lay::rt::reset
+    ::lay::rt::preload
+    set ::lay::rt::keep {}
+    list [::lay::rt::col_free 500 -2000 2000 n] [::lay::rt::col_free 1200 -2000 2000 n] \
+        [::lay::rt::slot_free 3 -500 500 n] [::lay::rt::slot_free 3 1100 1500 n] [::lay::rt::slot_free 9 -500 500 n]
+} -result {0 1 0 1 1}
+
+test rxlayout-diode-units {Magic's diode area and perimeter rewritten to the schematic's units} -body {
+    ::drtia::layout::fix_diodes "X2 VSS OUTP sky130_fd_pr__diode_pw2nd_05v5 perim=8.2e+07 area=4e+13\nX3 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15"
+} -result "X2 VSS OUTP sky130_fd_pr__diode_pw2nd_05v5 perim=82 area=40\nX3 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15"
+
+# ---- the real flow --------------------------------------------------------
+test rxlayout-flow-1 {drtia layout|drc|lvs|pex -block rx: DRC clean on every deck, LVS clean and units equal, R+C written} -body {
+    need magic netgen klayout PDK_ROOT
+    set r {}
+    set t0 [clock seconds]
+    foreach c {layout drc lvs pex} {
+        lassign [drtia $c -block rx] st out err
+        lappend r $st
+        set ::flow($c) $out
+    }
+    foreach v {c rc} {
+        set pex [::drtia::readfile [file join [::drtia::build_dir pex] drtia_rx_$v.spice]]
+        lappend r [regexp -line {^\.subckt drtia_rx VDD VSS INP INM OUTP OUTM B1 B2 B3 B4 G1 G2 G3 G4 G5 G6$} $pex]
+    }
+    lappend r [regexp {Magic drc\(full\): 0 errors} $::flow(drc)] [regexp {KLayout [^
+]*floating_met[^
+]*: 0 errors} $::flow(drc)]
+    lappend r [regexp {Magic antennacheck: 0 errors} $::flow(drc)] [regexp {layout check 0 failed} $::flow(drc)]
+    lappend r [regexp {lvs: PASS} $::flow(lvs)] [regexp {units [^
+]*: all equal} $::flow(lvs)]
+    puts "rxlayout-flow-1: [expr {[clock seconds] - $t0}] s"
+    set r
+} -result {0 0 0 0 1 1 1 1 1 1 1 1}
+
+test rxlayout-faults {planted faults on the receiver top, each caught by the check that names it} -body {
+    need magic netgen klayout PDK_ROOT
+    set t0 [clock seconds]
+    lassign [drtia layoutfaults -block rx] st out
+    puts "rxlayout-faults: [expr {[clock seconds] - $t0}] s"
+    list $st [regexp {rx_sw_width\s.*\syes\s.*W=} $out] [regexp {rx_out_open\s.*\syes\s} $out] \
+        [regexp {rx_spacing\s.*\syes\s} $out] [regexp {rx_esd\s.*\syes\s.*ESD clamp INP} $out]
+} -result {0 1 1 1 1}
+
+cleanupTests
