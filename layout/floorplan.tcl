@@ -22,8 +22,9 @@ proc ::lay::fp::other {what} {
 # beside it. Kinds:
 #   mos NAME n|p {devices} ?flip?     one MOS row in a tap ring (flip: mirrored
 #                                     in y, drain bars at the bottom)
-#   res NAME {{device v|h} ...} ?flip? free resistors (v vertical, h
-#                                     horizontal), right half mirrored
+#   res NAME {{device v|h} ...} ?flip? ?mirror? free resistors (v vertical,
+#                                     h horizontal), right half mirrored;
+#                                     mirror: the row mirrored in x
 #   pair NAME p A B PATTERN ?GSTEP?   common-centroid pair with dummies (gate
 #                                     contact on every GSTEP-th drain column)
 #   arrays NAME {inst inst}           unit-resistor arrays, the second mirrored
@@ -393,7 +394,13 @@ proc ::lay::fp::row {spec} {
         }
         res {
             set b [row_res [dict create name $name items [lindex $spec 2]]]
-            if {[lindex $spec 3] eq "flip"} { set b [::lay::flipy $b] }
+            if {"flip" in [lrange $spec 3 end]} { set b [::lay::flipy $b] }
+            # mirror: the row mirrored in x (a lone resistor's first net on the right)
+            if {"mirror" in [lrange $spec 3 end]} {
+                set m [::lay::block]
+                ::lay::place m $b 0 0 1
+                set b $m
+            }
         }
         pair {
             set gs [lindex $spec 6]

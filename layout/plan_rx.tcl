@@ -18,7 +18,9 @@
 # p-well, the current sinks, the back-termination) and the output ESD
 # clamps. Differential devices as mirror images, each side's devices on the
 # side of its pins: the core's OUTP (cop) leaves on its right, so the VGA's
-# P side and the driver's A side (OUTP) stand right, M and B left. The
+# P side and the driver's A side (OUTP) stand right, M and B left, and the
+# lone sense resistors of cop and INM (XRSP, XROP, XRIM) are mirrored so
+# their net's end is on the right. The
 # VGA's code inputs G1..G6 run from the side edges to the decoder's small
 # gates: each has a kit diode (XDG*, spice/rx.spice) so the long wire keeps
 # the antenna rule.
@@ -39,11 +41,11 @@ proc ::lay::fp::rx::plan {} {
         {res bias_r {{XBIAS/XB/XRD h} {XBIAS/XB/XRS h} {XBIAS/XB/XRS3 h}}}
         {mos dcc_n n {XDCC/XSN XDCC/XDN XDCC/XRN XDCC/XLA XDCC/XLB XDCC/XLC XDCC/XLD}}
         {mos dcc_p p {XDCC/XSP XDCC/XDP XDCC/XRP XDCC/XBP XDCC/XTL XDCC/XTL2 XDCC/XA XDCC/XB XDCC/XC XDCC/XD}}
-        {res dcc_rs {{XDCC/XRSP h}}}
+        {res dcc_rs {{XDCC/XRSP h}} mirror}
         {res dcc_rsm {{XDCC/XRSM h}}}
         {res dcc_ri {{XDCC/XRIP h}}}
-        {res dcc_rim {{XDCC/XRIM h}}}
-        {res dcc_ro {{XDCC/XROP h}}}
+        {res dcc_rim {{XDCC/XRIM h}} mirror}
+        {res dcc_ro {{XDCC/XROP h}} mirror}
         {res dcc_rom {{XDCC/XROM h}}}
         {res dcc_rb {{XDCC/XRB h}}}
         {res dcc_rd {{XDCC/XRDA h} {XDCC/XRDB h} {XDCC/XRDC h} {XDCC/XRDD h}}}
