@@ -116,16 +116,19 @@ proc ::drtia::views::symbol {{sub drtia_core}} {
 
 # --- LEF ------------------------------------------------------------------
 # dest: where the LEF goes (default views/drtia_core.lef).
+# The block is the layout's (::drtia::layout::block: core, or rx for
+# views/drtia_rx.lef).
 proc ::drtia::views::lef {{dest ""}} {
     set laydir [::drtia::layout::dir]
     ::drtia::layout::need_layout $laydir
+    set c [::drtia::layout::cell]
     set out [::drtia::build_dir views]
     set script [file join $out lef.tcl]
-    ::drtia::writefile $script "drc off\ncd $laydir\nload drtia_core\nselect top cell\nlef write [file join $out drtia_core.lef] -hide\nquit -noprompt\n"
+    ::drtia::writefile $script "drc off\ncd $laydir\nload $c\nselect top cell\nlef write [file join $out $c.lef] -hide\nquit -noprompt\n"
     ::drtia::layout::magic $script {} [file join $out lef.log]
-    set src [file join $out drtia_core.lef]
+    set src [file join $out $c.lef]
     if {![file exists $src]} { ::drtia::fail "magic wrote no LEF (see [file join $out lef.log])" }
-    set path [expr {$dest eq "" ? [file join [dir] drtia_core.lef] : $dest}]
+    set path [expr {$dest eq "" ? [file join [dir] $c.lef] : $dest}]
     file copy -force $src $path
     return $path
 }
