@@ -83,4 +83,26 @@ test rxlayout-faults {planted faults on the receiver top, each caught by the che
         [regexp {rx_spacing\s.*\syes\s} $out] [regexp {rx_esd\s.*\syes\s.*ESD clamp INP} $out]
 } -result {0 1 1 1 1}
 
+test rxlayout-lef {views/drtia_rx.lef is what Magic writes from the layout now, and it places and routes in OpenROAD with no detailed-routing violation} -body {
+    need magic openroad PDK_ROOT
+    set ::drtia::layout::block rx
+    set dir [::drtia::layout::dir]
+    if {![file exists [file join $dir drtia_rx.mag]]} {
+        lassign [drtia layout -block rx] st
+        if {$st} { error "drtia layout -block rx failed" }
+    }
+    set fresh [file join [::tcltest::temporaryDirectory] fresh_rx.lef]
+    ::drtia::views::lef $fresh
+    set same [expr {[::drtia::readfile $fresh] eq [::drtia::readfile [file join $::root views drtia_rx.lef]]}]
+    set t0 [clock milliseconds]
+    set r [::drtia::views::lef_route [file join $::root views drtia_rx.lef] [file join [::tcltest::temporaryDirectory] openroad_rx]]
+    puts [format "rxlayout-lef: %d signal nets, violations %s, %.1f s" [llength [dict get $r pins]] [dict get $r violations] \
+        [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set ::drtia::layout::block core
+    list $same [dict get $r violations] [dict get $r unrouted] [dict get $r power] [lsort [dict get $r pins]]
+} -cleanup {
+    set ::drtia::layout::block core
+    file delete -force [file join [::tcltest::temporaryDirectory] openroad_rx] [file join [::tcltest::temporaryDirectory] fresh_rx.lef]
+} -result {1 0 {} {VDD OK VSS OK} {B1 B2 B3 B4 G1 G2 G3 G4 G5 G6 INM INP OUTM OUTP}}
+
 cleanupTests

@@ -172,6 +172,9 @@ proc ::drtia::views::parse_lef {text} {
 # (pdngen, via4 onto the straps); global and detailed routing. The macro's
 # lower left sits on a multiple of the metal4 (x) and metal3 (y) pitch, so
 # pins on the block's grid are on the design's tracks.
+# The global router's congestion is an estimate (-allow_congestion: the
+# receiver's tall macro overflows a few of its gcells by one track); the
+# detailed router's violations and the unrouted nets are the verdict.
 # Returns a dict: violations (detailed routing, final), seconds, unrouted
 # (signal nets whose route does not reach both pins), power (check_power_grid
 # result per supply), log.
@@ -256,7 +259,7 @@ $inst setLocation [ord::microns_to_dbu @MX@] [ord::microns_to_dbu @MY@]
 $inst setPlacementStatus FIRM
 @PLACE@
 @PDN@
-global_route
+global_route -allow_congestion
 detailed_route -output_drc drc.rpt -verbose 1
 @PDNCHECK@
 write_def out.def
