@@ -123,7 +123,13 @@ proc ::drtia::layout::structures {info} {
             }
             guard { set t "guard ring" }
             ring { if {[regexp {_side_[lr]$} $name]} { set t switches } }
+            cell { set t $name }
             row {
+                # the receiver's rows (plan_rx.tcl) as one box per block
+                if {[regexp {^(bias|dcc|vga|drv|esd_in|esd_out)_} $name -> g]} {
+                    dict lappend groups $g [list $x1 $y1 $x2 $y2]
+                    continue
+                }
                 if {[regexp {^core_} $name]} { lappend bias [list $x1 $y1 $x2 $y2]; continue }
                 if {[regexp {^s(\d+)_t$} $name -> n]} { set t "stage $n tail" }
                 if {[regexp {^s(\d+)_n$} $name -> n]} { set t "stage $n load" }
@@ -131,6 +137,16 @@ proc ::drtia::layout::structures {info} {
         }
         if {$t eq ""} { continue }
         lappend out [list $t [{*}$um $x1] [{*}$um $y1] [{*}$um $x2] [{*}$um $y2] $kind]
+    }
+    if {[info exists groups]} {
+        dict for {g bs} $groups {
+            set x1 [tcl::mathfunc::min {*}[lmap b $bs {lindex $b 0}]]
+            set y1 [tcl::mathfunc::min {*}[lmap b $bs {lindex $b 1}]]
+            set x2 [tcl::mathfunc::max {*}[lmap b $bs {lindex $b 2}]]
+            set y2 [tcl::mathfunc::max {*}[lmap b $bs {lindex $b 3}]]
+            set t [dict get {bias "shared bias" dcc "DC cancellation" vga VGA drv "50 Ohm driver" esd_in "ESD (INP, INM)" esd_out "ESD (OUTP, OUTM)"} $g]
+            lappend out [list $t [{*}$um $x1] [{*}$um $y1] [{*}$um $x2] [{*}$um $y2] row]
+        }
     }
     if {[llength $bias]} {
         set x1 [tcl::mathfunc::min {*}[lmap b $bias {lindex $b 0}]]

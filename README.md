@@ -55,7 +55,7 @@ against the serial estimate.
     drtia unmet [-write]
     drtia faults [-block all|core|rx] [-points typ,slow] [-short] [-j N] [-nomc]
     drtia mc [-block core|rx] -n 40 -seed 7 -vdd 1.62 [-corner ss] [-temp T] [-j N] [-view sch|c|rc] [-resume] [-sample K] [-short]
-    drtia layout | layoutcheck | drc | lvs | pex | layoutfaults
+    drtia layout | layoutcheck | drc | lvs | pex | layoutfaults   (-block core|rx)
     drtia views [-block core|rx|all] [-short] [-j N]
     drtia benchmark [-check] [-mc] [-j N]
 
@@ -227,6 +227,27 @@ extracted C (C only) of INP/INM, OUTP/OUTM, a_p/a_m, b_p/b_m within 5 %.
 `drtia layoutfaults` plants eleven faults, each caught by the check named
 for it.
 
+The same commands take `-block rx` for the receiver top `drtia_rx`
+(build/layout_rx/, issue 13): the same floorplan, router and block-edge
+code, its floorplan as data in `layout/plan_rx.tcl` (rows of devices named
+from the flattened schematic; a device in no row, or a row device the
+schematic lacks, stops the build). The core is laid out first by its own
+floorplan and placed whole as a subcell, its pins brought out to the
+router, its area kept clear of the top's routing (router keep-outs, as
+around the MiM caps). `layout/devices.tcl` adds the kinds the receiver
+needs: MiM capacitors, the kit's junction diodes (the ESD clamps of INP,
+INM, OUTP, OUTM and the antenna diodes of the VGA code inputs, all in
+`spice/rx.spice`) and NMOS in isolated p-wells (the driver's followers,
+body on source). `drtia layoutcheck -block rx` holds the VGA pairs
+(common centroid, dummies), a kit diode to each rail on each pad pin, the
+followers' isolated wells and the C balance of INP/INM, cop/com, vop/vom,
+OUTP/OUTM; `drtia layoutfaults -block rx` plants four faults (a VGA switch
+mis-sized, the driver output opened, a spacing cut in the driver, an ESD
+diode missing). `drtia pex -block rx` writes `build/pex/drtia_rx_c.spice`
+and `_rc.spice`, which `drtia check -block rx -view rc` runs, and `drtia
+margins -block rx` puts them beside the schematic in `docs/margins-rx.md`.
+`views/drtia_rx.lef` places and routes in OpenROAD (`tests/rxlayout.test`).
+
 `drtia mc` runs process mismatch on the kit's `ss_mm` section (the `ss`
 FET corner with `MC_MM_SWITCH=1`; `-corner` picks another `_mm` section,
 including a combined one such as `ss-hh_mm` that drtia writes from the kit's
@@ -274,8 +295,8 @@ chain's own benches and held to the transistor level, `tests/views.test`),
 with their core-rc and extracted columns, Monte Carlo, Cpd, DC
 photocurrent, EVM against input level, the comparison with the article,
 the model; every number from a results file it lists) and the plots
-`docs/img/rx_*.png`. The receiver's LEF and layout picture wait for its
-layout (issue 13).
+`docs/img/rx_*.png`. The receiver's LEF is `views/drtia_rx.lef` and its
+picture `docs/img/layout_rx.png` (`drtia layout -block rx`).
 
 Every run writes its measurements to `build/results/RUNID.tsv`, one row per
 figure and code with every condition that changes the numbers (bench,
