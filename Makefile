@@ -5,7 +5,7 @@ DEBS  := tcllib gnuplot-nox
 SUDO  := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 J     ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: setup test hand check check-rx check-full check-rc signoff faults bench mc mc500 views evm cpd clean
+.PHONY: setup test hand check check-rx check-full check-rc check-rx-rc signoff faults bench mc mc500 views evm cpd clean
 
 # Install the Debian packages the project uses (idempotent).
 setup:
@@ -41,9 +41,18 @@ check-full:
 faults:
 	./drtia faults -short -j $(J)
 	./drtia layoutfaults
+	./drtia layoutfaults -block rx
 
 check-rc:
 	./drtia layout && ./drtia drc && ./drtia lvs && ./drtia pex && ./drtia check -view c -j $(J) && ./drtia check -view rc -j $(J)
+
+# The receiver top laid out whole and its chain's table on its R+C
+# extraction (typ, slow, fast, short form), then docs/margins-rx.md
+check-rx-rc:
+	./drtia layout -block rx && ./drtia drc -block rx && ./drtia lvs -block rx && ./drtia pex -block rx
+	./drtia check -block rx -short -j $(J)
+	./drtia check -block rx -view rc -short -j $(J)
+	./drtia margins -block rx -short
 
 # Sign-off: every spec row over the corner matrix (lib/drtia/corner.tcl) on
 # the schematic and on the extracted views (R+C, and C only for the margins
@@ -58,6 +67,8 @@ signoff:
 	./drtia layout && ./drtia drc && ./drtia lvs && ./drtia pex
 	-./drtia check -points all -view rc -j $(J)
 	-./drtia check -points all -view c -j $(J)
+	./drtia layout -block rx && ./drtia drc -block rx && ./drtia lvs -block rx && ./drtia pex -block rx
+	-./drtia check -block rx -points all -view rc -j $(J)
 	./drtia unmet -write
 
 mc:

@@ -5,9 +5,10 @@ namespace eval ::drtia::unmet {}
 
 # The sign-off check runs whose summaries the list is written from: the
 # core on the schematic and on the extracted R+C view, and the phase-2
-# blocks (VGA, driver, chain) on their schematic, each over the matrix.
+# blocks (VGA, driver, chain) on their schematic and the chain on the
+# receiver top's own R+C extraction (issue 13), each over the matrix.
 proc ::drtia::unmet::signoff_runs {} {
-    return {{core sch} {core rc} {vga sch} {driver sch} {rx sch}}
+    return {{core sch} {core rc} {vga sch} {driver sch} {rx sch} {rx rc}}
 }
 
 proc ::drtia::unmet::signoff_opts {view {blk core}} {
