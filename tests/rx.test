@@ -158,7 +158,7 @@ test rx-spice-devices {spice/ has no ideal element: every instance is a kit devi
         foreach l [split [::drtia::readfile $f] \n] {
             set l [string trim $l]
             if {$l eq "" || [string match {[*.+]*} $l]} continue
-            if {![regexp -nocase {^X\S+\s.*\s(sky130_fd_pr__(nfet_01v8|pfet_01v8|res_high_po\S*|cap_mim_m3_1)|drtia_\w+)(\s|$)} $l]} {
+            if {![regexp -nocase {^X\S+\s.*\s(sky130_fd_pr__(nfet_01v8|pfet_01v8|res_high_po\S*|cap_mim_m3_1|diode_pw2nd_05v5|diode_pd2nw_05v5)|drtia_\w+)(\s|$)} $l]} {
                 lappend bad "[file tail $f]: $l"
             }
         }
