@@ -609,8 +609,8 @@ proc ::lay::chk::cbalance {caps} {
 
 # ---- the receiver top drtia_rx -------------------------------------------
 # What its extraction cannot say: the VGA's two pairs common centroid with
-# dummies at both ends; every pin that leaves the chip (INP INM OUTP OUTM)
-# clamped by a kit diode to each rail (a diode dropped in the layout still
+# dummies at both ends; every pin that leaves the chip clamped by kit
+# diodes (OUTP OUTM to each rail, INP INM to VSS: a diode dropped in the layout still
 # leaves every net connected); the driver's followers each in an isolated
 # p-well whose body is its own source (a follower drawn on the substrate
 # has body VSS); the C balance of the chain's differential nets.
@@ -622,7 +622,8 @@ proc ::lay::chk::all_rx {dir caps} {
         foreach r [pair $dir $info $devs $uses $gp $gm $label $kind drtia_rxdummy_*] { lappend res $r }
     }
     set body [ext_bodies [file join $dir drtia_rx.ext]]
-    foreach pin {INP INM OUTP OUTM} {
+    # the outputs: a diode to each rail; the inputs: to VSS (spice/rx.spice)
+    foreach {pin both} {INP 0 INM 0 OUTP 1 OUTM 1} {
         set n 0; set p 0
         foreach d $body {
             lassign $d model sub terms
@@ -630,7 +631,7 @@ proc ::lay::chk::all_rx {dir caps} {
             if {[string match *diode_pw2nd* $model] && $pin in $all && "VSS" in $all} { incr n }
             if {[string match *diode_pd2nw* $model] && $pin in $all && "VDD" in $all} { incr p }
         }
-        lappend res [list "ESD clamp $pin" [expr {$n >= 1 && $p >= 1}] "kit diodes to VSS: $n, to VDD: $p"]
+        lappend res [list "ESD clamp $pin" [expr {$n >= 1 && (!$both || $p >= 1)}] "kit diodes to VSS: $n, to VDD: $p"]
     }
     foreach {g s label} {XDRV.gp XDRV.fa "follower A" XDRV.gm XDRV.fb "follower B"} {
         set nf 0; set bad {}

@@ -20,9 +20,13 @@
 # side of its pins: the core's OUTP (cop) leaves on its right, so the VGA's
 # P side and the driver's A side (OUTP) stand right, M and B left, and the
 # lone sense resistors of cop and INM (XRSP, XROP, XRIM) are mirrored so
-# their net's end is on the right. The
+# their net's end is on the right; the DC cancellation's devices on INP
+# (XSN, XDP) at the left ends of their rows, those on INM (XDN, XSP) at the
+# right ends. Antenna gate loads (spice/rx.spice, spice/dcc.spice) on the
+# nets that reach only small gates over long wires: the VGA code inputs and
+# the DC cancellation's common-mode sense nodes icm and ocm. The
 # VGA's code inputs G1..G6 run from the side edges to the decoder's small
-# gates: each has a kit diode (XDG*, spice/rx.spice) so the long wire keeps
+# gates: each has a gate load (XAG*, spice/rx.spice) so the long wire keeps
 # the antenna rule.
 # No guard ring beyond the core's own: the receiver's blocks handle the
 # core's amplified output (tens of mV to 0.3 V), not the photodiode's
@@ -34,13 +38,13 @@ proc ::lay::fp::rx::plan {} {
         {cell core drtia_core}
         {space 1200}
         {diodes esd_in_n n {XDNIA XDNIB}}
-        {diodes esd_in_p p {XDPIA XDPIB}}
         {mos bias_n n {XBIAS/XN0 XBIAS/XN1 XBIAS/XN2 XBIAS/XB/XN1 XBIAS/XB/XN2 XBIAS/XB/XS3 XBIAS/XB/XS1}}
         {mos bias_p p {XBIAS/XP0 XBIAS/XPC XBIAS/XPV XBIAS/XPK XBIAS/XPD}}
         {mos bias_p2 p {XBIAS/XB/XP1 XBIAS/XB/XP2 XBIAS/XB/XC2 XBIAS/XB/XP3 XBIAS/XB/XC3 XBIAS/XB/XS2}}
         {res bias_r {{XBIAS/XB/XRD h} {XBIAS/XB/XRS h} {XBIAS/XB/XRS3 h}}}
-        {mos dcc_n n {XDCC/XSN XDCC/XDN XDCC/XRN XDCC/XLA XDCC/XLB XDCC/XLC XDCC/XLD}}
-        {mos dcc_p p {XDCC/XSP XDCC/XDP XDCC/XRP XDCC/XBP XDCC/XTL XDCC/XTL2 XDCC/XA XDCC/XB XDCC/XC XDCC/XD}}
+        {mos dcc_n n {XDCC/XSN XDCC/XRN XDCC/XLA XDCC/XLB XDCC/XLC XDCC/XLD XDCC/XDN}}
+        {mos dcc_p p {XDCC/XDP XDCC/XRP XDCC/XBP XDCC/XTL XDCC/XTL2 XDCC/XA XDCC/XB XDCC/XC XDCC/XD XDCC/XSP}}
+        {mos dcc_ant n {XDCC/XAI XDCC/XAO}}
         {res dcc_rs {{XDCC/XRSP h}} mirror}
         {res dcc_rsm {{XDCC/XRSM h}}}
         {res dcc_ri {{XDCC/XRIP h}}}
@@ -56,7 +60,7 @@ proc ::lay::fp::rx::plan {} {
                       {XVGA/XRCP h} {XVGA/XR1P h} {XVGA/XR2P h} {XVGA/XR3P h} {XVGA/XR4P h} {XVGA/XR5P h} {XVGA/XR6P h}}}
         {mos vga_sw n {XVGA/XS6M XVGA/XS5M XVGA/XS4M XVGA/XS3M XVGA/XS2M XVGA/XS1M XVGA/XS0M
                        XVGA/XS0P XVGA/XS1P XVGA/XS2P XVGA/XS3P XVGA/XS4P XVGA/XS5P XVGA/XS6P}}
-        {diodes vga_ant n {XDG1 XDG2 XDG3 XDG4 XDG5 XDG6}}
+        {mos vga_ant n {XAG1 XAG2 XAG3 XAG4 XAG5 XAG6}}
         {mos vga_dn n {XVGA/XI1N XVGA/XD1NA XVGA/XD1NB XVGA/XI2N XVGA/XD2NA XVGA/XD2NB XVGA/XI3N XVGA/XD3NA XVGA/XD3NB
                        XVGA/XI4N XVGA/XD4NA XVGA/XD4NB XVGA/XI5N XVGA/XD5NA XVGA/XD5NB XVGA/XI6N XVGA/XI7N XVGA/XI8N
                        XVGA/XNB XVGA/XNR} gap=400}

@@ -236,10 +236,13 @@ floorplan and placed whole as a subcell, its pins brought out to the
 router, its area kept clear of the top's routing (router keep-outs, as
 around the MiM caps). `layout/devices.tcl` adds the kinds the receiver
 needs: MiM capacitors, the kit's junction diodes (the ESD clamps of INP,
-INM, OUTP, OUTM and the antenna diodes of the VGA code inputs, all in
-`spice/rx.spice`) and NMOS in isolated p-wells (the driver's followers,
-body on source). `drtia layoutcheck -block rx` holds the VGA pairs
-(common centroid, dummies), a kit diode to each rail on each pad pin, the
+INM, OUTP, OUTM, in `spice/rx.spice`) and NMOS in isolated p-wells (the
+driver's followers, body on source). Nets that reach only small gates over
+long wires (the VGA code inputs, drtia_dcc's icm and ocm) carry an NMOS
+gate load each for the antenna rule: Magic's sky130 antenna check does not
+count diodes. `drtia layoutcheck -block rx` holds the VGA pairs
+(common centroid, dummies), the ESD diodes of each pad pin (to each rail on
+the outputs, to VSS on the inputs: spice/rx.spice says why), the
 followers' isolated wells and the C balance of INP/INM, cop/com, vop/vom,
 OUTP/OUTM; `drtia layoutfaults -block rx` plants four faults (a VGA switch
 mis-sized, the driver output opened, a spacing cut in the driver, an ESD
