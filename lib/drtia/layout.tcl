@@ -336,11 +336,11 @@ proc ::drtia::layout::fix_diodes {text} {
 proc ::drtia::layout::check {dir} {
     need_layout $dir
     variable block
+    foreach f {conn check} { source [file join [srcdir] $f.tcl] }
     set pex [::drtia::pex::extract_c $dir [file join $dir check_pex.spice]]
-    set sig [expr {$block eq "core" ? {INP INM OUTP OUTM a_p a_m b_p b_m} : {INP INM cop com vop vom OUTP OUTM}}]
+    set sig [expr {$block eq "core" ? $::lay::chk::diff : {INP INM cop com vop vom OUTP OUTM}}]
     set caps [::drtia::pex::net_caps [::drtia::readfile $pex] $sig]
     extract $dir lvs [file join $dir check.spice]
-    foreach f {conn check} { source [file join [srcdir] $f.tcl] }
     if {$block eq "rx"} { return [::lay::chk::all_rx $dir $caps] }
     return [::lay::chk::all $dir $caps]
 }
