@@ -479,7 +479,11 @@ proc ::lay::mosrow {p} {
 # ---------------------------------------------------------------- pair
 # Common-centroid differential pair: each device split in equal units,
 # placed in the order of the pattern (e.g. ABBA), one MOS dummy at each end;
-# the right half drawn as the mirror image of the left.
+# the right half drawn as the mirror image of the left. A d in the pattern
+# is a dummy of a unit's size (fingers, width, length): a device of an odd
+# number of fingers has no common-centroid order of its units in one row
+# without one (ABBdAAB: A at -3,+1,+2, B at -2,-1,+3 unit pitches from the
+# dummy in the middle, both centroids on it).
 # p: a, b (device dicts from spice.tcl), pattern, type, dummy_nf, vdd, name
 proc ::lay::pair {p} {
     set devs [list A [dict get $p a] B [dict get $p b]]
@@ -492,7 +496,14 @@ proc ::lay::pair {p} {
     set l 0
     set type [dict get $p type]
     set units {}
+    set mid {}
     foreach c $pat {
+        if {$c eq "d"} {
+            # filled in below, when a unit's size is known
+            lappend mid [llength $blocks]
+            lappend blocks {}
+            continue
+        }
         set d [dict get $devs $c]
         set nf [dict get $d params nf]
         set n [dict get $cnt $c]
@@ -511,6 +522,7 @@ proc ::lay::pair {p} {
     }
     set dn [dict get $p dummy_nf]
     set dl [mos_dummy_cell $type $wf $l $dn [dict get $p vdd]]
+    foreach i $mid { lset blocks $i [mos_dummy_cell $type $wf $l $nfu [dict get $p vdd]] }
     set blocks [list $dl {*}$blocks $dl]
     # the right half is the mirror image of the left (units and dummy)
     set n [llength $blocks]

@@ -66,13 +66,18 @@ proc ::lay::fp::rx::plan {} {
                        XVGA/XNB XVGA/XNR} gap=400}
         {mos vga_dp p {XVGA/XI1P XVGA/XD1PA XVGA/XD1PB XVGA/XI2P XVGA/XD2PA XVGA/XD2PB XVGA/XI3P XVGA/XD3PA XVGA/XD3PB
                        XVGA/XI4P XVGA/XD4PA XVGA/XD4PB XVGA/XI5P XVGA/XD5PA XVGA/XD5PB XVGA/XI6P XVGA/XI7P XVGA/XI8P} gap=400}
-        {mos vga_t1 p {XVGA/XRT XVGA/XRP XVGA/XT1}}
-        {pair vga_p1 p XVGA/XP1A XVGA/XP1B ABBA}
-        {res vga_rl1 {{XVGA/XRL1A h} {XVGA/XRC2 h} {XVGA/XRL1B h}}}
+        {caps vga_ci {XVGA/XCIB XVGA/XCIA}}
+        {res vga_ri {{XVGA/XRIB h} {XVGA/XRIA h}}}
+        {mos vga_t1 n {XVGA/XPRN XVGA/XT1}}
+        {pair vga_p1 n XVGA/XP1A XVGA/XP1B ABBdAAB}
+        {iso vga_l1 {XVGA/XL1B XVGA/XL1A}}
+        {mos vga_b1 p {XVGA/XB1B XVGA/XPBD XVGA/XB1A}}
+        {res vga_rc {{XVGA/XRC2 h}}}
         {caps vga_c {XVGA/XC1A XVGA/XC1B}}
         {res vga_rb {{XVGA/XRB2A h} {XVGA/XRB2B h}}}
         {pair vga_n2 n XVGA/XN2A XVGA/XN2B ABBA}
-        {mos vga_t2 n {XVGA/XT2}}
+        {mos vga_t2 n {XVGA/XT2A XVGA/XT2B}}
+        {res vga_rd {{XVGA/XRD2 h}}}
         {res vga_rl2 {{XVGA/XRL2A h} {XVGA/XRL2B h}}}
         {caps drv_c {XDRV/XCCB XDRV/XCCB2 XDRV/XCCA2 XDRV/XCCA}}
         {res drv_rs {{XDRV/XRSB h} {XDRV/XRSA h}}}
