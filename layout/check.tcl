@@ -163,7 +163,7 @@ proc ::lay::chk::pair {dir info devs uses gp gm label {kind *pfet*} {dummy drtia
         if {$g eq $gm} { lappend b [list $x $y] }
     }
     if {![llength $a] || [llength $a] != [llength $b]} {
-        return [list "$label common centroid" 0 "gates on $gp: [llength $a] fingers, on $gm: [llength $b]"]
+        return [list [list "$label common centroid" 0 "gates on $gp: [llength $a] fingers, on $gm: [llength $b]"]]
     }
     set ya [lsort -unique [lmap p [concat $a $b] {lindex $p 1}]]
     set ca 0.0; foreach p $a { set ca [expr {$ca + [lindex $p 0]}] }
@@ -694,17 +694,18 @@ proc ::lay::chk::cbalance {caps} {
 }
 
 # ---- the receiver top drtia_rx -------------------------------------------
-# What its extraction cannot say: the VGA's two pairs common centroid with
-# dummies at both ends; every pin that leaves the chip clamped by kit
-# diodes (OUTP OUTM to each rail, INP INM to VSS: a diode dropped in the layout still
-# leaves every net connected); the driver's followers each in an isolated
-# p-well whose body is its own source (a follower drawn on the substrate
-# has body VSS); the C balance of the chain's differential nets.
+# What its extraction cannot say: the VGA's two pairs (both NMOS) common
+# centroid with dummies at both ends; every pin that leaves the chip
+# clamped by kit diodes (OUTP OUTM to each rail, INP INM to VSS: a diode
+# dropped in the layout still leaves every net connected); the driver's
+# followers and the VGA's stage-1 loads each in an isolated p-well whose
+# body is its own source (a device drawn on the substrate has body VSS);
+# the C balance of the chain's differential nets.
 proc ::lay::chk::all_rx {dir caps} {
     set info [read_info [file join $dir drtia_rx.info]]
     lassign [read_ext [file join $dir drtia_rx.ext]] devs uses
     set res {}
-    foreach {gp gm label kind} {XVGA.ap XVGA.am "VGA stage-1 pair" *pfet* XVGA.i2p XVGA.i2m "VGA stage-2 pair" *nfet*} {
+    foreach {gp gm label kind} {XVGA.ap XVGA.am "VGA stage-1 pair" *nfet* XVGA.i2p XVGA.i2m "VGA stage-2 pair" *nfet*} {
         foreach r [pair $dir $info $devs $uses $gp $gm $label $kind drtia_rxdummy_*] { lappend res $r }
     }
     set body [ext_bodies [file join $dir drtia_rx.ext]]
@@ -719,16 +720,9 @@ proc ::lay::chk::all_rx {dir caps} {
         }
         lappend res [list "ESD clamp $pin" [expr {$n >= 1 && (!$both || $p >= 1)}] "kit diodes to VSS: $n, to VDD: $p"]
     }
-    foreach {g s label} {XDRV.gp XDRV.fa "follower A" XDRV.gm XDRV.fb "follower B"} {
-        set nf 0; set bad {}
-        foreach d $body {
-            lassign $d model sub terms
-            if {![string match *nfet* $model] || [lindex $terms 0] ne $g} { continue }
-            incr nf
-            if {$sub ne $s} { lappend bad $sub }
-        }
-        set ok [expr {$nf > 0 && ![llength $bad]}]
-        lappend res [list "isolated p-well $label" $ok [expr {$ok ? "$nf fingers, body $s (its source)" : "$nf fingers, bodies [lsort -unique $bad] (not $s)"}]]
+    foreach {g s label} {XDRV.gp XDRV.fa "follower A" XDRV.gm XDRV.fb "follower B"
+                         VDD XVGA.o1m "VGA load A" VDD XVGA.o1p "VGA load B"} {
+        lappend res [iso_body $body $g $s $label]
     }
     variable cmax
     foreach {p m} {INP INM cop com vop vom OUTP OUTM} {
@@ -739,6 +733,20 @@ proc ::lay::chk::all_rx {dir caps} {
             [format "%.1f / %.1f fF, %.1f %% apart (limit %.0f %%)" $a $b [expr {100 * $d}] [expr {100 * $cmax}]]]
     }
     return $res
+}
+
+# The NMOS fingers with gate g and a terminal on s (ext_bodies list) have
+# s for body: an isolated p-well of their own; one check result
+proc ::lay::chk::iso_body {body g s label} {
+    set nf 0; set bad {}
+    foreach d $body {
+        lassign $d model sub terms
+        if {![string match *nfet* $model] || [lindex $terms 0] ne $g || $s ni [lrange $terms 1 end]} { continue }
+        incr nf
+        if {$sub ne $s} { lappend bad $sub }
+    }
+    set ok [expr {$nf > 0 && ![llength $bad]}]
+    return [list "isolated p-well $label" $ok [expr {$ok ? "$nf fingers, body $s (its source)" : "$nf fingers, bodies [lsort -unique $bad] (not $s)"}]]
 }
 
 # Devices of a .ext file with their substrate (body) node: {{model sub

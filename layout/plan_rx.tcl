@@ -27,7 +27,12 @@
 # the DC cancellation's common-mode sense nodes icm and ocm. The
 # VGA's code inputs G1..G6 run from the side edges to the decoder's small
 # gates: each has a gate load (XAG*, spice/rx.spice) so the long wire keeps
-# the antenna rule.
+# the antenna rule. Each load stands in the decoder's NMOS row right beside
+# the smallest gate of its code input (XAGk left of XIkN, next to XD(k-1)NB
+# on the same Gk), their gate bars joined on metal2: Magic counts for a
+# gate only the gate area joined to it below the metal it checks, so a load
+# reached over metal4 alone did not count for XI1N (0.075 um2): metal3
+# ratio 529 > 400 with the stage-1 rows of the new VGA.
 # No guard ring beyond the core's own: the receiver's blocks handle the
 # core's amplified output (tens of mV to 0.3 V), not the photodiode's
 # microvolts; the followers' isolated p-wells are their own rings.
@@ -60,9 +65,8 @@ proc ::lay::fp::rx::plan {} {
                       {XVGA/XRCP h} {XVGA/XR1P h} {XVGA/XR2P h} {XVGA/XR3P h} {XVGA/XR4P h} {XVGA/XR5P h} {XVGA/XR6P h}}}
         {mos vga_sw n {XVGA/XS6M XVGA/XS5M XVGA/XS4M XVGA/XS3M XVGA/XS2M XVGA/XS1M XVGA/XS0M
                        XVGA/XS0P XVGA/XS1P XVGA/XS2P XVGA/XS3P XVGA/XS4P XVGA/XS5P XVGA/XS6P}}
-        {mos vga_ant n {XAG1 XAG2 XAG3 XAG4 XAG5 XAG6}}
-        {mos vga_dn n {XVGA/XI1N XVGA/XD1NA XVGA/XD1NB XVGA/XI2N XVGA/XD2NA XVGA/XD2NB XVGA/XI3N XVGA/XD3NA XVGA/XD3NB
-                       XVGA/XI4N XVGA/XD4NA XVGA/XD4NB XVGA/XI5N XVGA/XD5NA XVGA/XD5NB XVGA/XI6N XVGA/XI7N XVGA/XI8N
+        {mos vga_dn n {XAG1 XVGA/XI1N XVGA/XD1NA XVGA/XD1NB XAG2 XVGA/XI2N XVGA/XD2NA XVGA/XD2NB XAG3 XVGA/XI3N XVGA/XD3NA XVGA/XD3NB
+                       XAG4 XVGA/XI4N XVGA/XD4NA XVGA/XD4NB XAG5 XVGA/XI5N XVGA/XD5NA XVGA/XD5NB XAG6 XVGA/XI6N XVGA/XI7N XVGA/XI8N
                        XVGA/XNB XVGA/XNR} gap=400}
         {mos vga_dp p {XVGA/XI1P XVGA/XD1PA XVGA/XD1PB XVGA/XI2P XVGA/XD2PA XVGA/XD2PB XVGA/XI3P XVGA/XD3PA XVGA/XD3PB
                        XVGA/XI4P XVGA/XD4PA XVGA/XD4PB XVGA/XI5P XVGA/XD5PA XVGA/XD5PB XVGA/XI6P XVGA/XI7P XVGA/XI8P} gap=400}

@@ -22,7 +22,7 @@
 *    R corner or bias current: a ratio of mirrored currents, not gm*R;
 *  - stage 2, an NMOS pair (5.5 Ib per side) with res_high_po loads to VDD
 *    (1.57 kOhm, the source impedance the driver's bandwidth allows), its
-*    split tails joined by XRD2 (101 Ohm, gm*Rs about 0.2): its gm*R is the
+*    split tails joined by XRD2 (102 Ohm, gm*Rs about 0.2): its gm*R is the
 *    part of the gain that moves with PVT.
 * Stage 2, the replicas XNR and XPRN run at one current density, so
 * vc2 = IBC (Vgs(XNR) + Ib*RC2) leaves the stage-2 tails Ib*RC2 (about
@@ -156,10 +156,12 @@ XC1B o1m i2m sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XRB2A i2p IBC VSS sky130_fd_pr__res_high_po_0p35 l=47
 XRB2B i2m IBC VSS sky130_fd_pr__res_high_po_0p35 l=47
 * stage 2: NMOS pair (5.5 Ib per side), split tails joined by XRD2
-* (101 Ohm), res_high_po loads to VDD (1.57 kOhm)
+* (102 Ohm; l = 0.51 um: the shortest body the kit draws is 0.35 um,
+* xhrpoly width rule poly.1a, and its l is the body plus 0.16 um, as the
+* driver's back-termination), res_high_po loads to VDD (1.57 kOhm)
 XT2A t2a IBN VSS VSS sky130_fd_pr__nfet_01v8 W=44 L=0.5 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
 XT2B t2b IBN VSS VSS sky130_fd_pr__nfet_01v8 W=44 L=0.5 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
-XRD2 t2a t2b VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+XRD2 t2a t2b VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 XN2A OUTM i2p t2a VSS sky130_fd_pr__nfet_01v8 W=30 L=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XN2B OUTP i2m t2b VSS sky130_fd_pr__nfet_01v8 W=30 L=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XRL2A VDD OUTM VSS sky130_fd_pr__res_high_po_1p41 l=5.6

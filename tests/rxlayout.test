@@ -50,6 +50,27 @@ test rxlayout-diode-units {Magic's diode area and perimeter rewritten to the sch
     ::drtia::layout::fix_diodes "X2 VSS OUTP sky130_fd_pr__diode_pw2nd_05v5 perim=8.2e+07 area=4e+13\nX3 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15"
 } -result "X2 VSS OUTP sky130_fd_pr__diode_pw2nd_05v5 perim=82 area=40\nX3 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15"
 
+test rxlayout-chk-iso {isolated p-well check: fingers of gate g on net s must have s for body; one on the substrate (body VSS) fails} -body {
+    set good {{sky130_fd_pr__nfet_01v8 XVGA.o1m {VDD XVGA.o1m VDD}} {sky130_fd_pr__nfet_01v8 VSS {XVGA.ap XVGA.o1m XVGA.t1}}}
+    set bad [concat $good {{sky130_fd_pr__nfet_01v8 VSS {VDD VDD XVGA.o1m}}}]
+    list [lindex [::lay::chk::iso_body $good VDD XVGA.o1m A] 1] [lindex [::lay::chk::iso_body $bad VDD XVGA.o1m A] 1] \
+        [lindex [::lay::chk::iso_body $good VDD XVGA.o1p B] 1]
+} -result {1 0 0}
+
+test rxlayout-gen-pair-centre {a pair of three units a side (ABBdAAB): a dummy of a unit's size in the middle, both centroids on the axis} -body {
+    set mk {{n} {dict create name $n model sky130_fd_pr__nfet_01v8 pins [dict create d D$n g G$n s T b VSS] params {w 24 l 0.18 nf 3}}}
+    set b [::lay::pair [dict create a [apply $mk A] b [apply $mk B] pattern ABBdAAB type n dummy_nf 2 vdd VSS name p gstep 1]]
+    set xs [dict create A {} B {}]
+    foreach m [dict get $b marks] {
+        if {[lindex $m 0] ne "mos"} { continue }
+        dict lappend xs [string index [lindex $m 1] 0] [expr {([lindex $m 2] + [lindex $m 4]) / 2.0}]
+    }
+    set ca [expr {[::tcl::mathop::+ {*}[dict get $xs A]] / 3.0}]
+    set cb [expr {[::tcl::mathop::+ {*}[dict get $xs B]] / 3.0}]
+    set dummies [llength [lsearch -all -index 0 [dict get $b marks] dummy]]
+    list [llength [dict get $xs A]] [llength [dict get $xs B]] $dummies [expr {abs($ca - $cb) < 1}]
+} -result {3 3 3 1}
+
 # ---- the real flow --------------------------------------------------------
 test rxlayout-flow-1 {drtia layout|drc|lvs|pex -block rx: DRC clean on every deck, LVS clean and units equal, R+C written} -body {
     need magic netgen klayout PDK_ROOT
