@@ -13,7 +13,11 @@
 # core's bottom edge); the DC cancellation drtia_dcc (it senses the core's
 # inputs and outputs); the VGA in signal order (ladder on the core outputs,
 # tap switches, decoder (each NOR beside the inverter that feeds it),
-# stage 1 and its tail, AC coupling, stage 2); the
+# stage 1's input coupling (caps XCI, bias resistors XRI), its tail (with
+# XPRN), its NMOS pair, its NMOS loads each in its own isolated p-well
+# (body on source, as the driver's followers), its PMOS bleed sources
+# beside their reference XPBD, AC coupling, stage 2, its split tails and
+# XRD2); the
 # driver (coupling caps, gate bias, the followers each in its own isolated
 # p-well, the current sinks, the back-termination) and the output ESD
 # clamps. Differential devices as mirror images, each side's devices on the
@@ -35,7 +39,10 @@
 # ratio 529 > 400 with the stage-1 rows of the new VGA.
 # No guard ring beyond the core's own: the receiver's blocks handle the
 # core's amplified output (tens of mV to 0.3 V), not the photodiode's
-# microvolts; the followers' isolated p-wells are their own rings.
+# microvolts; the followers' and the VGA loads' isolated p-wells are their
+# own rings. The stage-1 pair has three fingers a side (spice/vga.spice):
+# ABBdAAB, a dummy of a unit's size in the middle (geom.tcl pair), is its
+# common-centroid order in one row.
 namespace eval ::lay::fp::rx {}
 
 proc ::lay::fp::rx::plan {} {

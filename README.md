@@ -247,13 +247,18 @@ router, its area kept clear of the top's routing (router keep-outs, as
 around the MiM caps). `layout/devices.tcl` adds the kinds the receiver
 needs: MiM capacitors, the kit's junction diodes (the ESD clamps of INP,
 INM, OUTP, OUTM, in `spice/rx.spice`) and NMOS in isolated p-wells (the
-driver's followers, body on source). Nets that reach only small gates over
+driver's followers and the VGA's stage-1 loads, body on source). A pair
+whose devices have an odd number of fingers (the VGA's stage 1, three a
+side) is drawn ABBdAAB: a dummy of a unit's size in the middle keeps both
+centroids on the axis. Nets that reach only small gates over
 long wires (the VGA code inputs, drtia_dcc's icm and ocm) carry an NMOS
 gate load each for the antenna rule: Magic's sky130 antenna check does not
-count diodes. `drtia layoutcheck -block rx` holds the VGA pairs
+count diodes, and it counts a gate load only where it joins the small gate
+below the metal checked (the VGA's loads stand beside the decoder gates,
+their gate bars joined on metal2). `drtia layoutcheck -block rx` holds the VGA pairs
 (common centroid, dummies), the ESD diodes of each pad pin (to each rail on
 the outputs, to VSS on the inputs: spice/rx.spice says why), the
-followers' isolated wells and the C balance of INP/INM, cop/com, vop/vom,
+followers' and the VGA loads' isolated wells and the C balance of INP/INM, cop/com, vop/vom,
 OUTP/OUTM; `drtia layoutfaults -block rx` plants four faults (a VGA switch
 mis-sized, the driver output opened, a spacing cut in the driver, an ESD
 diode missing). `drtia pex -block rx` writes `build/pex/drtia_rx_c.spice`
