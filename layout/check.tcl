@@ -746,7 +746,9 @@ proc ::lay::chk::iso_body {body g s label} {
         if {$sub ne $s} { lappend bad $sub }
     }
     set ok [expr {$nf > 0 && ![llength $bad]}]
-    return [list "isolated p-well $label" $ok [expr {$ok ? "$nf fingers, body $s (its source)" : "$nf fingers, bodies [lsort -unique $bad] (not $s)"}]]
+    set msg [expr {$ok ? "$nf fingers, body $s (its source)" : "$nf fingers, bodies [lsort -unique $bad] (not $s)"}]
+    if {!$nf} { set msg "no NMOS with gate $g and a terminal on $s (a p-well on the substrate joins $s to VSS)" }
+    return [list "isolated p-well $label" $ok $msg]
 }
 
 # Devices of a .ext file with their substrate (body) node: {{model sub

@@ -14,6 +14,8 @@
 #   track     one metal4 track of OUTP shifted 0.05 um along x       layoutcheck (route)
 #   antenna   100 um of metal4 on the gates of code input B1         drc (Magic antennacheck)
 #   floatmet  a metal1 square connected to nothing                   drc (KLayout floating_met)
+# and on the receiver top (list_rx): rx_sw_width, rx_out_open, rx_spacing,
+# rx_esd, rx_vga_well (the deep n-well of a VGA load erased: layoutcheck).
 # Each entry: check, what is planted, and what of the check must fail
 # (empty: any failure, for drc both Magic and KLayout).
 namespace eval ::lay::flt {
@@ -37,6 +39,7 @@ namespace eval ::lay::flt {
         rx_out_open {lvs "driver output OUTP opened at its back-termination"}
         rx_spacing  {drc "metal2 spacing cut to 0.11 um in the driver (XDRV/XCA)"}
         rx_esd      {layoutcheck "ESD diode XDNIA (INP to VSS) missing" "ESD clamp"}
+        rx_vga_well {layoutcheck "deep n-well of the VGA load XVGA/XL1A erased (its p-well on the substrate)" "isolated p-well VGA load"}
     }
 }
 
@@ -133,6 +136,12 @@ proc ::lay::flt::edits {info id} {
             }
             if {![llength $out]} { error "no OUTP riser on the back-termination row" }
             return $out
+        }
+        rx_vga_well {
+            # the deep n-well under the load's isolated row erased: its
+            # p-well is the substrate (body VSS)
+            lassign [mark $info iso XVGA_XL1A] - - x1 y1 x2 y2
+            return [list [list erase dnwell $x1 $y1 $x2 $y2]]
         }
         rx_esd {
             # the diode's n+ diffusion and its contacts erased

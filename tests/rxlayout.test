@@ -101,8 +101,9 @@ test rxlayout-faults {planted faults on the receiver top, each caught by the che
     lassign [drtia layoutfaults -block rx] st out
     puts "rxlayout-faults: [expr {[clock seconds] - $t0}] s"
     list $st [regexp {rx_sw_width\s.*\syes\s.*W=} $out] [regexp {rx_out_open\s.*\syes\s} $out] \
-        [regexp {rx_spacing\s.*\syes\s} $out] [regexp {rx_esd\s.*\syes\s.*ESD clamp INP} $out]
-} -result {0 1 1 1 1}
+        [regexp {rx_spacing\s.*\syes\s} $out] [regexp {rx_esd\s.*\syes\s.*ESD clamp INP} $out] \
+        [regexp {rx_vga_well\s.*\syes\s.*isolated p-well VGA load A} $out]
+} -result {0 1 1 1 1 1}
 
 test rxlayout-lef {views/drtia_rx.lef is what Magic writes from the layout now, and it places and routes in OpenROAD with no detailed-routing violation} -body {
     need magic openroad PDK_ROOT

@@ -259,9 +259,9 @@ their gate bars joined on metal2). `drtia layoutcheck -block rx` holds the VGA p
 (common centroid, dummies), the ESD diodes of each pad pin (to each rail on
 the outputs, to VSS on the inputs: spice/rx.spice says why), the
 followers' and the VGA loads' isolated wells and the C balance of INP/INM, cop/com, vop/vom,
-OUTP/OUTM; `drtia layoutfaults -block rx` plants four faults (a VGA switch
+OUTP/OUTM; `drtia layoutfaults -block rx` plants five faults (a VGA switch
 mis-sized, the driver output opened, a spacing cut in the driver, an ESD
-diode missing). `drtia pex -block rx` writes `build/pex/drtia_rx_c.spice`
+diode missing, a VGA load's deep n-well erased). `drtia pex -block rx` writes `build/pex/drtia_rx_c.spice`
 and `_rc.spice`, which `drtia check -block rx -view rc` runs, and `drtia
 margins -block rx` puts them beside the schematic in `docs/margins-rx.md`.
 `views/drtia_rx.lef` places and routes in OpenROAD (`tests/rxlayout.test`).
