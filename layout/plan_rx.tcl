@@ -16,8 +16,10 @@
 # stage 1's input coupling (caps XCI, bias resistors XRI), its tail (with
 # XPRN), its NMOS pair, its NMOS loads each in its own isolated p-well
 # (body on source, as the driver's followers), its PMOS bleed sources
-# beside their reference XPBD, AC coupling, stage 2, its split tails and
-# XRD2); the
+# beside their reference XPBD, XRC2, AC coupling, stage 2, its split tails
+# and XRD2; XRPR, the tails' reference's DC path, in a row of its own
+# above XRIA/B: beside XRC2 in one row, the implant of the two resistor
+# widths left a 1.01 um neck, KLayout rpm.1a); the
 # driver (coupling caps, gate bias, the followers each in its own isolated
 # p-well, the current sinks, the back-termination) and the output ESD
 # clamps. Differential devices as mirror images, each side's devices on the
@@ -79,6 +81,7 @@ proc ::lay::fp::rx::plan {} {
                        XVGA/XI4P XVGA/XD4PA XVGA/XD4PB XVGA/XI5P XVGA/XD5PA XVGA/XD5PB XVGA/XI6P XVGA/XI7P XVGA/XI8P} gap=400}
         {caps vga_ci {XVGA/XCIB XVGA/XCIA}}
         {res vga_ri {{XVGA/XRIB h} {XVGA/XRIA h}}}
+        {res vga_rp {{XVGA/XRPR h}}}
         {mos vga_t1 n {XVGA/XPRN XVGA/XT1}}
         {pair vga_p1 n XVGA/XP1A XVGA/XP1B ABBdAAB}
         {iso vga_l1 {XVGA/XL1B XVGA/XL1A}}
