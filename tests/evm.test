@@ -150,10 +150,13 @@ test evm-plant-tilt {a tilted channel estimate in both methods: they still agree
     list $st [regexp {agree: PASS} $out] [regexp {goal: FAIL} $out]
 } -result {1 1 1}
 
-test evm-receiver-view {the receiver's own extraction is issue 13: -view rc fails naming it} -body {
+test evm-receiver-view {without the receiver's own extraction -view rc fails naming the commands that make it} -body {
     need PDK_ROOT
+    set saved [expr {[info exists ::env(DRTIA_BUILD)] ? $::env(DRTIA_BUILD) : ""}]
+    set ::env(DRTIA_BUILD) [file join [::tcltest::temporaryDirectory] nobuild]
     lassign [drtia evm -points typ -levels 0 -view rc -method a] st out err
-    list $st [string match "*issue 13*" $err]
-} -result {1 1}
+    if {$saved eq ""} { unset ::env(DRTIA_BUILD) } else { set ::env(DRTIA_BUILD) $saved }
+    list $st [string match "*drtia pex -block rx*" $err]
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] nobuild]} -result {1 1}
 
 cleanupTests

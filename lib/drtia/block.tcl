@@ -331,8 +331,8 @@ proc ::drtia::block::hr_lines {var devs} {
 #                   as schematics: a partly extracted chain, never called
 #                   extracted
 #   c rc            the receiver's own extraction, build/pex/drtia_rx_VIEW.spice
-#                   with the flat subcircuit drtia_rx (the receiver's layout,
-#                   issue 13; drtia pex extracts the core alone today)
+#                   with the flat subcircuit drtia_rx (drtia layout -block rx,
+#                   drtia pex -block rx)
 proc ::drtia::block::netlist {b view} {
     switch -- $view {
         sch { return [::drtia::netlist::write drtia] }
@@ -347,7 +347,7 @@ proc ::drtia::block::netlist {b view} {
             if {$b ne "rx"} { ::drtia::usage_error "block $b runs on its schematic (views c and rc are the core's and, once laid out, the receiver's)" }
             set p [file join [::drtia::build_dir pex] drtia_rx_$view.spice]
             if {![file exists $p]} {
-                ::drtia::fail "no extracted receiver netlist $p: the receiver's layout is issue 13 (-view core-rc runs the chain with the core's R+C view)"
+                ::drtia::fail "no extracted receiver netlist $p (run drtia layout -block rx and drtia pex -block rx first; -view core-rc runs the chain with the core's R+C view)"
             }
             return $p
         }

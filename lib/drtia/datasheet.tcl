@@ -618,6 +618,8 @@ proc ::drtia::datasheet::margins_rx {o} {
                     set v [::drtia::results::show [dict get $x value] $u]
                     if {$res ni {PASS pass info report ""}} { set v "**$v** $res" }
                     append t " $v | $m |"
+                } elseif {[dict exists $d $id,$p]} {
+                    append t " **not measured** [dict get $d $id,$p result] | - |"
                 } else {
                     append t " - | - |"
                 }
@@ -625,6 +627,7 @@ proc ::drtia::datasheet::margins_rx {o} {
             append t "\n"
         }
     }
+    append t "\n*not measured* on rc: the op bench reads device currents and voltages by the schematic's instance names (\@m.x1.xbias.xn0...), which the flat extracted netlist does not have (its devices are X0, X1, ...).\n"
     set path [file join $::drtia::root docs margins-rx.md]
     ::drtia::writefile $path $t
     puts "margins: wrote [rel $path]"
