@@ -448,6 +448,9 @@ window tops (sec. 1) in 2 dB steps of optical power, 75 uA rms at 0 dB to
 
 ## 11. Over the sign-off matrix
 
+(The first VGA; sec. 13 revises the VGA and gives its matrix and the
+chain's.)
+
 `make signoff` runs every phase-2 row over the core's matrix
 (lib/drtia/corner.tcl, 135 points: 5 MOS corners x nominal, hh, ll
 resistors x 1.62/1.8/1.98 V x -40/27/125 C), full form, on the
@@ -531,7 +534,7 @@ core's and the pins' offsets and the pins' and the VGA's output common
 modes.
 
 40 samples, seed 7 (`drtia mc -block rx -n 40 -seed 7 -short`, run by
-tests/rx.test), with the revised VGA of sec. 13: 40/40, one-sided 95 %
+tests/rx.test), with the revised VGA of sec. 13 (and XRPR): 40/40, one-sided 95 %
 lower bound 92.8 %. In brackets the figures this section gave before, for
 an earlier chain (the first VGA; the core's own offset moved with other
 changes: the VGA is AC-coupled and draws no DC from the core's outputs).
@@ -539,17 +542,17 @@ changes: the VGA is AC-coupled and draws no DC from the core's outputs).
 | figure | limit | mean | sigma | worst |
 |---|---|---|---|---|
 | rx_step (dB) | +-0.5 | 0.22 (0.10) | 0.01 (0.09) | 0.23 (0.21) |
-| rx_zt_err (dB) | +-4 | -1.19 (0.90) | 0.59 (0.24) | -2.48 (1.31) |
-| rx_vos20 (mV) | +-10 | -0.36 (-0.12) | 1.08 (1.45) | -2.58 (-3.81) |
+| rx_zt_err (dB) | +-4 | -1.16 (0.90) | 0.66 (0.24) | -2.27 (1.31) |
+| rx_vos20 (mV) | +-10 | 0.05 (-0.12) | 1.05 (1.45) | -2.89 (-3.81) |
 | rx_ib_core | +-0.03 | -0.014 | 0.0046 | -0.022 |
-| rx_ib_vga | +-0.1 | -0.003 (-0.005) | 0.020 (0.028) | -0.053 (-0.065) |
-| rx_ib_drv | +-0.15 | -0.052 (-0.047) | 0.021 (0.024) | -0.089 (-0.094) |
-| VGA output offset (mV) | | 0.25 (-0.83) | 9.7 (13.7) | |
+| rx_ib_vga | +-0.1 | -0.001 (-0.005) | 0.019 (0.028) | -0.052 (-0.065) |
+| rx_ib_drv | +-0.15 | -0.051 (-0.047) | 0.017 (0.024) | -0.089 (-0.094) |
+| VGA output offset (mV) | | -1.6 (-0.83) | 10.6 (13.7) | |
 | core output offset (mV) | | -10.7 (-0.74) | 7.6 (3.95) | |
-| output pins' common mode (mV) | | 438 (440) | 8.5 (10) | |
-| VGA output common mode (V) | | 1.21 (1.22) | 0.009 (0.010) | |
+| output pins' common mode (mV) | | 439 (440) | 9.8 (10) | |
+| VGA output common mode (V) | | 1.22 (1.22) | 0.009 (0.010) | |
 
-The revised VGA's gain moves more under mismatch (rx_zt_err sigma 0.59
+The revised VGA's gain moves more under mismatch (rx_zt_err sigma 0.66
 against 0.24 dB): stage 1's ratio I(pair)/I(load) carries five times the
 bleed mirrors' mismatch (sec. 13). The steps are unchanged in sigma (the
 ladder); their mean 0.22 dB at ss 1.62 V is the top step's, where the tap
@@ -688,3 +691,15 @@ vga_hr 170 mV (sf-ll 1.62 V -40 C; -189 mV), vga_bw 356 MHz and vga_en100
 vga_im3 -52.1 dBc (sf-hh 1.62 V -40 C), vga_step 0.25 dB. Every driver row
 passes (drv_s22 -15.78 dB, drv_flat 0.09 dB, drv_bw 732 MHz at sf-hh
 1.62 V 125 C; drv_idd 5.78 mA and drv_hr 17 mV at fs-ll 125 C).
+
+The chain on the revised VGA (its full matrix did not fit in the session:
+the op and ac rows over all 135 points, the lin rows at the 22 points of
+1.62 V, -40 and 125 C; spec/unmet.md names the runs): rx_zt_err -4.14 to
++2.6 dB (2 points over, at 1.62 V 125 C with low R; first design -7.2 to
++4.8, 9 points), rx_idd 13.6 mA at worst (14 points; 14.0 mA, 16), rx_hr
+17.7 mV, rx_s22 -15.78 dB, rx_bw 151 MHz at ff-hh 1.62 V 125 C, where
+rx_flat is now 1.12 dB (2 points over 1 dB; 0.96 before: the VGA's middle
+codes are slower), rx_vsw_im3 141 mV at worst (passes; 2 points failed
+before), rx_vsw_1db 195 to 197 mV at 4 points at -40 C (6 points, 170 to
+194 mV before): the core compresses there, and the VGA no longer adds the
+2 to 3 dB of gain the first design had at -40 C.
