@@ -16,8 +16,9 @@
 # stage 1's input coupling (caps XCI, bias resistors XRI), its tail (with
 # XPRN), its NMOS pair, its NMOS loads each in its own isolated p-well
 # (body on source, as the driver's followers), its PMOS bleed sources
-# beside their reference XPBD, XRC2, AC coupling, stage 2, its split tails
-# and XRD2; XRPR, the tails' reference's DC path, in a row of its own
+# beside their reference XPBD, XRC2, AC coupling, stage 2, XRD2 (its
+# degeneration, between the pair and the split tails: the wiring of t2a and
+# t2b is in series with its 102 Ohm), the tails; XRPR, the tails' reference's DC path, in a row of its own
 # above XRIA/B: beside XRC2 in one row, the implant of the two resistor
 # widths left a 1.01 um neck, KLayout rpm.1a); the
 # driver (coupling caps, gate bias, the followers each in its own isolated
@@ -90,8 +91,8 @@ proc ::lay::fp::rx::plan {} {
         {caps vga_c {XVGA/XC1A XVGA/XC1B}}
         {res vga_rb {{XVGA/XRB2A h} {XVGA/XRB2B h}}}
         {pair vga_n2 n XVGA/XN2A XVGA/XN2B ABBA}
-        {mos vga_t2 n {XVGA/XT2A XVGA/XT2B}}
         {res vga_rd {{XVGA/XRD2 h}}}
+        {mos vga_t2 n {XVGA/XT2A XVGA/XT2B}}
         {res vga_rl2 {{XVGA/XRL2A h} {XVGA/XRL2B h}}}
         {caps drv_c {XDRV/XCCB XDRV/XCCB2 XDRV/XCCA2 XDRV/XCCA}}
         {res drv_rs {{XDRV/XRSB h} {XDRV/XRSA h}}}
