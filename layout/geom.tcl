@@ -17,6 +17,7 @@ namespace eval ::lay {
     variable mos_dcf 0.5            ;# drain contacts: top fraction of the finger
     variable row_gap 200             ;# between devices in a MOS row (iu)
     variable ring_margin 60         ;# tap ring to device bars (iu; metal2 0.3 um apart)
+    variable dummy_prefix drtia_dummy ;# cell names of the MOS dummies (build.tcl)
 }
 
 proc ::lay::block {} {
@@ -86,7 +87,13 @@ proc ::lay::place {bvar c dx dy {m 0}} {
     foreach i [dict get $c insts] {
         lassign $i cell x y mm
         if {$m} { set x [expr {-$x}]; set mm [expr {!$mm}] }
-        dict lappend b insts [list $cell [expr {$x + $dx}] [expr {$y + $dy}] $mm]
+        dict lappend b insts [list $cell [expr {$x + $dx}] [expr {$y + $dy}] $mm {*}[lrange $i 4 end]]
+    }
+    # router keep-outs (devices.tcl)
+    if {[dict exists $c keep]} {
+        foreach k [dict get $c keep] {
+            dict lappend b keep [list [lindex $k 0] {*}[xf_rect [lrange $k 1 4] $dx $dy $m] [lindex $k 5]]
+        }
     }
 }
 
@@ -107,6 +114,12 @@ proc ::lay::flipy {c} {
         lassign $k kind name x1 y1 x2 y2 info
         if {$kind eq "mos"} { dict set info flipped 1 }
         dict lappend out marks [list $kind $name $x1 [expr {-$y2}] $x2 [expr {-$y1}] $info]
+    }
+    if {[dict exists $c keep]} {
+        foreach k [dict get $c keep] {
+            lassign $k l x1 y1 x2 y2 n
+            dict lappend out keep [list $l $x1 [expr {-$y2}] $x2 [expr {-$y1}] $n]
+        }
     }
     dict set out bbox [bbox_of $out]
     return $out
@@ -291,7 +304,7 @@ proc ::lay::mos_top {wf} { return [lindex [mos_ys $wf] 4] }
 # a subcell so Netgen can ignore the class (see lvs.tcl).
 proc ::lay::mos_dummy_cell {type wf l nf net} {
     variable cells
-    set cell [format "drtia_dummy_%s_w%d_l%d_nf%d" $type $wf $l $nf]
+    set cell [format "%s_%s_w%d_l%d_nf%d" $::lay::dummy_prefix $type $wf $l $nf]
     if {![dict exists $cells $cell]} {
         set b [mos [dict create type $type wf $wf l $l nf $nf name $cell nets {}]]
         set yt [mos_top $wf]
@@ -466,7 +479,11 @@ proc ::lay::mosrow {p} {
 # ---------------------------------------------------------------- pair
 # Common-centroid differential pair: each device split in equal units,
 # placed in the order of the pattern (e.g. ABBA), one MOS dummy at each end;
-# the right half drawn as the mirror image of the left.
+# the right half drawn as the mirror image of the left. A d in the pattern
+# is a dummy of a unit's size (fingers, width, length): a device of an odd
+# number of fingers has no common-centroid order of its units in one row
+# without one (ABBdAAB: A at -3,+1,+2, B at -2,-1,+3 unit pitches from the
+# dummy in the middle, both centroids on it).
 # p: a, b (device dicts from spice.tcl), pattern, type, dummy_nf, vdd, name
 proc ::lay::pair {p} {
     set devs [list A [dict get $p a] B [dict get $p b]]
@@ -479,7 +496,14 @@ proc ::lay::pair {p} {
     set l 0
     set type [dict get $p type]
     set units {}
+    set mid {}
     foreach c $pat {
+        if {$c eq "d"} {
+            # filled in below, when a unit's size is known
+            lappend mid [llength $blocks]
+            lappend blocks {}
+            continue
+        }
         set d [dict get $devs $c]
         set nf [dict get $d params nf]
         set n [dict get $cnt $c]
@@ -498,6 +522,7 @@ proc ::lay::pair {p} {
     }
     set dn [dict get $p dummy_nf]
     set dl [mos_dummy_cell $type $wf $l $dn [dict get $p vdd]]
+    foreach i $mid { lset blocks $i [mos_dummy_cell $type $wf $l $nfu [dict get $p vdd]] }
     set blocks [list $dl {*}$blocks $dl]
     # the right half is the mirror image of the left (units and dummy)
     set n [llength $blocks]

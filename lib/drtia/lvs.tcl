@@ -13,8 +13,13 @@ proc ::drtia::lvs::setup_file {dir {ignore 1}} {
     set kit [file join [::drtia::pdk] libs.tech netgen sky130A_setup.tcl]
     if {![file exists $kit]} { ::drtia::fail "Netgen setup missing: $kit" }
     set p [file join $dir setup.tcl]
+    # the receiver's own pairs' dummies (drtia_rxdummy_*, layout/build.tcl):
+    # the schematics of its blocks draw none
+    set rx "foreach c \[cells list -all -circuit1\] {\n\
+    if {\[string match drtia_rxdummy_* \$c\]} { ignore class \"-circuit1 \$c\" }\n\
+}\n"
     if {!$ignore} {
-        ::drtia::writefile $p "# kit setup only: the schematic has the MOS dummies\nsource {$kit}\n"
+        ::drtia::writefile $p "# kit setup; the schematic has the core's MOS dummies; the receiver's (drtia_rxdummy_*) carry no function\nsource {$kit}\n$rx"
         return $p
     }
     ::drtia::writefile $p "# kit setup plus: MOS dummies (drtia_dummy_*) carry no function\n\
@@ -83,6 +88,8 @@ proc ::drtia::lvs::property_lines {text} {
 #   R {end nets}          the parallel strings: units per string, each
 #                         unit's width, length and body net
 #   M model {d/s} g b     the fingers: count, each finger's W and L
+#   C model c1 c2         MiM caps: each one's w and l
+#   D model a c           diodes: each one's area and perimeter
 proc ::drtia::lvs::parse {file} {
     namespace eval ::lay::sp {}
     source [file join [::drtia::layout::srcdir] spice.tcl]
@@ -112,6 +119,7 @@ proc ::drtia::lvs::units {file top {skipdummies 0}} {
     foreach d [::lay::sp::flatten $subs $top] {
         dict with d {}
         if {$skipdummies && [string match drtia_dummy_* $sub]} { continue }
+        if {[string match drtia_rxdummy_* $sub]} { continue }
         set pins [dict map {k v} $pins { string map {/ .} $v }]
         set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
         if {[string match *res_high_po* $model]} {
@@ -119,6 +127,16 @@ proc ::drtia::lvs::units {file top {skipdummies 0}} {
             set u "w=[grid $w] l=[grid [::lay::sp::um [dict get $params l]]] body=[dict get $pins b]"
             for {set i 0} {$i < $m} {incr i} { lappend res [list [dict get $pins p] [dict get $pins n] $u] }
             foreach r {p n} { dict incr use [dict get $pins $r] }
+            continue
+        }
+        if {[string match *cap_mim* $model]} {
+            set k [list C $model [dict get $pins c1] [dict get $pins c2]]
+            for {set i 0} {$i < $m} {incr i} { dict lappend out $k "w=[grid [::lay::sp::um [dict get $params w]]] l=[grid [::lay::sp::um [dict get $params l]]]" }
+            continue
+        }
+        if {[string match *diode* $model]} {
+            set k [list D $model [dict get $pins a] [dict get $pins c]]
+            for {set i 0} {$i < $m} {incr i} { dict lappend out $k [format "area=%.4g perim=%.4g" [dict get $params area] [dict get $params perim]] }
             continue
         }
         set nf [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
@@ -218,13 +236,15 @@ proc ::drtia::lvs::check {laydir outdir} {
     ::drtia::layout::need_layout $laydir
     file mkdir $outdir
     set sch [::drtia::netlist::write]
-    set lay [::drtia::layout::extract $laydir lvs [file join $outdir drtia_core.spice]]
-    return [compare $lay drtia_core $sch drtia_core $outdir]
+    set c [::drtia::layout::cell]
+    set lay [::drtia::layout::extract $laydir lvs [file join $outdir $c.spice]]
+    return [compare $lay $c $sch $c $outdir]
 }
 
 proc ::drtia::lvs::run {o} {
+    ::drtia::layout::set_block $o
     set t0 [clock milliseconds]
-    set dir [::drtia::build_dir lvs]
+    set dir [expr {$::drtia::layout::block eq "core" ? [::drtia::build_dir lvs] : [::drtia::build_dir lvs_$::drtia::layout::block]}]
     lassign [check [::drtia::layout::dir] $dir] ok why rep netgen units
     set text [::drtia::readfile $rep]
     puts "lvs: Netgen (kit setup, merged devices): [expr {$netgen ? "clean unique match" : "FAIL"}]"
@@ -250,5 +270,6 @@ proc ::drtia::lvs::run {o} {
     return 1
 }
 
-::drtia::cli::command lvs "LVS: flat Magic extraction of the layout against the schematic drtia_core (Netgen, and unit by unit)" {
+::drtia::cli::command lvs "LVS: flat Magic extraction of the layout against the schematic drtia_core or drtia_rx (Netgen, and unit by unit)" {
+    {-block {enum {core rx}} core "core (drtia_core) or rx (the receiver top drtia_rx)"}
 } ::drtia::lvs::run

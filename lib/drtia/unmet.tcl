@@ -5,11 +5,12 @@ namespace eval ::drtia::unmet {}
 
 # The sign-off check runs whose summaries the list is written from: the
 # core on the schematic and on the extracted R+C view, and the phase-2
-# blocks (VGA, driver, chain) on their schematic, each over the matrix, in
+# blocks (VGA, driver, chain) on their schematic and the chain on the
+# receiver top's own R+C extraction (issue 13), each over the matrix, in
 # the full form, or in the short form (-short) where no full-form run exists
 # (the R+C matrix in full takes about 4 h on 4 cores, docs/flow-speed.md).
 proc ::drtia::unmet::signoff_runs {} {
-    return {{core sch} {core rc} {vga sch} {driver sch} {rx sch}}
+    return {{core sch} {core rc} {vga sch} {driver sch} {rx sch} {rx rc}}
 }
 
 proc ::drtia::unmet::signoff_opts {view {blk core}} {

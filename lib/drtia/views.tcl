@@ -116,16 +116,19 @@ proc ::drtia::views::symbol {{sub drtia_core}} {
 
 # --- LEF ------------------------------------------------------------------
 # dest: where the LEF goes (default views/drtia_core.lef).
+# The block is the layout's (::drtia::layout::block: core, or rx for
+# views/drtia_rx.lef).
 proc ::drtia::views::lef {{dest ""}} {
     set laydir [::drtia::layout::dir]
     ::drtia::layout::need_layout $laydir
+    set c [::drtia::layout::cell]
     set out [::drtia::build_dir views]
     set script [file join $out lef.tcl]
-    ::drtia::writefile $script "drc off\ncd $laydir\nload drtia_core\nselect top cell\nlef write [file join $out drtia_core.lef] -hide\nquit -noprompt\n"
+    ::drtia::writefile $script "drc off\ncd $laydir\nload $c\nselect top cell\nlef write [file join $out $c.lef] -hide\nquit -noprompt\n"
     ::drtia::layout::magic $script {} [file join $out lef.log]
-    set src [file join $out drtia_core.lef]
+    set src [file join $out $c.lef]
     if {![file exists $src]} { ::drtia::fail "magic wrote no LEF (see [file join $out lef.log])" }
-    set path [expr {$dest eq "" ? [file join [dir] drtia_core.lef] : $dest}]
+    set path [expr {$dest eq "" ? [file join [dir] $c.lef] : $dest}]
     file copy -force $src $path
     return $path
 }
@@ -169,6 +172,9 @@ proc ::drtia::views::parse_lef {text} {
 # (pdngen, via4 onto the straps); global and detailed routing. The macro's
 # lower left sits on a multiple of the metal4 (x) and metal3 (y) pitch, so
 # pins on the block's grid are on the design's tracks.
+# The global router's congestion is an estimate (-allow_congestion: the
+# receiver's tall macro overflows a few of its gcells by one track); the
+# detailed router's violations and the unrouted nets are the verdict.
 # Returns a dict: violations (detailed routing, final), seconds, unrouted
 # (signal nets whose route does not reach both pins), power (check_power_grid
 # result per supply), log.
@@ -253,7 +259,7 @@ $inst setLocation [ord::microns_to_dbu @MX@] [ord::microns_to_dbu @MY@]
 $inst setPlacementStatus FIRM
 @PLACE@
 @PDN@
-global_route
+global_route -allow_congestion
 detailed_route -output_drc drc.rpt -verbose 1
 @PDNCHECK@
 write_def out.def
