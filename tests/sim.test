@@ -149,6 +149,25 @@ test ngspice-singular {non-convergence fails the run even though RESULT was prin
     list [catch {::drtia::bench::ngspice $dir $deck} msg] [regexp {singular matrix|stepping failed|timestep too small} $msg]
 } -cleanup {file delete -force $dir} -result {1 1}
 
+test names-fit {a run over many points keeps a name the file system takes: at most 212 characters, distinct per run, the same each time} -body {
+    set o [dict create -view sch -points [join [lrepeat 40 ss-hh_1.62V_125C] ,] -cpd 4.5e-13 -bias cg -short 1 -rows all -block rx]
+    set a [file tail [::drtia::check::summary_path $o]]
+    set b [file tail [::drtia::check::summary_path [dict replace $o -points "[dict get $o -points],typ"]]]
+    set c [file tail [::drtia::check::summary_path $o]]
+    set shortname [file tail [::drtia::check::summary_path [dict replace $o -points typ]]]
+    list [expr {[string length $a] <= 212}] [expr {$a ne $b}] [expr {$a eq $c}] $shortname
+} -result {1 1 1 rx_check_sch_typ_cpd4.5e-13_cg_short.tsv}
+
+test untrusted-recovered {a failed dynamic gmin step that true gmin stepping then completes leaves the run trusted; an operating point no aid completes does not} -body {
+    set ok "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\nRESULT idd 0000 1e-3\n"
+    set src "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n"
+    set bad "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\nRESULT idd 0000 1e-3\n"
+    # the next operating point completes its own ladder: the first one stays untrusted
+    set next "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    set tran "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\nTransient op failed\n"
+    lmap t [list $ok $src $bad $next $tran] {::drtia::bench::untrusted $t}
+} -result {{} {} {Warning: source stepping failed} {Warning: True gmin stepping failed} {Transient op failed}}
+
 # --- junction parameters ---
 test junction-all {every MOS instance in spice/ carries ad/as/pd/ps from its W and nf (kit xschem formulas)} -body {
     set bad {}

@@ -19,10 +19,11 @@ namespace eval ::drtia::bench {
         step {step_err dB zt_err dB}
         mc   {step_err dB zt_err dB}
     }
-    # ngspice messages that mean the run cannot be trusted
+    # ngspice messages that mean the run cannot be trusted (a failed gmin
+    # or source stepping is judged apart: see untrusted)
     variable fatal {
-        {[Tt]imestep too small} {singular matrix} {[Gg]min stepping failed}
-        {[Ss]ource stepping failed} {no convergence} {[Tt]ransient op failed}
+        {[Tt]imestep too small} {singular matrix}
+        {no convergence} {[Tt]ransient op failed}
         {[Cc]an't find model} {[Uu]nknown subckt} {[Cc]ould not find} {fatal error}
         {[Uu]nable to find definition}
     }
@@ -238,7 +239,7 @@ proc ::drtia::bench::runid {bench o {codes all}} {
     if {[dict get $o tag] ne ""} { append id _[dict get $o tag] }
     # the block (core, vga, driver, rx) leads the id
     if {![string match ${blk}_* $id]} { set id ${blk}_$id }
-    return $id
+    return [::drtia::fitname $id]
 }
 
 # The conditions a results row records (results.tcl writes them as columns).
@@ -254,7 +255,6 @@ proc ::drtia::bench::conditions {bench o} {
 # first RESULT line appears; a drtia child whose parent dies kills ngspice
 # (util.tcl, ::drtia::watch).
 proc ::drtia::bench::ngspice {dir deck {oncode ""}} {
-    variable fatal
     variable pipe
     set ng [::drtia::need_tool ngspice]
     ::drtia::writefile [file join $dir deck.sp] $deck
@@ -283,15 +283,32 @@ proc ::drtia::bench::ngspice {dir deck {oncode ""}} {
     if {$how eq "killed"} {
         ::drtia::fail "ngspice was killed ($code) in $dir"
     }
-    foreach re $fatal {
-        if {[regexp -line "^.*$re.*\$" $text line]} {
-            ::drtia::fail "ngspice run in $dir failed: [string trim $line]"
-        }
-    }
+    set line [untrusted $text]
+    if {$line ne ""} { ::drtia::fail "ngspice run in $dir failed: $line" }
     if {$how eq "exit" && $code != 0} {
         ::drtia::fail "ngspice exited with status $code in $dir (see log.txt)"
     }
     return $text
+}
+
+# The first line of an ngspice log that makes its results untrusted, or "".
+# An operating point climbs ngspice's ladder of aids: dynamic gmin
+# stepping, true gmin stepping, source stepping (and the transient op). A
+# rung that fails is only a warning when a later rung of the same ladder
+# completes; it is a failure (the last rung's message) when none does before the next operating point
+# starts its own ladder or the log ends.
+proc ::drtia::bench::untrusted {text} {
+    variable fatal
+    foreach re $fatal {
+        if {[regexp -line "^.*$re.*\$" $text line]} { return [string trim $line] }
+    }
+    set pending ""
+    foreach line [split $text \n] {
+        if {[regexp {[Ss]tarting dynamic gmin stepping} $line] && $pending ne ""} { return $pending }
+        if {[regexp {[Ss]tepping failed} $line]} { set pending [string trim $line] }
+        if {[regexp {[Ss]tepping completed|[Tt]ransient op finished successfully} $line]} { set pending "" }
+    }
+    return $pending
 }
 
 proc ::drtia::bench::ngread {f lf oncode} {

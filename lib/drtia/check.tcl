@@ -77,7 +77,7 @@ proc ::drtia::check::summary_path {o} {
     foreach k {cpad idc} { if {[dict exists $o -$k] && [dict get $o -$k] != 0} { append name _$k[format %g [dict get $o -$k]] } }
     if {[dict get $o -rows] ne "all"} { append name _rows_[string map {, +} [dict get $o -rows]] }
     if {[blk $o] ne "core"} { set name [blk $o]_$name }
-    return [file join [::drtia::build_dir check] $name.tsv]
+    return [file join [::drtia::build_dir check] [::drtia::fitname $name].tsv]
 }
 
 proc ::drtia::check::run {o} {

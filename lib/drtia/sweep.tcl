@@ -145,7 +145,7 @@ proc ::drtia::sweep::ylabel {unit} {
 # the command's options (the swept option's first value names the run).
 proc ::drtia::sweep::sim_path {bench o key} {
     set id [string map {/ -} "[::drtia::bench::runid $bench [dict merge [::drtia::bench::defaults] [::drtia::sim::bench_opts $o]] sweep]_${key}sweep"]
-    return [file join [::drtia::build_dir sweep] $id.tsv]
+    return [file join [::drtia::build_dir sweep] [::drtia::fitname $id].tsv]
 }
 
 # The summary file of drtia check with a swept -cpd (beside it NAME.results.tsv
@@ -154,7 +154,7 @@ proc ::drtia::sweep::check_path {o} {
     set values [dict get $o -cpd]
     set name [string map {, + / -} "[dict get $o -block]_cpdsweep_[dict get $o -view]_[dict get $o -points]_[format %g [lindex $values 0]]-[format %g [lindex $values end]]_cpad[format %g [dict get $o -cpad]]_[expr {[dict get $o -short] ? "short" : "full"}]"]
     if {[dict get $o -rows] ne "all"} { append name _rows_[string map {, +} [dict get $o -rows]] }
-    return [file join [::drtia::build_dir check] $name.tsv]
+    return [file join [::drtia::build_dir check] [::drtia::fitname $name].tsv]
 }
 
 # drtia sim BENCH with a swept -cpd or -idc.

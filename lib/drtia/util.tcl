@@ -32,6 +32,15 @@ proc ::drtia::pdk {} {
     return $d
 }
 
+# A file or folder name that fits the file system: a name over 200
+# characters (a long -points or -rows list, many codes) keeps its first 180
+# and ends in a CRC-32 of the whole, so two different runs still never share
+# a name and the same run always gets the same one.
+proc ::drtia::fitname {name} {
+    if {[string length $name] <= 200} { return $name }
+    return [format %s_%08x [string range $name 0 179] [zlib crc32 $name]]
+}
+
 # The git-ignored build folder (DRTIA_BUILD overrides it). A folder that
 # cannot be made or written is a one-line failure, never a stack trace.
 proc ::drtia::build_dir {args} {
