@@ -679,11 +679,12 @@ proc ::lay::chk::ext_nodes {file} {
 # already assumes.
 namespace eval ::lay::chk { variable cmax 0.05 }
 
-proc ::lay::chk::cbalance {caps} {
+proc ::lay::chk::cbalance {caps {pairs ""}} {
     variable cmax
     variable diff
+    if {$pairs eq ""} { set pairs $diff }
     set out {}
-    foreach {p m} $diff {
+    foreach {p m} $pairs {
         if {![dict exists $caps $p] || ![dict exists $caps $m]} { lappend out [list "C $p/$m" 0 "no extracted C"]; continue }
         set a [dict get $caps $p]; set b [dict get $caps $m]
         set d [expr {($a + $b) > 0 ? 2.0 * abs($a - $b) / ($a + $b) : 1.0}]
@@ -724,15 +725,7 @@ proc ::lay::chk::all_rx {dir caps} {
                          VDD XVGA.o1m "VGA load A" VDD XVGA.o1p "VGA load B"} {
         lappend res [iso_body $body $g $s $label]
     }
-    variable cmax
-    foreach {p m} {INP INM cop com vop vom OUTP OUTM} {
-        if {![dict exists $caps $p] || ![dict exists $caps $m]} { lappend res [list "C $p/$m" 0 "no extracted C"]; continue }
-        set a [dict get $caps $p]; set b [dict get $caps $m]
-        set d [expr {($a + $b) > 0 ? 2.0 * abs($a - $b) / ($a + $b) : 1.0}]
-        lappend res [list "C $p/$m" [expr {$d <= $cmax && $a > 0}] \
-            [format "%.1f / %.1f fF, %.1f %% apart (limit %.0f %%)" $a $b [expr {100 * $d}] [expr {100 * $cmax}]]]
-    }
-    return $res
+    return [concat $res [cbalance $caps {INP INM cop com vop vom OUTP OUTM}]]
 }
 
 # The NMOS fingers with gate g and a terminal on s (ext_bodies list) have

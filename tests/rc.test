@@ -9,6 +9,11 @@ set jobs [expr {[info exists ::env(DRTIA_JOBS)] ? $::env(DRTIA_JOBS) : 2}]
 
 test layout-faults {every planted layout fault is caught by the check named for it} -body {
     need ngspice magic netgen klayout PDK_ROOT
+    # the suite runs alone too: the good layout the faults are planted in
+    if {![file exists [file join [::drtia::layout::dir] drtia_core.mag]]} {
+        lassign [drtia layout] st out err
+        if {$st} { error "drtia layout failed: $err" }
+    }
     lassign [drtia layoutfaults] st out
     if {$st} { puts $out }
     list $st [regexp -all -line {\syes\s} $out]

@@ -473,6 +473,7 @@ proc ::drtia::layout::run_faults {o} {
         }
         set ids $want
     }
+    need_layout [dir]
     set t0 [clock milliseconds]
     set fmt "%-9s %-46s %-12s %-6s %s"
     puts [format $fmt fault planted check caught detail]
