@@ -111,7 +111,9 @@ test evm-cubic {(a)'s distortion model: the complex envelope's cubic term equals
 set ::evmargs {-points typ -levels 0,20 -short}
 proc evm_row {out l} {
     # point opt Irms pair ein IM3 | noise dist a adB | b bdB | a-b
-    regexp -line "^typ\\s+$l\\s.*\\|\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+\\|\\s+(\\S+)\\s+(\\S+)\\s+\\|\\s+(\\S+)\\s*\$" $out -> n d a adb b bdb diff
+    if {![regexp -line "^typ\\s+$l\\s.*\\|\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+\\|\\s+(\\S+)\\s+(\\S+)\\s+\\|\\s+(\\S+)\\s*\$" $out -> n d a adb b bdb diff]} {
+        return {"" "" ""}
+    }
     return [list $a $b $diff]
 }
 
@@ -119,18 +121,20 @@ test evm-short {drtia evm -short: both methods at the strongest and the weakest 
     need ngspice PDK_ROOT
     lassign [drtia evm {*}$::evmargs -j $jobs] st out err
     set ::evmout $out
+    if {$st != 0} { puts $out; puts $err }
     set ok {}
     foreach l {0 20} {
         lassign [evm_row $out $l] a b diff
         lappend ok [expr {[string is double -strict $a] && [string is double -strict $b] && $a > 0.1 && $b > 0.1 && abs($a - $b) <= 1.0 && $a < 3 && $b < 3}]
     }
-    if {$st != 0} { puts $out; puts $err }
     list $st $ok [regexp {agree: PASS} $out] [regexp {goal: PASS} $out] [regexp {worst \(b\): } $out]
 } -result {0 {1 1} 1 1 1}
 
 test evm-results {the results file holds both levels with the pair the AGC picks; the plot is written} -body {
     need ngspice PDK_ROOT
-    regexp -line {^results: (\S+)} $::evmout -> f
+    # (f of an earlier test's loop must not stand in for a missing line)
+    set f ""
+    if {![regexp -line {^results: (\S+)} $::evmout -> f]} { error "drtia evm printed no results line" }
     set rows [lrange [split [string trim [::drtia::readfile $f]] \n] 1 end]
     set pairs [lmap r $rows {lindex [split $r \t] 3}]
     regexp -line {^plot: (\S+)} $::evmout -> png
