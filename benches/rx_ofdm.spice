@@ -4,11 +4,12 @@
 * symbol as the sum of its 52 subcarriers (drtia writes one sine source per
 * subcarrier, 100 MHz + k x 312.5 kHz, amplitude and phase of its symbol),
 * periodic in 3.2 us, so the symbol's cyclic prefix is the waveform itself;
-* the chain's input noise is a white source (trnoise) at the density the
-* noise analysis gives over the channel (ngspice has no device noise in a
-* transient). After a settling time the differential voltage across the
-* loads is written over one symbol (8192 samples) as ofdm.dat; drtia
-* demodulates it by FFT.
+* the chain's input noise is a white source at the density the noise
+* analysis gives over the channel (ngspice has no device noise in a
+* transient): Gaussian samples every 0.25 ns drawn by drtia from the seed,
+* a piecewise-linear current (ngspice's trnoise takes no seed). After a
+* settling time the differential voltage across the loads is written over
+* one symbol (8192 samples) as ofdm.dat; drtia demodulates it by FFT.
 * Bench-only ideal elements: supply, code drivers, the subcarrier and noise
 * current sources, the coupling capacitors.
 Vdd vdd 0 @VDD@

@@ -107,6 +107,20 @@ test evm-cubic {(a)'s distortion model: the complex envelope's cubic term equals
     list [expr {$truth > 0}] [format %.3f [expr {sqrt($model / $truth)}]]
 } -result {1 1.000}
 
+test evm-noise {(b)'s input noise: the same seed draws the same waveform, another seed another; samples every nt of rms na, mean 0} -body {
+    set a [::drtia::evm::noise_lines 2e-6 0.25e-9 3.4041e-6 101 1e-10]
+    set b [::drtia::evm::noise_lines 2e-6 0.25e-9 3.4041e-6 101 1e-10]
+    set c [::drtia::evm::noise_lines 2e-6 0.25e-9 3.4041e-6 102 1e-10]
+    set v [regexp -all -inline {\S+} [string map {+ " " ) " "} [join [lrange [split $a \n] 1 end] " "]]]
+    set t {}; set x {}
+    foreach {ti vi} $v { lappend t $ti; lappend x $vi }
+    set s2 0.0; set m 0.0
+    foreach xi $x { set s2 [expr {$s2 + $xi * $xi}]; set m [expr {$m + $xi}] }
+    set n [llength $x]
+    list [expr {$a eq $b}] [expr {$a ne $c}] [string match "Inoise inm inp pwl(*" $a] [expr {$n >= 13617}] \
+        [format %.3g [expr {[lindex $t 1] - [lindex $t 0]}]] [expr {abs(sqrt($s2 / $n) / 2e-6 - 1) < 0.03}] [expr {abs($m / $n) < 0.05 * 2e-6}]
+} -result {1 1 1 1 2.5e-10 1 1}
+
 # --- the CI form: strongest and weakest signal at typ ---
 set ::evmargs {-points typ -levels 0,20 -short}
 proc evm_row {out l} {

@@ -310,6 +310,27 @@ proc ::drtia::evm::progress {what n t0 code} {
     ::drtia::note [format "progress: evm %s level %s measured, %.1f s" $what $code [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
 
+# The chain's input noise for method (b): a current from INM to INP through
+# Gaussian samples of rms na every nt seconds up to tstop, drawn from seed
+# (Box-Muller on Tcl's seeded rand()) and joined by straight lines, which
+# is how ngspice's trnoise builds white noise; drawn here because trnoise
+# takes no seed (.option seed and rndseed leave it random: three runs of
+# one deck, three waveforms), so the same -seed gives the same EVM.
+proc ::drtia::evm::noise_lines {na nt tstop seed density} {
+    expr {srand($seed)}
+    set out [list [format "Inoise inm inp pwl(  ; the chain's input noise, %.3g A/rtHz white (seed %d)" $density $seed]]
+    set line "+"
+    set n [expr {int(ceil($tstop / $nt)) + 1}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set g [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1) * rand())}]
+        append line [format " %.6g %.6g" [expr {$i * $nt}] [expr {$na * $g}]]
+        if {$i % 8 == 7} { lappend out $line; set line "+" }
+    }
+    if {$line ne "+"} { lappend out $line }
+    lappend out "+ )"
+    return [join $out \n]
+}
+
 # Method (b) at point p, level opt, symbol s: one ngspice transient;
 # returns and writes {evm ...}.
 proc ::drtia::evm::part_b {o p opt s} {
@@ -324,8 +345,9 @@ proc ::drtia::evm::part_b {o p opt s} {
     set irms [dict get $la irms]
     set xs [scale [symbols [dict get $o -seed] $s] $irms]
     # the chain's input noise over the channel as a white source: one-sided
-    # density S = mean ein^2 over the subcarriers; ngspice's trnoise of rms
-    # NA sampled every NT has S = 2 NA^2 NT (flat to well above 130 MHz)
+    # density S = mean ein^2 over the subcarriers; Gaussian samples of rms
+    # NA every NT, joined by straight lines, have S = 2 NA^2 NT (flat to
+    # well above 130 MHz; noise_lines)
     set e2 0.0
     foreach e [dict get $la ein] { set e2 [expr {$e2 + $e * $e}] }
     set e2 [expr {$e2 / [llength [dict get $la ein]]}]
@@ -341,9 +363,14 @@ proc ::drtia::evm::part_b {o p opt s} {
     set netlist [::drtia::block::netlist rx [dict get $o -view]]
     set d [file join [dir $o] b_${p}_[tag $opt]_$s]
     set deck [::drtia::bench::deck rx_ofdm $bo [list [dict get $la code]] $netlist $d]
+    # the transient stops 4.1 ns after the symbol, off the noise source's
+    # 0.25 ns grid of breakpoints: a stop time on that grid (4 ns) left
+    # ngspice a last step of about 1e-22 s now and then, "Timestep too
+    # small" at the stop time (1 of 3 runs of the CI form at typ)
+    set tstop [expr {$t0 + $T + 4.1e-9}]
     set deck [string map [list @TONES@ [tone_lines $xs] \
-        @NOISE@ [format "Inoise inm inp dc 0 trnoise(%.6g %g 0 0)  ; the chain's input noise, %.3g A/rtHz white" $na $nt [expr {sqrt($e2)}]] \
-        @OTSTEP@ [format %.6g $ts] @OTSTOP@ [format %.9g [expr {$t0 + $T + 4e-9}]] @T0@ [format %.6g $t0] \
+        @NOISE@ [noise_lines $na $nt $tstop [dict get $bo seed] [expr {sqrt($e2)}]] \
+        @OTSTEP@ [format %.6g $ts] @OTSTOP@ [format %.9g $tstop] @T0@ [format %.6g $t0] \
         @OTMAX@ [expr {$short ? "100p" : "50p"}] @NS@ $nsamp] $deck]
     set tt [clock milliseconds]
     simulate $d $deck $netlist ofdm.dat [list ::drtia::evm::progress "b $p [format %g $opt] dB symbol $s" 1 $tt]
