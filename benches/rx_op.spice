@@ -51,10 +51,10 @@ op
 let idd = -i(vdd)
 let vos = v(outp)-v(outm)
 let vocm = (v(outp)+v(outm))/2
-let ib = abs(@m.x1.xbias.xn0.msky130_fd_pr__nfet_01v8[id])
-let ibc = abs(@m.x1.xbias.xpc.msky130_fd_pr__pfet_01v8[id])/ib - 1
-let ibv = abs(@m.x1.xvga.xt1.msky130_fd_pr__nfet_01v8[id])/(8*ib) - 1
-let ibd = abs(@m.x1.xdrv.xca.msky130_fd_pr__nfet_01v8[id])/(40*ib) - 1
+let ib = @ID(x1.xbias.xn0)@
+let ibc = @ID(x1.xbias.xpc)@/ib - 1
+let ibv = @ID(x1.xvga.xt1)@/(8*ib) - 1
+let ibd = @ID(x1.xdrv.xca)@/(40*ib) - 1
 @RXHR@
 echo "RESULT idd @CODE@ $&idd"
 echo "RESULT vos @CODE@ $&vos"

@@ -195,6 +195,8 @@ proc ::drtia::bench::deck {bench o codes netlist outdir {blocksubs {}}} {
     if {![regexp {^(.*?)\*@each-code\n(.*?)\*@end-code\n(.*)$} $t -> pre body post]} {
         ::drtia::fail "bench template $tpl has no *@each-code ... *@end-code block"
     }
+    # device currents and headroom by device, in the view's own names
+    set body [::drtia::block::dev_subs $body [dict get $o view] $netlist]
     if {[string match *@HEADROOM@* $body]} {
         set body [string map [list @HEADROOM@ [headroom_lines [dict get $o view] $netlist]] $body]
     }

@@ -287,9 +287,6 @@ end
 let vswim3 = $vppv * 10^(($im3ref - im3)/40)
 echo "RESULT im3 @CODE@ $&im3"
 echo "RESULT vsw_im3 @CODE@ $&vswim3"}
-    set hr [hr_lines hrmin {x1.xvga.xt1 nfet x1.xvga.xp1a nfet x1.xvga.xp1b nfet x1.xvga.xb1a pfet x1.xvga.xb1b pfet
-        x1.xvga.xt2a nfet x1.xvga.xt2b nfet x1.xvga.xn2a nfet x1.xvga.xn2b nfet
-        x1.xdrv.xca nfet x1.xdrv.xcb nfet x1.xdrv.xfa nfet x1.xdrv.xfb nfet}]
     # step overshoot after a transient with vector vd: the response turned
     # positive, its peak from 5 to 12 ns, and the settled response (the
     # exponential through its means over 12-16 and 20-24 ns) at the peak
@@ -303,11 +300,12 @@ let lam = ln(y1/y2)/8e-9
 let base = y1*exp(-lam*(tpk-14e-9))
 let ovs = 100*(pk/base - 1)
 echo "RESULT ovs @CODE@ $&ovs"}
-    return [list @STAIR@ $pwl @STAIRSTOP@ $tstop @P1DB@ $p1 @IM3DFT@ $im3 @RXHR@ $hr @OVS@ $ovs]
+    return [list @STAIR@ $pwl @STAIRSTOP@ $tstop @P1DB@ $p1 @IM3DFT@ $im3 @OVS@ $ovs]
 }
 
 # ngspice lines setting vector var to the smallest vds - vdsat (magnitudes)
-# of the devices {path type ...} (ngspice expands no variable inside @m[...])
+# of the device instances {inst type ...} (ngspice expands no variable
+# inside @m[...])
 proc ::drtia::block::hr_lines {var devs} {
     set out {}
     set first 1
@@ -322,6 +320,123 @@ proc ::drtia::block::hr_lines {var devs} {
         }
     }
     return [join $out \n]
+}
+
+# --- device figures in every view of the receiver ------------------------------
+# The receiver's op and mc benches read MOS currents and headroom by device:
+#   @ID(x1.xbias.xn0)@  the device's drain current, a magnitude (the sum of
+#                       its fingers' magnitudes where it is drawn in fingers)
+#   @RXHR@              hrmin, the smallest vds - vdsat of the chain's tails,
+#                       pairs, bleed sources, sinks and followers (rx_hr)
+# In view sch a device is the schematic's instance; in the receiver's
+# extracted views (c, rc: a flat netlist, its devices X0, X1, ... one per
+# finger as drawn) it is every extracted finger with the schematic device's
+# model, length, gate, body and drain/source nets (the nets keep their
+# schematic names there, '/' written '.', and in view rc a terminal is a node
+# NET.tK of its net's R network): the fingers of one device. A device that
+# shares all of these with another schematic device, or whose finger count
+# differs from the schematic's nf x m, is an error, never a guess.
+namespace eval ::drtia::block {
+    variable rxhr {x1.xvga.xt1 x1.xvga.xp1a x1.xvga.xp1b x1.xvga.xb1a x1.xvga.xb1b
+        x1.xvga.xt2a x1.xvga.xt2b x1.xvga.xn2a x1.xvga.xn2b
+        x1.xdrv.xca x1.xdrv.xcb x1.xdrv.xfa x1.xdrv.xfb}
+    variable devcache [dict create]
+}
+
+# The schematic's MOS devices of drtia_rx: dict path (x1.xbias.xn0) ->
+# {type nfet|pfet key K fingers N}, K the connection key (as devkey)
+proc ::drtia::block::sch_devs {} {
+    set subs [::drtia::lvs::parse [::drtia::netlist::write drtia]]
+    set out [dict create]
+    foreach d [::lay::sp::flatten $subs drtia_rx] {
+        set model [dict get $d model]
+        if {![regexp {^sky130_fd_pr__([np]fet)_01v8} $model -> t]} continue
+        set pins [dict map {k v} [dict get $d pins] { string map {/ .} $v }]
+        set pr [dict get $d params]
+        set nf [expr {[dict exists $pr nf] ? int([dict get $pr nf]) : 1}]
+        set m [expr {[dict exists $pr m] ? int([dict get $pr m]) : 1}]
+        set l [::drtia::lvs::grid [::lay::sp::um [dict get $pr l]]]
+        set key [devkey $model [dict get $pins d] [dict get $pins g] [dict get $pins s] [dict get $pins b] $l]
+        dict set out [string tolower "x1.[string map {/ .} [dict get $d name]]"] [list type $t key $key fingers [expr {$nf * $m}]]
+    }
+    return $out
+}
+
+proc ::drtia::block::devkey {model d g s b l} {
+    return [list $model [lsort [list $d $s]] $g $b $l]
+}
+
+# Instances of the devices paths in netlist (view c or rc): dict path ->
+# {type insts}
+proc ::drtia::block::devmap {view netlist paths} {
+    set sch [sch_devs]
+    if {$view eq "sch"} {
+        set out [dict create]
+        foreach p $paths {
+            if {![dict exists $sch $p]} { ::drtia::fail "no MOS device $p in the schematic of drtia_rx" }
+            dict set out $p [list [dict get $sch $p type] [list $p]]
+        }
+        return $out
+    }
+    variable devcache
+    set ck "$netlist [file mtime $netlist]"
+    if {![dict exists $devcache $ck]} {
+        set byk [dict create]
+        set text [::drtia::readfile $netlist]
+        # view rc: a terminal on node NET.tK of its net's R network, whose
+        # label node NET is a resistor's end too (a net may itself be named
+        # t1: only a suffix whose base is such a node is one)
+        set rnodes [dict create]
+        foreach {- a b} [regexp -all -inline -line {^R\S*\s+(\S+)\s+(\S+)} $text] { dict set rnodes $a 1; dict set rnodes $b 1 }
+        set in 0
+        foreach l [split $text \n] {
+            if {[regexp -nocase {^\.subckt\s+drtia_rx\s} $l]} { set in 1; continue }
+            if {$in && [regexp -nocase {^\.ends} $l]} break
+            if {!$in || ![regexp -nocase {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8\S*)\s(.*)$} $l -> inst d g s b model rest]} continue
+            if {![regexp {(?:^|\s)l=(\S+)} $rest -> lv]} continue
+            set n [lmap x [list $d $g $s $b] { expr {[regexp {^(.*)\.[nt][0-9]+$} $x -> base] && [dict exists $rnodes $base] ? $base : $x} }]
+            dict lappend byk [devkey $model [lindex $n 0] [lindex $n 1] [lindex $n 2] [lindex $n 3] [::drtia::lvs::grid [::drtia::num::parse $lv]]] "x1.[string tolower $inst]"
+        }
+        dict set devcache $ck $byk
+    }
+    set byk [dict get $devcache $ck]
+    set out [dict create]
+    foreach p $paths {
+        if {![dict exists $sch $p]} { ::drtia::fail "no MOS device $p in the schematic of drtia_rx" }
+        set k [dict get $sch $p key]
+        set same [lmap {q d} $sch { expr {$q ne $p && [dict get $d key] eq $k ? $q : [continue]} }]
+        if {[llength $same]} { ::drtia::fail "device $p: its connections and length are those of [join $same {, }] too: not found apart in the extracted view" }
+        set insts [expr {[dict exists $byk $k] ? [dict get $byk $k] : {}}]
+        if {[llength $insts] != [dict get $sch $p fingers]} {
+            ::drtia::fail "device $p: [llength $insts] extracted fingers with its connections in $netlist, the schematic has [dict get $sch $p fingers]"
+        }
+        dict set out $p [list [dict get $sch $p type] $insts]
+    }
+    return $out
+}
+
+# The bench text t with its device figures (@ID(path)@, @RXHR@) for view
+# and netlist
+proc ::drtia::block::dev_subs {t view netlist} {
+    variable rxhr
+    set ids [lsort -unique [lmap {- p} [regexp -all -inline {@ID\(([^)]+)\)@} $t] {set p}]]
+    set hr [string match *@RXHR@* $t]
+    if {![llength $ids] && !$hr} { return $t }
+    set map [devmap $view $netlist [lsort -unique [concat $ids [expr {$hr ? $rxhr : {}}]]]]
+    set subs {}
+    foreach p $ids {
+        lassign [dict get $map $p] ty insts
+        lappend subs "@ID($p)@" "([join [lmap i $insts {string cat "abs(@m.$i.msky130_fd_pr__${ty}_01v8\[id\])"}] { + }])"
+    }
+    if {$hr} {
+        set devs {}
+        foreach p $rxhr {
+            lassign [dict get $map $p] ty insts
+            foreach i $insts { lappend devs $i $ty }
+        }
+        lappend subs @RXHR@ [hr_lines hrmin $devs]
+    }
+    return [string map $subs $t]
 }
 
 # --- views of the receiver ---------------------------------------------------
