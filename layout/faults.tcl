@@ -124,17 +124,18 @@ proc ::lay::flt::edits {info id} {
         rx_sw_width { return [widen $info XVGA/XS3P n] }
         rx_spacing { return [spacing_cut $info XDRV/XCA drv_cs] }
         rx_out_open {
-            # the via2 of every OUTP riser on a bar of the back-termination
-            # row: its resistors' OUTP ends cut from the pin
+            # every via2 on the OUTP bars of the back-termination row (the
+            # risers' and the via arrays of the wide net): its resistors'
+            # OUTP ends cut from the pin
             set r [lsearch -inline -index 0 [dict get $info rows] drv_rt]
             lassign $r - ya yb
             set out {}
-            foreach t [dict get $info risers] {
-                lassign $t net x y1 y2 kind
-                if {$net ne "OUTP" || $kind ne "bar" || $y1 < $ya || $y1 > $yb} { continue }
-                lappend out [list erase via2 [expr {$x - 28}] [expr {$y1 - 28}] [expr {$x + 28}] [expr {$y1 + 28}]]
+            foreach t [dict get $info terms] {
+                lassign $t net x1 y1 x2 y2
+                if {$net ne "OUTP" || $y1 < $ya || $y2 > $yb} { continue }
+                lappend out [list erase via2 $x1 $y1 $x2 $y2]
             }
-            if {![llength $out]} { error "no OUTP riser on the back-termination row" }
+            if {![llength $out]} { error "no OUTP bar on the back-termination row" }
             return $out
         }
         rx_vga_well {

@@ -1031,6 +1031,42 @@ proc ::lay::fp::unmirrored {r pairs} {
     return $bad
 }
 
+# Route the block top (rows stacked, bands) with router setting v
+# {riser spacing beside signal nets, toward the net's centroid}; with its
+# ports, the block edge too. Returns the routing dict (shapes, tracks,
+# risers, failed, and with ports pins boundary stubs eshapes).
+proc ::lay::fp::route_variant {top bands ports v} {
+    lassign $v scs cen
+    dict set ::lay::rt::P SCS $scs
+    set ::lay::rt::usecentroid $cen
+    # the strapped nets are joined already
+    set rterms [lmap t [dict get $top terms] { expr {[lindex $t 0] in [dict get $top strapped] ? [continue] : $t} }]
+    set ::lay::rt::keep [expr {[dict exists $top keep] ? [dict get $top keep] : {}}]
+    set r [::lay::rt::route $rterms $bands [route_order] [pairs $rterms] [crossings $top]]
+    if {[llength $ports]} {
+        # pins and supply straps at the block edge, in this routing's
+        # occupancy (route.tcl edge)
+        set b $top
+        foreach s [dict get $r shapes] { dict lappend b shapes $s }
+        set want [lmap p [pins] { expr {[lindex $p 0] in $ports ? $p : [continue]} }]
+        foreach p $ports {
+            if {[lsearch -index 0 $want $p] < 0} { error "port $p has no pin in ::lay::fp::pins" }
+        }
+        lassign [::lay::rt::edge $want [signals] [::lay::bbox_of $b]] es epins efailed ebox estubs
+        set r [dict merge $r [dict create tracks $::lay::rt::tracks risers $::lay::rt::risers \
+            shapes [concat [::lay::rt::draw] $es] eshapes $es pins $epins boundary $ebox stubs $estubs \
+            failed [concat [dict get $r failed] $efailed]]]
+    }
+    return $r
+}
+
+# Nets drawn wide (route.tcl widen): the block's plan names them (none in
+# the core: its wiring in series with low impedances is strapped, straps)
+proc ::lay::fp::wide {} {
+    if {[info commands ::lay::fp::${::lay::fp::block}::wide] ne ""} { return [::lay::fp::${::lay::fp::block}::wide] }
+    return {}
+}
+
 # Everything: returns the top block with routing, plus info.
 proc ::lay::fp::build {flatdevs {ports {}}} {
     variable devs
@@ -1048,33 +1084,24 @@ proc ::lay::fp::build {flatdevs {ports {}}} {
     # a few router settings; the routing with the least signal wiring
     # (P/M differences counted three times) is kept
     set best ""
+    set rterms [lmap t [dict get $top terms] { expr {[lindex $t 0] in [dict get $top strapped] ? [continue] : $t} }]
     foreach v [variants] {
-        lassign $v scs cen
-        dict set ::lay::rt::P SCS $scs
-        set ::lay::rt::usecentroid $cen
-        # the strapped nets are joined already
-        set rterms [lmap t [dict get $top terms] { expr {[lindex $t 0] in [dict get $top strapped] ? [continue] : $t} }]
-        set ::lay::rt::keep [expr {[dict exists $top keep] ? [dict get $top keep] : {}}]
-        set r [::lay::rt::route $rterms $bands [route_order] [pairs $rterms] [crossings $top]]
-        if {[llength $ports]} {
-            # pins and supply straps at the block edge, in this routing's
-            # occupancy (route.tcl edge)
-            set b $top
-            foreach s [dict get $r shapes] { dict lappend b shapes $s }
-            set want [lmap p [pins] { expr {[lindex $p 0] in $ports ? $p : [continue]} }]
-            foreach p $ports {
-                if {[lsearch -index 0 $want $p] < 0} { error "port $p has no pin in ::lay::fp::pins" }
-            }
-            lassign [::lay::rt::edge $want [signals] [::lay::bbox_of $b]] es epins efailed ebox estubs
-            set r [dict merge $r [dict create tracks $::lay::rt::tracks risers $::lay::rt::risers \
-                shapes [concat [::lay::rt::draw] $es] pins $epins boundary $ebox stubs $estubs \
-                failed [concat [dict get $r failed] $efailed]]]
-        }
+        set r [route_variant $top $bands $ports $v]
         set c [route_cost $r]
         if {[llength [dict get $r failed]]} { set c [expr {$c + 1e12}] }
         # routes of net pairs that are not mirror images: only when nothing else
         set c [expr {$c + 1e9 * [llength [unmirrored $r [pairs $rterms]]]}]
         if {$best eq "" || $c < $bestc} { set best $r; set bestc $c; set bestv $v }
+        set lastv $v
+    }
+    # the wide nets (route.tcl widen), on the kept routing's occupancy (run
+    # again when another setting was tried after it)
+    set ::lay::rt::wide [wide]
+    if {[llength $::lay::rt::wide] && [llength $ports]} {
+        if {$bestv ne $lastv} { set best [route_variant $top $bands $ports $bestv] }
+        set ws [::lay::rt::widen $rterms [pairs $rterms]]
+        set best [dict merge $best [dict create tracks $::lay::rt::tracks risers $::lay::rt::risers \
+            shapes [concat [::lay::rt::draw] [dict get $best eshapes] $ws]]]
     }
     set r $best
     dict set r variant $bestv

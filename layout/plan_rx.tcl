@@ -117,18 +117,31 @@ proc ::lay::fp::rx::route_order {} {
     return [concat [signals] {VSS VDD B1 B2 B3 B4 G1 G2 G3 G4 G5 G6}]
 }
 
-# Pins at the block edge: the photodiode pins and the 50 Ohm outputs on the
-# sides (P right, M left as the core's outputs; INP left as the core's),
-# the core's code at the bottom under the core, the VGA's code on the
-# sides, supply straps down each side edge.
+# Nets drawn wide once routed (route.tcl widen: metal3 straps and metal4
+# tracks up to 3 um wide, via arrays), each in series with a low
+# impedance: the driver's output path, follower sources (fa, fb) to the
+# back-termination (17 Ohm) to the pins (the 50 Ohm loads), and the VGA's
+# stage-2 sources (t2a, t2b), in series with its 102 Ohm degeneration XRD2.
+# At minimum width they added up to 26 Ohm to each output (S22 -11.5 dB
+# against -27.6 dB on the schematic) and 61 Ohm to XRD2 (drtia pex -block
+# rx; the R+C gain 3.6 dB under the schematic's at 1111:011111, 2.3 dB of
+# it the output path, 0.8 dB t2a/t2b).
+proc ::lay::fp::rx::wide {} { return {OUTP OUTM XDRV/fa XDRV/fb XVGA/t2a XVGA/t2b} }
+
+# Pins at the block edge: the photodiode pins on the sides (INP left as
+# the core's), the 50 Ohm outputs on the top edge right above the driver's
+# back-termination (P right, M left, as the core's outputs; on a side edge
+# they needed 85 um of wire each, 12 Ohm at minimum width, in series with
+# the 17 Ohm), the core's code at the bottom under the core, the VGA's
+# code on the sides, supply straps down each side edge.
 proc ::lay::fp::rx::pins {} {
     return {
         {VSS - inout ground}
         {VDD - inout power}
         {INP l input signal}
         {INM r input signal}
-        {OUTM l output signal}
-        {OUTP r output signal}
+        {OUTM t output signal}
+        {OUTP t output signal}
         {B1 b input signal}
         {B2 b input signal}
         {B3 b input signal}

@@ -1272,8 +1272,9 @@ proc ::lay::rt::edge {pins pairs box} {
     set stubs {}
     set failed {}
     set done [dict create]
-    set sigs [lmap p $pins { expr {[lindex $p 3] eq "signal" && [lindex $p 1] ne "b" ? $p : [continue]} }]
+    set sigs [lmap p $pins { expr {[lindex $p 3] eq "signal" && [lindex $p 1] in {l r} ? $p : [continue]} }]
     set bots [lmap p $pins { expr {[lindex $p 3] eq "signal" && [lindex $p 1] eq "b" ? $p : [continue]} }]
+    set tops [lmap p $pins { expr {[lindex $p 3] eq "signal" && [lindex $p 1] eq "t" ? $p : [continue]} }]
     set sups [lmap p $pins { expr {[lindex $p 3] ne "signal" ? $p : [continue]} }]
     foreach p $sigs {
         lassign $p net side
@@ -1364,6 +1365,53 @@ proc ::lay::rt::edge {pins pairs box} {
         lappend shapes [list metal4 {*}$r]
         lappend out [list $net metal4 {*}$r $class signal]
     }
+    # top pins (a net whose wiring counts, right above its devices: the
+    # driver's outputs): a metal3 riser from a track up above the content,
+    # via3, a metal4 stub up to the top edge, the pin across it; a mirror
+    # pair's two pins at x and -x (the pin 1.26 um wide: it holds a line of
+    # the metal4 routing grid wherever it stands)
+    set yt [top_edge $y1 [llength $tops]]
+    set yvt [expr {$y1 + 102}]
+    variable topstubs {}
+    set tdone [dict create]
+    foreach p $tops {
+        lassign $p net - class
+        if {[dict exists $tdone $net]} { continue }
+        set m ""
+        if {[dict exists $partner $net] && [lsearch -index 0 $tops [dict get $partner $net]] >= 0} { set m [dict get $partner $net] }
+        set pick ""
+        foreach c [up_legs $net $yvt] {
+            lassign $c cost it xa
+            if {$m eq ""} { set pick [list $net $it $xa]; break }
+            if {abs($xa) < 300} { continue }
+            set kt [lindex $tracks $it 1]
+            set mc ""
+            foreach d [up_legs $m $yvt] {
+                lassign $d - mit mxa
+                if {$mxa == -$xa && [lindex $tracks $mit 1] == $kt} { set mc [list $m $mit $mxa]; break }
+            }
+            if {$mc ne ""} { set pick [concat [list $net $it $xa] $mc]; break }
+        }
+        if {$pick eq ""} { lappend failed "$net: no way to the top edge"; continue }
+        foreach {n it xa} $pick {
+            lassign [lindex $tracks $it] - kt t1 t2
+            set n1 [expr {min($t1, $xa - 42)}]; set n2 [expr {max($t2, $xa + 42)}]
+            slot_take $kt $n1 $n2 $n
+            lset tracks $it [list $n $kt $n1 $n2]
+            lassign [span [ky $kt] $yvt] lo hi
+            col_take $xa $lo $hi $n
+            variable risers
+            lappend risers [list $n $xa [ky $kt] $yvt join]
+            lappend shapes [list metal4 [expr {$xa - 33}] [expr {$yvt - 33}] [expr {$xa + 33}] $yt]
+            lappend stubs [list $n [expr {$yt - $yvt + 33}]]
+            set r [list [expr {$xa - 126}] [expr {$yt - [dict get $E PL]}] [expr {$xa + 126}] $yt]
+            lappend shapes [list metal4 {*}$r]
+            lappend topstubs [list $n $xa $yvt $yt]
+            set cl [lindex [lsearch -inline -index 0 $tops $n] 2]
+            lappend out [list $n metal4 {*}$r $cl signal]
+            dict set tdone $n 1
+        }
+    }
     # supplies: the first below, the second above the middle, both sides
     if {[llength $sups]} {
         set ym [expr {($yc0 + $y1) / 2}]
@@ -1394,5 +1442,395 @@ proc ::lay::rt::edge {pins pairs box} {
             }
         }
     }
-    return [list $shapes $out $failed [list [expr {-$xe}] $y0 $xe $y1] $stubs]
+    return [list $shapes $out $failed [list [expr {-$xe}] $y0 $xe $yt] $stubs]
+}
+
+# The block's top edge: the content's top y1, or above it room for top
+# pins (via3 row 1.02 um above the content, the stub, the pin)
+proc ::lay::rt::top_edge {y1 ntop} {
+    return [expr {$ntop ? $y1 + 102 + 500 : $y1}]
+}
+
+# Candidate risers of a net from one of its tracks up to y = yv (above the
+# content): {cost it xa}, cheapest first
+proc ::lay::rt::up_legs {net yv} {
+    variable tracks
+    set out {}
+    set i 0
+    foreach t $tracks {
+        lassign $t n kt t1 t2
+        if {$n ne $net || [is_cross $i]} { incr i; continue }
+        set yt [ky $kt]
+        lassign [span $yt $yv] lo hi
+        foreach xa [concat [sample [expr {$t1 + 42}] [expr {$t2 - 42}] 12] [sample [expr {$t1 - 2000}] [expr {$t2 + 2000}] 81]] {
+            if {![ext_free $kt $t1 $t2 $xa $net]} { continue }
+            if {![col_free $xa $lo $hi $net]} { continue }
+            # toward the middle of the track (the net's devices on both sides)
+            set ext [expr {max(0, $t1 - $xa) + max(0, $xa - $t2) + abs($xa - ($t1 + $t2) / 2)}]
+            lappend out [list [expr {$ext + $yv - $yt}] $i $xa]
+        }
+        incr i
+    }
+    return [lsort -integer -index 0 $out]
+}
+
+# ---- wide nets -------------------------------------------------------------
+# A net whose wiring resistance counts (in series with a low impedance: the
+# driver's output path with its 17 Ohm back-termination, the VGA's stage-2
+# degeneration of 102 Ohm) is drawn wide once everything is routed and the
+# block edge is drawn (widen), in the room the routing left, on the router's
+# occupancy tables (so its spacing rules hold):
+#  - every riser grows into free neighbouring columns (pitch CS), up to
+#    WMAX columns filled into one metal3 strap (at most 3 um wide, so the
+#    wide-metal spacing rules m3.3cd/m4.5ab never apply); a riser on a
+#    terminal bar along the whole bar, a riser between two tracks up to
+#    WGROUPS such straps side by side (0.33 um apart), the tracks at its
+#    ends extended over them;
+#  - every metal4 track grows into free neighbouring slots (pitch TP), up
+#    to WMAX slots, piece by piece where the slot is free;
+#  - a strap's ends reach over the widened tracks they land on;
+#  - via3 wherever the net's metal3 and metal4 overlap, via2 wherever its
+#    metal3 covers one of its terminal bars (arrays, not single cuts);
+#  - a top pin's stub (edge) as wide as the strap it stands on.
+# A mirror pair of nets (pairs) whose routes are mirror images grows alike
+# (a piece is taken only where it is free for both nets).
+namespace eval ::lay::rt {
+    variable wide {}        ;# the nets drawn wide
+    variable WMAX 4         ;# columns of a strap, slots of a track
+    variable WGROUPS 3      ;# straps of a riser between two tracks
+    variable wshapes {}     ;# shapes drawn by widen
+    variable topstubs {}    ;# top pins {net xa yv yt} (edge)
+}
+
+# Free sub-intervals {{a b} ...} (at least minl long) of [a, b] in slot k
+# for net (the rules of slot_free, never relaxed)
+proc ::lay::rt::slot_gaps {k a b net {minl 200}} {
+    variable slots
+    variable P
+    variable sig
+    set sp [dict get $P TSP]
+    set isig [dict exists $sig $net]
+    set blk {}
+    foreach kk [list $k [expr {$k - 1}] [expr {$k + 1}]] {
+        if {![dict exists $slots $kk]} { continue }
+        foreach t [dict get $slots $kk] {
+            lassign $t ta tb n
+            # the net's own metal in the slot blocks too: two bands of one
+            # net never merge into metal over 3 um wide
+            if {$kk != $k && ($n eq $net || !($isig || [dict exists $sig $n]))} { continue }
+            lappend blk [list [expr {$ta - $sp}] [expr {$tb + $sp}]]
+        }
+    }
+    set out {}
+    set x $a
+    foreach iv [lsort -integer -index 0 $blk] {
+        lassign $iv c d
+        if {$d <= $x} { continue }
+        if {$c >= $b} { break }
+        if {$c - $x >= $minl} { lappend out [list $x $c] }
+        set x [expr {max($x, $d)}]
+    }
+    if {$b - $x >= $minl} { lappend out [list $x $b] }
+    return $out
+}
+
+# Intersection of two interval lists
+proc ::lay::rt::iv_and {p q {minl 200}} {
+    set out {}
+    foreach a $p {
+        foreach b $q {
+            set lo [expr {max([lindex $a 0], [lindex $b 0])}]
+            set hi [expr {min([lindex $a 1], [lindex $b 1])}]
+            if {$hi - $lo >= $minl} { lappend out [list $lo $hi] }
+        }
+    }
+    return $out
+}
+
+# Are the routes (tracks, risers) of p and m mirror images?
+proc ::lay::rt::routes_mirrored {p m} {
+    variable tracks
+    variable risers
+    set tp [lsort [lmap t $tracks { expr {[lindex $t 0] eq $p ? [list [lindex $t 1] [expr {-[lindex $t 3]}] [expr {-[lindex $t 2]}]] : [continue]} }]]
+    set tm [lsort [lmap t $tracks { expr {[lindex $t 0] eq $m ? [lrange $t 1 3] : [continue]} }]]
+    set rp [lsort [lmap r $risers { expr {[lindex $r 0] eq $p ? [list [expr {-[lindex $r 1]}] {*}[lrange $r 2 4]] : [continue]} }]]
+    set rm [lsort [lmap r $risers { expr {[lindex $r 0] eq $m ? [lrange $r 1 4] : [continue]} }]]
+    return [expr {$tp eq $tm && $rp eq $rm && [llength $tp]}]
+}
+
+# Index of net's track in slot k that covers x ("" if none)
+proc ::lay::rt::track_at {net k x} {
+    variable tracks
+    set i 0
+    foreach t $tracks {
+        lassign $t n kt t1 t2
+        if {$n eq $net && $kt == $k && $x >= $t1 && $x <= $t2} { return $i }
+        incr i
+    }
+    return ""
+}
+
+# Widen the nets in wide (see above). terms: the routed terminal bars;
+# pairs: mirror partners. Returns the shapes added (also in wshapes).
+proc ::lay::rt::widen {terms pairs} {
+    variable wide
+    variable tracks
+    variable risers
+    variable wshapes
+    variable P
+    variable WMAX
+    set wshapes {}
+    if {![llength $wide]} { return {} }
+    set partner [dict create]
+    foreach {a b} $pairs { dict set partner $a $b; dict set partner $b $a }
+    set done [dict create]
+    foreach net $wide {
+        if {[dict exists $done $net]} { continue }
+        set m ""
+        if {[dict exists $partner $net] && [dict get $partner $net] in $wide && [routes_mirrored $net [dict get $partner $net]]} {
+            set m [dict get $partner $net]
+            # P the net at positive x of their first track: its mirror, M
+            dict set done $m 1
+        }
+        dict set done $net 1
+        widen_net $net $m $terms
+    }
+    return $wshapes
+}
+
+# May column x of net (and -x of mnet) take lo..hi?
+proc ::lay::rt::wcol_free {x lo hi net mnet} {
+    if {![col_free $x $lo $hi $net]} { return 0 }
+    variable P
+    if {$mnet ne "" && (2 * abs($x) < [dict get $P SCS] || ![col_free [expr {-$x}] $lo $hi $mnet])} { return 0 }
+    return 1
+}
+
+proc ::lay::rt::wcol_take {x lo hi net mnet} {
+    col_take $x $lo $hi $net
+    if {$mnet ne ""} { col_take [expr {-$x}] $lo $hi $mnet }
+}
+
+# Extend track it of net (and its mirror of mnet) to cover x1..x2 if the
+# slot is free there; returns 1 when it does
+proc ::lay::rt::wext {net mnet it x1 x2} {
+    variable tracks
+    lassign [lindex $tracks $it] - k t1 t2
+    set n1 [expr {min($t1, $x1)}]; set n2 [expr {max($t2, $x2)}]
+    if {$n1 < $t1 && ![slot_free $k $n1 $t1 $net]} { return 0 }
+    if {$n2 > $t2 && ![slot_free $k $t2 $n2 $net]} { return 0 }
+    set mi ""
+    if {$mnet ne ""} {
+        # the net's track and its mirror image stay apart across the axis
+        if {$n1 < 30 && $n2 > -30} { return 0 }
+        set mi [track_at $mnet $k [expr {-($t1 + $t2) / 2}]]
+        if {$mi eq ""} { return 0 }
+        lassign [lindex $tracks $mi] - - u1 u2
+        if {-$n2 < $u1 && ![slot_free $k -$n2 $u1 $mnet]} { return 0 }
+        if {-$n1 > $u2 && ![slot_free $k $u2 -$n1 $mnet]} { return 0 }
+    }
+    slot_take $k $n1 $n2 $net
+    lset tracks $it [list $net $k $n1 $n2]
+    if {$mi ne ""} {
+        slot_take $k [expr {-$n2}] [expr {-$n1}] $mnet
+        lset tracks $mi [list $mnet $k [expr {min($u1, -$n2)}] [expr {max($u2, -$n1)}]]
+    }
+    return 1
+}
+
+proc ::lay::rt::widen_net {net mnet terms} {
+    variable tracks
+    variable risers
+    variable wshapes
+    variable topstubs
+    variable WMAX
+    variable WGROUPS
+    variable P
+    set cs [dict get $P CS]
+    set bars [lmap t $terms { expr {[lindex $t 0] eq $net ? [lrange $t 1 5] : [continue]} }]
+    # 1. straps: {x1 x2 lo hi} metal3 (column centres x1..x2, y extent
+    # lo..hi). The net's metal3 never grows over 3 um wide: straps that
+    # overlap in y by more than where they meet on a track stay 0.33 um
+    # apart in x (placed: the net's metal3 so far, the risers as routed
+    # {x1 y1 x2 y2 x} and the straps {x1 y1 x2 y2 ""}); joins first (the
+    # net's path between rows), then device bars, then tap ring bars
+    set straps {}
+    set rs [lmap r $risers { expr {[lindex $r 0] eq $net ? $r : [continue]} }]
+    set placed {}
+    foreach r $rs {
+        lassign $r - x y1 y2 kind hull
+        lassign [expr {[llength $hull] ? [extent {*}$hull] : [extent $y1 $y2]}] lo hi
+        lappend placed [list [expr {$x - 42}] $lo [expr {$x + 42}] $hi $x]
+    }
+    set order {}
+    foreach r $rs {
+        lassign $r - x y1 y2 kind
+        set rank 0
+        if {$kind eq "bar"} {
+            set rank 1
+            foreach b $bars {
+                lassign $b bx1 by1 bx2 by2 who
+                if {$x > $bx1 && $x < $bx2 && $y1 > $by1 && $y1 < $by2 && [string match *:ring $who]} { set rank 2 }
+            }
+        }
+        lappend order [list $rank $r]
+    }
+    foreach o [lsort -integer -index 0 $order] {
+        lassign $o rank r
+        lassign $r - x y1 y2 kind hull
+        lassign [expr {[llength $hull] ? [extent {*}$hull] : [extent $y1 $y2]}] lo hi
+        lassign [expr {[llength $hull] ? [span {*}$hull] : [span $y1 $y2]}] slo shi
+        set ends [list $y2]
+        set xmin -1e9; set xmax 1e9
+        if {$kind eq "bar"} {
+            set bar ""
+            foreach b $bars {
+                lassign $b bx1 by1 bx2 by2
+                if {$x > $bx1 && $x < $bx2 && $y1 > $by1 && $y1 < $by2} { set bar $b; break }
+            }
+            if {$bar eq ""} { continue }
+            set xmin [expr {[lindex $bar 0] + 62}]; set xmax [expr {[lindex $bar 2] - 62}]
+            # along a device's bar; a tap ring's bar only needs a strap
+            set ngroups [expr {$rank == 2 ? 1 : 1000}]
+        } else {
+            set ends [list $y1 $y2]
+            set ngroups $WGROUPS
+        }
+        # the tracks the riser lands on (a top pin's riser: one)
+        set its {}
+        foreach y $ends {
+            if {$y % 140 != 0} { continue }
+            set it [track_at $net [expr {$y / 140}] $x]
+            if {$it ne ""} { lappend its $it }
+        }
+        # columns: the riser's own, then outward while free, the tracks
+        # extended to each new column
+        set cols [list $x]
+        set open [dict create 1 $x -1 $x]
+        while {[llength $cols] < $WMAX * $ngroups && [dict size $open]} {
+            foreach dir [dict keys $open] {
+                if {[llength $cols] >= $WMAX * $ngroups} { break }
+                set c [expr {[dict get $open $dir] + $dir * $cs}]
+                set ok [expr {$c >= $xmin && $c <= $xmax && [wcol_free $c $slo $shi $net $mnet]}]
+                if {$ok} {
+                    foreach pl $placed {
+                        lassign $pl px1 py1 px2 py2 px
+                        if {min($hi, $py2) - max($lo, $py1) <= 70} { continue }
+                        if {$px ne "" && $px == $c} { continue }
+                        if {$c + 42 > $px1 - 66 && $c - 42 < $px2 + 66} { set ok 0; break }
+                    }
+                }
+                if {$ok} {
+                    foreach it $its { if {![wext $net $mnet $it [expr {$c - 42}] [expr {$c + 42}]]} { set ok 0; break } }
+                }
+                if {!$ok} { dict unset open $dir; continue }
+                wcol_take $c $slo $shi $net $mnet
+                lappend cols $c
+                dict set open $dir $c
+            }
+        }
+        set cols [lsort -integer $cols]
+        if {[llength $cols] == 1} { continue }
+        # groups of WMAX columns, filled, 0.33 um apart
+        for {set i 0} {$i < [llength $cols]} {incr i $WMAX} {
+            set g [lrange $cols $i [expr {$i + $WMAX - 1}]]
+            lappend straps [list [lindex $g 0] [lindex $g end] $lo $hi $its]
+            lappend placed [list [expr {[lindex $g 0] - 42}] $lo [expr {[lindex $g end] + 42}] $hi ""]
+        }
+    }
+    # 2. tracks into neighbouring slots, piece by piece
+    set pieces {}
+    set ntr [llength $tracks]
+    for {set it 0} {$it < $ntr} {incr it} {
+        lassign [lindex $tracks $it] n k t1 t2
+        if {$n ne $net || [is_cross $it]} { continue }
+        set have [dict create $k [list [list $t1 $t2]]]
+        set lo $k; set hi $k
+        while {$hi - $lo + 1 < $WMAX} {
+            set grew 0
+            foreach kk [list [expr {$hi + 1}] [expr {$lo - 1}]] {
+                if {$hi - $lo + 1 >= $WMAX} { break }
+                set adj [expr {$kk > $hi ? $hi : $lo}]
+                set g [iv_and [slot_gaps $kk $t1 $t2 $net] [dict get $have $adj]]
+                if {$mnet ne ""} {
+                    set gm [lmap iv [slot_gaps $kk [expr {-$t2}] [expr {-$t1}] $mnet] {list [expr {-[lindex $iv 1]}] [expr {-[lindex $iv 0]}]}]
+                    set g [iv_and $g $gm]
+                    # clear of its own mirror image across the axis
+                    set g [lmap iv $g { lassign $iv a b; expr {$a >= 30 || $b <= -30 ? $iv : [continue]} }]
+                }
+                if {![llength $g]} { continue }
+                dict set have $kk $g
+                if {$kk > $hi} { set hi $kk } else { set lo $kk }
+                foreach iv $g {
+                    lassign $iv a b
+                    slot_take $kk $a $b $net
+                    if {$mnet ne ""} { slot_take $kk [expr {-$b}] [expr {-$a}] $mnet }
+                    # the piece joined to its neighbour toward the track
+                    set ya [expr {$kk > $adj ? [ky $adj] : [ky $kk] - 33}]
+                    set yb [expr {$kk > $adj ? [ky $kk] + 33 : [ky $adj]}]
+                    lappend pieces [list $a $ya $b $yb $it]
+                }
+                set grew 1
+            }
+            if {!$grew} { break }
+        }
+    }
+    # 3. metal4 of the net: tracks, pieces; metal3: straps, their ends
+    # reaching over the pieces of the tracks they land on where free
+    set m4 {}
+    foreach t $tracks {
+        lassign $t n k t1 t2
+        if {$n eq $net} { lappend m4 [list $t1 [expr {[ky $k] - 33}] $t2 [expr {[ky $k] + 33}]] }
+    }
+    foreach p $pieces { lappend m4 [lrange $p 0 3] }
+    set m3 {}
+    foreach s $straps {
+        lassign $s x1 x2 lo hi
+        lappend m3 [list [expr {$x1 - 42}] $lo [expr {$x2 + 42}] $hi]
+    }
+    # top pins: the stub as wide as the strap under it, metal3 and metal4
+    # overlapping above the content (nothing else there)
+    foreach ts $topstubs {
+        lassign $ts n xa yv yt
+        if {$n ne $net} { continue }
+        set got ""
+        foreach s $m3 {
+            lassign $s a lo b hi
+            if {$xa >= $a && $xa <= $b && $hi >= $yv} { set got [list $a $b] }
+        }
+        if {$got eq ""} { set got [list [expr {$xa - 42}] [expr {$xa + 42}]] }
+        lassign $got a b
+        lappend m3 [list $a [expr {$yv - 33}] $b [expr {$yv + 233}]]
+        lappend m4 [list $a [expr {$yv - 33}] $b $yt]
+    }
+    # 4. draw: straps and pieces, via3 where they overlap, via2 on bars
+    set out {}
+    foreach r $m3 { lappend out [list metal3 {*}$r] }
+    foreach r $m4 { lappend out [list metal4 {*}$r] }
+    foreach a $m3 {
+        lassign $a ax1 ay1 ax2 ay2
+        foreach b $m4 {
+            lassign $b bx1 by1 bx2 by2
+            # metal3 0.035 um beyond the via in x (via3.5), metal4 around it
+            set x1 [expr {max($ax1 + 7, $bx1 + 1)}]; set x2 [expr {min($ax2 - 7, $bx2 - 1)}]
+            set y1 [expr {max($ay1, $by1) + 1}]; set y2 [expr {min($ay2, $by2) - 1}]
+            if {$x2 - $x1 >= 64 && $y2 - $y1 >= 64} { lappend out [list via3 $x1 $y1 $x2 $y2] }
+        }
+        foreach b $bars {
+            lassign $b bx1 by1 bx2 by2
+            set yc [expr {($by1 + $by2) / 2}]
+            # metal3 0.03 um beyond the via (met3.4), the bar's ends 0.1 um
+            set x1 [expr {max($ax1 + 6, $bx1 + 20)}]; set x2 [expr {min($ax2 - 6, $bx2 - 20)}]
+            if {$x2 - $x1 >= 56 && $yc - 33 >= $ay1 && $yc + 33 <= $ay2} {
+                lappend out [list via2 $x1 [expr {$yc - 28}] $x2 [expr {$yc + 28}]]
+            }
+        }
+    }
+    if {$mnet ne ""} {
+        foreach s $out {
+            lassign $s l x1 y1 x2 y2
+            lappend out [list $l [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+        }
+    }
+    lappend wshapes {*}$out
 }
