@@ -99,8 +99,8 @@ proc ::lay::fp::rx::plan {} {
         {res drv_rg {{XDRV/XRGB h} {XDRV/XRGA h}}}
         {iso drv_f {XDRV/XFB XDRV/XFA}}
         {mos drv_cs n {XDRV/XCB XDRV/XNB XDRV/XCA}}
-        {res drv_rt {{XDRV/XRB1 v} {XDRV/XRB2 v} {XDRV/XRB3 v} {XDRV/XRB4 v} {XDRV/XRB5 v} {XDRV/XRB6 v}
-                     {XDRV/XRA6 v} {XDRV/XRA5 v} {XDRV/XRA4 v} {XDRV/XRA3 v} {XDRV/XRA2 v} {XDRV/XRA1 v}}}
+        {res drv_rt {{XDRV/XRB1 v} {XDRV/XRB2 v} {XDRV/XRB3 v} {XDRV/XRB4 v} {XDRV/XRB5 v} {XDRV/XRB6 v} {XDRV/XRB7 v}
+                     {XDRV/XRA7 v} {XDRV/XRA6 v} {XDRV/XRA5 v} {XDRV/XRA4 v} {XDRV/XRA3 v} {XDRV/XRA2 v} {XDRV/XRA1 v}}}
         {diodes esd_out_n n {XDNOA XDNOB}}
         {diodes esd_out_p p {XDPOA XDPOB}}
     }

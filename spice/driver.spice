@@ -9,8 +9,12 @@
 * reference XNB, which takes 1 Ib); each follower's body is tied to its
 * source (an isolated p-well in deep n-well in the layout), so it has no
 * body effect: 1/gm about 35 Ohm and a gain of nearly 1. Series resistor:
-* six res_high_po_5p73 l = 0.51 um (102 Ohm each) in parallel, 17 Ohm
-* (docs/hand-analysis-rx.md sec. 2).
+* seven res_high_po_5p73 l = 0.51 um (102 Ohm each) in parallel, 14.5 Ohm;
+* the layout adds about 4 Ohm in series (the followers' source contacts,
+* the resistors' heads, the wiring to the pins: drtia pex -block rx), so the
+* drawn output resistance is that of the 17 Ohm the level plan asks for
+* (docs/hand-analysis-rx.md sec. 2; six units gave S22 -14.2 dB on the R+C
+* view at the slow point).
 * The inputs are AC-coupled to the followers' gates (two MiM capacitors of
 * 27 x 27 um per side, 2.9 pF, into 51 kOhm, a corner of 1.1 MHz): the VGA's
 * output offset, which its stage-2 pair's and loads' mismatch set (about
@@ -47,10 +51,12 @@ XRA3 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 XRA4 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 XRA5 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 XRA6 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+XRA7 fa OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 XRB1 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 XRB2 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 XRB3 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 XRB4 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 XRB5 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 XRB6 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+XRB7 fb OUTM VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 .ends

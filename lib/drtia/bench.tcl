@@ -215,6 +215,11 @@ proc ::drtia::bench::deck {bench o codes netlist outdir {blocksubs {}}} {
     # view it runs op, ac and tran 1.5 to 2.4x faster, to the printed digit
     # (the CMFB loop's break-point figures within 2e-5; docs/flow-speed.md)
     if {![regexp -line {^\s*noise\s} $t]} { append head ".options klu\n" }
+    # the receiver's own extraction: its operating point never converges
+    # from the first Newton iteration (100 of them fail before gmin stepping
+    # starts, as on the schematic); go to gmin stepping at once (the same
+    # solution, to the printed digit, in two thirds of the iterations)
+    if {[dict get $o view] in {c rc} && [dict exists $o block] && [dict get $o block] eq "rx"} { append head ".options noopiter\n" }
     if {[dict get $o seed] ne ""} { append head ".option seed=[dict get $o seed]\n" }
     return "$head[string map $subs $t]"
 }

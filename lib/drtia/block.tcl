@@ -382,6 +382,7 @@ proc ::drtia::block::devmap {view netlist paths} {
     set ck "$netlist [file mtime $netlist]"
     if {![dict exists $devcache $ck]} {
         set byk [dict create]
+        set nfk [dict create]
         set text [::drtia::readfile $netlist]
         # view rc: a terminal on node NET.tK of its net's R network, whose
         # label node NET is a resistor's end too (a net may itself be named
@@ -394,12 +395,18 @@ proc ::drtia::block::devmap {view netlist paths} {
             if {$in && [regexp -nocase {^\.ends} $l]} break
             if {!$in || ![regexp -nocase {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8\S*)\s(.*)$} $l -> inst d g s b model rest]} continue
             if {![regexp {(?:^|\s)l=(\S+)} $rest -> lv]} continue
+            # a merged device (pex merge_fingers) stands for m fingers
+            set nfg [expr {[regexp {(?:^|\s)m=([0-9]+)} $rest -> mv] ? $mv : 1}]
             set n [lmap x [list $d $g $s $b] { expr {[regexp {^(.*)\.[nt][0-9]+$} $x -> base] && [dict exists $rnodes $base] ? $base : $x} }]
-            dict lappend byk [devkey $model [lindex $n 0] [lindex $n 1] [lindex $n 2] [lindex $n 3] [::drtia::lvs::grid [::drtia::num::parse $lv]]] "x1.[string tolower $inst]"
+            set k [devkey $model [lindex $n 0] [lindex $n 1] [lindex $n 2] [lindex $n 3] [::drtia::lvs::grid [::drtia::num::parse $lv]]]
+            dict lappend byk $k "x1.[string tolower $inst]"
+            dict incr nfk $k $nfg
         }
+        dict set devcache $ck,n $nfk
         dict set devcache $ck $byk
     }
     set byk [dict get $devcache $ck]
+    set nfk [dict get $devcache $ck,n]
     set out [dict create]
     foreach p $paths {
         if {![dict exists $sch $p]} { ::drtia::fail "no MOS device $p in the schematic of drtia_rx" }
@@ -407,8 +414,9 @@ proc ::drtia::block::devmap {view netlist paths} {
         set same [lmap {q d} $sch { expr {$q ne $p && [dict get $d key] eq $k ? $q : [continue]} }]
         if {[llength $same]} { ::drtia::fail "device $p: its connections and length are those of [join $same {, }] too: not found apart in the extracted view" }
         set insts [expr {[dict exists $byk $k] ? [dict get $byk $k] : {}}]
-        if {[llength $insts] != [dict get $sch $p fingers]} {
-            ::drtia::fail "device $p: [llength $insts] extracted fingers with its connections in $netlist, the schematic has [dict get $sch $p fingers]"
+        set nfx [expr {[dict exists $nfk $k] ? [dict get $nfk $k] : 0}]
+        if {$nfx != [dict get $sch $p fingers]} {
+            ::drtia::fail "device $p: $nfx extracted fingers with its connections in $netlist, the schematic has [dict get $sch $p fingers]"
         }
         dict set out $p [list [dict get $sch $p type] $insts]
     }

@@ -407,6 +407,118 @@ proc ::drtia::pex::combine {ctext rctext coords {rfixed ""} {groups 2}} {
     return [list [join $lines \n] $st]
 }
 
+# A device's fingers merged into one instance (m = the finger count) in an
+# R+C netlist text: the fingers of one device (same model, W, L, gate, body
+# and drain/source nets) whose terminals are each a leaf of its net's R
+# network (one resistor, one finger: NET.tK as Magic's extresist writes it)
+# or the lumped net itself (VDD, VSS). Each terminal of the merged device is
+# one node to which every finger's leaf resistor of that terminal now runs,
+# and the capacitors of the leaf nodes with them: the leaf resistors stay
+# in parallel, each from its own point of the net's network, and every
+# capacitor is kept (so the 1 mOhm netlist still reproduces the C-only
+# view). The fingers' junction areas and perimeters become their mean on
+# each side. This is exact while the points where the fingers' leaves join
+# the network are at one voltage (the network between them carries a small
+# part of the current the leaves do: the leaves are the fingers' contacts,
+# about 4 to 25 Ohm each, the bars and straps between them well under 1
+# Ohm); a device whose terminal is not a leaf (a body on its isolated
+# p-well's resistance) keeps its fingers. Returns {text {fingers devices}}.
+proc ::drtia::pex::merge_fingers {text} {
+    set lines [split $text \n]
+    set rn [dict create]
+    set deg [dict create]
+    set use [dict create]
+    set maxt [dict create]
+    foreach l $lines {
+        set c [string toupper [string index $l 0]]
+        if {$c eq "R"} {
+            foreach n [lrange $l 1 2] { dict set rn $n 1; dict incr deg $n }
+        } elseif {$c eq "X"} {
+            set k [lsearch -glob $l sky130_fd_pr__*]
+            foreach t [lrange $l 1 $k-1] { dict incr use $t }
+        }
+    }
+    foreach n [dict keys $rn] {
+        if {[regexp {^(.*)\.t([0-9]+)$} $n -> b i] && (![dict exists $maxt $b] || $i > [dict get $maxt $b])} { dict set maxt $b $i }
+    }
+    set base {apply {{rn t} { expr {[regexp {^(.*)\.[nt][0-9]+$} $t -> b] && [dict exists $rn $b] ? $b : $t} }}}
+    set groups [dict create]
+    set i 0
+    foreach l $lines {
+        if {[string toupper [string index $l 0]] eq "X" && [regexp {^\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet_\S+)\s} $l -> model]} {
+            lassign $l name d g s b
+            set prm [dict create]
+            foreach kv [lrange $l 6 end] { if {[regexp {^([^=]+)=(.*)$} $kv -> k v]} { dict set prm $k $v } }
+            set bd [{*}$base $rn $d]; set bs [{*}$base $rn $s]
+            if {$bd ne $bs && ![dict exists $prm m]} {
+                set key [list $model [lsort [list $bd $bs]] [{*}$base $rn $g] [{*}$base $rn $b] [dict get $prm l] [dict get $prm w]]
+                dict lappend groups $key [list $i $l $prm]
+            }
+        }
+        incr i
+    }
+    set leaf {apply {{rn deg use t} { expr {![dict exists $rn $t] || ([dict get $deg $t] == 1 && [dict get $use $t] == 1)} }}}
+    set drop [dict create]
+    set add [dict create]
+    set rename [dict create]
+    set nf 0; set nd 0
+    dict for {key fs} $groups {
+        if {[llength $fs] < 2} continue
+        lassign $key model nets gnet bnet l w
+        set na [lindex $nets 0]
+        set roles {}
+        set ok 1
+        foreach f $fs {
+            lassign $f i ln prm
+            lassign $ln name d g s b
+            if {[{*}$base $rn $d] eq $na} {
+                set r [list $d $g $s $b [dict get $prm ad] [dict get $prm as] [dict get $prm pd] [dict get $prm ps]]
+            } else {
+                set r [list $s $g $d $b [dict get $prm as] [dict get $prm ad] [dict get $prm ps] [dict get $prm pd]]
+            }
+            foreach t [lrange $r 0 3] { if {![{*}$leaf $rn $deg $use $t]} { set ok 0 } }
+            lappend roles $r
+        }
+        if {!$ok} continue
+        set n [llength $fs]
+        set nodes {}
+        foreach k {0 1 2 3} {
+            set ts [lmap r $roles {lindex $r $k}]
+            if {![dict exists $rn [lindex $ts 0]]} { lappend nodes [lindex $ts 0]; continue }
+            # a new leaf node of the terminal's net
+            set bn [{*}$base $rn [lindex $ts 0]]
+            dict incr maxt $bn
+            set m "$bn.t[dict get $maxt $bn]"
+            foreach t $ts { dict set rename $t $m }
+            lappend nodes $m
+        }
+        set sum {apply {{roles k} { set v 0.0; foreach r $roles { set v [expr {$v + [lindex $r $k]}] }; return $v }}}
+        lassign [lindex $fs 0] i0 ln0
+        dict set add $i0 [format "%s %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%s l=%s m=%d" [lindex $ln0 0] {*}$nodes $model \
+            [expr {[{*}$sum $roles 4] / $n}] [expr {[{*}$sum $roles 6] / $n}] [expr {[{*}$sum $roles 5] / $n}] [expr {[{*}$sum $roles 7] / $n}] $w $l $n]
+        foreach f $fs { dict set drop [lindex $f 0] 1 }
+        incr nf $n; incr nd
+    }
+    set out {}
+    set i 0
+    foreach l $lines {
+        if {[dict exists $add $i]} {
+            lappend out [dict get $add $i]
+        } elseif {![dict exists $drop $i]} {
+            set c [string toupper [string index $l 0]]
+            if {($c eq "R" || $c eq "C") && ([dict exists $rename [lindex $l 1]] || [dict exists $rename [lindex $l 2]])} {
+                set a [lindex $l 1]; set b [lindex $l 2]
+                if {[dict exists $rename $a]} { set a [dict get $rename $a] }
+                if {[dict exists $rename $b]} { set b [dict get $rename $b] }
+                set l [join [concat [lindex $l 0] $a $b [lrange $l 3 end]]]
+            }
+            lappend out $l
+        }
+        incr i
+    }
+    return [list [join $out \n] [list $nf $nd]]
+}
+
 # The R+C netlist text from the C-only view written by extract, Magic's
 # extresist netlist and its .res.ext (coordinates): {text stats}. rfixed:
 # see combine (the test's 1 mOhm netlist is made here).
@@ -421,7 +533,16 @@ proc ::drtia::pex::rc_text {laydir {rfixed ""}} {
     set rctext [fix [::drtia::readfile $rawr] [::drtia::netlist::ports $c]]
     lassign [combine $ctext $rctext [coords $resext] $rfixed 2] rc st
     set what [expr {$rfixed eq "" ? "" : ", every R set to $rfixed ohm"}]
-    return [list "* $c extracted from [file tail $laydir] (Magic, flat, R+C$what: extresist R of every net but VDD, VSS; the C-only capacitors, each once, at the nodes of each net's R network by Magic's node C, see lib/drtia/pex.tcl)\n$rc" $st]
+    # the receiver: each device's fingers merged (its chain's benches on
+    # 1351 fingers took 53 min a point on one core; merge_fingers); the
+    # core's R+C view keeps every finger as it was signed off
+    set mg ""
+    if {$::drtia::layout::block eq "rx"} {
+        lassign [merge_fingers $rc] rc m
+        dict set st merged $m
+        set mg "; the fingers of each device merged, merge_fingers"
+    }
+    return [list "* $c extracted from [file tail $laydir] (Magic, flat, R+C$what: extresist R of every net but VDD, VSS; the C-only capacitors, each once, at the nodes of each net's R network by Magic's node C$mg, see lib/drtia/pex.tcl)\n$rc" $st]
 }
 
 # Extract the layout: the C-only netlist (view c) and the R+C netlist
@@ -499,6 +620,10 @@ proc ::drtia::pex::run {o} {
         puts "pex: no node C from Magic on [join [dict get $st uniform] {, }]: their C spread evenly over their nodes"
     }
     if {[dict get $st nocoord]} { puts "pex: [dict get $st nocoord] network nodes without coordinates in Magic's .res.ext (placed at their net's mean)" }
+    if {[dict exists $st merged]} {
+        lassign [dict get $st merged] nf nd
+        puts "pex: R+C: $nf MOS fingers merged into $nd devices (each device's fingers whose terminals are leaves of their nets' R networks, merge_fingers)"
+    }
     puts "pex: wiring R of each net: sum of its resistors / largest from its label to a node (ohm)"
     set rn [dict get $st rnet]
     set rp [dict get $st rpath]

@@ -99,7 +99,8 @@ The level plan, the topologies and every limit's reason are in
   G6..G1, `000000` = 0 dB to `111111` = 24 dB.
 - Driver: a differential NMOS source follower per side (its body tied to
   its source: an isolated p-well in deep n-well), AC-coupled from the VGA,
-  with a 17 Ohm res_high_po back-termination: 50 Ohm per side, 100 Ohm
+  with a 17 Ohm back-termination (14.5 Ohm of res_high_po and about 4 Ohm
+  of contacts and wiring as laid out): 50 Ohm per side, 100 Ohm
   differential.
 - DC cancellation `drtia_dcc`: an NMOS sink at INP and a PMOS source at
   INM, set by two slow integrators (the core's differential DC output; the
@@ -255,7 +256,18 @@ long wires (the VGA code inputs, drtia_dcc's icm and ocm) carry an NMOS
 gate load each for the antenna rule: Magic's sky130 antenna check does not
 count diodes, and it counts a gate load only where it joins the small gate
 below the metal checked (the VGA's loads stand beside the decoder gates,
-their gate bars joined on metal2). `drtia layoutcheck -block rx` holds the VGA pairs
+their gate bars joined on metal2). Nets whose wiring sits in series with a
+low impedance are named by the plan (`wide`: the driver's output path
+OUTP/OUTM and its follower sources fa/fb, in series with the 17 Ohm
+back-termination and the 50 Ohm loads; the VGA's stage-2 sources
+t2a/t2b, in series with its 102 Ohm degeneration) and drawn wide once
+everything is routed (`route.tcl` widen: every riser grows into the free
+columns beside it into metal3 straps up to 3 um wide, a riser on a device
+bar along the whole bar, a riser between rows into up to three such
+straps; every metal4 track into the free slots beside it, up to four;
+via arrays wherever the net's metal3 meets its metal4 or its bars: the
+wide-metal spacing rules never apply), and the outputs' pins stand on
+the top edge right above the back-termination. `drtia layoutcheck -block rx` holds the VGA pairs
 (common centroid, dummies), the ESD diodes of each pad pin (to each rail on
 the outputs, to VSS on the inputs: spice/rx.spice says why), the
 followers' and the VGA loads' isolated wells and the C balance of INP/INM, cop/com, vop/vom,
@@ -264,6 +276,21 @@ mis-sized, the driver output opened, a spacing cut in the driver, an ESD
 diode missing, a VGA load's deep n-well erased). `drtia pex -block rx` writes `build/pex/drtia_rx_c.spice`
 and `_rc.spice`, which `drtia check -block rx -view rc` runs, and `drtia
 margins -block rx` puts them beside the schematic in `docs/margins-rx.md`.
+In the receiver's R+C netlist each device's fingers are one instance
+(`m` = their count) wherever each finger's terminal is a leaf of its
+net's R network (its contacts): the leaves stay, all on the merged
+device's node, and so does every capacitor (`lib/drtia/pex.tcl`
+merge_fingers; 1059 MOS fingers become 280 devices, the followers keep
+theirs: their bodies sit on the isolated p-well's resistance). It is exact
+while the points where the leaves join the network are at one voltage;
+measured against every finger on its own at typ, 1111:011111: Zt within
+0.01 dB, S22 within 0.08 dB, in a third of the ngspice time. On both extracted
+views the op bench finds each schematic device's fingers by model, length
+and nets (`lib/drtia/block.tcl` devmap), so rx_idd, rx_vos20, rx_hr,
+rx_ib_* and rx_vocm are measured there too. `tests/rxlayout.test` holds the
+receiver's table on its R+C view at typ, slow and fast (its report row
+rx_ovs, a transient of its own, aside) and shows its R at 1 mOhm
+reproducing the C-only view.
 `views/drtia_rx.lef` places and routes in OpenROAD (`tests/rxlayout.test`).
 
 `drtia mc` runs process mismatch on the kit's `ss_mm` section (the `ss`
