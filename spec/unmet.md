@@ -99,7 +99,7 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_
 
 | id | figure | issue |
 |----|--------|-------|
-| phase2-layout | the receiver laid out, DRC/LVS clean, its table met after R+C extraction: what remains. Built (issue 13): drtia layout, drc, lvs, layoutcheck, pex -block rx pass (Magic drc(full) 0, antennacheck 0, KLayout feol/beol/offgrid/floating_met 0; Netgen unique match, units all equal; VGA pairs, ESD clamps, isolated p-wells, C balance all pass; R+C with each C once) and drtia layoutfaults -block rx catches its 5 faults; the layout follows the revised VGA (NMOS current-ratio stage 1, its loads in isolated p-wells); its chain on R+C at typ (drtia check -block rx -view rc -short -points typ: 18 min on one core, not in CI): 19 of 27 rows pass; at slow (-points slow, 16 min) 13 of 27 (docs/margins-rx.md is still from the layout of the VGA before: drtia margins -block rx after a schematic and an R+C run). The chain loses gain and linearity on R+C: rx_zt_err 0.18 (sch) to -3.99 (rc) at typ, -0.77 to -4.29 at slow (FAIL; the VGA before lost 3.35 dB at typ too, 0.95 to -2.40), rx_im3 -51.2 to -42.0 dBc at typ, -42.9 to -35.7 (FAIL) at slow, rx_vsw_1db 305 to 212 mV at typ, 233 to 161 mV (FAIL) at slow, rx_vsw_im3 161 to 102 mV (FAIL) and rx_ein100 4.78 to 5.73 pA/rtHz (FAIL) at slow: measured at typ, code 1111:011111 (drtia sim ac -block rx -view rc -short, the R+C netlist edited in a copy): the R of the VGA's t2a/t2b wiring set to 1 mOhm gives back 1.03 dB (zt_err -3.99 to -2.96), all of the VGA's internal wiring R 1.11 dB (-2.88): the wiring (t2a, t2b up to 115 Ohm from their labels) is in series with stage 2's 102 Ohm degeneration XRD2, which wants XRD2 beside the pair's sources on wide straps (XRD2's row moved between the pair and its tails after these runs: zt_err -3.78 there, +0.21 dB; wide straps not done); the other 2.9 dB lie outside the VGA's wiring R (cause not found). Remaining: (0) rx_s22 on R+C at typ -11.5 dB, at slow -9.4 dB (limit -15; schematic -27.6 and -16.0): the router draws every net at minimum width, and the output path's wiring adds to the 17 Ohm back-termination (OUTP up to 34.6 Ohm from its pin to the resistors, drtia pex -block rx); OUTP/OUTM and fa/fb need wide straps; the op rows (rx_idd, rx_vos20, rx_hr, rx_ib_*, rx_vocm) are not measured on R+C: rx_op reads the schematic's instance names; the slow and fast points on R+C not run (time); (1) the chain's table over the sign-off matrix on R+C (make signoff runs it; not run) and the core's own table on the top's extraction (its benches run drtia_core alone); (2) the inputs' VDD-side ESD diode: the kit's pd2nw on INP/INM, reverse biased by 1.2 V, took the chain's IM3 from -55.0 to -30.4 dBc at 1111:111111 (2 x 1 um) and -54.8 to -39.8 dBc at 1111:000000 (10 x 1 um; drtia sim lin -block rx -short, typ), cause not found, so INP/INM are clamped to VSS only; (3) area 248.4 x 660.5 um = 164,075 um2 (the core 119.3 x 124.8 inside): one stack of rows leaves most of it empty beside drtia_dcc's 70 x 70 and 50 x 50 um MiM caps and the single-resistor rows of its 184 um sense resistors; (4) the router is not antenna-aware: a floorplan change can move a long leg onto a small gate (gate loads keep the known ones) | 13 |
+| phase2-layout | the receiver laid out, DRC/LVS clean, its table met after R+C extraction: what remains. Built (issue 13): drtia layout, drc, lvs, layoutcheck, pex -block rx pass (Magic drc(full) 0, antennacheck 0, KLayout feol/beol/offgrid/floating_met 0; Netgen unique match, units all equal; VGA pairs, ESD clamps, isolated p-wells, C balance all pass; R+C with each C once, its R at 1 mOhm reproducing the C-only view: tests/rxlayout.test) and drtia layoutfaults -block rx catches its 5 faults. The chain's R+C gain loss found by net group (drtia sim ac -block rx -view rc -short, 1111:011111, typ, R of a group set to 1 mOhm in a copy of the netlist): of 3.6 dB under the schematic, 2.3 dB the driver's output path (OUTP/OUTM from pin to resistors 18.5 Ohm, follower sources fa/fb to resistors 10.8 Ohm, in series with the 17 Ohm back-termination and the 50 Ohm load), 0.8 dB the VGA's t2a/t2b (61 Ohm in series with XRD2's 102 Ohm), 0.7 dB the wiring C. Those nets are now drawn wide (route.tcl widen: straps up to 3 um, via arrays) and OUTP/OUTM have their pins on the top edge (OUTP 0.6 Ohm, fa 3.0 Ohm, t2a/t2b 19/28 Ohm, most of it the pair's own source contacts); the back-termination is seven res_high_po units (14.5 Ohm; the layout adds about 4 Ohm: docs/hand-analysis-rx.md sec. 2); each device's fingers merge in the R+C netlist (pex merge_fingers) and the op rows are measured on it (block.tcl devmap). Measured (drtia check -block rx -view rc -short, one core each): typ all 27 rows pass (14 min; 53 min before merging, 1 FAIL: rx_s22 -11.47 dB): rx_zt_err -1.49 dB (sch +0.39; -3.79 before), rx_s22 -21.78 dB (sch -26.69; -11.47 before), rx_im3 -47.09 dBc (-42.40 before), rx_vsw_im3 207 mV (156), rx_vsw_1db 278 mV (218), rx_idd 9.08 mA, rx_hr 218 mV, rx_ib_core/vga/drv -0.16/-1.2/-2.4 %; slow (18 min) 4 FAIL: rx_s22 -14.61 dB (sch -17.06; the followers' source bar reached by straps at one end only: fa 3.0 Ohm), rx_flat 1.01 dB at 1111:001111 (sch 0.55), rx_ein100 and rx_ein_agc 5.67 pA/rtHz (sch 4.78; ein_rise 0.28 dB: the core's own R+C noise and the input pins' wiring and clamps); rx_zt_err -2.07, rx_im3 -40.50 dBc, rx_vsw_im3 139 mV, rx_vsw_1db 204 mV pass. Remaining: (0) rx_s22, rx_flat, rx_ein100 at slow on R+C; (1) the chain's table over the sign-off matrix on R+C (make signoff runs it; not run) and the core's own table on the top's extraction (its benches run drtia_core alone); (2) the inputs' VDD-side ESD diode: the kit's pd2nw on INP/INM, reverse biased by 1.2 V, took the chain's IM3 from -55.0 to -30.4 dBc at 1111:111111 (2 x 1 um) and -54.8 to -39.8 dBc at 1111:000000 (10 x 1 um; drtia sim lin -block rx -short, typ), cause not found, so INP/INM are clamped to VSS only; (3) area 248.4 x 663.5 um = 164,823 um2 (the core 119.3 x 124.8 inside): one stack of rows leaves most of it empty beside drtia_dcc's 70 x 70 and 50 x 50 um MiM caps and the single-resistor rows of its 184 um sense resistors; (4) the router is not antenna-aware: a floorplan change can move a long leg onto a small gate (gate loads keep the known ones) | 13 |
 | cpd-sweep | photodiode capacitance 0.3 to 0.6 pF at every corner of the matrix with 150 fF of pad and ESD capacitance per pin (bench capacitors, docs/hand-analysis-rx.md sec. 9; drawn in issue 13). Built (drtia check -cpd LO:HI:STEP -cpad F, docs/receiver.md); measured on the schematic: the core's table holds from 0.3 to 0.4 pF at typ, slow, fast (0.3 to 0.5 pF without pads), the chain's from 0.2 to 0.5 pF, and the core's at no Cpd over the whole matrix (drtia check -points all -rows bw,att100,peak,ein100 -cpd 0.3p:0.6p:0.1p -cpad 150f -short): at 0.3 pF peaking 1.48 dB (code 0000, ss-hh 1.98 V -40 C), at 0.4 pF att100 1.08 dB (1111, ff-hh 1.62 V 125 C), from 0.5 pF ein100 5.0 to 5.5 pA/rtHz at 125 C (1111). On the R+C view the range is empty at 0.45 pF already (rows peak, im3, ein100 above); with the pads, ein100 at ff-hh 1.62 V 125 C is 4.74 / 5.55 / 6.39 / 7.23 pA/rtHz at 0.3 / 0.4 / 0.5 / 0.6 pF (drtia sim noise -view rc -code 1111 -corner ff-hh -vdd 1.62 -temp 125 -short -cpd 0.3p,0.4p,0.5p,0.6p -cpad 150f). Cause (the core may change now; hand-analysis sec. 11, design-corners "The extracted view over the matrix"): the noise is en x omega x Cin with en set 44 % by stage 2 (stage 1 gains 1.3 to 1.8 at the top code) and 16 % by stage 1's sinks; 5 pA/rtHz at 0.6 pF plus pads needs en at 0.67 of today's with no current left (idd 5.94 of 6 mA); more gain at the top code or more capacitance on the stage-1 outputs, the only ways found to lower en (7 changes tried), add peaking where the R+C view already peaks; Q and fn scale as Cin^-1/2, so the 1.7 times wider Cin range needs a loop whose Q does not follow PVT and supply (a feedback capacitor per RF branch, or a common-mode reference that does not follow VDD): new devices in the layout | 14 |
 | evm | 64-QAM EVM under 3 % over 20 dB of optical input at typ, slow and fast on the extracted receiver (R+C): waits for issue 13 (the receiver's layout). Built (drtia evm, docs/receiver.md) and measured with each level's average photocurrent: on the schematic the worst is 2.71 % (slow, -20 dB); on the chain with the core's R+C view 2.53 % at typ but 3.32 % at slow, -20 dB (drtia evm -view core-rc -points slow -levels 20 -dc -short): the weakest level is noise-limited and the core's R+C noise at slow is the unmet ein100 row (5.22 pA/rtHz), plus drtia_dcc's 100 fF per input | 14 |
 | rx-datasheet | the extracted (rc) columns of docs/datasheet-rx.md: drtia views -block rx fills them from build/pex/drtia_rx_rc.spice (not run here; docs/margins-rx.md holds the R+C margins). Built: views/drtia_rx.lef (OpenROAD: 14 signal nets, 0 detailed-routing violations, power grid connected; tests/rxlayout.test), docs/img/layout_rx.png, views/drtia_rx.sym, views/drtia_rx.va (per AGC pair, held against the chain's own benches, tests/views.test) and docs/datasheet-rx.md; its Monte Carlo section fills once drtia mc takes -block rx (issue 12) | 13 |
