@@ -1705,37 +1705,62 @@ proc ::lay::rt::widen_net {net mnet terms} {
         }
         # columns: the riser's own, then outward while free, the tracks
         # extended to each new column
+        # may column c take the strap's span? (free of other nets, 0.33 um
+        # from the net's other straps, the tracks extended to it)
+        set colok {apply {{c net mnet slo shi lo hi placed its xmin xmax} {
+            if {$c < $xmin || $c > $xmax || ![::lay::rt::wcol_free $c $slo $shi $net $mnet]} { return 0 }
+            foreach pl $placed {
+                lassign $pl px1 py1 px2 py2 px
+                if {min($hi, $py2) - max($lo, $py1) <= 70} { continue }
+                if {$px ne "" && $px == $c} { continue }
+                if {$c + 42 > $px1 - 66 && $c - 42 < $px2 + 66} { return 0 }
+            }
+            foreach it $its { if {![::lay::rt::wext $net $mnet $it [expr {$c - 42}] [expr {$c + 42}]]} { return 0 } }
+            return 1
+        }}}
         set cols [list $x]
-        set open [dict create 1 $x -1 $x]
-        while {[llength $cols] < $WMAX * $ngroups && [dict size $open]} {
-            foreach dir [dict keys $open] {
-                if {[llength $cols] >= $WMAX * $ngroups} { break }
-                set c [expr {[dict get $open $dir] + $dir * $cs}]
-                set ok [expr {$c >= $xmin && $c <= $xmax && [wcol_free $c $slo $shi $net $mnet]}]
-                if {$ok} {
-                    foreach pl $placed {
-                        lassign $pl px1 py1 px2 py2 px
-                        if {min($hi, $py2) - max($lo, $py1) <= 70} { continue }
-                        if {$px ne "" && $px == $c} { continue }
-                        if {$c + 42 > $px1 - 66 && $c - 42 < $px2 + 66} { set ok 0; break }
-                    }
-                }
-                if {$ok} {
-                    foreach it $its { if {![wext $net $mnet $it [expr {$c - 42}] [expr {$c + 42}]]} { set ok 0; break } }
-                }
-                if {!$ok} { dict unset open $dir; continue }
+        if {$kind eq "bar" && $rank < 2} {
+            # along a device's bar: every free column, nearest first (a
+            # column another net's riser blocks leaves a gap, not an end)
+            set cands {}
+            for {set c [expr {$x - $cs}]} {$c >= $xmin} {incr c -$cs} { lappend cands [list $c [expr {$x - $c}]] }
+            for {set c [expr {$x + $cs}]} {$c <= $xmax} {incr c $cs} { lappend cands [list $c [expr {$c - $x}]] }
+            foreach cc [lsort -integer -index 1 $cands] {
+                set c [lindex $cc 0]
+                if {![{*}$colok $c $net $mnet $slo $shi $lo $hi $placed $its $xmin $xmax]} { continue }
                 wcol_take $c $slo $shi $net $mnet
                 lappend cols $c
-                dict set open $dir $c
+            }
+        } else {
+            set open [dict create 1 $x -1 $x]
+            while {[llength $cols] < $WMAX * $ngroups && [dict size $open]} {
+                foreach dir [dict keys $open] {
+                    if {[llength $cols] >= $WMAX * $ngroups} { break }
+                    set c [expr {[dict get $open $dir] + $dir * $cs}]
+                    if {![{*}$colok $c $net $mnet $slo $shi $lo $hi $placed $its $xmin $xmax]} { dict unset open $dir; continue }
+                    wcol_take $c $slo $shi $net $mnet
+                    lappend cols $c
+                    dict set open $dir $c
+                }
             }
         }
         set cols [lsort -integer $cols]
         if {[llength $cols] == 1} { continue }
-        # groups of WMAX columns, filled, 0.33 um apart
-        for {set i 0} {$i < [llength $cols]} {incr i $WMAX} {
-            set g [lrange $cols $i [expr {$i + $WMAX - 1}]]
-            lappend straps [list [lindex $g 0] [lindex $g end] $lo $hi $its]
-            lappend placed [list [expr {[lindex $g 0] - 42}] $lo [expr {[lindex $g end] + 42}] $hi ""]
+        # runs of adjacent columns, each in groups of WMAX columns, filled,
+        # 0.33 um apart
+        set runs {}
+        set run {}
+        foreach c $cols {
+            if {[llength $run] && $c - [lindex $run end] != $cs} { lappend runs $run; set run {} }
+            lappend run $c
+        }
+        lappend runs $run
+        foreach run $runs {
+            for {set i 0} {$i < [llength $run]} {incr i $WMAX} {
+                set g [lrange $run $i [expr {$i + $WMAX - 1}]]
+                lappend straps [list [lindex $g 0] [lindex $g end] $lo $hi $its]
+                lappend placed [list [expr {[lindex $g 0] - 42}] $lo [expr {[lindex $g end] + 42}] $hi ""]
+            }
         }
     }
     # 2. tracks into neighbouring slots, piece by piece
