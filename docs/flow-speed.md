@@ -104,3 +104,33 @@ a machine whose other six cores were busy:
 | rx, full | not finished | stopped at 68 of 810 runs after 24 min (the lin bench at 68 points), when XRPR was added to the VGA; its rate (lin 21 s per point, about 40 s per point for the rest on 2 cores) puts a full run near 95 min on the revised chain, against 63 min for the first |
 | rx, op and ac rows | 975 s (16 min) | `-rows rx_idd,rx_zt_err,rx_step,rx_hr,rx_ib_core,rx_ib_vga,rx_ib_drv,rx_s22,rx_bw,rx_flat,rx_peak,rx_vos20,rx_vocm`, 135 points |
 | rx, lin rows at 22 points | 414 s (7 min) | `-rows rx_im3,rx_vsw_im3,rx_vsw_1db`, 1.62 V, -40 and 125 C |
+
+## The receiver's R+C check (issue 13)
+
+`drtia check -block rx -view rc -short -points P -j 1`, one core each
+(`taskset -c 5` or `6`, the other cores of the machine busy with other
+sessions), on the receiver's own extraction (`drtia pex -block rx`):
+
+| bench | typ, before | typ, after | slow, after | fast, after |
+|-------|------------:|-----------:|------------:|------------:|
+| rx_ac | 390 s | 101 s | 132 s | 97 s |
+| rx_pulse | 921 s | 191 s | 309 s | 227 s |
+| rx_noise | 688 s | 103 s | 177 s | 107 s |
+| rx_lin | 812 s | 342 s | 359 s | 363 s |
+| rx_dc | 294 s | 86 s | 84 s | 86 s |
+| rx_op | 85 s | 20 s | 17 s | 13 s |
+| whole check | 3190 s (53 min) | 842 s (14 min) | 1078 s (18 min) | 891 s (15 min) |
+
+Before: every MOS finger an instance of its own (1351 devices, 1059 of
+them MOS, 11019 circuit equations); each operating point first ran 100
+Newton iterations that never converge, then gmin stepping (394 iterations,
+13.8 ms each: 7.8 ms loading the devices, 4.2 ms factoring). After: each
+device's fingers merged where their contacts are leaves of the R network
+(`lib/drtia/pex.tcl` merge_fingers: 280 MOS instances; the same
+operating point and Zt to 0.01 dB, S22 to 0.08 dB at typ, 1111:011111)
+and `.options noopiter` on the receiver's extracted views (straight to
+gmin stepping: 360 iterations instead of 562, the same numbers to the
+printed digit). One op and two ac analyses at one code: 27.4 s -> 10.1 s
+(merged) -> 5.5 s (noopiter). The lin transients are now the largest part
+(two per pair, three pairs). `tests/rxlayout.test` runs the check at typ,
+slow and fast on 2 cores less its report row rx_ovs (the pulse bench).

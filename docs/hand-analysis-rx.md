@@ -93,14 +93,14 @@ series with the drawn resistors, which no wiring width removes: the
 followers' source contacts (licon, 185 Ohm a cut in the kit's extraction:
 about 1 Ohm for the 40 fingers), the resistors' heads (0.6 Ohm) and the
 wiring from the followers to the resistors and on to the pins (wide
-straps and top-edge pins, `route.tcl` widen: 2.2 + 0.7 Ohm at typ, from
+straps and top-edge pins, `route.tcl` widen: 2.0 + 0.6 Ohm at typ, from
 10.8 + 18.5 Ohm at minimum width; `drtia pex -block rx`). With six units
 the R+C view's output resistance at the slow point was 72.4 Ohm (S22
 -14.2 dB, the schematic's 67.2 Ohm, -16.0 dB), so the back-termination is
 seven units, 14.5 Ohm: the schematic then gives 36.7 / 64.5 Ohm (S22
--16.1 / -17.1 dB) at the fast / slow point and the R+C view 40.6 /
-69.7 Ohm (-19.2 / -15.0 dB; drtia sim ac -block rx, code 1111:111111),
-the drawn output resistance the 17 Ohm of the plan. Eight units would
+-16.1 / -17.1 dB) at the fast / slow point and the R+C view S22 -18.7 /
+-15.1 dB (69.2 Ohm at the slow point; drtia check -block rx -view rc
+-short), the drawn output resistance the 17 Ohm of the plan. Eight units would
 centre the R+C view (39.2 / 67.7 Ohm) but leave the schematic at
 35.1 Ohm, -15.03 dB, at the fast point.
 Each pin drives a 50 Ohm load, AC-coupled off chip (100 Ohm differential).

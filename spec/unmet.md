@@ -99,7 +99,7 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_
 
 | id | figure | issue |
 |----|--------|-------|
-| phase2-layout | the receiver laid out, DRC/LVS clean, its table met after R+C extraction: what remains. Built (issue 13): drtia layout, drc, lvs, layoutcheck, pex -block rx pass (Magic drc(full) 0, antennacheck 0, KLayout feol/beol/offgrid/floating_met 0; Netgen unique match, units all equal; VGA pairs, ESD clamps, isolated p-wells, C balance all pass; R+C with each C once, its R at 1 mOhm reproducing the C-only view: tests/rxlayout.test) and drtia layoutfaults -block rx catches its 5 faults. The chain's R+C gain loss found by net group (drtia sim ac -block rx -view rc -short, 1111:011111, typ, R of a group set to 1 mOhm in a copy of the netlist): of 3.6 dB under the schematic, 2.3 dB the driver's output path (OUTP/OUTM from pin to resistors 18.5 Ohm, follower sources fa/fb to resistors 10.8 Ohm, in series with the 17 Ohm back-termination and the 50 Ohm load), 0.8 dB the VGA's t2a/t2b (61 Ohm in series with XRD2's 102 Ohm), 0.7 dB the wiring C. Those nets are now drawn wide (route.tcl widen: straps up to 3 um, via arrays) and OUTP/OUTM have their pins on the top edge (OUTP 0.6 Ohm, fa 3.0 Ohm, t2a/t2b 19/28 Ohm, most of it the pair's own source contacts); the back-termination is seven res_high_po units (14.5 Ohm; the layout adds about 4 Ohm: docs/hand-analysis-rx.md sec. 2); each device's fingers merge in the R+C netlist (pex merge_fingers) and the op rows are measured on it (block.tcl devmap). Measured (drtia check -block rx -view rc -short, one core each): typ all 27 rows pass (14 min; 53 min before merging, 1 FAIL: rx_s22 -11.47 dB): rx_zt_err -1.49 dB (sch +0.39; -3.79 before), rx_s22 -21.78 dB (sch -26.69; -11.47 before), rx_im3 -47.09 dBc (-42.40 before), rx_vsw_im3 207 mV (156), rx_vsw_1db 278 mV (218), rx_idd 9.08 mA, rx_hr 218 mV, rx_ib_core/vga/drv -0.16/-1.2/-2.4 %; slow (18 min) 4 FAIL: rx_s22 -14.61 dB (sch -17.06; the followers' source bar reached by straps at one end only: fa 3.0 Ohm), rx_flat 1.01 dB at 1111:001111 (sch 0.55), rx_ein100 and rx_ein_agc 5.67 pA/rtHz (sch 4.78; ein_rise 0.28 dB: the core's own R+C noise and the input pins' wiring and clamps); rx_zt_err -2.07, rx_im3 -40.50 dBc, rx_vsw_im3 139 mV, rx_vsw_1db 204 mV pass. Remaining: (0) rx_s22, rx_flat, rx_ein100 at slow on R+C; (1) the chain's table over the sign-off matrix on R+C (make signoff runs it; not run) and the core's own table on the top's extraction (its benches run drtia_core alone); (2) the inputs' VDD-side ESD diode: the kit's pd2nw on INP/INM, reverse biased by 1.2 V, took the chain's IM3 from -55.0 to -30.4 dBc at 1111:111111 (2 x 1 um) and -54.8 to -39.8 dBc at 1111:000000 (10 x 1 um; drtia sim lin -block rx -short, typ), cause not found, so INP/INM are clamped to VSS only; (3) area 248.4 x 663.5 um = 164,823 um2 (the core 119.3 x 124.8 inside): one stack of rows leaves most of it empty beside drtia_dcc's 70 x 70 and 50 x 50 um MiM caps and the single-resistor rows of its 184 um sense resistors; (4) the router is not antenna-aware: a floorplan change can move a long leg onto a small gate (gate loads keep the known ones) | 13 |
+| phase2-layout | the receiver laid out, DRC/LVS clean, its table met after R+C extraction: what remains. Built (issue 13): drtia layout, drc, lvs, layoutcheck, pex -block rx pass (Magic drc(full) 0, antennacheck 0, KLayout feol/beol/offgrid/floating_met 0; Netgen unique match, units all equal; VGA pairs, ESD clamps, isolated p-wells, C balance all pass; R+C with each C once, its R at 1 mOhm reproducing the C-only view) and drtia layoutfaults -block rx catches its 5 faults. The chain's R+C gain loss by net group (drtia sim ac -block rx -view rc -short, 1111:011111, typ, the R of a group set to 1 mOhm in a copy of the netlist), on the layout before: of 3.64 dB under the schematic, 2.33 dB the driver's output path (OUTP/OUTM from pin to resistors 18.5 Ohm, follower sources fa/fb to resistors 10.8 Ohm, in series with the 17 Ohm back-termination and the 50 Ohm load), 0.83 dB the VGA's t2a/t2b (61 Ohm in series with XRD2's 102 Ohm; 0.92 dB all the VGA's wiring R), 0.74 dB the wiring C (all R at 1 mOhm), every other group (core, cop/com, vop/vom, bias, drtia_dcc) under 0.1 dB. Those nets are drawn wide now (route.tcl widen: straps up to 3 um, via arrays; OUTP/OUTM pins on the top edge; OUTP 0.64 Ohm, fa 2.0 Ohm, t2a/t2b 19/28 Ohm, mostly the stage-2 pair's own source contacts), the back-termination is seven res_high_po units (14.5 Ohm, the layout adds about 4 Ohm: docs/hand-analysis-rx.md sec. 2), each device's fingers merge in the R+C netlist (pex merge_fingers) and the op rows are measured on it (block.tcl devmap). Measured (drtia check -block rx -view rc -short -j 2, typ+slow+fast, 25 min on 2 cores; one core: typ 14, slow 18, fast 15 min, 53 min at typ before): 78 of 81 rows pass; rx_zt_err -1.35 / -1.94 / -2.02 dB (typ / slow / fast; schematic +0.39 / -0.56 / -0.40; -3.79 at typ before), rx_s22 -22.85 / -15.10 / -18.71 dB (-26.69 / -17.06 / -16.14; -11.47 at typ before), rx_im3 -47.34 / -40.76 / -51.92 dBc, rx_vsw_im3 210 / 141 / 275 mV, rx_vsw_1db 281 / 207 / 335 mV, rx_idd 9.08 / 8.27 / 10.6 mA, rx_hr 218 / 156 / 231 mV. FAIL at slow (tests/rxlayout.test holds every other row and prints these): rx_flat 1.01 dB at 1111:001111 (schematic 0.55, C-only view 0.94: the wiring C of the VGA, its middle codes; half the C of its tap and stage-1 input nets sp/sm/ap/am gives back only 0.05 dB), rx_ein100 and rx_ein_agc 5.67 pA/rtHz (schematic 4.78, C-only view 5.21, ein_rise 0.28 dB: the core's own R+C noise, its input pair's gate poly at about 900 Ohm a finger on INP/INM, as the core's ein100 rows at 125 C on R+C; half the input pins' C gives back 0.13 pA/rtHz). Remaining: (0) rx_flat and rx_ein100 at slow on R+C; rx_s22 at slow with 0.1 dB of margin (the metal's temperature coefficient is not in the extracted R); (1) the chain's table over the sign-off matrix on R+C (make signoff runs it; not run) and the core's own table on the top's extraction (its benches run drtia_core alone); (2) the inputs' VDD-side ESD diode: the kit's pd2nw on INP/INM, reverse biased by 1.2 V, took the chain's IM3 from -55.0 to -30.4 dBc at 1111:111111 (2 x 1 um) and -54.8 to -39.8 dBc at 1111:000000 (10 x 1 um; drtia sim lin -block rx -short, typ), cause not found, so INP/INM are clamped to VSS only; (3) area 248.4 x 663.5 um = 164,823 um2 (the core 119.3 x 124.8 inside): one stack of rows leaves most of it empty beside drtia_dcc's 70 x 70 and 50 x 50 um MiM caps and the single-resistor rows of its 184 um sense resistors; (4) the router is not antenna-aware: a floorplan change can move a long leg onto a small gate (gate loads keep the known ones) | 13 |
 | cpd-sweep | photodiode capacitance 0.3 to 0.6 pF at every corner of the matrix with 150 fF of pad and ESD capacitance per pin (bench capacitors, docs/hand-analysis-rx.md sec. 9; drawn in issue 13). Built (drtia check -cpd LO:HI:STEP -cpad F, docs/receiver.md); measured on the schematic: the core's table holds from 0.3 to 0.4 pF at typ, slow, fast (0.3 to 0.5 pF without pads), the chain's from 0.2 to 0.5 pF, and the core's at no Cpd over the whole matrix (drtia check -points all -rows bw,att100,peak,ein100 -cpd 0.3p:0.6p:0.1p -cpad 150f -short): at 0.3 pF peaking 1.48 dB (code 0000, ss-hh 1.98 V -40 C), at 0.4 pF att100 1.08 dB (1111, ff-hh 1.62 V 125 C), from 0.5 pF ein100 5.0 to 5.5 pA/rtHz at 125 C (1111). On the R+C view the range is empty at 0.45 pF already (rows peak, im3, ein100 above); with the pads, ein100 at ff-hh 1.62 V 125 C is 4.74 / 5.55 / 6.39 / 7.23 pA/rtHz at 0.3 / 0.4 / 0.5 / 0.6 pF (drtia sim noise -view rc -code 1111 -corner ff-hh -vdd 1.62 -temp 125 -short -cpd 0.3p,0.4p,0.5p,0.6p -cpad 150f). Cause (the core may change now; hand-analysis sec. 11, design-corners "The extracted view over the matrix"): the noise is en x omega x Cin with en set 44 % by stage 2 (stage 1 gains 1.3 to 1.8 at the top code) and 16 % by stage 1's sinks; 5 pA/rtHz at 0.6 pF plus pads needs en at 0.67 of today's with no current left (idd 5.94 of 6 mA); more gain at the top code or more capacitance on the stage-1 outputs, the only ways found to lower en (7 changes tried), add peaking where the R+C view already peaks; Q and fn scale as Cin^-1/2, so the 1.7 times wider Cin range needs a loop whose Q does not follow PVT and supply (a feedback capacitor per RF branch, or a common-mode reference that does not follow VDD): new devices in the layout | 14 |
 | evm | 64-QAM EVM under 3 % over 20 dB of optical input at typ, slow and fast on the extracted receiver (R+C): waits for issue 13 (the receiver's layout). Built (drtia evm, docs/receiver.md) and measured with each level's average photocurrent: on the schematic the worst is 2.71 % (slow, -20 dB); on the chain with the core's R+C view 2.53 % at typ but 3.32 % at slow, -20 dB (drtia evm -view core-rc -points slow -levels 20 -dc -short): the weakest level is noise-limited and the core's R+C noise at slow is the unmet ein100 row (5.22 pA/rtHz), plus drtia_dcc's 100 fF per input | 14 |
 | rx-datasheet | the extracted (rc) columns of docs/datasheet-rx.md: drtia views -block rx fills them from build/pex/drtia_rx_rc.spice (not run here; docs/margins-rx.md holds the R+C margins). Built: views/drtia_rx.lef (OpenROAD: 14 signal nets, 0 detailed-routing violations, power grid connected; tests/rxlayout.test), docs/img/layout_rx.png, views/drtia_rx.sym, views/drtia_rx.va (per AGC pair, held against the chain's own benches, tests/views.test) and docs/datasheet-rx.md; its Monte Carlo section fills once drtia mc takes -block rx (issue 12) | 13 |
