@@ -288,7 +288,8 @@ measured against every finger on its own at typ, 1111:011111: Zt within
 views the op bench finds each schematic device's fingers by model, length
 and nets (`lib/drtia/block.tcl` devmap), so rx_idd, rx_vos20, rx_hr,
 rx_ib_* and rx_vocm are measured there too. `tests/rxlayout.test` holds the
-receiver's table on its R+C view at typ, slow and fast (its report row
+receiver's table on its R+C view at typ, slow and fast (every row but the
+three at slow that `spec/unmet.md` names, phase2-layout; its report row
 rx_ovs, a transient of its own, aside) and shows its R at 1 mOhm
 reproducing the C-only view.
 `views/drtia_rx.lef` places and routes in OpenROAD (`tests/rxlayout.test`).
