@@ -75,13 +75,7 @@ proc ::drtia::check::summary_path {o} {
     set name [join [list check [dict get $o -view] [string map {, + / -} [dict get $o -points]] \
         cpd[format %g [dict get $o -cpd]] [dict get $o -bias] [expr {[dict get $o -short] ? "short" : "full"}]] _]
     foreach k {cpad idc} { if {[dict exists $o -$k] && [dict get $o -$k] != 0} { append name _$k[format %g [dict get $o -$k]] } }
-    if {[dict get $o -rows] ne "all"} {
-        # a long list of rows by its count and checksum (a file name stops
-        # at 255 bytes)
-        set rs [string map {, +} [dict get $o -rows]]
-        if {[string length $rs] > 120} { set rs [llength [split $rs +]]rows_[format %08x [zlib crc32 $rs]] }
-        append name _rows_$rs
-    }
+    if {[dict get $o -rows] ne "all"} { append name _rows_[string map {, +} [dict get $o -rows]] }
     if {[blk $o] ne "core"} { set name [blk $o]_$name }
     return [file join [::drtia::build_dir check] [::drtia::fitname $name].tsv]
 }
