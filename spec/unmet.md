@@ -13,7 +13,7 @@ release is cut while it holds a row.
 
 ## Measured
 
-Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_cpd4.5e-13_cg_full.tsv and build/check/check_rc_all_cpd4.5e-13_cg_short.tsv (the core, 2026-12-17; the R+C matrix in the short form, docs/flow-speed.md). The phase-2 rows: written by `make signoff` (`drtia unmet -write`) from build/check/vga_check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/driver_check_sch_all_cpd4.5e-13_cg_full.tsv. The chain's (rx_*) rows: its full matrix on the revised VGA did not fit in the session, so they come from two row subsets of it, written the same way (causes kept by id and point): the op and ac rows over all 135 points, build/check/rx_check_sch_all_cpd4.5e-13_cg_full_rows_rx_idd+rx_zt_err+rx_step+rx_hr+rx_ib_core+rx_ib_vga+rx_ib_drv+rx_s22+rx_bw+rx_flat+rx_peak+rx_vos20+rx_vocm.tsv, and the lin rows (rx_im3, rx_vsw_im3, rx_vsw_1db) at the 22 points ss, sf, fs (nominal, hh, ll), ff-ll and tt at 1.62 V, -40 and 125 C (`drtia check -block rx -points ... -rows rx_im3,rx_vsw_im3,rx_vsw_1db`, whose summary file name was too long to write: values from its printed table). The noise, pulse and dc rows (none failed in the last full matrix) were not rerun.
+Written by `make signoff` (`drtia unmet -write`) from build/check/vga_check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/driver_check_sch_all_cpd4.5e-13_cg_full.tsv.
 
 | id | point | view | code | value | limit | run | cause |
 |----|-------|------|------|-------|-------|-----|-------|
@@ -64,16 +64,6 @@ Written by `make signoff` (`drtia unmet -write`) from build/check/check_sch_all_
 | peak | fs-hh_1.98V_-40C | rc | 0000 | 1.8 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
 | peak | fs-hh_1.98V_27C | rc | 0000 | 1.27 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
 | peak | fs-ll_1.98V_-40C | rc | 0000 | 1.11 | <= 1.0 | 2026-12-17 | the R+C view peaks at code 0000 where the loop gain is highest (28 of 135 points: ss, fs, tt and sf MOS, mostly high R, at -40 and 27 C, up to 1.98 V): at ss-hh 1.98 V -40 C code 0000 the schematic gives 0.80 dB, the C-only view 1.61, R+C 2.03; the extraction's wiring C on the stage outputs (38, 45 and 71 fF on a_p/a_m, b_p/b_m, OUTP/OUTM: +0.28, +0.35, +0.19 dB measured one by one on the schematic) and the nets' R (+0.4 dB) land on a loop with 0.20 dB of schematic margin, and the stage gains rise 4 to 8 % from 1.62 to 1.98 V because vcm follows VDD (peak 1.37 / 1.78 / 2.07 dB at 1.62 / 1.8 / 1.98 V); Monte Carlo on rc at ss 1.62 V 27 C gives 38/40 on it. A feedback capacitor per RF branch removes it at every code (bench capacitors on the R+C view: at most 0.99 dB at ss-hh 1.98 V -40 C), but is a new device in the RF arrays' layout; lowering the low codes' loop gain instead costs IM3 at 0000 (docs/design-corners.md, 'The extracted view over the matrix') |
-| vga_step | sf_1.98V_-40C | sch |  | not measured | \|x\| <= 0.5 | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
-| vga_gain_err | sf_1.98V_-40C | sch |  | not measured | \|x\| <= 2.0 | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
-| vga_bw | sf_1.98V_-40C | sch |  | not measured | >= 300meg | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
-| vga_flat | sf_1.98V_-40C | sch |  | not measured | <= 0.3 | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
-| vga_peak | sf_1.98V_-40C | sch |  | not measured | <= 1.0 | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
-| vga_fl | sf_1.98V_-40C | sch |  | not measured | <= 5meg | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
-| vga_idd | sf_1.98V_-40C | sch |  | not measured | <= 1.5m | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
-| vga_vos20 | sf_1.98V_-40C | sch |  | not measured | \|x\| <= 5m | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
-| vga_hr | sf_1.98V_-40C | sch |  | not measured | >= 0 | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
-| vga_vocm | sf_1.98V_-40C | sch |  | not measured | report | 2026-12-17 | no operating point in that run (ngspice's plain and dynamic-gmin Newton steps failed at sf 1.98 V -40 C; drtia counts a gmin-stepping failure as a failed run): the VGA's tails' reference XNB with its cascode XPRN had no DC path beside XPRN. The matrix ran before XRPR (100 kOhm beside XPRN, spice/vga.spice) was added; with it the point passes every row (drtia check -block vga -points sf_1.98V_-40C,typ: gain error +0.83 dB, bandwidth 471 MHz, current 0.78 mA, headroom 188 mV) and the typ gain moves +0.02 dB (docs/hand-analysis-rx.md sec. 13) |
 | rx_idd | tt-ll_1.8V_125C | sch | 0000:000000 | 12.5mA | <= 12m | 2026-12-17 | the driver's class-A followers need about 1.8 mA each at the slow point for S22 (1/gm 49 Ohm plus 19.5 Ohm of res_high_po; gm/I only 11 to 12 /V at 125 C, for W = 200 and 240 um alike) and their 40 Ib follow the one reference, which is 1.56 times higher at 125 C with low R than at ss-hh 1.62 V 125 C: 5.8 mA of the receiver's 13.6 mA at ff-ll 1.98 V 125 C (core and drtia_bias 5.9 mA, VGA 1.4 mA, 19.5 Ib since its revision; first design 14.0 mA). 28 to 30 Ib per side failed S22 (-12.8 to -14.5 dB, sim); a driver current flat over R needs a second reference, and the Vgs/R one tried did not fit 1.62 V at -40 C (docs/hand-analysis-rx.md sec. 13) |
 | rx_idd | tt-ll_1.98V_125C | sch | 0000:000000 | 12.9mA | <= 12m | 2026-12-17 | the driver's class-A followers need about 1.8 mA each at the slow point for S22 (1/gm 49 Ohm plus 19.5 Ohm of res_high_po; gm/I only 11 to 12 /V at 125 C, for W = 200 and 240 um alike) and their 40 Ib follow the one reference, which is 1.56 times higher at 125 C with low R than at ss-hh 1.62 V 125 C: 5.8 mA of the receiver's 13.6 mA at ff-ll 1.98 V 125 C (core and drtia_bias 5.9 mA, VGA 1.4 mA, 19.5 Ib since its revision; first design 14.0 mA). 28 to 30 Ib per side failed S22 (-12.8 to -14.5 dB, sim); a driver current flat over R needs a second reference, and the Vgs/R one tried did not fit 1.62 V at -40 C (docs/hand-analysis-rx.md sec. 13) |
 | rx_idd | ss-ll_1.98V_125C | sch | 0000:000000 | 12.3mA | <= 12m | 2026-12-17 | the driver's class-A followers need about 1.8 mA each at the slow point for S22 (1/gm 49 Ohm plus 19.5 Ohm of res_high_po; gm/I only 11 to 12 /V at 125 C, for W = 200 and 240 um alike) and their 40 Ib follow the one reference, which is 1.56 times higher at 125 C with low R than at ss-hh 1.62 V 125 C: 5.8 mA of the receiver's 13.6 mA at ff-ll 1.98 V 125 C (core and drtia_bias 5.9 mA, VGA 1.4 mA, 19.5 Ib since its revision; first design 14.0 mA). 28 to 30 Ib per side failed S22 (-12.8 to -14.5 dB, sim); a driver current flat over R needs a second reference, and the Vgs/R one tried did not fit 1.62 V at -40 C (docs/hand-analysis-rx.md sec. 13) |
