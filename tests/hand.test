@@ -78,8 +78,8 @@ test hand-6 {table form names every state and the columns} -body {
     expr {$st == 0 && [regexp {1111\s+76\.0\s+6\.31k\s+3\.15k} $out] && [string match *2kT/RF* $out]}
 } -result 1
 
-test hand-7 {SPICE suffixes parsed as ngspice does} -body {
-    lassign [drtia hand -cpd 450fF -bw 0.3g -format csv] st1 a
+test hand-7 {SPICE scale suffixes in either case, as ngspice reads them (450F is 450 fF; a unit after the suffix is refused: tests/verdict.test)} -body {
+    lassign [drtia hand -cpd 450F -bw 0.3G -format csv] st1 a
     lassign [drtia hand -cpd 0.45p -bw 300meg -format csv] st2 b
     expr {$st1 == 0 && $a eq $b}
 } -result 1

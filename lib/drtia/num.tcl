@@ -1,6 +1,7 @@
 # SPICE numbers: 0.45p, 100meg, 6m, 1.62, 2.5e-3, 10k, 3mil.
-# Scale suffixes as ngspice reads them (case-insensitive); letters after the
-# suffix are ignored, as ngspice ignores them (0.45pF, 100MHz).
+# A number and at most one scale suffix of ngspice's (case-insensitive),
+# with nothing after it: ngspice would read 0.45pF or 0.45pp as 0.45p, but
+# here a letter after the suffix is a typo, not a unit, and is refused.
 namespace eval ::drtia::num {
     variable scale {
         t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18
@@ -18,18 +19,10 @@ proc ::drtia::num::parse {text {what value}} {
     regsub {^([+-]?)0+([0-9])} $mant {\1\2} mant
     set mult 1.0
     if {$suf ne ""} {
-        set found 0
-        # meg and mil before m; the rest are one letter
-        foreach {k v} $scale {
-            if {[string match $k* $suf]} {
-                set mult $v
-                set found 1
-                break
-            }
+        if {![dict exists $scale $suf]} {
+            ::drtia::usage_error "$what: '$text' has '$suf' after the number, which is not one of the scale suffixes [join [dict keys $scale] {, }] (nothing may follow the suffix)"
         }
-        if {!$found} {
-            ::drtia::usage_error "$what: '$text' has an unknown scale suffix '$suf'"
-        }
+        set mult [dict get $scale $suf]
     }
     return [expr {double($mant) * $mult}]
 }

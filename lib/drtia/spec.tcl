@@ -13,30 +13,80 @@ proc ::drtia::spec::path {{blk ""}} {
     return [::drtia::block::spec_file $blk]
 }
 
-# Rows of the table as dicts; the limit is parsed into op and value.
+# Rows of the table as dicts; the limit is parsed into op and value. Every
+# cell is checked: a limit is <= X, >= X, |x| <= X or report with X a
+# number and at most one scale suffix; ids are unique; bench, measure,
+# codes and points are ones of the block. A bad cell is one line naming the
+# file, line and cell.
 proc ::drtia::spec::rows {{blk ""}} {
     variable cols
     variable block
     if {$blk eq ""} { set blk $block }
+    set path [path $blk]
+    set text [::drtia::readfile $path]
+    # parsed once per text: a check asks for rows thousands of times
+    variable parsed
+    if {[info exists parsed($blk,$path)] && [lindex $parsed($blk,$path) 0] eq $text} { return [lindex $parsed($blk,$path) 1] }
+    set file [::drtia::spec::relpath $path]
     set rows {}
+    set ids {}
     set n 0
-    foreach line [split [::drtia::readfile [path $blk]] \n] {
+    set ln 0
+    foreach line [split $text \n] {
+        incr ln
         if {![string match |* [string trim $line]]} continue
         incr n
-        if {$n <= 2} continue  ;# header and rule
+        if {$n == 1} {
+            set head [lmap c [lrange [split [string trim $line] |] 1 end-1] {string trim $c}]
+            if {$head ne $cols} { ::drtia::fail "$file line $ln: the table's header is '[join $head { | }]', expected '[join $cols { | }]'" }
+            continue
+        }
+        if {$n == 2} continue
         set line [string map {\\| \x01} [string trim $line]]
         set cells {}
         foreach c [lrange [split $line |] 1 end-1] {
             lappend cells [string trim [string map {\x01 |} $c]]
         }
         if {[llength $cells] != [llength $cols]} {
-            ::drtia::fail "spec table: row $n has [llength $cells] cells, expected [llength $cols]"
+            ::drtia::fail "$file line $ln: [llength $cells] cells, expected [llength $cols] ([join $cols {, }])"
         }
         set r [dict create]
         foreach c $cols v $cells { dict set r $c $v }
-        dict set r points [split [dict get $r points] ,]
-        dict set r codes [expr {[dict get $r codes] eq "all" ? [::drtia::block::codes $blk] : [split [dict get $r codes] ,]}]
-        dict set r bench [::drtia::block::bench $blk [dict get $r bench]]
+        set id [dict get $r id]
+        set at "$file line $ln, row $id"
+        if {![regexp {^[a-z][a-z0-9_]*$} $id]} { ::drtia::fail "$file line $ln, cell id: '$id' is not a row id (lower-case letters, digits, _)" }
+        if {$id in $ids} { ::drtia::fail "$at, cell id: '$id' is a second row of that id" }
+        lappend ids $id
+        # bench and measure: a bench of the block and a figure it measures
+        set short [dict get $r bench]
+        if {$short ni [::drtia::block::benches $blk]} {
+            ::drtia::fail "$at, cell bench: '$short' is not a bench of block $blk ([join [::drtia::block::benches $blk] {, }])"
+        }
+        dict set r bench [::drtia::block::bench $blk $short]
+        set figs [dict keys [::drtia::bench::units [dict get $r bench]]]
+        if {[dict get $r measure] ni $figs} {
+            ::drtia::fail "$at, cell measure: '[dict get $r measure]' is not a figure of bench $short ([join $figs {, }])"
+        }
+        # codes: all, or codes of the block
+        if {[dict get $r codes] eq "all"} {
+            dict set r codes [::drtia::block::codes $blk]
+        } else {
+            set cs [split [dict get $r codes] ,]
+            foreach c $cs {
+                if {$c ni [::drtia::block::codes $blk]} {
+                    ::drtia::fail "$at, cell codes: '$c' is not a code of block $blk ([join [::drtia::block::codes $blk] {, }])"
+                }
+            }
+            dict set r codes $cs
+        }
+        # points: the check's named points, mc, matrix, or a matrix point
+        set pts [split [dict get $r points] ,]
+        if {![llength $pts]} { ::drtia::fail "$at, cell points: empty" }
+        foreach p $pts {
+            if {$p in {mc matrix} || ![catch {::drtia::corner::point $p}]} continue
+            ::drtia::fail "$at, cell points: '$p' is not a point (typ, slow, fast, cold, hot, mc, matrix or a matrix point such as ss-hh_1.62V_-40C)"
+        }
+        dict set r points $pts
         dict set r block $blk
         set lim [dict get $r limit]
         if {$lim eq "report"} {
@@ -44,14 +94,24 @@ proc ::drtia::spec::rows {{blk ""}} {
             dict set r lim 0
         } elseif {[regexp {^(\|x\|\s*)?(<=|>=)\s*(\S+)$} $lim -> abs op val]} {
             dict set r op [expr {$abs ne "" ? "abs$op" : $op}]
-            dict set r lim [::drtia::num::parse $val "spec limit of [dict get $r id]"]
+            # a bad number is a failure of the table here, not a usage error
+            if {[catch {::drtia::num::parse $val "$at, cell limit"} v]} { ::drtia::fail $v }
+            dict set r lim $v
         } else {
-            ::drtia::fail "spec table: limit '$lim' of row [dict get $r id] is not <= X, >= X, |x| <= X or report"
+            ::drtia::fail "$at, cell limit: '$lim' is not <= X, >= X, |x| <= X or report"
         }
         lappend rows $r
     }
-    if {![llength $rows]} { ::drtia::fail "spec table [path $blk] has no rows" }
+    if {![llength $rows]} { ::drtia::fail "spec table $file has no rows" }
+    set parsed($blk,$path) [list $text $rows]
     return $rows
+}
+
+# A path inside the project as the project names it (spec/spec.md).
+proc ::drtia::spec::relpath {p} {
+    set root "$::drtia::root/"
+    if {[string first $root $p] == 0} { return [string range $p [string length $root] end] }
+    return $p
 }
 
 # A row by id: the current block's table first, then the other blocks'.

@@ -59,7 +59,12 @@ against the serial estimate.
     drtia views [-block core|rx|all] [-short] [-j N]
     drtia benchmark [-check] [-mc] [-j N]
 
-Numbers take SPICE suffixes as ngspice reads them (`0.45p`, `100meg`, `6m`).
+Numbers take one SPICE scale suffix, in either case (`0.45p`, `100meg`, `6m`),
+and nothing after it: `0.45pF` or `0.45pp`, which ngspice would read as
+`0.45p`, is refused with one line (exit 2). The specification tables are
+read the same way: a limit, bench, measure, code or point that is not one
+of the block's, or a second row of one id, fails with one line naming the
+file, line and cell.
 A sweep is `LO:HI:STEP` (HI included when it falls on the grid) or a comma
 list (`0.3p,0.45p,0.6p`).
 Codes are thermometer codes B4B3B2B1: `0000` (60 dBOhm), `0001`, `0011`,
