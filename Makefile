@@ -59,16 +59,21 @@ check-rx-rc:
 # report docs/margins.md), and every phase-2 row (VGA, driver, chain) over
 # the same matrix on the schematic; the failures are written to the
 # not-yet-met list spec/unmet.md, and the target fails while it holds one.
+# A check that ends with failing rows exits 1 and the sign-off goes on (its
+# rows go to the list); any other status stops it. A check that crashed or
+# was killed leaves its run marked as started, and drtia unmet -write then
+# refuses to write the list (so does a missing run or a bench not measured).
+CHECKED = || [ $$? -eq 1 ]
 signoff:
-	-./drtia check -points all -j $(J)
-	-./drtia check -block vga -points all -j $(J)
-	-./drtia check -block driver -points all -j $(J)
-	-./drtia check -block rx -points all -j $(J)
+	./drtia check -points all -j $(J) $(CHECKED)
+	./drtia check -block vga -points all -j $(J) $(CHECKED)
+	./drtia check -block driver -points all -j $(J) $(CHECKED)
+	./drtia check -block rx -points all -j $(J) $(CHECKED)
 	./drtia layout && ./drtia drc && ./drtia lvs && ./drtia pex
-	-./drtia check -points all -view rc -j $(J)
-	-./drtia check -points all -view c -j $(J)
+	./drtia check -points all -view rc -j $(J) $(CHECKED)
+	./drtia check -points all -view c -j $(J) $(CHECKED)
 	./drtia layout -block rx && ./drtia drc -block rx && ./drtia lvs -block rx && ./drtia pex -block rx
-	-./drtia check -block rx -points all -view rc -j $(J)
+	./drtia check -block rx -points all -view rc -j $(J) $(CHECKED)
 	./drtia unmet -write
 
 mc:
@@ -92,8 +97,8 @@ evm:
 	./drtia evm -dc -doc -j $(J)
 
 cpd:
-	-./drtia check -cpd 0.2p:1p:0.1p -cpad 150f -short -doc -j $(J)
-	-./drtia check -block rx -cpd 0.2p:1p:0.1p -cpad 150f -short -doc -j $(J)
+	st=0; ./drtia check -cpd 0.2p:1p:0.1p -cpad 150f -short -doc -j $(J) || st=1; \
+	./drtia check -block rx -cpd 0.2p:1p:0.1p -cpad 150f -short -doc -j $(J) || st=1; exit $$st
 
 bench:
 	./drtia benchmark -check -mc -j $(J)

@@ -45,7 +45,7 @@ test unmet-list {the repository's not-yet-met list parses; malformed lists are r
     list [dict exists $u measured] $bad
 } -result {1 {1 1}}
 
-test unmet-known {a failure on the list is UNMET (exit 0); a listed row that passes is STALE (exit 1)} -body {
+test unmet-known {a failure on the list is UNMET (exit 0) while no worse than listed; listed better than measured is FAIL, regressed; a listed row that passes is STALE (exit 1)} -body {
     need ngspice PDK_ROOT
     # a copy of the table with the im3 limit planted at -60 dBc: a failure
     # at typ whatever the design
@@ -56,6 +56,9 @@ test unmet-known {a failure on the list is UNMET (exit 0); a listed row that pas
     set ::env(DRTIA_SPEC) $spec
     set ::env(DRTIA_UNMET) [file join $::root tests cases unmet typ_im3.md]
     lassign [drtia check -rows im3 -points typ -short -j 1] st1 out1
+    # listed at -49.50 dBc: the measured -49.09 is a regression
+    set ::env(DRTIA_UNMET) [file join $::root tests cases unmet typ_im3_worse.md]
+    lassign [drtia check -rows im3 -points typ -short -j 1] st4 out4
     # with an empty list the same is a plain FAIL
     set ::env(DRTIA_UNMET) [file join $::root tests cases unmet empty.md]
     lassign [drtia check -rows im3 -points typ -short -j 1] st3 out3
@@ -63,8 +66,10 @@ test unmet-known {a failure on the list is UNMET (exit 0); a listed row that pas
     set ::env(DRTIA_UNMET) [file join $::root tests cases unmet stale.md]
     lassign [drtia check -rows vos -points typ -short -j 1] st2 out2
     unset ::env(DRTIA_UNMET)
-    list $n $st1 [regexp -line {^im3\s.*UNMET$} $out1] $st2 [regexp -line {^vos\s.*STALE$} $out2] $st3 [regexp -line {^im3\s.*FAIL$} $out3]
-} -cleanup {file delete [file join $::root build tests spec_im3_planted.md]} -result {1 0 1 1 1 1 1}
+    if {$st1 || !$st4} { puts $out1; puts $out4 }
+    list $n $st1 [regexp -line {^im3\s.*\sUNMET(\s|$)} $out1] $st4 [regexp -line {^im3\s.*\sFAIL \(regressed: -49.09 at 0000, worse than the listed -49.50\)$} $out4] \
+        $st2 [regexp -line {^vos\s.*\sSTALE(\s|$)} $out2] $st3 [regexp -line {^im3\s.*\sFAIL$} $out3]
+} -cleanup {file delete [file join $::root build tests spec_im3_planted.md]} -result {1 0 1 1 1 1 1 1 1}
 
 test unmet-alias {a row listed at a matrix point is the same row at the named point with its corner, supply and temperature} -body {
     set u [dict create notbuilt {} measured [list \
@@ -74,7 +79,7 @@ test unmet-alias {a row listed at a matrix point is the same row at the named po
         [::drtia::spec::listed $u im3 ff-ll_1.8V_-40C sch]
 } -result {1 0 1 0 0}
 
-test unmet-write-blocks {drtia unmet -write takes the phase-2 blocks' failures from their sign-off runs, keeps a written cause, drops a row that passes now, keeps the rows of a run it does not have} -body {
+test unmet-write-blocks {drtia unmet -write takes every block's failures from its sign-off run (all six runs there), keeps a written cause, drops a row that passes now or is no longer found, and names each run in the header} -body {
     set b [file join $::root build tests unmetwrite]
     file delete -force $b
     file mkdir [file join $b check]
@@ -87,9 +92,12 @@ test unmet-write-blocks {drtia unmet -write takes the phase-2 blocks' failures f
     unset ::env(DRTIA_BUILD)
     set u [::drtia::spec::unmet $list]
     set got [lmap d [dict get $u measured] {list [dict get $d id] [dict get $d point] [dict get $d view] [dict get $d value] [dict get $d cause]}]
+    set t [::drtia::readfile $list]
     list $n [lsort $got] [llength [dict get $u notbuilt]] \
-        [regexp {from build/check/check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/rx_check_sch_all_cpd4.5e-13_cg_full.tsv\.} [::drtia::readfile $list]]
-} -cleanup {file delete -force [file join $::root build tests unmetwrite]} -result {3 {{ein100 slow rc 5.22pA/rtHz {no rc sign-off run: kept}} {rx_idd ff-ll_1.98V_125C sch 14.2mA {written cause, kept}} {rx_idd sf-ll_1.98V_125C sch 12.7mA {measured by make signoff; cause not yet analysed}}} 1 1}
+        [regexp {\- core, sch: `[^`]*check/check_sch_all_cpd4.5e-13_cg_full.tsv` \(full form, \d{4}-\d\d-\d\d\): 0 row} $t] \
+        [regexp {\- rx, sch: `[^`]*check/rx_check_sch_all_cpd4.5e-13_cg_full.tsv` \(full form, [-0-9]+\): 2 row\(s\), 1 of them on the list before \(cause kept\), 1 new} $t] \
+        [regexp -all -line {^- (core|vga|driver|rx), (sch|rc): `} $t]
+} -cleanup {file delete -force [file join $::root build tests unmetwrite]} -result {3 {{ein100 ff-hh_1.62V_125C rc 5.35pA/rtHz {measured by make signoff; cause not yet analysed}} {rx_idd ff-ll_1.98V_125C sch 14.2mA {written cause, kept}} {rx_idd sf-ll_1.98V_125C sch 12.7mA {measured by make signoff; cause not yet analysed}}} 1 1 1 6}
 
 test unmet-write-short {with no full-form sign-off run of a view, drtia unmet -write takes the short form's run of the same matrix and names it in the header} -body {
     set b [file join $::root build tests unmetshort]
@@ -104,9 +112,12 @@ test unmet-write-short {with no full-form sign-off run of a view, drtia unmet -w
     unset ::env(DRTIA_BUILD)
     set u [::drtia::spec::unmet $list]
     set got [lmap d [dict get $u measured] {list [dict get $d id] [dict get $d point] [dict get $d view] [dict get $d value]}]
+    set t [::drtia::readfile $list]
     list $n [lsort $got] \
-        [regexp {from build/check/check_sch_all_cpd4.5e-13_cg_full.tsv, build/check/check_rc_all_cpd4.5e-13_cg_short.tsv, build/check/rx_check_sch_all_cpd4.5e-13_cg_full.tsv\.} [::drtia::readfile $list]]
-} -cleanup {file delete -force [file join $::root build tests unmetshort]} -result {3 {{ein100 ff-hh_1.62V_125C rc 5.35pA/rtHz} {rx_idd ff-ll_1.98V_125C sch 14.2mA} {rx_idd sf-ll_1.98V_125C sch 12.7mA}} 1}
+        [regexp {\- core, rc: `[^`]*check/check_rc_all_cpd4.5e-13_cg_short.tsv` \(short form, [-0-9]+\): 1 row} $t] \
+        [regexp {\- rx, rc: `[^`]*check/rx_check_rc_all_cpd4.5e-13_cg_short.tsv` \(short form} $t] \
+        [regexp {\- core, sch: `[^`]*check/check_sch_all_cpd4.5e-13_cg_full.tsv` \(full form} $t]
+} -cleanup {file delete -force [file join $::root build tests unmetshort]} -result {3 {{ein100 ff-hh_1.62V_125C rc 5.35pA/rtHz} {rx_idd ff-ll_1.98V_125C sch 14.2mA} {rx_idd sf-ll_1.98V_125C sch 12.7mA}} 1 1 1}
 
 # bw of the check's bw row at typ, and its verdict
 proc check_bw {out} {

@@ -77,3 +77,39 @@ proc capture {script} {
     if {$rc} { return -options $opt $res }
     return $::_captured
 }
+
+# pids of the processes (other than this one) whose environment holds
+# DRTIA_BUILD=b: every drtia child and ngspice of a run in that folder
+proc run_procs {b {what ""}} {
+    set out {}
+    foreach d [glob -nocomplain -directory /proc {[0-9]*}] {
+        set p [file tail $d]
+        if {$p == [pid]} continue
+        if {[catch {set f [open $d/environ rb]; set e [read $f]; close $f}]} continue
+        if {[lsearch -exact [split $e \0] DRTIA_BUILD=$b] < 0} continue
+        if {$what ne ""} {
+            if {[catch {set f [open $d/cmdline rb]; set c [read $f]; close $f}]} continue
+            if {![string match *$what* $c]} continue
+        }
+        lappend out $p
+    }
+    return $out
+}
+
+# Wait until script is true, asking at most polls times (100 ms apart);
+# 1 when it came true. A limit by count: the verdict is the condition, the
+# count only keeps a test from waiting for ever.
+proc wait_for {script polls} {
+    for {set i 0} {$i < $polls} {incr i} {
+        if {[uplevel 1 $script]} { return 1 }
+        after 100
+    }
+    return 0
+}
+
+# start drtia in the background; returns the channel (its pid: [pid $f])
+proc drtia_bg {args} {
+    set f [open |[list [info nameofexecutable] [file join $::root drtia] {*}$args 2>@1] r]
+    fconfigure $f -blocking 0
+    return $f
+}

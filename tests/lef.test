@@ -132,14 +132,13 @@ test lef-current {the committed views/drtia_core.lef is the one Magic writes fro
     set diff
 } -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] fresh.lef]} -result {}
 
-test lef-route {OpenROAD: the macro in a small design, every signal pin routed to a top-level pin round the block, the supplies on a metal5 grid; no detailed-routing violation, under 2 minutes} -body {
+test lef-route {OpenROAD: the macro in a small design, every signal pin routed to a top-level pin round the block, the supplies on a metal5 grid; no detailed-routing violation, in at most 4 of the detailed router's optimization iterations (2 on this LEF; its wall time is printed, not judged)} -body {
     need openroad magic PDK_ROOT
-    set t0 [clock milliseconds]
     set r [::drtia::views::lef_route $::lef [file join [::tcltest::temporaryDirectory] openroad]]
-    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    puts [format "lef-route: %d signal nets, detailed-routing violations %s, power %s, %.1f s (openroad %.1f s)" \
-        [llength [dict get $r pins]] [dict get $r violations] [dict get $r power] $secs [dict get $r seconds]]
-    list [dict get $r violations] [dict get $r unrouted] [dict get $r power] [lsort [dict get $r pins]] [expr {$secs < 120}]
+    puts [format "lef-route: %d signal nets, detailed-routing violations %s, %d optimization iterations, power %s (openroad %.1f s)" \
+        [llength [dict get $r pins]] [dict get $r violations] [dict get $r iterations] [dict get $r power] [dict get $r seconds]]
+    list [dict get $r violations] [dict get $r unrouted] [dict get $r power] [lsort [dict get $r pins]] \
+        [expr {[dict get $r iterations] >= 1 && [dict get $r iterations] <= 4}]
 } -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] openroad]} -result [list 0 {} {VDD OK VSS OK} {B1 B2 B3 B4 IBIAS INM INP OUTM OUTP} 1]
 
 test lef-route-detects {the same design with pins deep inside the block and no DIRECTION/USE (the LEF before issue 11) does not route} -body {

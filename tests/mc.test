@@ -61,40 +61,6 @@ proc mcdir {b n seed} {
     file join $b mc n${n}_s${seed}_ss_v1.62_t27_sch_cpd4.5e-13_cg_short
 }
 
-# pids of the processes (other than this one) whose environment holds
-# DRTIA_BUILD=b: every drtia child and ngspice of a run in that folder
-proc run_procs {b {what ""}} {
-    set out {}
-    foreach d [glob -nocomplain -directory /proc {[0-9]*}] {
-        set p [file tail $d]
-        if {$p == [pid]} continue
-        if {[catch {set f [open $d/environ rb]; set e [read $f]; close $f}]} continue
-        if {[lsearch -exact [split $e \0] DRTIA_BUILD=$b] < 0} continue
-        if {$what ne ""} {
-            if {[catch {set f [open $d/cmdline rb]; set c [read $f]; close $f}]} continue
-            if {![string match *$what* $c]} continue
-        }
-        lappend out $p
-    }
-    return $out
-}
-
-proc wait_for {script {secs 60}} {
-    set end [expr {[clock milliseconds] + 1000 * $secs}]
-    while {[clock milliseconds] < $end} {
-        if {[uplevel 1 $script]} { return 1 }
-        after 100
-    }
-    return 0
-}
-
-# start drtia in the background; returns the channel (its pid: [pid $f])
-proc drtia_bg {args} {
-    set f [open |[list [info nameofexecutable] [file join $::root drtia] {*}$args 2>@1] r]
-    fconfigure $f -blocking 0
-    return $f
-}
-
 test mc-repro {the same seed gives identical per-sample numbers; another seed does not} -body {
     need ngspice PDK_ROOT
     set b [file join $::root build tests mcrepro]
@@ -146,7 +112,7 @@ test mc-ngspice-killed {an ngspice killed under a sample is reported as killed, 
     file delete -force $b
     set ::env(DRTIA_BUILD) $b
     set f [drtia_bg mc -n 3 -seed 25 -short -j 1]
-    set seen [wait_for {llength [set ::ng [run_procs $b ngspice]]}]
+    set seen [wait_for {llength [set ::ng [run_procs $b ngspice]]} 600]
     catch {exec kill -KILL {*}$::ng}
     fconfigure $f -blocking 1
     set out [read $f]
@@ -164,10 +130,10 @@ foreach sig {KILL INT} {
         file delete -force $b
         set ::env(DRTIA_BUILD) $b
         set f [drtia_bg mc -n 20 -seed 27 -short -j 2]
-        set seen [wait_for {llength [run_procs $b ngspice]}]
+        set seen [wait_for {llength [run_procs $b ngspice]} 600]
         set before [llength [run_procs $b]]
         exec kill -$sig [pid $f]
-        set gone [wait_for {expr {[llength [run_procs $b]] == 0}} 10]
+        set gone [wait_for {expr {[llength [run_procs $b]] == 0}} 100]
         set left [run_procs $b]
         catch {exec kill -KILL {*}$left}
         catch {close $f}

@@ -175,21 +175,17 @@ test rxlayout-rc-once {the receiver's R+C netlist counts every capacitance once:
     set ::drtia::layout::block core
 } -result {1 1 1}
 
-test rxlayout-check-rc {drtia check -block rx -view rc -short holds the receiver's table on its own R+C extraction: every row at typ and fast, every row at slow but the three spec/unmet.md (phase2-layout) names there with their cause (rx_flat, rx_ein100, rx_ein_agc), whose values it prints; the report row rx_ovs, a transient bench of its own with no limit, aside (drtia check -block rx -view rc prints it)} -body {
+test rxlayout-check-rc {drtia check -block rx -view rc -short holds the receiver's table on its own R+C extraction at typ, slow and fast: exit 0, no FAIL; the misses it accepts are the rows spec/unmet.md lists for the rc view at those points (UNMET only while no worse than listed), which it prints; the report row rx_ovs, a transient bench of its own with no limit, aside (drtia check -block rx -view rc prints it)} -body {
     need ngspice magic PDK_ROOT
-    set t0 [clock seconds]
     set rows [lmap r [::drtia::spec::rows rx] { expr {[dict get $r id] eq "rx_ovs" ? [continue] : [dict get $r id]} }]
     lassign [drtia check -block rx -view rc -short -rows [join $rows ,] -j $::jobs] st out
-    set known {rx_flat,slow rx_ein100,slow rx_ein_agc,slow}
-    set other 0
+    set fails [regexp -all -line {\sFAIL(\s|$)} $out]
     foreach l [split $out \n] {
-        if {![regexp {^(rx_\S+)\s+(\S+)\s.*\sFAIL\s*$} $l -> id pt]} continue
-        if {"$id,$pt" in $known} { puts "rxlayout-check-rc: listed in spec/unmet.md: $l" } else { incr other }
+        if {[regexp {\sUNMET(\s|$)} $l]} { puts "rxlayout-check-rc: on spec/unmet.md: $l" }
     }
-    puts "rxlayout-check-rc: [expr {[clock seconds] - $t0}] s"
-    if {$other} { puts $out }
-    list [regexp {(\d+) rows, } $out -> n] $other
-} -result {1 0}
+    if {$st || $fails} { puts $out }
+    list $st $fails [regexp {(\d+) rows, 0 FAIL, } $out]
+} -result {0 0 1}
 
 test rxlayout-faults {planted faults on the receiver top, each caught by the check that names it} -body {
     need magic netgen klayout PDK_ROOT

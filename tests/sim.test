@@ -36,15 +36,14 @@ test leading-zero {numbers with a leading zero are decimal, not octal} -body {
     list [dict get $o -n] [dict get $o -seed] [dict get $o -vdd]
 } -result {10 8 1.62}
 
-test faults-points-first {faults -points foo is refused before anything runs} -body {
+test faults-points-first {faults -points foo is refused before anything runs: nothing is made in the build folder (no fault folder, no netlist, no run)} -body {
     set b [file join [::tcltest::temporaryDirectory] faultspts]
     file delete -force $b
     set ::env(DRTIA_BUILD) $b
-    set t0 [clock milliseconds]
     set r [drtia faults -points typ,foo -short]
     unset ::env(DRTIA_BUILD)
-    list [usage_error_ok $r] [file exists [file join $b faults]] [expr {[clock milliseconds] - $t0 < 5000}]
-} -cleanup {file delete -force $b} -result {1 0 1}
+    list [usage_error_ok $r] [file exists [file join $b faults]] [glob -nocomplain -directory $b *]
+} -cleanup {file delete -force $b} -result {1 0 {}}
 
 test build-unwritable {a build folder that cannot be made: one line, exit 1, no stack trace} -body {
     # under a regular file no folder can be made, whoever runs the test

@@ -80,10 +80,41 @@ proc ::drtia::check::summary_path {o} {
     return [file join [::drtia::build_dir check] [::drtia::fitname $name].tsv]
 }
 
+# The marker of a check that started and has not finished (a crash or a
+# kill leaves it): drtia unmet -write takes no summary that has one.
+proc ::drtia::check::started_path {o} {
+    return [string map {.tsv .started} [summary_path $o]]
+}
+
+# The worst point of each required row of a summary ({id point value code
+# margin result ...} per row and point): the worst verdict first (FAIL,
+# regressed included, then STALE, UNMET, PASS), within one verdict the
+# least margin (a row not measured has none and comes first). Rows in the
+# order they first appear; report and info rows are left out.
+proc ::drtia::check::worst {summary} {
+    set rank {FAIL 3 STALE 2 UNMET 1 PASS 0}
+    set best [dict create]
+    set order {}
+    foreach s $summary {
+        lassign $s id p v c m res
+        if {![dict exists $rank $res]} continue
+        set k [list [dict get $rank $res] [expr {$m eq "" ? 1e300 : -$m}]]
+        if {![dict exists $best $id]} { lappend order $id }
+        if {![dict exists $best $id] || [lindex $k 0] > [lindex [dict get $best $id] 0 0] ||
+            ([lindex $k 0] == [lindex [dict get $best $id] 0 0] && [lindex $k 1] > [lindex [dict get $best $id] 0 1])} {
+            dict set best $id [list $k [lrange $s 0 5]]
+        }
+    }
+    return [lmap id $order {lindex [dict get $best $id] 1}]
+}
+
 proc ::drtia::check::run {o} {
     set ::drtia::spec::block [dict get $o -block]
     ::drtia::sim::check_view check $o
     if {[llength [dict get $o -cpd]] > 1 || [llength [dict get $o -idc]] > 1} { return [::drtia::sweep::check $o] }
+    # from here until its summary is written the run is marked as started:
+    # a crash or a kill leaves the marker, and drtia unmet -write refuses it
+    ::drtia::writefile [started_path $o] "started [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}] pid [pid]\n"
     ::drtia::need_tool ngspice
     ::drtia::pdk
     set specrows [::drtia::spec::rows]
@@ -115,7 +146,6 @@ proc ::drtia::check::run {o} {
     puts "drtia check  block [dict get $o -block]  view [dict get $o -view]  points [join $points ,][expr {[dict get $o -short] ? "  (short form)" : ""}]"
     puts [format $fmt id point "brief" limit measured code margin result]
     set summary {}
-    set worst [dict create]
     foreach p $points {
         set pres [expr {[dict exists $bypoint $p] ? [dict get $bypoint $p] : {}}]
         foreach j [::drtia::spec::judge $specrows $pres $p] {
@@ -123,52 +153,55 @@ proc ::drtia::check::run {o} {
             set brief [dict get $r brief]
             if {[string length $brief] > 34} { set brief "[string range $brief 0 31].." }
             set req [dict get $j required]
+            set failing [join [lmap f [dict get $j failing] {lindex $f 0}] ,]
+            # on the not-yet-met list: UNMET while no worse than listed,
+            # FAIL (regressed) when worse, STALE when it passes
+            set lv [expr {$req && [dict get $r op] ne "report" ? [::drtia::spec::listed_verdict $unmet $j [dict get $o -view]] : {}}]
             if {[dict get $j missing]} {
                 set key $p,[dict get $r bench]
                 set why [expr {[dict exists $failures $key] ? [dict get $failures $key] : "not measured"}]
                 set res [expr {$req ? "FAIL" : "info:FAIL"}]
+                if {[llength $lv]} { lassign $lv res lwhy; set why "$why; $lwhy" }
                 puts [format $fmt [dict get $j id] $p $brief [dict get $r limit] - - - "$res ($why)"]
-                if {$req} { incr nfail }
-                lappend summary [list [dict get $j id] $p "" "" "" $res]
+                if {$res eq "FAIL"} { incr nfail } elseif {$res eq "UNMET"} { incr nunmet }
+                lappend summary [list [dict get $j id] $p "" "" "" $res $failing]
                 continue
             }
             set u [dict get $r unit]
             set res [expr {[dict get $r op] eq "report" ? "report" : ([dict get $j pass] ? "PASS" : "FAIL")}]
-            if {$req && $res ne "report" && [::drtia::spec::listed $unmet [dict get $j id] $p [dict get $o -view]]} {
-                # on the not-yet-met list: a FAIL there is known, a PASS makes the row stale
-                set res [expr {$res eq "FAIL" ? "UNMET" : "STALE"}]
-                if {$res eq "UNMET"} { incr nunmet } else { incr nfail }
+            set note ""
+            if {[llength $lv]} {
+                lassign $lv res why
+                if {$res eq "UNMET"} { incr nunmet } else { set note " ($why)" }
             }
-            if {$res eq "FAIL" && $req} { incr nfail }
+            if {$res in {FAIL STALE} && $req} { incr nfail }
             if {!$req && $res ne "report"} { set res info:$res }
             set m [expr {[dict get $r op] eq "report" ? "-" : [::drtia::results::show [dict get $j margin] $u]}]
             puts [format $fmt [dict get $j id] $p $brief [dict get $r limit] \
-                [::drtia::results::show [dict get $j value] $u] [dict get $j code] $m $res]
-            lappend summary [list [dict get $j id] $p [dict get $j value] [dict get $j code] [dict get $j margin] $res]
-            if {$req && $res in {PASS FAIL UNMET STALE}} {
-                set id [dict get $j id]
-                if {![dict exists $worst $id] || [dict get $j margin] < [lindex [dict get $worst $id] 3]} {
-                    dict set worst $id [list $p [dict get $j value] [dict get $j code] [dict get $j margin] $res]
-                }
-            }
+                [::drtia::results::show [dict get $j value] $u] [dict get $j code] $m $res$note]
+            lappend summary [list [dict get $j id] $p [dict get $j value] [dict get $j code] [dict get $j margin] $res $failing]
         }
     }
     if {[llength $points] > 1} {
-        puts "\nworst point of each row over [llength $points] points:"
+        puts "\nworst point of each row over [llength $points] points (its worst verdict: FAIL, STALE, UNMET, then PASS; within one, the least margin):"
         set wtsv "id\tpoint\tvalue\tcode\tmargin\tresult\n"
-        dict for {id w} $worst {
-            lassign $w p v c m res
+        foreach w [worst $summary] {
+            lassign $w id p v c m res
             set r [::drtia::spec::row $id]
             set u [dict get $r unit]
-            puts [format $fmt $id $p [string range [dict get $r brief] 0 33] [dict get $r limit] [::drtia::results::show $v $u] $c [::drtia::results::show $m $u] $res]
+            # (not through expr: it would read the shown 1.00 back as 1.0)
+            set vs -; set ms -; set cs -
+            if {$v ne ""} { set vs [::drtia::results::show $v $u]; set ms [::drtia::results::show $m $u]; set cs $c }
+            puts [format $fmt $id $p [string range [dict get $r brief] 0 33] [dict get $r limit] $vs $cs $ms $res]
             append wtsv [join [list $id $p $v $c $m $res] \t] \n
         }
         ::drtia::writefile [string map {.tsv _worst.tsv} [summary_path $o]] $wtsv
     }
-    set tsv "id\tpoint\tvalue\tcode\tmargin\tresult\n"
+    set tsv "id\tpoint\tvalue\tcode\tmargin\tresult\tfailing\n"
     foreach s $summary { append tsv [join $s \t] \n }
     ::drtia::writefile [summary_path $o] $tsv
-    puts [format "%d rows, %d FAIL, %d UNMET, %.0f s (info: rows the table does not require at that point; UNMET: failures on the not-yet-met list spec/unmet.md; STALE: a listed row that passes now, counted as FAIL)" \
+    file delete [started_path $o]
+    puts [format "%d rows, %d FAIL, %d UNMET, %.0f s (info: rows the table does not require at that point; UNMET: failures on the not-yet-met list spec/unmet.md, no worse than listed; a worse value or another failing code is FAIL, regressed; STALE: a listed row that passes now, counted as FAIL)" \
         [llength $summary] $nfail $nunmet [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return [expr {$nfail > 0}]
 }

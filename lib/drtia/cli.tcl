@@ -9,7 +9,7 @@ namespace eval ::drtia::cli {
 #   name     command word ("sim" takes a bench word first, see argspec)
 #   summary  one line for `drtia help`
 #   opts     list of {-name kind default help}; kind is one of
-#              num LO HI UNIT | sweep LO HI UNIT (X, LO:HI:STEP or A,B,..) | int LO HI | enum {a b} | str | flag | code | corner
+#              num LO HI UNIT | sweep LO HI UNIT (X, LO:HI:STEP or A,B,..) | int LO HI | enum {a b} | str | name (a file-name part) | flag | code | corner
 #   run      proc called with a dict of parsed options (and "args")
 #   argspec  list of positional argument names (each {name enum-list})
 proc ::drtia::cli::command {name summary opts run {argspec {}}} {
@@ -96,6 +96,13 @@ proc ::drtia::cli::value {oname kind text} {
             if {$text eq ""} { ::drtia::usage_error "$what: empty value" }
             return $text
         }
+        name {
+            # a part of a file name: no path separator, nothing that climbs
+            if {![regexp {^[A-Za-z0-9_.+-]+$} $text] || [string match *..* $text]} {
+                ::drtia::usage_error "$what: '$text' is not a name (letters, digits, _ . + -, no path separator and no ..)"
+            }
+            return $text
+        }
         zt {
             return [::drtia::hand::parse_zt $text]
         }
@@ -167,7 +174,12 @@ proc ::drtia::cli::main {argv} {
     variable commands
     set status [catch {
         set cmd [lindex $argv 0]
-        if {$cmd eq "" || $cmd in {help -help --help -h}} {
+        if {$cmd eq ""} {
+            # no command: the usage on stderr, exit 2 (a usage error)
+            puts -nonewline stderr [help]
+            return 2
+        }
+        if {$cmd in {help -help --help -h}} {
             set topic [lindex $argv 1]
             if {$topic ne "" && ![dict exists $commands $topic]} {
                 ::drtia::usage_error "help: unknown command '$topic'"

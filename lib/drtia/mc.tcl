@@ -226,12 +226,15 @@ proc ::drtia::mc::report {o dir rows wall} {
         if {$worstm eq "" || $minm < $worstm} { set worstm $minm; set worstk $i }
         foreach r $res {
             set key [dict get $r figure]
-            # per-sample worst of the other figures (largest magnitude)
+            # each sample's worst code of the other figures, in the sense of
+            # the table's limit on that figure (worse); a figure with no
+            # limit keeps its lowest and highest
             set v [dict get $r value]
-            if {![dict exists $others $key,$i] || abs($v) > abs([dict get $others $key,$i])} {
-                dict set others $key,$i $v
-                dict set others $key,unit [dict get $r unit]
+            set sn [sense $key]
+            foreach {ok keep} [expr {$sn eq "" ? [list $key,$i,lo min $key,$i,hi max] : [list $key,$i $sn]}] {
+                if {![dict exists $others $ok]} { dict set others $ok $v } else { dict set others $ok [worse $keep [dict get $others $ok] $v] }
             }
+            dict set others $key,unit [dict get $r unit]
         }
     }
     if {$worstfk ne ""} { set worstk $worstfk }
@@ -253,16 +256,26 @@ proc ::drtia::mc::report {o dir rows wall} {
         histogram $dir $id $vals $r
     }
     puts "judged per sample: its worst code for each row with mc among its points in spec/[file tail [::drtia::spec::path]]"
-    puts "other figures (per-sample worst code): mean / sigma"
+    puts "other figures: each sample's worst code (the highest of a <= row's figure, the lowest of a >= row's, the largest |x| of an |x| <= row's): mean / sigma / worst sample; a figure with no limit: its lowest and highest over samples and codes"
     foreach key [lsort -unique [lmap x [dict keys $others] {lindex [split $x ,] 0}]] {
+        set u [dict get $others $key,unit]
+        set sn [sense $key]
+        if {$sn eq ""} {
+            set lo [tcl::mathfunc::min {*}[lmap i [lsearch -all -inline -glob [dict keys $others] $key,*,lo] {dict get $others $i}]]
+            set hi [tcl::mathfunc::max {*}[lmap i [lsearch -all -inline -glob [dict keys $others] $key,*,hi] {dict get $others $i}]]
+            puts [format "  %-10s %12s %12s %12s  (no limit: lowest, highest)" $key "" [::drtia::results::show $lo $u] [::drtia::results::show $hi $u]]
+            continue
+        }
         set vals {}
         for {set i 1} {$i <= $n} {incr i} {
             if {[dict exists $others $key,$i]} { lappend vals [dict get $others $key,$i] }
         }
         if {![llength $vals]} continue
         lassign [meansd $vals] mean sd
-        set u [dict get $others $key,unit]
-        puts [format "  %-10s %12s %12s" $key [::drtia::results::show $mean $u] [::drtia::results::show $sd $u]]
+        set w [lindex $vals 0]
+        foreach v $vals { set w [worse $sn $w $v] }
+        puts [format "  %-10s %12s %12s %12s  (worst: %s)" $key [::drtia::results::show $mean $u] [::drtia::results::show $sd $u] \
+            [::drtia::results::show $w $u] [dict get {max highest min lowest absmax "largest |x|"} $sn]]
     }
     foreach f $fails { puts "sample [lindex $f 0] (seed [sample_seed [dict get $o -seed] [lindex $f 0]]) FAILS: [lindex $f 1]" }
     if {$worstk ne ""} {
@@ -273,6 +286,31 @@ proc ::drtia::mc::report {o dir rows wall} {
     foreach s $stats { append t "stat\t[join $s \t]\n" }
     ::drtia::writefile [file join $dir summary.tsv] $t
     return [expr {$k == $n ? 0 : 1}]
+}
+
+# The sense in which a figure gets worse, from the first row of the
+# block's table that limits it: max (<=), min (>=), absmax (|x| <=), or ""
+# when no row limits it.
+proc ::drtia::mc::sense {figure} {
+    foreach r [::drtia::spec::rows] {
+        if {[dict get $r measure] ne $figure} continue
+        switch -- [dict get $r op] {
+            <= { return max }
+            >= { return min }
+            abs<= { return absmax }
+        }
+    }
+    return ""
+}
+
+# The worse of two values in a sense (max, min, absmax).
+proc ::drtia::mc::worse {sense a b} {
+    switch -- $sense {
+        max    { return [expr {$b > $a ? $b : $a}] }
+        min    { return [expr {$b < $a ? $b : $a}] }
+        absmax { return [expr {abs($b) > abs($a) ? $b : $a}] }
+    }
+    error "worse: sense '$sense' is not max, min or absmax"
 }
 
 proc ::drtia::mc::by_margin {r a b} {

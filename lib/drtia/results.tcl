@@ -41,6 +41,34 @@ proc ::drtia::results::show {value unit} {
     }
 }
 
+# The number a shown value stands for (the inverse of show: 5.35pA/rtHz,
+# 12.5mA, 151MHz, 1.09 in dB); an error naming the text when it is not one.
+proc ::drtia::results::unshow {text unit} {
+    set t $text
+    if {$unit ni {dB dBc dBOhm deg %} && $unit ne "" && [string match *$unit $t]} {
+        set t [string range $t 0 end-[string length $unit]]
+    }
+    # eng's suffixes, case-sensitive (M is mega here, m milli)
+    set mult 1.0
+    set sfx {T 1e12 G 1e9 M 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {[dict exists $sfx [string index $t end]]} {
+        set mult [dict get $sfx [string index $t end]]
+        set t [string range $t 0 end-1]
+    }
+    if {![string is double -strict $t] || ![regexp {^[+-]?[0-9.]} $t]} {
+        return -code error "'$text' is not a value in $unit"
+    }
+    return [expr {$t * $mult}]
+}
+
+# The step of a value as show prints it: 0.01 for the dB-like units,
+# one unit of the third significant digit otherwise.
+proc ::drtia::results::resolution {value unit} {
+    if {$unit in {dB dBc dBOhm deg %}} { return 0.01 }
+    if {$value == 0} { return 0.0 }
+    return [expr {10.0 ** (floor(log10(abs($value))) - 2)}]
+}
+
 # Print rows as a table: one line per code, one column per figure.
 proc ::drtia::results::table {rows} {
     set figs {}

@@ -18,7 +18,7 @@ proc ::drtia::sim::opts {} {
         {-bias   {enum {cg ideal}}    cg    "bias reference: constant-gm cell (cg) or an ideal 50 uA source"}
         {-short  flag                 ""    "coarser sweeps and shorter transients (CI form)"}
         {-seed   {int 1 2147483646}   ""    "ngspice .option seed (mismatch sections such as ss_mm draw from it)"}
-        {-tag    str                  ""    "suffix of the run and results file names"}
+        {-tag    name                 ""    "suffix of the run and results file names (letters, digits, _ . + -; no path separator)"}
         {-j      {int 1 64}           2     "parallel ngspice processes of a sweep"}
     }
 }

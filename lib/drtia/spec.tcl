@@ -148,7 +148,7 @@ proc ::drtia::spec::passes {r v} {
 
 # Judge result rows (from results files) against the table.
 # Returns a list of dicts: id point value code margin pass required (worst
-# code); required is 0 where the table does not ask for the row at that point
+# code), failing (every code past the limit: {code value} pairs); required is 0 where the table does not ask for the row at that point
 # (such results are information, not a verdict).
 proc ::drtia::spec::judge {specrows results point {anybench 0}} {
     set out {}
@@ -156,6 +156,7 @@ proc ::drtia::spec::judge {specrows results point {anybench 0}} {
         set required [expr {$point in [dict get $r points] ||
             ("matrix" in [dict get $r points] && [regexp {^[a-z-]+_[0-9.]+V_-?[0-9]+C$} $point])}]
         set worst ""
+        set failing {}
         foreach x $results {
             if {[dict exists $x point] && [dict get $x point] ne $point} continue
             if {[dict get $x figure] ne [dict get $r measure]} continue
@@ -163,27 +164,31 @@ proc ::drtia::spec::judge {specrows results point {anybench 0}} {
             if {[dict get $x code] ni [dict get $r codes]} continue
             set v [dict get $x value]
             set m [margin $r $v]
+            if {[dict get $r op] ne "report" && $m < 0} { lappend failing [list [dict get $x code] $v] }
             if {$worst eq "" || $m < [dict get $worst margin] ||
                 ([dict get $r op] eq "report" && $v > [dict get $worst value])} {
                 set worst [dict create value $v code [dict get $x code] margin $m]
             }
         }
         if {$worst eq ""} {
-            lappend out [dict create id [dict get $r id] point $point value "" code "" margin "" pass 0 missing 1 required $required]
+            lappend out [dict create id [dict get $r id] point $point value "" code "" margin "" pass 0 missing 1 required $required failing {}]
             continue
         }
         lappend out [dict merge $worst [dict create id [dict get $r id] point $point \
-            pass [passes $r [dict get $worst value]] missing 0 required $required]]
+            pass [passes $r [dict get $worst value]] missing 0 required $required failing $failing]]
     }
     return $out
 }
 
 # --- the not-yet-met list (spec/unmet.md) -----------------------------------
 # Two tables. "Measured": spec rows that failed at a point in the last
-# sign-off run (make signoff writes them), keyed by id, point and view; a
-# check treats such a FAIL as UNMET (listed, printed, not a new failure) and
-# a listed row that now passes as STALE (a failure: the list must be
-# rewritten). "Not built": figures of the brief with no check yet.
+# sign-off run (make signoff writes them), keyed by id, point and view, with
+# the failing codes (a comma list) and the worst value. A check treats a
+# failure there as UNMET (listed, printed, not a new failure) only while
+# every failing code is a listed one and no value is worse than the listed
+# one by more than half its last printed digit (tolerance); otherwise it is
+# FAIL, "regressed". A listed row that passes now is STALE (a failure: the
+# list must be rewritten). "Not built": figures of the brief with no check yet.
 namespace eval ::drtia::spec {
     variable ucols {id point view code value limit run cause}
     variable ncols {id figure issue}
@@ -194,53 +199,138 @@ proc ::drtia::spec::unmet_path {} {
     return [file join $::drtia::root spec unmet.md]
 }
 
-# Parse the list: {measured {dict ...} notbuilt {dict ...}}; a malformed
-# row or an unknown spec row or point is a failure naming it.
+# The views a block is checked on.
+proc ::drtia::spec::views {blk} {
+    switch -- $blk {
+        core    { return {sch c rc} }
+        rx      { return {sch core-c core-rc c rc} }
+        default { return {sch} }
+    }
+}
+
+# Parse the list: {measured {dict ...} notbuilt {dict ...}}. Both sections
+# and their headers must be there; every cell of a measured row is checked
+# (a spec row, a PVT point, a view and codes of its block, a value in its
+# unit or "not measured", the table's limit, a date, a cause). Anything else
+# fails with one line naming the file and line.
 proc ::drtia::spec::unmet {{path ""}} {
-    variable ucols
-    variable ncols
     if {$path eq ""} { set path [unmet_path] }
     if {![file exists $path]} { ::drtia::fail "not-yet-met list $path is missing" }
-    set ids [all_ids]
+    return [unmet_text [::drtia::readfile $path] [relpath $path]]
+}
+
+proc ::drtia::spec::unmet_text {text file} {
+    variable ucols
+    variable ncols
     set out [dict create measured {} notbuilt {}]
     set sect ""
+    set seen {}
     set n 0
-    foreach line [split [::drtia::readfile $path] \n] {
+    foreach line [split $text \n] {
         incr n
-        if {[regexp {^##\s+Measured} $line]} { set sect measured; set hdr 0; continue }
-        if {[regexp {^##\s+Not built} $line]} { set sect notbuilt; set hdr 0; continue }
+        if {[regexp {^##\s+Measured\s*$} $line]} { set sect measured; set hdr 0; lappend seen measured; continue }
+        if {[regexp {^##\s+Not built\s*$} $line]} { set sect notbuilt; set hdr 0; lappend seen notbuilt; continue }
+        if {[regexp {^##} $line]} { ::drtia::fail "$file line $n: a section other than Measured and Not built" }
         if {![string match |* [string trim $line]]} continue
-        if {$sect eq ""} { ::drtia::fail "$path line $n: a table row outside the Measured / Not built sections" }
-        incr hdr
-        if {$hdr <= 2} continue
+        if {$sect eq ""} { ::drtia::fail "$file line $n: a table row outside the Measured / Not built sections" }
         set cells [lmap c [lrange [split [string map {\\| \x01} [string trim $line]] |] 1 end-1] {string trim [string map {\x01 |} $c]}]
         set cols [expr {$sect eq "measured" ? $ucols : $ncols}]
+        incr hdr
+        if {$hdr == 1} {
+            if {$cells ne $cols} { ::drtia::fail "$file line $n: the $sect table's header is '[join $cells { | }]', expected '[join $cols { | }]'" }
+            continue
+        }
+        if {$hdr == 2} {
+            if {![regexp {^\|(\s*:?-+:?\s*\|)+$} [string trim $line]]} { ::drtia::fail "$file line $n: the $sect table's rule line is missing" }
+            continue
+        }
         if {[llength $cells] != [llength $cols]} {
-            ::drtia::fail "$path line $n: [llength $cells] cells, the $sect table has [llength $cols] ([join $cols {, }])"
+            ::drtia::fail "$file line $n: [llength $cells] cells, the $sect table has [llength $cols] ([join $cols {, }])"
         }
         set d [dict create line $n]
-        foreach c $cols v $cells { dict set d $c $v }
-        if {$sect eq "measured"} {
-            if {[dict get $d id] ni $ids} { ::drtia::fail "$path line $n: no spec row '[dict get $d id]'" }
-            if {[catch {::drtia::corner::point [dict get $d point]}]} { ::drtia::fail "$path line $n: no PVT point '[dict get $d point]'" }
-            if {[dict get $d view] ni {sch c rc}} { ::drtia::fail "$path line $n: view '[dict get $d view]' is not sch, c or rc" }
+        foreach c $cols v $cells {
+            if {$v eq ""} { ::drtia::fail "$file line $n, cell $c: empty" }
+            dict set d $c $v
         }
+        if {$sect eq "measured"} { set d [unmet_row $d "$file line $n"] }
         dict lappend out $sect $d
+    }
+    foreach s {measured notbuilt} t {Measured "Not built"} {
+        if {[llength [lsearch -all $seen $s]] != 1} { ::drtia::fail "$file: [expr {$s in $seen ? "more than one" : "no"}] '## $t' section" }
     }
     return $out
 }
 
-# Is (id, point, view) in the measured table? A named point and the matrix
+# Check one measured row (cells as a dict); adds block, codes (a list),
+# val (the number, "" when not measured) and tol (half the printed digit).
+proc ::drtia::spec::unmet_row {d at} {
+    set id [dict get $d id]
+    if {$id ni [all_ids]} { ::drtia::fail "$at, cell id: no spec row '$id'" }
+    set r [row $id]
+    set blk [dict get $r block]
+    if {[catch {::drtia::corner::point [dict get $d point]}]} { ::drtia::fail "$at, cell point: no PVT point '[dict get $d point]'" }
+    if {[dict get $d view] ni [views $blk]} { ::drtia::fail "$at, cell view: '[dict get $d view]' is not a view of block $blk ([join [views $blk] {, }])" }
+    set codes [split [dict get $d code] ,]
+    foreach c $codes {
+        if {$c ni [dict get $r codes]} { ::drtia::fail "$at, cell code: '$c' is not a code row $id judges" }
+    }
+    if {[dict get $d limit] ne [dict get $r limit]} {
+        ::drtia::fail "$at, cell limit: '[dict get $d limit]' is not the table's limit of $id ('[dict get $r limit]')"
+    }
+    if {![regexp {^\d{4}-\d{2}-\d{2}$} [dict get $d run]]} { ::drtia::fail "$at, cell run: '[dict get $d run]' is not a date YYYY-MM-DD" }
+    set val ""
+    set tol 0.0
+    if {[dict get $d value] ne "not measured"} {
+        if {[catch {::drtia::results::unshow [dict get $d value] [dict get $r unit]} val]} { ::drtia::fail "$at, cell value: $val" }
+        set tol [expr {[::drtia::results::resolution $val [dict get $r unit]] / 2.0}]
+    }
+    return [dict merge $d [dict create block $blk codes $codes val $val tol $tol]]
+}
+
+# The listed entry of (id, point, view), or "". A named point and the matrix
 # point with the same corner, supply and temperature are the same point
 # (slow is ss-hh_1.62V_125C): the sign-off writes matrix names, CI checks
 # the named ones.
-proc ::drtia::spec::listed {unmet id point view} {
+proc ::drtia::spec::listed_entry {unmet id point view} {
     set pvt [::drtia::corner::point $point]
     foreach d [dict get $unmet measured] {
         if {[dict get $d id] ne $id || [dict get $d view] ne $view} continue
-        if {[dict get $d point] eq $point} { return 1 }
+        if {[dict get $d point] eq $point} { return $d }
         lassign [::drtia::corner::point [dict get $d point]] c v tc
-        if {$c eq [lindex $pvt 0] && $v == [lindex $pvt 1] && $tc == [lindex $pvt 2]} { return 1 }
+        if {$c eq [lindex $pvt 0] && $v == [lindex $pvt 1] && $tc == [lindex $pvt 2]} { return $d }
     }
-    return 0
+    return ""
+}
+
+proc ::drtia::spec::listed {unmet id point view} {
+    expr {[listed_entry $unmet $id $point $view] ne ""}
+}
+
+# Verdict of a judged row j (spec::judge) at a required point against the
+# list: {} when (id, point, view) is not listed; otherwise {UNMET why},
+# {STALE why} or {FAIL why} (why names the regression).
+proc ::drtia::spec::listed_verdict {unmet j view} {
+    set e [listed_entry $unmet [dict get $j id] [dict get $j point] $view]
+    if {$e eq ""} { return {} }
+    set r [row [dict get $j id]]
+    set u [dict get $r unit]
+    set lv [dict get $e val]
+    if {[dict get $j missing]} {
+        if {$lv eq ""} { return {UNMET "listed as not measured"} }
+        return [list FAIL "regressed: not measured, listed [dict get $e value]"]
+    }
+    if {![llength [dict get $j failing]]} { return [list STALE "listed [dict get $e value] at [dict get $e code], passes now"] }
+    if {$lv eq ""} { return [list FAIL "regressed: listed as not measured, now measured and failing"] }
+    set lm [margin $r $lv]
+    set why {}
+    foreach f [dict get $j failing] {
+        lassign $f c v
+        if {$c ni [dict get $e codes]} {
+            lappend why "code $c fails ([::drtia::results::show $v $u]; listed: [dict get $e code])"
+        } elseif {[margin $r $v] < $lm - [dict get $e tol]} {
+            lappend why "[::drtia::results::show $v $u] at $c, worse than the listed [dict get $e value]"
+        }
+    }
+    if {[llength $why]} { return [list FAIL "regressed: [join $why {; }]"] }
+    return [list UNMET "listed [dict get $e value] at [dict get $e code]"]
 }

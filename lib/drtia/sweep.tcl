@@ -141,10 +141,16 @@ proc ::drtia::sweep::ylabel {unit} {
     switch -- $unit { Hz { return MHz } A/rtHz { return pA/rtHz } V { return mV } A { return uA } default { return $unit } }
 }
 
+# The swept values as a part of a file name: every value, so two sweeps
+# that share an end (or both ends) never share a file.
+proc ::drtia::sweep::values_name {values} {
+    return [join [lmap v $values {format %g $v}] +]
+}
+
 # The results file of drtia sim BENCH with a swept key (cpd or idc); o:
-# the command's options (the swept option's first value names the run).
+# the command's options (the whole sweep names the run).
 proc ::drtia::sweep::sim_path {bench o key} {
-    set id [string map {/ -} "[::drtia::bench::runid $bench [dict merge [::drtia::bench::defaults] [::drtia::sim::bench_opts $o]] sweep]_${key}sweep"]
+    set id [string map {/ -} "[::drtia::bench::runid $bench [dict merge [::drtia::bench::defaults] [::drtia::sim::bench_opts $o]] sweep]_${key}sweep_[values_name [dict get $o -$key]]"]
     return [file join [::drtia::build_dir sweep] [::drtia::fitname $id].tsv]
 }
 
@@ -152,7 +158,7 @@ proc ::drtia::sweep::sim_path {bench o key} {
 # with every measured row, and NAME.png).
 proc ::drtia::sweep::check_path {o} {
     set values [dict get $o -cpd]
-    set name [string map {, + / -} "[dict get $o -block]_cpdsweep_[dict get $o -view]_[dict get $o -points]_[format %g [lindex $values 0]]-[format %g [lindex $values end]]_cpad[format %g [dict get $o -cpad]]_[expr {[dict get $o -short] ? "short" : "full"}]"]
+    set name [string map {, + / -} "[dict get $o -block]_cpdsweep_[dict get $o -view]_[dict get $o -points]_[values_name $values]_cpad[format %g [dict get $o -cpad]]_[expr {[dict get $o -short] ? "short" : "full"}]"]
     if {[dict get $o -rows] ne "all"} { append name _rows_[string map {, +} [dict get $o -rows]] }
     return [file join [::drtia::build_dir check] [::drtia::fitname $name].tsv]
 }
@@ -277,11 +283,14 @@ proc ::drtia::sweep::check {o} {
                 if {[dict get $r op] eq "report"} continue
                 set res [expr {[dict get $j pass] ? "PASS" : "FAIL"}]
                 set txt "$id@$p [::drtia::results::show [dict get $j value] [dict get $r unit]] ([dict get $j code])"
-                if {$res eq "FAIL" && [::drtia::spec::listed $unmet $id $p $view]} {
+                # a listed failure (measured at the sign-off's Cpd) is UNMET
+                # only while no worse than listed; a pass is not STALE here
+                set lv [expr {$res eq "FAIL" ? [::drtia::spec::listed_verdict $unmet $j $view] : {}}]
+                if {[lindex $lv 0] eq "UNMET"} {
                     set res UNMET
                     lappend listed $txt
                 } elseif {$res eq "FAIL"} {
-                    lappend bad $txt
+                    lappend bad "$txt[expr {[llength $lv] ? " [lindex $lv 1]" : ""}]"
                 }
                 append tsv [join [list $v $p $id [dict get $j value] [dict get $j code] [dict get $j margin] $res] \t] \n
             }

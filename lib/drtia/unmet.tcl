@@ -19,6 +19,62 @@ proc ::drtia::unmet::signoff_opts {view {blk core}} {
     return $o
 }
 
+# The summary a sign-off run of (blk, view) wrote: its full form, or its
+# short form where no full-form run exists. Fails when neither is there or
+# the run that wrote it did not finish (its .started marker is left).
+proc ::drtia::unmet::signoff_summary {blk view} {
+    set o [signoff_opts $view $blk]
+    set f [::drtia::check::summary_path $o]
+    if {![file exists $f]} {
+        set os [dict replace $o -short 1]
+        if {[file exists [::drtia::check::summary_path $os]]} { set o $os; set f [::drtia::check::summary_path $os] }
+    }
+    set rel [::drtia::spec::relpath $f]
+    if {![file exists $f]} {
+        ::drtia::fail "drtia unmet -write: no sign-off run of block $blk on the $view view ($rel; make signoff runs it): nothing written"
+    }
+    if {[file exists [::drtia::check::started_path $o]]} {
+        ::drtia::fail "drtia unmet -write: the last sign-off run of block $blk on the $view view started but did not finish ([::drtia::spec::relpath [::drtia::check::started_path $o]]): nothing written"
+    }
+    return $f
+}
+
+# The failing rows of one sign-off summary, checked line by line: {id point
+# code value} with code the failing codes (a comma list). A line that does
+# not parse, a row of another block, a point that is not one, a value that
+# is not a number, or a required row that was not measured (a bench that
+# crashed) fails, naming the file and line.
+proc ::drtia::unmet::summary_fails {f blk} {
+    set rel [::drtia::spec::relpath $f]
+    set lines [split [string trimright [::drtia::readfile $f] \n] \n]
+    set head [split [lindex $lines 0] \t]
+    if {[lrange $head 0 5] ne {id point value code margin result}} {
+        ::drtia::fail "$rel line 1: not a check summary (header '[join $head { }]')"
+    }
+    set ids [lmap r [::drtia::spec::rows $blk] {dict get $r id}]
+    set out {}
+    set n 1
+    foreach l [lrange $lines 1 end] {
+        incr n
+        set cells [split $l \t]
+        if {[llength $cells] != [llength $head]} { ::drtia::fail "$rel line $n: [llength $cells] cells, the header has [llength $head]" }
+        lassign $cells id point value code margin res failing
+        if {$id ni $ids} { ::drtia::fail "$rel line $n: '$id' is not a row of block $blk" }
+        if {[catch {::drtia::corner::point $point}]} { ::drtia::fail "$rel line $n: '$point' is not a PVT point" }
+        if {$res ni {PASS FAIL UNMET STALE report info:PASS info:FAIL info:UNMET info:STALE}} { ::drtia::fail "$rel line $n: result '$res' is not a verdict" }
+        if {$value eq ""} {
+            if {$res in {FAIL UNMET}} { ::drtia::fail "$rel line $n: $id at $point was not measured (a bench of the sign-off run crashed): run it again" }
+            continue
+        }
+        if {![string is double -strict $value] || ![string is double -strict $margin]} {
+            ::drtia::fail "$rel line $n: value '$value' or margin '$margin' of $id at $point is not a number"
+        }
+        if {$res ni {FAIL UNMET}} continue
+        lappend out [list $id $point [expr {$failing ne "" ? $failing : $code}] $value]
+    }
+    return $out
+}
+
 proc ::drtia::unmet::write {path} {
     set old [::drtia::spec::unmet $path]
     set cause [dict create]
@@ -27,49 +83,36 @@ proc ::drtia::unmet::write {path} {
     }
     set cols {id point view code value limit run cause}
     set rows {}
-    set used {}
-    # (block, view) pairs whose rows a sign-off run rewrites; the others stay
-    set done {}
+    set src ""
+    set today [clock format [clock seconds] -format %Y-%m-%d]
+    # every sign-off run must be there and whole before anything is written
     foreach run [signoff_runs] {
         lassign $run blk view
-        set f [::drtia::check::summary_path [signoff_opts $view $blk]]
-        # no full-form run: the short form's (-short) over the same matrix,
-        # named as such in the list's header (its file name ends in _short)
-        if {![file exists $f]} {
-            set fs [::drtia::check::summary_path [dict replace [signoff_opts $view $blk] -short 1]]
-            if {[file exists $fs]} { set f $fs }
-        }
-        if {![file exists $f]} {
-            ::drtia::note "drtia unmet: no sign-off run of block $blk on the $view view ($f); its rows stay as they were"
-            continue
-        }
-        lappend used $f
-        lappend done $blk,$view
-        set run [clock format [file mtime $f] -format %Y-%m-%d]
-        set lines [lrange [split [string trim [::drtia::readfile $f]] \n] 1 end]
-        foreach l $lines {
-            lassign [split $l \t] id point value code margin res
-            if {$res ni {FAIL UNMET} && ![string match "FAIL*" $res]} continue
+        set f [signoff_summary $blk $view]
+        set date [clock format [file mtime $f] -format %Y-%m-%d]
+        set form [expr {[string match *_short.tsv $f] ? "short form" : "full form"}]
+        set kept 0
+        set new 0
+        foreach x [summary_fails $f $blk] {
+            lassign $x id point code value
             set r [::drtia::spec::row $id]
-            set v [expr {$value eq "" ? "not measured" : [::drtia::results::show $value [dict get $r unit]]}]
             set k $id,$point,$view
-            set c [expr {[dict exists $cause $k] ? [dict get $cause $k] : "measured by make signoff; cause not yet analysed"}]
-            lappend rows [list $id $point $view $code $v [dict get $r limit] $run $c]
+            if {[dict exists $cause $k]} { incr kept; set c [dict get $cause $k] } else { incr new; set c "measured by make signoff; cause not yet analysed" }
+            lappend rows [list $id $point $view $code [::drtia::results::show $value [dict get $r unit]] [dict get $r limit] $date $c]
         }
-    }
-    # rows of a block and view no sign-off run rewrote stay as they were
-    foreach d [dict get $old measured] {
-        set blk [dict get [::drtia::spec::row [dict get $d id]] block]
-        if {"$blk,[dict get $d view]" ni $done} { lappend rows [lmap c $cols {dict get $d $c}] }
+        append src "- $blk, $view: `[::drtia::spec::relpath $f]` ($form, $date): [expr {$kept + $new}] row(s), $kept of them on the list before (cause kept), $new new\n"
     }
     # the file: header text, measured table, the not-built table as it was
     set t [::drtia::readfile $path]
     set head [string range $t 0 [expr {[string first "## Measured" $t] - 1}]]
     set nb [string range $t [string first "## Not built" $t] end]
-    set m "## Measured\n\nWritten by `make signoff` (`drtia unmet -write`) from [join [lmap f $used {string cat build/check/ [file tail $f]}] {, }].\n\n"
+    set m "## Measured\n\nWritten by `make signoff` (`drtia unmet -write`) on $today, every row from the last sign-off run of its block and view (none kept from an earlier run):\n\n$src\n"
     append m "| id | point | view | code | value | limit | run | cause |\n|----|-------|------|------|-------|-------|-----|-------|\n"
     foreach r $rows { append m "| [join [lmap c $r {string map {| \\|} $c}] { | }] |\n" }
-    ::drtia::writefile $path "$head$m\n$nb"
+    set text "$head$m\n$nb"
+    # the new list is checked whole before it replaces the old one
+    ::drtia::spec::unmet_text $text [::drtia::spec::relpath $path]
+    ::drtia::writefile $path $text
     return [llength $rows]
 }
 

@@ -276,13 +276,15 @@ write_def out.def
     set viol ""
     foreach {- n} [regexp -all -inline {Number of violations = (\d+)} $text] { set viol $n }
     if {$viol eq ""} { ::drtia::fail "openroad: no detailed-routing result in $log" }
+    # the detailed router's optimization iterations (a count, not a time)
+    set iters [regexp -all -line {^\[INFO DRT-0195\] Start \S+ optimization iteration} $text]
     set power [dict create]
     foreach {- n st} [regexp -all -inline -line {^POWER (\S+) (OK|FAIL)} $text] { dict set power $n $st }
     # each signal net's routed points must fall on the macro pin and on
     # the top-level pin
     set def [::drtia::readfile [file join $dir out.def]]
     set unrouted [def_unrouted $def $l $mx $my [dict keys $sig]]
-    return [dict create violations $viol seconds $secs unrouted $unrouted power $power log $log \
+    return [dict create violations $viol seconds $secs iterations $iters unrouted $unrouted power $power log $log \
         die [list $dw $dh] pins [dict keys $sig] supplies [dict keys $pwr]]
 }
 
@@ -561,7 +563,9 @@ proc ::drtia::views::rx_mc_opts {S} {
 
 # The results file of the DC-photocurrent sweep of a chain bench (ac, op).
 proc ::drtia::views::rx_idc_path {bench S} {
-    set o [dict create -corner tt -vdd 1.8 -temp 27.0 -view sch -cpd 0.45e-12 -cload 100e-15 -cpad 0.0 -idc 0.0 \
+    variable rx_idc_arg
+    set o [dict create -corner tt -vdd 1.8 -temp 27.0 -view sch -cpd 0.45e-12 -cload 100e-15 -cpad 0.0 \
+        -idc [::drtia::num::parse_sweep $rx_idc_arg -idc 0 5e-3] \
         -bias cg -short $S -seed "" -tag "" -block rx]
     return [::drtia::sweep::sim_path rx_$bench $o idc]
 }

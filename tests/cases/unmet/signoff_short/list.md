@@ -9,7 +9,7 @@
 |----|-------|------|------|-------|-------|-----|-------|
 | rx_idd | ff-ll_1.98V_125C | sch | 0000:000000 | 14.2mA | <= 12m | 2026-01-01 | written cause, kept |
 | rx_s22 | tt_1.8V_27C | sch | 0000:000000 | -10 | <= -15 | 2026-01-01 | fixed since: dropped |
-| ein100 | slow | rc | 1111 | 5.22pA/rtHz | <= 5p | 2026-01-01 | no rc sign-off run: kept |
+| ein100 | slow | rc | 1111 | 5.22pA/rtHz | <= 5p | 2026-01-01 | not found by the R+C run: dropped |
 
 ## Not built
 
