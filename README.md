@@ -28,21 +28,26 @@ Main job (installs what is missing, then the hand analysis and the spec check):
 Tests (every suite: unit tests, the short spec check on the schematic and
 on the extracted layout, the planted faults, the 40-sample Monte Carlo,
 the layout flow and the views, tests/rx.test for the receiver chain, and
-tests/sweep.test and tests/evm.test for the Cpd sweep and the 64-QAM EVM;
-ends with `N passed, N failed`):
+tests/sweep.test and tests/evm.test for the Cpd sweep and the 64-QAM EVM,
+and tests/verdict.test, which damages the inputs of each verdict (the spec
+tables, the not-yet-met list, the sign-off summaries, the Makefile's
+targets, the worst values) and requires it to fail; ends with
+`N passed, N failed`):
 
     make setup && make test
 
 `tests/all.tcl` prints each suite's wall time and the list of what is not
 yet met (`spec/unmet.md`). A test whose tool or `$PDK_ROOT` is missing
-fails and names it; nothing is skipped. `make bench` prints, side by side
+fails and names it; nothing is skipped. No test judges by wall time: a
+wait is bounded by a count of polls, the OpenROAD route by the detailed
+router's iterations; times are printed, and `make bench` measures speed. `make bench` prints, side by side
 in one run, all codes in one ngspice process against one per code, the
 short check at `-j 1` and `-j N`, and 40 Monte Carlo samples on N workers
 against the serial estimate.
 
 ## Commands
 
-    drtia help | drtia COMMAND -help
+    drtia help | drtia COMMAND -help      (drtia alone: the usage on stderr, exit 2)
     drtia hand -cpd 0.45p -zt 60:76:4 [-q 0.707] [-bw 300meg] [-cin 50f] [-temp 27] [-vn 1.5n] [-format csv]
     drtia sim ac|noise|im3|step|psrr|cmfb|op|pulse [-code all|CODE[,CODE]] [-corner K] [-vdd V] [-temp T]
               [-view sch|c|rc] [-cpd 0.45p|LO:HI:STEP] [-cpad 0] [-idc 0|LO:HI:STEP] [-cload 100f] [-bias cg|ideal] [-short] [-j N]
@@ -66,7 +71,9 @@ read the same way: a limit, bench, measure, code or point that is not one
 of the block's, or a second row of one id, fails with one line naming the
 file, line and cell.
 A sweep is `LO:HI:STEP` (HI included when it falls on the grid) or a comma
-list (`0.3p,0.45p,0.6p`).
+list (`0.3p,0.45p,0.6p`); its results and summary files are named by every
+swept value, so two sweeps that share an end never share a file. `-tag`
+takes letters, digits and `_ . + -` only (no path separator, no `..`).
 Codes are thermometer codes B4B3B2B1: `0000` (60 dBOhm), `0001`, `0011`,
 `0111`, `1111` (76 dBOhm). Corners: `tt ss ff sf fs`, the kit's R/C corners
 `ll hh hl lh`, or a FET corner combined with an R/C corner such as `ss-hh`
@@ -77,14 +84,27 @@ The check's PVT points: `typ` (tt, 1.8 V, 27 C), `slow` (ss-hh, 1.62 V,
 sign-off matrix defined in `lib/drtia/corner.tcl` (5 MOS corners x nominal,
 hh, ll resistors x 1.62/1.8/1.98 V x -40/27/125 C, 135 points, each named
 like `ss-hh_1.62V_-40C`); the check prints and writes the worst point of
-each row. `make signoff` runs it on the schematic and on the extracted view,
-and the phase-2 blocks (`-block vga`, `driver`, `rx`) over the same matrix
-on their schematic, and rewrites the measured table of the not-yet-met list
-`spec/unmet.md` from those runs (`drtia unmet -write`); `drtia check`
-reports a failure on that list as UNMET and a listed row that passes as
-STALE (a failure). A row listed at a matrix point is the same row at the
-named point with its corner, supply and temperature (`slow` is
-`ss-hh_1.62V_125C`).
+each row: its worst verdict over all points and codes (FAIL, then STALE,
+UNMET, PASS; within one verdict the least margin; a row not measured at a
+point is FAIL there). `make signoff` runs it on the schematic and on the
+extracted views, and the phase-2 blocks (`-block vga`, `driver`, `rx`) over
+the same matrix, and rewrites the measured table of the not-yet-met list
+`spec/unmet.md` from those runs (`drtia unmet -write`). A check that ends
+with failing rows lets the sign-off go on (its rows go to the list); a check
+that crashes stops it, and the target fails while the list holds a row.
+`drtia unmet -write` writes nothing and fails with one line when a run of
+any block and view is missing, did not finish (a check marks its run as
+started until its summary is written), or holds a line that does not parse
+or a row not measured; the list's header names each run's summary file and
+date. `drtia check` reports a failure on the list as UNMET only while every
+failing code is a listed one and no value is worse than the listed one by
+more than half its last printed digit (0.005 dB; half a unit of the third
+significant digit otherwise); a worse value or another failing code is
+FAIL, "regressed", and a listed row that passes is STALE (a failure). A
+row listed at a matrix point is the same row at the named point with its
+corner, supply and temperature (`slow` is `ss-hh_1.62V_125C`). A list that
+does not parse (a missing section or header, a cell that is not its kind)
+fails `drtia unmet`, `drtia check` and CI.
 
 ## Phase 2: the receiver chain
 
