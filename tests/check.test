@@ -74,9 +74,9 @@ test unmet-known {a failure on the list is UNMET (exit 0) while no worse than li
 test unmet-alias {a row listed at a matrix point is the same row at the named point with its corner, supply and temperature} -body {
     set u [dict create notbuilt {} measured [list \
         [dict create id rx_idd point ss-hh_1.62V_125C view sch] [dict create id im3 point fast view sch]]]
-    list [::drtia::spec::listed $u rx_idd slow sch] [::drtia::spec::listed $u rx_idd fast sch] \
-        [::drtia::spec::listed $u im3 ff-ll_1.98V_-40C sch] [::drtia::spec::listed $u im3 ff-ll_1.98V_-40C rc] \
-        [::drtia::spec::listed $u im3 ff-ll_1.8V_-40C sch]
+    lmap x [list [::drtia::spec::listed_entry $u rx_idd slow sch] [::drtia::spec::listed_entry $u rx_idd fast sch] \
+        [::drtia::spec::listed_entry $u im3 ff-ll_1.98V_-40C sch] [::drtia::spec::listed_entry $u im3 ff-ll_1.98V_-40C rc] \
+        [::drtia::spec::listed_entry $u im3 ff-ll_1.8V_-40C sch]] {expr {$x ne ""}}
 } -result {1 0 1 0 0}
 
 test unmet-write-blocks {drtia unmet -write takes every block's failures from its sign-off run (all six runs there), keeps a written cause, drops a row that passes now or is no longer found, and names each run in the header} -body {

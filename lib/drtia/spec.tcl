@@ -302,10 +302,6 @@ proc ::drtia::spec::listed_entry {unmet id point view} {
     return ""
 }
 
-proc ::drtia::spec::listed {unmet id point view} {
-    expr {[listed_entry $unmet $id $point $view] ne ""}
-}
-
 # Verdict of a judged row j (spec::judge) at a required point against the
 # list: {} when (id, point, view) is not listed; otherwise {UNMET why},
 # {STALE why} or {FAIL why} (why names the regression).
