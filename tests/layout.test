@@ -263,6 +263,14 @@ test layout-flow-1 {drtia layout, drc, lvs, pex on the schematic in spice/} -bod
     set r
 } -result {0 0 0 0 1 1 1 1 1 1 1 1}
 
+test layout-pex-repeat {a second extraction of the same layout gives the same C-only and R+C netlists, byte for byte (Magic runs with address-space randomisation off; with it, two extractions differed)} -body {
+    need magic PDK_ROOT
+    set first [lmap v {c rc} {::drtia::readfile [::drtia::pex::path $v]}]
+    lassign [drtia pex] st
+    set second [lmap v {c rc} {::drtia::readfile [::drtia::pex::path $v]}]
+    list $st [expr {[lindex $first 0] eq [lindex $second 0]}] [expr {[lindex $first 1] eq [lindex $second 1]}]
+} -result {0 1 1}
+
 test layout-picture {drtia layout writes docs/img/layout.png at the block's aspect ratio with the main structures named} -body {
     need magic klayout PDK_ROOT
     set dir [::drtia::layout::dir]

@@ -37,15 +37,20 @@ proc ::drtia::layout::magicrc {} {
 
 # Run a Magic batch script with extra environment; the whole output goes to
 # $log. Returns the output text; a non-zero exit status (a crash) fails.
+# Magic runs with address-space randomisation off (setarch -R): its
+# extraction orders nodes by their addresses, and with randomisation two
+# extractions of one layout differ (R+C netlists of the receiver: zt 0.02 dB,
+# ein100 0.2 % apart); without it they are the same file, in any folder.
 proc ::drtia::layout::magic {script envd log} {
     set exe [::drtia::need_tool magic]
+    set setarch [::drtia::need_tool setarch]
     if {![dict exists $envd DRTIA_CELL]} { dict set envd DRTIA_CELL [cell] }
     set saved [dict create]
     dict for {k v} $envd {
         if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
         set ::env($k) $v
     }
-    set rc [catch {exec $exe -dnull -noconsole -rcfile [magicrc] $script </dev/null >$log 2>@1} msg]
+    set rc [catch {exec $setarch -R $exe -dnull -noconsole -rcfile [magicrc] $script </dev/null >$log 2>@1} msg]
     dict for {k v} $envd {
         if {[dict exists $saved $k]} { set ::env($k) [dict get $saved $k] } else { unset ::env($k) }
     }

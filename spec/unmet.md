@@ -32,7 +32,9 @@ block and view, and refuses a missing or unfinished run):
   kept by later writes.
 - rx, rc (3 rows at ss-hh_1.62V_125C, the check's slow point): not from a
   matrix (the receiver's R+C matrix has not run, issue 26) but from
-  `drtia check -block rx -view rc -short` at typ, slow and fast on 1be12b7
+  `drtia check -block rx -view rc -short -j 4` at typ, slow and fast on the
+  receiver's extraction with Magic's address-space randomisation off, which
+  makes it the same netlist in every run and folder
   (`build/check/rx_check_rc_typ+slow+fast_cpd4.5e-13_cg_short.tsv`,
   2026-12-17; 81 rows, these 3 FAIL), the run tests/rxlayout.test repeats
   in CI.
@@ -107,9 +109,9 @@ block and view, and refuses a missing or unfinished run):
 | rx_vsw_1db | ss_1.62V_-40C | sch | 0000:000000 | 197mV | >= 200m | 2026-12-17 | the core at its lowest code compresses at its IM3-worst corners (margin 0.62 dB at sf-ll 1.62 V -40 C, docs/design-corners.md); the revised VGA's gain no longer rises at -40 C (+0.4 to +0.9 dB at code 000000 against +2 to +3 dB for the first design, docs/hand-analysis-rx.md sec. 13), so the core runs closer to its compression for the same output: 195 to 197 mV at 4 of the 22 points run (1.62 V, -40 and 125 C; first design 170 to 194 mV at 6 points). More fixed gain in the VGA would take vga_gain_err past +2 dB at its high points (+1.28 dB now) |
 | rx_vsw_1db | ss-hh_1.62V_-40C | sch | 0000:000000 | 196mV | >= 200m | 2026-12-17 | the core at its lowest code compresses at its IM3-worst corners (margin 0.62 dB at sf-ll 1.62 V -40 C, docs/design-corners.md); the revised VGA's gain no longer rises at -40 C (+0.4 to +0.9 dB at code 000000 against +2 to +3 dB for the first design, docs/hand-analysis-rx.md sec. 13), so the core runs closer to its compression for the same output: 195 to 197 mV at 4 of the 22 points run (1.62 V, -40 and 125 C; first design 170 to 194 mV at 6 points). More fixed gain in the VGA would take vga_gain_err past +2 dB at its high points (+1.28 dB now) |
 | rx_vsw_1db | ss-ll_1.62V_-40C | sch | 0000:000000 | 195mV | >= 200m | 2026-12-17 | the core at its lowest code compresses at its IM3-worst corners (margin 0.62 dB at sf-ll 1.62 V -40 C, docs/design-corners.md); the revised VGA's gain no longer rises at -40 C (+0.4 to +0.9 dB at code 000000 against +2 to +3 dB for the first design, docs/hand-analysis-rx.md sec. 13), so the core runs closer to its compression for the same output: 195 to 197 mV at 4 of the 22 points run (1.62 V, -40 and 125 C; first design 170 to 194 mV at 6 points). More fixed gain in the VGA would take vga_gain_err past +2 dB at its high points (+1.28 dB now) |
-| rx_flat | ss-hh_1.62V_125C | rc | 1111:001111 | 1.00 | <= 1.0 | 2026-12-17 | the receiver's own R+C view at the slow point: 1.0036 dB at 1111:001111 (schematic 0.55 dB, docs/margins-rx.md); the VGA's wiring C on the chain's highest-gain pairs (phase2-layout, Not built). Its matrix has not run (issue 26) |
-| rx_ein100 | ss-hh_1.62V_125C | rc | 1111:111111 | 5.65pA/rtHz | <= 5.6p | 2026-12-17 | the receiver's own R+C view at the slow point: 5.655 pA/rtHz (schematic 4.78): the core's own R+C noise (the core's ein100 rows on rc above) carried into the chain (phase2-layout, Not built). Its matrix has not run (issue 26) |
-| rx_ein_agc | ss-hh_1.62V_125C | rc | 1111:111111 | 5.65pA/rtHz | <= 5.6p | 2026-12-17 | as rx_ein100 at this point: the weakest signal's pair is the top pair, so the figure is the same 5.655 pA/rtHz (phase2-layout, Not built). Its matrix has not run (issue 26) |
+| rx_flat | ss-hh_1.62V_125C | rc | 1111:001111 | 1.01 | <= 1.0 | 2026-12-17 | the receiver's own R+C view at the slow point: 1.009 dB at 1111:001111 (schematic 0.55 dB, docs/margins-rx.md); the VGA's wiring C on the chain's highest-gain pairs (phase2-layout, Not built). Its matrix has not run (issue 26) |
+| rx_ein100 | ss-hh_1.62V_125C | rc | 1111:111111 | 5.67pA/rtHz | <= 5.6p | 2026-12-17 | the receiver's own R+C view at the slow point: 5.668 pA/rtHz (schematic 4.78): the core's own R+C noise (the core's ein100 rows on rc above) carried into the chain (phase2-layout, Not built). Its matrix has not run (issue 26) |
+| rx_ein_agc | ss-hh_1.62V_125C | rc | 1111:111111 | 5.67pA/rtHz | <= 5.6p | 2026-12-17 | as rx_ein100 at this point: the weakest signal's pair is the top pair, so the figure is the same 5.668 pA/rtHz (phase2-layout, Not built). Its matrix has not run (issue 26) |
 
 ## Not built
 
