@@ -343,7 +343,13 @@ Magic's extresist, and each capacitor of the C-only extraction once, split
 over the nodes of each net's R network by Magic's node capacitance; see
 `lib/drtia/pex.tcl`). It prints the R count, the wiring R of each net and
 the total C of both (equal). `tests/rc.test` sets every R to 1 mOhm and
-shows the ac bench reproduces the `c` view.
+shows the ac bench reproduces the `c` view. Every Magic run starts under
+`setarch -R` (address-space randomisation off): Magic's extraction orders
+nodes by their addresses, and with randomisation two extractions of one
+layout were different netlists (the receiver's R+C: zt 0.02 dB and ein100
+0.2 % apart at slow); without it they are the same file in any folder
+(`tests/layout.test`, layout-pex-repeat), so a listed R+C figure can be
+held to its printed digit.
 
 `drtia views` (`-block all`, the default) writes the views of the core and
 then of the receiver. `-block core` runs the checks (schematic and both extracted views), the 40-sample Monte
