@@ -27,7 +27,7 @@ proc ::drtia::spec::rows {{blk ""}} {
     # parsed once per text: a check asks for rows thousands of times
     variable parsed
     if {[info exists parsed($blk,$path)] && [lindex $parsed($blk,$path) 0] eq $text} { return [lindex $parsed($blk,$path) 1] }
-    set file [::drtia::spec::relpath $path]
+    set file [::drtia::datasheet::rel $path]
     set rows {}
     set ids {}
     set n 0
@@ -105,13 +105,6 @@ proc ::drtia::spec::rows {{blk ""}} {
     if {![llength $rows]} { ::drtia::fail "spec table $file has no rows" }
     set parsed($blk,$path) [list $text $rows]
     return $rows
-}
-
-# A path inside the project as the project names it (spec/spec.md).
-proc ::drtia::spec::relpath {p} {
-    set root "$::drtia::root/"
-    if {[string first $root $p] == 0} { return [string range $p [string length $root] end] }
-    return $p
 }
 
 # A row by id: the current block's table first, then the other blocks'.
@@ -216,7 +209,7 @@ proc ::drtia::spec::views {blk} {
 proc ::drtia::spec::unmet {{path ""}} {
     if {$path eq ""} { set path [unmet_path] }
     if {![file exists $path]} { ::drtia::fail "not-yet-met list $path is missing" }
-    return [unmet_text [::drtia::readfile $path] [relpath $path]]
+    return [unmet_text [::drtia::readfile $path] [::drtia::datasheet::rel $path]]
 }
 
 proc ::drtia::spec::unmet_text {text file} {

@@ -29,12 +29,12 @@ proc ::drtia::unmet::signoff_summary {blk view} {
         set os [dict replace $o -short 1]
         if {[file exists [::drtia::check::summary_path $os]]} { set o $os; set f [::drtia::check::summary_path $os] }
     }
-    set rel [::drtia::spec::relpath $f]
+    set rel [::drtia::datasheet::rel $f]
     if {![file exists $f]} {
         ::drtia::fail "drtia unmet -write: no sign-off run of block $blk on the $view view ($rel; make signoff runs it): nothing written"
     }
     if {[file exists [::drtia::check::started_path $o]]} {
-        ::drtia::fail "drtia unmet -write: the last sign-off run of block $blk on the $view view started but did not finish ([::drtia::spec::relpath [::drtia::check::started_path $o]]): nothing written"
+        ::drtia::fail "drtia unmet -write: the last sign-off run of block $blk on the $view view started but did not finish ([::drtia::datasheet::rel [::drtia::check::started_path $o]]): nothing written"
     }
     return $f
 }
@@ -45,7 +45,7 @@ proc ::drtia::unmet::signoff_summary {blk view} {
 # is not a number, or a required row that was not measured (a bench that
 # crashed) fails, naming the file and line.
 proc ::drtia::unmet::summary_fails {f blk} {
-    set rel [::drtia::spec::relpath $f]
+    set rel [::drtia::datasheet::rel $f]
     set lines [split [string trimright [::drtia::readfile $f] \n] \n]
     set head [split [lindex $lines 0] \t]
     if {[lrange $head 0 5] ne {id point value code margin result}} {
@@ -100,7 +100,7 @@ proc ::drtia::unmet::write {path} {
             if {[dict exists $cause $k]} { incr kept; set c [dict get $cause $k] } else { incr new; set c "measured by make signoff; cause not yet analysed" }
             lappend rows [list $id $point $view $code [::drtia::results::show $value [dict get $r unit]] [dict get $r limit] $date $c]
         }
-        append src "- $blk, $view: `[::drtia::spec::relpath $f]` ($form, $date): [expr {$kept + $new}] row(s), $kept of them on the list before (cause kept), $new new\n"
+        append src "- $blk, $view: `[::drtia::datasheet::rel $f]` ($form, $date): [expr {$kept + $new}] row(s), $kept of them on the list before (cause kept), $new new\n"
     }
     # the file: header text, measured table, the not-built table as it was
     set t [::drtia::readfile $path]
@@ -111,7 +111,7 @@ proc ::drtia::unmet::write {path} {
     foreach r $rows { append m "| [join [lmap c $r {string map {| \\|} $c}] { | }] |\n" }
     set text "$head$m\n$nb"
     # the new list is checked whole before it replaces the old one
-    ::drtia::spec::unmet_text $text [::drtia::spec::relpath $path]
+    ::drtia::spec::unmet_text $text [::drtia::datasheet::rel $path]
     ::drtia::writefile $path $text
     return [llength $rows]
 }
