@@ -38,6 +38,17 @@ dict set ::drtia::bench::derived rx_noise {ein_agc A/rtHz}
 
 proc ::drtia::block::names {} { variable order; return $order }
 
+# The views a block runs on (netlist below): the core its schematic and its
+# extraction, the receiver also the chain with the core's extraction, the
+# VGA and the driver their schematic.
+proc ::drtia::block::views {b} {
+    switch -- [check $b] {
+        core    { return {sch c rc} }
+        rx      { return {sch core-c core-rc c rc} }
+        default { return {sch} }
+    }
+}
+
 # Usage error unless b is a block.
 proc ::drtia::block::check {b} {
     variable order

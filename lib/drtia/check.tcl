@@ -80,6 +80,18 @@ proc ::drtia::check::summary_path {o} {
     return [file join [::drtia::build_dir check] [::drtia::fitname $name].tsv]
 }
 
+# The summary of a sign-off matrix run with options o: its full form, or,
+# where no full-form run exists, its short form over the same matrix (file
+# name ending in _short). Returns {options path}; the path may not exist.
+proc ::drtia::check::matrix_summary {o} {
+    set f [summary_path $o]
+    if {![file exists $f]} {
+        set os [dict replace $o -short 1]
+        if {[file exists [summary_path $os]]} { return [list $os [summary_path $os]] }
+    }
+    return [list $o $f]
+}
+
 # The marker of a check that started and has not finished (a crash or a
 # kill leaves it): drtia unmet -write takes no summary that has one.
 proc ::drtia::check::started_path {o} {

@@ -41,11 +41,9 @@ proc ::drtia::sim::check_view {cmd o} {
     if {$blk ne "core" && [dict get $o -bias] ne "cg"} {
         ::drtia::usage_error "$cmd: -bias applies to the core; block $blk runs on the shared bias drtia_rx_bias"
     }
-    if {$blk in {vga driver} && $v ne "sch"} {
+    if {$v ni [::drtia::block::views $blk]} {
+        if {$blk eq "core"} { ::drtia::usage_error "$cmd: view $v is the receiver chain with the core's extracted view (-block rx)" }
         ::drtia::usage_error "$cmd: block $blk runs on its schematic (-view sch)"
-    }
-    if {$blk eq "core" && $v in {core-c core-rc}} {
-        ::drtia::usage_error "$cmd: view $v is the receiver chain with the core's extracted view (-block rx)"
     }
 }
 

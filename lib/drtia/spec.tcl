@@ -192,15 +192,6 @@ proc ::drtia::spec::unmet_path {} {
     return [file join $::drtia::root spec unmet.md]
 }
 
-# The views a block is checked on.
-proc ::drtia::spec::views {blk} {
-    switch -- $blk {
-        core    { return {sch c rc} }
-        rx      { return {sch core-c core-rc c rc} }
-        default { return {sch} }
-    }
-}
-
 # Parse the list: {measured {dict ...} notbuilt {dict ...}}. Both sections
 # and their headers must be there; every cell of a measured row is checked
 # (a spec row, a PVT point, a view and codes of its block, a value in its
@@ -262,7 +253,7 @@ proc ::drtia::spec::unmet_row {d at} {
     set r [row $id]
     set blk [dict get $r block]
     if {[catch {::drtia::corner::point [dict get $d point]}]} { ::drtia::fail "$at, cell point: no PVT point '[dict get $d point]'" }
-    if {[dict get $d view] ni [views $blk]} { ::drtia::fail "$at, cell view: '[dict get $d view]' is not a view of block $blk ([join [views $blk] {, }])" }
+    if {[dict get $d view] ni [::drtia::block::views $blk]} { ::drtia::fail "$at, cell view: '[dict get $d view]' is not a view of block $blk ([join [::drtia::block::views $blk] {, }])" }
     set codes [split [dict get $d code] ,]
     foreach c $codes {
         if {$c ni [dict get $r codes]} { ::drtia::fail "$at, cell code: '$c' is not a code row $id judges" }

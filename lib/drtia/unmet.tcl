@@ -23,12 +23,7 @@ proc ::drtia::unmet::signoff_opts {view {blk core}} {
 # short form where no full-form run exists. Fails when neither is there or
 # the run that wrote it did not finish (its .started marker is left).
 proc ::drtia::unmet::signoff_summary {blk view} {
-    set o [signoff_opts $view $blk]
-    set f [::drtia::check::summary_path $o]
-    if {![file exists $f]} {
-        set os [dict replace $o -short 1]
-        if {[file exists [::drtia::check::summary_path $os]]} { set o $os; set f [::drtia::check::summary_path $os] }
-    }
+    lassign [::drtia::check::matrix_summary [signoff_opts $view $blk]] o f
     set rel [::drtia::datasheet::rel $f]
     if {![file exists $f]} {
         ::drtia::fail "drtia unmet -write: no sign-off run of block $blk on the $view view ($rel; make signoff runs it): nothing written"

@@ -499,13 +499,9 @@ proc ::drtia::views::document {short} {
     # the sign-off matrix of each view (make signoff), where it has run
     set matrix [dict create]
     foreach v {sch c rc} {
-        dict set matrix $v [::drtia::check::summary_path [dict merge [check_opts $v ""] {-points all}]]
         # no full-form run: the short form's over the same matrix (as drtia
         # unmet -write takes it); its file name ends in _short
-        if {![file exists [dict get $matrix $v]]} {
-            set fs [::drtia::check::summary_path [dict merge [check_opts $v 1] {-points all}]]
-            if {[file exists $fs]} { dict set matrix $v $fs }
-        }
+        dict set matrix $v [lindex [::drtia::check::matrix_summary [dict merge [check_opts $v ""] {-points all}]] 1]
         if {[file exists [dict get $matrix $v]]} { lappend sources [dict get $matrix $v] }
     }
     set info [dict create chk_sch $chk_sch chk_c $chk_c matrix $matrix \
