@@ -66,6 +66,10 @@ proc ::lay::mimcap {p} {
     keep b metal3 [expr {$cx - 100}] [expr {$yd - 42}] [expr {$cx + 100}] -$mim_sp $bot
     keep b metal3 [expr {$cx - 42}] [expr {$l + $mim_sp}] [expr {$cx + 42}] [expr {$yb + 42}] $top
     keep b metal4 0 0 $w [expr {$y4 + 33}] $top
+    # and a metal4 spacing (0.3 um, met4.2) above the tab for every net,
+    # its own too: a track of the top plate's net that stops short of the
+    # tab is as close as another net's
+    keep b metal4 0 [expr {$y4 + 33}] $w [expr {$y4 + 93}] ""
     mark b cap $name 0 0 $w $l [list w $w l $l]
     dict set b bbox [list -$mim_sp [expr {$yd - 40}] [expr {$w + $mim_sp}] [expr {$yb + 40}]]
     return $b

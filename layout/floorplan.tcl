@@ -43,9 +43,10 @@ proc ::lay::fp::other {what} {
 # the stage-1 sources strapped straight across (their wiring resistance
 # degenerates the pairs and adds noise). Beside the column, bottom to top:
 # the stage-1 load arrays (2 rows) and their switches, the feedback
-# switches and arrays (one row, mirrored in y: the INP rail level with the
+# switches and arrays (two rows, mirrored in y: the INP rail level with the
 # stage-1 gates, the switch nodes next to their switches: at the top code
-# every branch hangs on INP, so their C is input C), the stage-2 load
+# every branch hangs on INP, so their C is input C), the feedback
+# capacitors (a row above the arrays, the base's innermost), the stage-2 load
 # arrays (4 rows, beside stage 2) and their switches; each part as close
 # to the centre rows beside it as they allow. Each net's devices on one
 # side (a_m, b_m, OUTM, INP left).
@@ -73,7 +74,8 @@ proc ::lay::fp::plan {} {
             {arrays XS1/XRB XS1/XRA 2}
             {switches XS1/XRB XS1/XRA}
             {switches XFA XFB}
-            {arrays XFA XFB 1 flip}
+            {arrays XFA XFB 2 flip}
+            {caps XFA XFB}
             {arrays XS2/XRB XS2/XRA 4}
             {switches XS2/XRB XS2/XRA}
         }}
@@ -626,25 +628,42 @@ proc ::lay::fp::straps {topvar rows} {
             set hb [lmap t $hb { expr {[lindex $t 2] == $ybot ? $t : [continue]} }]
             dict set bars $net [list $lb $hb]
         }
-        # straight straps where the bars overlap
+        # straight straps where the bars overlap: one a bar above; a bar
+        # whose mirror image about x = 0 is a bar of the net too gets the
+        # widest overlap whose mirror image is also an overlap of its
+        # partner (so the strap pair stays a mirror image when the row
+        # below is not symmetric about x = 0), else the first overlap
         set direct [dict create]
         set todo [dict create]
         foreach net $nets {
             lassign [dict get $bars $net] lb hb
             foreach u $hb {
                 lassign $u - ux1 uy1 ux2 uy2
-                set got 0
-                foreach t $lb {
-                    lassign $t - tx1 ty1 tx2 ty2
-                    set a [expr {max($tx1, $ux1)}]; set b [expr {min($tx2, $ux2)}]
-                    if {$b - $a < $strap_min} { continue }
-                    set r [list $a $ty1 $b $uy2]
-                    strap_m2 top $net $r
-                    dict lappend direct $net $r
-                    set got 1
-                    break
+                set mine [strap_overlaps $lb $ux1 $ux2]
+                set mu [lsearch -inline -exact -index 1 [lsearch -all -inline -exact -index 3 $hb [expr {-$ux1}]] [expr {-$ux2}]]
+                set pick {}
+                if {$mu ne "" && [lindex $mu 2] == $uy1} {
+                    set best -1
+                    foreach c $mine {
+                        lassign $c a b ty1
+                        foreach c2 [strap_overlaps $lb [lindex $mu 1] [lindex $mu 3]] {
+                            lassign $c2 a2 b2
+                            set p [expr {max($a, -$b2)}]; set q [expr {min($b, -$a2)}]
+                            if {$q - $p < $strap_min} { continue }
+                            set key [list [expr {$q - $p}] [expr {-abs($p + $q)}]]
+                            if {$best == -1 || [lindex $key 0] > [lindex $best 0] ||
+                                ([lindex $key 0] == [lindex $best 0] && [lindex $key 1] > [lindex $best 1])} {
+                                set best $key; set pick [list $p $q $ty1]
+                            }
+                        }
+                    }
                 }
-                if {!$got} { dict lappend todo $net $u }
+                if {![llength $pick] && [llength $mine]} { set pick [lindex $mine 0] }
+                if {![llength $pick]} { dict lappend todo $net $u; continue }
+                lassign $pick a b ty1
+                set r [list $a $ty1 $b $uy2]
+                strap_m2 top $net $r
+                dict lappend direct $net $r
             }
         }
         # the others: stub, metal1 run in the gap, stubs up
@@ -704,6 +723,19 @@ proc ::lay::fp::straps {topvar rows} {
     dict set top strapped $done
 }
 
+# The overlaps of the bars lb (terms) with x1..x2 at least strap_min wide,
+# in the order of lb: {{a b ty1} ...}
+proc ::lay::fp::strap_overlaps {lb x1 x2} {
+    variable strap_min
+    set out {}
+    foreach t $lb {
+        lassign $t - tx1 ty1 tx2 ty2
+        set a [expr {max($tx1, $x1)}]; set b [expr {min($tx2, $x2)}]
+        if {$b - $a >= $strap_min} { lappend out [list $a $b $ty1] }
+    }
+    return $out
+}
+
 # ---- side columns --------------------------------------------------------
 # {column NAME ROW ITEMS}: parts beside the centre column, stacked bottom to
 # top from the bottom of centre row ROW, on the left and, their mirror
@@ -714,6 +746,8 @@ proc ::lay::fp::straps {topvar rows} {
 #                        array two dummies a row); flip: mirrored in y (the
 #                        string starts, the port net's rail, at the bottom)
 #   {switches A B}       the switches of A's array (left) and of B's (right)
+#   {caps A B}           the MiM capacitors of A's array (left) and of B's
+#                        (right), in a row of their own
 # Each part stands sgap from the centre rows beside it (its own height, so
 # a part beside narrow rows comes in closer than one beside wide rows).
 namespace eval ::lay::fp {
@@ -815,6 +849,35 @@ proc ::lay::fp::side_part {item which} {
             dict set m bbox [::lay::bbox_of $m]
             return [list $m]
         }
+        caps {
+            # the array's MiM capacitors side by side, in the order of the
+            # strings whose end net their bottom plate is on (as the
+            # switches); the base capacitor (bottom plate on the port net)
+            # innermost
+            set rank [dict create]
+            set i 0
+            foreach e [dict get $st ends] { dict set rank $e $i; incr i }
+            set cs {}
+            foreach n [dict get $st caps] {
+                set c2 [dict get [dev $n] pins c2]
+                lappend cs [list $n [expr {[dict exists $rank $c2] ? [dict get $rank $c2] : -1}]]
+            }
+            if {![llength $cs]} { error "$inst: no MiM capacitors to draw" }
+            set blocks {}
+            foreach p [lsort -integer -decreasing -index 1 $cs] {
+                set d [dev [lindex $p 0]]
+                set pins [dict get $d pins]
+                lappend blocks [::lay::mimcap [dict create w [::lay::sp::iu [dict get $d params w]] \
+                    l [::lay::sp::iu [dict get $d params l]] name [dict get $d name] \
+                    nets [dict create c1 [dict get $pins c1] c2 [dict get $pins c2]]]]
+            }
+            set b [::lay::strip $blocks 200]
+            lassign [::lay::bbox_of $b] x1 y1 x2 y2
+            set m [::lay::block]
+            ::lay::place m $b [expr {-$x2}] 0
+            dict set m bbox [::lay::bbox_of $m]
+            return [list $m]
+        }
     }
     error "unknown side item $kind"
 }
@@ -840,10 +903,15 @@ proc ::lay::fp::columns {topvar rows specs} {
         # each part (each row of a folded array) on its own
         set parts {}
         foreach it $items {
-            foreach l [side_part $it l] r [side_part $it r] { lappend parts [list $l $r] }
+            foreach l [side_part $it l] r [side_part $it r] { lappend parts [list $l $r [lindex $it 0]] }
         }
+        set prevkind ""
         foreach p $parts {
-            lassign $p pl pr
+            lassign $p pl pr kind
+            # a row of MiM caps: room for the tracks to its bars (the
+            # router keeps off the caps), as between centre rows (stack)
+            if {$kind eq "caps" || $prevkind eq "caps"} { set y [expr {$y + 500}] }
+            set prevkind $kind
             lassign [::lay::bbox_of $pl] x1 y1 x2 y2
             set h [expr {$y2 - $y1}]
             set hw 0

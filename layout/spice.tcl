@@ -158,14 +158,19 @@ proc ::lay::sp::index {devs} {
 #                          first unit's p end on the string's start net
 #   starts/ends            per string the end nets
 #   switches {names}       MOS devices of the instance
+#   caps   {names}         MiM capacitors of the instance (across a string
+#                          or the base, drawn in a row of their own)
 #   unit   {model l}       (every unit must share them)
 proc ::lay::sp::array_structure {devs path} {
     set res {}
     set mos {}
+    set caps {}
     foreach d $devs {
         if {[dict get $d parent] ne $path} { continue }
         if {[string match *res_high_po* [dict get $d model]]} {
             lappend res $d
+        } elseif {[string match *cap_mim* [dict get $d model]]} {
+            lappend caps [dict get $d name]
         } else {
             lappend mos [dict get $d name]
         }
@@ -176,7 +181,7 @@ proc ::lay::sp::array_structure {devs path} {
         foreach r {p n} { dict incr use [dict get $d pins $r] }
     }
     foreach d $devs {
-        if {[dict get $d parent] ne $path || [string match *res_high_po* [dict get $d model]]} { continue }
+        if {[dict get $d parent] ne $path || [string match *res_high_po* [dict get $d model]] || [string match *cap_mim* [dict get $d model]]} { continue }
         foreach r {d g s} { dict incr use [dict get $d pins $r] 100 }
     }
     set dummies {}
@@ -240,5 +245,5 @@ proc ::lay::sp::array_structure {devs path} {
         }
     }
     return [dict create dummies $dummies strings $strings starts $starts ends $ends \
-        switches $mos unit $unit]
+        switches $mos caps $caps unit $unit]
 }

@@ -21,6 +21,37 @@ test faults-short {every planted schematic fault of the core is caught by the ro
     list $st [regexp {(\d+) faults, 0 missed} $out] [regexp -all {CAUGHT} $out]
 } -result {0 1 4}
 
+# The fault rf_segment planted one unit of RF branch 3 three times too long
+# until issue 20; with the RF unit 3.3 times shorter (l 4.67 -> 1.42 um,
+# branch 3 of 9 units, was 4) that unit adds 12 % to its branch and moves
+# step 3 by about -0.3 dB, inside the 0.5 dB limit, so it no longer breaks
+# the step accuracy and the fault is now a unit of branch 1 (lib/drtia/faults.tcl).
+# The branch-3 case stays: the step bench must show the shift a hand
+# estimate gives (RF per code from the unit resistances: 605 Ohm a unit,
+# 1259 Ohm drawn 3x long; Zt(0011) +0.29 dB, step 3 -0.29, step 2 +0.09).
+test rf-segment-branch3 {one RF branch-3 unit 3x long (the rf_segment fault before issue 20) moves step 3 by -0.2 to -0.4 dB and step 2 by 0 to +0.2 dB at typ, as estimated, and the step row still passes} -body {
+    need ngspice PDK_ROOT
+    set b [file join $::root build tests rfb3]
+    file delete -force $b
+    ::drtia::faults::plant rf_b3 rf_array.spice {{=scale XU3_0_0 l} 3} [file join $b spice]
+    set st {}
+    foreach run {good fault} {
+        set ::env(DRTIA_BUILD) [file join $b $run]
+        if {$run eq "fault"} { set ::env(DRTIA_SPICE) [file join $b spice] }
+        lassign [drtia sim step -short] s o
+        unset -nocomplain ::env(DRTIA_BUILD) ::env(DRTIA_SPICE)
+        if {$s || ![regexp -line {^results: (\S+)} $o -> f]} { error "drtia sim step ($run) failed: $o" }
+        set z [dict create]
+        foreach r [::drtia::results::read $f] { if {[dict get $r figure] eq "zt"} { dict set z [dict get $r code] [dict get $r value] } }
+        dict set st $run [list [expr {[dict get $z 0011] - [dict get $z 0001]}] [expr {[dict get $z 0111] - [dict get $z 0011]}]]
+    }
+    lassign [dict get $st good] g2 g3
+    lassign [dict get $st fault] f2 f3
+    set d2 [expr {$f2 - $g2}]; set d3 [expr {$f3 - $g3}]
+    puts [format "rf-segment-branch3: step 2 %+.3f dB, step 3 %+.3f dB (faulted minus good), step 3 error %+.3f dB" $d2 $d3 [expr {$f3 - 4.0}]]
+    list [expr {$d3 <= -0.2 && $d3 >= -0.4}] [expr {$d2 >= 0 && $d2 <= 0.2}] [expr {abs($f3 - 4.0) < 0.5}]
+} -cleanup {file delete -force [file join $::root build tests rfb3]} -result {1 1 1}
+
 test runs-keyed {two runs that differ only in -cpd write different run folders and results files, and each row records its conditions} -body {
     need ngspice PDK_ROOT
     set b [file join $::root build tests keyed]

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] common.tcl]
 package require drtia
 set cases [file join $::root tests cases]
-foreach f {spice geom route floorplan conn check faults} {
+foreach f {spice geom route floorplan devices conn check faults} {
     source [file join $::root layout $f.tcl]
 }
 

@@ -6,9 +6,9 @@ namespace eval ::drtia::faults {
     # name file {regexp replacement ...} rows description
     variable table {
         rf_segment rf_array.spice
-            {{=scale XU3_0_0 l} 3}
+            {{=scale XU1_0_0 l} 3}
             step
-            "one feedback segment oversized (branch 3, unit length x3)"
+            "one feedback segment oversized (branch 1, unit length x3)"
         load_tracking core.spice
             {{^(XS[12] \S+ \S+ \S+ \S+ pb vcm VDD VSS) sb1 sb2 sb3 sb4 (drtia_stage[12])$} {\1 lb1 lb2 lb3 lb4 \2}
              {^(XFB INM OUTP [^\n]*)$} {\1

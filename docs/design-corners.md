@@ -327,3 +327,162 @@ vos and cm_err (the rows with mc among their points), its worst code:
 The R+C view's peaking at 0000 (mean 0.74 dB, sigma 0.15 dB at ss 1.62 V
 27 C) leaves no room for mismatch: the same cause as its matrix rows
 (section above).
+
+## The core after extraction, part 1: CF per RF branch, stage-1 gain at the top code (issue 20)
+
+The R+C view above failed 47 row-points (peak at 0000, ein100 at 125 C,
+cmfb2_dc, im3) with no resize left that moved one without the other.
+Issue 20 gives the loop damping that does not come from its gain, and
+spends the gain it frees on the top code's noise. Hand analysis:
+docs/hand-analysis.md sec. 12. What changed (spice/):
+
+| part | before | now |
+|---|---|---|
+| RF arrays (a side) | unit l = 4.67 um; base 3s, branches 2s, 3s, 4s, 6s; 18 units + 2 dummies, one row | unit l = 1.42 um; base 6s, branches 4s, 6s, 9s, 13s; 38 units + 4 dummies, two rows |
+| feedback capacitors (a side) | none | MiM (sky130_fd_pr__cap_mim_m3_1, l = 4 um) across the base (w 6.86, 58 fF), branch 1 (w 8, 68 fF) and branch 2 (w 2.71, 24 fF): CF = 150 / 82 / 58 / 58 / 58 fF for codes 0000 to 1111 |
+| RL1 arrays (a side) | base 1s; branches 7s, 5s, 6s, 5s | base 3s; branches 14s, 7s, 5s x 2p, 2s (stage-1 gain x2.0 at 1111, x1.25 at 0111) |
+| RL2 arrays (a side) | base 5s x 3p; branches 14s, 7s, 8s, 5s | base 3s x 2p; branches 14s, 7s, 8s, 7s (10 % less stage-2 gain at 1111) |
+| stage 1 | tail 16 Ib; XRLA/XRLB l = 10.04; CMFB tail 0.8 Ib | tail 14 Ib; l = 11.65 (60 % of the current, as before); CMFB tail 0.7 Ib |
+| stage 2 | tail 12 Ib; sinks 28.8 um (nf 6); CMFB pair 25 um; ratio 3 (XCD 9.6 um), CMFB tail 4 Ib | tail 13 Ib; sinks 38.4 um (nf 8); CMFB pair 45 um; ratio 2.25 (XCD 17.1 um), CMFB tail 5.76 Ib |
+| stage 3 | tail 38 Ib, CMFB tail 3.8 Ib | tail 37 Ib, CMFB tail 3.7 Ib |
+
+The capacitors are drawn: LVS compares the layout with this schematic in
+CI, so the layout has to carry them. Each side's three capacitors stand in
+a row of their own in the side column, above the RF arrays, the base's
+innermost, the right side the mirror image of the left (layout/floorplan.tcl
+`caps`, layout/devices.tcl `mimcap`); the router joins their bars. Their
+placement and the straps are the first cut; issue 23 finishes them. The
+core's area went from 119.3 x 124.8 to 136.1 x 134.7 um (18,341 um2; the
+two-row RF arrays, the wider RL1 rows and the capacitor row).
+
+### Schematic over the matrix (full form)
+
+`drtia check -points all -j 6` (1522 s on 6 of 8 cores, shared; results
+`build/check/check_sch_all_cpd4.5e-13_cg_full.tsv`): 3240 rows, 0 FAIL.
+Worst point of each row against the margins the issue aims for:
+
+| row | limit | worst (code, point) | margin | aim |
+|---|---|---|---|---|
+| step | \|x\| <= 0.5 dB | 0.25 (0111) ff-ll 1.62 V 125 C | 0.25 | 0.1 |
+| zt_abs | \|x\| <= 3.0 dB | 2.16 (0000) fs-hh 1.98 V -40 C | 0.84 | |
+| bw | >= 150 MHz | 246 MHz (1111) ff-hh 1.62 V 125 C | 96 MHz | |
+| att100 | <= 1.0 dB | 0.64 (1111) ff-hh 1.62 V 125 C | 0.36 | 0.1 |
+| peak | <= 1.0 dB | 0.00 (every point) | 1.00 | 0.2 |
+| ein100 | <= 5 pA/rtHz | 3.93 (1111) ff-hh 1.62 V 125 C | 1.07 | 0.3 |
+| im3 | <= -40 dBc | -41.45 (0000) sf-ll 1.62 V -40 C | 1.45 | 1 |
+| idd | <= 6 mA | 5.97 mA ff-ll 1.98 V 125 C | 27 uA | |
+| cm_err | \|x\| <= 30 mV | -20.7 mV fs-hh 1.98 V 125 C | 9.3 mV | |
+| cmfb_dc | >= 20 dB | 21.86 ff-ll 1.62 V 125 C | 1.86 | |
+| cmfb_pm | >= 45 deg | 50.87 ss-hh 1.98 V -40 C | 5.87 | |
+| psrr100m | >= 20 dB | 22.37 ss-hh 1.98 V -40 C | 2.37 | |
+| cmfb2_dc | >= 20 dB | 21.43 sf-ll 1.62 V 125 C | 1.43 | |
+| cmfb2_pm | >= 45 deg | 47.60 ss-ll 1.98 V 125 C | 2.60 | |
+| hr_tail | >= 0 | 28.2 mV sf-ll 1.62 V -40 C | 28.2 mV | |
+| hr_sink | >= 0 | 74.1 mV ss-ll 1.62 V 125 C | 74.1 mV | |
+
+Before (the table at the top of this page): peak 0.80 dB, ein100 4.60
+pA/rtHz, im3 -40.62 dBc, att100 0.96 dB, step 0.32 dB, cmfb2_dc 20.35 dB.
+
+### What was tried (schematic, short form, the nine points that bound the matrix)
+
+The nine points: ff-ll 1.62 V 125 C, fs-hh 1.98 V -40 C, ss-hh 1.98 V -40 C,
+ff-hh 1.62 V 125 C, sf-ll 1.62 V -40 C, sf-ll 1.62 V 125 C, ff-ll 1.98 V
+125 C, ss-ll 1.98 V 27 C, typ (and ss-ll 1.98 V 125 C from the sixth
+step on); each a `drtia check -points ... -short` run of a copy of the
+netlists. Each step kept what the one before found.
+
+| step | change | result (worst over the points) |
+|---|---|---|
+| 1 | the issue's starting point: CF 52 / 43 / 21 / 7 / 0 fF (base, branches 1 to 4), RL1 for x2 stage-1 gain at 1111, stage-1 and stage-2 tails 14 Ib, stage-2 sinks 38.4 um, CMFB pair 37.5 um, mirror ratio 3.5 | peak 0.00, ein100 3.79, im3 -43.47, att100 0.67; step 0.48 (1111), zt_abs 2.98 (0000), cmfb2_pm 39.45 FAIL (1111, ss-ll 1.98 V 27 C) |
+| 2 | ratio 3 (CMFB tail 4.68 Ib) | cmfb2_pm 42.79 FAIL, idd 6.01 mA FAIL |
+| 3 | stage 3 at 37 Ib; CMFB pair 25 / 30 um | pm 48.0 / 45.4, dc 20.22 / 20.71, idd 5.93; step 0.49 (1111) |
+| 4 | RF strings re-cut (unit 1.36 um: 6s base, 4s, 6s, 9s, 13s) to centre each step's spread | steps -0.20 to +0.38; peak 0.64 to 0.89 at 1111 (ss-ll 1.98 V 27 C): RF x CF at 1111 fell 13 % |
+| 5 | unit 1.42 um; CF rescaled for the old RF x CF per code (58 / 48 / 24 / 4 fF) | peak 0.04; zt_abs -2.12 to +2.17 |
+| 6 | RL2 base 3s x 2p, branch 4 of 7 units (less stage-2 gain at 1111) | step 4 -0.18 to +0.22; cmfb2_pm 45.8 |
+| 7 | stage-2 sinks L 0.5 / 0.6 (W for the same Vdsat); tail 13 Ib; ratio 2.5 | L 0.6: dc +1.0 dB, pm -5 degrees; 13 Ib: dc +0.5, pm +0.3, im3 -0.9 dB; ratio 2.5: pm +5 degrees, dc -0.6 |
+| 8 | 13.5 Ib, ratio 2.5, pair 37.5 um; RL1 branch 1 of 10 / 14 units | dc 21.05, pm 47.6, idd 5.97; 14 units centres step 1 (-0.19 to +0.20) and gives im3 -41.93 |
+| 9 | branch 3's 4 fF capacitor left out (a part of its own for 4 fF) | no change at the nine points |
+| 10 | R+C of step 8, laid out and extracted (`drtia check -view rc -short`, the nine points) | peak 0.85, ein100 4.60, im3 -41.27, att100 0.64 all pass; cmfb2_dc 19.93 FAIL (sf-ll 1.62 V 125 C) |
+| 11 | stage-1 loads XRLA/XRLB l 10.8 / 10.04 um (stage-1 output common mode 80 mV above vcm there) | cmfb2_dc +0.1 / +0.2 dB, idd +10 uA |
+| 12 | stage 2 at 13 Ib, ratio 2.25 (CMFB tail 5.76 Ib), CMFB pair 45 um; branch-1 capacitor 68 fF (was 48) | schematic dc 21.43, pm 47.6, im3 -41.45; R+C below |
+
+Step 10's cmfb2_dc is a wiring-R loss, not a capacitance one: at sf-ll
+1.62 V 125 C, code 0000 (`drtia sim cmfb|op -view sch|c|rc -corner sf-ll
+-vdd 1.62 -temp 125 -short -code 0000`) the schematic gives 21.05 dB, the
+C-only view 21.13, R+C 19.93; R+C takes the stage-2 tail's headroom from
+48.7 mV (C only) to 35.0 mV and stage 1's sinks' from 106 to 74 mV (the
+supply and tail wiring), so the CMFB loop's output resistance falls. The
+stage-2 tail's headroom there also lacks about 80 mV because stage 1's
+output common mode sits above vcm (513 against 432 mV), which its weak
+CMFB (cmfb1_dc 1.6 dB) lets through: step 11 shows the load change
+alone gives little. Step 12 buys the margin with gm/I (the 45 um pair)
+and less current (13 Ib), paying 0.5 dB of IM3.
+
+### On the extraction of the layout with the capacitors (R+C)
+
+`drtia layout && drtia drc && drtia lvs && drtia pex` (DRC 0 on Magic,
+antenna and KLayout, the layout check all pass, LVS a unique match with
+every unit, finger and capacitor compared), then `drtia check -view rc
+-short -points ff-ll_1.62V_125C,fs-hh_1.98V_-40C,ss-hh_1.98V_-40C,ff-hh_1.62V_125C,sf-ll_1.62V_-40C,sf-ll_1.62V_125C,ff-ll_1.98V_125C,ss-ll_1.98V_27C,typ -j 3`
+(1503 s on 3 cores; results `build/check/check_rc_ff-ll_1.62V_125C+...+typ_cpd4.5e-13_cg_short.tsv`).
+The issue asked for an estimate with the capacitors as bench elements in
+a copy of an R+C netlist of a layout without them; the capacitors are in
+the layout instead (CI's LVS holds the layout against this schematic), so
+these are figures of the real extraction, the MiM devices and their plates'
+wiring C included. Every row passes at the nine points:
+
+| row | worst (code, point) | schematic there | R+C | margin | aim | before (R+C, issue 10) |
+|---|---|---|---|---|---|---|
+| peak | 0000, ss-hh 1.98 V -40 C | 0.00 | 0.54 dB | 0.46 | 0.2 | 2.24 dB |
+| ein100 | 1111, ff-hh 1.62 V 125 C | 3.93 | 4.62 pA/rtHz | 0.38 | 0.3 | 5.35 |
+| im3 | 0000, sf-ll 1.62 V -40 C | -41.45 | -40.77 dBc | 0.77 | 1 | -39.49 |
+| att100 | 1111, ff-hh 1.62 V 125 C | 0.64 | 0.65 dB | 0.35 | 0.1 | 0.89 |
+| step | 0001, fs-hh 1.98 V -40 C | | -0.26 dB | 0.24 | 0.1 | |
+| zt_abs | 0000, fs-hh 1.98 V -40 C | 2.16 | 2.58 dB | 0.42 | | |
+| cmfb2_dc | 0000, ff-ll 1.62 V 125 C | | 20.30 dB | 0.30 | | 19.08 |
+| cmfb_dc | 0000, ff-ll 1.62 V 125 C | 21.86 | 20.86 dB | 0.86 | | |
+| idd | 1111, ff-ll 1.98 V 125 C | 5.97 | 5.98 mA | 19 uA | | |
+
+At the 45 points where the old layout failed (peak, ein100, cmfb2_dc;
+`drtia check -view rc -short -points <those 45> -rows
+peak,ein100,cmfb2_dc -j 3`, 1967 s on 3 cores, results
+`build/check/check_rc_ff-hh_1.62V_125C+ff-hh_1.8V_125C+..._c9c56f1a.tsv`)
+every row passes: peak at most 0.85 dB (ss-ll 1.98 V -40 C, code 1111:
+the R+C view's wiring C on a loop whose RF x CF is smallest at ll),
+ein100 at most 4.62 pA/rtHz, cmfb2_dc at least 20.30 dB. Two aims are not
+reached there: im3 keeps 0.77 dB (aim 1 dB; stage 2 at 13 Ib, step 12) and
+peak 0.15 dB at ss-ll 1.98 V -40 C (aim 0.2 dB; that point is outside the
+nine). The R+C matrix over all 135 points has not run on this layout
+(spec/unmet.md, core-rc-matrix): issue 23 runs it on the finished layout.
+
+The receiver top rebuilt around this core (`drtia layout|drc|lvs|pex
+-block rx`: 248.4 x 673.4 um, DRC 0, LVS unique) passes its whole table on
+its own R+C at typ, slow and fast (`drtia check -block rx -view rc -short
+-j 2`, 2026-12-17, 81 rows): rx_flat 0.87 dB and rx_ein100 4.92 pA/rtHz at
+slow, which failed with the old core (1.01 dB, 5.67 pA/rtHz).
+
+### Monte Carlo of mismatch (schematic)
+
+Seed 7, ss with mismatch, 1.62 V, judged on step, peak, vos, cm_err:
+
+| run | T | pass | 95 % lower bound | worst step | worst vos | worst cm_err | wall |
+|---|---|---|---|---|---|---|---|
+| `drtia mc -n 500 -seed 7 -vdd 1.62 -corner ss -j 2` (`make mc500` with 2 workers) | 27 C | 500/500 | 99.4 % | 0.23 dB | 11.0 mV | 25.2 mV | 689 s, 2 workers |
+| `drtia mc -n 40 -seed 7 -vdd 1.62 -corner ss -temp -40 -j 5` | -40 C | 40/40 | 92.8 % | 0.19 dB | 9.6 mV | 17.4 mV | 23 s, 5 workers |
+| `drtia mc -n 40 -seed 7 -vdd 1.62 -corner ss -temp 125 -j 5` | 125 C | 40/40 | 92.8 % | 0.22 dB | 9.7 mV | -20.6 mV | 19 s, 5 workers |
+
+Peak is 0.00 dB in every sample. The Monte Carlo on the R+C view was not
+run here (issue 23).
+
+### The planted faults
+
+`drtia faults -block core -short -j 2`: 4 faults, 0 missed. The fault
+rf_segment planted one unit of RF branch 3 three times too long. With the
+unit 3.3 times shorter that unit adds 12 % to a branch of 9 units and moves
+step 3 by -0.30 dB at typ and -0.31 dB at slow (`drtia sim step -short`
+on a copy), inside the 0.5 dB limit: it no longer breaks the step
+accuracy the brief's fault names. The fault now oversizes a unit of branch
+1 (four units; step 1 moves -0.72 dB at typ, -0.68 at slow) and is caught
+by step at typ and slow. The branch-3 case stays as
+tests/check.test rf-segment-branch3, which holds the measured shift
+against the hand estimate (step 3 -0.29 dB, step 2 +0.09 dB).

@@ -247,3 +247,132 @@ top of that spread needs the loop's Q set by something that does not move
 with PVT: a feedback capacitor per RF branch (switched with it, so that
 RF x CF is the same at every code), or a common-mode reference that does
 not follow VDD; both are new devices in the layout, not resizes.
+
+## 12. Feedback capacitors per RF branch, stage-1 gain at the top code (issue 20)
+
+Sec. 11 ends on a loop whose Q follows PVT and supply: on the R+C view the
+low codes peaked at cold, high supply, while the top code lost 0.9 dB at
+100 MHz at hot, low supply, and no resize moved one without the other.
+Issue 20 adds the damping that sec. 11 names: a MiM capacitor CF across
+the RF base element and across the two shortest RF branches, switched with
+its branch (spice/rf_array.spice). With the damping no longer taken from
+the loop gain, the top code can have more of it, which is what lowers its
+noise (sec. 7, sec. 11: stage 2 and stage 1's sinks were 60 % of the input
+noise because stage 1 gained 1.3 to 1.8 at 1111).
+
+**Where CF sits.** Each capacitor's top plate (metal4, the plate with less
+parasitic capacitance) is on the RF array's input end a (INP or INM); the
+bottom plate (metal3, with its plate-to-substrate capacitance) is on the
+base's other end b (OUTM or OUTP, a low-impedance node) or on the
+branch's switch node, so a branch's capacitor leaves the loop with its
+resistors when its switch opens. At the top code every branch hangs off
+a through its open switch: its capacitor, its string and the switch's
+off capacitance add about the bottom-plate capacitance to the input, a
+few fF against 450 fF of photodiode.
+
+**Per code** (tt, 27 C; RF from a scratch AC deck of drtia_rf_array
+alone, its switches on at 0.6 V; CF from the kit's MiM model, 2 fF/um2 on
+(w + 0.15)(l + 0.15); loop gain A from the step bench's Zt at typ,
+Zt = 2 RF A / (1 + A); fz = 1 / (2 pi RF CF)):
+
+| code | RF (Ohm) | CF (fF) | RF CF (ps) | fz (GHz) | A at typ |
+|---|---:|---:|---:|---:|---:|
+| 0000 | 799 | 149.6 | 119 | 1.33 | 1.93 |
+| 0001 | 1174 | 81.9 | 96 | 1.66 | 2.42 |
+| 0011 | 1717 | 58.2 | 100 | 1.59 | 3.23 |
+| 0111 | 2491 | 58.2 | 145 | 1.10 | 4.99 |
+| 1111 | 3630 | 58.2 | 211 | 0.75 | 9.52 |
+
+RF x CF is held near 100 ps on codes 0001 and 0011, where the loop has
+bandwidth to spare (fn 630 to 720 MHz at typ) and the capacitor only
+damps; code 0000 has 119 ps, because the extraction's wiring C on the
+stage outputs lands there first (the R+C view peaked at 0000 before, and
+with 100 ps still gave 0.85 dB at ss-hh 1.98 V -40 C; design-corners,
+issue 20, step 10). On the two top codes it is larger, 145 and 211 ps:
+there the loop gain is larger (A = 5 and 9.5 with the new RL1 array,
+below), and CF holds the Q that the extra gain would raise. Branches 3
+and 4 have no capacitor: 4 fF (branch 3) and none (branch 4) were what
+equal RF x CF per code asked for, and the 1.3 x 1.3 um capacitor that 4 fF
+needs would have been a part of its own in the capacitor row; code 0011
+keeps 58 fF (no change at the nine bounding points).
+
+**Q per code.** A two-pole fit (|H|^2 = 1 / ((1 - x^2)^2 + x^2/Q^2), x =
+f/fn, to each code's -3 dB frequency and its attenuation at 100 MHz;
+the capacitor's zero is not in the fit, so Q is indicative) on the
+schematic at typ gives Q = 0.58 / 0.59 / 0.57 / 0.55 / 0.54 for codes 0000
+to 1111, at ss-ll 1.98 V 27 C (fastest loop, smallest RF CF)
+0.67 / 0.66 / 0.64 / 0.64 / 0.69, and at ff-hh 1.62 V 125 C (slowest
+loop, largest RF CF) 0.44 / 0.47 / 0.46 / 0.43 / 0.41 with att100 at most
+0.64 dB (code 1111); results of the full-form matrix run below. No point
+of the matrix peaks on the schematic (peak 0.00 dB), where before the
+loop gave up to 0.80 dB (design-corners).
+
+**RF x CF over the R and C corners.** res_high_po and the MiM move
+together in the kit's corners: ll has low R (-14.5 %) and low C, hh high R
+(+14.5 %) and high C. The kit's MiM parameters (rescap files of the
+combined library: sw_cap_mim_ca 2.00 +0.23 / -0.22 fF/um2, sw_cap_mim_dw
+0.15 +-0.095 um) give the three capacitors (l = 4 um, w = 6.86 / 5.61 /
+2.71 um; branch 1's is w 8 um) +15.6 to +16.2 % at hh and -14.2 to -14.7 % at ll, so RF x CF
+moves by x1.33 (hh) and x0.73 (ll): the zero moves the same way as the
+loop's own speed at a given R corner (hh: high R and slow loop, ll: low R
+and fast loop) and so damps most where the loop is fastest only at the
+MOS corner. That is why the low codes are overdamped at ff-hh (Q 0.41 to
+0.48) and why the top code's att100 (0.64 dB at ff-hh 1.62 V 125 C) is the
+row CF costs; with CF at 1111 sized for Q about 0.7 at ss-ll 1.98 V 27 C,
+att100 keeps 0.36 dB of margin on the schematic.
+
+**Stage-1 gain at the top code.** RL1 (spice/load_array.spice) is now a
+base of 3 units (was 1) with branches of 14, 7, 10 (5s x 2p) and 2 units
+(b1 to b4; were 7, 5, 6, 5), beside XRLA/XRLB of 2.96 kOhm (l = 11.65 um,
+was 2.59 kOhm: they keep 60 % of the stage's current now that its tail is
+14 Ib, not 16). With the unit at 681 Ohm (tt) the stage-1 load per side is,
+for codes 0000 to 1111, 406 / 423 / 465 / 640 / 1209 Ohm against 345 /
+372 / 418 / 466 / 540 Ohm before: x1.18 / 1.14 / 1.11 / 1.38 / 2.24, and
+with gm1 about 9 % lower at 14 Ib, a stage-1 gain of x1.07 / 1.04 / 1.01 /
+1.25 / 2.04. The top code's loop gain doubles (A = 9.6 at typ), which
+takes stage 2 and stage 1's sinks down by a factor 2 in input-referred
+voltage: ein100 falls from 4.60 to 3.93 pA/rtHz at ff-hh 1.62 V 125 C
+(schematic). Branch 1 of RL1 went from 7 to 14 units to raise the loop
+gain at 0000 (A = 1.93 at typ): it centres the 0000 -> 0001 step, whose
+spread over PVT is the widest because 1 / (1 + A) is largest there, and
+adds 0.6 dB to IM3 at 0000 (-41.36 to -41.92 dBc at sf-ll 1.62 V -40 C).
+
+**Steps and absolute Zt (the RF retrim).** A loop gain that differs from
+code to code makes the steps follow PVT: Zt_k = 2 RF_k A_k / (1 + A_k), so a
+step's error moves with A_(k+1) / A_k. The RF strings were re-cut in a
+finer unit (l = 1.42 um, 605 Ohm at tt; was 4.67 um, 1353 Ohm): base 6s,
+branches 4s, 6s, 9s and 13s (were 3s, 2s, 3s, 4s, 6s), which sets each
+code's RF within 0.1 dB of the value that centres its step's spread over
+the nine points that bound the matrix (the spread, measured, is about
++-0.2 dB a step). The array is 38 units a side plus 4 dummies, drawn in
+two rows.
+
+**Stage-2 CMFB.** Its DC loop gain is T = (gm_cp / 2) / gm_XCD x gm_sink
+ro_sink: with XCD a copy of the sinks (same L and current density) this is
+(gm/I)_cp / (2 (gm/I)_sink) x (gm/I)_sink V_A = (gm/I)_cp V_A / 2, set by
+the CMFB pair's gm/I and the sinks' Early voltage (their L), not by the
+mirror ratio or the current. The mirror ratio sets the non-dominant pole
+at the sinks' gates: gm_XCD over the sinks' and XCD's gate capacitance,
+about wT(sink) / (2 ratio + 1). Measured at the nine points (schematic):
+with the 38.4 um sinks (L = 0.45) and a 37.5 um pair, ratio 3.5 gave 39 degrees
+(ss-ll 1.98 V 27 C, 1111), ratio 3 42.8 degrees, ratio 2.5 47.6 degrees; L = 0.6 sinks
+added 1 dB of T and took 5 degrees; a 45 um pair adds about 0.4 dB of T
+(more gm/I) and takes 2.5 degrees. Final: ratio 2.25 (XCD 17.1 um, CMFB
+tail 5.76 Ib), the 45 um pair, the stage's tail at 13 Ib: over the matrix
+cmfb2_dc 21.43 dB and cmfb2_pm 47.6 degrees at worst; the R+C view takes
+about 1.1 dB of T (its wiring R, design-corners).
+
+**Current budget** (units of Ib, the reference current: about 50 uA at tt
+27 C, 73 uA at ff-ll 1.98 V 125 C, sec. 5 and design-corners sec. 1):
+
+| branch | before | now |
+|---|---:|---:|
+| stage 1: tail, CMFB tail | 16 + 0.8 | 14 + 0.7 |
+| stage 2: tail, CMFB tail | 12 + 4 | 13 + 5.76 |
+| stage 3: tail, CMFB tail | 38 + 3.8 | 37 + 3.7 |
+| bias: XN1 (replica), XN2 (vcm) | 2 | 2 |
+| total in the core | 76.6 | 76.16 |
+
+idd (core plus its reference) is 3.95 mA at typ and 5.97 mA at ff-ll
+1.98 V 125 C, the matrix's highest point (limit 6 mA): the current moved
+from stage 3 to stage 2's CMFB and from stage 1 to stage 2, none was added.
