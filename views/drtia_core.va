@@ -10,33 +10,33 @@
 module drtia_core(VDD, VSS, INP, INM, OUTP, OUTM, IBIAS, B1, B2, B3, B4);
   inout VDD, VSS, INP, INM, OUTP, OUTM, IBIAS, B1, B2, B3, B4;
   electrical VDD, VSS, INP, INM, OUTP, OUTM, IBIAS, B1, B2, B3, B4, x1, x2;
-  parameter real zt0 = 1089.55;   // Ohm, code 0000
-  parameter real f00 = 7.49612e+08;   // Hz
-  parameter real q0 = 0.725;
-  parameter real in0 = 9.51642e-12;   // A/rtHz input noise
-  parameter real vs0 = 0.632803;   // V, tanh compression (IM3 -49.1 dBc)
-  parameter real zt1 = 1726.19;   // Ohm, code 0001
-  parameter real f01 = 6.46062e+08;   // Hz
-  parameter real q1 = 0.67;
-  parameter real in1 = 6.72444e-12;   // A/rtHz input noise
-  parameter real vs1 = 0.806592;   // V, tanh compression (IM3 -53.3 dBc)
-  parameter real zt2 = 2707.58;   // Ohm, code 0011
-  parameter real f02 = 5.74895e+08;   // Hz
-  parameter real q2 = 0.65;
-  parameter real in2 = 5.05591e-12;   // A/rtHz input noise
-  parameter real vs2 = 0.992862;   // V, tanh compression (IM3 -56.9 dBc)
-  parameter real zt3 = 4302.23;   // Ohm, code 0111
-  parameter real f03 = 4.93812e+08;   // Hz
-  parameter real q3 = 0.61;
-  parameter real in3 = 4.07885e-12;   // A/rtHz input noise
-  parameter real vs3 = 1.10083;   // V, tanh compression (IM3 -58.7 dBc)
-  parameter real zt4 = 6869.56;   // Ohm, code 1111
-  parameter real f04 = 4.30734e+08;   // Hz
-  parameter real q4 = 0.625;
-  parameter real in4 = 3.44955e-12;   // A/rtHz input noise
-  parameter real vs4 = 1.22942;   // V, tanh compression (IM3 -60.6 dBc)
-  parameter real vocm = 0.571998;   // V
-  parameter real idd = 0.00398484;    // A
+  parameter real zt0 = 1051.39;   // Ohm, code 0000
+  parameter real f00 = 8.74624e+08;   // Hz
+  parameter real q0 = 0.59;
+  parameter real in0 = 9.55527e-12;   // A/rtHz input noise
+  parameter real vs0 = 0.658527;   // V, tanh compression (IM3 -49.8 dBc)
+  parameter real zt1 = 1660.26;   // Ohm, code 0001
+  parameter real f01 = 7.10088e+08;   // Hz
+  parameter real q1 = 0.595;
+  parameter real in1 = 6.79111e-12;   // A/rtHz input noise
+  parameter real vs1 = 0.83474;   // V, tanh compression (IM3 -53.9 dBc)
+  parameter real zt2 = 2621.25;   // Ohm, code 0011
+  parameter real f02 = 6.31508e+08;   // Hz
+  parameter real q2 = 0.57;
+  parameter real in2 = 5.10217e-12;   // A/rtHz input noise
+  parameter real vs2 = 1.02276;   // V, tanh compression (IM3 -57.4 dBc)
+  parameter real zt3 = 4151.39;   // Ohm, code 0111
+  parameter real f03 = 5.97439e+08;   // Hz
+  parameter real q3 = 0.555;
+  parameter real in3 = 3.86783e-12;   // A/rtHz input noise
+  parameter real vs3 = 1.24521;   // V, tanh compression (IM3 -60.8 dBc)
+  parameter real zt4 = 6569.18;   // Ohm, code 1111
+  parameter real f04 = 6.5665e+08;   // Hz
+  parameter real q4 = 0.56;
+  parameter real in4 = 3.01325e-12;   // A/rtHz input noise
+  parameter real vs4 = 1.5671;   // V, tanh compression (IM3 -64.8 dBc)
+  parameter real vocm = 0.569485;   // V
+  parameter real idd = 0.0039541;    // A
   parameter real rin = 10.0;
   real zt, f0, q, inn, vs, w0, u, vth, vd;
   integer k;
