@@ -239,11 +239,7 @@ proc ::lay::fp::row_switches {p} {
 proc ::lay::fp::row_caps {p} {
     set blocks {}
     foreach n [dict get $p devices] {
-        set d [dev $n]
-        set pins [dict get $d pins]
-        set b [::lay::mimcap [dict create w [::lay::sp::iu [dict get $d params w]] l [::lay::sp::iu [dict get $d params l]] \
-            name $n nets [dict create c1 [dict get $pins c1] c2 [dict get $pins c2]]]]
-        lappend blocks [mirror_b $n [dict get $p devices] $b]
+        lappend blocks [mirror_b $n [dict get $p devices] [cap_block $n]]
     }
     return [::lay::strip $blocks 200]
 }
@@ -828,9 +824,7 @@ proc ::lay::fp::side_part {item which} {
         }
         switches {
             # rank of each switch: position of its string (by end net)
-            set rank [dict create]
-            set i 0
-            foreach e [dict get $st ends] { dict set rank $e $i; incr i }
+            set rank [string_rank $st]
             set sw {}
             foreach n [dict get $st switches] {
                 set pins [dict get [dev $n] pins]
@@ -843,43 +837,51 @@ proc ::lay::fp::side_part {item which} {
             set sw [lsort -integer -decreasing -index 1 $sw]
             set blocks [lmap p $sw { mos_block [dev [lindex $p 0]] 1 }]
             set b [::lay::mosrow [dict create type n blocks $blocks name "[string map {/ _} $a]_side_$which" vdd VDD vss VSS]]
-            lassign [dict get $b bbox] x1 y1 x2 y2
-            set m [::lay::block]
-            ::lay::place m $b [expr {-$x2}] 0
-            dict set m bbox [::lay::bbox_of $m]
-            return [list $m]
+            return [list [right_at_zero $b [lindex [dict get $b bbox] 2]]]
         }
         caps {
             # the array's MiM capacitors side by side, in the order of the
             # strings whose end net their bottom plate is on (as the
             # switches); the base capacitor (bottom plate on the port net)
             # innermost
-            set rank [dict create]
-            set i 0
-            foreach e [dict get $st ends] { dict set rank $e $i; incr i }
+            set rank [string_rank $st]
             set cs {}
             foreach n [dict get $st caps] {
                 set c2 [dict get [dev $n] pins c2]
                 lappend cs [list $n [expr {[dict exists $rank $c2] ? [dict get $rank $c2] : -1}]]
             }
             if {![llength $cs]} { error "$inst: no MiM capacitors to draw" }
-            set blocks {}
-            foreach p [lsort -integer -decreasing -index 1 $cs] {
-                set d [dev [lindex $p 0]]
-                set pins [dict get $d pins]
-                lappend blocks [::lay::mimcap [dict create w [::lay::sp::iu [dict get $d params w]] \
-                    l [::lay::sp::iu [dict get $d params l]] name [dict get $d name] \
-                    nets [dict create c1 [dict get $pins c1] c2 [dict get $pins c2]]]]
-            }
+            set blocks [lmap p [lsort -integer -decreasing -index 1 $cs] { cap_block [lindex $p 0] }]
             set b [::lay::strip $blocks 200]
-            lassign [::lay::bbox_of $b] x1 y1 x2 y2
-            set m [::lay::block]
-            ::lay::place m $b [expr {-$x2}] 0
-            dict set m bbox [::lay::bbox_of $m]
-            return [list $m]
+            return [list [right_at_zero $b [lindex [::lay::bbox_of $b] 2]]]
         }
     }
     error "unknown side item $kind"
+}
+
+# The position of each string of an array structure by its end net
+proc ::lay::fp::string_rank {st} {
+    set rank [dict create]
+    set i 0
+    foreach e [dict get $st ends] { dict set rank $e $i; incr i }
+    return $rank
+}
+
+# A block moved so that its right edge x2 is at x = 0 (a side part drawn
+# for the left side: its inner edge next to the centre column)
+proc ::lay::fp::right_at_zero {b x2} {
+    set m [::lay::block]
+    ::lay::place m $b [expr {-$x2}] 0
+    dict set m bbox [::lay::bbox_of $m]
+    return $m
+}
+
+# A MiM capacitor of the schematic as a block (devices.tcl mimcap)
+proc ::lay::fp::cap_block {n} {
+    set d [dev $n]
+    set pins [dict get $d pins]
+    return [::lay::mimcap [dict create w [::lay::sp::iu [dict get $d params w]] l [::lay::sp::iu [dict get $d params l]] \
+        name $n nets [dict create c1 [dict get $pins c1] c2 [dict get $pins c2]]]]
 }
 
 # A generator fault to plant (DRTIA_FAULT, set only by drtia layoutfaults)
