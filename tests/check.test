@@ -87,7 +87,7 @@ test unmet-known {a failure on the list is UNMET (exit 0) while no worse than li
     set ::env(DRTIA_SPEC) $spec
     set ::env(DRTIA_UNMET) [file join $::root tests cases unmet typ_im3.md]
     lassign [drtia check -rows im3 -points typ -short -j 1] st1 out1
-    # listed at -49.50 dBc: the measured -49.09 is a regression
+    # listed at -50.19 dBc: the measured -49.78 is a regression
     set ::env(DRTIA_UNMET) [file join $::root tests cases unmet typ_im3_worse.md]
     lassign [drtia check -rows im3 -points typ -short -j 1] st4 out4
     # with an empty list the same is a plain FAIL
@@ -98,7 +98,7 @@ test unmet-known {a failure on the list is UNMET (exit 0) while no worse than li
     lassign [drtia check -rows vos -points typ -short -j 1] st2 out2
     unset ::env(DRTIA_UNMET)
     if {$st1 || !$st4} { puts $out1; puts $out4 }
-    list $n $st1 [regexp -line {^im3\s.*\sUNMET(\s|$)} $out1] $st4 [regexp -line {^im3\s.*\sFAIL \(regressed: -49.09 at 0000, worse than the listed -49.50\)$} $out4] \
+    list $n $st1 [regexp -line {^im3\s.*\sUNMET(\s|$)} $out1] $st4 [regexp -line {^im3\s.*\sFAIL \(regressed: -49.78 at 0000, worse than the listed -50.19\)$} $out4] \
         $st2 [regexp -line {^vos\s.*\sSTALE(\s|$)} $out2] $st3 [regexp -line {^im3\s.*\sFAIL$} $out3]
 } -cleanup {file delete [file join $::root build tests spec_im3_planted.md]} -result {1 0 1 1 1 1 1 1 1}
 

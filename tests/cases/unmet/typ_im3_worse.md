@@ -1,12 +1,12 @@
 # case: as typ_im3.md, but listed 0.41 dB better than measured: a regression
 # (tests/check.test runs it against a copy of spec/spec.md whose im3 limit
-# is planted at -60 dBc; measured -49.09 dBc at 0000, the worst)
+# is planted at -60 dBc; measured -49.78 dBc at 0000, the worst, since issue 20)
 
 ## Measured
 
 | id | point | view | code | value | limit | run | cause |
 |----|-------|------|------|-------|-------|-----|-------|
-| im3 | typ | sch | 0000,0001,0011,0111 | -49.50 | <= -60 | 2026-12-16 | planted limit for tests/check.test |
+| im3 | typ | sch | 0000,0001,0011,0111 | -50.19 | <= -60 | 2026-12-17 | planted limit for tests/check.test |
 
 ## Not built
 
