@@ -131,6 +131,14 @@ proc evm_row {out l} {
     return [list $a $b $diff]
 }
 
+# ngspice's last-step failure at the stop time is run again; any other is not
+test evm-stop-step {only "Timestep too small" at the stop time (within 1 ps) counts as the last-step failure} -body {
+    set m {ngspice run in /x failed: doAnalyses: TRAN:  Timestep too small; time = 3.4041e-06, timestep = 1.25e-22: trouble with node "vg6#branch"}
+    list [::drtia::evm::stop_step $m 3.4041e-6] [::drtia::evm::stop_step $m 3.40411e-6] [::drtia::evm::stop_step $m 3.4e-6] \
+        [::drtia::evm::stop_step {ngspice run in /x failed: doAnalyses: TRAN:  Timestep too small; time = 1.2e-06, timestep = 1.25e-22} 3.4041e-6] \
+        [::drtia::evm::stop_step {ngspice exited with status 1 in /x (see log.txt)} 3.4041e-6]
+} -result {1 0 0 0 0}
+
 test evm-short {drtia evm -short: both methods at the strongest and the weakest signal agree within 1 % EVM, under the 3 % goal} -body {
     need ngspice PDK_ROOT
     lassign [drtia evm {*}$::evmargs -j $jobs] st out err

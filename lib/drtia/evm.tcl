@@ -362,18 +362,29 @@ proc ::drtia::evm::part_b {o p opt s} {
     dict set bo seed [expr {[dict get $o -seed] * 100 + $s + 1}]
     set netlist [::drtia::block::netlist rx [dict get $o -view]]
     set d [file join [dir $o] b_${p}_[tag $opt]_$s]
-    set deck [::drtia::bench::deck rx_ofdm $bo [list [dict get $la code]] $netlist $d]
-    # the transient stops 4.1 ns after the symbol, off the noise source's
-    # 0.25 ns grid of breakpoints: a stop time on that grid (4 ns) left
-    # ngspice a last step of about 1e-22 s now and then, "Timestep too
-    # small" at the stop time (1 of 3 runs of the CI form at typ)
-    set tstop [expr {$t0 + $T + 4.1e-9}]
-    set deck [string map [list @TONES@ [tone_lines $xs] \
-        @NOISE@ [noise_lines $na $nt $tstop [dict get $bo seed] [expr {sqrt($e2)}]] \
-        @OTSTEP@ [format %.6g $ts] @OTSTOP@ [format %.9g $tstop] @T0@ [format %.6g $t0] \
-        @OTMAX@ [expr {$short ? "100p" : "50p"}] @NS@ $nsamp] $deck]
+    set deck0 [::drtia::bench::deck rx_ofdm $bo [list [dict get $la code]] $netlist $d]
+    # the transient stops a few ns after the symbol, off the noise source's
+    # 0.25 ns grid of breakpoints. ngspice can end a transient with a last
+    # step of about 1e-22 s and "Timestep too small" at the stop time
+    # itself, after every sample this method reads: 4 ns did 1 in 3 runs
+    # of the CI form at typ, 4.1 ns both CI runs at typ with issue 20's
+    # core (so did 4.3 ns; 5.05 and 4.17 ns finished). A run that fails so
+    # exactly at its stop time is run again with the next stop time; any
+    # other failure, or a failure at every stop time, stands. The noise
+    # waveform is the same on every try (the same seed, only its length
+    # follows the stop time).
     set tt [clock milliseconds]
-    simulate $d $deck $netlist ofdm.dat [list ::drtia::evm::progress "b $p [format %g $opt] dB symbol $s" 1 $tt]
+    set tries {5.05e-9 4.17e-9 4.1e-9}
+    foreach dt $tries {
+        set tstop [expr {$t0 + $T + $dt}]
+        set deck [string map [list @TONES@ [tone_lines $xs] \
+            @NOISE@ [noise_lines $na $nt $tstop [dict get $bo seed] [expr {sqrt($e2)}]] \
+            @OTSTEP@ [format %.6g $ts] @OTSTOP@ [format %.9g $tstop] @T0@ [format %.6g $t0] \
+            @OTMAX@ [expr {$short ? "100p" : "50p"}] @NS@ $nsamp] $deck0]
+        if {![catch {simulate $d $deck $netlist ofdm.dat [list ::drtia::evm::progress "b $p [format %g $opt] dB symbol $s" 1 $tt]} msg opt2]} { break }
+        if {$dt eq [lindex $tries end] || ![stop_step $msg $tstop]} { return -options $opt2 $msg }
+        ::drtia::note "evm: $d: ngspice ended in a 1e-22 s step at the stop time (symbol + [format %g [expr {$dt * 1e9}]] ns); run again with the next stop time"
+    }
     # a planted late window: the samples from t0 + 2 ns, the phase still referred to t0
     set tw [expr {[dict get $o -plant] eq "window" ? $t0 + 2e-9 : $t0}]
     lassign [samples [file join $d ofdm.dat] $nsamp $tw] smp step tfirst
@@ -385,6 +396,13 @@ proc ::drtia::evm::part_b {o p opt s} {
     set out [dict create evm $evm code [dict get $la code] irms $irms secs [expr {([clock milliseconds] - $tt) / 1000.0}]]
     ::drtia::writefile [file join [dir $o] b_${p}_[tag $opt]_$s[sfx $o].dict] $out
     return $out
+}
+
+# Is an ngspice failure message the last-step one at the stop time (a
+# "Timestep too small" whose time is tstop within 1 ps)?
+proc ::drtia::evm::stop_step {msg tstop} {
+    if {![regexp {Timestep too small; time = ([-+0-9.eE]+),} $msg -> t]} { return 0 }
+    return [expr {abs($t - $tstop) <= 1e-12}]
 }
 
 # --- the command -----------------------------------------------------------------
