@@ -113,3 +113,19 @@ proc drtia_bg {args} {
     fconfigure $f -blocking 0
     return $f
 }
+
+# The core's layout as drtia layout builds it from the sources now: built
+# again only when it is missing or older than a file under spice/ or
+# layout/ (a suite after tests/layout.test reuses the layout that suite
+# built; a suite run alone builds its own). Fails when the build fails.
+proc fresh_layout {} {
+    set mag [file join [::drtia::layout::dir] drtia_core.mag]
+    set newest 0
+    foreach f [concat [glob -directory [file join $::root spice] *.spice] [glob -directory [file join $::root layout] *.tcl]] {
+        set newest [expr {max($newest, [file mtime $f])}]
+    }
+    if {[file exists $mag] && [file mtime $mag] > $newest} { return "reused" }
+    lassign [drtia layout] st out err
+    if {$st} { error "drtia layout failed: $err" }
+    return "built"
+}

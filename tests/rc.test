@@ -10,10 +10,7 @@ set jobs [expr {[info exists ::env(DRTIA_JOBS)] ? $::env(DRTIA_JOBS) : 2}]
 test layout-faults {every planted layout fault is caught by the check named for it} -body {
     need ngspice magic netgen klayout PDK_ROOT
     # the suite runs alone too: the good layout the faults are planted in
-    if {![file exists [file join [::drtia::layout::dir] drtia_core.mag]]} {
-        lassign [drtia layout] st out err
-        if {$st} { error "drtia layout failed: $err" }
-    }
+    fresh_layout
     lassign [drtia layoutfaults] st out
     if {$st} { puts $out }
     list $st [regexp -all -line {\syes\s} $out]
@@ -48,10 +45,9 @@ proc ac_diff {a b} {
 
 test rc-counted-once {R+C netlist: total C equals the C-only total; with every R at 1 mOhm the ac bench at typ reproduces the C-only view (0.01 dB, 0.5 %), with the real R it does not} -body {
     need magic ngspice PDK_ROOT
-    foreach c {layout pex} {
-        lassign [drtia $c] st out err
-        if {$st} { error "drtia $c failed: $err" }
-    }
+    fresh_layout
+    lassign [drtia pex] st out err
+    if {$st} { error "drtia pex failed: $err" }
     set cc [total_c [::drtia::pex::path c]]
     set crc [total_c [::drtia::pex::path rc]]
     set r [list [expr {abs($crc / $cc - 1.0) <= 1e-3}]]
@@ -81,10 +77,9 @@ test rc-counted-once {R+C netlist: total C equals the C-only total; with every R
 foreach v {rc} {
     test check-$v "drtia check -view $v -short passes every row at typ, slow, fast" -body {
         need ngspice magic netgen klayout PDK_ROOT
-        foreach c {layout pex} {
-            lassign [drtia $c] st
-            if {$st} { error "drtia $c failed" }
-        }
+        fresh_layout
+        lassign [drtia pex] st
+        if {$st} { error "drtia pex failed" }
         lassign [drtia check -view $v -short -j $jobs] st out
         set fails [regexp -all -line {\sFAIL(\s|$)} $out]
         if {$st || $fails} { puts $out }
