@@ -640,9 +640,10 @@ proc ::lay::fp::straps {topvar rows} {
                 set pick {}
                 if {$mu ne "" && [lindex $mu 2] == $uy1} {
                     set best -1
+                    set theirs [strap_overlaps $lb [lindex $mu 1] [lindex $mu 3]]
                     foreach c $mine {
                         lassign $c a b ty1
-                        foreach c2 [strap_overlaps $lb [lindex $mu 1] [lindex $mu 3]] {
+                        foreach c2 $theirs {
                             lassign $c2 a2 b2
                             set p [expr {max($a, -$b2)}]; set q [expr {min($b, -$a2)}]
                             if {$q - $p < $strap_min} { continue }
