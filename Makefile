@@ -1,7 +1,7 @@
 # drtia: set-up, tests and the long jobs. The EDA tools (ngspice, magic,
 # netgen, klayout, openvaf, xschem) and $PDK_ROOT come with the machine image.
 SHELL := /bin/bash
-DEBS  := tcllib gnuplot-nox
+DEBS  := tcllib gnuplot-nox patch git
 SUDO  := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 J     ?= $(shell nproc 2>/dev/null || echo 2)
 
@@ -18,7 +18,8 @@ setup:
 	  command -v $$t >/dev/null || echo "setup: warning: $$t not on PATH (machine image)"; done
 	@[ -d "$$PDK_ROOT/sky130A" ] || echo "setup: warning: \$$PDK_ROOT/sky130A not found"
 
-# Every test suite, including the short spec check and the planted faults.
+# Every test suite, including the short spec check and the planted faults
+# (tests/faults.test, last).
 test:
 	DRTIA_JOBS=$(J) tclsh tests/all.tcl
 
@@ -38,10 +39,10 @@ check-rx:
 check-full:
 	./drtia check -points typ,slow,fast,cold,hot -j $(J)
 
+# The planted faults (tests/faults/), each in a copy of the project under
+# build/faults/, judged by the check its header names (tests/harness.tcl).
 faults:
-	./drtia faults -short -j $(J)
-	./drtia layoutfaults
-	./drtia layoutfaults -block rx
+	DRTIA_JOBS=$(J) tclsh tests/harness.tcl
 
 check-rc:
 	./drtia layout && ./drtia drc && ./drtia lvs && ./drtia pex && ./drtia check -view c -j $(J) && ./drtia check -view rc -j $(J)

@@ -32,7 +32,15 @@ proc ::lay::build_main {} {
     set cell drtia_$::block
     set f [open $netlist r]; set text [read $f]; close $f
     set subs [::lay::sp::parse $text]
-    set ports [dict get $subs $cell ports]
+    # the block's ports in the layout's own order (floorplan.tcl, plan_rx.tcl
+    # port_order): the pins are numbered by it, so the extracted subcircuit,
+    # the LEF and the GDS list them so; drtia lvs holds the schematic's
+    # .subckt line to it. The schematic must have the same set of ports.
+    set ports [::lay::fp::port_order]
+    set sports [dict get $subs $cell ports]
+    if {[lsort $ports] ne [lsort $sports]} {
+        error "the ports of $cell in the schematic ([join $sports]) are not the layout's ([join $ports])"
+    }
     set devs [::lay::sp::flatten $subs $cell]
     if {$::block ne "core"} {
         # the core's devices are in its own cell; every other device of the
@@ -109,7 +117,7 @@ proc ::lay::build_main {} {
     ::lay::emit::M select top cell
     ::lay::emit::M writeall force
     ::lay::emit::M gds write $cell.gds
-    # info for the checks and the fault planter
+    # info for the checks (and the edit scripts of tests/faults/)
     set info [dict create ports $ports labels $labels rows [dict get $top rows] \
         bands [dict get $top bands] marks [dict get $top marks] terms [dict get $top terms] \
         insts [dict get $top insts] tracks [dict get $top routing tracks] \

@@ -885,11 +885,6 @@ proc ::lay::fp::cap_block {n} {
         name $n nets [dict create c1 [dict get $pins c1] c2 [dict get $pins c2]]]]
 }
 
-# A generator fault to plant (DRTIA_FAULT, set only by drtia layoutfaults)
-proc ::lay::fp::fault {} {
-    return [expr {[info exists ::env(DRTIA_FAULT)] ? $::env(DRTIA_FAULT) : ""}]
-}
-
 proc ::lay::fp::columns {topvar rows specs} {
     upvar 1 $topvar top
     variable sgap
@@ -925,12 +920,8 @@ proc ::lay::fp::columns {topvar rows specs} {
             }
             ::lay::place top $pl [expr {-$hw - $sgap - $x2}] [expr {$y - $y1}]
             lassign [::lay::bbox_of $pr] a b c d
-            if {[fault] eq "translate"} {
-                # planted fault (layoutfaults): a translated copy, not the mirror image
-                ::lay::place top $pr [expr {$hw + $sgap - $a}] [expr {$y - $b}] 0
-            } else {
-                ::lay::place top $pr [expr {$hw + $sgap + $c}] [expr {$y - $b}] 1
-            }
+            # the right-hand part: the mirror image of the left one
+            ::lay::place top $pr [expr {$hw + $sgap + $c}] [expr {$y - $b}] 1
             set y [expr {$y + $h + $gap}]
         }
     }
@@ -1013,6 +1004,15 @@ proc ::lay::fp::pins {} {
         {B3 b input signal}
         {B4 b input signal}
     }
+}
+
+# The block's ports in order: the pins are numbered so (layout/build.tcl),
+# and so the extracted subcircuit, the LEF and a parent's instance list
+# them. Written here, apart from the schematic: drtia lvs holds the
+# schematic's .subckt line to this order.
+proc ::lay::fp::port_order {} {
+    if {[set o [other port_order]] ne ""} { return [{*}$o] }
+    return {VDD VSS INP INM OUTP OUTM IBIAS B1 B2 B3 B4}
 }
 
 # Router settings tried: {riser spacing beside signal nets, toward the

@@ -278,7 +278,8 @@ proc ::lay::mos {p} {
     if {[dict exists $nets g]} { term b [dict get $nets g] $gx0 $yG0 $gx1 [expr {$yG0 + 80}] "$name:g" }
     if {[dict exists $nets d]} { term b [dict get $nets d] $bx0 $yD0 $bx1 $yD1 "$name:d" }
     # the mark: the diffusion; info: where the bars are, relative to it
-    # (sbar, gbar below its bottom, dbar above its top), for the fault planter
+    # (sbar, gbar below its bottom, dbar above its top), for the edit scripts
+    # of tests/faults/
     mark b mos $name 0 $yd0 $xe $yd1 [list type $type wf $wf l $l nf $nf \
         sbar $yd0 gbar [expr {$yd0 - $yG0}] dbar [expr {$yD0 - $yd1}] dm1 [expr {$yd1 - $ydm}]]
     dict set b bbox [list $bx0 0 $bx1 $yD1]

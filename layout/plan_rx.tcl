@@ -155,6 +155,11 @@ proc ::lay::fp::rx::pins {} {
     }
 }
 
+# The receiver's ports in order (floorplan.tcl port_order)
+proc ::lay::fp::rx::port_order {} {
+    return {VDD VSS INP INM OUTP OUTM B1 B2 B3 B4 G1 G2 G3 G4 G5 G6}
+}
+
 # Devices of the flattened schematic that the plan draws: those of rows
 proc ::lay::fp::rx::devices {} {
     set out {}

@@ -8,6 +8,10 @@ set here [file dirname [file normalize [info script]]]
 set pats [expr {[llength $argv] ? $argv : {*.test}}]
 set files {}
 foreach p $pats { lappend files {*}[lsort [glob -nocomplain -directory $here $p]] }
+# the planted faults last: they copy the layouts the suites before them
+# built, and the EVM faults reuse tests/evm.test's transients
+set i [lsearch -exact $files [file join $here faults.test]]
+if {$i >= 0} { set files [concat [lreplace $files $i $i] [list [file join $here faults.test]]] }
 set passed 0
 set failed 0
 set skipped 0

@@ -1,4 +1,5 @@
-# The spec check and the planted faults, as CI runs them (short form).
+# The spec check as CI runs it (short form); the planted faults are
+# tests/faults/ (tests/faults.test).
 # These run real ngspice benches at the typ, slow and fast PVT points.
 source [file join [file dirname [info script]] common.tcl]
 package require drtia
@@ -14,32 +15,32 @@ test check-short {drtia check -short passes every row of spec/spec.md at typ, sl
     list $st $fails [expr {$rows >= 40}]
 } -result {0 0 1}
 
-test faults-short {every planted schematic fault of the core is caught by the row named for it} -body {
-    need ngspice PDK_ROOT
-    lassign [drtia faults -block core -short -j $jobs] st out err
-    if {$st != 0} { puts $out }
-    list $st [regexp {(\d+) faults, 0 missed} $out] [regexp -all {CAUGHT} $out]
-} -result {0 1 4}
-
 # The fault rf_segment planted one unit of RF branch 3 three times too long
 # until issue 20; with the RF unit 3.3 times shorter (l 4.67 -> 1.42 um,
 # branch 3 of 9 units, was 4) that unit adds 12 % to its branch and moves
 # step 3 by about -0.3 dB, inside the 0.5 dB limit, so it no longer breaks
-# the step accuracy and the fault is now a unit of branch 1 (lib/drtia/faults.tcl).
-# The branch-3 case stays: the step bench must show the shift a hand
+# the step accuracy and the fault is now a unit of branch 1
+# (tests/faults/rf_segment.patch). The branch-3 case stays, planted by the
+# patch tests/cases/rf_branch3.patch in a copy of the project (as the
+# harness tests/harness.tcl plants a fault): the step bench must show the shift a hand
 # estimate gives (RF per code from the unit resistances: 605 Ohm a unit,
 # 1259 Ohm drawn 3x long; Zt(0011) +0.29 dB, step 3 -0.29, step 2 +0.09).
 test rf-segment-branch3 {one RF branch-3 unit 3x long (the rf_segment fault before issue 20) moves step 3 by -0.2 to -0.4 dB and step 2 by 0 to +0.2 dB at typ, as estimated, and the step row still passes} -body {
     need ngspice PDK_ROOT
+    source [file join $::root tests harness.tcl]
     set b [file join $::root build tests rfb3]
     file delete -force $b
-    ::drtia::faults::plant rf_b3 rf_array.spice {{=scale XU3_0_0 l} 3} [file join $b spice]
+    ::flt::copy [file join $b copy]
+    ::flt::apply_patch [file join $::root tests cases rf_branch3.patch] [file join $b copy]
     set st {}
     foreach run {good fault} {
-        set ::env(DRTIA_BUILD) [file join $b $run]
-        if {$run eq "fault"} { set ::env(DRTIA_SPICE) [file join $b spice] }
-        lassign [drtia sim step -short] s o
-        unset -nocomplain ::env(DRTIA_BUILD) ::env(DRTIA_SPICE)
+        if {$run eq "good"} {
+            set ::env(DRTIA_BUILD) [file join $b good]
+            lassign [drtia sim step -short] s o
+            unset -nocomplain ::env(DRTIA_BUILD)
+        } else {
+            lassign [::flt::run_drtia [file join $b copy] sim step -short] s o
+        }
         if {$s || ![regexp -line {^results: (\S+)} $o -> f]} { error "drtia sim step ($run) failed: $o" }
         set z [dict create]
         foreach r [::drtia::results::read $f] { if {[dict get $r figure] eq "zt"} { dict set z [dict get $r code] [dict get $r value] } }

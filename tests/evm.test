@@ -1,10 +1,11 @@
 # drtia evm: the 64-QAM OFDM EVM of the receiver chain. The signal and the
 # demodulation against independent arithmetic, the AGC's level plan, and the
 # CI form: two levels (the strongest and the weakest signal) at typ, both
-# methods, which must agree within 1 % EVM and stay under the 3 % goal; and
-# each of those two checks failing on a planted fault.
-# Wall time on 2 cores: about 80 s (one channel run and two transients; the
-# planted faults reuse the transients).
+# methods, which must agree within 1 % EVM and stay under the 3 % goal.
+# Each of those two verdicts failing on a planted fault is a fault of
+# tests/faults/ (evm_window, evm_tilt; tests/faults.test), which reuses the
+# transients this suite's run leaves in build/evm.
+# Wall time on 2 cores: about 80 s (one channel run and two transients).
 source [file join [file dirname [info script]] common.tcl]
 package require drtia
 
@@ -16,7 +17,6 @@ foreach {id argv} {
     level-range  {evm -levels 0:40:2}
     level-bad    {evm -levels loud}
     view-bad     {evm -view lvs}
-    plant-bad    {evm -plant nosuch}
     method-bad   {evm -method c}
     point-bad    {evm -points typ,nosuch}
 } {
@@ -162,19 +162,6 @@ test evm-results {the results file holds both levels with the pair the AGC picks
     regexp -line {^plot: (\S+)} $::evmout -> png
     list [llength $rows] $pairs [file exists $png]
 } -result {2 {0000:000000 1111:111111} 1}
-
-test evm-plant-window {a late FFT window in the transient (a linear phase error) fails the agreement and the goal} -body {
-    need ngspice PDK_ROOT
-    lassign [drtia evm {*}$::evmargs -plant window -j $jobs] st out
-    lassign [evm_row $out 0] a b diff
-    list $st [regexp {agree: FAIL} $out] [regexp {goal: FAIL} $out] [expr {$b > $a + 1.0}]
-} -result {1 1 1 1}
-
-test evm-plant-tilt {a tilted channel estimate in both methods: they still agree, the goal fails} -body {
-    need ngspice PDK_ROOT
-    lassign [drtia evm {*}$::evmargs -plant tilt -j $jobs] st out
-    list $st [regexp {agree: PASS} $out] [regexp {goal: FAIL} $out]
-} -result {1 1 1}
 
 test evm-receiver-view {without the receiver's own extraction -view rc fails naming the commands that make it} -body {
     need PDK_ROOT

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] common.tcl]
 package require drtia
 set cases [file join $::root tests cases]
-foreach f {spice geom route floorplan devices conn check faults} {
+foreach f {spice geom route floorplan devices conn check} {
     source [file join $::root layout $f.tcl]
 }
 
@@ -210,6 +210,40 @@ test layout-lvs-netgen {Netgen on the fixtures: the verdict follows the report} 
     set out
 } -result {1 0 0 0}
 
+# Port order: Netgen matches pins by name, so a .subckt line with two
+# ports swapped passes it; drtia lvs compares the order by position
+test layout-lvs-ports {two ports swapped on the layout's .subckt line: port_diff names both positions, Netgen alone passes, compare fails} -body {
+    need netgen PDK_ROOT
+    set d [file join [::tcltest::temporaryDirectory] ports.[pid]]
+    file mkdir $d
+    set sch [file join $cases lvs_sch.spice]
+    set ok [file join $cases lvs_lay_ok.spice]
+    set sw [file join $d swapped.spice]
+    ::drtia::writefile $sw [string map {".subckt amp in out bias vdd vss" ".subckt amp out in bias vdd vss"} [::drtia::readfile $ok]]
+    set out [list [::drtia::lvs::port_diff $ok $sch amp] [::drtia::lvs::port_diff $sw $sch amp]]
+    lassign [::drtia::lvs::compare $sw amp $sch amp $d] pass why - netgen units ports
+    lappend out $pass $netgen [llength $ports] [string match "*port order differs*" $why]
+    file delete -force $d
+    set out
+} -result {{} {{amp ports by position 1: schematic in, layout out, 2: schematic out, layout in}} 0 1 1 1}
+
+# A block with a subcell (drtia_rx with drtia_core) has one Netgen summary
+# a cell, the top's last: the counts printed and judged are the top's, and
+# every cell's counts are judged
+test layout-lvs-summaries {the top's counts are read from its own summary, not the first; a difference in any cell fails} -body {
+    set sec {Subcircuit summary:
+Circuit 1: @C@                      |Circuit 2: @C@
+Number of devices: @D1@                     |Number of devices: @D2@
+Number of nets: @N1@                         |Number of nets: @N2@
+}
+    proc rep {sec c d1 d2 n1 n2} { string map [list @C@ $c @D1@ $d1 @D2@ $d2 @N1@ $n1 @N2@ $n2] $sec }
+    set good "[rep $sec drtia_core 107 107 64 64][rep $sec drtia_rx 176 176 100 100]\nFinal result: Circuits match uniquely.\n"
+    set topbad "[rep $sec drtia_core 107 107 64 64][rep $sec drtia_rx 175 176 100 100]\nFinal result: Circuits match uniquely.\n"
+    set subbad "[rep $sec drtia_core 107 107 63 64][rep $sec drtia_rx 176 176 100 100]\nFinal result: Circuits match uniquely.\n"
+    list [::drtia::lvs::summary_of $good drtia_rx] [::drtia::lvs::summary_of $good drtia_core] \
+        [lindex [::drtia::lvs::verdict $good] 0] [::drtia::lvs::verdict $topbad] [::drtia::lvs::verdict $subbad]
+} -result {{drtia_rx 176 176 100 100} {drtia_core 107 107 64 64} 1 {0 {device count of drtia_rx 175 (layout) vs 176 (schematic)}} {0 {net count of drtia_core 63 (layout) vs 64 (schematic)}}}
+
 test layout-drc-klayout-end {a KLayout run that stopped early is not an empty report} -body {
     set rep [::drtia::readfile [file join $cases klayout_drc_report.xml]]
     set cats "<categories>[join [lmap c {poly.1a m1.1 m1.x m5.x areaid_re_OFFGRID} { set c "<category><name>$c</name></category>" }] {}]</categories>"
@@ -304,12 +338,5 @@ test layout-flow-3 {guard ring contacts on the real layout: a 40 um gap and cont
     dict set ext VSS [dict get $ext INP]
     lappend r [lindex [::lay::chk::ring_contacts $info $p $n $ext] 1]
 } -result {1 0 0}
-
-test layout-flow-2 {planted faults: guard ring (layout check), wrong switch width (LVS property), unit 10 % short (units)} -body {
-    need magic netgen klayout PDK_ROOT
-    lassign [drtia layoutfaults -only guard,sw_width,unit] st out
-    list $st [regexp {guard\s.*\syes\s} $out] [regexp {sw_width\s.*\syes\s.*W=4.300} $out] \
-        [regexp {unit\s.*\syes\s.*l=1.800} $out]
-} -result {0 1 1 1}
 
 cleanupTests

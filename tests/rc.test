@@ -1,20 +1,11 @@
-# The extracted views: every layout fault is caught; the R+C netlist (view
-# rc) counts every capacitance once (its R at 1 mOhm reproduces the C-only
+# The extracted views: the R+C netlist (view rc) counts every capacitance
+# once (its R at 1 mOhm reproduces the C-only
 # view c); the spec table holds on both extracted views at typ, slow, fast
 # (short form, as CI runs it).
 source [file join [file dirname [info script]] common.tcl]
 package require drtia
 
 set jobs [expr {[info exists ::env(DRTIA_JOBS)] ? $::env(DRTIA_JOBS) : 2}]
-
-test layout-faults {every planted layout fault is caught by the check named for it} -body {
-    need ngspice magic netgen klayout PDK_ROOT
-    # the suite runs alone too: the good layout the faults are planted in
-    fresh_layout
-    lassign [drtia layoutfaults] st out
-    if {$st} { puts $out }
-    list $st [regexp -all -line {\syes\s} $out]
-} -result {0 12}
 
 # Sum of the C elements of a netlist file (F).
 proc total_c {path} {

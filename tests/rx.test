@@ -1,6 +1,6 @@
 # The receiver chain (phase 2): the blocks vga, driver and rx, their codes,
-# tables, benches, the -block option, the planted faults, and the CI form of
-# their checks (typ, slow, fast, short).
+# tables, benches, the -block option and the CI form of their checks (typ,
+# slow, fast, short); their planted faults are tests/faults/ (tests/faults.test).
 source [file join [file dirname [info script]] common.tcl]
 package require drtia
 
@@ -10,7 +10,6 @@ set jobs [expr {[info exists ::env(DRTIA_JOBS)] ? $::env(DRTIA_JOBS) : 2}]
 foreach {id argv} {
     block-sim     {sim ac -block nosuch}
     block-check   {check -block nosuch}
-    block-faults  {faults -block nosuch}
     block-miss    {sim ac -block}
     bench-block   {sim psrr -block vga}
     bench-drv     {sim ac -block driver}
@@ -32,9 +31,9 @@ foreach {id argv} {
     } -result 1
 }
 
-test rx-help {drtia sim, check, faults and mc -help show -block and its values} -body {
+test rx-help {drtia sim, check and mc -help show -block and its values} -body {
     set ok {}
-    foreach c {sim check faults mc} {
+    foreach c {sim check mc} {
         lassign [drtia $c -help] st out
         lappend ok [expr {$st == 0 && [string match "*-block*" $out] && [string match "*rx*" $out]}]
     }
@@ -185,13 +184,6 @@ foreach {blk nrows} {vga 45 driver 33 rx 60} {
         list $st $fails [expr {$rows >= $nrows}]
     } -result {0 0 1}
 }
-
-test rx-faults {every phase-2 planted fault (VGA, driver, shared bias, DC cancellation) is caught by the row named for it, the mismatch one by the chain's Monte Carlo} -body {
-    need ngspice PDK_ROOT
-    lassign [drtia faults -block rx -short -j $jobs] st out err
-    if {$st != 0} { puts $out }
-    list $st [regexp {5 faults, 0 missed} $out] [regexp -all {CAUGHT} $out] [regexp -line {^driver_dc_coupled\s+rx_vos20\s.*CAUGHT by mc: \d+ samples fail on rx_vos20} $out]
-} -result {0 1 5 1}
 
 # the chain's Monte Carlo, CI's short form: 40 samples at 1.62 V, SS
 # (about 2 minutes on 2 cores: 126 to 134 s measured)

@@ -1,10 +1,11 @@
 # The receiver top drtia_rx laid out (issue 13): the plain-Tcl parts on
 # their own, then the Magic/Netgen/KLayout flow on the real layout
-# (drtia layout|drc|lvs|pex -block rx) and its planted faults.
+# (drtia layout|drc|lvs|pex -block rx); its planted faults are tests/faults/
+# (tests/faults.test).
 # Wall time measured on one core: see the last line of the flow test.
 source [file join [file dirname [info script]] common.tcl]
 package require drtia
-foreach f {spice geom route floorplan devices plan_rx conn check faults} {
+foreach f {spice geom route floorplan devices plan_rx conn check} {
     source [file join $::root layout $f.tcl]
 }
 set ::jobs [expr {[info exists ::env(DRTIA_JOBS)] ? $::env(DRTIA_JOBS) : 2}]
@@ -186,16 +187,6 @@ test rxlayout-check-rc {drtia check -block rx -view rc -short holds the receiver
     if {$st || $fails} { puts $out }
     list $st $fails [regexp {(\d+) rows, 0 FAIL, } $out]
 } -result {0 0 1}
-
-test rxlayout-faults {planted faults on the receiver top, each caught by the check that names it} -body {
-    need magic netgen klayout PDK_ROOT
-    set t0 [clock seconds]
-    lassign [drtia layoutfaults -block rx] st out
-    puts "rxlayout-faults: [expr {[clock seconds] - $t0}] s"
-    list $st [regexp {rx_sw_width\s.*\syes\s.*W=} $out] [regexp {rx_out_open\s.*\syes\s} $out] \
-        [regexp {rx_spacing\s.*\syes\s} $out] [regexp {rx_esd\s.*\syes\s.*ESD clamp INP} $out] \
-        [regexp {rx_vga_well\s.*\syes\s.*isolated p-well VGA load A} $out]
-} -result {0 1 1 1 1 1}
 
 test rxlayout-lef {views/drtia_rx.lef is what Magic writes from the layout now, and it places and routes in OpenROAD with no detailed-routing violation} -body {
     need magic openroad PDK_ROOT

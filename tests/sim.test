@@ -23,7 +23,6 @@ foreach {id argv} {
     check-j      {check -j 0}
     check-rows   {check -rows nosuch}
     check-rows2  {check -rows bw,nosuch}
-    faults-pts   {faults -points foo}
     mc-hex       {mc -n 0x10}
 } {
     test sim-bad-$id "bad input '$argv' exits 2 with one line" -body {
@@ -35,15 +34,6 @@ test leading-zero {numbers with a leading zero are decimal, not octal} -body {
     set o [::drtia::cli::parse mc {-n 010 -seed 08 -vdd 01.62}]
     list [dict get $o -n] [dict get $o -seed] [dict get $o -vdd]
 } -result {10 8 1.62}
-
-test faults-points-first {faults -points foo is refused before anything runs: nothing is made in the build folder (no fault folder, no netlist, no run)} -body {
-    set b [file join [::tcltest::temporaryDirectory] faultspts]
-    file delete -force $b
-    set ::env(DRTIA_BUILD) $b
-    set r [drtia faults -points typ,foo -short]
-    unset ::env(DRTIA_BUILD)
-    list [usage_error_ok $r] [file exists [file join $b faults]] [glob -nocomplain -directory $b *]
-} -cleanup {file delete -force $b} -result {1 0 {}}
 
 test build-unwritable {a build folder that cannot be made: one line, exit 1, no stack trace} -body {
     # under a regular file no folder can be made, whoever runs the test

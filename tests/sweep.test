@@ -3,8 +3,9 @@
 # and the pad/ESD capacitance (-cpad). The CI form of the Cpd sweep: the
 # core's Cpd rows (bandwidth, peaking, noise, overshoot) at typ, slow, fast
 # for 0.3, 0.45 and 0.6 pF with 150 fF of pad and ESD capacitance per pin,
-# and the same with a planted fault (load tracking removed from code 0000),
-# which the sweep must show as a failure at every Cpd.
+# and the same with the planted fault tests/faults/load_tracking.patch (load
+# tracking removed from code 0000) in a copy of the project, which the
+# sweep must show as a failure at every Cpd.
 # Wall time on 2 cores: about 100 s.
 source [file join [file dirname [info script]] common.tcl]
 package require drtia
@@ -106,13 +107,13 @@ test sweep-check-cpd {drtia check -cpd: a verdict per Cpd, the four figures at e
 
 test sweep-check-fault {load tracking removed from code 0000: the Cpd sweep fails peaking at code 0000 at every Cpd} -body {
     need ngspice PDK_ROOT
-    set d [file join [::tcltest::temporaryDirectory] spice_load_tracking]
-    set i [lsearch -exact $::drtia::faults::table load_tracking]
-    ::drtia::faults::plant load_tracking [lindex $::drtia::faults::table $i+1] [lindex $::drtia::faults::table $i+2] $d
-    set ::env(DRTIA_SPICE) $d
-    set r [drtia check {*}$::cpdargs -j $jobs]
-    unset ::env(DRTIA_SPICE)
-    lassign $r st out err
+    # the fault tests/faults/load_tracking.patch, planted in a copy of the
+    # project as the harness plants it; the sweep runs in the copy
+    source [file join $::root tests harness.tcl]
+    set d [file join [::tcltest::temporaryDirectory] copy_load_tracking]
+    ::flt::copy $d
+    ::flt::apply_patch [::flt::path load_tracking] $d
+    lassign [::flt::run_drtia $d check {*}$::cpdargs -j $jobs] st out
     set peak0 [regexp -all -line {^  Cpd \S+\s+FAIL: .*peak@\S+ \S+ \(0000\)} $out]
     list $st $peak0 [regexp {the table holds at no swept Cpd} $out]
 } -result {1 3 1}

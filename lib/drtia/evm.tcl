@@ -27,13 +27,6 @@ namespace eval ::drtia::evm {
     variable agree_lim 1.0
     variable goal 3.0
     variable aim 2.0
-    # the planted faults (tests/evm.test): a late FFT window in (b) alone,
-    # and a tilted channel estimate in both
-    variable plants {
-        none   ""
-        window "(b)'s FFT window 2 ns late with its phase reference left at the nominal start: a linear phase error over the channel"
-        tilt   "the channel estimate of both methods tilted by +-2 dB over the channel: a gain tilt left after equalisation"
-    }
 }
 
 # --- complex numbers as {re im} ---------------------------------------------
@@ -194,17 +187,12 @@ proc ::drtia::evm::runid {o} {
     return $id
 }
 
-# Suffix of a run's result files: a planted fault changes only what drtia
-# makes of the simulations, so its results sit beside the plain ones.
-proc ::drtia::evm::sfx {o} {
-    return [expr {[dict get $o -plant] eq "none" ? "" : "_plant[dict get $o -plant]"}]
-}
-
 # Run a deck in folder d unless d holds the output of the same deck on the
-# same netlist text (an earlier run, or the same run with a planted fault):
-# ngspice is the cost, the files it wrote are the result.
+# same netlist text (an earlier run): ngspice is the cost, the files it
+# wrote are the result. The build folder's own path is left out of the key
+# (@BUILD@), so a build folder copied elsewhere keeps its runs.
 proc ::drtia::evm::simulate {d deck netlist outs oncode} {
-    set key "$deck\n* ---- netlist\n[::drtia::readfile $netlist]"
+    set key [string map [list [::drtia::build_dir] @BUILD@] "$deck\n* ---- netlist\n[::drtia::readfile $netlist]"]
     set kf [file join $d key.txt]
     set have [expr {[file exists $kf] && [::drtia::readfile $kf] eq $key}]
     foreach f $outs { if {![file exists [file join $d $f]]} { set have 0 } }
@@ -227,17 +215,6 @@ proc ::drtia::evm::bench_opts {o p {opt 0}} {
     return [dict merge [::drtia::bench::defaults] [dict create block rx corner $corner vdd $vdd temp $temp \
         view [dict get $o -view] cpd [dict get $o -cpd] cpad [dict get $o -cpad] short [dict get $o -short] \
         seed [dict get $o -seed] idc $idc]]
-}
-
-# The channel estimate a method divides by: the AC response, tilted by the
-# planted fault "tilt".
-proc ::drtia::evm::estimate {o h} {
-    variable ks
-    if {[dict get $o -plant] ne "tilt"} { return $h }
-    return [lmap k $ks v $h {
-        set g [expr {pow(10.0, 2.0 * $k / 26.0 / 20.0)}]
-        list [expr {[lindex $v 0] * $g}] [expr {[lindex $v 1] * $g}]
-    }]
 }
 
 # Method (a) at point p for every level: one ngspice run; writes and returns
@@ -293,16 +270,10 @@ proc ::drtia::evm::part_a {o p} {
             set dsum [expr {$dsum + [dist2 [scale [symbols [dict get $o -seed] $s] $irms] $r $irms]}]
         }
         set dist2 [expr {$dsum / [dict get $o -symbols]}]
-        # a planted tilt of the channel estimate: its error after the common gain
-        set est2 0.0
-        if {[dict get $o -plant] eq "tilt"} {
-            set x [lmap k $ks {list 1.0 0.0}]
-            set est2 [evm2 $x [lmap a $h b [estimate $o $h] {cdiv $a $b}]]
-        }
-        set evm [expr {100.0 * sqrt($noise2 + $dist2 + $est2)}]
-        dict set out $opt [dict create code $code irms $irms h $h ein $ein r $r noise2 $noise2 dist2 $dist2 est2 $est2 evm $evm]
+        set evm [expr {100.0 * sqrt($noise2 + $dist2)}]
+        dict set out $opt [dict create code $code irms $irms h $h ein $ein r $r noise2 $noise2 dist2 $dist2 evm $evm]
     }
-    ::drtia::writefile [file join [dir $o] a_$p[sfx $o].dict] $out
+    ::drtia::writefile [file join [dir $o] a_$p.dict] $out
     return $out
 }
 
@@ -337,7 +308,7 @@ proc ::drtia::evm::part_b {o p opt s} {
     variable fc
     variable df
     variable ks
-    set af [file join [dir $o] a_$p[sfx $o].dict]
+    set af [file join [dir $o] a_$p.dict]
     if {![file exists $af]} { ::drtia::fail "evm: method (b) needs method (a)'s channel at $p ($af): run drtia evm -method a first" }
     set a [::drtia::readfile $af]
     if {![dict exists $a $opt]} { ::drtia::fail "evm: $af has no level $opt dB" }
@@ -385,16 +356,14 @@ proc ::drtia::evm::part_b {o p opt s} {
         if {$dt eq [lindex $tries end] || ![stop_step $msg $tstop]} { return -options $opt2 $msg }
         ::drtia::note "evm: $d: ngspice ended in a 1e-22 s step at the stop time (symbol + [format %g [expr {$dt * 1e9}]] ns); run again with the next stop time"
     }
-    # a planted late window: the samples from t0 + 2 ns, the phase still referred to t0
-    set tw [expr {[dict get $o -plant] eq "window" ? $t0 + 2e-9 : $t0}]
-    lassign [samples [file join $d ofdm.dat] $nsamp $tw] smp step tfirst
+    lassign [samples [file join $d ofdm.dat] $nsamp $t0] smp step tfirst
     if {abs($step - $ts) > 1e-3 * $ts} { ::drtia::fail "evm: ofdm.dat has a step of $step s, not $ts s" }
     set freqs [lmap k $ks {expr {$fc + $k * $df}}]
     set y [phasors $smp $ts $freqs $t0]
-    set z [lmap v $y hh [estimate $o [dict get $la h]] {cdiv $v $hh}]
+    set z [lmap v $y hh [dict get $la h] {cdiv $v $hh}]
     set evm [expr {100.0 * sqrt([evm2 $xs $z])}]
     set out [dict create evm $evm code [dict get $la code] irms $irms secs [expr {([clock milliseconds] - $tt) / 1000.0}]]
-    ::drtia::writefile [file join [dir $o] b_${p}_[tag $opt]_$s[sfx $o].dict] $out
+    ::drtia::writefile [file join [dir $o] b_${p}_[tag $opt]_$s.dict] $out
     return $out
 }
 
@@ -409,14 +378,13 @@ proc ::drtia::evm::stop_step {msg tstop} {
 proc ::drtia::evm::child {o args} {
     set cmd [list [info nameofexecutable] [file join $::drtia::root drtia] evm -view [dict get $o -view] \
         -cpd [dict get $o -cpd] -cpad [dict get $o -cpad] -seed [dict get $o -seed] -symbols [dict get $o -symbols] \
-        -plant [dict get $o -plant] -levels [join [dict get $o -levels] ,]]
+        -levels [join [dict get $o -levels] ,]]
     if {[dict get $o -short]} { lappend cmd -short }
     if {[dict get $o -dc]} { lappend cmd -dc }
     return [concat $cmd $args]
 }
 
 proc ::drtia::evm::run {o} {
-    variable plants
     ::drtia::need_tool ngspice
     ::drtia::pdk
     set levels [dict get $o -levels]
@@ -473,13 +441,11 @@ proc ::drtia::evm::summary {o points levels method secs} {
     variable agree_lim
     variable goal
     variable aim
-    variable plants
     set d [dir $o]
     set tsv "point\topt_db\tirms\tcode\tein\tim3_dbc\tevm_noise\tevm_dist\tevm_a\tevm_b\n"
     puts "drtia evm  view [dict get $o -view] ([::drtia::block::view_text rx [dict get $o -view]])  Cpd [::drtia::num::eng [dict get $o -cpd] F]  Cpad [::drtia::num::eng [dict get $o -cpad] F] per pin[expr {[dict get $o -short] ? "  (short form)" : ""}]"
     if {[dict get $o -dc]} { puts "with the average photocurrent of each level ([::drtia::num::eng $::drtia::levels::idc_max A] at the strongest, a DC source beside the signal)" }
     puts "64-QAM OFDM, 52 subcarriers at 100 MHz +- 8.1 MHz; levels in dB of optical power under the strongest ([::drtia::num::eng $::drtia::levels::irms_max A] rms photocurrent); (b): [dict get $o -symbols] symbol(s) per level"
-    if {[dict get $o -plant] ne "none"} { puts "PLANTED FAULT [dict get $o -plant]: [dict get $plants [dict get $o -plant]]" }
     set fmt "%-5s %6s %9s %-12s %9s %8s | %6s %6s %6s %7s | %6s %7s | %6s"
     puts [format $fmt point opt Irms pair ein IM3 noise dist "(a)" "(a)" "(b)" "(b)" "a-b"]
     puts [format $fmt "" (dB) (A) CORE:VGA (A/rtHz) (dBc) (%) (%) (%) (dB) (%) (dB) (%)]
@@ -487,7 +453,7 @@ proc ::drtia::evm::summary {o points levels method secs} {
     set maxdiff 0.0
     set plotdata {}
     foreach p $points {
-        set af [file join $d a_$p[sfx $o].dict]
+        set af [file join $d a_$p.dict]
         set a [expr {[file exists $af] ? [::drtia::readfile $af] : {}}]
         foreach l $levels {
             set ea ""; set eb ""; set row {}
@@ -495,7 +461,7 @@ proc ::drtia::evm::summary {o points levels method secs} {
             if {$method in {b both}} {
                 set bs {}
                 for {set s 0} {$s < [dict get $o -symbols]} {incr s} {
-                    set bf [file join $d b_${p}_[tag $l]_$s[sfx $o].dict]
+                    set bf [file join $d b_${p}_[tag $l]_$s.dict]
                     if {![file exists $bf]} { ::drtia::fail "evm: no result $bf" }
                     lappend bs [dict get [::drtia::readfile $bf] evm]
                 }
@@ -524,14 +490,14 @@ proc ::drtia::evm::summary {o points levels method secs} {
             if {$diff ne "" && abs($diff) > $maxdiff} { set maxdiff [expr {abs($diff)}] }
         }
     }
-    ::drtia::writefile [file join $d evm[sfx $o].tsv] $tsv
+    ::drtia::writefile [file join $d evm.tsv] $tsv
     foreach m {a b} {
         lassign [dict get $worst $m] v p l
         if {$p ne ""} { puts [format "worst (%s): %.2f %% (%s dB) at %s, %g dB optical" $m $v [db $v] $p $l] }
     }
-    set png [plot $o $points $plotdata [expr {[dict get $o -doc] ? [file join $::drtia::root docs img evm.png] : [file join $d evm[sfx $o].png]}]]
+    set png [plot $o $points $plotdata [expr {[dict get $o -doc] ? [file join $::drtia::root docs img evm.png] : [file join $d evm.png]}]]
     if {$png ne ""} { puts "plot: $png" }
-    puts "results: [file join $d evm[sfx $o].tsv]"
+    puts "results: [file join $d evm.tsv]"
     # verdicts
     set fails 0
     if {$method eq "both"} {
@@ -562,7 +528,7 @@ proc ::drtia::evm::plot {o points data png} {
     set colors {typ #1f77b4 slow #d62728 fast #2ca02c}
     set i 0
     foreach p $points {
-        set f [file join $d plot_$p[sfx $o].dat]
+        set f [file join $d plot_$p.dat]
         set t ""
         foreach r $data {
             lassign $r pp l ea eb
@@ -592,7 +558,6 @@ proc ::drtia::evm::plot {o points data png} {
     {-seed    {int 1 100000}       1     "64-QAM data and noise seed"}
     {-symbols {int 1 20}           1     "OFDM symbols per level in the transient (each its own ngspice run)"}
     {-method  {enum {both a b}}    both  "both methods, or one (b reads a's channel files of the same run)"}
-    {-plant   {enum {none window tilt}} none "planted fault: window ((b)'s FFT window 2 ns late) or tilt (a +-2 dB tilt of both methods' channel estimate)"}
     {-short   flag                 ""    "CI form: coarser time step and shorter settling"}
     {-dc      flag                 ""    "with each level's average photocurrent (levels.tcl: 425 uA at the strongest signal, falling with it)"}
     {-doc     flag                 ""    "write the plot to docs/img/evm.png"}

@@ -5,8 +5,6 @@
 #                       pairs with dummies, dummy ends of every array,
 #                       mirror images of the differential halves and
 #                       routes, C balance of the net pairs (layout/check.tcl)
-#   drtia layoutfaults  plant layout faults one at a time in copies and show
-#                       that the check meant to catch each one fails
 # Every command takes -block core|rx (default core): the block laid out,
 # drtia_core or the receiver top drtia_rx (the core placed in it as a
 # generated block, layout/plan_rx.tcl), in build/layout and build/layout_rx.
@@ -62,11 +60,11 @@ proc ::drtia::layout::magic {script envd log} {
     return $out
 }
 
-# Build the layout into $dir (default build/layout); fault: a generator
-# fault to plant (layoutfaults). Returns elapsed seconds.
+# Build the layout into $dir (default build/layout). Returns elapsed
+# seconds and the generator's summary.
 # The receiver (-block rx) builds the core first, into the same folder, and
 # places it as a subcell (layout/plan_rx.tcl).
-proc ::drtia::layout::build {{dir ""} {fault ""}} {
+proc ::drtia::layout::build {{dir ""}} {
     variable block
     if {$dir eq ""} { set dir [dir] }
     file mkdir $dir
@@ -79,7 +77,7 @@ proc ::drtia::layout::build {{dir ""} {fault ""}} {
         set log [file join $dir build_$b.log]
         if {$b eq "core"} { set log [file join $dir build.log] }
         set out [magic [file join [srcdir] build.tcl] [dict create DRTIA_NETLIST $netlist DRTIA_LAYOUT $dir \
-            DRTIA_FAULT [expr {$b eq $block ? $fault : ""}] DRTIA_BLOCK $b DRTIA_CELL $c] $log]
+            DRTIA_BLOCK $b DRTIA_CELL $c] $log]
         if {[regexp {drtia layout: ERROR: ([^\n]*)} $out -> why]} {
             ::drtia::fail "layout generator ($c): $why (see $log)"
         }
@@ -376,127 +374,3 @@ proc ::drtia::layout::run_check {o} {
 ::drtia::cli::command layoutcheck "layout checks: guard ring closed and contacted, common-centroid pairs with dummies, dummy ends of the arrays, mirror images, C balance" {
     {-block {enum {core rx}} core "core (drtia_core) or rx (the receiver top drtia_rx)"}
 } ::drtia::layout::run_check
-
-# ---- planted faults -----------------------------------------------------
-proc ::drtia::layout::fault_ids {} {
-    namespace eval ::lay::flt {}
-    source [file join [srcdir] faults.tcl]
-    return [dict keys [fault_list]]
-}
-
-# The planted faults of the block: {id {check text what} ...}
-proc ::drtia::layout::fault_list {} {
-    variable block
-    return [expr {$block eq "core" ? $::lay::flt::list : [set ::lay::flt::list_$block]}]
-}
-
-# Copy the good layout to build/faults/<id>/ and plant fault <id> there.
-# Returns the copy's folder and the edits' note (e.g. the nets shorted).
-proc ::drtia::layout::plant {id} {
-    set src [dir]
-    need_layout $src
-    namespace eval ::lay::flt {}
-    source [file join [srcdir] faults.tcl]
-    source [file join [srcdir] check.tcl]
-    set d [::drtia::build_dir faults $id]
-    foreach f [glob -nocomplain -directory $d *] { file delete -force $f }
-    foreach f [glob -directory $src *.mag *.info] { file copy -force $f $d }
-    set info [::lay::chk::read_info [file join $src [cell].info]]
-    set edits [::lay::flt::edits $info $id]
-    if {[lindex $edits 0 0] eq "build"} {
-        build $d [lindex $edits 0 1]
-        return [list $d ""]
-    }
-    set note ""
-    set text ""
-    foreach e $edits {
-        append text [join [lrange $e 0 5]] \n
-        if {[llength $e] > 6} { set note [lindex $e 6] }
-    }
-    ::drtia::writefile [file join $d edits.txt] $text
-    set out [magic [file join [srcdir] plant.tcl] \
-        [dict create DRTIA_LAYOUT $d DRTIA_EDITS [file join $d edits.txt]] [file join $d plant.log]]
-    if {![regexp {PLANT OK (\d+)} $out -> n] || $n != [llength $edits]} {
-        ::drtia::fail "could not plant fault $id (see [file join $d plant.log])"
-    }
-    return [list $d $note]
-}
-
-# Run the check a fault is meant to trip, on the copy; what: the part of
-# the check that must fail (see faults.tcl). Returns {caught detail}.
-proc ::drtia::layout::fault_check {check what d} {
-    switch -- $check {
-        lvs {
-            lassign [::drtia::lvs::check $d [file join $d lvs]] ok why - netgen units
-            switch -- $what {
-                property { set caught [expr {!$ok && [string match "*propert*" $why]}] }
-                units {
-                    set caught [expr {[llength $units] > 0}]
-                    set why "units: [join $units {; }] (Netgen alone: [expr {$netgen ? "pass" : "fail"}])"
-                }
-                default { set caught [expr {!$ok}] }
-            }
-            return [list $caught [expr {$ok ? "LVS passed" : "LVS: $why"}]]
-        }
-        drc {
-            set m [::drtia::drc::magic $d]
-            set a [::drtia::drc::antenna $d]
-            set k [::drtia::drc::klayout $d]
-            foreach v {m a k} { set n$v 0; dict for {r c} [set $v] { incr n$v $c } }
-            set fl 0
-            dict for {r c} $k { if {[regexp {^m\d\.x$} $r]} { incr fl $c } }
-            set caught [switch -- $what {
-                antenna { expr {$na > 0} }
-                floating { expr {$fl > 0} }
-                default { expr {$nm > 0 && $nk > 0} }
-            }]
-            return [list $caught "Magic $nm, antenna $na, KLayout $nk errors (floating metal m*.x: $fl)"]
-        }
-        layoutcheck {
-            set bad {}
-            set first ""
-            foreach r [check $d] {
-                lassign $r name ok msg
-                if {$ok} { continue }
-                lappend bad $name
-                if {$first eq "" && [string match "$what*" $name]} { set first "$name: $msg" }
-            }
-            if {![llength $bad]} { return [list 0 "all checks pass"] }
-            return [list [expr {$first ne ""}] "[llength $bad] checks fail ([join $bad {, }]); $first"]
-        }
-    }
-    error "unknown check $check"
-}
-
-proc ::drtia::layout::run_faults {o} {
-    set_block $o
-    set ids [fault_ids]
-    if {[dict get $o -only] ne ""} {
-        set want [split [dict get $o -only] ,]
-        foreach w $want {
-            if {$w ni $ids} { ::drtia::usage_error "layoutfaults: unknown fault '$w' (one of [join $ids {, }])" }
-        }
-        set ids $want
-    }
-    need_layout [dir]
-    set t0 [clock milliseconds]
-    set fmt "%-9s %-46s %-12s %-6s %s"
-    puts [format $fmt fault planted check caught detail]
-    set miss 0
-    foreach id $ids {
-        lassign [dict get [fault_list] $id] check text what
-        lassign [plant $id] d note
-        lassign [fault_check $check $what $d] caught detail
-        if {$note ne ""} { set detail "$detail (shorted: $note)" }
-        if {!$caught} { incr miss }
-        puts [format $fmt $id $text $check [expr {$caught ? "yes" : "NO"}] $detail]
-    }
-    puts [format "layoutfaults: %d of %d caught, %.1f s" [expr {[llength $ids] - $miss}] [llength $ids] \
-        [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    return [expr {$miss > 0}]
-}
-
-::drtia::cli::command layoutfaults "plant layout faults one at a time in copies (build/faults/) and show each is caught" {
-    {-block {enum {core rx}} core "core (drtia_core) or rx (the receiver top drtia_rx)"}
-    {-only {str} "" "comma list of fault ids (default all)"}
-} ::drtia::layout::run_faults

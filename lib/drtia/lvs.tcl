@@ -1,7 +1,8 @@
 # LVS of drtia_core: Magic extraction (the routed top cell is flat; only the
 # MOS dummies beside the input pairs stay instances of their own cell)
 # against the schematic subcircuit drtia_core with Netgen and the kit setup,
-# and unit by unit before any merging (units below).
+# unit by unit before any merging (units below), and the port order of the
+# .subckt lines by position (port_diff below).
 # Netgen's exit status is 0 whatever the result, so the report is read: only
 # a clean unique match passes. The one addition to the kit setup is
 # `ignore class` for the MOS dummy cells (drtia_dummy_*: every terminal on
@@ -56,14 +57,66 @@ proc ::drtia::lvs::verdict {text} {
     foreach {- c1 c2} [regexp -all -inline {Circuit 1 cell (\S+) and Circuit 2 cell (\S+) are black boxes} $text] {
         if {![string match sky130_fd_pr__* $c1]} { lappend reasons "black box cell $c1" }
     }
-    if {[regexp -line {Number of devices: (\d+)\s*\|\s*Number of devices: (\d+)} $text -> a b] && $a != $b} {
-        lappend reasons "device count $a (layout) vs $b (schematic)"
-    }
-    if {[regexp -line {Number of nets: (\d+)\s*\|\s*Number of nets: (\d+)} $text -> a b] && $a != $b} {
-        lappend reasons "net count $a (layout) vs $b (schematic)"
+    # the counts of every cell compared (a block with a subcell, such as
+    # drtia_rx with drtia_core, has a summary for each)
+    foreach s [summaries $text] {
+        lassign $s cell da db na nb
+        if {$da != $db} { lappend reasons "device count of $cell $da (layout) vs $db (schematic)" }
+        if {$na ne "" && $na != $nb} { lappend reasons "net count of $cell $na (layout) vs $nb (schematic)" }
     }
     if {[llength $reasons]} { return [list 0 [join [lsort -unique $reasons] {; }]] }
     return [list 1 "circuits match uniquely"]
+}
+
+# The summary of each cell Netgen compared, in the report's order (the top
+# cell last): {cell devices1 devices2 nets1 nets2}, 1 the layout.
+proc ::drtia::lvs::summaries {text} {
+    set out {}
+    foreach sec [lrange [split [string map [list "Subcircuit summary:" \x01] $text] \x01] 1 end] {
+        if {![regexp -line {^Circuit 1: (\S+)} $sec -> cell]} { continue }
+        if {![regexp -line {Number of devices: (\d+)\s*\|\s*Number of devices: (\d+)} $sec -> da db]} { continue }
+        set na ""; set nb ""
+        regexp -line {Number of nets: (\d+)\s*\|\s*Number of nets: (\d+)} $sec -> na nb
+        lappend out [list $cell $da $db $na $nb]
+    }
+    return $out
+}
+
+# The summary of one cell (its last one in the report), or empty
+proc ::drtia::lvs::summary_of {text cell} {
+    set r {}
+    foreach s [summaries $text] { if {[lindex $s 0] eq $cell} { set r $s } }
+    return $r
+}
+
+# Port order: the schematic's subcircuit line against the layout's, for the
+# top and every cell both netlists define (the extracted subcircuit lists
+# the pins in the order the layout numbers them, layout/build.tcl, from the
+# layout's own port list, not from the schematic). Netgen matches pins by
+# name, so two ports swapped on the .subckt line pass it, while a parent's
+# instance, the symbol, the LEF and the Verilog-A model connect by
+# position. Returns the differences, one text each (empty: equal).
+proc ::drtia::lvs::port_diff {lay sch top} {
+    set a [parse $lay]
+    set b [parse $sch]
+    set out {}
+    foreach c [lsort [dict keys $b]] {
+        if {![dict exists $a $c] || ![dict exists $b $c ports] || ![dict exists $a $c ports]} {
+            if {$c eq $top} { lappend out "$c: [expr {[dict exists $a $c] ? "no port list" : "not in the layout's netlist"}]" }
+            continue
+        }
+        set pa [dict get $a $c ports]
+        set pb [dict get $b $c ports]
+        if {$pa eq $pb} { continue }
+        set d {}
+        set n [expr {max([llength $pa], [llength $pb])}]
+        for {set i 0} {$i < $n} {incr i} {
+            set x [lindex $pb $i]; set y [lindex $pa $i]
+            if {$x ne $y} { lappend d "[expr {$i + 1}]: schematic [expr {$x eq "" ? "-" : $x}], layout [expr {$y eq "" ? "-" : $y}]" }
+        }
+        lappend out "$c ports by position [join $d {, }]"
+    }
+    return $out
 }
 
 # Property mismatches quoted from the report (for the failure message)
@@ -228,7 +281,13 @@ proc ::drtia::lvs::compare {lay laytop sch schtop dir} {
         set why [expr {$ok ? $msg : "$why; $msg"}]
         set ok 0
     }
-    return [list $ok $why $rep $netgen $sd]
+    set pd [port_diff $lay $sch $schtop]
+    if {[llength $pd]} {
+        set msg "port order differs: [join $pd {; }]"
+        set why [expr {$ok ? $msg : "$why; $msg"}]
+        set ok 0
+    }
+    return [list $ok $why $rep $netgen $sd $pd]
 }
 
 # Extract a layout folder and compare it with the schematic netlist.
@@ -245,15 +304,25 @@ proc ::drtia::lvs::run {o} {
     ::drtia::layout::set_block $o
     set t0 [clock milliseconds]
     set dir [expr {$::drtia::layout::block eq "core" ? [::drtia::build_dir lvs] : [::drtia::build_dir lvs_$::drtia::layout::block]}]
-    lassign [check [::drtia::layout::dir] $dir] ok why rep netgen units
+    lassign [check [::drtia::layout::dir] $dir] ok why rep netgen units ports
     set text [::drtia::readfile $rep]
+    set top [::drtia::layout::cell]
     puts "lvs: Netgen (kit setup, merged devices): [expr {$netgen ? "clean unique match" : "FAIL"}]"
     puts "lvs: units (every res_high_po unit, every MOS finger, per connection): [expr {[llength $units] ? "[llength $units] connections differ" : "all equal"}]"
-    if {[regexp {Number of devices: (\d+)\s*\|\s*Number of devices: (\d+)} $text -> a b]} {
-        puts "lvs: devices after merging: layout $a, schematic $b"
+    puts "lvs: port order (the schematic's .subckt lines against the layout's, by position): [expr {[llength $ports] ? "FAIL: [join $ports {; }]" : "equal"}]"
+    # the top cell's counts (a block with a subcell has one summary a cell)
+    set s [summary_of $text $top]
+    if {[llength $s]} {
+        lassign $s - da db na nb
+        puts "lvs: $top devices after merging: layout $da, schematic $db"
+        puts "lvs: $top nets: layout $na, schematic $nb"
+    } else {
+        puts "lvs: the report has no summary of $top"
+        if {$ok} { set ok 0; set why "the report has no summary of $top" }
     }
-    if {[regexp {Number of nets: (\d+)\s*\|\s*Number of nets: (\d+)} $text -> a b]} {
-        puts "lvs: nets: layout $a, schematic $b"
+    foreach s [summaries $text] {
+        lassign $s c da db na nb
+        if {$c ne $top} { puts "lvs: subcell $c: devices $da / $db, nets $na / $nb (layout / schematic)" }
     }
     if {$::drtia::lvs::ignored} {
         puts "lvs: kit setup + ignore class drtia_dummy_* (MOS dummies, all terminals on VDD; the schematic has none)"
@@ -270,6 +339,6 @@ proc ::drtia::lvs::run {o} {
     return 1
 }
 
-::drtia::cli::command lvs "LVS: flat Magic extraction of the layout against the schematic drtia_core or drtia_rx (Netgen, and unit by unit)" {
+::drtia::cli::command lvs "LVS: flat Magic extraction of the layout against the schematic drtia_core or drtia_rx (Netgen, unit by unit, and the port order by position)" {
     {-block {enum {core rx}} core "core (drtia_core) or rx (the receiver top drtia_rx)"}
 } ::drtia::lvs::run

@@ -6,12 +6,8 @@ namespace eval ::drtia::netlist {
     variable top drtia_core
 }
 
-# Source directory of the subcircuits (DRTIA_SPICE overrides it, e.g. for a
-# planted fault in a copy).
+# Source directory of the subcircuits
 proc ::drtia::netlist::srcdir {} {
-    if {[info exists ::env(DRTIA_SPICE)] && $::env(DRTIA_SPICE) ne ""} {
-        return $::env(DRTIA_SPICE)
-    }
     return [file join $::drtia::root spice]
 }
 

@@ -567,8 +567,7 @@ proc ::drtia::pex::extract {laydir} {
 }
 
 # A C-only extraction of a layout folder into the netlist out (the layout
-# check reads it for the C balance of the net pairs, also on the copies
-# that layoutfaults plants faults in).
+# check reads it for the C balance of the net pairs).
 proc ::drtia::pex::extract_c {laydir out} {
     set log [file rootname $out].log
     set raw [file rootname $out]_raw.spice

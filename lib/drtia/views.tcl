@@ -550,7 +550,7 @@ proc ::drtia::views::rx_cpd_opts {} {
 }
 
 proc ::drtia::views::rx_evm_opts {view S} {
-    return [dict create -view $view -cpd 0.45e-12 -cpad 0 -short $S -seed 1 -dc 1 -plant none]
+    return [dict create -view $view -cpd 0.45e-12 -cpad 0 -short $S -seed 1 -dc 1]
 }
 
 proc ::drtia::views::rx_mc_opts {S} {

@@ -1,0 +1,9 @@
+# DELIBERATE TEST BUG: a Magic edit script that tests/harness.tcl runs on a copy of the built layout; never part of drtia.
+# Breaks: one finger (8 of 16) of the VGA's stage-1 tail XVGA/XT1 9 iu = 0.045 um wider than
+#   its 4 um, 1.125 %: just past the kit's 1 % LVS tolerance on that finger; DRC and the
+#   layout check stay clean
+# Layout: rx
+# Check: lvs -block rx
+# Caught: lvs units
+# Clean: drc -block rx
+finger_wider XVGA/XT1 8 9

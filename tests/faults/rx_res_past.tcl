@@ -1,0 +1,9 @@
+# DELIBERATE TEST BUG: a Magic edit script that tests/harness.tcl runs on a copy of the built layout; never part of drtia.
+# Breaks: the bias generator's resistor XBIAS/XB/XRD (one res_high_po_1p41 unit, l 17 um)
+#   35 iu = 0.175 um shorter, 1.03 %: just past the kit's 1 % LVS tolerance; DRC and the
+#   layout check stay clean
+# Layout: rx
+# Check: lvs -block rx
+# Caught: lvs units
+# Clean: drc -block rx
+res_shorter XBIAS/XB/XRD 35

@@ -1,0 +1,8 @@
+# DELIBERATE TEST BUG: a Magic edit script that tests/harness.tcl runs on a copy of the built layout; never part of drtia.
+# Breaks: the source bar of the driver's sink XDRV/XCA widened down to 0.11 um from its
+#   row's ring bar (metal2 spacing m2.2: 0.14 um)
+# Layout: rx
+# Check: drc -block rx
+# Caught: drc magic *
+# Caught: drc klayout m2.2
+spacing_cut XDRV/XCA drv_cs

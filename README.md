@@ -19,22 +19,48 @@ table `spec/spec.md`, and drives Magic, Netgen and KLayout for the layout.
 
 The EDA tools (ngspice, Magic, Netgen, KLayout, OpenVAF, xschem, OpenROAD) and the
 SKY130 kit at `$PDK_ROOT` come with the machine image. The project installs
-the Debian packages it uses (`tcllib`, `gnuplot-nox`) itself.
+the Debian packages it uses (`tcllib`, `gnuplot-nox`, `patch`, `git`) itself.
 
 Main job (installs what is missing, then the hand analysis and the spec check):
 
     make setup && ./drtia hand -cpd 0.45p -zt 60:76:4 && ./drtia check
 
 Tests (every suite: unit tests, the short spec check on the schematic and
-on the extracted layout, the planted faults, the 40-sample Monte Carlo,
+on the extracted layout, the 40-sample Monte Carlo,
 the layout flow and the views, tests/rx.test for the receiver chain, and
 tests/sweep.test and tests/evm.test for the Cpd sweep and the 64-QAM EVM,
 and tests/verdict.test, which damages the inputs of each verdict (the spec
 tables, the not-yet-met list, the sign-off summaries, the Makefile's
-targets, the worst values) and requires it to fail; ends with
-`N passed, N failed`):
+targets, the worst values) and requires it to fail, and last
+tests/faults.test, the planted faults; ends with `N passed, N failed`):
 
     make setup && make test
+
+### Planted faults
+
+A planted fault is a file under `tests/faults/`, never part of drtia: a
+unified diff against the sources (`NAME.patch`: spice/, layout/, lib/,
+benches/) or a Magic Tcl edit script for a built layout (`NAME.tcl`). Its
+first lines say that it is a deliberate test bug, what it breaks, the
+drtia command that must catch it (`# Check:`) and what of that command's
+output must fail (`# Caught:` a row, a Monte Carlo row, an LVS part, a DRC
+rule, a layout check, an EVM verdict). `tests/harness.tcl` copies the
+project's tracked files to `build/faults/NAME/`, copies the block's built
+layout there when the header asks for it (the project's own
+`build/layout*`, built once), applies the fault, runs the check in the
+copy and counts the fault as caught only when the check fails on that
+item while the same check passes on an unpatched copy
+(`build/faults/ref-N/`). Some faults must be caught by LVS alone
+(`# Clean: drc`: DRC and the layout check still pass on the faulted
+copy): a MOS finger and a resistor unit just past and just under the
+kit's 1 % tolerance, and two ports swapped on a `.subckt` line, on the
+core and on the receiver top.
+
+    make faults                                # every fault, DRTIA_JOBS ngspice processes
+    tclsh tests/harness.tcl -list              # the faults, their checks
+    tclsh tests/harness.tcl sw_short unit      # some of them
+
+CI runs the whole fixed list (tests/faults.test, after every other suite).
 
 `tests/all.tcl` prints each suite's wall time and the list of what is not
 yet met (`spec/unmet.md`). A test whose tool or `$PDK_ROOT` is missing
@@ -56,11 +82,10 @@ against the serial estimate.
     drtia check [-block core|vga|driver|rx] [-points typ,slow,fast|all|POINT,...] [-rows all|id,...]
                 [-view sch|c|rc|core-c|core-rc] [-cpd 0.45p|LO:HI:STEP] [-cpad 0] [-idc 0] [-short] [-j N] [-doc]
     drtia evm [-points typ,slow,fast] [-levels 0:20:2] [-view sch|core-c|core-rc|c|rc] [-cpd 0.45p] [-cpad 0]
-              [-dc] [-symbols 1] [-seed 1] [-method both|a|b] [-plant none|window|tilt] [-short] [-doc] [-j N]
+              [-dc] [-symbols 1] [-seed 1] [-method both|a|b] [-short] [-doc] [-j N]
     drtia unmet [-write]
-    drtia faults [-block all|core|rx] [-points typ,slow] [-short] [-j N] [-nomc]
     drtia mc [-block core|rx] -n 40 -seed 7 -vdd 1.62 [-corner ss] [-temp T] [-j N] [-view sch|c|rc] [-resume] [-sample K] [-short]
-    drtia layout | layoutcheck | drc | lvs | pex | layoutfaults   (-block core|rx)
+    drtia layout | layoutcheck | drc | lvs | pex   (-block core|rx)
     drtia views [-block core|rx|all] [-short] [-j N]
     drtia benchmark [-check] [-mc] [-j N]
 
@@ -145,12 +170,10 @@ table's format, read by the same check). Every code of a block runs in one
 ngspice process; the run id leads with the block. `drtia check -block rx
 -short` holds every phase-2 row at typ, slow and fast, and `-points all`
 over the sign-off matrix (`make signoff`; on 2 cores rx takes about 63 min,
-vga 47 min, driver 6 min); `drtia faults -block rx` plants a
-mis-sized VGA ladder segment, mis-sized driver followers, a
-mis-mirrored shared bias and the DC cancellation's sink cut off its loop,
-each caught by its row, and the driver's input coupling bypassed, which
-only mismatch shows: the chain's Monte Carlo catches it on the output
-offset. `drtia mc -block rx` is the chain's Monte
+vga 47 min, driver 6 min); the planted faults of the phase-2 blocks
+(tests/faults/: vga_segment, driver_device, bias_mirror, dcc_sink, each
+caught by its row, and driver_dc_coupled, the driver's input coupling
+bypassed, which the chain's Monte Carlo catches on the output offset). `drtia mc -block rx` is the chain's Monte
 Carlo (bench `benches/rx_mc.spice`, every AGC pair in one ngspice process
 per sample, as `drtia mc`): each sample is judged on the rows of
 `spec/spec_rx.md` with mc among their points (the steps, the gain, the
@@ -196,9 +219,9 @@ The receiver as a user sees it (issue 14; results in `docs/receiver.md`):
   the worst, the plot (`-doc`: `docs/img/evm.png`) and two verdicts: the
   methods agree within 1 % EVM, and the worst is under the 3 % goal (aim
   2 %); exit 1 when either fails. A run reuses the ngspice results of an
-  earlier run with the same deck and netlist; `-plant window|tilt` plants
-  a late FFT window in (b) or a tilted channel estimate in both, for the
-  tests.
+  earlier run with the same deck and netlist (the build folder's own path
+  left out of the key: a copied build folder keeps its runs); the faults
+  evm_window and evm_tilt (tests/faults/) fail each verdict.
 
     ./drtia check -block vga -short && ./drtia check -block driver -short && ./drtia check -block rx -short
     ./drtia sim ac -block rx -code 1111:111111
@@ -260,8 +283,20 @@ drawn for P at x and for M at -x with its metal3 over both collectors'
 slots: inside the pair's box the two nets together are their own mirror
 image on every layer but via3, where the one via by which each exit lands
 on its own collector pairs with the other's at the mirrored x.
-`drtia layoutfaults` plants twelve faults, each caught by the check named
-for it (`track`: one metal4 track of OUTP moved 0.05 um, which LVS passes).
+The planted layout faults of the core (tests/faults/*.tcl with `Layout:
+core`, and translate.patch, a generator fault) are each caught by the
+check named for it (`track`: one metal4 track of OUTP moved 0.05 um,
+which LVS passes).
+
+`drtia lvs` compares, besides Netgen's verdict and the units: the port
+order. The layout numbers its pins by its own port list
+(`::lay::fp::port_order` in layout/floorplan.tcl, plan_rx.tcl), which
+does not read the schematic; the extracted subcircuit lists them so, and
+every `.subckt` line of the schematic that the layout also defines must
+list its ports in the same order (Netgen matches pins by name, while a
+parent's instance, the symbol, the LEF and the Verilog-A model connect by
+position). It prints the top cell's device and net counts (and each
+subcell's).
 
 The same commands take `-block rx` for the receiver top `drtia_rx`
 (build/layout_rx/, issue 13): the same floorplan, router and block-edge
@@ -296,9 +331,10 @@ the top edge right above the back-termination. `drtia layoutcheck -block rx` hol
 (common centroid, dummies), the ESD diodes of each pad pin (to each rail on
 the outputs, to VSS on the inputs: spice/rx.spice says why), the
 followers' and the VGA loads' isolated wells and the C balance of INP/INM, cop/com, vop/vom,
-OUTP/OUTM; `drtia layoutfaults -block rx` plants five faults (a VGA switch
-mis-sized, the driver output opened, a spacing cut in the driver, an ESD
-diode missing, a VGA load's deep n-well erased). `drtia pex -block rx` writes `build/pex/drtia_rx_c.spice`
+OUTP/OUTM; the planted faults with `Layout: rx` (tests/faults/) put a VGA
+switch mis-sized, the driver output opened, a spacing cut in the driver,
+an ESD diode missing, a VGA load's deep n-well erased, and the LVS-alone
+damages into copies of the top. `drtia pex -block rx` writes `build/pex/drtia_rx_c.spice`
 and `_rc.spice`, which `drtia check -block rx -view rc` runs, and `drtia
 margins -block rx` puts them beside the schematic in `docs/margins-rx.md`.
 In the receiver's R+C netlist each device's fingers are one instance
@@ -384,7 +420,7 @@ file (ngspice runs in a folder of its own process, renamed when it ends).
 Everything generated (decks, logs, GDS, extraction, plots in progress)
 stays under the git-ignored `build/`.
 
-Long commands (`check`, `views`, `mc`, `faults`, `benchmark`) print
+Long commands (`check`, `views`, `mc`, `benchmark`) print
 progress on stderr as it happens: each code as ngspice measures it, each
 bench as it ends, with the elapsed time and an ETA from the times of
 earlier runs (`build/timing.tsv`). Each ngspice runs one thread
@@ -395,7 +431,7 @@ parallel processes then fight for the cores.
 
     drtia            tclsh entry point
     lib/drtia/       the Tcl package: cli, num, code, corner, netlist, bench, block, sim,
-                     spec, check, faults, hand, layout, drc, lvs, pex, levels (the
+                     spec, check, hand, layout, drc, lvs, pex, levels (the
                      receiver's level plan), sweep (-cpd/-idc sweeps), evm, views,
                      vamodel and rxmodel (the core's and the chain's Verilog-A
                      models), datasheet, ...
@@ -412,10 +448,12 @@ parallel processes then fight for the cores.
                      generated datasheets (datasheet.md: the core; datasheet-rx.md: the
                      receiver) and margins; receiver.md: Cpd sweep, DC photocurrent and
                      EVM results
-    tests/           tcltest suites; tests/cases (written here), tests/fixtures (taken from elsewhere)
+    tests/           tcltest suites; tests/cases (written here), tests/fixtures (taken from elsewhere),
+                     tests/faults (the planted faults), tests/harness.tcl (plants and judges them)
 
 ## Packages
 
-Debian: `tcllib` (tcltest, and math::fourier for drtia evm's FFT), `gnuplot-nox`
-(installed by `make setup`). Everything else
+Debian: `tcllib` (tcltest, and math::fourier for drtia evm's FFT), `gnuplot-nox`,
+`patch` and `git` (the fault harness: git ls-files for the copy, patch -p1
+for a fault) (installed by `make setup`). Everything else
 is on the machine image.

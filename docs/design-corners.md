@@ -476,7 +476,9 @@ run here (issue 23).
 
 ### The planted faults
 
-`drtia faults -block core -short -j 2`: 4 faults, 0 missed. The fault
+`drtia faults -block core -short -j 2`: 4 faults, 0 missed (the command of
+issue 20; since issue 21 the faults are tests/faults/*.patch, planted by
+tests/harness.tcl). The fault
 rf_segment planted one unit of RF branch 3 three times too long. With the
 unit 3.3 times shorter that unit adds 12 % to a branch of 9 units and moves
 step 3 by -0.30 dB at typ and -0.31 dB at slow (`drtia sim step -short`

@@ -71,14 +71,19 @@ nodes 1.6 -> 2.9 and 1.6 -> 3.4 fF): the extracted peaking at typ is now
   extracted R+C `-view rc`): every row
   of spec/spec.md. The short form (coarser sweeps, 200 ns IM3 window) is what
   CI runs.
-- `drtia faults`: an oversized feedback segment (step), load tracking
-  removed from code 0000 (peaking 9 dB at that code), a mis-sized input
-  device (offset), and a tiny input pair in a 40-sample Monte Carlo run
-  (offset). `drtia layoutfaults`: switch shorted, switch opened, switch too
-  wide (LVS, by property), a spacing cut (DRC), the guard ring deleted
-  (layout check), two nets shorted (LVS), one metal4 track of OUTP moved
-  0.05 um so the OUTP/OUTM routes are no longer mirror images (layout check
-  route; LVS passes it).
+- The planted faults (tests/faults/, each a deliberate test bug that
+  tests/harness.tcl plants in a copy of the project: `make faults`): an
+  oversized feedback segment (step), load tracking removed from code 0000
+  (peaking), a mis-sized input device (offset), a tiny input pair in a
+  40-sample Monte Carlo run (offset); on the layout: switch shorted, switch
+  opened, switch too wide (LVS, by property), a spacing cut (DRC), the
+  guard ring deleted and its contacts removed (layout check), two nets
+  shorted (LVS), a resistor unit 10 % short (LVS units), the right side
+  translated instead of mirrored and one metal4 track of OUTP moved
+  0.05 um (layout check; LVS passes both), an antenna and a floating metal
+  square (DRC); and for LVS alone (DRC and the layout check clean): a MOS
+  finger and a resistor unit just past and just under the kit's 1 %
+  tolerance, and two ports swapped on the `.subckt` line.
 - `drtia mc -n 40 -seed 7 -vdd 1.62`: 40/40 on step error, peaking and
   offset; offset sigma is about 3.3 mV, spread over the three stages (no
   single device dominates: a 20 times smaller input pair moves the output

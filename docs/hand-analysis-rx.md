@@ -579,7 +579,7 @@ stage-1 tail and replica at L = 0.18 um) passed 2 of 10 samples: the pins'
 offset 10.9 mV sigma (sec. 6), rx_ib_core 2.1 % sigma about -4 % (sec. 5),
 rx_ib_vga 4.8 % sigma (the tail's replica XRT, 16 x 0.18 um; now XRT
 32 x 0.36 um and the tail 256 x 0.36 um). Planted fault (`drtia faults
--block rx`): the driver's input coupling bypassed, the gates on the VGA's
+-block rx` then; tests/faults/driver_dc_coupled.patch since issue 21): the driver's input coupling bypassed, the gates on the VGA's
 outputs again. The checks at typ, slow and fast pass it (the symmetric
 circuit has no nominal offset); the Monte Carlo fails 12 of 40 samples on
 rx_vos20.
