@@ -23,12 +23,14 @@ test faults-headers {every file under tests/faults/ opens with the deliberate-te
 
 test faults-none-in-product {git grep finds no fault table, option, mode or variable in drtia, lib/, layout/, benches/, spice/} -body {
     need git
-    set pat {DRTIA_FAULT|DRTIA_SPICE|layoutfaults|-plant\M|planted fault|deliberate test bug|faults::|fault_list|::lay::flt}
+    set pat {DRTIA_FAULT|DRTIA_SPICE|layoutfaults|-plant|planted fault|deliberate test bug|faults::|fault_list|::lay::flt}
     set rc [catch {exec git -C $::root grep -n -i -E $pat -- drtia lib layout benches spice} out opt]
     # git grep exits 1 when nothing matches; anything else is an error
     set code [expr {$rc ? [lindex [dict get $opt -errorcode] 2] : 0}]
-    list $code [expr {$code == 1 ? "" : $out}]
-} -result {1 {}}
+    # the same pattern finds the faults where they live (it can match)
+    set n [llength [split [exec git -C $::root grep -l -i -E $pat -- tests/faults tests/harness.tcl] \n]]
+    list $code [expr {$code == 1 ? "" : $out}] [expr {$n >= 40}]
+} -result {1 {} 1}
 
 # ---- the harness on faults made here (build/tests/faultcases) ----
 proc case_dir {} {

@@ -451,9 +451,8 @@ proc ::flt::run {name} {
 # jobs child processes at once, one a block (so each block's unpatched
 # copy runs once), the rest here one after another (their checks run
 # ngspice with -j jobs). Returns the result dicts in the order of names.
-proc ::flt::run_many {names {jobs ""}} {
-    variable jobs
-    if {$jobs eq ""} { set jobs $::flt::jobs }
+proc ::flt::run_many {names {n ""}} {
+    if {$n eq ""} { set n $::flt::jobs }
     set lanes [dict create]
     set rest {}
     foreach n $names {
@@ -466,7 +465,7 @@ proc ::flt::run_many {names {jobs ""}} {
     set res [dict create]
     set chans {}
     dict for {blk ns} $lanes {
-        if {$jobs < 2} { lappend rest {*}$ns; continue }
+        if {$n < 2} { lappend rest {*}$ns; continue }
         set c [open |[list [info nameofexecutable] $::flt::self -records {*}$ns 2>@stderr] r]
         lappend chans $c
     }

@@ -116,6 +116,6 @@ test sweep-check-fault {load tracking removed from code 0000: the Cpd sweep fail
     lassign [::flt::run_drtia $d check {*}$::cpdargs -j $jobs] st out
     set peak0 [regexp -all -line {^  Cpd \S+\s+FAIL: .*peak@\S+ \S+ \(0000\)} $out]
     list $st $peak0 [regexp {the table holds at no swept Cpd} $out]
-} -result {1 3 1}
+} -cleanup {file delete -force [file join [::tcltest::temporaryDirectory] copy_load_tracking]} -result {1 3 1}
 
 cleanupTests
