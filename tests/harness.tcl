@@ -207,7 +207,7 @@ proc ::flt::apply_edit {p dest block} {
     if {![file exists $rc]} { error "Magic startup file missing: $rc" }
     set d [file join $dest build [expr {$block eq "core" ? "layout" : "layout_rx"}]]
     set w [file join $dest edit.tcl]
-    writefile $w "set ::edit_dir [list $d]\nset ::edit_cell drtia_$block\nsource [list [file join $root tests magic_edit.tcl]]\n::edit::run [list $p]\n"
+    writefile $w "set ::edit_dir [list $d]\nset ::edit_cell drtia_$block\nset ::edit_src [list [file join $dest layout]]\nsource [list [file join $root tests magic_edit.tcl]]\n::edit::run [list $p]\n"
     foreach t {setarch magic} { if {[auto_execok $t] eq ""} { error "$t is not on PATH" } }
     catch {exec setarch -R magic -dnull -noconsole -rcfile $rc $w </dev/null >[file join $dest edit.log] 2>@1}
     set out [readfile [file join $dest edit.log]]

@@ -1,8 +1,9 @@
 # Runs a fault's Magic Tcl edit script (tests/faults/*.tcl) on a copy of a
 # built layout, in batch Magic (tests/harness.tcl apply_edit): loads the
 # cell ::edit_cell in ::edit_dir, reads its info file (the generator's
-# marks, rows, terms, tracks, pins), evaluates the script in namespace
-# ::edit, then saves the cell and writes its GDS in the copy. Prints
+# marks, rows, terms, tracks, pins) with the layout check's reader (the
+# copy's layout/check.tcl, in ::edit_src), evaluates the script in
+# namespace ::edit, then saves the cell and writes its GDS in the copy. Prints
 # "EDIT OK n" (n edits) or "EDIT ERROR why".
 # The script sees $info and these procedures (coordinates in internal
 # units of 5 nm, as the info file's):
@@ -35,10 +36,7 @@ proc ::edit::wipe {layer x1 y1 x2 y2} { rect erase $layer $x1 $y1 $x2 $y2 }
 
 proc ::edit::mark {kind name} {
     variable info
-    foreach m [dict get $info marks] {
-        if {[lindex $m 0] eq $kind && [lindex $m 1] eq $name} { return $m }
-    }
-    error "the layout info has no $kind mark $name"
+    return [::lay::chk::mark $info $kind $name]
 }
 
 # Column centres of a MOS mark (diffusion x1..x2; info l nf), as
@@ -54,24 +52,16 @@ proc ::edit::columns {m} {
     return $out
 }
 
-proc ::edit::read_info {file} {
-    set f [open $file r]
-    set d [dict create]
-    while {[gets $f line] >= 0} {
-        if {[string trim $line] eq ""} { continue }
-        dict set d [lindex $line 0] [lindex $line 1]
-    }
-    close $f
-    return $d
-}
-
 proc ::edit::run {script} {
     variable info
     variable n
     if {[catch {
+        # the layout check's reader of the info file and of its marks
+        namespace eval ::lay::chk {}
+        uplevel #0 [list source [file join $::edit_src check.tcl]]
         cd $::edit_dir
         load $::edit_cell
-        set info [read_info $::edit_cell.info]
+        set info [::lay::chk::read_info $::edit_cell.info]
         namespace eval ::edit [list source $script]
         select top cell
         save $::edit_cell
