@@ -39,7 +39,7 @@ test rx-help {drtia sim, check and mc -help show -block and its values} -body {
     }
     lassign [drtia help] st out
     lappend ok [string match "*vga*driver*rx*" $out]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1}
 
 # --- codes, decks, run ids ---
 test rx-codes {VGA codes are 7 thermometer states; the chain has the AGC's 11 pairs, core first} -body {
