@@ -120,11 +120,8 @@ proc drtia_bg {args} {
 # built; a suite run alone builds its own). Fails when the build fails.
 proc fresh_layout {} {
     set mag [file join [::drtia::layout::dir] drtia_core.mag]
-    set newest 0
-    foreach f [concat [glob -directory [file join $::root spice] *.spice] [glob -directory [file join $::root layout] *.tcl]] {
-        set newest [expr {max($newest, [file mtime $f])}]
-    }
-    if {[file exists $mag] && [file mtime $mag] > $newest} { return "reused" }
+    if {[info commands ::flt::newest_source] eq ""} { source [file join $::root tests harness.tcl] }
+    if {[file exists $mag] && [file mtime $mag] > [::flt::newest_source]} { return "reused" }
     lassign [drtia layout] st out err
     if {$st} { error "drtia layout failed: $err" }
     return "built"

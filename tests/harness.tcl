@@ -53,6 +53,8 @@ namespace eval ::flt {
     # the copies: build/faults/NAME, the unpatched ones build/faults/ref-N
     variable work [file join $root build faults]
     variable refs [dict create]
+    # blocks whose built layout was found fresh (layout_dir)
+    variable fresh [dict create]
     variable jobs 2
     if {[info exists ::env(DRTIA_JOBS)] && [string is integer -strict $::env(DRTIA_JOBS)]} { set jobs $::env(DRTIA_JOBS) }
     variable first "# DELIBERATE TEST BUG"
@@ -154,21 +156,33 @@ proc ::flt::copy {dest} {
     }
 }
 
-# The project's layout folder of a block, built when missing or older than
-# the sources (spice/, layout/): built once, copied into every fault's copy.
-proc ::flt::layout_dir {block} {
+# The newest modification time of the layout's sources (spice/*.spice,
+# layout/*.tcl): a built layout older than it is stale (tests/common.tcl
+# fresh_layout reads it too).
+proc ::flt::newest_source {} {
     variable root
-    set d [file join $root build [expr {$block eq "core" ? "layout" : "layout_rx"}]]
-    set mag [file join $d drtia_$block.mag]
     set newest 0
     foreach f [concat [glob -directory [file join $root spice] *.spice] [glob -directory [file join $root layout] *.tcl]] {
         set newest [expr {max($newest, [file mtime $f])}]
     }
-    if {![file exists $mag] || [file mtime $mag] <= $newest || ![file exists [file join $d drtia_$block.info]]} {
+    return $newest
+}
+
+# The project's layout folder of a block, built when missing or older than
+# the sources (spice/, layout/): built once, copied into every fault's copy
+# (checked once a block in a process).
+proc ::flt::layout_dir {block} {
+    variable root
+    variable fresh
+    set d [file join $root build [expr {$block eq "core" ? "layout" : "layout_rx"}]]
+    if {[dict exists $fresh $block]} { return $d }
+    set mag [file join $d drtia_$block.mag]
+    if {![file exists $mag] || [file mtime $mag] <= [newest_source] || ![file exists [file join $d drtia_$block.info]]} {
         puts stderr "harness: building the $block layout in the project (drtia layout -block $block)"
         lassign [run_drtia $root layout -block $block] st out
         if {$st} { error "drtia layout -block $block failed in the project:\n$out" }
     }
+    dict set fresh $block 1
     return $d
 }
 
@@ -292,8 +306,8 @@ proc ::flt::judge {spec out} {
             set res [dict create]
             foreach {k re} {netgen {^lvs: Netgen \([^)]*\): (.*)$} units {^lvs: units \([^)]*\): (.*)$} \
                             ports {^lvs: port order \([^)]*\): (.*)$} final {^lvs: (PASS|FAIL)\M(.*)$}} {
-                if {[regexp -line $re $out -> a b]} { dict set res $k [string trim "$a[expr {[info exists b] ? $b : ""}]"] }
-                unset -nocomplain a b
+                # (a second group left out of the pattern matches as "")
+                if {[regexp -line $re $out -> a b]} { dict set res $k [string trim "$a$b"] }
             }
             if {![dict exists $res final]} { return [list 0 0 "lvs: no verdict line"] }
             set final [dict get $res final]
@@ -355,12 +369,18 @@ proc ::flt::ref_key {h} {
     return [list [dict get $h layout] [dict get $h reuse] $c]
 }
 
+# The headers of every fault that has a well-formed one
+proc ::flt::headers {} {
+    set out {}
+    foreach n [names] { if {![catch {header [path $n]} h]} { lappend out $h } }
+    return $out
+}
+
 proc ::flt::ref_check {key} {
     set c [lindex $key 2]
     if {[lsearch -exact $c @ROWS@] < 0} { return $c }
     set rows {}
-    foreach n [names] {
-        if {[catch {header [path $n]} h]} { continue }
+    foreach h [headers] {
         if {[ref_key $h] ne $key} { continue }
         set cc [dict get $h check]
         lappend rows {*}[split [lindex $cc [expr {[lsearch -exact $cc -rows] + 1}]] ,]
@@ -375,9 +395,7 @@ proc ::flt::reference {h} {
     variable root
     set key [ref_key $h]
     if {[dict exists $refs $key]} { return [dict get $refs $key] }
-    set keys {}
-    foreach n [names] { if {![catch {header [path $n]} hh]} { lappend keys [ref_key $hh] } }
-    set i [lsearch -exact [lsort -unique $keys] $key]
+    set i [lsearch -exact [lsort -unique [lmap hh [headers] {ref_key $hh}]] $key]
     set dest [file join $::flt::work ref-$i]
     copy $dest
     if {[lindex $key 0] ne ""} { seed_layout $dest [lindex $key 0] }

@@ -39,15 +39,22 @@ proc ::edit::mark {kind name} {
     return [::lay::chk::mark $info $kind $name]
 }
 
-# Column centres of a MOS mark (diffusion x1..x2; info l nf), as
-# layout/geom.tcl mos draws them
+# Left edge of gate g (from 0) of a MOS mark, as layout/geom.tcl mos
+# draws them: 0.31 um of diffusion, then gates of length l at a pitch of
+# l + 0.33 um
+proc ::edit::gate_x {m g} {
+    lassign $m - - x1 - - - inf
+    return [expr {$x1 + 62 + $g * ([dict get $inf l] + 66)}]
+}
+
+# Column centres of a MOS mark (diffusion x1..x2; info l nf): the first at
+# 29 iu, then half way between gates
 proc ::edit::columns {m} {
     lassign $m - - x1 y1 x2 y2 inf
     set l [dict get $inf l]
-    set nf [dict get $inf nf]
     set out [list [expr {$x1 + 29}]]
-    for {set c 1} {$c <= $nf} {incr c} {
-        lappend out [expr {$x1 + 62 + ($c - 1) * ($l + 66) + $l + 33}]
+    for {set c 1} {$c <= [dict get $inf nf]} {incr c} {
+        lappend out [expr {[gate_x $m [expr {$c - 1}]] + $l + 33}]
     }
     return $out
 }
@@ -78,13 +85,14 @@ proc ::edit::run {script} {
 # end-cap side; below in a row mirrored in y), as layout/geom.tcl mos draws
 # them: type n|p
 proc ::edit::widen {dev type d} {
-    lassign [mark mos $dev] - - x1 y1 x2 y2 inf
+    set m [mark mos $dev]
+    lassign $m - - x1 y1 x2 y2 inf
     set l [dict get $inf l]
     set s [expr {[dict exists $inf flipped] ? -1 : 1}]
     set ye [expr {$s > 0 ? $y2 : $y1}]
     draw ${type}diff $x1 $ye $x2 [expr {$ye + $s * $d}]
     for {set g 0} {$g < [dict get $inf nf]} {incr g} {
-        set gx [expr {$x1 + 62 + $g * ($l + 66)}]
+        set gx [gate_x $m $g]
         draw ${type}fet $gx $ye [expr {$gx + $l}] [expr {$ye + $s * $d}]
         draw poly $gx [expr {$ye + $s * $d}] [expr {$gx + $l}] [expr {$ye + $s * ($d + 26)}]
     }
@@ -112,7 +120,7 @@ proc ::edit::finger_wider {dev g d} {
     if {$g < 0 || $g >= [dict get $inf nf]} { error "$dev has no finger $g" }
     set s [expr {[dict exists $inf flipped] ? -1 : 1}]
     set ye [expr {$s > 0 ? $y2 : $y1}]
-    set gx [expr {$x1 + 62 + $g * ($l + 66)}]
+    set gx [gate_x $m $g]
     draw ${type}diff [expr {max($x1, $gx - 50)}] $ye $gx [expr {$ye + $s * $d}]
     draw ${type}diff [expr {$gx + $l}] $ye [expr {min($x2, $gx + $l + 50)}] [expr {$ye + $s * $d}]
     draw ${type}fet $gx $ye [expr {$gx + $l}] [expr {$ye + $s * $d}]
