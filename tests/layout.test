@@ -220,12 +220,15 @@ test layout-lvs-ports {two ports swapped on the layout's .subckt line: port_diff
     set ok [file join $cases lvs_lay_ok.spice]
     set sw [file join $d swapped.spice]
     ::drtia::writefile $sw [string map {".subckt amp in out bias vdd vss" ".subckt amp out in bias vdd vss"} [::drtia::readfile $ok]]
-    set out [list [::drtia::lvs::port_diff $ok $sch amp] [::drtia::lvs::port_diff $sw $sch amp]]
+    # a layout netlist without the top's subcircuit is a difference, not a pass
+    set none [file join $d none.spice]
+    ::drtia::writefile $none "* no subcircuit\n"
+    set out [list [::drtia::lvs::port_diff $ok $sch amp] [::drtia::lvs::port_diff $sw $sch amp] [::drtia::lvs::port_diff $none $sch amp]]
     lassign [::drtia::lvs::compare $sw amp $sch amp $d] pass why - netgen units ports
     lappend out $pass $netgen [llength $ports] [string match "*port order differs*" $why]
     file delete -force $d
     set out
-} -result {{} {{amp ports by position 1: schematic in, layout out, 2: schematic out, layout in}} 0 1 1 1}
+} -result {{} {{amp ports by position 1: schematic in, layout out, 2: schematic out, layout in}} {{amp: not in the layout's netlist}} 0 1 1 1}
 
 # A block with a subcell (drtia_rx with drtia_core) has one Netgen summary
 # a cell, the top's last: the counts printed and judged are the top's, and
@@ -240,9 +243,9 @@ Number of nets: @N1@                         |Number of nets: @N2@
     set good "[rep $sec drtia_core 107 107 64 64][rep $sec drtia_rx 176 176 100 100]\nFinal result: Circuits match uniquely.\n"
     set topbad "[rep $sec drtia_core 107 107 64 64][rep $sec drtia_rx 175 176 100 100]\nFinal result: Circuits match uniquely.\n"
     set subbad "[rep $sec drtia_core 107 107 63 64][rep $sec drtia_rx 176 176 100 100]\nFinal result: Circuits match uniquely.\n"
-    list [::drtia::lvs::summary_of $good drtia_rx] [::drtia::lvs::summary_of $good drtia_core] \
+    list [::drtia::lvs::summary_of $good drtia_rx] [::drtia::lvs::summary_of $good drtia_core] [::drtia::lvs::summary_of $good nosuch] \
         [lindex [::drtia::lvs::verdict $good] 0] [::drtia::lvs::verdict $topbad] [::drtia::lvs::verdict $subbad]
-} -result {{drtia_rx 176 176 100 100} {drtia_core 107 107 64 64} 1 {0 {device count of drtia_rx 175 (layout) vs 176 (schematic)}} {0 {net count of drtia_core 63 (layout) vs 64 (schematic)}}}
+} -result {{drtia_rx 176 176 100 100} {drtia_core 107 107 64 64} {} 1 {0 {device count of drtia_rx 175 (layout) vs 176 (schematic)}} {0 {net count of drtia_core 63 (layout) vs 64 (schematic)}}}
 
 test layout-drc-klayout-end {a KLayout run that stopped early is not an empty report} -body {
     set rep [::drtia::readfile [file join $cases klayout_drc_report.xml]]

@@ -83,6 +83,7 @@ block and view, and refuses a missing or unfinished run):
 
 | id | figure | issue |
 |----|--------|-------|
+| ci-time | CI (`.ci/run` on a clean clone) within 60 minutes on 2 cores: measured on the development machine (`taskset -c 0,1`, 2026-12-18, commit 944d572): 4597 s = 76.6 min, 359 passed (rxlayout.test 1557 s, faults.test 937 s, rc.test 775 s, rx.test 547 s, the rest 781 s). That machine runs the suites about 1.9 times slower than the landing host (the code of issue 20 took about 4360 s there and 2337 s when it landed), so about 41 min is expected on the landing host; the limit is met there or not by its own run, not by this estimate. The largest suite is the receiver's R+C check at typ, slow and fast (issue 26: R+C speed) | 26 |
 | core-rc-matrix | the core's table over the sign-off matrix on the R+C extraction of the layout with the feedback capacitors (issue 20): `make signoff` runs it (`drtia check -points all -view rc`); not run on this layout. Measured instead (2026-12-17, short form): every row at the nine points that bound the schematic matrix and the listed rows at the 45 points where the old layout failed pass; the least margins there: peak 0.85 dB at ss-ll_1.98V_-40C code 1111 (the R+C view's wiring C on a loop whose RF x CF is smallest at ll; schematic 0.00), im3 -40.77 dBc at sf-ll_1.62V_-40C (schematic -41.45: stage 2 at 13 Ib, sec. 12 of docs/hand-analysis.md), cmfb2_dc 20.30 dB at ff-ll_1.62V_125C (before the last stage-2 change the C-only view gave 21.13 dB where R+C gave 19.93 at sf-ll_1.62V_125C: the wiring R of the supply and the tails, docs/design-corners.md, issue 20), idd 5.98 mA at ff-ll_1.98V_125C; the capacitors' placement and the straps are issue 23's | 23 |
 | phase2-layout | the receiver laid out, DRC/LVS clean, its table met after R+C extraction: what remains. Built (issue 13): drtia layout, drc, lvs, layoutcheck, pex -block rx pass (Magic drc(full) 0, antennacheck 0, KLayout feol/beol/offgrid/floating_met 0; Netgen unique match, units all equal; VGA pairs, ESD clamps, isolated p-wells, C balance all pass; R+C with each C once, its R at 1 mOhm reproducing the C-only view) and its 5 layout faults are caught (since issue 21: tests/faults/rx_*.tcl, with the LVS-alone damages). The chain's R+C gain loss by net group (drtia sim ac -block rx -view rc -short, 1111:011111, typ, the R of a group set to 1 mOhm in a copy of the netlist), on the layout before: of 3.64 dB under the schematic, 2.33 dB the driver's output path (OUTP/OUTM from pin to resistors 18.5 Ohm, follower sources fa/fb to resistors 10.8 Ohm, in series with the 17 Ohm back-termination and the 50 Ohm load), 0.83 dB the VGA's t2a/t2b (61 Ohm in series with XRD2's 102 Ohm; 0.92 dB all the VGA's wiring R), 0.74 dB the wiring C (all R at 1 mOhm), every other group (core, cop/com, vop/vom, bias, drtia_dcc) under 0.1 dB. Those nets are drawn wide now (route.tcl widen: straps up to 3 um, via arrays; OUTP/OUTM pins on the top edge; OUTP 0.64 Ohm, fa 2.0 Ohm, t2a/t2b 19/28 Ohm, mostly the stage-2 pair's own source contacts), the back-termination is seven res_high_po units (14.5 Ohm, the layout adds about 4 Ohm: docs/hand-analysis-rx.md sec. 2), each device's fingers merge in the R+C netlist (pex merge_fingers) and the op rows are measured on it (block.tcl devmap). Measured (drtia check -block rx -view rc -short -j 2, typ+slow+fast, 25 min on 2 cores; one core: typ 14, slow 18, fast 15 min, 53 min at typ before): 78 of 81 rows pass; rx_zt_err -1.35 / -1.94 / -2.02 dB (typ / slow / fast; schematic +0.39 / -0.56 / -0.40; -3.79 at typ before), rx_s22 -22.85 / -15.10 / -18.71 dB (-26.69 / -17.06 / -16.14; -11.47 at typ before), rx_im3 -47.34 / -40.76 / -51.92 dBc, rx_vsw_im3 210 / 141 / 275 mV, rx_vsw_1db 281 / 207 / 335 mV, rx_idd 9.08 / 8.27 / 10.6 mA, rx_hr 218 / 156 / 231 mV. FAIL at slow (tests/rxlayout.test holds every other row and prints these): rx_flat 1.01 dB at 1111:001111 (schematic 0.55, C-only view 0.94: the wiring C of the VGA, its middle codes; half the C of its tap and stage-1 input nets sp/sm/ap/am gives back only 0.05 dB), rx_ein100 and rx_ein_agc 5.67 pA/rtHz (schematic 4.78, C-only view 5.21, ein_rise 0.28 dB: the core's own R+C noise, its input pair's gate poly at about 900 Ohm a finger on INP/INM, as the core's ein100 rows at 125 C on R+C; half the input pins' C gives back 0.13 pA/rtHz). Remaining: (0) on the top rebuilt around issue 20's core (248.4 x 673.4 um, the core 136.1 x 134.7 um inside; DRC 0 on every deck, LVS unique, units equal) every row passes on R+C at typ, slow and fast (`drtia check -block rx -view rc -short -j 2`, 2026-12-17, `build/check/rx_check_rc_typ+slow+fast_cpd4.5e-13_cg_short.tsv`, 81 rows): rx_flat 0.87 dB and rx_ein100 4.92 pA/rtHz at slow (were 1.01 and 5.67 with the old core), rx_s22 -15.06 dB at slow with 0.06 dB of margin (the metal's temperature coefficient is not in the extracted R), rx_step 0.42 dB at 1111:111111, slow; (1) the chain's table over the sign-off matrix on R+C (make signoff runs it; not run) and the core's own table on the top's extraction (its benches run drtia_core alone); (2) the inputs' VDD-side ESD diode: the kit's pd2nw on INP/INM, reverse biased by 1.2 V, took the chain's IM3 from -55.0 to -30.4 dBc at 1111:111111 (2 x 1 um) and -54.8 to -39.8 dBc at 1111:000000 (10 x 1 um; drtia sim lin -block rx -short, typ), cause not found, so INP/INM are clamped to VSS only; (3) area 248.4 x 663.5 um = 164,823 um2 (the core 119.3 x 124.8 inside): one stack of rows leaves most of it empty beside drtia_dcc's 70 x 70 and 50 x 50 um MiM caps and the single-resistor rows of its 184 um sense resistors; (4) the router is not antenna-aware: a floorplan change can move a long leg onto a small gate (gate loads keep the known ones) | 13 |
 | cpd-sweep | photodiode capacitance 0.3 to 0.6 pF at every corner of the matrix with 150 fF of pad and ESD capacitance per pin (bench capacitors, docs/hand-analysis-rx.md sec. 9; drawn in issue 13). Built (drtia check -cpd LO:HI:STEP -cpad F, docs/receiver.md); measured on the schematic: the core's table holds from 0.3 to 0.4 pF at typ, slow, fast (0.3 to 0.5 pF without pads), the chain's from 0.2 to 0.5 pF, and the core's at no Cpd over the whole matrix (these sweeps ran before issue 20 changed the core and were not rerun) (drtia check -points all -rows bw,att100,peak,ein100 -cpd 0.3p:0.6p:0.1p -cpad 150f -short): at 0.3 pF peaking 1.48 dB (code 0000, ss-hh 1.98 V -40 C), at 0.4 pF att100 1.08 dB (1111, ff-hh 1.62 V 125 C), from 0.5 pF ein100 5.0 to 5.5 pA/rtHz at 125 C (1111). On the R+C view the range is empty at 0.45 pF already (rows peak, im3, ein100 above); with the pads, ein100 at ff-hh 1.62 V 125 C is 4.74 / 5.55 / 6.39 / 7.23 pA/rtHz at 0.3 / 0.4 / 0.5 / 0.6 pF (drtia sim noise -view rc -code 1111 -corner ff-hh -vdd 1.62 -temp 125 -short -cpd 0.3p,0.4p,0.5p,0.6p -cpad 150f). Cause (the core may change now; hand-analysis sec. 11, design-corners "The extracted view over the matrix"): the noise is en x omega x Cin with en set 44 % by stage 2 (stage 1 gains 1.3 to 1.8 at the top code) and 16 % by stage 1's sinks; 5 pA/rtHz at 0.6 pF plus pads needs en at 0.67 of today's with no current left (idd 5.94 of 6 mA); more gain at the top code or more capacitance on the stage-1 outputs, the only ways found to lower en (7 changes tried), add peaking where the R+C view already peaks; Q and fn scale as Cin^-1/2, so the 1.7 times wider Cin range needs a loop whose Q does not follow PVT and supply (a feedback capacitor per RF branch, or a common-mode reference that does not follow VDD): new devices in the layout | 14 |
